@@ -1,0 +1,59 @@
+# apcorner: characterise ASAP7 sequential cells with ngspice and write Liberty
+
+PYTHON_BOOT ?= python3.11
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+APCORNER := $(PYTHON) -m apcorner
+JOBS ?= $(shell nproc)
+BUILD := build
+
+CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
+CI_CORNERS := tt wcs_cold
+RELEASE_CELLS := $(shell sed -e 's/\#.*//' cells.txt)
+RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot
+SOURCES := $(wildcard apcorner/*.py apcorner/measure/*.py templates/decks/*.j2)
+LIB_SOURCES := $(wildcard apcorner/*.py templates/liberty/*.j2)
+
+.PHONY: all ci release test fault-supply clean
+.DELETE_ON_ERROR:
+
+all: $(foreach corner,$(CI_CORNERS),$(BUILD)/asap7_$(corner).lib)
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# one cells file, one results record and one library a cell and corner
+$(BUILD)/cells/%.txt:
+	mkdir -p $(dir $@)
+	echo $* > $@
+
+define CELL_CORNER
+$(BUILD)/sim/$(2)/$(1).json: $(BUILD)/cells/$(1).txt $(SOURCES) $(VENV)/installed
+	$(APCORNER) sim --corner $(2) --cells $(BUILD)/cells/$(1).txt -j $(JOBS)
+
+$(BUILD)/$(2)/$(1).lib: $(BUILD)/sim/$(2)/$(1).json $(LIB_SOURCES)
+	$(APCORNER) lib --corner $(2) -o $(BUILD) --cells $(BUILD)/cells/$(1).txt
+endef
+$(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(call CELL_CORNER,$(cell),$(corner)))))
+
+$(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
+	$(APCORNER) merge --corner $* -o $@ $^
+
+ci: all
+	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md
+
+release: $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(BUILD)/$(corner)/$(cell).lib))
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+# the supply fault's build: DFFHQNx1 again at wcs_cold, from its own cells file
+fault-supply: $(VENV)/installed
+	$(APCORNER) sim --corner wcs_cold --cells tests/cases/supply_fault_cells.txt -j $(JOBS)
+	$(APCORNER) lib --corner wcs_cold -o $(BUILD) --cells tests/cases/supply_fault_cells.txt
+	$(APCORNER) merge --corner wcs_cold -o $(BUILD)/asap7_wcs_cold.lib $(BUILD)/wcs_cold/DFFHQNx1_ASAP7_75t_R.lib
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,95 @@
+"""Cell kinds: pins, functions, Liberty groups and the arcs to measure."""
+
+from dataclasses import dataclass, field
+
+from .errors import ApcornerError
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    clock: bool = False
+    function: str = ""
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    """An edge-triggered arc: the related pin's rising edge moves the output."""
+
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    data: str
+    inverted: bool
+    ties: tuple = ()
+
+
+@dataclass(frozen=True)
+class CapacitanceProbe:
+    pin: str
+    ties: tuple
+
+
+@dataclass(frozen=True)
+class CellKind:
+    name: str
+    pins: tuple
+    ff: dict
+    delay_arcs: tuple
+    capacitance: tuple
+    pending_arcs: tuple = field(default_factory=tuple)
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(name)
+
+
+RISING_FLOP_QN = CellKind(
+    name="rising-edge flop, QN only",
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("QN", "output", function="IQN"),
+    ),
+    ff={"outputs": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
+    delay_arcs=(
+        DelayArc(
+            related="CLK",
+            output="QN",
+            timing_type="rising_edge",
+            timing_sense="non_unate",
+            data="D",
+            inverted=True,
+        ),
+    ),
+    capacitance=(
+        CapacitanceProbe("CLK", (("D", 0.0),)),
+        CapacitanceProbe("D", (("CLK", 0.0),)),
+    ),
+    pending_arcs=("setup_hold", "min_pulse_width"),
+)
+
+KINDS = {
+    "DFFHQNx1_ASAP7_75t_R": RISING_FLOP_QN,
+    "DFFHQNx3_ASAP7_75t_L": RISING_FLOP_QN,
+}
+
+FIRST_RELEASE = (
+    "DFFHQNx1_ASAP7_75t_R",
+    "DFFHQNx3_ASAP7_75t_L",
+    "SDFHx2_ASAP7_75t_R",
+    "DFFASRHQNx1_ASAP7_75t_SL",
+    "DHLx2_ASAP7_75t_R",
+    "ICGx1_ASAP7_75t_R",
+)
+
+
+def kind(cell):
+    if cell not in KINDS:
+        described = ", ".join(sorted(KINDS))
+        raise ApcornerError(f"{cell} is in the kit but has no cell description yet; described cells: {described}")
+    return KINDS[cell]

@@ -1,0 +1,100 @@
+"""The sim command: every deck of the listed cells at one corner, into the results store."""
+
+import time
+from pathlib import Path
+
+from . import cells, corners, decks, header, kit, spice, store
+from .errors import ApcornerError
+from .measure import capacitance, delay
+
+CAP_LOAD_FF = None
+
+
+def prepare(cell, build):
+    """The rewritten netlist of one cell under build/netlists."""
+    target = Path(build) / "netlists" / f"{cell}.sp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    text = f"* {cell}: extracted from the kit netlist by apcorner, transistors rewritten for OSDI\n" + kit.extract(cell)
+    if not target.is_file() or target.read_text() != text:
+        target.write_text(text)
+    return target
+
+
+def confirm(names):
+    """Every name must be in the kit's netlist of its flavour before anything runs."""
+    for name in names:
+        code = kit.flavour(name)
+        if name not in kit.cell_names(kit.netlist_path(code)):
+            kit.extract(name)
+        cells.kind(name)
+
+
+def corner_for(name, lib_header):
+    return corners.get(name, lib_header.nom_voltage)
+
+
+def simulate(cell, corner_name, build, runner, refine=True):
+    code = kit.flavour(cell)
+    lib_header = header.read(kit.header_path(code))
+    corner = corner_for(corner_name, lib_header)
+    kind = cells.kind(cell)
+    netlist = prepare(cell, build)
+    model = kit.model_path(corner.process)
+    ports = kit.ports(cell)
+    env = decks.environment()
+    started = time.time()
+    runs_before = runner.runs
+
+    template = lib_header.templates["delay_template_7x7"]
+    slews, loads = template.indices
+    arcs = []
+    probes = 0
+    for arc in kind.delay_arcs:
+        tables = delay.ArcTables(runner, cell, ports, arc, corner, lib_header, netlist, model, env)
+        result = tables.measure(slews, loads, refine=refine)
+        probes += tables.probes
+        arcs.append({
+            "related_pin": arc.related,
+            "pin": arc.output,
+            "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense,
+            "template": template.name,
+            "variables": list(template.variables),
+            "probes": tables.probes,
+            **result,
+        })
+
+    caps, cap_probes = capacitance.measure(runner, cell, ports, kind, corner, lib_header, netlist, model, loads[0], env)
+    probes += cap_probes
+
+    record = {
+        "cell": cell,
+        "conditions": store.conditions(corner, cell, netlist, model, runner.osdi),
+        "header": {
+            "source": Path(lib_header.source).name,
+            "thresholds": lib_header.thresholds,
+            "slew_derate": lib_header.slew_derate,
+            "units": lib_header.units,
+            "capacitive_load_unit": list(lib_header.capacitive_load_unit),
+            "nom_voltage": lib_header.nom_voltage,
+        },
+        "arcs": arcs,
+        "capacitance": caps,
+        "probes": probes,
+        "simulated": runner.runs - runs_before,
+        "seconds": round(time.time() - started, 1),
+    }
+    return store.write(build, corner.name, cell, record), record
+
+
+def run(corner_name, cells_file, build, workers=None):
+    names = kit.read_cells_file(cells_file)
+    confirm(names)
+    runner = spice.Runner(build, kit.osdi_path(), workers)
+    written = []
+    for cell in names:
+        target, record = simulate(cell, corner_name, build, runner)
+        print(f"{cell} {corner_name}: {record['probes']} probes, {record['simulated']} simulated, "
+              f"{record['seconds']} s -> {target}")
+        written.append(target)
+    return written

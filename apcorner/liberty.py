@@ -1,0 +1,158 @@
+"""The Liberty writer: one complete library a cell and corner, and the merge of a corner's cells."""
+
+import re
+import zlib
+from pathlib import Path
+
+from . import __version__, cells, corners, decks, header, kit, spice, store
+from .errors import ApcornerError
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+KIT_DELAY_TEMPLATE = "delay_template_7x7"
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def lef_area(cell, lef):
+    """SIZE of the cell's MACRO in the kit's LEF, as an area in square microns."""
+    text = Path(lef).read_text(encoding="utf-8")
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ApcornerError(f"{cell} has no MACRO in {Path(lef).name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
+    if not size:
+        raise ApcornerError(f"{cell} has no SIZE in {Path(lef).name}")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def template_name(base, index_1, index_2, kit_template):
+    if tuple(index_1) == tuple(kit_template.indices[0]) and tuple(index_2) == tuple(kit_template.indices[1]):
+        return kit_template.name
+    signature = zlib.crc32((",".join(fmt(v) for v in list(index_1) + ["|"] + list(index_2) if v != "|")
+                            + f"/{len(index_1)}").encode())
+    return f"{base}_{len(index_1)}x{len(index_2)}_{signature:08x}"
+
+
+def cell_context(record, kind, area, lib_header):
+    """What the cell template needs, from one results record."""
+    kit_template = lib_header.templates[KIT_DELAY_TEMPLATE]
+    templates = {}
+    arcs_by_pin = {}
+    for arc in record["arcs"]:
+        name = template_name("delay_template", arc["index_1"], arc["index_2"], kit_template)
+        templates[name] = {
+            "name": name,
+            "variables": arc["variables"],
+            "index_1": [fmt(v) for v in arc["index_1"]],
+            "index_2": [fmt(v) for v in arc["index_2"]],
+        }
+        arcs_by_pin.setdefault(arc["pin"], []).append({
+            "related_pin": arc["related_pin"],
+            "timing_sense": arc["timing_sense"],
+            "timing_type": arc["timing_type"],
+            "template": name,
+            "index_1": [fmt(v) for v in arc["index_1"]],
+            "index_2": [fmt(v) for v in arc["index_2"]],
+            "tables": [{"name": table, "rows": [[fmt(v) for v in row] for row in arc["tables"][table]]}
+                       for table in TABLE_ORDER],
+        })
+    pins = []
+    for pin in kind.pins:
+        entry = {"name": pin.name, "direction": pin.direction, "clock": pin.clock, "function": pin.function,
+                 "capacitance": None, "max_capacitance": None, "arcs": arcs_by_pin.get(pin.name, [])}
+        if pin.direction == "input":
+            if pin.name not in record["capacitance"]:
+                raise ApcornerError(f"{record['cell']}: no capacitance measured for input {pin.name}")
+            cap = record["capacitance"][pin.name]
+            entry["capacitance"] = {"value": fmt(max(cap["rise"], cap["fall"])), "rise": fmt(cap["rise"]),
+                                    "fall": fmt(cap["fall"])}
+        else:
+            loads = [max(arc["index_2"]) for arc in record["arcs"] if arc["pin"] == pin.name]
+            if loads:
+                entry["max_capacitance"] = fmt(max(loads))
+        pins.append(entry)
+    return {"area": fmt(area), "ff": kind.ff, "pins": pins}, templates
+
+
+def library_context(name, corner, lib_header, templates, cell_texts):
+    thresholds = [(key, fmt(lib_header.thresholds[key])) for key in header.THRESHOLDS]
+    slews = lib_header.templates[KIT_DELAY_TEMPLATE].indices[0]
+    return {
+        "name": name,
+        "version": __version__,
+        "corner": corner,
+        "units": lib_header.units,
+        "load_unit": (fmt(lib_header.capacitive_load_unit[0]), lib_header.capacitive_load_unit[1]),
+        "thresholds": thresholds,
+        "slew_derate": fmt(lib_header.slew_derate),
+        "max_transition": fmt(max(slews)),
+        "templates": [templates[key] for key in sorted(templates)],
+        "cells": cell_texts,
+    }
+
+
+def write_cell(cell, corner_name, build, out):
+    code = kit.flavour(cell)
+    lib_header = header.read(kit.header_path(code))
+    corner = corners.get(corner_name, lib_header.nom_voltage)
+    kind = cells.kind(cell)
+    record = store.read(build, corner.name, cell)
+    netlist = Path(build) / "netlists" / f"{cell}.sp"
+    if not netlist.is_file():
+        raise ApcornerError(f"{netlist} is missing; run apcorner sim first")
+    expected = store.conditions(corner, cell, netlist, kit.model_path(corner.process), kit.osdi_path())
+    store.check_fresh(record, expected)
+
+    env = decks.environment()
+    area = lef_area(cell, kit.lef_path(code))
+    context, templates = cell_context(record, kind, area, lib_header)
+    cell_text = env.get_template("liberty/flop.lib.j2").render(cell=cell, max_transition=fmt(max(
+        lib_header.templates[KIT_DELAY_TEMPLATE].indices[0])), **context)
+    text = env.get_template("liberty/library.lib.j2").render(
+        **library_context(f"apcorner_{corner.name}_{cell}", corner, lib_header, templates, [cell_text.rstrip("\n")]))
+    target = Path(out) / corner.name / f"{cell}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+CELL_START = re.compile(r"^  cell \(", re.MULTILINE)
+TEMPLATE_BLOCK = re.compile(r"^  lu_table_template \((\S+)\) \{\n.*?^  \}\n", re.MULTILINE | re.DOTALL)
+
+
+def split(text, where):
+    """Header, template blocks by name, and cell text of one library that this writer made."""
+    match = CELL_START.search(text)
+    if not match or not text.rstrip().endswith("}"):
+        raise ApcornerError(f"{where}: not a library written by apcorner")
+    head = text[: match.start()]
+    body = text[match.start():].rstrip()[:-1].rstrip("\n") + "\n"
+    templates = {m.group(1): m.group(0) for m in TEMPLATE_BLOCK.finditer(head)}
+    head = TEMPLATE_BLOCK.sub("", head)
+    return head, templates, body
+
+
+def merge(corner_name, paths, target):
+    """One library under one header from the per-cell libraries of one corner."""
+    if not paths:
+        raise ApcornerError(f"no per-cell libraries to merge for {corner_name}")
+    heads, templates, bodies = [], {}, []
+    for path in sorted(paths, key=lambda item: Path(item).name):
+        head, blocks, body = split(Path(path).read_text(), path)
+        heads.append(re.sub(r"library \(\S+\)", "library (X)", re.sub(r"^/\*.*\*/\n", "", head)))
+        for name, block in blocks.items():
+            if name in templates and templates[name] != block:
+                raise ApcornerError(f"{path}: template {name} differs from another cell's")
+            templates[name] = block
+        bodies.append(body)
+    if len(set(heads)) != 1:
+        raise ApcornerError(f"the libraries of {corner_name} have different headers")
+    name = f"apcorner_asap7_{corner_name}"
+    head = re.sub(r"library \(X\)", f"library ({name})", heads[0])
+    head = f"/* {name}: merged by apcorner from {len(paths)} per-cell libraries, corner {corner_name} */\n" + head
+    text = head + "".join(templates[key] for key in sorted(templates)) + "".join(bodies) + "}\n"
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text(text)
+    return Path(target)

@@ -1,0 +1,196 @@
+"""ngspice runs: one batch run a deck, one thread a run, one run folder a worker, cached by content.
+
+A deck names its included files by their base names. The runner links those files
+into the worker's folder, so the deck text does not depend on where the project or
+the kit lies, and the cache key is the SHA-256 of the deck, of every included file,
+of the .spiceinit and of the ngspice version. Only runs that pass every error rule
+are cached; the cache holds the parsed measures, never waveforms.
+"""
+
+import hashlib
+import json
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import ApcornerError
+
+NGSPICE = "ngspice"
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+FAILED_MEASURE = re.compile(r"^\s*Error:\s*measure\s+(\w+)", re.IGNORECASE)
+FAILED_MEASURE_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!", re.IGNORECASE)
+RUN_ERRORS = (
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"transient solution failed", re.IGNORECASE),
+    re.compile(r"(operating point|dc solution|gmin stepping|source stepping) failed", re.IGNORECASE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"no simulations run", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"^\s*error\b(?!:\s*measure)", re.IGNORECASE),
+)
+STIMULUS_WARNING = re.compile(r"warning.*(pwl|time point|breakpoint|stimulus)", re.IGNORECASE)
+
+_version_lock = threading.Lock()
+_version = None
+
+
+def ngspice_version():
+    global _version
+    with _version_lock:
+        if _version is None:
+            if shutil.which(NGSPICE) is None:
+                raise ApcornerError("ngspice is not on PATH")
+            result = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, check=False)
+            text = (result.stdout + result.stderr).strip()
+            if result.returncode != 0 or "ngspice" not in text:
+                raise ApcornerError(f"ngspice -v gave no version: {text[:200]}")
+            _version = text
+        return _version
+
+
+def spiceinit(osdi):
+    return f"set num_threads=1\nosdi {Path(osdi).name}\n"
+
+
+@dataclass
+class Deck:
+    """One deck: its text, the files it includes by base name, and the measures it must give."""
+
+    name: str
+    text: str
+    includes: list
+    measures: list
+    may_fail: list = field(default_factory=list)
+
+
+@dataclass
+class Outcome:
+    values: dict
+    failed: list
+    cached: bool
+
+
+def digest_file(path, memo={}):
+    path = Path(path)
+    stat = path.stat()
+    key = (str(path.resolve()), stat.st_size, stat.st_mtime_ns)
+    if key not in memo:
+        sha = hashlib.sha256()
+        with open(path, "rb") as handle:
+            for block in iter(lambda: handle.read(1 << 20), b""):
+                sha.update(block)
+        memo[key] = sha.hexdigest()
+    return memo[key]
+
+
+def cache_key(deck, osdi):
+    sha = hashlib.sha256()
+    sha.update(deck.text.encode())
+    for path in sorted(deck.includes, key=lambda item: Path(item).name):
+        sha.update(Path(path).name.encode())
+        sha.update(digest_file(path).encode())
+    sha.update(spiceinit(osdi).encode())
+    sha.update(digest_file(osdi).encode())
+    sha.update(ngspice_version().encode())
+    return sha.hexdigest()
+
+
+def parse_output(text, deck):
+    """Measures of one run, or an error by the rules of finding R2."""
+    values = {}
+    failed = []
+    for line in text.splitlines():
+        if STIMULUS_WARNING.search(line):
+            raise ApcornerError(f"{deck.name}: stimulus warning: {line.strip()}")
+        match = FAILED_MEASURE.match(line) or FAILED_MEASURE_LINE.match(line)
+        if match:
+            failed.append(match.group(1).lower())
+            continue
+        for pattern in RUN_ERRORS:
+            if pattern.search(line):
+                raise ApcornerError(f"{deck.name}: ngspice error: {line.strip()}")
+        match = MEASURE.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    failed = sorted(set(failed))
+    allowed = {name.lower() for name in deck.may_fail}
+    unlisted = [name for name in failed if name not in allowed]
+    if unlisted:
+        raise ApcornerError(f"{deck.name}: measures failed: {', '.join(unlisted)}")
+    missing = [name for name in deck.measures if name.lower() not in values and name.lower() not in failed]
+    if missing:
+        raise ApcornerError(f"{deck.name}: measures missing from the output: {', '.join(missing)}")
+    return {name: values[name.lower()] for name in deck.measures if name.lower() in values}, failed
+
+
+class Runner:
+    def __init__(self, build, osdi, workers=None):
+        self.build = Path(build)
+        self.osdi = Path(osdi)
+        self.workers = max(1, int(workers or os.cpu_count() or 1))
+        self.cache = self.build / "cache"
+        self.cache.mkdir(parents=True, exist_ok=True)
+        self.folders = queue.Queue()
+        for number in range(self.workers):
+            folder = self.build / "run" / f"worker{number}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(spiceinit(self.osdi))
+            self.folders.put(folder)
+        self.runs = 0
+        self.hits = 0
+        self.count_lock = threading.Lock()
+
+    def entry(self, key):
+        return self.cache / key[:2] / f"{key}.json"
+
+    def run(self, deck):
+        key = cache_key(deck, self.osdi)
+        entry = self.entry(key)
+        if entry.is_file():
+            stored = json.loads(entry.read_text())
+            with self.count_lock:
+                self.hits += 1
+            return Outcome(stored["values"], stored["failed"], True)
+
+        folder = self.folders.get()
+        try:
+            for path in list(deck.includes) + [self.osdi]:
+                link = folder / Path(path).name
+                if link.is_symlink() or link.exists():
+                    link.unlink()
+                link.symlink_to(Path(path).resolve())
+            (folder / "deck.sp").write_text(deck.text)
+            result = subprocess.run(
+                [NGSPICE, "-b", "deck.sp"],
+                cwd=folder,
+                capture_output=True,
+                text=True,
+                check=False,
+                env=dict(os.environ, OMP_NUM_THREADS="1"),
+            )
+        finally:
+            self.folders.put(folder)
+        output = result.stdout + "\n" + result.stderr
+        if result.returncode != 0:
+            tail = " | ".join(output.strip().splitlines()[-5:])
+            raise ApcornerError(f"{deck.name}: ngspice exited with {result.returncode}: {tail}")
+        values, failed = parse_output(output, deck)
+        with self.count_lock:
+            self.runs += 1
+
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        temporary = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+        temporary.write_text(json.dumps({"deck": deck.name, "values": values, "failed": failed}))
+        temporary.replace(entry)
+        return Outcome(values, failed, False)
+
+    def run_all(self, decks):
+        """Outcomes in the order of the decks; the first error stops the batch."""
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            return list(pool.map(self.run, decks))

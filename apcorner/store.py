@@ -1,0 +1,55 @@
+"""The results store: one JSON a cell and corner, with the conditions it was made at."""
+
+import json
+import os
+from pathlib import Path
+
+from . import kit, spice
+from .errors import ApcornerError
+
+
+def path(build, corner, cell):
+    return Path(build) / "sim" / corner / f"{cell}.json"
+
+
+def conditions(corner, cell, netlist, model, osdi):
+    return {
+        "corner": corner.name,
+        "process": corner.process,
+        "voltage": corner.voltage,
+        "temperature": corner.temperature,
+        "model": Path(model).name,
+        "model_sha256": spice.digest_file(model),
+        "netlist_sha256": spice.digest_file(netlist),
+        "osdi_sha256": spice.digest_file(osdi),
+        "ngspice": spice.ngspice_version().splitlines()[0] if spice.ngspice_version() else "",
+        "cell": cell,
+    }
+
+
+def write(build, corner, cell, record):
+    target = path(build, corner, cell)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    temporary = target.with_name(f"{target.name}.{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(record, indent=1, sort_keys=True))
+    temporary.replace(target)
+    return target
+
+
+def read(build, corner, cell):
+    target = path(build, corner, cell)
+    if not target.is_file():
+        raise ApcornerError(f"no results for {cell} at {corner}: {target} (run apcorner sim first)")
+    try:
+        return json.loads(target.read_text())
+    except json.JSONDecodeError as error:
+        raise ApcornerError(f"{target}: not readable JSON: {error}") from None
+
+
+def check_fresh(record, expected):
+    """Results made at other conditions than the corner table's are refused."""
+    stored = record.get("conditions", {})
+    stale = [key for key, value in expected.items() if stored.get(key) != value]
+    if stale:
+        detail = ", ".join(f"{key} {stored.get(key)!r} against {expected[key]!r}" for key in stale)
+        raise ApcornerError(f"stale results for {expected['cell']} at {expected['corner']}: {detail}")

@@ -1,0 +1,27 @@
+* apcorner pin capacitance: {{ cell }} {{ pin }}, ramp {{ slew }} ps, corner {{ corner.name }}
+.option klu rshunt=1e12
+.temp {{ corner.temperature }}
+.include {{ model }}
+.include {{ netlist }}
+
+* supplies
+vvdd VDD 0 {{ corner.voltage }}
+vvss VSS 0 0
+
+* the pin under test: a 5 ps pulse sets the state, then the measured rising and falling ramps
+vpin {{ pin }} 0 PWL(0 0 {{ t.pre }}p 0 {{ t.pre + 5 }}p {{ corner.voltage }} {{ t.pre_end }}p {{ corner.voltage }} {{ t.pre_end + 5 }}p 0 {{ t.rise }}p 0 {{ t.rise + ramp }}p {{ corner.voltage }} {{ t.fall }}p {{ corner.voltage }} {{ t.fall + ramp }}p 0 {{ t.stop }}p 0)
+{% for name, level in ties %}
+vtie_{{ name }} {{ name }} 0 {{ level }}
+{% endfor %}
+
+x1 {{ ports | join(' ') }} {{ cell }}
+{% for name in outputs %}
+cload_{{ name }} {{ name }} 0 {{ load }}f
+{% endfor %}
+
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p
+
+* charge from the source over each ramp
+.measure tran charge_rise INTEG i(vpin) FROM={{ t.rise }}p TO={{ t.rise + ramp }}p
+.measure tran charge_fall INTEG i(vpin) FROM={{ t.fall }}p TO={{ t.fall + ramp }}p
+.end

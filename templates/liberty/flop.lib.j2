@@ -1,0 +1,55 @@
+  cell ({{ cell }}) {
+    area : {{ area }};
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    ff ({{ ff.outputs | join(',') }}) {
+      clocked_on : "{{ ff.clocked_on }}";
+      next_state : "{{ ff.next_state }}";
+    }
+{% for pin in pins %}
+    pin ({{ pin.name }}) {
+      direction : {{ pin.direction }};
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+{% if pin.clock %}
+      clock : true;
+{% endif %}
+{% if pin.function %}
+      function : "{{ pin.function }}";
+{% endif %}
+{% if pin.capacitance %}
+      capacitance : {{ pin.capacitance.value }};
+      rise_capacitance : {{ pin.capacitance.rise }};
+      fall_capacitance : {{ pin.capacitance.fall }};
+      max_transition : {{ max_transition }};
+{% endif %}
+{% if pin.max_capacitance %}
+      max_capacitance : {{ pin.max_capacitance }};
+{% endif %}
+{% for arc in pin.arcs %}
+      timing () {
+        related_pin : "{{ arc.related_pin }}";
+        timing_sense : {{ arc.timing_sense }};
+        timing_type : {{ arc.timing_type }};
+{% for table in arc.tables %}
+        {{ table.name }} ({{ arc.template }}) {
+          index_1 ("{{ arc.index_1 | join(', ') }}");
+          index_2 ("{{ arc.index_2 | join(', ') }}");
+          values ( \
+{% for row in table.rows %}
+            "{{ row | join(', ') }}"{{ ", \\" if not loop.last else " \\" }}
+{% endfor %}
+          );
+        }
+{% endfor %}
+      }
+{% endfor %}
+    }
+{% endfor %}
+  }
