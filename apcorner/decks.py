@@ -13,7 +13,8 @@ TSTEP_PS = 0.5
 MAXSTEP_PS = 1.0
 
 # stimulus times (ps); the strobes in each deck catch a window that proves too short
-INIT_PS = 20
+POWER_UP_PS = 10
+INIT_PS = 100
 INIT_HIGH_PS = 150
 GAP_PS = 300
 SETTLE_BASE_PS = 300
@@ -66,7 +67,8 @@ def delay_times(ramp, load):
     settle = settle_ps(load)
     init_end = INIT_PS + 5 + INIT_HIGH_PS
     data_a = init_end + 5 + 70
-    a = data_a + GAP_PS
+    # the output charges from zero after power-up, so edge a also waits for it to settle
+    a = number(max(data_a + GAP_PS, init_end + 5 + settle))
     a_fall = number(a + ramp + settle)
     data_b = number(a_fall + ramp + 50)
     b = number(data_b + GAP_PS)
@@ -109,6 +111,7 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
         vth=thresholds(header, voltage),
         model=Path(model).name,
         netlist=Path(netlist).name,
+        power_up=POWER_UP_PS,
         tstep=TSTEP_PS,
         maxstep=MAXSTEP_PS,
     )
@@ -138,6 +141,7 @@ def capacitance_deck(cell, ports, probe, outputs, corner, header, netlist, model
         t={"pre": pre, "pre_end": pre_end, "rise": rise, "fall": fall, "stop": stop},
         model=Path(model).name,
         netlist=Path(netlist).name,
+        power_up=POWER_UP_PS,
         tstep=TSTEP_PS,
         maxstep=MAXSTEP_PS,
     )

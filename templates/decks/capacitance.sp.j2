@@ -4,8 +4,9 @@
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies
-vvdd VDD 0 {{ corner.voltage }}
+* supplies: the deck powers up from zero with uic, because the flops can find no
+* operating point at some slow cold supplies even with the shunt
+vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
 vvss VSS 0 0
 
 * the pin under test: a 5 ps pulse sets the state, then the measured rising and falling ramps
@@ -19,7 +20,7 @@ x1 {{ ports | join(' ') }} {{ cell }}
 cload_{{ name }} {{ name }} 0 {{ load }}f
 {% endfor %}
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
 
 * charge from the source over each ramp
 .measure tran charge_rise INTEG i(vpin) FROM={{ t.rise }}p TO={{ t.rise + ramp }}p

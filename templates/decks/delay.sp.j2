@@ -4,8 +4,9 @@
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies
-vvdd VDD 0 {{ corner.voltage }}
+* supplies: the deck powers up from zero with uic, because the flops can find no
+* operating point at some slow cold supplies even with the shunt
+vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
 vvss VSS 0 0
 
 * clock: a 5 ps pulse sets the state, then two measured rising edges
@@ -20,7 +21,7 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ output }} 0 {{ load }}f
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
 
 * edge a: output falls
 .measure tran delay_fall TRIG v({{ related }}) VAL={{ vth.in_rise }} TD={{ t.a }}p RISE=1 TARG v({{ output }}) VAL={{ vth.out_fall }} TD={{ t.a }}p FALL=1
