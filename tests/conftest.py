@@ -1,0 +1,63 @@
+"""Shared kit facts, a rewritten netlist in a temporary folder, and fake results records."""
+
+from pathlib import Path
+
+import pytest
+
+from apcorner import corners, header, kit, store
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def lib_header():
+    return header.read(kit.header_path("R"))
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(kit.extract(CELL))
+    return path
+
+
+def distinct_grid(base, rows, columns):
+    """A table whose every value differs from every value of a grid with another base."""
+    return [[base + 10 * i + 0.1 * j for j in range(columns)] for i in range(rows)]
+
+
+def write_fake_record(build, cell, corner_name, slews=None):
+    """A results record with distinct numbers, stored as `apcorner sim` would, with its netlist."""
+    lib_header = header.read(kit.header_path(kit.flavour(cell)))
+    corner = corners.get(corner_name, lib_header.nom_voltage)
+    template = lib_header.templates["delay_template_7x7"]
+    slews = list(slews or template.indices[0])
+    loads = list(template.indices[1])
+
+    netlist = Path(build) / "netlists" / f"{cell}.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* {cell}: stand-in netlist for a fake record\n")
+
+    tables = {
+        name: distinct_grid(base, len(slews), len(loads))
+        for name, base in (("cell_rise", 100), ("cell_fall", 200), ("rise_transition", 300), ("fall_transition", 400))
+    }
+    record = {
+        "cell": cell,
+        "conditions": store.conditions(corner, cell, netlist, kit.model_path(corner.process), kit.osdi_path()),
+        "arcs": [{
+            "related_pin": "CLK",
+            "pin": "QN",
+            "timing_type": "rising_edge",
+            "timing_sense": "non_unate",
+            "template": template.name,
+            "variables": list(template.variables),
+            "index_1": slews,
+            "index_2": loads,
+            "tables": tables,
+        }],
+        "capacitance": {"CLK": {"rise": 0.41, "fall": 0.39}, "D": {"rise": 0.52, "fall": 0.5}},
+    }
+    store.write(build, corner.name, cell, record)
+    return record

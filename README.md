@@ -1,0 +1,22 @@
+# apcorner
+
+apcorner characterises ASAP7 sequential cells at PVT corners that the kit's NLDM libraries lack. It reads the kit's `.sp` netlists, device models and TT Liberty header, drives ngspice 45 through generated decks and writes NLDM Liberty that OpenSTA and Yosys read.
+
+## Set-up
+
+Two commands work on a fresh clone (each makes the virtual environment `.venv` when it is missing):
+
+    make          # characterise the CI sample, write build/asap7_tt.lib and build/asap7_wcs_cold.lib
+    make test     # run the tests
+
+The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_ROOT` with asap7 and `$FLOW_HOME` with the asap7 platform. It also needs `signoff`, the sign-off command on the machine: `signoff run signoff/ci.toml` judges the CI sample, and only a last line of SIGNOFF PASS is signed off.
+
+## Cells
+
+`cells.txt` holds the six first-release cells. The first-release list names ASYNC_DFFHx1_ASAP7_75t_SL, which is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. Only DFFHQNx1_ASAP7_75t_R (and DFFHQNx3_ASAP7_75t_L, of the same kind) is described so far; `signoff/pending` lists what is not built yet.
+
+## Commands
+
+    apcorner sim --corner wcs_cold --cells cells.txt
+    apcorner lib --corner wcs_cold -o build/
+    apcorner merge --corner wcs_cold -o build/asap7_wcs_cold.lib build/wcs_cold/*.lib
