@@ -1,6 +1,6 @@
 # CI budget
 
-Probe counts of `make ci JOBS=6` on 2026-12-22 (8-core machine, run folder build/). The 2-worker time was not measured in this session; CI prints the time of its own run.
+Probe counts of `make ci JOBS=6` on 2026-12-22 (8-core machine, run folder build/). A clean clone with an empty HOME ran `bash .ci/run` on 2026-12-22: `make test` plus `make ci JOBS=2` took 204 s, with 135 probes a corner, and the signoff run with both faults took about 2.5 minutes more.
 
 | corner | cell | table | probes | points or note |
 |---|---|---|---|---|
