@@ -7,9 +7,6 @@ from . import cells, corners, decks, header, kit, spice, store
 from .errors import ApcornerError
 from .measure import capacitance, delay
 
-CAP_LOAD_FF = None
-
-
 def prepare(cell, build):
     """The rewritten netlist of one cell under build/netlists."""
     target = Path(build) / "netlists" / f"{cell}.sp"
@@ -23,9 +20,7 @@ def prepare(cell, build):
 def confirm(names):
     """Every name must be in the kit's netlist of its flavour before anything runs."""
     for name in names:
-        code = kit.flavour(name)
-        if name not in kit.cell_names(kit.netlist_path(code)):
-            kit.extract(name)
+        kit.extract(name)
         cells.kind(name)
 
 

@@ -22,7 +22,7 @@ def conditions(corner, cell, netlist, model, osdi):
         "model_sha256": spice.digest_file(model),
         "netlist_sha256": spice.digest_file(netlist),
         "osdi_sha256": spice.digest_file(osdi),
-        "ngspice": spice.ngspice_version().splitlines()[0] if spice.ngspice_version() else "",
+        "ngspice": spice.ngspice_version().splitlines()[0],
         "cell": cell,
     }
 
