@@ -6,6 +6,7 @@ PYTHON := $(VENV)/bin/python
 APCORNER := $(PYTHON) -m apcorner
 JOBS ?= $(shell nproc)
 BUILD := build
+BUDGET_RUN ?= make ci JOBS=$(JOBS)
 
 CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
 CI_CORNERS := tt wcs_cold
@@ -42,7 +43,7 @@ $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
 ci: all
-	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md
+	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --run "$(BUDGET_RUN)"
 
 release: $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(BUILD)/$(corner)/$(cell).lib))
 

@@ -28,8 +28,14 @@ class DelayArc:
 
 @dataclass(frozen=True)
 class CapacitanceProbe:
+    """One pin switched with the other inputs tied; a pin has one probe for each side state."""
+
     pin: str
     ties: tuple
+
+    @property
+    def state(self):
+        return ",".join(f"{pin}={level:g}" for pin, level in self.ties)
 
 
 @dataclass(frozen=True)
@@ -68,7 +74,9 @@ RISING_FLOP_QN = CellKind(
     ),
     capacitance=(
         CapacitanceProbe("CLK", (("D", 0.0),)),
+        CapacitanceProbe("CLK", (("D", 1.0),)),
         CapacitanceProbe("D", (("CLK", 0.0),)),
+        CapacitanceProbe("D", (("CLK", 1.0),)),
     ),
     pending_arcs=("setup_hold", "min_pulse_width"),
 )

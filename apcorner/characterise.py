@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import cells, corners, decks, header, kit, spice, store
-from .errors import ApcornerError
+from .progress import Progress
 from .measure import capacitance, delay
 
 def prepare(cell, build):
@@ -28,7 +28,7 @@ def corner_for(name, lib_header):
     return corners.get(name, lib_header.nom_voltage)
 
 
-def simulate(cell, corner_name, build, runner, refine=True):
+def simulate(cell, corner_name, build, runner, refine=True, progress=None):
     code = kit.flavour(cell)
     lib_header = header.read(kit.header_path(code))
     corner = corner_for(corner_name, lib_header)
@@ -44,9 +44,14 @@ def simulate(cell, corner_name, build, runner, refine=True):
     slews, loads = template.indices
     arcs = []
     probes = 0
+    progress = progress or Progress()
     for arc in kind.delay_arcs:
-        tables = delay.ArcTables(runner, cell, ports, arc, corner, lib_header, netlist, model, env)
+        progress.start(f"{cell} {corner.name} {arc.related} to {arc.output} delay and slew")
+        arc_started = time.time()
+        runs_before_arc = runner.runs
+        tables = delay.ArcTables(runner, cell, ports, arc, corner, lib_header, netlist, model, env, progress)
         result = tables.measure(slews, loads, refine=refine)
+        progress.finish()
         probes += tables.probes
         arcs.append({
             "related_pin": arc.related,
@@ -56,11 +61,20 @@ def simulate(cell, corner_name, build, runner, refine=True):
             "template": template.name,
             "variables": list(template.variables),
             "probes": tables.probes,
+            "simulated": runner.runs - runs_before_arc,
+            "seconds": round(time.time() - arc_started, 1),
             **result,
         })
 
-    caps, cap_probes = capacitance.measure(runner, cell, ports, kind, corner, lib_header, netlist, model, loads[0], env)
+    progress.start(f"{cell} {corner.name} pin capacitance")
+    cap_started = time.time()
+    runs_before_cap = runner.runs
+    caps, cap_probes = capacitance.measure(runner, cell, ports, kind, corner, lib_header, netlist, model, loads[0], env,
+                                           progress)
+    progress.finish()
     probes += cap_probes
+    cap_run = {"probes": cap_probes, "simulated": runner.runs - runs_before_cap,
+               "seconds": round(time.time() - cap_started, 1)}
 
     record = {
         "cell": cell,
@@ -75,6 +89,8 @@ def simulate(cell, corner_name, build, runner, refine=True):
         },
         "arcs": arcs,
         "capacitance": caps,
+        "capacitance_run": cap_run,
+        "workers": runner.workers,
         "probes": probes,
         "simulated": runner.runs - runs_before,
         "seconds": round(time.time() - started, 1),

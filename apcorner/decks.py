@@ -8,7 +8,7 @@ from .spice import Deck
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
-# time step and largest step of every transient, from the step study in doc/method.rst
+# print step and largest step of every transient; see reports/time-step.md, made by python -m apcorner.stepstudy
 TSTEP_PS = 0.5
 MAXSTEP_PS = 1.0
 
@@ -20,7 +20,8 @@ GAP_PS = 300
 SETTLE_BASE_PS = 300
 SETTLE_PS_PER_FF = 20
 CAP_SLEW_PS = 20.0
-CAP_TAIL_PS = 600
+CAP_TAIL_PS = 1000
+CAP_SETTLE_CHECK_PS = 100
 
 
 def environment(root=TEMPLATES):
@@ -85,7 +86,7 @@ def delay_times(ramp, load):
     }
 
 
-def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None):
+def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None, maxstep=MAXSTEP_PS):
     env = env or environment()
     voltage = corner.voltage
     ramp = ramp_ps(slew, header)
@@ -113,21 +114,33 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
         netlist=Path(netlist).name,
         power_up=POWER_UP_PS,
         tstep=TSTEP_PS,
-        maxstep=MAXSTEP_PS,
+        maxstep=maxstep,
     )
     measures = ["delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b"]
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures)
 
 
-def capacitance_deck(cell, ports, probe, outputs, corner, header, netlist, model, load, env=None):
+def settle_nodes(outputs, nets):
+    """Output ports as seen from the deck, then the cell's internal nets under instance x1."""
+    return list(outputs) + [f"x1.{net}" for net in nets]
+
+
+def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist, model, load, env=None):
+    """Charge over swing from the start of each ramp until the next ramp starts.
+
+    Each window ends CAP_TAIL_PS after its ramp. Every output and internal net is strobed
+    at the window's end and CAP_SETTLE_CHECK_PS before it, so that a window too short for
+    the cell to settle shows as a moving node.
+    """
     env = env or environment()
     ramp = ramp_ps(CAP_SLEW_PS, header)
     pre = INIT_PS
     pre_end = pre + 5 + INIT_HIGH_PS
     rise = pre_end + 5 + GAP_PS
     fall = number(rise + ramp + CAP_TAIL_PS)
-    stop = number(fall + ramp + CAP_TAIL_PS)
+    end = number(fall + ramp + CAP_TAIL_PS)
+    stop = number(end + 5)
     text = env.get_template("decks/capacitance.sp.j2").render(
         cell=cell,
         ports=ports,
@@ -138,12 +151,17 @@ def capacitance_deck(cell, ports, probe, outputs, corner, header, netlist, model
         corner=corner,
         slew=CAP_SLEW_PS,
         ramp=ramp,
-        t={"pre": pre, "pre_end": pre_end, "rise": rise, "fall": fall, "stop": stop},
+        t={"pre": pre, "pre_end": pre_end, "rise": rise, "fall": fall, "end": end, "stop": stop},
+        nodes=settle_nodes(outputs, nets),
+        check=CAP_SETTLE_CHECK_PS,
         model=Path(model).name,
         netlist=Path(netlist).name,
         power_up=POWER_UP_PS,
         tstep=TSTEP_PS,
         maxstep=MAXSTEP_PS,
     )
-    name = f"{cell}/{corner.name}/capacitance/{probe.pin}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=["charge_rise", "charge_fall"])
+    name = f"{cell}/{corner.name}/capacitance/{probe.pin}/{probe.state}"
+    measures = ["charge_rise", "charge_fall", "tail_rise", "tail_fall"] + [
+        f"{edge}_{when}_{number}" for number in range(len(settle_nodes(outputs, nets)))
+        for edge in ("rise", "fall") for when in ("early", "end")]
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures)

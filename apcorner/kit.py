@@ -13,7 +13,9 @@ from pathlib import Path
 from .errors import ApcornerError
 
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
-CELL_NAME = re.compile(r"^[A-Za-z0-9]+_ASAP7_75t_(R|L|SL)$")
+CELL_NAME = re.compile(r"^[A-Za-z0-9_]+_ASAP7_75t_(R|L|SL)$")
+ASYNC_PINS = {"RESETN", "SETN"}
+ASYNC_WORDS = re.compile(r"ASYNC|ASR", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
 
@@ -128,10 +130,7 @@ def extract(cell, root=None):
     path = netlist_path(code, root)
     blocks = read_blocks(path)
     if cell not in blocks:
-        names = [name for name in blocks if not name.startswith("PM_")]
-        near = difflib.get_close_matches(cell, names, n=5, cutoff=0.6)
-        hint = ", ".join(near) if near else "none close"
-        raise ApcornerError(f"{cell} is not in {path.name}; nearest kit names: {hint}")
+        raise ApcornerError(f"{cell} is not in {path.name}; nearest kit names: {nearest(cell, blocks)}")
     parasitic = sorted(name for name in blocks if name.startswith(f"PM_{cell}%"))
     text = []
     for name in parasitic:
@@ -141,18 +140,52 @@ def extract(cell, root=None):
     return "\n".join(text) + "\n"
 
 
+def block_ports(lines):
+    """Port order of one subcircuit block, continuation lines joined."""
+    header = [lines[0]]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        header.append(line[1:])
+    return " ".join(header).split()[2:]
+
+
+def internal_nets(netlist, cell):
+    """Terminal nets of the cell's own transistors that are not ports, as named inside the cell."""
+    blocks = read_blocks(netlist)
+    if cell not in blocks:
+        raise ApcornerError(f"{cell} is not in {Path(netlist).name}")
+    lines = blocks[cell]
+    nets = set()
+    for line in lines:
+        if line[:2].upper() == "NM":
+            nets.update(line.split()[1:4])
+    if not nets:
+        raise ApcornerError(f"{cell} in {Path(netlist).name} has no rewritten transistors")
+    return sorted(nets - set(block_ports(lines)))
+
+
+def nearest(cell, blocks):
+    """Kit names close to a missing one; a name asking for an asynchronous flop gets the kit's own first.
+
+    The kit's asynchronous flops (DFFASRHQNx1) share too few letters with names such as
+    ASYNC_DFFHx1 for a plain string match to offer them.
+    """
+    names = [name for name in blocks if not name.startswith("PM_")]
+    found = []
+    if ASYNC_WORDS.search(cell.split("_ASAP7_")[0]):
+        found = [name for name in names if ASYNC_PINS & set(block_ports(blocks[name]))]
+    found += [name for name in difflib.get_close_matches(cell, names, n=5, cutoff=0.6) if name not in found]
+    return ", ".join(found) if found else "none close"
+
+
 def ports(cell, root=None):
     """Port order of the kit subcircuit."""
     code = flavour(cell)
     blocks = read_blocks(netlist_path(code, root))
     if cell not in blocks:
         raise ApcornerError(f"{cell} is not in the kit netlist")
-    header = [blocks[cell][0]]
-    for line in blocks[cell][1:]:
-        if not line.startswith("+"):
-            break
-        header.append(line[1:])
-    return " ".join(header).split()[2:]
+    return block_ports(blocks[cell])
 
 
 def read_cells_file(path):

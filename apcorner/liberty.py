@@ -4,7 +4,7 @@ import re
 import zlib
 from pathlib import Path
 
-from . import __version__, cells, corners, decks, header, kit, spice, store
+from . import __version__, cells, corners, decks, header, kit, store
 from .errors import ApcornerError
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -119,6 +119,7 @@ def write_cell(cell, corner_name, build, out):
 
 
 CELL_START = re.compile(r"^  cell \(", re.MULTILINE)
+WRITTEN_AT = re.compile(r"^/\* \S+: written by apcorner from its own ngspice runs, corner (\S+) \*/$", re.MULTILINE)
 TEMPLATE_BLOCK = re.compile(r"^  lu_table_template \((\S+)\) \{\n.*?^  \}\n", re.MULTILINE | re.DOTALL)
 
 
@@ -140,7 +141,12 @@ def merge(corner_name, paths, target):
         raise ApcornerError(f"no per-cell libraries to merge for {corner_name}")
     heads, templates, bodies = [], {}, []
     for path in sorted(paths, key=lambda item: Path(item).name):
-        head, blocks, body = split(Path(path).read_text(), path)
+        text = Path(path).read_text()
+        written = WRITTEN_AT.match(text)
+        if not written or written.group(1) != corner_name:
+            found = written.group(1) if written else "no corner line"
+            raise ApcornerError(f"{path}: written at {found}, not at {corner_name}")
+        head, blocks, body = split(text, path)
         heads.append(re.sub(r"library \(\S+\)", "library (X)", re.sub(r"^/\*.*\*/\n", "", head)))
         for name, block in blocks.items():
             if name in templates and templates[name] != block:

@@ -54,6 +54,14 @@ def ngspice_version():
         return _version
 
 
+def ngspice_release():
+    """The release name that ngspice -v prints (ngspice-45), not its banner of asterisks."""
+    match = re.search(r"\bngspice-\S+", ngspice_version())
+    if not match:
+        raise ApcornerError(f"ngspice -v names no release: {ngspice_version()[:200]}")
+    return match.group(0)
+
+
 def spiceinit(osdi):
     return f"set num_threads=1\nosdi {Path(osdi).name}\n"
 
@@ -76,17 +84,17 @@ class Outcome:
     cached: bool
 
 
-def digest_file(path, memo={}):
-    path = Path(path)
-    stat = path.stat()
-    key = (str(path.resolve()), stat.st_size, stat.st_mtime_ns)
-    if key not in memo:
-        sha = hashlib.sha256()
-        with open(path, "rb") as handle:
-            for block in iter(lambda: handle.read(1 << 20), b""):
-                sha.update(block)
-        memo[key] = sha.hexdigest()
-    return memo[key]
+def digest_file(path):
+    """SHA-256 of the file's content, read afresh on every call.
+
+    A digest remembered by size and mtime would survive a rewrite that keeps both,
+    and the cache would then serve results of the old file.
+    """
+    sha = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            sha.update(block)
+    return sha.hexdigest()
 
 
 def cache_key(deck, osdi):
@@ -99,6 +107,13 @@ def cache_key(deck, osdi):
     sha.update(digest_file(osdi).encode())
     sha.update(ngspice_version().encode())
     return sha.hexdigest()
+
+
+def require(values, names, deck_name):
+    """Fail, naming the deck and the measures, when a run's values lack any of names."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ApcornerError(f"{deck_name}: measure missing from the run: {', '.join(missing)}")
 
 
 def parse_output(text, deck):
@@ -190,7 +205,15 @@ class Runner:
         temporary.replace(entry)
         return Outcome(values, failed, False)
 
-    def run_all(self, decks):
+    def run_all(self, decks, progress=None):
         """Outcomes in the order of the decks; the first error stops the batch."""
+        def job(deck):
+            outcome = self.run(deck)
+            if progress is not None:
+                progress.step()
+            return outcome
+
+        if progress is not None:
+            progress.expect(len(decks))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(self.run, decks))
+            return list(pool.map(job, decks))

@@ -4,7 +4,7 @@ import json
 import os
 from pathlib import Path
 
-from . import kit, spice
+from . import spice
 from .errors import ApcornerError
 
 
@@ -22,7 +22,7 @@ def conditions(corner, cell, netlist, model, osdi):
         "model_sha256": spice.digest_file(model),
         "netlist_sha256": spice.digest_file(netlist),
         "osdi_sha256": spice.digest_file(osdi),
-        "ngspice": spice.ngspice_version().splitlines()[0],
+        "ngspice": spice.ngspice_release(),
         "cell": cell,
     }
 
@@ -48,7 +48,9 @@ def read(build, corner, cell):
 
 def check_fresh(record, expected):
     """Results made at other conditions than the corner table's are refused."""
-    stored = record.get("conditions", {})
+    stored = record.get("conditions") or {}
+    if not isinstance(stored, dict):
+        raise ApcornerError(f"results for {expected['cell']} at {expected['corner']}: conditions is not a table")
     stale = [key for key, value in expected.items() if stored.get(key) != value]
     if stale:
         detail = ", ".join(f"{key} {stored.get(key)!r} against {expected[key]!r}" for key in stale)

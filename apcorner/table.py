@@ -17,6 +17,10 @@ def _bracket(index, value):
 
 
 def linear(index, values, x):
+    if len(values) != len(index):
+        raise ApcornerError(f"{len(values)} values against an index of {len(index)} points")
+    if any(not math.isfinite(v) for v in values):
+        raise ApcornerError("value list holds a value that is not a number")
     i = _bracket(index, x)
     x0, x1 = index[i], index[i + 1]
     share = (x - x0) / (x1 - x0)

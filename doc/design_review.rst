@@ -14,8 +14,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R0
      - DFFHQNx1 at SS, 0.63 V, -40 C finds no operating point
      - high
-     - every deck has ``.option klu rshunt=1e12``, and the decks now also power up from zero with ``uic``, because the supply fault's corner (SS, 0.77 V, -40 C) found no operating point even with the shunt
-     - signoff running whole at wcs_cold in CI; ``tests/test_decks.py`` (the no-shunt case is a listed miss since the power-up change)
+     - every deck has ``.option klu rshunt=1e12``. The product's decks also power up from zero with ``uic``, because the supply fault's corner (SS, 0.77 V, -40 C) found no operating point even with the shunt, so they no longer show the finding
+     - ``tests/test_decks.py::test_cold_slow_operating_point_needs_the_shunt`` runs ``tests/cases/operating_point.sp.j2``, a deck that solves a true operating point at wcs_cold (no ``uic``). With ``klu`` alone ngspice exits 1 after gmin and source stepping fail, and with ``klu rshunt=1e12`` it solves QN at a rail. signoff also runs whole at wcs_cold in CI
    * - R1
      - pass test with nothing to measure
      - high
@@ -24,8 +24,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R2
      - failed measures and run errors
      - high
-     - ``apcorner.spice.parse_output`` takes a non-zero exit, a failed transient, a stimulus warning or an unlisted failed measure as an error and caches nothing for it
-     - ``tests/test_spice.py``
+     - ``apcorner.spice.parse_output`` takes a non-zero exit, a failed transient, a stimulus warning or an unlisted failed measure as an error and caches nothing for it. A figure read from a run whose measure is missing raises ``ApcornerError`` naming the deck and the measure
+     - ``tests/test_spice.py``, ``tests/test_delay.py::test_missing_measure``, ``tests/test_capacitance.py``
    * - R3
      - narrow pulses at 320 ps slew
      - high
@@ -34,8 +34,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R4
      - CI budget
      - high
-     - probes are counted by ``python -m apcorner.budget``
-     - ``reports/ci-budget.md``
+     - ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records
+     - ``reports/ci-budget.md`` (a constraint engine is not built yet, so the probe budget of constraints is not measured)
    * - R5
      - supply fault characterises the whole corner again
      - medium
@@ -65,7 +65,7 @@ One row for each finding of the design review of the architecture, and for the c
      - rise and fall swap within tolerance at light loads
      - medium
      - the patch swaps both delay and transition tables
-     - the ``swap_rise_fall`` fault in CI, caught at tt (259.4 ps in ngspice against 235.1 ps in the table, run of 2026-12-22); a catch at wcs_cold was not read from report.json yet
+     - the ``swap_rise_fall`` fault in CI, caught at both corners; the sampled points are in the section below
    * - R11 to R13
      - timed path
      - high
@@ -91,3 +91,180 @@ One row for each finding of the design review of the architecture, and for the c
      - high
      - rule: measure D=0 SI=1 and D=1 SI=0 for each SE edge and keep the worse; not built
      - pending ``own:rule:scan_enable_both_cases``
+
+R10 at the sampled points
+-------------------------
+
+The points below are the ``arcs`` items of ``build/signoff/ci/faults/swap_rise_fall/run/report.json`` from ``signoff run signoff/ci.toml`` on 2026-12-22 (work tree, after ``make ci JOBS=6``). The written value is the table's own value at the point, and the swapped value is what the fault's library gives there. The allowed error is 5% of the ngspice value or 2 ps, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - item
+     - slew (ps), load (fF)
+     - written (ps)
+     - swapped (ps)
+     - ngspice (ps)
+     - fault run
+   * - tt
+     - delay fall
+     - 40, 0.72
+     - 58.42
+     - 59.03
+     - 58.36
+     - pass
+   * - tt
+     - slew fall
+     - 40, 0.72
+     - 19.71
+     - 18.47
+     - 19.90
+     - pass
+   * - tt
+     - delay fall, between points
+     - 120, 1.08
+     - 76.50
+     - 76.50
+     - 77.10
+     - pass
+   * - tt
+     - slew fall, between points
+     - 120, 1.08
+     - 22.94
+     - 22.03
+     - 23.37
+     - pass
+   * - tt
+     - delay rise
+     - 80, 46.08
+     - 259.32
+     - 235.06
+     - 259.42
+     - fail (-9.4%)
+   * - tt
+     - slew rise
+     - 80, 46.08
+     - 413.04
+     - 326.35
+     - 414.66
+     - fail (-21.3%)
+   * - tt
+     - delay rise, between points
+     - 240, 4.32
+     - 108.86
+     - 109.74
+     - 109.81
+     - pass
+   * - tt
+     - slew rise, between points
+     - 240, 4.32
+     - 50.20
+     - 45.90
+     - 50.40
+     - fail (-8.9%)
+   * - wcs_cold
+     - delay fall
+     - 20, 5.76
+     - 111.56
+     - 112.94
+     - 111.55
+     - pass
+   * - wcs_cold
+     - slew fall
+     - 20, 5.76
+     - 73.43
+     - 83.21
+     - 73.76
+     - fail (+12.8%)
+   * - wcs_cold
+     - delay fall, between points
+     - 15, 34.56
+     - 250.06
+     - 276.71
+     - 250.31
+     - fail (+10.5%)
+   * - wcs_cold
+     - slew fall, between points
+     - 15, 34.56
+     - 330.35
+     - 420.17
+     - 330.86
+     - fail (+26.9%)
+   * - wcs_cold
+     - delay rise
+     - 20, 0.72
+     - 75.85
+     - 74.46
+     - 75.86
+     - pass
+   * - wcs_cold
+     - slew rise
+     - 20, 0.72
+     - 24.24
+     - 26.44
+     - 24.33
+     - fail (+8.7%)
+   * - wcs_cold
+     - delay rise, between points
+     - 15, 34.56
+     - 276.71
+     - 250.06
+     - 277.44
+     - fail (-9.8%)
+   * - wcs_cold
+     - slew rise, between points
+     - 15, 34.56
+     - 420.17
+     - 330.35
+     - 423.71
+     - fail (+21.9%)
+
+At wcs_cold the two delay items on grid points are within the tolerance under the swap: rise and fall differ by 1.39 ps there (111.56 against 112.94 ps, and 75.85 against 74.46 ps), under the 2 ps floor. The swap is caught at wcs_cold by both slews on grid points and by all four items between points, and at tt by the rise delay and slew at 80 ps and 46.08 fF and by the rise slew between points.
+
+Pin capacitance
+---------------
+
+The capacitance deck integrates the source current from the start of each ramp until the next ramp starts, 1000 ps after the ramp ends. Every output and internal net of the cell (the terminals of its transistors) is strobed at the end of the window and 100 ps before it, and the charge drawn over those last 100 ps is measured too. A net that moves by more than 1% of the supply over that interval, or a tail charge over 1% of the window's charge, is an error. Each input is measured in every state of the other input, and the largest rise and fall are written.
+
+The written values below come from ``make ci JOBS=6`` on 2026-12-22 in the work tree, and signoff's charge over swing from the ``arcs`` items of ``build/signoff/ci/report.json`` of the signoff run on the same build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pin
+     - written before (fF)
+     - written now (fF)
+     - signoff's charge over swing (fF)
+     - written against signoff
+   * - tt
+     - CLK
+     - 0.400
+     - 0.4699
+     - 0.4688 to 0.4692
+     - 0.15% over the top
+   * - tt
+     - D
+     - 0.514
+     - 0.5526
+     - 0.4689 to 0.5127
+     - 7.8% over the top
+   * - wcs_cold
+     - CLK
+     - 0.341
+     - 0.4358
+     - 0.4332 to 0.4358
+     - at the top
+   * - wcs_cold
+     - D
+     - 0.448
+     - 0.4877
+     - 0.421 to 0.4544
+     - 7.3% over the top
+
+CLK agrees with signoff within 1% at both corners. D reads 7% to 8% above the top of signoff's range, which is over the 5% that was asked for, so it stands in ``signoff/pending`` with these sizes. Our D value comes from the state with CLK low, where the master latch is open and its first stage switches with D. With CLK high the same deck gives 0.438 fF (rise) and 0.4405 fF (fall) at tt, and 0.3836 and 0.3862 fF at wcs_cold, both below signoff's range (a run of ``apcorner.measure.capacitance.measure`` with CLK tied high, 2026-12-22). For comparison at tt only, the kit's TT library (read, not copied) gives D a capacitance of 0.5588 fF and CLK 0.4747 fF, within 1.2% of ours.
+
+The window does not meet the literal rule that every net ends within 1% of its final level. The floating stack net ``x1.N_M4_d`` drifts by leakage for nanoseconds after CLK rises: in an 8 ns tail at wcs_cold it moves a further 40 mV (6% of the supply) after the window ends, while the charge over the longer window differs by under 1%. ``tests/test_capacitance.py::test_window_ends_within_one_percent_of_the_final_level`` is that case, a listed miss, and ``test_charge_of_the_window_against_a_long_tail`` checks the charge.
+
+``tests/test_capacitance.py::test_capacitance_against_a_driver_delay`` compares the measured value with a second simulation at wcs_cold: a 50 kohm driver with a 5 ps ramp into the pin, against the same driver into plain capacitors of the written value, half of it and twice it. The pin's 50% delay only sees the charge drawn before the pin is half way, so the pin must read as 0.6 to 1.0 of the written value (a run of the same deck on 2026-12-22 gave 0.69 for CLK and 0.78 to 0.80 for D). This catches a factor of 2 either way, but not a 20% error or a swap of rise and fall, which differ by under 1% on this flop.

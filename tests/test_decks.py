@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from apcorner import cells, corners, decks, kit, spice
-from apcorner.measure import delay
-from conftest import CELL
+from apcorner.errors import ApcornerError
+from conftest import CASES, CELL
 
 SHUNT = ".option klu rshunt=1e12\n"
 
@@ -69,35 +69,60 @@ def test_delay_deck(lib_header, netlist):
 def test_capacitance_deck(lib_header, netlist):
     kind = cells.kind(CELL)
     probe = kind.capacitance[0]
-    deck = decks.capacitance_deck(CELL, kit.ports(CELL), probe, ["QN"], wcs_cold(lib_header), lib_header, netlist,
-                                  kit.model_path("ss"), 0.72)
+    nets = kit.internal_nets(netlist, CELL)
+    deck = decks.capacitance_deck(CELL, kit.ports(CELL), probe, ["QN"], nets, wcs_cold(lib_header), lib_header,
+                                  netlist, kit.model_path("ss"), 0.72)
     text = deck.text
     check_common(text, deck, netlist)
 
     # the preset pulse, then the 20 ps table slew as a 25 ps ramp each way
-    assert edge_durations(pwl_points(text, "vpin")) == [5.0, 5.0, 25.0, 25.0]
+    points = pwl_points(text, "vpin")
+    assert edge_durations(points) == [5.0, 5.0, 25.0, 25.0]
     assert re.search(r"^vtie_D D 0 0(\.0)?$", text, re.MULTILINE)
-    assert deck.measures == ["charge_rise", "charge_fall"]
+
+    # each window runs from the start of its ramp to the start of the next, then 1000 ps past the last
+    rise, fall = points[5][0], points[7][0]
+    windows = {name: (float(start), float(end)) for name, start, end in re.findall(
+        r"^\.measure tran (charge_\w+) INTEG i\(vpin\) FROM=(\S+)p TO=(\S+)p$", text, re.MULTILINE)}
+    assert windows == {"charge_rise": (rise, fall), "charge_fall": (fall, fall + 1025.0)}
+    assert fall - rise == 1025.0
+
+    # four settling strobes for QN and for every internal net
+    nodes = ["QN"] + [f"x1.{net}" for net in nets]
+    assert len(nets) > 20 and "CLK" not in nets and "VDD" not in nets
+    strobed = re.findall(r"^\.measure tran (rise|fall)_(early|end)_(\d+) FIND v\((\S+)\) AT=", text, re.MULTILINE)
+    assert len(strobed) == 4 * len(nodes)
+    assert {node for *_, node in strobed} == set(nodes)
+    assert set(deck.measures) == {"charge_rise", "charge_fall", "tail_rise", "tail_fall"} | {
+        f"{edge}_{when}_{number}" for edge, when, number, _ in strobed}
 
 
+def operating_point_deck(lib_header, netlist, options):
+    text = decks.environment(CASES).get_template("operating_point.sp.j2").render(
+        cell=CELL, ports=kit.ports(CELL), corner=wcs_cold(lib_header), options=options,
+        model="7nm_SS.pm", netlist=netlist.name)
+    return spice.Deck(f"operating_point/{options}", text, [netlist, kit.model_path("ss")], ["qn"])
+
+
+# finding R0: the signoff configurations rely on the shunt to start at wcs_cold
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the decks now power up from zero with uic, so this deck without the shunt no longer fails; the R0 case needs a deck that solves an operating point")
 def test_cold_slow_operating_point_needs_the_shunt(tmp_path, lib_header, netlist):
     runner = spice.Runner(tmp_path, kit.osdi_path(), 1)
-    deck = render_delay(lib_header, netlist, 5.0, 0.72)
-    outcome = runner.run(deck)
-    values = delay.point_values(outcome, 0.63, lib_header, deck.name)
-    assert values["cell_rise"] > 0 and values["cell_fall"] > 0
+    solved = runner.run(operating_point_deck(lib_header, netlist, "klu rshunt=1e12"))
+    level = solved.values["qn"]
+    assert min(abs(level), abs(level - 0.63)) < 0.01 * 0.63
 
-    # the same deck without the shunt, run straight in a folder of its own
+    # the same deck with KLU alone, run straight so that ngspice's own words can be read
+    deck = operating_point_deck(lib_header, netlist, "klu")
     folder = tmp_path / "no_shunt"
     folder.mkdir()
-    (folder / ".spiceinit").write_text((tmp_path / "run" / "worker0" / ".spiceinit").read_text())
+    (folder / ".spiceinit").write_text(spice.spiceinit(kit.osdi_path()))
     for path in list(deck.includes) + [kit.osdi_path()]:
         (folder / Path(path).name).symlink_to(Path(path).resolve())
-    assert SHUNT in deck.text
-    (folder / "deck.sp").write_text(deck.text.replace(SHUNT, ""))
+    (folder / "deck.sp").write_text(deck.text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=False)
     output = result.stdout + result.stderr
     assert result.returncode != 0
-    assert "operating point could not be simulated" in output
+    assert "source stepping failed" in output
+    with pytest.raises(ApcornerError, match="exited with 1"):
+        runner.run(deck)

@@ -104,5 +104,5 @@ def test_non_positive_transition(lib_header, measure, value):
 def test_missing_measure(lib_header, measure):
     values = dict(GOOD)
     del values[measure]
-    with pytest.raises(Exception):
-        delay.point_values(spice.Outcome(values, [], False), VOLTAGE, lib_header, "missing")
+    with pytest.raises(ApcornerError, match=f"^deck7: measure missing from the run: {measure}$"):
+        delay.point_values(spice.Outcome(values, [], False), VOLTAGE, lib_header, "deck7")

@@ -25,11 +25,15 @@ def test_unknown_cell_lists_nearest_kit_names():
         kit.extract("DFFHQNx9_ASAP7_75t_R")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a kit-form name with an underscore in its base is refused as "
-                   "malformed, so the nearest kit names (DFFASRHQNx1_ASAP7_75t_SL) are never offered")
 def test_async_flop_name_points_to_the_kit_stand_in():
-    with pytest.raises(ApcornerError, match="DFFASRHQNx1_ASAP7_75t_SL"):
+    with pytest.raises(ApcornerError, match="nearest kit names: DFFASRHQNx1_ASAP7_75t_SL, "):
         kit.extract("ASYNC_DFFHx1_ASAP7_75t_SL")
+
+
+def test_plain_flop_name_gets_string_matches_only():
+    with pytest.raises(ApcornerError) as error:
+        kit.extract("DFFHQNx9_ASAP7_75t_R")
+    assert "DFFASRHQNx1" not in str(error.value)
 
 
 def test_name_of_another_kit_fails():

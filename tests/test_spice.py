@@ -121,8 +121,6 @@ def test_failed_run_leaves_no_cache_entry(tmp_path, pwl, extra, error):
     assert cache_entries(tmp_path) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the file digest is remembered by path, size and mtime, so a "
-                   "rewrite of the same size that keeps the mtime reuses the old digest and the old cache key")
 def test_cache_key_follows_content_not_file_times(tmp_path):
     include = write_include(tmp_path, "1k")
     stat = include.stat()

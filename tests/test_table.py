@@ -65,17 +65,16 @@ def test_bilinear_nan_fails():
         table.bilinear(INDEX_1, INDEX_2, values, 1.5, 12.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: linear takes a value list shorter than its index and "
-                   "returns a number instead of failing")
-def test_linear_shape_mismatch_fails():
-    with pytest.raises(ApcornerError):
-        table.linear(INDEX_1, [5.0, 9.0], 1.5)
+@pytest.mark.parametrize("values", [[5.0, 9.0], [5.0, 9.0, 2.0, 1.0]])
+def test_linear_shape_mismatch_fails(values):
+    with pytest.raises(ApcornerError, match="values against an index of 3 points"):
+        table.linear(INDEX_1, values, 1.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: linear passes a NaN value through instead of failing")
-def test_linear_nan_fails():
-    with pytest.raises(ApcornerError):
-        table.linear(INDEX_1, [5.0, math.nan, 2.0], 1.5)
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_linear_nan_fails(bad):
+    with pytest.raises(ApcornerError, match="not a number"):
+        table.linear(INDEX_1, [5.0, bad, 2.0], 1.5)
 
 
 @pytest.mark.parametrize("direct, limit", [(20.0, 1.0), (-20.0, 1.0), (100.0, 2.5), (-100.0, 2.5), (200.0, 5.0)])

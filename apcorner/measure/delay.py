@@ -7,7 +7,7 @@ than 2.5% or 1 ps (whichever is larger), the midpoint joins the index as a whole
 row or column. At most two passes run.
 """
 
-from .. import decks, table
+from .. import decks, spice, table
 from ..errors import ApcornerError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -15,11 +15,13 @@ REFINE_PCT = 2.5
 REFINE_PS = 1.0
 REFINE_PASSES = 2
 SETTLED_SHARE = 0.05
+MEASURES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b")
 
 
 def point_values(outcome, voltage, header, name):
     """The four table figures of one transient in ps, after the state and settling strobes."""
     values = outcome.values
+    spice.require(values, MEASURES, name)
     low = SETTLED_SHARE * voltage
     high = (1 - SETTLED_SHARE) * voltage
     checks = (
@@ -44,7 +46,7 @@ def point_values(outcome, voltage, header, name):
 
 
 class ArcTables:
-    def __init__(self, runner, cell, ports, arc, corner, header, netlist, model, env=None):
+    def __init__(self, runner, cell, ports, arc, corner, header, netlist, model, env=None, progress=None):
         self.runner = runner
         self.cell = cell
         self.ports = ports
@@ -54,6 +56,7 @@ class ArcTables:
         self.netlist = netlist
         self.model = model
         self.env = env or decks.environment()
+        self.progress = progress
         self.points = {}
         self.probes = 0
 
@@ -65,7 +68,7 @@ class ArcTables:
     def simulate(self, pairs):
         wanted = [pair for pair in dict.fromkeys(pairs) if pair not in self.points]
         batch = [self.deck(slew, load) for slew, load in wanted]
-        outcomes = self.runner.run_all(batch)
+        outcomes = self.runner.run_all(batch, self.progress)
         self.probes += len(batch)
         for pair, deck, outcome in zip(wanted, batch, outcomes):
             self.points[pair] = point_values(outcome, self.corner.voltage, self.header, deck.name)
@@ -76,6 +79,9 @@ class ArcTables:
     def measure(self, slews, loads, refine=True):
         slews = [float(s) for s in slews]
         loads = [float(c) for c in loads]
+        if self.progress is not None:
+            midpoints = (len(slews) - 1) * len(loads) + len(slews) * (len(loads) - 1) if refine else 0
+            self.progress.expect(len(slews) * len(loads) + midpoints)
         self.simulate([(s, c) for s in slews for c in loads])
         passes = []
         for number in range(REFINE_PASSES if refine else 0):

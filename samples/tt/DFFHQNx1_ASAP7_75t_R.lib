@@ -60,18 +60,18 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.400329;
-      rise_capacitance : 0.400329;
-      fall_capacitance : 0.38934;
+      capacitance : 0.469884;
+      rise_capacitance : 0.469884;
+      fall_capacitance : 0.468817;
       max_transition : 320;
     }
     pin (D) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.51416;
-      rise_capacitance : 0.51416;
-      fall_capacitance : 0.503633;
+      capacitance : 0.552636;
+      rise_capacitance : 0.550007;
+      fall_capacitance : 0.552636;
       max_transition : 320;
     }
     pin (QN) {

@@ -60,18 +60,18 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.340878;
-      rise_capacitance : 0.340878;
-      fall_capacitance : 0.334227;
+      capacitance : 0.435765;
+      rise_capacitance : 0.435765;
+      fall_capacitance : 0.434821;
       max_transition : 320;
     }
     pin (D) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.447638;
-      rise_capacitance : 0.447638;
-      fall_capacitance : 0.438003;
+      capacitance : 0.487725;
+      rise_capacitance : 0.485978;
+      fall_capacitance : 0.487725;
       max_transition : 320;
     }
     pin (QN) {

@@ -22,7 +22,17 @@ cload_{{ name }} {{ name }} 0 {{ load }}f
 
 .tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
 
-* charge from the source over each ramp
-.measure tran charge_rise INTEG i(vpin) FROM={{ t.rise }}p TO={{ t.rise + ramp }}p
-.measure tran charge_fall INTEG i(vpin) FROM={{ t.fall }}p TO={{ t.fall + ramp }}p
+* charge from the source, from the start of each ramp until the next one starts
+.measure tran charge_rise INTEG i(vpin) FROM={{ t.rise }}p TO={{ t.fall }}p
+.measure tran charge_fall INTEG i(vpin) FROM={{ t.fall }}p TO={{ t.end }}p
+.measure tran tail_rise INTEG i(vpin) FROM={{ t.fall - check }}p TO={{ t.fall }}p
+.measure tran tail_fall INTEG i(vpin) FROM={{ t.end - check }}p TO={{ t.end }}p
+
+* settling strobes: every output and internal net near the end of each window
+{% for node in nodes %}
+.measure tran rise_early_{{ loop.index0 }} FIND v({{ node }}) AT={{ t.fall - check }}p
+.measure tran rise_end_{{ loop.index0 }} FIND v({{ node }}) AT={{ t.fall }}p
+.measure tran fall_early_{{ loop.index0 }} FIND v({{ node }}) AT={{ t.end - check }}p
+.measure tran fall_end_{{ loop.index0 }} FIND v({{ node }}) AT={{ t.end }}p
+{% endfor %}
 .end

@@ -4,8 +4,8 @@
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies
-vvdd VDD 0 {{ corner.voltage }}
+* supplies: power-up from zero with uic, as in every deck of the product
+vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
 vvss VSS 0 0
 
 * one ideal source: a 5 ps pulse sets the state, then one rising and one falling ramp
@@ -27,7 +27,7 @@ r_{{ name }} src n_{{ name }} {{ resistance }}
 c_{{ name }} n_{{ name }} 0 {{ value }}f
 {% endfor %}
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ tstep }}p
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ tstep }}p uic
 
 {% for node in ["pin"] + capacitors | map(attribute=0) | list %}
 {% set probe = pin if node == "pin" else "n_" ~ node %}

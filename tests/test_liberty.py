@@ -1,0 +1,215 @@
+"""The Liberty writer and merge, read back with liberty-parser."""
+
+import numpy
+import pytest
+from liberty.parser import parse_liberty
+
+from apcorner import liberty, store
+from apcorner.errors import ApcornerError
+from conftest import CELL, write_fake_record
+
+SECOND_CELL = "DFFHQNx3_ASAP7_75t_L"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def render(tmp_path, corner_name, cell=CELL, change=None):
+    build = tmp_path / "build"
+    record = write_fake_record(build, cell, corner_name)
+    if change:
+        change(record)
+        store.write(build, corner_name, cell, record)
+    target = liberty.write_cell(cell, corner_name, build, tmp_path / "lib")
+    return record, target
+
+
+def parsed_cell(library):
+    cells = library.get_groups("cell")
+    assert [text(cell.args[0]) for cell in cells] == [CELL]
+    return cells[0]
+
+
+def pin(cell, name):
+    pins = cell.get_groups("pin", name)
+    assert len(pins) == 1
+    return pins[0]
+
+
+def arc_table(cell, name):
+    group = pin(cell, "QN").get_groups("timing")[0].get_groups(name)[0]
+    return group, group.get_array("values")
+
+
+@pytest.fixture
+def tt(tmp_path):
+    record, target = render(tmp_path, "tt")
+    return record, parse_liberty(target.read_text())
+
+
+# Library conditions
+
+@pytest.mark.parametrize("corner_name, voltage, temperature, conditions_name", [
+    ("tt", 0.7, 25.0, "PVT_0P70V_25C_TT"),
+    ("wcs_cold", 0.63, -40.0, "PVT_0P63V_M40C_SS"),
+])
+def test_library_conditions(tmp_path, corner_name, voltage, temperature, conditions_name):
+    _, target = render(tmp_path, corner_name)
+    library = parse_liberty(target.read_text())
+
+    assert library.args == [f"apcorner_{corner_name}_{CELL}"]
+    assert library["nom_voltage"] == pytest.approx(voltage)
+    assert library["nom_temperature"] == pytest.approx(temperature)
+
+    operating = library.get_groups("operating_conditions")
+    assert len(operating) == 1
+    assert [text(arg) for arg in operating[0].args] == [conditions_name]
+    assert operating[0]["voltage"] == pytest.approx(voltage)
+    assert operating[0]["temperature"] == pytest.approx(temperature)
+    assert text(library["default_operating_conditions"]) == conditions_name
+
+    supplies = {text(name): level for name, level in library.get_attributes("voltage_map")}
+    assert supplies == {"VDD": pytest.approx(voltage), "VSS": 0}
+
+
+# Cell groups and pins
+
+def test_power_and_ground_pins(tt):
+    cell = parsed_cell(tt[1])
+    kinds = {text(group.args[0]): text(group["pg_type"]) for group in cell.get_groups("pg_pin")}
+    assert kinds == {"VDD": "primary_power", "VSS": "primary_ground"}
+    for name in ("CLK", "D", "QN"):
+        assert text(pin(cell, name)["related_power_pin"]) == "VDD"
+        assert text(pin(cell, name)["related_ground_pin"]) == "VSS"
+
+
+def test_flop_group_and_output_function(tt):
+    cell = parsed_cell(tt[1])
+    flops = cell.get_groups("ff")
+    assert len(flops) == 1
+    assert [text(arg) for arg in flops[0].args] == ["IQ", "IQN"]
+    assert text(flops[0]["clocked_on"]) == "CLK"
+    assert text(flops[0]["next_state"]) == "D"
+
+    assert text(pin(cell, "QN")["function"]) == "IQN"
+    assert text(pin(cell, "QN")["direction"]) == "output"
+    assert text(pin(cell, "CLK")["clock"]) == "true"
+    assert pin(cell, "D").get("clock") is None
+
+
+def test_clock_to_output_arc(tt):
+    cell = parsed_cell(tt[1])
+    timings = pin(cell, "QN").get_groups("timing")
+    assert len(timings) == 1
+    assert text(timings[0]["timing_type"]) == "rising_edge"
+    assert text(timings[0]["timing_sense"]) == "non_unate"
+    assert text(timings[0]["related_pin"]) == "CLK"
+    assert all(timings[0].get_groups(name) for name in TABLES)
+    assert pin(cell, "CLK").get_groups("timing") == []
+    assert pin(cell, "D").get_groups("timing") == []
+
+
+def test_pin_capacitance_is_the_larger_edge(tmp_path):
+    # D gets the larger fall so that a writer taking the rise value every time is caught
+    def fall_larger(record):
+        record["capacitance"]["D"] = {"rise": 0.48, "fall": 0.53}
+
+    record, target = render(tmp_path, "tt", change=fall_larger)
+    cell = parsed_cell(parse_liberty(target.read_text()))
+    for name in ("CLK", "D"):
+        measured = record["capacitance"][name]
+        assert pin(cell, name)["capacitance"] == pytest.approx(max(measured["rise"], measured["fall"]))
+        assert pin(cell, name)["rise_capacitance"] == pytest.approx(measured["rise"])
+        assert pin(cell, name)["fall_capacitance"] == pytest.approx(measured["fall"])
+    assert pin(cell, "D")["capacitance"] == pytest.approx(0.53)
+    assert pin(cell, "QN").get("capacitance") is None
+
+
+# Delay tables
+
+@pytest.mark.parametrize("name", TABLES)
+def test_table_matches_record(tt, name):
+    record, library = tt
+    arc = record["arcs"][0]
+    group, values = arc_table(parsed_cell(library), name)
+
+    assert [text(arg) for arg in group.args] == ["delay_template_7x7"]
+    assert list(group.get_array("index_1")[0]) == pytest.approx(arc["index_1"])
+    assert list(group.get_array("index_2")[0]) == pytest.approx(arc["index_2"])
+    assert values.shape == (len(arc["index_1"]), len(arc["index_2"]))
+    assert numpy.allclose(values, arc["tables"][name])
+
+
+def test_table_point_keeps_rows_edges_and_orientation(tt):
+    record, library = tt
+    stored = record["arcs"][0]["tables"]
+    cell = parsed_cell(library)
+    _, fall = arc_table(cell, "cell_fall")
+    _, rise = arc_table(cell, "cell_rise")
+
+    # The point must be asymmetric, or a transposed table would still match
+    assert stored["cell_fall"][2][5] != stored["cell_fall"][5][2]
+
+    assert fall[2][5] == pytest.approx(stored["cell_fall"][2][5])
+    assert fall[5][2] == pytest.approx(stored["cell_fall"][5][2])
+    assert fall.T[2][5] != pytest.approx(stored["cell_fall"][2][5])
+    assert rise[2][5] == pytest.approx(stored["cell_rise"][2][5])
+    assert rise[2][5] != pytest.approx(fall[2][5])
+
+
+# Merge
+
+def test_merge_of_one_cell(tmp_path):
+    _, target = render(tmp_path, "tt")
+    merged = liberty.merge("tt", [target], tmp_path / "merged" / "asap7_tt.lib")
+    library = parse_liberty(merged.read_text())
+
+    assert library.args == ["apcorner_asap7_tt"]
+    parsed_cell(library)
+    assert [text(group.args[0]) for group in library.get_groups("lu_table_template")] == ["delay_template_7x7"]
+    assert library["nom_voltage"] == pytest.approx(0.7)
+    assert [text(group.args[0]) for group in library.get_groups("operating_conditions")] == ["PVT_0P70V_25C_TT"]
+
+
+def test_merge_of_two_cells_keeps_each_once(tmp_path):
+    _, first = render(tmp_path, "tt")
+    _, second = render(tmp_path, "tt", cell=SECOND_CELL)
+    merged = liberty.merge("tt", [second, first], tmp_path / "merged" / "asap7_tt.lib")
+    library = parse_liberty(merged.read_text())
+
+    assert [text(cell.args[0]) for cell in library.get_groups("cell")] == [CELL, SECOND_CELL]
+    assert len(library.get_groups("lu_table_template")) == 1
+
+
+def test_merge_of_two_corners_fails(tmp_path):
+    _, typical = render(tmp_path, "tt")
+    _, cold = render(tmp_path, "wcs_cold")
+    target = tmp_path / "merged" / "asap7_tt.lib"
+
+    with pytest.raises(ApcornerError, match="written at wcs_cold, not at tt"):
+        liberty.merge("tt", [typical, cold], target)
+    assert not target.exists()
+
+
+def test_merge_of_different_headers_fails(tmp_path):
+    _, typical = render(tmp_path, "tt")
+    other = typical.with_name("other.lib")
+    text = typical.read_text()
+    assert text.count("slew_derate_from_library : 1;") == 1
+    other.write_text(text.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"))
+    target = tmp_path / "merged" / "asap7_tt.lib"
+
+    with pytest.raises(ApcornerError, match="different headers"):
+        liberty.merge("tt", [typical, other], target)
+    assert not target.exists()
+
+
+def test_merge_refuses_libraries_of_another_corner(tmp_path):
+    _, typical = render(tmp_path, "tt")
+    target = tmp_path / "merged" / "asap7_wcs_cold.lib"
+
+    with pytest.raises(ApcornerError, match="written at tt, not at wcs_cold"):
+        liberty.merge("wcs_cold", [typical], target)
+    assert not target.exists()

@@ -1,0 +1,61 @@
+"""Step study comparison on made-up figures, without ngspice."""
+
+import pytest
+
+from apcorner import cells, corners, decks, kit, stepstudy
+from apcorner.errors import ApcornerError
+from apcorner.measure import delay
+from conftest import CELL
+
+POINTS = (("tt", 5.0, 0.72), ("wcs_cold", 320.0, 46.08))
+TABLES = ("cell_rise", "fall_transition")
+
+
+def study(moves, points=POINTS, tables=TABLES):
+    """Every figure 30 ps at 0.5 ps and at 1 ps, except the moves {(point, table): change} at 1 ps."""
+    figures = {step: {point: {table: 30.0 for table in tables} for point in points} for step in (0.5, 1.0)}
+    for (point, table), change in moves.items():
+        figures[1.0][point][table] += change
+    return figures
+
+
+# worst change
+@pytest.mark.parametrize("points, tables", [(POINTS, TABLES), (POINTS[::-1], TABLES[::-1])])
+def test_worst_change_is_picked_in_either_order(points, tables):
+    moves = {
+        (POINTS[0], "cell_rise"): 0.02,
+        (POINTS[0], "fall_transition"): -0.05,
+        (POINTS[1], "cell_rise"): 0.03,
+        (POINTS[1], "fall_transition"): -0.07,
+    }
+    result = stepstudy.compare(study(moves, points, tables), chosen=1.0)
+    worst = result["chosen"]
+    assert (worst["corner"], worst["slew"], worst["load"]) == POINTS[1]
+    assert worst["table"] == "fall_transition"
+    assert worst["change"] == pytest.approx(0.07)
+    assert [row["step"] for row in result["rows"]] == [1.0]
+
+
+# verdict at the limit
+@pytest.mark.parametrize("change, passed", [(0.1001, False), (0.0999, True)])
+def test_verdict_turns_at_a_tenth_of_a_picosecond(change, passed):
+    result = stepstudy.compare(study({(POINTS[1], "cell_rise"): change}), chosen=1.0)
+    assert result["passed"] is passed
+
+
+# missing figure
+@pytest.mark.parametrize("step", [0.5, 1.0])
+def test_point_run_at_one_step_only_is_an_error(step):
+    figures = study({})
+    del figures[step][POINTS[0]]
+    with pytest.raises(ApcornerError, match="not run at both"):
+        stepstudy.compare(figures, chosen=1.0)
+
+
+# deck
+def test_chosen_step_gives_the_sim_deck(lib_header):
+    corner = corners.get("tt", lib_header.nom_voltage)
+    arc = cells.kind(CELL).delay_arcs[0]
+    tables = delay.ArcTables(None, CELL, kit.ports(CELL), arc, corner, lib_header, "netlist.sp", "7nm_TT.pm")
+    assert stepstudy.step_deck(tables, 40.0, 5.76, decks.MAXSTEP_PS).text == tables.deck(40.0, 5.76).text
+    assert " 0.25p uic" in stepstudy.step_deck(tables, 40.0, 5.76, 0.25).text

@@ -20,3 +20,9 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
     apcorner sim --corner wcs_cold --cells cells.txt
     apcorner lib --corner wcs_cold -o build/
     apcorner merge --corner wcs_cold -o build/asap7_wcs_cold.lib build/wcs_cold/*.lib
+
+`apcorner sim` keeps one status line a cell and arc with the probes done out of the probes planned. On a terminal the line is rewritten after every probe, and in a log it is printed once when the arc ends. The plan grows when refinement adds grid points.
+
+## Reports
+
+`reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the decks' 1 ps largest step (made by `python -m apcorner.stepstudy`). `doc/design_review.rst` lists the test or run that covers each design review finding.
