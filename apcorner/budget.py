@@ -56,8 +56,8 @@ def report(table, build, run, today):
         HEADER.format(build=build),
         "# CI budget",
         "",
-        f"Run: {run}, {today.isoformat()}, with {workers[0]} workers. In all {probes} probes, {simulated} of them "
-        f"simulated and the rest taken from the cache, in {seconds:.1f} s of `apcorner sim` wall time.",
+        f"Run: {run}, {today.isoformat()}, with {workers[0]} workers. In all {probes} probes, of which {simulated} "
+        f"were simulated and {probes - simulated} taken from the cache, in {seconds:.1f} s of `apcorner sim` wall time.",
         "",
         "| corner | cell | table | probes | simulated | grid points or pins | seconds |",
         "|---|---|---|---|---|---|---|",

@@ -23,6 +23,8 @@ CAP_SLEW_PS = 20.0
 CAP_TAIL_PS = 1000
 CAP_SETTLE_CHECK_PS = 100
 
+DELAY_MEASURES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b")
+
 
 def environment(root=TEMPLATES):
     env = jinja2.Environment(
@@ -116,7 +118,7 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
         tstep=TSTEP_PS,
         maxstep=maxstep,
     )
-    measures = ["delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b"]
+    measures = list(DELAY_MEASURES)
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures)
 

@@ -15,13 +15,12 @@ REFINE_PCT = 2.5
 REFINE_PS = 1.0
 REFINE_PASSES = 2
 SETTLED_SHARE = 0.05
-MEASURES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b")
 
 
 def point_values(outcome, voltage, header, name):
     """The four table figures of one transient in ps, after the state and settling strobes."""
     values = outcome.values
-    spice.require(values, MEASURES, name)
+    spice.require(values, decks.DELAY_MEASURES, name)
     low = SETTLED_SHARE * voltage
     high = (1 - SETTLED_SHARE) * voltage
     checks = (
