@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from apcorner import kit
+from apcorner import cli, kit
 from apcorner.errors import ApcornerError
 from conftest import CELL
 
@@ -116,3 +116,14 @@ def test_extract_rewrites_only_the_transistors():
 
 def test_ports_in_kit_order():
     assert kit.ports(CELL) == ["VSS", "VDD", "CLK", "D", "QN"]
+
+
+def test_sim_refuses_the_first_release_name_of_the_async_flop(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("APCORNER_BUILD", str(tmp_path / "build"))
+    cells_file = tmp_path / "cells.txt"
+    cells_file.write_text("ASYNC_DFFHx1_ASAP7_75t_SL\n")
+    assert cli.main(["sim", "--corner", "wcs_cold", "--cells", str(cells_file)]) == 2
+    error = capsys.readouterr().err
+    assert "ASYNC_DFFHx1_ASAP7_75t_SL is not in asap7sc7p5t_28_SL.sp" in error
+    assert "nearest kit names: DFFASRHQNx1_ASAP7_75t_SL" in error
+    assert not (tmp_path / "build" / "sim").exists()
