@@ -95,7 +95,7 @@ One row for each finding of the design review of the architecture, and for the c
 R10 at the sampled points
 -------------------------
 
-The points below are the ``arcs`` items of ``build/signoff/ci/faults/swap_rise_fall/run/report.json`` from ``signoff run signoff/ci.toml`` on 2026-12-22 (work tree, after ``make ci JOBS=6``). The written value is the table's own value at the point, and the swapped value is what the fault's library gives there. The allowed error is 5% of the ngspice value or 2 ps, whichever is larger.
+The points below are the ``arcs`` items of ``build/signoff/ci/faults/swap_rise_fall/run/report.json`` from ``signoff run signoff/ci.toml`` on 2026-12-22 (work tree, after ``make ci JOBS=6``). A run of ``bash .ci/run`` on a clean clone the same day gave the same items and values. The written value is the table's own value at the point, and the swapped value is what the fault's library gives there. The allowed error is 5% of the ngspice value or 2 ps, whichever is larger.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ Pin capacitance
 
 The capacitance deck integrates the source current from the start of each ramp until the next ramp starts, 1000 ps after the ramp ends. Every output and internal net of the cell (the terminals of its transistors) is strobed at the end of the window and 100 ps before it, and the charge drawn over those last 100 ps is measured too. A net that moves by more than 1% of the supply over that interval, or a tail charge over 1% of the window's charge, is an error. Each input is measured in every state of the other input, and the largest rise and fall are written.
 
-The written values below come from ``make ci JOBS=6`` on 2026-12-22 in the work tree, and signoff's charge over swing from the ``arcs`` items of ``build/signoff/ci/report.json`` of the signoff run on the same build.
+The written values below come from ``make ci JOBS=6`` on 2026-12-22 in the work tree, and signoff's charge over swing from the ``arcs`` items of ``build/signoff/ci/report.json`` of the signoff run on the same build. The clean-clone run of ``bash .ci/run`` the same day gave the same values.
 
 .. list-table::
    :header-rows: 1
