@@ -143,6 +143,7 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
     fall = number(rise + ramp + CAP_TAIL_PS)
     end = number(fall + ramp + CAP_TAIL_PS)
     stop = number(end + 5)
+    nodes = settle_nodes(outputs, nets)
     text = env.get_template("decks/capacitance.sp.j2").render(
         cell=cell,
         ports=ports,
@@ -154,7 +155,7 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
         slew=CAP_SLEW_PS,
         ramp=ramp,
         t={"pre": pre, "pre_end": pre_end, "rise": rise, "fall": fall, "end": end, "stop": stop},
-        nodes=settle_nodes(outputs, nets),
+        nodes=nodes,
         check=CAP_SETTLE_CHECK_PS,
         model=Path(model).name,
         netlist=Path(netlist).name,
@@ -164,6 +165,6 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
     )
     name = f"{cell}/{corner.name}/capacitance/{probe.pin}/{probe.state}"
     measures = ["charge_rise", "charge_fall", "tail_rise", "tail_fall"] + [
-        f"{edge}_{when}_{number}" for number in range(len(settle_nodes(outputs, nets)))
+        f"{edge}_{when}_{number}" for number in range(len(nodes))
         for edge in ("rise", "fall") for when in ("early", "end")]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures)
