@@ -38,10 +38,40 @@ def rows(build, corners):
             found.append({"corner": corner, "cell": cell, "table": "pin capacitance", "probes": cap["probes"],
                           "simulated": cap["simulated"], "points": len(need(record, "capacitance", path)),
                           "seconds": cap["seconds"]})
+            found += constraint_rows(corner, cell, need(record, "constraints", path), path)
             found.append({"corner": corner, "cell": cell, "table": "total", "probes": need(record, "probes", path),
                           "simulated": need(record, "simulated", path), "points": "",
                           "seconds": need(record, "seconds", path), "workers": need(record, "workers", path)})
     return found
+
+
+def constraint_rows(corner, cell, constraints, path):
+    """One row a constraint table, with its probes a point; the tables run together, so only their sum is timed."""
+    if constraints is None:
+        return []
+    tables = need(constraints, "tables", path)
+    if not tables:
+        raise ApcornerError(f"{path}: the constraint results hold no table")
+    found = [{"corner": corner, "cell": cell, "table": "relaxed clock-to-output probes",
+              "probes": need(constraints, "relaxed_probes", path),
+              "simulated": need(constraints, "relaxed_simulated", path), "points": len(need(constraints, "relaxed", path)),
+              "seconds": None, "kind": "constraint"}]
+    for item in tables:
+        found.append({"corner": corner, "cell": cell,
+                      "table": f"{item['pin']} {item['timing_type']} {item['table']}",
+                      "probes": need(item, "probes", path), "simulated": need(item, "simulated", path),
+                      "points": need(item, "points", path), "seconds": None, "kind": "constraint"})
+    found.append({"corner": corner, "cell": cell, "table": "constraint tables together",
+                  "probes": need(constraints, "probes", path),
+                  "simulated": sum(row["simulated"] for row in found),
+                  "points": sum(item["points"] for item in tables), "seconds": need(constraints, "seconds", path)})
+    return found
+
+
+def per_point(row):
+    if row.get("kind") != "constraint" or row["table"].startswith("relaxed") or not row["points"]:
+        return ""
+    return f"{row['probes'] / row['points']:.2f}"
 
 
 def report(table, build, run, today):
@@ -59,12 +89,19 @@ def report(table, build, run, today):
         f"Run: {run}, {today.isoformat()}, with {workers[0]} workers. In all {probes} probes, of which {simulated} "
         f"were simulated and {probes - simulated} taken from the cache, in {seconds:.1f} s of `apcorner sim` wall time.",
         "",
-        "| corner | cell | table | probes | simulated | grid points or pins | seconds |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | cell | table | probes | simulated | grid points or pins | probes a point | seconds |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in table:
+        seconds = "" if row["seconds"] is None else f"{row['seconds']:.1f}"
         lines.append(f"| {row['corner']} | {row['cell']} | {row['table']} | {row['probes']} | {row['simulated']} | "
-                     f"{row['points']} | {row['seconds']:.1f} |")
+                     f"{row['points']} | {per_point(row)} | {seconds} |")
+    constraint = [row for row in table if row.get("kind") == "constraint" and not row["table"].startswith("relaxed")]
+    if constraint:
+        probes_total = sum(row["probes"] for row in constraint)
+        points = sum(row["points"] for row in constraint)
+        lines += ["", f"The constraint tables took {probes_total} probes for {points} points, "
+                      f"{probes_total / points:.2f} probes a point on average, refinement midpoints included."]
     return "\n".join(lines) + "\n"
 
 

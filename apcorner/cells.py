@@ -27,6 +27,24 @@ class DelayArc:
 
 
 @dataclass(frozen=True)
+class ConstraintArc:
+    """A constraint of pin against the related pin's rising edge, judged by the pass test of its class.
+
+    The classes are flop_setup, flop_hold and flop_pulse. output and data name the
+    output that the test watches and the data pin that sets the captured value.
+    """
+
+    pin: str
+    related: str
+    timing_type: str
+    test: str
+    output: str
+    data: str
+    inverted: bool
+    ties: tuple = ()
+
+
+@dataclass(frozen=True)
 class CapacitanceProbe:
     """One pin switched with the other inputs tied; a pin has one probe for each side state."""
 
@@ -45,6 +63,7 @@ class CellKind:
     ff: dict
     delay_arcs: tuple
     capacitance: tuple
+    constraints: tuple = ()
     pending_arcs: tuple = field(default_factory=tuple)
 
     def pin(self, name):
@@ -78,7 +97,11 @@ RISING_FLOP_QN = CellKind(
         CapacitanceProbe("D", (("CLK", 0.0),)),
         CapacitanceProbe("D", (("CLK", 1.0),)),
     ),
-    pending_arcs=("setup_hold", "min_pulse_width"),
+    constraints=(
+        ConstraintArc("D", "CLK", "setup_rising", "flop_setup", "QN", "D", True),
+        ConstraintArc("D", "CLK", "hold_rising", "flop_hold", "QN", "D", True),
+        ConstraintArc("CLK", "CLK", "min_pulse_width", "flop_pulse", "QN", "D", True),
+    ),
 )
 
 KINDS = {

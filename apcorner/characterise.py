@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import cells, corners, decks, header, kit, spice, store
 from .progress import Progress
-from .measure import capacitance, delay
+from .measure import capacitance, constraint, delay
 
 def prepare(cell, build):
     """The rewritten netlist of one cell under build/netlists."""
@@ -22,6 +22,11 @@ def confirm(names):
     for name in names:
         kit.extract(name)
         cells.kind(name)
+
+
+def constraint_load(loads):
+    """Constraint and pulse-width probes load the output with the delay grid's smallest load."""
+    return float(loads[0])
 
 
 def corner_for(name, lib_header):
@@ -76,6 +81,16 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
     cap_run = {"probes": cap_probes, "simulated": runner.runs - runs_before_cap,
                "seconds": round(time.time() - cap_started, 1)}
 
+    constraints = None
+    if kind.constraints:
+        progress.start(f"{cell} {corner.name} setup, hold and pulse width")
+        started_constraints = time.time()
+        constraints = constraint.measure(runner, cell, ports, kind, corner, lib_header, netlist, model,
+                                         constraint_load(loads), env, progress, refine_tables=refine)
+        progress.finish()
+        constraints["seconds"] = round(time.time() - started_constraints, 1)
+        probes += constraints["probes"]
+
     record = {
         "cell": cell,
         "conditions": store.conditions(corner, cell, netlist, model, runner.osdi),
@@ -90,6 +105,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
         "arcs": arcs,
         "capacitance": caps,
         "capacitance_run": cap_run,
+        "constraints": constraints,
         "workers": runner.workers,
         "probes": probes,
         "simulated": runner.runs - runs_before,
@@ -107,5 +123,16 @@ def run(corner_name, cells_file, build, workers=None):
         target, record = simulate(cell, corner_name, build, runner)
         print(f"{cell} {corner_name}: {record['probes']} probes, {record['simulated']} simulated, "
               f"{record['seconds']} s -> {target}")
+        if record["constraints"] is not None:
+            report_windows(cell, corner_name, record["constraints"]["windows"])
         written.append(target)
     return written
+
+
+def report_windows(cell, corner_name, windows):
+    """The setup and hold window check in the run's output; a pair that is not positive keeps the cell out."""
+    failed = windows["failed"]
+    print(f"{cell} {corner_name}: setup plus hold at {windows['checked']} points, {len(failed)} not positive")
+    for item in failed:
+        print(f"  {item['pin']} {item['edge']} at {item['constrained_slew']:g}/{item['related_slew']:g} ps: "
+              f"setup {item['setup']:.4g} + hold {item['hold']:.4g} = {item['sum']:.4g} ps")

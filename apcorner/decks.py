@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from .errors import ApcornerError
 from .spice import Deck
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -168,3 +169,239 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
         f"{edge}_{when}_{number}" for number in range(len(nodes))
         for edge in ("rise", "fall") for when in ("early", "end")]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures)
+
+
+# constraint and pulse probes (ps); a relaxed edge 150 ps away moves the relaxed delay
+# by under 0.02 ps against one 300 ps away at tt and wcs_cold
+PROBE_INIT_PS = 30
+PROBE_INIT_HIGH_PS = 60
+QUIET_PS = 30
+RELAXED_PS = 150
+WINDOW_PS = 50
+RELAXED_WINDOW_PS = 800
+PULSE_DATA_SLEW_PS = 5.0
+PUSHOUT = 0.10
+WIDTH_FLOOR_PS = 1.0
+
+
+def pwl(points):
+    """A PWL argument list from (ps, volt) pairs, refused unless the times rise strictly after rounding."""
+    rounded = [(number(time), number(value)) for time, value in points]
+    for (first, _), (second, _) in zip(rounded, rounded[1:]):
+        if not second > first:
+            raise ApcornerError(f"PWL times do not rise strictly: {first} ps then {second} ps")
+    if rounded[0][0] != 0:
+        raise ApcornerError("a PWL source must start at time 0")
+    return " ".join(f"{time:.9g}p {value:.9g}" if time else f"0 {value:.9g}" for time, value in rounded)
+
+
+def pulse_points(start, ramp, width, voltage, high=True):
+    """One clock pulse whose width at half swing is width, with edges of rail-to-rail time ramp.
+
+    A pulse narrower than the ramp allows is a triangle at the same edge rate, with its
+    peak short of the rail, so the half-swing width is still the one asked for.
+    """
+    if width < WIDTH_FLOOR_PS:
+        raise ApcornerError(f"pulse width {width:g} ps is under the {WIDTH_FLOOR_PS:g} ps floor")
+    base, top = (0.0, voltage) if high else (voltage, 0.0)
+    if width > ramp:
+        return [(start, base), (start + ramp, top), (start + width, top), (start + width + ramp, base)]
+    peak = base + (top - base) * (ramp + width) / (2 * ramp)
+    return [(start, base), (start + (ramp + width) / 2, peak), (start + ramp + width, base)]
+
+
+def ramp_points(start, ramp, low_to_high, voltage):
+    first, second = (0.0, voltage) if low_to_high else (voltage, 0.0)
+    return [(start, first), (start + ramp, second)]
+
+
+def init_pulse(voltage):
+    """The clock pulse with 5 ps edges that writes the initial state, and the time it has ended."""
+    end = PROBE_INIT_PS + 5 + PROBE_INIT_HIGH_PS + 5
+    points = [(0, 0.0), (PROBE_INIT_PS, 0.0), (PROBE_INIT_PS + 5, voltage),
+              (PROBE_INIT_PS + 5 + PROBE_INIT_HIGH_PS, voltage), (end, 0.0)]
+    return points, end
+
+
+def relaxed_separation(slew_ramp, related_ramp):
+    """A separation that leaves RELAXED_PS between the ends of the two ramps."""
+    return number(RELAXED_PS + slew_ramp / 2 + related_ramp / 2)
+
+
+def strobe_ps(edge_at, relaxed_ps):
+    """Where an edge at most PUSHOUT later than relaxed has passed its threshold."""
+    return number(edge_at + (1 + PUSHOUT) * relaxed_ps)
+
+
+def levels(arc, edge):
+    """Data before the constrained edge, the data value the clock must capture, and the output's start and end."""
+    new = 1 if edge == "rise" else 0
+    old = 1 - new
+    if arc.test == "flop_setup":
+        first, captured = old, new
+    elif arc.test == "flop_hold":
+        first, captured = new, old
+    else:
+        raise ApcornerError(f"{arc.test} is not a constraint test of a data pin")
+    out = captured ^ 1 if arc.inverted else captured
+    return {"data_first": first, "captured": captured, "out_start": 1 - out, "out_end": out}
+
+
+def output_edge(level):
+    return "rise" if level == 1 else "fall"
+
+
+def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model,
+                    load, env=None):
+    """One setup or hold probe, or with relaxed None the probe that gives the relaxed clock-to-output figures.
+
+    Setup: the data moves to the new value separation ps before the clock's half swing
+    and stays there. Hold: the data is set up long before the clock and moves away
+    separation ps after it. relaxed holds the relaxed delay and reach (clock to 10% of
+    the final rail) of the output edge that the probe expects.
+    """
+    env = env or environment()
+    voltage = corner.voltage
+    vth = thresholds(header, voltage)
+    data_ramp = ramp_ps(slew, header, edge)
+    clock_ramp = ramp_ps(related_slew, header)
+    level = levels(arc, edge)
+    clock_points, init_end = init_pulse(voltage)
+    start = init_end + QUIET_PS
+
+    data = [(0, level["data_first"] * voltage)]
+    if arc.test == "flop_setup":
+        clock_mid = max(start + data_ramp / 2 + separation, start + clock_ramp / 2)
+        moved = clock_mid - separation - data_ramp / 2
+        data += ramp_points(moved, data_ramp, edge == "rise", voltage)
+        first_event = moved
+    else:
+        # the old value comes with a sharp edge that ends RELAXED_PS before both the clock
+        # and the constrained edge start; at 320 ps slew the latter begins well before the clock
+        sharp = ramp_ps(PULSE_DATA_SLEW_PS, header)
+        clock_mid = start + sharp + RELAXED_PS - min(-clock_ramp / 2, separation - data_ramp / 2)
+        moved = clock_mid + separation - data_ramp / 2
+        first_event = min(clock_mid - clock_ramp / 2, moved) - RELAXED_PS - sharp
+        data += ramp_points(first_event, sharp, edge != "rise", voltage)
+        data += ramp_points(moved, data_ramp, edge == "rise", voltage)
+    last_data_end = moved + data_ramp
+    clock_start = clock_mid - clock_ramp / 2
+    clock_points += ramp_points(clock_start, clock_ramp, True, voltage)
+    first_event = min(first_event, clock_start)
+
+    out_edge = output_edge(level["out_end"])
+    facts = {"test": arc.test, "out_start": level["out_start"], "out_end": level["out_end"], "voltage": voltage,
+             "threshold": {"rise": vth["out_rise"], "fall": vth["out_fall"]}, "relaxed": relaxed is None,
+             "clock_mid": number(clock_mid), "separation": number(separation)}
+    t = {"initial": number(first_event - 1), "before": number(clock_start - 1)}
+    if relaxed is None:
+        stop = number(clock_mid + clock_ramp / 2 + RELAXED_WINDOW_PS)
+        may_fail = []
+    else:
+        t["strobe"] = strobe_ps(clock_mid, relaxed["delay"])
+        t["window"] = strobe_ps(clock_mid, relaxed["reach"])
+        latest = max(clock_mid, last_data_end)
+        stop = number(max(strobe_ps(latest, relaxed["reach"]), clock_mid + clock_ramp / 2, last_data_end) + WINDOW_PS)
+        may_fail = ["delay", "reach"]
+    clock_points.append((stop, voltage))
+    data.append((stop, data[-1][1]))
+    t["stop"] = stop
+    t["clock_start"] = number(clock_start)
+
+    reach_level = vth["upper_rise"] if out_edge == "rise" else vth["lower_fall"]
+    text = env.get_template("decks/constraint.sp.j2").render(
+        cell=cell, ports=ports, arc=arc, edge=edge, corner=corner, slew=number(slew),
+        related_slew=number(related_slew), separation=number(separation), relaxed=relaxed,
+        clock=pwl(clock_points), data=pwl(data),
+        ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
+        load=number(load), t=t, vth=vth, out_edge=out_edge, reach_level=reach_level,
+        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
+        maxstep=MAXSTEP_PS,
+    )
+    kind = "relaxed" if relaxed is None else f"{number(separation):g}"
+    name = f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/{kind}"
+    if relaxed is None:
+        measures = ["initial", "before", "final", "delay", "reach"]
+    else:
+        measures = ["initial", "before", "strobe", "final", "window_min", "window_max", "delay", "reach"]
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+
+
+def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None):
+    """One pulse-width probe of a rising-edge flop's clock.
+
+    edge rise is a high pulse, whose leading edge captures the data; edge fall is a low
+    pulse, whose trailing edge does. case is the data value that the active edge of the
+    pulse must capture. relaxed maps each output edge to its relaxed delay and reach.
+    """
+    env = env or environment()
+    voltage = corner.voltage
+    vth = thresholds(header, voltage)
+    clock_ramp = ramp_ps(slew, header)
+    data_ramp = ramp_ps(PULSE_DATA_SLEW_PS, header)
+    old, new = 1 - case, case
+    out_new = new ^ 1 if arc.inverted else new
+    out_old = 1 - out_new
+    clock, init_end = init_pulse(voltage)
+    start = init_end + QUIET_PS
+    data = [(0, old * voltage)]
+    t = {"initial": number(start - 1)}
+    facts = {"test": arc.test, "pulse": edge, "out_start": out_old, "out_end": out_new, "voltage": voltage,
+             "threshold": {"rise": vth["out_rise"], "fall": vth["out_fall"]}, "width": number(width)}
+
+    if edge == "rise":
+        data += ramp_points(start, data_ramp, new == 1, voltage)
+        lead_start = start + data_ramp + RELAXED_PS
+        lead_mid = lead_start + clock_ramp / 2
+        shape = pulse_points(lead_start, clock_ramp, width, voltage, high=True)
+        clock += shape
+        back = shape[-1][0] + RELAXED_PS
+        data += ramp_points(back, data_ramp, old == 1, voltage)
+        next_start = back + data_ramp + RELAXED_PS
+        next_mid = next_start + clock_ramp / 2
+        clock += ramp_points(next_start, clock_ramp, True, voltage)
+        new_edge, old_edge = output_edge(out_new), output_edge(out_old)
+        t.update({"lead": strobe_ps(lead_mid, relaxed[new_edge]["delay"]),
+                  "held_from": strobe_ps(lead_mid, relaxed[new_edge]["reach"]), "held_to": number(next_start - 1),
+                  "next": strobe_ps(next_mid, relaxed[old_edge]["delay"]),
+                  "final_from": strobe_ps(next_mid, relaxed[old_edge]["reach"]),
+                  "lead_start": number(lead_start), "next_start": number(next_start)})
+        if t["held_from"] >= t["held_to"]:
+            raise ApcornerError("the pulse probe's hold window is empty")
+        stop = number(max(t["final_from"], next_start + clock_ramp) + WINDOW_PS)
+        facts.update({"out_final": out_old})
+        measures = ["initial", "lead", "held_min", "held_max", "next", "final_min", "final_max",
+                    "lead_delay", "next_delay"]
+        may_fail = ["lead_delay", "next_delay"]
+    else:
+        rise_start = start
+        clock += ramp_points(rise_start, clock_ramp, True, voltage)
+        change = rise_start + clock_ramp + RELAXED_PS
+        data += ramp_points(change, data_ramp, new == 1, voltage)
+        fall_start = change + data_ramp + RELAXED_PS
+        shape = pulse_points(fall_start, clock_ramp, width, voltage, high=False)
+        clock += shape
+        next_mid = fall_start + clock_ramp / 2 + width
+        new_edge = output_edge(out_new)
+        t.update({"before": number(fall_start - 1), "next": strobe_ps(next_mid, relaxed[new_edge]["delay"]),
+                  "final_from": strobe_ps(next_mid, relaxed[new_edge]["reach"]), "lead_start": number(fall_start),
+                  "next_start": number(next_mid - clock_ramp / 2)})
+        stop = number(max(t["final_from"], shape[-1][0]) + WINDOW_PS)
+        facts.update({"out_final": out_new})
+        measures = ["initial", "before", "next", "final_min", "final_max", "next_delay"]
+        may_fail = ["next_delay"]
+    clock.append((stop, voltage))
+    data.append((stop, data[-1][1]))
+    t["stop"] = stop
+
+    final_edge = output_edge(facts["out_final"])
+    text = env.get_template("decks/pulse.sp.j2").render(
+        cell=cell, ports=ports, arc=arc, edge=edge, case=case, corner=corner, slew=number(slew),
+        width=number(width), clock=pwl(clock), data=pwl(data),
+        ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
+        load=number(load), t=t, vth=vth, new_edge=output_edge(out_new), final_edge=final_edge,
+        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
+        maxstep=MAXSTEP_PS,
+    )
+    name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/{arc.data}={case}/s{slew:g}/w{number(width):g}"
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)

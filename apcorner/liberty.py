@@ -8,7 +8,11 @@ from . import __version__, cells, corners, decks, header, kit, store
 from .errors import ApcornerError
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
 KIT_DELAY_TEMPLATE = "delay_template_7x7"
+KIT_CONSTRAINT_TEMPLATE = "constraint_template_7x7"
+KIT_PULSE_TEMPLATE = "mpw_constraint_template_7x7"
+TIMING_ORDER = ("setup_rising", "hold_rising", "min_pulse_width")
 
 
 def fmt(value):
@@ -28,11 +32,76 @@ def lef_area(cell, lef):
 
 
 def template_name(base, index_1, index_2, kit_template):
-    if tuple(index_1) == tuple(kit_template.indices[0]) and tuple(index_2) == tuple(kit_template.indices[1]):
+    """The kit's template name where the grid is the kit's, else a name made from the grid itself."""
+    indices = (tuple(index_1),) if index_2 is None else (tuple(index_1), tuple(index_2))
+    if tuple(tuple(index) for index in kit_template.indices) == indices:
         return kit_template.name
+    if index_2 is None:
+        signature = zlib.crc32(",".join(fmt(v) for v in index_1).encode())
+        return f"{base}_{len(index_1)}_{signature:08x}"
     signature = zlib.crc32((",".join(fmt(v) for v in list(index_1) + ["|"] + list(index_2) if v != "|")
                             + f"/{len(index_1)}").encode())
     return f"{base}_{len(index_1)}x{len(index_2)}_{signature:08x}"
+
+
+def template_entry(name, variables, index_1, index_2):
+    return {"name": name, "variables": list(variables), "index_1": [fmt(v) for v in index_1],
+            "index_2": [fmt(v) for v in index_2] if index_2 is not None else None}
+
+
+def rows_of(values, one_axis):
+    return [[fmt(v) for v in values]] if one_axis else [[fmt(v) for v in row] for row in values]
+
+
+def window_failures(record):
+    """Refuse a cell whose setup and hold pairs do not all sum to a positive window."""
+    constraints = record.get("constraints") or {}
+    found = (constraints.get("windows") or {}).get("failed")
+    if found:
+        pairs = "; ".join(f"{item['pin']} {item['edge']} at {fmt(item['constrained_slew'])}/{fmt(item['related_slew'])} ps: "
+                          f"setup {fmt(item['setup'])} + hold {fmt(item['hold'])} = {fmt(item['sum'])} ps" for item in found)
+        raise ApcornerError(f"{record['cell']}: left out of the library, setup plus hold is not positive: {pairs}")
+
+
+def constraint_groups(record, kind, lib_header, templates):
+    """Timing groups of the constraint tables by constrained pin, in a fixed order."""
+    if not kind.constraints:
+        return {}
+    constraints = record.get("constraints")
+    if not constraints or not constraints.get("tables"):
+        raise ApcornerError(f"{record['cell']}: the results hold no constraint tables; run apcorner sim again")
+    if "windows" not in constraints:
+        raise ApcornerError(f"{record['cell']}: the results hold no setup and hold window check")
+    window_failures(record)
+    wanted = {(arc.pin, arc.related, arc.timing_type) for arc in kind.constraints}
+    groups = {}
+    for item in constraints["tables"]:
+        key = (item["pin"], item["related_pin"], item["timing_type"])
+        if key not in wanted:
+            raise ApcornerError(f"{record['cell']}: a stored {item['timing_type']} table of {item['pin']} is not an arc "
+                                f"of its cell description")
+        one_axis = item.get("index_2") is None
+        kit_name = KIT_PULSE_TEMPLATE if one_axis else KIT_CONSTRAINT_TEMPLATE
+        base = "mpw_constraint_template" if one_axis else "constraint_template"
+        name = template_name(base, item["index_1"], item.get("index_2"), lib_header.templates[kit_name])
+        templates[name] = template_entry(name, item["variables"], item["index_1"], item.get("index_2"))
+        groups.setdefault(key, {})[item["table"]] = {
+            "name": item["table"], "template": name, "index_1": [fmt(v) for v in item["index_1"]],
+            "index_2": [fmt(v) for v in item["index_2"]] if not one_axis else None,
+            "rows": rows_of(item["values"], one_axis)}
+    missing = sorted(wanted - set(groups))
+    if missing:
+        raise ApcornerError(f"{record['cell']}: no stored tables for {', '.join(' '.join(key) for key in missing)}")
+    by_pin = {}
+    for key in sorted(groups, key=lambda key: (key[0], TIMING_ORDER.index(key[2]) if key[2] in TIMING_ORDER else 99)):
+        tables = groups[key]
+        absent = [name for name in CONSTRAINT_ORDER if name not in tables]
+        if absent:
+            raise ApcornerError(f"{record['cell']}: {key[2]} of {key[0]} lacks {', '.join(absent)}")
+        by_pin.setdefault(key[0], []).append({
+            "related_pin": key[1], "timing_type": key[2], "timing_sense": None,
+            "tables": [tables[name] for name in CONSTRAINT_ORDER]})
+    return by_pin
 
 
 def cell_context(record, kind, area, lib_header):
@@ -42,22 +111,18 @@ def cell_context(record, kind, area, lib_header):
     arcs_by_pin = {}
     for arc in record["arcs"]:
         name = template_name("delay_template", arc["index_1"], arc["index_2"], kit_template)
-        templates[name] = {
-            "name": name,
-            "variables": arc["variables"],
-            "index_1": [fmt(v) for v in arc["index_1"]],
-            "index_2": [fmt(v) for v in arc["index_2"]],
-        }
+        templates[name] = template_entry(name, arc["variables"], arc["index_1"], arc["index_2"])
+        index_1 = [fmt(v) for v in arc["index_1"]]
+        index_2 = [fmt(v) for v in arc["index_2"]]
         arcs_by_pin.setdefault(arc["pin"], []).append({
             "related_pin": arc["related_pin"],
             "timing_sense": arc["timing_sense"],
             "timing_type": arc["timing_type"],
-            "template": name,
-            "index_1": [fmt(v) for v in arc["index_1"]],
-            "index_2": [fmt(v) for v in arc["index_2"]],
-            "tables": [{"name": table, "rows": [[fmt(v) for v in row] for row in arc["tables"][table]]}
-                       for table in TABLE_ORDER],
+            "tables": [{"name": table, "template": name, "index_1": index_1, "index_2": index_2,
+                        "rows": [[fmt(v) for v in row] for row in arc["tables"][table]]} for table in TABLE_ORDER],
         })
+    for pin_name, groups in constraint_groups(record, kind, lib_header, templates).items():
+        arcs_by_pin.setdefault(pin_name, []).extend(groups)
     pins = []
     for pin in kind.pins:
         entry = {"name": pin.name, "direction": pin.direction, "clock": pin.clock, "function": pin.function,

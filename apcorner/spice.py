@@ -75,6 +75,7 @@ class Deck:
     includes: list
     measures: list
     may_fail: list = field(default_factory=list)
+    facts: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -134,6 +135,16 @@ def parse_output(text, deck):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     failed = sorted(set(failed))
+    check_measures(values, failed, deck)
+    return {name: values[name.lower()] for name in deck.measures if name.lower() in values}, failed
+
+
+def check_measures(values, failed, deck):
+    """A failed measure must be on the deck's allowed list, and every other measure it names must be there.
+
+    A cache hit goes through the same rules, because the key holds the deck's text but
+    not its lists.
+    """
     allowed = {name.lower() for name in deck.may_fail}
     unlisted = [name for name in failed if name not in allowed]
     if unlisted:
@@ -141,7 +152,6 @@ def parse_output(text, deck):
     missing = [name for name in deck.measures if name.lower() not in values and name.lower() not in failed]
     if missing:
         raise ApcornerError(f"{deck.name}: measures missing from the output: {', '.join(missing)}")
-    return {name: values[name.lower()] for name in deck.measures if name.lower() in values}, failed
 
 
 class Runner:
@@ -169,9 +179,11 @@ class Runner:
         entry = self.entry(key)
         if entry.is_file():
             stored = json.loads(entry.read_text())
+            check_measures({name.lower(): value for name, value in stored["values"].items()}, stored["failed"], deck)
             with self.count_lock:
                 self.hits += 1
-            return Outcome(stored["values"], stored["failed"], True)
+            values = {name: stored["values"][name] for name in deck.measures if name in stored["values"]}
+            return Outcome(values, stored["failed"], True)
 
         folder = self.folders.get()
         try:

@@ -19,18 +19,18 @@ One row for each finding of the design review of the architecture, and for the c
    * - R1
      - pass test with nothing to measure
      - high
-     - constraint engine not built
-     - pending ``own:arc:DFFHQNx1_ASAP7_75t_R/setup_hold``
+     - every constraint arc of a cell description names its class, and ``apcorner.measure.constraint.judge`` applies that class's test (flop setup, flop hold, flop pulse width, high and low). The latch, removal and clock-gate classes come with their cells and stand in ``signoff/pending``
+     - ``tests/test_constraint.py::test_judge_passes_and_fails`` and ``test_judge_refuses_an_unwritten_state`` for each class; ``tests/test_constraint_decks.py::test_pass_test`` runs a passing probe, a failing probe and a broken deck of each class in ngspice; ``tests/test_constraint_decks.py::test_bisection_against_a_sweep`` compares one setup and one hold value with a sweep of separations in 0.25 ps steps (the second simulation); signoff's ``arcs`` simulates the setup, hold and pulse-width tables in CI
    * - R2
      - failed measures and run errors
      - high
-     - ``apcorner.spice.parse_output`` takes a non-zero exit, a failed transient, a stimulus warning or an unlisted failed measure as an error and caches nothing for it. A figure read from a run whose measure is missing raises ``ApcornerError`` naming the deck and the measure
-     - ``tests/test_spice.py``, ``tests/test_delay.py::test_missing_measure``, ``tests/test_capacitance.py``
+     - ``apcorner.spice.parse_output`` takes a non-zero exit, a failed transient, a stimulus warning or an unlisted failed measure as an error and caches nothing for it. A cache hit goes through the same measure rules. The pass tests read only strobes and MIN/MAX windows, and each probe deck lists the crossings that a failing probe loses. A figure read from a run whose measure is missing raises ``ApcornerError`` naming the deck and the measure
+     - ``tests/test_spice.py``, ``tests/test_delay.py::test_missing_measure``, ``tests/test_capacitance.py``, ``tests/test_constraint.py::test_judge_refuses_a_missing_measure``, ``tests/test_constraint_decks.py::test_pass_test`` (a failing probe comes back with its lost crossings, a garbled deck raises), ``test_cache_hit_keeps_the_missing_measure_rule`` and ``test_pwl_times_out_of_order_raise``
    * - R3
      - narrow pulses at 320 ps slew
      - high
-     - pulse-width probes not built
-     - pending ``own:arc:DFFHQNx1_ASAP7_75t_R/min_pulse_width``
+     - ``apcorner.decks.pulse_points`` draws a pulse narrower than its ramps as a triangle at the table's edge rate with strictly rising PWL points, and refuses a width under 1 ps; the pulse-width bisection's low end stays at or above 1 ps
+     - ``tests/test_constraint_decks.py::test_narrow_pulse_is_a_triangle_at_the_edge_rate`` (points from a hand calculation at 320 ps slew), ``test_wide_pulse_is_a_trapezoid`` (5 ps slew), ``test_pulse_deck_width_at_half_swing``, ``test_drawn_narrow_pulse_simulates_to_its_width`` (a second simulation of the drawn source), ``test_pulse_width_floor``, ``tests/test_constraint.py::test_bisect_floor``; signoff's pulse-width items in CI
    * - R4
      - CI budget
      - high
@@ -44,8 +44,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R6
      - constraint refinement
      - high
-     - delay refinement is built (2.5% or 1 ps); constraint refinement and ``apcorner check`` are not
-     - pending ``own:check:unseen_points``
+     - ``apcorner.measure.constraint.refine`` bisects only the midpoints where a parabola through the neighbours predicts a miss over 0.5 ps, adds a midpoint to the index where the bilinear value misses it by more than 1 ps, and runs at most two passes. ``apcorner check`` at unseen points is not built yet
+     - ``tests/test_constraint.py::test_selected_midpoints_of_a_flat_table``, ``test_selected_midpoints_follow_the_curved_axis``, ``test_refine_leaves_a_straight_table``, ``test_refine_joins_rows_of_a_curved_table``, ``test_lookup_bilinear`` (off the grid in both axes and in the last interval, all corners distinct), ``test_lookup_linear``; the unseen-point check is pending ``own:check:unseen_points``
    * - R7
      - release time
      - medium
@@ -79,8 +79,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - S1
      - min_pulse_width ignores the output during the pulse; a clock gate's lost pulse passes
      - high
-     - rule: a high pulse's own leading edge must give an output delay within 10% of relaxed; a clock gate needs a full-swing GCLK pulse of at least 90% of the CLK pulse; not built
-     - pending ``own:rule:mpw_leading_edge``, ``own:rule:icg_gclk_pulse``
+     - a high pulse's own leading edge must give an output delay within 10% of relaxed (built for the flop in ``apcorner.measure.constraint.judge``); a clock gate needs a full-swing GCLK pulse of at least 90% of the CLK pulse, not built
+     - ``tests/test_constraint.py::test_strobe_at_the_threshold`` (the ``lead`` strobe) and ``tests/test_constraint_decks.py::test_pass_test`` (high pulse); the clock gate's rule is pending ``own:rule:icg_gclk_pulse``
    * - S2
      - clock gate hold cannot see a false pulse when the enable rises
      - high

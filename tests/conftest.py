@@ -58,6 +58,28 @@ def write_fake_record(build, cell, corner_name, slews=None):
             "tables": tables,
         }],
         "capacitance": {"CLK": {"rise": 0.41, "fall": 0.39}, "D": {"rise": 0.52, "fall": 0.5}},
+        "constraints": fake_constraints(lib_header),
     }
     store.write(build, corner.name, cell, record)
     return record
+
+
+def fake_constraints(lib_header):
+    """Setup, hold and pulse-width tables of distinct values whose setup and hold pairs all sum positive."""
+    constraint = lib_header.templates["constraint_template_7x7"]
+    pulse = lib_header.templates["mpw_constraint_template_7x7"]
+    index_1, index_2 = (list(index) for index in constraint.indices)
+    tables = []
+    for timing_type, test, bases in (("setup_rising", "flop_setup", (20, 30)), ("hold_rising", "flop_hold", (-5, 1))):
+        for table, edge, base in zip(("rise_constraint", "fall_constraint"), ("rise", "fall"), bases):
+            tables.append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type, "test": test,
+                           "table": table, "edge": edge, "variables": list(constraint.variables),
+                           "index_1": index_1, "index_2": index_2,
+                           "values": [[base + 0.5 * i + 0.01 * j for j in range(len(index_2))]
+                                      for i in range(len(index_1))]})
+    for table, edge, base in (("rise_constraint", "rise", 40), ("fall_constraint", "fall", 25)):
+        tables.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "test": "flop_pulse",
+                       "table": table, "edge": edge, "variables": list(pulse.variables),
+                       "index_1": list(pulse.indices[0]),
+                       "values": [base + 0.3 * i for i in range(len(pulse.indices[0]))]})
+    return {"tables": tables, "windows": {"checked": 98, "failed": []}}

@@ -107,8 +107,9 @@ def test_clock_to_output_arc(tt):
     assert text(timings[0]["timing_sense"]) == "non_unate"
     assert text(timings[0]["related_pin"]) == "CLK"
     assert all(timings[0].get_groups(name) for name in TABLES)
-    assert pin(cell, "CLK").get_groups("timing") == []
-    assert pin(cell, "D").get_groups("timing") == []
+    assert [text(group["timing_type"]) for group in pin(cell, "CLK").get_groups("timing")] == ["min_pulse_width"]
+    assert [text(group["timing_type"]) for group in pin(cell, "D").get_groups("timing")] == ["setup_rising",
+                                                                                          "hold_rising"]
 
 
 def test_pin_capacitance_is_the_larger_edge(tmp_path):
@@ -159,6 +160,110 @@ def test_table_point_keeps_rows_edges_and_orientation(tt):
     assert rise[2][5] != pytest.approx(fall[2][5])
 
 
+# Constraint tables
+
+def timing_group(cell, pin_name, timing_type):
+    groups = [group for group in pin(cell, pin_name).get_groups("timing")
+              if text(group["timing_type"]) == timing_type]
+    assert len(groups) == 1
+    return groups[0]
+
+
+def stored_table(record, timing_type, name):
+    found = [item for item in record["constraints"]["tables"]
+             if item["timing_type"] == timing_type and item["table"] == name]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("name", ["rise_constraint", "fall_constraint"])
+def test_setup_and_hold_tables_match_record(tt, timing_type, name):
+    record, library = tt
+    group = timing_group(parsed_cell(library), "D", timing_type)
+    assert text(group["related_pin"]) == "CLK"
+    assert group.get("timing_sense") is None
+    table = group.get_groups(name)[0]
+    stored = stored_table(record, timing_type, name)
+
+    assert [text(arg) for arg in table.args] == ["constraint_template_7x7"]
+    assert list(table.get_array("index_1")[0]) == pytest.approx(stored["index_1"])
+    assert list(table.get_array("index_2")[0]) == pytest.approx(stored["index_2"])
+    values = table.get_array("values")
+    assert values.shape == (7, 7)
+    assert numpy.allclose(values, stored["values"])
+
+    # rows are the constrained pin's slew: an asymmetric point catches a transposed table
+    assert stored["values"][1][4] != pytest.approx(stored["values"][4][1])
+    assert values[1][4] == pytest.approx(stored["values"][1][4])
+
+
+@pytest.mark.parametrize("name", ["rise_constraint", "fall_constraint"])
+def test_pulse_width_tables_match_record(tt, name):
+    record, library = tt
+    group = timing_group(parsed_cell(library), "CLK", "min_pulse_width")
+    assert text(group["related_pin"]) == "CLK"
+    table = group.get_groups(name)[0]
+    stored = stored_table(record, "min_pulse_width", name)
+
+    assert [text(arg) for arg in table.args] == ["mpw_constraint_template_7x7"]
+    assert table.get("index_2") is None
+    assert list(table.get_array("values")[0]) == pytest.approx(stored["values"])
+
+
+def test_refined_constraint_grids_get_their_own_templates(tmp_path):
+    def refine(record):
+        for item in record["constraints"]["tables"]:
+            if item["timing_type"] == "setup_rising" and item["table"] == "fall_constraint":
+                item["index_2"] = item["index_2"][:6] + [226.274] + item["index_2"][6:]
+                item["values"] = [row[:6] + [row[5] + 0.5] + row[6:] for row in item["values"]]
+            if item["timing_type"] == "min_pulse_width" and item["table"] == "rise_constraint":
+                item["index_1"] = item["index_1"][:4] + [56.5685] + item["index_1"][4:]
+                item["values"] = item["values"][:4] + [item["values"][3] + 0.1] + item["values"][4:]
+
+    record, target = render(tmp_path, "tt", change=refine)
+    library = parse_liberty(target.read_text())
+    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    cell = parsed_cell(library)
+
+    setup_fall = timing_group(cell, "D", "setup_rising").get_groups("fall_constraint")[0]
+    setup_rise = timing_group(cell, "D", "setup_rising").get_groups("rise_constraint")[0]
+    pulse_high = timing_group(cell, "CLK", "min_pulse_width").get_groups("rise_constraint")[0]
+    two_axis, one_axis = text(setup_fall.args[0]), text(pulse_high.args[0])
+    assert two_axis.startswith("constraint_template_7x8_")
+    assert one_axis.startswith("mpw_constraint_template_8_")
+    assert text(setup_rise.args[0]) == "constraint_template_7x7"
+    assert list(templates[two_axis].get_array("index_2")[0]) == pytest.approx(
+        stored_table(record, "setup_rising", "fall_constraint")["index_2"])
+    assert text(templates[one_axis]["variable_1"]) == "constrained_pin_transition"
+    assert templates[one_axis].get("variable_2") is None
+    assert templates[one_axis].get("index_2") is None
+    assert setup_fall.get_array("values").shape == (7, 8)
+
+
+def test_window_not_positive_keeps_the_cell_out(tmp_path):
+    def negative(record):
+        record["constraints"]["windows"]["failed"] = [{
+            "pin": "D", "related_pin": "CLK", "edge": "fall", "constrained_slew": 20.0, "related_slew": 160.0,
+            "setup": -12.5, "hold": 12.25, "sum": -0.25}]
+
+    with pytest.raises(ApcornerError, match=r"D fall at 20/160 ps: setup -12.5 \+ hold 12.25 = -0.25 ps"):
+        render(tmp_path, "tt", change=negative)
+    assert not (tmp_path / "lib" / "tt" / f"{CELL}.lib").exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("constraints"), "no constraint tables"),
+    (lambda record: record["constraints"].pop("windows"), "no setup and hold window check"),
+    (lambda record: record["constraints"]["tables"].pop(0), "setup_rising of D lacks rise_constraint"),
+    (lambda record: record["constraints"]["tables"].__setitem__(
+        slice(0, 4), []), "no stored tables for D CLK hold_rising, D CLK setup_rising"),
+])
+def test_constraint_results_missing_a_part_fail(tmp_path, change, message):
+    with pytest.raises(ApcornerError, match=message):
+        render(tmp_path, "tt", change=change)
+
+
 # Merge
 
 def test_merge_of_one_cell(tmp_path):
@@ -168,7 +273,8 @@ def test_merge_of_one_cell(tmp_path):
 
     assert library.args == ["apcorner_asap7_tt"]
     parsed_cell(library)
-    assert [text(group.args[0]) for group in library.get_groups("lu_table_template")] == ["delay_template_7x7"]
+    assert [text(group.args[0]) for group in library.get_groups("lu_table_template")] == [
+        "constraint_template_7x7", "delay_template_7x7", "mpw_constraint_template_7x7"]
     assert library["nom_voltage"] == pytest.approx(0.7)
     assert [text(group.args[0]) for group in library.get_groups("operating_conditions")] == ["PVT_0P70V_25C_TT"]
 
@@ -180,7 +286,7 @@ def test_merge_of_two_cells_keeps_each_once(tmp_path):
     library = parse_liberty(merged.read_text())
 
     assert [text(cell.args[0]) for cell in library.get_groups("cell")] == [CELL, SECOND_CELL]
-    assert len(library.get_groups("lu_table_template")) == 1
+    assert len(library.get_groups("lu_table_template")) == 3
 
 
 def test_merge_of_two_corners_fails(tmp_path):

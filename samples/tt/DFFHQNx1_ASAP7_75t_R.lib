@@ -35,11 +35,31 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
     voltage : 0.7;
   }
   default_operating_conditions : PVT_0P70V_25C_TT;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x8_58308a15) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (mpw_constraint_template_8_51d618ee) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -64,6 +84,22 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       rise_capacitance : 0.469884;
       fall_capacitance : 0.468817;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "40.8935, 40.9456, 41.6955, 44.8983, 55.1402, 74.7351, 103.577" \
+          );
+        }
+        fall_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "26.3352, 26.5262, 28.6812, 36.6674, 48.8326, 65.7127, 76.0119, 87.9718" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -73,6 +109,66 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       rise_capacitance : 0.550007;
       fall_capacitance : 0.552636;
       max_transition : 320;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "9.97375, 8.41125, 6.0675, 2.9425, -1.12, -6.4325, -13.4637", \
+            "11.1029, 9.54036, 7.19661, 4.07161, 0.00910738, -5.30339, -12.3346", \
+            "13.1729, 11.6104, 9.26663, 5.98538, 1.92288, -3.38962, -10.4209", \
+            "17.1247, 15.5622, 12.906, 9.31225, 5.0935, -0.219004, -7.4065", \
+            "22.5821, 21.0196, 18.2071, 14.1446, 9.30083, 3.67583, -3.35542", \
+            "30.674, 29.1115, 25.9865, 21.299, 15.8302, 9.26775, 1.76775", \
+            "41.965, 40.2463, 36.965, 31.8088, 25.5588, 18.215, 9.46504" \
+          );
+        }
+        fall_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "1.91022, 0.34772, -2.62103, -8.87103, -18.246, -31.0585, -38.7599, -47.621", \
+            "3.05635, 1.49385, -1.4749, -7.56865, -16.9436, -29.5999, -37.4464, -46.3186", \
+            "5.34861, 3.78611, 0.661115, -5.27639, -14.6514, -27.4639, -35.3609, -44.1826", \
+            "9.74212, 8.17962, 5.05462, -1.03913, -10.5704, -23.8516, -31.8624, -41.0391", \
+            "17.192, 15.4732, 12.192, 6.09823, -3.58927, -17.4955, -26.2198, -36.0893", \
+            "27.6982, 25.9794, 22.5419, 16.2919, 6.60443, -7.77057, -16.962, -27.6143", \
+            "42.4069, 40.6881, 37.2506, 30.6881, 20.8444, 6.31312, -3.20503, -14.6244" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.01146, -2.91771, -1.19896, 1.30104, 4.73854, 9.42604, 15.676", \
+            "-5.15759, -4.06384, -2.34509, 0.154907, 3.59241, 8.27991, 14.5299", \
+            "-7.06781, -6.13031, -4.41156, -1.91156, 1.68219, 6.36969, 12.7759", \
+            "-10.1242, -9.03041, -7.15541, -4.65541, -1.21791, 3.46959, 9.87584", \
+            "-14.3266, -13.2329, -11.0454, -8.38915, -4.7954, -0.107896, 6.1421", \
+            "-20.0573, -18.8073, -16.6198, -13.6511, -9.74481, -4.58856, 1.50519", \
+            "-27.8892, -26.6392, -24.2955, -21.0142, -16.9517, -11.6392, -4.92046" \
+          );
+        }
+        fall_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "11.6674, 13.0737, 15.8862, 21.5112, 29.6362, 40.8862, 47.8044, 55.7299", \
+            "10.1619, 11.5682, 14.3807, 20.0057, 28.2869, 39.5369, 46.4946, 54.5369", \
+            "8.09191, 9.49816, 12.4669, 18.0919, 26.3732, 37.7794, 44.7876, 52.7794", \
+            "5.8337, 7.0837, 10.0525, 15.8337, 24.115, 35.6775, 42.7362, 50.6775", \
+            "2.63458, 4.04083, 6.85333, 12.7908, 21.6971, 33.4158, 40.604, 48.7283", \
+            "-1.88184, -0.78809, 1.86816, 8.11816, 17.8057, 30.7744, 38.408, 46.8682", \
+            "-8.2801, -7.3426, -5.1551, 0.782403, 11.0949, 25.7824, 34.2497, 43.5949" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

@@ -35,12 +35,16 @@
 {% for arc in pin.arcs %}
       timing () {
         related_pin : "{{ arc.related_pin }}";
+{% if arc.timing_sense %}
         timing_sense : {{ arc.timing_sense }};
+{% endif %}
         timing_type : {{ arc.timing_type }};
 {% for table in arc.tables %}
-        {{ table.name }} ({{ arc.template }}) {
-          index_1 ("{{ arc.index_1 | join(', ') }}");
-          index_2 ("{{ arc.index_2 | join(', ') }}");
+        {{ table.name }} ({{ table.template }}) {
+          index_1 ("{{ table.index_1 | join(', ') }}");
+{% if table.index_2 %}
+          index_2 ("{{ table.index_2 | join(', ') }}");
+{% endif %}
           values ( \
 {% for row in table.rows %}
             "{{ row | join(', ') }}"{{ ", \\" if not loop.last else " \\" }}

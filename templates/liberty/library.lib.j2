@@ -33,9 +33,13 @@ library ({{ name }}) {
 {% for template in templates %}
   lu_table_template ({{ template.name }}) {
     variable_1 : {{ template.variables[0] }};
+{% if template.index_2 %}
     variable_2 : {{ template.variables[1] }};
+{% endif %}
     index_1 ("{{ template.index_1 | join(', ') }}");
+{% if template.index_2 %}
     index_2 ("{{ template.index_2 | join(', ') }}");
+{% endif %}
   }
 {% endfor %}
 {% for cell in cells %}

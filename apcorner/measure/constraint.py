@@ -1,0 +1,603 @@
+"""Setup, hold and pulse-width tables by bisection on the separation.
+
+Each probe is one transient, judged by the pass test of its arc's class from strobes
+and MIN/MAX windows that cannot fail; a crossing that a failing probe loses is on its
+deck's allowed list. A table row is one chain of bisections: its first point is
+bracketed from the relaxed clock-to-output delay, and every later point from plus and
+minus START_HALF_PS around the value extrapolated from the row's measured neighbours.
+The chains of every table run at once, and the runner's folders bound the ngspice runs
+to the worker count. Refinement then bisects only the midpoints where the neighbours'
+curvature predicts a miss, and adds a midpoint to the index where the bilinear value
+misses it by more than REFINE_PS.
+"""
+
+import math
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from .. import decks, spice, table
+from ..errors import ApcornerError
+
+GLITCH_SHARE = 0.10
+STATE_SHARE = 0.05
+STOP_PS = 0.25
+START_HALF_PS = 5.0
+MAX_WIDENINGS = 8
+REFINE_PREDICT_PS = 0.5
+REFINE_PS = 1.0
+REFINE_PASSES = 2
+PULSE_CASES = (0, 1)
+EDGES = ("rise", "fall")
+LIBERTY_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+
+# pass tests
+
+def past_half(value, level, thresholds):
+    """At or past the output threshold of the edge that goes to level."""
+    return value >= thresholds["rise"] if level == 1 else value <= thresholds["fall"]
+
+
+def within(value, level, voltage, share):
+    """Strictly closer to the rail of level than share of the supply.
+
+    Both sides are rounded to 1 pV first, so that a value exactly at the limit fails on
+    either rail, whatever the binary rounding of the supply.
+    """
+    return round(abs(value - level * voltage), 12) < round(share * voltage, 12)
+
+
+def held(low, high, level, voltage, share=GLITCH_SHARE):
+    """A window's MIN and MAX both stay strictly within share of the rail of level."""
+    return within(low, level, voltage, share) and within(high, level, voltage, share)
+
+
+def check_state(deck, values, names):
+    """The output must sit at its first level where the deck says; otherwise the deck is broken, not failing."""
+    facts = deck.facts
+    for name in names:
+        if not within(values[name], facts["out_start"], facts["voltage"], STATE_SHARE):
+            raise ApcornerError(f"{deck.name}: output not at its first level at strobe {name} "
+                                f"({values[name]:.4g} V); the state was not written")
+
+
+def judge(deck, outcome):
+    """True when the probe passes the test of its arc's class, False when it fails.
+
+    A missing measure, a crossing lost where none may be, or an output that never took
+    its first level is an error, because then the deck is broken.
+    """
+    facts = deck.facts
+    values = outcome.values
+    spice.require(values, [name for name in deck.measures if name not in deck.may_fail], deck.name)
+    voltage = facts["voltage"]
+    threshold = facts["threshold"]
+    test = facts["test"]
+    if test in ("flop_setup", "flop_hold"):
+        check_state(deck, values, ("initial", "before"))
+        if facts["relaxed"]:
+            raise ApcornerError(f"{deck.name}: a relaxed probe is not judged")
+        level = facts["out_end"]
+        on_time = past_half(values["strobe"], level, threshold)
+        if test == "flop_setup":
+            return on_time and within(values["final"], level, voltage, GLITCH_SHARE)
+        return on_time and held(values["window_min"], values["window_max"], level, voltage)
+    if test == "flop_pulse":
+        if facts["pulse"] == "rise":
+            check_state(deck, values, ("initial",))
+            lead = past_half(values["lead"], facts["out_end"], threshold)
+            kept = held(values["held_min"], values["held_max"], facts["out_end"], voltage)
+        else:
+            check_state(deck, values, ("initial", "before"))
+            lead = kept = True
+        level = facts["out_final"]
+        after = past_half(values["next"], level, threshold)
+        return lead and kept and after and held(values["final_min"], values["final_max"], level, voltage)
+    raise ApcornerError(f"{deck.name}: no pass test for arc class {test!r}")
+
+
+def relaxed_figures(deck, outcome):
+    """Delay and reach in ps of a relaxed probe, which must settle at its new level."""
+    values = outcome.values
+    spice.require(values, deck.measures, deck.name)
+    check_state(deck, values, ("initial", "before"))
+    facts = deck.facts
+    if not within(values["final"], facts["out_end"], facts["voltage"], STATE_SHARE):
+        raise ApcornerError(f"{deck.name}: the relaxed probe's output did not settle ({values['final']:.4g} V)")
+    delay, reach = values["delay"] * 1e12, values["reach"] * 1e12
+    if not 0 < delay < reach:
+        raise ApcornerError(f"{deck.name}: relaxed delay {delay:.4g} ps and reach {reach:.4g} ps are out of order")
+    return {"delay": delay, "reach": reach}
+
+
+# bisection
+
+@dataclass
+class Bisection:
+    value: float
+    failing: float
+    probes: int
+    widenings: int
+    trail: list = field(default_factory=list)
+
+
+def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
+    """The least passing separation, for a probe that fails below it and passes above it.
+
+    low is assumed to fail and high to pass, and neither is probed until the final
+    bracket, narrower than stop, touches it. An end that does not behave as assumed
+    doubles the bracket's span outward, at most max_widenings times. With a floor the
+    low end never goes under it, and a probe that passes at the floor gives the floor.
+    """
+    if not high > low:
+        raise ApcornerError(f"bracket {low:g} to {high:g} ps is empty")
+    if floor is not None:
+        low = max(low, floor)
+        high = max(high, low + stop)
+    span = high - low
+    known = {}
+    trail = []
+    widenings = 0
+
+    def test(x):
+        if x not in known:
+            known[x] = bool(probe(x))
+            trail.append((x, known[x]))
+        return known[x]
+
+    def widen(where):
+        nonlocal widenings, span
+        widenings += 1
+        if widenings > max_widenings:
+            raise ApcornerError(f"bracket widened {max_widenings} times and the {where} end still does not hold; "
+                                f"probes: {', '.join(f'{x:.4g}:{int(p)}' for x, p in trail)}")
+        span *= 2
+
+    while True:
+        while high - low >= stop:
+            middle = (low + high) / 2
+            if test(middle):
+                high = middle
+            else:
+                low = middle
+        if high not in known and not test(high):
+            widen("passing")
+            low, high = high, high + span
+            continue
+        if low not in known and test(low):
+            if floor is not None and low <= floor:
+                return Bisection(low, math.nan, len(known), widenings, trail)
+            widen("failing")
+            high = low
+            low = low - span if floor is None else max(low - span, floor)
+            continue
+        return Bisection(high, low, len(known), widenings, trail)
+
+
+def extrapolate(index, values, x):
+    """The guess for x from the measured neighbours: a straight line through the last two, or the one value."""
+    if len(values) == 1:
+        return values[0]
+    (x0, x1), (v0, v1) = index[-2:], values[-2:]
+    return v1 + (v1 - v0) * (x - x1) / (x1 - x0)
+
+
+# refinement
+
+def quadratic(points, x):
+    """The parabola through three (index, value) points, at x."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def predicted_miss(index, values, k):
+    """Largest gap at the interval's geometric midpoint between the straight line and a parabola through
+    three neighbours on either side, with the parabola's value; (0, the line's value) with under three points."""
+    middle = table.geometric_midpoint(index[k], index[k + 1])
+    line = table.linear(index[k:k + 2], values[k:k + 2], middle)
+    worst, guess = 0.0, line
+    for first in (k - 1, k):
+        if first >= 0 and first + 2 < len(index):
+            curve = quadratic(list(zip(index[first:first + 3], values[first:first + 3])), middle)
+            if abs(curve - line) > worst:
+                worst, guess = abs(curve - line), curve
+    return worst, guess
+
+
+def selected_midpoints(index_1, index_2, values):
+    """Every (axis, interval, line) whose predicted miss exceeds REFINE_PREDICT_PS, with the guess there."""
+    chosen = []
+    rows, columns = len(index_1), len(index_2) if index_2 else 1
+    grid = values if index_2 else [[value] for value in values]
+    for j in range(columns):
+        column = [grid[i][j] for i in range(rows)]
+        for k in range(rows - 1):
+            miss, guess = predicted_miss(index_1, column, k)
+            if miss > REFINE_PREDICT_PS:
+                chosen.append({"axis": 1, "interval": k, "line": j, "predicted": miss, "guess": guess})
+    if index_2:
+        for i in range(rows):
+            for k in range(columns - 1):
+                miss, guess = predicted_miss(index_2, grid[i], k)
+                if miss > REFINE_PREDICT_PS:
+                    chosen.append({"axis": 2, "interval": k, "line": i, "predicted": miss, "guess": guess})
+    return chosen
+
+
+# tables
+
+class ConstraintTable:
+    """One Liberty constraint table: its index, its cases and the bisection result at every point.
+
+    A pulse-width table has index_2 None and its two data cases; the written value at
+    each point is the larger of its cases, so the library is optimistic for neither.
+    """
+
+    def __init__(self, arc, edge, variables, index_1, index_2, cases, probe_factory, first_bracket):
+        self.arc = arc
+        self.variables = list(variables)
+        self.edge = edge
+        self.index_1 = [float(x) for x in index_1]
+        self.index_2 = [float(y) for y in index_2] if index_2 is not None else None
+        self.cases = cases
+        self.probe_factory = probe_factory
+        self.first_bracket = first_bracket
+        self.results = {}
+        self.lock = threading.Lock()
+        self.probes = 0
+        self.simulated = 0
+        self.refinement = []
+        self.started = time.time()
+
+    @property
+    def name(self):
+        return f"{self.arc.timing_type} {self.arc.pin} {LIBERTY_TABLE[self.edge]}"
+
+    def columns(self):
+        return self.index_2 if self.index_2 is not None else [None]
+
+    def count(self, cached):
+        with self.lock:
+            self.probes += 1
+            self.simulated += 0 if cached else 1
+
+    def measure_point(self, case, x, y, low, high):
+        probe = self.probe_factory(self, case, x, y)
+        floor = decks.WIDTH_FLOOR_PS if self.index_2 is None else None
+        result = bisect(probe, low, high, floor=floor)
+        with self.lock:
+            self.results[(case, x, y)] = result
+        return result.value
+
+    def row_chain(self, case, x):
+        """Every column of one row in order, each bracketed from the row's own earlier points."""
+        done_index, done_values = [], []
+        for y in self.columns():
+            if (case, x, y) in self.results:
+                value = self.results[(case, x, y)].value
+            elif not done_values:
+                low, high = self.first_bracket(self, case, x, y)
+                value = self.measure_point(case, x, y, low, high)
+            else:
+                guess = extrapolate(done_index, done_values, y) if y is not None else done_values[-1]
+                value = self.measure_point(case, x, y, guess - START_HALF_PS, guess + START_HALF_PS)
+            done_index.append(y)
+            done_values.append(value)
+
+    def case_value(self, case, x, y):
+        return self.results[(case, x, y)].value
+
+    def value(self, x, y):
+        return max(self.case_value(case, x, y) for case in self.cases)
+
+    def grid(self):
+        if self.index_2 is None:
+            return [self.value(x, None) for x in self.index_1]
+        return [[self.value(x, y) for y in self.index_2] for x in self.index_1]
+
+    def case_grid(self, case):
+        if self.index_2 is None:
+            return [self.case_value(case, x, None) for x in self.index_1]
+        return [[self.case_value(case, x, y) for y in self.index_2] for x in self.index_1]
+
+    def lookup(self, x, y):
+        """The value STA reads at (x, y): bilinear on a two-axis table, linear on one."""
+        if self.index_2 is None:
+            return table.linear(self.index_1, self.grid(), x)
+        return table.bilinear(self.index_1, self.index_2, self.grid(), x, y)
+
+    def record(self):
+        result = {
+            "pin": self.arc.pin,
+            "related_pin": self.arc.related,
+            "timing_type": self.arc.timing_type,
+            "test": self.arc.test,
+            "table": LIBERTY_TABLE[self.edge],
+            "edge": self.edge,
+            "variables": self.variables,
+            "index_1": self.index_1,
+            "values": self.grid(),
+            "probes": self.probes,
+            "simulated": self.simulated,
+            "points": len(self.index_1) * len(self.columns()),
+            "seconds": round(time.time() - self.started, 1),
+            "refinement": self.refinement,
+        }
+        if self.index_2 is not None:
+            result["index_2"] = self.index_2
+        if len(self.cases) > 1:
+            result["cases"] = {f"{self.arc.data}={case}": self.case_grid(case) for case in self.cases}
+        return result
+
+
+def run_jobs(jobs, workers):
+    """Run independent callables at once; the first error is raised after all have stopped."""
+    if not jobs:
+        return []
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
+def refine(tables, threads):
+    """Up to REFINE_PASSES passes, all tables' bisections at once in each pass.
+
+    A table whose index did not grow in a pass takes no part in the next one.
+    """
+    active = list(tables)
+    for number in range(REFINE_PASSES):
+        plans = []
+        for item in active:
+            chosen = selected_midpoints(item.index_1, item.index_2, item.grid())
+            plans.append((item, chosen))
+        jobs = []
+        for item, chosen in plans:
+            for entry in chosen:
+                x, y = midpoint_position(item, entry)
+                for case in item.cases:
+                    guess = entry["guess"]
+                    jobs.append(lambda item=item, case=case, x=x, y=y, guess=guess: item.measure_point(
+                        case, x, y, guess - START_HALF_PS, guess + START_HALF_PS))
+        run_jobs(jobs, threads)
+
+        grown = []
+        fills = []
+        for item, chosen in plans:
+            added_1, added_2, notes = set(), set(), []
+            for entry in chosen:
+                x, y = midpoint_position(item, entry)
+                direct = item.value(x, y)
+                linear = item.lookup(x, y)
+                miss = abs(direct - linear)
+                joined = miss > REFINE_PS
+                notes.append({"axis": entry["axis"], "at": x if entry["axis"] == 1 else y,
+                              "line": y if entry["axis"] == 1 else x, "predicted": round(entry["predicted"], 4),
+                              "direct": direct, "bilinear": linear, "miss": miss, "joined": joined})
+                if joined:
+                    (added_1 if entry["axis"] == 1 else added_2).add(x if entry["axis"] == 1 else y)
+            item.refinement.append({"pass": number + 1, "midpoints": notes, "added_1": sorted(added_1),
+                                    "added_2": sorted(added_2)})
+            if added_1 or added_2:
+                grown.append(item)
+                old_1, old_2, old_grid = item.index_1, item.index_2, item.grid()
+                item.index_1 = sorted(set(item.index_1) | added_1)
+                if item.index_2 is not None:
+                    item.index_2 = sorted(set(item.index_2) | added_2)
+                for case in item.cases:
+                    for x in item.index_1:
+                        for y in item.columns():
+                            if (case, x, y) not in item.results:
+                                guess = guess_from(old_1, old_2, old_grid, x, y)
+                                fills.append(lambda item=item, case=case, x=x, y=y, guess=guess: item.measure_point(
+                                    case, x, y, guess - START_HALF_PS, guess + START_HALF_PS))
+        run_jobs(fills, threads)
+        active = grown
+        if not active:
+            break
+
+
+def midpoint_position(item, entry):
+    if entry["axis"] == 1:
+        k = entry["interval"]
+        x = table.geometric_midpoint(item.index_1[k], item.index_1[k + 1])
+        y = item.index_2[entry["line"]] if item.index_2 is not None else None
+        return x, y
+    k = entry["interval"]
+    return item.index_1[entry["line"]], table.geometric_midpoint(item.index_2[k], item.index_2[k + 1])
+
+
+def guess_from(index_1, index_2, grid, x, y):
+    if index_2 is None:
+        return table.linear(index_1, grid, x)
+    return table.bilinear(index_1, index_2, grid, x, y)
+
+
+# setup and hold window
+
+def window_check(setup, hold):
+    """Setup plus hold at every point of the union of both grids, read as STA reads each table.
+
+    Returns the number of points and every pair whose sum is not positive.
+    """
+    if setup.edge != hold.edge:
+        raise ApcornerError(f"window pair of a {setup.edge} setup and a {hold.edge} hold")
+    xs = sorted(set(setup.index_1) | set(hold.index_1))
+    ys = sorted(set(setup.index_2) | set(hold.index_2))
+    failed = []
+    for x in xs:
+        for y in ys:
+            first, second = setup.lookup(x, y), hold.lookup(x, y)
+            total = first + second
+            if not total > 0:
+                failed.append({"edge": setup.edge, "constrained_slew": x, "related_slew": y, "setup": first,
+                               "hold": second, "sum": total})
+    return len(xs) * len(ys), failed
+
+
+def windows(tables):
+    """The window check of every setup and hold pair of the same data edge and pins."""
+    by_key = {}
+    for item in tables:
+        if item.arc.test in ("flop_setup", "flop_hold"):
+            by_key.setdefault((item.arc.pin, item.arc.related, item.edge), {})[item.arc.test] = item
+    checked, failed = 0, []
+    for key in sorted(by_key):
+        pair = by_key[key]
+        if set(pair) != {"flop_setup", "flop_hold"}:
+            raise ApcornerError(f"{key[0]} against {key[1]}, {key[2]}: setup or hold table missing for the window")
+        count, misses = window_check(pair["flop_setup"], pair["flop_hold"])
+        checked += count
+        failed += [{"pin": key[0], "related_pin": key[1], **miss} for miss in misses]
+    return {"checked": checked, "failed": failed}
+
+
+# the cell's constraint arcs at one corner
+
+class Engine:
+    def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None):
+        self.runner = runner
+        self.cell = cell
+        self.ports = ports
+        self.kind = kind
+        self.corner = corner
+        self.header = header
+        self.netlist = netlist
+        self.model = model
+        self.load = load
+        self.env = env or decks.environment()
+        self.progress = progress
+        self.relaxed = {}
+        self.relaxed_lock = threading.Lock()
+        self.setup_arc = next((arc for arc in kind.constraints if arc.test == "flop_setup"), None)
+        self.relaxed_slew = None
+        self.relaxed_probes = 0
+        self.relaxed_simulated = 0
+
+    def run(self, deck):
+        if self.progress is not None:
+            self.progress.expect(1)
+        outcome = self.runner.run(deck)
+        if self.progress is not None:
+            self.progress.step()
+        return outcome
+
+    def relaxed_deck(self, arc, edge, related_slew, slew):
+        separation = decks.relaxed_separation(decks.ramp_ps(slew, self.header, edge),
+                                              decks.ramp_ps(related_slew, self.header))
+        return decks.constraint_deck(self.cell, self.ports, arc, edge, slew, related_slew, separation, None,
+                                     self.corner, self.header, self.netlist, self.model, self.load, self.env)
+
+    def measure_relaxed(self, setup, related_slews, slew):
+        """Relaxed delay and reach of both output edges at every related slew, from setup decks with the data
+        long before the clock and held long after it."""
+        keys, batch = [], []
+        for related_slew in related_slews:
+            for edge in EDGES:
+                deck = self.relaxed_deck(setup, edge, related_slew, slew)
+                keys.append((float(related_slew), decks.output_edge(deck.facts["out_end"])))
+                batch.append(deck)
+        outcomes = run_jobs([lambda deck=deck: self.run(deck) for deck in batch], len(batch))
+        for key, deck, outcome in zip(keys, batch, outcomes):
+            self.relaxed[key] = relaxed_figures(deck, outcome)
+            self.relaxed_probes += 1
+            self.relaxed_simulated += 0 if outcome.cached else 1
+
+    def relaxed_of(self, related_slew, out_edge):
+        """Relaxed figures at a related slew; a slew that refinement added is measured on first use."""
+        key = (float(related_slew), out_edge)
+        with self.relaxed_lock:
+            if key not in self.relaxed:
+                self.measure_relaxed(self.setup_arc, [float(related_slew)], self.relaxed_slew)
+            return self.relaxed[key]
+
+    def constraint_probe(self, item, case, x, y):
+        arc, edge = item.arc, item.edge
+        out_edge = decks.output_edge(decks.levels(arc, edge)["out_end"])
+        relaxed = self.relaxed_of(y, out_edge)
+
+        def probe(separation):
+            deck = decks.constraint_deck(self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner,
+                                         self.header, self.netlist, self.model, self.load, self.env)
+            outcome = self.run(deck)
+            item.count(outcome.cached)
+            return judge(deck, outcome)
+        return probe
+
+    def pulse_probe(self, item, case, x, y):
+        arc, edge = item.arc, item.edge
+        relaxed = {out_edge: self.relaxed_of(x, out_edge) for out_edge in EDGES}
+
+        def probe(width):
+            deck = decks.pulse_deck(self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner,
+                                    self.header, self.netlist, self.model, self.load, self.env)
+            outcome = self.run(deck)
+            item.count(outcome.cached)
+            return judge(deck, outcome)
+        return probe
+
+    def constraint_bracket(self, item, case, x, y):
+        out_edge = decks.output_edge(decks.levels(item.arc, item.edge)["out_end"])
+        delay = self.relaxed_of(y, out_edge)["delay"]
+        return -delay, delay
+
+    def pulse_bracket(self, item, case, x, y):
+        delay = max(self.relaxed_of(x, out_edge)["delay"] for out_edge in EDGES)
+        return decks.WIDTH_FLOOR_PS, 2 * delay
+
+    def tables(self, constraint_template, pulse_template):
+        index_1, index_2 = constraint_template.indices
+        pulse_index = pulse_template.indices[0]
+        variables, pulse_variables = constraint_template.variables, pulse_template.variables
+        found = []
+        for arc in self.kind.constraints:
+            for edge in EDGES:
+                if arc.test in ("flop_setup", "flop_hold"):
+                    found.append(ConstraintTable(arc, edge, variables, index_1, index_2, (None,), self.constraint_probe,
+                                                 self.constraint_bracket))
+                elif arc.test == "flop_pulse":
+                    found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, PULSE_CASES,
+                                                 self.pulse_probe,
+                                                 self.pulse_bracket))
+                else:
+                    raise ApcornerError(f"{self.cell}: no probe for arc class {arc.test!r}")
+        return found
+
+    def measure(self, constraint_template, pulse_template, refine_tables=True, threads=64):
+        if self.setup_arc is None:
+            raise ApcornerError(f"{self.cell}: the relaxed figures need a setup arc")
+        related = sorted(set(constraint_template.indices[1]) | set(pulse_template.indices[0]))
+        self.relaxed_slew = constraint_template.indices[0][0]
+        self.measure_relaxed(self.setup_arc, related, self.relaxed_slew)
+        found = self.tables(constraint_template, pulse_template)
+        jobs = [lambda item=item, case=case, x=x: item.row_chain(case, x)
+                for item in found for case in item.cases for x in item.index_1]
+        run_jobs(jobs, threads)
+        if refine_tables:
+            refine(found, threads)
+        return found
+
+
+def measure(runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
+            refine_tables=True):
+    """The constraint tables, the relaxed figures and the window check of one cell at one corner."""
+    engine = Engine(runner, cell, ports, kind, corner, header, netlist, model, load, env, progress)
+    found = engine.measure(header.templates["constraint_template_7x7"], header.templates["mpw_constraint_template_7x7"],
+                           refine_tables)
+    relaxed = [{"related_slew": key[0], "output_edge": key[1], **figures}
+               for key, figures in sorted(engine.relaxed.items())]
+    return {
+        "tables": [item.record() for item in found],
+        "relaxed": relaxed,
+        "relaxed_probes": engine.relaxed_probes,
+        "relaxed_simulated": engine.relaxed_simulated,
+        "windows": windows(found),
+        "probes": engine.relaxed_probes + sum(item.probes for item in found),
+    }

@@ -1,0 +1,69 @@
+Setup, hold and pulse width
+==========================
+
+``apcorner sim`` measures the constraint arcs of a cell after its delay tables and pin capacitance. For DFFHQNx1 these are ``setup_rising`` and ``hold_rising`` of D against the rising edge of CLK, with a ``rise_constraint`` and a ``fall_constraint`` table each, and ``min_pulse_width`` of CLK with a high-pulse table (``rise_constraint``) and a low-pulse table (``fall_constraint``). The code is ``apcorner/measure/constraint.py`` with the deck templates ``templates/decks/constraint.sp.j2`` and ``templates/decks/pulse.sp.j2``.
+
+Probes
+------
+
+A probe is one transient at one separation. The deck powers up from zero with ``uic`` and a clock pulse with 5 ps edges then writes the flop's first state. The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - probe
+     - stimulus
+   * - setup
+     - D moves to the new value ``separation`` before the clock and stays there
+   * - hold
+     - D is set to the old value by a sharp edge that ends 150 ps before both the clock and the moving edge start, then moves to the new value ``separation`` after the clock
+   * - high pulse
+     - D takes the new value, a CLK pulse of ``width`` captures it, D returns to the old value and a later rising edge captures that
+   * - low pulse
+     - CLK is high, D takes the new value, and a CLK low pulse of ``width`` ends in the rising edge that captures it
+   * - relaxed
+     - a setup probe with the data edge ending 150 ps before the clock edge starts
+
+The relaxed probes give the clock-to-output delay (half swing to half swing) and the reach (half swing of the clock to 10% of the output's final rail) for both output edges at every related slew. A relaxed edge 150 ps away moves the relaxed delay by less than 0.02 ps against one 300 ps away, at tt and at wcs_cold. Each probe's stop time follows from its own ramps and the relaxed reach, so a probe at small slews is short.
+
+A pulse narrower than its ramps allows is drawn as a triangle at the table's edge rate, with its peak short of the rail, so its width at half swing is still the width asked for. The PWL points always rise strictly, and a width under 1 ps is refused.
+
+Pass tests
+----------
+
+The decision comes only from ``FIND ... AT=`` strobes and ``MIN``/``MAX`` windows, which cannot fail. The crossing measures (``delay``, ``reach``, ``lead_delay``, ``next_delay``) are kept for the report and are on each deck's allowed list, because a failing probe loses them. A strobe 10% past the relaxed delay that finds the output at or past its half-swing threshold means that the output delay is at most 10% over relaxed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - the probe passes when
+   * - ``flop_setup``
+     - the output is past half swing toward the new value at the strobe, and within 10% of its rail at the end
+   * - ``flop_hold``
+     - the output is past half swing toward the old value at the strobe, and stays within 10% of that rail from 1.1 times the relaxed reach to the end (the glitch bound)
+   * - ``flop_pulse``, high
+     - the leading edge's strobe finds the new value, the output stays within 10% of it until the next edge, and the next edge's strobe and window find the old value
+   * - ``flop_pulse``, low
+     - the trailing (active) edge's strobe finds the new value, and the output stays within 10% of it to the end
+
+A probe whose output is not at its first level before the probe's edges is an error, and so is a missing measure, a crossing lost where none is allowed, a non-zero exit, a failed transient or a stimulus warning. A failing probe is a result like a passing one, and both are cached.
+
+Bisection
+---------
+
+Each table row (one constrained-pin slew) is one chain of bisections over the related-pin slews. The first point of a row starts from the bracket of minus to plus the relaxed delay (for a pulse width, from 1 ps to twice the relaxed delay). Every later point starts from plus and minus 5 ps around the value extrapolated along a straight line from the row's last two points (from the one point, for the second). The low end is assumed to fail and the high end to pass, and neither is probed until the final bracket touches it. Bisection stops when the bracket is narrower than 0.25 ps, and the passing end is the value. An end that does not behave as assumed doubles the bracket's span outward, at most 8 times, and then the measurement fails with an error. The low end of a pulse width never goes under 1 ps, and a probe that passes at 1 ps gives 1 ps.
+
+A pulse-width table is measured with D=0 and with D=1 as the captured value, and the larger of the two is written at each point, so the library is optimistic for neither. The Liberty group carries no ``when``.
+
+All chains of a cell run at once, and the runner's run folders bound the ngspice runs to the worker count.
+
+Refinement
+----------
+
+A constraint midpoint costs a whole bisection, so the measured neighbours choose the midpoints first. For each interval of each axis, on each grid line, a parabola through three neighbouring points on either side is compared with the straight line at the geometric midpoint. Only where the larger gap exceeds 0.5 ps is the midpoint bisected, from plus and minus 5 ps around the parabola's value. Where the table's bilinear value then misses the bisected value by more than 1 ps, the midpoint joins the index, and the rest of its row or column is measured. A table whose index did not grow stops, and no table runs more than two passes.
+
+Setup and hold window
+---------------------
+
+For each data edge, setup plus hold must be positive at every point of the union of the two tables' grids, each table read as STA reads it. A pair that is not positive is printed by ``apcorner sim``, stored in the results, and ``apcorner lib`` then refuses to write the cell, naming the pair and its sum.

@@ -1,0 +1,49 @@
+* apcorner min_pulse_width probe: {{ cell }} {{ arc.related }} {{ "high" if edge == "rise" else "low" }} pulse of {{ width }} ps with {{ arc.data }}={{ case }}, slew {{ slew }} ps, load {{ load }} fF, corner {{ corner.name }}
+.option klu rshunt=1e12
+.temp {{ corner.temperature }}
+.include {{ model }}
+.include {{ netlist }}
+
+* supplies: the deck powers up from zero with uic, because the flops can find no
+* operating point at some slow cold supplies even with the shunt
+vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+vvss VSS 0 0
+
+* clock: a 5 ps pulse writes the initial state; a pulse narrower than its ramps is a triangle
+vclk {{ arc.related }} 0 PWL({{ clock }})
+
+* data
+vdata {{ arc.data }} 0 PWL({{ data }})
+{% for pin, level in ties %}
+vtie_{{ pin }} {{ pin }} 0 {{ level }}
+{% endfor %}
+
+x1 {{ ports | join(' ') }} {{ cell }}
+cload {{ arc.output }} 0 {{ load }}f
+
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+
+.measure tran initial FIND v({{ arc.output }}) AT={{ t.initial }}p
+{% if edge == "rise" %}
+
+* the leading edge captures: strobe 10% past the relaxed delay, then the value held until the next edge
+.measure tran lead FIND v({{ arc.output }}) AT={{ t.lead }}p
+.measure tran held_min MIN v({{ arc.output }}) FROM={{ t.held_from }}p TO={{ t.held_to }}p
+.measure tran held_max MAX v({{ arc.output }}) FROM={{ t.held_from }}p TO={{ t.held_to }}p
+{% else %}
+
+* the output keeps its first level until the low pulse starts
+.measure tran before FIND v({{ arc.output }}) AT={{ t.before }}p
+{% endif %}
+
+* the next active edge: strobe 10% past the relaxed delay, then the value held to the end
+.measure tran next FIND v({{ arc.output }}) AT={{ t.next }}p
+.measure tran final_min MIN v({{ arc.output }}) FROM={{ t.final_from }}p TO={{ t.stop - 1 }}p
+.measure tran final_max MAX v({{ arc.output }}) FROM={{ t.final_from }}p TO={{ t.stop - 1 }}p
+
+* delays at half swing for the report; a failing probe may lose them
+{% if edge == "rise" %}
+.measure tran lead_delay TRIG v({{ arc.related }}) VAL={{ vth.in_rise }} TD={{ t.lead_start }}p RISE=1 TARG v({{ arc.output }}) VAL={{ vth['out_' + new_edge] }} TD={{ t.lead_start }}p {{ new_edge | upper }}=1
+{% endif %}
+.measure tran next_delay TRIG v({{ arc.related }}) VAL={{ vth.in_rise }} TD={{ t.next_start }}p RISE=1 TARG v({{ arc.output }}) VAL={{ vth['out_' + final_edge] }} TD={{ t.next_start }}p {{ final_edge | upper }}=1
+.end

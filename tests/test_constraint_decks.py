@@ -1,0 +1,447 @@
+"""Setup, hold and pulse-width probes: the drawn stimulus, the strobes and the pass tests under ngspice."""
+
+import re
+
+import pytest
+
+from apcorner import cells, corners, decks, kit, spice
+from apcorner.errors import ApcornerError
+from apcorner.measure import constraint
+from conftest import CASES, CELL
+from test_decks import SHUNT, edge_durations, pwl_points
+
+SETUP, HOLD, PULSE = (next(arc for arc in cells.kind(CELL).constraints if arc.test == test)
+                      for test in ("flop_setup", "flop_hold", "flop_pulse"))
+LOAD = 0.72
+SLEW = 5.0
+
+# made-up relaxed figures for the decks that are not simulated
+RELAXED = {"delay": 48.0, "reach": 57.5}
+RELAXED_BY_EDGE = {"rise": {"delay": 49.0, "reach": 58.5}, "fall": {"delay": 47.0, "reach": 56.5}}
+
+
+def corner_of(lib_header, name):
+    return corners.get(name, lib_header.nom_voltage)
+
+
+def render_constraint(lib_header, netlist, corner_name, arc, edge, slew, related_slew, separation, relaxed):
+    corner = corner_of(lib_header, corner_name)
+    return decks.constraint_deck(CELL, kit.ports(CELL), arc, edge, slew, related_slew, separation, relaxed, corner,
+                                 lib_header, netlist, kit.model_path(corner.process), LOAD)
+
+
+def render_pulse(lib_header, netlist, corner_name, edge, case, slew, width, relaxed):
+    corner = corner_of(lib_header, corner_name)
+    return decks.pulse_deck(CELL, kit.ports(CELL), PULSE, edge, case, slew, width, relaxed, corner, lib_header,
+                            netlist, kit.model_path(corner.process), LOAD)
+
+
+def crossings(points, level):
+    """Time and direction of every crossing of level along a PWL, linear between its points."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), "rise" if v1 > v0 else "fall"))
+    return found
+
+
+def times_of(pairs):
+    return [time for time, _ in pairs]
+
+
+def directions_of(pairs):
+    return [direction for _, direction in pairs]
+
+
+def half_width(points, level, high):
+    """Width at level of the one pulse in points."""
+    (start, first), (end, second) = crossings(points, level)
+    assert (first, second) == (("rise", "fall") if high else ("fall", "rise"))
+    return end - start
+
+
+def tran_stop(text):
+    return float(re.search(r"^\.tran \S+ (\S+)p 0 \S+ uic$", text, re.MULTILINE).group(1))
+
+
+def check_deck(deck, corner, netlist):
+    """Title, shunt, corner and includes; every PWL rises strictly and holds its level to the stop."""
+    text = deck.text
+    assert text.splitlines()[0].startswith("* apcorner ")
+    assert text.splitlines()[0].endswith(f", corner {corner.name}")
+    assert SHUNT in text
+    assert float(re.search(r"^\.temp (\S+)$", text, re.MULTILINE).group(1)) == corner.temperature
+    assert pwl_points(text, "vvdd")[-1][1] == corner.voltage
+    assert re.findall(r"^\.include (\S+)$", text, re.MULTILINE) == [corner.model, netlist.name]
+
+    stop = tran_stop(text)
+    sources = re.findall(r"^(v\w+) \S+ 0 PWL", text, re.MULTILINE)
+    assert sources == ["vvdd", "vclk", "vdata"]
+    for source in sources:
+        points = pwl_points(text, source)
+        times = times_of(points)
+        assert all(b > a for a, b in zip(times, times[1:])), source
+        if source != "vvdd":
+            assert times[-1] == pytest.approx(stop, abs=1e-6), source
+            assert points[-1][1] == points[-2][1], source
+    return stop
+
+
+def measure_line(text, name):
+    return re.search(rf"^\.measure tran {name} (.*)$", text, re.MULTILINE).group(1)
+
+
+def at_time(text, name):
+    return float(re.fullmatch(r"FIND v\(QN\) AT=(\S+)p", measure_line(text, name)).group(1))
+
+
+def window(text, name):
+    found = re.fullmatch(r"(MIN|MAX) v\(QN\) FROM=(\S+)p TO=(\S+)p", measure_line(text, name))
+    return found.group(1), float(found.group(2)), float(found.group(3))
+
+
+# setup and hold decks
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+@pytest.mark.parametrize("arc, edge, separation, out_edge", [
+    (SETUP, "rise", 12.5, "FALL"),
+    (SETUP, "fall", -7.5, "RISE"),
+    (HOLD, "rise", -4.0, "RISE"),
+    (HOLD, "fall", 11.7, "FALL"),
+], ids=["setup_rise", "setup_fall_negative", "hold_rise_negative", "hold_fall"])
+def test_constraint_deck(lib_header, netlist, corner_name, arc, edge, separation, out_edge):
+    # unequal slews, so that a swap of the two ramps shows
+    slew, related_slew = 10.0, 40.0
+    deck = render_constraint(lib_header, netlist, corner_name, arc, edge, slew, related_slew, separation, RELAXED)
+    corner = corner_of(lib_header, corner_name)
+    text = deck.text
+    stop = check_deck(deck, corner, netlist)
+    title = text.splitlines()[0]
+    assert title.startswith(f"* apcorner {arc.timing_type} probe: {CELL} D {edge} against CLK rise, separation ")
+    assert float(re.search(r"separation (\S+) ps", title).group(1)) == separation
+
+    # the preset pulse, then the measured clock edge of 40 ps / 0.8; data edges of 10 ps / 0.8
+    clock = pwl_points(text, "vclk")
+    data = pwl_points(text, "vdata")
+    assert edge_durations(clock) == [5.0, 5.0, 50.0]
+    assert edge_durations(data) == ([12.5] if arc.test == "flop_setup" else [6.25, 12.5])
+
+    # half-swing crossings read back from the PWL points
+    half = corner.voltage / 2
+    clock_crossings = crossings(clock, half)
+    assert directions_of(clock_crossings) == ["rise", "fall", "rise"]
+    clock_mid = clock_crossings[-1][0]
+    data_crossings = crossings(data, half)
+    if arc.test == "flop_setup":
+        assert directions_of(data_crossings) == [edge]
+        assert clock_mid - data_crossings[0][0] == pytest.approx(separation, abs=1e-6)
+    else:
+        # a sharp set-up edge ends RELAXED_PS before the clock edge and the moving edge start
+        other = "fall" if edge == "rise" else "rise"
+        assert directions_of(data_crossings) == [other, edge]
+        assert data_crossings[1][0] - clock_mid == pytest.approx(separation, abs=1e-6)
+        assert min(clock[-3][0], data[-3][0]) - data[2][0] == pytest.approx(decks.RELAXED_PS, abs=1e-6)
+
+    # strobe and window from the relaxed figures, counted from the clock's half swing
+    assert at_time(text, "strobe") == pytest.approx(clock_mid + 1.1 * RELAXED["delay"], abs=1e-6)
+    for name, kind in (("window_min", "MIN"), ("window_max", "MAX")):
+        found, start, end = window(text, name)
+        assert found == kind
+        assert start == pytest.approx(clock_mid + 1.1 * RELAXED["reach"], abs=1e-6)
+        assert end == pytest.approx(stop - 1, abs=1e-6)
+    assert at_time(text, "final") == pytest.approx(stop - 1, abs=1e-6)
+
+    # the stop comes after every edge and after the window opens
+    last_edge = max(clock[-2][0], data[-2][0])
+    assert stop > last_edge
+    assert stop - 1 > at_time(text, "strobe")
+    assert stop - 1 > window(text, "window_min")[1]
+
+    # the output edge that the delay and the reach watch
+    level = 0.9 * corner.voltage if out_edge == "RISE" else 0.1 * corner.voltage
+    delay = measure_line(text, "delay")
+    reach = measure_line(text, "reach")
+    assert re.search(rf"TARG v\(QN\) VAL={half:g} TD=\S+ {out_edge}=1$", delay)
+    assert re.search(rf"TARG v\(QN\) VAL={level:g} TD=\S+ {out_edge}=1$", reach)
+    assert deck.measures == ["initial", "before", "strobe", "final", "window_min", "window_max", "delay", "reach"]
+    assert sorted(re.findall(r"^\.measure tran (\w+) ", text, re.MULTILINE)) == sorted(deck.measures)
+    assert deck.may_fail == ["delay", "reach"]
+
+
+def test_relaxed_deck(lib_header, netlist):
+    separation = decks.relaxed_separation(12.5, 50.0)
+    deck = render_constraint(lib_header, netlist, "tt", SETUP, "rise", 10.0, 40.0, separation, None)
+    text = deck.text
+    stop = check_deck(deck, corner_of(lib_header, "tt"), netlist)
+    assert ", relaxed, " in text.splitlines()[0]
+
+    # the data edge ends RELAXED_PS before the clock edge starts, and the deck runs on past the clock edge
+    clock = pwl_points(text, "vclk")
+    data = pwl_points(text, "vdata")
+    assert clock[-3][0] - data[-2][0] == pytest.approx(decks.RELAXED_PS, abs=1e-6)
+    assert stop - clock[-2][0] == pytest.approx(decks.RELAXED_WINDOW_PS, abs=1e-6)
+    assert deck.measures == ["initial", "before", "final", "delay", "reach"]
+    assert deck.may_fail == []
+    assert re.findall(r"^\.measure tran (\w+) ", text, re.MULTILINE) == deck.measures
+
+
+@pytest.mark.parametrize("separation", [-60.0, 0.0, 30.0])
+def test_hold_at_320_ps_slew_sets_up_before_the_moving_edge(lib_header, netlist, separation):
+    # the moving edge (400 ps rail to rail) starts long before the clock, and the set-up edge must end before it
+    deck = render_constraint(lib_header, netlist, "wcs_cold", HOLD, "fall", 320.0, 5.0, separation, RELAXED)
+    corner = corner_of(lib_header, "wcs_cold")
+    check_deck(deck, corner, netlist)
+    clock = pwl_points(deck.text, "vclk")
+    data = pwl_points(deck.text, "vdata")
+    assert edge_durations(data) == [6.25, 400.0]
+    assert data[3][0] - data[2][0] == pytest.approx(decks.RELAXED_PS, abs=1e-6)
+    assert data[3][0] < clock[-3][0]
+    half = corner.voltage / 2
+    assert crossings(data, half)[1][0] - crossings(clock, half)[-1][0] == pytest.approx(separation, abs=1e-6)
+
+
+def test_constraint_deck_refuses_the_pulse_arc(lib_header, netlist):
+    with pytest.raises(ApcornerError, match="flop_pulse is not a constraint test of a data pin"):
+        render_constraint(lib_header, netlist, "tt", PULSE, "rise", SLEW, SLEW, 10.0, RELAXED)
+
+
+# pulse shapes: narrow pulses at 320 ps slew
+def test_ramps_of_the_pulse_slews(lib_header):
+    assert decks.ramp_ps(5.0, lib_header) == 6.25
+    assert decks.ramp_ps(320.0, lib_header) == 400.0
+
+
+def test_wide_pulse_is_a_trapezoid():
+    assert decks.pulse_points(500.0, 6.25, 30.0, 0.7) == [(500.0, 0.0), (506.25, 0.7), (530.0, 0.7), (536.25, 0.0)]
+    assert decks.pulse_points(500.0, 6.25, 30.0, 0.7, high=False) == [
+        (500.0, 0.7), (506.25, 0.0), (530.0, 0.0), (536.25, 0.7)]
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["high", "low"])
+def test_narrow_pulse_is_a_triangle_at_the_edge_rate(high):
+    start, ramp, width, voltage = 500.0, 400.0, 30.0, 0.7
+    points = decks.pulse_points(start, ramp, width, voltage, high=high)
+
+    # hand calculation: 0.7 V / 400 ps up for (400 + 30) / 2 ps, then down at the same rate
+    rate = voltage / ramp
+    rise_time = (ramp + width) / 2
+    swing = rate * rise_time
+    assert swing == pytest.approx(0.7 * 430 / 800)
+    base = 0.0 if high else voltage
+    peak = swing if high else voltage - swing
+    assert times_of(points) == pytest.approx([start, start + rise_time, start + ramp + width])
+    assert [value for _, value in points] == pytest.approx([base, peak, base])
+    assert half_width(points, voltage / 2, high) == pytest.approx(width, abs=1e-9)
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["high", "low"])
+@pytest.mark.parametrize("ramp, width, count", [
+    (6.25, 1.0, 3),
+    (400.0, 1.0, 3),
+    (400.0, 400.0, 3),
+    (400.0, 400.5, 4),
+    (6.25, 300.0, 4),
+])
+def test_half_swing_width_of_the_points(ramp, width, count, high):
+    points = decks.pulse_points(500.0, ramp, width, 0.7, high=high)
+    assert len(points) == count
+    assert half_width(points, 0.35, high) == pytest.approx(width, abs=1e-9)
+
+    # a pulse as wide as its ramp is the last triangle, and its peak is on the rail
+    if width == ramp:
+        assert points[1][1] == (0.7 if high else 0.0)
+
+
+def test_pulse_width_floor():
+    assert decks.pulse_points(500.0, 6.25, 1.0, 0.7)[-1][0] == 507.25
+    with pytest.raises(ApcornerError, match="pulse width 0.99 ps is under the 1 ps floor"):
+        decks.pulse_points(500.0, 6.25, 0.99, 0.7)
+
+
+def test_pulse_deck_width_floor(lib_header, netlist):
+    with pytest.raises(ApcornerError, match="under the 1 ps floor"):
+        render_pulse(lib_header, netlist, "tt", "fall", 0, SLEW, 0.99, RELAXED_BY_EDGE)
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+@pytest.mark.parametrize("slew", [5.0, 320.0])
+@pytest.mark.parametrize("edge", ["rise", "fall"], ids=["high", "low"])
+def test_pulse_deck_width_at_half_swing(lib_header, netlist, corner_name, slew, edge):
+    width = 30.0
+    deck = render_pulse(lib_header, netlist, corner_name, edge, 1, slew, width, RELAXED_BY_EDGE)
+    corner = corner_of(lib_header, corner_name)
+    check_deck(deck, corner, netlist)
+    pulse = "high" if edge == "rise" else "low"
+    assert deck.text.splitlines()[0].startswith(
+        f"* apcorner min_pulse_width probe: {CELL} CLK {pulse} pulse of 30.0 ps with D=1, slew {slew} ps")
+
+    # preset pulse, then a high pulse and the next rising edge, or a rising edge and a low pulse
+    found = crossings(pwl_points(deck.text, "vclk"), corner.voltage / 2)
+    assert directions_of(found) == ["rise", "fall", "rise", "fall", "rise"]
+    first = 2 if edge == "rise" else 3
+    assert found[first + 1][0] - found[first][0] == pytest.approx(width, abs=1e-6)
+    assert sorted(re.findall(r"^\.measure tran (\w+) ", deck.text, re.MULTILINE)) == sorted(deck.measures)
+
+
+# PWL text
+def test_pwl_text():
+    assert decks.pwl([(0, 0.0), (10, 0.7), (20.5, 0.7)]) == "0 0 10p 0.7 20.5p 0.7"
+    assert decks.pwl([(0, 0.0), (10, 0.7), (10.0000001, 0.0)]) == "0 0 10p 0.7 10.0000001p 0"
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0, 0.0), (10, 0.7), (10, 0.0)], "PWL times do not rise strictly: 10.0 ps then 10.0 ps"),
+    ([(0, 0.0), (10, 0.7), (9.5, 0.0)], "PWL times do not rise strictly: 10.0 ps then 9.5 ps"),
+    ([(0, 0.0), (10, 0.7), (10.00000001, 0.0)], "PWL times do not rise strictly: 10.0 ps then 10.0 ps"),
+    ([(0.5, 0.0), (10, 0.7)], "a PWL source must start at time 0"),
+], ids=["equal", "falling", "equal_after_rounding", "late_start"])
+def test_pwl_refuses(points, message):
+    with pytest.raises(ApcornerError, match=re.escape(message)):
+        decks.pwl(points)
+
+
+# ngspice: the drawn pulse simulated on its own
+@pytest.mark.ngspice
+@pytest.mark.parametrize("edge", ["rise", "fall"], ids=["high", "low"])
+def test_drawn_narrow_pulse_simulates_to_its_width(tmp_path, lib_header, netlist, edge):
+    width = 30.0
+    deck = render_pulse(lib_header, netlist, "tt", edge, 1, 320.0, width, RELAXED_BY_EDGE)
+    clock = re.search(r"^vclk \S+ 0 PWL\((.*)\)$", deck.text, re.MULTILINE).group(1)
+
+    # the triangle's peak is the one clock level short of both rails
+    swing = 0.7 * (400 + width) / 800
+    peaks = [value for _, value in pwl_points(deck.text, "vclk") if 0 < value < 0.7]
+    assert peaks == [pytest.approx(swing if edge == "rise" else 0.7 - swing)]
+
+    # past the preset pulse: rise 2 to fall 2 for a high pulse, fall 2 to rise 3 for a low one
+    trig, targ = (("RISE", 2), ("FALL", 2)) if edge == "rise" else (("FALL", 2), ("RISE", 3))
+    text = decks.environment(CASES).get_template("pulse_width.sp.j2").render(
+        name=deck.name, clock=clock, stop=tran_stop(deck.text), half=0.35, trig=trig, targ=targ,
+        tstep=decks.TSTEP_PS, maxstep=decks.MAXSTEP_PS)
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    values = runner.run(spice.Deck(f"{deck.name}/source", text, [], ["width"])).values
+    assert values["width"] * 1e12 == pytest.approx(width, abs=0.01)
+
+
+# ngspice: pass tests at tt, 5 ps slews
+@pytest.fixture(scope="module")
+def relaxed_tt(tmp_path_factory, lib_header):
+    """Relaxed delay and reach of QN falling and rising, from the setup arc's two relaxed decks."""
+    folder = tmp_path_factory.mktemp("relaxed")
+    netlist = folder / f"{CELL}.sp"
+    netlist.write_text(kit.extract(CELL))
+    runner = spice.Runner(folder, kit.osdi_path(), 2)
+    made = []
+    for edge in ("rise", "fall"):
+        separation = decks.relaxed_separation(decks.ramp_ps(SLEW, lib_header, edge), decks.ramp_ps(SLEW, lib_header))
+        made.append(render_constraint(lib_header, netlist, "tt", SETUP, edge, SLEW, SLEW, separation, None))
+    figures = {}
+    for deck, outcome in zip(made, runner.run_all(made)):
+        figures[decks.output_edge(deck.facts["out_end"])] = constraint.relaxed_figures(deck, outcome)
+    assert sorted(figures) == ["fall", "rise"]
+    return figures
+
+
+def probe_deck(lib_header, netlist, relaxed, arc, edge, case, out_edge, value):
+    if arc.test == "flop_pulse":
+        return render_pulse(lib_header, netlist, "tt", edge, case, SLEW, value, relaxed)
+    return render_constraint(lib_header, netlist, "tt", arc, edge, SLEW, SLEW, value, relaxed[out_edge])
+
+
+def with_measures(deck, measures, text=None):
+    return spice.Deck(deck.name, deck.text if text is None else text, deck.includes, measures, deck.may_fail,
+                      deck.facts)
+
+
+# limits at tt, 5/5 ps: setup 10 ps (D rise) and 2 ps (D fall), hold -4 ps (D rise) and 11.5 ps (D fall),
+# high pulse 41 ps (D=1), low pulse 26 ps (D=0); every probe below is at least 14 ps from its limit
+@pytest.mark.ngspice
+@pytest.mark.parametrize("arc, edge, case, out_edge, passing, failing, lost", [
+    (SETUP, "fall", None, "rise", 20.0, -15.0, ["delay", "reach"]),
+    (HOLD, "rise", None, "rise", 10.0, -20.0, ["delay", "reach"]),
+    (PULSE, "rise", 1, None, 80.0, 5.0, ["lead_delay", "next_delay"]),
+    (PULSE, "fall", 0, None, 60.0, 5.0, ["next_delay"]),
+], ids=["setup_fall", "hold_rise", "pulse_high", "pulse_low"])
+def test_pass_test(tmp_path, lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, passing, failing, lost):
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    good = probe_deck(lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, passing)
+    bad = probe_deck(lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, failing)
+
+    # a measure that the deck lacks, on a fresh run
+    lacking = with_measures(good, good.measures + ["settled"])
+    with pytest.raises(ApcornerError, match="measures missing from the output: settled"):
+        runner.run(lacking)
+
+    outcome = runner.run(good)
+    assert not outcome.cached
+    assert outcome.failed == []
+    assert constraint.judge(good, outcome) is True
+    with pytest.raises(ApcornerError, match="measure missing from the run: settled"):
+        constraint.judge(lacking, outcome)
+
+    # a failing probe is a result, with its lost crossings reported
+    outcome = runner.run(bad)
+    assert outcome.failed == lost
+    assert not set(lost) & set(outcome.values)
+    assert constraint.judge(bad, outcome) is False
+
+    # the instance line without its subcircuit name
+    garbled = re.sub(rf"^(x1 .*) {CELL}$", r"\1", good.text, flags=re.MULTILINE)
+    assert garbled.count("\n") == good.text.count("\n") and garbled != good.text
+    with pytest.raises(ApcornerError, match="ngspice exited with 1"):
+        runner.run(with_measures(good, good.measures, garbled))
+
+
+@pytest.mark.ngspice
+def test_cache_hit_keeps_the_missing_measure_rule(tmp_path, lib_header, netlist, relaxed_tt):
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    deck = probe_deck(lib_header, netlist, relaxed_tt, SETUP, "fall", None, "rise", 20.0)
+    runner.run(deck)
+    with pytest.raises(ApcornerError, match="measures missing from the output: settled"):
+        runner.run(with_measures(deck, deck.measures + ["settled"]))
+
+
+# ngspice: bisection against a plain sweep
+@pytest.mark.ngspice
+@pytest.mark.parametrize("arc, edge, out_edge, guess", [
+    (SETUP, "rise", "fall", 10.0),
+    (HOLD, "fall", "fall", 11.7),
+], ids=["setup_rise", "hold_fall"])
+def test_bisection_against_a_sweep(tmp_path, lib_header, netlist, relaxed_tt, arc, edge, out_edge, guess):
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+
+    def deck_at(separation):
+        return probe_deck(lib_header, netlist, relaxed_tt, arc, edge, None, out_edge, separation)
+
+    def probe(separation):
+        deck = deck_at(separation)
+        return constraint.judge(deck, runner.run(deck))
+
+    found = constraint.bisect(probe, guess - 5.0, guess + 5.0)
+    assert found.widenings == 0
+    assert found.value - found.failing < constraint.STOP_PS
+
+    # 0.25 ps steps from 2 ps below the value to 1 ps above it
+    separations = [found.value + 0.25 * step for step in range(-8, 5)]
+    made = [deck_at(separation) for separation in separations]
+    passed = [constraint.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+    assert True in passed, separations
+    first = passed.index(True)
+    assert separations[first] == found.value, list(zip(separations, passed))
+    assert all(passed[first:]), list(zip(separations, passed))
+
+
+# ngspice: the stimulus warning rule
+@pytest.mark.ngspice
+def test_pwl_times_out_of_order_raise(tmp_path, lib_header, netlist):
+    deck = render_constraint(lib_header, netlist, "tt", SETUP, "rise", SLEW, SLEW, 10.0, RELAXED)
+    line = re.search(r"^vdata D 0 PWL\(.*\)$", deck.text, re.MULTILINE).group(0)
+    tokens = line[len("vdata D 0 PWL("):-1].split()
+
+    # the data edge's start and end times change places
+    tokens[2], tokens[4] = tokens[4], tokens[2]
+    text = deck.text.replace(line, f"vdata D 0 PWL({' '.join(tokens)})")
+    times = times_of(pwl_points(text, "vdata"))
+    assert times[2] < times[1]
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    with pytest.raises(ApcornerError, match="stimulus warning: .*vdata has non-increasing PWL time points"):
+        runner.run(with_measures(deck, deck.measures, text))
