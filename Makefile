@@ -4,7 +4,8 @@ PYTHON_BOOT ?= python3.11
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 APCORNER := $(PYTHON) -m apcorner
-JOBS ?= $(shell nproc)
+# nproc also obeys OMP_NUM_THREADS, which signoff sets to 1 for the builds it runs, so count the cores
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 BUILD := build
 BUDGET_RUN ?= make ci JOBS=$(JOBS)
 

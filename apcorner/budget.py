@@ -4,6 +4,7 @@ import argparse
 import datetime
 import json
 import sys
+import time
 from pathlib import Path
 
 from .errors import ApcornerError
@@ -74,7 +75,7 @@ def per_point(row):
     return f"{row['probes'] / row['points']:.2f}"
 
 
-def report(table, build, run, today):
+def report(table, build, run, today, elapsed=None):
     totals = [row for row in table if row["table"] == "total"]
     workers = sorted({row["workers"] for row in totals})
     if len(workers) != 1:
@@ -89,6 +90,10 @@ def report(table, build, run, today):
         f"Run: {run}, {today.isoformat()}, with {workers[0]} workers. In all {probes} probes, of which {simulated} "
         f"were simulated and {probes - simulated} taken from the cache, in {seconds:.1f} s of `apcorner sim` wall time.",
         "",
+    ]
+    if elapsed is not None:
+        lines += [f"The run took {elapsed / 60:.1f} minutes of wall time from its start to this report.", ""]
+    lines += [
         "| corner | cell | table | probes | simulated | grid points or pins | probes a point | seconds |",
         "|---|---|---|---|---|---|---|---|",
     ]
@@ -111,9 +116,15 @@ def main(argv=None):
     parser.add_argument("corners", nargs="+")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--run", required=True, help="the run that made the records, named in the report")
+    parser.add_argument("--started", type=int, default=None, help="the run's start, in seconds since the epoch")
     args = parser.parse_args(argv)
     try:
-        text = report(rows(args.build, args.corners), args.build, args.run, datetime.date.today())
+        elapsed = None
+        if args.started is not None:
+            elapsed = time.time() - args.started
+            if elapsed < 0:
+                raise ApcornerError(f"the run's start {args.started} lies in the future")
+        text = report(rows(args.build, args.corners), args.build, args.run, datetime.date.today(), elapsed)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

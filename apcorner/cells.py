@@ -1,6 +1,6 @@
 """Cell kinds: pins, functions, Liberty groups and the arcs to measure."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .errors import ApcornerError
 
@@ -64,7 +64,6 @@ class CellKind:
     delay_arcs: tuple
     capacitance: tuple
     constraints: tuple = ()
-    pending_arcs: tuple = field(default_factory=tuple)
 
     def pin(self, name):
         for pin in self.pins:

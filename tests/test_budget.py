@@ -118,3 +118,20 @@ def test_record_without_constraints_fails(tmp_path):
     store(tmp_path, "tt", item)
     with pytest.raises(ApcornerError, match="lacks constraints"):
         budget.rows(tmp_path, ["tt"])
+
+
+def test_report_gives_the_run_time_when_asked(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    table = budget.rows(tmp_path, ["tt"])
+    assert "minutes of wall time" not in budget.report(table, "build", "run", TODAY)
+    text = budget.report(table, "build", "run", TODAY, elapsed=1815.0)
+    assert "The run took 30.2 minutes of wall time from its start to this report." in text
+
+
+def test_command_refuses_a_start_in_the_future(tmp_path, capsys):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    later = int(datetime.datetime.now().timestamp()) + 3600
+    target = tmp_path / "budget.md"
+    assert budget.main([str(tmp_path), "tt", "-o", str(target), "--run", "run", "--started", str(later)]) == 2
+    assert "lies in the future" in capsys.readouterr().err
+    assert not target.exists()

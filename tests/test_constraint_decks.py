@@ -445,3 +445,37 @@ def test_pwl_times_out_of_order_raise(tmp_path, lib_header, netlist):
     runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
     with pytest.raises(ApcornerError, match="stimulus warning: .*vdata has non-increasing PWL time points"):
         runner.run(with_measures(deck, deck.measures, text))
+
+
+# ngspice: the setup and hold window at one point, against a sweep of the rising data edge
+@pytest.mark.ngspice
+def test_window_against_a_sweep_of_the_data_edge(tmp_path, lib_header, netlist, relaxed_tt):
+    # setup_rise + hold_rise is the stretch of data edge positions at which the flop neither
+    # captures the new value in time nor keeps the old one cleanly; a sweep of the edge in 0.25 ps
+    # steps counts that stretch directly from both probes at every position
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    setup_edge = decks.output_edge(decks.levels(SETUP, "rise")["out_end"])
+    hold_edge = decks.output_edge(decks.levels(HOLD, "rise")["out_end"])
+
+    def probe(arc, out_edge, separation):
+        deck = probe_deck(lib_header, netlist, relaxed_tt, arc, "rise", None, out_edge, separation)
+        return constraint.judge(deck, runner.run(deck))
+
+    setup = constraint.bisect(lambda value: probe(SETUP, setup_edge, value), 5.0, 15.0)
+    hold = constraint.bisect(lambda value: probe(HOLD, hold_edge, value), -9.0, 1.0)
+    window = setup.value + hold.value
+
+    # the data edge at position p ps before the clock is setup separation p and hold separation -p
+    positions = [0.25 * step for step in range(round(-hold.value / 0.25) - 8, round(setup.value / 0.25) + 9)]
+    setup_decks = [probe_deck(lib_header, netlist, relaxed_tt, SETUP, "rise", None, setup_edge, p) for p in positions]
+    hold_decks = [probe_deck(lib_header, netlist, relaxed_tt, HOLD, "rise", None, hold_edge, -p) for p in positions]
+    captured = [constraint.judge(deck, outcome) for deck, outcome in zip(setup_decks, runner.run_all(setup_decks))]
+    kept = [constraint.judge(deck, outcome) for deck, outcome in zip(hold_decks, runner.run_all(hold_decks))]
+
+    assert not any(first and second for first, second in zip(captured, kept))
+    neither = [p for p, first, second in zip(positions, captured, kept) if not first and not second]
+    assert neither, list(zip(positions, captured, kept))
+    assert neither == [p for p in positions if neither[0] <= p <= neither[-1]]
+    swept = neither[-1] - neither[0] + 0.25
+    assert window > 0
+    assert swept == pytest.approx(window, abs=0.5)
