@@ -252,7 +252,7 @@ def output_edge(level):
 
 
 def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model,
-                    load, env=None):
+                    load, env=None, maxstep=MAXSTEP_PS):
     """One setup or hold probe, or with relaxed None the probe that gives the relaxed clock-to-output figures.
 
     Setup: the data moves to the new value separation ps before the clock's half swing
@@ -316,7 +316,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
         load=number(load), t=t, vth=vth, out_edge=out_edge, reach_level=reach_level,
         model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
-        maxstep=MAXSTEP_PS,
+        maxstep=maxstep,
     )
     kind = "relaxed" if relaxed is None else f"{number(separation):g}"
     name = f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/{kind}"
@@ -327,7 +327,8 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
 
 
-def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None):
+def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
+               maxstep=MAXSTEP_PS):
     """One pulse-width probe of a rising-edge flop's clock.
 
     edge rise is a high pulse, whose leading edge captures the data; edge fall is a low
@@ -401,7 +402,7 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
         load=number(load), t=t, vth=vth, new_edge=output_edge(out_new), final_edge=final_edge,
         model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
-        maxstep=MAXSTEP_PS,
+        maxstep=maxstep,
     )
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/{arc.data}={case}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)

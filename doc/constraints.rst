@@ -67,3 +67,8 @@ Setup and hold window
 ---------------------
 
 For each data edge, setup plus hold must be positive at every point of the union of the two tables' grids, each table read as STA reads it. A pair that is not positive is printed by ``apcorner sim``, stored in the results, and ``apcorner lib`` then refuses to write the cell, naming the pair and its sum.
+
+Time step
+---------
+
+The probes use the delay deck's largest step of 1 ps. ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold. Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps. The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.

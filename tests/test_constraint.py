@@ -109,6 +109,17 @@ def test_judge_refuses_a_missing_measure(test, pulse, out_end):
                 judged(deck, values)
 
 
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, "0.35"])
+@pytest.mark.parametrize("test, pulse", CLASSES)
+def test_judge_refuses_a_garbled_measure(test, pulse, garbled):
+    deck = fake_deck(test, 0, pulse)
+    for name in deck.measures:
+        if name not in deck.may_fail:
+            values = {**passing_values(deck), name: garbled}
+            with pytest.raises(ApcornerError, match=f"not numbers: {name}"):
+                judged(deck, values)
+
+
 def test_judge_refuses_a_relaxed_probe_and_an_unknown_class():
     deck = fake_deck("flop_setup", 1, relaxed=True)
     with pytest.raises(ApcornerError, match="relaxed"):

@@ -59,3 +59,26 @@ def test_chosen_step_gives_the_sim_deck(lib_header):
     tables = delay.ArcTables(None, CELL, kit.ports(CELL), arc, corner, lib_header, "netlist.sp", "7nm_TT.pm")
     assert stepstudy.step_deck(tables, 40.0, 5.76, decks.MAXSTEP_PS).text == tables.deck(40.0, 5.76).text
     assert " 0.25p uic" in stepstudy.step_deck(tables, 40.0, 5.76, 0.25).text
+
+
+# constraint section
+@pytest.mark.parametrize("change, verdict", [(0.0999, "pass"), (0.1001, "fail")])
+def test_constraint_section_gives_its_verdict(change, verdict):
+    point = ("wcs_cold", 5.0, 5.0)
+    table = "min_pulse_width rise_constraint D=0"
+    figures = {step: {point: {table: 45.0, "setup_rising rise_constraint": 14.2}} for step in (0.5, 1.0)}
+    figures[1.0][point][table] += change
+    lines = stepstudy.constraint_section(stepstudy.compare(figures, chosen=1.0))
+    assert lines[-1].startswith(f"At the chosen largest step of 1 ps the constraint probes {verdict}, ")
+    assert f"({table} at 5/5 ps at wcs_cold moves by {change:.3f} ps)" in lines[-1]
+
+
+def test_constraint_probes_take_the_step(lib_header):
+    corner = corners.get("tt", lib_header.nom_voltage)
+    setup = next(arc for arc in cells.kind(CELL).constraints if arc.test == "flop_setup")
+    relaxed = {"delay": 48.0, "reach": 57.5}
+    made = [decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed, corner, lib_header,
+                                  "netlist.sp", "7nm_TT.pm", 0.72, maxstep=step) for step in (decks.MAXSTEP_PS, 0.5)]
+    assert made[0].text == decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed,
+                                                 corner, lib_header, "netlist.sp", "7nm_TT.pm", 0.72).text
+    assert " 0.5p uic" in made[1].text

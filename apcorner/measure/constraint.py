@@ -71,7 +71,11 @@ def judge(deck, outcome):
     """
     facts = deck.facts
     values = outcome.values
-    spice.require(values, [name for name in deck.measures if name not in deck.may_fail], deck.name)
+    required = [name for name in deck.measures if name not in deck.may_fail]
+    spice.require(values, required, deck.name)
+    garbled = [name for name in required if not isinstance(values[name], (int, float)) or not math.isfinite(values[name])]
+    if garbled:
+        raise ApcornerError(f"{deck.name}: measures that are not numbers: {', '.join(garbled)}")
     voltage = facts["voltage"]
     threshold = facts["threshold"]
     test = facts["test"]
@@ -462,8 +466,10 @@ def windows(tables):
 # the cell's constraint arcs at one corner
 
 class Engine:
-    def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None):
+    def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
+                 maxstep=decks.MAXSTEP_PS):
         self.runner = runner
+        self.maxstep = maxstep
         self.cell = cell
         self.ports = ports
         self.kind = kind
@@ -493,7 +499,8 @@ class Engine:
         separation = decks.relaxed_separation(decks.ramp_ps(slew, self.header, edge),
                                               decks.ramp_ps(related_slew, self.header))
         return decks.constraint_deck(self.cell, self.ports, arc, edge, slew, related_slew, separation, None,
-                                     self.corner, self.header, self.netlist, self.model, self.load, self.env)
+                                     self.corner, self.header, self.netlist, self.model, self.load, self.env,
+                                     self.maxstep)
 
     def measure_relaxed(self, setup, related_slews, slew):
         """Relaxed delay and reach of both output edges at every related slew, from setup decks with the data
@@ -525,7 +532,7 @@ class Engine:
 
         def probe(separation):
             deck = decks.constraint_deck(self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner,
-                                         self.header, self.netlist, self.model, self.load, self.env)
+                                         self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
             outcome = self.run(deck)
             item.count(outcome.cached)
             return judge(deck, outcome)
@@ -537,7 +544,7 @@ class Engine:
 
         def probe(width):
             deck = decks.pulse_deck(self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner,
-                                    self.header, self.netlist, self.model, self.load, self.env)
+                                    self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
             outcome = self.run(deck)
             item.count(outcome.cached)
             return judge(deck, outcome)

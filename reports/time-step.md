@@ -11,3 +11,14 @@ The CLK to QN delay deck of `apcorner sim` was run for DFFHQNx1_ASAP7_75t_R at t
 | 5 | 2 | 1.150 | rise_transition at 40 ps, 0.72 fF | tt |
 
 The chosen largest step of 1 ps passes, because halving it moves no figure by more than 0.1 ps (fall_transition at 40 ps, 0.72 fF at tt moves by 0.044 ps).
+
+## Constraint probes
+
+The setup, hold and pulse-width probes of `apcorner sim` were bisected to 0.02 ps at the same corners, with the relaxed probes at the same largest step, at these points (constrained and related slew): setup rise at 5/5 ps, setup fall at 320/320 ps, hold rise at 320/5 ps, hold fall at 5/320 ps, pulse rise at 5/5 ps, pulse fall at 320/320 ps. The pulse widths were taken with D=0 and with D=1.
+
+| largest step (ps) | against (ps) | largest change (ps) | table and slews | corner |
+|---|---|---|---|---|
+| 1 | 0.5 | 0.321 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
+| 2 | 1 | 0.174 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
+
+At the chosen largest step of 1 ps the constraint probes fail, because halving it moves a constraint by more than 0.1 ps (min_pulse_width rise_constraint D=0 at 5/5 ps at wcs_cold moves by 0.321 ps).
