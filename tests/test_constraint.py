@@ -440,6 +440,35 @@ def test_windows():
         constraint.windows([tables[0], tables[1], tables[3]])
 
 
+# row chains
+
+@pytest.mark.parametrize("index_2", [None, [5.0, 10.0, 20.0, 40.0]])
+def test_later_points_of_a_row_start_near_the_extrapolation(index_2):
+    # a straight limit: after the first point every bracket of +-5 ps holds, so no widening
+    # and at most 7 probes (6 halvings of 10 ps and one untried end)
+    def limit(x, y):
+        return 10 + 0.5 * (x if y is None else y)
+
+    def factory(item, case, x, y):
+        return lambda separation: separation >= limit(x, y) + (3 if case else 0)
+
+    cases = (0, 1) if index_2 is None else (None,)
+    item = ConstraintTable(PULSE if index_2 is None else SETUP, "rise", VARIABLES, [5.0, 10.0, 20.0, 40.0], index_2,
+                           cases, factory, lambda item, case, x, y: (1.0, 200.0))
+    rows = item.rows()
+    assert rows == ([(0, None), (1, None)] if index_2 is None else [(None, x) for x in item.index_1])
+    for case, x in rows:
+        item.row_chain(case, x)
+    first = item.index_1[0] if index_2 is None else index_2[0]
+    for (case, x, y), result in item.results.items():
+        assert result.widenings == 0
+        assert 0 <= result.value - limit(x, y) - (3 if case else 0) < constraint.STOP_PS
+        if (x if index_2 is None else y) != first:
+            assert result.probes <= 7
+    if index_2 is None:
+        assert item.grid() == [item.case_value(1, x, None) for x in item.index_1]
+
+
 # refinement
 
 def probe_table(limit, index_1, index_2):

@@ -277,19 +277,29 @@ class ConstraintTable:
             self.results[(case, x, y)] = result
         return result.value
 
+    def rows(self):
+        """The (case, row) of every chain; a one-axis table is one row of its index_1, marked None."""
+        if self.index_2 is None:
+            return [(case, None) for case in self.cases]
+        return [(case, x) for case in self.cases for x in self.index_1]
+
     def row_chain(self, case, x):
-        """Every column of one row in order, each bracketed from the row's own earlier points."""
+        """Every point of one row in order, each bracketed from the row's own earlier points."""
+        if self.index_2 is None:
+            points = [(value, None, value) for value in self.index_1]
+        else:
+            points = [(x, y, y) for y in self.index_2]
         done_index, done_values = [], []
-        for y in self.columns():
+        for x, y, position in points:
             if (case, x, y) in self.results:
                 value = self.results[(case, x, y)].value
             elif not done_values:
                 low, high = self.first_bracket(self, case, x, y)
                 value = self.measure_point(case, x, y, low, high)
             else:
-                guess = extrapolate(done_index, done_values, y) if y is not None else done_values[-1]
+                guess = extrapolate(done_index, done_values, position)
                 value = self.measure_point(case, x, y, guess - START_HALF_PS, guess + START_HALF_PS)
-            done_index.append(y)
+            done_index.append(position)
             done_values.append(value)
 
     def case_value(self, case, x, y):
@@ -584,8 +594,7 @@ class Engine:
         self.relaxed_slew = constraint_template.indices[0][0]
         self.measure_relaxed(self.setup_arc, related, self.relaxed_slew)
         found = self.tables(constraint_template, pulse_template)
-        jobs = [lambda item=item, case=case, x=x: item.row_chain(case, x)
-                for item in found for case in item.cases for x in item.index_1]
+        jobs = [lambda item=item, case=case, x=x: item.row_chain(case, x) for item in found for case, x in item.rows()]
         run_jobs(jobs, threads)
         if refine_tables:
             refine(found, threads)

@@ -53,10 +53,6 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (mpw_constraint_template_7x7) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-  }
   lu_table_template (mpw_constraint_template_8_51d618ee) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
@@ -87,16 +83,16 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.8935, 40.9456, 41.6955, 44.8983, 55.1402, 74.7351, 103.577" \
+            "40.8935, 41.0498, 41.5185, 44.956, 55.1123, 74.6435, 87.6332, 102.925" \
           );
         }
         fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "26.3352, 26.5262, 28.6812, 36.6674, 48.8326, 65.7127, 76.0119, 87.9718" \
+            "26.3352, 26.4915, 28.679, 36.4915, 48.8352, 65.7102, 76.0291, 88.054" \
           );
         }
       }

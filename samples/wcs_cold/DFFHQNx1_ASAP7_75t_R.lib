@@ -53,13 +53,13 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (mpw_constraint_template_8_51d618ee) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   lu_table_template (mpw_constraint_template_9_99b7b290) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
-  }
-  lu_table_template (mpw_constraint_template_9_a3068fc7) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -87,16 +87,16 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_9_a3068fc7) {
-          index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "58.8694, 58.7852, 58.8426, 61.6005, 66.7184, 76.4818, 111.919, 138.266, 171.492" \
+            "58.8694, 58.8694, 58.8694, 61.5256, 76.3694, 111.838, 138.342, 171.369" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "36.8434, 37.1859, 39.2674, 49.0291, 70.4882, 85.5483, 103.881, 126.187, 153.156" \
+            "36.8434, 37.1559, 39.3434, 49.0309, 70.4372, 85.4915, 103.875, 126.18, 153.093" \
           );
         }
       }
