@@ -68,6 +68,8 @@ Setup and hold window
 
 For each data edge, setup plus hold must be positive at every point of the union of the two tables' grids, each table read as STA reads it. A pair that is not positive is printed by ``apcorner sim``, stored in the results, and ``apcorner lib`` then refuses to write the cell, naming the pair and its sum.
 
+signoff does not simulate the window, so ``tests/test_constraint_decks.py::test_window_against_a_sweep_of_the_data_edge`` compares it once with a second simulation. At tt and 5 ps slews it bisects the setup and hold of a rising D, then moves the D edge across the clock in 0.25 ps steps and runs both probes at every position. The positions at which neither probe passes must form one stretch whose length matches setup plus hold within 0.5 ps, and no position may pass both.
+
 Time step
 ---------
 
