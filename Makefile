@@ -43,8 +43,12 @@ $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(cal
 $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
+# the sample's libraries against direct runs at unseen points, then the budget of the whole build
 ci: all
-	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --run "$(BUDGET_RUN)"
+	status=0; for corner in $(CI_CORNERS); do \
+	  $(APCORNER) check $(BUILD)/asap7_$$corner.lib --against spice -o $(BUILD)/check -j $(JOBS) || status=1; \
+	done; exit $$status
+	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check --run "$(BUDGET_RUN)"
 
 release: $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(BUILD)/$(corner)/$(cell).lib))
 

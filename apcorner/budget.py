@@ -69,6 +69,25 @@ def constraint_rows(corner, cell, constraints, path):
     return found
 
 
+def check_rows(folder, corners):
+    """One row a corner for apcorner check, from the check.json that it wrote."""
+    found = []
+    for corner in corners:
+        path = Path(folder) / corner / "check.json"
+        if not path.is_file():
+            raise ApcornerError(f"{path}: no check results for {corner}")
+        try:
+            stored = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ApcornerError(f"{path}: not readable JSON: {error}") from None
+        figures = need(stored, "run", path)
+        found.append({"corner": corner, "cell": "all", "table": "apcorner check at unseen points",
+                      "probes": need(figures, "simulated", path) + need(figures, "cached", path),
+                      "simulated": figures["simulated"], "points": len(need(stored, "results", path)),
+                      "seconds": need(figures, "seconds", path), "kind": "check"})
+    return found
+
+
 def per_point(row):
     if row.get("kind") != "constraint" or row["table"].startswith("relaxed") or not row["points"]:
         return ""
@@ -101,6 +120,12 @@ def report(table, build, run, today, elapsed=None):
         seconds = "" if row["seconds"] is None else f"{row['seconds']:.1f}"
         lines.append(f"| {row['corner']} | {row['cell']} | {row['table']} | {row['probes']} | {row['simulated']} | "
                      f"{row['points']} | {per_point(row)} | {seconds} |")
+    checked = [row for row in table if row.get("kind") == "check"]
+    if checked:
+        lines += ["", f"`apcorner check` took {sum(row['probes'] for row in checked)} probes "
+                      f"({sum(row['simulated'] for row in checked)} simulated) for "
+                      f"{sum(row['points'] for row in checked)} unseen points in "
+                      f"{sum(row['seconds'] for row in checked):.1f} s."]
     constraint = [row for row in table if row.get("kind") == "constraint" and not row["table"].startswith("relaxed")]
     if constraint:
         probes_total = sum(row["probes"] for row in constraint)
@@ -117,6 +142,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--run", required=True, help="the run that made the records, named in the report")
     parser.add_argument("--started", type=int, default=None, help="the run's start, in seconds since the epoch")
+    parser.add_argument("--check", default=None, help="the folder of apcorner check's results, for its own rows")
     args = parser.parse_args(argv)
     try:
         elapsed = None
@@ -124,7 +150,10 @@ def main(argv=None):
             elapsed = time.time() - args.started
             if elapsed < 0:
                 raise ApcornerError(f"the run's start {args.started} lies in the future")
-        text = report(rows(args.build, args.corners), args.build, args.run, datetime.date.today(), elapsed)
+        table = rows(args.build, args.corners)
+        if args.check is not None:
+            table += check_rows(args.check, args.corners)
+        text = report(table, args.build, args.run, datetime.date.today(), elapsed)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

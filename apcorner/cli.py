@@ -1,11 +1,12 @@
-"""Command line: apcorner sim, lib and merge."""
+"""Command line: apcorner sim, lib, merge, check and check-report."""
 
 import argparse
+import datetime
 import os
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty
+from . import characterise, check, checkreport, kit, liberty
 from .errors import ApcornerError
 
 
@@ -35,6 +36,29 @@ def command_merge(args):
     print(f"{len(args.libs)} cells -> {target}")
 
 
+def command_check(args):
+    corner_name, results, run_figures = check.run(args.library, build_folder(), args.jobs, args.cells)
+    target = check.write_results(corner_name, results, run_figures, args.output, args.library)
+    check.plot(corner_name, results, target.parent / "check.png")
+    for line in check.text_report(corner_name, results):
+        print(line)
+    print(f"check results -> {target}")
+    missed = [entry for entry in results if entry["miss"]]
+    if missed:
+        for entry in missed:
+            where = check.describe_point(entry["point"], entry["class"])
+            print(f"apcorner: miss: {entry['cell']} {entry['table']} at {where}: "
+                  f"table {entry['table_ps']:.3f} ps, direct run {entry['direct_ps']:.3f} ps, error "
+                  f"{entry['error']:+.3f} ps against {entry['bound']:.3f} ps", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_check_report(args):
+    target = checkreport.write(args.results, args.corners, args.signoff, args.output, args.run, datetime.date.today())
+    print(f"check report -> {target}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="apcorner", description="ASAP7 sequential cells at new PVT corners")
     sub = top.add_subparsers(dest="command", required=True)
@@ -43,30 +67,45 @@ def parser():
     sim.add_argument("--corner", required=True)
     sim.add_argument("--cells", required=True, help="cells file, one name a line")
     sim.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the core count)")
-    sim.set_defaults(run=command_sim)
+    sim.set_defaults(handler=command_sim)
 
     lib = sub.add_parser("lib", help="write one Liberty a cell for one corner from the stored results")
     lib.add_argument("--corner", required=True)
     lib.add_argument("-o", "--output", required=True)
     lib.add_argument("--cells", default=None, help="only these cells (default: every stored result)")
-    lib.set_defaults(run=command_lib)
+    lib.set_defaults(handler=command_lib)
 
     merge = sub.add_parser("merge", help="merge the per-cell libraries of one corner under one header")
     merge.add_argument("--corner", required=True)
     merge.add_argument("-o", "--output", required=True)
     merge.add_argument("libs", nargs="+")
-    merge.set_defaults(run=command_merge)
+    merge.set_defaults(handler=command_merge)
+    checking = sub.add_parser("check", help="the library's tables against direct ngspice runs at unseen points")
+    checking.add_argument("library")
+    checking.add_argument("--against", required=True, choices=["spice"])
+    checking.add_argument("-o", "--output", default="build/check", help="folder for the results (default build/check)")
+    checking.add_argument("--cells", default=None, help="cells file whose every cell the library must hold")
+    checking.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the core count)")
+    checking.set_defaults(handler=command_check)
+
+    report = sub.add_parser("check-report", help="the markdown report of apcorner check with signoff's kit comparison")
+    report.add_argument("results", help="folder that apcorner check wrote")
+    report.add_argument("--corners", nargs="+", required=True)
+    report.add_argument("--signoff", required=True, help="signoff's output folder of the run")
+    report.add_argument("--run", required=True, help="the run that made the results, named in the report")
+    report.add_argument("-o", "--output", required=True)
+    report.set_defaults(handler=command_check_report)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        status = args.handler(args)
     except ApcornerError as error:
         print(f"apcorner: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -44,8 +44,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R6
      - constraint refinement
      - high
-     - ``apcorner.measure.constraint.refine`` bisects only the midpoints where a parabola through the neighbours predicts a miss over 0.5 ps, adds a midpoint to the index where the bilinear value misses it by more than 1 ps, and runs at most two passes. ``apcorner check`` at unseen points is not built yet
-     - ``tests/test_constraint.py::test_selected_midpoints_of_a_flat_table``, ``test_selected_midpoints_follow_the_curved_axis``, ``test_refine_leaves_a_straight_table``, ``test_refine_joins_rows_of_a_curved_table``, ``test_lookup_bilinear`` (off the grid in both axes and in the last interval, all corners distinct), ``test_lookup_linear``; the unseen-point check is pending ``own:check:unseen_points``
+     - ``apcorner.measure.constraint.refine`` bisects only the midpoints where a parabola through the neighbours predicts a miss over 0.5 ps, adds a midpoint to the index where the bilinear value misses it by more than 1 ps, and runs at most two passes. ``apcorner check`` then simulates every table at points that it never used and holds constraints to 2 ps
+     - ``apcorner check`` on both sample libraries in ``make ci``, which fails when a point misses (``reports/check.md`` names the run and gives the worst point and a histogram of each arc class); ``tests/test_constraint.py::test_selected_midpoints_of_a_flat_table``, ``test_selected_midpoints_follow_the_curved_axis``, ``test_refine_leaves_a_straight_table``, ``test_refine_joins_rows_of_a_curved_table``, ``test_lookup_bilinear`` (off the grid in both axes and in the last interval, all corners distinct) and ``test_lookup_linear``; ``tests/test_check.py``
    * - R7
      - release time
      - medium

@@ -135,3 +135,33 @@ def test_command_refuses_a_start_in_the_future(tmp_path, capsys):
     assert budget.main([str(tmp_path), "tt", "-o", str(target), "--run", "run", "--started", str(later)]) == 2
     assert "lies in the future" in capsys.readouterr().err
     assert not target.exists()
+
+
+def write_check(folder, corner, points, simulated=30, cached=4, seconds=12.5):
+    path = folder / corner / "check.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corner": corner, "run": {"workers": 2, "simulated": simulated, "cached": cached,
+                                                          "seconds": seconds}, "results": [{}] * points}))
+    return path
+
+
+def test_check_rows_join_the_report(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    write_check(tmp_path / "check", "tt", 7)
+    table = budget.rows(tmp_path, ["tt"]) + budget.check_rows(tmp_path / "check", ["tt"])
+    text = budget.report(table, "build", "run", TODAY)
+    assert "| tt | all | apcorner check at unseen points | 34 | 30 | 7 |  | 12.5 |" in text
+    assert "`apcorner check` took 34 probes (30 simulated) for 7 unseen points in 12.5 s." in text
+    assert "In all 40 probes" in text
+
+
+def test_check_rows_refuse_missing_and_garbled_results(tmp_path):
+    with pytest.raises(ApcornerError, match="no check results for tt"):
+        budget.check_rows(tmp_path, ["tt"])
+    path = write_check(tmp_path, "tt", 7)
+    path.write_text(path.read_text()[:-3])
+    with pytest.raises(ApcornerError, match="not readable JSON"):
+        budget.check_rows(tmp_path, ["tt"])
+    path.write_text(json.dumps({"corner": "tt", "results": []}))
+    with pytest.raises(ApcornerError, match="lacks run"):
+        budget.check_rows(tmp_path, ["tt"])

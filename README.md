@@ -20,9 +20,13 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
     apcorner sim --corner wcs_cold --cells cells.txt
     apcorner lib --corner wcs_cold -o build/
     apcorner merge --corner wcs_cold -o build/asap7_wcs_cold.lib build/wcs_cold/*.lib
+    apcorner check build/asap7_wcs_cold.lib --against spice
+    apcorner check-report build/check --corners tt wcs_cold --signoff build/signoff/ci --run NAME -o build/check/report
 
 `apcorner sim` measures the delay and slew tables, the pin capacitance, and the setup, hold and pulse-width tables of each cell (the method is in `doc/constraints.rst`). It keeps one status line a cell and arc with the probes done out of the probes planned. On a terminal the line is rewritten after every probe, and in a log it is printed once when the arc ends. The plan grows when refinement adds grid points and while bisections run. It also prints the setup and hold window check, and `apcorner lib` refuses a cell in which a setup and hold pair does not sum to a positive window.
 
+`apcorner check` simulates every table of a written library directly at points that the tables never used: the centres of the cells of each index grid and four points per table drawn with a fixed seed, two of them in the last interval of each axis. It compares each point with the value that STA reads there. Delay and slew may miss by 5% or 2 ps, whichever is larger, and setup, hold and pulse width by 2 ps. It prints the worst point and a histogram of each arc class, writes `check.json` and `check.png` under `build/check/CORNER/`, and exits with 1 when a point misses and with 2 when a table cannot be read or a run fails. `make ci` runs it on both sample libraries. `apcorner check-report` then makes the markdown report with signoff's own comparison against the kit's tables.
+
 ## Reports
 
-`reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the decks' 1 ps largest step (made by `python -m apcorner.stepstudy`). `doc/design_review.rst` lists the test or run that covers each design review finding.
+`reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the decks' 1 ps largest step (made by `python -m apcorner.stepstudy`). `doc/design_review.rst` lists the test or run that covers each design review finding.
