@@ -11,6 +11,7 @@ BUDGET_RUN ?= make ci JOBS=$(JOBS)
 
 CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
 CI_CORNERS := tt wcs_cold
+INVERT_CELL := DHLx2_ASAP7_75t_R
 RELEASE_CELLS := $(shell sed -e 's/\#.*//' cells.txt)
 RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot
 SOURCES := $(wildcard apcorner/*.py apcorner/measure/*.py templates/decks/*.j2)
@@ -43,12 +44,15 @@ $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(cal
 $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
-# the sample's libraries against direct runs at unseen points, then the budget of the whole build
+# the sample's libraries against direct runs at unseen points, the inversion study, then the budget
 ci: all
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(APCORNER) check $(BUILD)/asap7_$$corner.lib --against spice -o $(BUILD)/check -j $(JOBS) || status=1; \
 	done; exit $$status
-	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check --run "$(BUDGET_RUN)"
+	$(APCORNER) invert --cell $(INVERT_CELL) --vdd-steps 7 --loads light,heavy -o $(BUILD)/invert -j $(JOBS) \
+	  --run "$(BUDGET_RUN)"
+	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check \
+	  --invert $(BUILD)/invert --run "$(BUDGET_RUN)"
 
 release: $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(BUILD)/$(corner)/$(cell).lib))
 

@@ -88,6 +88,26 @@ def check_rows(folder, corners):
     return found
 
 
+def invert_rows(folder):
+    """One row a cell for apcorner invert, from the studies that it wrote."""
+    paths = sorted(Path(folder).glob("*.json"))
+    if not paths:
+        raise ApcornerError(f"no inversion studies under {folder}")
+    found = []
+    for path in paths:
+        try:
+            stored = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ApcornerError(f"{path}: not readable JSON: {error}") from None
+        figures = need(stored, "run", path)
+        found.append({"corner": "SS sweep", "cell": need(stored, "cell", path),
+                      "table": "apcorner invert, sweep and crossings",
+                      "probes": need(figures, "simulated", path) + need(figures, "cached", path),
+                      "simulated": figures["simulated"], "points": len(need(stored, "curves", path)),
+                      "seconds": need(figures, "seconds", path), "kind": "invert"})
+    return found
+
+
 def per_point(row):
     if row.get("kind") != "constraint" or row["table"].startswith("relaxed") or not row["points"]:
         return ""
@@ -126,6 +146,10 @@ def report(table, build, run, today, elapsed=None):
                       f"({sum(row['simulated'] for row in checked)} simulated) for "
                       f"{sum(row['points'] for row in checked)} unseen points in "
                       f"{sum(row['seconds'] for row in checked):.1f} s."]
+    for row in table:
+        if row.get("kind") == "invert":
+            lines += ["", f"`apcorner invert` took {row['probes']} probes ({row['simulated']} simulated) for the "
+                          f"{row['points']} curves of {row['cell']} in {row['seconds']:.1f} s."]
     constraint = [row for row in table if row.get("kind") == "constraint" and not row["table"].startswith("relaxed")]
     if constraint:
         probes_total = sum(row["probes"] for row in constraint)
@@ -143,6 +167,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the records, named in the report")
     parser.add_argument("--started", type=int, default=None, help="the run's start, in seconds since the epoch")
     parser.add_argument("--check", default=None, help="the folder of apcorner check's results, for its own rows")
+    parser.add_argument("--invert", default=None, help="the folder of apcorner invert's studies, for their rows")
     args = parser.parse_args(argv)
     try:
         elapsed = None
@@ -153,6 +178,8 @@ def main(argv=None):
         table = rows(args.build, args.corners)
         if args.check is not None:
             table += check_rows(args.check, args.corners)
+        if args.invert is not None:
+            table += invert_rows(args.invert)
         text = report(table, args.build, args.run, datetime.date.today(), elapsed)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)

@@ -15,7 +15,8 @@ class Pin:
 
 @dataclass(frozen=True)
 class DelayArc:
-    """An edge-triggered arc: the related pin's rising edge moves the output."""
+    """A delay arc: the related pin's rising edge moves the output, or with timing_type
+    combinational the related pin passes through a transparent latch (ties hold it open)."""
 
     related: str
     output: str
@@ -64,6 +65,7 @@ class CellKind:
     delay_arcs: tuple
     capacitance: tuple
     constraints: tuple = ()
+    latch: dict = None
 
     def pin(self, name):
         for pin in self.pins:
@@ -103,9 +105,46 @@ RISING_FLOP_QN = CellKind(
     ),
 )
 
+HIGH_LATCH = CellKind(
+    name="latch, transparent while CLK is high",
+    pins=(
+        Pin("CLK", "input", clock=True),
+        Pin("D", "input"),
+        Pin("Q", "output", function="IQ"),
+    ),
+    ff=None,
+    latch={"outputs": ("IQ", "IQN"), "enable": "CLK", "data_in": "D"},
+    delay_arcs=(
+        DelayArc(
+            related="CLK",
+            output="Q",
+            timing_type="rising_edge",
+            timing_sense="non_unate",
+            data="D",
+            inverted=False,
+        ),
+        DelayArc(
+            related="D",
+            output="Q",
+            timing_type="combinational",
+            timing_sense="positive_unate",
+            data="D",
+            inverted=False,
+            ties=(("CLK", 1.0),),
+        ),
+    ),
+    capacitance=(
+        CapacitanceProbe("CLK", (("D", 0.0),)),
+        CapacitanceProbe("CLK", (("D", 1.0),)),
+        CapacitanceProbe("D", (("CLK", 0.0),)),
+        CapacitanceProbe("D", (("CLK", 1.0),)),
+    ),
+)
+
 KINDS = {
     "DFFHQNx1_ASAP7_75t_R": RISING_FLOP_QN,
     "DFFHQNx3_ASAP7_75t_L": RISING_FLOP_QN,
+    "DHLx2_ASAP7_75t_R": HIGH_LATCH,
 }
 
 FIRST_RELEASE = (

@@ -1,4 +1,4 @@
-"""Command line: apcorner sim, lib, merge, check and check-report."""
+"""Command line: apcorner sim, lib, merge, check, check-report and invert."""
 
 import argparse
 import datetime
@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, check, checkreport, kit, liberty
+from . import characterise, check, checkreport, invert, kit, liberty
 from .errors import ApcornerError
 
 
@@ -59,6 +59,16 @@ def command_check_report(args):
     print(f"check report -> {target}")
 
 
+def command_invert(args):
+    result = invert.run(args.cell, args.vdd_steps, args.loads, build_folder(), args.jobs)
+    target = invert.write(result, args.output)
+    image = invert.plot(result, Path(args.output) / f"{args.cell}.png")
+    text = invert.report(result, args.run, datetime.date.today(), image.name)
+    (Path(args.output) / f"{args.cell}.md").write_text(text)
+    print(text, end="")
+    print(f"study -> {target}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="apcorner", description="ASAP7 sequential cells at new PVT corners")
     sub = top.add_subparsers(dest="command", required=True)
@@ -95,6 +105,14 @@ def parser():
     report.add_argument("--run", required=True, help="the run that made the results, named in the report")
     report.add_argument("-o", "--output", required=True)
     report.set_defaults(handler=command_check_report)
+    inverting = sub.add_parser("invert", help="supply sweep at -40 C and 125 C, crossing supplies and the worst corner")
+    inverting.add_argument("--cell", required=True)
+    inverting.add_argument("--vdd-steps", type=int, default=7)
+    inverting.add_argument("--loads", default="light,heavy")
+    inverting.add_argument("--run", default="apcorner invert", help="the run named in the report")
+    inverting.add_argument("-o", "--output", default="build/invert")
+    inverting.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the core count)")
+    inverting.set_defaults(handler=command_invert)
     return top
 
 

@@ -89,7 +89,34 @@ def delay_times(ramp, load):
     }
 
 
+def combinational_times(ramp, load):
+    """Edge a after the output has settled from power-up, edge b after edge a has settled."""
+    settle = settle_ps(load)
+    a = number(INIT_PS + settle)
+    b = number(a + ramp + settle)
+    return {"a": a, "b": b, "stop": number(b + ramp + settle)}
+
+
+def combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None, maxstep=MAXSTEP_PS):
+    """Both output edges of an arc through an open latch: the related pin falls at edge a and rises at edge b."""
+    env = env or environment()
+    if arc.inverted:
+        raise ApcornerError(f"{cell}: an inverting arc through an open latch has no deck")
+    ramp = ramp_ps(slew, header)
+    text = env.get_template("decks/combinational.sp.j2").render(
+        cell=cell, ports=ports, related=arc.related, output=arc.output, corner=corner,
+        ties=[(pin, number(level * corner.voltage)) for pin, level in arc.ties],
+        slew=number(slew), load=number(load), ramp=ramp, t=combinational_times(ramp, load),
+        vth=thresholds(header, corner.voltage), model=Path(model).name, netlist=Path(netlist).name,
+        power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep,
+    )
+    name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
+    return Deck(name=name, text=text, includes=[netlist, model], measures=list(DELAY_MEASURES))
+
+
 def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None, maxstep=MAXSTEP_PS):
+    if arc.timing_type == "combinational":
+        return combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env, maxstep)
     env = env or environment()
     voltage = corner.voltage
     ramp = ramp_ps(slew, header)

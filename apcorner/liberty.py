@@ -138,7 +138,7 @@ def cell_context(record, kind, area, lib_header):
             if loads:
                 entry["max_capacitance"] = fmt(max(loads))
         pins.append(entry)
-    return {"area": fmt(area), "ff": kind.ff, "pins": pins}, templates
+    return {"area": fmt(area), "ff": kind.ff, "latch": kind.latch, "pins": pins}, templates
 
 
 def library_context(name, corner, lib_header, templates, cell_texts):
@@ -173,7 +173,7 @@ def write_cell(cell, corner_name, build, out):
     env = decks.environment()
     area = lef_area(cell, kit.lef_path(code))
     context, templates = cell_context(record, kind, area, lib_header)
-    cell_text = env.get_template("liberty/flop.lib.j2").render(cell=cell, max_transition=fmt(max(
+    cell_text = env.get_template("liberty/cell.lib.j2").render(cell=cell, max_transition=fmt(max(
         lib_header.templates[KIT_DELAY_TEMPLATE].indices[0])), **context)
     text = env.get_template("liberty/library.lib.j2").render(
         **library_context(f"apcorner_{corner.name}_{cell}", corner, lib_header, templates, [cell_text.rstrip("\n")]))

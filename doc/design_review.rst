@@ -74,8 +74,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R14
      - inversion crossing pairing
      - high
-     - not built
-     - pending ``own:study:invert``
+     - ``apcorner invert`` keeps each arc's edges apart (a cold rise is only compared with a hot rise), bisects each crossing on the supply until the bracket is under 5 mV and the delays agree within 2%, and fails after 8 runs
+     - ``tests/test_invert.py``: the crossing finder, the confirmation limits and the label on stored values; an independent deck in ``tests/cases/`` that measures DHLx2 D to Q with edge-explicit measures at 0.45 V and both temperatures and must match the sweep within 1 ps (and must not match the swapped pairing); one crossing recomputed by a hand calculation; the ``invert_min_max`` fault in CI, caught by the project's label tests; ``reports/invert.md`` from the CI run
    * - S1
      - min_pulse_width ignores the output during the pulse; a clock gate's lost pulse passes
      - high

@@ -165,3 +165,23 @@ def test_check_rows_refuse_missing_and_garbled_results(tmp_path):
     path.write_text(json.dumps({"corner": "tt", "results": []}))
     with pytest.raises(ApcornerError, match="lacks run"):
         budget.check_rows(tmp_path, ["tt"])
+
+
+def test_invert_rows_join_the_report(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    study = tmp_path / "invert" / "B_ASAP7_75t_R.json"
+    study.parent.mkdir()
+    study.write_text(json.dumps({"cell": "B_ASAP7_75t_R", "curves": [{}] * 8,
+                                 "run": {"workers": 2, "simulated": 90, "cached": 6, "seconds": 44.0}}))
+    table = budget.rows(tmp_path, ["tt"]) + budget.invert_rows(tmp_path / "invert")
+    text = budget.report(table, "build", "run", TODAY)
+    assert "| SS sweep | B_ASAP7_75t_R | apcorner invert, sweep and crossings | 96 | 90 | 8 |  | 44.0 |" in text
+    assert "`apcorner invert` took 96 probes (90 simulated) for the 8 curves of B_ASAP7_75t_R in 44.0 s." in text
+
+
+def test_invert_rows_refuse_an_empty_folder_and_a_study_without_figures(tmp_path):
+    with pytest.raises(ApcornerError, match="no inversion studies"):
+        budget.invert_rows(tmp_path)
+    (tmp_path / "B_ASAP7_75t_R.json").write_text(json.dumps({"cell": "B_ASAP7_75t_R", "curves": []}))
+    with pytest.raises(ApcornerError, match="lacks run"):
+        budget.invert_rows(tmp_path)

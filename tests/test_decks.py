@@ -126,3 +126,39 @@ def test_cold_slow_operating_point_needs_the_shunt(tmp_path, lib_header, netlist
     assert "source stepping failed" in output
     with pytest.raises(ApcornerError, match="exited with 1"):
         runner.run(deck)
+
+
+LATCH = "DHLx2_ASAP7_75t_R"
+
+
+def test_latch_arc_through_the_open_latch(lib_header, tmp_path):
+    netlist = tmp_path / f"{LATCH}.sp"
+    netlist.write_text(kit.extract(LATCH))
+    arc = next(arc for arc in cells.kind(LATCH).delay_arcs if arc.timing_type == "combinational")
+    deck = decks.delay_deck(LATCH, kit.ports(LATCH), arc, wcs_cold(lib_header), lib_header, 40.0, 5.76, netlist,
+                            kit.model_path("ss"))
+    text = deck.text
+    check_common(text, deck, netlist)
+    assert "through the open latch" in text.splitlines()[0]
+    assert deck.measures == list(decks.DELAY_MEASURES)
+
+    # CLK follows the supply and stays high; D is high, falls at edge a and rises at edge b
+    assert pwl_points(text, "vtie_CLK") == [(0.0, 0.0), (decks.POWER_UP_PS, 0.63)]
+    data = pwl_points(text, "vdata")
+    assert [value for _, value in data] == [0.0, 0.63, 0.63, 0.0, 0.0, 0.63, 0.63]
+    assert edge_durations(data) == [decks.POWER_UP_PS, 50.0, 50.0]
+    times = decks.combinational_times(50.0, 5.76)
+    assert (data[2][0], data[4][0]) == (times["a"], times["b"])
+
+    # Q falls after D falls and rises after D rises, both at half swing
+    assert re.search(r"^\.measure tran delay_fall TRIG v\(D\) VAL=0\.315 TD=\S+ FALL=1 TARG v\(Q\) VAL=0\.315 "
+                      r"TD=\S+ FALL=1$", text, re.MULTILINE)
+    assert re.search(r"^\.measure tran delay_rise TRIG v\(D\) VAL=0\.315 TD=\S+ RISE=1 TARG v\(Q\) VAL=0\.315 "
+                      r"TD=\S+ RISE=1$", text, re.MULTILINE)
+
+
+def test_inverting_arc_through_a_latch_has_no_deck(lib_header, netlist):
+    arc = cells.DelayArc("D", "QN", "combinational", "negative_unate", "D", True, (("CLK", 1.0),))
+    with pytest.raises(ApcornerError, match="inverting arc through an open latch"):
+        decks.delay_deck(CELL, kit.ports(CELL), arc, wcs_cold(lib_header), lib_header, 40.0, 5.76, netlist,
+                         kit.model_path("ss"))

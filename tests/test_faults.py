@@ -23,5 +23,5 @@ def test_fault_applies_to_a_copy(tmp_path, patch):
     assert not list(tmp_path.rglob("*.rej"))
 
 
-def test_both_faults_are_there():
-    assert [path.stem for path in PATCHES] == ["supply_scaled_up", "swap_rise_fall"]
+def test_every_fault_is_there():
+    assert [path.stem for path in PATCHES] == ["invert_min_max", "supply_scaled_up", "swap_rise_fall"]

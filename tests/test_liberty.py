@@ -319,3 +319,37 @@ def test_merge_refuses_libraries_of_another_corner(tmp_path):
     with pytest.raises(ApcornerError, match="written at tt, not at wcs_cold"):
         liberty.merge("wcs_cold", [typical], target)
     assert not target.exists()
+
+
+# Latch
+
+def latch_record(record):
+    first = record["arcs"][0]
+    record["arcs"] = [
+        {**first, "pin": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate"},
+        {**first, "related_pin": "D", "pin": "Q", "timing_type": "combinational", "timing_sense": "positive_unate",
+         "tables": {name: [[value + 1000 for value in row] for row in rows] for name, rows in first["tables"].items()}},
+    ]
+    record["constraints"] = None
+
+
+def test_latch_group_and_its_two_arcs(tmp_path):
+    record, target = render(tmp_path, "tt", cell="DHLx2_ASAP7_75t_R", change=latch_record)
+    library = parse_liberty(target.read_text())
+    cell = library.get_groups("cell")[0]
+    assert cell.get_groups("ff") == []
+    latch = cell.get_groups("latch")[0]
+    assert [text(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert (text(latch["enable"]), text(latch["data_in"])) == ("CLK", "D")
+    assert text(pin(cell, "Q")["function"]) == "IQ"
+
+    timings = {text(group["related_pin"]): group for group in pin(cell, "Q").get_groups("timing")}
+    assert sorted(timings) == ["CLK", "D"]
+    assert (text(timings["D"]["timing_type"]), text(timings["D"]["timing_sense"])) == ("combinational",
+                                                                                        "positive_unate")
+    assert (text(timings["CLK"]["timing_type"]), text(timings["CLK"]["timing_sense"])) == ("rising_edge",
+                                                                                           "non_unate")
+    through = timings["D"].get_groups("cell_rise")[0].get_array("values")
+    assert numpy.allclose(through, record["arcs"][1]["tables"]["cell_rise"])
+    assert pin(cell, "D").get_groups("timing") == []
+    assert pin(cell, "CLK").get_groups("timing") == []

@@ -8,10 +8,18 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+{% if ff %}
     ff ({{ ff.outputs | join(',') }}) {
       clocked_on : "{{ ff.clocked_on }}";
       next_state : "{{ ff.next_state }}";
     }
+{% endif %}
+{% if latch %}
+    latch ({{ latch.outputs | join(',') }}) {
+      enable : "{{ latch.enable }}";
+      data_in : "{{ latch.data_in }}";
+    }
+{% endif %}
 {% for pin in pins %}
     pin ({{ pin.name }}) {
       direction : {{ pin.direction }};

@@ -1,0 +1,36 @@
+* apcorner delay and slew: {{ cell }} {{ related }} to {{ output }} through the open latch, slew {{ slew }} ps, load {{ load }} fF, corner {{ corner.name }}
+.option klu rshunt=1e12
+.temp {{ corner.temperature }}
+.include {{ model }}
+.include {{ netlist }}
+
+* supplies: the deck powers up from zero with uic, because the flops can find no
+* operating point at some slow cold supplies even with the shunt
+vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+vvss VSS 0 0
+
+* the related pin: high from power-up, then falls at edge a and rises at edge b
+vdata {{ related }} 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }} {{ t.a }}p {{ corner.voltage }} {{ t.a + ramp }}p 0 {{ t.b }}p 0 {{ t.b + ramp }}p {{ corner.voltage }} {{ t.stop }}p {{ corner.voltage }})
+{% for pin, level in ties %}
+vtie_{{ pin }} {{ pin }} 0 PWL(0 0 {{ power_up }}p {{ level }})
+{% endfor %}
+
+x1 {{ ports | join(' ') }} {{ cell }}
+cload {{ output }} 0 {{ load }}f
+
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+
+* edge a: output falls
+.measure tran delay_fall TRIG v({{ related }}) VAL={{ vth.in_fall }} TD={{ t.a }}p FALL=1 TARG v({{ output }}) VAL={{ vth.out_fall }} TD={{ t.a }}p FALL=1
+.measure tran slew_fall TRIG v({{ output }}) VAL={{ vth.upper_fall }} TD={{ t.a }}p FALL=1 TARG v({{ output }}) VAL={{ vth.lower_fall }} TD={{ t.a }}p FALL=1
+
+* edge b: output rises
+.measure tran delay_rise TRIG v({{ related }}) VAL={{ vth.in_rise }} TD={{ t.b }}p RISE=1 TARG v({{ output }}) VAL={{ vth.out_rise }} TD={{ t.b }}p RISE=1
+.measure tran slew_rise TRIG v({{ output }}) VAL={{ vth.lower_rise }} TD={{ t.b }}p RISE=1 TARG v({{ output }}) VAL={{ vth.upper_rise }} TD={{ t.b }}p RISE=1
+
+* strobes: state before each edge and settling before the next
+.measure tran before_a FIND v({{ output }}) AT={{ t.a }}p
+.measure tran after_a FIND v({{ output }}) AT={{ t.b }}p
+.measure tran before_b FIND v({{ output }}) AT={{ t.b }}p
+.measure tran after_b FIND v({{ output }}) AT={{ t.stop - 1 }}p
+.end
