@@ -35,7 +35,7 @@ One row for each finding of the design review of the architecture, and for the c
      - CI budget
      - high
      - brackets of plus and minus 5 ps around the row's extrapolation, a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time
-     - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone bound to 2 cores on 2026-12-22: 25.8 minutes for ``make test``, ``make ci JOBS=2`` and ``signoff run signoff/ci.toml``, and 5536 probes for the 469 constraint points of both corners (11.80 a point with the refinement midpoints). The clock gate is not in the sample yet, so the budget of its probes is not measured; ``tests/test_budget.py`` covers the report
+     - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone bound to 2 cores on 2026-12-22: 39.8 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1 and DHLx2 at both corners, ``apcorner check`` on 1363 unseen points and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 5536 probes for the 469 constraint points of both corners (11.80 a point with the refinement midpoints). The clock gate is not in the sample yet, so the budget of its probes is not measured; ``tests/test_budget.py`` covers the report
    * - R5
      - supply fault characterises the whole corner again
      - medium
