@@ -74,6 +74,14 @@ class CellKind:
         raise KeyError(name)
 
 
+# each of CLK and D switched with the other input at either level
+CLOCK_AND_DATA_PROBES = (
+    CapacitanceProbe("CLK", (("D", 0.0),)),
+    CapacitanceProbe("CLK", (("D", 1.0),)),
+    CapacitanceProbe("D", (("CLK", 0.0),)),
+    CapacitanceProbe("D", (("CLK", 1.0),)),
+)
+
 RISING_FLOP_QN = CellKind(
     name="rising-edge flop, QN only",
     pins=(
@@ -92,12 +100,7 @@ RISING_FLOP_QN = CellKind(
             inverted=True,
         ),
     ),
-    capacitance=(
-        CapacitanceProbe("CLK", (("D", 0.0),)),
-        CapacitanceProbe("CLK", (("D", 1.0),)),
-        CapacitanceProbe("D", (("CLK", 0.0),)),
-        CapacitanceProbe("D", (("CLK", 1.0),)),
-    ),
+    capacitance=CLOCK_AND_DATA_PROBES,
     constraints=(
         ConstraintArc("D", "CLK", "setup_rising", "flop_setup", "QN", "D", True),
         ConstraintArc("D", "CLK", "hold_rising", "flop_hold", "QN", "D", True),
@@ -133,12 +136,7 @@ HIGH_LATCH = CellKind(
             ties=(("CLK", 1.0),),
         ),
     ),
-    capacitance=(
-        CapacitanceProbe("CLK", (("D", 0.0),)),
-        CapacitanceProbe("CLK", (("D", 1.0),)),
-        CapacitanceProbe("D", (("CLK", 0.0),)),
-        CapacitanceProbe("D", (("CLK", 1.0),)),
-    ),
+    capacitance=CLOCK_AND_DATA_PROBES,
 )
 
 KINDS = {

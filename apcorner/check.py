@@ -31,6 +31,7 @@ DELAY_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "
 CONSTRAINT_CLASSES = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse width",
                       "recovery_rising": "recovery", "removal_rising": "removal"}
 CLASSES = ("delay", "slew", "setup", "hold", "recovery", "removal", "pulse width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 # error measure
@@ -157,8 +158,6 @@ def read_library(path):
         raise ApcornerError(f"{source}: the library holds no cell")
     return found.group(1), tables
 
-
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 # unseen points

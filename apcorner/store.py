@@ -40,10 +40,7 @@ def read(build, corner, cell):
     target = path(build, corner, cell)
     if not target.is_file():
         raise ApcornerError(f"no results for {cell} at {corner}: {target} (run apcorner sim first)")
-    try:
-        return json.loads(target.read_text())
-    except json.JSONDecodeError as error:
-        raise ApcornerError(f"{target}: not readable JSON: {error}") from None
+    return read_json(target)
 
 
 def check_fresh(record, expected):
@@ -55,3 +52,11 @@ def check_fresh(record, expected):
     if stale:
         detail = ", ".join(f"{key} {stored.get(key)!r} against {expected[key]!r}" for key in stale)
         raise ApcornerError(f"stale results for {expected['cell']} at {expected['corner']}: {detail}")
+
+
+def read_json(path):
+    """A JSON file, or an error that names it when it is not readable JSON."""
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ApcornerError(f"{path}: not readable JSON: {error}") from None
