@@ -199,7 +199,7 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
 
 
 # constraint and pulse probes (ps); a relaxed edge 150 ps away moves the relaxed delay
-# by under 0.02 ps against one 300 ps away at tt and wcs_cold
+# by under 0.02 ps against one 300 ps away at tt and wcs_cold (doc/constraints.rst names the run)
 PROBE_INIT_PS = 30
 PROBE_INIT_HIGH_PS = 60
 QUIET_PS = 30

@@ -24,7 +24,7 @@ A probe is one transient at one separation. The deck powers up from zero with ``
    * - relaxed
      - a setup probe with the data edge ending 150 ps before the clock edge starts
 
-The relaxed probes give the clock-to-output delay (half swing to half swing) and the reach (half swing of the clock to 10% of the output's final rail) for both output edges at every related slew. A relaxed edge 150 ps away moves the relaxed delay by less than 0.02 ps against one 300 ps away, at tt and at wcs_cold. Each probe's stop time follows from its own ramps and the relaxed reach, so a probe at small slews is short.
+The relaxed probes give the clock-to-output delay (half swing to half swing) and the reach (half swing of the clock to 10% of the output's final rail) for both output edges at every related slew. A relaxed edge 150 ps away moves the relaxed delay by less than 0.02 ps against one 300 ps away, at tt and at wcs_cold (a run of the relaxed decks at 5 and 320 ps related slew with the relaxed gap set to 300, 150 and 100 ps, on 2026-12-22; its script is not kept in the repository). Each probe's stop time follows from its own ramps and the relaxed reach, so a probe at small slews is short.
 
 A pulse narrower than its ramps allows is drawn as a triangle at the table's edge rate, with its peak short of the rail, so its width at half swing is still the width asked for. The PWL points always rise strictly, and a width under 1 ps is refused.
 
@@ -73,4 +73,4 @@ signoff does not simulate the window, so ``tests/test_constraint_decks.py::test_
 Time step
 ---------
 
-The probes use the delay deck's largest step of 1 ps. ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold. Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps. The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.
+The probes use the delay deck's largest step of 1 ps. ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold. Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.
