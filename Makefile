@@ -44,10 +44,14 @@ $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(cal
 $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
-# the sample's libraries against direct runs at unseen points, the inversion study, then the budget
+# the sample's libraries against direct runs at unseen points, Yosys clockgate on each library,
+# the inversion study, then the budget
 ci: all
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(APCORNER) check $(BUILD)/asap7_$$corner.lib --against spice -o $(BUILD)/check -j $(JOBS) || status=1; \
+	done; exit $$status
+	status=0; for corner in $(CI_CORNERS); do \
+	  $(PYTHON) -m apcorner.clockgate $(BUILD)/asap7_$$corner.lib || status=1; \
 	done; exit $$status
 	$(APCORNER) invert --cell $(INVERT_CELL) --vdd-steps 7 --loads light,heavy -o $(BUILD)/invert -j $(JOBS) \
 	  --run "$(BUDGET_RUN)"

@@ -7,10 +7,15 @@ from .errors import ApcornerError
 
 @dataclass(frozen=True)
 class Pin:
+    """A pin; clock_gate names its Liberty clock-gate role (clock_gate_enable_pin and so on)."""
+
     name: str
     direction: str
     clock: bool = False
     function: str = ""
+    state_function: str = ""
+    internal_node: str = ""
+    clock_gate: str = ""
 
 
 @dataclass(frozen=True)
@@ -25,14 +30,25 @@ class DelayArc:
     data: str
     inverted: bool
     ties: tuple = ()
+    states: tuple = ()
+    start_low: bool = False
+
+    def side_states(self):
+        """The ties of every side state to measure; a table keeps the slowest of them at each point."""
+        return self.states or (self.ties,)
+
+
+def state_name(ties):
+    return ",".join(f"{pin}={level:g}" for pin, level in ties) or "none"
 
 
 @dataclass(frozen=True)
 class ConstraintArc:
     """A constraint of pin against the related pin's rising edge, judged by the pass test of its class.
 
-    The classes are flop_setup, flop_hold and flop_pulse. output and data name the
-    output that the test watches and the data pin that sets the captured value.
+    The classes are flop_setup, flop_hold and flop_pulse, and for the clock gate
+    gate_setup, gate_hold and gate_pulse. output and data name the output that the test
+    watches and the pin that sets the captured value.
     """
 
     pin: str
@@ -66,6 +82,8 @@ class CellKind:
     capacitance: tuple
     constraints: tuple = ()
     latch: dict = None
+    statetable: dict = None
+    clock_gating: str = ""
 
     def pin(self, name):
         for pin in self.pins:
@@ -139,10 +157,63 @@ HIGH_LATCH = CellKind(
     capacitance=CLOCK_AND_DATA_PROBES,
 )
 
+# the enable latch is transparent while CLK is low; GCLK is CLK gated by its output
+CLOCK_GATE = CellKind(
+    name="integrated clock gate, latch before the AND",
+    pins=(
+        Pin("CLK", "input", clock=True, clock_gate="clock_gate_clock_pin"),
+        Pin("ENA", "input", clock_gate="clock_gate_enable_pin"),
+        Pin("SE", "input", clock_gate="clock_gate_test_pin"),
+        Pin("GCLK", "output", state_function="CLK & IQ", clock_gate="clock_gate_out_pin"),
+        Pin("IQ", "internal", internal_node="IQ"),
+    ),
+    ff=None,
+    statetable={
+        "inputs": ("CLK", "ENA", "SE"),
+        "outputs": ("IQ",),
+        "rows": (
+            ("L L L", "-", "L"),
+            ("L L H", "-", "H"),
+            ("L H L", "-", "H"),
+            ("L H H", "-", "H"),
+            ("H - -", "-", "N"),
+        ),
+    },
+    clock_gating="latch_posedge_precontrol",
+    delay_arcs=(
+        DelayArc(
+            related="CLK",
+            output="GCLK",
+            timing_type="combinational",
+            timing_sense="positive_unate",
+            data="ENA",
+            inverted=False,
+            states=((("ENA", 1.0), ("SE", 0.0)), (("ENA", 0.0), ("SE", 1.0)), (("ENA", 1.0), ("SE", 1.0))),
+            start_low=True,
+        ),
+    ),
+    capacitance=(
+        CapacitanceProbe("CLK", (("ENA", 0.0), ("SE", 0.0))),
+        CapacitanceProbe("CLK", (("ENA", 1.0), ("SE", 0.0))),
+        CapacitanceProbe("ENA", (("CLK", 0.0), ("SE", 0.0))),
+        CapacitanceProbe("ENA", (("CLK", 1.0), ("SE", 0.0))),
+        CapacitanceProbe("SE", (("CLK", 0.0), ("ENA", 0.0))),
+        CapacitanceProbe("SE", (("CLK", 1.0), ("ENA", 0.0))),
+    ),
+    constraints=(
+        ConstraintArc("ENA", "CLK", "setup_rising", "gate_setup", "GCLK", "ENA", False, (("SE", 0.0),)),
+        ConstraintArc("ENA", "CLK", "hold_rising", "gate_hold", "GCLK", "ENA", False, (("SE", 0.0),)),
+        ConstraintArc("SE", "CLK", "setup_rising", "gate_setup", "GCLK", "SE", False, (("ENA", 0.0),)),
+        ConstraintArc("SE", "CLK", "hold_rising", "gate_hold", "GCLK", "SE", False, (("ENA", 0.0),)),
+        ConstraintArc("CLK", "CLK", "min_pulse_width", "gate_pulse", "GCLK", "ENA", False, (("SE", 0.0),)),
+    ),
+)
+
 KINDS = {
     "DFFHQNx1_ASAP7_75t_R": RISING_FLOP_QN,
     "DFFHQNx3_ASAP7_75t_L": RISING_FLOP_QN,
     "DHLx2_ASAP7_75t_R": HIGH_LATCH,
+    "ICGx1_ASAP7_75t_R": CLOCK_GATE,
 }
 
 FIRST_RELEASE = (

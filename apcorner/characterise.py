@@ -54,10 +54,18 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
         progress.start(f"{cell} {corner.name} {arc.related} to {arc.output} delay and slew")
         arc_started = time.time()
         runs_before_arc = runner.runs
-        tables = delay.ArcTables(runner, cell, ports, arc, corner, lib_header, netlist, model, env, progress)
-        result = tables.measure(slews, loads, refine=refine)
+        if arc.states:
+            result = delay.measure_states(runner, cell, ports, arc, corner, lib_header, netlist, model, slews, loads,
+                                          env, progress, refine=refine)
+            arc_probes = result.pop("probes")
+        else:
+            tables = delay.ArcTables(runner, cell, ports, arc, corner, lib_header, netlist, model, env, progress)
+            result = tables.measure(slews, loads, refine=refine)
+            arc_probes = tables.probes
         progress.finish()
-        probes += tables.probes
+        if arc.states:
+            report_states(cell, corner.name, arc, result["states"]["counts"])
+        probes += arc_probes
         arcs.append({
             "related_pin": arc.related,
             "pin": arc.output,
@@ -65,7 +73,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
             "timing_sense": arc.timing_sense,
             "template": template.name,
             "variables": list(template.variables),
-            "probes": tables.probes,
+            "probes": arc_probes,
             "simulated": runner.runs - runs_before_arc,
             "seconds": round(time.time() - arc_started, 1),
             **result,
@@ -127,6 +135,13 @@ def run(corner_name, cells_file, build, workers=None):
             report_windows(cell, corner_name, record["constraints"]["windows"])
         written.append(target)
     return written
+
+
+def report_states(cell, corner_name, arc, counts):
+    """The side state kept at the grid points of each output edge, in the run's output."""
+    for table, found in counts.items():
+        kept = ", ".join(f"{state} at {count}" for state, count in found.items() if count)
+        print(f"{cell} {corner_name}: {arc.related} to {arc.output} {table} keeps the slowest side state: {kept}")
 
 
 def report_windows(cell, corner_name, windows):

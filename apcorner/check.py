@@ -12,7 +12,7 @@ import math
 import random
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -24,6 +24,8 @@ from .measure import constraint, delay
 DELAY_PCT = 5.0
 DELAY_PS = 2.0
 CONSTRAINT_PS = 2.0
+# just wider than the bound, so a point that meets it needs no widening
+BRACKET_HALF_PS = 2.5
 SEED = 20261222
 DRAWN_POINTS = 4
 CORNER_LINE = re.compile(r"^/\* \S+: .* corner (\S+) \*/$", re.MULTILINE)
@@ -227,18 +229,26 @@ class Checker:
                 for point in unseen_points(item.index_1, item.index_2, f"{cell}/{item.label}"):
                     wanted.append((item, point))
             pairs = sorted({point for _, point in wanted})
-            made = [decks.delay_deck(cell, ports, arc, corner, lib_header, slew, load, netlist, model, env)
-                    for slew, load in pairs]
+            states = {}
+            for ties in arc.side_states():
+                state_arc = replace(arc, ties=ties)
+                made = [decks.delay_deck(cell, ports, state_arc, corner, lib_header, slew, load, netlist, model, env)
+                        for slew, load in pairs]
+                states[cells.state_name(ties)] = {
+                    pair: delay.point_values(outcome, corner.voltage, lib_header, deck.name)
+                    for pair, deck, outcome in zip(pairs, made, self.runner.run_all(made))}
             figures = {}
-            for pair, deck, outcome in zip(pairs, made, self.runner.run_all(made)):
-                figures[pair] = delay.point_values(outcome, corner.voltage, lib_header, deck.name)
+            for pair in pairs:
+                kept, _ = delay.slowest({name: {table: [[found[pair][table]]] for table in delay.TABLES}
+                                         for name, found in states.items()})
+                figures[pair] = {table: rows[0][0] for table, rows in kept.items()}
             for item, point in wanted:
                 direct = figures[point][item.name]
                 results.append(self.entry(item, point, item.lookup(*point), direct))
         return results
 
     def constraint_points(self, cell, tables, threads=64):
-        """Every unseen point of the constraint tables, each bisected from +-5 ps around the table's value."""
+        """Every unseen point of the constraint tables, each bisected from BRACKET_HALF_PS around the table's value."""
         lib_header, corner, netlist, model = self.cell_setup(cell)
         kind = cells.kind(cell)
         load = characterise.constraint_load(lib_header.templates["delay_template_7x7"].indices[1])
@@ -254,16 +264,16 @@ class Checker:
             if arc is None:
                 raise ApcornerError(f"{cell}: {item.label} is not an arc of its cell description")
             edge = "rise" if item.name == "rise_constraint" else "fall"
-            pulse = arc.test == "flop_pulse"
-            cases = constraint.PULSE_CASES if pulse else (None,)
+            pulse = arc.test in ("flop_pulse", "gate_pulse")
+            cases = constraint.PULSE_CASES if arc.test == "flop_pulse" else (None,)
             holder = constraint.ConstraintTable(arc, edge, [], item.index_1, item.index_2, cases,
                                                 engine.pulse_probe if pulse else engine.constraint_probe, None)
             for point in unseen_points(item.index_1, item.index_2, f"{cell}/{item.label}"):
                 written = item.lookup(*point)
                 keys.append((item, point, written))
                 jobs.append(lambda holder=holder, point=point, written=written: max(
-                    holder.measure_point(case, point[0], point[1], written - constraint.START_HALF_PS,
-                                         written + constraint.START_HALF_PS) for case in holder.cases))
+                    holder.measure_point(case, point[0], point[1], written - BRACKET_HALF_PS,
+                                         written + BRACKET_HALF_PS) for case in holder.cases))
         directs = constraint.run_jobs(jobs, threads)
         return [self.entry(item, point, written, direct) for (item, point, written), direct in zip(keys, directs)]
 

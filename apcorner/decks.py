@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import cells
 from .errors import ApcornerError
 from .spice import Deck
 
@@ -103,14 +104,17 @@ def combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, mo
     if arc.inverted:
         raise ApcornerError(f"{cell}: an inverting arc through an open latch has no deck")
     ramp = ramp_ps(slew, header)
+    t = combinational_times(ramp, load)
+    t["low_end"] = INIT_PS
     text = env.get_template("decks/combinational.sp.j2").render(
         cell=cell, ports=ports, related=arc.related, output=arc.output, corner=corner,
-        ties=[(pin, number(level * corner.voltage)) for pin, level in arc.ties],
-        slew=number(slew), load=number(load), ramp=ramp, t=combinational_times(ramp, load),
+        ties=[(pin, number(level * corner.voltage)) for pin, level in arc.ties], start_low=arc.start_low,
+        slew=number(slew), load=number(load), ramp=ramp, t=t,
         vth=thresholds(header, corner.voltage), model=Path(model).name, netlist=Path(netlist).name,
         power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep,
     )
-    name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
+    state = f"/{cells.state_name(arc.ties)}" if arc.start_low else ""
+    name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}{state}/s{slew:g}/c{load:g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=list(DELAY_MEASURES))
 
 
@@ -207,13 +211,24 @@ RELAXED_PS = 150
 WINDOW_PS = 50
 RELAXED_WINDOW_PS = 800
 PULSE_DATA_SLEW_PS = 5.0
+# a probe's largest step follows its slowest ramp, never under the deck's own largest step
+STEPS_PER_RAMP = 100
 PUSHOUT = 0.10
 WIDTH_FLOOR_PS = 1.0
 
 
-def pwl(points):
-    """A PWL argument list from (ps, volt) pairs, refused unless the times rise strictly after rounding."""
-    rounded = [(number(time), number(value)) for time, value in points]
+def probe_step(floor, *ramps):
+    """The largest transient step of a constraint or pulse probe: a hundredth of its slowest ramp."""
+    return number(max(floor, max(ramps) / STEPS_PER_RAMP))
+
+
+def pwl(points, resolution=None):
+    """A PWL argument list from (ps, volt) pairs, refused unless the times rise strictly after rounding.
+
+    With a resolution the times are rounded to that many decimals of a picosecond.
+    """
+    rounded = [(number(time) if resolution is None else round(time, resolution), number(value))
+               for time, value in points]
     for (first, _), (second, _) in zip(rounded, rounded[1:]):
         if not second > first:
             raise ApcornerError(f"PWL times do not rise strictly: {first} ps then {second} ps")
@@ -292,6 +307,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     vth = thresholds(header, voltage)
     data_ramp = ramp_ps(slew, header, edge)
     clock_ramp = ramp_ps(related_slew, header)
+    maxstep = probe_step(maxstep, data_ramp, clock_ramp)
     level = levels(arc, edge)
     clock_points, init_end = init_pulse(voltage)
     start = init_end + QUIET_PS
@@ -367,6 +383,7 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     vth = thresholds(header, voltage)
     clock_ramp = ramp_ps(slew, header)
     data_ramp = ramp_ps(PULSE_DATA_SLEW_PS, header)
+    maxstep = probe_step(maxstep, clock_ramp, data_ramp)
     old, new = 1 - case, case
     out_new = new ^ 1 if arc.inverted else new
     out_old = 1 - out_new
@@ -432,4 +449,188 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         maxstep=maxstep,
     )
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/{arc.data}={case}/s{slew:g}/w{number(width):g}"
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+
+
+# clock-gate probes: CLK is low from the start, so the enable latch is transparent and
+# takes its inputs' first levels without an initial pulse
+GATE_START_PS = 60
+# stimulus and strobe times on a 1 fs grid: with nine significant digits, a hold probe's
+# breakpoints at 98.4338884 and 1098.43389 ps stopped ngspice with "timestep too small"
+FS_DECIMALS = 3
+
+
+def fs(value):
+    return round(value, FS_DECIMALS)
+FULL_SWING_SHARE = 0.90
+
+
+def gate_levels(arc, edge):
+    """First and last level of the constrained enable, and whether GCLK pulses on the measured edge and the next."""
+    first = 0 if edge == "rise" else 1
+    if arc.test == "gate_setup":
+        return {"first": first, "pulse_now": edge == "rise", "pulse_next": None}
+    if arc.test == "gate_hold":
+        return {"first": first, "pulse_now": edge == "fall", "pulse_next": edge == "rise"}
+    raise ApcornerError(f"{arc.test} is not a clock-gate constraint test")
+
+
+def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, model, load, env=None,
+                      maxstep=MAXSTEP_PS):
+    """GCLK's rise and fall delay and reach at one CLK slew, with the enable long set up and held."""
+    env = env or environment()
+    voltage = corner.voltage
+    vth = thresholds(header, voltage)
+    clock_ramp = ramp_ps(related_slew, header)
+    maxstep = probe_step(maxstep, clock_ramp)
+    clock_start = GATE_START_PS + RELAXED_PS
+    fall_start = clock_start + clock_ramp + RELAXED_WINDOW_PS
+    stop = number(fall_start + clock_ramp + RELAXED_WINDOW_PS)
+    clock = [(0, 0.0)] + ramp_points(clock_start, clock_ramp, True, voltage) + \
+        ramp_points(fall_start, clock_ramp, False, voltage) + [(stop, 0.0)]
+    t = {"initial": number(clock_start - 1), "high": number(fall_start - 1), "stop": stop,
+         "clock_start": number(clock_start), "fall_start": number(fall_start)}
+    facts = {"test": "gate_relaxed", "voltage": voltage, "relaxed": True, "out_start": 0}
+    t["end"] = t["stop"] - 1
+    t = {key: fs(value) for key, value in t.items()}
+    text = env.get_template("decks/gate.sp.j2").render(
+        cell=cell, ports=ports, arc=arc, probe="relaxed", edge="rise", corner=corner, slew=None,
+        related_slew=number(related_slew), separation=None, clock=pwl(clock, FS_DECIMALS), data=pwl([(0, voltage), (stop, voltage)], FS_DECIMALS),
+        ties=[(pin, number(value * voltage)) for pin, value in arc.ties], load=number(load), t=t, vth=vth,
+        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep)
+    name = f"{cell}/{corner.name}/gate_relaxed/{arc.pin}-{arc.related}/r{related_slew:g}"
+    measures = ["initial", "high", "final", "delay_rise", "reach_rise", "delay_fall", "reach_fall"]
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts)
+
+
+def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
+              env=None, maxstep=MAXSTEP_PS):
+    """One setup or hold probe of a clock-gate enable against CLK rising.
+
+    relaxed maps each GCLK edge to its relaxed delay and reach. A setup probe has one
+    CLK edge. A hold probe has three (the rise, the fall and the next rise), because it
+    judges the current cycle's GCLK and the next one.
+    """
+    env = env or environment()
+    voltage = corner.voltage
+    vth = thresholds(header, voltage)
+    data_ramp = ramp_ps(slew, header, edge)
+    clock_ramp = ramp_ps(related_slew, header)
+    maxstep = probe_step(maxstep, data_ramp, clock_ramp)
+    level = gate_levels(arc, edge)
+    start = GATE_START_PS
+    rise, fall = relaxed["rise"], relaxed["fall"]
+
+    if arc.test == "gate_setup":
+        clock_mid = max(start + data_ramp / 2 + separation, start + clock_ramp / 2)
+        moved = clock_mid - separation - data_ramp / 2
+    else:
+        clock_mid = start - min(-clock_ramp / 2, separation - data_ramp / 2)
+        moved = clock_mid + separation - data_ramp / 2
+    clock_start = clock_mid - clock_ramp / 2
+    data_end = moved + data_ramp
+    data = [(0, level["first"] * voltage)] + ramp_points(moved, data_ramp, edge == "rise", voltage)
+    clock = [(0, 0.0)] + ramp_points(clock_start, clock_ramp, True, voltage)
+    t = {"initial": number(min(moved, clock_start) - 1), "clock_start": number(clock_start),
+         "strobe": strobe_ps(clock_mid, rise["delay"]), "high_from": strobe_ps(clock_mid, rise["reach"])}
+
+    if arc.test == "gate_setup":
+        stop = number(max(t["high_from"], clock_start + clock_ramp, data_end) + WINDOW_PS)
+        t.update({"high_to": number(stop - 1), "low_to": number(stop - 1)})
+        measures = ["initial", "strobe", "high_min", "high_max", "low_min", "low_max", "delay_rise"]
+        may_fail = ["delay_rise"]
+    else:
+        fall_start = max(t["high_from"], clock_start + clock_ramp) + WINDOW_PS
+        fall_mid = fall_start + clock_ramp / 2
+        low_to = strobe_ps(fall_mid, fall["reach"])
+        next_start = max(low_to + WINDOW_PS, fall_start + clock_ramp + RELAXED_PS, data_end + RELAXED_PS)
+        next_mid = next_start + clock_ramp / 2
+        clock += ramp_points(fall_start, clock_ramp, False, voltage) + ramp_points(next_start, clock_ramp, True, voltage)
+        next_from = strobe_ps(next_mid, rise["reach"])
+        stop = number(max(next_from, next_start + clock_ramp) + WINDOW_PS)
+        t.update({"high_to": number(fall_start), "fall": strobe_ps(fall_mid, fall["delay"]), "low_to": low_to,
+                  "fall_start": number(fall_start), "next_start": number(next_start),
+                  "next": strobe_ps(next_mid, rise["delay"]), "next_from": next_from, "next_to": number(stop - 1)})
+        measures = ["initial", "strobe", "high_min", "high_max", "fall", "low_min", "low_max", "quiet_min",
+                    "quiet_max", "next", "next_min", "next_max", "delay_rise", "delay_fall"]
+        may_fail = ["delay_rise", "delay_fall"]
+    t["stop"] = stop
+    clock.append((stop, voltage))
+    data.append((stop, data[-1][1]))
+
+    facts = {"test": arc.test, "edge": edge, "voltage": voltage, "relaxed": False, "out_start": 0,
+             "threshold": {"rise": vth["out_rise"], "fall": vth["out_fall"]}, **level,
+             "clock_mid": number(clock_mid), "separation": number(separation)}
+    t["end"] = t["stop"] - 1
+    t = {key: fs(value) for key, value in t.items()}
+    text = env.get_template("decks/gate.sp.j2").render(
+        cell=cell, ports=ports, arc=arc, probe=arc.test, edge=edge, corner=corner, slew=number(slew),
+        related_slew=number(related_slew), separation=number(separation), clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS),
+        ties=[(pin, number(value * voltage)) for pin, value in arc.ties], load=number(load), t=t, vth=vth,
+        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep)
+    name = (f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/"
+            f"{number(separation):g}")
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+
+
+def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header, netlist, model, load, env=None,
+                    maxstep=MAXSTEP_PS):
+    """One pulse-width probe of the clock gate's CLK.
+
+    edge rise is a high pulse with the enable set, which must come out as a full-swing
+    GCLK pulse of at least FULL_SWING_SHARE of its width. edge fall is a low pulse: the
+    enable rises while CLK is high and the latch is closed, so only the low pulse lets
+    the latch take it, and the next rising edge must pulse GCLK in time.
+    """
+    env = env or environment()
+    voltage = corner.voltage
+    vth = thresholds(header, voltage)
+    clock_ramp = ramp_ps(slew, header)
+    data_ramp = ramp_ps(PULSE_DATA_SLEW_PS, header)
+    maxstep = probe_step(maxstep, clock_ramp, data_ramp)
+    rise, fall = relaxed["rise"], relaxed["fall"]
+    start = GATE_START_PS + RELAXED_PS
+    clock = [(0, 0.0)]
+    t = {"initial": number(start - 1)}
+    facts = {"test": arc.test, "pulse": edge, "voltage": voltage, "out_start": 0, "width": number(width),
+             "threshold": {"rise": vth["out_rise"], "fall": vth["out_fall"]}}
+
+    if edge == "rise":
+        data = [(0, voltage)]
+        shape = pulse_points(start, clock_ramp, width, voltage, high=True)
+        clock += shape
+        trail_mid = start + clock_ramp / 2 + width
+        low_from = strobe_ps(trail_mid, fall["reach"])
+        stop = number(max(low_from, shape[-1][0]) + WINDOW_PS)
+        t.update({"lead_start": number(start), "low_from": low_from})
+        measures = ["initial", "peak", "low_min", "low_max", "width"]
+        may_fail = ["width"]
+    else:
+        data = [(0, 0.0)]
+        clock += ramp_points(start, clock_ramp, True, voltage)
+        change = start + clock_ramp + RELAXED_PS
+        data += ramp_points(change, data_ramp, True, voltage)
+        fall_start = change + data_ramp + RELAXED_PS
+        shape = pulse_points(fall_start, clock_ramp, width, voltage, high=False)
+        clock += shape
+        next_mid = fall_start + clock_ramp / 2 + width
+        next_from = strobe_ps(next_mid, rise["reach"])
+        stop = number(max(next_from, shape[-1][0]) + WINDOW_PS)
+        t.update({"before": number(fall_start - 1), "next": strobe_ps(next_mid, rise["delay"]), "next_from": next_from,
+                  "next_start": number(next_mid - clock_ramp / 2), "quiet_from": number(start),
+                  "quiet_to": number(fall_start - 1)})
+        measures = ["initial", "before", "quiet_min", "quiet_max", "next", "next_min", "next_max", "next_delay"]
+        may_fail = ["next_delay"]
+    t["stop"] = stop
+    clock.append((stop, clock[-1][1]))
+    data.append((stop, data[-1][1]))
+
+    t["end"] = t["stop"] - 1
+    t = {key: fs(value) for key, value in t.items()}
+    text = env.get_template("decks/gate_pulse.sp.j2").render(
+        cell=cell, ports=ports, arc=arc, edge=edge, corner=corner, slew=number(slew), width=number(width),
+        clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS), ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
+        load=number(load), t=t, vth=vth, model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS,
+        tstep=TSTEP_PS, maxstep=maxstep)
+    name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)

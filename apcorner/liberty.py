@@ -1,5 +1,6 @@
 """The Liberty writer: one complete library a cell and corner, and the merge of a corner's cells."""
 
+import itertools
 import re
 import zlib
 from pathlib import Path
@@ -13,6 +14,9 @@ KIT_DELAY_TEMPLATE = "delay_template_7x7"
 KIT_CONSTRAINT_TEMPLATE = "constraint_template_7x7"
 KIT_PULSE_TEMPLATE = "mpw_constraint_template_7x7"
 TIMING_ORDER = ("setup_rising", "hold_rising", "min_pulse_width")
+INPUT_TOKENS = ("L", "H", "-")
+STATE_TOKENS = ("L", "H", "-")
+NEXT_TOKENS = ("L", "H", "N", "-", "X")
 
 
 def fmt(value):
@@ -104,6 +108,44 @@ def constraint_groups(record, kind, lib_header, templates):
     return by_pin
 
 
+def row_fields(cell, number, row, inputs, outputs):
+    """The input, current-state and next-state tokens of one statetable row, or an error naming the row."""
+    fields = row.split(":") if isinstance(row, str) else list(row)
+    shown = " : ".join(str(field).strip() for field in fields)
+    where = f"{cell}: statetable row {number} ({shown})"
+    if len(fields) != 3:
+        raise ApcornerError(f"{where} has {len(fields)} colon fields, not 3 (inputs : current state : next state)")
+    tokens = [str(field).split() for field in fields]
+    for name, found, pins, allowed in (("input", tokens[0], inputs, INPUT_TOKENS),
+                                       ("current-state", tokens[1], outputs, STATE_TOKENS),
+                                       ("next-state", tokens[2], outputs, NEXT_TOKENS)):
+        if len(found) != len(pins):
+            raise ApcornerError(f"{where} has {len(found)} {name} tokens for {len(pins)} pins ({' '.join(pins)})")
+        for pin, token in zip(pins, found):
+            if token not in allowed:
+                raise ApcornerError(f"{where}: {name} token {token} of {pin} is not one of {', '.join(allowed)}")
+    return tokens
+
+
+def statetable_context(cell, kind):
+    """The statetable group of a cell kind, refused unless every input and state vector meets exactly one row."""
+    table = kind.statetable
+    if not table:
+        return None
+    inputs, outputs = tuple(table["inputs"]), tuple(table["outputs"])
+    rows = [row_fields(cell, number, row, inputs, outputs) for number, row in enumerate(table["rows"], 1)]
+    for vector in itertools.product("LH", repeat=len(inputs) + len(outputs)):
+        matched = [number for number, tokens in enumerate(rows, 1)
+                   if all(token in ("-", level) for token, level in zip(tokens[0] + tokens[1], vector))]
+        named = " ".join(f"{pin}={level}" for pin, level in zip(inputs + outputs, vector))
+        if not matched:
+            raise ApcornerError(f"{cell}: no statetable row covers {named}")
+        if len(matched) > 1:
+            raise ApcornerError(f"{cell}: statetable rows {' and '.join(map(str, matched))} both cover {named}")
+    return {"inputs": " ".join(inputs), "outputs": " ".join(outputs),
+            "rows": [" : ".join(" ".join(field) for field in tokens) for tokens in rows]}
+
+
 def cell_context(record, kind, area, lib_header):
     """What the cell template needs, from one results record."""
     kit_template = lib_header.templates[KIT_DELAY_TEMPLATE]
@@ -123,10 +165,13 @@ def cell_context(record, kind, area, lib_header):
         })
     for pin_name, groups in constraint_groups(record, kind, lib_header, templates).items():
         arcs_by_pin.setdefault(pin_name, []).extend(groups)
+    statetable = statetable_context(record["cell"], kind)
     pins = []
     for pin in kind.pins:
         entry = {"name": pin.name, "direction": pin.direction, "clock": pin.clock, "function": pin.function,
-                 "capacitance": None, "max_capacitance": None, "arcs": arcs_by_pin.get(pin.name, [])}
+                 "state_function": pin.state_function, "internal_node": pin.internal_node,
+                 "clock_gate": pin.clock_gate, "capacitance": None, "max_capacitance": None,
+                 "arcs": arcs_by_pin.get(pin.name, [])}
         if pin.direction == "input":
             if pin.name not in record["capacitance"]:
                 raise ApcornerError(f"{record['cell']}: no capacitance measured for input {pin.name}")
@@ -138,7 +183,8 @@ def cell_context(record, kind, area, lib_header):
             if loads:
                 entry["max_capacitance"] = fmt(max(loads))
         pins.append(entry)
-    return {"area": fmt(area), "ff": kind.ff, "latch": kind.latch, "pins": pins}, templates
+    return {"area": fmt(area), "ff": kind.ff, "latch": kind.latch, "statetable": statetable,
+            "clock_gating": kind.clock_gating, "pins": pins}, templates
 
 
 def library_context(name, corner, lib_header, templates, cell_texts):

@@ -1,14 +1,17 @@
 """The Liberty writer and merge, read back with liberty-parser."""
 
+import dataclasses
+
 import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from apcorner import liberty, store
+from apcorner import cells, liberty, store
 from apcorner.errors import ApcornerError
-from conftest import CELL, write_fake_record
+from conftest import CELL, write_fake_icg_record, write_fake_record
 
 SECOND_CELL = "DFFHQNx3_ASAP7_75t_L"
+GATE = "ICGx1_ASAP7_75t_R"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -353,3 +356,85 @@ def test_latch_group_and_its_two_arcs(tmp_path):
     assert numpy.allclose(through, record["arcs"][1]["tables"]["cell_rise"])
     assert pin(cell, "D").get_groups("timing") == []
     assert pin(cell, "CLK").get_groups("timing") == []
+
+
+# Clock gate
+
+def render_gate(tmp_path, rows=None, monkeypatch=None):
+    if rows is not None:
+        table = {**cells.CLOCK_GATE.statetable, "rows": rows}
+        monkeypatch.setitem(cells.KINDS, GATE, dataclasses.replace(cells.CLOCK_GATE, statetable=table))
+    build = tmp_path / "build"
+    record = write_fake_icg_record(build, "tt")
+    return record, liberty.write_cell(GATE, "tt", build, tmp_path / "lib")
+
+
+def table_rows(statetable):
+    return [row.strip() for row in text(statetable["table"]).replace("\\\n", "").split(",")]
+
+
+def test_clock_gate_statetable_and_attributes(tmp_path):
+    record, target = render_gate(tmp_path)
+    library = parse_liberty(target.read_text())
+    [cell] = library.get_groups("cell")
+    assert text(cell.args[0]) == GATE
+    assert text(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    assert cell.get_groups("ff") == [] and cell.get_groups("latch") == []
+
+    [statetable] = cell.get_groups("statetable")
+    assert [text(arg) for arg in statetable.args] == ["CLK ENA SE", "IQ"]
+    assert table_rows(statetable) == ["L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H",
+                                      "H - - : - : N"]
+
+    internal = pin(cell, "IQ")
+    assert (text(internal["direction"]), text(internal["internal_node"])) == ("internal", "IQ")
+    assert internal.get("capacitance") is None
+    assert internal.get_groups("timing") == []
+
+    gated = pin(cell, "GCLK")
+    assert text(gated["state_function"]) == "CLK & IQ"
+    assert gated.get("function") is None
+    roles = {"CLK": "clock_gate_clock_pin", "ENA": "clock_gate_enable_pin", "SE": "clock_gate_test_pin",
+             "GCLK": "clock_gate_out_pin"}
+    for name, role in roles.items():
+        assert text(pin(cell, name)[role]) == "true"
+        assert [other for other in roles.values() if other != role and pin(cell, name).get(other)] == []
+    assert text(pin(cell, "CLK")["clock"]) == "true"
+    assert pin(cell, "ENA").get("clock") is None
+
+    for name in ("CLK", "ENA", "SE"):
+        assert pin(cell, name)["capacitance"] == pytest.approx(max(record["capacitance"][name].values()))
+    [arc] = gated.get_groups("timing")
+    assert (text(arc["related_pin"]), text(arc["timing_type"]), text(arc["timing_sense"])) == (
+        "CLK", "combinational", "positive_unate")
+    for name in ("ENA", "SE"):
+        assert [text(group["timing_type"]) for group in pin(cell, name).get_groups("timing")] == ["setup_rising",
+                                                                                             "hold_rising"]
+    assert [text(group["timing_type"]) for group in pin(cell, "CLK").get_groups("timing")] == ["min_pulse_width"]
+
+
+ROWS = cells.CLOCK_GATE.statetable["rows"]
+
+
+@pytest.mark.parametrize("rows, message", [
+    (ROWS[:2] + (("L H Q", "-", "H"),) + ROWS[3:], r"row 3 \(L H Q : - : H\): input token Q of SE"),
+    (ROWS[:2] + (("L H", "-", "H"),) + ROWS[3:], r"row 3 \(L H : - : H\) has 2 input tokens for 3 pins"),
+    (ROWS[:4] + (("H - -", "-", "R"),), r"row 5 \(H - - : - : R\): next-state token R of IQ"),
+    (ROWS[:4] + (("H - -", "N"),), r"row 5 \(H - - : N\) has 2 colon fields, not 3"),
+], ids=["token", "count", "next-state", "colon-field"])
+def test_garbled_statetable_row_fails(tmp_path, monkeypatch, rows, message):
+    with pytest.raises(ApcornerError, match=rf"^{GATE}: statetable {message}"):
+        render_gate(tmp_path, rows, monkeypatch)
+    assert not (tmp_path / "lib" / "tt" / f"{GATE}.lib").exists()
+
+
+def test_statetable_missing_a_vector_fails(tmp_path, monkeypatch):
+    with pytest.raises(ApcornerError, match=rf"^{GATE}: no statetable row covers CLK=L ENA=H SE=L IQ=L$"):
+        render_gate(tmp_path, ROWS[:2] + ROWS[3:], monkeypatch)
+    assert not (tmp_path / "lib" / "tt" / f"{GATE}.lib").exists()
+
+
+def test_statetable_covering_a_vector_twice_fails(tmp_path, monkeypatch):
+    with pytest.raises(ApcornerError, match=rf"^{GATE}: statetable rows 2 and 6 both cover CLK=L ENA=L SE=H IQ=L$"):
+        render_gate(tmp_path, ROWS + (("L - H", "-", "H"),), monkeypatch)
+    assert not (tmp_path / "lib" / "tt" / f"{GATE}.lib").exists()

@@ -21,6 +21,9 @@ from .. import decks, spice, table
 from ..errors import ApcornerError
 
 GLITCH_SHARE = 0.10
+FULL_SWING_SHARE = decks.FULL_SWING_SHARE
+SETUP_TESTS = ("flop_setup", "gate_setup")
+HOLD_TESTS = ("flop_hold", "gate_hold")
 STATE_SHARE = 0.05
 STOP_PS = 0.25
 START_HALF_PS = 5.0
@@ -29,6 +32,9 @@ REFINE_PREDICT_PS = 0.5
 REFINE_PS = 1.0
 REFINE_PASSES = 2
 PULSE_CASES = (0, 1)
+# a clock gate's setup and hold lie near three relaxed GCLK delays from the clock, so the
+# first point of a row is bracketed that wide (at tt, 5 ps: setup 36 ps against a 13 ps delay)
+GATE_BRACKET = 3.0
 EDGES = ("rise", "fall")
 LIBERTY_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
@@ -99,7 +105,61 @@ def judge(deck, outcome):
         level = facts["out_final"]
         after = past_half(values["next"], level, threshold)
         return lead and kept and after and held(values["final_min"], values["final_max"], level, voltage)
+    if test in ("gate_setup", "gate_hold", "gate_pulse"):
+        return judge_gate(deck, values)
     raise ApcornerError(f"{deck.name}: no pass test for arc class {test!r}")
+
+
+def judge_gate(deck, values):
+    """The clock-gate pass tests: GCLK's pulse on the measured CLK edge, or its absence, and the next cycle's."""
+    facts = deck.facts
+    voltage, threshold, test = facts["voltage"], facts["threshold"], facts["test"]
+    check_state(deck, values, ("initial",))
+    high = held(values.get("high_min"), values.get("high_max"), 1, voltage) if "high_min" in values else None
+    if test == "gate_setup":
+        if facts["pulse_now"]:
+            return past_half(values["strobe"], 1, threshold) and high
+        return held(values["low_min"], values["low_max"], 0, voltage)
+    if test == "gate_hold":
+        if facts["pulse_now"]:
+            return (past_half(values["strobe"], 1, threshold) and high and past_half(values["fall"], 0, threshold)
+                    and held(values["quiet_min"], values["quiet_max"], 0, voltage))
+        return (held(values["low_min"], values["low_max"], 0, voltage) and past_half(values["next"], 1, threshold)
+                and held(values["next_min"], values["next_max"], 1, voltage))
+    if facts["pulse"] == "rise":
+        if not values["peak"] > FULL_SWING_SHARE * voltage:
+            return False
+        if not held(values["low_min"], values["low_max"], 0, voltage):
+            return False
+        width = values.get("width")
+        if not isinstance(width, (int, float)) or not math.isfinite(width):
+            raise ApcornerError(f"{deck.name}: GCLK swung to {values['peak']:.4g} V and returned, "
+                                f"but its width was not measured")
+        return round(width * 1e12, 6) >= round(FULL_SWING_SHARE * facts["width"], 6)
+    check_state(deck, values, ("before",))
+    if not held(values["quiet_min"], values["quiet_max"], 0, voltage, STATE_SHARE):
+        raise ApcornerError(f"{deck.name}: GCLK moved while CLK was high and the enable rose "
+                            f"({values['quiet_min']:.4g} to {values['quiet_max']:.4g} V); the latch did not hold")
+    return past_half(values["next"], 1, threshold) and held(values["next_min"], values["next_max"], 1, voltage)
+
+
+def gate_relaxed_figures(deck, outcome):
+    """GCLK's relaxed rise and fall delay and reach in ps; GCLK must go fully high and fully low again."""
+    values = outcome.values
+    spice.require(values, deck.measures, deck.name)
+    voltage = deck.facts["voltage"]
+    check_state(deck, values, ("initial",))
+    if not within(values["high"], 1, voltage, STATE_SHARE) or not within(values["final"], 0, voltage, STATE_SHARE):
+        raise ApcornerError(f"{deck.name}: GCLK did not settle high and then low "
+                            f"({values['high']:.4g} V, {values['final']:.4g} V)")
+    figures = {}
+    for edge in EDGES:
+        delay, reach = values[f"delay_{edge}"] * 1e12, values[f"reach_{edge}"] * 1e12
+        if not 0 < delay < reach:
+            raise ApcornerError(f"{deck.name}: relaxed {edge} delay {delay:.4g} ps and reach {reach:.4g} ps "
+                                f"are out of order")
+        figures[edge] = {"delay": delay, "reach": reach}
+    return figures
 
 
 def relaxed_figures(deck, outcome):
@@ -460,14 +520,15 @@ def windows(tables):
     """The window check of every setup and hold pair of the same data edge and pins."""
     by_key = {}
     for item in tables:
-        if item.arc.test in ("flop_setup", "flop_hold"):
-            by_key.setdefault((item.arc.pin, item.arc.related, item.edge), {})[item.arc.test] = item
+        if item.arc.test in SETUP_TESTS + HOLD_TESTS:
+            side = "setup" if item.arc.test in SETUP_TESTS else "hold"
+            by_key.setdefault((item.arc.pin, item.arc.related, item.edge), {})[side] = item
     checked, failed = 0, []
     for key in sorted(by_key):
         pair = by_key[key]
-        if set(pair) != {"flop_setup", "flop_hold"}:
+        if set(pair) != {"setup", "hold"}:
             raise ApcornerError(f"{key[0]} against {key[1]}, {key[2]}: setup or hold table missing for the window")
-        count, misses = window_check(pair["flop_setup"], pair["flop_hold"])
+        count, misses = window_check(pair["setup"], pair["hold"])
         checked += count
         failed += [{"pin": key[0], "related_pin": key[1], **miss} for miss in misses]
     return {"checked": checked, "failed": failed}
@@ -492,7 +553,8 @@ class Engine:
         self.progress = progress
         self.relaxed = {}
         self.relaxed_lock = threading.Lock()
-        self.setup_arc = next((arc for arc in kind.constraints if arc.test == "flop_setup"), None)
+        self.setup_arc = next((arc for arc in kind.constraints if arc.test in SETUP_TESTS), None)
+        self.gate = any(arc.test.startswith("gate_") for arc in kind.constraints)
         self.relaxed_slew = None
         self.relaxed_probes = 0
         self.relaxed_simulated = 0
@@ -515,6 +577,17 @@ class Engine:
     def measure_relaxed(self, setup, related_slews, slew):
         """Relaxed delay and reach of both output edges at every related slew, from setup decks with the data
         long before the clock and held long after it."""
+        if self.gate:
+            batch = [decks.gate_relaxed_deck(self.cell, self.ports, setup, related_slew, self.corner, self.header,
+                                             self.netlist, self.model, self.load, self.env, self.maxstep)
+                     for related_slew in related_slews]
+            outcomes = run_jobs([lambda deck=deck: self.run(deck) for deck in batch], len(batch))
+            for related_slew, deck, outcome in zip(related_slews, batch, outcomes):
+                for edge, figures in gate_relaxed_figures(deck, outcome).items():
+                    self.relaxed[(float(related_slew), edge)] = figures
+                self.relaxed_probes += 1
+                self.relaxed_simulated += 0 if outcome.cached else 1
+            return
         keys, batch = [], []
         for related_slew in related_slews:
             for edge in EDGES:
@@ -537,6 +610,16 @@ class Engine:
 
     def constraint_probe(self, item, case, x, y):
         arc, edge = item.arc, item.edge
+        if self.gate:
+            relaxed = {out_edge: self.relaxed_of(y, out_edge) for out_edge in EDGES}
+
+            def gate_probe(separation):
+                deck = decks.gate_deck(self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner,
+                                       self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
+                outcome = self.run(deck)
+                item.count(outcome.cached)
+                return judge(deck, outcome)
+            return gate_probe
         out_edge = decks.output_edge(decks.levels(arc, edge)["out_end"])
         relaxed = self.relaxed_of(y, out_edge)
 
@@ -553,14 +636,21 @@ class Engine:
         relaxed = {out_edge: self.relaxed_of(x, out_edge) for out_edge in EDGES}
 
         def probe(width):
-            deck = decks.pulse_deck(self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner,
-                                    self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
+            if self.gate:
+                deck = decks.gate_pulse_deck(self.cell, self.ports, arc, edge, x, width, relaxed, self.corner,
+                                             self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
+            else:
+                deck = decks.pulse_deck(self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner,
+                                        self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
             outcome = self.run(deck)
             item.count(outcome.cached)
             return judge(deck, outcome)
         return probe
 
     def constraint_bracket(self, item, case, x, y):
+        if self.gate:
+            delay = self.relaxed_of(y, "rise")["delay"]
+            return -GATE_BRACKET * delay, GATE_BRACKET * delay
         out_edge = decks.output_edge(decks.levels(item.arc, item.edge)["out_end"])
         delay = self.relaxed_of(y, out_edge)["delay"]
         return -delay, delay
@@ -576,13 +666,13 @@ class Engine:
         found = []
         for arc in self.kind.constraints:
             for edge in EDGES:
-                if arc.test in ("flop_setup", "flop_hold"):
+                if arc.test in SETUP_TESTS + HOLD_TESTS:
                     found.append(ConstraintTable(arc, edge, variables, index_1, index_2, (None,), self.constraint_probe,
                                                  self.constraint_bracket))
-                elif arc.test == "flop_pulse":
-                    found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, PULSE_CASES,
-                                                 self.pulse_probe,
-                                                 self.pulse_bracket))
+                elif arc.test in ("flop_pulse", "gate_pulse"):
+                    cases = PULSE_CASES if arc.test == "flop_pulse" else (None,)
+                    found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, cases,
+                                                 self.pulse_probe, self.pulse_bracket))
                 else:
                     raise ApcornerError(f"{self.cell}: no probe for arc class {arc.test!r}")
         return found

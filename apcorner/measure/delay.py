@@ -7,7 +7,9 @@ than 2.5% or 1 ps (whichever is larger), the midpoint joins the index as a whole
 row or column. At most two passes run.
 """
 
-from .. import decks, spice, table
+from dataclasses import replace
+
+from .. import cells, decks, spice, table
 from ..errors import ApcornerError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -124,3 +126,64 @@ class ArcTables:
                     worst = {"table": name, "other": other, "direct": direct, "linear": guess,
                              "miss": miss, "limit": limit, "over": miss > limit}
         return worst
+
+
+EDGE_TABLES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+
+
+def slowest(states):
+    """Per point and output edge, the state with the largest delay and its delay and transition.
+
+    states maps a state name to its four tables on one grid. A tie keeps the first state
+    in the given order.
+    """
+    if not states:
+        raise ApcornerError("no side state was measured")
+    names = list(states)
+    shapes = {(len(grid["cell_rise"]), len(grid["cell_rise"][0])) for grid in states.values()}
+    if len(shapes) != 1:
+        raise ApcornerError(f"side states on different grids: {sorted(shapes)}")
+    rows, columns = shapes.pop()
+    tables = {name: [[None] * columns for _ in range(rows)] for name in TABLES}
+    kept = {delay: [[None] * columns for _ in range(rows)] for delay, _ in EDGE_TABLES}
+    for delay, transition in EDGE_TABLES:
+        for i in range(rows):
+            for j in range(columns):
+                best = names[0]
+                for name in names[1:]:
+                    if states[name][delay][i][j] > states[best][delay][i][j]:
+                        best = name
+                tables[delay][i][j] = states[best][delay][i][j]
+                tables[transition][i][j] = states[best][transition][i][j]
+                kept[delay][i][j] = best
+    return tables, kept
+
+
+def measure_states(runner, cell, ports, arc, corner, header, netlist, model, slews, loads, env=None, progress=None,
+                   refine=True):
+    """The tables of an arc that switches in several side states, keeping the slowest state at each point.
+
+    Each state is refined on its own; then every state is run on the union of the grids,
+    so that the kept table has one index.
+    """
+    measured = {}
+    for ties in arc.side_states():
+        name = cells.state_name(ties)
+        tables = ArcTables(runner, cell, ports, replace(arc, ties=ties), corner, header, netlist, model, env, progress)
+        measured[name] = (tables, tables.measure(slews, loads, refine=refine))
+    index_1 = sorted({s for _, result in measured.values() for s in result["index_1"]})
+    index_2 = sorted({c for _, result in measured.values() for c in result["index_2"]})
+    grids = {}
+    for name, (tables, _) in measured.items():
+        tables.simulate([(s, c) for s in index_1 for c in index_2])
+        grids[name] = tables.grid(index_1, index_2)
+    kept_tables, kept = slowest(grids)
+    counts = {delay: {name: sum(row.count(name) for row in kept[delay]) for name in grids} for delay, _ in EDGE_TABLES}
+    return {
+        "index_1": index_1,
+        "index_2": index_2,
+        "tables": kept_tables,
+        "refinement": {name: result["refinement"] for name, (_, result) in measured.items()},
+        "states": {"kept": kept, "counts": counts, "tables": grids},
+        "probes": sum(tables.probes for tables, _ in measured.values()),
+    }

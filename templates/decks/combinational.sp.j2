@@ -9,8 +9,12 @@
 vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
 vvss VSS 0 0
 
+{% if start_low %}
+* the related pin: low after power-up so that the latch takes the side inputs, then high,
+* then falls at edge a and rises at edge b
+vdata {{ related }} 0 PWL(0 0 {{ t.low_end }}p 0 {{ t.low_end + 5 }}p {{ corner.voltage }} {{ t.a }}p{% else %}
 * the related pin: high from power-up, then falls at edge a and rises at edge b
-vdata {{ related }} 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }} {{ t.a }}p {{ corner.voltage }} {{ t.a + ramp }}p 0 {{ t.b }}p 0 {{ t.b + ramp }}p {{ corner.voltage }} {{ t.stop }}p {{ corner.voltage }})
+vdata {{ related }} 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }} {{ t.a }}p{% endif %} {{ corner.voltage }} {{ t.a + ramp }}p 0 {{ t.b }}p 0 {{ t.b + ramp }}p {{ corner.voltage }} {{ t.stop }}p {{ corner.voltage }})
 {% for pin, level in ties %}
 vtie_{{ pin }} {{ pin }} 0 PWL(0 0 {{ power_up }}p {{ level }})
 {% endfor %}

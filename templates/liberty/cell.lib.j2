@@ -1,5 +1,8 @@
   cell ({{ cell }}) {
     area : {{ area }};
+{% if clock_gating %}
+    clock_gating_integrated_cell : {{ clock_gating }};
+{% endif %}
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -20,6 +23,11 @@
       data_in : "{{ latch.data_in }}";
     }
 {% endif %}
+{% if statetable %}
+    statetable ("{{ statetable.inputs }}", "{{ statetable.outputs }}") {
+      table : "{{ statetable.rows | join(', \\\n               ') }}";
+    }
+{% endif %}
 {% for pin in pins %}
     pin ({{ pin.name }}) {
       direction : {{ pin.direction }};
@@ -30,6 +38,15 @@
 {% endif %}
 {% if pin.function %}
       function : "{{ pin.function }}";
+{% endif %}
+{% if pin.state_function %}
+      state_function : "{{ pin.state_function }}";
+{% endif %}
+{% if pin.internal_node %}
+      internal_node : "{{ pin.internal_node }}";
+{% endif %}
+{% if pin.clock_gate %}
+      {{ pin.clock_gate }} : true;
 {% endif %}
 {% if pin.capacitance %}
       capacitance : {{ pin.capacitance.value }};

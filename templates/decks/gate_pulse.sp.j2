@@ -1,0 +1,47 @@
+* apcorner min_pulse_width probe: {{ cell }} {{ arc.related }} {{ "high" if edge == "rise" else "low" }} pulse of {{ width }} ps through the clock gate, slew {{ slew }} ps, load {{ load }} fF, corner {{ corner.name }}
+.option klu rshunt=1e12
+.temp {{ corner.temperature }}
+.include {{ model }}
+.include {{ netlist }}
+
+* supplies: the deck powers up from zero with uic, because the cells can find no
+* operating point at some slow cold supplies even with the shunt
+vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+vvss VSS 0 0
+
+* clock: low from the start; a pulse narrower than its ramps is a triangle
+vclk {{ arc.related }} 0 PWL({{ clock }})
+
+* the enable
+vdata {{ arc.data }} 0 PWL({{ data }})
+{% for pin, level in ties %}
+vtie_{{ pin }} {{ pin }} 0 {{ level }}
+{% endfor %}
+
+x1 {{ ports | join(' ') }} {{ cell }}
+cload {{ arc.output }} 0 {{ load }}f
+
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+
+.measure tran initial FIND v({{ arc.output }}) AT={{ t.initial }}p
+{% if edge == "rise" %}
+
+* the GCLK pulse: its peak, its width at half swing, and GCLK low again after it
+.measure tran peak MAX v({{ arc.output }}) FROM={{ t.lead_start }}p TO={{ t.end }}p
+.measure tran low_min MIN v({{ arc.output }}) FROM={{ t.low_from }}p TO={{ t.end }}p
+.measure tran low_max MAX v({{ arc.output }}) FROM={{ t.low_from }}p TO={{ t.end }}p
+.measure tran width TRIG v({{ arc.output }}) VAL={{ vth.out_rise }} TD={{ t.lead_start }}p RISE=1 TARG v({{ arc.output }}) VAL={{ vth.out_fall }} TD={{ t.lead_start }}p FALL=1
+{% else %}
+
+* GCLK stays low while the enable rises behind the closed latch
+.measure tran before FIND v({{ arc.output }}) AT={{ t.before }}p
+.measure tran quiet_min MIN v({{ arc.output }}) FROM={{ t.quiet_from }}p TO={{ t.quiet_to }}p
+.measure tran quiet_max MAX v({{ arc.output }}) FROM={{ t.quiet_from }}p TO={{ t.quiet_to }}p
+
+* the next rising edge: strobe 10% past the relaxed delay, then high to the end
+.measure tran next FIND v({{ arc.output }}) AT={{ t.next }}p
+.measure tran next_min MIN v({{ arc.output }}) FROM={{ t.next_from }}p TO={{ t.end }}p
+.measure tran next_max MAX v({{ arc.output }}) FROM={{ t.next_from }}p TO={{ t.end }}p
+.measure tran next_delay TRIG v({{ arc.related }}) VAL={{ vth.in_rise }} TD={{ t.next_start }}p RISE=1 TARG v({{ arc.output }}) VAL={{ vth.out_rise }} TD={{ t.next_start }}p RISE=1
+{% endif %}
+.end

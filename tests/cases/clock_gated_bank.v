@@ -1,0 +1,13 @@
+// two flops that load d only while en is high
+module clock_gated_bank (
+    input clk,
+    input en,
+    input [1:0] d,
+    output reg [1:0] q
+);
+
+    always @(posedge clk)
+        if (en)
+            q <= d;
+
+endmodule

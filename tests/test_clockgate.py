@@ -1,0 +1,74 @@
+"""Yosys clockgate on a library written from the fake clock-gate record."""
+
+import os
+import re
+
+import pytest
+
+from apcorner import clockgate, liberty
+from apcorner.errors import ApcornerError
+from conftest import write_fake_icg_record
+
+GATE = "ICGx1_ASAP7_75t_R"
+GATE_ATTRIBUTES = re.compile(r"^\s*clock_gat(e_\w+_pin|ing_integrated_cell) : .*\n", re.MULTILINE)
+
+
+@pytest.fixture
+def library(tmp_path):
+    build = tmp_path / "build"
+    write_fake_icg_record(build, "tt")
+    return liberty.write_cell(GATE, "tt", build, tmp_path / "lib")
+
+
+def test_the_gate_is_picked(library):
+    mapping = clockgate.check(library)
+    assert mapping.flops == ("q[0]", "q[1]")
+    assert clockgate.main([str(library)]) == 0
+
+
+def test_library_without_gate_attributes_is_a_miss(library, tmp_path):
+    text, removed = GATE_ATTRIBUTES.subn("", library.read_text())
+    assert removed == 5
+    plain = tmp_path / "plain.lib"
+    plain.write_text(text)
+
+    with pytest.raises(clockgate.ClockGateMiss, match=rf"0 {GATE} instances after clockgate"):
+        clockgate.check(plain)
+    assert clockgate.main([str(plain)]) == 1
+
+
+def test_second_enable_pin_warning_fails(library, tmp_path):
+    doubled = tmp_path / "doubled.lib"
+    text = library.read_text()
+    assert text.count("clock_gate_test_pin : true;") == 1
+    doubled.write_text(text.replace("clock_gate_test_pin : true;", "clock_gate_enable_pin : true;"))
+
+    with pytest.raises(ApcornerError, match="multiple clock_gate_enable_pin") as caught:
+        clockgate.check(doubled)
+    assert not isinstance(caught.value, clockgate.ClockGateMiss)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(ApcornerError, match="library missing"):
+        clockgate.check(tmp_path / "absent.lib")
+    assert clockgate.main([str(tmp_path / "absent.lib")]) == 2
+
+
+def test_yosys_not_on_path_fails(library, tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ApcornerError, match="yosys is not on PATH"):
+        clockgate.check(library)
+    assert clockgate.main([str(library)]) == 2
+
+
+def test_yosys_crash_fails(library, tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    crashing = tools / "yosys"
+    crashing.write_text("#!/bin/sh\necho 'Segmentation fault' >&2\nexit 139\n")
+    crashing.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(ApcornerError, match="exit status 139"):
+        clockgate.check(library)
