@@ -70,6 +70,42 @@ For each data edge, setup plus hold must be positive at every point of the union
 
 signoff does not simulate the window, so ``tests/test_constraint_decks.py::test_window_against_a_sweep_of_the_data_edge`` compares it once with a second simulation. At tt and 5 ps slews it bisects the setup and hold of a rising D, then moves the D edge across the clock in 0.25 ps steps and runs both probes at every position. The positions at which neither probe passes must form one stretch whose length matches setup plus hold within 0.5 ps, and no position may pass both.
 
+Clock gate
+----------
+
+ICGx1 has ``setup_rising`` and ``hold_rising`` of ENA and of SE against the rising edge of CLK, each with the other enable held low, and ``min_pulse_width`` of CLK. Its probes are drawn by ``apcorner.decks.gate_deck`` and ``gate_pulse_deck`` from ``templates/decks/gate.sp.j2`` and ``gate_pulse.sp.j2``. CLK is low from the start, so the enable latch is transparent and takes the first levels of ENA and SE without an initial pulse. The relaxed probe has the enable set long before CLK and gives the relaxed delay and reach of both GCLK edges at each CLK slew. A setup probe has one rising CLK edge. A hold probe has three (the rise, a fall after the relaxed reach and a window, and the next rise after the enable's ramp has ended and the relaxed gap has passed), so it costs about twice a flop probe. The first point of each row is bracketed from minus to plus three relaxed GCLK delays, because the clock gate's setup and hold lie near that far from the clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class and edge
+     - stimulus
+     - the probe passes when
+   * - ``gate_setup``, rise (enabling)
+     - the enable rises ``separation`` before CLK
+     - GCLK is past half swing at the strobe 10% past the relaxed rise delay, and stays within 10% of the supply from 1.1 times the relaxed reach to the end
+   * - ``gate_setup``, fall (disabling)
+     - the enable falls ``separation`` before CLK
+     - GCLK stays within 10% of ground from the start of the CLK edge to the end
+   * - ``gate_hold``, fall (enable falling)
+     - the enable falls ``separation`` after CLK
+     - GCLK rises at most 10% late, stays above 90% of the supply for the rest of the high phase, is below half swing at the strobe 10% past the relaxed fall delay after CLK falls, and stays within 10% of ground from the relaxed fall reach through the next cycle
+   * - ``gate_hold``, rise (enable rising)
+     - the enable rises ``separation`` after CLK
+     - GCLK stays within 10% of ground from the start of the CLK edge to 1.1 times the relaxed fall reach after CLK falls, and the next rising edge gives a GCLK pulse at most 10% late that stays high to the end
+   * - ``gate_pulse``, high
+     - ENA high, one CLK high pulse of ``width``
+     - GCLK peaks past 90% of the supply, is back within 10% of ground after the relaxed fall reach, and its width at half swing is at least 90% of ``width``
+   * - ``gate_pulse``, low
+     - ENA low; CLK rises, ENA rises while CLK is high and the latch is closed, then a CLK low pulse of ``width``
+     - GCLK stays low until the low pulse (otherwise the latch did not hold and the probe is an error), and the rising edge that ends the pulse gives a GCLK pulse at most 10% late that stays high to the end
+
+The hold rows of an enable follow the second review of the plan: a hold with the enable rising can no longer pass on a false GCLK pulse in the current cycle, and a hold with the enable falling is judged like a flop's hold, so a GCLK pulse that rises late or dips in the high phase fails (finding R15). The high pulse width asks for a full-swing GCLK pulse, so a CLK pulse that never reaches GCLK fails at any width. ``signoff`` notes that no allowed input sequence shows the high pulse-width arc and does not simulate it, so ``apcorner check`` and the unit tests stand in for it, and ``signoff/pending`` holds the row ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``.
+
+The CLK to GCLK delay is measured in three side states (ENA and SE at 1 and 0, 0 and 1, 1 and 1). Each state's tables are refined on their own, every state is then run on the union of the grids, and at each point the table keeps the state with the largest delay, with that state's transition. ``apcorner sim`` prints how many points of ``cell_rise`` and ``cell_fall`` each state gave, and the results record keeps the state of every point.
+
+The times of the clock-gate probes are written on a 1 fs grid. With nine significant digits, the hold probe at tt, 320 ps slews and a separation of -38.4338884 ps had breakpoints at 98.4338884 and 1098.43389 ps, and ngspice stopped with "timestep too small" on a node of the CLK network. Half of 40 separations within 4e-7 ps of that value failed in the same way, and none on the 1 fs grid (a sweep of that deck on 2026-12-22, whose script is not kept in the repository).
+
 Time step
 ---------
 
