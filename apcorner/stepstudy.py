@@ -2,13 +2,16 @@
 
 A small slew and load grid of one flop is simulated at two corners for every largest
 step, and a few setup, hold and pulse-width points are bisected finely at each step.
-Each step is compared with the next smaller one. The chosen step (decks.MAXSTEP_PS)
+Each step is compared with the next smaller one, and the chosen step (decks.MAXSTEP_PS)
 passes when halving it moves no table figure and no constraint by more than 0.1 ps.
+Slow-ramp points of the flop and the clock gate are then bisected with the probe step
+rule and with every probe at the floor, and the rule passes under the same limit.
 """
 
 import argparse
 import dataclasses
 import datetime
+import math
 import sys
 import time
 from pathlib import Path
@@ -38,6 +41,22 @@ CONSTRAINT_POINTS = (
 CONSTRAINT_STEPS = (0.5, 1.0, 2.0)
 # finer than the product's 0.25 ps, so that a move of 0.1 ps shows
 CONSTRAINT_STOP_PS = 0.02
+
+# probe step rule: cell, arc class, constrained pin, edge, constrained and related slew (ps);
+# a pulse-width point has no related slew
+GATE_CELL = "ICGx1_ASAP7_75t_R"
+RULE_POINTS = (
+    (CELL, "flop_setup", "D", "fall", 320.0, 320.0),
+    (CELL, "flop_hold", "D", "rise", 320.0, 5.0),
+    (CELL, "flop_hold", "D", "fall", 5.0, 320.0),
+    (CELL, "flop_pulse", "CLK", "fall", 320.0, None),
+    (GATE_CELL, "gate_setup", "ENA", "rise", 320.0, 320.0),
+    (GATE_CELL, "gate_hold", "ENA", "fall", 5.0, 320.0),
+    (GATE_CELL, "gate_hold", "SE", "rise", 320.0, 5.0),
+    (GATE_CELL, "gate_pulse", "CLK", "rise", 320.0, None),
+    (GATE_CELL, "gate_pulse", "CLK", "fall", 320.0, None),
+)
+PULSE_TESTS = ("flop_pulse", "gate_pulse")
 
 
 def step_deck(tables, slew, load, step):
@@ -75,6 +94,21 @@ def simulate(runner, build):
     return figures
 
 
+def point_bisections(engine, arc, edge, slew, related, variables):
+    """(case, job) of every data case of one point, each job bisecting to CONSTRAINT_STOP_PS from the first-point
+    bracket of `apcorner sim`; related is ignored for a pulse width."""
+    pulse = arc.test in PULSE_TESTS
+    cases = constraint.PULSE_CASES if arc.test == "flop_pulse" else (None,)
+    item = constraint.ConstraintTable(
+        arc, edge, variables, [slew], None if pulse else [related], cases,
+        engine.pulse_probe if pulse else engine.constraint_probe,
+        engine.pulse_bracket if pulse else engine.constraint_bracket)
+    column = None if pulse else related
+    return [(case, lambda case=case: constraint.bisect(
+        item.probe_factory(item, case, slew, column), *item.first_bracket(item, case, slew, column),
+        floor=decks.WIDTH_FLOOR_PS if pulse else None, stop=CONSTRAINT_STOP_PS).value) for case in cases]
+
+
 def simulate_constraints(runner, build, threads=64):
     """Figures {step: {(corner, slew, related slew): {table: value}}} of the constraint points, each bisected to
     CONSTRAINT_STOP_PS from the first-point bracket of `apcorner sim`, with the relaxed probes at the same step."""
@@ -97,24 +131,113 @@ def simulate_constraints(runner, build, threads=64):
             engine.relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
             for test, edge, slew, related in CONSTRAINT_POINTS:
                 arc = arcs[test]
-                pulse = test == "flop_pulse"
-                cases = constraint.PULSE_CASES if pulse else (None,)
-                item = constraint.ConstraintTable(
-                    arc, edge, variables, [slew], None if pulse else [related], cases,
-                    engine.pulse_probe if pulse else engine.constraint_probe,
-                    engine.pulse_bracket if pulse else engine.constraint_bracket)
-                for case in cases:
-                    column = None if pulse else related
+                for case, job in point_bisections(engine, arc, edge, slew, related, variables):
                     table = f"{arc.timing_type} {constraint.LIBERTY_TABLE[edge]}" + ("" if case is None else f" D={case}")
                     keys.append((step, (name, slew, related), table))
-                    jobs.append(lambda item=item, case=case, slew=slew, column=column, pulse=pulse: constraint.bisect(
-                        item.probe_factory(item, case, slew, column), *item.first_bracket(item, case, slew, column),
-                        floor=decks.WIDTH_FLOOR_PS if pulse else None, stop=CONSTRAINT_STOP_PS).value)
+                    jobs.append(job)
 
     figures = {step: {} for step in CONSTRAINT_STEPS}
     for (step, point, table), value in zip(keys, constraint.run_jobs(jobs, threads)):
         figures[step].setdefault(point, {})[table] = value
     return figures
+
+
+def probe_ramps(test, edge, slew, related, lib_header):
+    """The ramps (ps) from which a probe of the point takes its largest step, as its deck picks them."""
+    if test in PULSE_TESTS:
+        return decks.ramp_ps(slew, lib_header), decks.ramp_ps(decks.PULSE_DATA_SLEW_PS, lib_header)
+    return decks.ramp_ps(slew, lib_header, edge), decks.ramp_ps(related, lib_header)
+
+
+def rule_half(runner, build, threads):
+    """Figures {(cell, corner, slew, related slew): {table: value}} of RULE_POINTS under the current probe step
+    setting, and the probe step {(cell, test, pin, edge, slew, related slew): ps} of every point."""
+    jobs, keys, steps = [], [], {}
+    for cell in dict.fromkeys(point[0] for point in RULE_POINTS):
+        lib_header = header.read(kit.header_path(kit.flavour(cell)))
+        netlist = characterise.prepare(cell, build)
+        ports = kit.ports(cell)
+        kind = cells.kind(cell)
+        env = decks.environment()
+        load = characterise.constraint_load(lib_header.templates["delay_template_7x7"].indices[1])
+        variables = lib_header.templates["constraint_template_7x7"].variables
+        arcs = {(arc.test, arc.pin): arc for arc in kind.constraints}
+        points = [point for point in RULE_POINTS if point[0] == cell]
+        for point in points:
+            _, test, _, edge, slew, related = point
+            steps[point] = decks.probe_step(decks.MAXSTEP_PS, *probe_ramps(test, edge, slew, related, lib_header))
+
+        for name in CORNERS:
+            corner = characterise.corner_for(name, lib_header)
+            model = kit.model_path(corner.process)
+            engine = constraint.Engine(runner, cell, ports, kind, corner, lib_header, netlist, model, load, env)
+            engine.relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
+            for _, test, pin, edge, slew, related in points:
+                arc = arcs[(test, pin)]
+                for case, job in point_bisections(engine, arc, edge, slew, related, variables):
+                    table = (f"{pin} {arc.timing_type} {constraint.LIBERTY_TABLE[edge]}"
+                             + ("" if case is None else f" {arc.data}={case}"))
+                    keys.append(((cell, name, slew, related), table))
+                    jobs.append(job)
+
+    figures = {}
+    for (point, table), value in zip(keys, constraint.run_jobs(jobs, threads)):
+        figures.setdefault(point, {})[table] = value
+    return figures, steps
+
+
+def simulate_rule(runner, build, threads=64):
+    """Figures {"rule" or "floor": {(cell, corner, slew, related slew): {table: value}}} of RULE_POINTS, bisected with
+    the product's probe step rule and with every probe at the floor, and the probe steps of both halves."""
+    rule, rule_steps = rule_half(runner, build, threads)
+
+    # every probe at the floor, the relaxed probes too; the setting must be restored even when a run fails
+    kept = decks.STEPS_PER_RAMP
+    decks.STEPS_PER_RAMP = math.inf
+    try:
+        floor, floor_steps = rule_half(runner, build, threads)
+    finally:
+        decks.STEPS_PER_RAMP = kept
+
+    for point, step in rule_steps.items():
+        if not step > floor_steps[point]:
+            raise ApcornerError(f"{point[0]} {point[2]} {point[1]} {point[3]} at {slews(point[4], point[5])}: the "
+                                f"rule's step of {step:g} ps is not above the {floor_steps[point]:g} ps floor, "
+                                f"so the point does not test the rule")
+    return {"rule": rule, "floor": floor}, {"rule": rule_steps, "floor": floor_steps}
+
+
+def slews(slew, related):
+    return f"{slew:g} ps" if related is None else f"{slew:g}/{related:g} ps"
+
+
+def describe_rule(point):
+    return f"{point[0]} {point[1]} {slews(point[2], point[3])}"
+
+
+def compare_rule(figures, limit=LIMIT_PS):
+    """Largest change of every cell and corner, and overall, between the probes with the rule and at the floor."""
+    rule, floor = figures.get("rule"), figures.get("floor")
+    if not rule or not floor:
+        raise ApcornerError("the probe step rule needs figures both with the rule and at the floor")
+    unmatched = [point for point in list(rule) + list(floor) if (point in rule) != (point in floor)]
+    if unmatched:
+        points = ", ".join(describe_rule(point) for point in unmatched)
+        raise ApcornerError(f"points not run both with the rule and at the floor: {points}")
+
+    worst = {}
+    for point, values in rule.items():
+        if set(values) != set(floor[point]):
+            raise ApcornerError(f"{describe_rule(point)}: tables differ between the rule and the floor")
+        for table, value in values.items():
+            change = abs(value - floor[point][table])
+            group = point[:2]
+            if group not in worst or change > worst[group]["change"]:
+                worst[group] = {"cell": point[0], "corner": point[1], "slew": point[2], "related": point[3],
+                                "table": table, "change": change, "rule": value, "floor": floor[point][table]}
+    rows = [worst[group] for group in sorted(worst)]
+    overall = max(rows, key=lambda row: row["change"])
+    return {"rows": rows, "worst": overall, "limit": limit, "passed": overall["change"] <= limit}
 
 
 def describe(point):
@@ -154,7 +277,69 @@ def compare(figures, chosen=decks.MAXSTEP_PS, limit=LIMIT_PS):
 
 def spoken(values, unit):
     words = [f"{value:g}" for value in values]
+    if len(words) == 1:
+        return f"{words[0]} {unit}"
     return f"{', '.join(words[:-1])} and {words[-1]} {unit}"
+
+
+def listed(phrases):
+    return phrases[0] if len(phrases) == 1 else f"{', '.join(phrases[:-1])} and {phrases[-1]}"
+
+
+def rule_note():
+    """The sentences on which slews and which constraint points ran at the probe step rule's step."""
+    lib_header = header.read(kit.header_path(kit.flavour(CELL)))
+    raised = [(slew, decks.probe_step(decks.MAXSTEP_PS, decks.ramp_ps(slew, lib_header)))
+              for slew in lib_header.templates["constraint_template_7x7"].indices[0]]
+    raised = [(slew, step) for slew, step in raised if step > decks.MAXSTEP_PS]
+    if not raised:
+        return []
+    sentences = [f"Note that a probe's largest step now follows the probe step rule of the last section, so the "
+                 f"probes at {spoken([slew for slew, _ in raised], 'ps')} slews ran at the rule's step of "
+                 f"{spoken([step for _, step in raised], 'ps')}, not at the step the table names."]
+
+    # points that left the named step, in their own probes or in their relaxed probes
+    relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
+    named = [decks.number(step) for step in CONSTRAINT_STEPS]
+
+    def taken(run):
+        if run == named:
+            return "the named step"
+        if len(set(run)) == 1:
+            return f"{run[0]:g} ps at every step of the table"
+        return f"{spoken(run, 'ps')} for the steps of {spoken(CONSTRAINT_STEPS, 'ps')}"
+
+    moved, kept = {}, []
+    for test, edge, slew, related in CONSTRAINT_POINTS:
+        name = f"{test.replace('flop_', '')} {edge} at {slew:g}/{related:g} ps"
+        ramps = probe_ramps(test, edge, slew, related, lib_header)
+        relaxed_ramps = (decks.ramp_ps(relaxed_slew, lib_header),
+                         decks.ramp_ps(slew if test in PULSE_TESTS else related, lib_header))
+        run = [decks.probe_step(step, *ramps) for step in CONSTRAINT_STEPS]
+        relaxed_run = [decks.probe_step(step, *relaxed_ramps) for step in CONSTRAINT_STEPS]
+        if run == relaxed_run == named:
+            kept.append(name)
+        else:
+            moved.setdefault((tuple(run), tuple(relaxed_run)), []).append(name)
+    if not moved:
+        sentences.append("None of the points above is affected.")
+        return [" ".join(sentences), ""]
+
+    told = []
+    for (run, relaxed_run), names in moved.items():
+        if run == relaxed_run:
+            told.append(f"{listed(names)} ran at {taken(list(run))}, relaxed probes included")
+        else:
+            told.append(f"the probes of {listed(names)} ran at {taken(list(run))}, but their relaxed probes ran at "
+                        f"{taken(list(relaxed_run))}")
+    told[0] = f"Of the points above, {told[0]}"
+    sentences += [f"{phrase[0].upper()}{phrase[1:]}." for phrase in told]
+    if kept:
+        sentences.append(f"Only {listed(kept)} {'compare' if len(kept) > 1 else 'compares'} the steps the table "
+                         f"names in full.")
+    else:
+        sentences.append("No point compares the steps the table names in full.")
+    return [" ".join(sentences), ""]
 
 
 def where(row):
@@ -173,6 +358,7 @@ def constraint_section(result):
         f"same corners, with the relaxed probes at the same largest step, at these points (constrained and related "
         f"slew): {points}. The pulse widths were taken with D=0 and with D=1.",
         "",
+        *rule_note(),
         "| largest step (ps) | against (ps) | largest change (ps) | table and slews | corner |",
         "|---|---|---|---|---|",
     ]
@@ -188,7 +374,48 @@ def constraint_section(result):
     return lines
 
 
-def report(result, version, today, constraints=None):
+def rule_section(result, steps):
+    rule_steps = sorted(set(steps["rule"].values()))
+    floor_steps = sorted(set(steps["floor"].values()))
+    slowest = sorted({max(point[4], point[5] or 0.0) for point in RULE_POINTS})
+    points = {}
+    for cell, test, pin, edge, slew, related in RULE_POINTS:
+        points.setdefault(cell, []).append(f"{pin} {test.split('_')[1]} {edge} at {slews(slew, related)}")
+    cases = list(dict.fromkeys(point[0] for point in RULE_POINTS if point[1] == "flop_pulse"))
+    lines = [
+        "",
+        "## The probe step rule",
+        "",
+        f"A constraint or pulse-width probe takes its slowest ramp divided by {decks.STEPS_PER_RAMP:g} as its largest "
+        f"step, but never less than the {decks.MAXSTEP_PS:g} ps floor. To see what the rule changes, the probes of "
+        f"{listed(list(points))} were bisected to {CONSTRAINT_STOP_PS:g} ps at the same corners, at points with a "
+        f"{spoken(slowest, 'ps')} slew on one pin or both, once with the rule and once with every probe at the floor. "
+        f"The relaxed probes followed the same setting. With the rule the probes ran at {spoken(rule_steps, 'ps')}, "
+        f"and without it at {spoken(floor_steps, 'ps')}."
+        + "".join(f" The points of {cell} were {listed(names)} (constrained and related slew)."
+                  for cell, names in points.items())
+        + "".join(f" The pulse widths of {cell} were taken with D=0 and with D=1." for cell in cases),
+        "",
+        "| cell | corner | largest change (ps) | table and slews | with the rule (ps) | at the floor (ps) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in result["rows"]:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['change']:.3f} | {row['table']} at "
+                     f"{slews(row['slew'], row['related'])} | {row['rule']:.3f} | {row['floor']:.3f} |")
+    lines.append("")
+    worst = result["worst"]
+    where_worst = (f"{worst['table']} at {slews(worst['slew'], worst['related'])} of {worst['cell']} at "
+                   f"{worst['corner']} moves by {worst['change']:.3f} ps")
+    if result["passed"]:
+        lines.append(f"The probe step rule passes, because dropping it moves no constraint by more than "
+                     f"{result['limit']:g} ps ({where_worst}).")
+    else:
+        lines.append(f"The probe step rule fails, because dropping it moves a constraint by more than "
+                     f"{result['limit']:g} ps ({where_worst}).")
+    return lines
+
+
+def report(result, version, today, constraints=None, rule=None, rule_steps=None):
     chosen = result["chosen"]
     lines = [
         "<!-- generated by `python -m apcorner.stepstudy`, must not be edited -->",
@@ -216,6 +443,8 @@ def report(result, version, today, constraints=None):
                      f"{result['limit']:g} ps ({worst}).")
     if constraints is not None:
         lines += constraint_section(constraints)
+    if rule is not None:
+        lines += rule_section(rule, rule_steps)
     return "\n".join(lines) + "\n"
 
 
@@ -232,7 +461,9 @@ def main(argv=None):
         runner = spice.Runner(args.build, kit.osdi_path(), args.jobs)
         result = compare(simulate(runner, args.build))
         constraints = compare(simulate_constraints(runner, args.build))
-        text = report(result, spice.ngspice_release(), datetime.date.today(), constraints)
+        rule_figures, rule_steps = simulate_rule(runner, args.build)
+        rule = compare_rule(rule_figures)
+        text = report(result, spice.ngspice_release(), datetime.date.today(), constraints, rule, rule_steps)
     except ApcornerError as error:
         print(f"stepstudy: error: {error}", file=sys.stderr)
         return 2
@@ -251,6 +482,12 @@ def main(argv=None):
         chosen = constraints["chosen"]
         print(f"stepstudy: halving maxstep {chosen['step']:g} ps moves {chosen['table']} at {chosen['slew']:g}/"
               f"{chosen['load']:g} ps at {chosen['corner']} by {chosen['change']:.3f} ps", file=sys.stderr)
+        failed = True
+    if not rule["passed"]:
+        worst = rule["worst"]
+        print(f"stepstudy: dropping the probe step rule moves {worst['table']} at "
+              f"{slews(worst['slew'], worst['related'])} of {worst['cell']} at {worst['corner']} "
+              f"by {worst['change']:.3f} ps", file=sys.stderr)
         failed = True
     return 1 if failed else 0
 

@@ -109,4 +109,4 @@ The times of the clock-gate probes are written on a 1 fs grid. With nine signifi
 Time step
 ---------
 
-The probes use the delay deck's largest step of 1 ps. ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold. Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.
+A probe's largest step is its slowest ramp divided by 100, but never less than the delay deck's largest step of 1 ps (``apcorner.decks.probe_step``), so a probe with a 320 ps slew (a 400 ps ramp) runs at 4 ps. This is the first of the cuts that "apcorner architecture", section CI, lists for a CI run past 45 minutes. The study's last part bisects points with a 320 ps slew once with the rule and once at the 1 ps floor, and the rule moves them by up to 0.603 ps (DFFHQNx1 D hold rise at 320/5 ps at wcs_cold) and ICGx1 by up to 0.366 ps (CLK low pulse width at 320 ps at tt), against the study's limit of 0.1 ps. That finding stands in ``signoff/pending`` as ``own:study:probe_step_rule``. ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold (with the rule, the points at 320 ps slews ran at 4 ps at every step, so only the two points at 5 ps slews compare the named steps in full). Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.

@@ -19,8 +19,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R1
      - pass test with nothing to measure
      - high
-     - every constraint arc of a cell description names its class, and ``apcorner.measure.constraint.judge`` applies that class's test (flop setup, flop hold, flop pulse width, high and low). The latch, removal and clock-gate classes come with their cells and stand in ``signoff/pending``
-     - ``tests/test_constraint.py::test_judge_passes_and_fails`` and ``test_judge_refuses_an_unwritten_state`` for each class; ``tests/test_constraint_decks.py::test_pass_test`` runs a passing probe, a failing probe and a broken deck of each class in ngspice; ``tests/test_constraint_decks.py::test_bisection_against_a_sweep`` compares one setup and one hold value with a sweep of separations in 0.25 ps steps (the second simulation); signoff's ``arcs`` simulates the setup, hold and pulse-width tables in CI
+     - every constraint arc of a cell description names its class, and ``apcorner.measure.constraint.judge`` applies that class's test: flop setup, flop hold, flop pulse width (high and low), and for the clock gate the enabling edge, the disabling edge, hold with the enable falling, hold with the enable rising and the high and low pulse widths. The enabling edge needs a GCLK pulse, the disabling edge needs GCLK low with its glitch under 10% of the supply, so "no edge" is never a pass by itself. The latch and removal classes come with their cells and stand in ``signoff/pending``
+     - ``tests/test_constraint.py::test_judge_passes_and_fails`` and ``test_judge_refuses_an_unwritten_state`` for each flop class, and ``tests/test_gate.py::test_judge_passes_and_fails``, ``test_judge_refuses_a_missing_measure``, ``test_judge_refuses_a_garbled_measure`` and ``test_judge_refuses_an_unwritten_state`` for each clock-gate class; ``tests/test_constraint_decks.py::test_pass_test`` and ``tests/test_gate.py::test_pass_test`` run a passing probe, a failing probe and a broken deck of each class in ngspice; ``tests/test_constraint_decks.py::test_bisection_against_a_sweep`` (one flop setup and one hold value) and ``tests/test_gate.py::test_bisection_against_a_sweep`` (one ENA setup and one SE hold value) compare the bisection with a sweep of separations in 0.25 ps steps (the second simulation); signoff's ``arcs`` simulates the setup, hold and pulse-width tables in CI, except the clock gate's high pulse width, which it notes it cannot show (pending ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``)
    * - R2
      - failed measures and run errors
      - high
@@ -79,18 +79,28 @@ One row for each finding of the design review of the architecture, and for the c
    * - S1
      - min_pulse_width ignores the output during the pulse; a clock gate's lost pulse passes
      - high
-     - a high pulse's own leading edge must give an output delay within 10% of relaxed (built for the flop in ``apcorner.measure.constraint.judge``); a clock gate needs a full-swing GCLK pulse of at least 90% of the CLK pulse, not built
-     - ``tests/test_constraint.py::test_strobe_at_the_threshold`` (the ``lead`` strobe) and ``tests/test_constraint_decks.py::test_pass_test`` (high pulse); the clock gate's rule is pending ``own:rule:icg_gclk_pulse``
+     - a high pulse's own leading edge must give an output delay within 10% of relaxed (the flop's pulse test in ``apcorner.measure.constraint.judge``); the clock gate's high pulse must give a GCLK pulse that peaks past 90% of the supply and is at least 90% as wide as the CLK pulse at half swing (``judge_gate``)
+     - ``tests/test_constraint.py::test_strobe_at_the_threshold`` (the ``lead`` strobe) and ``tests/test_constraint_decks.py::test_pass_test`` (high pulse); ``tests/test_gate.py::test_full_swing_limit`` and ``test_width_limit`` (cases just past 90% of the supply and 90% width), ``test_full_pulse_without_its_width_is_an_error``, ``test_pass_test`` (high pulse in ngspice) and ``test_drawn_gclk_against_the_high_pulse`` (a second simulation with GCLK drawn by a source: 85% width and a pulse stopping at 0.6 V fail, 95% passes); ``test_drawn_high_pulse_width`` compares the drawn CLK pulse with a calculation from its points. signoff does not simulate the clock gate's high pulse width (pending ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``), and ``apcorner check`` bisects that table at unseen points in CI
    * - S2
      - clock gate hold cannot see a false pulse when the enable rises
      - high
-     - rule: split by edge; enable rising requires GCLK low through the high phase with a glitch under 10%; not built
-     - pending ``own:rule:icg_hold_enable_rise``
+     - the clock-gate hold is split by the enable's edge. With the enable rising, GCLK must stay within 10% of ground from the CLK edge to the relaxed fall reach after CLK falls, and the next rising edge must pulse GCLK at most 10% late (``gate_hold``, edge rise)
+     - ``tests/test_gate.py::test_glitch_limit`` (a case just past 10% of the supply), ``test_pass_test`` (hold with the enable rising in ngspice) and ``test_drawn_gclk_against_the_enable_rising_hold`` (a second simulation: a false full GCLK pulse and a runt reaching 12% of the supply in the current cycle both fail)
    * - S3
      - scan-enable constraints cover one data case an edge
      - high
      - rule: measure D=0 SI=1 and D=1 SI=0 for each SE edge and keep the worse; not built
      - pending ``own:rule:scan_enable_both_cases``
+   * - R15
+     - clock-gate hold with the enable falling lets a late GCLK rise through a 90% width rule
+     - high
+     - the row is judged like a flop's hold (``gate_hold``, edge fall): GCLK past half swing at the strobe 10% past the relaxed rise delay, above 90% of the supply from 1.1 times the relaxed reach until CLK falls, below half swing at the strobe 10% past the relaxed fall delay, and within 10% of ground from the relaxed fall reach through the next cycle
+     - ``tests/test_gate.py::test_drawn_gclk_against_the_enable_falling_hold`` (a second simulation with GCLK drawn by a source: a full pulse whose rise is 12% late fails, on time and 8% late pass, and a fall 12% late fails), ``test_strobe_at_the_threshold`` and ``test_high_limit`` (cases just past 10% late and 90% of the supply), and ``test_pass_test`` (hold with the enable falling in ngspice)
+   * - R16
+     - the clock gate leaves the tt library when CI runs long
+     - high
+     - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, lists first (a probe's largest step follows its slowest ramp) is in ``apcorner.decks.probe_step``
+     - ``reports/ci-budget.md``; ``tests/test_clockgate.py``
 
 R10 at the sampled points
 -------------------------

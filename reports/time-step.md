@@ -16,9 +16,24 @@ The chosen largest step of 1 ps passes, because halving it moves no figure by mo
 
 The setup, hold and pulse-width probes of `apcorner sim` were bisected to 0.02 ps at the same corners, with the relaxed probes at the same largest step, at these points (constrained and related slew): setup rise at 5/5 ps, setup fall at 320/320 ps, hold rise at 320/5 ps, hold fall at 5/320 ps, pulse rise at 5/5 ps, pulse fall at 320/320 ps. The pulse widths were taken with D=0 and with D=1.
 
+Note that a probe's largest step now follows the probe step rule of the last section, so the probes at 160 and 320 ps slews ran at the rule's step of 2 and 4 ps, not at the step the table names. Of the points above, setup fall at 320/320 ps, hold fall at 5/320 ps and pulse fall at 320/320 ps ran at 4 ps at every step of the table, relaxed probes included. The probes of hold rise at 320/5 ps ran at 4 ps at every step of the table, but their relaxed probes ran at the named step. Only setup rise at 5/5 ps and pulse rise at 5/5 ps compare the steps the table names in full.
+
 | largest step (ps) | against (ps) | largest change (ps) | table and slews | corner |
 |---|---|---|---|---|
 | 1 | 0.5 | 0.321 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
 | 2 | 1 | 0.174 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
 
 At the chosen largest step of 1 ps the constraint probes fail, because halving it moves a constraint by more than 0.1 ps (min_pulse_width rise_constraint D=0 at 5/5 ps at wcs_cold moves by 0.321 ps).
+
+## The probe step rule
+
+A constraint or pulse-width probe takes its slowest ramp divided by 100 as its largest step, but never less than the 1 ps floor. To see what the rule changes, the probes of DFFHQNx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R were bisected to 0.02 ps at the same corners, at points with a 320 ps slew on one pin or both, once with the rule and once with every probe at the floor. The relaxed probes followed the same setting. With the rule the probes ran at 4 ps, and without it at 1 ps. The points of DFFHQNx1_ASAP7_75t_R were D setup fall at 320/320 ps, D hold rise at 320/5 ps, D hold fall at 5/320 ps and CLK pulse fall at 320 ps (constrained and related slew). The points of ICGx1_ASAP7_75t_R were ENA setup rise at 320/320 ps, ENA hold fall at 5/320 ps, SE hold rise at 320/5 ps, CLK pulse rise at 320 ps and CLK pulse fall at 320 ps (constrained and related slew). The pulse widths of DFFHQNx1_ASAP7_75t_R were taken with D=0 and with D=1.
+
+| cell | corner | largest change (ps) | table and slews | with the rule (ps) | at the floor (ps) |
+|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | tt | 0.342 | D hold_rising fall_constraint at 5/320 ps | 55.959 | 55.617 |
+| DFFHQNx1_ASAP7_75t_R | wcs_cold | 0.603 | D hold_rising rise_constraint at 320/5 ps | -59.746 | -59.144 |
+| ICGx1_ASAP7_75t_R | tt | 0.366 | CLK min_pulse_width fall_constraint at 320 ps | 99.073 | 99.439 |
+| ICGx1_ASAP7_75t_R | wcs_cold | 0.291 | CLK min_pulse_width fall_constraint at 320 ps | 174.731 | 175.022 |
+
+The probe step rule fails, because dropping it moves a constraint by more than 0.1 ps (D hold_rising rise_constraint at 320/5 ps of DFFHQNx1_ASAP7_75t_R at wcs_cold moves by 0.603 ps).
