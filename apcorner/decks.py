@@ -346,6 +346,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
         latest = max(clock_mid, last_data_end)
         stop = number(max(strobe_ps(latest, relaxed["reach"]), clock_mid + clock_ramp / 2, last_data_end) + WINDOW_PS)
         may_fail = ["delay", "reach"]
+    stop = fs(stop)
     clock_points.append((stop, voltage))
     data.append((stop, data[-1][1]))
     t["stop"] = stop
@@ -355,7 +356,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     text = env.get_template("decks/constraint.sp.j2").render(
         cell=cell, ports=ports, arc=arc, edge=edge, corner=corner, slew=number(slew),
         related_slew=number(related_slew), separation=number(separation), relaxed=relaxed,
-        clock=pwl(clock_points), data=pwl(data),
+        clock=pwl(clock_points, FS_DECIMALS), data=pwl(data, FS_DECIMALS),
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
         load=number(load), t=t, vth=vth, out_edge=out_edge, reach_level=reach_level,
         model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
@@ -435,6 +436,7 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         facts.update({"out_final": out_new})
         measures = ["initial", "before", "next", "final_min", "final_max", "next_delay"]
         may_fail = ["next_delay"]
+    stop = fs(stop)
     clock.append((stop, voltage))
     data.append((stop, data[-1][1]))
     t["stop"] = stop
@@ -442,7 +444,7 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     final_edge = output_edge(facts["out_final"])
     text = env.get_template("decks/pulse.sp.j2").render(
         cell=cell, ports=ports, arc=arc, edge=edge, case=case, corner=corner, slew=number(slew),
-        width=number(width), clock=pwl(clock), data=pwl(data),
+        width=number(width), clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS),
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
         load=number(load), t=t, vth=vth, new_edge=output_edge(out_new), final_edge=final_edge,
         model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
@@ -455,8 +457,9 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
 # clock-gate probes: CLK is low from the start, so the enable latch is transparent and
 # takes its inputs' first levels without an initial pulse
 GATE_START_PS = 60
-# stimulus and strobe times on a 1 fs grid: with nine significant digits, a hold probe's
-# breakpoints at 98.4338884 and 1098.43389 ps stopped ngspice with "timestep too small"
+# probe stimulus times on a 1 fs grid: with nine significant digits, ngspice stopped with
+# "timestep too small" where a ramp starts (ICGx1 hold at 1098.43389 ps, DFFHQNx1 pulse
+# width at 1010.61854 ps), and the same decks run on the 1 fs grid
 FS_DECIMALS = 3
 
 

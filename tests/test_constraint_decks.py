@@ -288,6 +288,51 @@ def test_pwl_text():
     assert decks.pwl([(0, 0.0), (10, 0.7), (10.0000001, 0.0)]) == "0 0 10p 0.7 10.0000001p 0"
 
 
+def test_pwl_text_on_the_femtosecond_grid():
+    assert decks.pwl([(0, 0.0), (1010.618535, 0.0), (1016.868535, 0.63)], decks.FS_DECIMALS) == \
+        "0 0 1010.619p 0 1016.869p 0.63"
+    with pytest.raises(ApcornerError, match="do not rise strictly"):
+        decks.pwl([(0, 0.0), (10.0001, 0.7), (10.0004, 0.0)], decks.FS_DECIMALS)
+
+
+def fs_times(deck):
+    """Every PWL time of the stimulus sources and the stop time of the transient, in ps."""
+    times = [time for name in ("vclk", "vdata") for time in times_of(pwl_points(deck.text, name))]
+    return times + [tran_stop(deck.text)]
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+def test_probe_times_on_the_femtosecond_grid(lib_header, netlist, corner_name):
+    made = [render_constraint(lib_header, netlist, corner_name, SETUP, "rise", 320.0, 5.0, 13.4567891, RELAXED),
+            render_constraint(lib_header, netlist, corner_name, HOLD, "fall", 5.0, 320.0, -7.7777777, RELAXED),
+            render_pulse(lib_header, netlist, corner_name, "rise", 0, 320.0, 174.368535, RELAXED_BY_EDGE),
+            render_pulse(lib_header, netlist, corner_name, "fall", 1, 40.0, 33.3333333, RELAXED_BY_EDGE)]
+    for deck in made:
+        for time in fs_times(deck):
+            assert time == pytest.approx(round(time, 3), abs=1e-9), (deck.name, time)
+
+
+# the D=0 high pulse of DFFHQNx1 at wcs_cold, 320 ps slew, from the bisection that stopped CI
+PULSE_STOPPED = {"width": 174.368535, "relaxed": {"rise": {"delay": 152.01, "reach": 164.833},
+                                                  "fall": {"delay": 151.7123, "reach": 164.8275}}}
+
+
+@pytest.mark.ngspice
+def test_pulse_probe_on_the_femtosecond_grid_runs(tmp_path, lib_header, netlist):
+    deck = render_pulse(lib_header, netlist, "wcs_cold", "rise", 0, 320.0, PULSE_STOPPED["width"],
+                        PULSE_STOPPED["relaxed"])
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    outcome = runner.run(deck)
+    assert isinstance(constraint.judge(deck, outcome), bool)
+
+    # the deck as rendered with nine significant digits, which stopped CI
+    stopped = spice.Deck("pulse_timestep_stop", (CASES / "pulse_timestep_stop.sp").read_text(), deck.includes,
+                         deck.measures, deck.may_fail, deck.facts)
+    assert "1010.61854p" in stopped.text and "1010.619p" in deck.text
+    with pytest.raises(ApcornerError, match="Timestep too small"):
+        runner.run(stopped)
+
+
 @pytest.mark.parametrize("points, message", [
     ([(0, 0.0), (10, 0.7), (10, 0.0)], "PWL times do not rise strictly: 10.0 ps then 10.0 ps"),
     ([(0, 0.0), (10, 0.7), (9.5, 0.0)], "PWL times do not rise strictly: 10.0 ps then 9.5 ps"),
