@@ -1,7 +1,9 @@
-"""Yosys clockgate on a library written from the fake clock-gate record."""
+"""Yosys clockgate on a library written from the fake clock-gate record, and on the committed samples."""
 
 import os
 import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -72,3 +74,26 @@ def test_yosys_crash_fails(library, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(ApcornerError, match="exit status 139"):
         clockgate.check(library)
+
+
+# the committed samples, which CI rebuilds byte for byte
+SAMPLES = Path(__file__).resolve().parent.parent / "samples"
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+def test_committed_sample_is_picked(corner_name):
+    mapping = clockgate.check(SAMPLES / corner_name / f"{GATE}.lib")
+    assert mapping.flops == ("q[0]", "q[1]")
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+def test_opensta_reads_the_committed_sample_without_a_warning(corner_name, tmp_path):
+    sample = SAMPLES / corner_name / f"{GATE}.lib"
+    assert sample.is_file(), sample
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {sample}\nreport_lib_cell {GATE}\n")
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert f"Cell {GATE}" in output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output

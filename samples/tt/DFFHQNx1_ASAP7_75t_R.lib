@@ -86,13 +86,13 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.8935, 41.0498, 41.5185, 44.956, 55.1123, 74.6435, 87.6332, 102.925" \
+            "40.8935, 41.0498, 41.5185, 44.956, 55.1123, 74.331, 87.4153, 102.769" \
           );
         }
         fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "26.3352, 26.4915, 28.679, 36.4915, 48.8352, 65.7102, 76.0291, 88.054" \
+            "26.3352, 26.4915, 28.679, 36.4915, 48.8352, 65.7102, 76.0686, 88.2102" \
           );
         }
       }
@@ -112,26 +112,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.97375, 8.41125, 6.0675, 2.9425, -1.12, -6.4325, -13.4637", \
-            "11.1029, 9.54036, 7.19661, 4.07161, 0.00910738, -5.30339, -12.3346", \
+            "9.97375, 8.41125, 6.0675, 2.9425, -1.12, -6.58875, -13.7762", \
+            "11.1029, 9.54036, 7.19661, 4.07161, 0.00910738, -5.30339, -12.4909", \
             "13.1729, 11.6104, 9.26663, 5.98538, 1.92288, -3.38962, -10.4209", \
             "17.1247, 15.5622, 12.906, 9.31225, 5.0935, -0.219004, -7.4065", \
             "22.5821, 21.0196, 18.2071, 14.1446, 9.30083, 3.67583, -3.35542", \
             "30.674, 29.1115, 25.9865, 21.299, 15.8302, 9.26775, 1.76775", \
-            "41.965, 40.2463, 36.965, 31.8088, 25.5588, 18.215, 9.46504" \
+            "41.7769, 40.0581, 37.0894, 31.9331, 25.5269, 18.1831, 9.4331" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "1.91022, 0.34772, -2.62103, -8.87103, -18.246, -31.0585, -38.7599, -47.621", \
-            "3.05635, 1.49385, -1.4749, -7.56865, -16.9436, -29.5999, -37.4464, -46.3186", \
+            "1.91022, 0.34772, -2.62103, -8.87103, -18.246, -31.0585, -38.8782, -48.0898", \
+            "3.05635, 1.49385, -1.4749, -7.56865, -16.9436, -29.7561, -37.5364, -46.6311", \
             "5.34861, 3.78611, 0.661115, -5.27639, -14.6514, -27.4639, -35.3609, -44.1826", \
             "9.74212, 8.17962, 5.05462, -1.03913, -10.5704, -23.8516, -31.8624, -41.0391", \
-            "17.192, 15.4732, 12.192, 6.09823, -3.58927, -17.4955, -26.2198, -36.0893", \
+            "17.192, 15.4732, 12.192, 6.09823, -3.58927, -17.4955, -26.1803, -35.933", \
             "27.6982, 25.9794, 22.5419, 16.2919, 6.60443, -7.77057, -16.962, -27.6143", \
-            "42.4069, 40.6881, 37.2506, 30.6881, 20.8444, 6.31312, -3.20503, -14.6244" \
+            "42.4069, 40.6881, 37.4069, 30.6881, 20.8444, 6.46937, -3.15448, -14.4681" \
           );
         }
       }
@@ -142,26 +142,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.01146, -2.91771, -1.19896, 1.30104, 4.73854, 9.42604, 15.676", \
-            "-5.15759, -4.06384, -2.34509, 0.154907, 3.59241, 8.27991, 14.5299", \
-            "-7.06781, -6.13031, -4.41156, -1.91156, 1.68219, 6.36969, 12.7759", \
-            "-10.1242, -9.03041, -7.15541, -4.65541, -1.21791, 3.46959, 9.87584", \
-            "-14.3266, -13.2329, -11.0454, -8.38915, -4.7954, -0.107896, 6.1421", \
-            "-20.0573, -18.8073, -16.6198, -13.6511, -9.74481, -4.58856, 1.50519", \
-            "-27.8892, -26.6392, -24.2955, -21.0142, -16.9517, -11.6392, -4.92046" \
+            "-4.01146, -2.91771, -1.19896, 1.30104, 4.73854, 9.58229, 15.9885", \
+            "-5.15759, -4.06384, -2.34509, 0.154907, 3.59241, 8.27991, 14.6862", \
+            "-7.06781, -6.13031, -4.41156, -1.91156, 1.68219, 6.36969, 12.6197", \
+            "-10.1242, -9.03041, -7.15541, -4.65541, -1.21791, 3.46959, 9.71959", \
+            "-14.3266, -13.2329, -11.0454, -8.38915, -4.7954, -0.107896, 5.98585", \
+            "-20.2483, -18.8421, -16.6546, -13.6858, -9.77958, -4.62333, 1.47042", \
+            "-28.0802, -26.674, -24.4865, -21.3615, -17.1427, -11.674, -4.95523" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "11.6674, 13.0737, 15.8862, 21.5112, 29.6362, 40.8862, 47.8044, 55.7299", \
-            "10.1619, 11.5682, 14.3807, 20.0057, 28.2869, 39.5369, 46.4946, 54.5369", \
-            "8.09191, 9.49816, 12.4669, 18.0919, 26.3732, 37.7794, 44.7876, 52.7794", \
-            "5.8337, 7.0837, 10.0525, 15.8337, 24.115, 35.6775, 42.7362, 50.6775", \
-            "2.63458, 4.04083, 6.85333, 12.7908, 21.6971, 33.4158, 40.604, 48.7283", \
-            "-1.88184, -0.78809, 1.86816, 8.11816, 17.8057, 30.7744, 38.408, 46.8682", \
-            "-8.2801, -7.3426, -5.1551, 0.782403, 11.0949, 25.7824, 34.2497, 43.5949" \
+            "11.6674, 13.0737, 15.8862, 21.5112, 29.6362, 40.8862, 47.8833, 56.0424", \
+            "10.1619, 11.5682, 14.3807, 20.0057, 28.2869, 39.5369, 46.534, 54.6932", \
+            "8.09191, 9.49816, 12.4669, 18.0919, 26.3732, 37.7794, 44.6314, 52.7794", \
+            "5.8337, 7.0837, 10.0525, 15.8337, 24.115, 35.5212, 42.6857, 50.5212", \
+            "2.63458, 4.04083, 6.85333, 12.7908, 21.6971, 33.4158, 40.5646, 48.5721", \
+            "-2.25821, -1.00821, 1.80429, 8.21054, 17.898, 30.7105, 38.2541, 46.648", \
+            "-9.59739, -8.19114, -5.22239, 0.871365, 10.8714, 25.4026, 33.9756, 43.2151" \
           );
         }
       }

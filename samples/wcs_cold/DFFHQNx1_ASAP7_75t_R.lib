@@ -41,6 +41,12 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_7x8_58308a15) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   lu_table_template (constraint_template_8x8_a5ed708d) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -90,13 +96,13 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "58.8694, 58.8694, 58.8694, 61.5256, 76.3694, 111.838, 138.342, 171.369" \
+            "58.8694, 58.8694, 58.8694, 61.5256, 76.3694, 111.682, 138.175, 171.369" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "36.8434, 37.1559, 39.3434, 49.0309, 70.4372, 85.4915, 103.875, 126.18, 153.093" \
+            "36.8434, 37.1559, 39.3434, 49.0309, 70.4372, 85.4915, 103.875, 126.22, 153.25" \
           );
         }
       }
@@ -116,27 +122,27 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.302, 12.427, 10.0832, 4.61449, -4.13551, -16.1668, -34.448", \
-            "15.6512, 13.62, 10.9637, 6.27623, -2.47377, -14.505, -32.7863", \
+            "14.302, 12.427, 10.0832, 4.61449, -4.13551, -16.323, -34.9168", \
+            "15.6512, 13.62, 10.9637, 6.27623, -2.47377, -14.505, -33.0988", \
             "18.6196, 16.7446, 13.6196, 8.93207, 0.650822, -11.5367, -29.9742", \
             "24.5562, 22.6812, 19.4, 14.0875, 6.11875, -6.225, -24.8188", \
             "34.8105, 32.9355, 29.498, 23.7168, 15.2793, 3.09175, -15.8145", \
             "51.1364, 49.2614, 45.5114, 39.2614, 30.1989, 17.2301, -1.51989", \
-            "76.9069, 75.0319, 70.9694, 64.0944, 53.9382, 40.0319, 20.0319" \
+            "76.772, 74.897, 70.9908, 64.1158, 54.1158, 40.0533, 20.0533" \
           );
         }
         fall_constraint (constraint_template_8x8_a5ed708d) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "3.16902, 0.981523, -4.17473, -11.6747, -25.7372, -49.331, -64.7425, -83.2372", \
-            "3.44459, 2.03834, -2.49291, -9.83666, -23.7429, -47.0242, -62.6092, -81.3992", \
-            "5.51134, 3.79259, 0.511344, -6.83241, -20.4262, -43.0824, -58.8172, -77.6137", \
+            "3.16902, 0.981523, -4.17473, -11.6747, -25.7372, -49.4872, -65.1071, -84.0185", \
+            "3.44459, 2.03834, -2.49291, -9.83666, -23.7429, -47.0242, -62.6881, -81.7117", \
+            "5.51134, 3.79259, 0.511344, -6.83241, -20.4262, -43.0824, -58.8566, -77.7699", \
             "11.1605, 9.28547, 5.69172, -1.33953, -14.777, -36.8083, -52.3014, -71.1833", \
-            "22.8721, 20.9971, 17.2471, 9.74708, -3.84667, -26.0342, -41.4611, -60.5654", \
+            "22.8721, 20.9971, 17.2471, 9.74708, -3.84667, -25.8779, -41.4105, -60.4092", \
             "42.4373, 40.5623, 36.6561, 28.6873, 14.4686, -8.18765, -23.7677, -43.3439", \
-            "56.2114, 54.297, 50.3007, 42.2971, 27.5227, 4.47814, -11.4023, -31.117", \
-            "73.1631, 71.1318, 67.0693, 58.9443, 43.9443, 20.3506, 4.23054, -15.7432" \
+            "56.2114, 54.3364, 50.3402, 42.2971, 27.5227, 4.46703, -11.3644, -31.0113", \
+            "73.1631, 71.2881, 67.2256, 58.9443, 43.9443, 20.5068, 4.24164, -15.7432" \
           );
         }
       }
@@ -147,27 +153,26 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.37356, -3.96731, -1.15481, 3.37644, 10.4077, 21.6577, 39.4702", \
-            "-7.02696, -5.62071, -2.96446, 1.56679, 8.75429, 20.1605, 37.8168", \
+            "-5.37356, -3.96731, -1.15481, 3.37644, 10.4077, 21.8139, 39.9389", \
+            "-7.02696, -5.62071, -2.96446, 1.56679, 8.75429, 20.1605, 38.1293", \
             "-9.92042, -8.67042, -6.01417, -1.48292, 5.86083, 17.2671, 35.0796", \
-            "-15.1562, -13.9062, -11.4062, -6.87495, 0.468805, 12.1876, 30.1563", \
+            "-15.1562, -13.9062, -11.4062, -6.87495, 0.468805, 12.1876, 30.0001", \
             "-23.8366, -22.4303, -19.7741, -15.2428, -8.05531, 3.50719, 21.6322", \
-            "-37.8905, -36.328, -33.3592, -28.6717, -21.1717, -9.60924, 8.35951", \
-            "-59.1092, -57.5467, -54.5779, -49.4217, -41.7654, -29.8904, -11.6092" \
+            "-37.8905, -36.328, -33.3592, -28.6717, -21.328, -9.60924, 8.35951", \
+            "-59.6603, -57.9415, -54.8165, -49.6603, -41.8478, -29.9728, -11.6915" \
           );
         }
-        fall_constraint (constraint_template_8x8_a5ed708d) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        fall_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "16.8656, 18.5843, 22.0218, 29.0531, 42.1781, 62.6468, 76.7682, 94.2093", \
-            "14.9766, 16.6954, 20.1329, 27.1641, 40.2891, 60.7579, 74.9187, 92.4766", \
-            "11.3337, 13.0524, 16.4899, 23.6774, 36.9587, 57.7399, 72.0018, 89.4587", \
-            "5.66683, 7.22933, 10.6668, 17.8543, 31.2918, 52.5418, 66.878, 84.5731", \
-            "-2.02387, -0.461367, 2.66363, 9.38238, 22.8199, 44.2261, 58.7312, 76.7261", \
-            "-14.302, -12.7395, -9.61449, -3.36449, 9.60426, 31.1668, 46.2321, 64.448", \
-            "-22.526, -20.9635, -17.9553, -11.7796, 0.644539, 22.0209, 37.3542, 55.8689", \
-            "-32.3819, -30.8194, -27.5381, -21.6006, -9.56936, 11.0556, 26.1317, 44.9619" \
+            "16.8656, 18.5843, 22.0218, 29.0531, 42.1781, 62.8031, 76.8976, 94.6781", \
+            "14.9766, 16.6954, 20.1329, 27.1641, 40.2891, 60.9141, 74.9692, 92.6329", \
+            "11.3337, 13.0524, 16.4899, 23.6774, 36.9587, 57.7399, 71.8061, 89.3024", \
+            "5.66683, 7.22933, 10.6668, 17.8543, 31.2918, 52.3856, 66.8669, 84.5731", \
+            "-2.02387, -0.461367, 2.66363, 9.38238, 22.8199, 44.2261, 58.6918, 76.5699", \
+            "-14.5718, -12.8531, -9.72809, -3.32184, 9.49066, 31.2094, 46.1296, 64.3344", \
+            "-33.5962, -31.7212, -28.1274, -21.7212, -9.68993, 10.7788, 26.0001, 44.8413" \
           );
         }
       }
