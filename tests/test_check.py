@@ -212,13 +212,16 @@ def cut_group(text, opening):
     return text[:start] + text[end:]
 
 
+# the first pulse-width row on a refined 8-point index, less its last value
+ONE_AXIS_ROW = re.compile(r'(mpw_constraint_template_8_\w+\) \{\n\s+index_1 \("[^"]*"\);\n\s+values \( \\\n\s+"[^"]*), [^,"]+"')
+
 BROKEN = {
     "first line": (lambda text: text.split("\n", 1)[1], "no corner on its first line"),
     "garbled value": (lambda text: text.replace("48.8985,", "48.89x5,", 1), "values is not readable"),
     "missing row": (lambda text: text.replace(
         '            "97.2815, 102.366, 110.6, 124.271, 148.554, 195.5, 288.849" \\\n', "", 1),
         "values do not fill the 7 by 7 index"),
-    "short one-axis row": (lambda text: text.replace(", 102.925\"", "\"", 1), "one-axis index of 8"),
+    "short one-axis row": (lambda text: ONE_AXIS_ROW.sub(r'\1"', text, count=1), "one-axis index of 8"),
     "fall_constraint": (lambda text: cut_group(text, "        fall_constraint (constraint_template_7x8"),
                         "setup_rising fall_constraint: 0 tables"),
 }
