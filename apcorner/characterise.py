@@ -44,6 +44,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
     env = decks.environment()
     started = time.time()
     runs_before = runner.runs
+    smaller_before = len(runner.smaller_step_runs)
 
     template = lib_header.templates["delay_template_7x7"]
     slews, loads = template.indices
@@ -117,6 +118,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
         "workers": runner.workers,
         "probes": probes,
         "simulated": runner.runs - runs_before,
+        "smaller_step_runs": runner.smaller_step_runs[smaller_before:],
         "seconds": round(time.time() - started, 1),
     }
     return store.write(build, corner.name, cell, record), record
@@ -131,6 +133,8 @@ def run(corner_name, cells_file, build, workers=None):
         target, record = simulate(cell, corner_name, build, runner)
         print(f"{cell} {corner_name}: {record['probes']} probes, {record['simulated']} simulated, "
               f"{record['seconds']} s -> {target}")
+        for name in record["smaller_step_runs"]:
+            print(f"{cell} {corner_name}: stopped with \"timestep too small\" and ran again: {name}")
         if record["constraints"] is not None:
             report_windows(cell, corner_name, record["constraints"]["windows"])
         written.append(target)

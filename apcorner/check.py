@@ -302,7 +302,7 @@ def run(library, build, workers=None, cells_file=None):
         results += checker.delay_points(cell, tables[cell])
         results += checker.constraint_points(cell, tables[cell])
     run_figures = {"workers": checker.runner.workers, "simulated": checker.runner.runs, "cached": checker.runner.hits,
-                   "seconds": round(time.time() - started, 1)}
+                   "smaller_step_runs": checker.runner.smaller_step_runs, "seconds": round(time.time() - started, 1)}
     return corner_name, results, run_figures
 
 

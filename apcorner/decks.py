@@ -222,6 +222,11 @@ def probe_step(floor, *ramps):
     return number(max(floor, max(ramps) / STEPS_PER_RAMP))
 
 
+def smaller_steps(step):
+    """The largest steps, each under the last, at which a probe that stopped with "timestep too small" runs again."""
+    return tuple(value for value in (MAXSTEP_PS, MAXSTEP_PS / 2) if value < step)
+
+
 def pwl(points, resolution=None):
     """A PWL argument list from (ps, volt) pairs, refused unless the times rise strictly after rounding.
 
@@ -368,7 +373,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
         measures = ["initial", "before", "final", "delay", "reach"]
     else:
         measures = ["initial", "before", "strobe", "final", "window_min", "window_max", "delay", "reach"]
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
 
 
 def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
@@ -451,7 +456,7 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         maxstep=maxstep,
     )
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/{arc.data}={case}/s{slew:g}/w{number(width):g}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
 
 
 # clock-gate probes: CLK is low from the start, so the enable latch is transparent and
@@ -503,7 +508,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
         model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep)
     name = f"{cell}/{corner.name}/gate_relaxed/{arc.pin}-{arc.related}/r{related_slew:g}"
     measures = ["initial", "high", "final", "delay_rise", "reach_rise", "delay_fall", "reach_fall"]
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts, smaller_steps=smaller_steps(maxstep))
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
@@ -573,7 +578,7 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
         model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep)
     name = (f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/"
             f"{number(separation):g}")
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
 
 
 def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header, netlist, model, load, env=None,
@@ -636,4 +641,4 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
         load=number(load), t=t, vth=vth, model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS,
         tstep=TSTEP_PS, maxstep=maxstep)
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))

@@ -76,6 +76,19 @@ class Deck:
     measures: list
     may_fail: list = field(default_factory=list)
     facts: dict = field(default_factory=dict)
+    smaller_steps: tuple = ()
+
+
+TRAN_LINE = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)p( uic)$", re.MULTILINE)
+STEP_STOPPED = "Timestep too small"
+
+
+def with_step(deck, step):
+    """The same deck with another largest transient step, and no smaller steps of its own."""
+    text, count = TRAN_LINE.subn(lambda found: f"{found.group(1)}{step:g}p{found.group(3)}", deck.text)
+    if count != 1:
+        raise ApcornerError(f"{deck.name}: {count} .tran lines where one is needed to set a smaller step")
+    return Deck(f"{deck.name}/step{step:g}", text, deck.includes, deck.measures, deck.may_fail, deck.facts)
 
 
 @dataclass
@@ -169,12 +182,35 @@ class Runner:
             self.folders.put(folder)
         self.runs = 0
         self.hits = 0
+        self.smaller_step_runs = []
         self.count_lock = threading.Lock()
 
     def entry(self, key):
         return self.cache / key[:2] / f"{key}.json"
 
     def run(self, deck):
+        """The outcome of one deck; a transient that stops with "timestep too small" runs again at each of the
+        deck's smaller largest steps in turn, and only when every one stops is it an error."""
+        try:
+            return self.run_once(deck)
+        except ApcornerError as error:
+            if STEP_STOPPED not in str(error) or not deck.smaller_steps:
+                raise
+            stopped = [str(error)]
+        for step in deck.smaller_steps:
+            try:
+                outcome = self.run_once(with_step(deck, step))
+            except ApcornerError as error:
+                if STEP_STOPPED not in str(error):
+                    raise
+                stopped.append(str(error))
+                continue
+            with self.count_lock:
+                self.smaller_step_runs.append(f"{deck.name} at {step:g} ps")
+            return outcome
+        raise ApcornerError(f"{deck.name}: stopped at every largest step: {' / '.join(stopped)}")
+
+    def run_once(self, deck):
         key = cache_key(deck, self.osdi)
         entry = self.entry(key)
         if entry.is_file():

@@ -524,3 +524,56 @@ def test_window_against_a_sweep_of_the_data_edge(tmp_path, lib_header, netlist, 
     swept = neither[-1] - neither[0] + 0.25
     assert window > 0
     assert swept == pytest.approx(window, abs=0.5)
+
+
+# ngspice: a probe that stops with "timestep too small" runs again at a smaller largest step
+def stopped_case(deck):
+    return spice.Deck("pulse_timestep_stop", (CASES / "pulse_timestep_stop.sp").read_text(), deck.includes,
+                      deck.measures, deck.may_fail, deck.facts, decks.smaller_steps(4.0))
+
+
+def test_smaller_steps_of_a_probe(lib_header, netlist):
+    assert decks.smaller_steps(4.0) == (1.0, 0.5)
+    assert decks.smaller_steps(1.0) == (0.5,)
+    assert decks.smaller_steps(0.5) == ()
+    deck = render_pulse(lib_header, netlist, "wcs_cold", "rise", 0, 320.0, 174.368535, PULSE_STOPPED["relaxed"])
+    assert deck.smaller_steps == (1.0, 0.5)
+    smaller = spice.with_step(deck, 1.0)
+    assert re.search(r"^\.tran 0\.5p \S+p 0 1p uic$", smaller.text, re.MULTILINE)
+    assert smaller.text.replace(" 0 1p uic", " 0 4.0p uic") == deck.text
+    assert smaller.smaller_steps == ()
+    with pytest.raises(ApcornerError, match="0 .tran lines"):
+        spice.with_step(with_measures(deck, deck.measures, deck.text.replace(".tran", "* tran")), 1.0)
+
+
+@pytest.mark.ngspice
+def test_stopped_probe_runs_again_at_a_smaller_step(tmp_path, lib_header, netlist):
+    deck = render_pulse(lib_header, netlist, "wcs_cold", "rise", 0, 320.0, PULSE_STOPPED["width"],
+                        PULSE_STOPPED["relaxed"])
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    outcome = runner.run(stopped_case(deck))
+    assert runner.smaller_step_runs == ["pulse_timestep_stop at 1 ps"]
+    assert runner.runs == 1
+    assert isinstance(constraint.judge(deck, outcome), bool)
+
+    # the same run at 1 ps, straight away, is the outcome it gave
+    direct = spice.Runner(tmp_path / "direct", kit.osdi_path(), 2).run(spice.with_step(stopped_case(deck), 1.0))
+    assert direct.values == outcome.values
+
+
+@pytest.mark.ngspice
+def test_stopped_probe_without_smaller_steps_fails(tmp_path, lib_header, netlist):
+    deck = render_pulse(lib_header, netlist, "wcs_cold", "rise", 0, 320.0, PULSE_STOPPED["width"],
+                        PULSE_STOPPED["relaxed"])
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+    stopped = stopped_case(deck)
+    with pytest.raises(ApcornerError, match="Timestep too small"):
+        runner.run(spice.Deck(stopped.name, stopped.text, stopped.includes, stopped.measures, stopped.may_fail,
+                              stopped.facts))
+
+    # every smaller step stops too: the text's own step is the only one, and the error names both runs
+    only = spice.Deck(stopped.name, stopped.text, stopped.includes, stopped.measures, stopped.may_fail,
+                      stopped.facts, (4.0,))
+    with pytest.raises(ApcornerError, match="stopped at every largest step"):
+        runner.run(only)
+    assert runner.smaller_step_runs == []
