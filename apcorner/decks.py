@@ -211,14 +211,16 @@ RELAXED_PS = 150
 WINDOW_PS = 50
 RELAXED_WINDOW_PS = 800
 PULSE_DATA_SLEW_PS = 5.0
-# a probe's largest step follows its slowest ramp, never under the deck's own largest step
+# a probe's largest step follows its slowest ramp, never under the probe floor of 2 ps
+# (halving 2 ps moved a constraint by as much as halving 1 ps did; reports/time-step.md)
 STEPS_PER_RAMP = 100
+PROBE_STEP_PS = 2.0
 PUSHOUT = 0.10
 WIDTH_FLOOR_PS = 1.0
 
 
 def probe_step(floor, *ramps):
-    """The largest transient step of a constraint or pulse probe: a hundredth of its slowest ramp."""
+    """The largest transient step of a constraint or pulse probe: a hundredth of its slowest ramp, at least floor."""
     return number(max(floor, max(ramps) / STEPS_PER_RAMP))
 
 
@@ -299,7 +301,7 @@ def output_edge(level):
 
 
 def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model,
-                    load, env=None, maxstep=MAXSTEP_PS):
+                    load, env=None, maxstep=PROBE_STEP_PS):
     """One setup or hold probe, or with relaxed None the probe that gives the relaxed clock-to-output figures.
 
     Setup: the data moves to the new value separation ps before the clock's half swing
@@ -377,7 +379,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
 
 
 def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
-               maxstep=MAXSTEP_PS):
+               maxstep=PROBE_STEP_PS):
     """One pulse-width probe of a rising-edge flop's clock.
 
     edge rise is a high pulse, whose leading edge captures the data; edge fall is a low
@@ -484,7 +486,7 @@ def gate_levels(arc, edge):
 
 
 def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, model, load, env=None,
-                      maxstep=MAXSTEP_PS):
+                      maxstep=PROBE_STEP_PS):
     """GCLK's rise and fall delay and reach at one CLK slew, with the enable long set up and held."""
     env = env or environment()
     voltage = corner.voltage
@@ -512,7 +514,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
-              env=None, maxstep=MAXSTEP_PS):
+              env=None, maxstep=PROBE_STEP_PS):
     """One setup or hold probe of a clock-gate enable against CLK rising.
 
     relaxed maps each GCLK edge to its relaxed delay and reach. A setup probe has one
@@ -582,7 +584,7 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
 
 
 def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header, netlist, model, load, env=None,
-                    maxstep=MAXSTEP_PS):
+                    maxstep=PROBE_STEP_PS):
     """One pulse-width probe of the clock gate's CLK.
 
     edge rise is a high pulse with the enable set, which must come out as a full-swing

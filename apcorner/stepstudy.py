@@ -55,6 +55,10 @@ RULE_POINTS = (
     (GATE_CELL, "gate_hold", "SE", "rise", 320.0, 5.0),
     (GATE_CELL, "gate_pulse", "CLK", "rise", 320.0, None),
     (GATE_CELL, "gate_pulse", "CLK", "fall", 320.0, None),
+    (CELL, "flop_setup", "D", "rise", 5.0, 5.0),
+    (CELL, "flop_pulse", "CLK", "rise", 5.0, None),
+    (GATE_CELL, "gate_hold", "ENA", "rise", 5.0, 5.0),
+    (GATE_CELL, "gate_pulse", "CLK", "fall", 5.0, None),
 )
 PULSE_TESTS = ("flop_pulse", "gate_pulse")
 
@@ -149,7 +153,7 @@ def probe_ramps(test, edge, slew, related, lib_header):
     return decks.ramp_ps(slew, lib_header, edge), decks.ramp_ps(related, lib_header)
 
 
-def rule_half(runner, build, threads):
+def rule_half(runner, build, threads, floor):
     """Figures {(cell, corner, slew, related slew): {table: value}} of RULE_POINTS under the current probe step
     setting, and the probe step {(cell, test, pin, edge, slew, related slew): ps} of every point."""
     jobs, keys, steps = [], [], {}
@@ -165,12 +169,13 @@ def rule_half(runner, build, threads):
         points = [point for point in RULE_POINTS if point[0] == cell]
         for point in points:
             _, test, _, edge, slew, related = point
-            steps[point] = decks.probe_step(decks.MAXSTEP_PS, *probe_ramps(test, edge, slew, related, lib_header))
+            steps[point] = decks.probe_step(floor, *probe_ramps(test, edge, slew, related, lib_header))
 
         for name in CORNERS:
             corner = characterise.corner_for(name, lib_header)
             model = kit.model_path(corner.process)
-            engine = constraint.Engine(runner, cell, ports, kind, corner, lib_header, netlist, model, load, env)
+            engine = constraint.Engine(runner, cell, ports, kind, corner, lib_header, netlist, model, load, env,
+                                       maxstep=floor)
             engine.relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
             for _, test, pin, edge, slew, related in points:
                 arc = arcs[(test, pin)]
@@ -189,13 +194,13 @@ def rule_half(runner, build, threads):
 def simulate_rule(runner, build, threads=64):
     """Figures {"rule" or "floor": {(cell, corner, slew, related slew): {table: value}}} of RULE_POINTS, bisected with
     the product's probe step rule and with every probe at the floor, and the probe steps of both halves."""
-    rule, rule_steps = rule_half(runner, build, threads)
+    rule, rule_steps = rule_half(runner, build, threads, decks.PROBE_STEP_PS)
 
-    # every probe at the floor, the relaxed probes too; the setting must be restored even when a run fails
+    # every probe at the delay deck's 1 ps, the relaxed probes too; the setting must be restored even when a run fails
     kept = decks.STEPS_PER_RAMP
     decks.STEPS_PER_RAMP = math.inf
     try:
-        floor, floor_steps = rule_half(runner, build, threads)
+        floor, floor_steps = rule_half(runner, build, threads, decks.MAXSTEP_PS)
     finally:
         decks.STEPS_PER_RAMP = kept
 
@@ -387,16 +392,17 @@ def rule_section(result, steps):
         "## The probe step rule",
         "",
         f"A constraint or pulse-width probe takes its slowest ramp divided by {decks.STEPS_PER_RAMP:g} as its largest "
-        f"step, but never less than the {decks.MAXSTEP_PS:g} ps floor. To see what the rule changes, the probes of "
+        f"step, but never less than the {decks.PROBE_STEP_PS:g} ps probe floor, while the delay decks run at "
+        f"{decks.MAXSTEP_PS:g} ps. To see what the rule and the floor change, the probes of "
         f"{listed(list(points))} were bisected to {CONSTRAINT_STOP_PS:g} ps at the same corners, at points with a "
-        f"{spoken(slowest, 'ps')} slew on one pin or both, once with the rule and once with every probe at the floor. "
+        f"{spoken(slowest, 'ps')} slew on one pin or both, once with the rule and once with every probe at {decks.MAXSTEP_PS:g} ps. "
         f"The relaxed probes followed the same setting. With the rule the probes ran at {spoken(rule_steps, 'ps')}, "
         f"and without it at {spoken(floor_steps, 'ps')}."
         + "".join(f" The points of {cell} were {listed(names)} (constrained and related slew)."
                   for cell, names in points.items())
         + "".join(f" The pulse widths of {cell} were taken with D=0 and with D=1." for cell in cases),
         "",
-        "| cell | corner | largest change (ps) | table and slews | with the rule (ps) | at the floor (ps) |",
+        "| cell | corner | largest change (ps) | table and slews | with the rule (ps) | at 1 ps (ps) |",
         "|---|---|---|---|---|---|",
     ]
     for row in result["rows"]:
@@ -407,10 +413,12 @@ def rule_section(result, steps):
     where_worst = (f"{worst['table']} at {slews(worst['slew'], worst['related'])} of {worst['cell']} at "
                    f"{worst['corner']} moves by {worst['change']:.3f} ps")
     if result["passed"]:
-        lines.append(f"The probe step rule passes, because dropping it moves no constraint by more than "
+        lines.append(f"The probe step rule and floor pass, because running every probe at {decks.MAXSTEP_PS:g} ps "
+                     f"moves no constraint by more than "
                      f"{result['limit']:g} ps ({where_worst}).")
     else:
-        lines.append(f"The probe step rule fails, because dropping it moves a constraint by more than "
+        lines.append(f"The probe step rule and floor fail, because running every probe at {decks.MAXSTEP_PS:g} ps "
+                     f"moves a constraint by more than "
                      f"{result['limit']:g} ps ({where_worst}).")
     return lines
 

@@ -495,7 +495,7 @@ def test_gate_deck(lib_header, gate_netlist, corner_name, arc, edge, separation)
         assert window(text, "next_max")[1:] == pytest.approx((next_mid + 1.1 * rise["reach"], stop - 1), abs=1e-3)
         assert window(text, "quiet_max")[1] < clock[-3][0] < at_time(text, "next")
     assert stop - 1 > max(at_time(text, "strobe"), window(text, "high_min")[1])
-    assert max_step(text) == 1.0
+    assert max_step(text) == decks.PROBE_STEP_PS
 
 
 @pytest.mark.parametrize("arc", [ENA_HOLD, SE_HOLD])
@@ -570,15 +570,17 @@ def test_pulse_deck(lib_header, gate_netlist, corner_name, slew, edge):
 
 def test_probe_step(lib_header, gate_netlist):
     # the floor at small slews, a hundredth of the slowest ramp at 320 ps
+    assert decks.PROBE_STEP_PS == 2.0
     assert decks.probe_step(1.0, 6.25, 6.25) == 1.0
     assert decks.probe_step(1.0, 400.0, 6.25) == 4.0
     assert decks.probe_step(1.0, 6.25, 400.0) == 4.0
-    assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", SLEW, SLEW, 30.0).text) == 1.0
+    assert decks.probe_step(2.0, 150.0, 6.25) == 2.0
+    assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", SLEW, SLEW, 30.0).text) == 2.0
     assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", 320.0, SLEW, 30.0).text) == 4.0
     assert max_step(render_gate(lib_header, gate_netlist, "tt", SE_HOLD, "rise", SLEW, 320.0, 0.0).text) == 4.0
-    assert max_step(render_pulse(lib_header, gate_netlist, "tt", "rise", SLEW, WIDTH).text) == 1.0
+    assert max_step(render_pulse(lib_header, gate_netlist, "tt", "rise", SLEW, WIDTH).text) == 2.0
     assert max_step(render_pulse(lib_header, gate_netlist, "tt", "fall", 320.0, 40.0).text) == 4.0
-    assert max_step(render_relaxed(lib_header, gate_netlist, "tt", SLEW).text) == 1.0
+    assert max_step(render_relaxed(lib_header, gate_netlist, "tt", SLEW).text) == 2.0
     assert max_step(render_relaxed(lib_header, gate_netlist, "tt", 320.0).text) == 4.0
 
 

@@ -78,7 +78,7 @@ def test_constraint_probes_take_the_step(lib_header):
     setup = next(arc for arc in cells.kind(CELL).constraints if arc.test == "flop_setup")
     relaxed = {"delay": 48.0, "reach": 57.5}
     made = [decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed, corner, lib_header,
-                                  "netlist.sp", "7nm_TT.pm", 0.72, maxstep=step) for step in (decks.MAXSTEP_PS, 0.5)]
+                                  "netlist.sp", "7nm_TT.pm", 0.72, maxstep=step) for step in (decks.PROBE_STEP_PS, 0.5)]
     assert made[0].text == decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed,
                                                  corner, lib_header, "netlist.sp", "7nm_TT.pm", 0.72).text
     assert " 0.5p uic" in made[1].text
@@ -146,7 +146,8 @@ def test_rule_verdict_turns_just_past_a_tenth_of_a_picosecond(change, verdict):
     assert result["passed"] is (verdict == "passes")
     steps = {"rule": {"point": 4.0}, "floor": {"point": 1.0}}
     lines = stepstudy.rule_section(result, steps)
-    assert lines[-1].startswith(f"The probe step rule {verdict}, ")
+    plural = {"passes": "pass", "fails": "fail"}[verdict]
+    assert lines[-1].startswith(f"The probe step rule and floor {plural}, because running every probe at 1 ps ")
     assert f"of ICGx1_ASAP7_75t_R at wcs_cold moves by {change:.3f} ps)" in lines[-1]
     assert "| ICGx1_ASAP7_75t_R | wcs_cold | " in "\n".join(lines)
 

@@ -538,7 +538,7 @@ def windows(tables):
 
 class Engine:
     def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
-                 maxstep=decks.MAXSTEP_PS):
+                 maxstep=decks.PROBE_STEP_PS):
         self.runner = runner
         self.maxstep = maxstep
         self.cell = cell
