@@ -109,4 +109,8 @@ The times of the clock-gate probes are written on a 1 fs grid. With nine signifi
 Time step
 ---------
 
-A probe's largest step is its slowest ramp divided by 100, but never less than the delay deck's largest step of 1 ps (``apcorner.decks.probe_step``), so a probe with a 320 ps slew (a 400 ps ramp) runs at 4 ps. This is the first of the cuts that "apcorner architecture", section CI, lists for a CI run past 45 minutes. The study's last part bisects points with a 320 ps slew once with the rule and once at the 1 ps floor, and the rule moves them by up to 0.603 ps (DFFHQNx1 D hold rise at 320/5 ps at wcs_cold) and ICGx1 by up to 0.366 ps (CLK low pulse width at 320 ps at tt), against the study's limit of 0.1 ps. That finding stands in ``signoff/pending`` as ``own:study:probe_step_rule``. ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold (with the rule, the points at 320 ps slews ran at 4 ps at every step, so only the two points at 5 ps slews compare the named steps in full). Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.
+A probe's largest step is its slowest ramp divided by 100, but never less than the probe floor of 2 ps (``apcorner.decks.probe_step``), so a probe at small slews runs at 2 ps and one with a 320 ps slew (a 400 ps ramp) at 4 ps. The delay and capacitance decks keep their 1 ps. These are the first of the cuts that "apcorner architecture", section CI, lists for a CI run past 45 minutes. The floor of 2 ps rests on the study below, in which halving 2 ps moved no constraint by more than halving 1 ps did. The study's last part bisects points at 5 and 320 ps slews once with the probe steps and once with every probe at 1 ps (figures in ``reports/time-step.md``), against the study's limit of 0.1 ps, and the finding stands in ``signoff/pending`` as ``own:study:probe_step_rule``.
+
+A probe whose transient stops with "timestep too small" runs again at 1 ps and then at 0.5 ps (``apcorner.spice.Runner.run``), and only when every run stops is it an error. The outcome then comes from the smaller step, and ``apcorner sim`` prints the probe and keeps it in the results under ``smaller_step_runs``. This was added after a run of the supply fault's build (SS, 0.77 V, -40 C) stopped on a DFFHQNx1 low pulse-width probe at 320 ps slew at 4 ps, a probe that runs at 3, 2 and 1 ps. Two other probes stopped where a ramp starts when their times had nine significant digits, and both run on the 1 fs grid that every probe now uses. One of them is kept as ``tests/cases/pulse_timestep_stop.sp``, and ``tests/test_constraint_decks.py`` shows that it stops at its own step and runs again at 1 ps.
+
+``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold (with the rule, the points at 320 ps slews ran at 4 ps at every step, so only the two points at 5 ps slews compare the named steps in full). Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.

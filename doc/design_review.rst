@@ -24,8 +24,8 @@ One row for each finding of the design review of the architecture, and for the c
    * - R2
      - failed measures and run errors
      - high
-     - ``apcorner.spice.parse_output`` takes a non-zero exit, a failed transient, a stimulus warning or an unlisted failed measure as an error and caches nothing for it. A cache hit goes through the same measure rules. The pass tests read only strobes and MIN/MAX windows, and each probe deck lists the crossings that a failing probe loses. A figure read from a run whose measure is missing raises ``ApcornerError`` naming the deck and the measure
-     - ``tests/test_spice.py``, ``tests/test_delay.py::test_missing_measure``, ``tests/test_capacitance.py``, ``tests/test_constraint.py::test_judge_refuses_a_missing_measure``, ``tests/test_constraint_decks.py::test_pass_test`` (a failing probe comes back with its lost crossings, a garbled deck raises), ``test_cache_hit_keeps_the_missing_measure_rule`` and ``test_pwl_times_out_of_order_raise``
+     - ``apcorner.spice.parse_output`` takes a non-zero exit, a failed transient, a stimulus warning or an unlisted failed measure as an error and caches nothing for it. A cache hit goes through the same measure rules. The pass tests read only strobes and MIN/MAX windows, and each probe deck lists the crossings that a failing probe loses. A figure read from a run whose measure is missing raises ``ApcornerError`` naming the deck and the measure. A probe whose transient stops with "timestep too small" runs again at 1 ps and then 0.5 ps, is listed under ``smaller_step_runs`` in the results, and is an error only when every run stops
+     - ``tests/test_spice.py``, ``tests/test_delay.py::test_missing_measure``, ``tests/test_capacitance.py``, ``tests/test_constraint.py::test_judge_refuses_a_missing_measure``, ``tests/test_constraint_decks.py::test_pass_test`` (a failing probe comes back with its lost crossings, a garbled deck raises), ``test_cache_hit_keeps_the_missing_measure_rule``, ``test_pwl_times_out_of_order_raise``, ``test_stopped_probe_runs_again_at_a_smaller_step`` and ``test_stopped_probe_without_smaller_steps_fails`` (on ``tests/cases/pulse_timestep_stop.sp``, a probe that stopped CI)
    * - R3
      - narrow pulses at 320 ps slew
      - high

@@ -53,6 +53,10 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
   lu_table_template (mpw_constraint_template_8_51d618ee) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
@@ -86,13 +90,13 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.8935, 41.0498, 41.5185, 44.956, 55.1123, 74.331, 87.4153, 102.769" \
+            "40.854, 41.0103, 41.6353, 44.9165, 54.7603, 74.2915, 87.3601, 102.885" \
           );
         }
-        fall_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.3352, 26.4915, 28.679, 36.4915, 48.8352, 65.7102, 76.0686, 88.2102" \
+            "26.3101, 26.4664, 28.6539, 36.6226, 48.9664, 65.6851, 88.1851" \
           );
         }
       }
@@ -112,26 +116,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.97375, 8.41125, 6.0675, 2.9425, -1.12, -6.58875, -13.7762", \
-            "11.1029, 9.54036, 7.19661, 4.07161, 0.00910738, -5.30339, -12.4909", \
-            "13.1729, 11.6104, 9.26663, 5.98538, 1.92288, -3.38962, -10.4209", \
-            "17.1247, 15.5622, 12.906, 9.31225, 5.0935, -0.219004, -7.4065", \
-            "22.5821, 21.0196, 18.2071, 14.1446, 9.30083, 3.67583, -3.35542", \
-            "30.674, 29.1115, 25.9865, 21.299, 15.8302, 9.26775, 1.76775", \
-            "41.7769, 40.0581, 37.0894, 31.9331, 25.5269, 18.1831, 9.4331" \
+            "9.96181, 8.24306, 6.05556, 2.77431, -1.28819, -6.60069, -13.7882", \
+            "11.0896, 9.52706, 7.18331, 4.05831, -0.00418605, -5.31669, -12.5042", \
+            "13.1571, 11.5946, 9.25086, 5.96961, 2.06336, -3.24914, -10.4366", \
+            "17.1042, 15.5417, 12.8855, 9.29174, 5.07299, -0.239507, -7.42701", \
+            "22.743, 21.0243, 18.2118, 14.1493, 9.3055, 3.6805, -3.35075", \
+            "30.8252, 29.1065, 25.9815, 21.294, 15.8252, 9.26273, 1.76273", \
+            "41.7268, 40.1643, 37.0393, 31.8831, 25.4768, 18.2893, 9.53933" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "1.91022, 0.34772, -2.62103, -8.87103, -18.246, -31.0585, -38.8782, -48.0898", \
-            "3.05635, 1.49385, -1.4749, -7.56865, -16.9436, -29.7561, -37.5364, -46.6311", \
-            "5.34861, 3.78611, 0.661115, -5.27639, -14.6514, -27.4639, -35.3609, -44.1826", \
-            "9.74212, 8.17962, 5.05462, -1.03913, -10.5704, -23.8516, -31.8624, -41.0391", \
-            "17.192, 15.4732, 12.192, 6.09823, -3.58927, -17.4955, -26.1803, -35.933", \
-            "27.6982, 25.9794, 22.5419, 16.2919, 6.60443, -7.77057, -16.962, -27.6143", \
-            "42.4069, 40.6881, 37.4069, 30.6881, 20.8444, 6.46937, -3.15448, -14.4681" \
+            "1.90835, 0.345847, -2.77915, -8.8729, -18.4042, -31.0604, -38.8296, -48.0917", \
+            "3.24419, 1.52544, -1.44331, -7.53706, -16.9121, -29.7246, -37.5048, -46.5996", \
+            "5.34337, 3.78087, 0.655871, -5.28163, -14.6566, -27.4691, -35.3662, -44.1879", \
+            "9.9234, 8.20465, 5.07965, -1.0141, -10.5453, -23.8266, -31.8374, -41.0141", \
+            "17.1751, 15.4564, 12.1751, 6.08137, -3.60613, -17.5124, -26.1972, -35.9499", \
+            "27.671, 25.9523, 22.5148, 16.2648, 6.57728, -7.79772, -16.9892, -27.6415", \
+            "42.5561, 40.6811, 37.3999, 30.6811, 20.8374, 6.46239, -3.16146, -14.4751" \
           );
         }
       }
@@ -142,26 +146,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.01146, -2.91771, -1.19896, 1.30104, 4.73854, 9.58229, 15.9885", \
-            "-5.15759, -4.06384, -2.34509, 0.154907, 3.59241, 8.27991, 14.6862", \
-            "-7.06781, -6.13031, -4.41156, -1.91156, 1.68219, 6.36969, 12.6197", \
-            "-10.1242, -9.03041, -7.15541, -4.65541, -1.21791, 3.46959, 9.71959", \
-            "-14.3266, -13.2329, -11.0454, -8.38915, -4.7954, -0.107896, 5.98585", \
-            "-20.2483, -18.8421, -16.6546, -13.6858, -9.77958, -4.62333, 1.47042", \
-            "-28.0802, -26.674, -24.4865, -21.3615, -17.1427, -11.674, -4.95523" \
+            "-3.81669, -2.87919, -1.00419, 1.33956, 4.77706, 9.62081, 16.0271", \
+            "-5.15254, -4.21504, -2.34004, 0.159963, 3.59746, 8.28496, 14.6912", \
+            "-7.25172, -6.15797, -4.43922, -1.93922, 1.65453, 6.34203, 12.7483", \
+            "-10.1142, -9.02049, -7.30174, -4.64549, -1.20799, 3.47951, 9.72951", \
+            "-14.5034, -13.2534, -11.2222, -8.40969, -4.81594, -0.128436, 5.96531", \
+            "-20.2285, -18.9785, -16.6347, -13.666, -9.75973, -4.60348, 1.49027", \
+            "-28.0527, -26.8027, -24.4589, -21.3339, -17.1152, -11.8027, -4.9277" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "11.6674, 13.0737, 15.8862, 21.5112, 29.6362, 40.8862, 47.8833, 56.0424", \
-            "10.1619, 11.5682, 14.3807, 20.0057, 28.2869, 39.5369, 46.534, 54.6932", \
-            "8.09191, 9.49816, 12.4669, 18.0919, 26.3732, 37.7794, 44.6314, 52.7794", \
-            "5.8337, 7.0837, 10.0525, 15.8337, 24.115, 35.5212, 42.6857, 50.5212", \
-            "2.63458, 4.04083, 6.85333, 12.7908, 21.6971, 33.4158, 40.5646, 48.5721", \
-            "-2.25821, -1.00821, 1.80429, 8.21054, 17.898, 30.7105, 38.2541, 46.648", \
-            "-9.59739, -8.19114, -5.22239, 0.871365, 10.8714, 25.4026, 33.9756, 43.2151" \
+            "11.6534, 13.0597, 16.0284, 21.6534, 29.7784, 40.8722, 47.8187, 56.0284", \
+            "9.96181, 11.5243, 14.3368, 20.1181, 28.2431, 39.4931, 46.5296, 54.8056", \
+            "7.89427, 9.45677, 12.4255, 18.0505, 26.3318, 37.738, 44.7462, 52.738", \
+            "5.63876, 7.04501, 10.0138, 15.795, 24.0763, 35.6388, 42.6975, 50.6388", \
+            "2.63142, 3.88142, 6.85017, 12.7877, 21.5377, 33.4127, 40.612, 48.5689", \
+            "-2.06755, -0.973796, 1.8387, 8.0887, 17.7762, 30.745, 38.3391, 46.6825", \
+            "-9.39794, -8.14794, -5.33544, 0.758314, 10.9146, 25.4458, 34.0188, 43.2583" \
           );
         }
       }

@@ -95,13 +95,13 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.3259, 14.2321, 17.0446, 22.3571, 29.5446, 38.1384, 47.3571" \
+            "15.3132, 14.2195, 17.1882, 22.3445, 29.532, 38.1257, 47.3445" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "27.861, 29.736, 34.111, 44.2673, 58.9548, 67.7755, 77.5485, 88.07, 99.111" \
+            "27.4397, 29.6272, 34.1585, 44.1585, 58.846, 67.823, 77.4397, 88.0007, 99.1585" \
           );
         }
       }
@@ -122,26 +122,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "36.1354, 36.9166, 38.6354, 43.4791, 54.2604, 71.6041, 82.7027, 95.1979", \
-            "37.6862, 38.4675, 40.1862, 45.03, 55.8112, 73.155, 84.0974, 96.7487", \
-            "40.6329, 41.4141, 43.1329, 47.9766, 58.7579, 75.9454, 86.9935, 99.5391", \
-            "45.4406, 46.2218, 47.9406, 52.7843, 63.4093, 80.7531, 91.6955, 104.347", \
-            "52.2644, 52.8894, 54.6082, 59.6082, 70.0769, 87.2644, 98.1168, 110.702", \
-            "61.2595, 62.3533, 64.072, 68.9158, 79.2283, 96.2595, 106.982, 119.385", \
-            "73.6665, 74.604, 76.479, 81.479, 91.3227, 108.041, 118.624, 131.01" \
+            "35.9497, 36.731, 38.606, 43.4497, 54.231, 71.5747, 82.6733, 95.1685", \
+            "37.4993, 38.4368, 40.1555, 44.9993, 55.7805, 73.1243, 84.0666, 96.718", \
+            "40.4434, 41.3809, 43.0997, 47.9434, 58.7247, 76.0684, 87.0108, 99.6622", \
+            "45.247, 46.1845, 47.9033, 52.747, 63.372, 80.7158, 91.6976, 104.466", \
+            "52.0651, 53.0026, 54.7213, 59.5651, 70.0338, 87.2213, 98.1132, 110.815", \
+            "61.3624, 62.1437, 63.8624, 68.7062, 79.1749, 96.2062, 106.969, 119.487", \
+            "73.6039, 74.3852, 76.4164, 81.4164, 91.2602, 108.135, 118.729, 130.948" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "31.7929, 30.6992, 29.6054, 28.3554, 27.1054, 26.6367, 27.1054", \
-            "33.0336, 31.9399, 30.8461, 29.4399, 28.3461, 27.8774, 28.3461", \
-            "35.6701, 34.5763, 33.4826, 32.2326, 30.9826, 30.6701, 31.2951", \
-            "41.2532, 40.3157, 39.0657, 37.8157, 36.5657, 36.097, 36.722", \
-            "50.2483, 49.1545, 48.0608, 46.6545, 45.092, 44.6233, 45.2483", \
-            "62.9655, 61.8717, 60.6217, 59.0592, 57.1842, 56.403, 56.8717", \
-            "80.8005, 79.7068, 77.988, 76.2693, 73.9255, 72.8318, 72.8318" \
+            "31.9209, 30.8271, 29.5771, 28.3271, 27.0771, 26.7646, 27.0771", \
+            "33.1605, 32.0668, 30.8168, 29.5668, 28.3168, 28.0043, 28.3168", \
+            "35.9497, 34.856, 33.606, 32.1997, 30.9497, 30.6372, 31.2622", \
+            "41.5281, 40.4344, 39.1844, 37.9344, 36.5281, 36.2156, 36.6844", \
+            "50.3606, 49.2668, 48.1731, 46.7668, 45.2043, 44.5793, 45.2043", \
+            "62.912, 61.8182, 60.5682, 59.0057, 57.1307, 56.3495, 56.8182", \
+            "80.7319, 79.6381, 77.9194, 76.2006, 74.0131, 72.7631, 72.9194" \
           );
         }
       }
@@ -152,26 +152,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-28.8462, -29.7837, -32.1275, -37.5962, -48.065, -62.9087, -72.0152, -81.815", \
-            "-30.3971, -31.3346, -33.6784, -39.1471, -49.4596, -64.6159, -73.5109, -83.5221", \
-            "-33.3438, -34.2813, -36.625, -42.0938, -52.4063, -67.4063, -76.407, -86.3125", \
-            "-38.1515, -39.089, -41.4327, -46.9015, -57.0577, -72.0577, -81.0585, -90.964", \
-            "-44.9753, -45.7566, -48.1003, -53.5691, -63.7253, -78.5691, -87.5193, -97.4753", \
-            "-54.1255, -55.063, -57.4067, -62.7192, -72.7192, -87.4067, -96.2275, -106", \
-            "-66.3774, -67.3149, -69.6586, -74.8149, -84.5024, -99.0336, -107.725, -117.315" \
+            "-28.8217, -29.7592, -32.103, -37.5717, -48.0405, -63.0405, -72.0018, -81.7905", \
+            "-30.3713, -31.3088, -33.6526, -39.1213, -49.5901, -64.5901, -73.5908, -83.4963", \
+            "-33.3155, -34.253, -36.5967, -42.0655, -52.378, -67.378, -76.3787, -86.2842", \
+            "-38.1191, -39.0566, -41.4003, -46.8691, -57.1816, -72.0253, -81.015, -91.0878", \
+            "-44.9371, -45.8746, -48.2184, -53.5309, -63.6871, -78.5309, -87.4811, -97.4371", \
+            "-54.2345, -55.0157, -57.3595, -62.672, -72.672, -87.3595, -96.1802, -105.953", \
+            "-66.476, -67.4135, -69.601, -74.7572, -84.4447, -99.1322, -107.678, -117.257" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.5571, -21.2446, -20.9321, -20.1509, -19.5259, -18.7446, -17.9634", \
-            "-22.7978, -22.4853, -22.1728, -21.2353, -20.7666, -19.9853, -19.2041", \
-            "-25.5894, -25.1207, -24.8082, -24.0269, -23.4019, -22.7769, -22.1519", \
-            "-31.1726, -30.7038, -30.3913, -29.6101, -28.9851, -28.3601, -27.5788", \
-            "-39.8574, -39.3887, -38.9199, -37.9824, -37.3574, -36.7324, -36.1074", \
-            "-52.1093, -51.4843, -50.8593, -49.7656, -48.8281, -48.2031, -47.5781", \
-            "-69.0139, -68.5451, -67.4514, -66.0451, -64.7951, -64.1701, -63.5451" \
+            "-21.6938, -21.3813, -20.9125, -20.1313, -19.5063, -18.725, -17.9438", \
+            "-22.9334, -22.6209, -22.1522, -21.3709, -20.7459, -19.9647, -19.1834", \
+            "-25.7226, -25.2539, -24.9414, -24.1601, -23.5351, -22.7539, -22.1289", \
+            "-31.301, -30.9885, -30.5198, -29.5823, -28.9573, -28.3323, -27.551", \
+            "-40.1335, -39.6648, -39.0398, -38.1023, -37.321, -36.696, -36.2273", \
+            "-52.0651, -51.5963, -50.9713, -49.8776, -48.9401, -48.3151, -47.6901", \
+            "-68.9553, -68.4865, -67.3928, -66.1428, -64.8928, -64.1115, -63.4865" \
           );
         }
       }
@@ -192,26 +192,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "36.6006, 37.3819, 39.1006, 43.9444, 54.7256, 72.0694, 83.168, 95.6631", \
-            "38.1515, 38.9327, 40.6515, 45.4952, 56.2765, 73.6202, 84.6021, 97.3702", \
-            "41.2532, 42.0345, 43.7532, 48.597, 59.222, 76.5657, 87.5081, 100.159", \
-            "46.3711, 47.1524, 48.8711, 53.7149, 64.3399, 81.6836, 92.626, 105.277", \
-            "53.8153, 54.4403, 56.1591, 61.0028, 71.6278, 88.8153, 99.6677, 112.253", \
-            "63.5858, 64.6796, 66.3983, 71.2421, 81.7108, 98.5858, 109.454, 121.867", \
-            "77.3886, 78.3261, 80.2011, 85.2011, 95.2011, 111.92, 122.463, 134.732" \
+            "36.4146, 37.3521, 39.0708, 43.9146, 54.6958, 72.0396, 83.1382, 95.6333", \
+            "37.9641, 38.9016, 40.6204, 45.4641, 56.2454, 73.5891, 84.571, 97.3391", \
+            "41.0632, 42.0007, 43.7195, 48.5632, 59.1882, 76.532, 87.5138, 100.282", \
+            "46.1768, 47.1143, 48.833, 53.6768, 64.3018, 81.6455, 92.5879, 105.239", \
+            "53.6146, 54.3959, 56.1146, 60.9584, 71.5834, 88.7709, 99.6233, 112.208", \
+            "63.6868, 64.6243, 66.343, 71.1868, 81.6555, 98.6868, 109.41, 121.812", \
+            "77.3229, 78.1041, 80.1354, 85.1354, 95.1354, 111.854, 122.437, 134.823" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.1031, 31.1656, 29.9156, 28.6656, 27.4156, 27.1031, 27.5718", \
-            "33.3438, 32.25, 31.1563, 29.75, 28.6563, 28.3438, 28.8125", \
-            "35.6701, 34.5763, 33.4826, 32.0763, 30.8263, 30.5138, 31.2951", \
-            "40.1676, 39.0739, 37.9801, 36.5739, 35.3239, 35.0114, 35.4801", \
-            "47.3016, 46.3641, 45.1141, 43.8641, 42.3016, 41.8329, 42.4579", \
-            "58.3128, 57.2191, 55.9691, 54.4066, 52.5316, 51.9066, 52.3753", \
-            "74.1318, 73.038, 71.3193, 69.7568, 67.413, 66.3193, 66.4755" \
+            "32.2308, 31.137, 29.887, 28.637, 27.387, 27.0745, 27.5433", \
+            "33.4704, 32.3767, 31.1267, 29.8767, 28.6267, 28.3142, 28.7829", \
+            "35.7947, 34.701, 33.451, 32.201, 30.951, 30.6385, 31.2635", \
+            "40.2885, 39.1947, 37.9447, 36.6947, 35.2885, 34.976, 35.4447", \
+            "47.5714, 46.4776, 45.2276, 43.8214, 42.4151, 41.7901, 42.5714", \
+            "58.2633, 57.1696, 55.9196, 54.3571, 52.4821, 51.8571, 52.3258", \
+            "74.0688, 72.975, 71.4125, 69.6938, 67.5063, 66.4125, 66.5688" \
           );
         }
       }
@@ -222,26 +222,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-29.3115, -30.249, -32.5928, -38.0615, -48.374, -63.374, -72.531, -82.2803", \
-            "-30.8624, -31.7999, -34.1436, -39.6124, -49.9249, -65.0811, -73.9762, -83.9874", \
-            "-33.9641, -34.9016, -37.2454, -42.7141, -53.0266, -68.0266, -77.0274, -86.9329", \
-            "-39.082, -40.0195, -42.3633, -47.832, -57.9883, -72.9883, -82.0285, -92.0508", \
-            "-46.3711, -47.3086, -49.6524, -55.1211, -65.2774, -80.1211, -89.0319, -98.8711", \
-            "-56.6069, -57.3881, -59.7319, -65.0444, -75.0444, -89.8881, -98.6032, -108.482", \
-            "-70.2546, -71.0358, -73.3796, -78.5358, -88.2233, -102.911, -111.653, -121.192" \
+            "-29.2866, -30.2241, -32.5679, -38.0366, -48.5054, -63.5054, -72.4667, -82.2554", \
+            "-30.9911, -31.7724, -34.1161, -39.5849, -50.0536, -65.0536, -74.0544, -83.9599", \
+            "-33.9353, -34.8728, -37.2165, -42.6853, -52.9978, -67.9978, -76.9985, -86.904", \
+            "-39.0488, -39.9863, -42.3301, -47.7988, -58.1113, -72.9551, -81.9447, -92.0176", \
+            "-46.4867, -47.4242, -49.6117, -55.0804, -65.2367, -80.0804, -88.9912, -98.8304", \
+            "-56.5588, -57.4963, -59.8401, -65.1526, -75.1526, -89.8401, -98.6608, -108.434", \
+            "-70.1949, -71.1324, -73.3199, -78.6324, -88.3199, -102.851, -111.542, -121.132" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.0224, -21.5537, -21.2412, -20.4599, -19.8349, -19.2099, -18.2724", \
-            "-23.108, -22.7955, -22.483, -21.5455, -21.0768, -20.4518, -19.6705", \
-            "-25.4343, -25.1218, -24.6531, -23.8718, -23.2468, -22.6218, -21.9968", \
-            "-29.9319, -29.6194, -29.1506, -28.3694, -27.7444, -27.1194, -26.3381", \
-            "-37.0659, -36.5971, -36.1284, -35.1909, -34.5659, -33.9409, -33.4721", \
-            "-47.4567, -46.988, -46.363, -45.4255, -44.488, -43.7067, -43.0817", \
-            "-62.5002, -62.0314, -60.9377, -59.6877, -58.5939, -57.8127, -57.1877" \
+            "-22.1587, -21.6899, -21.2212, -20.4399, -19.9712, -19.1899, -18.4087", \
+            "-23.3983, -22.9295, -22.4608, -21.6795, -21.0545, -20.4295, -19.492", \
+            "-25.5677, -25.2552, -24.7864, -24.0052, -23.3802, -22.5989, -22.1302", \
+            "-30.0614, -29.7489, -29.2801, -28.3426, -27.7176, -27.0926, -26.3114", \
+            "-37.1893, -36.7206, -36.2518, -35.3143, -34.5331, -33.9081, -33.4393", \
+            "-47.5714, -46.9464, -46.4776, -45.3839, -44.4464, -43.8214, -43.1964", \
+            "-62.4471, -62.1346, -61.0409, -59.7909, -58.5409, -57.9159, -57.1346" \
           );
         }
       }

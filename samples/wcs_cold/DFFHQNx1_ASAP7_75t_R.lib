@@ -96,13 +96,13 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "58.8694, 58.8694, 58.8694, 61.5256, 76.3694, 111.682, 138.175, 171.369" \
+            "58.9211, 58.9211, 58.9211, 61.4211, 76.4211, 111.734, 138.226, 171.421" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "36.8434, 37.1559, 39.3434, 49.0309, 70.4372, 85.4915, 103.875, 126.22, 153.25" \
+            "36.9275, 37.24, 39.2712, 48.9587, 70.5212, 85.4698, 103.959, 126.304, 153.334" \
           );
         }
       }
@@ -122,27 +122,27 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.302, 12.427, 10.0832, 4.61449, -4.13551, -16.323, -34.9168", \
-            "15.6512, 13.62, 10.9637, 6.27623, -2.47377, -14.505, -33.0988", \
-            "18.6196, 16.7446, 13.6196, 8.93207, 0.650822, -11.5367, -29.9742", \
-            "24.5562, 22.6812, 19.4, 14.0875, 6.11875, -6.225, -24.8188", \
-            "34.8105, 32.9355, 29.498, 23.7168, 15.2793, 3.09175, -15.8145", \
-            "51.1364, 49.2614, 45.5114, 39.2614, 30.1989, 17.2301, -1.51989", \
-            "76.772, 74.897, 70.9908, 64.1158, 54.1158, 40.0533, 20.0533" \
+            "14.2802, 12.249, 9.90522, 4.43647, -4.31353, -16.1885, -34.9385", \
+            "15.6274, 13.5962, 10.9399, 6.25241, -2.49759, -14.5288, -33.1226", \
+            "18.726, 16.6947, 13.5697, 9.03845, 0.600952, -11.5865, -30.024", \
+            "24.6536, 22.6223, 19.3411, 14.1848, 6.05984, -6.12766, -24.7214", \
+            "35.027, 32.9957, 29.402, 23.777, 15.3395, 3.15196, -15.7543", \
+            "51.1933, 49.162, 45.5683, 39.162, 30.0995, 17.1308, -1.463", \
+            "76.7899, 74.9149, 71.0086, 64.1336, 54.1336, 40.0711, 19.9149" \
           );
         }
         fall_constraint (constraint_template_8x8_a5ed708d) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "3.16902, 0.981523, -4.17473, -11.6747, -25.7372, -49.4872, -65.1071, -84.0185", \
-            "3.44459, 2.03834, -2.49291, -9.83666, -23.7429, -47.0242, -62.6881, -81.7117", \
-            "5.51134, 3.79259, 0.511344, -6.83241, -20.4262, -43.0824, -58.8566, -77.7699", \
-            "11.1605, 9.28547, 5.69172, -1.33953, -14.777, -36.8083, -52.3014, -71.1833", \
-            "22.8721, 20.9971, 17.2471, 9.74708, -3.84667, -25.8779, -41.4105, -60.4092", \
-            "42.4373, 40.5623, 36.6561, 28.6873, 14.4686, -8.18765, -23.7677, -43.3439", \
-            "56.2114, 54.3364, 50.3402, 42.2971, 27.5227, 4.46703, -11.3644, -31.0113", \
-            "73.1631, 71.2881, 67.2256, 58.9443, 43.9443, 20.5068, 4.24164, -15.7432" \
+            "3.30199, 0.801991, -4.19801, -11.8543, -26.073, -49.5105, -65.0293, -84.0418", \
+            "3.57716, 2.01466, -2.51659, -9.86034, -23.7666, -47.0478, -62.7118, -81.7353", \
+            "5.6409, 3.7659, 0.484652, -6.8591, -20.4528, -43.1091, -58.8439, -77.6403", \
+            "11.2818, 9.4068, 5.6568, -1.37445, -14.6557, -36.8432, -52.2306, -71.2182", \
+            "22.9764, 21.1014, 17.1951, 9.85136, -3.89864, -25.9299, -41.4625, -60.4611", \
+            "42.6507, 40.6195, 36.557, 28.7445, 14.5257, -8.13053, -23.8669, -43.2868", \
+            "56.4488, 54.367, 50.2145, 42.1715, 27.6038, 4.54816, -11.3258, -31.0864", \
+            "73.3317, 71.3005, 67.0817, 58.9567, 43.9567, 20.5192, 4.25403, -15.7308" \
           );
         }
       }
@@ -153,26 +153,26 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.37356, -3.96731, -1.15481, 3.37644, 10.4077, 21.8139, 39.9389", \
-            "-7.02696, -5.62071, -2.96446, 1.56679, 8.75429, 20.1605, 38.1293", \
-            "-9.92042, -8.67042, -6.01417, -1.48292, 5.86083, 17.2671, 35.0796", \
-            "-15.1562, -13.9062, -11.4062, -6.87495, 0.468805, 12.1876, 30.0001", \
-            "-23.8366, -22.4303, -19.7741, -15.2428, -8.05531, 3.50719, 21.6322", \
-            "-37.8905, -36.328, -33.3592, -28.6717, -21.328, -9.60924, 8.35951", \
-            "-59.6603, -57.9415, -54.8165, -49.6603, -41.8478, -29.9728, -11.6915" \
+            "-5.36574, -3.80324, -0.990736, 3.54051, 10.5718, 21.8218, 39.9468", \
+            "-6.87915, -5.7854, -2.9729, 1.7146, 8.74585, 20.1521, 38.1209", \
+            "-10.0436, -8.63731, -6.13731, -1.44981, 5.73769, 17.3002, 35.1127", \
+            "-15.2717, -13.8655, -11.3655, -6.99046, 0.35329, 12.072, 30.0408", \
+            "-23.9394, -22.3769, -19.7207, -15.3457, -8.00194, 3.56056, 21.5293", \
+            "-37.9729, -36.2541, -33.4416, -28.5979, -21.2541, -9.5354, 8.43335", \
+            "-59.711, -57.836, -54.8673, -49.711, -41.8985, -30.0235, -11.7423" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "16.8656, 18.5843, 22.0218, 29.0531, 42.1781, 62.8031, 76.8976, 94.6781", \
-            "14.9766, 16.6954, 20.1329, 27.1641, 40.2891, 60.9141, 74.9692, 92.6329", \
-            "11.3337, 13.0524, 16.4899, 23.6774, 36.9587, 57.7399, 71.8061, 89.3024", \
-            "5.66683, 7.22933, 10.6668, 17.8543, 31.2918, 52.3856, 66.8669, 84.5731", \
-            "-2.02387, -0.461367, 2.66363, 9.38238, 22.8199, 44.2261, 58.6918, 76.5699", \
-            "-14.5718, -12.8531, -9.72809, -3.32184, 9.49066, 31.2094, 46.1296, 64.3344", \
-            "-33.5962, -31.7212, -28.1274, -21.7212, -9.68993, 10.7788, 26.0001, 44.8413" \
+            "16.8399, 18.7149, 22.1524, 29.1836, 42.3086, 62.7774, 76.9776, 94.6524", \
+            "14.9538, 16.6726, 20.2663, 27.2976, 40.4226, 60.8913, 74.8959, 92.6101", \
+            "11.1817, 13.0567, 16.4942, 23.6817, 36.9629, 57.7442, 71.8104, 89.3067", \
+            "5.52348, 7.24223, 10.6797, 17.8672, 31.3047, 52.3985, 66.8404, 84.4297", \
+            "-2.15551, -0.593005, 2.68824, 9.40699, 22.8445, 44.0945, 58.7053, 76.5945", \
+            "-14.5497, -12.8309, -9.70591, -3.45591, 9.51284, 31.2316, 46.1518, 64.3566", \
+            "-33.4103, -31.6916, -28.0978, -21.6916, -9.66033, 10.8084, 26.0297, 44.8709" \
           );
         }
       }

@@ -35,12 +35,6 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_M40C_SS;
-  lu_table_template (constraint_template_7x7) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("5, 10, 20, 40, 80, 160, 320");
-  }
   lu_table_template (constraint_template_7x8_58308a15) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -65,9 +59,9 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (mpw_constraint_template_8_51d618ee) {
+  lu_table_template (mpw_constraint_template_9_88926767) {
     variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+    index_1 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
   }
   lu_table_template (mpw_constraint_template_9_99b7b290) {
     variable_1 : constrained_pin_transition;
@@ -104,16 +98,16 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (mpw_constraint_template_9_88926767) {
+          index_1 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "20.9196, 19.2008, 22.7946, 32.1696, 47.1696, 69.0446, 83.3463, 100.138" \
+            "20.7607, 19.3545, 19.7673, 22.792, 32.167, 47.167, 69.042, 83.3437, 100.136" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "39.6027, 42.259, 47.5715, 59.134, 83.509, 100.354, 120.853, 145.449, 174.759" \
+            "39.5674, 42.2237, 47.5362, 59.0987, 83.4737, 100.318, 120.817, 145.414, 174.724" \
           );
         }
       }
@@ -134,28 +128,28 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "50.8617, 51.9555, 53.8305, 58.8305, 71.3305, 96.643, 115.049, 137.112", \
-            "52.769, 53.8628, 55.7378, 60.7378, 73.2378, 98.5503, 116.76, 138.863", \
-            "56.3717, 57.4655, 59.3405, 64.3405, 76.8405, 102.153, 120.442, 142.778", \
-            "63.3652, 64.459, 66.334, 71.334, 83.834, 109.146, 127.2, 149.459", \
-            "75.021, 75.9585, 77.9898, 82.9898, 95.3335, 120.646, 138.816, 160.802", \
-            "92.6107, 93.8607, 96.0482, 101.048, 113.548, 138.392, 156.45, 178.704", \
-            "105.042, 106.318, 108.674, 113.478, 125.99, 150.798, 168.619, 190.847", \
-            "119.313, 121.501, 124.157, 129.001, 141.344, 166.032, 183.726, 205.719" \
+            "50.8879, 51.8254, 53.8566, 58.7004, 71.2004, 96.6691, 114.93, 136.982", \
+            "52.5701, 53.6639, 55.6951, 60.6951, 73.0389, 98.5076, 116.768, 138.82", \
+            "56.3552, 57.4489, 59.3239, 64.3239, 76.8239, 102.293, 120.436, 142.761", \
+            "63.2944, 64.3882, 66.4194, 71.2632, 83.7632, 109.076, 127.325, 149.544", \
+            "74.8598, 75.9536, 77.9848, 82.8286, 95.3286, 120.641, 138.812, 160.797", \
+            "93.1542, 93.9355, 96.123, 100.967, 113.467, 138.467, 156.536, 178.623", \
+            "105.659, 106.263, 108.619, 113.424, 125.884, 150.704, 168.619, 190.781", \
+            "119.86, 121.579, 124.235, 128.922, 141.266, 165.954, 183.687, 205.797" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "43.4444, 41.8819, 40.0069, 37.9756, 35.4756, 32.3506, 26.4131", \
-            "44.9279, 43.3654, 41.4904, 39.4591, 36.8029, 33.8341, 28.0529", \
-            "48.1067, 46.5442, 44.6692, 42.638, 39.9817, 37.013, 31.2317", \
-            "54.8883, 53.1695, 51.2945, 49.4195, 46.607, 43.7945, 38.3258", \
-            "68.2395, 66.5207, 64.6457, 62.7707, 59.9582, 56.9895, 51.5207", \
-            "90.0676, 88.3489, 86.3176, 83.9739, 81.1614, 78.0364, 72.7239", \
-            "104.962, 103.516, 101.16, 98.5066, 95.3406, 92.0058, 86.9016", \
-            "124.187, 122.312, 119.812, 116.844, 113.25, 108.875, 104.187" \
+            "43.528, 41.9655, 39.9343, 38.0593, 35.403, 32.4343, 26.4968", \
+            "45.2103, 43.4915, 41.4603, 39.429, 36.7728, 33.9603, 28.0228", \
+            "48.3645, 46.6457, 44.6145, 42.7395, 39.927, 37.1145, 31.3332", \
+            "55.0935, 53.3747, 51.3435, 49.4685, 46.656, 43.6872, 38.2185", \
+            "68.3411, 66.7786, 64.7474, 62.7161, 60.0599, 56.9349, 51.4661", \
+            "90.2103, 88.3353, 86.3041, 84.1166, 81.1478, 78.0228, 72.7103", \
+            "105.051, 103.427, 101.082, 98.5295, 95.3019, 92.0176, 86.9134", \
+            "124.065, 122.347, 119.69, 116.878, 113.284, 108.909, 104.222" \
           );
         }
       }
@@ -166,27 +160,27 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-39.8417, -40.7792, -43.4354, -49.5292, -62.8104, -86.7167, -103.094, -122.81", \
-            "-41.749, -42.6865, -45.1865, -51.4365, -64.7178, -88.4678, -104.834, -124.718", \
-            "-45.3517, -46.2892, -48.7892, -55.0392, -68.3205, -92.0705, -108.476, -128.477", \
-            "-52.3452, -53.2827, -55.7827, -62.0327, -75.3139, -98.9077, -115.263, -135.314", \
-            "-63.7891, -64.8828, -67.5391, -73.6328, -86.9141, -110.352, -126.773, -146.602", \
-            "-82.0145, -82.952, -85.6083, -91.702, -104.827, -128.108, -144.44, -164.202", \
-            "-109.988, -110.926, -113.426, -119.52, -132.488, -155.301, -171.441, -191.238" \
+            "-39.743, -40.6805, -43.3368, -49.5868, -62.7118, -86.618, -103.035, -122.868", \
+            "-41.6355, -42.573, -45.2293, -51.323, -64.6043, -88.5105, -104.888, -124.604", \
+            "-45.4206, -46.3581, -48.8581, -55.1081, -68.3893, -92.1393, -108.545, -128.546", \
+            "-52.3598, -53.2973, -55.7973, -62.0473, -75.3286, -98.9223, -115.278, -135.329", \
+            "-63.9253, -64.8628, -67.519, -73.6128, -86.894, -110.332, -126.753, -146.582", \
+            "-82.0094, -82.9469, -85.6031, -91.6969, -104.822, -128.103, -144.435, -164.197", \
+            "-110.187, -110.968, -113.468, -119.562, -132.531, -155.343, -171.484, -191.281" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-28.6097, -27.6722, -26.5785, -24.0785, -20.1722, -14.391, -5.95347", \
-            "-30.0932, -29.1557, -28.0619, -25.5619, -21.4994, -15.8744, -7.43694", \
-            "-33.272, -32.3345, -31.2408, -28.7408, -24.6783, -18.897, -10.772", \
-            "-39.8417, -39.0604, -37.9667, -35.4667, -31.2479, -25.6229, -17.6542", \
-            "-53.1929, -52.2554, -51.1616, -48.9741, -44.7554, -39.1304, -31.0054", \
-            "-74.8091, -73.5591, -72.1529, -70.1216, -65.9029, -60.4341, -52.4654", \
-            "-89.4166, -88.1034, -86.282, -84.2224, -80.1993, -74.5854, -66.6293", \
-            "-107.445, -105.727, -103.695, -101.352, -97.2892, -91.6642, -84.1642" \
+            "-28.5981, -27.6606, -26.5669, -24.0669, -20.0044, -14.3794, -5.94189", \
+            "-30.0701, -29.2889, -28.0389, -25.5389, -21.4764, -15.8514, -7.41385", \
+            "-33.4346, -32.4971, -31.2471, -28.7471, -24.6846, -18.9033, -10.7783", \
+            "-40.1636, -39.2261, -37.9761, -35.6323, -31.4136, -25.6323, -17.6636", \
+            "-53.4112, -52.4737, -51.2237, -49.0362, -44.8175, -39.0362, -31.0675", \
+            "-74.6496, -73.5558, -72.1496, -70.1183, -66.0558, -60.4308, -52.4621", \
+            "-88.7583, -88.0433, -86.2331, -84.2129, -80.201, -74.5871, -66.7761", \
+            "-107.033, -105.783, -103.595, -101.408, -97.3452, -91.564, -84.2202" \
           );
         }
       }
@@ -207,58 +201,60 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "51.2856, 52.3793, 54.4106, 59.2543, 71.7543, 97.0668, 115.472, 137.536", \
-            "53.1929, 54.2866, 56.1616, 61.1616, 73.6616, 98.9741, 117.184, 139.287", \
-            "56.7956, 57.8893, 59.9206, 64.9206, 77.2643, 102.733, 120.877, 143.202", \
-            "64.001, 65.0948, 67.126, 71.9698, 84.4698, 109.782, 128.032, 150.251", \
-            "76.0807, 77.1744, 79.2057, 84.2057, 96.5494, 121.862, 140.032, 162.018", \
-            "94.518, 95.9243, 98.1118, 103.112, 115.456, 140.456, 158.525, 180.612", \
-            "107.599, 108.834, 111.191, 116.112, 128.495, 153.315, 171.378, 193.392", \
-            "122.704, 124.891, 127.548, 132.235, 144.735, 169.423, 187.156, 209.266" \
-          );
-        }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ( \
-            "43.6563, 42.0938, 40.0626, 38.1876, 35.6876, 32.5626, 26.7813", \
-            "45.3517, 43.633, 41.758, 39.7267, 37.0705, 34.258, 28.4767", \
-            "48.3186, 46.5999, 44.7249, 42.8499, 40.0374, 37.2249, 31.5999", \
-            "54.4644, 52.7457, 50.8707, 48.8394, 46.1832, 43.2144, 37.9019", \
-            "66.1202, 64.4015, 62.5265, 60.4952, 57.839, 54.714, 49.2452", \
-            "86.0411, 84.3223, 82.2911, 80.1036, 77.1348, 74.0098, 68.6973", \
-            "118.677, 116.802, 114.302, 111.49, 108.052, 103.834, 98.9899" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (constraint_template_7x8_58308a15) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          values ( \
-            "-40.2655, -41.203, -43.8593, -50.1093, -63.2343, -86.9843, -103.507, -123.234", \
-            "-42.1728, -43.1103, -45.7666, -51.8603, -65.1416, -88.8916, -105.414, -125.142", \
-            "-45.7756, -46.7131, -49.3693, -55.6193, -68.9006, -92.6506, -109.056, -129.057", \
-            "-52.981, -53.9185, -56.5747, -62.8247, -75.9497, -99.6997, -116.066, -135.95", \
-            "-65.0606, -65.9981, -68.6544, -74.9044, -88.0294, -111.623, -127.899, -147.717", \
-            "-83.9219, -85.0156, -87.5156, -93.7656, -106.891, -130.172, -146.503, -166.266", \
-            "-113.379, -114.317, -116.817, -122.911, -135.879, -158.692, -174.988, -194.629" \
+            "51.5187, 52.3, 54.3312, 59.175, 71.675, 97.1437, 115.404, 137.456", \
+            "53.2009, 54.1384, 56.1697, 61.1697, 73.5134, 98.9822, 117.243, 139.295", \
+            "56.986, 57.9235, 59.9547, 64.7985, 77.2985, 102.767, 120.911, 143.236", \
+            "64.1355, 65.073, 67.1043, 71.948, 84.448, 109.761, 128.01, 150.229", \
+            "76.1215, 77.2153, 79.2465, 84.0903, 96.5903, 121.747, 139.906, 162.059", \
+            "95.0468, 95.9843, 98.1718, 103.016, 115.516, 140.516, 158.585, 180.672", \
+            "108.283, 108.898, 111.215, 116.02, 128.52, 153.39, 171.369, 193.417", \
+            "123.224, 124.943, 127.443, 132.131, 144.631, 169.318, 187.051, 209.162" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-28.8216, -27.8841, -26.6341, -24.2904, -20.2279, -14.6029, -6.1654", \
-            "-30.3051, -29.3676, -28.2739, -25.7739, -21.8676, -16.0864, -7.80511", \
-            "-33.272, -32.4908, -31.397, -28.897, -24.8345, -19.2095, -11.0845", \
-            "-39.4178, -38.4803, -37.3866, -35.0428, -30.8241, -25.1991, -17.2303", \
-            "-51.0737, -50.1362, -49.0424, -46.8549, -42.4799, -36.8549, -28.7299", \
-            "-70.7826, -69.5326, -68.2826, -66.0951, -61.8763, -56.2513, -48.2826", \
-            "-84.2422, -83.3978, -81.6664, -79.6351, -75.4669, -69.8419, -61.8069", \
-            "-101.935, -100.217, -98.4979, -96.3104, -92.0916, -86.4666, -78.6541" \
+            "43.7383, 42.1758, 39.9883, 38.1133, 35.4571, 32.6446, 26.8633", \
+            "45.4206, 43.8581, 41.6706, 39.7956, 37.1393, 34.1706, 28.3893", \
+            "48.5748, 46.856, 44.8248, 42.9498, 40.1373, 37.1685, 31.5435", \
+            "54.6729, 52.9542, 50.7667, 48.8917, 46.0792, 43.2667, 37.7979", \
+            "66.2383, 64.6758, 62.4883, 60.6133, 57.8008, 54.8321, 49.3633", \
+            "86.0047, 84.2859, 82.2547, 80.0672, 77.0984, 73.9734, 68.6609", \
+            "100.315, 98.6629, 96.4076, 93.9612, 90.6673, 87.4113, 82.2283", \
+            "118.598, 116.723, 114.223, 111.411, 107.973, 103.911, 98.9107" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_8x8_a5ed708d) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "-40.1636, -41.2573, -43.7573, -50.0073, -63.1323, -87.0386, -103.455, -123.289", \
+            "-42.2664, -43.0476, -45.7039, -51.9539, -65.0789, -88.9851, -105.363, -125.079", \
+            "-45.8411, -46.7786, -49.4349, -55.6849, -68.8099, -92.5599, -108.966, -128.966", \
+            "-52.9907, -53.9282, -56.5844, -62.8344, -75.9594, -99.7094, -116.076, -135.959", \
+            "-65.1869, -66.1244, -68.6244, -74.8744, -87.9994, -111.593, -127.869, -147.687", \
+            "-84.1122, -84.8934, -87.5497, -93.7997, -106.925, -130.05, -146.526, -166.3", \
+            "-96.9888, -98.0715, -100.583, -106.793, -119.879, -142.929, -159.23, -179.034", \
+            "-113.341, -114.279, -116.779, -122.872, -135.841, -158.654, -174.99, -194.747" \
+          );
+        }
+        fall_constraint (constraint_template_8x7_b060c235) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-28.8084, -27.8709, -26.6209, -24.2772, -20.2147, -14.5897, -6.15217", \
+            "-30.4907, -29.5532, -28.3032, -25.9594, -21.8969, -16.1157, -7.83441", \
+            "-33.4346, -32.6533, -31.4033, -29.0596, -24.8408, -19.2158, -11.0908", \
+            "-39.5327, -38.5952, -37.5015, -35.1577, -30.7827, -25.1577, -17.3452", \
+            "-51.0981, -50.1606, -49.0669, -46.8794, -42.5044, -36.8794, -28.7544", \
+            "-70.6542, -69.5605, -68.3105, -66.123, -61.9042, -56.2792, -48.3105", \
+            "-84.0565, -83.3415, -81.6875, -79.6562, -75.488, -69.863, -61.828", \
+            "-101.776, -100.526, -98.4945, -96.307, -92.0882, -86.4632, -78.6507" \
           );
         }
       }

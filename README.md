@@ -13,7 +13,7 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 ## Cells
 
-`cells.txt` holds the six first-release cells. The first-release list names ASYNC_DFFHx1_ASAP7_75t_SL, which is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. DFFHQNx1_ASAP7_75t_R (and DFFHQNx3_ASAP7_75t_L, of the same kind) is described with every arc, and DHLx2_ASAP7_75t_R with its two delay arcs (D to Q through the open latch, and CLK to Q); `signoff/pending` lists what is not built yet.
+`cells.txt` holds the six first-release cells. The first-release list names ASYNC_DFFHx1_ASAP7_75t_SL, which is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. DFFHQNx1_ASAP7_75t_R (and DFFHQNx3_ASAP7_75t_L, of the same kind) is described with every arc, DHLx2_ASAP7_75t_R with its two delay arcs (D to Q through the open latch, and CLK to Q), and the clock gate ICGx1_ASAP7_75t_R with every arc (its Liberty form is in `doc/clock_gate.rst`); `signoff/pending` lists what is not built yet. The CI sample (`ci/cells.txt`) is DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold.
 
 ## Commands
 
@@ -28,8 +28,10 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 `apcorner check` simulates every table of a written library directly at points that the tables never used: the centres of the cells of each index grid and four points per table drawn with a fixed seed, two of them in the last interval of each axis. It compares each point with the value that STA reads there. Delay and slew may miss by 5% or 2 ps, whichever is larger, and setup, hold and pulse width by 2 ps. It prints the worst point and a histogram of each arc class, writes `check.json` and `check.png` under `build/check/CORNER/`, and exits with 1 when a point misses and with 2 when a table cannot be read or a run fails. `make ci` runs it on both sample libraries. `apcorner check-report` then makes the markdown report with signoff's own comparison against the kit's tables.
 
+`python -m apcorner.clockgate LIB` maps the enabled two-bit register of `tests/cases/clock_gated_bank.v` with Yosys `clockgate -liberty` and exits with 0 only when ICGx1_ASAP7_75t_R gates both flops (1 when it does not, 2 when the check cannot run). `make ci` runs it on both sample libraries.
+
 `apcorner invert` shows where temperature inversion makes the cold corner the slow one. It sweeps every delay arc of the cell over the supply (the given number of equal steps from 0.45 to 0.77 V, plus the wcs supply of 0.63 V) at -40 C and 125 C on the SS models, with a 40 ps input slew, at the grid's smallest load (light) and largest (heavy). Each output edge is compared only with the same edge at the other temperature. Every sign change of the cold-minus-hot delay is interpolated and then bisected on the supply with direct runs until the bracket is under 5 mV and the two delays agree within 2%. At 0.63 V each arc, edge and load names its slower corner, and the cell is labelled with the corner that is slower on the most of them. The study, a markdown report and a PNG of delay against supply go to `build/invert/`.
 
 ## Reports
 
-`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the decks' 1 ps largest step (made by `python -m apcorner.stepstudy`). `doc/design_review.rst` lists the test or run that covers each design review finding.
+`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the delay decks' 1 ps largest step and the probes' steps (made by `python -m apcorner.stepstudy`). `doc/design_review.rst` lists the test or run that covers each design review finding.
