@@ -232,8 +232,8 @@ class Checker:
             states = {}
             for ties in arc.side_states():
                 state_arc = replace(arc, ties=ties)
-                made = [decks.delay_deck(cell, ports, state_arc, corner, lib_header, slew, load, netlist, model, env)
-                        for slew, load in pairs]
+                made = [decks.delay_deck(cell, ports, state_arc, corner, lib_header, slew, load, netlist, model, env,
+                                         maxstep=decks.delay_step(load)) for slew, load in pairs]
                 states[cells.state_name(ties)] = {
                     pair: delay.point_values(outcome, corner.voltage, lib_header, deck.name)
                     for pair, deck, outcome in zip(pairs, made, self.runner.run_all(made))}

@@ -219,6 +219,16 @@ PUSHOUT = 0.10
 WIDTH_FLOOR_PS = 1.0
 
 
+# a delay deck's largest step follows the slowest output edge that its load allows, about
+# 9 ps/fF at wcs_cold: 4 ps at 46 fF, where halving 4 ps moved no figure by 0.6 ps
+OUTPUT_PS_PER_FF = 9.0
+
+
+def delay_step(load):
+    """The largest transient step of a delay and slew deck: a hundredth of the output edge its load gives."""
+    return number(max(MAXSTEP_PS, OUTPUT_PS_PER_FF * load / STEPS_PER_RAMP))
+
+
 def probe_step(floor, *ramps):
     """The largest transient step of a constraint or pulse probe: a hundredth of its slowest ramp, at least floor."""
     return number(max(floor, max(ramps) / STEPS_PER_RAMP))

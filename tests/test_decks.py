@@ -162,3 +162,19 @@ def test_inverting_arc_through_a_latch_has_no_deck(lib_header, netlist):
     with pytest.raises(ApcornerError, match="inverting arc through an open latch"):
         decks.delay_deck(CELL, kit.ports(CELL), arc, wcs_cold(lib_header), lib_header, 40.0, 5.76, netlist,
                          kit.model_path("ss"))
+
+
+def test_delay_step_follows_the_load():
+    assert decks.delay_step(0.72) == decks.MAXSTEP_PS
+    assert decks.delay_step(11.0) == decks.MAXSTEP_PS
+    assert decks.delay_step(11.2) == pytest.approx(1.008)
+    assert decks.delay_step(46.08) == pytest.approx(4.1472)
+
+
+def test_arc_tables_run_at_the_delay_step(lib_header, netlist):
+    from apcorner.measure import delay
+    arc = cells.kind(CELL).delay_arcs[0]
+    corner = corners.get("tt", lib_header.nom_voltage)
+    tables = delay.ArcTables(None, CELL, kit.ports(CELL), arc, corner, lib_header, netlist, kit.model_path("tt"))
+    for load, step in ((0.72, "1.0"), (46.08, "4.1472")):
+        assert re.search(rf"^\.tran \S+ \S+ 0 {step}p uic$", tables.deck(40.0, load).text, re.MULTILINE)

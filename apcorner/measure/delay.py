@@ -63,7 +63,8 @@ class ArcTables:
 
     def deck(self, slew, load):
         return decks.delay_deck(
-            self.cell, self.ports, self.arc, self.corner, self.header, slew, load, self.netlist, self.model, self.env
+            self.cell, self.ports, self.arc, self.corner, self.header, slew, load, self.netlist, self.model, self.env,
+            maxstep=decks.delay_step(load),
         )
 
     def simulate(self, pairs):
