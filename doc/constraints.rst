@@ -100,7 +100,7 @@ ICGx1 has ``setup_rising`` and ``hold_rising`` of ENA and of SE against the risi
      - ENA low; CLK rises, ENA rises while CLK is high and the latch is closed, then a CLK low pulse of ``width``
      - GCLK stays low until the low pulse (otherwise the latch did not hold and the probe is an error), and the rising edge that ends the pulse gives a GCLK pulse at most 10% late that stays high to the end
 
-The hold rows of an enable follow the second review of the plan: a hold with the enable rising can no longer pass on a false GCLK pulse in the current cycle, and a hold with the enable falling is judged like a flop's hold, so a GCLK pulse that rises late or dips in the high phase fails (finding R15). The high pulse width asks for a full-swing GCLK pulse, so a CLK pulse that never reaches GCLK fails at any width. ``signoff`` notes that no allowed input sequence shows the high pulse-width arc and does not simulate it, so ``apcorner check`` and the unit tests stand in for it, and ``signoff/pending`` holds the row ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``.
+The hold rows of an enable follow "Design review of the architecture", section Second round: a hold with the enable rising can no longer pass on a false GCLK pulse in the current cycle (case S2), and a hold with the enable falling is judged like a flop's hold, so a GCLK pulse that rises late or dips in the high phase fails (finding R15). The high pulse width asks for a full-swing GCLK pulse, so a CLK pulse that never reaches GCLK fails at any width. ``signoff`` notes that no allowed input sequence shows the high pulse-width arc and does not simulate it, so ``apcorner check`` and the unit tests stand in for it, and ``signoff/pending`` holds the row ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``.
 
 The CLK to GCLK delay is measured in three side states (ENA and SE at 1 and 0, 0 and 1, 1 and 1). Each state's tables are refined on their own, every state is then run on the union of the grids, and at each point the table keeps the state with the largest delay, with that state's transition. ``apcorner sim`` prints how many points of ``cell_rise`` and ``cell_fall`` each state gave, and the results record keeps the state of every point.
 
@@ -110,6 +110,8 @@ Time step
 ---------
 
 A probe's largest step is its slowest ramp divided by 100, but never less than the probe floor of 2 ps (``apcorner.decks.probe_step``), so a probe at small slews runs at 2 ps and one with a 320 ps slew (a 400 ps ramp) at 4 ps. The delay and capacitance decks keep their 1 ps. These are the first of the cuts that "apcorner architecture", section CI, lists for a CI run past 45 minutes. The floor of 2 ps rests on the study below, in which halving 2 ps moved no constraint by more than halving 1 ps did. The study's last part bisects points at 5 and 320 ps slews once with the probe steps and once with every probe at 1 ps (figures in ``reports/time-step.md``), against the study's limit of 0.1 ps, and the finding stands in ``signoff/pending`` as ``own:study:probe_step_rule``.
+
+The delay and slew decks of ``apcorner sim`` and ``apcorner check`` take a hundredth of the output edge that their load allows as the largest step (9 ps/fF times the load, at least 1 ps, ``apcorner.decks.delay_step``), so a deck at 46.08 fF runs at 4.15 ps and every load up to 11 fF at 1 ps. Against 1 ps, this moved no figure of 24 decks (DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold, 5 and 320 ps slews, 23.04 and 46.08 fF) by more than 0.535 ps (ICGx1 CLK to GCLK cell_fall at wcs_cold, 5 ps and 46.08 fF, 233.2 ps), in a run on 2026-12-23 whose script is not kept in the repository. The time step study's delay part still names the steps it ran, because it sets them itself.
 
 A probe whose transient stops with "timestep too small" runs again at 1 ps and then at 0.5 ps (``apcorner.spice.Runner.run``), and only when every run stops is it an error. The outcome then comes from the smaller step, and ``apcorner sim`` prints the probe and keeps it in the results under ``smaller_step_runs``. This was added after a run of the supply fault's build (SS, 0.77 V, -40 C) stopped on a DFFHQNx1 low pulse-width probe at 320 ps slew at 4 ps, a probe that runs at 3, 2 and 1 ps. Two other probes stopped where a ramp starts when their times had nine significant digits, and both run on the 1 fs grid that every probe now uses. One of them is kept as ``tests/cases/pulse_timestep_stop.sp``, and ``tests/test_constraint_decks.py`` shows that it stops at its own step and runs again at 1 ps.
 

@@ -194,7 +194,7 @@ def test_read_sample_library(tmp_path):
     assert kinds == ["delay"] * 2 + ["hold"] * 2 + ["pulse width"] * 2 + ["setup"] * 2 + ["slew"] * 2
     cell_rise = next(item for item in tables[CELL] if item.name == "cell_rise")
     assert (cell_rise.related, cell_rise.pin) == ("CLK", "QN")
-    assert cell_rise.values[0][0] == 48.8985 and cell_rise.values[6][6] == 288.849
+    assert cell_rise.values[0][0] == 48.8985 and cell_rise.values[6][6] == 288.944
 
 
 def test_read_cold_sample_corner(tmp_path):
@@ -212,14 +212,16 @@ def cut_group(text, opening):
     return text[:start] + text[end:]
 
 
+# the last row of the first 7 by 7 delay table, which ends its values
+LAST_DELAY_ROW = re.compile(r'(delay_template_7x7\) \{\n(?:.*\n){3}(?:\s+"[^"]*", \\\n){5}\s+"[^"]*"), \\\n\s+"[^"]*" \\\n')
+
 # the first pulse-width row on a refined 8-point index, less its last value
 ONE_AXIS_ROW = re.compile(r'(mpw_constraint_template_8_\w+\) \{\n\s+index_1 \("[^"]*"\);\n\s+values \( \\\n\s+"[^"]*), [^,"]+"')
 
 BROKEN = {
     "first line": (lambda text: text.split("\n", 1)[1], "no corner on its first line"),
     "garbled value": (lambda text: text.replace("48.8985,", "48.89x5,", 1), "values is not readable"),
-    "missing row": (lambda text: text.replace(
-        '            "97.2815, 102.366, 110.6, 124.271, 148.554, 195.5, 288.849" \\\n', "", 1),
+    "missing row": (lambda text: LAST_DELAY_ROW.sub(r"\1", text, count=1),
         "values do not fill the 7 by 7 index"),
     "short one-axis row": (lambda text: ONE_AXIS_ROW.sub(r'\1"', text, count=1), "one-axis index of 8"),
     "fall_constraint": (lambda text: cut_group(text, "        fall_constraint (constraint_template_7x8"),

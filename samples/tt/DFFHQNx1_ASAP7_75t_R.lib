@@ -184,52 +184,52 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.8985, 53.9672, 62.1976, 75.8595, 100.141, 147.086, 240.433", \
-            "50.3799, 55.4487, 63.6788, 77.3417, 101.623, 148.567, 241.915", \
-            "53.3797, 58.4486, 66.679, 80.3414, 104.623, 151.567, 244.914", \
-            "59.0269, 64.0968, 72.3276, 85.99, 110.271, 157.215, 250.562", \
-            "67.7766, 72.8499, 81.0828, 94.7458, 119.027, 165.971, 259.319", \
-            "80.1425, 85.221, 93.4547, 107.117, 131.395, 178.34, 271.69", \
-            "97.2815, 102.366, 110.6, 124.271, 148.554, 195.5, 288.849" \
+            "48.8985, 53.9672, 62.1976, 75.8595, 100.14, 147.022, 240.272", \
+            "50.3799, 55.4487, 63.6788, 77.3417, 101.622, 148.538, 241.812", \
+            "53.3797, 58.4486, 66.679, 80.3414, 104.623, 151.582, 244.948", \
+            "59.0269, 64.0968, 72.3276, 85.99, 110.271, 157.231, 250.617", \
+            "67.7766, 72.8499, 81.0828, 94.7458, 119.026, 166.001, 259.442", \
+            "80.1425, 85.221, 93.4547, 107.117, 131.396, 178.365, 271.791", \
+            "97.2815, 102.366, 110.6, 124.271, 148.555, 195.522, 288.944" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.4767, 25.5479, 38.1315, 62.2068, 110.985, 210.622, 413.037", \
-            "18.4733, 25.5518, 38.1299, 62.2089, 110.982, 210.622, 413.038", \
-            "18.4719, 25.5432, 38.1325, 62.2057, 110.985, 210.622, 413.037", \
-            "18.4673, 25.5487, 38.1324, 62.2073, 110.985, 210.623, 413.038", \
-            "18.487, 25.5568, 38.141, 62.216, 110.992, 210.625, 413.038", \
-            "18.4951, 25.5729, 38.1469, 62.2235, 110.99, 210.623, 413.039", \
-            "18.5162, 25.5922, 38.1676, 62.2528, 111.01, 210.634, 413.039" \
+            "18.4767, 25.5479, 38.1315, 62.2068, 110.985, 210.624, 412.98", \
+            "18.4733, 25.5518, 38.1299, 62.2089, 110.982, 210.619, 413.019", \
+            "18.4719, 25.5432, 38.1325, 62.2057, 110.981, 210.625, 413.015", \
+            "18.4673, 25.5487, 38.1324, 62.2073, 110.987, 210.626, 413.013", \
+            "18.487, 25.5568, 38.141, 62.216, 110.991, 210.631, 413.029", \
+            "18.4951, 25.5729, 38.1469, 62.2235, 110.992, 210.629, 413.036", \
+            "18.5162, 25.5922, 38.1676, 62.2528, 111.012, 210.644, 413.037" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1651, 53.6926, 62.4128, 75.3833, 96.9718, 137.038, 215.803", \
-            "49.6675, 55.1926, 63.914, 76.8844, 98.4723, 138.54, 217.305", \
-            "52.6855, 58.2122, 66.934, 79.9048, 101.494, 141.562, 220.328", \
-            "58.4249, 63.9509, 72.6745, 85.6499, 107.242, 147.312, 226.083", \
-            "67.3832, 72.9021, 81.623, 94.6023, 116.201, 156.277, 235.056", \
-            "80.1034, 85.6192, 94.3407, 107.333, 128.947, 169.034, 247.824", \
-            "97.9422, 103.437, 112.143, 125.135, 146.756, 186.853, 265.664" \
+            "48.1651, 53.6926, 62.4128, 75.3833, 96.9694, 136.963, 215.612", \
+            "49.6675, 55.1926, 63.914, 76.8844, 98.4719, 138.511, 217.177", \
+            "52.6855, 58.2122, 66.934, 79.9048, 101.494, 141.57, 220.285", \
+            "58.4249, 63.9509, 72.6745, 85.6499, 107.242, 147.32, 226.101", \
+            "67.3832, 72.9021, 81.623, 94.6023, 116.201, 156.292, 235.127", \
+            "80.1034, 85.6192, 94.3407, 107.333, 128.947, 169.047, 247.869", \
+            "97.9422, 103.437, 112.143, 125.135, 146.756, 186.857, 265.705" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6587, 26.0805, 36.4063, 55.1977, 92.3294, 168.859, 326.347", \
-            "19.6744, 26.0576, 36.4078, 55.204, 92.3284, 168.858, 326.346", \
-            "19.6642, 26.0819, 36.416, 55.2059, 92.3303, 168.858, 326.347", \
-            "19.7111, 26.0934, 36.435, 55.2221, 92.3375, 168.862, 326.348", \
-            "19.7229, 26.1076, 36.4508, 55.2307, 92.3409, 168.863, 326.348", \
-            "19.7561, 26.1888, 36.509, 55.275, 92.3722, 168.881, 326.354", \
-            "19.8132, 26.2362, 36.5412, 55.2846, 92.3755, 168.88, 326.361" \
+            "19.6587, 26.0805, 36.4063, 55.1977, 92.3315, 168.859, 326.318", \
+            "19.6744, 26.0576, 36.4078, 55.204, 92.3295, 168.867, 326.332", \
+            "19.6642, 26.0819, 36.416, 55.2059, 92.3284, 168.875, 326.348", \
+            "19.7111, 26.0934, 36.435, 55.2221, 92.3419, 168.874, 326.357", \
+            "19.7229, 26.1076, 36.4508, 55.2307, 92.3386, 168.878, 326.361", \
+            "19.7561, 26.1888, 36.509, 55.275, 92.3716, 168.898, 326.37", \
+            "19.8132, 26.2362, 36.5412, 55.2846, 92.3773, 168.886, 326.378" \
           );
         }
       }

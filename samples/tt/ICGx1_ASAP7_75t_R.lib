@@ -261,52 +261,52 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.2302, 16.3916, 22.37, 34.1016, 57.4535, 104.099, 197.359", \
-            "14.5847, 17.7526, 23.7563, 35.5146, 58.8814, 105.535, 198.798", \
-            "17.1733, 20.3591, 26.3865, 38.1732, 61.5656, 108.232, 201.501", \
-            "20.5842, 23.9193, 30.1218, 41.9404, 65.3545, 112.037, 205.315", \
-            "25.2167, 28.5091, 34.6994, 46.7765, 70.3339, 117.028, 210.316", \
-            "31.3947, 34.7557, 40.9029, 52.8512, 76.5273, 123.485, 216.778", \
-            "39.0429, 42.7271, 48.983, 60.9097, 84.503, 131.445, 225.076" \
+            "13.2302, 16.3916, 22.37, 34.1016, 57.4516, 104.029, 197.188", \
+            "14.5847, 17.7526, 23.7563, 35.5146, 58.8809, 105.518, 198.666", \
+            "17.1733, 20.3591, 26.3865, 38.1732, 61.5651, 108.234, 201.338", \
+            "20.5842, 23.9193, 30.1218, 41.9404, 65.3554, 112.052, 205.319", \
+            "25.2167, 28.5091, 34.6994, 46.7765, 70.334, 117.04, 210.371", \
+            "31.3947, 34.7557, 40.9029, 52.8512, 76.5282, 123.495, 216.817", \
+            "39.0429, 42.7271, 48.983, 60.9097, 84.5038, 131.451, 225.105" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.0358, 16.2453, 28.8277, 54.1935, 105.127, 207.111, 411.118", \
-            "10.0421, 16.2516, 28.8328, 54.2051, 105.133, 207.117, 411.12", \
-            "10.2629, 16.3878, 28.9054, 54.2255, 105.147, 207.122, 411.123", \
-            "10.9155, 16.9927, 29.383, 54.5547, 105.236, 207.127, 411.125", \
-            "11.3558, 17.3487, 29.8675, 54.9779, 105.69, 207.426, 411.122", \
-            "12.7016, 18.2798, 30.2484, 55.2658, 106.013, 207.789, 411.55", \
-            "15.3393, 20.4273, 31.6979, 55.9724, 106.326, 208.154, 411.906" \
+            "10.0358, 16.2453, 28.8277, 54.1935, 105.127, 207.11, 411.106", \
+            "10.0421, 16.2516, 28.8328, 54.2051, 105.135, 207.113, 411.108", \
+            "10.2629, 16.3878, 28.9054, 54.2255, 105.147, 207.125, 411.121", \
+            "10.9155, 16.9927, 29.383, 54.5547, 105.234, 207.126, 411.125", \
+            "11.3558, 17.3487, 29.8675, 54.9779, 105.69, 207.43, 411.127", \
+            "12.7016, 18.2798, 30.2484, 55.2658, 106.015, 207.794, 411.555", \
+            "15.3393, 20.4273, 31.6979, 55.9724, 106.326, 208.147, 411.914" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6914, 15.3616, 20.3893, 30.2583, 49.9093, 89.1745, 167.636", \
-            "14.1251, 16.7985, 21.8454, 31.7288, 51.3893, 90.6576, 169.123", \
-            "17.0393, 19.7331, 24.8024, 34.7101, 54.3855, 93.6633, 172.136", \
-            "21.504, 24.3265, 29.4974, 39.42, 59.1079, 98.395, 176.879", \
-            "27.6994, 30.6257, 35.8839, 45.9714, 65.7379, 105.02, 183.511", \
-            "36.3365, 39.4918, 44.8785, 54.9543, 74.798, 114.249, 192.733", \
-            "48.4665, 52.0487, 57.7831, 67.9771, 87.7952, 127.228, 205.96" \
+            "12.6914, 15.3616, 20.3893, 30.2583, 49.9052, 89.088, 167.429", \
+            "14.1251, 16.7985, 21.8454, 31.7288, 51.3866, 90.6533, 168.988", \
+            "17.0393, 19.7331, 24.8024, 34.7101, 54.3848, 93.6412, 172.04", \
+            "21.504, 24.3265, 29.4974, 39.42, 59.1082, 98.4075, 176.947", \
+            "27.6994, 30.6257, 35.8839, 45.9714, 65.7384, 105.029, 183.56", \
+            "36.3365, 39.4918, 44.8785, 54.9543, 74.7979, 114.259, 192.769", \
+            "48.4665, 52.0487, 57.7831, 67.9771, 87.795, 127.236, 205.992" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.98557, 12.8103, 22.611, 42.4003, 82.1959, 161.901, 321.358", \
-            "7.95104, 12.8246, 22.6118, 42.4046, 82.194, 161.903, 321.357", \
-            "8.1287, 12.8918, 22.6432, 42.408, 82.1945, 161.901, 321.358", \
-            "8.81523, 13.4741, 23.0489, 42.6255, 82.2313, 161.901, 321.357", \
-            "9.78365, 14.2688, 23.7066, 43.1138, 82.5941, 162.088, 321.356", \
-            "11.3996, 15.6726, 24.6962, 43.7543, 83.0371, 162.423, 321.665", \
-            "13.9986, 18.1209, 26.6486, 45.0228, 83.6897, 162.863, 322.012" \
+            "7.98557, 12.8103, 22.611, 42.4003, 82.196, 161.898, 321.372", \
+            "7.95104, 12.8246, 22.6118, 42.4046, 82.1963, 161.904, 321.37", \
+            "8.1287, 12.8918, 22.6432, 42.408, 82.1967, 161.907, 321.366", \
+            "8.81523, 13.4741, 23.0489, 42.6255, 82.2321, 161.9, 321.361", \
+            "9.78365, 14.2688, 23.7066, 43.1138, 82.595, 162.088, 321.364", \
+            "11.3996, 15.6726, 24.6962, 43.7543, 83.0372, 162.431, 321.678", \
+            "13.9986, 18.1209, 26.6486, 45.0228, 83.6905, 162.871, 322.032" \
           );
         }
       }

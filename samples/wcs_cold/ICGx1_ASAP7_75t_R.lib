@@ -274,52 +274,52 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.0814, 22.4618, 30.8254, 47.3115, 80.1722, 145.84, 277.109", \
-            "19.6969, 24.0907, 32.4776, 48.9823, 81.8518, 147.523, 278.795", \
-            "23.0654, 27.4697, 35.892, 52.4387, 85.3339, 151.016, 282.298", \
-            "29.2734, 33.7011, 42.1566, 58.7448, 91.676, 157.379, 288.679", \
-            "38.3639, 42.9538, 51.7026, 68.3624, 101.322, 167.048, 298.373", \
-            "52.2515, 56.8153, 65.4448, 82.3433, 115.628, 181.362, 312.711", \
-            "72.8577, 77.5338, 86.0944, 102.828, 136.055, 202.261, 333.615" \
+            "18.0814, 22.4618, 30.8254, 47.3115, 80.1692, 145.703, 276.75", \
+            "19.6969, 24.0907, 32.4776, 48.9823, 81.8502, 147.473, 278.577", \
+            "23.0654, 27.4697, 35.892, 52.4387, 85.3338, 151.006, 282.207", \
+            "29.2734, 33.7011, 42.1566, 58.7448, 91.6765, 157.386, 288.721", \
+            "38.3639, 42.9538, 51.7026, 68.3624, 101.322, 167.055, 298.407", \
+            "52.2515, 56.8153, 65.4448, 82.3433, 115.628, 181.368, 312.741", \
+            "72.8577, 77.5338, 86.0944, 102.828, 136.055, 202.265, 333.637" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.2216, 21.6575, 38.6847, 72.9169, 141.557, 278.926, 553.702", \
-            "13.246, 21.6871, 38.7006, 72.93, 141.568, 278.932, 553.705", \
-            "13.2802, 21.72, 38.725, 72.9438, 141.58, 278.94, 553.708", \
-            "13.6714, 21.9795, 38.8393, 72.9838, 141.593, 278.947, 553.711", \
-            "14.2756, 22.7169, 39.5113, 73.4993, 141.848, 278.95, 553.712", \
-            "15.1278, 23.2287, 39.9952, 74.0507, 142.405, 279.469, 553.792", \
-            "17.5286, 24.8752, 40.8435, 74.3883, 142.843, 279.952, 554.415" \
+            "13.2216, 21.6575, 38.6847, 72.9169, 141.558, 278.928, 553.666", \
+            "13.246, 21.6871, 38.7006, 72.93, 141.567, 278.932, 553.699", \
+            "13.2802, 21.72, 38.725, 72.9438, 141.579, 278.943, 553.686", \
+            "13.6714, 21.9795, 38.8393, 72.9838, 141.593, 278.951, 553.715", \
+            "14.2756, 22.7169, 39.5113, 73.4993, 141.848, 278.951, 553.707", \
+            "15.1278, 23.2287, 39.9952, 74.0507, 142.403, 279.469, 553.799", \
+            "17.5286, 24.8752, 40.8435, 74.3883, 142.843, 279.954, 554.423" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "17.3042, 20.9726, 27.9619, 41.7446, 69.2287, 124.107, 233.2", \
-            "18.9628, 22.6385, 29.6443, 43.4388, 70.9264, 125.809, 234.925", \
-            "22.5234, 26.2134, 33.2486, 47.0688, 74.5724, 129.469, 238.63", \
-            "29.4976, 33.2091, 40.2717, 54.1251, 81.6528, 136.575, 245.813", \
-            "40.5026, 44.3676, 51.6044, 65.4795, 93.0172, 147.964, 257.322", \
-            "57.217, 61.2328, 68.5071, 82.5515, 110.273, 165.206, 274.719", \
-            "81.9901, 86.4096, 93.8756, 107.883, 135.567, 190.771, 300.464" \
+            "17.3042, 20.9726, 27.9619, 41.7446, 69.2259, 123.945, 232.665", \
+            "18.9628, 22.6385, 29.6443, 43.4388, 70.924, 125.758, 234.658", \
+            "22.5234, 26.2134, 33.2486, 47.0688, 74.5726, 129.475, 238.59", \
+            "29.4976, 33.2091, 40.2717, 54.1251, 81.6529, 136.576, 245.758", \
+            "40.5026, 44.3676, 51.6044, 65.4795, 93.017, 147.972, 257.358", \
+            "57.217, 61.2328, 68.5071, 82.5515, 110.273, 165.212, 274.748", \
+            "81.9901, 86.4096, 93.8756, 107.883, 135.567, 190.775, 300.482" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.4776, 16.9732, 30.1399, 56.6224, 109.789, 216.221, 429.128", \
-            "10.4725, 17.0016, 30.1437, 56.6271, 109.789, 216.221, 429.129", \
-            "10.5113, 16.9918, 30.1477, 56.6225, 109.79, 216.221, 429.128", \
-            "10.7204, 17.1398, 30.1896, 56.635, 109.787, 216.22, 429.128", \
-            "11.6461, 17.9596, 30.7847, 56.9729, 109.918, 216.218, 429.128", \
-            "13.1504, 19.133, 31.7025, 57.6867, 110.402, 216.562, 429.195", \
-            "16.2143, 21.7381, 33.529, 58.7341, 111.107, 217.069, 429.669" \
+            "10.4776, 16.9732, 30.1399, 56.6224, 109.786, 216.221, 429.07", \
+            "10.4725, 17.0016, 30.1437, 56.6271, 109.79, 216.218, 429.107", \
+            "10.5113, 16.9918, 30.1477, 56.6225, 109.788, 216.224, 429.132", \
+            "10.7204, 17.1398, 30.1896, 56.635, 109.786, 216.222, 429.128", \
+            "11.6461, 17.9596, 30.7847, 56.9729, 109.918, 216.223, 429.13", \
+            "13.1504, 19.133, 31.7025, 57.6867, 110.401, 216.567, 429.195", \
+            "16.2143, 21.7381, 33.529, 58.7341, 111.106, 217.07, 429.675" \
           );
         }
       }
