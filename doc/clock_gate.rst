@@ -56,6 +56,8 @@ The statetable has the inputs CLK, ENA and SE and the one state IQ:
 
 Before it writes the cell, the writer checks every row. A row must have three colon fields, one input token for each input from L, H and ``-``, one current-state token for each state from L, H and ``-``, and one next-state token from L, H, N, ``-`` and X. Every vector of input and current-state levels must then meet exactly one row. A garbled row, a vector that no row covers or a vector that two rows cover raises ``ApcornerError`` with the cell name and the row number or the vector (for example ``no statetable row covers CLK=L ENA=H SE=L IQ=L``), and no library is written. Note that OpenSTA also warns about a bad token (a ``Q`` in an input field gave ``Warning 1304: ... table input value 'Q' not recognized.``), but Yosys ``read_liberty -lib`` printed nothing for the same row, and neither reader said anything about ``state_function : "CLK & XQ"``, a name that is not in the cell.
 
+signoff's ``logic`` check simulates the cell through its input sequences and checks that GCLK settles as the written Liberty model says (its GCLK item reported 55 steps that agree at each corner). It passed for ICGx1 at tt and at wcs_cold in ``signoff run signoff/ci.toml`` on 2026-12-23 (six of six items with DFFHQNx1 and DHLx2), so no own statetable transient stands in for it. Its ``arcs`` check notes that no allowed input sequence shows the high pulse-width arc and does not simulate it (``doc/constraints.rst``, section Clock gate).
+
 Forms tried
 -----------
 
