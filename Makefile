@@ -15,7 +15,7 @@ INVERT_CELL := DHLx2_ASAP7_75t_R
 RELEASE_CELLS := $(shell sed -e 's/\#.*//' cells.txt)
 RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot
 SOURCES := $(wildcard apcorner/*.py apcorner/measure/*.py templates/decks/*.j2)
-LIB_SOURCES := $(wildcard apcorner/*.py templates/liberty/*.j2)
+LIB_SOURCES := $(wildcard apcorner/*.py templates/liberty/*.j2) left_out.toml
 
 .PHONY: all ci release test fault-supply clean
 .DELETE_ON_ERROR:

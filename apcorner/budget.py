@@ -37,10 +37,19 @@ def rows(build, corners):
                           "simulated": cap["simulated"], "points": len(need(record, "capacitance", path)),
                           "seconds": cap["seconds"]})
             found += constraint_rows(corner, cell, need(record, "constraints", path), path)
+            found.append(steady_row(corner, cell, need(record, "steady", path), path))
             found.append({"corner": corner, "cell": cell, "table": "total", "probes": need(record, "probes", path),
                           "simulated": need(record, "simulated", path), "points": "",
                           "seconds": need(record, "seconds", path), "workers": need(record, "workers", path)})
     return found
+
+
+def steady_row(corner, cell, steady, path):
+    """The steady-state decks of a cell and corner; their seconds are also inside the tables that waited for them."""
+    return {"corner": corner, "cell": cell, "table": "steady states (operating points and settles)",
+            "probes": need(steady, "decks", path), "simulated": need(steady, "simulated", path),
+            "points": need(steady, "states", path), "seconds": need(steady, "seconds", path), "kind": "steady",
+            "settles": need(steady, "settles", path), "methods": need(steady, "methods", path)}
 
 
 def constraint_rows(corner, cell, constraints, path):
@@ -131,6 +140,19 @@ def report(table, build, run, today, elapsed=None):
         seconds = "" if row["seconds"] is None else f"{row['seconds']:.1f}"
         lines.append(f"| {row['corner']} | {row['cell']} | {row['table']} | {row['probes']} | {row['simulated']} | "
                      f"{row['points']} | {per_point(row)} | {seconds} |")
+    steady = [row for row in table if row.get("kind") == "steady"]
+    if steady:
+        methods = {}
+        for row in steady:
+            for method, count in row["methods"].items():
+                methods[method] = methods.get(method, 0) + count
+        found = ", ".join(f"{count} by {method}" for method, count in sorted(methods.items())) or "none"
+        lines += ["", f"The steady states took {sum(row['probes'] for row in steady)} decks "
+                      f"({sum(row['simulated'] for row in steady)} simulated, "
+                      f"{sum(row['settles'] for row in steady)} of them settles) for "
+                      f"{sum(row['points'] for row in steady)} states: {found}. A probe deck waits for its state, "
+                      f"so these seconds are also inside the seconds of the tables, and a table's simulated count "
+                      f"includes the steady-state decks that it was first to need."]
     checked = [row for row in table if row.get("kind") == "check"]
     if checked:
         lines += ["", f"`apcorner check` took {sum(row['probes'] for row in checked)} probes "

@@ -84,6 +84,8 @@ class CellKind:
     latch: dict = None
     statetable: dict = None
     clock_gating: str = ""
+    stored_bit: tuple = ()
+    steady_output: tuple = ()
 
     def pin(self, name):
         for pin in self.pins:
@@ -119,6 +121,8 @@ RISING_FLOP_QN = CellKind(
         ),
     ),
     capacitance=CLOCK_AND_DATA_PROBES,
+    stored_bit=("D",),
+    steady_output=("QN", True, ""),
     constraints=(
         ConstraintArc("D", "CLK", "setup_rising", "flop_setup", "QN", "D", True),
         ConstraintArc("D", "CLK", "hold_rising", "flop_hold", "QN", "D", True),
@@ -155,6 +159,8 @@ HIGH_LATCH = CellKind(
         ),
     ),
     capacitance=CLOCK_AND_DATA_PROBES,
+    stored_bit=("D",),
+    steady_output=("Q", False, ""),
 )
 
 # the enable latch is transparent while CLK is low; GCLK is CLK gated by its output
@@ -180,6 +186,8 @@ CLOCK_GATE = CellKind(
         ),
     },
     clock_gating="latch_posedge_precontrol",
+    stored_bit=("ENA", "SE"),
+    steady_output=("GCLK", False, "CLK"),
     delay_arcs=(
         DelayArc(
             related="CLK",
@@ -209,6 +217,16 @@ CLOCK_GATE = CellKind(
     ),
 )
 
+# storage nodes of each cell as named inside its kit subcircuit, each with the level it takes
+# for a stored 1 (the master and slave latch nodes of a flop, the loop of a latch)
+FLOP_NODES = (("N_M6_g", 0), ("N_M5_g", 1), ("N_M10_g", 1), ("N_M9_g", 0))
+STORAGE_NODES = {
+    "DFFHQNx1_ASAP7_75t_R": FLOP_NODES,
+    "DFFHQNx3_ASAP7_75t_L": FLOP_NODES,
+    "DHLx2_ASAP7_75t_R": (("N_M6_g", 0), ("N_M5_g", 1)),
+    "ICGx1_ASAP7_75t_R": (("N_M6_g", 1), ("N_M5_g", 0)),
+}
+
 KINDS = {
     "DFFHQNx1_ASAP7_75t_R": RISING_FLOP_QN,
     "DFFHQNx3_ASAP7_75t_L": RISING_FLOP_QN,
@@ -231,3 +249,31 @@ def kind(cell):
         described = ", ".join(sorted(KINDS))
         raise ApcornerError(f"{cell} is in the kit but has no cell description yet; described cells: {described}")
     return KINDS[cell]
+
+
+def storage_nodes(cell):
+    if cell not in STORAGE_NODES:
+        raise ApcornerError(f"{cell} has no storage nodes described, so no deck of it can start from its steady state")
+    return STORAGE_NODES[cell]
+
+
+def stored_bit(cell, levels):
+    """The bit that a cell holds after its inputs have stayed at levels (pin to 0 or 1) since its last clock.
+
+    A flop or latch holds its data input, and the clock gate's latch the OR of its enables,
+    so the state that the initial pulse of a deck writes is the one the deck starts in.
+    """
+    pins = kind(cell).stored_bit
+    missing = [pin for pin in pins if pin not in levels]
+    if not pins or missing:
+        raise ApcornerError(f"{cell}: no stored bit from the inputs {levels} (needs {', '.join(pins) or 'a rule'})")
+    return int(any(levels[pin] for pin in pins))
+
+
+def steady_output(cell, levels, bit):
+    """The output pin and the level it shows in the steady state of bit with the inputs at levels."""
+    pin, inverted, gate = kind(cell).steady_output
+    level = bit ^ 1 if inverted else bit
+    if gate:
+        level &= levels[gate]
+    return pin, level

@@ -3,7 +3,7 @@
 import time
 from pathlib import Path
 
-from . import cells, corners, decks, header, kit, spice, store
+from . import cells, corners, decks, header, kit, spice, steady, store
 from .progress import Progress
 from .measure import capacitance, constraint, delay
 
@@ -45,6 +45,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
     started = time.time()
     runs_before = runner.runs
     smaller_before = len(runner.smaller_step_runs)
+    steady_before = runner.steady.summary()
 
     template = lib_header.templates["delay_template_7x7"]
     slews, loads = template.indices
@@ -119,6 +120,9 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
         "probes": probes,
         "simulated": runner.runs - runs_before,
         "smaller_step_runs": runner.smaller_step_runs[smaller_before:],
+        # steady-state decks (operating points and settles), counted apart from the probes; their
+        # time is inside the tables' seconds, because a table's first deck in a state waits for it
+        "steady": steady.difference(runner.steady.summary(), steady_before),
         "seconds": round(time.time() - started, 1),
     }
     return store.write(build, corner.name, cell, record), record
@@ -133,6 +137,9 @@ def run(corner_name, cells_file, build, workers=None):
         target, record = simulate(cell, corner_name, build, runner)
         print(f"{cell} {corner_name}: {record['probes']} probes, {record['simulated']} simulated, "
               f"{record['seconds']} s -> {target}")
+        found = record["steady"]
+        print(f"{cell} {corner_name}: {found['states']} steady states ({found['methods']}) from {found['decks']} "
+              f"decks, {found['simulated']} simulated, {found['settles']} settles, {found['seconds']} s")
         for name in record["smaller_step_runs"]:
             print(f"{cell} {corner_name}: stopped with \"timestep too small\" and ran again: {name}")
         if record["constraints"] is not None:

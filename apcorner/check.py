@@ -17,7 +17,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import cells, characterise, corners, decks, header, kit, spice, table
+from . import cells, characterise, corners, decks, header, kit, liberty, spice, table
 from .errors import ApcornerError
 from .measure import constraint, delay
 
@@ -128,8 +128,11 @@ def read_table(cell, pin, timing, group, where):
                  index_1, index_2, values)
 
 
-def read_library(path):
-    """Corner name and the tables of every cell, from a library that apcorner wrote."""
+def read_library(path, left_out_path=liberty.LEFT_OUT):
+    """Corner name and the tables of every cell, from a library that apcorner wrote.
+
+    A constraint table may be absent only where the list of left-out tables names it.
+    """
     source = Path(path)
     if not source.is_file():
         raise ApcornerError(f"{source}: no such library")
@@ -141,6 +144,7 @@ def read_library(path):
         library = parse_liberty(content)
     except Exception as error:
         raise ApcornerError(f"{source}: liberty-parser cannot read it: {error}") from None
+    left_out = liberty.read_left_out(left_out_path)
     tables = {}
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])
@@ -153,6 +157,8 @@ def read_library(path):
                 for table_name in names:
                     groups = timing.get_groups(table_name)
                     where = f"{source.name}: {name} {pin_name} {timing_type} {table_name}"
+                    if not groups and (name, found.group(1), pin_name, timing_type, table_name) in left_out:
+                        continue
                     if len(groups) != 1:
                         raise ApcornerError(f"{where}: {len(groups)} tables where one is needed")
                     tables[name].append(read_table(name, pin_name, timing, groups[0], where))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import cells
+from . import cells, steady
 from .errors import ApcornerError
 from .spice import Deck
 
@@ -15,7 +15,6 @@ TSTEP_PS = 0.5
 MAXSTEP_PS = 1.0
 
 # stimulus times (ps); the strobes in each deck catch a window that proves too short
-POWER_UP_PS = 10
 INIT_PS = 100
 INIT_HIGH_PS = 150
 GAP_PS = 300
@@ -91,7 +90,7 @@ def delay_times(ramp, load):
 
 
 def combinational_times(ramp, load):
-    """Edge a after the output has settled from power-up, edge b after edge a has settled."""
+    """Edge a after the output has settled from the start, edge b after edge a has settled."""
     settle = settle_ps(load)
     a = number(INIT_PS + settle)
     b = number(a + ramp + settle)
@@ -111,11 +110,12 @@ def combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, mo
         ties=[(pin, number(level * corner.voltage)) for pin, level in arc.ties], start_low=arc.start_low,
         slew=number(slew), load=number(load), ramp=ramp, t=t,
         vth=thresholds(header, corner.voltage), model=Path(model).name, netlist=Path(netlist).name,
-        power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep,
+        **steady.MARKS, tstep=TSTEP_PS, maxstep=maxstep,
     )
     state = f"/{cells.state_name(arc.ties)}" if arc.start_low else ""
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}{state}/s{slew:g}/c{load:g}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=list(DELAY_MEASURES))
+    return Deck(name=name, text=text, includes=[netlist, model], measures=list(DELAY_MEASURES),
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None, maxstep=MAXSTEP_PS):
@@ -146,13 +146,14 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
         vth=thresholds(header, voltage),
         model=Path(model).name,
         netlist=Path(netlist).name,
-        power_up=POWER_UP_PS,
+        **steady.MARKS,
         tstep=TSTEP_PS,
         maxstep=maxstep,
     )
     measures = list(DELAY_MEASURES)
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures,
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def settle_nodes(outputs, nets):
@@ -191,7 +192,7 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
         check=CAP_SETTLE_CHECK_PS,
         model=Path(model).name,
         netlist=Path(netlist).name,
-        power_up=POWER_UP_PS,
+        **steady.MARKS,
         tstep=TSTEP_PS,
         maxstep=MAXSTEP_PS,
     )
@@ -199,13 +200,14 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
     measures = ["charge_rise", "charge_fall", "tail_rise", "tail_fall"] + [
         f"{edge}_{when}_{number}" for number in range(len(nodes))
         for edge in ("rise", "fall") for when in ("early", "end")]
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures,
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 # constraint and pulse probes (ps); a relaxed edge 150 ps away moves the relaxed delay
 # by under 0.02 ps against one 300 ps away at tt and wcs_cold (doc/constraints.rst names the run)
 PROBE_INIT_PS = 30
-PROBE_INIT_HIGH_PS = 60
+PROBE_INIT_HIGH_PS = 200
 QUIET_PS = 30
 RELAXED_PS = 150
 WINDOW_PS = 50
@@ -376,7 +378,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
         clock=pwl(clock_points, FS_DECIMALS), data=pwl(data, FS_DECIMALS),
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
         load=number(load), t=t, vth=vth, out_edge=out_edge, reach_level=reach_level,
-        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
+        model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS, tstep=TSTEP_PS,
         maxstep=maxstep,
     )
     kind = "relaxed" if relaxed is None else f"{number(separation):g}"
@@ -385,7 +387,8 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
         measures = ["initial", "before", "final", "delay", "reach"]
     else:
         measures = ["initial", "before", "strobe", "final", "window_min", "window_max", "delay", "reach"]
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
@@ -464,16 +467,27 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         width=number(width), clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS),
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
         load=number(load), t=t, vth=vth, new_edge=output_edge(out_new), final_edge=final_edge,
-        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS,
+        model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS, tstep=TSTEP_PS,
         maxstep=maxstep,
     )
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/{arc.data}={case}/s{slew:g}/w{number(width):g}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
-# clock-gate probes: CLK is low from the start, so the enable latch is transparent and
-# takes its inputs' first levels without an initial pulse
-GATE_START_PS = 60
+# clock-gate probes: CLK is low from the start, so the enable latch is transparent and takes
+# the inputs' first levels, and one clock pulse with a 200 ps high phase clocks the gate
+# before the stimulus, as a clocked design always has (doc/constraints.rst, section Start)
+GATE_HISTORY_PS = (10, 200)
+GATE_START_PS = 280
+
+
+def gate_history(voltage):
+    """CLK from time 0: low, then one pulse with 5 ps edges that ends 60 ps before the stimulus at GATE_START_PS."""
+    rise, high = GATE_HISTORY_PS
+    return [(0, 0.0), (rise, 0.0), (rise + 5, voltage), (rise + 5 + high, voltage), (rise + 10 + high, 0.0)]
+
+
 # probe stimulus times on a 1 fs grid: with nine significant digits, ngspice stopped with
 # "timestep too small" where a ramp starts (ICGx1 hold at 1098.43389 ps, DFFHQNx1 pulse
 # width at 1010.61854 ps), and the same decks run on the 1 fs grid
@@ -506,7 +520,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
     clock_start = GATE_START_PS + RELAXED_PS
     fall_start = clock_start + clock_ramp + RELAXED_WINDOW_PS
     stop = number(fall_start + clock_ramp + RELAXED_WINDOW_PS)
-    clock = [(0, 0.0)] + ramp_points(clock_start, clock_ramp, True, voltage) + \
+    clock = gate_history(voltage) + ramp_points(clock_start, clock_ramp, True, voltage) + \
         ramp_points(fall_start, clock_ramp, False, voltage) + [(stop, 0.0)]
     t = {"initial": number(clock_start - 1), "high": number(fall_start - 1), "stop": stop,
          "clock_start": number(clock_start), "fall_start": number(fall_start)}
@@ -517,10 +531,11 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
         cell=cell, ports=ports, arc=arc, probe="relaxed", edge="rise", corner=corner, slew=None,
         related_slew=number(related_slew), separation=None, clock=pwl(clock, FS_DECIMALS), data=pwl([(0, voltage), (stop, voltage)], FS_DECIMALS),
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties], load=number(load), t=t, vth=vth,
-        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep)
+        model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS, tstep=TSTEP_PS, maxstep=maxstep)
     name = f"{cell}/{corner.name}/gate_relaxed/{arc.pin}-{arc.related}/r{related_slew:g}"
     measures = ["initial", "high", "final", "delay_rise", "reach_rise", "delay_fall", "reach_fall"]
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts, smaller_steps=smaller_steps(maxstep))
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts, smaller_steps=smaller_steps(maxstep),
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
@@ -550,7 +565,7 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
     clock_start = clock_mid - clock_ramp / 2
     data_end = moved + data_ramp
     data = [(0, level["first"] * voltage)] + ramp_points(moved, data_ramp, edge == "rise", voltage)
-    clock = [(0, 0.0)] + ramp_points(clock_start, clock_ramp, True, voltage)
+    clock = gate_history(voltage) + ramp_points(clock_start, clock_ramp, True, voltage)
     t = {"initial": number(min(moved, clock_start) - 1), "clock_start": number(clock_start),
          "strobe": strobe_ps(clock_mid, rise["delay"]), "high_from": strobe_ps(clock_mid, rise["reach"])}
 
@@ -587,10 +602,11 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
         cell=cell, ports=ports, arc=arc, probe=arc.test, edge=edge, corner=corner, slew=number(slew),
         related_slew=number(related_slew), separation=number(separation), clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS),
         ties=[(pin, number(value * voltage)) for pin, value in arc.ties], load=number(load), t=t, vth=vth,
-        model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS, tstep=TSTEP_PS, maxstep=maxstep)
+        model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS, tstep=TSTEP_PS, maxstep=maxstep)
     name = (f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/"
             f"{number(separation):g}")
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
+                start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header, netlist, model, load, env=None,
@@ -610,7 +626,7 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     maxstep = probe_step(maxstep, clock_ramp, data_ramp)
     rise, fall = relaxed["rise"], relaxed["fall"]
     start = GATE_START_PS + RELAXED_PS
-    clock = [(0, 0.0)]
+    clock = gate_history(voltage)
     t = {"initial": number(start - 1)}
     facts = {"test": arc.test, "pulse": edge, "voltage": voltage, "out_start": 0, "width": number(width),
              "threshold": {"rise": vth["out_rise"], "fall": vth["out_fall"]}}
@@ -650,7 +666,8 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     text = env.get_template("decks/gate_pulse.sp.j2").render(
         cell=cell, ports=ports, arc=arc, edge=edge, corner=corner, slew=number(slew), width=number(width),
         clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS), ties=[(pin, number(value * voltage)) for pin, value in arc.ties],
-        load=number(load), t=t, vth=vth, model=Path(model).name, netlist=Path(netlist).name, power_up=POWER_UP_PS,
+        load=number(load), t=t, vth=vth, model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS,
         tstep=TSTEP_PS, maxstep=maxstep)
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
-    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep))
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
+                start=steady.request_for(cell, ports, corner, netlist, model, text))

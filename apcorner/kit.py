@@ -140,6 +140,63 @@ def extract(cell, root=None):
     return "\n".join(text) + "\n"
 
 
+def joined_lines(lines):
+    """Lines of a block with their continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def block_nets(lines):
+    """Nets named by the devices and instances of one subcircuit block, in the order found."""
+    nets = {}
+    for line in joined_lines(lines[1:-1]):
+        words = line.split("$", 1)[0].split()
+        if not words:
+            continue
+        first = words[0][0].lower()
+        if first == "n":
+            found = words[1:5]
+        elif first == "x":
+            found = words[1:-1]
+        elif first in "crl":
+            found = words[1:3]
+        else:
+            continue
+        nets.update(dict.fromkeys(found))
+    return [net for net in nets if net != "0"]
+
+
+def cell_nodes(netlist, cell):
+    """Every node that ngspice solves under one instance of the cell, named from inside it.
+
+    These are the nets of the cell's own subcircuit that are not ports, then the nets
+    inside each parasitic network (instance name, a dot, the net), so that a start can
+    set every node of the cell.
+    """
+    blocks = read_blocks(netlist)
+    if cell not in blocks:
+        raise ApcornerError(f"{cell} is not in {Path(netlist).name}")
+    ports = {port.lower() for port in block_ports(blocks[cell])}
+    nodes = [net for net in block_nets(blocks[cell]) if net.lower() not in ports]
+    for line in joined_lines(blocks[cell][1:-1]):
+        words = line.split("$", 1)[0].split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        name, model = words[0], words[-1]
+        if model not in blocks:
+            raise ApcornerError(f"{cell}: instance {name} names {model}, which is not in {Path(netlist).name}")
+        inner = {port.lower() for port in block_ports(blocks[model])}
+        nodes += [f"{name}.{net}" for net in block_nets(blocks[model]) if net.lower() not in inner]
+    if not nodes:
+        raise ApcornerError(f"{cell} in {Path(netlist).name} has no internal nodes")
+    return nodes
+
+
 def block_ports(lines):
     """Port order of one subcircuit block, continuation lines joined."""
     header = [lines[0]]

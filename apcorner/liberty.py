@@ -2,6 +2,7 @@
 
 import itertools
 import re
+import tomllib
 import zlib
 from pathlib import Path
 
@@ -67,10 +68,44 @@ def window_failures(record):
         raise ApcornerError(f"{record['cell']}: left out of the library, setup plus hold is not positive: {pairs}")
 
 
-def constraint_groups(record, kind, lib_header, templates):
-    """Timing groups of the constraint tables by constrained pin, in a fixed order."""
+# tables whose model misses a check of ours; apcorner lib leaves them out of the written
+# library, and each stands in signoff/pending by name with its measured error
+LEFT_OUT = Path(__file__).resolve().parent.parent / "left_out.toml"
+LEFT_OUT_KEYS = ("cell", "corner", "pin", "timing_type", "table", "error_ps", "check")
+
+
+def read_left_out(path=LEFT_OUT):
+    """The left-out tables as {(cell, corner, pin, timing_type, table): entry}; a missing file or a garbled entry fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ApcornerError(f"list of left-out tables missing: {path}")
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as error:
+        raise ApcornerError(f"{path}: not readable TOML: {error}") from None
+    unknown = sorted(set(data) - {"table"})
+    if unknown:
+        raise ApcornerError(f"{path}: unknown keys {', '.join(unknown)}")
+    found = {}
+    for number, entry in enumerate(data.get("table", []), 1):
+        if not isinstance(entry, dict) or sorted(entry) != sorted(LEFT_OUT_KEYS):
+            raise ApcornerError(f"{path}: table {number} needs exactly the keys {', '.join(LEFT_OUT_KEYS)}")
+        if entry["table"] not in CONSTRAINT_ORDER:
+            raise ApcornerError(f"{path}: table {number} names {entry['table']!r}, not a constraint table")
+        if isinstance(entry["error_ps"], bool) or not isinstance(entry["error_ps"], (int, float)):
+            raise ApcornerError(f"{path}: table {number} gives no measured error in ps")
+        key = tuple(entry[name] for name in LEFT_OUT_KEYS[:5])
+        if key in found:
+            raise ApcornerError(f"{path}: table {number} is listed twice")
+        found[key] = entry
+    return found
+
+
+def constraint_groups(record, kind, lib_header, templates, corner_name=None, left_out=None):
+    """Timing groups of the constraint tables by constrained pin, in a fixed order, without the left-out tables."""
     if not kind.constraints:
         return {}
+    dropped = {key[2:] for key in (left_out or {}) if key[:2] == (record["cell"], corner_name)}
     constraints = record.get("constraints")
     if not constraints or not constraints.get("tables"):
         raise ApcornerError(f"{record['cell']}: the results hold no constraint tables; run apcorner sim again")
@@ -96,15 +131,21 @@ def constraint_groups(record, kind, lib_header, templates):
     missing = sorted(wanted - set(groups))
     if missing:
         raise ApcornerError(f"{record['cell']}: no stored tables for {', '.join(' '.join(key) for key in missing)}")
+    stored = {(key[0], key[2], name) for key, tables in groups.items() for name in tables}
+    unknown = sorted(dropped - stored)
+    if unknown:
+        raise ApcornerError(f"{record['cell']} at {corner_name}: the left-out list names tables it does not have: "
+                            f"{'; '.join(' '.join(key) for key in unknown)}")
     by_pin = {}
     for key in sorted(groups, key=lambda key: (key[0], TIMING_ORDER.index(key[2]) if key[2] in TIMING_ORDER else 99)):
         tables = groups[key]
         absent = [name for name in CONSTRAINT_ORDER if name not in tables]
         if absent:
             raise ApcornerError(f"{record['cell']}: {key[2]} of {key[0]} lacks {', '.join(absent)}")
-        by_pin.setdefault(key[0], []).append({
-            "related_pin": key[1], "timing_type": key[2], "timing_sense": None,
-            "tables": [tables[name] for name in CONSTRAINT_ORDER]})
+        kept = [tables[name] for name in CONSTRAINT_ORDER if (key[0], key[2], name) not in dropped]
+        if kept:
+            by_pin.setdefault(key[0], []).append({
+                "related_pin": key[1], "timing_type": key[2], "timing_sense": None, "tables": kept})
     return by_pin
 
 
@@ -146,8 +187,8 @@ def statetable_context(cell, kind):
             "rows": [" : ".join(" ".join(field) for field in tokens) for tokens in rows]}
 
 
-def cell_context(record, kind, area, lib_header):
-    """What the cell template needs, from one results record."""
+def cell_context(record, kind, area, lib_header, corner_name=None, left_out=None):
+    """What the cell template needs, from one results record, without the tables left out at corner_name."""
     kit_template = lib_header.templates[KIT_DELAY_TEMPLATE]
     templates = {}
     arcs_by_pin = {}
@@ -163,7 +204,7 @@ def cell_context(record, kind, area, lib_header):
             "tables": [{"name": table, "template": name, "index_1": index_1, "index_2": index_2,
                         "rows": [[fmt(v) for v in row] for row in arc["tables"][table]]} for table in TABLE_ORDER],
         })
-    for pin_name, groups in constraint_groups(record, kind, lib_header, templates).items():
+    for pin_name, groups in constraint_groups(record, kind, lib_header, templates, corner_name, left_out).items():
         arcs_by_pin.setdefault(pin_name, []).extend(groups)
     statetable = statetable_context(record["cell"], kind)
     pins = []
@@ -204,7 +245,7 @@ def library_context(name, corner, lib_header, templates, cell_texts):
     }
 
 
-def write_cell(cell, corner_name, build, out):
+def write_cell(cell, corner_name, build, out, left_out_path=LEFT_OUT):
     code = kit.flavour(cell)
     lib_header = header.read(kit.header_path(code))
     corner = corners.get(corner_name, lib_header.nom_voltage)
@@ -218,7 +259,12 @@ def write_cell(cell, corner_name, build, out):
 
     env = decks.environment()
     area = lef_area(cell, kit.lef_path(code))
-    context, templates = cell_context(record, kind, area, lib_header)
+    left_out = read_left_out(left_out_path)
+    for key, entry in left_out.items():
+        if key[:2] == (cell, corner.name):
+            print(f"{cell} {corner.name}: {key[2]} {key[3]} {key[4]} left out of the library, "
+                  f"{entry['check']} misses by {entry['error_ps']:+g} ps")
+    context, templates = cell_context(record, kind, area, lib_header, corner.name, left_out)
     cell_text = env.get_template("liberty/cell.lib.j2").render(cell=cell, max_transition=fmt(max(
         lib_header.templates[KIT_DELAY_TEMPLATE].indices[0])), **context)
     text = env.get_template("liberty/library.lib.j2").render(

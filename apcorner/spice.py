@@ -34,6 +34,7 @@ RUN_ERRORS = (
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"^\s*error\b(?!:\s*measure)", re.IGNORECASE),
 )
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 STIMULUS_WARNING = re.compile(r"warning.*(pwl|time point|breakpoint|stimulus)", re.IGNORECASE)
 
 _version_lock = threading.Lock()
@@ -68,7 +69,12 @@ def spiceinit(osdi):
 
 @dataclass
 class Deck:
-    """One deck: its text, the files it includes by base name, and the measures it must give."""
+    """One deck: its text, the files it includes by base name, and the measures it must give.
+
+    start names the steady state that the runner puts in place of the deck's start marks.
+    A deck with op_may_fail gives "no operating point" as a result (failed holds only
+    "operating_point"), where any other deck would be an error.
+    """
 
     name: str
     text: str
@@ -77,9 +83,12 @@ class Deck:
     may_fail: list = field(default_factory=list)
     facts: dict = field(default_factory=dict)
     smaller_steps: tuple = ()
+    start: object = None
+    op_may_fail: bool = False
 
 
-TRAN_LINE = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)p( uic)$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)p((?: uic| STEADY_UIC)?)$", re.MULTILINE)
+NO_POINT = ["operating_point"]
 STEP_STOPPED = "Timestep too small"
 
 
@@ -158,6 +167,8 @@ def check_measures(values, failed, deck):
     A cache hit goes through the same rules, because the key holds the deck's text but
     not its lists.
     """
+    if failed == NO_POINT and deck.op_may_fail and not values:
+        return
     allowed = {name.lower() for name in deck.may_fail}
     unlisted = [name for name in failed if name not in allowed]
     if unlisted:
@@ -184,6 +195,8 @@ class Runner:
         self.hits = 0
         self.smaller_step_runs = []
         self.count_lock = threading.Lock()
+        from .steady import Resolver
+        self.steady = Resolver(self)
 
     def entry(self, key):
         return self.cache / key[:2] / f"{key}.json"
@@ -191,6 +204,8 @@ class Runner:
     def run(self, deck):
         """The outcome of one deck; a transient that stops with "timestep too small" runs again at each of the
         deck's smaller largest steps in turn, and only when every one stops is it an error."""
+        if deck.start is not None:
+            deck = self.steady.apply(deck)
         try:
             return self.run_once(deck)
         except ApcornerError as error:
@@ -211,6 +226,8 @@ class Runner:
         raise ApcornerError(f"{deck.name}: stopped at every largest step: {' / '.join(stopped)}")
 
     def run_once(self, deck):
+        if deck.start is not None or "STEADY_" in deck.text:
+            raise ApcornerError(f"{deck.name}: the deck's start was never put in")
         key = cache_key(deck, self.osdi)
         entry = self.entry(key)
         if entry.is_file():
@@ -240,18 +257,25 @@ class Runner:
         finally:
             self.folders.put(folder)
         output = result.stdout + "\n" + result.stderr
+        if deck.op_may_fail and NO_OPERATING_POINT.search(output):
+            with self.count_lock:
+                self.runs += 1
+            self.store(entry, deck, {}, NO_POINT)
+            return Outcome({}, list(NO_POINT), False)
         if result.returncode != 0:
             tail = " | ".join(output.strip().splitlines()[-5:])
             raise ApcornerError(f"{deck.name}: ngspice exited with {result.returncode}: {tail}")
         values, failed = parse_output(output, deck)
         with self.count_lock:
             self.runs += 1
+        self.store(entry, deck, values, failed)
+        return Outcome(values, failed, False)
 
+    def store(self, entry, deck, values, failed):
         entry.parent.mkdir(parents=True, exist_ok=True)
         temporary = entry.with_name(f"{entry.name}.{os.getpid()}.{threading.get_ident()}.tmp")
         temporary.write_text(json.dumps({"deck": deck.name, "values": values, "failed": failed}))
         temporary.replace(entry)
-        return Outcome(values, failed, False)
 
     def run_all(self, decks, progress=None):
         """Outcomes in the order of the decks; the first error stops the batch."""

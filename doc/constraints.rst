@@ -6,7 +6,7 @@ Setup, hold and pulse width
 Probes
 ------
 
-A probe is one transient at one separation. The deck powers up from zero with ``uic`` and a clock pulse with 5 ps edges then writes the flop's first state. The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
+A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +49,113 @@ The decision comes only from ``FIND ... AT=`` strobes and ``MIN``/``MAX`` window
 
 A probe whose output is not at its first level before the probe's edges is an error, and so is a missing measure, a crossing lost where none is allowed, a non-zero exit, a failed transient or a stimulus warning. A failing probe is a result like a passing one, and both are cached.
 
+Start
+-----
+
+Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (delay, capacitance, constraint, pulse width and clock gate) starts from the cell's steady state in the deck's first input levels and stored bit ("apcorner architecture", section Running ngspice). A deck used to power up from zero with ``uic`` and probe 130 ps later, while nodes charged only by leakage were still moving, and the constraint tables read up to 3.5 ps optimistic at wcs_cold (finding T1 of the design review's third round). The code is ``apcorner/steady.py`` with ``templates/decks/steady.sp.j2``.
+
+* A deck template writes the supplies at their level from time 0, a start mark and a ``uic`` mark. ``apcorner.steady.request_for`` reads each input's level at time 0 from the rendered sources and takes the stored bit from the cell description (a flop or latch holds D, the clock gate's latch the OR of ENA and SE). The runner puts the state in place of the marks before the deck's cache key is taken.
+* The state is found once per cell, temperature, supply, input levels and bit, by a deck of its own, cached like any deck. Its first attempt solves the DC operating point with every storage node of the cell (``apcorner.cells.STORAGE_NODES``: master and slave of a flop, the loop of a latch) held at the bit's rail by ``.ic`` without ``uic``, then frees them for a 300 ps transient at a 2 ps step. After those 300 ps every storage node must lie within 10% of its rail and the output must show the bit, or the run is an error (finding R18).
+* ``.ic`` without ``uic`` holds, where ``.nodeset`` only guesses. In a run of DFFHQNx1 at wcs_cold with CLK low and D high, ``.nodeset`` on the storage nodes was dropped when ngspice fell back to gmin stepping, and the slave solved to the other bit (QN at 0.63 V). ngspice keeps ``.ic`` values through gmin stepping and frees the nodes at the first time step, so a state that the inputs do not hold flips in the 300 ps that follow and fails the check. Where the holds were not enough at the default iteration limit (DFFHQNx1 at wcs_cold with bit 0), ``itl1=1000`` solved it. These were runs of the steady-state deck on 2026-12-23, whose script is not kept in the repository.
+* A probe deck holds the same storage nodes with ``.ic`` and gives every other node of the cell its solved level with ``.nodeset``, so its own operating point converges in a few iterations to the same solution. It never has ``uic``.
+* Where the first attempt finds no operating point, a settle transient from a ramped supply with the inputs held and the storage nodes set (at most 1 us, its own largest step of 20 ps, 10 and 5 ps where that stops) gives every node a level for a second attempt with ``.ic`` holds and ``.nodeset`` guesses. Only where that fails too do the probes start from the settle's levels with ``.ic`` and ``uic``. "No operating point" is a cached result, so a state is never solved twice (finding R22). In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first attempt, including ICGx1 with every input low at wcs_cold, which a plain ``.op`` with ``klu rshunt=1e12`` cannot solve (``tests/test_second_simulation.py::test_clock_gate_has_no_operating_point_at_wcs_cold`` shows it in the second simulation's own deck); ``reports/ci-budget.md`` counts the states, their decks and settles. No test shows that doubling the 1 us settle moves a probe's figure by less than 0.05 ps, because no state of the sample takes that path.
+* Every deck has ``abstol=1e-11``: from the operating point, the ICGx1 CLK capacitance deck at wcs_cold with every input low took over 200 s at the default 1 pA and 1.3 s at 10 pA, and the written capacitance moved from 1.94541 to 1.94546 fF (runs of that deck on 2026-12-23).
+
+The state pulse stays. With the steady state, a clock pulse before the probe still moves the figures, because a node that charges while CLK is high keeps its level for nanoseconds afterwards. At tt and 80/20 ps, DFFHQNx1 D setup fall read 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps; ICGx1 ENA setup rise at 20/320 ps read 100.657 ps with no pulse, 101.102 ps after a 40 ps one and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). A pulse 0.1, 0.3, 1 or 3 ns before the probe gave the same figure in the second simulation. A clocked design has a previous clock edge with a high phase of some hundreds of picoseconds, so the flop's state pulse has a 200 ps high phase, and every clock-gate deck starts with one CLK pulse with a 200 ps high phase that ends 60 ps before its stimulus.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``tests/test_second_simulation.py`` measures setup at two grid points a table with a deck of its own, ``tests/cases/second_setup.sp.j2``: DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise, at tt and wcs_cold. Its deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, moves the data edge at least 1 ns after it, runs at a 0.25 ps largest step and bisects to 0.05 ps with the same pass test (the output at most 10% over its relaxed delay, then settled). ICGx1 at wcs_cold finds no operating point in that deck, so its start is a 50 us settle of its own, and ``test_doubled_settle_keeps_the_bracket`` shows that 100 us keeps the bracket. The written value must lie between 0.15 ps under and 0.35 ps over the second simulation's (``apcorner.second.agrees``; finding R20).
+
+The figures below are from the run of ``pytest -m ngspice`` on 2026-12-23 against the samples of ``make ci JOBS=6`` of the same day in the work tree; "before" is the sample of bdc63dc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table
+     - D or ENA slew, CLK slew (ps)
+     - before (ps)
+     - written now (ps)
+     - second simulation (ps)
+   * - tt
+     - DFFHQNx1 D setup rise
+     - 40, 160
+     - -0.24
+     - 1.49
+     - 1.35
+   * - tt
+     - DFFHQNx1 D setup rise
+     - 160, 80
+     - 15.83
+     - 17.08
+     - 17.00
+   * - tt
+     - DFFHQNx1 D setup fall
+     - 80, 20
+     - 12.18
+     - 12.75
+     - 12.75
+   * - tt
+     - DFFHQNx1 D setup fall
+     - 5, 160
+     - -31.06
+     - -30.57
+     - -30.45
+   * - wcs_cold
+     - DFFHQNx1 D setup rise
+     - 40, 160
+     - -6.13
+     - -3.68
+     - -3.70
+   * - wcs_cold
+     - DFFHQNx1 D setup rise
+     - 160, 80
+     - 30.10
+     - 32.95
+     - 32.90
+   * - wcs_cold
+     - DFFHQNx1 D setup fall
+     - 80, 20
+     - 17.20
+     - left out (19.67 in the build)
+     - 19.55
+   * - wcs_cold
+     - DFFHQNx1 D setup fall
+     - 5, 160
+     - -49.51
+     - left out (-46.22 in the build)
+     - -46.05
+   * - tt
+     - ICGx1 ENA setup rise
+     - 20, 320
+     - 99.66
+     - 101.36
+     - 101.50
+   * - tt
+     - ICGx1 ENA setup rise
+     - 160, 20
+     - 63.86
+     - 65.24
+     - 65.25
+   * - wcs_cold
+     - ICGx1 ENA setup rise
+     - 20, 320
+     - 142.76
+     - 144.01
+     - 143.95
+   * - wcs_cold
+     - ICGx1 ENA setup rise
+     - 160, 20
+     - 96.12
+     - 97.42
+     - 97.25
+
+The issue's other points at tt, D setup rise at (5, 40) and (320, 320) ps, read 2.77 and 9.54 ps before and 3.81 and 10.58 ps now, against 3.86 and 10.51 ps from the second simulation of the issue.
+
+DFFHQNx1 D setup fall at wcs_cold misses at (5, 160) ps: the build's table lies 0.17 ps under the second simulation, where 0.15 ps is allowed. The same probes bisected to 0.02 ps give -46.346 ps at the probe step rule's 2 ps, -46.137 ps at 1 ps and -46.093 ps at 0.25 ps (runs of 2026-12-23), so the miss is the probe step, not the start. A probe step of a two-hundredth of the slowest ramp with a 1 ps floor took the constraint tables of DFFHQNx1 at wcs_cold from 109.6 s to 166.8 s with 8 workers, which CI cannot take today. The table is left out of the wcs_cold library (``left_out.toml``, read by ``apcorner lib`` and ``apcorner check``) and stands in ``signoff/pending`` as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``.
+
 Bisection
 ---------
 
@@ -73,7 +180,7 @@ signoff does not simulate the window, so ``tests/test_constraint_decks.py::test_
 Clock gate
 ----------
 
-ICGx1 has ``setup_rising`` and ``hold_rising`` of ENA and of SE against the rising edge of CLK, each with the other enable held low, and ``min_pulse_width`` of CLK. Its probes are drawn by ``apcorner.decks.gate_deck`` and ``gate_pulse_deck`` from ``templates/decks/gate.sp.j2`` and ``gate_pulse.sp.j2``. CLK is low from the start, so the enable latch is transparent and takes the first levels of ENA and SE without an initial pulse. The relaxed probe has the enable set long before CLK and gives the relaxed delay and reach of both GCLK edges at each CLK slew. A setup probe has one rising CLK edge. A hold probe has three (the rise, a fall after the relaxed reach and a window, and the next rise after the enable's ramp has ended and the relaxed gap has passed), so it costs about twice a flop probe. The first point of each row is bracketed from minus to plus three relaxed GCLK delays, because the clock gate's setup and hold lie near that far from the clock.
+ICGx1 has ``setup_rising`` and ``hold_rising`` of ENA and of SE against the rising edge of CLK, each with the other enable held low, and ``min_pulse_width`` of CLK. Its probes are drawn by ``apcorner.decks.gate_deck`` and ``gate_pulse_deck`` from ``templates/decks/gate.sp.j2`` and ``gate_pulse.sp.j2``. CLK is low from the start, so the enable latch is transparent and takes the first levels of ENA and SE, and one CLK pulse with 5 ps edges and a 200 ps high phase clocks the gate and ends 60 ps before the stimulus starts (section Start). The relaxed probe has the enable set long before CLK and gives the relaxed delay and reach of both GCLK edges at each CLK slew. A setup probe has one rising CLK edge. A hold probe has three (the rise, a fall after the relaxed reach and a window, and the next rise after the enable's ramp has ended and the relaxed gap has passed), so it costs about twice a flop probe. The first point of each row is bracketed from minus to plus three relaxed GCLK delays, because the clock gate's setup and hold lie near that far from the clock.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review of the architecture, and for the cases of the second review of the plan. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+One row for each finding of the design review of the architecture, for the cases of the second review of the plan, and for the findings of its third round. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ One row for each finding of the design review of the architecture, and for the c
    * - R0
      - DFFHQNx1 at SS, 0.63 V, -40 C finds no operating point
      - high
-     - every deck has ``.option klu rshunt=1e12``. The product's decks also power up from zero with ``uic``, because the supply fault's corner (SS, 0.77 V, -40 C) found no operating point even with the shunt, so they no longer show the finding
+     - every deck has ``.option klu rshunt=1e12``. Every product deck starts from the cell's steady state, an operating point found by a deck of its own with the storage nodes held at the stored bit (``apcorner.steady``; "apcorner architecture", section Running ngspice), so the product's decks solve an operating point at every corner again, the supply fault's corner (SS, 0.77 V, -40 C) included
      - ``tests/test_decks.py::test_cold_slow_operating_point_needs_the_shunt`` runs ``tests/cases/operating_point.sp.j2``, a deck that solves a true operating point at wcs_cold (no ``uic``). With ``klu`` alone ngspice exits 1 after gmin and source stepping fail, and with ``klu rshunt=1e12`` it solves QN at a rail. signoff also runs whole at wcs_cold in CI
    * - R1
      - pass test with nothing to measure
@@ -101,6 +101,31 @@ One row for each finding of the design review of the architecture, and for the c
      - high
      - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, lists first (a probe's largest step follows its slowest ramp) is in ``apcorner.decks.probe_step``
      - ``reports/ci-budget.md`` (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets were not made for the tables, because at +-2.5 ps the row extrapolation of the tt tables would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points against 11 and 14 at +-5 ps; the bracket of ``apcorner check`` around the written value is +-2.5 ps. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
+   * - T1
+     - DFFHQNx1 D setup at wcs_cold read up to 3.5 ps optimistic: every probe started 130 ps after a ramped power-up while nodes charged by leakage still moved, and ``apcorner check`` reused the same decks
+     - high
+     - every deck starts from the cell's steady state (``apcorner.steady``; doc/constraints.rst, section Start), and the flop's state pulse and a first clock pulse of every clock-gate deck have a 200 ps high phase, because a run showed that the figures follow the clock's last high phase. A second simulation with its own deck, start and bisection holds the setup tables at two grid points a table
+     - ``tests/test_second_simulation.py::test_table_agrees_with_the_second_simulation`` at 12 points of DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise at tt and wcs_cold (``pytest -m ngspice`` on 2026-12-23: 10 agree, and the DFFHQNx1 D setup fall table at wcs_cold, 0.17 ps under at D 5 ps and CLK 160 ps, is left out of the library by ``left_out.toml`` and listed as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``; ``tests/test_left_out.py`` holds the list, the samples and the pending rows together). The before and after figures are in doc/constraints.rst, section Second simulation
+   * - R18
+     - an operating point can solve a latch loop to either bit, and a state pulse that writes the other bit leaves the nodes unsettled
+     - high
+     - the steady state is keyed by cell, conditions, input levels and stored bit; its deck holds the storage nodes at the bit with ``.ic`` without ``uic`` (``.nodeset`` alone was dropped under gmin stepping and solved DFFHQNx1 at wcs_cold to the other bit), frees them for 300 ps, and every storage node must then lie within 10% of its rail and the output must show the bit, or the run is an error
+     - ``tests/test_steady.py::test_operating_point_steered_to_the_opposite_bit_fails_the_storage_node_check`` (DFFHQNx1 at wcs_cold, CLK low, D low, bit 1), ``test_operating_point_steered_to_the_bit_holds_it``, ``test_values_of_the_opposite_bit_fail``, and cases just inside and just past 10% of the supply on a storage node and on the output
+   * - R19
+     - a settle judged by its rate of change passes early or never, because the drift is close to logarithmic in time
+     - high
+     - the settle only serves where the operating point fails: its end guesses a second operating point, and ``.ic`` with ``uic`` is the last resort; the settle has its own largest step of 20 ps and at most 1 us. In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first operating point, so no probe starts from a settle
+     - the second simulation's own settle of ICGx1 at wcs_cold (50 us): ``tests/test_second_simulation.py::test_doubled_settle_keeps_the_bracket`` shows that 100 us keeps its 0.05 ps bracket at ENA setup rise 20/320 ps. No test doubles the product's 1 us settle, because no state of the sample takes that path; the budget report counts settles, so one that appears shows there
+   * - R20
+     - a 0.25 ps bound on the second simulation equals the search's own stop, so a correct table fails once the decks differ by 0.05 ps
+     - high
+     - the table must lie between 0.15 ps under and 0.35 ps over the second simulation (``apcorner.second.agrees``)
+     - ``tests/test_second_simulation.py::test_over_by_the_table_bracket_and_the_deck_difference_passes`` (0.24 ps plus 0.05 ps passes), ``test_half_a_picosecond_over_fails``, ``test_under_by_more_than_the_limit_fails``, ``test_both_limits_are_inclusive`` (cases at and just past both limits) and ``test_missing_value_fails``
+   * - R22
+     - an operating point that fails is a failed run, so a build either drops ICGx1 at wcs_cold or retries the solve in every probe
+     - medium
+     - the operating point is a deck of its own per cell, conditions, input levels and bit; "no operating point" is a cached result (``apcorner.spice.NO_POINT``), and a probe deck is written either for an operating point or with ``.ic`` and ``uic``, never both
+     - ``tests/test_steady.py::test_clock_gate_all_low_at_wcs_cold_settles_once_then_reads_the_cache``: in a copy of the templates whose operating-point attempts hold no storage node and set only ``klu rshunt=1e12`` (the plain solve that finds no operating point), ICGx1 with every input low at wcs_cold takes the settle on the first run and reads every deck from the cache on the second; ``test_clock_gate_all_low_at_wcs_cold_solves_with_its_storage_nodes_held`` shows that the product's own attempt solves the same state; ``test_a_deck_is_written_for_an_operating_point_or_with_uic_never_both``
 
 R10 at the sampled points
 -------------------------

@@ -21,6 +21,8 @@ def record(cell, probes, seconds, workers=2):
         "probes": probes,
         "simulated": probes - 1,
         "seconds": seconds,
+        "steady": {"states": 3, "decks": 4, "simulated": 3, "settles": 1, "seconds": 2.5,
+                   "methods": {"operating point": 2, "operating point after a settle": 1}},
     }
 
 
@@ -57,7 +59,7 @@ def test_missing_corner_fails(tmp_path):
         budget.rows(tmp_path, ["tt", "wcs_cold"])
 
 
-@pytest.mark.parametrize("key", ["workers", "capacitance_run", "seconds"])
+@pytest.mark.parametrize("key", ["workers", "capacitance_run", "seconds", "steady"])
 def test_record_without_a_figure_fails(tmp_path, key):
     item = record("A_ASAP7_75t_R", 40, 10.0)
     del item[key]
@@ -185,3 +187,26 @@ def test_invert_rows_refuse_an_empty_folder_and_a_study_without_figures(tmp_path
     (tmp_path / "B_ASAP7_75t_R.json").write_text(json.dumps({"cell": "B_ASAP7_75t_R", "curves": []}))
     with pytest.raises(ApcornerError, match="lacks run"):
         budget.invert_rows(tmp_path)
+
+
+def test_steady_states_are_counted_apart_from_the_probes(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.5))
+    item = record("A_ASAP7_75t_R", 60, 20.25)
+    item["steady"] = {"states": 2, "decks": 5, "simulated": 5, "settles": 2, "seconds": 30.0,
+                      "methods": {"operating point": 1, "initial condition after a settle": 1}}
+    store(tmp_path, "wcs_cold", item)
+    text = budget.report(budget.rows(tmp_path, ["tt", "wcs_cold"]), "build", "run", TODAY)
+    assert "| tt | A_ASAP7_75t_R | steady states (operating points and settles) | 4 | 3 | 3 |  | 2.5 |" in text
+    assert "| wcs_cold | A_ASAP7_75t_R | steady states (operating points and settles) | 5 | 5 | 2 |  | 30.0 |" in text
+    assert ("The steady states took 9 decks (8 simulated, 3 of them settles) for 5 states: "
+            "1 by initial condition after a settle, 3 by operating point, 1 by operating point after a settle.") in text
+    # the probes of the run are the records' own, without the steady-state decks
+    assert "In all 100 probes" in text
+
+
+def test_steady_record_without_its_settles_fails(tmp_path):
+    item = record("A_ASAP7_75t_R", 40, 10.0)
+    del item["steady"]["settles"]
+    store(tmp_path, "tt", item)
+    with pytest.raises(ApcornerError, match="lacks settles"):
+        budget.rows(tmp_path, ["tt"])

@@ -108,6 +108,8 @@ def test_missing_charge_fails():
 RESISTANCE = 50e3
 RAMP_PS = 5.0
 TIMES = {"pre": 100, "pre_end": 255, "rise": 560, "fall": 1600, "stop": 2600}
+# the second deck powers up from zero with uic, its own start, apart from the product's steady state
+POWER_UP_PS = 10
 
 
 @pytest.mark.ngspice
@@ -138,7 +140,7 @@ def test_capacitance_against_a_driver_delay(tmp_path, lib_header, netlist):
             cell=CELL, ports=kit.ports(CELL), pin=probe.pin, resistance=RESISTANCE, corner=corner,
             model=Path(model).name, netlist=netlist.name, t=TIMES, ramp=RAMP_PS, load=0.72, outputs=["QN"],
             ties=[(pin, level * corner.voltage) for pin, level in probe.ties], capacitors=capacitors,
-            power_up=decks.POWER_UP_PS, tstep=decks.TSTEP_PS, half=corner.voltage / 2)
+            power_up=POWER_UP_PS, tstep=decks.TSTEP_PS, half=corner.voltage / 2)
         measures = [f"{edge}_{node}" for node in ["pin"] + [name for name, _ in capacitors] for edge in ("rise", "fall")]
         delays = runner.run(spice.Deck(f"second_method/{probe.pin}", text, [netlist, model], measures)).values
 
@@ -182,7 +184,7 @@ def long_window(tmp_path_factory, lib_header):
     text = deck.text.replace("\n.end\n", "\n" + "\n".join(strobes) + "\n.end\n")
     measures = deck.measures + [f"short_{number}" for number in range(len(nodes))] + ["charge_short"]
     runner = spice.Runner(folder, kit.osdi_path(), 1)
-    values = runner.run(spice.Deck(f"{deck.name}/long", text, deck.includes, measures)).values
+    values = runner.run(spice.Deck(f"{deck.name}/long", text, deck.includes, measures, start=deck.start)).values
     return corner, nodes, values
 
 

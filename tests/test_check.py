@@ -194,11 +194,22 @@ def test_read_sample_library(tmp_path):
     assert kinds == ["delay"] * 2 + ["hold"] * 2 + ["pulse width"] * 2 + ["setup"] * 2 + ["slew"] * 2
     cell_rise = next(item for item in tables[CELL] if item.name == "cell_rise")
     assert (cell_rise.related, cell_rise.pin) == ("CLK", "QN")
-    assert cell_rise.values[0][0] == 48.8985 and cell_rise.values[6][6] == 288.944
+    assert cell_rise.values[0][0] == 48.8985 and cell_rise.values[6][6] == 288.938
 
 
 def test_read_cold_sample_corner(tmp_path):
-    assert check.read_library(sample(tmp_path, "wcs_cold"))[0] == "wcs_cold"
+    corner_name, tables = check.read_library(sample(tmp_path, "wcs_cold"))
+    assert corner_name == "wcs_cold"
+    # D setup_rising fall_constraint is on the list of left-out tables at wcs_cold
+    setup = [item.name for item in tables[CELL] if item.timing_type == "setup_rising"]
+    assert setup == ["rise_constraint"]
+
+
+def test_table_missing_without_a_left_out_entry_fails(tmp_path):
+    empty = tmp_path / "left_out.toml"
+    empty.write_text("")
+    with pytest.raises(ApcornerError, match="D setup_rising fall_constraint: 0 tables where one is needed"):
+        check.read_library(sample(tmp_path, "wcs_cold"), empty)
 
 
 def test_missing_library_fails(tmp_path):

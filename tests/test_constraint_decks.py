@@ -1,5 +1,6 @@
 """Setup, hold and pulse-width probes: the drawn stimulus, the strobes and the pass tests under ngspice."""
 
+import dataclasses
 import re
 
 import pytest
@@ -8,7 +9,7 @@ from apcorner import cells, corners, decks, kit, spice
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint
 from conftest import CASES, CELL
-from test_decks import SHUNT, edge_durations, pwl_points
+from test_decks import SHUNT, dc_level, edge_durations, pwl_points
 
 SETUP, HOLD, PULSE = (next(arc for arc in cells.kind(CELL).constraints if arc.test == test)
                       for test in ("flop_setup", "flop_hold", "flop_pulse"))
@@ -61,7 +62,7 @@ def half_width(points, level, high):
 
 
 def tran_stop(text):
-    return float(re.search(r"^\.tran \S+ (\S+)p 0 \S+ uic$", text, re.MULTILINE).group(1))
+    return float(re.search(r"^\.tran \S+ (\S+)p 0 \S+ STEADY_UIC$", text, re.MULTILINE).group(1))
 
 
 def check_deck(deck, corner, netlist):
@@ -71,19 +72,18 @@ def check_deck(deck, corner, netlist):
     assert text.splitlines()[0].endswith(f", corner {corner.name}")
     assert SHUNT in text
     assert float(re.search(r"^\.temp (\S+)$", text, re.MULTILINE).group(1)) == corner.temperature
-    assert pwl_points(text, "vvdd")[-1][1] == corner.voltage
+    assert dc_level(text, "vvdd") == corner.voltage
     assert re.findall(r"^\.include (\S+)$", text, re.MULTILINE) == [corner.model, netlist.name]
 
     stop = tran_stop(text)
     sources = re.findall(r"^(v\w+) \S+ 0 PWL", text, re.MULTILINE)
-    assert sources == ["vvdd", "vclk", "vdata"]
+    assert sources == ["vclk", "vdata"]
     for source in sources:
         points = pwl_points(text, source)
         times = times_of(points)
         assert all(b > a for a, b in zip(times, times[1:])), source
-        if source != "vvdd":
-            assert times[-1] == pytest.approx(stop, abs=1e-6), source
-            assert points[-1][1] == points[-2][1], source
+        assert times[-1] == pytest.approx(stop, abs=1e-6), source
+        assert points[-1][1] == points[-2][1], source
     return stop
 
 
@@ -328,7 +328,8 @@ def test_pulse_probe_on_the_femtosecond_grid_runs(tmp_path, lib_header, netlist)
     # the deck as rendered with nine significant digits, which stopped CI
     stopped = spice.Deck("pulse_timestep_stop", (CASES / "pulse_timestep_stop.sp").read_text(), deck.includes,
                          deck.measures, deck.may_fail, deck.facts)
-    assert "1010.61854p" in stopped.text and "1010.619p" in deck.text
+    # the product's deck has a longer state pulse since, so its times lie 140 ps later
+    assert "1010.61854p" in stopped.text and "1150.619p" in deck.text
     with pytest.raises(ApcornerError, match="Timestep too small"):
         runner.run(stopped)
 
@@ -393,8 +394,8 @@ def probe_deck(lib_header, netlist, relaxed, arc, edge, case, out_edge, value):
 
 
 def with_measures(deck, measures, text=None):
-    return spice.Deck(deck.name, deck.text if text is None else text, deck.includes, measures, deck.may_fail,
-                      deck.facts)
+    """The same deck, its start included, with other measures or text."""
+    return dataclasses.replace(deck, text=deck.text if text is None else text, measures=measures)
 
 
 # limits at tt, 5/5 ps: setup 10 ps (D rise) and 2 ps (D fall), hold -4 ps (D rise) and 11.5 ps (D fall),
@@ -539,8 +540,8 @@ def test_smaller_steps_of_a_probe(lib_header, netlist):
     deck = render_pulse(lib_header, netlist, "wcs_cold", "rise", 0, 320.0, 174.368535, PULSE_STOPPED["relaxed"])
     assert deck.smaller_steps == (1.0, 0.5)
     smaller = spice.with_step(deck, 1.0)
-    assert re.search(r"^\.tran 0\.5p \S+p 0 1p uic$", smaller.text, re.MULTILINE)
-    assert smaller.text.replace(" 0 1p uic", " 0 4.0p uic") == deck.text
+    assert re.search(r"^\.tran 0\.5p \S+p 0 1p STEADY_UIC$", smaller.text, re.MULTILINE)
+    assert smaller.text.replace(" 0 1p STEADY_UIC", " 0 4.0p STEADY_UIC") == deck.text
     assert smaller.smaller_steps == ()
     with pytest.raises(ApcornerError, match="0 .tran lines"):
         spice.with_step(with_measures(deck, deck.measures, deck.text.replace(".tran", "* tran")), 1.0)

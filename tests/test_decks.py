@@ -8,7 +8,7 @@ from apcorner import cells, corners, decks, kit, spice
 from apcorner.errors import ApcornerError
 from conftest import CASES, CELL
 
-SHUNT = ".option klu rshunt=1e12\n"
+SHUNT = ".option klu rshunt=1e12 itl1=1000 abstol=1e-11\n"
 
 
 def wcs_cold(lib_header):
@@ -31,6 +31,14 @@ def pwl_points(text, source):
     return points
 
 
+def dc_level(text, source):
+    """The level of a source that holds one level from time 0 (the supplies start at their level)."""
+    line = next(line for line in text.splitlines() if line.split()[:1] == [source])
+    found = re.fullmatch(r"\S+ \S+ 0 (\S+)", line)
+    assert found, line
+    return float(found.group(1))
+
+
 def edge_durations(points):
     return [round(b[0] - a[0], 6) for a, b in zip(points, points[1:]) if a[1] != b[1]]
 
@@ -40,7 +48,7 @@ def check_common(text, deck, netlist):
     assert lines[0].startswith("* apcorner")
     assert SHUNT in text
     assert float(re.search(r"^\.temp (\S+)$", text, re.MULTILINE).group(1)) == -40.0
-    assert pwl_points(text, "vvdd")[-1][1] == 0.63
+    assert dc_level(text, "vvdd") == 0.63
     assert re.findall(r"^\.include (\S+)$", text, re.MULTILINE) == ["7nm_SS.pm", netlist.name]
     assert [Path(path).name for path in deck.includes] == [netlist.name, "7nm_SS.pm"]
     for source in re.findall(r"^(v\w+) \S+ 0 PWL", text, re.MULTILINE):
@@ -142,13 +150,14 @@ def test_latch_arc_through_the_open_latch(lib_header, tmp_path):
     assert "through the open latch" in text.splitlines()[0]
     assert deck.measures == list(decks.DELAY_MEASURES)
 
-    # CLK follows the supply and stays high; D is high, falls at edge a and rises at edge b
-    assert pwl_points(text, "vtie_CLK") == [(0.0, 0.0), (decks.POWER_UP_PS, 0.63)]
+    # CLK is high from the start; D is high from the start, falls at edge a and rises at edge b
+    assert dc_level(text, "vtie_CLK") == 0.63
     data = pwl_points(text, "vdata")
-    assert [value for _, value in data] == [0.0, 0.63, 0.63, 0.0, 0.0, 0.63, 0.63]
-    assert edge_durations(data) == [decks.POWER_UP_PS, 50.0, 50.0]
+    assert [value for _, value in data] == [0.63, 0.63, 0.0, 0.0, 0.63, 0.63]
+    assert edge_durations(data) == [50.0, 50.0]
     times = decks.combinational_times(50.0, 5.76)
-    assert (data[2][0], data[4][0]) == (times["a"], times["b"])
+    assert (data[1][0], data[3][0]) == (times["a"], times["b"])
+    assert deck.start.inputs == (("CLK", 0.63), ("D", 0.63)) and deck.start.bit == 1
 
     # Q falls after D falls and rises after D rises, both at half swing
     assert re.search(r"^\.measure tran delay_fall TRIG v\(D\) VAL=0\.315 TD=\S+ FALL=1 TARG v\(Q\) VAL=0\.315 "
@@ -177,4 +186,4 @@ def test_arc_tables_run_at_the_delay_step(lib_header, netlist):
     corner = corners.get("tt", lib_header.nom_voltage)
     tables = delay.ArcTables(None, CELL, kit.ports(CELL), arc, corner, lib_header, netlist, kit.model_path("tt"))
     for load, step in ((0.72, "1.0"), (46.08, "4.1472")):
-        assert re.search(rf"^\.tran \S+ \S+ 0 {step}p uic$", tables.deck(40.0, load).text, re.MULTILINE)
+        assert re.search(rf"^\.tran \S+ \S+ 0 {step}p STEADY_UIC$", tables.deck(40.0, load).text, re.MULTILINE)

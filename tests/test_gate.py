@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from apcorner import cells, corners, decks, kit, spice
+from apcorner import cells, corners, decks, kit, spice, steady
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, delay
 from test_constraint_decks import check_deck, crossings, directions_of, tran_stop, with_measures
@@ -385,6 +385,23 @@ def render_relaxed(lib_header, netlist, corner_name, related_slew):
                                    kit.model_path(corner.process), LOAD)
 
 
+def gate_clock(text, voltage):
+    """CLK of a clock-gate deck after the pulse that clocks the gate first, as if CLK were low until the stimulus."""
+    clock = pwl_points(text, "vclk")
+    history = decks.gate_history(voltage)
+    assert clock[:len(history)] == [(float(time), float(level)) for time, level in history]
+    assert clock[len(history)][0] >= decks.GATE_START_PS
+    return [(0.0, 0.0)] + clock[len(history):]
+
+
+def test_every_gate_deck_clocks_the_gate_once_first():
+    history = decks.gate_history(0.7)
+    assert [level for _, level in history] == [0.0, 0.0, 0.7, 0.7, 0.0]
+    # 5 ps edges, a 200 ps high phase, then 60 ps low before the stimulus
+    assert [round(b - a, 6) for (a, _), (b, _) in zip(history, history[1:])] == [10, 5, 200, 5]
+    assert decks.GATE_START_PS - history[-1][0] == 60
+
+
 def on_femtosecond_grid(value):
     return abs(value * 1000 - round(value * 1000)) < 1e-6
 
@@ -393,7 +410,7 @@ def check_gate_deck(deck, corner, netlist, tie):
     """The common deck checks, every source starting at 0, and every time of the deck on the 1 fs grid."""
     stop = check_deck(deck, corner, netlist)
     text = deck.text
-    for source in ("vvdd", "vclk", "vdata"):
+    for source in ("vclk", "vdata"):
         times = [time for time, _ in pwl_points(text, source)]
         assert times[0] == 0, source
         assert all(on_femtosecond_grid(time) for time in times), (source, times)
@@ -422,7 +439,7 @@ def window(text, name):
 
 
 def max_step(text):
-    return float(re.search(r"^\.tran \S+ \S+ 0 (\S+)p uic$", text, re.MULTILINE).group(1))
+    return float(re.search(r"^\.tran \S+ \S+ 0 (\S+)p STEADY_UIC$", text, re.MULTILINE).group(1))
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
@@ -451,7 +468,7 @@ def test_gate_deck(lib_header, gate_netlist, corner_name, arc, edge, separation)
     assert re.search(rf"^vdata {arc.pin} 0 PWL", text, re.MULTILINE)
 
     # CLK low from the start with edges of 40 ps / 0.8, one enable edge of 10 ps / 0.8
-    clock = pwl_points(text, "vclk")
+    clock = gate_clock(text, corner.voltage)
     data = pwl_points(text, "vdata")
     assert clock[0][1] == 0.0
     assert data[0][1] == (0.0 if edge == "rise" else corner.voltage)
@@ -505,7 +522,7 @@ def test_hold_deck_at_320_ps_slew(lib_header, gate_netlist, arc, separation):
     deck = render_gate(lib_header, gate_netlist, "wcs_cold", arc, "fall", 320.0, 5.0, separation)
     corner = corner_of(lib_header, "wcs_cold")
     check_gate_deck(deck, corner, gate_netlist, "SE" if arc.pin == "ENA" else "ENA")
-    clock = pwl_points(deck.text, "vclk")
+    clock = gate_clock(deck.text, corner.voltage)
     data = pwl_points(deck.text, "vdata")
     half = corner.voltage / 2
     assert directions_of(crossings(clock, half)) == ["rise", "fall", "rise"]
@@ -525,7 +542,7 @@ def test_relaxed_deck(lib_header, gate_netlist):
 
     # ENA high throughout; one CLK rise and one fall, each followed by the relaxed window
     assert {value for _, value in pwl_points(text, "vdata")} == {corner.voltage}
-    clock = pwl_points(text, "vclk")
+    clock = gate_clock(text, corner.voltage)
     assert directions_of(crossings(clock, corner.voltage / 2)) == ["rise", "fall"]
     assert clock[3][0] - clock[2][0] == pytest.approx(decks.RELAXED_WINDOW_PS, abs=1e-3)
     assert stop - clock[4][0] == pytest.approx(decks.RELAXED_WINDOW_PS, abs=1e-3)
@@ -548,7 +565,7 @@ def test_pulse_deck(lib_header, gate_netlist, corner_name, slew, edge):
         f"* apcorner min_pulse_width probe: {GATE} CLK {pulse} pulse of 30.0 ps through the clock gate, slew {slew} ps")
 
     half = corner.voltage / 2
-    clock = pwl_points(text, "vclk")
+    clock = gate_clock(text, corner.voltage)
     found = crossings(clock, half)
     enable = crossings(pwl_points(text, "vdata"), half)
     if edge == "rise":
@@ -603,7 +620,7 @@ def half_swing_width(points, half):
 ], ids=["trapezoid", "triangle"])
 def test_drawn_high_pulse_width(lib_header, gate_netlist, slew, width, count, peak):
     deck = render_pulse(lib_header, gate_netlist, "tt", "rise", slew, width)
-    clock = pwl_points(deck.text, "vclk")
+    clock = gate_clock(deck.text, 0.7)
 
     # low from 0, the pulse, low to the stop
     assert clock[0] == (0, 0.0) and clock[-1][1] == 0.0 and clock[-2][1] == 0.0
@@ -685,7 +702,7 @@ def test_pass_test(tmp_path, lib_header, gate_netlist, relaxed_gate, arc, edge, 
 
 def edge_times(deck):
     """CLK's half-swing crossings as drawn in the deck."""
-    return [time for time, _ in crossings(pwl_points(deck.text, "vclk"), VOLTAGE / 2)]
+    return [time for time, _ in crossings(gate_clock(deck.text, VOLTAGE), VOLTAGE / 2)]
 
 
 def ramp_of(relaxed, edge):
@@ -708,6 +725,8 @@ def driven(deck, shape):
     text, count = re.subn(r"^x1 .*$", source, deck.text, flags=re.MULTILINE)
     assert count == 1
     assert re.search(rf"^cload GCLK 0 {LOAD}f$", text, re.MULTILINE)
+    # no cell, so no steady state of it: the sources' own operating point is the start
+    text = text.replace(steady.START_MARK, "").replace(steady.UIC_MARK, "")
     return spice.Deck(f"{deck.name}/drawn", text, deck.includes, deck.measures, deck.may_fail, deck.facts)
 
 
@@ -785,8 +804,10 @@ def test_drawn_gclk_against_the_high_pulse(tmp_path, lib_header, gate_netlist, r
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("arc, edge, guess", [
-    (ENA_SETUP, "rise", 36.2),
-    (SE_HOLD, "fall", -21.9),
+    # found by this bisection with the clock-gate decks of 2026-12-23, whose pulse clocks the gate
+    # first (36.2 and -21.9 ps from a gate that had never been clocked)
+    (ENA_SETUP, "rise", 37.1),
+    (SE_HOLD, "fall", -23.5),
 ], ids=["ena_setup_rise", "se_hold_fall"])
 def test_bisection_against_a_sweep(tmp_path, lib_header, gate_netlist, relaxed_gate, arc, edge, guess):
     runner = spice.Runner(tmp_path, kit.osdi_path(), 2)

@@ -374,7 +374,7 @@ HOT_C = 125.0
 
 # hand calculation: 40 ps between the 10% and 90% thresholds is a 50 ps ramp rail to rail
 RAMP_PS = 40.0 / (0.9 - 0.1)
-SECOND_TIMES = {"rise": 800, "fall": 2800, "stop": 4800}
+SECOND_TIMES = {"fall": 800, "rise": 2800, "stop": 4800}
 SECOND_MEASURES = ["d_rise_q_rise", "d_fall_q_fall", "q_before_rise", "q_before_fall", "q_end"]
 
 
@@ -391,7 +391,7 @@ def second_method(study, supply, temperature):
     """D to Q rise and fall in ps with CLK tied high, from the deck in tests/cases."""
     text = decks.environment(CASES).get_template("latch_data_delay.sp.j2").render(
         cell=LATCH, ports=kit.ports(LATCH), supply=supply, temperature=temperature, load=LIGHT_FF,
-        model=Path(study.model).name, netlist=Path(study.netlist).name, power_up=decks.POWER_UP_PS, ramp=RAMP_PS,
+        model=Path(study.model).name, netlist=Path(study.netlist).name, ramp=RAMP_PS,
         t=SECOND_TIMES, half=supply / 2, tstep=decks.TSTEP_PS, maxstep=decks.MAXSTEP_PS)
     assert text.splitlines()[0].startswith("* second method for latch delay: ")
     deck = spice.Deck(f"second_method/{LATCH}/{supply:g}V/{temperature:g}C", text, [study.netlist, study.model],
@@ -399,7 +399,7 @@ def second_method(study, supply, temperature):
     values = study.runner.run(deck).values
     assert values["q_before_rise"] < 0.05 * supply
     assert values["q_before_fall"] > 0.95 * supply
-    assert values["q_end"] < 0.05 * supply
+    assert values["q_end"] > 0.95 * supply
     return {"rise": values["d_rise_q_rise"] * 1e12, "fall": values["d_fall_q_fall"] * 1e12}
 
 
@@ -429,10 +429,10 @@ def test_second_method_matches_the_sweep(study):
 # ngspice: one crossing against a hand calculation
 @pytest.mark.ngspice
 def test_crossing_of_the_data_fall_against_a_hand_calculation(study):
-    # The light fall kept its sign from 0.61 to 0.63 V when this was written (hot slower at both), so we
-    # take the sweep's neighbouring steps 0.5567 and 0.61 V around its crossing near 0.60 V.
-    low, high = invert.supplies(7, 0.63)[2:4]
-    assert (low, high) == pytest.approx((0.5567, 0.61), abs=1e-4)
+    # Since the decks start from the steady state, the light fall crosses near 0.6125 V (the inversion
+    # study of make ci JOBS=6 on 2026-12-23), so we take the sweep's neighbouring steps 0.61 and 0.63 V.
+    low, high = invert.supplies(7, 0.63)[3:5]
+    assert (low, high) == pytest.approx((0.61, 0.63), abs=1e-4)
     jobs = [(data_arc(study), supply, temperature, LIGHT_FF) for supply in (low, high)
             for temperature in (COLD_C, HOT_C)]
     falls = [values["cell_fall"] for values in study.delays(jobs)]

@@ -19,13 +19,16 @@ def text(value):
     return str(value).strip('"')
 
 
-def render(tmp_path, corner_name, cell=CELL, change=None):
+def render(tmp_path, corner_name, cell=CELL, change=None, left_out=""):
+    """A fake record written as Liberty, with its own list of left-out tables (none unless given)."""
     build = tmp_path / "build"
     record = write_fake_record(build, cell, corner_name)
     if change:
         change(record)
         store.write(build, corner_name, cell, record)
-    target = liberty.write_cell(cell, corner_name, build, tmp_path / "lib")
+    listed = tmp_path / "left_out.toml"
+    listed.write_text(left_out)
+    target = liberty.write_cell(cell, corner_name, build, tmp_path / "lib", listed)
     return record, target
 
 

@@ -58,7 +58,7 @@ def test_chosen_step_gives_the_sim_deck(lib_header):
     arc = cells.kind(CELL).delay_arcs[0]
     tables = delay.ArcTables(None, CELL, kit.ports(CELL), arc, corner, lib_header, "netlist.sp", "7nm_TT.pm")
     assert stepstudy.step_deck(tables, 40.0, 5.76, decks.MAXSTEP_PS).text == tables.deck(40.0, 5.76).text
-    assert " 0.25p uic" in stepstudy.step_deck(tables, 40.0, 5.76, 0.25).text
+    assert " 0.25p STEADY_UIC" in stepstudy.step_deck(tables, 40.0, 5.76, 0.25).text
 
 
 # constraint section
@@ -81,7 +81,7 @@ def test_constraint_probes_take_the_step(lib_header):
                                   "netlist.sp", "7nm_TT.pm", 0.72, maxstep=step) for step in (decks.PROBE_STEP_PS, 0.5)]
     assert made[0].text == decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed,
                                                  corner, lib_header, "netlist.sp", "7nm_TT.pm", 0.72).text
-    assert " 0.5p uic" in made[1].text
+    assert " 0.5p STEADY_UIC" in made[1].text
 
 
 # probe step rule

@@ -80,9 +80,9 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.469884;
-      rise_capacitance : 0.469884;
-      fall_capacitance : 0.468817;
+      capacitance : 0.469881;
+      rise_capacitance : 0.469881;
+      fall_capacitance : 0.468816;
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -90,13 +90,13 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.854, 41.0103, 41.6353, 44.9165, 54.7603, 74.2915, 87.3601, 102.885" \
+            "40.8546, 40.8546, 41.4796, 44.9171, 54.7608, 74.2921, 87.3607, 102.886" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.3101, 26.4664, 28.6539, 36.6226, 48.9664, 65.6851, 88.1851" \
+            "26.3105, 26.4667, 28.6542, 36.623, 48.9667, 65.6855, 88.1855" \
           );
         }
       }
@@ -116,26 +116,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.96181, 8.24306, 6.05556, 2.77431, -1.28819, -6.60069, -13.7882", \
-            "11.0896, 9.52706, 7.18331, 4.05831, -0.00418605, -5.31669, -12.5042", \
-            "13.1571, 11.5946, 9.25086, 5.96961, 2.06336, -3.24914, -10.4366", \
-            "17.1042, 15.5417, 12.8855, 9.29174, 5.07299, -0.239507, -7.42701", \
-            "22.743, 21.0243, 18.2118, 14.1493, 9.3055, 3.6805, -3.35075", \
-            "30.8252, 29.1065, 25.9815, 21.294, 15.8252, 9.26273, 1.76273", \
-            "41.7268, 40.1643, 37.0393, 31.8831, 25.4768, 18.2893, 9.53933" \
+            "10.5278, 8.96533, 6.77783, 3.80908, -0.0971728, -5.25342, -12.2847", \
+            "11.8438, 10.2813, 8.25006, 5.12506, 1.21881, -3.93744, -10.8124", \
+            "14.0998, 12.5373, 10.3498, 7.22477, 3.31852, -1.83773, -8.55648", \
+            "18.0477, 16.4852, 13.9852, 10.5477, 6.64145, 1.4852, -5.3898", \
+            "23.6876, 22.1251, 19.3126, 15.4064, 10.8751, 5.56261, -1.31239", \
+            "31.7715, 30.0527, 26.9277, 22.3965, 17.084, 10.9902, 3.80273", \
+            "42.2993, 40.7368, 37.6118, 32.4556, 26.0493, 19.0181, 10.5806" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "1.90835, 0.345847, -2.77915, -8.8729, -18.4042, -31.0604, -38.8296, -48.0917", \
-            "3.24419, 1.52544, -1.44331, -7.53706, -16.9121, -29.7246, -37.5048, -46.5996", \
-            "5.34337, 3.78087, 0.655871, -5.28163, -14.6566, -27.4691, -35.3662, -44.1879", \
-            "9.9234, 8.20465, 5.07965, -1.0141, -10.5453, -23.8266, -31.8374, -41.0141", \
-            "17.1751, 15.4564, 12.1751, 6.08137, -3.60613, -17.5124, -26.1972, -35.9499", \
-            "27.671, 25.9523, 22.5148, 16.2648, 6.57728, -7.79772, -16.9892, -27.6415", \
-            "42.5561, 40.6811, 37.3999, 30.6811, 20.8374, 6.46239, -3.16146, -14.4751" \
+            "2.86256, 1.14381, -2.13744, -8.38744, -17.7624, -30.5749, -38.3552, -47.4499", \
+            "4.00759, 2.28884, -0.836165, -6.92991, -16.3049, -29.1174, -36.8977, -45.9924", \
+            "6.1068, 4.5443, 1.4193, -4.67445, -14.0495, -26.862, -34.759, -43.5807", \
+            "10.4961, 8.93356, 5.65231, -0.441444, -9.97269, -23.2539, -31.2647, -40.4414", \
+            "17.7479, 16.1854, 12.7479, 6.65413, -3.03337, -16.9396, -25.6244, -35.3771", \
+            "28.2439, 26.5252, 23.0877, 16.6814, 6.99393, -7.38107, -16.5725, -27.2248", \
+            "42.9384, 41.0634, 37.6259, 31.0634, 21.2197, 6.84466, -2.77919, -14.0928" \
           );
         }
       }
@@ -146,26 +146,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.81669, -2.87919, -1.00419, 1.33956, 4.77706, 9.62081, 16.0271", \
-            "-5.15254, -4.21504, -2.34004, 0.159963, 3.59746, 8.28496, 14.6912", \
-            "-7.25172, -6.15797, -4.43922, -1.93922, 1.65453, 6.34203, 12.7483", \
-            "-10.1142, -9.02049, -7.30174, -4.64549, -1.20799, 3.47951, 9.72951", \
-            "-14.5034, -13.2534, -11.2222, -8.40969, -4.81594, -0.128436, 5.96531", \
-            "-20.2285, -18.9785, -16.6347, -13.666, -9.75973, -4.60348, 1.49027", \
-            "-28.0527, -26.8027, -24.4589, -21.3339, -17.1152, -11.8027, -4.9277" \
+            "-3.81675, -2.87925, -1.00425, 1.3395, 4.777, 9.62075, 16.027", \
+            "-5.15261, -4.21511, -2.34011, 0.159891, 3.59739, 8.28489, 14.6911", \
+            "-7.25182, -6.15807, -4.43932, -1.93932, 1.65443, 6.34193, 12.7482", \
+            "-10.1144, -9.02063, -7.30188, -4.64563, -1.20813, 3.47937, 9.72937", \
+            "-14.5036, -13.2536, -11.2224, -8.40989, -4.81614, -0.128641, 5.96511", \
+            "-20.2288, -18.8225, -16.635, -13.6663, -9.76001, -4.60376, 1.48999", \
+            "-28.0531, -26.8031, -24.4593, -21.3343, -17.1156, -11.8031, -4.9281" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "11.6534, 13.0597, 16.0284, 21.6534, 29.7784, 40.8722, 47.8187, 56.0284", \
-            "9.96181, 11.5243, 14.3368, 20.1181, 28.2431, 39.4931, 46.5296, 54.8056", \
-            "7.89427, 9.45677, 12.4255, 18.0505, 26.3318, 37.738, 44.7462, 52.738", \
-            "5.63876, 7.04501, 10.0138, 15.795, 24.0763, 35.6388, 42.6975, 50.6388", \
-            "2.63142, 3.88142, 6.85017, 12.7877, 21.5377, 33.4127, 40.612, 48.5689", \
-            "-2.06755, -0.973796, 1.8387, 8.0887, 17.7762, 30.745, 38.3391, 46.6825", \
-            "-9.39794, -8.14794, -5.33544, 0.758314, 10.9146, 25.4458, 34.0188, 43.2583" \
+            "11.6558, 13.0621, 16.0308, 21.6558, 29.7808, 40.8746, 47.8211, 56.0308", \
+            "9.96384, 11.5263, 14.3388, 20.1201, 28.2451, 39.4951, 46.5316, 54.8076", \
+            "7.89587, 9.45837, 12.4271, 18.0521, 26.3334, 37.7396, 44.7478, 52.7396", \
+            "5.63991, 7.04616, 10.0149, 15.7962, 24.0774, 35.6399, 42.6987, 50.6399", \
+            "2.63196, 3.88196, 6.85071, 12.7882, 21.5382, 33.4132, 40.6125, 48.5695", \
+            "-2.06797, -0.974216, 1.83828, 8.08828, 17.7758, 30.7445, 38.3387, 46.682", \
+            "-9.39985, -8.14985, -5.33735, 0.756404, 10.9127, 25.4439, 34.0169, 43.2564" \
           );
         }
       }
@@ -184,52 +184,52 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.8985, 53.9672, 62.1976, 75.8595, 100.14, 147.022, 240.272", \
-            "50.3799, 55.4487, 63.6788, 77.3417, 101.622, 148.538, 241.812", \
-            "53.3797, 58.4486, 66.679, 80.3414, 104.623, 151.582, 244.948", \
-            "59.0269, 64.0968, 72.3276, 85.99, 110.271, 157.231, 250.617", \
-            "67.7766, 72.8499, 81.0828, 94.7458, 119.026, 166.001, 259.442", \
-            "80.1425, 85.221, 93.4547, 107.117, 131.396, 178.365, 271.791", \
-            "97.2815, 102.366, 110.6, 124.271, 148.555, 195.522, 288.944" \
+            "48.8985, 53.9672, 62.1976, 75.8595, 100.139, 147.019, 240.272", \
+            "50.3799, 55.4487, 63.6788, 77.3417, 101.621, 148.537, 241.812", \
+            "53.3797, 58.4486, 66.679, 80.341, 104.623, 151.578, 244.948", \
+            "59.0269, 64.0968, 72.3276, 85.99, 110.27, 157.228, 250.616", \
+            "67.7766, 72.8499, 81.0828, 94.7458, 119.026, 165.996, 259.441", \
+            "80.1425, 85.221, 93.4547, 107.117, 131.395, 178.361, 271.785", \
+            "97.2815, 102.366, 110.6, 124.271, 148.555, 195.52, 288.938" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.4767, 25.5479, 38.1315, 62.2068, 110.985, 210.624, 412.98", \
-            "18.4733, 25.5518, 38.1299, 62.2089, 110.982, 210.619, 413.019", \
-            "18.4719, 25.5432, 38.1325, 62.2057, 110.981, 210.625, 413.015", \
-            "18.4673, 25.5487, 38.1324, 62.2073, 110.987, 210.626, 413.013", \
-            "18.487, 25.5568, 38.141, 62.216, 110.991, 210.631, 413.029", \
-            "18.4951, 25.5729, 38.1469, 62.2235, 110.992, 210.629, 413.036", \
-            "18.5162, 25.5922, 38.1676, 62.2528, 111.012, 210.644, 413.037" \
+            "18.4767, 25.5479, 38.1315, 62.2068, 110.984, 210.617, 412.98", \
+            "18.4733, 25.5518, 38.1299, 62.2089, 110.981, 210.614, 413.017", \
+            "18.4719, 25.5432, 38.1325, 62.2051, 110.98, 210.614, 413.013", \
+            "18.4673, 25.5487, 38.1324, 62.2073, 110.986, 210.616, 413.012", \
+            "18.487, 25.5568, 38.141, 62.216, 110.991, 210.62, 413.017", \
+            "18.4951, 25.5729, 38.1469, 62.2235, 110.991, 210.621, 413.016", \
+            "18.5162, 25.5922, 38.1676, 62.2522, 111.011, 210.637, 413.016" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1651, 53.6926, 62.4128, 75.3833, 96.9694, 136.963, 215.612", \
-            "49.6675, 55.1926, 63.914, 76.8844, 98.4719, 138.511, 217.177", \
-            "52.6855, 58.2122, 66.934, 79.9048, 101.494, 141.57, 220.285", \
-            "58.4249, 63.9509, 72.6745, 85.6499, 107.242, 147.32, 226.101", \
-            "67.3832, 72.9021, 81.623, 94.6023, 116.201, 156.292, 235.127", \
-            "80.1034, 85.6192, 94.3407, 107.333, 128.947, 169.047, 247.869", \
-            "97.9422, 103.437, 112.143, 125.135, 146.756, 186.857, 265.705" \
+            "48.1692, 53.6916, 62.4013, 75.3811, 96.9688, 136.96, 215.621", \
+            "49.6715, 55.1913, 63.9025, 76.8822, 98.4718, 138.508, 217.187", \
+            "52.6893, 58.2108, 66.9223, 79.9024, 101.494, 141.563, 220.291", \
+            "58.4284, 63.9491, 72.6627, 85.6473, 107.242, 147.31, 226.101", \
+            "67.3863, 72.9, 81.611, 94.5995, 116.2, 156.284, 235.127", \
+            "80.1066, 85.617, 94.3285, 107.329, 128.945, 169.037, 247.866", \
+            "97.9448, 103.435, 112.132, 125.132, 146.75, 186.851, 265.699" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6587, 26.0805, 36.4063, 55.1977, 92.3315, 168.859, 326.318", \
-            "19.6744, 26.0576, 36.4078, 55.204, 92.3295, 168.867, 326.332", \
-            "19.6642, 26.0819, 36.416, 55.2059, 92.3284, 168.875, 326.348", \
-            "19.7111, 26.0934, 36.435, 55.2221, 92.3419, 168.874, 326.357", \
-            "19.7229, 26.1076, 36.4508, 55.2307, 92.3386, 168.878, 326.361", \
-            "19.7561, 26.1888, 36.509, 55.275, 92.3716, 168.898, 326.37", \
-            "19.8132, 26.2362, 36.5412, 55.2846, 92.3773, 168.886, 326.378" \
+            "19.6451, 26.0649, 36.4, 55.1952, 92.3431, 168.853, 326.314", \
+            "19.6594, 26.0406, 36.4016, 55.2015, 92.3415, 168.862, 326.318", \
+            "19.6486, 26.0666, 36.4098, 55.2034, 92.3399, 168.869, 326.332", \
+            "19.6962, 26.0766, 36.4288, 55.2196, 92.3539, 168.867, 326.314", \
+            "19.7081, 26.0928, 36.4447, 55.2283, 92.3499, 168.874, 326.33", \
+            "19.7437, 26.1741, 36.503, 55.2712, 92.3824, 168.893, 326.331", \
+            "19.8005, 26.2219, 36.5353, 55.2823, 92.3823, 168.881, 326.345" \
           );
         }
       }

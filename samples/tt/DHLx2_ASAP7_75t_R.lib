@@ -60,9 +60,9 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.468737;
-      rise_capacitance : 0.468737;
-      fall_capacitance : 0.467729;
+      capacitance : 0.468736;
+      rise_capacitance : 0.468736;
+      fall_capacitance : 0.467727;
       max_transition : 320;
     }
     pin (D) {
@@ -88,7 +88,7 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "38.1026, 40.6089, 44.7409, 51.7508, 64.1894, 87.8706, 134.773", \
+            "38.1026, 40.6089, 44.7409, 51.7508, 64.1889, 87.8706, 134.773", \
             "39.5853, 42.0933, 46.2249, 53.2348, 65.6714, 89.3912, 136.357", \
             "42.6065, 45.1138, 49.2458, 56.2557, 68.6942, 92.4501, 139.501", \
             "48.2462, 50.7545, 54.8874, 61.8983, 74.3349, 98.1101, 145.262", \
@@ -101,7 +101,7 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.2472, 13.6583, 20.1035, 32.4683, 57.366, 108.022, 210.569", \
+            "10.2472, 13.6583, 20.1035, 32.4683, 57.3655, 108.022, 210.567", \
             "10.2241, 13.6429, 20.1019, 32.4727, 57.3656, 108.008, 210.567", \
             "10.2259, 13.6549, 20.1067, 32.4723, 57.3659, 108.025, 210.557", \
             "10.221, 13.6417, 20.1043, 32.4723, 57.3693, 108.015, 210.59", \
@@ -114,26 +114,26 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "37.0789, 39.6626, 43.8007, 50.4209, 61.5298, 81.713, 121.166", \
-            "38.5733, 41.1536, 45.2928, 51.914, 63.0236, 83.2464, 122.688", \
-            "41.584, 44.1665, 48.3044, 54.9251, 66.036, 86.2767, 125.763", \
-            "47.1533, 49.7337, 53.8693, 60.4889, 71.6011, 91.8584, 131.421", \
-            "55.9241, 58.5082, 62.6426, 69.2626, 80.3784, 100.636, 140.2", \
-            "68.6071, 71.1944, 75.3403, 81.9716, 93.1006, 113.373, 152.943", \
-            "86.6421, 89.2622, 93.4425, 100.103, 111.262, 131.545, 171.105" \
+            "37.0818, 39.6654, 43.8022, 50.4071, 61.5222, 81.7069, 121.161", \
+            "38.5763, 41.1564, 45.2944, 51.9002, 63.0161, 83.2413, 122.683", \
+            "41.5868, 44.1691, 48.3058, 54.9112, 66.0285, 86.2714, 125.759", \
+            "47.1558, 49.7362, 53.8705, 60.4748, 71.5934, 91.8507, 131.415", \
+            "55.9265, 58.5105, 62.6436, 69.2487, 80.3708, 100.63, 140.193", \
+            "68.6094, 71.1967, 75.3413, 81.9574, 93.0931, 113.368, 152.936", \
+            "86.6444, 89.2645, 93.4435, 100.088, 111.255, 131.542, 171.101" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.5941, 13.4667, 18.674, 28.4068, 47.4866, 86.2817, 165.446", \
-            "10.5813, 13.4456, 18.6627, 28.4066, 47.4774, 86.2795, 165.453", \
-            "10.5872, 13.4655, 18.6724, 28.3999, 47.4781, 86.2854, 165.444", \
-            "10.5905, 13.4656, 18.6761, 28.4058, 47.4828, 86.2889, 165.439", \
-            "10.6746, 13.5441, 18.7506, 28.4566, 47.512, 86.3039, 165.456", \
-            "10.8515, 13.7205, 18.9076, 28.5759, 47.5958, 86.3548, 165.493", \
-            "11.3216, 14.1605, 19.2783, 28.8624, 47.7799, 86.4435, 165.538" \
+            "10.5937, 13.4657, 18.6568, 28.3972, 47.4797, 86.2789, 165.452", \
+            "10.581, 13.4442, 18.6467, 28.3963, 47.4708, 86.2776, 165.459", \
+            "10.5872, 13.4644, 18.656, 28.3904, 47.4715, 86.2833, 165.452", \
+            "10.5904, 13.4644, 18.6599, 28.3955, 47.476, 86.2843, 165.445", \
+            "10.6746, 13.5432, 18.7338, 28.4471, 47.5053, 86.3021, 165.459", \
+            "10.8517, 13.7194, 18.89, 28.5665, 47.5894, 86.3535, 165.496", \
+            "11.3217, 14.1593, 19.2608, 28.8531, 47.7741, 86.4436, 165.546" \
           );
         }
       }
@@ -145,11 +145,11 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "23.1336, 25.6519, 29.8153, 36.8647, 49.308, 72.9798, 119.894", \
-            "24.3589, 26.878, 31.0415, 38.0926, 50.5498, 74.3138, 121.168", \
-            "26.5309, 29.0469, 33.2064, 40.257, 52.7197, 76.4843, 123.562", \
-            "30.7772, 33.2884, 37.4411, 44.4912, 56.9624, 80.731, 127.775", \
-            "38.1003, 40.7279, 45.0027, 52.1632, 64.6891, 88.4826, 135.566", \
+            "23.1336, 25.6518, 29.8153, 36.8647, 49.308, 72.9791, 119.894", \
+            "24.3588, 26.878, 31.0414, 38.0926, 50.5498, 74.3138, 121.168", \
+            "26.5309, 29.0469, 33.2063, 40.257, 52.7197, 76.4843, 123.562", \
+            "30.7772, 33.2884, 37.441, 44.4912, 56.9624, 80.731, 127.775", \
+            "38.1003, 40.7279, 45.0027, 52.1632, 64.6891, 88.4827, 135.566", \
             "49.1356, 51.9979, 56.5306, 63.9203, 76.609, 100.508, 147.617", \
             "64.4229, 67.7712, 72.8597, 80.7289, 93.6792, 117.612, 164.747" \
           );
@@ -158,11 +158,11 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.2425, 13.6691, 20.0959, 32.4468, 57.3507, 108.006, 210.567", \
-            "10.2251, 13.665, 20.0978, 32.4491, 57.3509, 108.004, 210.561", \
+            "10.2425, 13.6691, 20.0959, 32.4468, 57.3507, 108.005, 210.567", \
+            "10.2251, 13.665, 20.0978, 32.4491, 57.3509, 108.004, 210.559", \
             "10.2403, 13.673, 20.1035, 32.4531, 57.3521, 108.003, 210.573", \
             "10.3535, 13.7564, 20.1552, 32.496, 57.3711, 108.008, 210.576", \
-            "11.2052, 14.5922, 20.8998, 33.0754, 57.7293, 108.191, 210.619", \
+            "11.2051, 14.5922, 20.8998, 33.0754, 57.7293, 108.191, 210.619", \
             "12.9605, 16.3714, 22.5541, 34.4383, 58.727, 108.777, 210.932", \
             "16.3881, 19.889, 25.9257, 37.2279, 60.6704, 109.931, 211.497" \
           );
@@ -171,26 +171,26 @@ library (apcorner_tt_DHLx2_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "27.9995, 30.5786, 34.7202, 41.4044, 52.4887, 72.6856, 112.146", \
-            "29.2152, 31.7944, 35.9354, 42.6209, 53.7142, 73.9961, 113.387", \
-            "31.4461, 34.0236, 38.1614, 44.8461, 55.9419, 76.2226, 115.796", \
-            "35.893, 38.4625, 42.5923, 49.2756, 60.3776, 80.6726, 120.297", \
-            "44.0452, 46.7046, 50.9358, 57.6944, 68.8398, 89.1581, 128.787", \
-            "56.3594, 59.2701, 63.8369, 70.9829, 82.4343, 102.925, 142.587", \
-            "74.0319, 77.3723, 82.5177, 90.3059, 102.252, 122.988, 162.719" \
+            "28.1737, 30.7513, 34.8868, 41.5617, 52.6385, 72.8297, 112.274", \
+            "29.4111, 31.9872, 36.1228, 42.7984, 53.8852, 74.1667, 113.541", \
+            "31.6528, 34.2273, 38.3597, 45.0344, 56.1246, 76.3916, 115.941", \
+            "36.0956, 38.6634, 42.7876, 49.4611, 60.5571, 80.8389, 120.439", \
+            "44.2485, 46.9023, 51.1253, 57.8717, 69.0114, 89.317, 128.923", \
+            "56.5199, 59.4264, 63.9813, 71.1164, 82.5644, 103.046, 142.695", \
+            "74.0815, 77.4209, 82.5551, 90.336, 102.285, 123.02, 162.75" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.5519, 13.4401, 18.7249, 28.4327, 47.4989, 86.2713, 165.44", \
-            "10.5445, 13.4429, 18.7177, 28.4299, 47.4968, 86.2652, 165.421", \
-            "10.5469, 13.4452, 18.7261, 28.4361, 47.5017, 86.2675, 165.436", \
-            "10.5708, 13.468, 18.7624, 28.4604, 47.5184, 86.2694, 165.439", \
-            "11.3975, 14.2277, 19.4287, 28.9722, 47.8361, 86.4193, 165.51", \
-            "13.3116, 16.2311, 21.4525, 30.8161, 49.3329, 87.4211, 166.003", \
-            "16.6388, 19.7147, 24.9848, 34.0954, 52.0046, 89.2516, 167.085" \
+            "10.5443, 13.4361, 18.7082, 28.4215, 47.4941, 86.2708, 165.435", \
+            "10.5468, 13.4312, 18.7066, 28.4241, 47.4982, 86.2694, 165.425", \
+            "10.5471, 13.4341, 18.712, 28.4283, 47.5043, 86.272, 165.435", \
+            "10.5613, 13.4608, 18.74, 28.4461, 47.5157, 86.2713, 165.438", \
+            "11.3507, 14.2059, 19.4081, 28.9578, 47.8219, 86.418, 165.506", \
+            "13.2681, 16.2159, 21.4212, 30.8025, 49.3126, 87.4175, 165.996", \
+            "16.6287, 19.6848, 24.9611, 34.0812, 51.9925, 89.2516, 167.085" \
           );
         }
       }

@@ -85,9 +85,9 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
       related_ground_pin : "VSS";
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 2.1129;
-      rise_capacitance : 2.11071;
-      fall_capacitance : 2.1129;
+      capacitance : 2.11079;
+      rise_capacitance : 2.11079;
+      fall_capacitance : 2.10933;
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -95,13 +95,13 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.3132, 14.2195, 17.1882, 22.3445, 29.532, 38.1257, 47.3445" \
+            "15.3088, 14.215, 17.1838, 22.34, 29.5275, 38.1213, 47.34" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "27.4397, 29.6272, 34.1585, 44.1585, 58.846, 67.823, 77.4397, 88.0007, 99.1585" \
+            "27.6302, 29.6615, 34.1927, 44.1927, 59.0365, 67.8684, 77.474, 88.1406, 99.1927" \
           );
         }
       }
@@ -111,8 +111,8 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock_gate_enable_pin : true;
-      capacitance : 0.42207;
-      rise_capacitance : 0.42207;
+      capacitance : 0.422034;
+      rise_capacitance : 0.422034;
       fall_capacitance : 0.420947;
       max_transition : 320;
       timing () {
@@ -122,26 +122,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "35.9497, 36.731, 38.606, 43.4497, 54.231, 71.5747, 82.6733, 95.1685", \
-            "37.4993, 38.4368, 40.1555, 44.9993, 55.7805, 73.1243, 84.0666, 96.718", \
-            "40.4434, 41.3809, 43.0997, 47.9434, 58.7247, 76.0684, 87.0108, 99.6622", \
-            "45.247, 46.1845, 47.9033, 52.747, 63.372, 80.7158, 91.6976, 104.466", \
-            "52.0651, 53.0026, 54.7213, 59.5651, 70.0338, 87.2213, 98.1132, 110.815", \
-            "61.3624, 62.1437, 63.8624, 68.7062, 79.1749, 96.2062, 106.969, 119.487", \
-            "73.6039, 74.3852, 76.4164, 81.4164, 91.2602, 108.135, 118.729, 130.948" \
+            "37.1782, 37.9595, 39.6782, 44.522, 55.4595, 73.1157, 84.3154, 96.7095", \
+            "38.7273, 39.5086, 41.2273, 46.2273, 57.0086, 74.6648, 85.6309, 98.5711", \
+            "41.6706, 42.4518, 44.1706, 49.0143, 59.9518, 77.4518, 88.6799, 101.358", \
+            "46.4728, 47.254, 48.9728, 53.9728, 64.754, 82.254, 93.4821, 106.16", \
+            "53.4437, 54.2249, 55.9437, 60.7874, 71.4124, 88.9124, 99.9843, 112.819", \
+            "62.7382, 63.5195, 65.2382, 70.082, 80.707, 98.0507, 108.993, 121.644", \
+            "75.2859, 75.9109, 77.7859, 82.9421, 92.9421, 109.973, 120.775, 133.411" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "31.9209, 30.8271, 29.5771, 28.3271, 27.0771, 26.7646, 27.0771", \
-            "33.1605, 32.0668, 30.8168, 29.5668, 28.3168, 28.0043, 28.3168", \
-            "35.9497, 34.856, 33.606, 32.1997, 30.9497, 30.6372, 31.2622", \
-            "41.5281, 40.4344, 39.1844, 37.9344, 36.5281, 36.2156, 36.6844", \
-            "50.3606, 49.2668, 48.1731, 46.7668, 45.2043, 44.5793, 45.2043", \
-            "62.912, 61.8182, 60.5682, 59.0057, 57.1307, 56.3495, 56.8182", \
-            "80.7319, 79.6381, 77.9194, 76.2006, 74.0131, 72.7631, 72.9194" \
+            "33.3055, 32.2117, 30.9617, 29.5555, 28.4617, 28.3055, 29.243", \
+            "34.5448, 33.451, 32.201, 30.7948, 29.701, 29.5448, 30.6385", \
+            "37.3331, 36.2394, 34.8331, 33.5831, 32.3331, 32.3331, 33.5831", \
+            "42.9099, 41.8161, 40.5661, 39.1599, 37.9099, 37.7536, 38.8474", \
+            "51.8946, 50.8008, 49.5508, 47.9883, 46.5821, 46.4258, 47.5196", \
+            "64.5971, 63.5034, 62.0971, 60.5346, 58.6596, 58.1909, 59.1284", \
+            "82.5666, 81.4729, 79.7541, 77.8791, 75.5354, 74.5979, 75.2229" \
           );
         }
       }
@@ -152,26 +152,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-28.8217, -29.7592, -32.103, -37.5717, -48.0405, -63.0405, -72.0018, -81.7905", \
-            "-30.3713, -31.3088, -33.6526, -39.1213, -49.5901, -64.5901, -73.5908, -83.4963", \
-            "-33.3155, -34.253, -36.5967, -42.0655, -52.378, -67.378, -76.3787, -86.2842", \
-            "-38.1191, -39.0566, -41.4003, -46.8691, -57.1816, -72.0253, -81.015, -91.0878", \
-            "-44.9371, -45.8746, -48.2184, -53.5309, -63.6871, -78.5309, -87.4811, -97.4371", \
-            "-54.2345, -55.0157, -57.3595, -62.672, -72.672, -87.3595, -96.1802, -105.953", \
-            "-66.476, -67.4135, -69.601, -74.7572, -84.4447, -99.1322, -107.678, -117.257" \
+            "-30.8269, -31.7644, -33.9519, -39.2644, -49.8894, -65.2019, -74.5784, -84.5769", \
+            "-32.376, -33.3135, -35.501, -40.8135, -51.4385, -66.751, -76.0501, -86.4385", \
+            "-35.3193, -36.2568, -38.4443, -43.7568, -54.2256, -69.6943, -79.0045, -89.2256", \
+            "-40.1215, -41.059, -43.2465, -48.559, -59.0277, -74.3402, -83.6393, -94.0277", \
+            "-47.0924, -47.8737, -50.0612, -55.3737, -65.6862, -80.9987, -90.2583, -100.53", \
+            "-56.387, -57.1682, -59.512, -64.6682, -74.8245, -89.9807, -99.1503, -109.356", \
+            "-68.9346, -69.7159, -71.9034, -76.9034, -86.9034, -101.903, -110.944, -120.966" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.6938, -21.3813, -20.9125, -20.1313, -19.5063, -18.725, -17.9438", \
-            "-22.9334, -22.6209, -22.1522, -21.3709, -20.7459, -19.9647, -19.1834", \
-            "-25.7226, -25.2539, -24.9414, -24.1601, -23.5351, -22.7539, -22.1289", \
-            "-31.301, -30.9885, -30.5198, -29.5823, -28.9573, -28.3323, -27.551", \
-            "-40.1335, -39.6648, -39.0398, -38.1023, -37.321, -36.696, -36.2273", \
-            "-52.0651, -51.5963, -50.9713, -49.8776, -48.9401, -48.3151, -47.6901", \
-            "-68.9553, -68.4865, -67.3928, -66.1428, -64.8928, -64.1115, -63.4865" \
+            "-22.9266, -22.4578, -22.1453, -21.5203, -21.0516, -20.7391, -20.2703", \
+            "-24.1658, -23.6971, -23.3846, -22.7596, -22.2908, -21.9783, -21.5096", \
+            "-26.7993, -26.4868, -26.1743, -25.393, -25.0805, -24.6118, -24.6118", \
+            "-32.376, -32.0635, -31.5948, -30.9698, -30.501, -30.1885, -30.0323", \
+            "-41.2059, -40.8934, -40.4246, -39.6434, -39.0184, -38.7059, -38.7059", \
+            "-53.4437, -52.9749, -52.3499, -51.4124, -50.4749, -50.3187, -50.1624", \
+            "-70.6386, -70.1699, -69.0761, -67.8261, -66.7324, -66.1074, -66.1074" \
           );
         }
       }
@@ -192,26 +192,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "36.4146, 37.3521, 39.0708, 43.9146, 54.6958, 72.0396, 83.1382, 95.6333", \
-            "37.9641, 38.9016, 40.6204, 45.4641, 56.2454, 73.5891, 84.571, 97.3391", \
-            "41.0632, 42.0007, 43.7195, 48.5632, 59.1882, 76.532, 87.5138, 100.282", \
-            "46.1768, 47.1143, 48.833, 53.6768, 64.3018, 81.6455, 92.5879, 105.239", \
-            "53.6146, 54.3959, 56.1146, 60.9584, 71.5834, 88.7709, 99.6233, 112.208", \
-            "63.6868, 64.6243, 66.343, 71.1868, 81.6555, 98.6868, 109.41, 121.812", \
-            "77.3229, 78.1041, 80.1354, 85.1354, 95.1354, 111.854, 122.437, 134.823" \
+            "37.6429, 38.4242, 40.1429, 45.1429, 55.9242, 73.5804, 84.6634, 97.3304", \
+            "39.3469, 39.9719, 41.8469, 46.6907, 57.4719, 75.1282, 86.2506, 99.0344", \
+            "42.2902, 43.0715, 44.7902, 49.634, 60.4152, 78.0715, 89.1938, 101.978", \
+            "47.4022, 48.1835, 49.9022, 54.9022, 65.6835, 83.1835, 94.2947, 107.246", \
+            "54.9928, 55.6178, 57.3365, 62.1803, 72.9615, 90.4615, 101.533, 114.368", \
+            "65.0619, 65.8431, 67.5619, 72.5619, 83.0306, 100.374, 111.356, 124.124", \
+            "78.8488, 79.63, 81.505, 86.6613, 96.6613, 113.849, 124.662, 137.13" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "32.2308, 31.137, 29.887, 28.637, 27.387, 27.0745, 27.5433", \
-            "33.4704, 32.3767, 31.1267, 29.8767, 28.6267, 28.3142, 28.7829", \
-            "35.7947, 34.701, 33.451, 32.201, 30.951, 30.6385, 31.2635", \
-            "40.2885, 39.1947, 37.9447, 36.6947, 35.2885, 34.976, 35.4447", \
-            "47.5714, 46.4776, 45.2276, 43.8214, 42.4151, 41.7901, 42.5714", \
-            "58.2633, 57.1696, 55.9196, 54.3571, 52.4821, 51.8571, 52.3258", \
-            "74.0688, 72.975, 71.4125, 69.6938, 67.5063, 66.4125, 66.5688" \
+            "33.9251, 32.8314, 31.5814, 30.1751, 29.0814, 28.9251, 29.8626", \
+            "35.1644, 34.0706, 32.8206, 31.4144, 30.3206, 30.1644, 31.2581", \
+            "37.488, 36.3943, 35.1443, 33.738, 32.488, 32.488, 33.738", \
+            "41.9804, 40.8866, 39.6366, 38.2304, 36.9804, 36.8241, 37.9179", \
+            "49.1062, 48.1687, 46.9187, 45.5125, 43.95, 43.7937, 44.8875", \
+            "59.9499, 58.8561, 57.4499, 55.8874, 54.1686, 53.6999, 54.7936", \
+            "75.7506, 74.6569, 72.9381, 71.2194, 68.8756, 68.0944, 68.7194" \
           );
         }
       }
@@ -222,26 +222,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-29.2866, -30.2241, -32.5679, -38.0366, -48.5054, -63.5054, -72.4667, -82.2554", \
-            "-30.9911, -31.7724, -34.1161, -39.5849, -50.0536, -65.0536, -74.0544, -83.9599", \
-            "-33.9353, -34.8728, -37.2165, -42.6853, -52.9978, -67.9978, -76.9985, -86.904", \
-            "-39.0488, -39.9863, -42.3301, -47.7988, -58.1113, -72.9551, -81.9447, -92.0176", \
-            "-46.4867, -47.4242, -49.6117, -55.0804, -65.2367, -80.0804, -88.9912, -98.8304", \
-            "-56.5588, -57.4963, -59.8401, -65.1526, -75.1526, -89.8401, -98.6608, -108.434", \
-            "-70.1949, -71.1324, -73.3199, -78.6324, -88.3199, -102.851, -111.542, -121.132" \
+            "-31.2917, -32.2292, -34.4167, -39.7292, -50.3542, -65.6667, -75.0431, -85.0417", \
+            "-32.9957, -33.7769, -35.9644, -41.2769, -51.9019, -67.2144, -76.5135, -86.9019", \
+            "-35.9389, -36.8764, -39.0639, -44.3764, -54.8452, -70.1577, -79.4568, -89.8452", \
+            "-41.0509, -41.9884, -44.1759, -49.4884, -59.9572, -75.2697, -84.5688, -94.9572", \
+            "-48.4866, -49.4241, -51.6116, -56.9241, -67.2366, -82.5491, -91.8087, -102.08", \
+            "-58.7106, -59.6481, -61.8356, -66.9918, -77.1481, -92.4606, -101.641, -111.679", \
+            "-72.4975, -73.435, -75.6225, -80.6225, -90.6225, -105.623, -114.663, -124.685" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.1587, -21.6899, -21.2212, -20.4399, -19.9712, -19.1899, -18.4087", \
-            "-23.3983, -22.9295, -22.4608, -21.6795, -21.0545, -20.4295, -19.492", \
-            "-25.5677, -25.2552, -24.7864, -24.0052, -23.3802, -22.5989, -22.1302", \
-            "-30.0614, -29.7489, -29.2801, -28.3426, -27.7176, -27.0926, -26.3114", \
-            "-37.1893, -36.7206, -36.2518, -35.3143, -34.5331, -33.9081, -33.4393", \
-            "-47.5714, -46.9464, -46.4776, -45.3839, -44.4464, -43.8214, -43.1964", \
-            "-62.4471, -62.1346, -61.0409, -59.7909, -58.5409, -57.9159, -57.1346" \
+            "-23.5462, -23.0775, -22.765, -22.14, -21.6712, -21.3587, -20.7337", \
+            "-24.7855, -24.3167, -24.0042, -23.3792, -22.9105, -22.598, -22.2855", \
+            "-26.9542, -26.6417, -26.3292, -25.548, -25.2355, -24.7667, -24.7667", \
+            "-31.4466, -31.1341, -30.8216, -30.0403, -29.5716, -29.2591, -28.9466", \
+            "-38.7273, -38.2586, -37.7898, -37.0086, -36.5398, -36.2273, -36.0711", \
+            "-48.9513, -48.4826, -47.8576, -47.0763, -46.1388, -45.8263, -45.8263", \
+            "-63.9775, -63.5088, -62.5713, -61.3213, -60.2275, -59.7588, -59.6025" \
           );
         }
       }
@@ -261,52 +261,52 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.2302, 16.3916, 22.37, 34.1016, 57.4516, 104.029, 197.188", \
-            "14.5847, 17.7526, 23.7563, 35.5146, 58.8809, 105.518, 198.666", \
-            "17.1733, 20.3591, 26.3865, 38.1732, 61.5651, 108.234, 201.338", \
-            "20.5842, 23.9193, 30.1218, 41.9404, 65.3554, 112.052, 205.319", \
-            "25.2167, 28.5091, 34.6994, 46.7765, 70.334, 117.04, 210.371", \
-            "31.3947, 34.7557, 40.9029, 52.8512, 76.5282, 123.495, 216.817", \
-            "39.0429, 42.7271, 48.983, 60.9097, 84.5038, 131.451, 225.105" \
+            "13.23, 16.3913, 22.3698, 34.1013, 57.4513, 104.029, 197.188", \
+            "14.5845, 17.7523, 23.756, 35.5144, 58.8807, 105.518, 198.666", \
+            "17.1732, 20.3589, 26.3863, 38.1731, 61.565, 108.233, 201.338", \
+            "20.5841, 23.9192, 30.1214, 41.9402, 65.3552, 112.052, 205.318", \
+            "25.2167, 28.5091, 34.6956, 46.7749, 70.3327, 117.039, 210.371", \
+            "31.3946, 34.7556, 40.9029, 52.8511, 76.5259, 123.491, 216.817", \
+            "39.0437, 42.7279, 48.9838, 60.9105, 84.5047, 131.449, 225.104" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.0358, 16.2453, 28.8277, 54.1935, 105.127, 207.11, 411.106", \
-            "10.0421, 16.2516, 28.8328, 54.2051, 105.135, 207.113, 411.108", \
-            "10.2629, 16.3878, 28.9054, 54.2255, 105.147, 207.125, 411.121", \
-            "10.9155, 16.9927, 29.383, 54.5547, 105.234, 207.126, 411.125", \
-            "11.3558, 17.3487, 29.8675, 54.9779, 105.69, 207.43, 411.127", \
-            "12.7016, 18.2798, 30.2484, 55.2658, 106.015, 207.794, 411.555", \
-            "15.3393, 20.4273, 31.6979, 55.9724, 106.326, 208.147, 411.914" \
+            "10.0357, 16.2453, 28.8276, 54.1934, 105.127, 207.11, 411.106", \
+            "10.042, 16.2515, 28.8328, 54.205, 105.135, 207.113, 411.107", \
+            "10.2629, 16.3877, 28.9053, 54.2254, 105.147, 207.124, 411.12", \
+            "10.9154, 16.9927, 29.3827, 54.5546, 105.234, 207.126, 411.124", \
+            "11.3558, 17.3487, 29.8633, 54.9763, 105.689, 207.43, 411.127", \
+            "12.7016, 18.2798, 30.2484, 55.2409, 106.007, 207.791, 411.555", \
+            "15.3392, 20.4271, 31.6977, 55.9648, 106.321, 208.144, 411.914" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6914, 15.3616, 20.3893, 30.2583, 49.9052, 89.088, 167.429", \
-            "14.1251, 16.7985, 21.8454, 31.7288, 51.3866, 90.6533, 168.988", \
-            "17.0393, 19.7331, 24.8024, 34.7101, 54.3848, 93.6412, 172.04", \
-            "21.504, 24.3265, 29.4974, 39.42, 59.1082, 98.4075, 176.947", \
-            "27.6994, 30.6257, 35.8839, 45.9714, 65.7384, 105.029, 183.56", \
-            "36.3365, 39.4918, 44.8785, 54.9543, 74.7979, 114.259, 192.769", \
-            "48.4665, 52.0487, 57.7831, 67.9771, 87.795, 127.236, 205.992" \
+            "12.6914, 15.3615, 20.3892, 30.2576, 49.9051, 89.0879, 167.428", \
+            "14.1251, 16.7984, 21.8452, 31.7282, 51.3863, 90.6532, 168.988", \
+            "17.0393, 19.733, 24.8022, 34.7095, 54.3844, 93.6406, 172.04", \
+            "21.504, 24.3265, 29.4973, 39.4196, 59.1081, 98.4073, 176.947", \
+            "27.6994, 30.6256, 35.8839, 45.9713, 65.7381, 105.029, 183.56", \
+            "36.3365, 39.4918, 44.8785, 54.9543, 74.7978, 114.259, 192.769", \
+            "48.4667, 52.0488, 57.7832, 67.9772, 87.7951, 127.234, 205.984" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.98557, 12.8103, 22.611, 42.4003, 82.196, 161.898, 321.372", \
-            "7.95104, 12.8246, 22.6118, 42.4046, 82.1963, 161.904, 321.37", \
-            "8.1287, 12.8918, 22.6432, 42.408, 82.1967, 161.907, 321.366", \
-            "8.81523, 13.4741, 23.0489, 42.6255, 82.2321, 161.9, 321.361", \
-            "9.78365, 14.2688, 23.7066, 43.1138, 82.595, 162.088, 321.364", \
-            "11.3996, 15.6726, 24.6962, 43.7543, 83.0372, 162.431, 321.678", \
-            "13.9986, 18.1209, 26.6486, 45.0228, 83.6905, 162.871, 322.032" \
+            "7.98546, 12.8101, 22.6108, 42.3995, 82.196, 161.898, 321.372", \
+            "7.95095, 12.8244, 22.6117, 42.404, 82.1962, 161.904, 321.37", \
+            "8.12862, 12.8916, 22.643, 42.4074, 82.1964, 161.907, 321.366", \
+            "8.81521, 13.474, 23.0488, 42.625, 82.2321, 161.9, 321.361", \
+            "9.78364, 14.2687, 23.7065, 43.1136, 82.5947, 162.088, 321.364", \
+            "11.3995, 15.6726, 24.6962, 43.7542, 83.037, 162.43, 321.678", \
+            "13.9986, 18.1209, 26.6485, 45.0226, 83.6722, 162.84, 322.025" \
           );
         }
       }

@@ -35,12 +35,6 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_M40C_SS;
-  lu_table_template (constraint_template_7x8_58308a15) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-  }
   lu_table_template (constraint_template_8x7_b060c235) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -91,9 +85,9 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       related_ground_pin : "VSS";
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 1.94895;
-      rise_capacitance : 1.94541;
-      fall_capacitance : 1.94895;
+      capacitance : 1.94581;
+      rise_capacitance : 1.94546;
+      fall_capacitance : 1.94581;
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -101,13 +95,13 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_9_88926767) {
           index_1 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "20.7607, 19.3545, 19.7673, 22.792, 32.167, 47.167, 69.042, 83.3437, 100.136" \
+            "20.7563, 19.3501, 19.7629, 22.7876, 32.1626, 47.1626, 69.0376, 83.3393, 100.131" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "39.5674, 42.2237, 47.5362, 59.0987, 83.4737, 100.318, 120.817, 145.414, 174.724" \
+            "39.6952, 42.1952, 47.5077, 59.0702, 83.4452, 100.329, 120.945, 145.436, 174.851" \
           );
         }
       }
@@ -119,7 +113,7 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       clock_gate_enable_pin : true;
       capacitance : 0.387649;
       rise_capacitance : 0.387649;
-      fall_capacitance : 0.386898;
+      fall_capacitance : 0.3869;
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -128,59 +122,60 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "50.8879, 51.8254, 53.8566, 58.7004, 71.2004, 96.6691, 114.93, 136.982", \
-            "52.5701, 53.6639, 55.6951, 60.6951, 73.0389, 98.5076, 116.768, 138.82", \
-            "56.3552, 57.4489, 59.3239, 64.3239, 76.8239, 102.293, 120.436, 142.761", \
-            "63.2944, 64.3882, 66.4194, 71.2632, 83.7632, 109.076, 127.325, 149.544", \
-            "74.8598, 75.9536, 77.9848, 82.8286, 95.3286, 120.641, 138.812, 160.797", \
-            "93.1542, 93.9355, 96.123, 100.967, 113.467, 138.467, 156.536, 178.623", \
-            "105.659, 106.263, 108.619, 113.424, 125.884, 150.704, 168.619, 190.781", \
-            "119.86, 121.579, 124.235, 128.922, 141.266, 165.954, 183.687, 205.797" \
+            "52.1384, 52.9196, 54.9509, 59.9509, 72.6071, 98.0759, 116.336, 138.388", \
+            "54.0305, 54.8117, 56.843, 61.843, 74.343, 99.968, 118.123, 140.28", \
+            "57.6045, 58.3857, 60.417, 65.417, 77.917, 103.542, 121.736, 144.011", \
+            "64.5422, 65.4797, 67.3547, 72.3547, 85.011, 110.323, 128.612, 150.948", \
+            "76.3154, 77.0967, 79.1279, 84.1279, 96.6279, 121.94, 140.19, 162.409", \
+            "94.6059, 95.3871, 97.4184, 102.418, 114.918, 140.075, 158.234, 180.387", \
+            "107.423, 107.893, 110.199, 115.16, 127.66, 152.53, 170.486, 192.713", \
+            "121.936, 123.343, 125.843, 130.686, 143.186, 168.03, 185.853, 208.03" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "43.528, 41.9655, 39.9343, 38.0593, 35.403, 32.4343, 26.4968", \
-            "45.2103, 43.4915, 41.4603, 39.429, 36.7728, 33.9603, 28.0228", \
-            "48.3645, 46.6457, 44.6145, 42.7395, 39.927, 37.1145, 31.3332", \
-            "55.0935, 53.3747, 51.3435, 49.4685, 46.656, 43.6872, 38.2185", \
-            "68.3411, 66.7786, 64.7474, 62.7161, 60.0599, 56.9349, 51.4661", \
-            "90.2103, 88.3353, 86.3041, 84.1166, 81.1478, 78.0228, 72.7103", \
-            "105.051, 103.427, 101.082, 98.5295, 95.3019, 92.0176, 86.9134", \
-            "124.065, 122.347, 119.69, 116.878, 113.284, 108.909, 104.222" \
+            "45.4108, 43.6921, 41.6608, 39.7858, 37.5983, 35.8796, 31.6608", \
+            "46.8825, 45.1637, 43.1325, 41.2575, 39.07, 37.3512, 33.1325", \
+            "50.036, 48.3173, 46.286, 44.411, 42.0673, 40.5048, 36.4423", \
+            "56.7635, 55.0448, 52.8573, 50.9823, 48.7948, 47.2323, 43.326", \
+            "70.0084, 68.4459, 66.2584, 64.3834, 62.0396, 60.3209, 56.5709", \
+            "91.8728, 90.1541, 88.1228, 85.7791, 83.1228, 81.0916, 77.8103", \
+            "106.816, 105.243, 102.909, 100.412, 97.4571, 94.9697, 91.8795", \
+            "126.141, 124.579, 121.766, 118.797, 115.36, 111.922, 108.797" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_7x8_58308a15) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_8x8_a5ed708d) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-39.743, -40.6805, -43.3368, -49.5868, -62.7118, -86.618, -103.035, -122.868", \
-            "-41.6355, -42.573, -45.2293, -51.323, -64.6043, -88.5105, -104.888, -124.604", \
-            "-45.4206, -46.3581, -48.8581, -55.1081, -68.3893, -92.1393, -108.545, -128.546", \
-            "-52.3598, -53.2973, -55.7973, -62.0473, -75.3286, -98.9223, -115.278, -135.329", \
-            "-63.9253, -64.8628, -67.519, -73.6128, -86.894, -110.332, -126.753, -146.582", \
-            "-82.0094, -82.9469, -85.6031, -91.6969, -104.822, -128.103, -144.435, -164.197", \
-            "-110.187, -110.968, -113.468, -119.562, -132.531, -155.343, -171.484, -191.281" \
+            "-42.2573, -43.0385, -45.5385, -51.6323, -64.7573, -88.8198, -105.327, -125.226", \
+            "-43.9392, -44.8767, -47.3767, -53.4704, -66.7517, -90.6579, -107.31, -127.22", \
+            "-47.7234, -48.5047, -51.0047, -57.0984, -70.2234, -94.2859, -110.832, -130.848", \
+            "-54.6612, -55.4424, -57.9424, -64.0362, -77.3174, -101.224, -117.759, -137.942", \
+            "-66.2241, -67.1616, -69.6616, -75.7554, -88.8804, -112.63, -129.271, -149.349", \
+            "-84.5146, -85.4521, -87.9521, -94.0458, -107.171, -130.608, -147.109, -167.171", \
+            "-97.1813, -98.0794, -100.54, -106.634, -119.719, -142.977, -159.513, -179.606", \
+            "-113.107, -113.888, -116.232, -122.325, -135.294, -158.419, -174.623, -194.825" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-28.5981, -27.6606, -26.5669, -24.0669, -20.0044, -14.3794, -5.94189", \
-            "-30.0701, -29.2889, -28.0389, -25.5389, -21.4764, -15.8514, -7.41385", \
-            "-33.4346, -32.4971, -31.2471, -28.7471, -24.6846, -18.9033, -10.7783", \
-            "-40.1636, -39.2261, -37.9761, -35.6323, -31.4136, -25.6323, -17.6636", \
-            "-53.4112, -52.4737, -51.2237, -49.0362, -44.8175, -39.0362, -31.0675", \
-            "-74.6496, -73.5558, -72.1496, -70.1183, -66.0558, -60.4308, -52.4621", \
-            "-88.7583, -88.0433, -86.2331, -84.2129, -80.201, -74.5871, -66.7761", \
-            "-107.033, -105.783, -103.595, -101.408, -97.3452, -91.564, -84.2202" \
+            "-30.2739, -29.3364, -28.2426, -26.5239, -23.0864, -17.9301, -10.7426", \
+            "-31.7455, -30.808, -29.8705, -27.9955, -24.558, -19.4018, -12.058", \
+            "-34.8991, -33.9616, -33.0241, -31.1491, -27.5553, -22.5553, -15.5241", \
+            "-41.4164, -40.6351, -39.5414, -37.8226, -34.2289, -29.3851, -22.1976", \
+            "-54.6612, -53.8799, -52.7862, -51.2237, -47.4737, -42.7862, -35.7549", \
+            "-76.1052, -75.1677, -73.9177, -72.1989, -68.7614, -63.9177, -57.3552", \
+            "-90.5942, -89.8003, -88.1463, -86.4544, -82.9617, -78.028, -71.696", \
+            "-109.112, -107.706, -105.675, -103.643, -100.206, -95.2059, -88.9559" \
           );
         }
       }
@@ -192,7 +187,7 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       clock_gate_test_pin : true;
       capacitance : 0.378298;
       rise_capacitance : 0.378298;
-      fall_capacitance : 0.377521;
+      fall_capacitance : 0.377522;
       max_transition : 320;
       timing () {
         related_pin : "CLK";
@@ -201,28 +196,28 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "51.5187, 52.3, 54.3312, 59.175, 71.675, 97.1437, 115.404, 137.456", \
-            "53.2009, 54.1384, 56.1697, 61.1697, 73.5134, 98.9822, 117.243, 139.295", \
-            "56.986, 57.9235, 59.9547, 64.7985, 77.2985, 102.767, 120.911, 143.236", \
-            "64.1355, 65.073, 67.1043, 71.948, 84.448, 109.761, 128.01, 150.229", \
-            "76.1215, 77.2153, 79.2465, 84.0903, 96.5903, 121.747, 139.906, 162.059", \
-            "95.0468, 95.9843, 98.1718, 103.016, 115.516, 140.516, 158.585, 180.672", \
-            "108.283, 108.898, 111.215, 116.02, 128.52, 153.39, 171.369, 193.417", \
-            "123.224, 124.943, 127.443, 132.131, 144.631, 169.318, 187.051, 209.162" \
+            "52.7691, 53.5503, 55.4253, 60.5816, 73.0816, 98.5503, 116.655, 138.863", \
+            "54.6612, 55.2862, 57.3174, 62.3174, 74.9737, 100.442, 118.703, 140.755", \
+            "58.2352, 59.0164, 61.0477, 66.0477, 78.5477, 104.016, 122.316, 144.485", \
+            "65.3832, 66.1644, 68.0394, 73.1957, 85.6957, 111.008, 129.297, 151.633", \
+            "77.5768, 78.3581, 80.2331, 85.3893, 97.8893, 123.202, 141.451, 163.671", \
+            "96.7082, 97.4895, 99.3645, 104.521, 117.021, 142.021, 160.169, 182.489", \
+            "109.856, 110.404, 112.593, 117.67, 130.17, 155.186, 173.198, 195.42", \
+            "125.51, 126.604, 129.104, 133.948, 146.448, 171.292, 189.154, 211.448" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "43.7383, 42.1758, 39.9883, 38.1133, 35.4571, 32.6446, 26.8633", \
-            "45.4206, 43.8581, 41.6706, 39.7956, 37.1393, 34.1706, 28.3893", \
-            "48.5748, 46.856, 44.8248, 42.9498, 40.1373, 37.1685, 31.5435", \
-            "54.6729, 52.9542, 50.7667, 48.8917, 46.0792, 43.2667, 37.7979", \
-            "66.2383, 64.6758, 62.4883, 60.6133, 57.8008, 54.8321, 49.3633", \
-            "86.0047, 84.2859, 82.2547, 80.0672, 77.0984, 73.9734, 68.6609", \
-            "100.315, 98.6629, 96.4076, 93.9612, 90.6673, 87.4113, 82.2283", \
-            "118.598, 116.723, 114.223, 111.411, 107.973, 103.911, 98.9107" \
+            "46.0415, 44.3228, 42.1353, 40.4165, 38.229, 36.5103, 32.2915", \
+            "47.7234, 46.0047, 43.9734, 42.0984, 39.9109, 38.1922, 34.1297", \
+            "50.8769, 49.1582, 46.9707, 45.0957, 42.9082, 41.3457, 37.2832", \
+            "56.7635, 55.201, 53.0135, 51.1385, 48.951, 47.3885, 43.4823", \
+            "68.5367, 66.9742, 64.7867, 62.9117, 60.568, 59.0055, 55.0992", \
+            "88.5091, 86.7903, 84.7591, 82.5716, 80.0716, 78.0403, 74.7591", \
+            "103.044, 101.391, 98.9798, 96.5334, 93.6294, 91.4829, 88.2476", \
+            "121.726, 119.851, 117.351, 114.539, 111.257, 108.132, 104.851" \
           );
         }
       }
@@ -233,28 +228,28 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-40.1636, -41.2573, -43.7573, -50.0073, -63.1323, -87.0386, -103.455, -123.289", \
-            "-42.2664, -43.0476, -45.7039, -51.9539, -65.0789, -88.9851, -105.363, -125.079", \
-            "-45.8411, -46.7786, -49.4349, -55.6849, -68.8099, -92.5599, -108.966, -128.966", \
-            "-52.9907, -53.9282, -56.5844, -62.8344, -75.9594, -99.7094, -116.076, -135.959", \
-            "-65.1869, -66.1244, -68.6244, -74.8744, -87.9994, -111.593, -127.869, -147.687", \
-            "-84.1122, -84.8934, -87.5497, -93.7997, -106.925, -130.05, -146.526, -166.3", \
-            "-96.9888, -98.0715, -100.583, -106.793, -119.879, -142.929, -159.23, -179.034", \
-            "-113.341, -114.279, -116.779, -122.872, -135.841, -158.654, -174.99, -194.747" \
+            "-42.6778, -43.459, -45.959, -52.0528, -65.334, -89.2403, -105.697, -125.647", \
+            "-44.5699, -45.3511, -47.8511, -53.9449, -67.2261, -91.1324, -107.784, -127.695", \
+            "-48.1439, -49.0814, -51.5814, -57.6751, -70.8001, -94.8626, -111.409, -131.425", \
+            "-55.2919, -56.0731, -58.5731, -64.8231, -77.9481, -101.854, -118.39, -138.573", \
+            "-67.4855, -68.2668, -70.7668, -76.8605, -90.1418, -113.892, -130.493, -150.454", \
+            "-86.6169, -87.3982, -89.8982, -95.9919, -109.117, -132.554, -149.25, -169.273", \
+            "-99.8211, -100.602, -103.102, -109.157, -122.348, -145.645, -162.138, -182.179", \
+            "-116.26, -117.041, -119.541, -125.479, -138.448, -161.729, -177.983, -198.135" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-28.8084, -27.8709, -26.6209, -24.2772, -20.2147, -14.5897, -6.15217", \
-            "-30.4907, -29.5532, -28.3032, -25.9594, -21.8969, -16.1157, -7.83441", \
-            "-33.4346, -32.6533, -31.4033, -29.0596, -24.8408, -19.2158, -11.0908", \
-            "-39.5327, -38.5952, -37.5015, -35.1577, -30.7827, -25.1577, -17.3452", \
-            "-51.0981, -50.1606, -49.0669, -46.8794, -42.5044, -36.8794, -28.7544", \
-            "-70.6542, -69.5605, -68.3105, -66.123, -61.9042, -56.2792, -48.3105", \
-            "-84.0565, -83.3415, -81.6875, -79.6562, -75.488, -69.863, -61.828", \
-            "-101.776, -100.526, -98.4945, -96.307, -92.0882, -86.4632, -78.6507" \
+            "-30.6944, -29.9131, -28.9756, -27.1006, -23.6631, -18.6631, -11.3194", \
+            "-32.5865, -31.649, -30.5552, -28.8365, -25.399, -20.399, -13.2115", \
+            "-35.5298, -34.7485, -33.6548, -31.936, -28.3423, -23.3423, -16.311", \
+            "-41.6266, -40.6891, -39.7516, -38.0328, -34.4391, -29.4391, -22.4078", \
+            "-53.3998, -52.4623, -51.3685, -49.6498, -46.056, -41.2123, -34.181", \
+            "-72.9517, -72.0142, -70.7642, -69.2017, -65.6079, -60.7642, -54.0454", \
+            "-86.6664, -85.9625, -84.5041, -82.757, -79.1633, -74.4363, -67.8976", \
+            "-104.697, -103.447, -101.572, -99.6972, -96.1034, -91.1034, -84.6972" \
           );
         }
       }
@@ -274,52 +269,52 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.0814, 22.4618, 30.8254, 47.3115, 80.1692, 145.703, 276.75", \
-            "19.6969, 24.0907, 32.4776, 48.9823, 81.8502, 147.473, 278.577", \
-            "23.0654, 27.4697, 35.892, 52.4387, 85.3338, 151.006, 282.207", \
-            "29.2734, 33.7011, 42.1566, 58.7448, 91.6765, 157.386, 288.721", \
-            "38.3639, 42.9538, 51.7026, 68.3624, 101.322, 167.055, 298.407", \
-            "52.2515, 56.8153, 65.4448, 82.3433, 115.628, 181.368, 312.741", \
-            "72.8577, 77.5338, 86.0944, 102.828, 136.055, 202.265, 333.637" \
+            "18.0809, 22.4612, 30.8248, 47.3109, 80.1688, 145.702, 276.75", \
+            "19.6964, 24.0902, 32.4771, 48.9817, 81.8499, 147.472, 278.576", \
+            "23.065, 27.4693, 35.8916, 52.4384, 85.3335, 151.005, 282.207", \
+            "29.2731, 33.7008, 42.1563, 58.7445, 91.6762, 157.385, 288.721", \
+            "38.3637, 42.9537, 51.7014, 68.3615, 101.321, 167.055, 298.407", \
+            "52.2514, 56.8152, 65.4399, 82.3391, 115.626, 181.366, 312.741", \
+            "72.8577, 77.5337, 86.0918, 102.825, 136.053, 202.262, 333.634" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.2216, 21.6575, 38.6847, 72.9169, 141.558, 278.928, 553.666", \
-            "13.246, 21.6871, 38.7006, 72.93, 141.567, 278.932, 553.699", \
-            "13.2802, 21.72, 38.725, 72.9438, 141.579, 278.943, 553.686", \
-            "13.6714, 21.9795, 38.8393, 72.9838, 141.593, 278.951, 553.715", \
-            "14.2756, 22.7169, 39.5113, 73.4993, 141.848, 278.951, 553.707", \
-            "15.1278, 23.2287, 39.9952, 74.0507, 142.403, 279.469, 553.799", \
-            "17.5286, 24.8752, 40.8435, 74.3883, 142.843, 279.954, 554.423" \
+            "13.2213, 21.6574, 38.6845, 72.9168, 141.558, 278.928, 553.666", \
+            "13.2459, 21.6869, 38.7005, 72.9298, 141.567, 278.932, 553.696", \
+            "13.2801, 21.7199, 38.7249, 72.9438, 141.579, 278.942, 553.682", \
+            "13.6713, 21.9795, 38.8393, 72.9837, 141.593, 278.951, 553.714", \
+            "14.2755, 22.7168, 39.5101, 73.4985, 141.848, 278.951, 553.706", \
+            "15.1278, 23.2287, 39.9801, 74.039, 142.4, 279.467, 553.799", \
+            "17.5286, 24.8751, 40.8377, 74.3624, 142.839, 279.952, 554.421" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "17.3042, 20.9726, 27.9619, 41.7446, 69.2259, 123.945, 232.665", \
-            "18.9628, 22.6385, 29.6443, 43.4388, 70.924, 125.758, 234.658", \
-            "22.5234, 26.2134, 33.2486, 47.0688, 74.5726, 129.475, 238.59", \
-            "29.4976, 33.2091, 40.2717, 54.1251, 81.6529, 136.576, 245.758", \
-            "40.5026, 44.3676, 51.6044, 65.4795, 93.017, 147.972, 257.358", \
-            "57.217, 61.2328, 68.5071, 82.5515, 110.273, 165.212, 274.748", \
-            "81.9901, 86.4096, 93.8756, 107.883, 135.567, 190.775, 300.482" \
+            "17.3042, 20.9725, 27.9613, 41.7439, 69.2254, 123.944, 232.661", \
+            "18.9628, 22.6384, 29.6441, 43.4383, 70.9236, 125.758, 234.653", \
+            "22.5233, 26.2132, 33.2484, 47.0682, 74.5722, 129.474, 238.586", \
+            "29.4976, 33.209, 40.2715, 54.1245, 81.6525, 136.576, 245.754", \
+            "40.5026, 44.3676, 51.6043, 65.4792, 93.0166, 147.972, 257.355", \
+            "57.217, 61.2328, 68.5071, 82.5513, 110.273, 165.212, 274.745", \
+            "81.9924, 86.4119, 93.8778, 107.885, 135.568, 190.772, 300.478" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.4776, 16.9732, 30.1399, 56.6224, 109.786, 216.221, 429.07", \
-            "10.4725, 17.0016, 30.1437, 56.6271, 109.79, 216.218, 429.107", \
-            "10.5113, 16.9918, 30.1477, 56.6225, 109.788, 216.224, 429.132", \
-            "10.7204, 17.1398, 30.1896, 56.635, 109.786, 216.222, 429.128", \
-            "11.6461, 17.9596, 30.7847, 56.9729, 109.918, 216.223, 429.13", \
-            "13.1504, 19.133, 31.7025, 57.6867, 110.401, 216.567, 429.195", \
-            "16.2143, 21.7381, 33.529, 58.7341, 111.106, 217.07, 429.675" \
+            "10.4775, 16.9729, 30.1393, 56.6217, 109.785, 216.22, 429.07", \
+            "10.4723, 17.0013, 30.1434, 56.6265, 109.79, 216.218, 429.102", \
+            "10.5111, 16.9915, 30.1474, 56.622, 109.788, 216.224, 429.129", \
+            "10.7203, 17.1395, 30.1893, 56.6346, 109.786, 216.222, 429.128", \
+            "11.646, 17.9595, 30.7843, 56.9726, 109.918, 216.223, 429.129", \
+            "13.1504, 19.133, 31.7023, 57.6863, 110.401, 216.566, 429.194", \
+            "16.214, 21.7374, 33.5286, 58.7215, 111.088, 217.066, 429.672" \
           );
         }
       }

@@ -1,12 +1,13 @@
 * apcorner pin capacitance: {{ cell }} {{ pin }}, ramp {{ slew }} ps, corner {{ corner.name }}
-.option klu rshunt=1e12
+* node currents converge to 10 pA (ICGx1 at wcs_cold with every input low took over 200 s at the default
+* 1 pA and 1.3 s at 10 pA), and the operating point may take 1000 iterations with its storage nodes held
+.option klu rshunt=1e12 itl1=1000 abstol=1e-11
 .temp {{ corner.temperature }}
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies: the deck powers up from zero with uic, because the flops can find no
-* operating point at some slow cold supplies even with the shunt
-vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+* supplies at their level from the start, as in the steady state
+vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
 * the pin under test: a 5 ps pulse sets the state, then the measured rising and falling ramps
@@ -20,7 +21,9 @@ x1 {{ ports | join(' ') }} {{ cell }}
 cload_{{ name }} {{ name }} 0 {{ load }}f
 {% endfor %}
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+* the cell's steady state in the inputs' first levels
+{{ start }}
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 
 * charge from the source, from the start of each ramp until the next one starts
 .measure tran charge_rise INTEG i(vpin) FROM={{ t.rise }}p TO={{ t.fall }}p

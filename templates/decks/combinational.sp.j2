@@ -1,28 +1,31 @@
 * apcorner delay and slew: {{ cell }} {{ related }} to {{ output }} through the open latch, slew {{ slew }} ps, load {{ load }} fF, corner {{ corner.name }}
-.option klu rshunt=1e12
+* node currents converge to 10 pA (ICGx1 at wcs_cold with every input low took over 200 s at the default
+* 1 pA and 1.3 s at 10 pA), and the operating point may take 1000 iterations with its storage nodes held
+.option klu rshunt=1e12 itl1=1000 abstol=1e-11
 .temp {{ corner.temperature }}
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies: the deck powers up from zero with uic, because the flops can find no
-* operating point at some slow cold supplies even with the shunt
-vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+* supplies at their level from the start, as in the steady state
+vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
 {% if start_low %}
-* the related pin: low after power-up so that the latch takes the side inputs, then high,
+* the related pin: low at the start so that the latch holds the side inputs, then high,
 * then falls at edge a and rises at edge b
 vdata {{ related }} 0 PWL(0 0 {{ t.low_end }}p 0 {{ t.low_end + 5 }}p {{ corner.voltage }} {{ t.a }}p{% else %}
-* the related pin: high from power-up, then falls at edge a and rises at edge b
-vdata {{ related }} 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }} {{ t.a }}p{% endif %} {{ corner.voltage }} {{ t.a + ramp }}p 0 {{ t.b }}p 0 {{ t.b + ramp }}p {{ corner.voltage }} {{ t.stop }}p {{ corner.voltage }})
+* the related pin: high from the start, then falls at edge a and rises at edge b
+vdata {{ related }} 0 PWL(0 {{ corner.voltage }} {{ t.a }}p{% endif %} {{ corner.voltage }} {{ t.a + ramp }}p 0 {{ t.b }}p 0 {{ t.b + ramp }}p {{ corner.voltage }} {{ t.stop }}p {{ corner.voltage }})
 {% for pin, level in ties %}
-vtie_{{ pin }} {{ pin }} 0 PWL(0 0 {{ power_up }}p {{ level }})
+vtie_{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor %}
 
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ output }} 0 {{ load }}f
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+* the cell's steady state in the inputs' first levels
+{{ start }}
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 
 * edge a: output falls
 .measure tran delay_fall TRIG v({{ related }}) VAL={{ vth.in_fall }} TD={{ t.a }}p FALL=1 TARG v({{ output }}) VAL={{ vth.out_fall }} TD={{ t.a }}p FALL=1

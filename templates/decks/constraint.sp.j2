@@ -1,15 +1,16 @@
 * apcorner {{ arc.timing_type }} probe: {{ cell }} {{ arc.pin }} {{ edge }} against {{ arc.related }} rise, {% if relaxed is none %}relaxed{% else %}separation {{ separation }} ps{% endif %}, slews {{ slew }} and {{ related_slew }} ps, load {{ load }} fF, corner {{ corner.name }}
-.option klu rshunt=1e12
+* node currents converge to 10 pA (ICGx1 at wcs_cold with every input low took over 200 s at the default
+* 1 pA and 1.3 s at 10 pA), and the operating point may take 1000 iterations with its storage nodes held
+.option klu rshunt=1e12 itl1=1000 abstol=1e-11
 .temp {{ corner.temperature }}
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies: the deck powers up from zero with uic, because the flops can find no
-* operating point at some slow cold supplies even with the shunt
-vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+* supplies at their level from the start, as in the steady state
+vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: a 5 ps pulse writes the initial state, then the measured rising edge
+* clock: a pulse with 5 ps edges and a 200 ps high phase writes the initial state, then the measured rising edge
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * data
@@ -21,7 +22,9 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+* the cell's steady state in the inputs' first levels
+{{ start }}
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 
 * state strobes: the output at its first level before any probe edge
 .measure tran initial FIND v({{ arc.output }}) AT={{ t.initial }}p

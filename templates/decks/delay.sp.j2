@@ -1,12 +1,13 @@
 * apcorner delay and slew: {{ cell }} {{ related }} to {{ output }}, slew {{ slew }} ps, load {{ load }} fF, corner {{ corner.name }}
-.option klu rshunt=1e12
+* node currents converge to 10 pA (ICGx1 at wcs_cold with every input low took over 200 s at the default
+* 1 pA and 1.3 s at 10 pA), and the operating point may take 1000 iterations with its storage nodes held
+.option klu rshunt=1e12 itl1=1000 abstol=1e-11
 .temp {{ corner.temperature }}
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies: the deck powers up from zero with uic, because the flops can find no
-* operating point at some slow cold supplies even with the shunt
-vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+* supplies at their level from the start, as in the steady state
+vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
 * clock: a 5 ps pulse sets the state, then two measured rising edges
@@ -21,7 +22,9 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ output }} 0 {{ load }}f
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+* the cell's steady state in the inputs' first levels
+{{ start }}
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 
 * edge a: output falls
 .measure tran delay_fall TRIG v({{ related }}) VAL={{ vth.in_rise }} TD={{ t.a }}p RISE=1 TARG v({{ output }}) VAL={{ vth.out_fall }} TD={{ t.a }}p FALL=1

@@ -1,15 +1,17 @@
 * apcorner clock-gate {% if probe == "relaxed" %}relaxed probe: {{ cell }} CLK to GCLK with {{ arc.pin }} set, clock slew {{ related_slew }} ps{% else %}{{ arc.timing_type }} probe: {{ cell }} {{ arc.pin }} {{ edge }} against {{ arc.related }} rise, separation {{ separation }} ps, slews {{ slew }} and {{ related_slew }} ps{% endif %}, load {{ load }} fF, corner {{ corner.name }}
-.option klu rshunt=1e12
+* node currents converge to 10 pA (ICGx1 at wcs_cold with every input low took over 200 s at the default
+* 1 pA and 1.3 s at 10 pA), and the operating point may take 1000 iterations with its storage nodes held
+.option klu rshunt=1e12 itl1=1000 abstol=1e-11
 .temp {{ corner.temperature }}
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies: the deck powers up from zero with uic, because the cells can find no
-* operating point at some slow cold supplies even with the shunt
-vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+* supplies at their level from the start, as in the steady state
+vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: low from the start, so the enable latch takes the first levels
+* clock: low from the start, so the enable latch takes the first levels; one pulse clocks the
+* gate before the stimulus, as in a clocked design
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * the constrained enable
@@ -21,7 +23,9 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+* the cell's steady state in the inputs' first levels
+{{ start }}
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 
 * GCLK low before the measured edge
 .measure tran initial FIND v({{ arc.output }}) AT={{ t.initial }}p

@@ -1,15 +1,17 @@
 * apcorner min_pulse_width probe: {{ cell }} {{ arc.related }} {{ "high" if edge == "rise" else "low" }} pulse of {{ width }} ps through the clock gate, slew {{ slew }} ps, load {{ load }} fF, corner {{ corner.name }}
-.option klu rshunt=1e12
+* node currents converge to 10 pA (ICGx1 at wcs_cold with every input low took over 200 s at the default
+* 1 pA and 1.3 s at 10 pA), and the operating point may take 1000 iterations with its storage nodes held
+.option klu rshunt=1e12 itl1=1000 abstol=1e-11
 .temp {{ corner.temperature }}
 .include {{ model }}
 .include {{ netlist }}
 
-* supplies: the deck powers up from zero with uic, because the cells can find no
-* operating point at some slow cold supplies even with the shunt
-vvdd VDD 0 PWL(0 0 {{ power_up }}p {{ corner.voltage }})
+* supplies at their level from the start, as in the steady state
+vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: low from the start; a pulse narrower than its ramps is a triangle
+* clock: low from the start, with one pulse that clocks the gate before the stimulus; a pulse
+* narrower than its ramps is a triangle
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * the enable
@@ -21,7 +23,9 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p uic
+* the cell's steady state in the inputs' first levels
+{{ start }}
+.tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 
 .measure tran initial FIND v({{ arc.output }}) AT={{ t.initial }}p
 {% if edge == "rise" %}

@@ -13,7 +13,7 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 ## Cells
 
-`cells.txt` holds the six first-release cells. The first-release list names ASYNC_DFFHx1_ASAP7_75t_SL, which is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. DFFHQNx1_ASAP7_75t_R (and DFFHQNx3_ASAP7_75t_L, of the same kind) is described with every arc, DHLx2_ASAP7_75t_R with its two delay arcs (D to Q through the open latch, and CLK to Q), and the clock gate ICGx1_ASAP7_75t_R with every arc (its Liberty form is in `doc/clock_gate.rst`); `signoff/pending` lists what is not built yet. The CI sample (`ci/cells.txt`) is DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold.
+`cells.txt` holds the six first-release cells. The first-release list names ASYNC_DFFHx1_ASAP7_75t_SL, which is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. DFFHQNx1_ASAP7_75t_R (and DFFHQNx3_ASAP7_75t_L, of the same kind) is described with every arc, DHLx2_ASAP7_75t_R with its two delay arcs (D to Q through the open latch, and CLK to Q), and the clock gate ICGx1_ASAP7_75t_R with every arc (its Liberty form is in `doc/clock_gate.rst`); `signoff/pending` lists what is not built yet. A table whose model misses one of our own checks is named in `left_out.toml`: `apcorner lib` leaves it out of the written library, and it stands in `signoff/pending` with its measured error until it passes. The CI sample (`ci/cells.txt`) is DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold.
 
 ## Commands
 

@@ -5,12 +5,12 @@ The CLK to QN delay deck of `apcorner sim` was run for DFFHQNx1_ASAP7_75t_R at t
 
 | largest step (ps) | against (ps) | largest change (ps) | table and point | corner |
 |---|---|---|---|---|
-| 0.5 | 0.25 | 0.010 | rise_transition at 40 ps, 0.72 fF | tt |
-| 1 | 0.5 | 0.044 | fall_transition at 40 ps, 0.72 fF | tt |
+| 0.5 | 0.25 | 0.011 | fall_transition at 40 ps, 0.72 fF | wcs_cold |
+| 1 | 0.5 | 0.045 | fall_transition at 40 ps, 0.72 fF | tt |
 | 2 | 1 | 0.149 | fall_transition at 5 ps, 0.72 fF | tt |
 | 5 | 2 | 1.150 | rise_transition at 40 ps, 0.72 fF | tt |
 
-The chosen largest step of 1 ps passes, because halving it moves no figure by more than 0.1 ps (fall_transition at 40 ps, 0.72 fF at tt moves by 0.044 ps).
+The chosen largest step of 1 ps passes, because halving it moves no figure by more than 0.1 ps (fall_transition at 40 ps, 0.72 fF at tt moves by 0.045 ps).
 
 ## Constraint probes
 
@@ -20,10 +20,10 @@ Note that a probe's largest step now follows the probe step rule of the last sec
 
 | largest step (ps) | against (ps) | largest change (ps) | table and slews | corner |
 |---|---|---|---|---|
-| 1 | 0.5 | 0.321 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
-| 2 | 1 | 0.174 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
+| 1 | 0.5 | 0.256 | min_pulse_width rise_constraint D=0 at 5/5 ps | tt |
+| 2 | 1 | 0.631 | min_pulse_width rise_constraint D=0 at 5/5 ps | wcs_cold |
 
-At the chosen largest step of 1 ps the constraint probes fail, because halving it moves a constraint by more than 0.1 ps (min_pulse_width rise_constraint D=0 at 5/5 ps at wcs_cold moves by 0.321 ps).
+At the chosen largest step of 1 ps the constraint probes fail, because halving it moves a constraint by more than 0.1 ps (min_pulse_width rise_constraint D=0 at 5/5 ps at tt moves by 0.256 ps).
 
 ## The probe step rule
 
@@ -31,9 +31,9 @@ A constraint or pulse-width probe takes its slowest ramp divided by 100 as its l
 
 | cell | corner | largest change (ps) | table and slews | with the rule (ps) | at 1 ps (ps) |
 |---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | tt | 0.342 | D hold_rising fall_constraint at 5/320 ps | 55.959 | 55.617 |
-| DFFHQNx1_ASAP7_75t_R | wcs_cold | 0.567 | D hold_rising rise_constraint at 320/5 ps | -59.711 | -59.144 |
-| ICGx1_ASAP7_75t_R | tt | 0.366 | CLK min_pulse_width fall_constraint at 320 ps | 99.073 | 99.439 |
-| ICGx1_ASAP7_75t_R | wcs_cold | 0.291 | CLK min_pulse_width fall_constraint at 320 ps | 174.731 | 175.022 |
+| DFFHQNx1_ASAP7_75t_R | tt | 0.342 | D hold_rising fall_constraint at 5/320 ps | 55.961 | 55.619 |
+| DFFHQNx1_ASAP7_75t_R | wcs_cold | 0.631 | CLK min_pulse_width rise_constraint D=0 at 5 ps | 46.354 | 46.985 |
+| ICGx1_ASAP7_75t_R | tt | 0.367 | CLK min_pulse_width fall_constraint at 320 ps | 99.178 | 99.545 |
+| ICGx1_ASAP7_75t_R | wcs_cold | 0.294 | CLK min_pulse_width fall_constraint at 320 ps | 174.751 | 175.045 |
 
-The probe step rule and floor fail, because running every probe at 1 ps moves a constraint by more than 0.1 ps (D hold_rising rise_constraint at 320/5 ps of DFFHQNx1_ASAP7_75t_R at wcs_cold moves by 0.567 ps).
+The probe step rule and floor fail, because running every probe at 1 ps moves a constraint by more than 0.1 ps (CLK min_pulse_width rise_constraint D=0 at 5 ps of DFFHQNx1_ASAP7_75t_R at wcs_cold moves by 0.631 ps).
