@@ -10,60 +10,60 @@ Run: bash .ci/run (make test, make ci JOBS=2 and signoff run signoff/ci.toml) on
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
 | delay | 320 | 0 | -0.848 | 2.879 | DHLx2_ASAP7_75t_R D to Q combinational cell_rise at slew 226.3 ps, load 1.018 fF |
-| slew | 320 | 0 | -0.226 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 113.1 ps, load 2.036 fF |
-| setup | 258 | 0 | -1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA setup_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
-| hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
+| slew | 320 | 0 | -0.227 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 113.1 ps, load 2.036 fF |
+| setup | 258 | 0 | -1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
+| hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
 | pulse width | 43 | 0 | -1.094 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width fall_constraint at slew 247.4 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
 | arc class | < -1 | -1 to -0.75 | -0.75 to -0.5 | -0.5 to -0.25 | -0.25 to 0 | 0 to 0.25 | 0.25 to 0.5 | 0.5 to 0.75 | 0.75 to 1 | >= 1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| delay | 0 | 0 | 0 | 11 | 304 | 5 | 0 | 0 | 0 | 0 |
+| delay | 0 | 0 | 0 | 10 | 305 | 5 | 0 | 0 | 0 | 0 |
 | slew | 0 | 0 | 0 | 0 | 125 | 195 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 6 | 39 | 100 | 110 | 3 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 2 | 40 | 168 | 42 | 6 | 0 | 0 |
-| pulse width | 0 | 0 | 1 | 9 | 19 | 14 | 0 | 0 | 0 | 0 |
+| setup | 0 | 0 | 7 | 39 | 97 | 112 | 3 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 2 | 42 | 164 | 44 | 6 | 0 | 0 |
+| pulse width | 0 | 0 | 1 | 9 | 17 | 16 | 0 | 0 | 0 | 0 |
 
 ![errors at tt](check-tt.png)
 
 ## wcs_cold
 
-1255 unseen points, 0 missing their bound.
+1209 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
-| delay | 320 | 0 | -1.048 | 3.513 | ICGx1_ASAP7_75t_R CLK to GCLK combinational cell_fall at slew 226.3 ps, load 1.018 fF |
-| slew | 320 | 0 | -0.327 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 226.3 ps, load 1.018 fF |
-| setup | 291 | 0 | -1.094 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 113.1 ps (constrained) and 269.1 ps (related) |
-| hold | 277 | 0 | +1.562 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
-| pulse width | 47 | 0 | +0.938 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 56.57 ps |
+| delay | 320 | 0 | -1.047 | 3.513 | ICGx1_ASAP7_75t_R CLK to GCLK combinational cell_fall at slew 226.3 ps, load 1.018 fF |
+| slew | 320 | 0 | -0.304 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 226.3 ps, load 1.018 fF |
+| setup | 238 | 0 | -1.094 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA setup_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
+| hold | 284 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
+| pulse width | 47 | 0 | +1.094 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 56.57 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
 | arc class | < -1 | -1 to -0.75 | -0.75 to -0.5 | -0.5 to -0.25 | -0.25 to 0 | 0 to 0.25 | 0.25 to 0.5 | 0.5 to 0.75 | 0.75 to 1 | >= 1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | delay | 0 | 0 | 0 | 4 | 300 | 16 | 0 | 0 | 0 | 0 |
-| slew | 0 | 0 | 0 | 0 | 126 | 194 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 1 | 34 | 100 | 151 | 5 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 1 | 71 | 162 | 38 | 4 | 1 | 0 |
-| pulse width | 0 | 0 | 0 | 5 | 27 | 12 | 3 | 0 | 0 | 0 |
+| slew | 0 | 0 | 0 | 0 | 127 | 193 | 0 | 0 | 0 | 0 |
+| setup | 0 | 0 | 1 | 33 | 92 | 112 | 0 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 0 | 79 | 161 | 42 | 2 | 0 | 0 |
+| pulse width | 0 | 0 | 0 | 7 | 25 | 12 | 1 | 2 | 0 | 0 |
 
 ![errors at wcs_cold](check-wcs_cold.png)
 
 ## The kit's tables at tt
 
 signoff's `reference` check compared the library with the kit's own tables at tt.
-Its median error of delay and slew is 3.27%.
-Its median error of constraints is 13.49%.
+Its median error of delay and slew is 3.30%.
+Its median error of constraints is 15.41%.
 
 Its entries (`models/reference.tt.csv`), as the difference of our value and the kit's over the kit's:
 
 | kind | entries | median | 10% of entries under | 90% of entries under |
 |---|---|---|---|---|
-| delay | 364 | +4.1% | +2.1% | +8.3% |
+| delay | 364 | +4.1% | +2.2% | +8.2% |
 | slew | 364 | +2.6% | +1.2% | +4.0% |
-| constraint | 660 | -10.7% | -74.9% | +9.5% |
+| constraint | 660 | -10.0% | -79.3% | +11.4% |
 
 ## signoff's own runs
 
@@ -71,52 +71,52 @@ The `arcs` items of signoff's report, with their sampled points:
 
 | item | table (ps) | ngspice (ps) | error |
 |---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/fall | 58.42 | 58.36 | +0.11% |
-| DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/fall | 19.71 | 19.90 | -0.97% |
+| DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/fall | 58.43 | 58.36 | +0.11% |
+| DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/fall | 19.70 | 19.90 | -1.05% |
 | DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/fall/between | 76.50 | 77.10 | -0.78% |
-| DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/fall/between | 22.94 | 23.37 | -1.83% |
+| DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/fall/between | 22.93 | 23.37 | -1.89% |
 | DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/rise | 259.44 | 259.46 | -0.01% |
-| DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/rise | 413.03 | 414.68 | -0.40% |
+| DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/rise | 413.02 | 414.68 | -0.40% |
 | DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/rise/between | 108.86 | 109.81 | -0.87% |
 | DFFHQNx1_ASAP7_75t_R/tt/slew/CLK-QN/rise/between | 50.20 | 50.40 | -0.41% |
-| DFFHQNx1_ASAP7_75t_R/wcs_cold/delay/CLK-QN/fall | 111.56 | 111.55 | +0.00% |
-| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/fall | 73.43 | 73.76 | -0.45% |
-| DFFHQNx1_ASAP7_75t_R/wcs_cold/delay/CLK-QN/fall/between | 249.99 | 250.43 | -0.18% |
-| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/fall/between | 330.34 | 331.38 | -0.31% |
+| DFFHQNx1_ASAP7_75t_R/wcs_cold/delay/CLK-QN/fall | 111.55 | 111.55 | +0.00% |
+| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/fall | 73.43 | 73.71 | -0.38% |
+| DFFHQNx1_ASAP7_75t_R/wcs_cold/delay/CLK-QN/fall/between | 250.06 | 250.43 | -0.15% |
+| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/fall/between | 330.32 | 331.38 | -0.32% |
 | DFFHQNx1_ASAP7_75t_R/wcs_cold/delay/CLK-QN/rise | 75.85 | 75.86 | -0.01% |
-| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/rise | 24.24 | 24.33 | -0.37% |
+| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/rise | 24.24 | 24.34 | -0.38% |
 | DFFHQNx1_ASAP7_75t_R/wcs_cold/delay/CLK-QN/rise/between | 276.61 | 277.44 | -0.30% |
-| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/rise/between | 420.16 | 423.71 | -0.84% |
-| DHLx2_ASAP7_75t_R/tt/delay/CLK-Q/fall | 121.17 | 121.38 | -0.18% |
-| DHLx2_ASAP7_75t_R/tt/slew/CLK-Q/fall | 165.45 | 165.78 | -0.20% |
-| DHLx2_ASAP7_75t_R/tt/delay/CLK-Q/fall/between | 72.30 | 72.71 | -0.56% |
-| DHLx2_ASAP7_75t_R/tt/slew/CLK-Q/fall/between | 23.67 | 23.88 | -0.87% |
+| DFFHQNx1_ASAP7_75t_R/wcs_cold/slew/CLK-QN/rise/between | 420.14 | 423.71 | -0.84% |
+| DHLx2_ASAP7_75t_R/tt/delay/CLK-Q/fall | 121.16 | 121.43 | -0.22% |
+| DHLx2_ASAP7_75t_R/tt/slew/CLK-Q/fall | 165.45 | 165.89 | -0.26% |
+| DHLx2_ASAP7_75t_R/tt/delay/CLK-Q/fall/between | 72.30 | 72.71 | -0.57% |
+| DHLx2_ASAP7_75t_R/tt/slew/CLK-Q/fall/between | 23.66 | 23.88 | -0.93% |
 | DHLx2_ASAP7_75t_R/tt/delay/CLK-Q/rise | 59.17 | 59.12 | +0.10% |
 | DHLx2_ASAP7_75t_R/tt/slew/CLK-Q/rise | 13.62 | 13.68 | -0.39% |
 | DHLx2_ASAP7_75t_R/tt/delay/CLK-Q/rise/between | 53.71 | 54.07 | -0.66% |
 | DHLx2_ASAP7_75t_R/tt/slew/CLK-Q/rise/between | 11.93 | 12.00 | -0.57% |
-| DHLx2_ASAP7_75t_R/tt/delay/D-Q/fall | 35.94 | 36.12 | -0.52% |
-| DHLx2_ASAP7_75t_R/tt/slew/D-Q/fall | 18.72 | 18.86 | -0.74% |
-| DHLx2_ASAP7_75t_R/tt/delay/D-Q/fall/between | 33.26 | 33.57 | -0.95% |
-| DHLx2_ASAP7_75t_R/tt/slew/D-Q/fall/between | 16.08 | 16.26 | -1.09% |
+| DHLx2_ASAP7_75t_R/tt/delay/D-Q/fall | 36.12 | 36.12 | +0.00% |
+| DHLx2_ASAP7_75t_R/tt/slew/D-Q/fall | 18.71 | 18.86 | -0.80% |
+| DHLx2_ASAP7_75t_R/tt/delay/D-Q/fall/between | 33.44 | 33.57 | -0.41% |
+| DHLx2_ASAP7_75t_R/tt/slew/D-Q/fall/between | 16.07 | 16.26 | -1.16% |
 | DHLx2_ASAP7_75t_R/tt/delay/D-Q/rise | 40.73 | 41.29 | -1.36% |
 | DHLx2_ASAP7_75t_R/tt/slew/D-Q/rise | 14.59 | 14.63 | -0.25% |
 | DHLx2_ASAP7_75t_R/tt/delay/D-Q/rise/between | 39.12 | 39.97 | -2.13% |
 | DHLx2_ASAP7_75t_R/tt/slew/D-Q/rise/between | 17.35 | 17.36 | -0.07% |
-| DHLx2_ASAP7_75t_R/wcs_cold/delay/CLK-Q/fall | 65.24 | 64.99 | +0.39% |
+| DHLx2_ASAP7_75t_R/wcs_cold/delay/CLK-Q/fall | 65.25 | 64.99 | +0.40% |
 | DHLx2_ASAP7_75t_R/wcs_cold/slew/CLK-Q/fall | 13.43 | 13.49 | -0.45% |
-| DHLx2_ASAP7_75t_R/wcs_cold/delay/CLK-Q/fall/between | 100.73 | 100.86 | -0.13% |
-| DHLx2_ASAP7_75t_R/wcs_cold/slew/CLK-Q/fall/between | 88.82 | 88.92 | -0.11% |
+| DHLx2_ASAP7_75t_R/wcs_cold/delay/CLK-Q/fall/between | 100.71 | 100.86 | -0.15% |
+| DHLx2_ASAP7_75t_R/wcs_cold/slew/CLK-Q/fall/between | 88.81 | 88.92 | -0.13% |
 | DHLx2_ASAP7_75t_R/wcs_cold/delay/CLK-Q/rise | 95.18 | 95.21 | -0.03% |
 | DHLx2_ASAP7_75t_R/wcs_cold/slew/CLK-Q/rise | 76.62 | 77.30 | -0.88% |
 | DHLx2_ASAP7_75t_R/wcs_cold/delay/CLK-Q/rise/between | 117.77 | 118.44 | -0.57% |
 | DHLx2_ASAP7_75t_R/wcs_cold/slew/CLK-Q/rise/between | 59.83 | 60.32 | -0.81% |
-| DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/fall | 178.14 | 178.81 | -0.37% |
-| DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/fall | 220.38 | 221.07 | -0.31% |
-| DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/fall/between | 61.86 | 62.67 | -1.29% |
-| DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/fall/between | 20.98 | 21.11 | -0.63% |
-| DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/rise | 188.96 | 189.91 | -0.50% |
-| DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/rise | 282.52 | 285.12 | -0.91% |
+| DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/fall | 178.56 | 178.81 | -0.14% |
+| DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/fall | 220.41 | 221.07 | -0.30% |
+| DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/fall/between | 62.40 | 62.67 | -0.44% |
+| DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/fall/between | 20.91 | 21.11 | -0.93% |
+| DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/rise | 188.95 | 189.91 | -0.50% |
+| DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/rise | 282.51 | 285.12 | -0.92% |
 | DHLx2_ASAP7_75t_R/wcs_cold/delay/D-Q/rise/between | 66.75 | 67.67 | -1.36% |
 | DHLx2_ASAP7_75t_R/wcs_cold/slew/D-Q/rise/between | 59.81 | 60.27 | -0.76% |
 | ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall | 24.33 | 24.32 | +0.01% |
@@ -126,12 +126,12 @@ The `arcs` items of signoff's report, with their sampled points:
 | ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise | 216.82 | 217.12 | -0.14% |
 | ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise | 411.56 | 413.03 | -0.36% |
 | ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise/between | 103.99 | 104.52 | -0.50% |
-| ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between | 157.07 | 157.36 | -0.18% |
+| ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between | 157.07 | 157.36 | -0.19% |
 | ICGx1_ASAP7_75t_R/wcs_cold/delay/CLK-GCLK/fall | 82.55 | 82.50 | +0.06% |
-| ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/fall | 57.69 | 57.88 | -0.33% |
-| ICGx1_ASAP7_75t_R/wcs_cold/delay/CLK-GCLK/fall/between | 211.32 | 212.35 | -0.48% |
-| ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/fall/between | 322.78 | 323.22 | -0.14% |
-| ICGx1_ASAP7_75t_R/wcs_cold/delay/CLK-GCLK/rise | 115.63 | 115.56 | +0.06% |
-| ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/rise | 142.40 | 142.72 | -0.22% |
+| ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/fall | 57.69 | 57.88 | -0.34% |
+| ICGx1_ASAP7_75t_R/wcs_cold/delay/CLK-GCLK/fall/between | 211.32 | 212.28 | -0.45% |
+| ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/fall/between | 322.78 | 323.20 | -0.13% |
+| ICGx1_ASAP7_75t_R/wcs_cold/delay/CLK-GCLK/rise | 115.63 | 115.56 | +0.05% |
+| ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/rise | 142.40 | 142.72 | -0.23% |
 | ICGx1_ASAP7_75t_R/wcs_cold/delay/CLK-GCLK/rise/between | 121.35 | 121.67 | -0.26% |
 | ICGx1_ASAP7_75t_R/wcs_cold/slew/CLK-GCLK/rise/between | 210.27 | 212.30 | -0.96% |

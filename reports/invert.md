@@ -8,12 +8,12 @@ At the wcs supply (0.63 V) the cell is labelled **wcs**: wcs_cold (-40 C) is slo
 | arc | edge | load | crossing supply (V) | at wcs_cold (ps) | at wcs (ps) | slower |
 |---|---|---|---|---|---|---|
 | CLK to Q | rise | light | 0.6067 (estimate 0.6056) | 66.57 | 67.85 | wcs |
-| CLK to Q | fall | light | 0.5867 (estimate 0.5942) | 65.24 | 67.47 | wcs |
+| CLK to Q | fall | light | 0.5867 (estimate 0.5942) | 65.25 | 67.48 | wcs |
 | CLK to Q | rise | heavy | 0.5400 (estimate 0.5428) | 201.66 | 228.30 | wcs |
-| CLK to Q | fall | heavy | 0.5333 (estimate 0.5379) | 181.72 | 199.21 | wcs |
-| D to Q | rise | light | 0.6275 (estimate 0.6277) | 42.30 | 42.36 | wcs |
-| D to Q | fall | light | 0.6000 (estimate 0.6055) | 49.81 | 50.89 | wcs |
+| CLK to Q | fall | heavy | 0.5333 (estimate 0.5377) | 181.70 | 199.21 | wcs |
+| D to Q | rise | light | 0.6275 (estimate 0.6278) | 42.30 | 42.36 | wcs |
+| D to Q | fall | light | 0.6125 (estimate 0.6141) | 50.34 | 50.99 | wcs |
 | D to Q | rise | heavy | 0.5333 (estimate 0.5387) | 177.60 | 203.15 | wcs |
-| D to Q | fall | heavy | 0.5267 (estimate 0.5355) | 166.37 | 183.04 | wcs |
+| D to Q | fall | heavy | 0.5267 (estimate 0.5371) | 166.78 | 183.05 | wcs |
 
 ![delay against supply](DHLx2_ASAP7_75t_R.png)
