@@ -276,11 +276,10 @@ def ramp_points(start, ramp, low_to_high, voltage):
     return [(start, first), (start + ramp, second)]
 
 
-def init_pulse(voltage):
-    """The clock pulse with 5 ps edges that writes the initial state, and the time it has ended."""
-    end = PROBE_INIT_PS + 5 + PROBE_INIT_HIGH_PS + 5
-    points = [(0, 0.0), (PROBE_INIT_PS, 0.0), (PROBE_INIT_PS + 5, voltage),
-              (PROBE_INIT_PS + 5 + PROBE_INIT_HIGH_PS, voltage), (end, 0.0)]
+def init_pulse(voltage, at=PROBE_INIT_PS):
+    """The clock pulse with 5 ps edges that writes the initial state from at, and the time it has ended."""
+    end = at + 5 + PROBE_INIT_HIGH_PS + 5
+    points = [(0, 0.0), (at, 0.0), (at + 5, voltage), (at + 5 + PROBE_INIT_HIGH_PS, voltage), (end, 0.0)]
     return points, end
 
 
@@ -476,16 +475,15 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
 
 
 # clock-gate probes: CLK is low from the start, so the enable latch is transparent and takes
-# the inputs' first levels, and one clock pulse with a 200 ps high phase clocks the gate
+# the inputs' first levels, and one clock pulse like the flop's state pulse clocks the gate
 # before the stimulus, as a clocked design always has (doc/constraints.rst, section Start)
-GATE_HISTORY_PS = (10, 200)
+GATE_HISTORY_PS = 10
 GATE_START_PS = 280
 
 
 def gate_history(voltage):
     """CLK from time 0: low, then one pulse with 5 ps edges that ends 60 ps before the stimulus at GATE_START_PS."""
-    rise, high = GATE_HISTORY_PS
-    return [(0, 0.0), (rise, 0.0), (rise + 5, voltage), (rise + 5 + high, voltage), (rise + 10 + high, 0.0)]
+    return init_pulse(voltage, GATE_HISTORY_PS)[0]
 
 
 # probe stimulus times on a 1 fs grid: with nine significant digits, ngspice stopped with

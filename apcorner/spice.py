@@ -16,7 +16,7 @@ import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .errors import ApcornerError
@@ -97,7 +97,7 @@ def with_step(deck, step):
     text, count = TRAN_LINE.subn(lambda found: f"{found.group(1)}{step:g}p{found.group(3)}", deck.text)
     if count != 1:
         raise ApcornerError(f"{deck.name}: {count} .tran lines where one is needed to set a smaller step")
-    return Deck(f"{deck.name}/step{step:g}", text, deck.includes, deck.measures, deck.may_fail, deck.facts)
+    return replace(deck, name=f"{deck.name}/step{step:g}", text=text, smaller_steps=())
 
 
 @dataclass

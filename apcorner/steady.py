@@ -1,9 +1,10 @@
 """The steady state that every deck starts from, found once per cell, conditions, input state and stored bit.
 
 A latch loop has two stable solutions, so the DC operating point is steered to the stored
-bit by .nodeset on the cell's storage nodes. Where ngspice finds no operating point, a
-settle transient from a ramped supply with the inputs held gives every node a level, and
-those levels steer a second attempt. Only when that fails too do the decks start from the
+bit by holding the cell's storage nodes with .ic (no uic), which ngspice keeps through gmin
+stepping where it drops a .nodeset guess. Where ngspice finds no operating point, a settle
+transient from a ramped supply with the inputs held gives every node a level, and those
+levels steer a second attempt. Only when that fails too do the decks start from the
 settled levels with .ic and uic. Each of these runs is a cached deck, "no operating point"
 included, and a state whose storage nodes or output do not show the bit is an error.
 """
@@ -12,12 +13,12 @@ import re
 import threading
 import time
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import cells, kit
 from .errors import ApcornerError
-from .spice import Deck
+from .spice import NO_POINT, Deck
 
 STORAGE_SHARE = 0.10
 SETTLE_PS = 1e6
@@ -233,7 +234,7 @@ class Resolver:
             self.simulated += not outcome.cached
             self.settles += attempt == "settle"
             self.seconds += time.monotonic() - started
-        if outcome.failed == ["operating_point"]:
+        if outcome.failed == NO_POINT:
             return None, None
         levels = {node: outcome.values[f"v{index}"] for index, node in enumerate(nodes)}
         ends = {node: outcome.values[f"end{index}"] for index, node in enumerate(watched)}
@@ -260,12 +261,11 @@ class Resolver:
 
     def apply(self, deck):
         """The deck with its start in place of the marks: .nodeset for an operating point, else .ic and uic."""
-        found = self.state(deck.start)
         if deck.text.count(START_MARK) != 1 or deck.text.count(UIC_MARK) != 1:
             raise ApcornerError(f"{deck.name}: the deck needs one start mark and one uic mark")
+        found = self.state(deck.start)
         text = deck.text.replace(START_MARK, found.lines()).replace(UIC_MARK, " uic" if found.uic else "")
-        facts = dict(deck.facts, start=found.method)
-        return Deck(deck.name, text, deck.includes, deck.measures, deck.may_fail, facts, deck.smaller_steps)
+        return replace(deck, text=text, facts=dict(deck.facts, start=found.method), start=None)
 
     def summary(self):
         with self.lock:

@@ -154,7 +154,7 @@ The figures below are from the run of ``pytest -m ngspice`` on 2026-12-23 agains
 
 The issue's other points at tt, D setup rise at (5, 40) and (320, 320) ps, read 2.77 and 9.54 ps before and 3.81 and 10.58 ps now, against 3.86 and 10.51 ps from the second simulation of the issue.
 
-DFFHQNx1 D setup fall at wcs_cold misses at (5, 160) ps: the build's table lies 0.17 ps under the second simulation, where 0.15 ps is allowed. The same probes bisected to 0.02 ps give -46.346 ps at the probe step rule's 2 ps, -46.137 ps at 1 ps and -46.093 ps at 0.25 ps (runs of 2026-12-23), so the miss is the probe step, not the start. A probe step of a two-hundredth of the slowest ramp with a 1 ps floor took the constraint tables of DFFHQNx1 at wcs_cold from 109.6 s to 166.8 s with 8 workers, which CI cannot take today. The table is left out of the wcs_cold library (``left_out.toml``, read by ``apcorner lib`` and ``apcorner check``) and stands in ``signoff/pending`` as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``.
+DFFHQNx1 D setup fall at wcs_cold misses at (5, 160) ps: the build's table lies 0.17 ps under the second simulation, where 0.15 ps is allowed. The same probes bisected to 0.02 ps give -46.346 ps at the probe step rule's 2 ps, -46.137 ps at 1 ps and -46.093 ps at 0.25 ps (runs of 2026-12-23), so the miss is the probe step, not the start. A probe step of a two-hundredth of the slowest ramp with a 1 ps floor took the constraint tables of DFFHQNx1 at wcs_cold from 109.6 s to 166.8 s with 8 workers (two ``apcorner sim`` runs of that cell on 2026-12-23 with the rule set by a script that is not kept), which CI cannot take today. The table is left out of the wcs_cold library (``left_out.toml``, read by ``apcorner lib`` and ``apcorner check``) and stands in ``signoff/pending`` as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``.
 
 Bisection
 ---------
