@@ -254,7 +254,7 @@ class Checker:
         return results
 
     def constraint_points(self, cell, tables, threads=64):
-        """Every unseen point of the constraint tables, each bisected from BRACKET_HALF_PS around the table's value."""
+        """Every unseen point of the constraint tables, each searched from BRACKET_HALF_PS around the table's value."""
         lib_header, corner, netlist, model = self.cell_setup(cell)
         kind = cells.kind(cell)
         load = characterise.constraint_load(lib_header.templates["delay_template_7x7"].indices[1])

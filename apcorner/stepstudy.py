@@ -108,8 +108,13 @@ def point_bisections(engine, arc, edge, slew, related, variables):
         engine.pulse_probe if pulse else engine.constraint_probe,
         engine.pulse_bracket if pulse else engine.constraint_bracket)
     column = None if pulse else related
+
+    def passes(case):
+        probe = item.probe_factory(item, case, slew, column)
+        return lambda separation: probe(separation).passed
+
     return [(case, lambda case=case: constraint.bisect(
-        item.probe_factory(item, case, slew, column), *item.first_bracket(item, case, slew, column),
+        passes(case), *item.first_bracket(item, case, slew, column),
         floor=decks.WIDTH_FLOOR_PS if pulse else None, stop=CONSTRAINT_STOP_PS).value) for case in cases]
 
 

@@ -152,14 +152,45 @@ The figures below are from the run of ``pytest -m ngspice`` on 2026-12-23 agains
      - 97.42
      - 97.25
 
-The issue's other points at tt, D setup rise at (5, 40) and (320, 320) ps, read 2.77 and 9.54 ps before and 3.81 and 10.58 ps now, against 3.86 and 10.51 ps from the second simulation of the issue.
+Two more points at tt, D setup rise at (5, 40) and (320, 320) ps, read 2.77 and 9.54 ps before and 3.81 and 10.58 ps now, against 3.86 and 10.51 ps from the second simulation of the issue.
+
+The margin search (section Search) reports a passing end that lies closer to its decks' limit than the bisection's did, so a difference between the two decks now shows where the bisection's bracket hid it. In ``pytest -m ngspice`` of 2026-12-23 against the samples of the margin search, ICGx1 ENA setup rise at tt misses at (20, 320) ps: the table reads 101.304 ps against 101.50 ps, 0.196 ps under, where the bisection had written a value that agreed. The product's probes bisected to 0.02 ps give 101.284 ps at the probe step rule's 4 ps, 101.409 ps at 2 ps, 101.456 ps at 1 ps and 101.472 ps at 0.5 ps (runs of the same day), so this miss is the probe step too. The table is left out of the tt library in the same way and stands in ``signoff/pending`` as ``own:table:ICGx1_ASAP7_75t_R/tt/ENA/setup_rising/rise_constraint``.
 
 DFFHQNx1 D setup fall at wcs_cold misses at (5, 160) ps: the build's table lies 0.17 ps under the second simulation, where 0.15 ps is allowed. The same probes bisected to 0.02 ps give -46.346 ps at the probe step rule's 2 ps, -46.137 ps at 1 ps and -46.093 ps at 0.25 ps (runs of 2026-12-23), so the miss is the probe step, not the start. A probe step of a two-hundredth of the slowest ramp with a 1 ps floor took the constraint tables of DFFHQNx1 at wcs_cold from 109.6 s to 166.8 s with 8 workers (two ``apcorner sim`` runs of that cell on 2026-12-23 with the rule set by a script that is not kept), which CI cannot take today. The table is left out of the wcs_cold library (``left_out.toml``, read by ``apcorner lib`` and ``apcorner check``) and stands in ``signoff/pending`` as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``.
 
-Bisection
----------
+Search
+------
 
-Each table row (one constrained-pin slew) is one chain of bisections over the related-pin slews. The first point of a row starts from the bracket of minus to plus the relaxed delay (for a pulse width, from 1 ps to twice the relaxed delay). Every later point starts from plus and minus 5 ps around the value extrapolated along a straight line from the row's last two points (from the one point, for the second). The low end is assumed to fail and the high end to pass, and neither is probed until the final bracket touches it. Bisection stops when the bracket is narrower than 0.25 ps, and the passing end is the value. An end that does not behave as assumed doubles the bracket's span outward, at most 8 times, and then the measurement fails with an error. The low end of a pulse width never goes under 1 ps, and a probe that passes at 1 ps gives 1 ps.
+A constraint is the least separation at which the probe passes. Each probe gives its verdict from ``apcorner.measure.constraint.judge`` and one margin from ``margin``, the least of the margins of every condition of its pass test. Each condition's margin is scaled to its own limit, so that it is 0 at the limit, 1 at the rail that the condition wants and -1 at the other rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - margin
+   * - a strobe past the output threshold (the pushout of an output edge)
+     - distance past the threshold, over the distance from the threshold to the rail on that side
+   * - a MIN/MAX window held within 10% of a rail (glitch, final level, GCLK level, next cycle's pulse)
+     - inside the limit, the room left over the 10% band; outside it, the excess over the rest of the supply
+   * - GCLK peak over 90% of the supply
+     - distance past 90%, over the distance to the rail on that side
+   * - GCLK width of at least 90% of the pulse
+     - width over 90% of the pulse, less 1
+
+The sign of the margin is therefore the verdict: a passing probe has a margin of at least 0 and a failing one of at most 0, and the search stops with an error on a probe where the two disagree, or whose margin is missing or not a number. Taking the least condition matters for the clock gate's hold with the enable falling (finding R21): GCLK can keep its width while it sags, so a margin of width and pushout alone would call a failing probe a pass. A margin of -0.9 or less means the deciding level sits at the wrong rail (the output never switched, or a glitch went all the way), and such an end gives no slope.
+
+The search (``apcorner.measure.constraint.search``) keeps a bracket whose low end is assumed to fail and whose high end is assumed to pass, and probes an end only when it needs it. The limit is estimated by the secant through the bracket's ends (Illinois regula falsi: an end kept for the second time in a row has its margin halved, and halved again each further time), by the line through one probed end and the nearest other probe, or by the slope that the caller passes in, the margin per picosecond across the last bracket of the row's previous point. The next probe goes at most a quarter of the stop (0.0625 ps) past the estimate, on the side where it closes the bracket if the estimate is right, else toward the farther end, and never nearer than an eighth of the bracket to either end. The bracket is halved where no estimate exists, where the failing end has no margin, and whenever two probes have not halved it, because on the passing side of flop hold the margin stays flat until about 1 ps from the limit. An unprobed end is probed as soon as the estimate lies beyond it, or when two probes in a row have moved the other end without an estimate. The search stops when the bracket is narrower than 0.25 ps, and the passing end is the value. An end that does not behave as assumed doubles the bracket's span outward, at most 8 times, and a search that has not stopped after 64 probes is an error. The low end of a pulse width never goes under 1 ps, and a probe that passes at 1 ps gives 1 ps. ``apcorner.measure.constraint.bisect`` is the plain bisection that the search replaced; the time step study and the tests still use it.
+
+Each table row (one constrained-pin slew) is one chain of searches over the related-pin slews, and a pulse-width table has one chain for each data case. The rows run at once, and each point waits for the point above it, so the chains move down the table as a wavefront:
+
+* The first point of the first row is bracketed from minus to plus the relaxed delay (for a pulse width, from 1 ps to twice the relaxed delay; for the clock gate, three relaxed GCLK delays each way).
+* The first point of a later row is guessed by extrapolating down the first column from the rows above, and the second data case of a pulse width starts at the first case's first value.
+* A later point of the first row is guessed by extrapolating along the row. Both extrapolations use the logarithm of the index, through the last three points as a parabola, two as a line or one as its value, because the grids are geometric and the tables bend upward along them.
+* Every other point is guessed as its left neighbour plus the step of the row above between the same two columns.
+
+Each guess is bracketed by twice the largest error of the same guess seen so far in its row (or in the first column), at least 1 ps and at most 5 ps each way. Measured on the tables of the run of ``make ci JOBS=6`` before this search (2026-12-23), the step of the row above missed by 0.16 ps at the median and 1.56 ps at most, where the straight line along the row had missed by 1.41 ps and 7.19 ps.
+
+In the run of ``make ci JOBS=6`` on 2026-12-23 with this search, the constraint tables of the CI sample took 7100 probes for 1387 grid points at both corners, 5.12 a point with the refinement midpoints, where the last run of the bisection had taken 15410 probes for 1386 points (11.1 a point). ``apcorner check`` of the same run found no miss at either corner. ``reports/search-against-bisection.md`` (written by ``python tests/compare_samples.py 2ae8cbc``) compares the committed samples with those of the bisection at the 1321 grid points that both hold, and none differs by 0.25 ps or more (the largest by 0.237 ps). An earlier run of the search on the same day, before the guesses were taken on the logarithm of the index and before an end was probed early, wrote two DFFHQNx1 high pulse widths at tt 0.52 and 0.53 ps over the bisection's. Sweeps of the width showed that the verdict is not monotone there: with D=0 at 20 ps slew, widths of 31.85 to 31.95 ps fail above passing widths, and with D=1 at 226.27 ps, 87.8224 ps fails between passing widths 0.01 ps either side. Either search can stop on either side of such a stretch, and both points stand as listed misses (``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width``).
 
 A pulse-width table is measured with D=0 and with D=1 as the captured value, and the larger of the two is written at each point, so the library is optimistic for neither. The Liberty group carries no ``when``.
 
@@ -168,7 +199,7 @@ All chains of a cell run at once, and the runner's run folders bound the ngspice
 Refinement
 ----------
 
-A constraint midpoint costs a whole bisection, so the measured neighbours choose the midpoints first. For each interval of each axis, on each grid line, a parabola through three neighbouring points on either side is compared with the straight line at the geometric midpoint. Only where the larger gap exceeds 0.5 ps is the midpoint bisected, from plus and minus 5 ps around the parabola's value. Where the table's bilinear value then misses the bisected value by more than 1 ps, the midpoint joins the index, and the rest of its row or column is measured. A table whose index did not grow stops, and no table runs more than two passes.
+A constraint midpoint costs a whole search, so the measured neighbours choose the midpoints first. For each interval of each axis, on each grid line, a parabola through three neighbouring points on either side is compared with the straight line at the geometric midpoint. Only where the larger gap exceeds 0.5 ps is the midpoint searched, from twice that gap each way around the parabola's value (at least 1 ps and at most 5 ps). Where the table's bilinear value then misses the searched value by more than 1 ps, the midpoint joins the index, and the rest of its row or column is searched from plus and minus 5 ps around the bilinear value of the old grid. Each search of a refinement takes the slope of the nearest measured point. A table whose index did not grow stops, and no table runs more than two passes.
 
 Setup and hold window
 ---------------------

@@ -34,7 +34,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R4
      - CI budget
      - high
-     - brackets of plus and minus 5 ps around the row's extrapolation, a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time
+     - a search on the probe's margin from brackets of twice the guess error seen so far in the row (1 to 5 ps each way; doc/constraints.rst, section Search), a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time
      - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone of commit bdc63dc bound to 2 cores on 2026-12-23: 45.8 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1, DHLx2 and ICGx1 at both corners, ``apcorner check``, the Yosys clock-gate mapping and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 15410 probes for the 1386 constraint points of both corners (11.12 a point with the refinement midpoints). ``tests/test_budget.py`` covers the report
    * - R5
      - supply fault characterises the whole corner again
@@ -44,7 +44,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R6
      - constraint refinement
      - high
-     - ``apcorner.measure.constraint.refine`` bisects only the midpoints where a parabola through the neighbours predicts a miss over 0.5 ps, adds a midpoint to the index where the bilinear value misses it by more than 1 ps, and runs at most two passes. ``apcorner check`` then simulates every table at points that it never used and holds constraints to 2 ps
+     - ``apcorner.measure.constraint.refine`` searches only the midpoints where a parabola through the neighbours predicts a miss over 0.5 ps, adds a midpoint to the index where the bilinear value misses it by more than 1 ps, and runs at most two passes. ``apcorner check`` then simulates every table at points that it never used and holds constraints to 2 ps
      - ``apcorner check`` on both sample libraries in ``make ci``, which fails when a point misses (``reports/check.md`` names the run and gives the worst point and a histogram of each arc class); ``tests/test_constraint.py::test_selected_midpoints_of_a_flat_table``, ``test_selected_midpoints_follow_the_curved_axis``, ``test_refine_leaves_a_straight_table``, ``test_refine_joins_rows_of_a_curved_table``, ``test_lookup_bilinear`` (off the grid in both axes and in the last interval, all corners distinct) and ``test_lookup_linear``; ``tests/test_check.py``
    * - R7
      - release time
@@ -100,12 +100,12 @@ One row for each finding of the design review of the architecture, for the cases
      - the clock gate leaves the tt library when CI runs long
      - high
      - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, lists first (a probe's largest step follows its slowest ramp) is in ``apcorner.decks.probe_step``
-     - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets were not made for the tables, because at +-2.5 ps the row extrapolation of the tt tables would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points against 11 and 14 at +-5 ps; the bracket of ``apcorner check`` around the written value is +-2.5 ps. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
+     - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value is +-2.5 ps. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
    * - T1
      - DFFHQNx1 D setup at wcs_cold read up to 3.5 ps optimistic: every probe started 130 ps after a ramped power-up while nodes charged by leakage still moved, and ``apcorner check`` reused the same decks
      - high
      - every deck starts from the cell's steady state (``apcorner.steady``; doc/constraints.rst, section Start), and the flop's state pulse and a first clock pulse of every clock-gate deck have a 200 ps high phase, because a run showed that the figures follow the clock's last high phase. A second simulation with its own deck, start and bisection holds the setup tables at two grid points a table
-     - ``tests/test_second_simulation.py::test_table_agrees_with_the_second_simulation`` at 12 points of DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise at tt and wcs_cold (``pytest -m ngspice`` on 2026-12-23: 10 agree, and the DFFHQNx1 D setup fall table at wcs_cold, 0.17 ps under at D 5 ps and CLK 160 ps, is left out of the library by ``left_out.toml`` and listed as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``; ``tests/test_left_out.py`` holds the list, the samples and the pending rows together). The before and after figures are in doc/constraints.rst, section Second simulation
+     - ``tests/test_second_simulation.py::test_table_agrees_with_the_second_simulation`` at 12 points of DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise at tt and wcs_cold (``pytest -m ngspice`` on 2026-12-23 against the samples of the margin search: 8 agree; the DFFHQNx1 D setup fall table at wcs_cold, 0.17 ps under at D 5 ps and CLK 160 ps, and the ICGx1 ENA setup rise table at tt, 0.196 ps under at ENA 20 ps and CLK 320 ps, are left out of their libraries by ``left_out.toml`` and listed as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint`` and ``own:table:ICGx1_ASAP7_75t_R/tt/ENA/setup_rising/rise_constraint``; ``tests/test_left_out.py`` holds the list, the samples and the pending rows together). The before and after figures are in doc/constraints.rst, section Second simulation
    * - R18
      - an operating point can solve a latch loop to either bit, and a state pulse that writes the other bit leaves the nodes unsettled
      - high
@@ -121,6 +121,11 @@ One row for each finding of the design review of the architecture, for the cases
      - high
      - the table must lie between 0.15 ps under and 0.35 ps over the second simulation (``apcorner.second.agrees``)
      - ``tests/test_second_simulation.py::test_over_by_the_table_bracket_and_the_deck_difference_passes`` (0.24 ps plus 0.05 ps passes), ``test_half_a_picosecond_over_fails``, ``test_under_by_more_than_the_limit_fails``, ``test_both_limits_are_inclusive`` (cases at and just past both limits) and ``test_missing_value_fails``
+   * - R21
+     - a secant search on one margin fails where the pass test has several conditions: GCLK of the clock gate's hold with the enable falling can keep its width while it sags, and on the passing side of flop hold the margin stays flat until about 1 ps from the limit, so regula falsi creeps
+     - high
+     - each probe's margin is the least of every condition's margin scaled to its own limit (``apcorner.measure.constraint.margin``), so its sign is the verdict, and a probe whose margin disagrees with its verdict, or whose margin is missing or not a number, stops the search with an error. Each estimate is placed at least an eighth of the bracket from its ends, a failing end with no margin gets a halving step, and the bracket is halved whenever two probes have not halved it (doc/constraints.rst, section Search)
+     - ``tests/test_search.py``: a linear, a convex, a flat-then-steep and a step margin (``test_search_finds_the_limit``, ``test_a_step_margin_gets_halving_steps``, ``test_two_probes_that_do_not_halve_the_bracket_force_a_halving``, ``test_each_secant_point_stays_an_eighth_from_the_ends``), a bracket with the same sign at both ends, brackets of 0.26 and 0.24 ps, an end widened 8 times and failing after that, a search that does not stop, margins that disagree with their verdicts, garbled and missing margins; ``test_search_against_bisection_on_recorded_probes`` on 23 sweeps recorded with ngspice (``tests/cases/recorded_probes.json``, written by ``tests/record_probes.py``), among them ICGx1 ENA hold with the enable falling at wcs_cold and 320 ps CLK slew (finding R15's case), whose margins ``test_recorded_r15_case_margins_from_their_measures`` rebuilds from the recorded measures; ``tests/test_gate.py::test_a_sagging_pulse_of_full_width_fails_by_its_level``; the sign of the margin against the verdict in every judge case of ``tests/test_constraint.py`` and ``tests/test_gate.py``; ``tests/test_constraint_decks.py::test_search_against_bisection`` at two points in ngspice
    * - R22
      - an operating point that fails is a failed run, so a build either drops ICGx1 at wcs_cold or retries the solve in every probe
      - medium

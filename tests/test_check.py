@@ -184,7 +184,7 @@ def test_read_sample_library(tmp_path):
         ("rising_edge", "rise_transition"): (7, 7),
         ("rising_edge", "fall_transition"): (7, 7),
         ("min_pulse_width", "rise_constraint"): (8, None),
-        ("min_pulse_width", "fall_constraint"): (7, None),
+        ("min_pulse_width", "fall_constraint"): (8, None),
         ("setup_rising", "rise_constraint"): (7, 7),
         ("setup_rising", "fall_constraint"): (7, 8),
         ("hold_rising", "rise_constraint"): (7, 7),

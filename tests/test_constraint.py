@@ -1,12 +1,13 @@
 import math
 import re
+import threading
 
 import pytest
 
 from apcorner import cells, characterise, corners, decks, kit, spice
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint
-from apcorner.measure.constraint import Bisection, ConstraintTable
+from apcorner.measure.constraint import ConstraintTable, Search, Verdict
 from conftest import CELL
 
 VOLTAGE = 0.7
@@ -73,7 +74,13 @@ def failing_values(deck):
 
 
 def judged(deck, values):
-    return constraint.judge(deck, spice.Outcome(values=values, failed=[], cached=False))
+    """judge()'s verdict, after checking that margin() has the same sign (0 goes with either)."""
+    outcome = spice.Outcome(values=values, failed=[], cached=False)
+    passed = constraint.judge(deck, outcome)
+    found = constraint.verdict(deck, outcome)
+    assert found.passed is passed
+    assert found.margin >= 0 if passed else found.margin <= 0, (passed, constraint.conditions(deck, outcome))
+    return passed
 
 
 # judge of each class
@@ -195,10 +202,55 @@ def test_rendered_strobe_follows_the_relaxed_delay(lib_header, netlist, arc):
     assert float(strobe.group(1)) == pytest.approx(deck.facts["clock_mid"] + 55, abs=1e-6)
 
 
+# margins
+
+@pytest.mark.parametrize("level, value, expected", [
+    (1, 0.0, -1.0), (1, THRESHOLD, 0.0), (1, VOLTAGE, 1.0), (1, 0.525, 0.5), (1, 0.175, -0.5),
+    (0, VOLTAGE, -1.0), (0, THRESHOLD, 0.0), (0, 0.0, 1.0), (0, 0.175, 0.5), (0, 0.525, -0.5),
+])
+def test_level_margin(level, value, expected):
+    threshold = {"rise": THRESHOLD, "fall": THRESHOLD}
+    assert constraint.level_margin(value, level, VOLTAGE, threshold) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("level, value, expected", [
+    (1, VOLTAGE, 1.0), (1, 0.665, 0.5), (1, 0.63, 0.0), (1, 0.315, -0.5), (1, 0.0, -1.0),
+    (0, 0.0, 1.0), (0, 0.035, 0.5), (0, 0.07, 0.0), (0, 0.385, -0.5), (0, VOLTAGE, -1.0), (0, -0.035, 0.5),
+])
+def test_rail_margin(level, value, expected):
+    # 10% of 0.7 V is 70 mV: 1 at the rail, 0 at the limit, -1 at the other rail
+    assert constraint.rail_margin(value, level, VOLTAGE) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("out_end", [0, 1])
+@pytest.mark.parametrize("strobe_share, final_share, deciding", [(0.2, 0.5, "strobe"), (0.5, 0.2, "final")])
+def test_margin_is_the_least_condition(out_end, strobe_share, final_share, deciding):
+    deck = fake_deck("flop_setup", out_end)
+    toward = 1 if out_end == 1 else -1
+    strobe = THRESHOLD + toward * strobe_share * THRESHOLD
+    final = rail(out_end) - toward * (1 - final_share) * 0.07
+    outcome = spice.Outcome(values={**passing_values(deck), "strobe": strobe, "final": final}, failed=[], cached=False)
+    assert constraint.margin(deck, outcome) == pytest.approx(min(strobe_share, final_share))
+    assert constraint.deciding(deck, outcome) == deciding
+    assert constraint.verdict(deck, outcome) == constraint.Verdict(True, pytest.approx(min(strobe_share, final_share)))
+
+
+def test_margin_of_an_unknown_class_fails():
+    deck = fake_deck("flop_setup", 1)
+    deck.facts["test"] = "latch_setup"
+    with pytest.raises(ApcornerError, match="no margin"):
+        constraint.margin(deck, spice.Outcome(values=passing_values(deck), failed=[], cached=False))
+
+
 # bisection
 
 def passes_from(limit):
     return lambda x: x >= limit
+
+
+def linear_margin(limit, slope=0.1):
+    """A probe that passes from limit on, with a margin of slope a ps held within -1 and 1."""
+    return lambda x: Verdict(x >= limit, min(max(slope * (x - limit), -1.0), 1.0))
 
 
 @pytest.mark.parametrize("limit", [-13.3, 0.0, 7.77])
@@ -267,8 +319,11 @@ def test_bisect_refuses_an_empty_bracket(low, high):
 
 def test_extrapolate():
     assert constraint.extrapolate([10], [3.0], 50) == 3.0
-    # the line through (20, 2) and (40, 5) at 80
-    assert constraint.extrapolate([10, 20, 40], [1.0, 2.0, 5.0], 80) == pytest.approx(11.0)
+    # on the logarithm of a doubling index: the line through (20, 1) and (40, 2) at 80, then
+    # the parabola through (10, 1), (20, 2) and (40, 5), whose steps 1 and 3 go on with 5
+    assert constraint.extrapolate([20, 40], [1.0, 2.0], 80) == pytest.approx(3.0)
+    assert constraint.extrapolate([10, 20, 40], [1.0, 2.0, 5.0], 80) == pytest.approx(10.0)
+    assert constraint.extrapolate([5, 10, 20, 40], [7.0, 1.0, 2.0, 5.0], 80) == pytest.approx(10.0)
 
 
 def test_quadratic():
@@ -344,7 +399,7 @@ def filled(index_1, index_2, grids, arc=SETUP, edge="rise"):
         for i, x in enumerate(index_1):
             for j, y in enumerate(index_2 if index_2 is not None else [None]):
                 value = grid[i][j] if index_2 is not None else grid[i]
-                item.results[(case, float(x), y if y is None else float(y))] = Bisection(value, value - 0.1, 9, 0)
+                item.results[(case, float(x), y if y is None else float(y))] = Search(value, value - 0.1, 9, 0)
     return item
 
 
@@ -429,7 +484,7 @@ def test_window_check_refuses_mismatched_edges():
 def test_windows():
     grid = [[1.0, 1.0], [1.0, 1.0]]
     tables = [filled([10, 20], [5, 10], {None: grid}, arc, edge) for arc in (SETUP, HOLD) for edge in ("rise", "fall")]
-    tables[1].results[(None, 20.0, 10.0)] = Bisection(-2.0, -2.1, 9, 0)
+    tables[1].results[(None, 20.0, 10.0)] = Search(-2.0, -2.1, 9, 0)
     pulse = filled([10, 20], None, {0: [1.0, 1.0], 1: [1.0, 1.0]}, PULSE)
     report = constraint.windows(tables + [pulse])
     assert report["checked"] == 8
@@ -442,31 +497,120 @@ def test_windows():
 
 # row chains
 
-@pytest.mark.parametrize("index_2", [None, [5.0, 10.0, 20.0, 40.0]])
-def test_later_points_of_a_row_start_near_the_extrapolation(index_2):
-    # a straight limit: after the first point every bracket of +-5 ps holds, so no widening
-    # and at most 7 probes (6 halvings of 10 ps and one untried end)
-    def limit(x, y):
-        return 10 + 0.5 * (x if y is None else y)
+def recording(monkeypatch):
+    """Every bracket and slope that the tables hand to the search, by point."""
+    brackets = {}
+    search = constraint.search
 
-    def factory(item, case, x, y):
-        return lambda separation: separation >= limit(x, y) + (3 if case else 0)
+    def spy(probe, low, high, **options):
+        result = search(probe, low, high, **options)
+        brackets[round(result.value, 6)] = (low, high, options.get("slope"))
+        return result
 
-    cases = (0, 1) if index_2 is None else (None,)
-    item = ConstraintTable(PULSE if index_2 is None else SETUP, "rise", VARIABLES, [5.0, 10.0, 20.0, 40.0], index_2,
-                           cases, factory, lambda item, case, x, y: (1.0, 200.0))
-    rows = item.rows()
-    assert rows == ([(0, None), (1, None)] if index_2 is None else [(None, x) for x in item.index_1])
-    for case, x in rows:
-        item.row_chain(case, x)
-    first = item.index_1[0] if index_2 is None else index_2[0]
+    monkeypatch.setattr(constraint, "search", spy)
+    return brackets
+
+
+def test_a_row_brackets_by_twice_its_largest_error(monkeypatch):
+    # limits 10, 13 and 20 ps along 5, 10 and 20 ps: the second point is guessed at 10 with no
+    # error seen (1 ps each way) and misses by 3; the third is guessed on the line through
+    # (ln 5, 10) and (ln 10, 13), at 16, with 5 ps each way (twice 3, at most 5)
+    limits = {5.0: 10.0, 10.0: 13.0, 20.0: 20.0}
+    brackets = []
+    search = constraint.search
+
+    def spy(probe, low, high, **options):
+        brackets.append((low, high))
+        return search(probe, low, high, **options)
+
+    monkeypatch.setattr(constraint, "search", spy)
+    item = ConstraintTable(PULSE, "rise", VARIABLES, list(limits), None, (0,),
+                           lambda item, case, x, y: linear_margin(limits[x]), lambda item, case, x, y: (1.0, 50.0))
+    item.row_chain(0, None)
+    first, second = item.case_value(0, 5.0, None), item.case_value(0, 10.0, None)
+    assert brackets[0] == (1.0, 50.0)
+    assert brackets[1] == (first - 1.0, first + 1.0)
+    guess = second + (second - first)
+    assert brackets[2] == pytest.approx((guess - 5.0, guess + 5.0))
+    assert guess == pytest.approx(16.0, abs=constraint.STOP_PS)
+    assert item.results[(0, 10.0, None)].widenings == 1
+    assert item.results[(0, 20.0, None)].widenings == 0
+    for x, limit in limits.items():
+        assert 0 <= item.case_value(0, x, None) - limit < constraint.STOP_PS
+
+
+def separable(x, y):
+    return 10 + 3 * math.log(x) ** 2 / 4 - 2 * math.log(y)
+
+
+@pytest.mark.parametrize("threads", [1, 8])
+def test_rows_follow_the_row_above(threads):
+    # with a limit of f(x) + g(y), the left neighbour plus the step of the row above is exact,
+    # so every point under the first row and right of the first column takes a 1 ps bracket
+    item = ConstraintTable(SETUP, "rise", VARIABLES, [5.0, 10.0, 20.0, 40.0, 80.0], [5.0, 10.0, 20.0, 40.0],
+                           (None,), lambda item, case, x, y: linear_margin(separable(x, y)),
+                           lambda item, case, x, y: (-40.0, 40.0))
+    constraint.run_jobs([lambda case=case, x=x: item.row_chain(case, x) for case, x in item.rows()], threads)
     for (case, x, y), result in item.results.items():
-        assert result.widenings == 0
-        assert 0 <= result.value - limit(x, y) - (3 if case else 0) < constraint.STOP_PS
-        if (x if index_2 is None else y) != first:
-            assert result.probes <= 7
-    if index_2 is None:
-        assert item.grid() == [item.case_value(1, x, None) for x in item.index_1]
+        assert 0 <= result.value - separable(x, y) < constraint.STOP_PS
+        if x != 5.0 and y != 5.0:
+            assert result.widenings == 0
+            assert result.probes <= 3
+    interior = [result.probes for (_, x, y), result in item.results.items() if x != 5.0 and y != 5.0]
+    first = item.results[(None, 5.0, 5.0)].probes
+    assert sum(interior) / len(interior) < first / 2
+
+
+def test_first_points_follow_the_column_and_the_case_before(monkeypatch):
+    brackets = recording(monkeypatch)
+    item = ConstraintTable(SETUP, "rise", VARIABLES, [5.0, 10.0, 20.0, 40.0], [5.0, 10.0], (None,),
+                           lambda item, case, x, y: linear_margin(separable(x, y)),
+                           lambda item, case, x, y: (-40.0, 40.0))
+    for case, x in item.rows():
+        item.row_chain(case, x)
+    # the first point of the fourth row: the parabola in ln x through the rows above is exact,
+    # and its slope is that of the point above
+    value = item.case_value(None, 40.0, 5.0)
+    low, high, slope = brackets[round(value, 6)]
+    assert (low + high) / 2 == pytest.approx(separable(40.0, 5.0), abs=constraint.STOP_PS)
+    # the second row's first point was guessed at the first row's value and missed by about
+    # 2 ps, the largest miss down the column, so the bracket is twice that each way
+    missed = item.case_value(None, 10.0, 5.0) - item.case_value(None, 5.0, 5.0)
+    assert 1.5 < missed < 2.5
+    assert high - low == pytest.approx(4 * missed)
+    assert slope == pytest.approx(0.1)
+
+    # a pulse table's second case starts at the first case's first value
+    pulse = ConstraintTable(PULSE, "rise", VARIABLES, [5.0, 10.0], None, (0, 1),
+                            lambda item, case, x, y: linear_margin(20.0 + x + 0.4 * case),
+                            lambda item, case, x, y: (1.0, 60.0))
+    for case, x in pulse.rows():
+        pulse.row_chain(case, x)
+    second = pulse.case_value(1, 5.0, None)
+    low, high, _ = brackets[round(second, 6)]
+    assert (low + high) / 2 == pulse.case_value(0, 5.0, None)
+    assert high - low == 2 * constraint.MIN_HALF_PS
+
+
+def test_a_row_that_fails_stops_the_rows_below():
+    def factory(item, case, x, y):
+        if x == 10.0:
+            def broken(separation):
+                raise ApcornerError("ngspice exited with 1")
+            return broken
+        return linear_margin(separable(x, y))
+
+    item = ConstraintTable(SETUP, "rise", VARIABLES, [5.0, 10.0, 20.0, 40.0], [5.0, 10.0, 20.0], (None,), factory,
+                           lambda item, case, x, y: (-40.0, 40.0))
+    done = []
+    worker = threading.Thread(target=lambda: done.append(pytest.raises(ApcornerError, constraint.run_jobs, [
+        lambda case=case, x=x: item.row_chain(case, x) for case, x in item.rows()], 8)))
+    worker.start()
+    worker.join(timeout=30)
+    assert not worker.is_alive()
+    assert done and "ngspice exited with 1" in str(done[0].value)
+    with pytest.raises(ApcornerError, match="row before stopped"):
+        item.wait((None, 20.0, 5.0))
 
 
 # refinement
@@ -474,7 +618,7 @@ def test_later_points_of_a_row_start_near_the_extrapolation(index_2):
 def probe_table(limit, index_1, index_2):
     """A table whose probe passes at separations of at least limit(x, y)."""
     def factory(item, case, x, y):
-        return lambda separation: separation >= limit(x, y)
+        return linear_margin(limit(x, y))
 
     item = ConstraintTable(SETUP, "rise", VARIABLES, index_1, index_2, (None,), factory,
                            lambda item, case, x, y: (-20.0, 20.0))

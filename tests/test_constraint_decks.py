@@ -476,6 +476,54 @@ def test_bisection_against_a_sweep(tmp_path, lib_header, netlist, relaxed_tt, ar
     assert all(passed[first:]), list(zip(separations, passed))
 
 
+# ngspice: the search against bisection at two points
+@pytest.mark.ngspice
+@pytest.mark.parametrize("arc, edge, case, out_edge, guess", [
+    (SETUP, "rise", None, "fall", 10.0),
+    (PULSE, "fall", 0, None, 26.0),
+], ids=["setup_rise", "low_pulse"])
+def test_search_against_bisection(tmp_path, lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, guess):
+    # both from a bracket 1.3 ps off the limit, each with its own probes
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
+
+    def probe(separation):
+        deck = probe_deck(lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, separation)
+        return constraint.verdict(deck, runner.run(deck))
+
+    low, high = guess - 3.7, guess + 6.3
+    found = constraint.search(probe, low, high)
+    reference = constraint.bisect(lambda separation: probe(separation).passed, low, high)
+    assert abs(found.value - reference.value) < constraint.STOP_PS
+    assert found.value - found.failing < constraint.STOP_PS
+
+
+# ngspice: widths above a passing width of the high pulse that fail
+@pytest.mark.ngspice
+@pytest.mark.parametrize("case, slew, widths", [
+    pytest.param(0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: a failing stretch above passing widths")),
+    pytest.param(1, 226.27416997969522, [87.7724 + 0.01 * step for step in range(11)], id="d1_226ps",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: one failing width among passing ones")),
+])
+def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, case, slew, widths):
+    # DFFHQNx1 at tt: a sweep found the held window's margin jumping, so that 31.85 to 31.95 ps
+    # fail between passing widths at D=0 and 20 ps, and 87.8224 ps fails at D=1 and 226.27 ps
+    runner = spice.Runner(tmp_path, kit.osdi_path(), 4)
+    corner = corners.get("tt", lib_header.nom_voltage)
+    netlist = tmp_path / f"{CELL}.sp"
+    netlist.write_text(kit.extract(CELL))
+    engine = constraint.Engine(runner, CELL, kit.ports(CELL), cells.kind(CELL), corner, lib_header, netlist,
+                               kit.model_path("tt"), 0.72)
+    engine.relaxed_slew = 5.0
+    item = constraint.ConstraintTable(PULSE, "rise", [], [slew], None, (case,), None, None)
+    make = engine.pulse_decks(item, case, slew, None)
+    made = [make(width) for width in widths]
+    passed = [constraint.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+    assert True in passed
+    first = passed.index(True)
+    assert all(passed[first:]), list(zip(widths, passed))
+
+
 # ngspice: the stimulus warning rule
 @pytest.mark.ngspice
 def test_pwl_times_out_of_order_raise(tmp_path, lib_header, netlist):

@@ -113,7 +113,13 @@ def failing_values(deck):
 
 
 def judged(deck, values):
-    return constraint.judge(deck, spice.Outcome(values=values, failed=[], cached=False))
+    """judge()'s verdict, after checking that margin() has the same sign (0 goes with either)."""
+    outcome = spice.Outcome(values=values, failed=[], cached=False)
+    passed = constraint.judge(deck, outcome)
+    found = constraint.verdict(deck, outcome)
+    assert found.passed is passed
+    assert found.margin >= 0 if passed else found.margin <= 0, (passed, constraint.conditions(deck, outcome))
+    return passed
 
 
 # judge of each class
@@ -235,6 +241,27 @@ def test_high_limit(test, edge, low, high):
     assert judged(deck, {**passing_values(deck), low: 0.63}) is False
     assert judged(deck, {**passing_values(deck), high: 0.77 - 1e-6}) is True
     assert judged(deck, {**passing_values(deck), high: 0.77}) is False
+
+
+def test_a_sagging_pulse_of_full_width_fails_by_its_level():
+    # GCLK rises in time, keeps its width and falls in time, but sags to 0.55 V in its high
+    # phase: the rise, fall and quiet margins are positive, the level's is not, and it decides
+    deck = fake_deck("gate_hold", "fall")
+    outcome = spice.Outcome(values={**passing_values(deck), "high_min": 0.55}, failed=[], cached=False)
+    found = constraint.conditions(deck, outcome)
+    assert found["strobe"] > 0 and found["fall"] > 0 and found["quiet"] > 0
+    assert found["high"] == pytest.approx(-(0.70 - 0.55 - 0.07) / (0.70 - 0.07))
+    assert constraint.deciding(deck, outcome) == "high"
+    assert constraint.verdict(deck, outcome) == constraint.Verdict(False, pytest.approx(found["high"]))
+
+
+@pytest.mark.parametrize("peak, width, deciding", [(0.66, 24e-12, "width"), (0.632, 29.4e-12, "peak")])
+def test_high_pulse_margin_takes_the_lesser_of_peak_and_width(peak, width, deciding):
+    # against 27 ps and 0.63 V: width 24 ps is -0.111 and peak 0.66 V +0.429; then
+    # width 29.4 ps is +0.089 and peak 0.632 V +0.029
+    deck = fake_deck("gate_pulse", "rise")
+    outcome = spice.Outcome(values={**passing_values(deck), "peak": peak, "width": width}, failed=[], cached=False)
+    assert constraint.deciding(deck, outcome) == deciding
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "wcs", "bcf"])

@@ -157,9 +157,9 @@ def sample_value(point):
 
 def test_sample_values_are_read_at_the_grid_point():
     # samples/tt/DFFHQNx1_ASAP7_75t_R.lib, rise_constraint, row 40 ps, column 160 ps
-    assert sample_value(Point(FLOP, "tt", "rise", 40, 160)) == pytest.approx(1.4852)
+    assert sample_value(Point(FLOP, "tt", "rise", 40, 160)) == pytest.approx(1.41018)
     # the tt fall table carries a refined 226.274 ps column, so lookup goes by index value
-    assert sample_value(Point(FLOP, "tt", "fall", 5, 160)) == pytest.approx(-30.5749)
+    assert sample_value(Point(FLOP, "tt", "fall", 5, 160)) == pytest.approx(-30.5831)
 
 
 def test_sample_value_off_the_grid_fails():
@@ -407,7 +407,8 @@ def test_bisection_fails_when_nothing_passes():
 # ngspice
 # where a table is left out of the library, the bracket is centred on this simulation's own
 # figure of the run of 2026-12-23 instead
-LEFT_OUT_CENTRES = {(FLOP, "wcs_cold", "fall", 80, 20): 19.55, (FLOP, "wcs_cold", "fall", 5, 160): -46.05}
+LEFT_OUT_CENTRES = {(FLOP, "wcs_cold", "fall", 80, 20): 19.55, (FLOP, "wcs_cold", "fall", 5, 160): -46.05,
+                    (GATE, "tt", "rise", 20, 320): 101.5, (GATE, "tt", "rise", 160, 20): 65.25}
 
 
 def centre(point):

@@ -1,14 +1,16 @@
-"""Setup, hold and pulse-width tables by bisection on the separation.
+"""Setup, hold and pulse-width tables by a search on the separation.
 
 Each probe is one transient, judged by the pass test of its arc's class from strobes
 and MIN/MAX windows that cannot fail; a crossing that a failing probe loses is on its
-deck's allowed list. A table row is one chain of bisections: its first point is
-bracketed from the relaxed clock-to-output delay, and every later point from plus and
-minus START_HALF_PS around the value extrapolated from the row's measured neighbours.
-The chains of every table run at once, and the runner's folders bound the ngspice runs
-to the worker count. Refinement then bisects only the midpoints where the neighbours'
-curvature predicts a miss, and adds a midpoint to the index where the bilinear value
-misses it by more than REFINE_PS.
+deck's allowed list. Each probe also gives one margin, the least of its conditions'
+margins, whose sign is the verdict, and the search places its probes by the secant of
+those margins. A table row is one chain of searches: its first point is bracketed from
+the relaxed clock-to-output delay or from the rows above, and every later point around
+its left neighbour plus the step of the row above. The chains of every table run at
+once, a row waiting for the points of the row above, and the runner's folders bound the
+ngspice runs to the worker count. Refinement then searches only the midpoints where the
+neighbours' curvature predicts a miss, and adds a midpoint to the index where the
+bilinear value misses it by more than REFINE_PS.
 """
 
 import math
@@ -27,7 +29,14 @@ HOLD_TESTS = ("flop_hold", "gate_hold")
 STATE_SHARE = 0.05
 STOP_PS = 0.25
 START_HALF_PS = 5.0
+MIN_HALF_PS = 1.0
 MAX_WIDENINGS = 8
+# a search stops with an error after this many probes; 7 widenings of a 600 ps bracket took 38
+MAX_PROBES = 64
+# a failing end whose margin is at or under this sits at the wrong rail, so its margin says nothing
+NO_MARGIN = -0.9
+# a probe goes at most this share of the stop past the estimate of the limit
+AIM_SHARE = 0.25
 REFINE_PREDICT_PS = 0.5
 REFINE_PS = 1.0
 REFINE_PASSES = 2
@@ -143,6 +152,119 @@ def judge_gate(deck, values):
     return past_half(values["next"], 1, threshold) and held(values["next_min"], values["next_max"], 1, voltage)
 
 
+# margins
+
+def level_margin(value, level, voltage, thresholds):
+    """How far value is past the output threshold toward the rail of level.
+
+    Each side is scaled to the distance from the threshold to its rail, so the margin is
+    1 at the rail of level, 0 at the threshold and -1 at the other rail.
+    """
+    threshold = thresholds["rise"] if level == 1 else thresholds["fall"]
+    toward = value - threshold if level == 1 else threshold - value
+    room = voltage - threshold if level == 1 else threshold
+    behind = threshold if level == 1 else voltage - threshold
+    return toward / (room if toward >= 0 else behind)
+
+
+def rail_margin(value, level, voltage, share=GLITCH_SHARE):
+    """How far value stays inside share of the supply around the rail of level.
+
+    1 at the rail, 0 at the limit, -1 at the other rail; rounded to 1 pV as within() is.
+    """
+    distance = round(abs(value - level * voltage), 12)
+    limit = round(share * voltage, 12)
+    if distance <= limit:
+        return (limit - distance) / limit
+    return -(distance - limit) / (voltage - limit)
+
+
+def held_margin(low, high, level, voltage, share=GLITCH_SHARE):
+    return min(rail_margin(low, level, voltage, share), rail_margin(high, level, voltage, share))
+
+
+def conditions(deck, outcome):
+    """The margin of every condition of the probe's pass test, by name, each scaled to its own limit."""
+    facts = deck.facts
+    values = outcome.values
+    voltage, threshold, test = facts["voltage"], facts["threshold"], facts["test"]
+    if test in ("flop_setup", "flop_hold"):
+        level = facts["out_end"]
+        found = {"strobe": level_margin(values["strobe"], level, voltage, threshold)}
+        if test == "flop_setup":
+            found["final"] = rail_margin(values["final"], level, voltage)
+        else:
+            found["window"] = held_margin(values["window_min"], values["window_max"], level, voltage)
+        return found
+    if test == "flop_pulse":
+        level = facts["out_final"]
+        found = {}
+        if facts["pulse"] == "rise":
+            found["lead"] = level_margin(values["lead"], facts["out_end"], voltage, threshold)
+            found["held"] = held_margin(values["held_min"], values["held_max"], facts["out_end"], voltage)
+        found["next"] = level_margin(values["next"], level, voltage, threshold)
+        found["final"] = held_margin(values["final_min"], values["final_max"], level, voltage)
+        return found
+    if test == "gate_setup":
+        if facts["pulse_now"]:
+            return {"strobe": level_margin(values["strobe"], 1, voltage, threshold),
+                    "high": held_margin(values["high_min"], values["high_max"], 1, voltage)}
+        return {"low": held_margin(values["low_min"], values["low_max"], 0, voltage)}
+    if test == "gate_hold":
+        if facts["pulse_now"]:
+            return {"strobe": level_margin(values["strobe"], 1, voltage, threshold),
+                    "high": held_margin(values["high_min"], values["high_max"], 1, voltage),
+                    "fall": level_margin(values["fall"], 0, voltage, threshold),
+                    "quiet": held_margin(values["quiet_min"], values["quiet_max"], 0, voltage)}
+        return {"low": held_margin(values["low_min"], values["low_max"], 0, voltage),
+                "next": level_margin(values["next"], 1, voltage, threshold),
+                "next_level": held_margin(values["next_min"], values["next_max"], 1, voltage)}
+    if test == "gate_pulse":
+        if facts["pulse"] == "rise":
+            full = FULL_SWING_SHARE * voltage
+            peak = values["peak"] - full
+            found = {"peak": peak / (voltage - full if peak >= 0 else full),
+                     "low": held_margin(values["low_min"], values["low_max"], 0, voltage)}
+            # a GCLK pulse that never crossed its threshold has no width; its peak fails it
+            width = values.get("width")
+            if isinstance(width, (int, float)) and math.isfinite(width):
+                least = round(FULL_SWING_SHARE * facts["width"], 6)
+                found["width"] = (round(width * 1e12, 6) - least) / least
+            return found
+        return {"next": level_margin(values["next"], 1, voltage, threshold),
+                "next_level": held_margin(values["next_min"], values["next_max"], 1, voltage)}
+    raise ApcornerError(f"{deck.name}: no margin for arc class {test!r}")
+
+
+def margin(deck, outcome):
+    """The least margin of every condition of the probe's pass test.
+
+    Its sign is the verdict of judge(): a passing probe has a margin of at least 0 and a
+    failing one of at most 0. A margin near -1 means the deciding level sits at the
+    wrong rail, so it says nothing of how far the separation is from the limit.
+    """
+    return min(conditions(deck, outcome).values())
+
+
+def deciding(deck, outcome):
+    """The name of the condition with the least margin."""
+    found = conditions(deck, outcome)
+    return min(found, key=found.get)
+
+
+@dataclass
+class Verdict:
+    """A probe's pass or fail and its margin."""
+
+    passed: bool
+    margin: float
+
+
+def verdict(deck, outcome):
+    """judge() and margin() of one probe."""
+    return Verdict(judge(deck, outcome), margin(deck, outcome))
+
+
 def gate_relaxed_figures(deck, outcome):
     """GCLK's relaxed rise and fall delay and reach in ps; GCLK must go fully high and fully low again."""
     values = outcome.values
@@ -176,15 +298,18 @@ def relaxed_figures(deck, outcome):
     return {"delay": delay, "reach": reach}
 
 
-# bisection
+# bisection and search results
 
 @dataclass
-class Bisection:
+class Search:
+    """A search's passing and failing end, its counts, its probes and the margin per ps across its last bracket."""
+
     value: float
     failing: float
     probes: int
     widenings: int
     trail: list = field(default_factory=list)
+    slope: float = math.nan
 
 
 def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
@@ -232,20 +357,194 @@ def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENIN
             continue
         if low not in known and test(low):
             if floor is not None and low <= floor:
-                return Bisection(low, math.nan, len(known), widenings, trail)
+                return Search(low, math.nan, len(known), widenings, trail)
             widen("failing")
             high = low
             low = low - span if floor is None else max(low - span, floor)
             continue
-        return Bisection(high, low, len(known), widenings, trail)
+        return Search(high, low, len(known), widenings, trail)
+
+
+# search on the margin
+
+def checked(x, found):
+    """The probe's margin, refused when it is missing, not a number or of the other sign than its verdict."""
+    if not isinstance(found, Verdict):
+        raise ApcornerError(f"probe at {x:.6g} ps gave no margin ({found!r})")
+    if not isinstance(found.passed, bool):
+        raise ApcornerError(f"probe at {x:.6g} ps gave no verdict ({found.passed!r})")
+    value = found.margin
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ApcornerError(f"probe at {x:.6g} ps gave a margin that is not a number ({value!r})")
+    if (found.passed and value < 0) or (not found.passed and value > 0):
+        raise ApcornerError(f"probe at {x:.6g} ps {'passed' if found.passed else 'failed'} with margin {value:.4g}")
+    return value
+
+
+def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS,
+           max_probes=MAX_PROBES):
+    """The least passing separation, from the margins of a probe that fails below it and passes above it.
+
+    low is assumed to fail and high to pass, and neither is probed unless the search
+    needs it. The limit is estimated by the secant through the bracket's ends (Illinois
+    regula falsi: an end kept twice has its margin halved), or through one probed end
+    and the nearest other probe, or with slope, the margin per ps that the caller
+    expects. The next probe goes just past the estimate, on the side that closes the
+    bracket if the estimate is right, and never nearer than an eighth of the bracket to
+    either end. The bracket is halved when no estimate is known, when the failing end
+    has no margin, and when two probes have not halved it. An unprobed end is probed as
+    soon as the estimate lies beyond it, or two probes in a row have moved the other end
+    without an estimate; an end that does not hold widens the bracket as bisect() does.
+    """
+    if not high > low:
+        raise ApcornerError(f"bracket {low:g} to {high:g} ps is empty")
+    if floor is not None:
+        low = max(low, floor)
+        high = max(high, low + stop)
+    span = high - low
+    known = {}
+    trail = []
+    widenings = 0
+
+    def test(x):
+        if x not in known:
+            if len(known) >= max_probes:
+                raise ApcornerError(f"search did not stop after {max_probes} probes; "
+                                    f"probes: {', '.join(f'{x:.4g}:{m:+.3g}' for x, _, m in trail)}")
+            found = probe(x)
+            value = checked(x, found)
+            known[x] = (found.passed, value)
+            trail.append((x, found.passed, value))
+        return known[x][0]
+
+    def widen(where):
+        nonlocal widenings, span
+        widenings += 1
+        if widenings > max_widenings:
+            raise ApcornerError(f"bracket widened {max_widenings} times and the {where} end still does not hold; "
+                                f"probes: {', '.join(f'{x:.4g}:{m:+.3g}' for x, _, m in trail)}")
+        span *= 2
+
+    def root_from(end):
+        """Root of the line through a probed end and the nearest other probe with a margin, or with slope."""
+        margin = known[end][1]
+        rise = None
+        others = [x for x in known if x != end and known[x][1] > NO_MARGIN]
+        if others:
+            near = min(others, key=lambda x: abs(x - end))
+            line = (known[near][1] - margin) / (near - end)
+            if line > 0:
+                rise = line
+        if rise is None and slope is not None and math.isfinite(slope) and slope > 0:
+            rise = slope
+        return None if rise is None else end - margin / rise
+
+    def estimate(kept):
+        at_low, at_high = known.get(low), known.get(high)
+        if at_low is not None and at_low[1] <= NO_MARGIN:
+            return None
+        if at_low is not None and at_high is not None:
+            margin_low = at_low[1] * 0.5 ** max(0, kept["low"] - 1)
+            margin_high = at_high[1] * 0.5 ** max(0, kept["high"] - 1)
+            if not margin_high > margin_low:
+                return None
+            return high - margin_high * (high - low) / (margin_high - margin_low)
+        if at_high is not None:
+            return root_from(high)
+        if at_low is not None:
+            return root_from(low)
+        return None
+
+    def aimed(root):
+        """A point just past root: on the side where it closes the bracket, else toward the farther end."""
+        aim = AIM_SHARE * stop
+        choices = []
+        if low < root and high - root < stop:
+            choices.append(root - min(aim, (root - (high - stop)) / 2))
+        if root < high and root - low < stop:
+            choices.append(root + min(aim, (low + stop - root) / 2))
+        if choices:
+            return max(choices, key=lambda x: abs(x - root))
+        return root - aim if root - low > high - root else root + aim
+
+    def next_point(widths, moved, kept):
+        width = high - low
+        middle = (low + high) / 2
+        if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
+            return middle
+        root = estimate(kept)
+        if root is None:
+            if moved[-2:] == ["low", "low"] and high not in known:
+                return high
+            if moved[-2:] == ["high", "high"] and low not in known:
+                return low
+            return middle
+        if root >= high and high not in known:
+            return high
+        if root <= low and low not in known:
+            return low
+        return min(max(aimed(root), low + width / 8), high - width / 8)
+
+    while True:
+        widths, moved, kept = [high - low], [], {"low": 0, "high": 0}
+        widened = False
+        while high - low >= stop:
+            x = next_point(widths, moved, kept)
+            passed = test(x)
+            if x == high and not passed:
+                widen("passing")
+                low, high = high, high + span
+                widened = True
+                break
+            if x == low and passed:
+                if floor is not None and low <= floor:
+                    return Search(low, math.nan, len(known), widenings, trail)
+                widen("failing")
+                high = low
+                low = low - span if floor is None else max(low - span, floor)
+                widened = True
+                break
+            if passed:
+                high = x
+                moved.append("high")
+                kept["low"] += 1
+                kept["high"] = 0
+            else:
+                low = x
+                moved.append("low")
+                kept["high"] += 1
+                kept["low"] = 0
+            widths.append(high - low)
+        if widened:
+            continue
+        if high not in known and not test(high):
+            widen("passing")
+            low, high = high, high + span
+            continue
+        if low not in known and test(low):
+            if floor is not None and low <= floor:
+                return Search(low, math.nan, len(known), widenings, trail)
+            widen("failing")
+            high = low
+            low = low - span if floor is None else max(low - span, floor)
+            continue
+        rise = (known[high][1] - known[low][1]) / (high - low)
+        return Search(high, low, len(known), widenings, trail, rise if known[low][1] > NO_MARGIN else math.nan)
 
 
 def extrapolate(index, values, x):
-    """The guess for x from the measured neighbours: a straight line through the last two, or the one value."""
+    """The guess for x from the measured neighbours, on the logarithm of the index.
+
+    A parabola through the last three, a straight line through two, or the one value;
+    the grids are geometric, and a table's values bend upward along them.
+    """
     if len(values) == 1:
         return values[0]
-    (x0, x1), (v0, v1) = index[-2:], values[-2:]
-    return v1 + (v1 - v0) * (x - x1) / (x1 - x0)
+    logs = [math.log(position) for position in index[-3:]]
+    if len(values) == 2:
+        (x0, x1), (v0, v1) = logs, values[-2:]
+        return v1 + (v1 - v0) * (math.log(x) - x1) / (x1 - x0)
+    return quadratic(list(zip(logs, values[-3:])), math.log(x))
 
 
 # refinement
@@ -295,7 +594,7 @@ def selected_midpoints(index_1, index_2, values):
 # tables
 
 class ConstraintTable:
-    """One Liberty constraint table: its index, its cases and the bisection result at every point.
+    """One Liberty constraint table: its index, its cases and the search result at every point.
 
     A pulse-width table has index_2 None and its two data cases; the written value at
     each point is the larger of its cases, so the library is optimistic for neither.
@@ -311,6 +610,8 @@ class ConstraintTable:
         self.probe_factory = probe_factory
         self.first_bracket = first_bracket
         self.results = {}
+        self.done = {}
+        self.failed = False
         self.lock = threading.Lock()
         self.probes = 0
         self.simulated = 0
@@ -329,13 +630,32 @@ class ConstraintTable:
             self.probes += 1
             self.simulated += 0 if cached else 1
 
-    def measure_point(self, case, x, y, low, high):
+    def measure_point(self, case, x, y, low, high, slope=None):
         probe = self.probe_factory(self, case, x, y)
         floor = decks.WIDTH_FLOOR_PS if self.index_2 is None else None
-        result = bisect(probe, low, high, floor=floor)
+        result = search(probe, low, high, floor=floor, slope=slope)
         with self.lock:
             self.results[(case, x, y)] = result
+            self.event((case, x, y)).set()
         return result.value
+
+    def event(self, key):
+        """The event set when the point's result is in; call with the lock held."""
+        if key not in self.done:
+            self.done[key] = threading.Event()
+            if self.failed:
+                self.done[key].set()
+        return self.done[key]
+
+    def wait(self, key):
+        """A point's result once another chain has measured it; an error if that chain failed."""
+        with self.lock:
+            ready = self.event(key)
+        ready.wait()
+        with self.lock:
+            if key not in self.results:
+                raise ApcornerError(f"{self.name}: the chain of the row before stopped with an error")
+            return self.results[key]
 
     def rows(self):
         """The (case, row) of every chain; a one-axis table is one row of its index_1, marked None."""
@@ -343,24 +663,96 @@ class ConstraintTable:
             return [(case, None) for case in self.cases]
         return [(case, x) for case in self.cases for x in self.index_1]
 
-    def row_chain(self, case, x):
-        """Every point of one row in order, each bracketed from the row's own earlier points."""
+    def points(self, case, x):
+        """(key, position along the row) of every point of a row."""
         if self.index_2 is None:
-            points = [(value, None, value) for value in self.index_1]
-        else:
-            points = [(x, y, y) for y in self.index_2]
-        done_index, done_values = [], []
-        for x, y, position in points:
-            if (case, x, y) in self.results:
-                value = self.results[(case, x, y)].value
-            elif not done_values:
-                low, high = self.first_bracket(self, case, x, y)
-                value = self.measure_point(case, x, y, low, high)
+            return [((case, value, None), value) for value in self.index_1]
+        return [((case, x, y), y) for y in self.index_2]
+
+    def rows_above(self, case, x):
+        """The rows whose first points lead to this row's first point, with their positions down the column.
+
+        A row of a two-axis table follows the rows of smaller index_1 of its case; the first
+        row of a later case, and a later case of a one-axis table, follows the case before
+        at the same place, with no position.
+        """
+        before = self.cases[:self.cases.index(case)]
+        if self.index_2 is not None and x != self.index_1[0]:
+            return [(above, (case, above)) for above in self.index_1 if above < x]
+        return [(None, (before[-1], x))] if before else []
+
+    def row_chain(self, case, x):
+        try:
+            self.measure_row(case, x)
+        except BaseException:
+            with self.lock:
+                self.failed = True
+                for ready in self.done.values():
+                    ready.set()
+            raise
+
+    def measure_row(self, case, x):
+        """Every point of one row in order.
+
+        The first point of the first row is bracketed by first_bracket, the first point of
+        a later row around the value extrapolated down the column from the rows above.
+        Every later point is guessed from its left neighbour plus the step of the row
+        above between the same two columns (along the row alone when there is no row
+        above), and bracketed by twice the largest error of that guess so far in the row
+        or column, at least MIN_HALF_PS and at most START_HALF_PS each way.
+        """
+        above = self.rows_above(case, x)
+        points = self.points(case, x)
+        previous = above[-1][1] if above else None
+        done_index, done_values, misses, slope = [], [], [], None
+        for number, (key, position) in enumerate(points):
+            if key in self.results:
+                result = self.results[key]
+            elif number == 0 and not above:
+                low, high = self.first_bracket(self, *key)
+                self.measure_point(*key, low, high)
+                result = self.results[key]
             else:
-                guess = extrapolate(done_index, done_values, position)
-                value = self.measure_point(case, x, y, guess - START_HALF_PS, guess + START_HALF_PS)
+                if number == 0:
+                    column = [self.wait(self.points(*row)[0][0]) for _, row in above]
+                    values = [item.value for item in column]
+                    slope = column[-1].slope
+                    positions = [place for place, _ in above]
+                    if positions[0] is None:
+                        guess, spread = values[-1], []
+                    else:
+                        guess = extrapolate(positions, values, x)
+                        spread = [abs(values[k] - extrapolate(positions[:k], values[:k], positions[k]))
+                                  for k in range(1, len(values))]
+                else:
+                    guess = extrapolate(done_index, done_values, position)
+                    if previous is not None:
+                        left = self.wait(self.points(*previous)[number - 1][0]).value
+                        right = self.wait(self.points(*previous)[number][0])
+                        guess = done_values[-1] + right.value - left
+                        if not math.isfinite(slope or math.nan):
+                            slope = right.slope
+                    spread = misses
+                half = min(max(2 * max(spread, default=0.0), MIN_HALF_PS), START_HALF_PS)
+                self.measure_point(*key, guess - half, guess + half, slope)
+                result = self.results[key]
+                if number > 0:
+                    misses.append(abs(result.value - guess))
+            if math.isfinite(result.slope):
+                slope = result.slope
             done_index.append(position)
-            done_values.append(value)
+            done_values.append(result.value)
+
+    def slope_near(self, case, x, y):
+        """The margin per ps of the nearest measured point of the case, on log axes; None if none has one."""
+        def distance(key):
+            far = abs(math.log(key[1] / x))
+            return far + (abs(math.log(key[2] / y)) if y is not None else 0.0)
+
+        with self.lock:
+            found = [(distance(key), result.slope) for key, result in self.results.items()
+                     if key[0] == case and math.isfinite(result.slope)]
+        return min(found)[1] if found else None
 
     def case_value(self, case, x, y):
         return self.results[(case, x, y)].value
@@ -422,7 +814,10 @@ def run_jobs(jobs, workers):
 
 
 def refine(tables, threads):
-    """Up to REFINE_PASSES passes, all tables' bisections at once in each pass.
+    """Up to REFINE_PASSES passes, all tables' searches at once in each pass.
+
+    A midpoint is bracketed by twice its predicted miss each way (at least MIN_HALF_PS,
+    at most START_HALF_PS), a point of a joined row or column by START_HALF_PS.
 
     A table whose index did not grow in a pass takes no part in the next one.
     """
@@ -436,10 +831,11 @@ def refine(tables, threads):
         for item, chosen in plans:
             for entry in chosen:
                 x, y = midpoint_position(item, entry)
+                half = min(max(2 * entry["predicted"], MIN_HALF_PS), START_HALF_PS)
                 for case in item.cases:
                     guess = entry["guess"]
-                    jobs.append(lambda item=item, case=case, x=x, y=y, guess=guess: item.measure_point(
-                        case, x, y, guess - START_HALF_PS, guess + START_HALF_PS))
+                    jobs.append(lambda item=item, case=case, x=x, y=y, guess=guess, half=half: item.measure_point(
+                        case, x, y, guess - half, guess + half, item.slope_near(case, x, y)))
         run_jobs(jobs, threads)
 
         grown = []
@@ -471,7 +867,8 @@ def refine(tables, threads):
                             if (case, x, y) not in item.results:
                                 guess = guess_from(old_1, old_2, old_grid, x, y)
                                 fills.append(lambda item=item, case=case, x=x, y=y, guess=guess: item.measure_point(
-                                    case, x, y, guess - START_HALF_PS, guess + START_HALF_PS))
+                                    case, x, y, guess - START_HALF_PS, guess + START_HALF_PS,
+                                    item.slope_near(case, x, y)))
         run_jobs(fills, threads)
         active = grown
         if not active:
@@ -608,44 +1005,44 @@ class Engine:
                 self.measure_relaxed(self.setup_arc, [float(related_slew)], self.relaxed_slew)
             return self.relaxed[key]
 
-    def constraint_probe(self, item, case, x, y):
+    def constraint_decks(self, item, case, x, y):
+        """The deck at any separation of one setup or hold point."""
         arc, edge = item.arc, item.edge
         if self.gate:
             relaxed = {out_edge: self.relaxed_of(y, out_edge) for out_edge in EDGES}
+            return lambda separation: decks.gate_deck(
+                self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
+                self.model, self.load, self.env, self.maxstep)
+        relaxed = self.relaxed_of(y, decks.output_edge(decks.levels(arc, edge)["out_end"]))
+        return lambda separation: decks.constraint_deck(
+            self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
+            self.model, self.load, self.env, self.maxstep)
 
-            def gate_probe(separation):
-                deck = decks.gate_deck(self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner,
-                                       self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
-                outcome = self.run(deck)
-                item.count(outcome.cached)
-                return judge(deck, outcome)
-            return gate_probe
-        out_edge = decks.output_edge(decks.levels(arc, edge)["out_end"])
-        relaxed = self.relaxed_of(y, out_edge)
-
-        def probe(separation):
-            deck = decks.constraint_deck(self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner,
-                                         self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
-            outcome = self.run(deck)
-            item.count(outcome.cached)
-            return judge(deck, outcome)
-        return probe
-
-    def pulse_probe(self, item, case, x, y):
+    def pulse_decks(self, item, case, x, y):
+        """The deck at any width of one pulse-width point."""
         arc, edge = item.arc, item.edge
         relaxed = {out_edge: self.relaxed_of(x, out_edge) for out_edge in EDGES}
+        if self.gate:
+            return lambda width: decks.gate_pulse_deck(
+                self.cell, self.ports, arc, edge, x, width, relaxed, self.corner, self.header, self.netlist,
+                self.model, self.load, self.env, self.maxstep)
+        return lambda width: decks.pulse_deck(
+            self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner, self.header, self.netlist,
+            self.model, self.load, self.env, self.maxstep)
 
-        def probe(width):
-            if self.gate:
-                deck = decks.gate_pulse_deck(self.cell, self.ports, arc, edge, x, width, relaxed, self.corner,
-                                             self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
-            else:
-                deck = decks.pulse_deck(self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner,
-                                        self.header, self.netlist, self.model, self.load, self.env, self.maxstep)
+    def probe(self, item, make):
+        def run(separation):
+            deck = make(separation)
             outcome = self.run(deck)
             item.count(outcome.cached)
-            return judge(deck, outcome)
-        return probe
+            return verdict(deck, outcome)
+        return run
+
+    def constraint_probe(self, item, case, x, y):
+        return self.probe(item, self.constraint_decks(item, case, x, y))
+
+    def pulse_probe(self, item, case, x, y):
+        return self.probe(item, self.pulse_decks(item, case, x, y))
 
     def constraint_bracket(self, item, case, x, y):
         if self.gate:

@@ -53,10 +53,6 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (mpw_constraint_template_7x7) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-  }
   lu_table_template (mpw_constraint_template_8_51d618ee) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
@@ -90,13 +86,13 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.8546, 40.8546, 41.4796, 44.9171, 54.7608, 74.2921, 87.3607, 102.886" \
+            "40.8568, 41.0912, 41.56, 44.8042, 54.8072, 74.2026, 87.4076, 102.815" \
           );
         }
-        fall_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "26.3105, 26.4667, 28.6542, 36.623, 48.9667, 65.6855, 88.1855" \
+            "26.3074, 26.5362, 28.5742, 36.4923, 48.8491, 65.6446, 76.0839, 88.1288" \
           );
         }
       }
@@ -116,26 +112,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.5278, 8.96533, 6.77783, 3.80908, -0.0971728, -5.25342, -12.2847", \
-            "11.8438, 10.2813, 8.25006, 5.12506, 1.21881, -3.93744, -10.8124", \
-            "14.0998, 12.5373, 10.3498, 7.22477, 3.31852, -1.83773, -8.55648", \
-            "18.0477, 16.4852, 13.9852, 10.5477, 6.64145, 1.4852, -5.3898", \
-            "23.6876, 22.1251, 19.3126, 15.4064, 10.8751, 5.56261, -1.31239", \
-            "31.7715, 30.0527, 26.9277, 22.3965, 17.084, 10.9902, 3.80273", \
-            "42.2993, 40.7368, 37.6118, 32.4556, 26.0493, 19.0181, 10.5806" \
+            "10.6193, 9.02577, 6.80599, 3.76331, -0.102292, -5.23981, -12.2234", \
+            "11.8505, 10.2569, 8.20075, 5.15807, 1.29247, -3.84505, -10.8286", \
+            "14.1803, 12.5868, 10.2556, 7.21291, 3.34731, -1.7902, -8.57608", \
+            "18.1191, 16.5256, 13.9093, 10.5547, 6.5477, 1.41018, -5.3757", \
+            "23.7342, 22.1407, 19.241, 15.3532, 10.915, 5.5723, -1.21358", \
+            "31.7781, 30.1846, 26.9477, 22.399, 17.0515, 11.0497, 3.88086", \
+            "42.2508, 40.6573, 37.5647, 32.4279, 26.1131, 18.9455, 10.6004" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "2.86256, 1.14381, -2.13744, -8.38744, -17.7624, -30.5749, -38.3552, -47.4499", \
-            "4.00759, 2.28884, -0.836165, -6.92991, -16.3049, -29.1174, -36.8977, -45.9924", \
-            "6.1068, 4.5443, 1.4193, -4.67445, -14.0495, -26.862, -34.759, -43.5807", \
-            "10.4961, 8.93356, 5.65231, -0.441444, -9.97269, -23.2539, -31.2647, -40.4414", \
-            "17.7479, 16.1854, 12.7479, 6.65413, -3.03337, -16.9396, -25.6244, -35.3771", \
-            "28.2439, 26.5252, 23.0877, 16.6814, 6.99393, -7.38107, -16.5725, -27.2248", \
-            "42.9384, 41.0634, 37.6259, 31.0634, 21.2197, 6.84466, -2.77919, -14.0928" \
+            "2.87825, 1.20054, -1.99282, -8.25474, -17.8551, -30.5831, -38.3107, -47.4811", \
+            "3.94264, 2.38993, -0.803432, -6.94035, -16.3709, -29.0989, -36.8871, -45.9968", \
+            "6.09998, 4.54727, 1.35391, -4.65801, -14.0885, -26.8165, -34.7738, -43.7145", \
+            "10.4869, 8.93419, 5.74083, -0.271087, -9.96362, -23.2056, -31.3346, -40.4247", \
+            "17.8523, 16.103, 12.9096, 6.64441, -3.04812, -17.0537, -25.6876, -35.3369", \
+            "28.1963, 26.4469, 23.0268, 16.7615, 7.06902, -7.3322, -16.5952, -27.193", \
+            "42.7699, 41.0206, 37.7254, 31.049, 21.3565, 6.71151, -2.79027, -14.1493" \
           );
         }
       }
@@ -146,26 +142,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.81675, -2.87925, -1.00425, 1.3395, 4.777, 9.62075, 16.027", \
-            "-5.15261, -4.21511, -2.34011, 0.159891, 3.59739, 8.28489, 14.6911", \
-            "-7.25182, -6.15807, -4.43932, -1.93932, 1.65443, 6.34193, 12.7482", \
-            "-10.1144, -9.02063, -7.30188, -4.64563, -1.20813, 3.47937, 9.72937", \
-            "-14.5036, -13.2536, -11.2224, -8.40989, -4.81614, -0.128641, 5.96511", \
-            "-20.2288, -18.8225, -16.635, -13.6663, -9.76001, -4.60376, 1.48999", \
-            "-28.0531, -26.8031, -24.4593, -21.3343, -17.1156, -11.8031, -4.9281" \
+            "-3.81675, -2.81675, -1.06929, 1.42562, 4.84719, 9.58187, 16.017", \
+            "-5.05299, -4.24876, -2.37631, 0.118601, 3.54017, 8.27485, 14.71", \
+            "-7.11593, -6.18671, -4.31425, -1.81934, 1.60223, 6.33691, 12.772", \
+            "-10.1817, -9.09433, -7.22187, -4.72696, -1.3054, 3.42929, 9.8644", \
+            "-14.4515, -13.213, -11.1608, -8.32882, -4.78225, -0.0475649, 5.95192", \
+            "-20.2346, -18.8711, -16.6934, -13.6177, -9.74837, -4.73844, 1.45154", \
+            "-28.1162, -26.7527, -24.45, -21.2492, -17.0131, -11.7597, -4.96279" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "11.6558, 13.0621, 16.0308, 21.6558, 29.7808, 40.8746, 47.8211, 56.0308", \
-            "9.96384, 11.5263, 14.3388, 20.1201, 28.2451, 39.4951, 46.5316, 54.8076", \
-            "7.89587, 9.45837, 12.4271, 18.0521, 26.3334, 37.7396, 44.7478, 52.7396", \
-            "5.63991, 7.04616, 10.0149, 15.7962, 24.0774, 35.6399, 42.6987, 50.6399", \
-            "2.63196, 3.88196, 6.85071, 12.7882, 21.5382, 33.4132, 40.6125, 48.5695", \
-            "-2.06797, -0.974216, 1.83828, 8.08828, 17.7758, 30.7445, 38.3387, 46.682", \
-            "-9.39985, -8.14985, -5.33735, 0.756404, 10.9127, 25.4439, 34.0169, 43.2564" \
+            "11.6558, 13.1558, 16.0668, 21.5926, 29.7333, 40.9876, 47.8735, 55.9544", \
+            "10.0484, 11.5484, 14.4593, 19.9852, 28.2509, 39.5051, 46.5191, 54.7141", \
+            "7.90687, 9.40687, 12.4429, 18.0937, 26.3594, 37.7386, 44.6684, 52.7054", \
+            "5.63321, 7.13321, 10.1692, 15.82, 24.0857, 35.5928, 42.5937, 50.5596", \
+            "2.51648, 4.01648, 6.83164, 12.8885, 21.592, 33.5028, 40.5605, 48.5947", \
+            "-2.16214, -0.950685, 1.86448, 8.13072, 17.8342, 30.6987, 38.3081, 46.673", \
+            "-9.49938, -8.14279, -5.32763, 0.78993, 10.8778, 25.3477, 33.9582, 43.2111" \
           );
         }
       }

@@ -95,13 +95,13 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.3088, 14.215, 17.1838, 22.34, 29.5275, 38.1213, 47.34" \
+            "15.2617, 14.2617, 17.1599, 22.3717, 29.472, 38.0741, 47.389" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "27.6302, 29.6615, 34.1927, 44.1927, 59.0365, 67.8684, 77.474, 88.1406, 99.1927" \
+            "27.502, 29.6667, 34.1256, 44.1886, 59.0972, 67.8047, 77.5123, 88.1461, 99.2704" \
           );
         }
       }
@@ -118,30 +118,17 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x8_58308a15) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          values ( \
-            "37.1782, 37.9595, 39.6782, 44.522, 55.4595, 73.1157, 84.3154, 96.7095", \
-            "38.7273, 39.5086, 41.2273, 46.2273, 57.0086, 74.6648, 85.6309, 98.5711", \
-            "41.6706, 42.4518, 44.1706, 49.0143, 59.9518, 77.4518, 88.6799, 101.358", \
-            "46.4728, 47.254, 48.9728, 53.9728, 64.754, 82.254, 93.4821, 106.16", \
-            "53.4437, 54.2249, 55.9437, 60.7874, 71.4124, 88.9124, 99.9843, 112.819", \
-            "62.7382, 63.5195, 65.2382, 70.082, 80.707, 98.0507, 108.993, 121.644", \
-            "75.2859, 75.9109, 77.7859, 82.9421, 92.9421, 109.973, 120.775, 133.411" \
-          );
-        }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.3055, 32.2117, 30.9617, 29.5555, 28.4617, 28.3055, 29.243", \
-            "34.5448, 33.451, 32.201, 30.7948, 29.701, 29.5448, 30.6385", \
-            "37.3331, 36.2394, 34.8331, 33.5831, 32.3331, 32.3331, 33.5831", \
-            "42.9099, 41.8161, 40.5661, 39.1599, 37.9099, 37.7536, 38.8474", \
-            "51.8946, 50.8008, 49.5508, 47.9883, 46.5821, 46.4258, 47.5196", \
-            "64.5971, 63.5034, 62.0971, 60.5346, 58.6596, 58.1909, 59.1284", \
-            "82.5666, 81.4729, 79.7541, 77.8791, 75.5354, 74.5979, 75.2229" \
+            "33.4604, 32.2104, 30.9604, 29.5541, 28.4604, 28.3041, 29.2416", \
+            "34.6799, 33.4299, 32.1799, 30.8986, 29.6233, 29.592, 30.5295", \
+            "37.2798, 36.1548, 34.9048, 33.6236, 32.3482, 32.317, 33.5045", \
+            "42.9642, 41.8392, 40.5892, 39.0981, 37.8227, 37.7915, 38.979", \
+            "51.9355, 50.8105, 49.5605, 48.0694, 46.6269, 46.4026, 47.5901", \
+            "64.6197, 63.4947, 62.0519, 60.5607, 58.5242, 58.1132, 59.1144", \
+            "82.7208, 81.4708, 79.778, 77.8948, 75.67, 74.6655, 75.1056" \
           );
         }
       }
@@ -152,26 +139,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-30.8269, -31.7644, -33.9519, -39.2644, -49.8894, -65.2019, -74.5784, -84.5769", \
-            "-32.376, -33.3135, -35.501, -40.8135, -51.4385, -66.751, -76.0501, -86.4385", \
-            "-35.3193, -36.2568, -38.4443, -43.7568, -54.2256, -69.6943, -79.0045, -89.2256", \
-            "-40.1215, -41.059, -43.2465, -48.559, -59.0277, -74.3402, -83.6393, -94.0277", \
-            "-47.0924, -47.8737, -50.0612, -55.3737, -65.6862, -80.9987, -90.2583, -100.53", \
-            "-56.387, -57.1682, -59.512, -64.6682, -74.8245, -89.9807, -99.1503, -109.356", \
-            "-68.9346, -69.7159, -71.9034, -76.9034, -86.9034, -101.903, -110.944, -120.966" \
+            "-30.8904, -31.779, -33.9039, -39.3146, -49.8687, -65.31, -74.5104, -84.6135", \
+            "-32.3904, -33.279, -35.4039, -40.8146, -51.3687, -66.81, -76.0779, -86.4377", \
+            "-35.378, -36.2666, -38.3915, -43.8022, -54.2313, -69.6726, -78.9013, -89.1753", \
+            "-40.2282, -41.1168, -43.2417, -48.5274, -58.9565, -74.3977, -83.6265, -93.9004", \
+            "-46.9409, -47.8295, -49.9544, -55.2402, -65.6692, -80.9855, -90.189, -100.488", \
+            "-56.4252, -57.3138, -59.4387, -64.7244, -74.7785, -89.9697, -99.1088, -109.347", \
+            "-68.9234, -69.687, -71.8119, -76.9726, -86.9017, -101.843, -110.853, -120.971" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.9266, -22.4578, -22.1453, -21.5203, -21.0516, -20.7391, -20.2703", \
-            "-24.1658, -23.6971, -23.3846, -22.7596, -22.2908, -21.9783, -21.5096", \
-            "-26.7993, -26.4868, -26.1743, -25.393, -25.0805, -24.6118, -24.6118", \
-            "-32.376, -32.0635, -31.5948, -30.9698, -30.501, -30.1885, -30.0323", \
-            "-41.2059, -40.8934, -40.4246, -39.6434, -39.0184, -38.7059, -38.7059", \
-            "-53.4437, -52.9749, -52.3499, -51.4124, -50.4749, -50.3187, -50.1624", \
-            "-70.6386, -70.1699, -69.0761, -67.8261, -66.7324, -66.1074, -66.1074" \
+            "-22.7874, -22.4364, -22.0855, -21.5198, -21.1793, -20.7231, -20.1514", \
+            "-24.1142, -23.7632, -23.4123, -22.7216, -22.3811, -21.9249, -21.5899", \
+            "-26.881, -26.4051, -26.0541, -25.3634, -25.0229, -24.5668, -24.6195", \
+            "-32.4583, -31.9824, -31.6315, -30.9407, -30.6002, -30.1441, -30.0264", \
+            "-41.3292, -40.8533, -40.3458, -39.53, -38.9738, -38.5176, -38.7483", \
+            "-53.4936, -53.0177, -52.3852, -51.4364, -50.491, -50.2677, -50.281", \
+            "-70.5885, -70.1125, -69.0626, -67.8733, -66.6994, -66.1192, -66.1325" \
           );
         }
       }
@@ -192,26 +179,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "37.6429, 38.4242, 40.1429, 45.1429, 55.9242, 73.5804, 84.6634, 97.3304", \
-            "39.3469, 39.9719, 41.8469, 46.6907, 57.4719, 75.1282, 86.2506, 99.0344", \
-            "42.2902, 43.0715, 44.7902, 49.634, 60.4152, 78.0715, 89.1938, 101.978", \
-            "47.4022, 48.1835, 49.9022, 54.9022, 65.6835, 83.1835, 94.2947, 107.246", \
-            "54.9928, 55.6178, 57.3365, 62.1803, 72.9615, 90.4615, 101.533, 114.368", \
-            "65.0619, 65.8431, 67.5619, 72.5619, 83.0306, 100.374, 111.356, 124.124", \
-            "78.8488, 79.63, 81.505, 86.6613, 96.6613, 113.849, 124.662, 137.13" \
+            "37.6979, 38.4869, 40.1965, 45.1301, 55.8697, 73.5381, 84.7073, 97.2054", \
+            "39.1979, 39.9869, 41.8215, 46.7551, 57.4947, 75.1631, 86.1713, 99.0093", \
+            "42.2948, 43.0838, 44.7775, 49.7111, 60.4508, 78.1191, 89.1906, 101.965", \
+            "47.4826, 48.2716, 49.9653, 54.8989, 65.6386, 83.3069, 94.2241, 107.153", \
+            "54.9162, 55.7052, 57.3988, 62.3325, 73.0721, 90.3816, 101.52, 114.353", \
+            "65.1562, 65.9452, 67.6389, 72.5725, 83.0524, 100.362, 111.386, 124.102", \
+            "78.8377, 79.6267, 81.5106, 86.599, 96.6907, 113.755, 124.593, 137.179" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.9251, 32.8314, 31.5814, 30.1751, 29.0814, 28.9251, 29.8626", \
-            "35.1644, 34.0706, 32.8206, 31.4144, 30.3206, 30.1644, 31.2581", \
-            "37.488, 36.3943, 35.1443, 33.738, 32.488, 32.488, 33.738", \
-            "41.9804, 40.8866, 39.6366, 38.2304, 36.9804, 36.8241, 37.9179", \
-            "49.1062, 48.1687, 46.9187, 45.5125, 43.95, 43.7937, 44.8875", \
-            "59.9499, 58.8561, 57.4499, 55.8874, 54.1686, 53.6999, 54.7936", \
-            "75.7506, 74.6569, 72.9381, 71.2194, 68.8756, 68.0944, 68.7194" \
+            "33.958, 32.8538, 31.4737, 30.2193, 28.9527, 28.916, 29.7987", \
+            "35.2035, 34.0994, 32.7192, 31.4649, 30.1982, 30.1616, 31.1692", \
+            "37.5357, 36.4316, 35.0514, 33.797, 32.5304, 32.4937, 33.7514", \
+            "42.0154, 40.9113, 39.5311, 38.2768, 37.0102, 36.9735, 37.8465", \
+            "49.135, 48.1559, 46.9007, 45.4602, 44.0241, 43.819, 44.942", \
+            "59.9843, 58.8248, 57.5697, 55.9667, 54.1593, 53.7937, 54.7569", \
+            "75.8088, 74.6493, 73.0209, 71.2544, 69.0754, 68.1295, 68.683" \
           );
         }
       }
@@ -222,26 +209,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-31.2917, -32.2292, -34.4167, -39.7292, -50.3542, -65.6667, -75.0431, -85.0417", \
-            "-32.9957, -33.7769, -35.9644, -41.2769, -51.9019, -67.2144, -76.5135, -86.9019", \
-            "-35.9389, -36.8764, -39.0639, -44.3764, -54.8452, -70.1577, -79.4568, -89.8452", \
-            "-41.0509, -41.9884, -44.1759, -49.4884, -59.9572, -75.2697, -84.5688, -94.9572", \
-            "-48.4866, -49.4241, -51.6116, -56.9241, -67.2366, -82.5491, -91.8087, -102.08", \
-            "-58.7106, -59.6481, -61.8356, -66.9918, -77.1481, -92.4606, -101.641, -111.679", \
-            "-72.4975, -73.435, -75.6225, -80.6225, -90.6225, -105.623, -114.663, -124.685" \
+            "-31.3914, -32.2314, -34.3839, -39.7562, -50.2852, -65.7288, -74.9227, -85.1185", \
+            "-32.9969, -33.8369, -35.9894, -41.3617, -51.8907, -67.2093, -76.4394, -86.7954", \
+            "-35.9696, -36.8096, -38.9621, -44.3344, -54.8634, -70.182, -79.4121, -89.7681", \
+            "-41.0621, -41.9021, -44.2863, -49.5336, -59.9376, -75.2562, -84.5478, -95.0387", \
+            "-48.567, -49.407, -51.6662, -56.9134, -67.1924, -82.5111, -91.7244, -102.044", \
+            "-58.7871, -59.6271, -61.8863, -67.0086, -77.1626, -92.4812, -101.616, -111.764", \
+            "-72.4751, -73.3151, -75.5743, -80.6965, -90.6005, -105.669, -114.675, -124.702" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.5462, -23.0775, -22.765, -22.14, -21.6712, -21.3587, -20.7337", \
-            "-24.7855, -24.3167, -24.0042, -23.3792, -22.9105, -22.598, -22.2855", \
-            "-26.9542, -26.6417, -26.3292, -25.548, -25.2355, -24.7667, -24.7667", \
-            "-31.4466, -31.1341, -30.8216, -30.0403, -29.5716, -29.2591, -28.9466", \
-            "-38.7273, -38.2586, -37.7898, -37.0086, -36.5398, -36.2273, -36.0711", \
-            "-48.9513, -48.4826, -47.8576, -47.0763, -46.1388, -45.8263, -45.8263", \
-            "-63.9775, -63.5088, -62.5713, -61.3213, -60.2275, -59.7588, -59.6025" \
+            "-23.4754, -23.0065, -22.7679, -21.9856, -21.6377, -21.275, -20.653", \
+            "-24.7568, -24.2879, -24.0493, -23.267, -22.9191, -22.5564, -22.2733", \
+            "-27.0271, -26.5582, -26.3197, -25.5373, -25.1894, -24.8267, -24.8582", \
+            "-31.5316, -31.0627, -30.8241, -30.0417, -29.6939, -29.3312, -29.0051", \
+            "-38.746, -38.2771, -37.8147, -37.0324, -36.4823, -36.1196, -36.0384", \
+            "-48.9942, -48.4003, -47.9379, -47.007, -46.2149, -45.8522, -45.771", \
+            "-63.9409, -63.5947, -62.5954, -61.418, -60.1435, -59.7808, -59.6996" \
           );
         }
       }

@@ -59,13 +59,13 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (mpw_constraint_template_8_51d618ee) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-  }
   lu_table_template (mpw_constraint_template_9_99b7b290) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
+  }
+  lu_table_template (mpw_constraint_template_9_a3068fc7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -93,16 +93,16 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (mpw_constraint_template_9_a3068fc7) {
+          index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
           values ( \
-            "58.7849, 58.6286, 58.9411, 61.4411, 76.4411, 111.754, 138.246, 171.441" \
+            "58.757, 58.654, 58.8209, 61.5454, 66.5927, 76.5208, 111.717, 138.159, 171.351" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "38.0206, 38.1768, 39.8956, 49.1143, 70.5206, 85.5748, 103.958, 126.303, 153.333" \
+            "38.0495, 38.1745, 39.7995, 49.1525, 70.6085, 85.5852, 103.968, 126.314, 153.292" \
           );
         }
       }
@@ -122,13 +122,13 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.2296, 13.1983, 11.0108, 6.16708, -2.42667, -14.3017, -32.5829", \
-            "16.7121, 14.6809, 12.1809, 8.11835, -0.631645, -12.5066, -30.7879", \
-            "20.0815, 18.0502, 15.0815, 10.8627, 2.73773, -9.29352, -27.4185", \
-            "26.0116, 23.9803, 20.8553, 16.1678, 8.51158, -3.67592, -21.9572", \
-            "36.524, 34.4928, 31.0553, 25.7428, 17.9303, 5.89904, -12.5385", \
-            "53.1014, 51.2264, 47.4764, 41.3826, 32.9451, 20.7576, 2.16387", \
-            "79.3825, 77.5075, 73.7575, 66.8825, 57.0387, 43.9137, 24.8512" \
+            "15.2692, 13.2857, 11.0413, 6.22965, -2.36279, -14.3032, -32.5931", \
+            "16.7692, 14.7857, 12.1935, 8.13829, -0.594465, -12.5349, -30.8247", \
+            "19.9969, 18.0134, 15.0731, 11.0179, 2.81231, -9.33465, -27.4769", \
+            "26.0545, 24.071, 20.8341, 16.0874, 8.46289, -3.68407, -21.9632", \
+            "36.6425, 34.659, 31.061, 25.76, 17.9198, 5.99628, -12.6402", \
+            "53.2811, 51.2976, 47.4717, 41.405, 32.9143, 20.7308, 2.2857", \
+            "79.4255, 77.567, 73.7411, 66.9497, 57.1906, 43.9312, 24.875" \
           );
         }
       }
@@ -139,26 +139,26 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.36577, -3.80327, -0.990768, 3.54048, 10.5717, 21.8217, 39.9467", \
-            "-6.87919, -5.78544, -2.97294, 1.71456, 8.74581, 20.1521, 38.1208", \
-            "-10.0436, -8.63737, -6.13737, -1.44987, 5.73763, 17.3001, 34.9564", \
-            "-15.2718, -13.8656, -11.3656, -6.99055, 0.353199, 12.0719, 30.0407", \
-            "-23.9396, -22.3771, -19.7208, -15.3458, -8.00208, 3.56042, 21.5292", \
-            "-37.9731, -36.2544, -33.4419, -28.5981, -21.2544, -9.53563, 8.27687", \
-            "-59.7114, -57.8364, -54.8676, -49.7114, -41.8989, -30.0239, -11.7426" \
+            "-5.31467, -3.81226, -1.01809, 3.45364, 10.5824, 21.8705, 39.9472", \
+            "-6.93515, -5.77839, -2.98422, 1.65264, 8.78137, 20.0695, 38.1462", \
+            "-9.95661, -8.67485, -6.1339, -1.49704, 5.78562, 17.2655, 35.0493", \
+            "-15.2451, -13.9634, -11.4224, -7.01146, 0.409806, 12.1345, 30.0854", \
+            "-24.0187, -22.4059, -19.8649, -15.329, -7.90769, 3.51091, 21.5868", \
+            "-37.9623, -36.3494, -33.3832, -28.6566, -21.2353, -9.57842, 8.33863", \
+            "-59.6858, -57.9014, -54.8102, -49.6761, -41.791, -29.9569, -11.7172" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "16.8469, 18.7219, 22.1594, 29.1906, 42.3156, 62.7844, 76.9846, 94.6594", \
-            "14.96, 16.6788, 20.2725, 27.3038, 40.4288, 60.8975, 74.9021, 92.6163", \
-            "11.1863, 13.0613, 16.4988, 23.5301, 36.9676, 57.7488, 71.815, 89.3113", \
-            "5.52578, 7.24453, 10.682, 17.8695, 31.307, 52.4008, 66.8427, 84.432", \
-            "-2.1564, -0.593901, 2.68735, 9.4061, 22.8436, 44.0936, 58.7044, 76.5936", \
-            "-14.5557, -12.837, -9.71195, -3.46195, 9.5068, 31.2255, 46.1458, 64.3505", \
-            "-33.4242, -31.7055, -28.1117, -21.7055, -9.67421, 10.7945, 26.0158, 44.857" \
+            "16.9817, 18.6381, 22.2649, 29.2436, 42.2366, 62.8578, 76.9059, 94.6974", \
+            "15.0533, 16.7097, 20.17, 27.2738, 40.3918, 61.0129, 74.9592, 92.6726", \
+            "11.2346, 13.016, 16.4764, 23.5801, 36.9405, 57.6913, 71.8302, 89.351", \
+            "5.52573, 7.30715, 10.7675, 17.8712, 31.3567, 52.5084, 66.8277, 84.5643", \
+            "-2.07339, -0.590103, 2.5912, 9.3696, 22.855, 44.1627, 58.69, 76.6697", \
+            "-14.4975, -12.8892, -9.70792, -3.43953, 9.53475, 31.2419, 46.1156, 64.3958", \
+            "-33.471, -31.7119, -28.0571, -21.6637, -9.68944, 10.8558, 25.9535, 44.88" \
           );
         }
       }

@@ -35,6 +35,12 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_M40C_SS;
+  lu_table_template (constraint_template_7x8_58308a15) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   lu_table_template (constraint_template_8x7_b060c235) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
@@ -53,9 +59,9 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (mpw_constraint_template_9_88926767) {
+  lu_table_template (mpw_constraint_template_8_51d618ee) {
     variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
+    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
   }
   lu_table_template (mpw_constraint_template_9_99b7b290) {
     variable_1 : constrained_pin_transition;
@@ -92,16 +98,16 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_9_88926767) {
-          index_1 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "20.7563, 19.3501, 19.7629, 22.7876, 32.1626, 47.1626, 69.0376, 83.3393, 100.131" \
+            "20.8771, 19.2864, 22.6588, 32.155, 47.1499, 69.2017, 83.3362, 100.182" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "39.6952, 42.1952, 47.5077, 59.0702, 83.4452, 100.329, 120.945, 145.436, 174.851" \
+            "39.6811, 42.2797, 47.3639, 59.0354, 83.5191, 100.337, 120.815, 145.414, 174.885" \
           );
         }
       }
@@ -122,60 +128,59 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "52.1384, 52.9196, 54.9509, 59.9509, 72.6071, 98.0759, 116.336, 138.388", \
-            "54.0305, 54.8117, 56.843, 61.843, 74.343, 99.968, 118.123, 140.28", \
-            "57.6045, 58.3857, 60.417, 65.417, 77.917, 103.542, 121.736, 144.011", \
-            "64.5422, 65.4797, 67.3547, 72.3547, 85.011, 110.323, 128.612, 150.948", \
-            "76.3154, 77.0967, 79.1279, 84.1279, 96.6279, 121.94, 140.19, 162.409", \
-            "94.6059, 95.3871, 97.4184, 102.418, 114.918, 140.075, 158.234, 180.387", \
-            "107.423, 107.893, 110.199, 115.16, 127.66, 152.53, 170.486, 192.713", \
-            "121.936, 123.343, 125.843, 130.686, 143.186, 168.03, 185.853, 208.03" \
+            "52.2435, 53.0136, 54.9379, 59.9717, 72.5198, 98.0495, 116.271, 138.407", \
+            "54.0284, 54.7985, 56.8478, 61.8816, 74.4297, 99.9594, 118.116, 140.317", \
+            "57.5707, 58.4658, 60.3763, 65.4101, 77.9582, 103.488, 121.748, 143.97", \
+            "64.5327, 65.4277, 67.3383, 72.3721, 84.9202, 110.45, 128.642, 150.932", \
+            "76.2938, 77.1889, 79.0994, 84.1332, 96.6813, 121.953, 140.165, 162.435", \
+            "94.6228, 95.3265, 97.4295, 102.463, 115.011, 140.062, 158.186, 180.544", \
+            "107.483, 107.86, 110.118, 115.067, 127.599, 152.574, 170.507, 192.742", \
+            "122.076, 123.361, 125.912, 130.693, 143.241, 168.049, 185.839, 207.997" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "45.4108, 43.6921, 41.6608, 39.7858, 37.5983, 35.8796, 31.6608", \
-            "46.8825, 45.1637, 43.1325, 41.2575, 39.07, 37.3512, 33.1325", \
-            "50.036, 48.3173, 46.286, 44.411, 42.0673, 40.5048, 36.4423", \
-            "56.7635, 55.0448, 52.8573, 50.9823, 48.7948, 47.2323, 43.326", \
-            "70.0084, 68.4459, 66.2584, 64.3834, 62.0396, 60.3209, 56.5709", \
-            "91.8728, 90.1541, 88.1228, 85.7791, 83.1228, 81.0916, 77.8103", \
-            "106.816, 105.243, 102.909, 100.412, 97.4571, 94.9697, 91.8795", \
-            "126.141, 124.579, 121.766, 118.797, 115.36, 111.922, 108.797" \
+            "45.3612, 43.8143, 41.6028, 39.7127, 37.6147, 35.8968, 31.6729", \
+            "47.0146, 45.2294, 43.018, 41.2528, 38.9663, 37.3735, 33.1496", \
+            "49.9927, 48.3325, 46.2461, 44.4809, 42.1945, 40.4806, 36.5067", \
+            "56.7454, 55.0852, 52.9988, 50.9969, 48.7104, 47.2367, 43.2628", \
+            "70.0287, 68.3685, 66.282, 64.4052, 62.1187, 60.3273, 56.6034", \
+            "91.8755, 90.2153, 88.1288, 85.8855, 83.1457, 81.1225, 77.7735", \
+            "106.9, 105.302, 102.961, 100.396, 97.5179, 95.084, 91.9667", \
+            "126.244, 124.584, 121.773, 118.878, 115.515, 112.043, 108.694" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_8x8_a5ed708d) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-42.2573, -43.0385, -45.5385, -51.6323, -64.7573, -88.8198, -105.327, -125.226", \
-            "-43.9392, -44.8767, -47.3767, -53.4704, -66.7517, -90.6579, -107.31, -127.22", \
-            "-47.7234, -48.5047, -51.0047, -57.0984, -70.2234, -94.2859, -110.832, -130.848", \
-            "-54.6612, -55.4424, -57.9424, -64.0362, -77.3174, -101.224, -117.759, -137.942", \
-            "-66.2241, -67.1616, -69.6616, -75.7554, -88.8804, -112.63, -129.271, -149.349", \
-            "-84.5146, -85.4521, -87.9521, -94.0458, -107.171, -130.608, -147.109, -167.171", \
-            "-97.1813, -98.0794, -100.54, -106.634, -119.719, -142.977, -159.513, -179.606", \
-            "-113.107, -113.888, -116.232, -122.325, -135.294, -158.419, -174.623, -194.825" \
+            "-42.2784, -43.0826, -45.4952, -51.5606, -64.7901, -88.8164, -105.329, -125.29", \
+            "-44.0506, -44.8548, -47.2674, -53.3328, -66.7657, -90.667, -107.202, -127.321", \
+            "-47.6674, -48.4716, -50.8842, -56.9496, -70.2575, -94.1588, -110.919, -130.813", \
+            "-54.615, -55.4192, -57.8318, -63.8972, -77.2051, -101.106, -117.642, -137.76", \
+            "-66.3624, -67.1666, -69.5793, -75.6447, -88.9525, -112.729, -129.197, -149.258", \
+            "-84.6112, -85.4154, -87.828, -93.8934, -107.201, -130.655, -147.255, -167.184", \
+            "-113.05, -113.855, -116.267, -122.333, -135.227, -158.432, -174.724, -194.835" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-30.2739, -29.3364, -28.2426, -26.5239, -23.0864, -17.9301, -10.7426", \
-            "-31.7455, -30.808, -29.8705, -27.9955, -24.558, -19.4018, -12.058", \
-            "-34.8991, -33.9616, -33.0241, -31.1491, -27.5553, -22.5553, -15.5241", \
-            "-41.4164, -40.6351, -39.5414, -37.8226, -34.2289, -29.3851, -22.1976", \
-            "-54.6612, -53.8799, -52.7862, -51.2237, -47.4737, -42.7862, -35.7549", \
-            "-76.1052, -75.1677, -73.9177, -72.1989, -68.7614, -63.9177, -57.3552", \
-            "-90.5942, -89.8003, -88.1463, -86.4544, -82.9617, -78.028, -71.696", \
-            "-109.112, -107.706, -105.675, -103.643, -100.206, -95.2059, -88.9559" \
+            "-30.0816, -29.3242, -28.3367, -26.4879, -23.0786, -17.9194, -10.72", \
+            "-31.6571, -30.7747, -29.7871, -27.9384, -24.5291, -19.3699, -12.1705", \
+            "-34.9021, -34.0197, -32.9072, -31.0584, -27.6491, -22.4899, -15.5403", \
+            "-41.4974, -40.615, -39.5025, -37.8987, -34.2835, -29.3424, -22.226", \
+            "-54.8043, -53.9218, -52.8093, -51.2055, -47.5904, -42.6493, -35.7438", \
+            "-76.1415, -75.2591, -73.9291, -72.3253, -68.7102, -64.0168, -57.3698", \
+            "-90.591, -89.7275, -88.0247, -86.3318, -82.9688, -78.0778, -71.7146", \
+            "-108.986, -107.774, -105.655, -103.61, -100.178, -95.26, -89.0272" \
           );
         }
       }
@@ -196,28 +201,28 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "52.7691, 53.5503, 55.4253, 60.5816, 73.0816, 98.5503, 116.655, 138.863", \
-            "54.6612, 55.2862, 57.3174, 62.3174, 74.9737, 100.442, 118.703, 140.755", \
-            "58.2352, 59.0164, 61.0477, 66.0477, 78.5477, 104.016, 122.316, 144.485", \
-            "65.3832, 66.1644, 68.0394, 73.1957, 85.6957, 111.008, 129.297, 151.633", \
-            "77.5768, 78.3581, 80.2331, 85.3893, 97.8893, 123.202, 141.451, 163.671", \
-            "96.7082, 97.4895, 99.3645, 104.521, 117.021, 142.021, 160.169, 182.489", \
-            "109.856, 110.404, 112.593, 117.67, 130.17, 155.186, 173.198, 195.42", \
-            "125.51, 126.604, 129.104, 133.948, 146.448, 171.292, 189.154, 211.448" \
+            "52.7148, 53.5064, 55.4371, 60.4589, 73.0138, 98.5488, 116.65, 138.907", \
+            "54.5461, 55.3377, 57.2684, 62.4152, 74.9701, 100.505, 118.661, 140.863", \
+            "58.1773, 58.9689, 61.0246, 66.0072, 78.5622, 104.097, 122.321, 144.455", \
+            "65.2511, 66.1677, 68.0803, 73.1879, 85.7428, 111.073, 129.297, 151.583", \
+            "77.4446, 78.3612, 80.2737, 85.3814, 97.9363, 123.266, 141.385, 163.557", \
+            "96.608, 97.5246, 99.4371, 104.545, 116.92, 142.063, 160.188, 182.479", \
+            "109.895, 110.403, 112.659, 117.625, 130.15, 155.142, 173.179, 195.364", \
+            "125.356, 126.614, 129.089, 133.949, 146.522, 171.358, 189.169, 211.335" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "46.0415, 44.3228, 42.1353, 40.4165, 38.229, 36.5103, 32.2915", \
-            "47.7234, 46.0047, 43.9734, 42.0984, 39.9109, 38.1922, 34.1297", \
-            "50.8769, 49.1582, 46.9707, 45.0957, 42.9082, 41.3457, 37.2832", \
-            "56.7635, 55.201, 53.0135, 51.1385, 48.951, 47.3885, 43.4823", \
-            "68.5367, 66.9742, 64.7867, 62.9117, 60.568, 59.0055, 55.0992", \
-            "88.5091, 86.7903, 84.7591, 82.5716, 80.0716, 78.0403, 74.7591", \
-            "103.044, 101.391, 98.9798, 96.5334, 93.6294, 91.4829, 88.2476", \
-            "121.726, 119.851, 117.351, 114.539, 111.257, 108.132, 104.851" \
+            "45.9861, 44.4097, 42.1976, 40.3371, 38.2256, 36.6514, 32.2647", \
+            "47.6487, 46.0723, 43.8602, 41.9997, 39.8883, 38.3141, 34.1773", \
+            "50.758, 49.1816, 46.9695, 45.109, 42.9976, 41.2779, 37.2661", \
+            "56.7624, 55.186, 52.9739, 51.1134, 49.002, 47.2823, 43.5205", \
+            "68.6168, 67.0404, 64.8283, 62.9678, 60.6066, 58.8869, 55.1251", \
+            "88.5841, 86.8155, 84.7283, 82.6709, 80.0729, 78.1163, 74.7479", \
+            "103.118, 101.379, 99.0898, 96.5341, 93.6799, 91.4436, 88.3138", \
+            "121.664, 119.896, 117.276, 114.507, 111.256, 108.017, 104.809" \
           );
         }
       }
@@ -228,28 +233,28 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-42.6778, -43.459, -45.959, -52.0528, -65.334, -89.2403, -105.697, -125.647", \
-            "-44.5699, -45.3511, -47.8511, -53.9449, -67.2261, -91.1324, -107.784, -127.695", \
-            "-48.1439, -49.0814, -51.5814, -57.6751, -70.8001, -94.8626, -111.409, -131.425", \
-            "-55.2919, -56.0731, -58.5731, -64.8231, -77.9481, -101.854, -118.39, -138.573", \
-            "-67.4855, -68.2668, -70.7668, -76.8605, -90.1418, -113.892, -130.493, -150.454", \
-            "-86.6169, -87.3982, -89.8982, -95.9919, -109.117, -132.554, -149.25, -169.273", \
-            "-99.8211, -100.602, -103.102, -109.157, -122.348, -145.645, -162.138, -182.179", \
-            "-116.26, -117.041, -119.541, -125.479, -138.448, -161.729, -177.983, -198.135" \
+            "-42.7303, -43.4134, -45.9548, -52.1222, -65.2765, -89.3238, -105.806, -125.675", \
+            "-44.5545, -45.4364, -47.8528, -54.0202, -67.1745, -91.2219, -107.766, -127.787", \
+            "-48.1814, -49.0634, -51.4798, -57.6472, -70.8015, -94.8488, -111.393, -131.414", \
+            "-55.3244, -56.2063, -58.6227, -64.7901, -77.9444, -101.758, -118.297, -138.497", \
+            "-67.4911, -68.3731, -70.7895, -76.9569, -90.1111, -113.925, -130.427, -150.539", \
+            "-86.6625, -87.4194, -89.8358, -96.0032, -109.158, -132.566, -149.176, -169.179", \
+            "-99.8119, -100.643, -103.135, -109.266, -122.29, -145.608, -162.024, -182.185", \
+            "-116.289, -117.046, -119.463, -125.505, -138.496, -161.654, -177.96, -198.142" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-30.6944, -29.9131, -28.9756, -27.1006, -23.6631, -18.6631, -11.3194", \
-            "-32.5865, -31.649, -30.5552, -28.8365, -25.399, -20.399, -13.2115", \
-            "-35.5298, -34.7485, -33.6548, -31.936, -28.3423, -23.3423, -16.311", \
-            "-41.6266, -40.6891, -39.7516, -38.0328, -34.4391, -29.4391, -22.4078", \
-            "-53.3998, -52.4623, -51.3685, -49.6498, -46.056, -41.2123, -34.181", \
-            "-72.9517, -72.0142, -70.7642, -69.2017, -65.6079, -60.7642, -54.0454", \
-            "-86.6664, -85.9625, -84.5041, -82.757, -79.1633, -74.4363, -67.8976", \
-            "-104.697, -103.447, -101.572, -99.6972, -96.1034, -91.1034, -84.6972" \
+            "-30.8658, -29.8658, -28.9332, -27.1287, -23.6479, -18.6558, -11.2552", \
+            "-32.4796, -31.4796, -30.5471, -28.7425, -25.2617, -20.2696, -13.1878", \
+            "-35.6401, -34.6401, -33.7075, -31.903, -28.4222, -23.4301, -16.3483", \
+            "-41.6698, -40.6698, -39.7372, -37.9327, -34.3269, -29.3348, -22.253", \
+            "-53.3683, -52.3683, -51.4357, -49.6312, -46.0254, -41.2627, -34.1809", \
+            "-73.0788, -72.0788, -70.7892, -69.1988, -65.593, -60.8303, -54.0242", \
+            "-86.6703, -85.9524, -84.4383, -82.7829, -79.2099, -74.364, -67.8451", \
+            "-104.832, -103.436, -101.603, -99.6466, -96.0409, -91.1424, -84.7731" \
           );
         }
       }

@@ -24,7 +24,7 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
     apcorner check-report build/check --corners tt wcs_cold --signoff build/signoff/ci --run NAME -o build/check/report
     apcorner invert --cell DHLx2_ASAP7_75t_R --vdd-steps 7 --loads light,heavy
 
-`apcorner sim` measures the delay and slew tables, the pin capacitance, and the setup, hold and pulse-width tables of each cell (the method is in `doc/constraints.rst`). It keeps one status line a cell and arc with the probes done out of the probes planned. On a terminal the line is rewritten after every probe, and in a log it is printed once when the arc ends. The plan grows when refinement adds grid points and while bisections run. It also prints the setup and hold window check, and `apcorner lib` refuses a cell in which a setup and hold pair does not sum to a positive window.
+`apcorner sim` measures the delay and slew tables, the pin capacitance, and the setup, hold and pulse-width tables of each cell (the method is in `doc/constraints.rst`). It keeps one status line a cell and arc with the probes done out of the probes planned. On a terminal the line is rewritten after every probe, and in a log it is printed once when the arc ends. The plan grows when refinement adds grid points and while searches run. It also prints the setup and hold window check, and `apcorner lib` refuses a cell in which a setup and hold pair does not sum to a positive window.
 
 `apcorner check` simulates every table of a written library directly at points that the tables never used: the centres of the cells of each index grid and four points per table drawn with a fixed seed, two of them in the last interval of each axis. It compares each point with the value that STA reads there. Delay and slew may miss by 5% or 2 ps, whichever is larger, and setup, hold and pulse width by 2 ps. It prints the worst point and a histogram of each arc class, writes `check.json` and `check.png` under `build/check/CORNER/`, and exits with 1 when a point misses and with 2 when a table cannot be read or a run fails. `make ci` runs it on both sample libraries. `apcorner check-report` then makes the markdown report with signoff's own comparison against the kit's tables.
 
