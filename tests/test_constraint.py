@@ -613,6 +613,18 @@ def test_a_row_that_fails_stops_the_rows_below():
         item.wait((None, 20.0, 5.0))
 
 
+@pytest.mark.parametrize("near, far", [(0.1, 0.3), (0.3, 0.1)])
+def test_slope_near_takes_the_nearest_point_on_log_axes(near, far):
+    item = ConstraintTable(SETUP, "rise", VARIABLES, [5.0, 10.0, 80.0], [5.0, 10.0], (None,), None, None)
+    # (10, 10) is ln 2 from (20, 10) and (80, 10) is ln 4; a point without a slope is passed over
+    item.results[(None, 10.0, 10.0)] = Search(1.0, 0.9, 3, 0, slope=near)
+    item.results[(None, 80.0, 10.0)] = Search(1.0, 0.9, 3, 0, slope=far)
+    item.results[(None, 10.0, 5.0)] = Search(1.0, 0.9, 3, 0)
+    assert item.slope_near(None, 20.0, 10.0) == near
+    assert item.slope_near(None, 60.0, 10.0) == far
+    assert item.slope_near(0, 20.0, 10.0) is None
+
+
 # refinement
 
 def probe_table(limit, index_1, index_2):

@@ -34,7 +34,7 @@ def clipped(value):
 SHAPES = {
     "linear": lambda d: clipped(0.1 * d),
     "convex": lambda d: clipped(0.4 * (1 - math.exp(-max(d, -30.0) / 3))),
-    # flat within 1 ps of zero on the passing side until about 1 ps from the limit, as flop hold
+    # flat on the passing side down to about 1 ps from the limit, then steep, as flop hold
     "flat_then_steep": lambda d: clipped(0.4 * (1 - math.exp(-4 * d)) if d >= 0 else 0.8 * d),
     "step": lambda d: 0.5 if d >= 0 else -1.0,
 }
@@ -89,21 +89,23 @@ def test_a_step_margin_gets_halving_steps():
 
 
 def test_two_probes_that_do_not_halve_the_bracket_force_a_halving():
-    # on the flat passing side the secant lands an eighth from the passing end twice, then halves
-    limit = 2.0
-    result = constraint.search(probe_of(SHAPES["flat_then_steep"], limit), 0.0, 16.0)
+    # a margin that creeps under the limit and jumps to 1 past it keeps the secant near the
+    # failing end, so the bracket shrinks by about an eighth a probe until a halving step
+    limit = 3.0
+    result = constraint.search(probe_of(lambda d: 1.0 if d >= 0 else clipped(0.01 * d), limit), 0.0, 8.0)
     assert_found(result, limit)
-    widths = [16.0]
-    low, high = 0.0, 16.0
+    low, high = 0.0, 8.0
+    widths, forced = [high - low], 0
     for x, passed, _ in result.trail:
+        if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
+            assert x == (low + high) / 2
+            forced += 1
         if passed:
             high = x
         else:
             low = x
         widths.append(high - low)
-    for k in range(2, len(widths) - 1):
-        if widths[k] > widths[k - 2] / 2:
-            assert widths[k + 1] <= widths[k] / 2 + 1e-12
+    assert forced >= 1
 
 
 def test_each_secant_point_stays_an_eighth_from_the_ends():
