@@ -5,15 +5,15 @@ Run: bash .ci/run (make test, make ci JOBS=2 and signoff run signoff/ci.toml) on
 
 ## tt
 
-1199 unseen points, 0 missing their bound.
+1154 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
 | delay | 320 | 0 | -0.848 | 2.879 | DHLx2_ASAP7_75t_R D to Q combinational cell_rise at slew 226.3 ps, load 1.018 fF |
 | slew | 320 | 0 | -0.227 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 113.1 ps, load 2.036 fF |
-| setup | 258 | 0 | -1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
-| hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
-| pulse width | 43 | 0 | -1.094 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width fall_constraint at slew 247.4 ps |
+| setup | 212 | 0 | -1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
+| hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
+| pulse width | 44 | 0 | -0.938 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width fall_constraint at slew 113.1 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
@@ -21,23 +21,23 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 |---|---|---|---|---|---|---|---|---|---|---|
 | delay | 0 | 0 | 0 | 10 | 305 | 5 | 0 | 0 | 0 | 0 |
 | slew | 0 | 0 | 0 | 0 | 125 | 195 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 7 | 39 | 97 | 112 | 3 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 2 | 42 | 164 | 44 | 6 | 0 | 0 |
-| pulse width | 0 | 0 | 1 | 9 | 17 | 16 | 0 | 0 | 0 | 0 |
+| setup | 0 | 0 | 3 | 27 | 75 | 104 | 3 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 2 | 42 | 155 | 53 | 6 | 0 | 0 |
+| pulse width | 0 | 0 | 0 | 10 | 21 | 13 | 0 | 0 | 0 | 0 |
 
 ![errors at tt](check-tt.png)
 
 ## wcs_cold
 
-1209 unseen points, 0 missing their bound.
+1202 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
 | delay | 320 | 0 | -1.047 | 3.513 | ICGx1_ASAP7_75t_R CLK to GCLK combinational cell_fall at slew 226.3 ps, load 1.018 fF |
 | slew | 320 | 0 | -0.304 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 226.3 ps, load 1.018 fF |
-| setup | 238 | 0 | -1.094 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA setup_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
-| hold | 284 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
-| pulse width | 47 | 0 | +1.094 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 56.57 ps |
+| setup | 238 | 0 | -1.046 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 113.1 ps (constrained) and 269.1 ps (related) |
+| hold | 277 | 0 | +1.562 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
+| pulse width | 47 | 0 | +0.858 | 2.000 | ICGx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 14.14 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
@@ -45,9 +45,9 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 |---|---|---|---|---|---|---|---|---|---|---|
 | delay | 0 | 0 | 0 | 4 | 300 | 16 | 0 | 0 | 0 | 0 |
 | slew | 0 | 0 | 0 | 0 | 127 | 193 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 1 | 33 | 92 | 112 | 0 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 0 | 79 | 161 | 42 | 2 | 0 | 0 |
-| pulse width | 0 | 0 | 0 | 7 | 25 | 12 | 1 | 2 | 0 | 0 |
+| setup | 0 | 0 | 1 | 44 | 74 | 116 | 3 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 5 | 67 | 152 | 48 | 4 | 1 | 0 |
+| pulse width | 0 | 0 | 0 | 12 | 20 | 13 | 2 | 0 | 0 | 0 |
 
 ![errors at wcs_cold](check-wcs_cold.png)
 
@@ -55,7 +55,7 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
 signoff's `reference` check compared the library with the kit's own tables at tt.
 Its median error of delay and slew is 3.30%.
-Its median error of constraints is 15.41%.
+Its median error of constraints is 17.40%.
 
 Its entries (`models/reference.tt.csv`), as the difference of our value and the kit's over the kit's:
 
@@ -63,7 +63,7 @@ Its entries (`models/reference.tt.csv`), as the difference of our value and the 
 |---|---|---|---|---|
 | delay | 364 | +4.1% | +2.2% | +8.2% |
 | slew | 364 | +2.6% | +1.2% | +4.0% |
-| constraint | 660 | -10.0% | -79.3% | +11.4% |
+| constraint | 605 | -15.4% | -81.3% | +11.1% |
 
 ## signoff's own runs
 
