@@ -512,9 +512,10 @@ def recording(monkeypatch):
 
 
 def test_a_row_brackets_by_twice_its_largest_error(monkeypatch):
-    # limits 10, 13 and 20 ps along 5, 10 and 20 ps: the second point is guessed at 10 with no
-    # error seen (1 ps each way) and misses by 3; the third is guessed on the line through
-    # (ln 5, 10) and (ln 10, 13), at 16, with 5 ps each way (twice 3, at most 5)
+    # limits 10, 13 and 20 ps along 5, 10 and 20 ps: the second point is guessed at the first
+    # point's value with no error seen (1 ps each way) and misses by about 3; the third is guessed
+    # on the line through (ln 5, 10) and (ln 10, 13), at about 16, with 5 ps each way (twice 3,
+    # at most 5)
     limits = {5.0: 10.0, 10.0: 13.0, 20.0: 20.0}
     brackets = []
     search = constraint.search
