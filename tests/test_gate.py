@@ -8,6 +8,7 @@ import pytest
 from apcorner import cells, corners, decks, kit, spice, steady
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, delay
+from test_constraint import judged
 from test_constraint_decks import check_deck, crossings, directions_of, tran_stop, with_measures
 from test_decks import pwl_points
 
@@ -110,16 +111,6 @@ def failing_values(deck):
         values.update(next=0.0, next_min=0.0, next_max=0.0)
         del values["next_delay"]
     return values
-
-
-def judged(deck, values):
-    """judge()'s verdict, after checking that margin() has the same sign (0 goes with either)."""
-    outcome = spice.Outcome(values=values, failed=[], cached=False)
-    passed = constraint.judge(deck, outcome)
-    found = constraint.verdict(deck, outcome)
-    assert found.passed is passed
-    assert found.margin >= 0 if passed else found.margin <= 0, (passed, constraint.conditions(deck, outcome))
-    return passed
 
 
 # judge of each class

@@ -312,6 +312,62 @@ class Search:
     slope: float = math.nan
 
 
+class Bracket:
+    """The bracket of a search: low is assumed to fail and high to pass.
+
+    An end that does not behave as assumed doubles the span outward, at most
+    max_widenings times. With a floor the low end never goes under it.
+    """
+
+    def __init__(self, low, high, floor, stop, max_widenings):
+        if not high > low:
+            raise ApcornerError(f"bracket {low:g} to {high:g} ps is empty")
+        if floor is not None:
+            low = max(low, floor)
+            high = max(high, low + stop)
+        self.low, self.high, self.floor, self.stop, self.max_widenings = low, high, floor, stop, max_widenings
+        self.span = high - low
+        self.widenings = 0
+
+    def narrow(self):
+        return self.high - self.low < self.stop
+
+    def at_floor(self):
+        return self.floor is not None and self.low <= self.floor
+
+    def next_end(self, known):
+        """The end that a narrow bracket still has to probe, high first, or None."""
+        if self.high not in known:
+            return self.high
+        if self.low not in known:
+            return self.low
+        return None
+
+    def record(self, x, passed, probes):
+        """Move an end to x, or widen where x is an end that does not hold; True when widened.
+
+        probes is called for the error's list of probes only.
+        """
+        if (x == self.high and not passed) or (x == self.low and passed):
+            where = "passing" if x == self.high else "failing"
+            self.widenings += 1
+            if self.widenings > self.max_widenings:
+                raise ApcornerError(f"bracket widened {self.max_widenings} times and the {where} end still does "
+                                    f"not hold; probes: {probes()}")
+            self.span *= 2
+            if where == "passing":
+                self.low, self.high = self.high, self.high + self.span
+            else:
+                self.high = self.low
+                self.low = self.low - self.span if self.floor is None else max(self.low - self.span, self.floor)
+            return True
+        if passed:
+            self.high = x
+        else:
+            self.low = x
+        return False
+
+
 def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
     """The least passing separation, for a probe that fails below it and passes above it.
 
@@ -320,49 +376,19 @@ def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENIN
     doubles the bracket's span outward, at most max_widenings times. With a floor the
     low end never goes under it, and a probe that passes at the floor gives the floor.
     """
-    if not high > low:
-        raise ApcornerError(f"bracket {low:g} to {high:g} ps is empty")
-    if floor is not None:
-        low = max(low, floor)
-        high = max(high, low + stop)
-    span = high - low
+    bracket = Bracket(low, high, floor, stop, max_widenings)
     known = {}
     trail = []
-    widenings = 0
-
-    def test(x):
+    while True:
+        x = (bracket.low + bracket.high) / 2 if not bracket.narrow() else bracket.next_end(known)
+        if x is None:
+            return Search(bracket.high, bracket.low, len(known), bracket.widenings, trail)
         if x not in known:
             known[x] = bool(probe(x))
             trail.append((x, known[x]))
-        return known[x]
-
-    def widen(where):
-        nonlocal widenings, span
-        widenings += 1
-        if widenings > max_widenings:
-            raise ApcornerError(f"bracket widened {max_widenings} times and the {where} end still does not hold; "
-                                f"probes: {', '.join(f'{x:.4g}:{int(p)}' for x, p in trail)}")
-        span *= 2
-
-    while True:
-        while high - low >= stop:
-            middle = (low + high) / 2
-            if test(middle):
-                high = middle
-            else:
-                low = middle
-        if high not in known and not test(high):
-            widen("passing")
-            low, high = high, high + span
-            continue
-        if low not in known and test(low):
-            if floor is not None and low <= floor:
-                return Search(low, math.nan, len(known), widenings, trail)
-            widen("failing")
-            high = low
-            low = low - span if floor is None else max(low - span, floor)
-            continue
-        return Search(high, low, len(known), widenings, trail)
+        if x == bracket.low and known[x] and bracket.at_floor():
+            return Search(x, math.nan, len(known), bracket.widenings, trail)
+        bracket.record(x, known[x], lambda: ", ".join(f"{x:.4g}:{int(p)}" for x, p in trail))
 
 
 # search on the margin
@@ -396,34 +422,12 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
     soon as the estimate lies beyond it, or two probes in a row have moved the other end
     without an estimate; an end that does not hold widens the bracket as bisect() does.
     """
-    if not high > low:
-        raise ApcornerError(f"bracket {low:g} to {high:g} ps is empty")
-    if floor is not None:
-        low = max(low, floor)
-        high = max(high, low + stop)
-    span = high - low
+    bracket = Bracket(low, high, floor, stop, max_widenings)
     known = {}
     trail = []
-    widenings = 0
 
-    def test(x):
-        if x not in known:
-            if len(known) >= max_probes:
-                raise ApcornerError(f"search did not stop after {max_probes} probes; "
-                                    f"probes: {', '.join(f'{x:.4g}:{m:+.3g}' for x, _, m in trail)}")
-            found = probe(x)
-            value = checked(x, found)
-            known[x] = (found.passed, value)
-            trail.append((x, found.passed, value))
-        return known[x][0]
-
-    def widen(where):
-        nonlocal widenings, span
-        widenings += 1
-        if widenings > max_widenings:
-            raise ApcornerError(f"bracket widened {max_widenings} times and the {where} end still does not hold; "
-                                f"probes: {', '.join(f'{x:.4g}:{m:+.3g}' for x, _, m in trail)}")
-        span *= 2
+    def probes():
+        return ", ".join(f"{x:.4g}:{m:+.3g}" for x, _, m in trail)
 
     def root_from(end):
         """Root of the line through a probed end and the nearest other probe with a margin, or with slope."""
@@ -439,7 +443,7 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
             rise = slope
         return None if rise is None else end - margin / rise
 
-    def estimate(kept):
+    def estimate(low, high, kept):
         at_low, at_high = known.get(low), known.get(high)
         if at_low is not None and at_low[1] <= NO_MARGIN:
             return None
@@ -455,7 +459,7 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
             return root_from(low)
         return None
 
-    def aimed(root):
+    def aimed(low, high, root):
         """A point just past root: on the side where it closes the bracket, else toward the farther end."""
         aim = AIM_SHARE * stop
         choices = []
@@ -468,11 +472,12 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
         return root - aim if root - low > high - root else root + aim
 
     def next_point(widths, moved, kept):
+        low, high = bracket.low, bracket.high
         width = high - low
         middle = (low + high) / 2
         if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
             return middle
-        root = estimate(kept)
+        root = estimate(low, high, kept)
         if root is None:
             if moved[-2:] == ["low", "low"] and high not in known:
                 return high
@@ -483,53 +488,35 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
             return high
         if root <= low and low not in known:
             return low
-        return min(max(aimed(root), low + width / 8), high - width / 8)
+        return min(max(aimed(low, high, root), low + width / 8), high - width / 8)
 
+    # probes moved the bracket's ends (widths after each, which end moved, how often each end was kept)
+    widths, moved, kept = [bracket.high - bracket.low], [], {"low": 0, "high": 0}
     while True:
-        widths, moved, kept = [high - low], [], {"low": 0, "high": 0}
-        widened = False
-        while high - low >= stop:
-            x = next_point(widths, moved, kept)
-            passed = test(x)
-            if x == high and not passed:
-                widen("passing")
-                low, high = high, high + span
-                widened = True
-                break
-            if x == low and passed:
-                if floor is not None and low <= floor:
-                    return Search(low, math.nan, len(known), widenings, trail)
-                widen("failing")
-                high = low
-                low = low - span if floor is None else max(low - span, floor)
-                widened = True
-                break
-            if passed:
-                high = x
-                moved.append("high")
-                kept["low"] += 1
-                kept["high"] = 0
-            else:
-                low = x
-                moved.append("low")
-                kept["high"] += 1
-                kept["low"] = 0
-            widths.append(high - low)
-        if widened:
+        x = next_point(widths, moved, kept) if not bracket.narrow() else bracket.next_end(known)
+        if x is None:
+            break
+        if x not in known:
+            if len(known) >= max_probes:
+                raise ApcornerError(f"search did not stop after {max_probes} probes; probes: {probes()}")
+            found = probe(x)
+            value = checked(x, found)
+            known[x] = (found.passed, value)
+            trail.append((x, found.passed, value))
+        passed = known[x][0]
+        if x == bracket.low and passed and bracket.at_floor():
+            return Search(x, math.nan, len(known), bracket.widenings, trail)
+        if bracket.record(x, passed, probes):
+            widths, moved, kept = [bracket.high - bracket.low], [], {"low": 0, "high": 0}
             continue
-        if high not in known and not test(high):
-            widen("passing")
-            low, high = high, high + span
-            continue
-        if low not in known and test(low):
-            if floor is not None and low <= floor:
-                return Search(low, math.nan, len(known), widenings, trail)
-            widen("failing")
-            high = low
-            low = low - span if floor is None else max(low - span, floor)
-            continue
-        rise = (known[high][1] - known[low][1]) / (high - low)
-        return Search(high, low, len(known), widenings, trail, rise if known[low][1] > NO_MARGIN else math.nan)
+        moved.append("high" if passed else "low")
+        kept["low" if passed else "high"] += 1
+        kept["high" if passed else "low"] = 0
+        widths.append(bracket.high - bracket.low)
+
+    low, high = bracket.low, bracket.high
+    rise = (known[high][1] - known[low][1]) / (high - low)
+    return Search(high, low, len(known), bracket.widenings, trail, rise if known[low][1] > NO_MARGIN else math.nan)
 
 
 def extrapolate(index, values, x):
@@ -725,10 +712,12 @@ class ConstraintTable:
                         spread = [abs(values[k] - extrapolate(positions[:k], values[:k], positions[k]))
                                   for k in range(1, len(values))]
                 else:
-                    guess = extrapolate(done_index, done_values, position)
-                    if previous is not None:
-                        left = self.wait(self.points(*previous)[number - 1][0]).value
-                        right = self.wait(self.points(*previous)[number][0])
+                    if previous is None:
+                        guess = extrapolate(done_index, done_values, position)
+                    else:
+                        above = self.points(*previous)
+                        left = self.wait(above[number - 1][0]).value
+                        right = self.wait(above[number][0])
                         guess = done_values[-1] + right.value - left
                         if not math.isfinite(slope or math.nan):
                             slope = right.slope
