@@ -125,7 +125,7 @@ One row for each finding of the design review of the architecture, for the cases
      - a secant search on one margin fails where the pass test has several conditions: GCLK of the clock gate's hold with the enable falling can keep its width while it sags, and on the passing side of flop hold the margin stays flat until about 1 ps from the limit, so regula falsi creeps
      - high
      - each probe's margin is the least of every condition's margin scaled to its own limit (``apcorner.measure.constraint.margin``), so its sign is the verdict, and a probe whose margin disagrees with its verdict, or whose margin is missing or not a number, stops the search with an error. Each estimate is placed at least an eighth of the bracket from its ends, a failing end with no margin gets a halving step, and the bracket is halved whenever two probes have not halved it (doc/constraints.rst, section Search)
-     - ``tests/test_search.py``: a linear, a convex, a flat-then-steep and a step margin (``test_search_finds_the_limit``, ``test_a_step_margin_gets_halving_steps``, ``test_two_probes_that_do_not_halve_the_bracket_force_a_halving``, ``test_each_secant_point_stays_an_eighth_from_the_ends``), a bracket with the same sign at both ends, brackets of 0.26 and 0.24 ps, an end widened 8 times and failing after that, a search that does not stop, margins that disagree with their verdicts, garbled and missing margins; ``test_search_against_bisection_on_recorded_probes`` on 23 sweeps recorded with ngspice (``tests/cases/recorded_probes.json``, written by ``tests/record_probes.py``), among them ICGx1 ENA hold with the enable falling at wcs_cold and 320 ps CLK slew (finding R15's case), whose margins ``test_recorded_r15_case_margins_from_their_measures`` rebuilds from the recorded measures; ``tests/test_gate.py::test_a_sagging_pulse_of_full_width_fails_by_its_level``; the sign of the margin against the verdict in every judge case of ``tests/test_constraint.py`` and ``tests/test_gate.py``; ``tests/test_constraint_decks.py::test_search_against_bisection`` at two points in ngspice
+     - ``tests/test_search.py``: a linear, a convex, a flat-then-steep and a step margin (``test_search_finds_the_limit``, ``test_a_step_margin_gets_halving_steps``, ``test_two_probes_that_do_not_halve_the_bracket_force_a_halving``, ``test_each_secant_point_stays_an_eighth_from_the_ends``), a bracket with the same sign at both ends, brackets of 0.26 and 0.24 ps, an end widened 8 times and failing after that, a search that does not stop, margins that disagree with their verdicts, garbled and missing margins; ``test_search_against_bisection_on_recorded_probes`` on 23 sweeps recorded with ngspice (``tests/cases/recorded_probes.json``, written by ``tests/record_probes.py`` on 2026-12-23 around the tables of the margin search's ``make all JOBS=6`` run), among them ICGx1 ENA hold with the enable falling at wcs_cold and 320 ps CLK slew (finding R15's case), whose margins ``test_recorded_r15_case_margins_from_their_measures`` rebuilds from the recorded measures; ``tests/test_gate.py::test_a_sagging_pulse_of_full_width_fails_by_its_level``; the sign of the margin against the verdict in every judge case of ``tests/test_constraint.py`` and ``tests/test_gate.py``; ``tests/test_constraint_decks.py::test_search_against_bisection`` at two points in ngspice
    * - R22
      - an operating point that fails is a failed run, so a build either drops ICGx1 at wcs_cold or retries the solve in every probe
      - medium

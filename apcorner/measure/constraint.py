@@ -31,7 +31,8 @@ STOP_PS = 0.25
 START_HALF_PS = 5.0
 MIN_HALF_PS = 1.0
 MAX_WIDENINGS = 8
-# a search stops with an error after this many probes; 7 widenings of a 600 ps bracket took 38
+# a search stops with an error after this many probes; on a straight margin, 7 widenings of a
+# 600 ps bracket took 38 (a run of search() alone on 2026-12-23)
 MAX_PROBES = 64
 # a failing end whose margin is at or under this sits at the wrong rail, so its margin says nothing
 NO_MARGIN = -0.9
