@@ -5,7 +5,8 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 APCORNER := $(PYTHON) -m apcorner
 # nproc also obeys OMP_NUM_THREADS, which signoff sets to 1 for the builds it runs, so count the cores
-JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+JOBS ?= $(CORES)
 BUILD := build
 BUDGET_RUN ?= make ci JOBS=$(JOBS)
 
@@ -13,11 +14,14 @@ CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
 CI_CORNERS := tt wcs_cold
 INVERT_CELL := DHLx2_ASAP7_75t_R
 RELEASE_CELLS := $(shell sed -e 's/\#.*//' cells.txt)
-RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot
+RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot kit_ss kit_ff
+RELEASE := $(BUILD)/release
+TRIAL_CELL := DFFHQNx1_ASAP7_75t_R
+RELEASE_RUN ?= make release JOBS=$(JOBS)
 SOURCES := $(wildcard apcorner/*.py apcorner/measure/*.py templates/decks/*.j2)
 LIB_SOURCES := $(wildcard apcorner/*.py templates/liberty/*.j2) left_out.toml
 
-.PHONY: all ci release test fault-supply clean
+.PHONY: all ci release release-libs trials test fault-supply clean
 .DELETE_ON_ERROR:
 
 all: $(foreach corner,$(CI_CORNERS),$(BUILD)/asap7_$(corner).lib)
@@ -58,16 +62,48 @@ ci: all
 	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check \
 	  --invert $(BUILD)/invert --run "$(BUDGET_RUN)"
 
-release: $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(BUILD)/$(corner)/$(cell).lib))
+# signoff's own items on one cell at each corner before the corner's other cells are built (finding R17).
+# A trial that fails does not stop the release; its log stays under build/trial and its verdict is printed.
+$(BUILD)/trial/%/verdict: $(BUILD)/%/$(TRIAL_CELL).lib signoff/apcorner.toml
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cp $< $(dir $@)
+	$(PYTHON) -m apcorner.trial $* $(TRIAL_CELL) signoff/apcorner.toml -o $(dir $@)trial.toml
+	signoff run $(dir $@)trial.toml --only logic,arcs > $(dir $@)signoff.log 2>&1; echo "exit $$?" > $(dir $@)status
+	tail -n 1 $(dir $@)signoff.log | tee $@
+
+trials: $(foreach corner,$(RELEASE_CORNERS),$(BUILD)/trial/$(corner)/verdict)
+
+$(RELEASE)/asap7_%.lib: $(foreach cell,$(RELEASE_CELLS),$(BUILD)/%/$(cell).lib)
+	mkdir -p $(dir $@)
+	$(APCORNER) merge --corner $* -o $@ $^
+
+release-libs: $(foreach corner,$(RELEASE_CORNERS),$(RELEASE)/asap7_$(corner).lib)
+
+# every corner's trial first, then the cells, the check at unseen points on each merged library,
+# signoff on the release, the budget and the check report
+release:
+	$(MAKE) trials
+	$(MAKE) release-libs
+	status=0; for corner in $(RELEASE_CORNERS); do \
+	  $(APCORNER) check $(RELEASE)/asap7_$$corner.lib --against spice -o $(RELEASE)/check -j $(JOBS) \
+	    --cells cells.txt || status=1; \
+	done; exit $$status
+	$(PYTHON) -m apcorner.budget $(BUILD) $(RELEASE_CORNERS) -o $(RELEASE)/release-budget.md --title "Release budget" \
+	  --cores $(CORES) --check $(RELEASE)/check --run "$(RELEASE_RUN)"
+	signoff run signoff/apcorner.toml
+	$(APCORNER) check-report $(RELEASE)/check --corners $(RELEASE_CORNERS) --signoff $(BUILD)/signoff/apcorner \
+	  --reference tt kit_ss kit_ff --run "$(RELEASE_RUN)" -o $(RELEASE)/report
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-# the supply fault's build: DFFHQNx1 again at wcs_cold, from its own cells file
+# the supply fault's build: DFFHQNx1 again at wcs_cold, from its own cells file, merged into the CI
+# library or, for the release's run of the fault, into FAULT_SUPPLY_LIB
+FAULT_SUPPLY_LIB ?= $(BUILD)/asap7_wcs_cold.lib
 fault-supply: $(VENV)/installed
 	$(APCORNER) sim --corner wcs_cold --cells tests/cases/supply_fault_cells.txt -j $(JOBS)
 	$(APCORNER) lib --corner wcs_cold -o $(BUILD) --cells tests/cases/supply_fault_cells.txt
-	$(APCORNER) merge --corner wcs_cold -o $(BUILD)/asap7_wcs_cold.lib $(BUILD)/wcs_cold/DFFHQNx1_ASAP7_75t_R.lib
+	$(APCORNER) merge --corner wcs_cold -o $(FAULT_SUPPLY_LIB) $(BUILD)/wcs_cold/DFFHQNx1_ASAP7_75t_R.lib
 
 clean:
 	rm -rf $(BUILD)

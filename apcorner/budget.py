@@ -114,24 +114,46 @@ def per_point(row):
     return f"{row['probes'] / row['points']:.2f}"
 
 
-def report(table, build, run, today, elapsed=None):
+def corner_lines(table):
+    """One line a corner: the sums of its cells' totals and of its apcorner check."""
+    lines = ["| corner | cells | probes | simulated | seconds of `apcorner sim` | check probes | check simulated | "
+             "check seconds |", "|---|---|---|---|---|---|---|---|"]
+    for corner in dict.fromkeys(row["corner"] for row in table if row["table"] == "total"):
+        totals = [row for row in table if row["table"] == "total" and row["corner"] == corner]
+        checked = [row for row in table if row.get("kind") == "check" and row["corner"] == corner]
+        check_figures = ("", "", "")
+        if checked:
+            check_figures = (sum(row["probes"] for row in checked), sum(row["simulated"] for row in checked),
+                             f"{sum(row['seconds'] for row in checked):.1f}")
+        lines.append(f"| {corner} | {len(totals)} | {sum(row['probes'] for row in totals)} | "
+                     f"{sum(row['simulated'] for row in totals)} | {sum(row['seconds'] for row in totals):.1f} | "
+                     + " | ".join(str(figure) for figure in check_figures) + " |")
+    return lines
+
+
+def report(table, build, run, today, elapsed=None, title="CI budget", cores=None):
     totals = [row for row in table if row["table"] == "total"]
     workers = sorted({row["workers"] for row in totals})
     if len(workers) != 1:
         raise ApcornerError(f"the records were made with different worker counts: {workers}")
+    if cores is not None and cores < 1:
+        raise ApcornerError(f"a run on {cores} cores")
     probes = sum(row["probes"] for row in totals)
     simulated = sum(row["simulated"] for row in totals)
     seconds = sum(row["seconds"] for row in totals)
+    on_cores = "" if cores is None else f" on {cores} cores"
     lines = [
         HEADER.format(build=build),
-        "# CI budget",
+        f"# {title}",
         "",
-        f"Run: {run}, {today.isoformat()}, with {workers[0]} workers. In all {probes} probes, of which {simulated} "
-        f"were simulated and {probes - simulated} taken from the cache, in {seconds:.1f} s of `apcorner sim` wall time.",
+        f"Run: {run}, {today.isoformat()}, with {workers[0]} workers{on_cores}. In all {probes} probes, of which "
+        f"{simulated} were simulated and {probes - simulated} taken from the cache, in {seconds:.1f} s of "
+        "`apcorner sim` wall time.",
         "",
     ]
     if elapsed is not None:
         lines += [f"The run took {elapsed / 60:.1f} minutes of wall time from its start to this report.", ""]
+    lines += corner_lines(table) + [""]
     lines += [
         "| corner | cell | table | probes | simulated | grid points or pins | probes a point | seconds |",
         "|---|---|---|---|---|---|---|---|",
@@ -181,6 +203,8 @@ def main(argv=None):
     parser.add_argument("--started", type=int, default=None, help="the run's start, in seconds since the epoch")
     parser.add_argument("--check", default=None, help="the folder of apcorner check's results, for its own rows")
     parser.add_argument("--invert", default=None, help="the folder of apcorner invert's studies, for their rows")
+    parser.add_argument("--title", default="CI budget", help="the report's heading")
+    parser.add_argument("--cores", type=int, default=None, help="the cores of the machine that made the run")
     args = parser.parse_args(argv)
     try:
         elapsed = None
@@ -193,7 +217,7 @@ def main(argv=None):
             table += check_rows(args.check, args.corners)
         if args.invert is not None:
             table += invert_rows(args.invert)
-        text = report(table, args.build, args.run, datetime.date.today(), elapsed)
+        text = report(table, args.build, args.run, datetime.date.today(), elapsed, args.title, args.cores)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

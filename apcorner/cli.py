@@ -55,7 +55,8 @@ def command_check(args):
 
 
 def command_check_report(args):
-    target = checkreport.write(args.results, args.corners, args.signoff, args.output, args.run, datetime.date.today())
+    target = checkreport.write(args.results, args.corners, args.signoff, args.output, args.run, datetime.date.today(),
+                               args.reference)
     print(f"check report -> {target}")
 
 
@@ -102,6 +103,8 @@ def parser():
     report.add_argument("results", help="folder that apcorner check wrote")
     report.add_argument("--corners", nargs="+", required=True)
     report.add_argument("--signoff", required=True, help="signoff's output folder of the run")
+    report.add_argument("--reference", nargs="*", default=[],
+                        help="corners at which signoff compared the library with the kit's tables")
     report.add_argument("--run", required=True, help="the run that made the results, named in the report")
     report.add_argument("-o", "--output", required=True)
     report.set_defaults(handler=command_check_report)

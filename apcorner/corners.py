@@ -35,6 +35,8 @@ def table(nom_voltage):
         Corner("wcs_cold", "ss", slow, -40.0),
         Corner("bcf", "ff", fast, -40.0),
         Corner("typ_hot", "tt", nom_voltage, 125.0),
+        Corner("kit_ss", "ss", slow, 100.0),
+        Corner("kit_ff", "ff", fast, 0.0),
     )
     return {corner.name: corner for corner in rows}
 

@@ -115,7 +115,7 @@ def combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, mo
     state = f"/{cells.state_name(arc.ties)}" if arc.start_low else ""
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}{state}/s{slew:g}/c{load:g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=list(DELAY_MEASURES),
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                smaller_steps=smaller_steps(maxstep), start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None, maxstep=MAXSTEP_PS):
@@ -153,7 +153,7 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
     measures = list(DELAY_MEASURES)
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures,
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                smaller_steps=smaller_steps(maxstep), start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
 def settle_nodes(outputs, nets):

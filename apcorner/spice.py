@@ -186,8 +186,11 @@ class Runner:
         self.cache = self.build / "cache"
         self.cache.mkdir(parents=True, exist_ok=True)
         self.folders = queue.Queue()
+        # runs of two commands at once (make -j, or a trial beside a build) must not share a folder
+        own = self.build / "run" / str(os.getpid())
+        shutil.rmtree(own, ignore_errors=True)
         for number in range(self.workers):
-            folder = self.build / "run" / f"worker{number}"
+            folder = own / f"worker{number}"
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(spiceinit(self.osdi))
             self.folders.put(folder)

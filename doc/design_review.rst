@@ -49,8 +49,8 @@ One row for each finding of the design review of the architecture, for the cases
    * - R7
      - release time
      - medium
-     - make targets per cell and corner, resumed from the cache
-     - pending ``own:budget:release_run``
+     - make targets per cell and corner, each ngspice run cached by its content, so an interrupted ``make release`` resumes where it stopped; ``python -m apcorner.budget`` writes the probes, simulated runs, seconds, workers and cores of the release run per corner
+     - ``reports/release-budget.md`` (RELEASE_BUDGET_RUN)
    * - R8
      - preset and clear on DFFASRHQNx1
      - high
@@ -101,6 +101,11 @@ One row for each finding of the design review of the architecture, for the cases
      - high
      - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, lists first (a probe's largest step follows its slowest ramp) is in ``apcorner.decks.probe_step``
      - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores, and with the margin search the clean-clone run of 31493ef took 40.1 minutes (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value is +-2.5 ps. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
+   * - R17
+     - signoff simulates with its own start and only the ``[spice]`` options, so a corner at which our steady-state decks solve can still leave signoff's runs without an operating point, and that would show only after the whole corner is built
+     - medium
+     - before the other cells of a corner are built, ``make release`` builds DFFHQNx1 there and runs ``signoff run --only logic,arcs`` on that cell alone, from a configuration that ``python -m apcorner.trial`` writes from ``signoff/apcorner.toml`` (its limits, the one corner and its ``[spice]`` options). A trial that fails does not stop the build, and a corner or cell at which signoff finds no operating point stands in ``signoff/pending`` as a row whose reason starts with ``tool:``. The release configuration sets ``itl1=1000 itl6=1000`` like the CI configuration, because signoff's runs of ICGx1 at wcs_cold need them
+     - the trials of the release run (RELEASE_TRIAL_RUN): signoff's ``logic`` and ``arcs`` passed on DFFHQNx1 at all seven corners, and then on all three cells at every corner in ``signoff run signoff/apcorner.toml``, so no ``tool:`` row was needed. ``tests/test_trial.py`` covers the trial configuration (one corner, one cell, the release's options; ``nokit_corner``, a cell outside the release and a missing or garbled release configuration fail; the written file passes ``signoff validate``)
    * - T1
      - DFFHQNx1 D setup at wcs_cold read up to 3.5 ps optimistic: every probe started 130 ps after a ramped power-up while nodes charged by leakage still moved, and ``apcorner check`` reused the same decks
      - high

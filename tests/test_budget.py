@@ -210,3 +210,38 @@ def test_steady_record_without_its_settles_fails(tmp_path):
     store(tmp_path, "tt", item)
     with pytest.raises(ApcornerError, match="lacks settles"):
         budget.rows(tmp_path, ["tt"])
+
+
+def test_corner_lines_sum_each_corner_with_its_check(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.5))
+    store(tmp_path, "tt", record("B_ASAP7_75t_R", 30, 5.0))
+    store(tmp_path, "kit_ff", record("A_ASAP7_75t_R", 60, 20.25))
+    write_check(tmp_path / "check", "tt", 7)
+    write_check(tmp_path / "check", "kit_ff", 9, simulated=50, cached=0, seconds=3.0)
+    table = budget.rows(tmp_path, ["tt", "kit_ff"]) + budget.check_rows(tmp_path / "check", ["tt", "kit_ff"])
+    text = budget.report(table, "build", "make release JOBS=8", TODAY, title="Release budget", cores=8)
+    assert text.splitlines()[1] == "# Release budget"
+    assert "Run: make release JOBS=8, 2026-12-22, with 2 workers on 8 cores. In all 130 probes" in text
+    assert "| tt | 2 | 70 | 68 | 15.5 | 34 | 30 | 12.5 |" in text
+    assert "| kit_ff | 1 | 60 | 59 | 20.2 | 50 | 50 | 3.0 |" in text
+
+
+def test_corner_lines_without_check_leave_its_columns_empty(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.5))
+    text = budget.report(budget.rows(tmp_path, ["tt"]), "build", "run", TODAY)
+    assert text.splitlines()[1] == "# CI budget"
+    assert "| tt | 1 | 40 | 39 | 10.5 |  |  |  |" in text
+    assert "cores" not in text.split("\n\n")[1]
+
+
+@pytest.mark.parametrize("cores", ["0", "two"])
+def test_command_refuses_a_core_count_that_is_not_one_or_more(tmp_path, cores, capsys):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    target = tmp_path / "budget.md"
+    if cores == "two":
+        with pytest.raises(SystemExit):
+            budget.main([str(tmp_path), "tt", "-o", str(target), "--run", "run", "--cores", cores])
+    else:
+        assert budget.main([str(tmp_path), "tt", "-o", str(target), "--run", "run", "--cores", cores]) == 2
+        assert "a run on 0 cores" in capsys.readouterr().err
+    assert not target.exists()

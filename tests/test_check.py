@@ -315,7 +315,7 @@ def report_inputs(tmp_path):
 
 def write_report(report_inputs):
     results, signoff, output = report_inputs
-    return checkreport.write(results, ["tt"], signoff, output, "pytest", datetime.date.today())
+    return checkreport.write(results, ["tt"], signoff, output, "pytest", datetime.date.today(), ["tt"])
 
 
 def test_report(report_inputs):
@@ -336,6 +336,8 @@ def test_report(report_inputs):
     assert "![errors at tt](check-tt.png)" in lines
     assert (path.parent / "check-tt.png").read_bytes() == b"\x89PNG\r\n\x1a\n stand-in"
 
+    assert "| tt | 1.23% | -0.50% |" in lines
+    assert any("median error of constraints without judging it" in line for line in lines)
     assert "Its median error of delay and slew is 1.23%." in lines
     assert "Its median error of constraints is -0.50%." in lines
     assert any(line.startswith("| delay | 3 | +1.0% |") for line in lines)
@@ -361,6 +363,55 @@ def test_report_json_missing_without_tt_fails(report_inputs, tmp_path):
     (signoff / "report.json").unlink()
     with pytest.raises(ApcornerError):
         checkreport.write(results, ["wcs_cold"], signoff, output, "pytest", datetime.date.today())
+
+
+def add_kit_ss(report_inputs, plain=21.5, constraints=-3.25):
+    results, signoff, _ = report_inputs
+    shutil.copytree(results / "tt", results / "kit_ss")
+    stored = json.loads((results / "kit_ss" / "check.json").read_text())
+    (results / "kit_ss" / "check.json").write_text(json.dumps({**stored, "corner": "kit_ss"}))
+    report = json.loads((signoff / "report.json").read_text())
+    report["checks"]["reference"]["figures"].update({"kit_median_error_kit_ss_plain_pct": {"value": plain},
+                                                     "kit_median_error_kit_ss_constraints_pct": {"value": constraints}})
+    (signoff / "report.json").write_text(json.dumps(report))
+    shutil.copyfile(signoff / "models" / "reference.tt.csv", signoff / "models" / "reference.kit_ss.csv")
+
+
+def test_report_gives_the_kit_medians_of_each_reference_corner(report_inputs):
+    results, signoff, output = report_inputs
+    add_kit_ss(report_inputs)
+    path = checkreport.write(results, ["tt", "kit_ss"], signoff, output, "pytest", datetime.date.today(),
+                             ["kit_ss", "tt"])
+    lines = path.read_text().splitlines()
+    medians = lines.index("| corner | delay and slew median error | constraints median error (not judged) |")
+    assert lines[medians + 2:medians + 4] == ["| kit_ss | 21.50% | -3.25% |", "| tt | 1.23% | -0.50% |"]
+    assert "## The kit's tables at kit_ss" in lines and "## The kit's tables at tt" in lines
+
+
+def test_report_without_reference_corners_has_no_kit_section(report_inputs):
+    results, signoff, output = report_inputs
+    path = checkreport.write(results, ["tt"], signoff, output, "pytest", datetime.date.today())
+    assert "kit's tables" not in path.read_text()
+
+
+def test_report_refuses_a_reference_corner_that_was_not_checked(report_inputs):
+    results, signoff, output = report_inputs
+    with pytest.raises(ApcornerError, match="reference corners kit_ff are not among the checked corners"):
+        checkreport.write(results, ["tt"], signoff, output, "pytest", datetime.date.today(), ["tt", "kit_ff"])
+
+
+@pytest.mark.parametrize("plain, message", [(None, "no figure kit_median_error_kit_ss_plain_pct"),
+                                            ("21,5", "figure kit_median_error_kit_ss_plain_pct holds no number")])
+def test_report_refuses_a_missing_or_garbled_kit_median(report_inputs, plain, message):
+    results, signoff, output = report_inputs
+    add_kit_ss(report_inputs, plain=plain)
+    if plain is None:
+        report = json.loads((signoff / "report.json").read_text())
+        del report["checks"]["reference"]["figures"]["kit_median_error_kit_ss_plain_pct"]
+        (signoff / "report.json").write_text(json.dumps(report))
+    with pytest.raises(ApcornerError, match=message):
+        checkreport.write(results, ["tt", "kit_ss"], signoff, output, "pytest", datetime.date.today(),
+                          ["tt", "kit_ss"])
 
 
 def test_report_garbled_reference_number_fails(report_inputs, tmp_path):

@@ -76,17 +76,18 @@ def test_yosys_crash_fails(library, tmp_path, monkeypatch):
         clockgate.check(library)
 
 
-# the committed samples, which CI rebuilds byte for byte
+# the committed samples, which CI (tt, wcs_cold) and the release (every corner) rebuild byte for byte
 SAMPLES = Path(__file__).resolve().parent.parent / "samples"
+CORNERS = ["tt", "wcs", "wcs_cold", "bcf", "typ_hot", "kit_ss", "kit_ff"]
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+@pytest.mark.parametrize("corner_name", CORNERS)
 def test_committed_sample_is_picked(corner_name):
     mapping = clockgate.check(SAMPLES / corner_name / f"{GATE}.lib")
     assert mapping.flops == ("q[0]", "q[1]")
 
 
-@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+@pytest.mark.parametrize("corner_name", CORNERS)
 def test_opensta_reads_the_committed_sample_without_a_warning(corner_name, tmp_path):
     sample = SAMPLES / corner_name / f"{GATE}.lib"
     assert sample.is_file(), sample

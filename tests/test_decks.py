@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from apcorner import cells, corners, decks, kit, spice
+from apcorner import cells, corners, decks, kit, spice, table
 from apcorner.errors import ApcornerError
 from conftest import CASES, CELL
 
@@ -187,3 +187,34 @@ def test_arc_tables_run_at_the_delay_step(lib_header, netlist):
     tables = delay.ArcTables(None, CELL, kit.ports(CELL), arc, corner, lib_header, netlist, kit.model_path("tt"))
     for load, step in ((0.72, "1.0"), (46.08, "4.1472")):
         assert re.search(rf"^\.tran \S+ \S+ 0 {step}p STEADY_UIC$", tables.deck(40.0, load).text, re.MULTILINE)
+
+
+# a delay deck that stops with "timestep too small" runs again at 1 ps, then 0.5 ps, like a probe
+def render_latch_delay(lib_header, netlist, corner_name, slew, load):
+    arc = next(arc for arc in cells.kind(LATCH).delay_arcs if arc.timing_type == "combinational")
+    corner = corners.get(corner_name, lib_header.nom_voltage)
+    return decks.delay_deck(LATCH, kit.ports(LATCH), arc, corner, lib_header, slew, load, netlist,
+                            kit.model_path(corner.process), maxstep=decks.delay_step(load))
+
+
+def test_delay_decks_carry_smaller_steps(lib_header, netlist, tmp_path):
+    flop = render_delay(lib_header, netlist, 40.0, 5.76)
+    assert flop.smaller_steps == (0.5,)
+    latch_netlist = tmp_path / f"{LATCH}.sp"
+    latch_netlist.write_text(kit.extract(LATCH))
+    heavy = render_latch_delay(lib_header, latch_netlist, "bcf", 14.1421, 46.08)
+    assert decks.delay_step(46.08) == pytest.approx(4.1472)
+    assert heavy.smaller_steps == (1.0, 0.5)
+    assert re.search(r"^\.tran \S+ \S+ 0 1p STEADY_UIC$", spice.with_step(heavy, 1.0).text, re.MULTILINE)
+
+
+@pytest.mark.ngspice
+def test_latch_delay_that_stops_at_bcf_runs_again_at_one_ps(lib_header, tmp_path):
+    # seen in make release-libs JOBS=6 of 2026-12-23: D to Q at bcf, 14.14 ps slew and 46.08 fF, at 4.15 ps
+    latch_netlist = tmp_path / f"{LATCH}.sp"
+    latch_netlist.write_text(kit.extract(LATCH))
+    deck = render_latch_delay(lib_header, latch_netlist, "bcf", table.geometric_midpoint(10.0, 20.0), 46.08)
+    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
+    outcome = runner.run(deck)
+    assert runner.smaller_step_runs == [f"{deck.name} at 1 ps"]
+    assert outcome.values["delay_rise"] > 0 and outcome.values["delay_fall"] > 0

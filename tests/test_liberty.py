@@ -57,13 +57,18 @@ def tt(tmp_path):
 
 # Library conditions
 
-@pytest.mark.parametrize("corner_name, voltage, temperature, conditions_name", [
-    ("tt", 0.7, 25.0, "PVT_0P70V_25C_TT"),
-    ("wcs_cold", 0.63, -40.0, "PVT_0P63V_M40C_SS"),
+@pytest.mark.parametrize("corner_name, process, voltage, temperature, conditions_name", [
+    ("tt", "TT", 0.7, 25.0, "PVT_0P70V_25C_TT"),
+    ("wcs_cold", "SS", 0.63, -40.0, "PVT_0P63V_M40C_SS"),
+    ("kit_ss", "SS", 0.63, 100.0, "PVT_0P63V_100C_SS"),
+    ("kit_ff", "FF", 0.77, 0.0, "PVT_0P77V_0C_FF"),
 ])
-def test_library_conditions(tmp_path, corner_name, voltage, temperature, conditions_name):
+def test_library_conditions(tmp_path, corner_name, process, voltage, temperature, conditions_name):
     _, target = render(tmp_path, corner_name)
     library = parse_liberty(target.read_text())
+    operating = library.get_groups("operating_conditions")
+    assert len(operating) == 1
+    assert text(operating[0].args[0]).rsplit("_", 1)[1] == process
 
     assert library.args == [f"apcorner_{corner_name}_{CELL}"]
     assert library["nom_voltage"] == pytest.approx(voltage)

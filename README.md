@@ -13,7 +13,7 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 ## Cells
 
-`cells.txt` holds the six first-release cells. The first-release list names ASYNC_DFFHx1_ASAP7_75t_SL, which is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. DFFHQNx1_ASAP7_75t_R (and DFFHQNx3_ASAP7_75t_L, of the same kind) is described with every arc, DHLx2_ASAP7_75t_R with its two delay arcs (D to Q through the open latch, and CLK to Q), and the clock gate ICGx1_ASAP7_75t_R with every arc (its Liberty form is in `doc/clock_gate.rst`); `signoff/pending` lists what is not built yet. A table whose model misses one of our own checks is named in `left_out.toml`: `apcorner lib` leaves it out of the written library, and it stands in `signoff/pending` with its measured error until it passes. The CI sample (`ci/cells.txt`) is DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold.
+`cells.txt` holds the release cells, the first-release cells that are described today: DFFHQNx1_ASAP7_75t_R with every arc, DHLx2_ASAP7_75t_R with its two delay arcs (D to Q through the open latch, and CLK to Q), and the clock gate ICGx1_ASAP7_75t_R with every arc (its Liberty form is in `doc/clock_gate.rst`). The first-release list also names DFFHQNx3_ASAP7_75t_L (described like DFFHQNx1, not yet in the release), SDFHx2_ASAP7_75t_R and ASYNC_DFFHx1_ASAP7_75t_SL. That last name is not in the kit's netlists, so DFFASRHQNx1_ASAP7_75t_SL stands in for it. `signoff/pending` lists what is not built yet. A table whose model misses one of our own checks is named in `left_out.toml`: `apcorner lib` leaves it out of the written library, and it stands in `signoff/pending` with its measured error until it passes. The CI sample (`ci/cells.txt`) is the same three cells at tt and wcs_cold.
 
 ## Commands
 
@@ -32,6 +32,12 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 `apcorner invert` shows where temperature inversion makes the cold corner the slow one. It sweeps every delay arc of the cell over the supply (the given number of equal steps from 0.45 to 0.77 V, plus the wcs supply of 0.63 V) at -40 C and 125 C on the SS models, with a 40 ps input slew, at the grid's smallest load (light) and largest (heavy). Each output edge is compared only with the same edge at the other temperature. Every sign change of the cold-minus-hot delay is interpolated and then bisected on the supply with direct runs until the bracket is under 5 mV and the two delays agree within 2%. At 0.63 V each arc, edge and load names its slower corner, and the cell is labelled with the corner that is slower on the most of them. The study, a markdown report and a PNG of delay against supply go to `build/invert/`.
 
+## Release
+
+    make release JOBS=8
+
+builds the release cells at all seven corners of the corner table (tt, wcs, wcs_cold, bcf, typ_hot, kit_ss and kit_ff; kit_ss and kit_ff are the conditions of the kit's shipped SS and FF libraries, so that signoff compares them with the kit's own tables). Before the other cells of a corner are built, DFFHQNx1 is built there and `signoff run --only logic,arcs` judges it alone (`python -m apcorner.trial` writes that configuration under `build/trial/CORNER/`), so that a corner at which signoff's own runs find no operating point shows early. A trial that fails does not stop the release; its log stays beside it. Then each corner's cells are merged into `build/release/asap7_CORNER.lib`, `apcorner check --against spice` runs on each of them, `python -m apcorner.budget` writes the release budget, `signoff run signoff/apcorner.toml` judges the release, and `apcorner check-report` writes the check report with signoff's kit medians at tt, kit_ss and kit_ff. Targets are per cell and corner and every run is cached, so an interrupted release resumes where it stopped. The per-cell libraries of each corner are committed under `samples/CORNER/`, and signoff's `rebuilt` check holds them to the build.
+
 ## Reports
 
-`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the delay decks' 1 ps largest step and the probes' steps (made by `python -m apcorner.stepstudy`). `doc/design_review.rst` lists the test or run that covers each design review finding.
+`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the delay decks' 1 ps largest step and the probes' steps (made by `python -m apcorner.stepstudy`). `reports/release/check.md` with its histograms and `reports/release-budget.md` are the check report and the budget of one release run. `doc/design_review.rst` lists the test or run that covers each design review finding.
