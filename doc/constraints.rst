@@ -251,11 +251,11 @@ A probe's largest step is its slowest ramp divided by 100, but never less than t
 
 The delay and slew decks of ``apcorner sim`` and ``apcorner check`` take a hundredth of the output edge that their load allows as the largest step (9 ps/fF times the load, at least 1 ps, ``apcorner.decks.delay_step``), so a deck at 46.08 fF runs at 4.15 ps and every load up to 11 fF at 1 ps. Against 1 ps, this moved no figure of 24 decks (DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold, 5 and 320 ps slews, 23.04 and 46.08 fF) by more than 0.535 ps (ICGx1 CLK to GCLK cell_fall at wcs_cold, 5 ps and 46.08 fF, 233.2 ps), in a run on 2026-12-23 whose script is not kept in the repository. The time step study's delay part still names the steps it ran, because it sets them itself.
 
-A probe whose transient stops with "timestep too small" runs again at 1 ps and then at 0.5 ps (``apcorner.spice.Runner.run``), and only when every run stops is it an error. The outcome then comes from the smaller step, and ``apcorner sim`` prints the probe and keeps it in the results under ``smaller_step_runs``. This was added after a run of the supply fault's build (SS, 0.77 V, -40 C) stopped on a DFFHQNx1 low pulse-width probe at 320 ps slew at 4 ps, a probe that runs at 3, 2 and 1 ps. Two other probes stopped where a ramp starts when their times had nine significant digits, and both run on the 1 fs grid that every probe now uses. One of them is kept as ``tests/cases/pulse_timestep_stop.sp``, and ``tests/test_constraint_decks.py`` shows that it stops at its own step and runs again at 1 ps. Delay and slew decks follow the same rule, because the DHLx2 D to Q deck at bcf, 14.14 ps slew and 46.08 fF stopped at its load's step of 4.15 ps in the first release build (``make release-libs JOBS=6`` on 2026-12-23) and ran at 1 ps. ``tests/test_decks.py::test_latch_delay_that_stops_at_bcf_runs_again_at_one_ps`` runs that deck.
+A probe whose transient stops with "timestep too small" runs again at 1 ps and then at 0.5 ps (``apcorner.spice.Runner.run``), and only when every run stops is it an error. The outcome then comes from the smaller step, and ``apcorner sim`` prints the probe and keeps it in the results under ``smaller_step_runs``. This was added after a run of the supply fault's build (SS, 0.77 V, -40 C) stopped on a DFFHQNx1 low pulse-width probe at 320 ps slew at 4 ps, a probe that runs at 3, 2 and 1 ps. Two other probes stopped where a ramp starts when their times had nine significant digits, and both run on the 1 fs grid that every probe now uses. One of them is kept as ``tests/cases/pulse_timestep_stop.sp``, and ``tests/test_constraint_decks.py`` shows that it stops at its own step and runs again at 1 ps. Delay and slew decks follow the same rule, because the DHLx2 D to Q deck at bcf, 14.14 ps slew and 46.08 fF stopped at its load's step of 4.15 ps in the first release build (``make release-libs JOBS=6`` on 2026-12-23) and ran at 1 ps. In ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) five probes ran again at 1 ps, all at bcf: that deck, one DFFHQNx1 D setup fall probe and three ICGx1 ENA setup fall probes at 10 and 320 ps slews; no probe of ``apcorner check`` did. ``tests/test_decks.py::test_latch_delay_that_stops_at_bcf_runs_again_at_one_ps`` runs that deck.
 
 ``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold (with the rule, the points at 320 ps slews ran at 4 ps at every step, so only the two points at 5 ps slews compare the named steps in full). Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.
 
 The kit's tables
 ----------------
 
-signoff's ``reference`` check compares every written library at tt, kit_ss and kit_ff with the kit's shipped tables at the same conditions. It gates the median error of delay and slew (25% on plain netlists), and it gives the median error of the constraint tables without judging it. We do not judge that figure either. The kit's libraries do not say which pass test made their setup, hold and pulse-width tables, while ours are the least separation that passes the tests of section Pass tests, so the two differ by definition as well as by model. In signoff's run of the release of 2026-12-23 (``make release JOBS=7`` in the work tree) the constraint entries lie 17.4%, 12.6% and 18.0% from the kit's at the median at tt, kit_ss and kit_ff, against 3.3%, 5.1% and 2.1% for delay and slew. Of the constraint entries more than 50% under the kit's, 138 of 166 at tt, 117 of 133 at kit_ss and 131 of 162 at kit_ff are hold entries. The rest are setup entries within a few picoseconds of zero, where a small difference is a large ratio, and pulse widths at the largest slews (DFFHQNx1 at tt at the three largest slews: 161, 227 and 321 ps in the kit's tables, 66 to 103 ps in ours). The figures of each corner are in ``reports/release/check.md``, which names its run.
+signoff's ``reference`` check compares every written library at tt, kit_ss and kit_ff with the kit's shipped tables at the same conditions. It gates the median error of delay and slew (25% on plain netlists), and it gives the median error of the constraint tables without judging it. We do not judge that figure either. The kit's libraries do not say which pass test made their setup, hold and pulse-width tables, while ours are the least separation that passes the tests of section Pass tests, so the two differ by definition as well as by model. In signoff's run in ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) the constraint entries lie 17.4%, 12.6% and 18.0% from the kit's at the median at tt, kit_ss and kit_ff, against 3.3%, 5.1% and 2.1% for delay and slew. Of the constraint entries more than 50% under the kit's, 138 of 166 at tt, 117 of 133 at kit_ss and 131 of 162 at kit_ff are hold entries. The rest are setup entries within a few picoseconds of zero, where a small difference is a large ratio, and pulse widths at the largest slews (DFFHQNx1 at tt at the three largest slews: 161, 227 and 321 ps in the kit's tables, 66 to 103 ps in ours). The figures of each corner are in ``reports/release/check.md``, which names its run.

@@ -35,7 +35,7 @@ One row for each finding of the design review of the architecture, for the cases
      - CI budget
      - high
      - a search on the probe's margin from brackets of twice the guess error seen so far in the row (1 to 5 ps each way; doc/constraints.rst, section Search), a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time
-     - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone of commit 31493ef bound to 2 cores on 2026-12-23: 40.1 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1, DHLx2 and ICGx1 at both corners, ``apcorner check``, the Yosys clock-gate mapping and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 7100 probes for the 1387 constraint points of both corners (5.12 a point with the refinement midpoints). The clean-clone run of bdc63dc, with bisection, had taken 45.8 minutes and 15410 probes for 1386 points (11.12 a point). ``tests/test_budget.py`` covers the report
+     - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone of commit 31493ef bound to 2 cores on 2026-12-23: 40.1 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1, DHLx2 and ICGx1 at both corners, ``apcorner check``, the Yosys clock-gate mapping and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 7100 probes for the 1387 constraint points of both corners (5.12 a point with the refinement midpoints). The clean-clone run of bdc63dc, with bisection, had taken 45.8 minutes and 15410 probes for 1386 points (11.12 a point). The clean-clone run of 3899231 (2026-12-23, the same probes) took 47.7 minutes to its budget report while ``make release JOBS=6`` ran on the machine's other six cores; that budget is not committed. ``tests/test_budget.py`` tests the report
    * - R5
      - supply fault characterises the whole corner again
      - medium
@@ -50,7 +50,7 @@ One row for each finding of the design review of the architecture, for the cases
      - release time
      - medium
      - make targets per cell and corner, each ngspice run cached by its content, so an interrupted ``make release`` resumes where it stopped; ``python -m apcorner.budget`` writes the probes, simulated runs, seconds, workers and cores of the release run per corner
-     - ``reports/release-budget.md`` (RELEASE_BUDGET_RUN)
+     - ``reports/release-budget.md``, from ``make release JOBS=6`` on a clean clone of 3899231 bound to 6 cores on 2026-12-23: 29278 probes, 28153 simulated, 1554.9 s of ``apcorner sim`` wall time for the three release cells at seven corners, with the probes of ``apcorner check`` per corner.. ``tests/test_budget.py`` tests the per-corner lines
    * - R8
      - preset and clear on DFFASRHQNx1
      - high
@@ -105,7 +105,7 @@ One row for each finding of the design review of the architecture, for the cases
      - signoff simulates with its own start and only the ``[spice]`` options, so a corner at which our steady-state decks solve can still leave signoff's runs without an operating point, and that would show only after the whole corner is built
      - medium
      - before the other cells of a corner are built, ``make release`` builds DFFHQNx1 there and runs ``signoff run --only logic,arcs`` on that cell alone, from a configuration that ``python -m apcorner.trial`` writes from ``signoff/apcorner.toml`` (its limits, the one corner and its ``[spice]`` options). A trial that fails does not stop the build, and a corner or cell at which signoff finds no operating point stands in ``signoff/pending`` as a row whose reason starts with ``tool:``. The release configuration sets ``itl1=1000 itl6=1000`` like the CI configuration, because signoff's runs of ICGx1 at wcs_cold need them
-     - the trials of the release run (RELEASE_TRIAL_RUN): signoff's ``logic`` and ``arcs`` passed on DFFHQNx1 at all seven corners, and then on all three cells at every corner in ``signoff run signoff/apcorner.toml``, so no ``tool:`` row was needed. ``tests/test_trial.py`` covers the trial configuration (one corner, one cell, the release's options; ``nokit_corner``, a cell outside the release and a missing or garbled release configuration fail; the written file passes ``signoff validate``)
+     - the trials of ``make release JOBS=6`` on a clean clone of 3899231 on 2026-12-23 (``build/trial/CORNER/verdict``, SIGNOFF PARTIAL with logic and arcs passed at each corner): signoff's ``logic`` and ``arcs`` passed on DFFHQNx1 at all seven corners, and then on all three cells at every corner in ``signoff run signoff/apcorner.toml``, so no ``tool:`` row was needed. ``tests/test_trial.py`` covers the trial configuration (one corner, one cell, the release's options; ``nokit_corner``, a cell outside the release and a missing or garbled release configuration fail; the written file passes ``signoff validate``)
    * - T1
      - DFFHQNx1 D setup at wcs_cold read up to 3.5 ps optimistic: every probe started 130 ps after a ramped power-up while nodes charged by leakage still moved, and ``apcorner check`` reused the same decks
      - high
@@ -119,8 +119,8 @@ One row for each finding of the design review of the architecture, for the cases
    * - R19
      - a settle judged by its rate of change passes early or never, because the drift is close to logarithmic in time
      - high
-     - the settle only serves where the operating point fails: its end guesses a second operating point, and ``.ic`` with ``uic`` is the last resort; the settle has its own largest step of 20 ps and at most 1 us. In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first operating point, so no probe starts from a settle
-     - the second simulation's own settle of ICGx1 at wcs_cold (50 us): ``tests/test_second_simulation.py::test_doubled_settle_keeps_the_bracket`` shows that 100 us keeps its 0.05 ps bracket at ENA setup rise 20/320 ps. No test doubles the product's 1 us settle, because no state of the sample takes that path; the budget report counts settles, so one that appears shows there
+     - the settle only serves where the operating point fails: its end guesses a second operating point, and ``.ic`` with ``uic`` is the last resort; the settle has its own largest step of 20 ps and at most 1 us. In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first operating point, so no probe starts from a settle, and in ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) all 84 states of the three cells at the seven corners were solved by the operating point, with 0 settles (``reports/release-budget.md``)
+     - the second simulation's own settle of ICGx1 at wcs_cold (50 us): ``tests/test_second_simulation.py::test_doubled_settle_keeps_the_bracket`` shows that 100 us keeps its 0.05 ps bracket at ENA setup rise 20/320 ps. No test doubles the product's 1 us settle, because no state of the sample or of the release takes that path; the budget report counts settles, so one that appears shows there
    * - R20
      - a 0.25 ps bound on the second simulation equals the search's own stop, so a correct table fails once the decks differ by 0.05 ps
      - high

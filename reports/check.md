@@ -51,6 +51,14 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
 ![errors at wcs_cold](check-wcs_cold.png)
 
+## The kit's tables
+
+signoff's `reference` check compares the library with the kit's own tables at the kit's shipped conditions. The median error of delay and slew is gated at 25% on plain netlists. signoff gives the median error of constraints without judging it, because the kit's constraints are defined otherwise than ours (doc/constraints.rst, section The kit's tables), so it is printed and gates nothing.
+
+| corner | delay and slew median error | constraints median error (not judged) |
+|---|---|---|
+| tt | 3.30% | 17.40% |
+
 ## The kit's tables at tt
 
 signoff's `reference` check compared the library with the kit's own tables at tt.
