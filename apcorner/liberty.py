@@ -2,7 +2,6 @@
 
 import itertools
 import re
-import tomllib
 import zlib
 from pathlib import Path
 
@@ -77,12 +76,7 @@ LEFT_OUT_KEYS = ("cell", "corner", "pin", "timing_type", "table", "error_ps", "c
 def read_left_out(path=LEFT_OUT):
     """The left-out tables as {(cell, corner, pin, timing_type, table): entry}; a missing file or a garbled entry fails."""
     path = Path(path)
-    if not path.is_file():
-        raise ApcornerError(f"list of left-out tables missing: {path}")
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except tomllib.TOMLDecodeError as error:
-        raise ApcornerError(f"{path}: not readable TOML: {error}") from None
+    data = store.read_toml(path, f"list of left-out tables missing: {path}")
     unknown = sorted(set(data) - {"table"})
     if unknown:
         raise ApcornerError(f"{path}: unknown keys {', '.join(unknown)}")

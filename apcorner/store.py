@@ -2,6 +2,7 @@
 
 import json
 import os
+import tomllib
 from pathlib import Path
 
 from . import spice
@@ -60,3 +61,14 @@ def read_json(path):
         return json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
         raise ApcornerError(f"{path}: not readable JSON: {error}") from None
+
+
+def read_toml(path, missing):
+    """A TOML file; a missing file fails with the message missing, a garbled one with its parse error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ApcornerError(missing)
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as error:
+        raise ApcornerError(f"{path}: not readable TOML: {error}") from None

@@ -7,9 +7,9 @@ configuration's limits, one of its corners, one cell and the same [spice] table,
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from . import store
 from .errors import ApcornerError
 
 HEADER = "# written by python -m apcorner.trial from {source}; do not edit"
@@ -21,12 +21,7 @@ def quoted(text):
 
 def read_release(path):
     path = Path(path)
-    if not path.is_file():
-        raise ApcornerError(f"{path}: no such configuration")
-    try:
-        release = tomllib.loads(path.read_text(encoding="utf-8"))
-    except tomllib.TOMLDecodeError as error:
-        raise ApcornerError(f"{path}: not readable TOML: {error}") from None
+    release = store.read_toml(path, f"{path}: no such configuration")
     for key in ("include", "corner", "library", "spice"):
         if key not in release:
             raise ApcornerError(f"{path}: no {key}")
