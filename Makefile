@@ -13,6 +13,7 @@ BUDGET_RUN ?= make ci JOBS=$(JOBS)
 CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
 CI_CORNERS := tt wcs_cold
 INVERT_CELL := DHLx2_ASAP7_75t_R
+PATH_CORNER := wcs_cold
 RELEASE_CELLS := $(shell sed -e 's/\#.*//' cells.txt)
 RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot kit_ss kit_ff
 RELEASE := $(BUILD)/release
@@ -48,19 +49,22 @@ $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(cal
 $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
-# the sample's libraries against direct runs at unseen points, Yosys clockgate on each library,
-# the inversion study, then the budget
+# the sample's libraries against direct runs at unseen points, Yosys clockgate and the register bank
+# on each library, the timed path at wcs_cold, the inversion study, then the budget
 ci: all
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(APCORNER) check $(BUILD)/asap7_$$corner.lib --against spice -o $(BUILD)/check -j $(JOBS) || status=1; \
 	done; exit $$status
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(PYTHON) -m apcorner.clockgate $(BUILD)/asap7_$$corner.lib || status=1; \
+	  $(PYTHON) -m apcorner.bank $(BUILD)/asap7_$$corner.lib --corner $$corner || status=1; \
 	done; exit $$status
+	$(PYTHON) -m apcorner.path $(BUILD)/asap7_$(PATH_CORNER).lib --corner $(PATH_CORNER) -o $(BUILD)/path \
+	  --build $(BUILD) -j $(JOBS) --run "$(BUDGET_RUN)"
 	$(APCORNER) invert --cell $(INVERT_CELL) --vdd-steps 7 --loads light,heavy -o $(BUILD)/invert -j $(JOBS) \
 	  --run "$(BUDGET_RUN)"
 	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check \
-	  --invert $(BUILD)/invert --run "$(BUDGET_RUN)"
+	  --invert $(BUILD)/invert --path $(BUILD)/path --run "$(BUDGET_RUN)"
 
 # signoff's own items on one cell at each corner before the corner's other cells are built (finding R17).
 # A trial that fails does not stop the release; its log stays under build/trial and its verdict is printed.
@@ -79,17 +83,20 @@ $(RELEASE)/asap7_%.lib: $(foreach cell,$(RELEASE_CELLS),$(BUILD)/%/$(cell).lib)
 
 release-libs: $(foreach corner,$(RELEASE_CORNERS),$(RELEASE)/asap7_$(corner).lib)
 
-# every corner's trial first, then the cells, the check at unseen points on each merged library,
-# signoff on the release, the budget and the check report
+# every corner's trial first, then the cells, the check at unseen points and the register bank on each
+# merged library, the timed path at wcs_cold, signoff on the release, the budget and the check report
 release:
 	$(MAKE) trials
 	$(MAKE) release-libs
 	status=0; for corner in $(RELEASE_CORNERS); do \
 	  $(APCORNER) check $(RELEASE)/asap7_$$corner.lib --against spice -o $(RELEASE)/check -j $(JOBS) \
 	    --cells cells.txt || status=1; \
+	  $(PYTHON) -m apcorner.bank $(RELEASE)/asap7_$$corner.lib --corner $$corner || status=1; \
 	done; exit $$status
+	$(PYTHON) -m apcorner.path $(RELEASE)/asap7_$(PATH_CORNER).lib --corner $(PATH_CORNER) -o $(RELEASE)/path \
+	  --build $(BUILD) -j $(JOBS) --run "$(RELEASE_RUN)"
 	$(PYTHON) -m apcorner.budget $(BUILD) $(RELEASE_CORNERS) -o $(RELEASE)/release-budget.md --title "Release budget" \
-	  --cores $(CORES) --check $(RELEASE)/check --run "$(RELEASE_RUN)"
+	  --cores $(CORES) --check $(RELEASE)/check --path $(RELEASE)/path --run "$(RELEASE_RUN)"
 	signoff run signoff/apcorner.toml
 	$(APCORNER) check-report $(RELEASE)/check --corners $(RELEASE_CORNERS) --signoff $(BUILD)/signoff/apcorner \
 	  --reference tt kit_ss kit_ff --run "$(RELEASE_RUN)" -o $(RELEASE)/report

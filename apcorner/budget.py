@@ -108,6 +108,17 @@ def invert_rows(folder):
     return found
 
 
+def path_rows(folder):
+    """One row for the ngspice runs of the timed path, from the record that python -m apcorner.path wrote."""
+    path = Path(folder) / "path.json"
+    if not path.is_file():
+        raise ApcornerError(f"no record of the timed path: {path}")
+    stored = store.read_json(path)
+    return [{"corner": need(stored, "corner", path), "cell": "timed path", "table": "ngspice path runs, both data edges",
+             "probes": need(stored, "probes", path), "simulated": need(stored, "simulated", path),
+             "points": len(need(stored, "spice", path)), "seconds": need(stored, "seconds", path), "kind": "path"}]
+
+
 def per_point(row):
     if row.get("kind") != "constraint" or row["table"].startswith("relaxed") or not row["points"]:
         return ""
@@ -185,6 +196,11 @@ def report(table, build, run, today, elapsed=None, title="CI budget", cores=None
         if row.get("kind") == "invert":
             lines += ["", f"`apcorner invert` took {row['probes']} probes ({row['simulated']} simulated) for the "
                           f"{row['points']} curves of {row['cell']} in {row['seconds']:.1f} s."]
+    for row in table:
+        if row.get("kind") == "path":
+            lines += ["", f"The timed path took {row['probes']} ngspice runs ({row['simulated']} simulated, steady "
+                          f"states included) for its {row['points']} data edges at {row['corner']} in "
+                          f"{row['seconds']:.1f} s."]
     constraint = [row for row in table if row.get("kind") == "constraint" and not row["table"].startswith("relaxed")]
     if constraint:
         probes_total = sum(row["probes"] for row in constraint)
@@ -203,6 +219,7 @@ def main(argv=None):
     parser.add_argument("--started", type=int, default=None, help="the run's start, in seconds since the epoch")
     parser.add_argument("--check", default=None, help="the folder of apcorner check's results, for its own rows")
     parser.add_argument("--invert", default=None, help="the folder of apcorner invert's studies, for their rows")
+    parser.add_argument("--path", default=None, help="the folder of the timed path's record, for its row")
     parser.add_argument("--title", default="CI budget", help="the report's heading")
     parser.add_argument("--cores", type=int, default=None, help="the cores of the machine that made the run")
     args = parser.parse_args(argv)
@@ -217,6 +234,8 @@ def main(argv=None):
             table += check_rows(args.check, args.corners)
         if args.invert is not None:
             table += invert_rows(args.invert)
+        if args.path is not None:
+            table += path_rows(args.path)
         text = report(table, args.build, args.run, datetime.date.today(), elapsed, args.title, args.cores)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 synth/clockgate.sh reads tests/cases/clock_gated_bank.v and the library, runs proc, opt and
 clockgate -liberty, and writes the design as JSON. The judge then wants exactly one ICGx1
-instance with ENA on en, SE tied low and CLK on clk, and both flops clocked by its GCLK
+instance with ENA on en, SE tied low and CLK on clk, and every flop clocked by its GCLK
 with d straight on their D inputs, so no enable is left.
 """
 

@@ -59,18 +59,28 @@ One row for each finding of the design review of the architecture, for the cases
    * - R9
      - dfflibmap with QN-only flops
      - high
-     - mapping flow not built
-     - pending ``own:flow:yosys_bank``
+     - ``python -m apcorner.bank`` maps the eight-bit clock-gated register of ``tests/cases/clock_gated_bank.v`` with ``clockgate`` and ``dfflibmap`` on the written library and ``abc`` on the kit's INVBUF library of the same flavour and process, and passes only when the eight flops and the clock gate are cells of the written library, every other instance is an INVBUF cell, no ``$`` cell remains and OpenSTA links the netlist with no warning. ABC in Yosys 0.69 refuses INVBUF alone ("Library with only 2 cell classes cannot be used."), so abc also reads the kit's SIMPLE library, and the judge admits none of its cells (doc/clock_gate.rst, section Bank check)
+     - ``tests/test_bank.py`` (both CI samples pass; a library without the clock-gate attributes, a library without a flop, a generic or foreign cell, a wrong flop count or clock, a Yosys or OpenSTA warning, an unparsed OpenSTA line, a missing tool, file or kit library and a crashing Yosys each fail), and the bank check on both CI libraries in ``make ci`` and on every corner's library in ``make release``
    * - R10
      - rise and fall swap within tolerance at light loads
      - medium
      - the patch swaps both delay and transition tables
      - the ``swap_rise_fall`` fault in CI, caught at both corners; the sampled points are in the section below
-   * - R11 to R13
-     - timed path
+   * - R11
+     - the path's SDC has no propagated clock, so OpenSTA takes the capture clock arrival through the ICG as 0
      - high
-     - not built
-     - pending ``own:flow:sta_path``
+     - ``sta/timed_path.tcl`` sets ``set_propagated_clock [all_clocks]`` and a 30 ps input slew on ``clk``; ENA and SE are netlist constants (doc/timed_path.rst)
+     - ``tests/test_path.py::test_capture_clock_arrival_is_the_clock_gate_table_at_the_capture_pin`` recomputes the capture clock arrival from the ICGx1 CLK to GCLK ``cell_rise`` table at the capture CLK pin's capacitance and the 30 ps slew, with the test's own interpolation (``test_hand_interpolation``), and holds OpenSTA's figure to it within 0.5 ps; the clock arrival row of ``python -m apcorner.path`` in ``make ci`` holds it to ngspice within 10%
+   * - R12
+     - a least period found with a 50% duty clock is set by min_pulse_width, which OpenSTA's least period does not look at
+     - high
+     - the clock runs at a relaxed period whose phases are each 1.5 times the flop's largest ``min_pulse_width``; the launch clock is a second source shifted ahead of the capture edge, and that interval is bisected to 0.25 ps with the flop's setup pass test on the capture flop; OpenSTA's figure is the period less the setup slack
+     - the path run in ``make ci`` (``python -m apcorner.path build/asap7_wcs_cold.lib``, report in ``reports/path.md``), ``tests/test_path.py::test_relaxed_period_gives_each_phase_one_and_a_half_widths``, ``test_launch_clock_is_the_capture_clock_shifted_by_the_interval`` and ``test_probe_passes_at_a_relaxed_interval_and_fails_short_of_the_launch_delay``
+   * - R13
+     - required time and slack hide a wrong setup, and the setup inside the path was never measured in ngspice
+     - high
+     - the 10% bound holds for both arrivals and the least interval, and the setup inside the path (interval less the launch delay plus the clock arrival) is held to 2 ps of the library's; required time and slack are not compared as ratios
+     - the path run in ``make ci``, ``tests/test_path.py::test_compare_takes_each_figure_and_edge`` (a setup 2.7 ps off beside an interval within 10% fails), ``test_ratio_bound_is_inclusive_and_just_past_fails_on_either_side`` and ``test_setup_bound_is_inclusive_and_just_past_fails_on_either_side``. At wcs_cold the falling data edge is compared by its arrival only, because its setup table is left out of the library (pending ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``)
    * - R14
      - inversion crossing pairing
      - high

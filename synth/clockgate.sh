@@ -1,5 +1,5 @@
 #!/bin/sh
-# Clock-gate mapping of the enabled two-bit register onto the ICG of a Liberty library
+# Clock-gate mapping of the enabled eight-bit register onto the ICG of a Liberty library
 set -eu
 
 if [ $# -lt 1 ] || [ $# -gt 2 ]; then

@@ -189,6 +189,28 @@ def test_invert_rows_refuse_an_empty_folder_and_a_study_without_figures(tmp_path
         budget.invert_rows(tmp_path)
 
 
+def test_path_row_joins_the_report(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    (tmp_path / "path").mkdir()
+    (tmp_path / "path" / "path.json").write_text(json.dumps({"corner": "wcs_cold", "probes": 26, "simulated": 31,
+                                                             "seconds": 48.5, "spice": {"rise": {}, "fall": {}}}))
+    table = budget.rows(tmp_path, ["tt"]) + budget.path_rows(tmp_path / "path")
+    text = budget.report(table, "build", "run", TODAY)
+    assert "| wcs_cold | timed path | ngspice path runs, both data edges | 26 | 31 | 2 |  | 48.5 |" in text
+    assert "The timed path took 26 ngspice runs (31 simulated, steady states included) for its 2 data edges" in text
+
+
+def test_path_row_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(ApcornerError, match="no record of the timed path"):
+        budget.path_rows(tmp_path)
+    (tmp_path / "path.json").write_text('{"corner": "wcs_cold", "probes": 2')
+    with pytest.raises(ApcornerError, match="not readable JSON"):
+        budget.path_rows(tmp_path)
+    (tmp_path / "path.json").write_text(json.dumps({"corner": "wcs_cold", "probes": 26, "spice": {}}))
+    with pytest.raises(ApcornerError, match="lacks simulated"):
+        budget.path_rows(tmp_path)
+
+
 def test_steady_states_are_counted_apart_from_the_probes(tmp_path):
     store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.5))
     item = record("A_ASAP7_75t_R", 60, 20.25)

@@ -12,6 +12,7 @@ from apcorner.errors import ApcornerError
 from conftest import write_fake_icg_record
 
 GATE = "ICGx1_ASAP7_75t_R"
+BITS = tuple(f"q[{index}]" for index in range(8))
 GATE_ATTRIBUTES = re.compile(r"^\s*clock_gat(e_\w+_pin|ing_integrated_cell) : .*\n", re.MULTILINE)
 
 
@@ -24,7 +25,7 @@ def library(tmp_path):
 
 def test_the_gate_is_picked(library):
     mapping = clockgate.check(library)
-    assert mapping.flops == ("q[0]", "q[1]")
+    assert mapping.flops == BITS
     assert clockgate.main([str(library)]) == 0
 
 
@@ -84,7 +85,7 @@ CORNERS = ["tt", "wcs", "wcs_cold", "bcf", "typ_hot", "kit_ss", "kit_ff"]
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_committed_sample_is_picked(corner_name):
     mapping = clockgate.check(SAMPLES / corner_name / f"{GATE}.lib")
-    assert mapping.flops == ("q[0]", "q[1]")
+    assert mapping.flops == BITS
 
 
 @pytest.mark.parametrize("corner_name", CORNERS)

@@ -1,9 +1,9 @@
-// two flops that load d only while en is high
+// eight flops that load d only while en is high
 module clock_gated_bank (
     input clk,
     input en,
-    input [1:0] d,
-    output reg [1:0] q
+    input [7:0] d,
+    output reg [7:0] q
 );
 
     always @(posedge clk)

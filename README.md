@@ -28,7 +28,9 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 `apcorner check` simulates every table of a written library directly at points that the tables never used: the centres of the cells of each index grid and four points per table drawn with a fixed seed, two of them in the last interval of each axis. It compares each point with the value that STA reads there. Delay and slew may miss by 5% or 2 ps, whichever is larger, and setup, hold and pulse width by 2 ps. It prints the worst point and a histogram of each arc class, writes `check.json` and `check.png` under `build/check/CORNER/`, and exits with 1 when a point misses and with 2 when a table cannot be read or a run fails. `make ci` runs it on both sample libraries. `apcorner check-report` then makes the markdown report with signoff's own comparison against the kit's tables.
 
-`python -m apcorner.clockgate LIB` maps the enabled two-bit register of `tests/cases/clock_gated_bank.v` with Yosys `clockgate -liberty` and exits with 0 only when ICGx1_ASAP7_75t_R gates both flops (1 when it does not, 2 when the check cannot run). `make ci` runs it on both sample libraries.
+`python -m apcorner.clockgate LIB` maps the enabled eight-bit register of `tests/cases/clock_gated_bank.v` with Yosys `clockgate -liberty` and exits with 0 only when ICGx1_ASAP7_75t_R gates every flop (1 when it does not, 2 when the check cannot run). `python -m apcorner.bank LIB --corner CORNER` maps the same register onto the library's flops and clock gate and the kit's INVBUF inverters with Yosys (`clockgate`, `dfflibmap`, `abc`), links it in OpenSTA, and exits with 0, 1 or 2 in the same way (`doc/clock_gate.rst`). `make ci` runs both on both sample libraries, and `make release` runs the bank on every corner's library.
+
+`python -m apcorner.path LIB --corner wcs_cold` times a reg-to-reg path through ICGx1 (launch DFFHQNx1, capture DFFHQNx1 clocked through the gate) in OpenSTA and runs the same three cells in ngspice. Both arrivals at the capture flop and the least launch-to-capture interval must agree within 10%, and the setup inside the path within 2 ps of the library's. It writes `path.md` and `path.json` and exits with 1 on a miss and 2 when it cannot run (`doc/timed_path.rst`). `make ci` and `make release` run it at wcs_cold.
 
 `apcorner invert` shows where temperature inversion makes the cold corner the slow one. It sweeps every delay arc of the cell over the supply (the given number of equal steps from 0.45 to 0.77 V, plus the wcs supply of 0.63 V) at -40 C and 125 C on the SS models, with a 40 ps input slew, at the grid's smallest load (light) and largest (heavy). Each output edge is compared only with the same edge at the other temperature. Every sign change of the cold-minus-hot delay is interpolated and then bisected on the supply with direct runs until the bracket is under 5 mV and the two delays agree within 2%. At 0.63 V each arc, edge and load names its slower corner, and the cell is labelled with the corner that is slower on the most of them. The study, a markdown report and a PNG of delay against supply go to `build/invert/`.
 
@@ -40,4 +42,4 @@ builds the release cells at all seven corners of the corner table (tt, wcs, wcs_
 
 ## Reports
 
-`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the delay decks' 1 ps step at light loads and the probes' steps (made by `python -m apcorner.stepstudy`). `reports/release/check.md` with its histograms per corner and arc class and `reports/release-budget.md` are the check report and the budget of the release run `make release JOBS=6` on a clean clone of 3899231 on 6 cores (2026-12-23), which built all three release cells at all seven corners: 0 misses among 1154 to 1213 unseen points a corner, kit medians of delay and slew 3.30%, 5.09% and 2.13% at tt, kit_ss and kit_ff, and SIGNOFF OPEN with only the `present` rows of the three cells not yet built. `doc/design_review.rst` names the test or run for each design review finding.
+`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/path.md` gives both tools' figures of the timed path and their errors in one CI run (made by `python -m apcorner.path` inside `make ci`). `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the delay decks' 1 ps step at light loads and the probes' steps (made by `python -m apcorner.stepstudy`). `reports/release/check.md` with its histograms per corner and arc class and `reports/release-budget.md` are the check report and the budget of the release run `make release JOBS=6` on a clean clone of 3899231 on 6 cores (2026-12-23), which built all three release cells at all seven corners: 0 misses among 1154 to 1213 unseen points a corner, kit medians of delay and slew 3.30%, 5.09% and 2.13% at tt, kit_ss and kit_ff, and SIGNOFF OPEN with only the `present` rows of the three cells not yet built. `doc/design_review.rst` names the test or run for each design review finding.
