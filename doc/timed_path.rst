@@ -84,8 +84,8 @@ Tests
      - the rows of the comparison, a setup miss beside an interval that passes, and the untimed edge
    * - ``test_report_is_read``, ``test_untimed_edge_is_read_as_none``, ``test_warning_is_a_miss``, ``test_garbled_or_missing_report_fails``, ``test_sdf_read_back_must_time_the_path_alike``
      - OpenSTA's output: a warning is a miss, and an empty, cut, garbled or unknown report fails
-   * - ``test_capture_clock_arrival_is_the_clock_gate_table_at_the_capture_pin``, ``test_hand_interpolation``
-     - the clock arrival recomputed in the test from the clock gate's CLK to GCLK ``cell_rise`` at the capture CLK pin's ``rise_capacitance`` (under the first load point, so the table is extended from its first interval) and the 30 ps slew, within 0.5 ps of OpenSTA's; the test's own interpolation on a table whose corners all differ, on the grid, off it in both axes, in the last interval and under the first load
+   * - ``test_capture_clock_arrival_is_the_clock_gate_table_at_the_capture_pin``, ``test_data_arrival_is_the_launch_flop_table_at_the_capture_pin``, ``test_hand_interpolation``
+     - the clock arrival recomputed in the test from the clock gate's CLK to GCLK ``cell_rise`` at the capture CLK pin's ``rise_capacitance`` (under the first load point, so the table is extended from its first interval) and the 30 ps slew, within 0.5 ps of OpenSTA's; the data arrival of each edge recomputed the same way from the flop's CLK to QN table at the capture D pin's capacitance of that edge; the test's own interpolation on a table whose corners all differ, on the grid, off it in both axes, in the last interval and under the first load
    * - ``test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back``, ``test_missing_library_fails``, ``test_sta_not_on_path_fails``, ``test_library_of_another_corner_fails``, ``test_unknown_corner_fails``
      - OpenSTA on the merged wcs_cold samples, and inputs the check cannot use
    * - ``test_launch_clock_is_the_capture_clock_shifted_by_the_interval``, ``test_levels_follow_the_capture_edge``, ``test_interval_outside_the_relaxed_span_fails``, ``test_steady_nodes_take_the_instance_and_net_names``, ``test_start_holds_storage_nodes_and_starts_each_net_once``, ``test_missing_or_garbled_measure_fails``

@@ -340,6 +340,23 @@ def test_capture_clock_arrival_is_the_clock_gate_table_at_the_capture_pin(tmp_pa
     assert not (tmp_path / "sta" / "timed_path.sdf").stat().st_size == 0
 
 
+@pytest.mark.parametrize("edge", path.EDGES)
+def test_data_arrival_is_the_launch_flop_table_at_the_capture_pin(tmp_path, edge):
+    library = merged(tmp_path)
+    found = read_cells(library)
+    capacitance = float(pin_group(found[FLOP], "D")[f"{edge}_capacitance"])
+    [timing] = [item for item in pin_group(found[FLOP], "QN").get_groups("timing")
+                if str(item["related_pin"]).strip('"') == "CLK"]
+    [group] = timing.get_groups(f"cell_{edge}")
+    index_1 = [float(value) for value in group.get_array("index_1")[0]]
+    index_2 = [float(value) for value in group.get_array("index_2")[0]]
+    values = [[float(value) for value in row] for row in group.get_array("values")]
+    by_hand = interpolate(index_1, index_2, values, path.CLOCK_SLEW_PS, capacitance)
+
+    sta, _ = path.sta_paths(path.run_sta(library, 600, tmp_path / "sta"))
+    assert abs(sta.data_arrival[edge] - by_hand) <= 0.5
+
+
 def test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back(tmp_path):
     library = merged(tmp_path)
     library_path, sdf = path.sta_paths(path.run_sta(library, 600, tmp_path / "sta"))
