@@ -190,7 +190,7 @@ Each table row (one constrained-pin slew) is one chain of searches over the rela
 
 Each guess is bracketed by twice the largest error of the same guess seen so far in its row (or in the first column), at least 1 ps and at most 5 ps each way. Measured on the results records of the run of ``make ci JOBS=6`` before this search (2026-12-23, by a script that is not kept in the repository), the step of the row above missed by 0.16 ps at the median and 1.56 ps at most, where the straight line along the row had missed by 1.41 ps and 7.19 ps.
 
-In the run of ``make ci JOBS=6`` on 2026-12-23 with this search, and again in ``bash .ci/run`` on a clean clone of 31493ef bound to 2 cores (``reports/ci-budget.md``, 40.1 minutes for the whole run), the constraint tables of the CI sample took 7100 probes for 1387 grid points at both corners, 5.12 a point with the refinement midpoints, where the last run of the bisection had taken 15410 probes for 1386 points (11.1 a point). ``apcorner check`` found no miss at either corner in both runs. ``reports/search-against-bisection.md`` (written by ``python tests/compare_samples.py 2ae8cbc``) compares the committed samples with those of the bisection at the 1265 grid points that both hold, and none differs by 0.25 ps or more (the largest by 0.237 ps). Before the ICGx1 ENA setup rise table at tt was left out (section Second simulation), the same comparison held 1321 points with the same result. An earlier run of the search on the same day, before the guesses were taken on the logarithm of the index and before an end was probed early, wrote two DFFHQNx1 high pulse widths at tt 0.52 and 0.53 ps over the bisection's. Sweeps of the width showed that the verdict is not monotone there: with D=0 at 20 ps slew, widths of 31.85 to 31.95 ps fail above passing widths, and with D=1 at 226.27 ps, 87.8224 ps fails between passing widths 0.01 ps either side. Either search can stop on either side of such a stretch, and both points stand as listed misses (``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width``).
+In the run of ``make ci JOBS=6`` on 2026-12-23 with this search, and again in ``bash .ci/run`` on clean clones of 31493ef and 7affd7e bound to 2 cores (40.1 minutes for the whole run of the first, 46.8 minutes for the second with the register bank and the timed path, whose budget is ``reports/ci-budget.md``), the constraint tables of the CI sample took 7100 probes for 1387 grid points at both corners, 5.12 a point with the refinement midpoints, where the last run of the bisection had taken 15410 probes for 1386 points (11.1 a point). ``apcorner check`` found no miss at either corner in both runs. ``reports/search-against-bisection.md`` (written by ``python tests/compare_samples.py 2ae8cbc``) compares the committed samples with those of the bisection at the 1265 grid points that both hold, and none differs by 0.25 ps or more (the largest by 0.237 ps). Before the ICGx1 ENA setup rise table at tt was left out (section Second simulation), the same comparison held 1321 points with the same result. An earlier run of the search on the same day, before the guesses were taken on the logarithm of the index and before an end was probed early, wrote two DFFHQNx1 high pulse widths at tt 0.52 and 0.53 ps over the bisection's. Sweeps of the width showed that the verdict is not monotone there: with D=0 at 20 ps slew, widths of 31.85 to 31.95 ps fail above passing widths, and with D=1 at 226.27 ps, 87.8224 ps fails between passing widths 0.01 ps either side. Either search can stop on either side of such a stretch, and both points stand as listed misses (``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width``).
 
 A pulse-width table is measured with D=0 and with D=1 as the captured value, and the larger of the two is written at each point, so the library is optimistic for neither. The Liberty group carries no ``when``.
 

@@ -35,7 +35,7 @@ One row for each finding of the design review of the architecture, for the cases
      - CI budget
      - high
      - a search on the probe's margin from brackets of twice the guess error seen so far in the row (1 to 5 ps each way; doc/constraints.rst, section Search), a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time
-     - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone of commit 31493ef bound to 2 cores on 2026-12-23: 40.1 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1, DHLx2 and ICGx1 at both corners, ``apcorner check``, the Yosys clock-gate mapping and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 7100 probes for the 1387 constraint points of both corners (5.12 a point with the refinement midpoints). The clean-clone run of bdc63dc, with bisection, had taken 45.8 minutes and 15410 probes for 1386 points (11.12 a point). The clean-clone run of 3899231 (2026-12-23, the same probes) took 47.7 minutes to its budget report while ``make release JOBS=6`` ran on the machine's other six cores; that budget is not committed. ``tests/test_budget.py`` tests the report
+     - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone of commit 7affd7e bound to 2 cores on 2026-12-24: 46.8 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1, DHLx2 and ICGx1 at both corners, ``apcorner check``, the Yosys clock-gate mapping and register bank, the timed path in 27.2 s and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 7100 probes for the 1387 constraint points of both corners (5.12 a point with the refinement midpoints). The clean-clone run of 31493ef, before the bank and the timed path, had taken 40.1 minutes with the same probes, and the one of 228d142 (the same path but for its report's header) 43.4 minutes. The clean-clone run of bdc63dc, with bisection, had taken 45.8 minutes and 15410 probes for 1386 points (11.12 a point). The clean-clone run of 3899231 (2026-12-23, the same probes) took 47.7 minutes to its budget report while ``make release JOBS=6`` ran on the machine's other six cores; that budget is not committed. ``tests/test_budget.py`` tests the report
    * - R5
      - supply fault characterises the whole corner again
      - medium
@@ -75,7 +75,7 @@ One row for each finding of the design review of the architecture, for the cases
      - a least period found with a 50% duty clock is set by min_pulse_width, which OpenSTA's least period does not look at
      - high
      - the clock runs at a relaxed period whose phases are each 1.5 times the flop's largest ``min_pulse_width``; the launch clock is a second source shifted ahead of the capture edge, and that interval is bisected to 0.25 ps with the flop's setup pass test on the capture flop; OpenSTA's figure is the period less the setup slack
-     - the path run in ``make ci`` (``python -m apcorner.path build/asap7_wcs_cold.lib``, report in ``reports/path.md``), ``tests/test_path.py::test_relaxed_period_gives_each_phase_one_and_a_half_widths``, ``test_launch_clock_is_the_capture_clock_shifted_by_the_interval`` and ``test_probe_passes_at_a_relaxed_interval_and_fails_short_of_the_launch_delay``
+     - the path run in ``make ci`` (``python -m apcorner.path build/asap7_wcs_cold.lib``; ``reports/path.md`` from ``bash .ci/run`` on a clean clone of 7affd7e, 2026-12-24: least interval 71.03 ps against 70.31 ps, +1.02%), ``tests/test_path.py::test_relaxed_period_gives_each_phase_one_and_a_half_widths``, ``test_launch_clock_is_the_capture_clock_shifted_by_the_interval`` and ``test_probe_passes_at_a_relaxed_interval_and_fails_short_of_the_launch_delay``
    * - R13
      - required time and slack hide a wrong setup, and the setup inside the path was never measured in ngspice
      - high
