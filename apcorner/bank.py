@@ -22,9 +22,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 from . import corners, header, kit
+from .check import read_written
 from .clockgate import MODULE, port_bits
 from .errors import ApcornerError
 
@@ -34,7 +34,6 @@ LINK = ROOT / "sta" / "link_bank.tcl"
 WIDTH = 8
 TIMEOUT = 120
 STAMPS = {"SIMPLE": "211120", "INVBUF": "220122"}
-CORNER_LINE = re.compile(r"^/\* \S+: .* corner (\S+) \*/$")
 KIT_CELL = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", re.MULTILINE)
 YOSYS_WARNING = re.compile(r"^warning", re.IGNORECASE | re.MULTILINE)
 YOSYS_ERROR = re.compile(r"^error", re.IGNORECASE | re.MULTILINE)
@@ -87,18 +86,11 @@ def read_ours(path):
     path = Path(path)
     if not path.is_file():
         raise ApcornerError(f"library missing: {path}")
-    text = path.read_text()
-    written = CORNER_LINE.match(text.split("\n", 1)[0])
-    if not written:
-        raise ApcornerError(f"{path}: not a library written by apcorner (no corner on its first line)")
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise ApcornerError(f"{path}: liberty-parser cannot read it: {error}") from None
+    corner_name, library = read_written(path)
     cells = {str(cell.args[0]): cell_kind(cell) for cell in library.get_groups("cell")}
     if not cells:
         raise ApcornerError(f"{path}: the library holds no cell")
-    return written.group(1), cells
+    return corner_name, cells
 
 
 def read_kit_cells(path):

@@ -128,6 +128,18 @@ def read_table(cell, pin, timing, group, where):
                  index_1, index_2, values)
 
 
+def read_written(source):
+    """The corner named on the first line of a library that apcorner wrote, and the parsed library."""
+    content = Path(source).read_text()
+    found = CORNER_LINE.search(content.splitlines()[0] if content else "")
+    if not found:
+        raise ApcornerError(f"{source}: not a library written by apcorner (no corner on its first line)")
+    try:
+        return found.group(1), parse_liberty(content)
+    except Exception as error:
+        raise ApcornerError(f"{source}: liberty-parser cannot read it: {error}") from None
+
+
 def read_library(path, left_out_path=liberty.LEFT_OUT):
     """Corner name and the tables of every cell, from a library that apcorner wrote.
 
@@ -136,14 +148,7 @@ def read_library(path, left_out_path=liberty.LEFT_OUT):
     source = Path(path)
     if not source.is_file():
         raise ApcornerError(f"{source}: no such library")
-    content = source.read_text()
-    found = CORNER_LINE.search(content.splitlines()[0] if content else "")
-    if not found:
-        raise ApcornerError(f"{source}: not a library written by apcorner (no corner on its first line)")
-    try:
-        library = parse_liberty(content)
-    except Exception as error:
-        raise ApcornerError(f"{source}: liberty-parser cannot read it: {error}") from None
+    corner_name, library = read_written(source)
     left_out = liberty.read_left_out(left_out_path)
     tables = {}
     for cell in library.get_groups("cell"):
@@ -157,14 +162,14 @@ def read_library(path, left_out_path=liberty.LEFT_OUT):
                 for table_name in names:
                     groups = timing.get_groups(table_name)
                     where = f"{source.name}: {name} {pin_name} {timing_type} {table_name}"
-                    if not groups and (name, found.group(1), pin_name, timing_type, table_name) in left_out:
+                    if not groups and (name, corner_name, pin_name, timing_type, table_name) in left_out:
                         continue
                     if len(groups) != 1:
                         raise ApcornerError(f"{where}: {len(groups)} tables where one is needed")
                     tables[name].append(read_table(name, pin_name, timing, groups[0], where))
     if not tables:
         raise ApcornerError(f"{source}: the library holds no cell")
-    return found.group(1), tables
+    return corner_name, tables
 
 
 

@@ -24,6 +24,7 @@ from . import cells, check, corners, decks, header, kit, liberty, spice, steady
 from .characterise import prepare
 from .errors import ApcornerError
 from .measure import constraint
+from .second import number
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "sta" / "timed_path.v"
@@ -66,12 +67,6 @@ class PathMiss(ApcornerError):
 
 
 # OpenSTA
-
-def number(value, name):
-    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ApcornerError(f"{name} is not a number: {value!r}")
-    return float(value)
-
 
 @dataclass(frozen=True)
 class StaPath:

@@ -281,7 +281,7 @@ def test_missing_or_garbled_measure_fails():
         "clock_arrival": pytest.approx(23.5), "final": 0.63}
 
 
-# the capture clock's arrival by hand
+# the arrivals recomputed from the tables in the test
 
 def interpolate(index_1, index_2, values, x, y):
     """Bilinear in each axis's cell that holds the point, extended straight past the ends, as STA reads a table."""
