@@ -318,8 +318,67 @@ The written values below come from ``make ci JOBS=6`` on 2026-12-22 in the work 
      - 0.421 to 0.4544
      - 7.3% over the top
 
-CLK agrees with signoff within 1% at both corners. D reads 7% to 8% above the top of signoff's range, which is over the 5% that was asked for, so it stands in ``signoff/pending`` with these sizes. Our D value comes from the state with CLK low, where the master latch is open and its first stage switches with D. With CLK high the same deck gives 0.438 fF (rise) and 0.4405 fF (fall) at tt, and 0.3836 and 0.3862 fF at wcs_cold, both below signoff's range (a run of ``apcorner.measure.capacitance.measure`` with CLK tied high, 2026-12-22). For comparison at tt only, the kit's TT library (read, not copied) gives D a capacitance of 0.5588 fF and CLK 0.4747 fF, within 1.2% of ours.
+CLK agrees with signoff within 1% at both corners. D reads 7% to 8% above the top of signoff's range, which is over the 5% that was asked for. Our D value comes from the state with CLK low, and section D capacitance in each CLK state below compares each state with signoff. For comparison at tt only, the kit's TT library (read, not copied) gives D a capacitance of 0.5588 fF and CLK 0.4747 fF, within 1.2% of ours.
 
 The window does not meet the literal rule that every net ends within 1% of its final level. The floating stack net ``x1.N_M4_d`` drifts by leakage for nanoseconds after CLK rises: in an 8 ns tail at wcs_cold it moves a further 40 mV (6% of the supply) after the window ends, while the charge over the longer window differs by under 1%. ``tests/test_capacitance.py::test_window_ends_within_one_percent_of_the_final_level`` is that case, a listed miss, and ``test_charge_of_the_window_against_a_long_tail`` checks the charge.
 
 ``tests/test_capacitance.py::test_capacitance_against_a_driver_delay`` compares the measured value with a second simulation at wcs_cold: a 50 kohm driver with a 5 ps ramp into the pin, against the same driver into plain capacitors of the written value, half of it and twice it. The pin's 50% delay only sees the charge drawn before the pin is half way, so the pin must read as 0.6 to 1.0 of the written value (a run of the same deck on 2026-12-22 gave 0.69 for CLK and 0.78 to 0.80 for D). This catches a factor of 2 either way, but not a 20% error or a swap of rise and fall, which differ by under 1% on this flop.
+
+D capacitance in each CLK state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck measures D of DFFHQNx1 once with CLK tied low and once with CLK tied high, and the results record keeps both under ``capacitance``, ``D``, ``states``. The library gets the larger rise and the larger fall of the two states, and its ``capacitance`` is the larger of those two. A library must not be optimistic in either state, because a net that drives D sees the heavier load whenever the cell is in that state, so we write the worse one. For DFFHQNx1 that is CLK low at both corners, where the master latch is open and D drives its first stage through the open pass gate.
+
+We read signoff's figures from its run in ``bash .ci/run`` on a clean clone of f2d0af7 (2026-12-24). Its report gives one range per corner for D and names no state (the items ``DFFHQNx1_ASAP7_75t_R/tt/capacitance/D`` and ``DFFHQNx1_ASAP7_75t_R/wcs_cold/capacitance/D`` under ``checks``, ``arcs``, ``items`` of ``build/signoff/ci/report.json``). We then read the scripts that signoff wrote for the cell (``build/signoff/ci/models/DFFHQNx1_ASAP7_75t_R/CORNER/``) to find where D switches on its own:
+
+* In ``arcs1-0.sp`` the fourth and fifth transients let D fall and then rise with a 12.5 ps rail-to-rail ramp while CLK stays high. CLK has been high for 300 ps at tt (408 ps at wcs_cold) when D moves, and the saved window runs from 22.5 ps before the D ramp to 319 ps after its start at tt (28 ps before to 427 ps after at wcs_cold), with a largest step of 16.25 ps (21.7 ps at wcs_cold). Every other D edge in that script lies before its saved window or moves during a CLK ramp or within 10 ps of one.
+* ``logic.sp`` is one transient of 7.2 ns at tt (9.26 ns at wcs_cold) in which D switches 11 times with 12.5 ps ramps, 6 times with CLK high and 5 times with CLK low. Its largest step is 50 ps (64 ps at wcs_cold).
+
+Neither the report nor the scripts say which transients make the range, and the waveforms of ``arcs1-0.sp`` were not kept in the build folder. The lone D edges at a fine step are all taken with CLK high, so we read signoff's figure as a CLK-high figure and compare our CLK-high values with the bottom of its range. Because ``logic.sp`` switches D in both states, we also compare our CLK-low values with the top of the range. Note that the range is 9% wide at tt while our CLK-high rise and fall differ by 0.6%, which does not fit the CLK-high reading well.
+
+Our figures come from the results records (``build/sim/CORNER/DFFHQNx1_ASAP7_75t_R.json``) of the same CI run. A run of ``apcorner.measure.capacitance.measure`` for D alone at 8b2a69a on 2026-12-24 (a script in a scratch folder, not committed) gave the same figures to every digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CLK
+     - rise (fF)
+     - fall (fF)
+     - signoff's charge over swing (fF)
+     - rise against signoff
+     - fall against signoff
+   * - tt
+     - low
+     - 0.5500
+     - 0.5526
+     - 0.4689 to 0.5127
+     - 7.3% over the top
+     - 7.8% over the top
+   * - tt
+     - high
+     - 0.4380
+     - 0.4405
+     - 0.4689 to 0.5127
+     - 6.6% under the bottom
+     - 6.1% under the bottom
+   * - wcs_cold
+     - low
+     - 0.4860
+     - 0.4877
+     - 0.421 to 0.4544
+     - 7.0% over the top
+     - 7.3% over the top
+   * - wcs_cold
+     - high
+     - 0.3836
+     - 0.3862
+     - 0.421 to 0.4544
+     - 8.9% under the bottom
+     - 8.3% under the bottom
+
+The written D value is the CLK-low fall at both corners (0.5526 fF at tt and 0.4877 fF at wcs_cold). ``tests/test_capacitance.py::test_written_d_capacitance_is_the_heavier_state`` writes a library from the tt figures with the states in either order and either state the heavier, and D must carry the heavier state's rise and fall.
+
+signoff's ramp and window do not explain the gap. With the deck's ramp set to signoff's 12.5 ps rail to rail (the product ramp is 25 ps, for a 20 ps slew) our eight figures move by 0.3% or less, and the charge drawn until 300 ps after the ramp ends lies under the full window's by 0.6% or less. Both come from scratch scripts run at 8b2a69a on 2026-12-24 (not committed), one with ``decks.CAP_SLEW_PS`` changed and one with extra ``INTEG`` measures in the rendered product deck.
+
+In the same state D misses signoff's figure by more than 5% at both corners under either reading, under the bottom of the range with CLK high and over its top with CLK low. The row ``own:capacitance:DFFHQNx1_ASAP7_75t_R/D`` therefore stays in ``signoff/pending`` with these figures. We could not find out which transients signoff integrates or over what window, so the cause of the gap is still open.

@@ -3,11 +3,12 @@ import re
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
-from apcorner import cells, corners, decks, kit, spice
+from apcorner import cells, corners, decks, kit, liberty, spice, store
 from apcorner.errors import ApcornerError
 from apcorner.measure import capacitance
-from conftest import CASES, CELL
+from conftest import CASES, CELL, write_fake_record
 
 VOLTAGE = 0.63
 NODES = ["QN", "x1.N_M1_d", "x1.N_M2_d"]
@@ -89,6 +90,34 @@ def test_largest_state_for_each_edge(first, second):
 def test_largest_of_no_state_fails():
     with pytest.raises(ApcornerError, match="no side state"):
         capacitance.largest([])
+
+
+# D of DFFHQNx1 at tt in the CI run of f2d0af7: the open master latch (CLK low) reads higher
+HEAVY = {"rise": 0.5500, "fall": 0.5526}
+LIGHT = {"rise": 0.4380, "fall": 0.4405}
+
+
+@pytest.mark.parametrize("heavy_state", ["CLK=0", "CLK=1"])
+@pytest.mark.parametrize("heavy_first", [True, False])
+def test_written_d_capacitance_is_the_heavier_state(tmp_path, heavy_state, heavy_first):
+    light_state = "CLK=1" if heavy_state == "CLK=0" else "CLK=0"
+    states = [{"state": heavy_state, **HEAVY}, {"state": light_state, **LIGHT}]
+    if not heavy_first:
+        states.reverse()
+
+    build = tmp_path / "build"
+    record = write_fake_record(build, CELL, "tt")
+    record["capacitance"]["D"] = capacitance.largest(states)
+    store.write(build, "tt", CELL, record)
+    listed = tmp_path / "left_out.toml"
+    listed.write_text("")
+    target = liberty.write_cell(CELL, "tt", build, tmp_path / "lib", listed)
+
+    assert (record["capacitance"]["D"]["rise_state"], record["capacitance"]["D"]["fall_state"]) == (heavy_state,) * 2
+    pin = parse_liberty(target.read_text()).get_groups("cell")[0].get_groups("pin", "D")[0]
+    assert pin["rise_capacitance"] == pytest.approx(HEAVY["rise"])
+    assert pin["fall_capacitance"] == pytest.approx(HEAVY["fall"])
+    assert pin["capacitance"] == pytest.approx(HEAVY["fall"])
 
 
 @pytest.mark.parametrize("changes", [{"charge_rise": 0.27e-15}, {"charge_fall": -0.26e-15}])
