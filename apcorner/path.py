@@ -23,7 +23,7 @@ from pathlib import Path
 from . import cells, check, corners, decks, header, kit, liberty, spice, steady
 from .characterise import prepare
 from .errors import ApcornerError
-from .measure import constraint
+from .measure import passtest, search
 from .second import number
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -434,9 +434,9 @@ def simulate_edge(runner, plan, edge, env=None):
         made = started(runner, plan, deck(plan, edge, plan.relaxed_interval, env=env), edge, force_uic=True)
         outcome = runner.run(made)
     relaxed = figures(outcome.values, made.measures, made.name)
-    constraint.check_state(made, relaxed, ("initial", "before"))
+    passtest.check_state(made, relaxed, ("initial", "before"))
     level = made.facts["out_end"]
-    if not constraint.within(relaxed["final"], level, plan.corner.voltage, constraint.GLITCH_SHARE):
+    if not passtest.within(relaxed["final"], level, plan.corner.voltage, passtest.GLITCH_SHARE):
         raise ApcornerError(f"{made.name}: the capture flop does not take the new value at the relaxed interval")
     lead = plan.relaxed_interval - relaxed["data_arrival"]
     if lead < decks.RELAXED_PS:
@@ -451,9 +451,9 @@ def simulate_edge(runner, plan, edge, env=None):
         if abs(values["clock_arrival"] - relaxed["clock_arrival"]) > CLOCK_AGREE_PS:
             raise ApcornerError(f"{probed.name}: the clock arrival moved to {values['clock_arrival']:.3f} ps from "
                                 f"{relaxed['clock_arrival']:.3f} ps of the relaxed run")
-        return constraint.judge(probed, result)
+        return passtest.judge(probed, result)
 
-    found = constraint.bisect(probe, 0.0, plan.relaxed_interval, stop=STOP_PS)
+    found = search.bisect(probe, 0.0, plan.relaxed_interval, stop=STOP_PS)
     if math.isnan(found.failing):
         raise ApcornerError(f"path {edge}: the bisection found no failing interval")
     return SpicePath(edge, relaxed["clock_arrival"], relaxed["data_arrival"], relaxed["capture_delay"],

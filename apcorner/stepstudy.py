@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import cells, characterise, decks, header, kit, spice
 from .errors import ApcornerError
-from .measure import constraint, delay
+from .measure import constraint, delay, search
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 RELATED = "CLK"
@@ -113,7 +113,7 @@ def point_bisections(engine, arc, edge, slew, related, variables):
         probe = item.probe_factory(item, case, slew, column)
         return lambda separation: probe(separation).passed
 
-    return [(case, lambda case=case: constraint.bisect(
+    return [(case, lambda case=case: search.bisect(
         passes(case), *item.first_bracket(item, case, slew, column),
         floor=decks.WIDTH_FLOOR_PS if pulse else None, stop=CONSTRAINT_STOP_PS).value) for case in cases]
 

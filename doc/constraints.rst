@@ -1,7 +1,7 @@
 Setup, hold and pulse width
 ==========================
 
-``apcorner sim`` measures the constraint arcs of a cell after its delay tables and pin capacitance. For DFFHQNx1 these are ``setup_rising`` and ``hold_rising`` of D against the rising edge of CLK, with a ``rise_constraint`` and a ``fall_constraint`` table each, and ``min_pulse_width`` of CLK with a high-pulse table (``rise_constraint``) and a low-pulse table (``fall_constraint``). The code is ``apcorner/measure/constraint.py`` with the deck templates ``templates/decks/constraint.sp.j2`` and ``templates/decks/pulse.sp.j2``.
+``apcorner sim`` measures the constraint arcs of a cell after its delay tables and pin capacitance. For DFFHQNx1 these are ``setup_rising`` and ``hold_rising`` of D against the rising edge of CLK, with a ``rise_constraint`` and a ``fall_constraint`` table each, and ``min_pulse_width`` of CLK with a high-pulse table (``rise_constraint``) and a low-pulse table (``fall_constraint``). The tables, their rows and their refinement are in ``apcorner/measure/constraint.py``, the pass tests and margins of every arc class in ``apcorner/measure/passtest.py`` and the search in ``apcorner/measure/search.py``. The deck templates are ``templates/decks/constraint.sp.j2`` and ``templates/decks/pulse.sp.j2``.
 
 Probes
 ------
@@ -161,7 +161,7 @@ DFFHQNx1 D setup fall at wcs_cold misses at (5, 160) ps: the build's table lies 
 Search
 ------
 
-A constraint is the least separation at which the probe passes. Each probe gives its verdict from ``apcorner.measure.constraint.judge`` and one margin from ``margin``, the least of the margins of every condition of its pass test. Each condition's margin is scaled to its own limit, so that it is 0 at the limit and, for a level, 1 at the rail that the condition wants and -1 at the other rail:
+A constraint is the least separation at which the probe passes. Each probe gives its verdict from ``apcorner.measure.passtest.judge`` and one margin from ``margin``, the least of the margins of every condition of its pass test. Each condition's margin is scaled to its own limit, so that it is 0 at the limit and, for a level, 1 at the rail that the condition wants and -1 at the other rail:
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ A constraint is the least separation at which the probe passes. Each probe gives
 
 The sign of the margin is therefore the verdict: a passing probe has a margin of at least 0 and a failing one of at most 0, and the search stops with an error on a probe where the two disagree, or whose margin is missing or not a number. Taking the least condition matters for the clock gate's hold with the enable falling (finding R21): GCLK can keep its width while it sags, so a margin of width and pushout alone would call a failing probe a pass. A margin of -0.9 or less means the deciding level sits at the wrong rail (the output never switched, or a glitch went all the way), and such an end gives no slope.
 
-The search (``apcorner.measure.constraint.search``) keeps a bracket whose low end is assumed to fail and whose high end is assumed to pass, and probes an end only when it needs it. The limit is estimated by the secant through the bracket's ends (Illinois regula falsi: an end kept for the second time in a row has its margin halved, and halved again each further time), by the line through one probed end and the nearest other probe, or by the slope that the caller passes in, the margin per picosecond across the last bracket of the row's previous point. The next probe goes at most a quarter of the stop (0.0625 ps) past the estimate, on the side where it closes the bracket if the estimate is right, else toward the farther end, and never nearer than an eighth of the bracket to either end. The bracket is halved where no estimate exists, where the failing end has no margin, and whenever two probes have not halved it, because on the passing side of flop hold the margin stays flat until about 1 ps from the limit. An unprobed end is probed as soon as the estimate lies beyond it, or when two probes in a row have moved the other end without an estimate. The search stops when the bracket is narrower than 0.25 ps, and the passing end is the value. An end that does not behave as assumed doubles the bracket's span outward, at most 8 times, and a search that has not stopped after 64 probes is an error. The low end of a pulse width never goes under 1 ps, and a probe that passes at 1 ps gives 1 ps. ``apcorner.measure.constraint.bisect`` is the plain bisection that the search replaced; the time step study and the tests still use it.
+The search (``apcorner.measure.search.search``) keeps a bracket whose low end is assumed to fail and whose high end is assumed to pass, and probes an end only when it needs it. The limit is estimated by the secant through the bracket's ends (Illinois regula falsi: an end kept for the second time in a row has its margin halved, and halved again each further time), by the line through one probed end and the nearest other probe, or by the slope that the caller passes in, the margin per picosecond across the last bracket of the row's previous point. The next probe goes at most a quarter of the stop (0.0625 ps) past the estimate, on the side where it closes the bracket if the estimate is right, else toward the farther end, and never nearer than an eighth of the bracket to either end. The bracket is halved where no estimate exists, where the failing end has no margin, and whenever two probes have not halved it, because on the passing side of flop hold the margin stays flat until about 1 ps from the limit. An unprobed end is probed as soon as the estimate lies beyond it, or when two probes in a row have moved the other end without an estimate. The search stops when the bracket is narrower than 0.25 ps, and the passing end is the value. An end that does not behave as assumed doubles the bracket's span outward, at most 8 times, and a search that has not stopped after 64 probes is an error. The low end of a pulse width never goes under 1 ps, and a probe that passes at 1 ps gives 1 ps. ``apcorner.measure.search.bisect`` is the plain bisection that the search replaced; the time step study and the tests still use it.
 
 Each table row (one constrained-pin slew) is one chain of searches over the related-pin slews, and a pulse-width table has one chain for each data case. The rows run at once, and each point waits for the point above it, so the chains move down the table as a wavefront:
 

@@ -19,7 +19,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R1
      - pass test with nothing to measure
      - high
-     - every constraint arc of a cell description names its class, and ``apcorner.measure.constraint.judge`` applies that class's test: flop setup, flop hold, flop pulse width (high and low), and for the clock gate the enabling edge, the disabling edge, hold with the enable falling, hold with the enable rising and the high and low pulse widths. The enabling edge needs a GCLK pulse, the disabling edge needs GCLK low with its glitch under 10% of the supply, so "no edge" is never a pass by itself. The latch and removal classes come with their cells and stand in ``signoff/pending``
+     - every constraint arc of a cell description names its class, and ``apcorner.measure.passtest.judge`` applies that class's test: flop setup, flop hold, flop pulse width (high and low), and for the clock gate the enabling edge, the disabling edge, hold with the enable falling, hold with the enable rising and the high and low pulse widths. The enabling edge needs a GCLK pulse, the disabling edge needs GCLK low with its glitch under 10% of the supply, so "no edge" is never a pass by itself. The latch and removal classes come with their cells and stand in ``signoff/pending``
      - ``tests/test_constraint.py::test_judge_passes_and_fails`` and ``test_judge_refuses_an_unwritten_state`` for each flop class, and ``tests/test_gate.py::test_judge_passes_and_fails``, ``test_judge_refuses_a_missing_measure``, ``test_judge_refuses_a_garbled_measure`` and ``test_judge_refuses_an_unwritten_state`` for each clock-gate class; ``tests/test_constraint_decks.py::test_pass_test`` and ``tests/test_gate.py::test_pass_test`` run a passing probe, a failing probe and a broken deck of each class in ngspice; ``tests/test_constraint_decks.py::test_bisection_against_a_sweep`` (one flop setup and one hold value) and ``tests/test_gate.py::test_bisection_against_a_sweep`` (one ENA setup and one SE hold value) compare the bisection with a sweep of separations in 0.25 ps steps (the second simulation); signoff's ``arcs`` simulates the setup, hold and pulse-width tables in CI, except the clock gate's high pulse width, which it notes it cannot show (pending ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``)
    * - R2
      - failed measures and run errors
@@ -89,7 +89,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - S1
      - min_pulse_width ignores the output during the pulse; a clock gate's lost pulse passes
      - high
-     - a high pulse's own leading edge must give an output delay within 10% of relaxed (the flop's pulse test in ``apcorner.measure.constraint.judge``); the clock gate's high pulse must give a GCLK pulse that peaks past 90% of the supply and is at least 90% as wide as the CLK pulse at half swing (``judge_gate``)
+     - a high pulse's own leading edge must give an output delay within 10% of relaxed (the flop's pulse test in ``apcorner.measure.passtest.judge``); the clock gate's high pulse must give a GCLK pulse that peaks past 90% of the supply and is at least 90% as wide as the CLK pulse at half swing (``gate_pulse_passes``)
      - ``tests/test_constraint.py::test_strobe_at_the_threshold`` (the ``lead`` strobe) and ``tests/test_constraint_decks.py::test_pass_test`` (high pulse); ``tests/test_gate.py::test_full_swing_limit`` and ``test_width_limit`` (cases just past 90% of the supply and 90% width), ``test_full_pulse_without_its_width_is_an_error``, ``test_pass_test`` (high pulse in ngspice) and ``test_drawn_gclk_against_the_high_pulse`` (a second simulation with GCLK drawn by a source: 85% width and a pulse stopping at 0.6 V fail, 95% passes); ``test_drawn_high_pulse_width`` compares the drawn CLK pulse with a calculation from its points. signoff does not simulate the clock gate's high pulse width (pending ``own:signoff:ICGx1_ASAP7_75t_R/pulse_high``), and ``apcorner check`` bisects that table at unseen points in CI
    * - S2
      - clock gate hold cannot see a false pulse when the enable rises
@@ -139,7 +139,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R21
      - a secant search on one margin fails where the pass test has several conditions: GCLK of the clock gate's hold with the enable falling can keep its width while it sags, and on the passing side of flop hold the margin stays flat until about 1 ps from the limit, so regula falsi creeps
      - high
-     - each probe's margin is the least of every condition's margin scaled to its own limit (``apcorner.measure.constraint.margin``), so its sign is the verdict, and a probe whose margin disagrees with its verdict, or whose margin is missing or not a number, stops the search with an error. Each estimate is placed at least an eighth of the bracket from its ends, a failing end with no margin gets a halving step, and the bracket is halved whenever two probes have not halved it (doc/constraints.rst, section Search)
+     - each probe's margin is the least of every condition's margin scaled to its own limit (``apcorner.measure.passtest.margin``), so its sign is the verdict, and a probe whose margin disagrees with its verdict, or whose margin is missing or not a number, stops the search with an error. Each estimate is placed at least an eighth of the bracket from its ends, a failing end with no margin gets a halving step, and the bracket is halved whenever two probes have not halved it (doc/constraints.rst, section Search)
      - ``tests/test_search.py``: a linear, a convex, a flat-then-steep and a step margin (``test_search_finds_the_limit``, ``test_a_step_margin_gets_halving_steps``, ``test_two_probes_that_do_not_halve_the_bracket_force_a_halving``, ``test_each_secant_point_stays_an_eighth_from_the_ends``), a bracket with the same sign at both ends, brackets of 0.26 and 0.24 ps, an end widened 8 times and failing after that, a search that does not stop, margins that disagree with their verdicts, garbled and missing margins; ``test_search_against_bisection_on_recorded_probes`` on 23 sweeps recorded with ngspice (``tests/cases/recorded_probes.json``, written by ``tests/record_probes.py`` on 2026-12-23 around the tables of the margin search's ``make all JOBS=6`` run), among them ICGx1 ENA hold with the enable falling at wcs_cold and 320 ps CLK slew (finding R15's case), whose margins ``test_recorded_r15_case_margins_from_their_measures`` rebuilds from the recorded measures; ``tests/test_gate.py::test_a_sagging_pulse_of_full_width_fails_by_its_level``; the sign of the margin against the verdict in every judge case of ``tests/test_constraint.py`` and ``tests/test_gate.py``; ``tests/test_constraint_decks.py::test_search_against_bisection`` at two points in ngspice
    * - R22
      - an operating point that fails is a failed run, so a build either drops ICGx1 at wcs_cold or retries the solve in every probe

@@ -21,7 +21,7 @@ Each cell starts from its own steady state, the one that every other deck of the
 
 A relaxed run per data edge places the launch edge 250 ps ahead of the capture edge (half the period less 50 ps). It measures the clock arrival (capture clock to GCLK at half swing), the data arrival (launch clock to the capture D pin), the capture flop's relaxed delay (GCLK to QN), and both slews at the capture flop. Data must reach the capture flop at least 150 ps before its clock, as in the relaxed probe of a setup table, or the run stops with an error.
 
-The interval is then bisected between 0 and 250 ps to a bracket under 0.25 ps. Each probe is judged by the flop's setup pass test (``apcorner.measure.constraint.judge``) applied to the capture flop: QN must be past half swing at the strobe 10% past the relaxed delay after the relaxed clock arrival, and within 10% of its new rail at the end. QN must sit at its first level before any edge and just before the measured clock edge, or the deck is broken. A probe whose clock arrival moves by more than 0.5 ps from the relaxed run stops the check, because the strobe is placed by it. The least interval is the passing end of the bracket.
+The interval is then bisected between 0 and 250 ps to a bracket under 0.25 ps. Each probe is judged by the flop's setup pass test (``apcorner.measure.passtest.judge``) applied to the capture flop: QN must be past half swing at the strobe 10% past the relaxed delay after the relaxed clock arrival, and within 10% of its new rail at the end. QN must sit at its first level before any edge and just before the measured clock edge, or the deck is broken. A probe whose clock arrival moves by more than 0.5 ps from the relaxed run stops the check, because the strobe is placed by it. The least interval is the passing end of the bracket.
 
 Clock
 -----

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from apcorner import characterise, cells, decks, header, kit, spice, store
-from apcorner.measure import constraint
+from apcorner.measure import constraint, passtest
 
 # ICGx1 ENA hold with the enable falling at wcs_cold and 320 ps CLK slew
 RAW_POINT = ("ICGx1_ASAP7_75t_R", "wcs_cold", "ENA", "hold_rising", "fall_constraint", None, 5.0, 320.0)
@@ -94,7 +94,7 @@ def main(argv=None):
         raw = point == RAW_POINT
         probes = []
         for separation, deck, outcome in zip(separations, made, runner.run_all(made)):
-            found = constraint.verdict(deck, outcome)
+            found = passtest.verdict(deck, outcome)
             probes.append({"separation": separation, "passed": found.passed, "margin": round(found.margin, 9),
                            **({"values": outcome.values} if raw else {})})
         label = f"{cell}/{corner_name}/{pin}/{timing_type}/{name}/{case}/{x:g}/{'-' if y is None else f'{y:g}'}"

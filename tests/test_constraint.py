@@ -6,8 +6,10 @@ import pytest
 
 from apcorner import cells, characterise, corners, decks, kit, spice
 from apcorner.errors import ApcornerError
-from apcorner.measure import constraint
-from apcorner.measure.constraint import ConstraintTable, Search, Verdict
+from apcorner.measure import constraint, passtest, search
+from apcorner.measure.constraint import ConstraintTable
+from apcorner.measure.passtest import Verdict
+from apcorner.measure.search import Search
 from conftest import CELL
 
 VOLTAGE = 0.7
@@ -76,10 +78,10 @@ def failing_values(deck):
 def judged(deck, values):
     """judge()'s verdict, after checking that margin() has the same sign (0 goes with either)."""
     outcome = spice.Outcome(values=values, failed=[], cached=False)
-    passed = constraint.judge(deck, outcome)
-    found = constraint.verdict(deck, outcome)
+    passed = passtest.judge(deck, outcome)
+    found = passtest.verdict(deck, outcome)
     assert found.passed is passed
-    assert found.margin >= 0 if passed else found.margin <= 0, (passed, constraint.conditions(deck, outcome))
+    assert found.margin >= 0 if passed else found.margin <= 0, (passed, passtest.conditions(deck, outcome))
     return passed
 
 
@@ -210,7 +212,7 @@ def test_rendered_strobe_follows_the_relaxed_delay(lib_header, netlist, arc):
 ])
 def test_level_margin(level, value, expected):
     threshold = {"rise": THRESHOLD, "fall": THRESHOLD}
-    assert constraint.level_margin(value, level, VOLTAGE, threshold) == pytest.approx(expected)
+    assert passtest.level_margin(value, level, VOLTAGE, threshold) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("level, value, expected", [
@@ -219,7 +221,7 @@ def test_level_margin(level, value, expected):
 ])
 def test_rail_margin(level, value, expected):
     # 10% of 0.7 V is 70 mV: 1 at the rail, 0 at the limit, -1 at the other rail
-    assert constraint.rail_margin(value, level, VOLTAGE) == pytest.approx(expected)
+    assert passtest.rail_margin(value, level, VOLTAGE) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("out_end", [0, 1])
@@ -230,16 +232,16 @@ def test_margin_is_the_least_condition(out_end, strobe_share, final_share, decid
     strobe = THRESHOLD + toward * strobe_share * THRESHOLD
     final = rail(out_end) - toward * (1 - final_share) * 0.07
     outcome = spice.Outcome(values={**passing_values(deck), "strobe": strobe, "final": final}, failed=[], cached=False)
-    assert constraint.margin(deck, outcome) == pytest.approx(min(strobe_share, final_share))
-    assert constraint.deciding(deck, outcome) == deciding
-    assert constraint.verdict(deck, outcome) == constraint.Verdict(True, pytest.approx(min(strobe_share, final_share)))
+    assert passtest.margin(deck, outcome) == pytest.approx(min(strobe_share, final_share))
+    assert passtest.deciding(deck, outcome) == deciding
+    assert passtest.verdict(deck, outcome) == passtest.Verdict(True, pytest.approx(min(strobe_share, final_share)))
 
 
 def test_margin_of_an_unknown_class_fails():
     deck = fake_deck("flop_setup", 1)
     deck.facts["test"] = "latch_setup"
     with pytest.raises(ApcornerError, match="no margin"):
-        constraint.margin(deck, spice.Outcome(values=passing_values(deck), failed=[], cached=False))
+        passtest.margin(deck, spice.Outcome(values=passing_values(deck), failed=[], cached=False))
 
 
 # bisection
@@ -255,56 +257,56 @@ def linear_margin(limit, slope=0.1):
 
 @pytest.mark.parametrize("limit", [-13.3, 0.0, 7.77])
 def test_bisect_brackets_the_threshold(limit):
-    result = constraint.bisect(passes_from(limit), -20, 20)
-    assert limit <= result.value < limit + constraint.STOP_PS
+    result = search.bisect(passes_from(limit), -20, 20)
+    assert limit <= result.value < limit + search.STOP_PS
     assert result.failing < limit
     assert result.widenings == 0
 
 
 def test_bisect_splits_a_bracket_of_exactly_stop():
-    result = constraint.bisect(passes_from(10.1), 10, 10.25)
+    result = search.bisect(passes_from(10.1), 10, 10.25)
     assert result.trail == [(10.125, True), (10, False)]
     assert (result.value, result.failing, result.probes) == (10.125, 10, 2)
 
-    result = constraint.bisect(passes_from(10.1), 10, 10.2499)
+    result = search.bisect(passes_from(10.1), 10, 10.2499)
     assert result.trail == [(10.2499, True), (10, False)]
     assert (result.value, result.failing, result.probes) == (10.2499, 10, 2)
 
 
 def test_bisect_probes_an_untried_high_end():
-    result = constraint.bisect(passes_from(0.99), 0, 1)
+    result = search.bisect(passes_from(0.99), 0, 1)
     assert result.trail[-1] == (1, True)
     assert (result.value, result.failing) == (1, 0.875)
 
 
 def test_bisect_widens_upward():
-    result = constraint.bisect(passes_from(400), 0, 1)
+    result = search.bisect(passes_from(400), 0, 1)
     assert result.widenings == 8
     assert 400 <= result.value < 400.25
     # the failing high ends double the span each time: 1, 3, 7 ... 255
     assert all((2 ** k - 1, False) in result.trail for k in range(1, 9))
     with pytest.raises(ApcornerError, match="widened 8 times"):
-        constraint.bisect(passes_from(600), 0, 1)
+        search.bisect(passes_from(600), 0, 1)
 
 
 def test_bisect_widens_downward():
-    result = constraint.bisect(passes_from(-400), 0, 1)
+    result = search.bisect(passes_from(-400), 0, 1)
     assert result.widenings == 8
     assert -400 <= result.value < -399.75
     # the passing low ends double the span each time: 0, -2, -6 ... -254
     assert all((2 - 2 ** k, True) in result.trail for k in range(1, 9))
     with pytest.raises(ApcornerError, match="widened 8 times"):
-        constraint.bisect(passes_from(-600), 0, 1)
+        search.bisect(passes_from(-600), 0, 1)
 
 
 @pytest.mark.parametrize("low, high", [(-5, 10), (3, 10)])
 def test_bisect_floor(low, high):
-    result = constraint.bisect(passes_from(0), low, high, floor=1)
+    result = search.bisect(passes_from(0), low, high, floor=1)
     assert result.value == 1
     assert math.isnan(result.failing)
     assert min(x for x, _ in result.trail) == 1
 
-    result = constraint.bisect(passes_from(2.6), low, high, floor=1)
+    result = search.bisect(passes_from(2.6), low, high, floor=1)
     assert 2.6 <= result.value < 2.85
     assert min(x for x, _ in result.trail) >= 1
 
@@ -312,7 +314,7 @@ def test_bisect_floor(low, high):
 @pytest.mark.parametrize("low, high", [(5, 5), (5, 4)])
 def test_bisect_refuses_an_empty_bracket(low, high):
     with pytest.raises(ApcornerError, match="empty"):
-        constraint.bisect(passes_from(0), low, high)
+        search.bisect(passes_from(0), low, high)
 
 
 # extrapolation and curvature
@@ -500,10 +502,10 @@ def test_windows():
 def recording(monkeypatch):
     """Every bracket and slope that the tables hand to the search, by point."""
     brackets = {}
-    search = constraint.search
+    original = constraint.search
 
     def spy(probe, low, high, **options):
-        result = search(probe, low, high, **options)
+        result = original(probe, low, high, **options)
         brackets[round(result.value, 6)] = (low, high, options.get("slope"))
         return result
 
@@ -518,11 +520,11 @@ def test_a_row_brackets_by_twice_its_largest_error(monkeypatch):
     # at most 5)
     limits = {5.0: 10.0, 10.0: 13.0, 20.0: 20.0}
     brackets = []
-    search = constraint.search
+    original = constraint.search
 
     def spy(probe, low, high, **options):
         brackets.append((low, high))
-        return search(probe, low, high, **options)
+        return original(probe, low, high, **options)
 
     monkeypatch.setattr(constraint, "search", spy)
     item = ConstraintTable(PULSE, "rise", VARIABLES, list(limits), None, (0,),
@@ -533,11 +535,11 @@ def test_a_row_brackets_by_twice_its_largest_error(monkeypatch):
     assert brackets[1] == (first - 1.0, first + 1.0)
     guess = second + (second - first)
     assert brackets[2] == pytest.approx((guess - 5.0, guess + 5.0))
-    assert guess == pytest.approx(16.0, abs=constraint.STOP_PS)
+    assert guess == pytest.approx(16.0, abs=search.STOP_PS)
     assert item.results[(0, 10.0, None)].widenings == 1
     assert item.results[(0, 20.0, None)].widenings == 0
     for x, limit in limits.items():
-        assert 0 <= item.case_value(0, x, None) - limit < constraint.STOP_PS
+        assert 0 <= item.case_value(0, x, None) - limit < search.STOP_PS
 
 
 def separable(x, y):
@@ -553,7 +555,7 @@ def test_rows_follow_the_row_above(threads):
                            lambda item, case, x, y: (-40.0, 40.0))
     constraint.run_jobs([lambda case=case, x=x: item.row_chain(case, x) for case, x in item.rows()], threads)
     for (case, x, y), result in item.results.items():
-        assert 0 <= result.value - separable(x, y) < constraint.STOP_PS
+        assert 0 <= result.value - separable(x, y) < search.STOP_PS
         if x != 5.0 and y != 5.0:
             assert result.widenings == 0
             assert result.probes <= 3
@@ -573,7 +575,7 @@ def test_first_points_follow_the_column_and_the_case_before(monkeypatch):
     # and its slope is that of the point above
     value = item.case_value(None, 40.0, 5.0)
     low, high, slope = brackets[round(value, 6)]
-    assert (low + high) / 2 == pytest.approx(separable(40.0, 5.0), abs=constraint.STOP_PS)
+    assert (low + high) / 2 == pytest.approx(separable(40.0, 5.0), abs=search.STOP_PS)
     # the second row's first point was guessed at the first row's value and missed by about
     # 2 ps, the largest miss down the column, so the bracket is twice that each way
     missed = item.case_value(None, 10.0, 5.0) - item.case_value(None, 5.0, 5.0)
@@ -643,7 +645,7 @@ def probe_table(limit, index_1, index_2):
 def check_grown_grid(item, limit):
     for x in item.index_1:
         for y in item.index_2:
-            assert 0 <= item.value(x, y) - limit(x, y) < constraint.STOP_PS
+            assert 0 <= item.value(x, y) - limit(x, y) < search.STOP_PS
 
 
 def test_refine_leaves_a_straight_table():
@@ -679,7 +681,7 @@ def test_refine_joins_rows_of_a_curved_table():
     for note in joined:
         assert (note["axis"], note["at"]) == (1, 20.0)
         assert note["predicted"] == pytest.approx(12.8, abs=0.5)
-        assert 0 <= note["direct"] - limit(20, note["line"]) < constraint.STOP_PS
+        assert 0 <= note["direct"] - limit(20, note["line"]) < search.STOP_PS
         assert note["miss"] > constraint.REFINE_PS
     check_grown_grid(item, limit)
 

@@ -7,7 +7,7 @@ import pytest
 
 from apcorner import cells, corners, decks, kit, spice
 from apcorner.errors import ApcornerError
-from apcorner.measure import constraint
+from apcorner.measure import constraint, passtest, search
 from conftest import CASES, CELL
 from test_decks import SHUNT, dc_level, edge_durations, pwl_points
 
@@ -323,7 +323,7 @@ def test_pulse_probe_on_the_femtosecond_grid_runs(tmp_path, lib_header, netlist)
                         PULSE_STOPPED["relaxed"])
     runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
     outcome = runner.run(deck)
-    assert isinstance(constraint.judge(deck, outcome), bool)
+    assert isinstance(passtest.judge(deck, outcome), bool)
 
     # the deck as rendered with nine significant digits, which stopped CI
     stopped = spice.Deck("pulse_timestep_stop", (CASES / "pulse_timestep_stop.sp").read_text(), deck.includes,
@@ -382,7 +382,7 @@ def relaxed_tt(tmp_path_factory, lib_header):
         made.append(render_constraint(lib_header, netlist, "tt", SETUP, edge, SLEW, SLEW, separation, None))
     figures = {}
     for deck, outcome in zip(made, runner.run_all(made)):
-        figures[decks.output_edge(deck.facts["out_end"])] = constraint.relaxed_figures(deck, outcome)
+        figures[decks.output_edge(deck.facts["out_end"])] = passtest.relaxed_figures(deck, outcome)
     assert sorted(figures) == ["fall", "rise"]
     return figures
 
@@ -420,15 +420,15 @@ def test_pass_test(tmp_path, lib_header, netlist, relaxed_tt, arc, edge, case, o
     outcome = runner.run(good)
     assert not outcome.cached
     assert outcome.failed == []
-    assert constraint.judge(good, outcome) is True
+    assert passtest.judge(good, outcome) is True
     with pytest.raises(ApcornerError, match="measure missing from the run: settled"):
-        constraint.judge(lacking, outcome)
+        passtest.judge(lacking, outcome)
 
     # a failing probe is a result, with its lost crossings reported
     outcome = runner.run(bad)
     assert outcome.failed == lost
     assert not set(lost) & set(outcome.values)
-    assert constraint.judge(bad, outcome) is False
+    assert passtest.judge(bad, outcome) is False
 
     # the instance line without its subcircuit name
     garbled = re.sub(rf"^(x1 .*) {CELL}$", r"\1", good.text, flags=re.MULTILINE)
@@ -460,16 +460,16 @@ def test_bisection_against_a_sweep(tmp_path, lib_header, netlist, relaxed_tt, ar
 
     def probe(separation):
         deck = deck_at(separation)
-        return constraint.judge(deck, runner.run(deck))
+        return passtest.judge(deck, runner.run(deck))
 
-    found = constraint.bisect(probe, guess - 5.0, guess + 5.0)
+    found = search.bisect(probe, guess - 5.0, guess + 5.0)
     assert found.widenings == 0
-    assert found.value - found.failing < constraint.STOP_PS
+    assert found.value - found.failing < search.STOP_PS
 
     # 0.25 ps steps from 2 ps below the value to 1 ps above it
     separations = [found.value + 0.25 * step for step in range(-8, 5)]
     made = [deck_at(separation) for separation in separations]
-    passed = [constraint.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+    passed = [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
     assert True in passed, separations
     first = passed.index(True)
     assert separations[first] == found.value, list(zip(separations, passed))
@@ -488,13 +488,13 @@ def test_search_against_bisection(tmp_path, lib_header, netlist, relaxed_tt, arc
 
     def probe(separation):
         deck = probe_deck(lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, separation)
-        return constraint.verdict(deck, runner.run(deck))
+        return passtest.verdict(deck, runner.run(deck))
 
     low, high = guess - 3.7, guess + 6.3
-    found = constraint.search(probe, low, high)
-    reference = constraint.bisect(lambda separation: probe(separation).passed, low, high)
-    assert abs(found.value - reference.value) < constraint.STOP_PS
-    assert found.value - found.failing < constraint.STOP_PS
+    found = search.search(probe, low, high)
+    reference = search.bisect(lambda separation: probe(separation).passed, low, high)
+    assert abs(found.value - reference.value) < search.STOP_PS
+    assert found.value - found.failing < search.STOP_PS
 
 
 # ngspice: widths above a passing width of the high pulse that fail
@@ -518,7 +518,7 @@ def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, case, sle
     item = constraint.ConstraintTable(PULSE, "rise", [], [slew], None, (case,), None, None)
     make = engine.pulse_decks(item, case, slew, None)
     made = [make(width) for width in widths]
-    passed = [constraint.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+    passed = [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
     assert True in passed
     first = passed.index(True)
     assert all(passed[first:]), list(zip(widths, passed))
@@ -553,18 +553,18 @@ def test_window_against_a_sweep_of_the_data_edge(tmp_path, lib_header, netlist, 
 
     def probe(arc, out_edge, separation):
         deck = probe_deck(lib_header, netlist, relaxed_tt, arc, "rise", None, out_edge, separation)
-        return constraint.judge(deck, runner.run(deck))
+        return passtest.judge(deck, runner.run(deck))
 
-    setup = constraint.bisect(lambda value: probe(SETUP, setup_edge, value), 5.0, 15.0)
-    hold = constraint.bisect(lambda value: probe(HOLD, hold_edge, value), -9.0, 1.0)
+    setup = search.bisect(lambda value: probe(SETUP, setup_edge, value), 5.0, 15.0)
+    hold = search.bisect(lambda value: probe(HOLD, hold_edge, value), -9.0, 1.0)
     window = setup.value + hold.value
 
     # the data edge at position p ps before the clock is setup separation p and hold separation -p
     positions = [0.25 * step for step in range(round(-hold.value / 0.25) - 8, round(setup.value / 0.25) + 9)]
     setup_decks = [probe_deck(lib_header, netlist, relaxed_tt, SETUP, "rise", None, setup_edge, p) for p in positions]
     hold_decks = [probe_deck(lib_header, netlist, relaxed_tt, HOLD, "rise", None, hold_edge, -p) for p in positions]
-    captured = [constraint.judge(deck, outcome) for deck, outcome in zip(setup_decks, runner.run_all(setup_decks))]
-    kept = [constraint.judge(deck, outcome) for deck, outcome in zip(hold_decks, runner.run_all(hold_decks))]
+    captured = [passtest.judge(deck, outcome) for deck, outcome in zip(setup_decks, runner.run_all(setup_decks))]
+    kept = [passtest.judge(deck, outcome) for deck, outcome in zip(hold_decks, runner.run_all(hold_decks))]
 
     assert not any(first and second for first, second in zip(captured, kept))
     neither = [p for p, first, second in zip(positions, captured, kept) if not first and not second]
@@ -603,7 +603,7 @@ def test_stopped_probe_runs_again_at_a_smaller_step(tmp_path, lib_header, netlis
     outcome = runner.run(stopped_case(deck))
     assert runner.smaller_step_runs == ["pulse_timestep_stop at 1 ps"]
     assert runner.runs == 1
-    assert isinstance(constraint.judge(deck, outcome), bool)
+    assert isinstance(passtest.judge(deck, outcome), bool)
 
     # the same run at 1 ps, straight away, is the outcome it gave
     direct = spice.Runner(tmp_path / "direct", kit.osdi_path(), 2).run(spice.with_step(stopped_case(deck), 1.0))

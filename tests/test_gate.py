@@ -7,7 +7,7 @@ import pytest
 
 from apcorner import cells, corners, decks, kit, spice, steady
 from apcorner.errors import ApcornerError
-from apcorner.measure import constraint, delay
+from apcorner.measure import delay, passtest, search
 from test_constraint import judged
 from test_constraint_decks import check_deck, crossings, directions_of, tran_stop, with_measures
 from test_decks import pwl_points
@@ -239,11 +239,11 @@ def test_a_sagging_pulse_of_full_width_fails_by_its_level():
     # phase: the rise, fall and quiet margins are positive, the level's is not, and it decides
     deck = fake_deck("gate_hold", "fall")
     outcome = spice.Outcome(values={**passing_values(deck), "high_min": 0.55}, failed=[], cached=False)
-    found = constraint.conditions(deck, outcome)
+    found = passtest.conditions(deck, outcome)
     assert found["strobe"] > 0 and found["fall"] > 0 and found["quiet"] > 0
     assert found["high"] == pytest.approx(-(0.70 - 0.55 - 0.07) / (0.70 - 0.07))
-    assert constraint.deciding(deck, outcome) == "high"
-    assert constraint.verdict(deck, outcome) == constraint.Verdict(False, pytest.approx(found["high"]))
+    assert passtest.deciding(deck, outcome) == "high"
+    assert passtest.verdict(deck, outcome) == passtest.Verdict(False, pytest.approx(found["high"]))
 
 
 @pytest.mark.parametrize("peak, width, deciding", [(0.66, 24e-12, "width"), (0.632, 29.4e-12, "peak")])
@@ -252,7 +252,7 @@ def test_high_pulse_margin_takes_the_lesser_of_peak_and_width(peak, width, decid
     # width 29.4 ps is +0.089 and peak 0.632 V +0.029
     deck = fake_deck("gate_pulse", "rise")
     outcome = spice.Outcome(values={**passing_values(deck), "peak": peak, "width": width}, failed=[], cached=False)
-    assert constraint.deciding(deck, outcome) == deciding
+    assert passtest.deciding(deck, outcome) == deciding
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "wcs", "bcf"])
@@ -663,7 +663,7 @@ def relaxed_gate(tmp_path_factory, lib_header):
     netlist.write_text(kit.extract(GATE))
     runner = spice.Runner(folder, kit.osdi_path(), 2)
     deck = render_relaxed(lib_header, netlist, "tt", SLEW)
-    figures = constraint.gate_relaxed_figures(deck, runner.run(deck))
+    figures = passtest.gate_relaxed_figures(deck, runner.run(deck))
     assert figures["rise"] == pytest.approx({"delay": 13.2, "reach": 19.3}, abs=0.2)
     assert figures["fall"] == pytest.approx({"delay": 12.7, "reach": 17.3}, abs=0.2)
     return figures
@@ -700,14 +700,14 @@ def test_pass_test(tmp_path, lib_header, gate_netlist, relaxed_gate, arc, edge, 
     outcome, failed = runner.run_all([good, bad])
     assert not outcome.cached
     assert outcome.failed == good_lost
-    assert constraint.judge(good, outcome) is True
+    assert passtest.judge(good, outcome) is True
     with pytest.raises(ApcornerError, match="measure missing from the run: settled"):
-        constraint.judge(lacking, outcome)
+        passtest.judge(lacking, outcome)
 
     # a failing probe is a result, with its lost crossings reported
     assert failed.failed == bad_lost
     assert not set(bad_lost) & set(failed.values)
-    assert constraint.judge(bad, failed) is False
+    assert passtest.judge(bad, failed) is False
 
     # the instance line without its subcircuit name
     garbled = re.sub(rf"^(x1 .*) {GATE}$", r"\1", good.text, flags=re.MULTILINE)
@@ -750,7 +750,7 @@ def driven(deck, shape):
 
 def run_drawn(tmp_path, made):
     runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
-    return [(constraint.judge(deck, outcome), outcome.values) for deck, outcome in zip(made, runner.run_all(made))]
+    return [(passtest.judge(deck, outcome), outcome.values) for deck, outcome in zip(made, runner.run_all(made))]
 
 
 @pytest.mark.ngspice
@@ -835,17 +835,17 @@ def test_bisection_against_a_sweep(tmp_path, lib_header, gate_netlist, relaxed_g
 
     def probe(separation):
         deck = deck_at(separation)
-        return constraint.judge(deck, runner.run(deck))
+        return passtest.judge(deck, runner.run(deck))
 
-    found = constraint.bisect(probe, guess - 5.0, guess + 5.0)
+    found = search.bisect(probe, guess - 5.0, guess + 5.0)
     assert found.widenings == 0
-    assert found.value - found.failing < constraint.STOP_PS
+    assert found.value - found.failing < search.STOP_PS
     assert found.value == pytest.approx(guess, abs=0.5)
 
     # 0.25 ps steps from 2 ps below the value to 1 ps above it
     separations = [found.value + 0.25 * step for step in range(-8, 5)]
     made = [deck_at(separation) for separation in separations]
-    passed = [constraint.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+    passed = [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
     assert True in passed, separations
     first = passed.index(True)
     assert separations[first] == found.value, list(zip(separations, passed))

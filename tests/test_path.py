@@ -403,8 +403,8 @@ def test_probe_passes_at_a_relaxed_interval_and_fails_short_of_the_launch_delay(
 
     def probe(interval):
         probed = path.started(runner, plan, path.deck(plan, "rise", interval, relaxed), "rise", force_uic=True)
-        from apcorner.measure import constraint
-        return constraint.judge(probed, runner.run(probed))
+        from apcorner.measure import passtest
+        return passtest.judge(probed, runner.run(probed))
 
     assert probe(150.0)
     assert not probe(40.0)

@@ -7,11 +7,11 @@ import pytest
 
 from apcorner import spice
 from apcorner.errors import ApcornerError
-from apcorner.measure import constraint
-from apcorner.measure.constraint import Verdict
+from apcorner.measure import passtest, search
+from apcorner.measure.passtest import Verdict
 
 RECORDED = Path(__file__).parent / "cases" / "recorded_probes.json"
-STOP = constraint.STOP_PS
+STOP = search.STOP_PS
 
 
 def probe_of(shape, limit):
@@ -51,9 +51,9 @@ def assert_found(result, limit):
 @pytest.mark.parametrize("shape", sorted(SHAPES))
 @pytest.mark.parametrize("limit", [-13.37, 0.0, 7.77, 9.96])
 def test_search_finds_the_limit(shape, limit):
-    result = constraint.search(probe_of(SHAPES[shape], limit), 5.0, 15.0)
+    result = search.search(probe_of(SHAPES[shape], limit), 5.0, 15.0)
     assert_found(result, limit)
-    assert result.probes <= constraint.bisect(verdicts(probe_of(SHAPES[shape], limit)), 5.0, 15.0).probes + 2
+    assert result.probes <= search.bisect(verdicts(probe_of(SHAPES[shape], limit)), 5.0, 15.0).probes + 2
 
 
 @pytest.mark.parametrize("shape", ["linear", "convex"])
@@ -61,28 +61,28 @@ def test_search_on_a_smooth_margin_takes_few_probes(shape):
     # the limit 0.3 ps off the middle of a 2 ps bracket: the secant closes the bracket in
     # three probes, where plain bisection takes four
     limit = 10.3
-    result = constraint.search(probe_of(SHAPES[shape], limit), 9.0, 11.0)
+    result = search.search(probe_of(SHAPES[shape], limit), 9.0, 11.0)
     assert_found(result, limit)
     assert result.probes == 3
-    assert constraint.bisect(verdicts(probe_of(SHAPES[shape], limit)), 9.0, 11.0).probes == 4
+    assert search.bisect(verdicts(probe_of(SHAPES[shape], limit)), 9.0, 11.0).probes == 4
 
 
 def test_search_with_the_slope_of_the_last_point():
     # the middle fails by 0.01 and the slope puts the limit 0.1 ps above it, so the second
     # probe goes 0.0625 ps past that and closes the bracket
     limit = 10.1
-    result = constraint.search(probe_of(SHAPES["linear"], limit), 9.0, 11.0, slope=0.1)
+    result = search.search(probe_of(SHAPES["linear"], limit), 9.0, 11.0, slope=0.1)
     assert_found(result, limit)
     assert [x for x, _, _ in result.trail] == [10.0, pytest.approx(10.1625)]
     assert result.slope == pytest.approx(0.1)
-    without = constraint.search(probe_of(SHAPES["linear"], limit), 9.0, 11.0)
+    without = search.search(probe_of(SHAPES["linear"], limit), 9.0, 11.0)
     assert without.probes == 3
 
 
 def test_a_step_margin_gets_halving_steps():
     # the failing end never has a margin, so every step halves, except that the passing end
     # is probed once two probes in a row have moved the failing end: 10 ps to 0.15625 ps
-    result = constraint.search(probe_of(SHAPES["step"], 7.77), 0.0, 10.0)
+    result = search.search(probe_of(SHAPES["step"], 7.77), 0.0, 10.0)
     assert_found(result, 7.77)
     assert [x for x, _, _ in result.trail] == [5.0, 7.5, 10.0, 8.75, 8.125, 7.8125, 7.65625]
     assert math.isnan(result.slope)
@@ -92,7 +92,7 @@ def test_two_probes_that_do_not_halve_the_bracket_force_a_halving():
     # a margin that creeps under the limit and jumps to 1 past it keeps the secant near the
     # failing end, so the bracket shrinks by about an eighth a probe until a halving step
     limit = 3.0
-    result = constraint.search(probe_of(lambda d: 1.0 if d >= 0 else clipped(0.01 * d), limit), 0.0, 8.0)
+    result = search.search(probe_of(lambda d: 1.0 if d >= 0 else clipped(0.01 * d), limit), 0.0, 8.0)
     assert_found(result, limit)
     low, high = 0.0, 8.0
     widths, forced = [high - low], 0
@@ -111,7 +111,7 @@ def test_two_probes_that_do_not_halve_the_bracket_force_a_halving():
 def test_each_secant_point_stays_an_eighth_from_the_ends():
     # a margin that jumps to 1 just past the limit drives the secant into the passing end
     limit = 3.0
-    result = constraint.search(probe_of(lambda d: 1.0 if d >= 0 else clipped(0.01 * d), limit), 0.0, 8.0)
+    result = search.search(probe_of(lambda d: 1.0 if d >= 0 else clipped(0.01 * d), limit), 0.0, 8.0)
     assert_found(result, limit)
     low, high = 0.0, 8.0
     for x, passed, _ in result.trail:
@@ -129,7 +129,7 @@ def test_each_secant_point_stays_an_eighth_from_the_ends():
 def test_same_sign_at_both_ends_widens(low, high, end, passed):
     # a bracket wholly under the limit, whose passing end fails, and one wholly over it
     limit = 10.0
-    result = constraint.search(probe_of(SHAPES["linear"], limit), low, high)
+    result = search.search(probe_of(SHAPES["linear"], limit), low, high)
     assert_found(result, limit)
     assert result.widenings == 1
     assert (end, passed) in [(x, verdict) for x, verdict, _ in result.trail]
@@ -137,44 +137,44 @@ def test_same_sign_at_both_ends_widens(low, high, end, passed):
 
 def test_a_bracket_of_0_26_goes_on_and_one_of_0_24_stops():
     limit = 10.1
-    wider = constraint.search(probe_of(SHAPES["linear"], limit), 10.0, 10.26)
+    wider = search.search(probe_of(SHAPES["linear"], limit), 10.0, 10.26)
     assert [x for x, _, _ in wider.trail] == [pytest.approx(10.13), 10.0]
     assert (wider.value, wider.failing) == (pytest.approx(10.13), 10.0)
 
-    narrower = constraint.search(probe_of(SHAPES["linear"], limit), 10.0, 10.24)
+    narrower = search.search(probe_of(SHAPES["linear"], limit), 10.0, 10.24)
     assert [x for x, _, _ in narrower.trail] == [10.24, 10.0]
     assert (narrower.value, narrower.failing) == (10.24, 10.0)
 
 
 @pytest.mark.parametrize("limit, widenings", [(400.0, 8), (-400.0, 8)])
 def test_an_end_that_does_not_hold_is_widened_eight_times(limit, widenings):
-    result = constraint.search(probe_of(SHAPES["linear"], limit), 0.0, 1.0)
+    result = search.search(probe_of(SHAPES["linear"], limit), 0.0, 1.0)
     assert_found(result, limit)
     assert result.widenings == widenings
     with pytest.raises(ApcornerError, match="widened 8 times"):
-        constraint.search(probe_of(SHAPES["linear"], 1.5 * limit), 0.0, 1.0)
+        search.search(probe_of(SHAPES["linear"], 1.5 * limit), 0.0, 1.0)
 
 
 def test_a_search_that_does_not_stop_fails():
     with pytest.raises(ApcornerError, match="did not stop after 3 probes"):
-        constraint.search(probe_of(SHAPES["step"], 7.77), 0.0, 10.0, max_probes=3)
-    assert constraint.search(probe_of(SHAPES["step"], 7.77), 0.0, 10.0, max_probes=7).probes == 7
+        search.search(probe_of(SHAPES["step"], 7.77), 0.0, 10.0, max_probes=3)
+    assert search.search(probe_of(SHAPES["step"], 7.77), 0.0, 10.0, max_probes=7).probes == 7
 
 
 @pytest.mark.parametrize("low, high", [(5, 5), (5, 4)])
 def test_an_empty_bracket_fails(low, high):
     with pytest.raises(ApcornerError, match="empty"):
-        constraint.search(probe_of(SHAPES["linear"], 0), low, high)
+        search.search(probe_of(SHAPES["linear"], 0), low, high)
 
 
 @pytest.mark.parametrize("low, high", [(-5.0, 10.0), (3.0, 10.0)])
 def test_the_floor(low, high):
-    result = constraint.search(probe_of(SHAPES["linear"], 0.0), low, high, floor=1.0)
+    result = search.search(probe_of(SHAPES["linear"], 0.0), low, high, floor=1.0)
     assert result.value == 1.0
     assert math.isnan(result.failing)
     assert min(x for x, _, _ in result.trail) == 1.0
 
-    result = constraint.search(probe_of(SHAPES["linear"], 2.6), low, high, floor=1.0)
+    result = search.search(probe_of(SHAPES["linear"], 2.6), low, high, floor=1.0)
     assert_found(result, 2.6)
     assert min(x for x, _, _ in result.trail) >= 1.0
 
@@ -184,30 +184,30 @@ def test_the_floor(low, high):
 @pytest.mark.parametrize("passed, margin", [(True, -0.01), (False, 0.01)])
 def test_a_margin_that_disagrees_with_its_verdict_fails(passed, margin):
     with pytest.raises(ApcornerError, match="with margin"):
-        constraint.search(lambda x: Verdict(passed, margin), 0.0, 10.0)
+        search.search(lambda x: Verdict(passed, margin), 0.0, 10.0)
 
 
 def test_a_margin_of_zero_agrees_with_either_verdict():
     limit = 4.0
-    result = constraint.search(lambda x: Verdict(x >= limit, 0.0), 0.0, 10.0)
+    result = search.search(lambda x: Verdict(x >= limit, 0.0), 0.0, 10.0)
     assert_found(result, limit)
 
 
 @pytest.mark.parametrize("margin", [math.nan, math.inf, "0.1", None, True])
 def test_a_garbled_margin_fails(margin):
     with pytest.raises(ApcornerError, match="margin that is not a number"):
-        constraint.search(lambda x: Verdict(True, margin), 0.0, 10.0)
+        search.search(lambda x: Verdict(True, margin), 0.0, 10.0)
 
 
 @pytest.mark.parametrize("found", [True, None, 0.1])
 def test_a_missing_margin_fails(found):
     with pytest.raises(ApcornerError, match="gave no margin"):
-        constraint.search(lambda x: found, 0.0, 10.0)
+        search.search(lambda x: found, 0.0, 10.0)
 
 
 def test_a_missing_verdict_fails():
     with pytest.raises(ApcornerError, match="gave no verdict"):
-        constraint.search(lambda x: Verdict(None, 0.1), 0.0, 10.0)
+        search.search(lambda x: Verdict(None, 0.1), 0.0, 10.0)
 
 
 # recorded probe outcomes
@@ -265,8 +265,8 @@ def test_search_against_bisection_on_recorded_probes(offset):
         probe = interpolated(point)
         limit = recorded_limit(point)
         guess = point["table_value"] + offset
-        found = constraint.search(probe, guess - 1.0, guess + 1.0)
-        reference = constraint.bisect(verdicts(probe), guess - 1.0, guess + 1.0)
+        found = search.search(probe, guess - 1.0, guess + 1.0)
+        reference = search.bisect(verdicts(probe), guess - 1.0, guess + 1.0)
         assert abs(found.value - reference.value) < STOP, point["label"]
         assert limit <= found.value < limit + STOP, point["label"]
 
@@ -277,8 +277,8 @@ def test_search_from_the_first_bracket_on_recorded_probes():
         probe = interpolated(point)
         guess = point["table_value"]
         low, high = guess - 30.0 + 0.37, guess + 30.0 + 0.37
-        found = constraint.search(probe, low, high)
-        reference = constraint.bisect(verdicts(probe), low, high)
+        found = search.search(probe, low, high)
+        reference = search.bisect(verdicts(probe), low, high)
         assert abs(found.value - reference.value) < STOP, point["label"]
         total["search"] += found.probes
         total["bisect"] += reference.probes
@@ -299,10 +299,10 @@ def test_recorded_r15_case_margins_from_their_measures():
     least = set()
     for probe in point["probes"]:
         outcome = spice.Outcome(values=probe["values"], failed=[], cached=True)
-        found = constraint.verdict(deck, outcome)
+        found = passtest.verdict(deck, outcome)
         assert found.passed == probe["passed"]
         assert found.margin == pytest.approx(probe["margin"], abs=1e-9)
-        least.add(constraint.deciding(deck, outcome))
+        least.add(passtest.deciding(deck, outcome))
     # GCLK's rise decides at and near the limit; its level decides at some probes far on the
     # failing side, where GCLK never rose and sits under the low rail
     assert {"strobe", "high"} <= least
