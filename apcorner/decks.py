@@ -2,13 +2,9 @@
 
 from pathlib import Path
 
-import jinja2
-
 from . import cells, steady
 from .errors import ApcornerError
-from .spice import Deck
-
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+from .render import TEMPLATES, Deck, environment
 
 # print step and largest step of every transient; see reports/time-step.md, made by python -m apcorner.stepstudy
 TSTEP_PS = 0.5
@@ -25,18 +21,6 @@ CAP_TAIL_PS = 1000
 CAP_SETTLE_CHECK_PS = 100
 
 DELAY_MEASURES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b")
-
-
-def environment(root=TEMPLATES):
-    env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(root)),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
-    env.filters["num"] = lambda value: f"{value:.6g}"
-    return env
 
 
 def number(value):

@@ -16,10 +16,12 @@ import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .errors import ApcornerError
+from .render import NO_POINT, Deck
+from .steady import Resolver
 
 NGSPICE = "ngspice"
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
@@ -67,28 +69,7 @@ def spiceinit(osdi):
     return f"set num_threads=1\nosdi {Path(osdi).name}\n"
 
 
-@dataclass
-class Deck:
-    """One deck: its text, the files it includes by base name, and the measures it must give.
-
-    start names the steady state that the runner puts in place of the deck's start marks.
-    A deck with op_may_fail gives "no operating point" as a result (failed holds only
-    "operating_point"), where any other deck would be an error.
-    """
-
-    name: str
-    text: str
-    includes: list
-    measures: list
-    may_fail: list = field(default_factory=list)
-    facts: dict = field(default_factory=dict)
-    smaller_steps: tuple = ()
-    start: object = None
-    op_may_fail: bool = False
-
-
 TRAN_LINE = re.compile(r"^(\.tran \S+ \S+ 0 )(\S+)p((?: uic| STEADY_UIC)?)$", re.MULTILINE)
-NO_POINT = ["operating_point"]
 STEP_STOPPED = "Timestep too small"
 
 
@@ -198,7 +179,6 @@ class Runner:
         self.hits = 0
         self.smaller_step_runs = []
         self.count_lock = threading.Lock()
-        from .steady import Resolver
         self.steady = Resolver(self)
 
     def entry(self, key):

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import cells, kit
 from .errors import ApcornerError
-from .spice import NO_POINT, Deck
+from .render import NO_POINT, Deck, environment
 
 STORAGE_SHARE = 0.10
 SETTLE_PS = 1e6
@@ -175,7 +175,6 @@ class Resolver:
 
     def environment(self):
         if self.env is None:
-            from .decks import environment
             self.env = environment()
         return self.env
 

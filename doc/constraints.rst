@@ -52,7 +52,7 @@ A probe whose output is not at its first level before the probe's edges is an er
 Start
 -----
 
-Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (delay, capacitance, constraint, pulse width and clock gate) starts from the cell's steady state in the deck's first input levels and stored bit ("apcorner architecture", section Running ngspice). A deck used to power up from zero with ``uic`` and probe 130 ps later, while nodes charged only by leakage were still moving, and the constraint tables read up to 3.5 ps optimistic at wcs_cold (finding T1 of the design review's third round). The code is ``apcorner/steady.py`` with ``templates/decks/steady.sp.j2``.
+Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (delay, capacitance, constraint, pulse width and clock gate) starts from the cell's steady state in the deck's first input levels and stored bit ("apcorner architecture", section Running ngspice). A deck used to power up from zero with ``uic`` and probe 130 ps later, while nodes charged only by leakage were still moving, and the constraint tables read up to 3.5 ps optimistic at wcs_cold (finding T1 of the design review's third round). The code is ``apcorner/steady.py`` with ``templates/decks/steady.sp.j2``. The steady state sits below the runner (``apcorner/spice.py``) and the deck writers (``apcorner/decks.py``) and imports neither, so the deck record and the Jinja environment that all three use are kept in ``apcorner/render.py``.
 
 * A deck template writes the supplies at their level from time 0, a start mark and a ``uic`` mark. ``apcorner.steady.request_for`` reads each input's level at time 0 from the rendered sources and takes the stored bit from the cell description (a flop or latch holds D, the clock gate's latch the OR of ENA and SE). The runner puts the state in place of the marks before the deck's cache key is taken.
 * The state is found once per cell, temperature, supply, input levels and bit, by a deck of its own, cached like any deck. Its first attempt solves the DC operating point with every storage node of the cell (``apcorner.cells.STORAGE_NODES``: master and slave of a flop, the loop of a latch) held at the bit's rail by ``.ic`` without ``uic``, then frees them for a 300 ps transient at a 2 ps step. After those 300 ps every storage node must lie within 10% of its rail and the output must show the bit, or the run is an error (finding R18).
