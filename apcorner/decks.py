@@ -197,10 +197,14 @@ RELAXED_PS = 150
 WINDOW_PS = 50
 RELAXED_WINDOW_PS = 800
 PULSE_DATA_SLEW_PS = 5.0
-# a probe's largest step follows its slowest ramp, never under the probe floor of 2 ps
-# (halving 2 ps moved a constraint by as much as halving 1 ps did; reports/time-step.md)
+# Largest steps of the constraint probes, each within 0.1 ps of a converged reference at every
+# point of reports/time-step.md (python -m apcorner.stepstudy). Setup and hold probes run at
+# 1 ps. The relaxed probes, whose delay sets every strobe, run at 0.25 ps, and so does a
+# pulse-width search once its bracket is 1 ps wide.
+PROBE_STEP_PS = 1.0
+FINE_STEP_PS = 0.25
+COARSE_UNTIL_PS = 1.0
 STEPS_PER_RAMP = 100
-PROBE_STEP_PS = 2.0
 PUSHOUT = 0.10
 WIDTH_FLOOR_PS = 1.0
 
@@ -215,14 +219,17 @@ def delay_step(load):
     return number(max(MAXSTEP_PS, OUTPUT_PS_PER_FF * load / STEPS_PER_RAMP))
 
 
-def probe_step(floor, *ramps):
-    """The largest transient step of a constraint or pulse probe: a hundredth of its slowest ramp, at least floor."""
-    return number(max(floor, max(ramps) / STEPS_PER_RAMP))
+def probe_step(step):
+    """The largest transient step of a constraint or pulse probe, as written into its deck."""
+    if not step > 0:
+        raise ApcornerError(f"a probe's largest step must be positive, not {step!r}")
+    return number(step)
 
 
 def smaller_steps(step):
     """The largest steps, each under the last, at which a probe that stopped with "timestep too small" runs again."""
-    return tuple(value for value in (MAXSTEP_PS, MAXSTEP_PS / 2) if value < step)
+    below = [number(MAXSTEP_PS / 2 ** power) for power in range(8) if MAXSTEP_PS / 2 ** power < step]
+    return tuple(below[:2])
 
 
 def pwl(points, resolution=None):
@@ -309,7 +316,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     vth = thresholds(header, voltage)
     data_ramp = ramp_ps(slew, header, edge)
     clock_ramp = ramp_ps(related_slew, header)
-    maxstep = probe_step(maxstep, data_ramp, clock_ramp)
+    maxstep = probe_step(maxstep)
     level = levels(arc, edge)
     clock_points, init_end = init_pulse(voltage)
     start = init_end + QUIET_PS
@@ -387,7 +394,7 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     vth = thresholds(header, voltage)
     clock_ramp = ramp_ps(slew, header)
     data_ramp = ramp_ps(PULSE_DATA_SLEW_PS, header)
-    maxstep = probe_step(maxstep, clock_ramp, data_ramp)
+    maxstep = probe_step(maxstep)
     old, new = 1 - case, case
     out_new = new ^ 1 if arc.inverted else new
     out_old = 1 - out_new
@@ -498,7 +505,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
     voltage = corner.voltage
     vth = thresholds(header, voltage)
     clock_ramp = ramp_ps(related_slew, header)
-    maxstep = probe_step(maxstep, clock_ramp)
+    maxstep = probe_step(maxstep)
     clock_start = GATE_START_PS + RELAXED_PS
     fall_start = clock_start + clock_ramp + RELAXED_WINDOW_PS
     stop = number(fall_start + clock_ramp + RELAXED_WINDOW_PS)
@@ -533,7 +540,7 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
     vth = thresholds(header, voltage)
     data_ramp = ramp_ps(slew, header, edge)
     clock_ramp = ramp_ps(related_slew, header)
-    maxstep = probe_step(maxstep, data_ramp, clock_ramp)
+    maxstep = probe_step(maxstep)
     level = gate_levels(arc, edge)
     start = GATE_START_PS
     rise, fall = relaxed["rise"], relaxed["fall"]
@@ -605,7 +612,7 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     vth = thresholds(header, voltage)
     clock_ramp = ramp_ps(slew, header)
     data_ramp = ramp_ps(PULSE_DATA_SLEW_PS, header)
-    maxstep = probe_step(maxstep, clock_ramp, data_ramp)
+    maxstep = probe_step(maxstep)
     rise, fall = relaxed["rise"], relaxed["fall"]
     start = GATE_START_PS + RELAXED_PS
     clock = gate_history(voltage)

@@ -13,6 +13,7 @@ import dataclasses
 import datetime
 import math
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -29,38 +30,44 @@ LOADS = (0.72, 5.76, 46.08)
 STEPS = (0.25, 0.5, 1.0, 2.0, 5.0)
 LIMIT_PS = 0.1
 
-# constraint points: arc class, constrained edge, constrained and related slew (ps)
-CONSTRAINT_POINTS = (
-    ("flop_setup", "rise", 5.0, 5.0),
-    ("flop_setup", "fall", 320.0, 320.0),
-    ("flop_hold", "rise", 320.0, 5.0),
-    ("flop_hold", "fall", 5.0, 320.0),
-    ("flop_pulse", "rise", 5.0, 5.0),
-    ("flop_pulse", "fall", 320.0, 320.0),
-)
-CONSTRAINT_STEPS = (0.5, 1.0, 2.0)
-# finer than the product's 0.25 ps, so that a move of 0.1 ps shows
-CONSTRAINT_STOP_PS = 0.02
-
-# probe step rule: cell, arc class, constrained pin, edge, constrained and related slew (ps);
-# a pulse-width point has no related slew
-GATE_CELL = "ICGx1_ASAP7_75t_R"
-RULE_POINTS = (
-    (CELL, "flop_setup", "D", "fall", 320.0, 320.0),
-    (CELL, "flop_hold", "D", "rise", 320.0, 5.0),
-    (CELL, "flop_hold", "D", "fall", 5.0, 320.0),
-    (CELL, "flop_pulse", "CLK", "fall", 320.0, None),
-    (GATE_CELL, "gate_setup", "ENA", "rise", 320.0, 320.0),
-    (GATE_CELL, "gate_hold", "ENA", "fall", 5.0, 320.0),
-    (GATE_CELL, "gate_hold", "SE", "rise", 320.0, 5.0),
-    (GATE_CELL, "gate_pulse", "CLK", "rise", 320.0, None),
-    (GATE_CELL, "gate_pulse", "CLK", "fall", 320.0, None),
-    (CELL, "flop_setup", "D", "rise", 5.0, 5.0),
-    (CELL, "flop_pulse", "CLK", "rise", 5.0, None),
-    (GATE_CELL, "gate_hold", "ENA", "rise", 5.0, 5.0),
-    (GATE_CELL, "gate_pulse", "CLK", "fall", 5.0, None),
+# constraint probes: both CI cells at three corners, every constraint arc and edge, each pin at
+# the least and greatest slew of the grid, and the two points whose tables were left out
+STUDY_CELLS = (CELL, "ICGx1_ASAP7_75t_R")
+STUDY_CORNERS = ("tt", "wcs_cold", "bcf")
+STUDY_SLEWS = (5.0, 320.0)
+EXTRA_POINTS = (
+    (CELL, "wcs_cold", "flop_setup", "D", "fall", 5.0, 160.0),
+    ("ICGx1_ASAP7_75t_R", "tt", "gate_setup", "ENA", "rise", 20.0, 320.0),
 )
 PULSE_TESTS = ("flop_pulse", "gate_pulse")
+
+# a reference is the value at the step where one more halving moves it by no more than
+# CONVERGED_PS; every bisection of the study stops at STUDY_STOP_PS
+REFERENCE_STEPS = (1.0, 0.5, 0.25, 0.125, 0.0625, 0.03125)
+CONVERGED_PS = 0.02
+STUDY_STOP_PS = 0.005
+RESTART_HALF_PS = 0.25
+STAGED_LIMIT_PS = 0.05
+
+
+@dataclasses.dataclass(frozen=True)
+class StudyPoint:
+    cell: str
+    corner: str
+    test: str
+    pin: str
+    edge: str
+    slew: float
+    related: float = None
+    case: int = None
+
+    @property
+    def slews(self):
+        return slews(self.slew, self.related)
+
+    def label(self, timing_type):
+        case = "" if self.case is None else f" D={self.case}"
+        return f"{self.pin} {timing_type} {constraint.LIBERTY_TABLE[self.edge]}{case}"
 
 
 def step_deck(tables, slew, load, step):
@@ -98,156 +105,182 @@ def simulate(runner, build):
     return figures
 
 
-def point_bisections(engine, arc, edge, slew, related, variables):
-    """(case, job) of every data case of one point, each job bisecting to CONSTRAINT_STOP_PS from the first-point
-    bracket of `apcorner sim`; related is ignored for a pulse width."""
-    pulse = arc.test in PULSE_TESTS
-    cases = constraint.PULSE_CASES if arc.test == "flop_pulse" else (None,)
-    item = constraint.ConstraintTable(
-        arc, edge, variables, [slew], None if pulse else [related], cases,
-        engine.pulse_probe if pulse else engine.constraint_probe,
-        engine.pulse_bracket if pulse else engine.constraint_bracket)
-    column = None if pulse else related
+def study_points():
+    """Every StudyPoint of the constraint study, the extra points last."""
+    found = []
+    for cell in STUDY_CELLS:
+        kind = cells.kind(cell)
+        for corner in STUDY_CORNERS:
+            for arc in kind.constraints:
+                cases = constraint.PULSE_CASES if arc.test == "flop_pulse" else (None,)
+                for edge in constraint.EDGES:
+                    if arc.test in PULSE_TESTS:
+                        pairs = [(slew, None) for slew in STUDY_SLEWS]
+                    else:
+                        pairs = [(slew, related) for slew in STUDY_SLEWS for related in STUDY_SLEWS]
+                    for slew, related in pairs:
+                        for case in cases:
+                            found.append(StudyPoint(cell, corner, arc.test, arc.pin, edge, slew, related, case))
+    for cell, corner, test, pin, edge, slew, related in EXTRA_POINTS:
+        found.append(StudyPoint(cell, corner, test, pin, edge, slew, related))
+    return found
 
-    def passes(case):
-        probe = item.probe_factory(item, case, slew, column)
+
+class Bench:
+    """Engines of one cell and corner at every step setting, shared by the points' searches."""
+
+    def __init__(self, runner, build, cell, corner_name):
+        self.runner = runner
+        self.cell = cell
+        self.header = header.read(kit.header_path(kit.flavour(cell)))
+        self.netlist = characterise.prepare(cell, build)
+        self.kind = cells.kind(cell)
+        self.corner = characterise.corner_for(corner_name, self.header)
+        self.model = kit.model_path(self.corner.process)
+        self.load = characterise.constraint_load(self.header.templates["delay_template_7x7"].indices[1])
+        self.variables = self.header.templates["constraint_template_7x7"].variables
+        self.env = decks.environment()
+        self.engines = {}
+        self.lock = threading.Lock()
+
+    def engine(self, step, fine_step):
+        with self.lock:
+            if (step, fine_step) not in self.engines:
+                engine = constraint.Engine(self.runner, self.cell, kit.ports(self.cell), self.kind, self.corner,
+                                           self.header, self.netlist, self.model, self.load, self.env,
+                                           maxstep=step, fine_step=fine_step)
+                engine.relaxed_slew = self.header.templates["constraint_template_7x7"].indices[0][0]
+                self.engines[(step, fine_step)] = engine
+            return self.engines[(step, fine_step)]
+
+    def arc(self, point):
+        return next(arc for arc in self.kind.constraints if (arc.test, arc.pin) == (point.test, point.pin))
+
+    def table(self, point, engine):
+        pulse = point.test in PULSE_TESTS
+        cases = (point.case,)
+        return constraint.ConstraintTable(
+            self.arc(point), point.edge, self.variables, [point.slew], None if pulse else [point.related], cases,
+            engine.pulse_probe if pulse else engine.constraint_probe,
+            engine.pulse_bracket if pulse else engine.constraint_bracket,
+            engine.fine_pulse_probe if pulse else None)
+
+    def passes(self, point, engine, fine=False):
+        item = self.table(point, engine)
+        factory = item.fine_factory if fine else item.probe_factory
+        probe = factory(item, point.case, point.slew, point.related)
         return lambda separation: probe(separation).passed
 
-    return [(case, lambda case=case: search.bisect(
-        passes(case), *item.first_bracket(item, case, slew, column),
-        floor=decks.WIDTH_FLOOR_PS if pulse else None, stop=CONSTRAINT_STOP_PS).value) for case in cases]
+    def first_bracket(self, point, engine):
+        item = self.table(point, engine)
+        return item.first_bracket(item, point.case, point.slew, point.related)
 
 
-def simulate_constraints(runner, build, threads=64):
-    """Figures {step: {(corner, slew, related slew): {table: value}}} of the constraint points, each bisected to
-    CONSTRAINT_STOP_PS from the first-point bracket of `apcorner sim`, with the relaxed probes at the same step."""
-    lib_header = header.read(kit.header_path(kit.flavour(CELL)))
-    netlist = characterise.prepare(CELL, build)
-    ports = kit.ports(CELL)
-    kind = cells.kind(CELL)
-    env = decks.environment()
-    load = characterise.constraint_load(lib_header.templates["delay_template_7x7"].indices[1])
-    variables = lib_header.templates["constraint_template_7x7"].variables
-    arcs = {arc.test: arc for arc in kind.constraints}
-
-    jobs, keys = [], []
-    for name in CORNERS:
-        corner = characterise.corner_for(name, lib_header)
-        model = kit.model_path(corner.process)
-        for step in CONSTRAINT_STEPS:
-            engine = constraint.Engine(runner, CELL, ports, kind, corner, lib_header, netlist, model, load, env,
-                                       maxstep=step)
-            engine.relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
-            for test, edge, slew, related in CONSTRAINT_POINTS:
-                arc = arcs[test]
-                for case, job in point_bisections(engine, arc, edge, slew, related, variables):
-                    table = f"{arc.timing_type} {constraint.LIBERTY_TABLE[edge]}" + ("" if case is None else f" D={case}")
-                    keys.append((step, (name, slew, related), table))
-                    jobs.append(job)
-
-    figures = {step: {} for step in CONSTRAINT_STEPS}
-    for (step, point, table), value in zip(keys, constraint.run_jobs(jobs, threads)):
-        figures[step].setdefault(point, {})[table] = value
-    return figures
+def floor_of(point):
+    return decks.WIDTH_FLOOR_PS if point.test in PULSE_TESTS else None
 
 
-def probe_ramps(test, edge, slew, related, lib_header):
-    """The ramps (ps) from which a probe of the point takes its largest step, as its deck picks them."""
-    if test in PULSE_TESTS:
-        return decks.ramp_ps(slew, lib_header), decks.ramp_ps(decks.PULSE_DATA_SLEW_PS, lib_header)
-    return decks.ramp_ps(slew, lib_header, edge), decks.ramp_ps(related, lib_header)
+def around(point, value, half=RESTART_HALF_PS):
+    low = value - half
+    floor = floor_of(point)
+    return (low if floor is None else max(low, floor)), value + half
 
 
-def rule_half(runner, build, threads, floor):
-    """Figures {(cell, corner, slew, related slew): {table: value}} of RULE_POINTS under the current probe step
-    setting, and the probe step {(cell, test, pin, edge, slew, related slew): ps} of every point."""
-    jobs, keys, steps = [], [], {}
-    for cell in dict.fromkeys(point[0] for point in RULE_POINTS):
-        lib_header = header.read(kit.header_path(kit.flavour(cell)))
-        netlist = characterise.prepare(cell, build)
-        ports = kit.ports(cell)
-        kind = cells.kind(cell)
-        env = decks.environment()
-        load = characterise.constraint_load(lib_header.templates["delay_template_7x7"].indices[1])
-        variables = lib_header.templates["constraint_template_7x7"].variables
-        arcs = {(arc.test, arc.pin): arc for arc in kind.constraints}
-        points = [point for point in RULE_POINTS if point[0] == cell]
-        for point in points:
-            _, test, _, edge, slew, related = point
-            steps[point] = decks.probe_step(floor, *probe_ramps(test, edge, slew, related, lib_header))
-
-        for name in CORNERS:
-            corner = characterise.corner_for(name, lib_header)
-            model = kit.model_path(corner.process)
-            engine = constraint.Engine(runner, cell, ports, kind, corner, lib_header, netlist, model, load, env,
-                                       maxstep=floor)
-            engine.relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
-            for _, test, pin, edge, slew, related in points:
-                arc = arcs[(test, pin)]
-                for case, job in point_bisections(engine, arc, edge, slew, related, variables):
-                    table = (f"{pin} {arc.timing_type} {constraint.LIBERTY_TABLE[edge]}"
-                             + ("" if case is None else f" {arc.data}={case}"))
-                    keys.append(((cell, name, slew, related), table))
-                    jobs.append(job)
-
-    figures = {}
-    for (point, table), value in zip(keys, constraint.run_jobs(jobs, threads)):
-        figures.setdefault(point, {})[table] = value
-    return figures, steps
+def converge(bench, point):
+    """{step: value} of the point with every probe, the relaxed ones too, at each step of REFERENCE_STEPS in turn,
+    until one halving moves the value by no more than CONVERGED_PS and FINE_STEP_PS has run."""
+    values = {}
+    low = high = None
+    for step in REFERENCE_STEPS:
+        engine = bench.engine(step, step)
+        if low is None:
+            low, high = bench.first_bracket(point, engine)
+        found = search.bisect(bench.passes(point, engine), low, high, floor=floor_of(point),
+                                  stop=STUDY_STOP_PS)
+        values[step] = found.value
+        low, high = around(point, found.value)
+        if len(values) > 1 and step <= decks.FINE_STEP_PS:
+            before = values[step * 2]
+            if abs(found.value - before) <= CONVERGED_PS:
+                return values
+    raise ApcornerError(f"{bench.cell} {point.label(bench.arc(point).timing_type)} at {point.corner}, "
+                        f"{point.slews}: no convergence down to {REFERENCE_STEPS[-1]:g} ps "
+                        f"({', '.join(f'{step:g} ps: {value:.3f}' for step, value in values.items())})")
 
 
-def simulate_rule(runner, build, threads=64):
-    """Figures {"rule" or "floor": {(cell, corner, slew, related slew): {table: value}}} of RULE_POINTS, bisected with
-    the product's probe step rule and with every probe at the floor, and the probe steps of both halves."""
-    rule, rule_steps = rule_half(runner, build, threads, decks.PROBE_STEP_PS)
+def product_value(bench, point, near):
+    """The point bisected to STUDY_STOP_PS as `apcorner sim` runs its probes: setup and hold at
+    decks.PROBE_STEP_PS, pulse width at that step until the bracket is decks.COARSE_UNTIL_PS wide and at
+    decks.FINE_STEP_PS after, relaxed probes at decks.FINE_STEP_PS. near centres the first bracket."""
+    engine = bench.engine(decks.PROBE_STEP_PS, decks.FINE_STEP_PS)
+    floor = floor_of(point)
+    low, high = around(point, near, 2 * RESTART_HALF_PS)
+    if point.test not in PULSE_TESTS:
+        return search.bisect(bench.passes(point, engine), low, high, floor=floor, stop=STUDY_STOP_PS).value
+    first = search.bisect(bench.passes(point, engine), low, high, floor=floor, stop=decks.COARSE_UNTIL_PS)
+    low = first.failing if math.isfinite(first.failing) else floor
+    high = max(first.value, low + decks.COARSE_UNTIL_PS)
+    return search.bisect(bench.passes(point, engine, fine=True), low, high, floor=floor,
+                             stop=STUDY_STOP_PS).value
 
-    # every probe at the delay deck's 1 ps, the relaxed probes too; the setting must be restored even when a run fails
-    kept = decks.STEPS_PER_RAMP
-    decks.STEPS_PER_RAMP = math.inf
-    try:
-        floor, floor_steps = rule_half(runner, build, threads, decks.MAXSTEP_PS)
-    finally:
-        decks.STEPS_PER_RAMP = kept
 
-    for point, step in rule_steps.items():
-        if not step > floor_steps[point]:
-            raise ApcornerError(f"{point[0]} {point[2]} {point[1]} {point[3]} at {slews(point[4], point[5])}: the "
-                                f"rule's step of {step:g} ps is not above the {floor_steps[point]:g} ps floor, "
-                                f"so the point does not test the rule")
-    return {"rule": rule, "floor": floor}, {"rule": rule_steps, "floor": floor_steps}
+def simulate_constraints(runner, build, points=None, threads=256):
+    """{point: {"steps": {step: value}, "reference": value, "product": value}} of every study point."""
+    points = study_points() if points is None else points
+    benches = {}
+    for point in points:
+        if (point.cell, point.corner) not in benches:
+            benches[(point.cell, point.corner)] = Bench(runner, build, point.cell, point.corner)
+
+    def job(point):
+        bench = benches[(point.cell, point.corner)]
+        values = converge(bench, point)
+        reference = values[min(values)]
+        return {"steps": values, "reference": reference, "product": product_value(bench, point, reference),
+                "timing_type": bench.arc(point).timing_type}
+
+    found = constraint.run_jobs([lambda point=point: job(point) for point in points], threads)
+    return dict(zip(points, found))
+
+
+def compare_constraints(figures, limit=LIMIT_PS, staged_limit=STAGED_LIMIT_PS):
+    """Every point's difference of the product's steps against its reference, and of a staged pulse-width search
+    against the whole search at decks.FINE_STEP_PS; the worst of each and the verdict."""
+    if not figures:
+        raise ApcornerError("the constraint study has no figures")
+    rows = []
+    for point, found in figures.items():
+        steps = found.get("steps") or {}
+        for key in ("reference", "product"):
+            value = found.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ApcornerError(f"{point}: {key} is not a number ({value!r})")
+        if len(steps) < 2 or found["reference"] != steps[min(steps)]:
+            raise ApcornerError(f"{point}: the reference is not the value at the finest of two or more steps")
+        finest, before = sorted(steps)[:2]
+        if abs(steps[finest] - steps[before]) > CONVERGED_PS:
+            raise ApcornerError(f"{point}: the last halving moved the value by {abs(steps[finest] - steps[before]):.3f}"
+                                f" ps, so the reference has not converged")
+        staged = None
+        if point.test in PULSE_TESTS:
+            if decks.FINE_STEP_PS not in steps:
+                raise ApcornerError(f"{point}: no whole search at {decks.FINE_STEP_PS:g} ps to set the staged search "
+                                    f"against")
+            staged = found["product"] - steps[decks.FINE_STEP_PS]
+        rows.append({"point": point, "table": point.label(found.get("timing_type", point.test)),
+                     "steps": steps, "reference": found["reference"], "reference_step": finest,
+                     "product": found["product"], "difference": found["product"] - found["reference"],
+                     "staged": staged})
+    worst = max(rows, key=lambda row: abs(row["difference"]))
+    pulses = [row for row in rows if row["staged"] is not None]
+    worst_staged = max(pulses, key=lambda row: abs(row["staged"])) if pulses else None
+    passed = abs(worst["difference"]) <= limit and (worst_staged is None or abs(worst_staged["staged"]) <= staged_limit)
+    return {"rows": rows, "worst": worst, "worst_staged": worst_staged, "limit": limit,
+            "staged_limit": staged_limit, "passed": passed}
 
 
 def slews(slew, related):
     return f"{slew:g} ps" if related is None else f"{slew:g}/{related:g} ps"
-
-
-def describe_rule(point):
-    return f"{point[0]} {point[1]} {slews(point[2], point[3])}"
-
-
-def compare_rule(figures, limit=LIMIT_PS):
-    """Largest change of every cell and corner, and overall, between the probes with the rule and at the floor."""
-    rule, floor = figures.get("rule"), figures.get("floor")
-    if not rule or not floor:
-        raise ApcornerError("the probe step rule needs figures both with the rule and at the floor")
-    unmatched = [point for point in list(rule) + list(floor) if (point in rule) != (point in floor)]
-    if unmatched:
-        points = ", ".join(describe_rule(point) for point in unmatched)
-        raise ApcornerError(f"points not run both with the rule and at the floor: {points}")
-
-    worst = {}
-    for point, values in rule.items():
-        if set(values) != set(floor[point]):
-            raise ApcornerError(f"{describe_rule(point)}: tables differ between the rule and the floor")
-        for table, value in values.items():
-            change = abs(value - floor[point][table])
-            group = point[:2]
-            if group not in worst or change > worst[group]["change"]:
-                worst[group] = {"cell": point[0], "corner": point[1], "slew": point[2], "related": point[3],
-                                "table": table, "change": change, "rule": value, "floor": floor[point][table]}
-    rows = [worst[group] for group in sorted(worst)]
-    overall = max(rows, key=lambda row: row["change"])
-    return {"rows": rows, "worst": overall, "limit": limit, "passed": overall["change"] <= limit}
 
 
 def describe(point):
@@ -296,139 +329,58 @@ def listed(phrases):
     return phrases[0] if len(phrases) == 1 else f"{', '.join(phrases[:-1])} and {phrases[-1]}"
 
 
-def rule_note():
-    """The sentences on which slews and which constraint points ran at the probe step rule's step."""
-    lib_header = header.read(kit.header_path(kit.flavour(CELL)))
-    raised = [(slew, decks.probe_step(decks.MAXSTEP_PS, decks.ramp_ps(slew, lib_header)))
-              for slew in lib_header.templates["constraint_template_7x7"].indices[0]]
-    raised = [(slew, step) for slew, step in raised if step > decks.MAXSTEP_PS]
-    if not raised:
-        return []
-    sentences = [f"Note that a probe's largest step now follows the probe step rule of the last section, so the "
-                 f"probes at {spoken([slew for slew, _ in raised], 'ps')} slews ran at the rule's step of "
-                 f"{spoken([step for _, step in raised], 'ps')}, not at the step the table names."]
-
-    # points that left the named step, in their own probes or in their relaxed probes
-    relaxed_slew = lib_header.templates["constraint_template_7x7"].indices[0][0]
-    named = [decks.number(step) for step in CONSTRAINT_STEPS]
-
-    def taken(run):
-        if run == named:
-            return "the named step"
-        if len(set(run)) == 1:
-            return f"{run[0]:g} ps at every step of the table"
-        return f"{spoken(run, 'ps')} for the steps of {spoken(CONSTRAINT_STEPS, 'ps')}"
-
-    moved, kept = {}, []
-    for test, edge, slew, related in CONSTRAINT_POINTS:
-        name = f"{test.replace('flop_', '')} {edge} at {slew:g}/{related:g} ps"
-        ramps = probe_ramps(test, edge, slew, related, lib_header)
-        relaxed_ramps = (decks.ramp_ps(relaxed_slew, lib_header),
-                         decks.ramp_ps(slew if test in PULSE_TESTS else related, lib_header))
-        run = [decks.probe_step(step, *ramps) for step in CONSTRAINT_STEPS]
-        relaxed_run = [decks.probe_step(step, *relaxed_ramps) for step in CONSTRAINT_STEPS]
-        if run == relaxed_run == named:
-            kept.append(name)
-        else:
-            moved.setdefault((tuple(run), tuple(relaxed_run)), []).append(name)
-    if not moved:
-        sentences.append("None of the points above is affected.")
-        return [" ".join(sentences), ""]
-
-    told = []
-    for (run, relaxed_run), names in moved.items():
-        if run == relaxed_run:
-            told.append(f"{listed(names)} ran at {taken(list(run))}, relaxed probes included")
-        else:
-            told.append(f"the probes of {listed(names)} ran at {taken(list(run))}, but their relaxed probes ran at "
-                        f"{taken(list(relaxed_run))}")
-    told[0] = f"Of the points above, {told[0]}"
-    sentences += [f"{phrase[0].upper()}{phrase[1:]}." for phrase in told]
-    if kept:
-        sentences.append(f"Only {listed(kept)} {'compare' if len(kept) > 1 else 'compares'} the steps the table "
-                         f"names in full.")
-    else:
-        sentences.append("No point compares the steps the table names in full.")
-    return [" ".join(sentences), ""]
-
-
 def where(row):
     return f"{row['table']} at {row['slew']:g} ps, {row['load']:g} fF"
 
 
 def constraint_section(result):
-    chosen = result["chosen"]
-    points = ", ".join(f"{test.replace('flop_', '')} {edge} at {slew:g}/{related:g} ps"
-                       for test, edge, slew, related in CONSTRAINT_POINTS)
+    worst, staged = result["worst"], result["worst_staged"]
+    corners = sorted({row["point"].corner for row in result["rows"]}, key=STUDY_CORNERS.index)
     lines = [
         "",
         "## Constraint probes",
         "",
-        f"The setup, hold and pulse-width probes of `apcorner sim` were bisected to {CONSTRAINT_STOP_PS:g} ps at the "
-        f"same corners, with the relaxed probes at the same largest step, at these points (constrained and related "
-        f"slew): {points}. The pulse widths were taken with D=0 and with D=1.",
+        f"Each setup, hold and pulse-width point below was bisected to {STUDY_STOP_PS:g} ps with the probes of "
+        f"`apcorner sim`, first with every probe (the relaxed ones too) at a largest step of "
+        f"{REFERENCE_STEPS[0]:g} ps, then at half of it, and so on, until one halving moved the value by no more than "
+        f"{CONVERGED_PS:g} ps and {decks.FINE_STEP_PS:g} ps had run. The value at the last step is the point's "
+        f"reference. The points are every constraint arc and edge of {listed(list(STUDY_CELLS))} at "
+        f"{listed(corners)}, with each pin at {spoken(STUDY_SLEWS, 'ps')} (constrained and related slew), the "
+        f"pulse widths of {CELL} with D=0 and with D=1, and the two points whose tables were left out of their "
+        f"libraries.",
         "",
-        *rule_note(),
-        "| largest step (ps) | against (ps) | largest change (ps) | table and slews | corner |",
-        "|---|---|---|---|---|",
+        f"The same points were then bisected as `apcorner sim` runs its probes: setup and hold at "
+        f"{decks.PROBE_STEP_PS:g} ps, pulse width at {decks.PROBE_STEP_PS:g} ps until the bracket is "
+        f"{decks.COARSE_UNTIL_PS:g} ps wide and at {decks.FINE_STEP_PS:g} ps after, and every relaxed probe at "
+        f"{decks.FINE_STEP_PS:g} ps. That value must lie within {result['limit']:g} ps of the reference, and a "
+        f"staged pulse-width search within {result['staged_limit']:g} ps of the whole search at "
+        f"{decks.FINE_STEP_PS:g} ps.",
+        "",
+        "| cell | corner | table | slews (ps) | steps run (ps) | reference (ps) | as `apcorner sim` (ps) | difference (ps) "
+        f"| staged against {decks.FINE_STEP_PS:g} ps (ps) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in result["rows"]:
-        lines.append(f"| {row['step']:g} | {row['against']:g} | {row['change']:.3f} | {row['table']} at "
-                     f"{row['slew']:g}/{row['load']:g} ps | {row['corner']} |")
+        point = row["point"]
+        staged_text = "" if row["staged"] is None else f"{row['staged']:+.3f}"
+        lines.append(f"| {point.cell} | {point.corner} | {row['table']} | {point.slews} | "
+                     f"{', '.join(f'{step:g}' for step in sorted(row['steps'], reverse=True))} | {row['reference']:.3f} | "
+                     f"{row['product']:.3f} | {row['difference']:+.3f} | {staged_text} |".replace(" |  |", " | |"))
     lines.append("")
+    where_worst = (f"{worst['table']} of {worst['point'].cell} at {worst['point'].corner}, "
+                   f"{worst['point'].slews}, {worst['difference']:+.3f} ps")
     verdict = "pass" if result["passed"] else "fail"
-    moves = "moves no constraint" if result["passed"] else "moves a constraint"
-    lines.append(f"At the chosen largest step of {chosen['step']:g} ps the constraint probes {verdict}, because halving "
-                 f"it {moves} by more than {result['limit']:g} ps ({chosen['table']} at {chosen['slew']:g}/"
-                 f"{chosen['load']:g} ps at {chosen['corner']} moves by {chosen['change']:.3f} ps).")
+    sentence = (f"The probe steps {verdict}. The largest difference from the reference is {where_worst} "
+                f"(limit {result['limit']:g} ps)")
+    if staged is not None:
+        sentence += (f", and the largest of a staged search against the whole search at {decks.FINE_STEP_PS:g} ps "
+                     f"is {staged['table']} of {staged['point'].cell} at {staged['point'].corner}, "
+                     f"{staged['point'].slews}, {staged['staged']:+.3f} ps (limit {result['staged_limit']:g} ps)")
+    lines.append(sentence + ".")
     return lines
 
 
-def rule_section(result, steps):
-    rule_steps = sorted(set(steps["rule"].values()))
-    floor_steps = sorted(set(steps["floor"].values()))
-    slowest = sorted({max(point[4], point[5] or 0.0) for point in RULE_POINTS})
-    points = {}
-    for cell, test, pin, edge, slew, related in RULE_POINTS:
-        points.setdefault(cell, []).append(f"{pin} {test.split('_')[1]} {edge} at {slews(slew, related)}")
-    cases = list(dict.fromkeys(point[0] for point in RULE_POINTS if point[1] == "flop_pulse"))
-    lines = [
-        "",
-        "## The probe step rule",
-        "",
-        f"A constraint or pulse-width probe takes its slowest ramp divided by {decks.STEPS_PER_RAMP:g} as its largest "
-        f"step, but never less than the {decks.PROBE_STEP_PS:g} ps probe floor, while the delay decks run at "
-        f"{decks.MAXSTEP_PS:g} ps. To see what the rule and the floor change, the probes of "
-        f"{listed(list(points))} were bisected to {CONSTRAINT_STOP_PS:g} ps at the same corners, at points with a "
-        f"{spoken(slowest, 'ps')} slew on one pin or both, once with the rule and once with every probe at {decks.MAXSTEP_PS:g} ps. "
-        f"The relaxed probes followed the same setting. With the rule the probes ran at {spoken(rule_steps, 'ps')}, "
-        f"and without it at {spoken(floor_steps, 'ps')}."
-        + "".join(f" The points of {cell} were {listed(names)} (constrained and related slew)."
-                  for cell, names in points.items())
-        + "".join(f" The pulse widths of {cell} were taken with D=0 and with D=1." for cell in cases),
-        "",
-        "| cell | corner | largest change (ps) | table and slews | with the rule (ps) | at 1 ps (ps) |",
-        "|---|---|---|---|---|---|",
-    ]
-    for row in result["rows"]:
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['change']:.3f} | {row['table']} at "
-                     f"{slews(row['slew'], row['related'])} | {row['rule']:.3f} | {row['floor']:.3f} |")
-    lines.append("")
-    worst = result["worst"]
-    where_worst = (f"{worst['table']} at {slews(worst['slew'], worst['related'])} of {worst['cell']} at "
-                   f"{worst['corner']} moves by {worst['change']:.3f} ps")
-    if result["passed"]:
-        lines.append(f"The probe step rule and floor pass, because running every probe at {decks.MAXSTEP_PS:g} ps "
-                     f"moves no constraint by more than "
-                     f"{result['limit']:g} ps ({where_worst}).")
-    else:
-        lines.append(f"The probe step rule and floor fail, because running every probe at {decks.MAXSTEP_PS:g} ps "
-                     f"moves a constraint by more than "
-                     f"{result['limit']:g} ps ({where_worst}).")
-    return lines
-
-
-def report(result, version, today, constraints=None, rule=None, rule_steps=None):
+def report(result, version, today, constraints=None):
     chosen = result["chosen"]
     lines = [
         "<!-- generated by `python -m apcorner.stepstudy`, must not be edited -->",
@@ -456,8 +408,6 @@ def report(result, version, today, constraints=None, rule=None, rule_steps=None)
                      f"{result['limit']:g} ps ({worst}).")
     if constraints is not None:
         lines += constraint_section(constraints)
-    if rule is not None:
-        lines += rule_section(rule, rule_steps)
     return "\n".join(lines) + "\n"
 
 
@@ -467,16 +417,17 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the core count)")
     parser.add_argument("-o", "--output", default="reports/time-step.md")
     parser.add_argument("--build", default="build/stepstudy", help="own build folder with run folders and cache")
+    parser.add_argument("--corners", nargs="+", choices=STUDY_CORNERS, default=list(STUDY_CORNERS),
+                        help="constraint corners to run (a report of fewer than all is a trial)")
     args = parser.parse_args(argv)
 
     started = time.time()
     try:
         runner = spice.Runner(args.build, kit.osdi_path(), args.jobs)
         result = compare(simulate(runner, args.build))
-        constraints = compare(simulate_constraints(runner, args.build))
-        rule_figures, rule_steps = simulate_rule(runner, args.build)
-        rule = compare_rule(rule_figures)
-        text = report(result, spice.ngspice_release(), datetime.date.today(), constraints, rule, rule_steps)
+        points = [point for point in study_points() if point.corner in args.corners]
+        constraints = compare_constraints(simulate_constraints(runner, args.build, points))
+        text = report(result, spice.ngspice_release(), datetime.date.today(), constraints)
     except ApcornerError as error:
         print(f"stepstudy: error: {error}", file=sys.stderr)
         return 2
@@ -492,15 +443,7 @@ def main(argv=None):
               f"by {chosen['change']:.3f} ps", file=sys.stderr)
         failed = True
     if not constraints["passed"]:
-        chosen = constraints["chosen"]
-        print(f"stepstudy: halving maxstep {chosen['step']:g} ps moves {chosen['table']} at {chosen['slew']:g}/"
-              f"{chosen['load']:g} ps at {chosen['corner']} by {chosen['change']:.3f} ps", file=sys.stderr)
-        failed = True
-    if not rule["passed"]:
-        worst = rule["worst"]
-        print(f"stepstudy: dropping the probe step rule moves {worst['table']} at "
-              f"{slews(worst['slew'], worst['related'])} of {worst['cell']} at {worst['corner']} "
-              f"by {worst['change']:.3f} ps", file=sys.stderr)
+        print(f"stepstudy: {constraint_section(constraints)[-1]}", file=sys.stderr)
         failed = True
     return 1 if failed else 0
 

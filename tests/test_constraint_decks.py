@@ -516,7 +516,8 @@ def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, case, sle
                                kit.model_path("tt"), 0.72)
     engine.relaxed_slew = 5.0
     item = constraint.ConstraintTable(PULSE, "rise", [], [slew], None, (case,), None, None)
-    make = engine.pulse_decks(item, case, slew, None)
+    # near its limit a pulse-width search probes at the fine step
+    make = engine.pulse_decks(item, case, slew, None, engine.fine_step)
     made = [make(width) for width in widths]
     passed = [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
     assert True in passed
@@ -583,13 +584,13 @@ def stopped_case(deck):
 
 def test_smaller_steps_of_a_probe(lib_header, netlist):
     assert decks.smaller_steps(4.0) == (1.0, 0.5)
-    assert decks.smaller_steps(1.0) == (0.5,)
-    assert decks.smaller_steps(0.5) == ()
+    assert decks.smaller_steps(1.0) == (0.5, 0.25)
+    assert decks.smaller_steps(0.25) == (0.125, 0.0625)
     deck = render_pulse(lib_header, netlist, "wcs_cold", "rise", 0, 320.0, 174.368535, PULSE_STOPPED["relaxed"])
-    assert deck.smaller_steps == (1.0, 0.5)
-    smaller = spice.with_step(deck, 1.0)
-    assert re.search(r"^\.tran 0\.5p \S+p 0 1p STEADY_UIC$", smaller.text, re.MULTILINE)
-    assert smaller.text.replace(" 0 1p STEADY_UIC", " 0 4.0p STEADY_UIC") == deck.text
+    assert deck.smaller_steps == (0.5, 0.25)
+    smaller = spice.with_step(deck, 0.5)
+    assert re.search(r"^\.tran 0\.5p \S+p 0 0\.5p STEADY_UIC$", smaller.text, re.MULTILINE)
+    assert smaller.text.replace(" 0 0.5p STEADY_UIC", " 0 1.0p STEADY_UIC") == deck.text
     assert smaller.smaller_steps == ()
     with pytest.raises(ApcornerError, match="0 .tran lines"):
         spice.with_step(with_measures(deck, deck.measures, deck.text.replace(".tran", "* tran")), 1.0)

@@ -199,7 +199,7 @@ def render_latch_delay(lib_header, netlist, corner_name, slew, load):
 
 def test_delay_decks_carry_smaller_steps(lib_header, netlist, tmp_path):
     flop = render_delay(lib_header, netlist, 40.0, 5.76)
-    assert flop.smaller_steps == (0.5,)
+    assert flop.smaller_steps == (0.5, 0.25)
     latch_netlist = tmp_path / f"{LATCH}.sp"
     latch_netlist.write_text(kit.extract(LATCH))
     heavy = render_latch_delay(lib_header, latch_netlist, "bcf", 14.1421, 46.08)

@@ -547,7 +547,7 @@ def test_hold_deck_at_320_ps_slew(lib_header, gate_netlist, arc, separation):
     assert crossings(data, half)[0][0] - crossings(clock, half)[0][0] == pytest.approx(separation, abs=1e-3)
     assert min(clock[1][0], data[1][0]) == decks.GATE_START_PS
     assert clock[-3][0] - data[-2][0] >= decks.RELAXED_PS - 1e-3
-    assert max_step(deck.text) == 4.0
+    assert max_step(deck.text) == decks.PROBE_STEP_PS
 
 
 def test_relaxed_deck(lib_header, gate_netlist):
@@ -604,19 +604,15 @@ def test_pulse_deck(lib_header, gate_netlist, corner_name, slew, edge):
 
 
 def test_probe_step(lib_header, gate_netlist):
-    # the floor at small slews, a hundredth of the slowest ramp at 320 ps
-    assert decks.PROBE_STEP_PS == 2.0
-    assert decks.probe_step(1.0, 6.25, 6.25) == 1.0
-    assert decks.probe_step(1.0, 400.0, 6.25) == 4.0
-    assert decks.probe_step(1.0, 6.25, 400.0) == 4.0
-    assert decks.probe_step(2.0, 150.0, 6.25) == 2.0
-    assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", SLEW, SLEW, 30.0).text) == 2.0
-    assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", 320.0, SLEW, 30.0).text) == 4.0
-    assert max_step(render_gate(lib_header, gate_netlist, "tt", SE_HOLD, "rise", SLEW, 320.0, 0.0).text) == 4.0
-    assert max_step(render_pulse(lib_header, gate_netlist, "tt", "rise", SLEW, WIDTH).text) == 2.0
-    assert max_step(render_pulse(lib_header, gate_netlist, "tt", "fall", 320.0, 40.0).text) == 4.0
-    assert max_step(render_relaxed(lib_header, gate_netlist, "tt", SLEW).text) == 2.0
-    assert max_step(render_relaxed(lib_header, gate_netlist, "tt", 320.0).text) == 4.0
+    # one step for every setup and hold probe, whatever its slews; relaxed probes at the fine step
+    assert (decks.PROBE_STEP_PS, decks.FINE_STEP_PS) == (1.0, 0.25)
+    assert decks.probe_step(0.25) == 0.25
+    for bad in (0.0, -1.0):
+        with pytest.raises(ApcornerError, match="must be positive"):
+            decks.probe_step(bad)
+    assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", SLEW, SLEW, 30.0).text) == 1.0
+    assert max_step(render_gate(lib_header, gate_netlist, "tt", ENA_SETUP, "rise", 320.0, SLEW, 30.0).text) == 1.0
+    assert max_step(render_gate(lib_header, gate_netlist, "tt", SE_HOLD, "rise", SLEW, 320.0, 0.0).text) == 1.0
 
 
 def half_swing_width(points, half):

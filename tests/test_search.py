@@ -306,3 +306,38 @@ def test_recorded_r15_case_margins_from_their_measures():
     # GCLK's rise decides at and near the limit; its level decides at some probes far on the
     # failing side, where GCLK never rose and sits under the low rail
     assert {"strobe", "high"} <= least
+
+
+# staged search: coarse probe until the bracket is 1 ps wide, fine probe after
+@pytest.mark.parametrize("fine_limit", [30.2, 30.93, 29.4, 31.8])
+@pytest.mark.parametrize("shape", ["linear", "convex", "step"])
+def test_staged_search_ends_on_the_fine_limit(shape, fine_limit):
+    # the fine limit lies inside the coarse bracket or outside it on either side
+    coarse_asked, fine_asked = [], []
+
+    def asking(probe, asked):
+        def run(x):
+            asked.append(x)
+            return probe(x)
+        return run
+
+    coarse = asking(probe_of(SHAPES[shape], 30.0), coarse_asked)
+    fine = asking(probe_of(SHAPES[shape], fine_limit), fine_asked)
+    result = search.staged(coarse, fine, 10.0, 60.0, 1.0, floor=1.0)
+    assert_found(result, fine_limit)
+    assert result.probes == len(coarse_asked) + len(fine_asked)
+    assert fine_asked and coarse_asked
+    # the coarse probes stop once their bracket is under 1 ps wide
+    assert max(coarse_asked[-2:]) - min(coarse_asked[-2:]) < 10.0
+
+
+def test_staged_search_at_the_floor_gives_the_floor():
+    result = search.staged(probe_of(SHAPES["linear"], -5.0), probe_of(SHAPES["linear"], -3.0), 1.0, 20.0, 1.0,
+                           floor=1.0)
+    assert result.value == 1.0
+
+
+def test_staged_search_with_a_fine_probe_that_never_passes_fails():
+    never = lambda x: Verdict(False, -0.5)
+    with pytest.raises(ApcornerError, match="widened"):
+        search.staged(probe_of(SHAPES["linear"], 30.0), never, 10.0, 60.0, 1.0)

@@ -61,102 +61,165 @@ def test_chosen_step_gives_the_sim_deck(lib_header):
     assert " 0.25p STEADY_UIC" in stepstudy.step_deck(tables, 40.0, 5.76, 0.25).text
 
 
-# constraint section
-@pytest.mark.parametrize("change, verdict", [(0.0999, "pass"), (0.1001, "fail")])
-def test_constraint_section_gives_its_verdict(change, verdict):
-    point = ("wcs_cold", 5.0, 5.0)
-    table = "min_pulse_width rise_constraint D=0"
-    figures = {step: {point: {table: 45.0, "setup_rising rise_constraint": 14.2}} for step in (0.5, 1.0)}
-    figures[1.0][point][table] += change
-    lines = stepstudy.constraint_section(stepstudy.compare(figures, chosen=1.0))
-    assert lines[-1].startswith(f"At the chosen largest step of 1 ps the constraint probes {verdict}, ")
-    assert f"({table} at 5/5 ps at wcs_cold moves by {change:.3f} ps)" in lines[-1]
+# constraint study
+FLOP_SETUP = stepstudy.StudyPoint(CELL, "tt", "flop_setup", "D", "rise", 5.0, 5.0)
+FLOP_PULSE = stepstudy.StudyPoint(CELL, "wcs_cold", "flop_pulse", "CLK", "rise", 5.0, None, 0)
 
 
-def test_constraint_probes_take_the_step(lib_header):
-    corner = corners.get("tt", lib_header.nom_voltage)
-    setup = next(arc for arc in cells.kind(CELL).constraints if arc.test == "flop_setup")
-    relaxed = {"delay": 48.0, "reach": 57.5}
-    made = [decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed, corner, lib_header,
-                                  "netlist.sp", "7nm_TT.pm", 0.72, maxstep=step) for step in (decks.PROBE_STEP_PS, 0.5)]
-    assert made[0].text == decks.constraint_deck(CELL, kit.ports(CELL), setup, "rise", 5.0, 5.0, 10.0, relaxed,
-                                                 corner, lib_header, "netlist.sp", "7nm_TT.pm", 0.72).text
-    assert " 0.5p STEADY_UIC" in made[1].text
+def figures(points=(FLOP_SETUP, FLOP_PULSE), product=None, fine=None):
+    """Each point converged at 0.0625 ps on 20 ps, with the product's value 20 ps unless product gives another."""
+    product = product or {}
+    fine = fine or {}
+    found = {}
+    for point in points:
+        steps = {1.0: 20.3, 0.5: 20.1, 0.25: fine.get(point, 20.03), 0.125: 20.01, 0.0625: 20.0}
+        found[point] = {"steps": steps, "reference": 20.0, "product": product.get(point, 20.0),
+                        "timing_type": "setup_rising" if point.test == "flop_setup" else "min_pulse_width"}
+    return found
 
 
-# probe step rule
-RULE_POINTS = (("DFFHQNx1_ASAP7_75t_R", "tt", 320.0, 5.0), ("ICGx1_ASAP7_75t_R", "wcs_cold", 320.0, None))
-RULE_TABLES = ("D hold_rising rise_constraint", "CLK min_pulse_width rise_constraint")
+def test_study_points_cover_both_cells_three_corners_and_both_extras():
+    points = stepstudy.study_points()
+    # DFFHQNx1: setup and hold, two edges, four slew pairs, and two pulses at two slews in two cases;
+    # ICGx1: four setup and hold arcs, and two pulses at two slews
+    assert len(points) == 3 * (2 * 2 * 4 + 2 * 2 * 2) + 3 * (4 * 2 * 4 + 2 * 2) + 2
+    assert {point.corner for point in points} == {"tt", "wcs_cold", "bcf"}
+    assert points[-2:] == [stepstudy.StudyPoint(CELL, "wcs_cold", "flop_setup", "D", "fall", 5.0, 160.0),
+                           stepstudy.StudyPoint("ICGx1_ASAP7_75t_R", "tt", "gate_setup", "ENA", "rise", 20.0, 320.0)]
+    pulses = [point for point in points if point.cell == CELL and point.test == "flop_pulse"]
+    assert {point.case for point in pulses} == {0, 1}
+    assert all(point.related is None for point in pulses)
+    assert {(point.slew, point.related) for point in points if point.test == "gate_hold"} == {
+        (5.0, 5.0), (5.0, 320.0), (320.0, 5.0), (320.0, 320.0)}
 
 
-def rule_study(moves, points=RULE_POINTS, tables=RULE_TABLES):
-    """Every figure 20 ps with the rule and at the floor, except the moves {(point, table): change} at the floor."""
-    figures = {half: {point: {table: 20.0 for table in tables} for point in points} for half in ("rule", "floor")}
-    for (point, table), change in moves.items():
-        figures["floor"][point][table] += change
-    return figures
+@pytest.mark.parametrize("difference, passed", [(0.1001, False), (-0.1001, False), (0.0999, True), (-0.0999, True)])
+def test_product_steps_turn_just_past_a_tenth_of_a_picosecond(difference, passed):
+    result = stepstudy.compare_constraints(figures(product={FLOP_SETUP: 20.0 + difference}))
+    assert result["passed"] is passed
+    assert result["worst"]["point"] == FLOP_SETUP
+    assert result["worst"]["difference"] == pytest.approx(difference)
 
 
-@pytest.mark.parametrize("points, tables", [(RULE_POINTS, RULE_TABLES), (RULE_POINTS[::-1], RULE_TABLES[::-1])])
-def test_rule_worst_change_is_picked_in_either_order(points, tables):
-    moves = {
-        (RULE_POINTS[0], RULE_TABLES[0]): -0.04,
-        (RULE_POINTS[0], RULE_TABLES[1]): 0.06,
-        (RULE_POINTS[1], RULE_TABLES[0]): 0.05,
-        (RULE_POINTS[1], RULE_TABLES[1]): -0.08,
-    }
-    result = stepstudy.compare_rule(rule_study(moves, points, tables))
-    rows = {(row["cell"], row["corner"]): row for row in result["rows"]}
-    assert set(rows) == {point[:2] for point in RULE_POINTS}
-    assert rows[RULE_POINTS[0][:2]]["table"] == RULE_TABLES[1]
-    assert rows[RULE_POINTS[0][:2]]["change"] == pytest.approx(0.06)
-    worst = result["worst"]
-    assert (worst["cell"], worst["corner"], worst["slew"], worst["related"]) == RULE_POINTS[1]
-    assert worst["table"] == RULE_TABLES[1]
-    assert worst["change"] == pytest.approx(0.08)
-    assert (worst["rule"], worst["floor"]) == pytest.approx((20.0, 19.92))
+@pytest.mark.parametrize("staged, passed", [(0.0501, False), (-0.0501, False), (0.0499, True)])
+def test_staged_search_turns_just_past_five_hundredths(staged, passed):
+    # the product's value sits on the reference, the whole search at 0.25 ps is moved away from it
+    result = stepstudy.compare_constraints(figures(fine={FLOP_PULSE: 20.0 - staged}))
+    assert result["passed"] is passed
+    assert result["worst_staged"]["point"] == FLOP_PULSE
+    assert result["worst_staged"]["staged"] == pytest.approx(staged)
+    assert result["rows"][0]["staged"] is None
 
 
-@pytest.mark.parametrize("half", ["rule", "floor"])
-def test_rule_point_missing_from_a_half_is_an_error(half):
-    figures = rule_study({})
-    del figures[half][RULE_POINTS[1]]
-    with pytest.raises(ApcornerError, match="not run both"):
-        stepstudy.compare_rule(figures)
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_is_picked_in_either_order(order):
+    points = (FLOP_SETUP, FLOP_PULSE)[::order]
+    result = stepstudy.compare_constraints(figures(points, product={FLOP_SETUP: 20.04, FLOP_PULSE: 19.93}))
+    assert result["worst"]["point"] == FLOP_PULSE
+    assert result["worst"]["difference"] == pytest.approx(-0.07)
+    result = stepstudy.compare_constraints(figures(points, product={FLOP_SETUP: 20.08, FLOP_PULSE: 19.93}))
+    assert result["worst"]["point"] == FLOP_SETUP
 
 
-@pytest.mark.parametrize("half", ["rule", "floor"])
-def test_rule_table_missing_from_a_half_is_an_error(half):
-    figures = rule_study({})
-    del figures[half][RULE_POINTS[0]][RULE_TABLES[1]]
-    with pytest.raises(ApcornerError, match="tables differ"):
-        stepstudy.compare_rule(figures)
+def test_unconverged_reference_is_an_error():
+    found = figures()
+    found[FLOP_SETUP]["steps"][0.125] = 20.021
+    with pytest.raises(ApcornerError, match="has not converged"):
+        stepstudy.compare_constraints(found)
 
 
-def test_rule_half_without_figures_is_an_error():
-    figures = rule_study({})
-    figures["floor"] = {}
-    with pytest.raises(ApcornerError, match="both with the rule and at the floor"):
-        stepstudy.compare_rule(figures)
+def test_reference_that_is_not_the_finest_value_is_an_error():
+    found = figures()
+    found[FLOP_SETUP]["reference"] = 20.03
+    with pytest.raises(ApcornerError, match="finest of two or more steps"):
+        stepstudy.compare_constraints(found)
 
 
-@pytest.mark.parametrize("change, verdict", [(0.0999, "passes"), (0.1001, "fails")])
-def test_rule_verdict_turns_just_past_a_tenth_of_a_picosecond(change, verdict):
-    result = stepstudy.compare_rule(rule_study({(RULE_POINTS[1], RULE_TABLES[1]): change}))
-    assert result["passed"] is (verdict == "passes")
-    steps = {"rule": {"point": 4.0}, "floor": {"point": 1.0}}
-    lines = stepstudy.rule_section(result, steps)
-    plural = {"passes": "pass", "fails": "fail"}[verdict]
-    assert lines[-1].startswith(f"The probe step rule and floor {plural}, because running every probe at 1 ps ")
-    assert f"of ICGx1_ASAP7_75t_R at wcs_cold moves by {change:.3f} ps)" in lines[-1]
-    assert "| ICGx1_ASAP7_75t_R | wcs_cold | " in "\n".join(lines)
+@pytest.mark.parametrize("key, value", [("product", None), ("reference", float("nan")), ("product", "20.0")])
+def test_missing_or_garbled_figure_is_an_error(key, value):
+    found = figures()
+    found[FLOP_PULSE][key] = value
+    with pytest.raises(ApcornerError):
+        stepstudy.compare_constraints(found)
 
 
-def test_constraint_section_names_the_points_at_the_rule_step():
-    note, blank = stepstudy.rule_note()
-    assert blank == ""
-    assert "the probes at 160 and 320 ps slews ran at the rule's step of 2 and 4 ps" in note
-    assert ("setup fall at 320/320 ps, hold fall at 5/320 ps and pulse fall at 320/320 ps ran at 4 ps at every step "
-            "of the table, relaxed probes included") in note
-    assert "The probes of hold rise at 320/5 ps ran at 4 ps at every step of the table, but their relaxed" in note
-    assert "Only setup rise at 5/5 ps and pulse rise at 5/5 ps compare" in note
+def test_pulse_without_a_whole_search_at_the_fine_step_is_an_error():
+    found = figures()
+    del found[FLOP_PULSE]["steps"][0.25]
+    with pytest.raises(ApcornerError, match="no whole search"):
+        stepstudy.compare_constraints(found)
+
+
+def test_empty_study_is_an_error():
+    with pytest.raises(ApcornerError, match="no figures"):
+        stepstudy.compare_constraints({})
+
+
+@pytest.mark.parametrize("moved, verdict", [(0.0999, "pass"), (0.1001, "fail")])
+def test_constraint_section_gives_its_verdict(moved, verdict):
+    found = figures(product={FLOP_PULSE: 20.0 + moved}, fine={FLOP_PULSE: 20.0 + moved})
+    lines = stepstudy.constraint_section(stepstudy.compare_constraints(found))
+    assert lines[-1].startswith(f"The probe steps {verdict}. The largest difference from the reference is CLK "
+                                f"min_pulse_width rise_constraint D=0 of {CELL} at wcs_cold, 5 ps, +{moved:.3f} ps")
+    assert f"| {CELL} | tt | D setup_rising rise_constraint | 5/5 ps | 1, 0.5, 0.25, 0.125, 0.0625 | 20.000 | 20.000 | " \
+           f"+0.000 | |" in lines
+
+
+class FakeBench:
+    """A bench whose point passes from a limit that depends on the step setting only."""
+
+    def __init__(self, limits, first=(0.0, 40.0)):
+        self.limits = limits
+        self.first = first
+        self.asked = []
+        self.cell = CELL
+
+    def engine(self, step, fine_step):
+        return (step, fine_step)
+
+    def passes(self, point, engine, fine=False):
+        setting = (engine[1], engine[1]) if fine else engine
+        self.asked.append(setting)
+        return lambda separation: separation >= self.limits[setting]
+
+    def first_bracket(self, point, engine):
+        return self.first
+
+    def arc(self, point):
+        return cells.kind(CELL).constraints[0]
+
+
+def test_convergence_halves_until_a_halving_moves_no_more_than_two_hundredths():
+    limits = {(1.0, 1.0): 20.5, (0.5, 0.5): 20.2, (0.25, 0.25): 20.07, (0.125, 0.125): 20.04,
+              (0.0625, 0.0625): 20.025}
+    values = stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+    assert sorted(values, reverse=True) == [1.0, 0.5, 0.25, 0.125, 0.0625]
+    assert values[0.0625] == pytest.approx(20.025, abs=stepstudy.STUDY_STOP_PS)
+    assert values[0.0625] >= 20.025
+
+
+def test_convergence_runs_the_fine_step_even_when_the_first_halving_moves_nothing():
+    limits = {(1.0, 1.0): 20.0, (0.5, 0.5): 20.0, (0.25, 0.25): 20.0}
+    assert sorted(stepstudy.converge(FakeBench(limits), FLOP_SETUP)) == [0.25, 0.5, 1.0]
+
+
+def test_convergence_that_never_settles_is_an_error():
+    limits = {(step, step): 20.0 + 3 * step for step in stepstudy.REFERENCE_STEPS}
+    with pytest.raises(ApcornerError, match="no convergence down to 0.03125 ps"):
+        stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+
+
+def test_product_value_of_a_pulse_finishes_at_the_fine_step():
+    # the coarse probe passes from 30 ps and the fine one from 30.6 ps, outside the coarse bracket
+    limits = {(decks.PROBE_STEP_PS, decks.FINE_STEP_PS): 30.0, (decks.FINE_STEP_PS, decks.FINE_STEP_PS): 30.6}
+    bench = FakeBench(limits)
+    value = stepstudy.product_value(bench, FLOP_PULSE, 30.2)
+    assert 30.6 <= value <= 30.6 + stepstudy.STUDY_STOP_PS
+    assert bench.asked == [(decks.PROBE_STEP_PS, decks.FINE_STEP_PS), (decks.FINE_STEP_PS, decks.FINE_STEP_PS)]
+
+
+def test_product_value_of_a_setup_runs_at_the_probe_step_only():
+    bench = FakeBench({(decks.PROBE_STEP_PS, decks.FINE_STEP_PS): -12.34})
+    value = stepstudy.product_value(bench, FLOP_SETUP, -12.0)
+    assert -12.34 <= value <= -12.34 + stepstudy.STUDY_STOP_PS
+    assert bench.asked == [(decks.PROBE_STEP_PS, decks.FINE_STEP_PS)]

@@ -21,7 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import decks, table
 from ..errors import ApcornerError
 from .passtest import EDGES, gate_relaxed_figures, relaxed_figures, verdict
-from .search import search
+from .search import search, staged
 
 SETUP_TESTS = ("flop_setup", "gate_setup")
 HOLD_TESTS = ("flop_hold", "gate_hold")
@@ -107,7 +107,8 @@ class ConstraintTable:
     each point is the larger of its cases, so the library is optimistic for neither.
     """
 
-    def __init__(self, arc, edge, variables, index_1, index_2, cases, probe_factory, first_bracket):
+    def __init__(self, arc, edge, variables, index_1, index_2, cases, probe_factory, first_bracket,
+                 fine_factory=None):
         self.arc = arc
         self.variables = list(variables)
         self.edge = edge
@@ -115,6 +116,7 @@ class ConstraintTable:
         self.index_2 = [float(y) for y in index_2] if index_2 is not None else None
         self.cases = cases
         self.probe_factory = probe_factory
+        self.fine_factory = fine_factory
         self.first_bracket = first_bracket
         self.results = {}
         self.done = {}
@@ -140,7 +142,11 @@ class ConstraintTable:
     def measure_point(self, case, x, y, low, high, slope=None):
         probe = self.probe_factory(self, case, x, y)
         floor = decks.WIDTH_FLOOR_PS if self.index_2 is None else None
-        result = search(probe, low, high, floor=floor, slope=slope)
+        if self.fine_factory is None:
+            result = search(probe, low, high, floor=floor, slope=slope)
+        else:
+            result = staged(probe, self.fine_factory(self, case, x, y), low, high, decks.COARSE_UNTIL_PS,
+                            floor=floor, slope=slope)
         with self.lock:
             self.results[(case, x, y)] = result
             self.event((case, x, y)).set()
@@ -444,9 +450,10 @@ def windows(tables):
 
 class Engine:
     def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
-                 maxstep=decks.PROBE_STEP_PS):
+                 maxstep=decks.PROBE_STEP_PS, fine_step=decks.FINE_STEP_PS):
         self.runner = runner
         self.maxstep = maxstep
+        self.fine_step = fine_step
         self.cell = cell
         self.ports = ports
         self.kind = kind
@@ -478,14 +485,14 @@ class Engine:
                                               decks.ramp_ps(related_slew, self.header))
         return decks.constraint_deck(self.cell, self.ports, arc, edge, slew, related_slew, separation, None,
                                      self.corner, self.header, self.netlist, self.model, self.load, self.env,
-                                     self.maxstep)
+                                     self.fine_step)
 
     def measure_relaxed(self, setup, related_slews, slew):
         """Relaxed delay and reach of both output edges at every related slew, from setup decks with the data
         long before the clock and held long after it."""
         if self.gate:
             batch = [decks.gate_relaxed_deck(self.cell, self.ports, setup, related_slew, self.corner, self.header,
-                                             self.netlist, self.model, self.load, self.env, self.maxstep)
+                                             self.netlist, self.model, self.load, self.env, self.fine_step)
                      for related_slew in related_slews]
             outcomes = run_jobs([lambda deck=deck: self.run(deck) for deck in batch], len(batch))
             for related_slew, deck, outcome in zip(related_slews, batch, outcomes):
@@ -527,17 +534,18 @@ class Engine:
             self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
             self.model, self.load, self.env, self.maxstep)
 
-    def pulse_decks(self, item, case, x, y):
-        """The deck at any width of one pulse-width point."""
+    def pulse_decks(self, item, case, x, y, step=None):
+        """The deck at any width of one pulse-width point, at the probe step or at step."""
         arc, edge = item.arc, item.edge
+        step = self.maxstep if step is None else step
         relaxed = {out_edge: self.relaxed_of(x, out_edge) for out_edge in EDGES}
         if self.gate:
             return lambda width: decks.gate_pulse_deck(
                 self.cell, self.ports, arc, edge, x, width, relaxed, self.corner, self.header, self.netlist,
-                self.model, self.load, self.env, self.maxstep)
+                self.model, self.load, self.env, step)
         return lambda width: decks.pulse_deck(
             self.cell, self.ports, arc, edge, case, x, width, relaxed, self.corner, self.header, self.netlist,
-            self.model, self.load, self.env, self.maxstep)
+            self.model, self.load, self.env, step)
 
     def probe(self, item, make):
         def run(separation):
@@ -552,6 +560,9 @@ class Engine:
 
     def pulse_probe(self, item, case, x, y):
         return self.probe(item, self.pulse_decks(item, case, x, y))
+
+    def fine_pulse_probe(self, item, case, x, y):
+        return self.probe(item, self.pulse_decks(item, case, x, y, self.fine_step))
 
     def constraint_bracket(self, item, case, x, y):
         if self.gate:
@@ -578,7 +589,7 @@ class Engine:
                 elif arc.test in ("flop_pulse", "gate_pulse"):
                     cases = PULSE_CASES if arc.test == "flop_pulse" else (None,)
                     found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, cases,
-                                                 self.pulse_probe, self.pulse_bracket))
+                                                 self.pulse_probe, self.pulse_bracket, self.fine_pulse_probe))
                 else:
                     raise ApcornerError(f"{self.cell}: no probe for arc class {arc.test!r}")
         return found

@@ -241,3 +241,23 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
     low, high = bracket.low, bracket.high
     rise = (known[high][1] - known[low][1]) / (high - low)
     return Search(high, low, len(known), bracket.widenings, trail, rise if known[low][1] > NO_MARGIN else math.nan)
+
+
+def staged(coarse, fine, low, high, until, floor=None, slope=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
+    """search() with the coarse probe until the bracket is narrower than until, then with the fine probe.
+
+    The fine search starts from the coarse search's final bracket and probes its ends
+    only where it needs them, so an end that the fine probe judges otherwise widens the
+    bracket as usual.
+    """
+    first = search(coarse, low, high, floor=floor, slope=slope, stop=until, max_widenings=max_widenings)
+    if math.isfinite(first.failing):
+        low = first.failing
+    else:
+        low = first.value if floor is None else floor
+    high = max(first.value, low + until)
+    if math.isfinite(first.slope):
+        slope = first.slope
+    second = search(fine, low, high, floor=floor, slope=slope, stop=stop, max_widenings=max_widenings)
+    return Search(second.value, second.failing, first.probes + second.probes, first.widenings + second.widenings,
+                  first.trail + second.trail, second.slope)
