@@ -14,6 +14,7 @@ CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
 CI_CORNERS := tt wcs_cold
 INVERT_CELL := DHLx2_ASAP7_75t_R
 PATH_CORNER := wcs_cold
+SECOND_CELLS := DFFHQNx1_ASAP7_75t_R ICGx1_ASAP7_75t_R
 RELEASE_CELLS := $(shell sed -e 's/\#.*//' cells.txt)
 RELEASE_CORNERS := tt wcs wcs_cold bcf typ_hot kit_ss kit_ff
 RELEASE := $(BUILD)/release
@@ -49,11 +50,16 @@ $(foreach corner,$(RELEASE_CORNERS),$(foreach cell,$(RELEASE_CELLS),$(eval $(cal
 $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
-# the sample's libraries against direct runs at unseen points, Yosys clockgate and the register bank
-# on each library, the timed path at wcs_cold, the inversion study, then the budget
-ci: all
+# the sample's libraries against direct runs at unseen points and against the second simulation, Yosys
+# clockgate and the register bank on each library, the timed path at wcs_cold, the inversion study, then
+# the budget
+ci: all $(foreach corner,$(CI_CORNERS),$(foreach cell,$(SECOND_CELLS),$(BUILD)/$(corner)/$(cell).lib))
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(APCORNER) check $(BUILD)/asap7_$$corner.lib --against spice -o $(BUILD)/check -j $(JOBS) || status=1; \
+	done; exit $$status
+	status=0; for corner in $(CI_CORNERS); do \
+	  $(PYTHON) -m apcorner.second --corner $$corner --build $(BUILD) -o $(BUILD)/second/$$corner -j $(JOBS) \
+	    --run "$(BUDGET_RUN)" || status=1; \
 	done; exit $$status
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(PYTHON) -m apcorner.clockgate $(BUILD)/asap7_$$corner.lib || status=1; \
@@ -64,7 +70,7 @@ ci: all
 	$(APCORNER) invert --cell $(INVERT_CELL) --vdd-steps 7 --loads light,heavy -o $(BUILD)/invert -j $(JOBS) \
 	  --run "$(BUDGET_RUN)"
 	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check \
-	  --invert $(BUILD)/invert --path $(BUILD)/path --run "$(BUDGET_RUN)"
+	  --invert $(BUILD)/invert --path $(BUILD)/path --second $(BUILD)/second --run "$(BUDGET_RUN)"
 
 # signoff's own items on one cell at each corner before the corner's other cells are built (finding R17).
 # A trial that fails does not stop the release; its log stays under build/trial and its verdict is printed.
@@ -83,20 +89,24 @@ $(RELEASE)/asap7_%.lib: $(foreach cell,$(RELEASE_CELLS),$(BUILD)/%/$(cell).lib)
 
 release-libs: $(foreach corner,$(RELEASE_CORNERS),$(RELEASE)/asap7_$(corner).lib)
 
-# every corner's trial first, then the cells, the check at unseen points and the register bank on each
-# merged library, the timed path at wcs_cold, signoff on the release, the budget and the check report
+# every corner's trial first, then the cells, the check at unseen points, the second simulation and the
+# register bank on each merged library, the timed path at wcs_cold, signoff on the release, the budget and
+# the check report
 release:
 	$(MAKE) trials
 	$(MAKE) release-libs
 	status=0; for corner in $(RELEASE_CORNERS); do \
 	  $(APCORNER) check $(RELEASE)/asap7_$$corner.lib --against spice -o $(RELEASE)/check -j $(JOBS) \
 	    --cells cells.txt || status=1; \
+	  $(PYTHON) -m apcorner.second --corner $$corner --build $(BUILD) -o $(RELEASE)/second/$$corner -j $(JOBS) \
+	    --run "$(RELEASE_RUN)" || status=1; \
 	  $(PYTHON) -m apcorner.bank $(RELEASE)/asap7_$$corner.lib --corner $$corner || status=1; \
 	done; exit $$status
 	$(PYTHON) -m apcorner.path $(RELEASE)/asap7_$(PATH_CORNER).lib --corner $(PATH_CORNER) -o $(RELEASE)/path \
 	  --build $(BUILD) -j $(JOBS) --run "$(RELEASE_RUN)"
 	$(PYTHON) -m apcorner.budget $(BUILD) $(RELEASE_CORNERS) -o $(RELEASE)/release-budget.md --title "Release budget" \
-	  --cores $(CORES) --check $(RELEASE)/check --path $(RELEASE)/path --run "$(RELEASE_RUN)"
+	  --cores $(CORES) --check $(RELEASE)/check --path $(RELEASE)/path --second $(RELEASE)/second \
+	  --run "$(RELEASE_RUN)"
 	signoff run signoff/apcorner.toml
 	$(APCORNER) check-report $(RELEASE)/check --corners $(RELEASE_CORNERS) --signoff $(BUILD)/signoff/apcorner \
 	  --reference tt kit_ss kit_ff --run "$(RELEASE_RUN)" -o $(RELEASE)/report

@@ -119,6 +119,21 @@ def path_rows(folder):
              "points": len(need(stored, "spice", path)), "seconds": need(stored, "seconds", path), "kind": "path"}]
 
 
+def second_rows(folder, corners):
+    """One row a corner for the second simulation, from the second.json that python -m apcorner.second wrote."""
+    found = []
+    for corner in corners:
+        path = Path(folder) / corner / "second.json"
+        if not path.is_file():
+            raise ApcornerError(f"{path}: no second simulation for {corner}")
+        stored = store.read_json(path)
+        found.append({"corner": corner, "cell": "all", "table": "second simulation at grid points",
+                      "probes": need(stored, "probes", path), "simulated": need(stored, "simulated", path),
+                      "points": len(need(stored, "points", path)), "seconds": need(stored, "seconds", path),
+                      "kind": "second"})
+    return found
+
+
 def per_point(row):
     if row.get("kind") != "constraint" or row["table"].startswith("relaxed") or not row["points"]:
         return ""
@@ -196,6 +211,12 @@ def report(table, build, run, today, elapsed=None, title="CI budget", cores=None
         if row.get("kind") == "invert":
             lines += ["", f"`apcorner invert` took {row['probes']} probes ({row['simulated']} simulated) for the "
                           f"{row['points']} curves of {row['cell']} in {row['seconds']:.1f} s."]
+    second = [row for row in table if row.get("kind") == "second"]
+    if second:
+        lines += ["", f"The second simulation took {sum(row['probes'] for row in second)} probes "
+                      f"({sum(row['simulated'] for row in second)} simulated) for "
+                      f"{sum(row['points'] for row in second)} grid points in "
+                      f"{sum(row['seconds'] for row in second):.1f} s."]
     for row in table:
         if row.get("kind") == "path":
             lines += ["", f"The timed path took {row['probes']} ngspice runs ({row['simulated']} simulated, steady "
@@ -220,6 +241,7 @@ def main(argv=None):
     parser.add_argument("--check", default=None, help="the folder of apcorner check's results, for its own rows")
     parser.add_argument("--invert", default=None, help="the folder of apcorner invert's studies, for their rows")
     parser.add_argument("--path", default=None, help="the folder of the timed path's record, for its row")
+    parser.add_argument("--second", default=None, help="the folder of the second simulation's records, for their rows")
     parser.add_argument("--title", default="CI budget", help="the report's heading")
     parser.add_argument("--cores", type=int, default=None, help="the cores of the machine that made the run")
     args = parser.parse_args(argv)
@@ -236,6 +258,8 @@ def main(argv=None):
             table += invert_rows(args.invert)
         if args.path is not None:
             table += path_rows(args.path)
+        if args.second is not None:
+            table += second_rows(args.second, args.corners)
         text = report(table, args.build, args.run, datetime.date.today(), elapsed, args.title, args.cores)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)

@@ -211,6 +211,35 @@ def test_path_row_refuses_a_missing_or_garbled_record(tmp_path):
         budget.path_rows(tmp_path)
 
 
+def write_second(folder, corner, points):
+    path = folder / corner / "second.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"corner": corner, "probes": 74, "simulated": 70, "settles": 1, "seconds": 301.5,
+                                "workers": 2, "points": [{}] * points}))
+    return path
+
+
+def test_second_rows_join_the_report(tmp_path):
+    store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.0))
+    write_second(tmp_path / "second", "tt", 9)
+    table = budget.rows(tmp_path, ["tt"]) + budget.second_rows(tmp_path / "second", ["tt"])
+    text = budget.report(table, "build", "run", TODAY)
+    assert "| tt | all | second simulation at grid points | 74 | 70 | 9 |  | 301.5 |" in text
+    assert "The second simulation took 74 probes (70 simulated) for 9 grid points in 301.5 s." in text
+
+
+def test_second_rows_refuse_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(ApcornerError, match="no second simulation for tt"):
+        budget.second_rows(tmp_path, ["tt"])
+    path = write_second(tmp_path, "tt", 9)
+    path.write_text(path.read_text()[:-3])
+    with pytest.raises(ApcornerError, match="not readable JSON"):
+        budget.second_rows(tmp_path, ["tt"])
+    path.write_text(json.dumps({"corner": "tt", "probes": 74, "points": []}))
+    with pytest.raises(ApcornerError, match="lacks simulated"):
+        budget.second_rows(tmp_path, ["tt"])
+
+
 def test_steady_states_are_counted_apart_from_the_probes(tmp_path):
     store(tmp_path, "tt", record("A_ASAP7_75t_R", 40, 10.5))
     item = record("A_ASAP7_75t_R", 60, 20.25)
