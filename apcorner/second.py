@@ -33,12 +33,13 @@ GATE = "ICGx1_ASAP7_75t_R"
 CELLS = (FLOP, GATE)
 LOAD_FF = 0.72
 
-# The table reports the passing end of a bracket up to 0.25 ps wide and the second
-# simulation stops at 0.05 ps, which leaves 0.1 ps for the two decks.
+# The table reports the passing end of a bracket up to 0.25 ps wide, and the second simulation's
+# own share (its stop and its step error) stays under 0.05 ps, which leaves 0.1 ps for the two decks.
 UNDER_PS = 0.15
 OVER_PS = 0.35
 
-# the largest transient step of every deck, the converged reference of the step study
+# the largest transient step of every deck: the step study's converged reference, which that
+# study sets here
 REFERENCE_STEP_PS = 0.125
 STOP_PS = 0.03
 
@@ -950,9 +951,9 @@ def report(corner, results, totals, build, run_name, today):
         f"{corner.process.upper()} at {corner.voltage:g} V and {corner.temperature:g} C with a {LOAD_FF:g} fF load. "
         f"The table must lie between {UNDER_PS:g} ps under and {OVER_PS:g} ps over the passing end.",
         "",
-        f"The {len(results)} points took {totals['probes']} probes ({totals['simulated']} simulated, the rest from "
-        f"the cache) and {totals['settles']} settle runs in {totals['seconds']:.1f} s with {totals['workers']} "
-        f"workers.",
+        f"The {len(results)} points took {totals['probes']} probes ({totals['simulated']} simulated, "
+        f"{totals['probes'] - totals['simulated']} from the cache) and {totals['settles']} settle runs in "
+        f"{totals['seconds']:.1f} s with {totals['workers']} workers.",
         "",
         "| point | start | compared with | table (ps) | second simulation (ps) | failing end (ps) | difference (ps) | "
         "probes | seconds | verdict |",

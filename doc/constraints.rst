@@ -66,9 +66,179 @@ The state pulse stays. With the steady state, a clock pulse before the probe sti
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
-``tests/test_second_simulation.py`` measures setup at two grid points a table with a deck of its own, ``tests/cases/second_setup.sp.j2``: DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise, at tt and wcs_cold. Its deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, moves the data edge at least 1 ns after it, runs at a 0.25 ps largest step and bisects to 0.05 ps with the same pass test (the output at most 10% over its relaxed delay, then settled). ICGx1 at wcs_cold finds no operating point in that deck, so its start is a 50 us settle of its own, and ``test_doubled_settle_keeps_the_bracket`` shows that 100 us keeps the bracket. The written value must lie between 0.15 ps under and 0.35 ps over the second simulation's (``apcorner.second.agrees``; finding R20).
+``python -m apcorner.second --corner CORNER`` holds the constraint tables of the library just built against a simulation of their own, because ``apcorner check`` reuses the tables' own decks and cannot see a fault of their start, stimulus or step. It reads ``build/CORNER/DFFHQNx1_ASAP7_75t_R.lib`` and ``build/CORNER/ICGx1_ASAP7_75t_R.lib``, which ``apcorner lib`` writes, and the flop's results record ``build/sim/CORNER/DFFHQNx1_ASAP7_75t_R.json`` for the stored data cases of its pulse width. It never reads ``samples/`` (finding R25 of the design review's fourth round). ``make ci`` runs it at tt and wcs_cold and ``make release`` at all seven corners, and either target fails when a point misses. The command measures these grid points at every corner:
 
-The figures below are from the run of ``pytest -m ngspice`` on 2026-12-23 against the samples of ``make ci JOBS=6`` of the same day in the work tree; "before" is the sample of bdc63dc.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - table
+     - grid points (ps)
+   * - DFFHQNx1
+     - D ``setup_rising`` ``rise_constraint``
+     - (D 40, CLK 160) and (160, 80)
+   * - DFFHQNx1
+     - D ``setup_rising`` ``fall_constraint``
+     - (80, 20) and (5, 160)
+   * - ICGx1
+     - ENA ``setup_rising`` ``rise_constraint``
+     - (ENA 20, CLK 320) and (160, 20)
+   * - DFFHQNx1
+     - D ``hold_rising`` ``fall_constraint``
+     - (5, 320)
+   * - DFFHQNx1
+     - CLK ``min_pulse_width`` ``rise_constraint`` (high pulse), D=0 case
+     - 5
+   * - ICGx1
+     - CLK ``min_pulse_width`` ``rise_constraint`` (high pulse, ENA high)
+     - 5
+
+Its decks are in ``templates/second/`` and share no template, stimulus or start with ``templates/decks``. Each deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, and puts every probed edge at least 1 ns after that pulse's rising edge. A setup probe moves the data edge toward the clock. A hold probe sets the data up 300 ps before CLK and moves it back later or earlier after CLK's half swing, so that a later move is a larger separation, as in the tables. The flop's pulse probe moves D to the case's value, sends a high pulse whose width is taken at half swing (a triangle at the table's edge rate where the pulse is narrower than its ramp), returns D and clocks the old value in with a later edge. The pass tests are those of the architecture's table ("apcorner architecture", section Measurement), judged from strobes at 10% past the deck's own relaxed delays and from MIN/MAX windows. For the clock gate's pulse, GCLK must pass 90% of the supply and be at least 90% as wide as the CLK pulse at half swing.
+
+Three first states find no operating point in these decks: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf (the first states of every point tried at the seven corners on 2026-12-24). Their probes start from the last point of a 50 us settle with the inputs held, and the command probes both ends of each such bracket again after a 100 us settle. A bracket that the doubled settle moves is a miss. ``tests/test_second_simulation.py::test_clock_gate_has_no_operating_point_at_wcs_cold`` shows the first of these states.
+
+Every deck runs at one largest step, ``apcorner.second.REFERENCE_STEP_PS`` (0.125 ps until the step study sets its reference), and the bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
+
+The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the product's probe step rule moves by 0.342 ps at tt (``signoff/pending``, ``own:study:probe_step_rule``), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table
+     - point (ps)
+     - table (ps)
+     - second simulation (ps)
+     - difference (ps)
+     - verdict
+   * - tt
+     - DFFHQNx1 D setup rise
+     - 40, 160
+     - 1.410
+     - 1.316
+     - +0.094
+     - agrees
+   * - tt
+     - DFFHQNx1 D setup rise
+     - 160, 80
+     - 17.052
+     - 17.000
+     - +0.052
+     - agrees
+   * - tt
+     - DFFHQNx1 D setup fall
+     - 80, 20
+     - 12.910
+     - 12.707
+     - +0.203
+     - agrees
+   * - tt
+     - DFFHQNx1 D setup fall
+     - 5, 160
+     - -30.583
+     - -30.477
+     - -0.106
+     - agrees
+   * - tt
+     - ICGx1 ENA setup rise
+     - 20, 320
+     - left out (101.304 in the record)
+     - 101.469
+     - not compared
+     - left out
+   * - tt
+     - ICGx1 ENA setup rise
+     - 160, 20
+     - left out (65.329 in the record)
+     - 65.214
+     - not compared
+     - left out
+   * - tt
+     - DFFHQNx1 D hold fall
+     - 5, 320
+     - 55.954
+     - 55.572
+     - +0.383
+     - misses
+   * - tt
+     - DFFHQNx1 CLK high pulse, stored D=0 case (the written 40.857 ps is the D=1 case)
+     - 5
+     - 31.221
+     - 31.279
+     - -0.058
+     - agrees
+   * - tt
+     - ICGx1 CLK high pulse
+     - 5
+     - 15.262
+     - 15.276
+     - -0.014
+     - agrees
+   * - wcs_cold
+     - DFFHQNx1 D setup rise
+     - 40, 160
+     - -3.684
+     - -3.686
+     - +0.002
+     - agrees
+   * - wcs_cold
+     - DFFHQNx1 D setup rise
+     - 160, 80
+     - 32.914
+     - 32.860
+     - +0.054
+     - agrees
+   * - wcs_cold
+     - DFFHQNx1 D setup fall
+     - 80, 20
+     - left out (19.596 in the record)
+     - 19.506
+     - not compared
+     - left out
+   * - wcs_cold
+     - DFFHQNx1 D setup fall
+     - 5, 160
+     - left out (-46.271 in the record)
+     - -46.079
+     - not compared
+     - left out
+   * - wcs_cold
+     - ICGx1 ENA setup rise
+     - 20, 320
+     - 143.970
+     - 143.942
+     - +0.028
+     - agrees
+   * - wcs_cold
+     - ICGx1 ENA setup rise
+     - 160, 20
+     - 97.430
+     - 97.227
+     - +0.203
+     - agrees
+   * - wcs_cold
+     - DFFHQNx1 D hold fall
+     - 5, 320
+     - 94.697
+     - 94.125
+     - +0.572
+     - misses
+   * - wcs_cold
+     - DFFHQNx1 CLK high pulse, stored D=0 case (the written 58.757 ps is the D=1 case)
+     - 5
+     - 46.447
+     - 46.116
+     - +0.331
+     - agrees
+   * - wcs_cold
+     - ICGx1 CLK high pulse
+     - 5
+     - 20.877
+     - 20.830
+     - +0.047
+     - agrees
+
+Until 2026-12-24 the second simulation ran in ``pytest -m ngspice`` against ``samples/``, at setup only, with a 0.25 ps step and a 0.05 ps stop. The figures below are from its run on 2026-12-23 against the samples of ``make ci JOBS=6`` of the same day in the work tree; "before" is the sample of bdc63dc.
 
 .. list-table::
    :header-rows: 1
