@@ -333,6 +333,15 @@ def where(row):
     return f"{row['table']} at {row['slew']:g} ps, {row['load']:g} fF"
 
 
+def class_steps(result):
+    """{arc class: the finest reference step among its points}, the step the second simulation runs at."""
+    steps = {}
+    for row in result["rows"]:
+        test = row["point"].test
+        steps[test] = min(steps.get(test, math.inf), row["reference_step"])
+    return steps
+
+
 def constraint_section(result):
     worst, staged = result["worst"], result["worst_staged"]
     corners = sorted({row["point"].corner for row in result["rows"]}, key=STUDY_CORNERS.index)
@@ -377,6 +386,13 @@ def constraint_section(result):
                      f"is {staged['table']} of {staged['point'].cell} at {staged['point'].corner}, "
                      f"{staged['point'].slews}, {staged['staged']:+.3f} ps (limit {result['staged_limit']:g} ps)")
     lines.append(sentence + ".")
+    lines += ["", "## Reference step of each probe class", "",
+              "The second simulation (`python -m apcorner.second`) runs each class at the finest step at which a "
+              "point of that class took its reference.", "",
+              "| probe class | points | reference step (ps) |", "|---|---|---|"]
+    for test, step in class_steps(result).items():
+        count = sum(1 for row in result["rows"] if row["point"].test == test)
+        lines.append(f"| {test} | {count} | {step:g} |")
     return lines
 
 

@@ -120,7 +120,7 @@ One row for each finding of the design review of the architecture, for the cases
      - DFFHQNx1 D setup at wcs_cold read up to 3.5 ps optimistic: every probe started 130 ps after a ramped power-up while nodes charged by leakage still moved, and ``apcorner check`` reused the same decks
      - high
      - every deck starts from the cell's steady state (``apcorner.steady``; doc/constraints.rst, section Start), and the flop's state pulse and a first clock pulse of every clock-gate deck have a 200 ps high phase, because a run showed that the figures follow the clock's last high phase. A second simulation with its own deck, start and bisection holds the setup tables at two grid points a table
-     - ``tests/test_second_simulation.py::test_table_agrees_with_the_second_simulation`` at 12 points of DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise at tt and wcs_cold (``pytest -m ngspice`` on 2026-12-23 against the samples of the margin search: 8 agree; the DFFHQNx1 D setup fall table at wcs_cold, 0.17 ps under at D 5 ps and CLK 160 ps, and the ICGx1 ENA setup rise table at tt, 0.196 ps under at ENA 20 ps and CLK 320 ps, are left out of their libraries by ``left_out.toml`` and listed as ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint`` and ``own:table:ICGx1_ASAP7_75t_R/tt/ENA/setup_rising/rise_constraint``; ``tests/test_left_out.py`` holds the list, the samples and the pending rows together). The before and after figures are in doc/constraints.rst, section Second simulation
+     - ``python -m apcorner.second`` in ``make ci`` at tt and wcs_cold and in ``make release`` at all seven corners, against the library just built (finding R25 below): two grid points each of DFFHQNx1 D setup rise and fall and ICGx1 ENA setup rise, one DFFHQNx1 D hold point and the two high pulse widths. Its figures are in doc/constraints.rst, section Second simulation, and the earlier figures against the samples in the same section
    * - R18
      - an operating point can solve a latch loop to either bit, and a state pulse that writes the other bit leaves the nodes unsettled
      - high
@@ -130,7 +130,7 @@ One row for each finding of the design review of the architecture, for the cases
      - a settle judged by its rate of change passes early or never, because the drift is close to logarithmic in time
      - high
      - the settle only serves where the operating point fails: its end guesses a second operating point, and ``.ic`` with ``uic`` is the last resort; the settle has its own largest step of 20 ps and at most 1 us. In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first operating point, so no probe starts from a settle, and in ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) all 84 states of the three cells at the seven corners were solved by the operating point, with 0 settles (``reports/release-budget.md``)
-     - the second simulation's own settle of ICGx1 at wcs_cold (50 us): ``tests/test_second_simulation.py::test_doubled_settle_keeps_the_bracket`` shows that 100 us keeps its 0.05 ps bracket at ENA setup rise 20/320 ps. No test doubles the product's 1 us settle, because no state of the sample or of the release takes that path; the budget report counts settles, so one that appears shows there
+     - the second simulation's own settle (50 us) of ICGx1 with every input low at wcs_cold and bcf and of DFFHQNx1 with D low at bcf: ``python -m apcorner.second`` probes both ends of each such bracket again after a 100 us settle, and a bracket that moves is a miss (its report says which kept). No test doubles the product's 1 us settle, because no state of the sample or of the release takes that path; the budget report counts settles, so one that appears shows there
    * - R20
      - a 0.25 ps bound on the second simulation equals the search's own stop, so a correct table fails once the decks differ by 0.05 ps
      - high

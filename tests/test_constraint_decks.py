@@ -500,14 +500,15 @@ def test_search_against_bisection(tmp_path, lib_header, netlist, relaxed_tt, arc
 # ngspice: widths above a passing width of the high pulse that fail
 @pytest.mark.ngspice
 @pytest.mark.parametrize("case, slew, widths", [
-    pytest.param(0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: a failing stretch above passing widths")),
+    pytest.param(0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps"),
     pytest.param(1, 226.27416997969522, [87.7724 + 0.01 * step for step in range(11)], id="d1_226ps",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: one failing width among passing ones")),
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: at the fine step no width of the sweep passes")),
+    # the same point across its limit at the fine step
+    pytest.param(1, 226.27416997969522, [87.8 + 0.1 * step for step in range(12)], id="d1_226ps_limit"),
 ])
 def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, case, slew, widths):
-    # DFFHQNx1 at tt: a sweep found the held window's margin jumping, so that 31.85 to 31.95 ps
-    # fail between passing widths at D=0 and 20 ps, and 87.8224 ps fails at D=1 and 226.27 ps
+    # DFFHQNx1 at tt: at the old 2 ps probe step 31.85 to 31.95 ps failed between passing widths
+    # at D=0 and 20 ps, and 87.8224 ps failed at D=1 and 226.27 ps; the sweeps run at the fine step
     runner = spice.Runner(tmp_path, kit.osdi_path(), 4)
     corner = corners.get("tt", lib_header.nom_voltage)
     netlist = tmp_path / f"{CELL}.sp"

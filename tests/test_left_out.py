@@ -80,12 +80,12 @@ def test_every_left_out_table_has_its_pending_row_and_every_row_its_table():
     assert listed == rows
 
 
-@pytest.mark.parametrize("key", sorted(liberty.read_left_out()), ids="/".join)
-def test_committed_sample_lacks_the_left_out_table(key):
-    cell, corner, pin, timing_type, table = key
-    library = parse_liberty((ROOT / "samples" / corner / f"{cell}.lib").read_text())
-    found = [item for item in library.get_groups("cell") if text(item.args[0]) == cell]
-    assert len(found) == 1
-    groups = [group for item in found[0].get_groups("pin") if text(item.args[0]) == pin
-              for group in item.get_groups("timing") if text(group["timing_type"]) == timing_type]
-    assert groups and all(not group.get_groups(table) for group in groups)
+def test_committed_samples_lack_the_left_out_tables():
+    # a loop, not a parameter list, so that an empty list runs and passes rather than skips
+    for cell, corner, pin, timing_type, table in sorted(liberty.read_left_out()):
+        library = parse_liberty((ROOT / "samples" / corner / f"{cell}.lib").read_text())
+        found = [item for item in library.get_groups("cell") if text(item.args[0]) == cell]
+        assert len(found) == 1
+        groups = [group for item in found[0].get_groups("pin") if text(item.args[0]) == pin
+                  for group in item.get_groups("timing") if text(group["timing_type"]) == timing_type]
+        assert groups and all(not group.get_groups(table) for group in groups), (cell, corner, pin, table)

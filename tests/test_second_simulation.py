@@ -402,3 +402,30 @@ def test_probe_pair(folder, runner, point, limit):
     bench = real_bench(runner, folder, point)
     assert bench.passes(limit + 1.0)
     assert not bench.passes(limit - 1.0)
+
+
+# the step of each probe class
+def class_steps_of(report):
+    """{class: step} from the reference step table of a time step report."""
+    lines = report.splitlines()
+    start = lines.index("## Reference step of each probe class")
+    found = {}
+    for line in lines[start:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 3 and cells[0] not in ("probe class", "---"):
+            found[cells[0]] = float(cells[2])
+    if not found:
+        raise ApcornerError("no reference step table in the time step report")
+    return found
+
+
+def test_each_class_runs_at_the_step_study_reference_step():
+    report = (Path(__file__).resolve().parent.parent / "reports" / "time-step.md").read_text()
+    assert second.REFERENCE_STEPS_PS == class_steps_of(report)
+
+
+def test_report_without_the_step_table_fails():
+    with pytest.raises(ValueError):
+        class_steps_of("# Time step study\n")
+    with pytest.raises(ApcornerError, match="no reference step table"):
+        class_steps_of("## Reference step of each probe class\n\n| probe class | points | reference step (ps) |\n")
