@@ -34,7 +34,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R4
      - CI budget
      - high
-     - a search on the probe's margin from brackets of twice the guess error seen so far in the row (1 to 5 ps each way; doc/constraints.rst, section Search), a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time
+     - a search on the probe's margin from brackets of twice the guess error seen so far in the row (1 to 5 ps each way; doc/constraints.rst, section Search), a 0.25 ps stop, probe windows sized to their own ramps and the relaxed reach, and an initial state from a pulse with 5 ps edges. ``python -m apcorner.budget`` writes the probes, simulated runs, workers and seconds of one run from its results records, with the probes a point of every constraint table, and ``.ci/run`` adds the whole run's time and, from the phase marks that it writes into ``build/ci-times.txt``, the minutes of each row of the CI budget table in "apcorner architecture", section CI
      - ``reports/ci-budget.md``, from ``bash .ci/run`` on a clean clone of commit 7affd7e bound to 2 cores on 2026-12-24: 46.8 minutes for ``make test``, ``make ci JOBS=2`` (DFFHQNx1, DHLx2 and ICGx1 at both corners, ``apcorner check``, the Yosys clock-gate mapping and register bank, the timed path in 27.2 s and ``apcorner invert``) and ``signoff run signoff/ci.toml``, and 7100 probes for the 1387 constraint points of both corners (5.12 a point with the refinement midpoints). The clean-clone run of 31493ef, before the bank and the timed path, had taken 40.1 minutes with the same probes, and the one of 228d142 (the same path but for its report's header) 43.4 minutes. The clean-clone run of bdc63dc, with bisection, had taken 45.8 minutes and 15410 probes for 1386 points (11.12 a point). The clean-clone run of 3899231 (2026-12-23, the same probes) took 47.7 minutes to its budget report while ``make release JOBS=6`` ran on the machine's other six cores; that budget is not committed. ``tests/test_budget.py`` tests the report
    * - R5
      - supply fault characterises the whole corner again

@@ -211,10 +211,10 @@ def test_path_row_refuses_a_missing_or_garbled_record(tmp_path):
         budget.path_rows(tmp_path)
 
 
-def write_second(folder, corner, points):
+def write_second(folder, corner, points, seconds=301.5):
     path = folder / corner / "second.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"corner": corner, "probes": 74, "simulated": 70, "settles": 1, "seconds": 301.5,
+    path.write_text(json.dumps({"corner": corner, "probes": 74, "simulated": 70, "settles": 1, "seconds": seconds,
                                 "workers": 2, "points": [{}] * points}))
     return path
 
@@ -296,3 +296,194 @@ def test_command_refuses_a_core_count_that_is_not_one_or_more(tmp_path, cores, c
         assert budget.main([str(tmp_path), "tt", "-o", str(target), "--run", "run", "--cores", cores]) == 2
         assert "a run on 0 cores" in capsys.readouterr().err
     assert not target.exists()
+
+
+ARCHITECTURE_STEPS = [
+    "install and unit tests",
+    "DFFHQNx1 at 2 corners",
+    "ICGx1 at 2 corners",
+    "DHLx2 delay arcs at 2 corners, and the inversion sweep",
+    "DHLx2 setup, hold and pulse width at 2 corners",
+    "`apcorner check` at unseen points",
+    "second simulation at grid points",
+    "Yosys bank, OpenSTA path and its ngspice run",
+    "signoff run with the three fault builds",
+    "total",
+]
+FLOP, CLOCK_GATE, LATCH = "DFFHQNx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R"
+
+# made-up marks: 5.0 min of tests, 2422 s of measured rows plus 252 s of the rest in make ci, 4.3 min of signoff
+MARKS = {"start": 1000, "test": 1300, "ci": 3974, "signoff": 4232}
+
+
+def write_times(path, lines):
+    path.write_text("".join(f"{line}\n" for line in lines))
+    return path
+
+
+def ci_build(folder, latch_tables=False, table_probes=457):
+    """Records of the three CI cells at tt and wcs_cold with their check, sweep, second simulation and path."""
+    for corner, figures in {"tt": ((1300, 150.0), (2700, 380.0), (270, 70.0)),
+                            "wcs_cold": ((1500, 210.0), (2800, 440.0), (280, 80.0))}.items():
+        for cell, (probes, seconds) in zip((FLOP, CLOCK_GATE, LATCH), figures):
+            if latch_tables and cell == LATCH:
+                probes += table_probes
+            item = record(cell, probes, seconds)
+            if latch_tables and cell == LATCH:
+                item["constraints"] = constraints(343, 100)
+                item["constraints"]["seconds"] = 45.0 if corner == "tt" else 51.0
+            store(folder, corner, item)
+    write_check(folder / "check", "tt", 7, simulated=300, cached=10, seconds=330.0)
+    write_check(folder / "check", "wcs_cold", 9, simulated=320, cached=5, seconds=390.0)
+    study = folder / "invert" / f"{LATCH}.json"
+    study.parent.mkdir()
+    study.write_text(json.dumps({"cell": LATCH, "curves": [{}] * 8,
+                                 "run": {"workers": 2, "simulated": 90, "cached": 6, "seconds": 60.0}}))
+    write_second(folder / "second", "tt", 9, seconds=150.0)
+    write_second(folder / "second", "wcs_cold", 9, seconds=162.0)
+    (folder / "path").mkdir()
+    (folder / "path" / "path.json").write_text(json.dumps({"corner": "wcs_cold", "probes": 24, "simulated": 24,
+                                                           "seconds": 27.0, "spice": {"rise": {}, "fall": {}}}))
+    return [str(folder), "tt", "wcs_cold", "-o", str(folder / "budget.md"), "--run", "run",
+            "--check", str(folder / "check"), "--invert", str(folder / "invert"), "--second", str(folder / "second"),
+            "--path", str(folder / "path")]
+
+
+def step_table(text):
+    section = text.split("## CI steps\n\n", 1)[1].split("\n\n", 1)[0].splitlines()
+    return [[field.strip() for field in line.split("|")[1:-1]] for line in section[2:]]
+
+
+def test_ci_steps_give_each_row_its_own_minutes(tmp_path):
+    arguments = ci_build(tmp_path)
+    times = write_times(tmp_path / "ci-times.txt", [f"{name} {seconds}" for name, seconds in MARKS.items()])
+    assert budget.main(arguments + ["--times", str(times)]) == 0
+    text = (tmp_path / "budget.md").read_text()
+    assert "| CI step, 2 workers | minutes | probes |" in text
+    assert step_table(text) == [
+        ["install and unit tests", "5.0", ""],
+        ["DFFHQNx1 at 2 corners", "6.0", "2800"],
+        ["ICGx1 at 2 corners", "13.7", "5500"],
+        ["DHLx2 delay arcs at 2 corners, and the inversion sweep", "3.5", "646"],
+        ["DHLx2 setup, hold and pulse width at 2 corners", "not built", ""],
+        ["`apcorner check` at unseen points", "12.0", "635"],
+        ["second simulation at grid points", "5.2", "148"],
+        ["Yosys bank, OpenSTA path and its ngspice run", "4.2", "24"],
+        ["signoff run with the three fault builds", "4.3", ""],
+        ["total", "53.9", "9753"],
+    ]
+    assert ("The Yosys bank row is the span of `make ci` less the other rows measured inside it, so besides the "
+            "timed path's 27.0 s of ngspice") in text
+    assert "not timed" not in text
+
+
+def test_latch_tables_get_their_own_row_when_built(tmp_path):
+    arguments = ci_build(tmp_path, latch_tables=True)
+    times = write_times(tmp_path / "ci-times.txt", [f"{name} {seconds}" for name, seconds in MARKS.items()])
+    assert budget.main(arguments + ["--times", str(times)]) == 0
+    rows = step_table((tmp_path / "budget.md").read_text())
+    # 150 s of the latch's records less 96 s of its tables, and the sweep's 60 s
+    assert rows[3] == ["DHLx2 delay arcs at 2 corners, and the inversion sweep", "1.9", "646"]
+    assert rows[4] == ["DHLx2 setup, hold and pulse width at 2 corners", "1.6", "914"]
+    assert rows[7] == ["Yosys bank, OpenSTA path and its ngspice run", "4.2", "24"]
+
+
+def all_rows(folder):
+    corners = ["tt", "wcs_cold"]
+    return (budget.rows(folder, corners) + budget.invert_rows(folder / "invert")
+            + budget.check_rows(folder / "check", corners) + budget.second_rows(folder / "second", corners)
+            + budget.path_rows(folder / "path"))
+
+
+@pytest.mark.parametrize("total_probes, fails", [(457, False), (456, True)])
+def test_latch_tables_over_the_records_totals_fail(tmp_path, total_probes, fails):
+    ci_build(tmp_path, latch_tables=True)
+    table = [dict(row, probes=total_probes) if row["cell"] == LATCH and row["table"] == "total" else row
+             for row in all_rows(tmp_path)]
+    if fails:
+        with pytest.raises(ApcornerError, match=r"take 96.0 s and 914 probes, more than its records' totals of "
+                                                r"150.0 s and 912 probes"):
+            budget.ci_steps(table, MARKS)
+    else:
+        assert budget.ci_steps(table, MARKS)[4] == ("DHLx2 setup, hold and pulse width at 2 corners", 96.0, 914)
+
+
+def test_latch_tables_at_one_corner_only_fail(tmp_path):
+    ci_build(tmp_path)
+    item = record(LATCH, 280, 80.0)
+    item["constraints"] = constraints(343, 100)
+    store(tmp_path, "wcs_cold", item)
+    with pytest.raises(ApcornerError, match=f"{LATCH} has constraint tables at wcs_cold only"):
+        budget.ci_steps(all_rows(tmp_path), MARKS)
+
+
+@pytest.mark.parametrize("ci, fails", [(3974 - 225, False), (3974 - 226, True)])
+def test_make_ci_span_must_hold_the_path(tmp_path, ci, fails, capsys):
+    arguments = ci_build(tmp_path)
+    marks = dict(MARKS, ci=ci)
+    times = write_times(tmp_path / "ci-times.txt", [f"{name} {seconds}" for name, seconds in marks.items()])
+    if fails:
+        assert budget.main(arguments + ["--times", str(times)]) == 2
+        assert "take 2449.0 s, more than its span of 2448 s" in capsys.readouterr().err
+        assert not (tmp_path / "budget.md").exists()
+    else:
+        assert budget.main(arguments + ["--times", str(times)]) == 0
+        assert step_table((tmp_path / "budget.md").read_text())[7][1:] == ["0.5", "24"]
+
+
+@pytest.mark.parametrize("option", ["--check", "--invert", "--second", "--path"])
+def test_ci_steps_need_every_measured_row(tmp_path, option, capsys):
+    arguments = ci_build(tmp_path)
+    at = arguments.index(option)
+    del arguments[at:at + 2]
+    times = write_times(tmp_path / "ci-times.txt", [f"{name} {seconds}" for name, seconds in MARKS.items()])
+    assert budget.main(arguments + ["--times", str(times)]) == 2
+    assert f"({option})" in capsys.readouterr().err
+
+
+def test_ci_steps_refuse_a_cell_without_a_row_and_other_worker_counts(tmp_path):
+    ci_build(tmp_path)
+    base = budget.rows(tmp_path, ["tt", "wcs_cold"])
+    stranger = [dict(row, cell="SDFHx2_ASAP7_75t_R") for row in base if row["table"] == "total"][:1]
+    with pytest.raises(ApcornerError, match="no row for SDFHx2_ASAP7_75t_R"):
+        budget.ci_steps(base + stranger, MARKS)
+    six = [dict(row, workers=6) if row["table"] == "total" else row for row in base]
+    with pytest.raises(ApcornerError, match=r"2 workers at 2 corners, and the records hold \[6\] workers"):
+        budget.ci_steps(six, MARKS)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["start 1000", "test 1300", "ci 3974"], "no mark signoff"),
+    (["start 1000", "ci 3974", "test 1300", "signoff 4232"], "marks out of order: start ci test signoff"),
+    (["start 1000", "test 1300", "ci 1299", "signoff 4232"], "mark ci at 1299 lies before test at 1300"),
+    (["start 1000", "test 1300", "ci 3974 s", "signoff 4232"], "3: not a phase mark: 'ci 3974 s'"),
+    (["start 1000", "tests 1300", "ci 3974", "signoff 4232"], "2: not a phase mark: 'tests 1300'"),
+    (["start 1000", "test 1300", "test 1300", "ci 3974", "signoff 4232"], "3: mark test given twice"),
+])
+def test_bad_phase_marks_fail(tmp_path, lines, message, capsys):
+    arguments = ci_build(tmp_path)
+    times = write_times(tmp_path / "ci-times.txt", lines)
+    assert budget.main(arguments + ["--times", str(times)]) == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "budget.md").exists()
+
+
+def test_missing_times_file_fails(tmp_path, capsys):
+    arguments = ci_build(tmp_path)
+    assert budget.main(arguments + ["--times", str(tmp_path / "ci-times.txt")]) == 2
+    assert "ci-times.txt: no file of CI phase marks" in capsys.readouterr().err
+    assert not (tmp_path / "budget.md").exists()
+
+
+def test_without_times_the_steps_are_left_out(tmp_path):
+    assert budget.main(ci_build(tmp_path)) == 0
+    text = (tmp_path / "budget.md").read_text()
+    assert "## CI steps" not in text
+    assert "The steps of the run were not timed, so this report has no CI step table." in text
+
+
+def test_step_rows_are_the_architecture_rows():
+    assert list(budget.CI_STEPS) == ARCHITECTURE_STEPS
+    steps = [(step, 60.0, None) for step in budget.CI_STEPS]
+    rendered = [line.split("|")[1].strip() for line in budget.step_lines(steps, [])[4:14]]
+    assert rendered == ARCHITECTURE_STEPS

@@ -42,4 +42,4 @@ builds the release cells at all seven corners of the corner table (tt, wcs, wcs_
 
 ## Reports
 
-`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/path.md` gives both tools' figures of the timed path and their errors in `bash .ci/run` on a clean clone of 7affd7e on 2 cores (2026-12-24; made by `python -m apcorner.path` inside `make ci`), and `reports/ci-budget.md` is the budget of the same run. `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci`), and `reports/time-step.md` gives the time step study behind the delay decks' 1 ps step at light loads and the probes' steps (made by `python -m apcorner.stepstudy`). `reports/release/check.md` with its histograms per corner and arc class and `reports/release-budget.md` are the check report and the budget of the release run `make release JOBS=6` on a clean clone of 3899231 on 6 cores (2026-12-23), which built all three release cells at all seven corners: 0 misses among 1154 to 1213 unseen points a corner, kit medians of delay and slew 3.30%, 5.09% and 2.13% at tt, kit_ss and kit_ff, and SIGNOFF OPEN with only the `present` rows of the three cells not yet built. `doc/design_review.rst` names the test or run for each design review finding.
+`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` is the inversion study of one CI run (made by `apcorner invert`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` gives the errors at unseen points of one CI run (made by `apcorner check-report`). `reports/path.md` gives both tools' figures of the timed path and their errors in `bash .ci/run` on a clean clone of 7affd7e on 2 cores (2026-12-24; made by `python -m apcorner.path` inside `make ci`), and `reports/ci-budget.md` is the budget of the same run. `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci` and again at the end of `bash .ci/run`). That last call also reads the phase marks that `.ci/run` writes into `build/ci-times.txt` and adds the minutes of each row of the CI budget table in "apcorner architecture", section CI, and the committed report of 7affd7e was made before that table was added. `reports/time-step.md` gives the time step study behind the delay decks' 1 ps step at light loads and the probes' steps (made by `python -m apcorner.stepstudy`). `reports/release/check.md` with its histograms per corner and arc class and `reports/release-budget.md` are the check report and the budget of the release run `make release JOBS=6` on a clean clone of 3899231 on 6 cores (2026-12-23), which built all three release cells at all seven corners: 0 misses among 1154 to 1213 unseen points a corner, kit medians of delay and slew 3.30%, 5.09% and 2.13% at tt, kit_ss and kit_ff, and SIGNOFF OPEN with only the `present` rows of the three cells not yet built. `doc/design_review.rst` names the test or run for each design review finding.
