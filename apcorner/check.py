@@ -279,7 +279,7 @@ class Checker:
             cases = constraint.PULSE_CASES if arc.test == "flop_pulse" else (None,)
             holder = constraint.ConstraintTable(arc, edge, [], item.index_1, item.index_2, cases,
                                                 engine.pulse_probe if pulse else engine.constraint_probe, None,
-                                                engine.fine_pulse_probe if pulse else None)
+                                                engine.fine_factory(arc, edge) if pulse else None)
             for point in unseen_points(item.index_1, item.index_2, f"{cell}/{item.label}"):
                 written = item.lookup(*point)
                 keys.append((item, point, written))

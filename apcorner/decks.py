@@ -198,12 +198,19 @@ WINDOW_PS = 50
 RELAXED_WINDOW_PS = 800
 PULSE_DATA_SLEW_PS = 5.0
 # Largest steps of the constraint probes, each within 0.1 ps of a converged reference at every
-# point of reports/time-step.md (python -m apcorner.stepstudy). Setup and hold probes run at
-# 1 ps. The relaxed probes, whose delay sets every strobe, run at 0.25 ps, and so does a
-# pulse-width search once its bracket is 1 ps wide.
+# point of reports/time-step.md (python -m apcorner.stepstudy). Setup and hold probes, and the
+# relaxed probes they read, run at PROBE_STEP_PS. A pulse-width search runs at the first step of
+# its class and pulse edge in PULSE_STEPS_PS; where a fine step is given, it runs at the first
+# step until its bracket is COARSE_UNTIL_PS wide and finishes at the fine step, its relaxed
+# probes at the step of the probes they serve.
 PROBE_STEP_PS = 1.0
-FINE_STEP_PS = 0.25
 COARSE_UNTIL_PS = 1.0
+PULSE_STEPS_PS = {
+    ("flop_pulse", "rise"): (1.0, 0.125),
+    ("flop_pulse", "fall"): (1.0, None),
+    ("gate_pulse", "rise"): (0.5, None),
+    ("gate_pulse", "fall"): (1.0, None),
+}
 STEPS_PER_RAMP = 100
 PUSHOUT = 0.10
 WIDTH_FLOOR_PS = 1.0
@@ -224,6 +231,14 @@ def probe_step(step):
     if not step > 0:
         raise ApcornerError(f"a probe's largest step must be positive, not {step!r}")
     return number(step)
+
+
+def pulse_steps(test, edge):
+    """(largest step, fine step or None) of a pulse-width search of an arc class and pulse edge."""
+    try:
+        return PULSE_STEPS_PS[(test, edge)]
+    except KeyError:
+        raise ApcornerError(f"no pulse-width step for arc class {test!r} and edge {edge!r}") from None
 
 
 def smaller_steps(step):

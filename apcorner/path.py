@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, check, corners, decks, header, kit, liberty, spice, steady
+from . import cells, check, corners, decks, header, kit, liberty, spice, steady, store
 from .characterise import prepare
 from .errors import ApcornerError
 from .measure import passtest, search
@@ -192,10 +192,35 @@ def run_sta(library, period, folder, clock_slew=CLOCK_SLEW_PS):
 
 # the relaxed period
 
-def relaxed_period(tables):
-    """A period whose phases are both at least PHASE_SHARE times the flop's largest min_pulse_width."""
+def recorded_pulse_widths(build, corner_name, left_out):
+    """The flop's min_pulse_width values from its results record, for each of its pulse-width tables that
+    left_out.toml leaves out of the library at the corner; none where no such table is left out."""
+    keys = sorted(key for key in left_out if key[0] == FLOP and key[1] == corner_name and key[3] == "min_pulse_width")
+    if not keys:
+        return []
+    record = store.read(build, corner_name, FLOP)
+    tables = (record.get("constraints") or {}).get("tables") or []
+    values = []
+    for _, _, pin, timing_type, name in keys:
+        found = [item for item in tables if (item.get("pin"), item.get("timing_type"), item.get("table")) ==
+                 (pin, timing_type, name)]
+        if len(found) != 1 or not found[0].get("values"):
+            raise ApcornerError(f"the results record of {FLOP} at {corner_name} holds {len(found)} {pin} {timing_type} "
+                                f"{name} tables with values where one is needed")
+        for value in found[0]["values"]:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ApcornerError(f"the results record of {FLOP} at {corner_name}: {pin} {timing_type} {name} "
+                                    f"holds {value!r}, not a width")
+            values.append(float(value))
+    return values
+
+
+def relaxed_period(tables, recorded=()):
+    """A period whose phases are both at least PHASE_SHARE times the flop's largest min_pulse_width, from the
+    library and from the recorded values of a left-out pulse-width table."""
     widths = [value for item in tables.get(FLOP, []) if item.timing_type == "min_pulse_width"
               for value in (item.values if item.index_2 is None else [v for row in item.values for v in row])]
+    widths += list(recorded)
     if not widths:
         raise ApcornerError(f"the library holds no min_pulse_width of {FLOP}, so no relaxed period can be set")
     phase = math.ceil(PHASE_SHARE * max(widths) / PHASE_STEP_PS) * PHASE_STEP_PS
@@ -597,7 +622,8 @@ def run(library, corner_name, out, build, workers, run_name):
     for cell in (FLOP, GATE):
         if cell not in tables:
             raise ApcornerError(f"{library} holds no {cell}")
-    period = relaxed_period(tables)
+    left_out = liberty.read_left_out()
+    period = relaxed_period(tables, recorded_pulse_widths(build, corner.name, left_out))
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -615,7 +641,7 @@ def run(library, corner_name, out, build, workers, run_name):
     probes = sum(item.probes for item in results.values())
 
     rows, untimed = compare(sta, results)
-    reasons = untimed_reasons(untimed, tables, corner.name, liberty.read_left_out())
+    reasons = untimed_reasons(untimed, tables, corner.name, left_out)
     text = report(rows, reasons, sta, results, plan, library, run_name, probes, seconds)
     (out / "path.md").write_text(text)
     record = {

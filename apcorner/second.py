@@ -40,8 +40,8 @@ OVER_PS = 0.35
 
 # the largest transient step of each probe class: the finest step at which a point of the class took
 # its converged reference in the step study (reports/time-step.md, python -m apcorner.stepstudy)
-REFERENCE_STEPS_PS = {"flop_setup": 0.125, "flop_hold": 0.125, "flop_pulse": 0.125, "gate_setup": 0.125,
-                      "gate_pulse": 0.125}
+REFERENCE_STEPS_PS = {"flop_setup": 0.25, "flop_hold": 0.25, "flop_pulse": 0.015625, "gate_setup": 0.25,
+                      "gate_hold": 0.25, "gate_pulse": 0.25}
 STOP_PS = 0.03
 
 # brackets start around the table on a 0.01 ps lattice, just wider than both bounds
@@ -132,9 +132,10 @@ class Point:
     def probe_class(self):
         return f"{'flop' if self.cell == FLOP else 'gate'}_{self.kind}"
 
-    @property
-    def step(self):
-        return REFERENCE_STEPS_PS[self.probe_class]
+    def step(self, corner_name):
+        """The point's own reference step where the step study has the same point at the corner, else the
+        reference step of its class."""
+        return POINT_STEPS_PS.get((self, corner_name), REFERENCE_STEPS_PS[self.probe_class])
 
     @property
     def at(self):
@@ -161,6 +162,11 @@ POINTS = (
     Point(FLOP, "CLK", "min_pulse_width", "rise", 5, case="D=0"),
     Point(GATE, "CLK", "min_pulse_width", "rise", 5),
 )
+
+# Of these points, the flop's hold and both pulses are points of the step study too. Where the study
+# took such a point's reference at another step than its class's finest, at its own corners, the
+# point runs at its own reference step (reports/time-step.md).
+POINT_STEPS_PS = {(POINTS[7], "tt"): 0.03125, (POINTS[7], "wcs_cold"): 0.0625, (POINTS[7], "bcf"): 0.125}
 
 
 # the written library and the results record
@@ -522,7 +528,7 @@ class Bench:
             **self.fields(), kind=self.point.kind, stage=stage, pin=self.point.pin, edge=self.point.edge,
             slew=f"{self.point.slew:g}", clock_slew=f"{self.point.clock_slew or 0:g}", case=self.point.case,
             gate=self.point.cell == GATE, clock=pwl(clock), data=pwl(data), start=self.start or [],
-            step=f"{self.point.step:g}", half=f"{self.supply / 2:.6g}",
+            step=f"{self.point.step(self.corner.name):g}", half=f"{self.supply / 2:.6g}",
             t={key: f"{value:.4f}" for key, value in t.items()}, **extra)
 
     def begin(self):
@@ -900,11 +906,11 @@ def rows_of(point, written, cases, value):
     return pulse_rows(written, cases, point.case, value)
 
 
-def run(corner_name, build, out, workers, simulate_point=None):
+def run(corner_name, build, out, workers, simulate_point=None, left_out_path=liberty.LEFT_OUT):
     """Every point of one corner; the results and the run's figures."""
     lib_header = header.read(kit.header_path(kit.flavour(FLOP)))
     corner = corners.get(corner_name, lib_header.nom_voltage)
-    left_out = liberty.read_left_out()
+    left_out = liberty.read_left_out(Path(left_out_path))
     planned = plan(build, corner.name, left_out)
 
     out = Path(out)
@@ -924,8 +930,11 @@ def run(corner_name, build, out, workers, simulate_point=None):
         figures = simulate_point(point, centre, context)
         return Result(point, written, rows_of(point, written, cases, figures["value"]), figures, centre)
 
+    # the pulse points take the longest, so they start first; the results keep the order of POINTS
+    order = sorted(range(len(planned)), key=lambda index: planned[index][0].kind != "pulse")
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        results = list(pool.map(one, planned))
+        found = dict(zip(order, pool.map(one, [planned[index] for index in order])))
+    results = [found[index] for index in range(len(planned))]
     seconds = time.monotonic() - started
     totals = {"probes": sum(result.figures["probes"] for result in results), "simulated": runner.runs,
               "settles": context["starts"].runs, "seconds": round(seconds, 1), "workers": workers}
@@ -960,7 +969,9 @@ def report(corner, results, totals, build, run_name, today):
         f"Run: {run_name}, {today.isoformat()}. The command read `{library_path(build, corner.name, FLOP)}`, "
         f"`{library_path(build, corner.name, GATE)}` and, for the stored pulse-width cases, "
         f"`{record_path(build, corner.name, FLOP)}`. Each point was bisected with the decks of `templates/second` "
-        f"at its probe class's largest step ({steps_sentence()}) until its bracket was narrower than {STOP_PS:g} ps, in "
+        f"at its probe class's largest step ({steps_sentence()}), or at its own reference step where the step study "
+        f"holds the same point at this corner (see the step column), until its bracket was narrower than "
+        f"{STOP_PS:g} ps, in "
         f"{corner.process.upper()} at {corner.voltage:g} V and {corner.temperature:g} C with a {LOAD_FF:g} fF load. "
         f"The table must lie between {UNDER_PS:g} ps under and {OVER_PS:g} ps over the passing end.",
         "",
@@ -968,13 +979,14 @@ def report(corner, results, totals, build, run_name, today):
         f"{totals['probes'] - totals['simulated']} from the cache) and {totals['settles']} settle runs in "
         f"{totals['seconds']:.1f} s with {totals['workers']} workers.",
         "",
-        "| point | start | compared with | table (ps) | second simulation (ps) | failing end (ps) | difference (ps) | "
-        "probes | seconds | verdict |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| point | step (ps) | start | compared with | table (ps) | second simulation (ps) | failing end (ps) | "
+        "difference (ps) | probes | seconds | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         figures = result.figures
-        common = (f"{figures['start']}", f"{figures['value']:.3f}", figure(figures["failing"], 3))
+        common = (f"{result.point.step(corner.name):g} | {figures['start']}", f"{figures['value']:.3f}",
+                  figure(figures["failing"], 3))
         tail = f"{figures['probes']} | {figures['seconds']:.1f}"
         if result.left_out:
             lines.append(f"| {result.point.name} | {common[0]} | left out of the library | | {common[1]} | "
@@ -1011,7 +1023,8 @@ def record(corner, results, totals, build, run_name):
         "points": [{
             "cell": result.point.cell, "pin": result.point.pin, "timing_type": result.point.timing_type,
             "table": result.point.table, "slew": result.point.slew, "clock_slew": result.point.clock_slew,
-            "case": result.point.case, "written_ps": result.written, "centre_ps": result.centre,
+            "case": result.point.case, "step_ps": result.point.step(corner.name), "written_ps": result.written,
+            "centre_ps": result.centre,
             "second_ps": result.figures["value"],
             "failing_ps": None if math.isnan(result.figures["failing"]) else result.figures["failing"],
             "comparisons": [{"against": row.against, "table_ps": row.table, "difference_ps": round(row.difference, 4),
@@ -1029,10 +1042,11 @@ def main(argv=None, simulate_point=None):
     parser.add_argument("-o", "--out", default=None, help="the report's folder (default BUILD/second/CORNER)")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--run", default="python -m apcorner.second", help="the run's name for the report")
+    parser.add_argument("--left-out", default=str(liberty.LEFT_OUT), help="the list of tables left out of the libraries")
     args = parser.parse_args(argv)
     out = Path(args.out or Path(args.build) / "second" / args.corner)
     try:
-        corner, results, totals = run(args.corner, args.build, out, args.jobs, simulate_point)
+        corner, results, totals = run(args.corner, args.build, out, args.jobs, simulate_point, args.left_out)
         text = report(corner, results, totals, args.build, args.run, datetime.date.today())
     except ApcornerError as error:
         print(f"second: error: {error}", file=sys.stderr)

@@ -43,10 +43,11 @@ PULSE_TESTS = ("flop_pulse", "gate_pulse")
 
 # a reference is the value at the step where one more halving moves it by no more than
 # CONVERGED_PS; every bisection of the study stops at STUDY_STOP_PS
-REFERENCE_STEPS = (1.0, 0.5, 0.25, 0.125, 0.0625, 0.03125)
+REFERENCE_STEPS = (1.0, 0.5, 0.25, 0.125, 0.0625, 0.03125, 0.015625)
 CONVERGED_PS = 0.02
 STUDY_STOP_PS = 0.005
 RESTART_HALF_PS = 0.25
+RUN_DOWN_TO_PS = 0.25
 STAGED_LIMIT_PS = 0.05
 
 
@@ -148,7 +149,7 @@ class Bench:
             if (step, fine_step) not in self.engines:
                 engine = constraint.Engine(self.runner, self.cell, kit.ports(self.cell), self.kind, self.corner,
                                            self.header, self.netlist, self.model, self.load, self.env,
-                                           maxstep=step, fine_step=fine_step)
+                                           maxstep=step, pulse_steps=lambda test, edge: (step, fine_step))
                 engine.relaxed_slew = self.header.templates["constraint_template_7x7"].indices[0][0]
                 self.engines[(step, fine_step)] = engine
             return self.engines[(step, fine_step)]
@@ -163,7 +164,7 @@ class Bench:
             self.arc(point), point.edge, self.variables, [point.slew], None if pulse else [point.related], cases,
             engine.pulse_probe if pulse else engine.constraint_probe,
             engine.pulse_bracket if pulse else engine.constraint_bracket,
-            engine.fine_pulse_probe if pulse else None)
+            engine.fine_factory(self.arc(point), point.edge) if pulse else None)
 
     def passes(self, point, engine, fine=False):
         item = self.table(point, engine)
@@ -186,9 +187,27 @@ def around(point, value, half=RESTART_HALF_PS):
     return (low if floor is None else max(low, floor)), value + half
 
 
+def product_steps(point):
+    """(largest step, fine step or None) at which `apcorner sim` runs the point's probes."""
+    if point.test in PULSE_TESTS:
+        return decks.pulse_steps(point.test, point.edge)
+    return decks.PROBE_STEP_PS, None
+
+
+def last_needed(point):
+    """The step down to which a point runs even when it has converged: the fine step of a staged pulse-width
+    search, which is set against the whole search at that step, and RUN_DOWN_TO_PS otherwise."""
+    fine = product_steps(point)[1]
+    return RUN_DOWN_TO_PS if fine is None else min(fine, RUN_DOWN_TO_PS)
+
+
 def converge(bench, point):
     """{step: value} of the point with every probe, the relaxed ones too, at each step of REFERENCE_STEPS in turn,
-    until one halving moves the value by no more than CONVERGED_PS and FINE_STEP_PS has run."""
+    until one halving moves the value by no more than CONVERGED_PS and last_needed() has run, and whether it did.
+
+    Each step after the first starts from RESTART_HALF_PS either side of the last value; an end that does not
+    hold widens the bracket.
+    """
     values = {}
     low = high = None
     for step in REFERENCE_STEPS:
@@ -196,32 +215,31 @@ def converge(bench, point):
         if low is None:
             low, high = bench.first_bracket(point, engine)
         found = search.bisect(bench.passes(point, engine), low, high, floor=floor_of(point),
-                                  stop=STUDY_STOP_PS)
+                              stop=STUDY_STOP_PS)
         values[step] = found.value
+        move = abs(found.value - values[step * 2]) if step * 2 in values else RESTART_HALF_PS
         low, high = around(point, found.value)
-        if len(values) > 1 and step <= decks.FINE_STEP_PS:
-            before = values[step * 2]
-            if abs(found.value - before) <= CONVERGED_PS:
-                return values
-    raise ApcornerError(f"{bench.cell} {point.label(bench.arc(point).timing_type)} at {point.corner}, "
-                        f"{point.slews}: no convergence down to {REFERENCE_STEPS[-1]:g} ps "
-                        f"({', '.join(f'{step:g} ps: {value:.3f}' for step, value in values.items())})")
+        if len(values) > 1 and step <= last_needed(point) and move <= CONVERGED_PS:
+            return values, True
+    return values, False
 
 
 def product_value(bench, point, near):
-    """The point bisected to STUDY_STOP_PS as `apcorner sim` runs its probes: setup and hold at
-    decks.PROBE_STEP_PS, pulse width at that step until the bracket is decks.COARSE_UNTIL_PS wide and at
-    decks.FINE_STEP_PS after, relaxed probes at decks.FINE_STEP_PS. near centres the first bracket."""
-    engine = bench.engine(decks.PROBE_STEP_PS, decks.FINE_STEP_PS)
+    """The point bisected to STUDY_STOP_PS as `apcorner sim` runs its probes (product_steps()): setup and hold
+    at decks.PROBE_STEP_PS, a pulse width at its class's step, and where the class has a fine step, at the first
+    step until the bracket is decks.COARSE_UNTIL_PS wide and at the fine step after; each relaxed probe at the
+    step of the probes it serves. near centres the first bracket."""
+    step, fine = product_steps(point)
+    engine = bench.engine(step, fine)
     floor = floor_of(point)
     low, high = around(point, near, 2 * RESTART_HALF_PS)
-    if point.test not in PULSE_TESTS:
+    if fine is None:
         return search.bisect(bench.passes(point, engine), low, high, floor=floor, stop=STUDY_STOP_PS).value
     first = search.bisect(bench.passes(point, engine), low, high, floor=floor, stop=decks.COARSE_UNTIL_PS)
     low = first.failing if math.isfinite(first.failing) else floor
     high = max(first.value, low + decks.COARSE_UNTIL_PS)
     return search.bisect(bench.passes(point, engine, fine=True), low, high, floor=floor,
-                             stop=STUDY_STOP_PS).value
+                         stop=STUDY_STOP_PS).value
 
 
 def simulate_constraints(runner, build, points=None, threads=256):
@@ -234,10 +252,10 @@ def simulate_constraints(runner, build, points=None, threads=256):
 
     def job(point):
         bench = benches[(point.cell, point.corner)]
-        values = converge(bench, point)
+        values, converged = converge(bench, point)
         reference = values[min(values)]
-        return {"steps": values, "reference": reference, "product": product_value(bench, point, reference),
-                "timing_type": bench.arc(point).timing_type}
+        return {"steps": values, "reference": reference, "converged": converged,
+                "product": product_value(bench, point, reference), "timing_type": bench.arc(point).timing_type}
 
     found = constraint.run_jobs([lambda point=point: job(point) for point in points], threads)
     return dict(zip(points, found))
@@ -245,7 +263,7 @@ def simulate_constraints(runner, build, points=None, threads=256):
 
 def compare_constraints(figures, limit=LIMIT_PS, staged_limit=STAGED_LIMIT_PS):
     """Every point's difference of the product's steps against its reference, and of a staged pulse-width search
-    against the whole search at decks.FINE_STEP_PS; the worst of each and the verdict."""
+    against the whole search at its fine step; the worst of each and the verdict."""
     if not figures:
         raise ApcornerError("the constraint study has no figures")
     rows = []
@@ -258,25 +276,30 @@ def compare_constraints(figures, limit=LIMIT_PS, staged_limit=STAGED_LIMIT_PS):
         if len(steps) < 2 or found["reference"] != steps[min(steps)]:
             raise ApcornerError(f"{point}: the reference is not the value at the finest of two or more steps")
         finest, before = sorted(steps)[:2]
-        if abs(steps[finest] - steps[before]) > CONVERGED_PS:
+        converged = found.get("converged")
+        if not isinstance(converged, bool):
+            raise ApcornerError(f"{point}: no word on whether the reference converged ({converged!r})")
+        if converged != (abs(steps[finest] - steps[before]) <= CONVERGED_PS):
             raise ApcornerError(f"{point}: the last halving moved the value by {abs(steps[finest] - steps[before]):.3f}"
-                                f" ps, so the reference has not converged")
+                                f" ps, which does not fit its word on convergence")
         staged = None
-        if point.test in PULSE_TESTS:
-            if decks.FINE_STEP_PS not in steps:
-                raise ApcornerError(f"{point}: no whole search at {decks.FINE_STEP_PS:g} ps to set the staged search "
-                                    f"against")
-            staged = found["product"] - steps[decks.FINE_STEP_PS]
+        fine = product_steps(point)[1]
+        if fine is not None:
+            if fine not in steps:
+                raise ApcornerError(f"{point}: no whole search at {fine:g} ps to set the staged search against")
+            staged = found["product"] - steps[fine]
         rows.append({"point": point, "table": point.label(found.get("timing_type", point.test)),
                      "steps": steps, "reference": found["reference"], "reference_step": finest,
                      "product": found["product"], "difference": found["product"] - found["reference"],
-                     "staged": staged})
+                     "staged": staged, "converged": converged})
     worst = max(rows, key=lambda row: abs(row["difference"]))
     pulses = [row for row in rows if row["staged"] is not None]
     worst_staged = max(pulses, key=lambda row: abs(row["staged"])) if pulses else None
-    passed = abs(worst["difference"]) <= limit and (worst_staged is None or abs(worst_staged["staged"]) <= staged_limit)
+    unconverged = [row for row in rows if not row["converged"]]
+    passed = (abs(worst["difference"]) <= limit and not unconverged
+              and (worst_staged is None or abs(worst_staged["staged"]) <= staged_limit))
     return {"rows": rows, "worst": worst, "worst_staged": worst_staged, "limit": limit,
-            "staged_limit": staged_limit, "passed": passed}
+            "staged_limit": staged_limit, "unconverged": unconverged, "passed": passed}
 
 
 def slews(slew, related):
@@ -333,6 +356,12 @@ def where(row):
     return f"{row['table']} at {row['slew']:g} ps, {row['load']:g} fF"
 
 
+def reference_text(row):
+    if row["converged"]:
+        return f"{row['reference']:.3f}"
+    return f"not converged ({row['reference']:.3f} at the finest step)"
+
+
 def class_steps(result):
     """{arc class: the finest reference step among its points}, the step the second simulation runs at."""
     steps = {}
@@ -340,6 +369,20 @@ def class_steps(result):
         test = row["point"].test
         steps[test] = min(steps.get(test, math.inf), row["reference_step"])
     return steps
+
+
+def pulse_rule():
+    """The pulse-width step rule in words, from decks.PULSE_STEPS_PS."""
+    names = {"flop_pulse": "the flop's", "gate_pulse": "the clock gate's"}
+    phrases = []
+    for (test, edge), (step, fine) in decks.PULSE_STEPS_PS.items():
+        pulse = f"{names.get(test, test)} {'high' if edge == 'rise' else 'low'} pulse"
+        if fine is None:
+            phrases.append(f"{pulse} at {step:g} ps")
+        else:
+            phrases.append(f"{pulse} at {step:g} ps until the bracket is {decks.COARSE_UNTIL_PS:g} ps wide and at "
+                           f"{fine:g} ps after")
+    return listed(phrases)
 
 
 def constraint_section(result):
@@ -352,28 +395,27 @@ def constraint_section(result):
         f"Each setup, hold and pulse-width point below was bisected to {STUDY_STOP_PS:g} ps with the probes of "
         f"`apcorner sim`, first with every probe (the relaxed ones too) at a largest step of "
         f"{REFERENCE_STEPS[0]:g} ps, then at half of it, and so on, until one halving moved the value by no more than "
-        f"{CONVERGED_PS:g} ps and {decks.FINE_STEP_PS:g} ps had run. The value at the last step is the point's "
+        f"{CONVERGED_PS:g} ps and {RUN_DOWN_TO_PS:g} ps had run (for a staged pulse-width class, its fine step). "
+        f"The value at the last step is the point's "
         f"reference. The points are every constraint arc and edge of {listed(list(STUDY_CELLS))} at "
         f"{listed(corners)}, with each pin at {spoken(STUDY_SLEWS, 'ps')} (constrained and related slew), the "
         f"pulse widths of {CELL} with D=0 and with D=1, and the two points whose tables were left out of their "
         f"libraries.",
         "",
         f"The same points were then bisected as `apcorner sim` runs its probes: setup and hold at "
-        f"{decks.PROBE_STEP_PS:g} ps, pulse width at {decks.PROBE_STEP_PS:g} ps until the bracket is "
-        f"{decks.COARSE_UNTIL_PS:g} ps wide and at {decks.FINE_STEP_PS:g} ps after, and every relaxed probe at "
-        f"{decks.FINE_STEP_PS:g} ps. That value must lie within {result['limit']:g} ps of the reference, and a "
-        f"staged pulse-width search within {result['staged_limit']:g} ps of the whole search at "
-        f"{decks.FINE_STEP_PS:g} ps.",
+        f"{decks.PROBE_STEP_PS:g} ps, each pulse width at the step of its class ({pulse_rule()}), and each relaxed probe at the step of the probes it "
+        f"serves. That value must lie within {result['limit']:g} ps of the reference, and a staged pulse-width "
+        f"search within {result['staged_limit']:g} ps of the whole search at its fine step.",
         "",
         "| cell | corner | table | slews (ps) | steps run (ps) | reference (ps) | as `apcorner sim` (ps) | difference (ps) "
-        f"| staged against {decks.FINE_STEP_PS:g} ps (ps) |",
+        "| staged against the fine step (ps) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in result["rows"]:
         point = row["point"]
         staged_text = "" if row["staged"] is None else f"{row['staged']:+.3f}"
         lines.append(f"| {point.cell} | {point.corner} | {row['table']} | {point.slews} | "
-                     f"{', '.join(f'{step:g}' for step in sorted(row['steps'], reverse=True))} | {row['reference']:.3f} | "
+                     f"{', '.join(f'{step:g}' for step in sorted(row['steps'], reverse=True))} | {reference_text(row)} | "
                      f"{row['product']:.3f} | {row['difference']:+.3f} | {staged_text} |".replace(" |  |", " | |"))
     lines.append("")
     where_worst = (f"{worst['table']} of {worst['point'].cell} at {worst['point'].corner}, "
@@ -381,8 +423,13 @@ def constraint_section(result):
     verdict = "pass" if result["passed"] else "fail"
     sentence = (f"The probe steps {verdict}. The largest difference from the reference is {where_worst} "
                 f"(limit {result['limit']:g} ps)")
+    if result["unconverged"]:
+        sentence += (f"; {len(result['unconverged'])} point{'s' if len(result['unconverged']) > 1 else ''} did not "
+                     f"converge down to {REFERENCE_STEPS[-1]:g} ps ("
+                     + "; ".join(f"{row['table']} of {row['point'].cell} at {row['point'].corner}, "
+                                 f"{row['point'].slews}" for row in result["unconverged"]) + ")")
     if staged is not None:
-        sentence += (f", and the largest of a staged search against the whole search at {decks.FINE_STEP_PS:g} ps "
+        sentence += (f", and the largest of a staged search against the whole search at its fine step "
                      f"is {staged['table']} of {staged['point'].cell} at {staged['point'].corner}, "
                      f"{staged['point'].slews}, {staged['staged']:+.3f} ps (limit {result['staged_limit']:g} ps)")
     lines.append(sentence + ".")
@@ -459,7 +506,8 @@ def main(argv=None):
               f"by {chosen['change']:.3f} ps", file=sys.stderr)
         failed = True
     if not constraints["passed"]:
-        print(f"stepstudy: {constraint_section(constraints)[-1]}", file=sys.stderr)
+        verdict = next(line for line in constraint_section(constraints) if line.startswith("The probe steps "))
+        print(f"stepstudy: {verdict}", file=sys.stderr)
         failed = True
     return 1 if failed else 0
 

@@ -97,7 +97,7 @@ Its decks are in ``templates/second/`` and share no template, stimulus or start 
 
 Three first states find no operating point in these decks: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf (the first states of every point tried at the seven corners on 2026-12-24). Their probes start from the last point of a 50 us settle with the inputs held, and the command probes both ends of each such bracket again after a 100 us settle. A bracket that the doubled settle moves is a miss. ``tests/test_second_simulation.py::test_clock_gate_has_no_operating_point_at_wcs_cold`` shows the first of these states.
 
-Every deck runs at one largest step, ``apcorner.second.REFERENCE_STEP_PS`` (0.125 ps until the step study sets its reference), and the bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
+Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``: 0.25 ps for setup, hold and the clock gate's pulse, 0.015625 ps for the flop's pulse), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``: the flop's D=0 high pulse at 5 ps runs at 0.03125 ps at tt, 0.0625 ps at wcs_cold and 0.125 ps at bcf). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
 
 The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the product's probe step rule moves by 0.342 ps at tt (``signoff/pending``, ``own:study:probe_step_rule``), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
 
@@ -417,13 +417,88 @@ The times of the clock-gate probes are written on a 1 fs grid. With nine signifi
 Time step
 ---------
 
-A probe's largest step is its slowest ramp divided by 100, but never less than the probe floor of 2 ps (``apcorner.decks.probe_step``), so a probe at small slews runs at 2 ps and one with a 320 ps slew (a 400 ps ramp) at 4 ps. The delay and capacitance decks keep their 1 ps. These are the first of the cuts that "apcorner architecture", section CI, lists for a CI run past 45 minutes. The floor of 2 ps rests on the study below, in which halving 2 ps moved no constraint by more than halving 1 ps did. The study's last part bisects points at 5 and 320 ps slews once with the probe steps and once with every probe at 1 ps (figures in ``reports/time-step.md``), against the study's limit of 0.1 ps, and the finding stands in ``signoff/pending`` as ``own:study:probe_step_rule``.
+A constraint probe needs a finer step than a delay deck. Its pass test reads the output at a strobe 10% past the relaxed delay, and near the limit the delay grows slowly with the separation or the width, so a small error in the output's crossing time is multiplied in the constraint ("apcorner architecture", section Running ngspice). The probes' largest steps are therefore chosen against a converged reference (findings R23 and R27 of the design review's fourth round):
 
-The delay and slew decks of ``apcorner sim`` and ``apcorner check`` take a hundredth of the output edge that their load allows as the largest step (9 ps/fF times the load, at least 1 ps, ``apcorner.decks.delay_step``), so a deck at 46.08 fF runs at 4.15 ps and every load up to 11 fF at 1 ps. Against 1 ps, this moved no figure of 24 decks (DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold, 5 and 320 ps slews, 23.04 and 46.08 fF) by more than 0.535 ps (ICGx1 CLK to GCLK cell_fall at wcs_cold, 5 ps and 46.08 fF, 233.2 ps), in a run on 2026-12-23 whose script is not kept in the repository. The time step study's delay part still names the steps it ran, because it sets them itself.
+.. list-table::
+   :header-rows: 1
 
-A probe whose transient stops with "timestep too small" runs again at 1 ps and then at 0.5 ps (``apcorner.spice.Runner.run``), and only when every run stops is it an error. The outcome then comes from the smaller step, and ``apcorner sim`` prints the probe and keeps it in the results under ``smaller_step_runs``. This was added after a run of the supply fault's build (SS, 0.77 V, -40 C) stopped on a DFFHQNx1 low pulse-width probe at 320 ps slew at 4 ps, a probe that runs at 3, 2 and 1 ps. Two other probes stopped where a ramp starts when their times had nine significant digits, and both run on the 1 fs grid that every probe now uses. One of them is kept as ``tests/cases/pulse_timestep_stop.sp``, and ``tests/test_constraint_decks.py`` shows that it stops at its own step and runs again at 1 ps. Delay and slew decks follow the same rule, because the DHLx2 D to Q deck at bcf, 14.14 ps slew and 46.08 fF stopped at its load's step of 4.15 ps in the first release build (``make release-libs JOBS=6`` on 2026-12-23) and ran at 1 ps. In ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) five probes ran again at 1 ps, all at bcf: that deck, one DFFHQNx1 D setup fall probe and three ICGx1 ENA setup fall probes at 10 and 320 ps slews; no probe of ``apcorner check`` did. ``tests/test_decks.py::test_latch_delay_that_stops_at_bcf_runs_again_at_one_ps`` runs that deck.
+   * - probe class
+     - largest step
+   * - setup and hold of the flop and of the clock gate
+     - 1 ps (``apcorner.decks.PROBE_STEP_PS``)
+   * - the flop's high pulse width
+     - 1 ps until the search's bracket is 1 ps wide, then 0.125 ps (``apcorner.decks.PULSE_STEPS_PS``, ``COARSE_UNTIL_PS``)
+   * - the flop's low pulse width
+     - 1 ps
+   * - the clock gate's high pulse width
+     - 0.5 ps
+   * - the clock gate's low pulse width
+     - 1 ps
 
-``python -m apcorner.stepstudy`` (run on 2026-12-22, ``reports/time-step.md``) bisects six setup, hold and pulse-width points to 0.02 ps at 0.5, 1 and 2 ps at tt and wcs_cold (with the rule, the points at 320 ps slews ran at 4 ps at every step, so only the two points at 5 ps slews compare the named steps in full). Halving the step moves every setup and hold point by less than 0.1 ps, but it moves the high pulse width with D=0 at wcs_cold and 5 ps slew by 0.321 ps, and that point still scatters by 0.14 ps between 0.25 and 0.125 ps steps (a run of the same bisection at 0.125, 0.25, 0.5 and 1 ps at that point only, on 2026-12-22, whose script is not kept in the repository). The written pulse width there is the D=1 case, which moves by 0.035 ps. The finding stands in ``signoff/pending`` as ``own:study:constraint_time_step``.
+Each relaxed probe runs at the step of the probes that read its delay, and the results record keeps the step of each relaxed figure. The search that finishes at a fine step (``apcorner.measure.search.staged``) starts its fine part from the coarse part's last bracket and probes its ends only where it needs them, so an end that the fine probe judges otherwise widens the bracket as usual.
+
+``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``, the run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day; 7829 ngspice runs in 1519 s for the first). Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
+
+The study also asks that the flop's staged high-pulse search land within 0.05 ps of a whole search at 0.125 ps. It misses at one point: DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where the staged search gives 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the staged search landed on a lone passing width. Both values lie within 0.1 ps of the reference (47.120 ps at 0.0625 ps). The sweep is ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, and the study's miss stands in ``signoff/pending`` as ``own:study:probe_step_rule``. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
+
+The steps of the pulse classes other than the flop's high pulse were chosen from the same study: at 1 ps the flop's low pulse lies within 0.012 ps of its reference at every point, and the clock gate's low pulse within 0.066 ps; the clock gate's high pulse lies 0.105 ps from its reference at 1 ps (tt, 5 ps) and within 0.012 ps at 0.5 ps. Setup and hold lie within 0.074 ps at 1 ps. The largest step moves each class as follows, the largest difference from the reference at any point of the class (the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - 1 ps
+     - 0.5 ps
+     - 0.25 ps
+     - 0.125 ps
+   * - flop setup
+     - -0.051
+     - -0.020
+     - 0.000
+     -
+   * - flop hold
+     - -0.062
+     - -0.016
+     - 0.000
+     -
+   * - flop high pulse
+     - -0.699
+     - -0.359
+     - -0.105
+     - -0.074
+   * - flop low pulse
+     - -0.012
+     - +0.008
+     - +0.004
+     - 0.000
+   * - clock-gate setup
+     - -0.062
+     - -0.016
+     - 0.000
+     -
+   * - clock-gate hold
+     - -0.074
+     - -0.020
+     - 0.000
+     -
+   * - clock-gate high pulse
+     - -0.105
+     - -0.012
+     - -0.012
+     - 0.000
+   * - clock-gate low pulse
+     - -0.066
+     - -0.020
+     - -0.012
+     - 0.000
+
+These figures were read from the study's values at each step, written out by a script run on the study's cache that is not kept in the repository; ``reports/time-step.md`` gives each point's steps, reference and product value.
+
+The second simulation (section Second simulation) runs each probe class at the finest step at which a point of that class took its reference, which the study's last table gives, and where a point of its own is a point of the study at the same corner, at that point's reference step.
+
+The delay and slew decks of ``apcorner sim`` and ``apcorner check`` take a hundredth of the output edge that their load allows as the largest step (9 ps/fF times the load, at least 1 ps, ``apcorner.decks.delay_step``), so a deck at 46.08 fF runs at 4.15 ps and every load up to 11 fF at 1 ps. Against 1 ps, this moved no figure of 24 decks (DFFHQNx1, DHLx2 and ICGx1 at tt and wcs_cold, 5 and 320 ps slews, 23.04 and 46.08 fF) by more than 0.535 ps (ICGx1 CLK to GCLK cell_fall at wcs_cold, 5 ps and 46.08 fF, 233.2 ps), in a run on 2026-12-23 whose script is not kept in the repository. That is over the 0.1 ps that the study allows and under the 5% or 2 ps that ``apcorner check`` allows a delay; the delay decks have no converged reference yet, and the finding stands in ``signoff/pending`` as ``own:study:delay_step_rule``. The study's delay part names the steps it ran, because it sets them itself.
+
+A probe whose transient stops with "timestep too small" runs again at the next two smaller steps of 1, 0.5, 0.25 ps and so on under its own (``apcorner.decks.smaller_steps``, ``apcorner.spice.Runner.run``), and only when every run stops is it an error. The outcome then comes from the smaller step, and ``apcorner sim`` prints the probe and keeps it in the results under ``smaller_step_runs``. This was added after a run of the supply fault's build (SS, 0.77 V, -40 C) stopped on a DFFHQNx1 low pulse-width probe at 320 ps slew at 4 ps, under an earlier rule in which a probe's step followed its slowest ramp. Two other probes stopped where a ramp starts when their times had nine significant digits, and both run on the 1 fs grid that every probe now uses. One of them is kept as ``tests/cases/pulse_timestep_stop.sp``, and ``tests/test_constraint_decks.py`` shows that it stops at its own step and runs again at a smaller one. Delay and slew decks follow the same rule, because the DHLx2 D to Q deck at bcf, 14.14 ps slew and 46.08 fF stopped at its load's step of 4.15 ps in the first release build (``make release-libs JOBS=6`` on 2026-12-23) and ran at 1 ps. ``tests/test_decks.py::test_latch_delay_that_stops_at_bcf_runs_again_at_one_ps`` runs that deck.
 
 The kit's tables
 ----------------

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review of the architecture, for the cases of the second review of the plan, and for the findings of its third round. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+One row for each finding of the design review of the architecture, for the cases of the second review of the plan, and for the findings of its third and fourth rounds. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R16
      - the clock gate leaves the tt library when CI runs long
      - high
-     - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, lists first (a probe's largest step follows its slowest ramp) is in ``apcorner.decks.probe_step``
+     - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, listed first (a probe's largest step following its slowest ramp, with a 2 ps floor) was taken back when the step study set each probe class's step against a converged reference (finding R27 below; doc/constraints.rst, section Time step)
      - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores, and with the margin search the clean-clone run of 31493ef took 40.1 minutes (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value is +-2.5 ps. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
    * - R17
      - signoff simulates with its own start and only the ``[spice]`` options, so a corner at which our steady-state decks solve can still leave signoff's runs without an operating point, and that would show only after the whole corner is built
@@ -146,6 +146,31 @@ One row for each finding of the design review of the architecture, for the cases
      - medium
      - the operating point is a deck of its own per cell, conditions, input levels and bit; "no operating point" is a cached result (``apcorner.spice.NO_POINT``), and a probe deck is written either for an operating point or with ``.ic`` and ``uic``, never both
      - ``tests/test_steady.py::test_clock_gate_all_low_at_wcs_cold_settles_once_then_reads_the_cache``: in a copy of the templates whose operating-point attempts hold no storage node and set only ``klu rshunt=1e12`` (the plain solve that finds no operating point), ICGx1 with every input low at wcs_cold takes the settle on the first run and reads every deck from the cache on the second; ``test_clock_gate_all_low_at_wcs_cold_solves_with_its_storage_nodes_held`` shows that the product's own attempt solves the same state; ``test_a_deck_is_written_for_an_operating_point_or_with_uic_never_both``
+   * - R23
+     - the planned CI column added 18% for the finer probe step with no run behind it, while a 1 ps floor alone had cost DFFHQNx1's wcs_cold constraint tables 1.52 times and pulse-width tables take 13 to 23 probes a point
+     - high
+     - the CI budget is measured on a clean clone at the converged step; @@R23_FIX@@
+     - @@R23_RUN@@
+   * - R24
+     - six cells at seven corners take more than five hours on 2 cores, and a release on a clean clone starts with an empty cache, so it cannot resume
+     - high
+     - not built: release batches of named corners and a cache folder outside the clone (``APCORNER_CACHE``) come with DFFHQNx1_ASAP7_75t_L's release
+     - pending ``own:release:resumable_batches``
+   * - R25
+     - the second simulation read ``samples/`` in pytest, before ``make ci`` builds anything, and signoff's ``rebuilt`` lets a build differ from the samples by 0.5 ps, so a build 0.9 ps under the second simulation at ICGx1 ENA setup would pass both
+     - high
+     - ``python -m apcorner.second`` runs in ``make ci`` at tt and wcs_cold and in ``make release`` at all seven corners against ``build/CORNER/*.lib``; a missing library, results record or table that ``left_out.toml`` does not name is an error (exit 2)
+     - ``make ci`` in @@R25_RUN@@; ``tests/test_second_simulation.py::test_missing_library_fails``, ``test_library_of_another_corner_fails``, ``test_missing_table_not_listed_fails``, ``test_listed_table_that_is_written_fails``, ``test_left_out_table_is_reported_as_left_out`` and ``test_a_missing_library_exits_2``
+   * - R26
+     - the scan flop's SE tables write the larger of two data cases, so a second simulation of the smaller case lies 4 ps under a correct written value and would leave the table out
+     - medium
+     - not built: the scan flop has no description yet; the flop's pulse width, which also writes the larger of two data cases, is compared case by case in the second simulation (the D=0 value against the stored D=0 case)
+     - pending ``own:cell:SDFHx2_ASAP7_75t_R`` and ``own:rule:scan_enable_both_cases``; for the flop's pulse width, ``tests/test_second_simulation.py`` ``test_stored_case_and_the_written_value_where_it_is_that_case`` and ``test_written_value_that_is_not_the_larger_case_fails``
+   * - R27
+     - the step allowance was shown only for setup and hold at two corners; pulse width, whose step errors were the largest (0.63 ps), had no second-simulation point, and the ICGx1 CLK high pulse was simulated by neither signoff nor a second deck
+     - high
+     - the step study takes a converged reference at every point (both CI cells at tt, wcs_cold and bcf, 5 and 320 ps on each pin, setup, hold and pulse width, the flop's pulses with D=0 and D=1, and the two points that had been left out), and the product's step rule lies within 0.1 ps of it at each; the second simulation gains the DFFHQNx1 CLK high pulse with D=0 at 5 ps and the ICGx1 CLK high pulse, runs each probe class at the study's reference step and stops at 0.03 ps
+     - @@R27_RUN@@
 
 R10 at the sampled points
 -------------------------

@@ -26,7 +26,7 @@ The interval is then bisected between 0 and 250 ps to a bracket under 0.25 ps. E
 Clock
 -----
 
-The period is set from the library so that pulse width never limits the path. Each phase is 1.5 times the flop's largest ``min_pulse_width`` value, high or low, rounded up to 50 ps, and the period is twice that. At wcs_cold the sample's largest value is 171.4 ps, so each phase is 300 ps and the period 600 ps. A 50% duty clock at the least period would be set by the pulse width, which OpenSTA's least period does not look at.
+The period is set from the library so that pulse width never limits the path. Each phase is 1.5 times the flop's largest ``min_pulse_width`` value, high or low, rounded up to 50 ps, and the period is twice that. Where ``left_out.toml`` leaves one of the flop's pulse-width tables out of the library, as it does for the high pulse at wcs_cold, that table's values are read from the flop's results record (``build/sim/CORNER/DFFHQNx1_ASAP7_75t_R.json``, ``apcorner.path.recorded_pulse_widths``), so the period does not shrink below what the data edges need; a missing record, a missing table or a value that is not a number stops the check. At wcs_cold the sample's largest value is 171.4 ps, so each phase is 300 ps and the period 600 ps. A 50% duty clock at the least period would be set by the pulse width, which OpenSTA's least period does not look at.
 
 Comparison
 ----------
@@ -61,7 +61,7 @@ Comparison
 
 Required time and slack are not compared as ratios, because a slack is zero at the least interval. Every bound includes its end. A figure that is not a number, or an ngspice figure that is not positive, stops the check. The check exits with 0 when every row passes, 1 when a row misses or a tool warned, and 2 when it cannot run (a missing tool, library or input, a library of another corner, an unknown corner, an unread OpenSTA line, a missing or garbled ngspice measure, or a failed run). It writes ``path.md`` and ``path.json`` to its output folder.
 
-A data edge that OpenSTA does not time is compared only by its data arrival, and only where the library's setup table for that edge is named in ``left_out.toml``. That is the case at wcs_cold today, where DFFHQNx1_ASAP7_75t_R D ``setup_rising fall_constraint`` is left out of the library (``signoff/pending``), so the falling data edge has no setup check in OpenSTA. The report then gives ngspice's least interval and setup for that edge alone. An untimed edge whose table is present, or absent without a listed reason, stops the check.
+A data edge that OpenSTA does not time is compared only by its data arrival, and only where the library's setup table for that edge is named in ``left_out.toml``. ``left_out.toml`` names no setup table of the path's flop today, so OpenSTA times both data edges at wcs_cold; ``tests/test_path.py::test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back`` asserts it on the wcs_cold sample. Until the probe step was set against a converged reference (doc/constraints.rst, section Time step), DFFHQNx1_ASAP7_75t_R D ``setup_rising fall_constraint`` was left out of the wcs_cold library, and the report then gave ngspice's least interval and setup for the falling edge alone. An untimed edge whose table is present, or absent without a listed reason, stops the check.
 
 Results
 -------
@@ -86,6 +86,8 @@ Tests
      - OpenSTA's output: a warning is a miss, and an empty, cut, garbled or unknown report fails
    * - ``test_capture_clock_arrival_is_the_clock_gate_table_at_the_capture_pin``, ``test_data_arrival_is_the_launch_flop_table_at_the_capture_pin``, ``test_hand_interpolation``
      - the clock arrival recomputed in the test from the clock gate's CLK to GCLK ``cell_rise`` at the capture CLK pin's ``rise_capacitance`` (under the first load point, so the table is extended from its first interval) and the 30 ps slew, within 0.5 ps of OpenSTA's; the data arrival of each edge recomputed the same way from the flop's CLK to QN table at the capture D pin's capacitance of that edge; the test's own interpolation on a table whose corners all differ, on the grid, off it in both axes, in the last interval and under the first load
+   * - ``test_relaxed_period_gives_each_phase_one_and_a_half_widths``, ``test_relaxed_period_without_pulse_widths_fails``, ``test_a_left_out_pulse_width_table_sets_the_period_from_the_results_record``, ``test_no_left_out_pulse_width_table_reads_no_record``, ``test_a_left_out_pulse_width_table_without_its_record_fails``
+     - the relaxed period from the library's pulse widths, and from the results record where a pulse-width table is left out (a missing record or table, two tables, a garbled value and NaN fail)
    * - ``test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back``, ``test_missing_library_fails``, ``test_sta_not_on_path_fails``, ``test_library_of_another_corner_fails``, ``test_unknown_corner_fails``
      - OpenSTA on the merged wcs_cold samples, and inputs the check cannot use
    * - ``test_launch_clock_is_the_capture_clock_shifted_by_the_interval``, ``test_levels_follow_the_capture_edge``, ``test_interval_outside_the_relaxed_span_fails``, ``test_steady_nodes_take_the_instance_and_net_names``, ``test_start_holds_storage_nodes_and_starts_each_net_once``, ``test_missing_or_garbled_measure_fails``

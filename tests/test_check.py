@@ -197,10 +197,17 @@ def test_read_sample_library(tmp_path):
     assert cell_rise.values[0][0] == 48.8985 and cell_rise.values[6][6] == 288.938
 
 
-def test_read_cold_sample_corner(tmp_path):
-    corner_name, tables = check.read_library(sample(tmp_path, "wcs_cold"))
+def left_out_copy(tmp_path):
+    """The wcs_cold library of 8b2a69a, which lacks D setup_rising fall_constraint, and the list that names it."""
+    target = tmp_path / f"{CELL}.lib"
+    shutil.copyfile(CASES / "second" / "wcs_cold" / f"{CELL}.lib", target)
+    return target, CASES / "second" / "left_out.toml"
+
+
+def test_read_cold_corner_with_a_left_out_table(tmp_path):
+    library, listed = left_out_copy(tmp_path)
+    corner_name, tables = check.read_library(library, listed)
     assert corner_name == "wcs_cold"
-    # D setup_rising fall_constraint is on the list of left-out tables at wcs_cold
     setup = [item.name for item in tables[CELL] if item.timing_type == "setup_rising"]
     assert setup == ["rise_constraint"]
 
@@ -209,7 +216,7 @@ def test_table_missing_without_a_left_out_entry_fails(tmp_path):
     empty = tmp_path / "left_out.toml"
     empty.write_text("")
     with pytest.raises(ApcornerError, match="D setup_rising fall_constraint: 0 tables where one is needed"):
-        check.read_library(sample(tmp_path, "wcs_cold"), empty)
+        check.read_library(left_out_copy(tmp_path)[0], empty)
 
 
 def test_missing_library_fails(tmp_path):

@@ -499,26 +499,29 @@ def test_search_against_bisection(tmp_path, lib_header, netlist, relaxed_tt, arc
 
 # ngspice: widths above a passing width of the high pulse that fail
 @pytest.mark.ngspice
-@pytest.mark.parametrize("case, slew, widths", [
-    pytest.param(0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps"),
-    pytest.param(1, 226.27416997969522, [87.7724 + 0.01 * step for step in range(11)], id="d1_226ps",
+@pytest.mark.parametrize("corner_name, case, slew, widths", [
+    pytest.param("tt", 0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps"),
+    pytest.param("tt", 1, 226.27416997969522, [87.7724 + 0.01 * step for step in range(11)], id="d1_226ps",
                  marks=pytest.mark.xfail(strict=True, reason="listed miss: at the fine step no width of the sweep passes")),
     # the same point across its limit at the fine step
-    pytest.param(1, 226.27416997969522, [87.8 + 0.1 * step for step in range(12)], id="d1_226ps_limit"),
+    pytest.param("tt", 1, 226.27416997969522, [87.8 + 0.1 * step for step in range(12)], id="d1_226ps_limit"),
+    # the step study's staged search landed on the lone passing width 47.06 ps here (2026-12-24)
+    pytest.param("wcs_cold", 0, 5.0, [47.0 + 0.01 * step for step in range(16)], id="wcs_cold_d0_5ps",
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: 47.06 ps passes between failing widths")),
 ])
-def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, case, slew, widths):
-    # DFFHQNx1 at tt: at the old 2 ps probe step 31.85 to 31.95 ps failed between passing widths
-    # at D=0 and 20 ps, and 87.8224 ps failed at D=1 and 226.27 ps; the sweeps run at the fine step
+def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, corner_name, case, slew, widths):
+    # DFFHQNx1: at the old 2 ps probe step 31.85 to 31.95 ps failed between passing widths at tt,
+    # D=0 and 20 ps, and 87.8224 ps failed at D=1 and 226.27 ps; the sweeps run at the fine step
     runner = spice.Runner(tmp_path, kit.osdi_path(), 4)
-    corner = corners.get("tt", lib_header.nom_voltage)
+    corner = corners.get(corner_name, lib_header.nom_voltage)
     netlist = tmp_path / f"{CELL}.sp"
     netlist.write_text(kit.extract(CELL))
     engine = constraint.Engine(runner, CELL, kit.ports(CELL), cells.kind(CELL), corner, lib_header, netlist,
-                               kit.model_path("tt"), 0.72)
+                               kit.model_path(corner.process), 0.72)
     engine.relaxed_slew = 5.0
     item = constraint.ConstraintTable(PULSE, "rise", [], [slew], None, (case,), None, None)
     # near its limit a pulse-width search probes at the fine step
-    make = engine.pulse_decks(item, case, slew, None, engine.fine_step)
+    make = engine.pulse_decks(item, case, slew, None, decks.pulse_steps(PULSE.test, "rise")[1])
     made = [make(width) for width in widths]
     passed = [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
     assert True in passed

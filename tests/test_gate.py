@@ -604,9 +604,15 @@ def test_pulse_deck(lib_header, gate_netlist, corner_name, slew, edge):
 
 
 def test_probe_step(lib_header, gate_netlist):
-    # one step for every setup and hold probe, whatever its slews; relaxed probes at the fine step
-    assert (decks.PROBE_STEP_PS, decks.FINE_STEP_PS) == (1.0, 0.25)
-    assert decks.probe_step(0.25) == 0.25
+    # one step for every setup and hold probe, whatever its slews; each pulse-width class and edge its own
+    assert decks.PROBE_STEP_PS == 1.0
+    assert decks.pulse_steps("gate_pulse", "rise") == (0.5, None)
+    assert decks.pulse_steps("gate_pulse", "fall") == (1.0, None)
+    assert decks.pulse_steps("flop_pulse", "rise") == (1.0, 0.125)
+    assert decks.pulse_steps("flop_pulse", "fall") == (1.0, None)
+    with pytest.raises(ApcornerError, match="no pulse-width step for arc class 'nokit_pulse'"):
+        decks.pulse_steps("nokit_pulse", "rise")
+    assert decks.probe_step(0.125) == 0.125
     for bad in (0.0, -1.0):
         with pytest.raises(ApcornerError, match="must be positive"):
             decks.probe_step(bad)

@@ -1,5 +1,6 @@
 """The timed path: OpenSTA's report, the comparison and its bounds, the decks, and one ngspice run."""
 
+import json
 import math
 import shutil
 from pathlib import Path
@@ -192,6 +193,46 @@ def test_relaxed_period_gives_each_phase_one_and_a_half_widths():
     assert path.relaxed_period(tables) == 600
 
 
+def write_record(build, corner_name, tables):
+    target = build / "sim" / corner_name / f"{FLOP}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps({"constraints": {"tables": tables}}))
+
+
+HIGH = {"pin": "CLK", "timing_type": "min_pulse_width", "table": "rise_constraint", "values": [58.8, 171.4]}
+LEFT_HIGH = {(FLOP, "wcs_cold", "CLK", "min_pulse_width", "rise_constraint"): {}}
+
+
+def test_a_left_out_pulse_width_table_sets_the_period_from_the_results_record(tmp_path):
+    write_record(tmp_path, "wcs_cold", [HIGH])
+    recorded = path.recorded_pulse_widths(tmp_path, "wcs_cold", LEFT_HIGH)
+    assert recorded == [58.8, 171.4]
+    tables = {FLOP: [table("min_pulse_width", [38.0, 153.3], name="fall_constraint")]}
+    # the low pulse alone gives 1.5 * 153.3 = 230 ps, so phases of 250 ps; the recorded high pulse 300 ps
+    assert path.relaxed_period(tables) == 500
+    assert path.relaxed_period(tables, recorded) == 600
+
+
+def test_no_left_out_pulse_width_table_reads_no_record(tmp_path):
+    # no record is written: none is read
+    assert path.recorded_pulse_widths(tmp_path, "wcs_cold", {}) == []
+    assert path.recorded_pulse_widths(tmp_path, "tt", LEFT_HIGH) == []
+
+
+@pytest.mark.parametrize("tables, message", [
+    (None, "no results"),
+    ([], "holds 0 CLK min_pulse_width rise_constraint tables"),
+    ([HIGH, HIGH], "holds 2 CLK"),
+    ([{**HIGH, "values": [58.8, "wide"]}], "not a width"),
+    ([{**HIGH, "values": [58.8, float("nan")]}], "not a width"),
+], ids=["no_record", "no_table", "two_tables", "garbled", "nan"])
+def test_a_left_out_pulse_width_table_without_its_record_fails(tmp_path, tables, message):
+    if tables is not None:
+        write_record(tmp_path, "wcs_cold", tables)
+    with pytest.raises(ApcornerError, match=message):
+        path.recorded_pulse_widths(tmp_path, "wcs_cold", LEFT_HIGH)
+
+
 def test_relaxed_period_without_pulse_widths_fails():
     with pytest.raises(ApcornerError, match="no min_pulse_width"):
         path.relaxed_period({FLOP: [table("setup_rising", [1.0, 2.0], pin="D")]})
@@ -362,8 +403,7 @@ def test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back(tmp_path):
     library_path, sdf = path.sta_paths(path.run_sta(library, 600, tmp_path / "sta"))
     path.sdf_agrees(library_path, sdf)
     assert library_path.timed("rise")
-    # the D setup fall table of the flop is left out of the wcs_cold library
-    assert not library_path.timed("fall")
+    assert library_path.timed("fall")
 
 
 def test_missing_library_fails(tmp_path):

@@ -12,7 +12,9 @@ from apcorner.errors import ApcornerError
 from apcorner.second import FLOP, GATE, Point, agrees
 
 ROOT = Path(__file__).resolve().parent.parent
-SAMPLES = ROOT / "samples"
+# the committed samples of 8b2a69a at tt and wcs_cold, and the tables they lack
+LIBRARIES = ROOT / "tests" / "cases" / "second"
+LEFT_OUT_LIST = LIBRARIES / "left_out.toml"
 SETUP_RISE = Point(FLOP, "D", "setup_rising", "rise", 40, 160)
 SETUP_FALL = Point(FLOP, "D", "setup_rising", "fall", 5, 160)
 GATE_SETUP = Point(GATE, "ENA", "setup_rising", "rise", 20, 320)
@@ -50,17 +52,17 @@ def test_missing_value_fails(table, second_ps):
 
 
 # the written library
-def build_from_samples(tmp_path, corner_name, cells=(FLOP, GATE)):
+def build_from_copies(tmp_path, corner_name, cells=(FLOP, GATE)):
     build = tmp_path / "build"
     (build / corner_name).mkdir(parents=True, exist_ok=True)
     for cell in cells:
-        shutil.copy(SAMPLES / corner_name / f"{cell}.lib", build / corner_name)
+        shutil.copy(LIBRARIES / corner_name / f"{cell}.lib", build / corner_name)
     return build
 
 
 def test_written_value_is_read_at_the_grid_point(tmp_path):
-    build = build_from_samples(tmp_path, "tt")
-    # samples/tt/DFFHQNx1_ASAP7_75t_R.lib, rise_constraint, row 40 ps, column 160 ps
+    build = build_from_copies(tmp_path, "tt")
+    # tests/cases/second/tt/DFFHQNx1_ASAP7_75t_R.lib, rise_constraint, row 40 ps, column 160 ps
     assert second.written_value(build, "tt", SETUP_RISE, {}) == pytest.approx(1.41018)
     # the fall table carries a refined 226.274 ps column, so lookup goes by index value
     assert second.written_value(build, "tt", SETUP_FALL, {}) == pytest.approx(-30.5831)
@@ -73,38 +75,38 @@ def test_written_value_is_read_at_the_grid_point(tmp_path):
                                    Point(FLOP, "CLK", "min_pulse_width", "rise", 6, case="D=0")],
                          ids=["row", "column", "pulse"])
 def test_written_value_off_the_grid_fails(tmp_path, point):
-    build = build_from_samples(tmp_path, "tt")
+    build = build_from_copies(tmp_path, "tt")
     with pytest.raises(ApcornerError, match="is not a point of its index"):
         second.written_value(build, "tt", point, {})
 
 
 def test_missing_library_fails(tmp_path):
-    build = build_from_samples(tmp_path, "tt", cells=(GATE,))
+    build = build_from_copies(tmp_path, "tt", cells=(GATE,))
     with pytest.raises(ApcornerError, match="no such library"):
         second.written_value(build, "tt", SETUP_RISE, {})
 
 
 def test_library_of_another_corner_fails(tmp_path):
-    build = build_from_samples(tmp_path, "tt")
+    build = build_from_copies(tmp_path, "tt")
     shutil.copytree(build / "tt", build / "wcs_cold")
     with pytest.raises(ApcornerError, match="is the tt library, not the wcs_cold one"):
         second.written_value(build, "wcs_cold", SETUP_RISE, {})
 
 
 def test_missing_table_not_listed_fails(tmp_path):
-    # the wcs_cold sample has no D setup fall table, which left_out.toml lists
-    build = build_from_samples(tmp_path, "wcs_cold")
+    # the wcs_cold library has no D setup fall table, which only the test list names
+    build = build_from_copies(tmp_path, "wcs_cold")
     with pytest.raises(ApcornerError, match="no such table, and left_out.toml does not list it"):
         second.written_value(build, "wcs_cold", SETUP_FALL, {})
 
 
 def test_left_out_table_is_reported_as_left_out(tmp_path):
-    build = build_from_samples(tmp_path, "wcs_cold")
-    assert second.written_value(build, "wcs_cold", SETUP_FALL, liberty.read_left_out()) is None
+    build = build_from_copies(tmp_path, "wcs_cold")
+    assert second.written_value(build, "wcs_cold", SETUP_FALL, liberty.read_left_out(LEFT_OUT_LIST)) is None
 
 
 def test_listed_table_that_is_written_fails(tmp_path):
-    build = build_from_samples(tmp_path, "tt")
+    build = build_from_copies(tmp_path, "tt")
     with pytest.raises(ApcornerError, match="left_out.toml lists the table, yet the library holds it"):
         second.written_value(build, "tt", SETUP_FALL, {SETUP_FALL.key("tt"): {}})
 
@@ -313,7 +315,7 @@ def test_decks_are_written_apart_from_the_product_templates(tmp_path):
 
 # exit codes, with the simulation replaced by a stub
 def stub_build(tmp_path):
-    build = build_from_samples(tmp_path, "tt")
+    build = build_from_copies(tmp_path, "tt")
     write_record(build, "tt", {"D=0": [31.22148125, 31.46, 31.69], "D=1": [40.856845490716395, 41.09, 41.56]})
     return build
 
@@ -328,7 +330,7 @@ def stub_simulation(offsets=None):
 
 def test_every_point_agrees_exits_0(tmp_path, capsys):
     build = stub_build(tmp_path)
-    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1"], simulate_point=stub_simulation())
+    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)], simulate_point=stub_simulation())
     assert code == 0
     printed = capsys.readouterr().out
     assert printed.count("agrees") == 7 and printed.count("table left out") == 2
@@ -339,7 +341,7 @@ def test_every_point_agrees_exits_0(tmp_path, capsys):
 
 def test_a_point_that_misses_exits_1(tmp_path, capsys):
     build = stub_build(tmp_path)
-    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1"],
+    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)],
                        simulate_point=stub_simulation({SETUP_FALL: 0.2}))
     assert code == 1
     assert "misses" in capsys.readouterr().out
@@ -348,7 +350,7 @@ def test_a_point_that_misses_exits_1(tmp_path, capsys):
 def test_a_missing_library_exits_2(tmp_path, capsys):
     build = stub_build(tmp_path)
     (build / "tt" / f"{GATE}.lib").unlink()
-    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1"], simulate_point=stub_simulation())
+    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)], simulate_point=stub_simulation())
     assert code == 2
     assert "no such library" in capsys.readouterr().err
 
@@ -357,7 +359,8 @@ def test_a_simulation_that_cannot_run_exits_2(tmp_path, capsys):
     def broken(point, centre, context):
         raise ApcornerError("ngspice exited with 1")
 
-    code = second.main(["--corner", "tt", "--build", str(stub_build(tmp_path)), "-j", "1"], simulate_point=broken)
+    code = second.main(["--corner", "tt", "--build", str(stub_build(tmp_path)), "-j", "1",
+                         "--left-out", str(LEFT_OUT_LIST)], simulate_point=broken)
     assert code == 2
     assert "ngspice exited with 1" in capsys.readouterr().err
 
@@ -429,3 +432,40 @@ def test_report_without_the_step_table_fails():
         class_steps_of("# Time step study\n")
     with pytest.raises(ApcornerError, match="no reference step table"):
         class_steps_of("## Reference step of each probe class\n\n| probe class | points | reference step (ps) |\n")
+
+
+def point_steps_of(report):
+    """{(cell, corner, table, slews): reference step} from the constraint table of a time step report."""
+    found = {}
+    for line in report.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 9 and cells[0].endswith("_ASAP7_75t_R"):
+            found[(cells[0], cells[1], cells[2], cells[3])] = min(float(step) for step in cells[4].split(","))
+    if not found:
+        raise ApcornerError("no constraint table in the time step report")
+    return found
+
+
+def study_key(point, corner_name):
+    case = f" {point.case}" if point.case else ""
+    return (point.cell, corner_name, f"{point.pin} {point.timing_type} {point.table}{case}", f"{point.at} ps")
+
+
+def test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners():
+    report = (Path(__file__).resolve().parent.parent / "reports" / "time-step.md").read_text()
+    steps = point_steps_of(report)
+    for point in second.POINTS:
+        for corner_name in ("tt", "wcs_cold", "bcf"):
+            own = steps.get(study_key(point, corner_name))
+            expected = second.REFERENCE_STEPS_PS[point.probe_class] if own is None else own
+            assert point.step(corner_name) == expected, (point.name, corner_name)
+        # a corner outside the study takes its class's step
+        assert point.step("kit_ss") == second.REFERENCE_STEPS_PS[point.probe_class]
+    # the flop's pulse and hold points are study points at all three corners
+    assert all(study_key(second.POINTS[index], corner_name) in steps for index in (6, 7, 8)
+               for corner_name in ("tt", "wcs_cold", "bcf"))
+
+
+def test_report_without_the_constraint_table_fails():
+    with pytest.raises(ApcornerError, match="no constraint table"):
+        point_steps_of("# Time step study\n")

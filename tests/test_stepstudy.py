@@ -64,16 +64,20 @@ def test_chosen_step_gives_the_sim_deck(lib_header):
 # constraint study
 FLOP_SETUP = stepstudy.StudyPoint(CELL, "tt", "flop_setup", "D", "rise", 5.0, 5.0)
 FLOP_PULSE = stepstudy.StudyPoint(CELL, "wcs_cold", "flop_pulse", "CLK", "rise", 5.0, None, 0)
+# the fine step of the flop's high pulse, the one staged class
+FINE = decks.pulse_steps("flop_pulse", "rise")[1]
 
 
 def figures(points=(FLOP_SETUP, FLOP_PULSE), product=None, fine=None):
-    """Each point converged at 0.0625 ps on 20 ps, with the product's value 20 ps unless product gives another."""
+    """Each point converged at 0.03125 ps on 20 ps, with the product's value 20 ps unless product gives another;
+    fine gives another value at the fine step."""
     product = product or {}
     fine = fine or {}
     found = {}
     for point in points:
-        steps = {1.0: 20.3, 0.5: 20.1, 0.25: fine.get(point, 20.03), 0.125: 20.01, 0.0625: 20.0}
-        found[point] = {"steps": steps, "reference": 20.0, "product": product.get(point, 20.0),
+        steps = {1.0: 20.3, 0.5: 20.1, 0.25: 20.05, 0.125: 20.03, 0.0625: 20.01, 0.03125: 20.0}
+        steps[FINE] = fine.get(point, steps[FINE])
+        found[point] = {"steps": steps, "reference": 20.0, "converged": True, "product": product.get(point, 20.0),
                         "timing_type": "setup_rising" if point.test == "flop_setup" else "min_pulse_width"}
     return found
 
@@ -121,10 +125,31 @@ def test_worst_point_is_picked_in_either_order(order):
     assert result["worst"]["point"] == FLOP_SETUP
 
 
-def test_unconverged_reference_is_an_error():
+def test_unconverged_point_fails_the_study_and_is_named():
     found = figures()
-    found[FLOP_SETUP]["steps"][0.125] = 20.021
-    with pytest.raises(ApcornerError, match="has not converged"):
+    found[FLOP_SETUP]["steps"][0.0625] = 20.021
+    found[FLOP_SETUP]["converged"] = False
+    result = stepstudy.compare_constraints(found)
+    assert result["passed"] is False
+    assert [row["point"] for row in result["unconverged"]] == [FLOP_SETUP]
+    lines = stepstudy.constraint_section(result)
+    assert any("not converged (20.000 at the finest step)" in line for line in lines)
+    assert any("1 point did not converge down to" in line for line in lines)
+
+
+@pytest.mark.parametrize("last, word", [(20.021, True), (20.02, False)])
+def test_word_on_convergence_that_does_not_fit_the_steps_is_an_error(last, word):
+    found = figures()
+    found[FLOP_SETUP]["steps"][0.0625] = last
+    found[FLOP_SETUP]["converged"] = word
+    with pytest.raises(ApcornerError, match="does not fit its word on convergence"):
+        stepstudy.compare_constraints(found)
+
+
+def test_missing_word_on_convergence_is_an_error():
+    found = figures()
+    del found[FLOP_PULSE]["converged"]
+    with pytest.raises(ApcornerError, match="no word on whether"):
         stepstudy.compare_constraints(found)
 
 
@@ -145,7 +170,7 @@ def test_missing_or_garbled_figure_is_an_error(key, value):
 
 def test_pulse_without_a_whole_search_at_the_fine_step_is_an_error():
     found = figures()
-    del found[FLOP_PULSE]["steps"][0.25]
+    del found[FLOP_PULSE]["steps"][FINE]
     with pytest.raises(ApcornerError, match="no whole search"):
         stepstudy.compare_constraints(found)
 
@@ -159,9 +184,11 @@ def test_empty_study_is_an_error():
 def test_constraint_section_gives_its_verdict(moved, verdict):
     found = figures(product={FLOP_PULSE: 20.0 + moved}, fine={FLOP_PULSE: 20.0 + moved})
     lines = stepstudy.constraint_section(stepstudy.compare_constraints(found))
-    assert lines[-1].startswith(f"The probe steps {verdict}. The largest difference from the reference is CLK "
+    verdict_line = next(line for line in lines if line.startswith("The probe steps "))
+    assert verdict_line.startswith(f"The probe steps {verdict}. The largest difference from the reference is CLK "
                                 f"min_pulse_width rise_constraint D=0 of {CELL} at wcs_cold, 5 ps, +{moved:.3f} ps")
-    assert f"| {CELL} | tt | D setup_rising rise_constraint | 5/5 ps | 1, 0.5, 0.25, 0.125, 0.0625 | 20.000 | 20.000 | " \
+    assert lines[-3:] == ["|---|---|---|", "| flop_setup | 1 | 0.03125 |", "| flop_pulse | 1 | 0.03125 |"]
+    assert f"| {CELL} | tt | D setup_rising rise_constraint | 5/5 ps | 1, 0.5, 0.25, 0.125, 0.0625, 0.03125 | 20.000 | 20.000 | " \
            f"+0.000 | |" in lines
 
 
@@ -192,7 +219,8 @@ class FakeBench:
 def test_convergence_halves_until_a_halving_moves_no_more_than_two_hundredths():
     limits = {(1.0, 1.0): 20.5, (0.5, 0.5): 20.2, (0.25, 0.25): 20.07, (0.125, 0.125): 20.04,
               (0.0625, 0.0625): 20.025}
-    values = stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+    values, converged = stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+    assert converged is True
     assert sorted(values, reverse=True) == [1.0, 0.5, 0.25, 0.125, 0.0625]
     assert values[0.0625] == pytest.approx(20.025, abs=stepstudy.STUDY_STOP_PS)
     assert values[0.0625] >= 20.025
@@ -200,26 +228,61 @@ def test_convergence_halves_until_a_halving_moves_no_more_than_two_hundredths():
 
 def test_convergence_runs_the_fine_step_even_when_the_first_halving_moves_nothing():
     limits = {(1.0, 1.0): 20.0, (0.5, 0.5): 20.0, (0.25, 0.25): 20.0}
-    assert sorted(stepstudy.converge(FakeBench(limits), FLOP_SETUP)) == [0.25, 0.5, 1.0]
+    values, converged = stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+    assert converged is True
+    assert sorted(values) == [0.25, 0.5, 1.0]
 
 
-def test_convergence_that_never_settles_is_an_error():
-    limits = {(step, step): 20.0 + 3 * step for step in stepstudy.REFERENCE_STEPS}
-    with pytest.raises(ApcornerError, match="no convergence down to 0.03125 ps"):
-        stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+def test_convergence_that_never_settles_runs_every_step_and_says_so():
+    # each halving moves the limit by 0.03 ps, as DFFHQNx1's D=1 high pulse at bcf and 320 ps did
+    limits = {(step, step): 20.0 + 0.03 * number for number, step in enumerate(stepstudy.REFERENCE_STEPS)}
+    values, converged = stepstudy.converge(FakeBench(limits), FLOP_SETUP)
+    assert converged is False
+    assert sorted(values, reverse=True) == list(stepstudy.REFERENCE_STEPS)
 
 
 def test_product_value_of_a_pulse_finishes_at_the_fine_step():
     # the coarse probe passes from 30 ps and the fine one from 30.6 ps, outside the coarse bracket
-    limits = {(decks.PROBE_STEP_PS, decks.FINE_STEP_PS): 30.0, (decks.FINE_STEP_PS, decks.FINE_STEP_PS): 30.6}
+    limits = {(decks.PROBE_STEP_PS, FINE): 30.0, (FINE, FINE): 30.6}
     bench = FakeBench(limits)
     value = stepstudy.product_value(bench, FLOP_PULSE, 30.2)
     assert 30.6 <= value <= 30.6 + stepstudy.STUDY_STOP_PS
-    assert bench.asked == [(decks.PROBE_STEP_PS, decks.FINE_STEP_PS), (decks.FINE_STEP_PS, decks.FINE_STEP_PS)]
+    assert bench.asked == [(decks.PROBE_STEP_PS, FINE), (FINE, FINE)]
 
 
 def test_product_value_of_a_setup_runs_at_the_probe_step_only():
-    bench = FakeBench({(decks.PROBE_STEP_PS, decks.FINE_STEP_PS): -12.34})
+    bench = FakeBench({(decks.PROBE_STEP_PS, None): -12.34})
     value = stepstudy.product_value(bench, FLOP_SETUP, -12.0)
     assert -12.34 <= value <= -12.34 + stepstudy.STUDY_STOP_PS
-    assert bench.asked == [(decks.PROBE_STEP_PS, decks.FINE_STEP_PS)]
+    assert bench.asked == [(decks.PROBE_STEP_PS, None)]
+
+
+GATE_HIGH = stepstudy.StudyPoint("ICGx1_ASAP7_75t_R", "bcf", "gate_pulse", "CLK", "rise", 5.0, None)
+FLOP_LOW = stepstudy.StudyPoint(CELL, "tt", "flop_pulse", "CLK", "fall", 320.0, None, 1)
+
+
+def test_product_value_of_an_unstaged_pulse_runs_whole_at_its_class_step():
+    bench = FakeBench({(0.5, None): 9.91})
+    value = stepstudy.product_value(bench, GATE_HIGH, 9.9)
+    assert 9.91 <= value <= 9.91 + stepstudy.STUDY_STOP_PS
+    assert bench.asked == [(0.5, None)]
+
+
+def test_points_run_down_to_a_quarter_picosecond_or_their_fine_step():
+    assert stepstudy.last_needed(FLOP_SETUP) == stepstudy.RUN_DOWN_TO_PS == 0.25
+    assert stepstudy.last_needed(GATE_HIGH) == 0.25
+    assert stepstudy.last_needed(FLOP_LOW) == 0.25
+    assert stepstudy.last_needed(FLOP_PULSE) == FINE == 0.125
+
+
+def test_unstaged_pulse_has_no_staged_figure_and_needs_no_fine_step():
+    found = figures(points=(FLOP_SETUP, FLOP_PULSE, FLOP_LOW))
+    del found[FLOP_LOW]["steps"][FINE]
+    del found[FLOP_LOW]["steps"][0.0625]
+    del found[FLOP_LOW]["steps"][0.03125]
+    found[FLOP_LOW]["reference"] = found[FLOP_LOW]["steps"][0.25]
+    found[FLOP_LOW]["product"] = found[FLOP_LOW]["steps"][0.25]
+    found[FLOP_LOW]["converged"] = False
+    rows = {row["point"]: row for row in stepstudy.compare_constraints(found)["rows"]}
+    assert rows[FLOP_LOW]["staged"] is None
+    assert rows[FLOP_PULSE]["staged"] == pytest.approx(20.0 - 20.03)

@@ -450,10 +450,11 @@ def windows(tables):
 
 class Engine:
     def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
-                 maxstep=decks.PROBE_STEP_PS, fine_step=decks.FINE_STEP_PS):
+                 maxstep=decks.PROBE_STEP_PS, pulse_steps=decks.pulse_steps):
         self.runner = runner
+        # the step of setup and hold probes, and (step, fine step or None) of a pulse-width class and edge
         self.maxstep = maxstep
-        self.fine_step = fine_step
+        self.pulse_steps = pulse_steps
         self.cell = cell
         self.ports = ports
         self.kind = kind
@@ -480,32 +481,32 @@ class Engine:
             self.progress.step()
         return outcome
 
-    def relaxed_deck(self, arc, edge, related_slew, slew):
+    def relaxed_deck(self, arc, edge, related_slew, slew, step):
         separation = decks.relaxed_separation(decks.ramp_ps(slew, self.header, edge),
                                               decks.ramp_ps(related_slew, self.header))
         return decks.constraint_deck(self.cell, self.ports, arc, edge, slew, related_slew, separation, None,
-                                     self.corner, self.header, self.netlist, self.model, self.load, self.env,
-                                     self.fine_step)
+                                     self.corner, self.header, self.netlist, self.model, self.load, self.env, step)
 
-    def measure_relaxed(self, setup, related_slews, slew):
+    def measure_relaxed(self, setup, related_slews, slew, step=None):
         """Relaxed delay and reach of both output edges at every related slew, from setup decks with the data
-        long before the clock and held long after it."""
+        long before the clock and held long after it, at the probes' own step (the probe step unless given)."""
+        step = self.maxstep if step is None else step
         if self.gate:
             batch = [decks.gate_relaxed_deck(self.cell, self.ports, setup, related_slew, self.corner, self.header,
-                                             self.netlist, self.model, self.load, self.env, self.fine_step)
+                                             self.netlist, self.model, self.load, self.env, step)
                      for related_slew in related_slews]
             outcomes = run_jobs([lambda deck=deck: self.run(deck) for deck in batch], len(batch))
             for related_slew, deck, outcome in zip(related_slews, batch, outcomes):
                 for edge, figures in gate_relaxed_figures(deck, outcome).items():
-                    self.relaxed[(float(related_slew), edge)] = figures
+                    self.relaxed[(float(related_slew), edge, step)] = figures
                 self.relaxed_probes += 1
                 self.relaxed_simulated += 0 if outcome.cached else 1
             return
         keys, batch = [], []
         for related_slew in related_slews:
             for edge in EDGES:
-                deck = self.relaxed_deck(setup, edge, related_slew, slew)
-                keys.append((float(related_slew), decks.output_edge(deck.facts["out_end"])))
+                deck = self.relaxed_deck(setup, edge, related_slew, slew, step)
+                keys.append((float(related_slew), decks.output_edge(deck.facts["out_end"]), step))
                 batch.append(deck)
         outcomes = run_jobs([lambda deck=deck: self.run(deck) for deck in batch], len(batch))
         for key, deck, outcome in zip(keys, batch, outcomes):
@@ -513,12 +514,14 @@ class Engine:
             self.relaxed_probes += 1
             self.relaxed_simulated += 0 if outcome.cached else 1
 
-    def relaxed_of(self, related_slew, out_edge):
-        """Relaxed figures at a related slew; a slew that refinement added is measured on first use."""
-        key = (float(related_slew), out_edge)
+    def relaxed_of(self, related_slew, out_edge, step=None):
+        """Relaxed figures at a related slew and step (the probe step unless given); a slew that refinement
+        added, or the fine step, is measured on first use."""
+        step = self.maxstep if step is None else step
+        key = (float(related_slew), out_edge, step)
         with self.relaxed_lock:
             if key not in self.relaxed:
-                self.measure_relaxed(self.setup_arc, [float(related_slew)], self.relaxed_slew)
+                self.measure_relaxed(self.setup_arc, [float(related_slew)], self.relaxed_slew, step)
             return self.relaxed[key]
 
     def constraint_decks(self, item, case, x, y):
@@ -535,10 +538,10 @@ class Engine:
             self.model, self.load, self.env, self.maxstep)
 
     def pulse_decks(self, item, case, x, y, step=None):
-        """The deck at any width of one pulse-width point, at the probe step or at step."""
+        """The deck at any width of one pulse-width point, at the first step of its class and edge or at step."""
         arc, edge = item.arc, item.edge
-        step = self.maxstep if step is None else step
-        relaxed = {out_edge: self.relaxed_of(x, out_edge) for out_edge in EDGES}
+        step = self.pulse_steps(arc.test, edge)[0] if step is None else step
+        relaxed = {out_edge: self.relaxed_of(x, out_edge, step) for out_edge in EDGES}
         if self.gate:
             return lambda width: decks.gate_pulse_deck(
                 self.cell, self.ports, arc, edge, x, width, relaxed, self.corner, self.header, self.netlist,
@@ -562,7 +565,14 @@ class Engine:
         return self.probe(item, self.pulse_decks(item, case, x, y))
 
     def fine_pulse_probe(self, item, case, x, y):
-        return self.probe(item, self.pulse_decks(item, case, x, y, self.fine_step))
+        fine = self.pulse_steps(item.arc.test, item.edge)[1]
+        if fine is None:
+            raise ApcornerError(f"{self.cell}: {item.arc.test} {item.edge} pulses have no fine step")
+        return self.probe(item, self.pulse_decks(item, case, x, y, fine))
+
+    def fine_factory(self, arc, edge):
+        """The fine probe of a pulse-width class and edge that finishes at a fine step, else None."""
+        return self.fine_pulse_probe if self.pulse_steps(arc.test, edge)[1] is not None else None
 
     def constraint_bracket(self, item, case, x, y):
         if self.gate:
@@ -589,7 +599,7 @@ class Engine:
                 elif arc.test in ("flop_pulse", "gate_pulse"):
                     cases = PULSE_CASES if arc.test == "flop_pulse" else (None,)
                     found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, cases,
-                                                 self.pulse_probe, self.pulse_bracket, self.fine_pulse_probe))
+                                                 self.pulse_probe, self.pulse_bracket, self.fine_factory(arc, edge)))
                 else:
                     raise ApcornerError(f"{self.cell}: no probe for arc class {arc.test!r}")
         return found
@@ -614,7 +624,7 @@ def measure(runner, cell, ports, kind, corner, header, netlist, model, load, env
     engine = Engine(runner, cell, ports, kind, corner, header, netlist, model, load, env, progress)
     found = engine.measure(header.templates["constraint_template_7x7"], header.templates["mpw_constraint_template_7x7"],
                            refine_tables)
-    relaxed = [{"related_slew": key[0], "output_edge": key[1], **figures}
+    relaxed = [{"related_slew": key[0], "output_edge": key[1], "step_ps": key[2], **figures}
                for key, figures in sorted(engine.relaxed.items())]
     return {
         "tables": [item.record() for item in found],
