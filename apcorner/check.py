@@ -24,8 +24,10 @@ from .measure import constraint, delay
 DELAY_PCT = 5.0
 DELAY_PS = 2.0
 CONSTRAINT_PS = 2.0
-# just wider than the bound, so a point that meets it needs no widening
-BRACKET_HALF_PS = 2.5
+# half the first bracket around the written value: in make ci JOBS=2 of aedbef5 (2026-12-24) 1138 of
+# 1145 constraint points lay within 1.25 ps of the table; a bracket end that does not hold widens the
+# bracket, so a point farther out costs probes, never accuracy, and the 2 ps bound stays
+BRACKET_HALF_PS = 1.25
 SEED = 20261222
 DRAWN_POINTS = 4
 CORNER_LINE = re.compile(r"^/\* \S+: .* corner (\S+) \*/$", re.MULTILINE)

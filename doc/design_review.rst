@@ -110,7 +110,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the clock gate leaves the tt library when CI runs long
      - high
      - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, listed first (a probe's largest step following its slowest ramp, with a 2 ps floor) was taken back when the step study set each probe class's step against a converged reference (finding R27 below; doc/constraints.rst, section Time step)
-     - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores, and with the margin search the clean-clone run of 31493ef took 40.1 minutes (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value is +-2.5 ps. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
+     - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores, and with the margin search the clean-clone run of 31493ef took 40.1 minutes (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value was +-2.5 ps, and is +-1.25 ps since 1138 of the 1145 constraint points of ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24) lay within 1.25 ps of the table; a point farther out widens its bracket, and the 2 ps bound is unchanged. ``tests/test_clockgate.py`` runs the mapping check on the committed samples
    * - R17
      - signoff simulates with its own start and only the ``[spice]`` options, so a corner at which our steady-state decks solve can still leave signoff's runs without an operating point, and that would show only after the whole corner is built
      - medium
