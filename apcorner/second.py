@@ -70,13 +70,14 @@ PUSHOUT = 0.10
 SETTLED_SHARE = 0.10
 FULL_SWING_SHARE = 0.90
 
-# Starts that find no operating point in these decks, found by trying the first levels of every
-# point at the seven corners (2026-12-24). Their probes start from the last point of a settle run.
-# Stack nodes in ICGx1's gating logic charge only by leakage, with time constants near 10 us at
-# -40 C, and a settle of a few nanoseconds passes a doubling check yet leaves the setup about
-# 0.6 ps short, so the settle is 50 us long. Every point that starts from a settle is probed
-# again with it doubled.
-SETTLE_NS = {(GATE, "wcs_cold", "ENA=0"): 50000, (GATE, "bcf", "ENA=0"): 50000, (FLOP, "bcf", "D=0"): 50000}
+# Starts that find no operating point in these decks; their probes start from the last point of a
+# settle run, and every point that starts from a settle is probed again with it doubled. With
+# itl1=1000 itl6=1000 in templates/second/probe.sp.j2, every first state of every point finds an
+# operating point at the seven corners (a run of 2026-12-24), so none is listed. Before, ICGx1 with
+# every input low at wcs_cold and bcf and DFFHQNx1 with D low at bcf settled for 50 us; at bcf, with
+# settles of 50, 200 and 500 us each doubled, the flop's D setup rise point at 40/160 ps never kept
+# its 0.022 ps bracket, its passing end moving between 0.978 and 1.022 ps (runs of 2026-12-24).
+SETTLE_NS = {}
 SETTLE_KEEP = 0.9999
 SETTLE_STEPS = 1000
 

@@ -95,7 +95,7 @@ Second simulation
 
 Its decks are in ``templates/second/`` and share no template, stimulus or start with ``templates/decks``. Each deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, and puts every probed edge at least 1 ns after that pulse's rising edge. A setup probe moves the data edge toward the clock. A hold probe sets the data up 300 ps before CLK and moves it back later or earlier after CLK's half swing, so that a later move is a larger separation, as in the tables. The flop's pulse probe moves D to the case's value, sends a high pulse whose width is taken at half swing (a triangle at the table's edge rate where the pulse is narrower than its ramp), returns D and clocks the old value in with a later edge. The pass tests are those of the architecture's table ("apcorner architecture", section Measurement), judged from strobes at 10% past the deck's own relaxed delays and from MIN/MAX windows. For the clock gate's pulse, GCLK must pass 90% of the supply and be at least 90% as wide as the CLK pulse at half swing.
 
-Three first states find no operating point in these decks: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf (the first states of every point tried at the seven corners on 2026-12-24). Their probes start from the last point of a 50 us settle with the inputs held, and the command probes both ends of each such bracket again after a 100 us settle. A bracket that the doubled settle moves is a miss. ``tests/test_second_simulation.py::test_clock_gate_has_no_operating_point_at_wcs_cold`` shows the first of these states.
+Every deck sets ``itl1=1000 itl6=1000`` for its operating point, and with them the first state of every point finds one at all seven corners (a run of the first states of 2026-12-24). Before, three first states found none: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf. Their probes started from the last point of a 50 us settle with the inputs held, and the command probed both ends of each such bracket again after a 100 us settle, a bracket that moved being a miss. In ``make release JOBS=6`` on a clean clone of aedbef5 (2026-12-24) the DFFHQNx1 D setup rise points at bcf missed that way, although the tables agreed (+0.054 ps): with settles of 50, 200 and 500 us each doubled, the point at 40/160 ps never kept its 0.022 ps bracket, its passing end moving between 0.978 and 1.022 ps. The settle remains in the command for a state that ``apcorner.second.SETTLE_NS`` names, and none is named. ``tests/test_second_simulation.py::test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point`` shows the first of the three states.
 
 Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``: 0.25 ps for setup, hold and the clock gate's pulse, 0.015625 ps for the flop's pulse), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``: the flop's D=0 high pulse at 5 ps runs at 0.03125 ps at tt, 0.0625 ps at wcs_cold and 0.125 ps at bcf). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
 

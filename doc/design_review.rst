@@ -130,7 +130,7 @@ One row for each finding of the design review of the architecture, for the cases
      - a settle judged by its rate of change passes early or never, because the drift is close to logarithmic in time
      - high
      - the settle only serves where the operating point fails: its end guesses a second operating point, and ``.ic`` with ``uic`` is the last resort; the settle has its own largest step of 20 ps and at most 1 us. In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first operating point, so no probe starts from a settle, and in ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) all 84 states of the three cells at the seven corners were solved by the operating point, with 0 settles (``reports/release-budget.md``)
-     - the second simulation's own settle (50 us) of ICGx1 with every input low at wcs_cold and bcf and of DFFHQNx1 with D low at bcf: ``python -m apcorner.second`` probes both ends of each such bracket again after a 100 us settle, and a bracket that moves is a miss (its report says which kept). No test doubles the product's 1 us settle, because no state of the sample or of the release takes that path; the budget report counts settles, so one that appears shows there
+     - the second simulation's own settle: ``python -m apcorner.second`` probes both ends of a bracket whose probes start from a settle again after a settle twice as long, and a bracket that moves is a miss (its report says which kept). Its decks now find an operating point for every first state at the seven corners (``itl1=1000 itl6=1000``), so no point starts from a settle; before, ICGx1 with every input low at wcs_cold and bcf and DFFHQNx1 with D low at bcf settled for 50 us, and at bcf the flop's doubled settle moved its D setup rise brackets by 0.022 ps (doc/constraints.rst, section Second simulation). No test doubles the product's 1 us settle, because no state of the sample or of the release takes that path; the budget report counts settles, so one that appears shows there
    * - R20
      - a 0.25 ps bound on the second simulation equals the search's own stop, so a correct table fails once the decks differ by 0.05 ps
      - high

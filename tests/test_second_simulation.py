@@ -388,11 +388,13 @@ def corner(name):
 
 
 @pytest.mark.ngspice
-def test_clock_gate_has_no_operating_point_at_wcs_cold(folder, runner):
-    # the reason for the settle start; once ngspice solves this state, the probes can start from it
+def test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point(folder, runner):
+    # this state found no operating point before itl1=1000 itl6=1000 and took a 50 us settle
+    assert second.SETTLE_NS == {}
     bench = real_bench(runner, folder, GATE_SETUP, "wcs_cold", settle_ns=0)
-    with pytest.raises(ApcornerError, match="initial timepoint"):
-        bench.measure_relaxed()
+    relaxed = bench.measure_relaxed()
+    assert bench.started_from == "operating point"
+    assert 0 < relaxed["delay"] < relaxed["reach"]
 
 
 # each pair lies 1 ps either side of the committed tt sample (DFFHQNx1 D hold fall at 5/5 ps reads

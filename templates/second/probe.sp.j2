@@ -3,7 +3,9 @@
 {% else %}
 * second simulation of {{ kind }}: {{ cell }} {{ pin }} {{ edge }} against CLK rise, {{ "relaxed" if stage == "relaxed" else "separation " ~ separation ~ " ps" }}, slews {{ slew }} and {{ clock_slew }} ps, corner {{ corner }}{{ ", started from the settle" if start }}
 {% endif %}
-.option klu rshunt=1e12
+* more Newton iterations for the operating point and its source steps: without them ICGx1 with every
+* input low at wcs_cold and bcf and DFFHQNx1 with D low at bcf find none
+.option klu rshunt=1e12 itl1=1000 itl6=1000
 * node currents converge to 10 pA, because at the default 1 pA the clock gate's idle
 * state takes a dozen Newton iterations a step; no setup or delay moves by 0.01 ps
 .option abstol=1e-11
