@@ -41,12 +41,6 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
-  lu_table_template (constraint_template_7x8_58308a15) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -56,10 +50,6 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
-  }
-  lu_table_template (mpw_constraint_template_8_51d618ee) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -87,16 +77,16 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.9014, 26.9715, 27.857, 31.6314, 40.0696, 53.0122, 61.0831, 69.8593" \
+            "26.8882, 26.979, 27.9571, 31.4883, 40.0757, 53.4557, 70.5442" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.1439, 17.689, 20.9598, 27.7346, 37.5447, 51.3275, 71.5832" \
+            "17.1652, 17.7065, 20.9545, 27.6904, 37.4455, 51.3135, 71.4819" \
           );
         }
       }
@@ -116,26 +106,26 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.24523, 5.24523, 3.68218, 1.92086, -0.517006, -3.4054, -6.3858", \
-            "7.08652, 6.26755, 4.7045, 2.94318, 0.505311, -2.38308, -5.36349", \
-            "9.00223, 7.86166, 6.29861, 4.28864, 1.97577, -0.912617, -3.89302", \
-            "11.7238, 10.3618, 8.47487, 6.30517, 3.9923, 1.10391, -1.87649", \
-            "15.2511, 13.8891, 11.656, 9.06265, 6.28732, 3.39893, 0.418528", \
-            "19.9289, 18.5669, 15.9298, 12.7812, 9.45372, 5.94052, 2.69911", \
-            "25.3652, 24.0033, 21.5605, 17.8424, 13.8789, 9.73631, 5.66231" \
+            "6.26165, 5.26165, 3.72841, 1.84538, -0.507278, -3.32955, -6.19267", \
+            "7.26165, 6.26165, 4.72841, 2.84538, 0.492722, -2.32955, -5.3728", \
+            "9.0041, 7.8253, 6.29207, 4.40903, 2.05638, -0.976187, -3.89444", \
+            "11.6627, 10.4839, 8.472, 6.30883, 3.95617, 1.05368, -2.02553", \
+            "15.3382, 13.8812, 11.6417, 9.05837, 6.27598, 3.37349, 0.294273", \
+            "20.0308, 18.5738, 15.9034, 12.7703, 9.44396, 5.92615, 2.61066", \
+            "25.7403, 24.0568, 21.3865, 17.7011, 13.8436, 9.70997, 5.70116" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.16641, 0.548371, -2.44846, -7.48027, -14.1155, -22.2752, -32.1585", \
-            "3.16641, 1.54837, -1.32346, -6.23027, -12.8655, -21.0252, -30.9085", \
-            "5.03213, 3.56722, 0.695393, -4.08642, -10.7216, -19.253, -29.1363", \
-            "8.85688, 7.39197, 4.52015, -0.261669, -7.20337, -16.1551, -26.5354", \
-            "14.6407, 13.1758, 10.3039, 5.52212, -1.41958, -10.8669, -22.2471", \
-            "23.3236, 21.8587, 18.7516, 13.9698, 7.02805, -2.63076, -14.9394", \
-            "36.1314, 34.8224, 31.7153, 26.6445, 19.7028, 10.044, -3.26462" \
+            "2.0316, 0.526406, -2.51831, -7.41795, -13.9757, -22.1917, -31.863", \
+            "3.0316, 1.52641, -1.37201, -6.27165, -12.8294, -21.0454, -30.7167", \
+            "4.98173, 3.60153, 0.703113, -4.07152, -10.8026, -19.273, -29.2081", \
+            "8.95262, 7.34526, 4.44684, -0.327788, -7.05885, -16.1157, -26.6669", \
+            "14.643, 13.1607, 10.2623, 5.48764, -1.47241, -11.0043, -22.3619", \
+            "23.2825, 21.8001, 18.9017, 14.127, 7.16699, -2.60559, -14.9633", \
+            "36.1358, 34.6535, 31.509, 26.7344, 19.7743, 9.77402, -3.37896" \
           );
         }
       }
@@ -146,26 +136,26 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-2.83717, -2.02256, -0.800654, 0.828559, 2.86507, 5.30889, 7.8141", \
-            "-3.90704, -3.09243, -1.74552, -0.11631, 1.92021, 4.36403, 6.99423", \
-            "-5.24437, -4.42977, -3.08286, -1.45364, 0.582871, 3.02669, 5.49822", \
-            "-7.11664, -6.17704, -4.83013, -3.20091, -1.1644, 1.27942, 3.75095", \
-            "-9.69785, -8.63325, -7.11847, -5.24827, -3.01117, -0.567349, 1.70881", \
-            "-12.8994, -11.8348, -10.1301, -8.05739, -5.49102, -2.79845, -0.522289", \
-            "-16.6055, -15.4159, -14.1795, -11.9191, -9.20816, -6.32993, -3.41985" \
+            "-2.73607, -1.98202, -0.850961, 0.845633, 2.90307, 5.32135, 7.74465", \
+            "-3.73607, -2.98202, -1.72596, -0.0293667, 2.02807, 4.44635, 6.86965", \
+            "-5.06854, -4.3145, -3.05844, -1.36185, 0.695591, 3.11387, 5.6761", \
+            "-6.9835, -6.09583, -4.83977, -3.14317, -1.08574, 1.33254, 3.89477", \
+            "-9.73094, -8.63037, -7.00483, -5.30824, -3.08225, -0.538975, 1.79792", \
+            "-12.7385, -11.6379, -10.0124, -8.07366, -5.62108, -2.93618, -0.349281", \
+            "-16.4073, -15.3067, -13.6812, -11.5742, -9.1216, -6.1993, -3.3624" \
           );
         }
-        fall_constraint (constraint_template_7x8_58308a15) {
+        fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.80138, 9.0339, 11.653, 15.8528, 21.4919, 28.7296, 32.7768, 37.5658", \
-            "6.40514, 7.63765, 10.4905, 14.6903, 20.3294, 27.567, 31.9112, 36.4032", \
-            "4.84914, 6.27453, 9.12734, 13.3272, 18.9663, 26.3289, 30.4441, 34.9202", \
-            "2.78434, 4.20973, 7.06254, 11.3874, 17.2695, 24.7572, 28.9153, 33.4734", \
-            "-0.56078, 0.864607, 3.71741, 8.50461, 14.8342, 22.8379, 27.0962, 31.5541", \
-            "-5.96345, -4.79855, -1.94575, 3.19149, 10.5211, 19.1936, 23.9081, 28.7823", \
-            "-14.5079, -13.343, -10.8482, -6.05926, 1.81979, 11.5913, 17.7281, 23.3779" \
+            "7.59081, 9.09081, 11.6588, 15.8228, 21.3833, 28.7153, 37.2258", \
+            "6.59081, 7.78238, 10.487, 14.651, 20.3729, 27.7048, 36.3403", \
+            "5.0781, 6.39468, 9.09926, 13.2633, 18.9852, 26.3171, 35.1032", \
+            "2.92719, 4.24376, 6.94834, 11.4632, 17.3525, 24.8095, 33.5955", \
+            "-0.288669, 0.82958, 3.72612, 8.48338, 14.9277, 22.8871, 31.8851", \
+            "-5.80598, -4.68773, -1.79119, 3.2832, 10.6025, 19.2292, 29.2042", \
+            "-13.6247, -12.5065, -10.2769, -5.53282, 2.48772, 12.7018, 24.0141" \
           );
         }
       }

@@ -41,6 +41,12 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_7x8_58308a15) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -85,13 +91,13 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.83599, 10.3246, 12.7507, 16.0628, 19.9263, 23.3887, 25.9879" \
+            "9.92389, 10.1591, 12.704, 16.1404, 19.8905, 23.319, 25.9635" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.7845, 20.1492, 25.3116, 33.8967, 45.507, 60.7677, 81.2657" \
+            "17.9456, 20.2015, 25.315, 34.0005, 45.6331, 60.9139, 81.1316" \
           );
         }
       }
@@ -112,26 +118,26 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.7523, 25.7523, 28.2785, 33.4128, 43.5448, 58.1967, 79.2071", \
-            "26.2523, 27.2523, 29.5234, 34.8086, 44.9406, 59.5925, 80.0849", \
-            "28.5792, 29.5792, 31.9753, 37.2605, 47.3926, 61.8373, 82.6057", \
-            "32.108, 33.108, 35.5041, 40.6174, 50.7494, 65.3191, 85.9292", \
-            "36.47, 37.47, 39.8661, 45.1043, 55.0074, 69.5771, 90.3122", \
-            "42.264, 43.264, 45.66, 50.7199, 60.623, 74.9683, 95.5419", \
-            "49.4899, 49.6149, 52.0109, 57.2896, 66.7902, 81.3543, 101.597" \
+            "24.9953, 25.7686, 28.2392, 33.5612, 43.798, 58.4214, 78.8356", \
+            "26.4953, 27.2686, 29.7392, 34.9217, 45.1585, 59.5834, 80.1498", \
+            "28.7533, 29.5266, 31.9973, 37.3282, 47.3353, 61.9083, 82.4746", \
+            "32.1897, 32.963, 35.4336, 40.7645, 50.7717, 65.1582, 85.7246", \
+            "36.8044, 37.5777, 40.0483, 45.1705, 55.1776, 69.5642, 89.9579", \
+            "42.3956, 43.1689, 45.6396, 50.7617, 60.5475, 74.934, 95.3278", \
+            "48.9634, 49.7367, 52.2074, 57.3295, 66.803, 81.1896, 101.232" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.5377, 21.6627, 21.0064, 19.9127, 19.9127, 21.1978, 24.3423", \
-            "23.9127, 23.0377, 22.2564, 21.1627, 21.2877, 22.5728, 25.7173", \
-            "26.8345, 25.8345, 25.0533, 24.0845, 24.0845, 25.3697, 28.6392", \
-            "31.69, 30.815, 30.0338, 28.94, 28.815, 30.1002, 33.4947", \
-            "38.8658, 38.1158, 37.2095, 35.9908, 35.7408, 37.0259, 40.2955", \
-            "49.3287, 48.4537, 47.5474, 46.2037, 45.7037, 46.7388, 49.8834", \
-            "65.0123, 64.1373, 63.106, 61.3873, 60.5123, 61.1724, 64.067" \
+            "22.4633, 21.7133, 20.9633, 19.8618, 19.9086, 21.2915, 24.3852", \
+            "23.7133, 22.9633, 22.2133, 21.2376, 21.1473, 22.5301, 25.7488", \
+            "26.5258, 25.7758, 24.8896, 23.9139, 23.9485, 25.3314, 28.5501", \
+            "31.4868, 30.7368, 29.9756, 28.8645, 28.7644, 30.1472, 33.3659", \
+            "38.7915, 37.9165, 37.1552, 35.9192, 35.6941, 36.9519, 40.1706", \
+            "49.2211, 48.3461, 47.4599, 46.2239, 45.6237, 46.7566, 49.8503", \
+            "64.5336, 63.5336, 62.5224, 61.1614, 60.3112, 61.0691, 64.0378" \
           );
         }
       }
@@ -142,26 +148,26 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.4436, -22.4436, -25.0056, -30.5451, -39.6234, -52.2406, -68.3966", \
-            "-22.7687, -23.7687, -26.3307, -31.8702, -41.1755, -53.6677, -69.6987", \
-            "-25.2948, -26.2948, -28.8568, -34.3963, -43.4515, -55.9437, -72.1539", \
-            "-28.6228, -29.6228, -32.1848, -37.7242, -46.7795, -59.2717, -75.4819", \
-            "-33.084, -34.084, -36.646, -42.1855, -51.2407, -63.4829, -79.5681", \
-            "-38.8143, -39.8143, -42.3763, -47.6658, -56.5961, -68.8383, -84.7984", \
-            "-45.3205, -46.3205, -48.7575, -54.047, -62.7272, -74.9694, -90.5546" \
+            "-21.3729, -22.4475, -25.0542, -30.6444, -39.7688, -52.2357, -68.4282", \
+            "-22.6672, -23.7418, -26.3485, -31.9387, -41.0631, -53.53, -69.7225", \
+            "-25.1328, -26.2074, -28.8141, -34.2793, -43.4036, -55.8705, -72.0631", \
+            "-28.591, -29.6656, -32.1474, -37.6126, -46.7369, -59.2038, -75.2714", \
+            "-33.0421, -34.1167, -36.5984, -42.0636, -51.1879, -63.5299, -79.4724", \
+            "-38.8094, -39.884, -42.3657, -47.7059, -56.5803, -68.7972, -84.7397", \
+            "-45.2458, -46.3204, -48.8022, -54.0174, -62.6417, -74.8586, -90.5512" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-15.8268, -15.7018, -15.4518, -15.4432, -15.6759, -16.6136, -18.4547", \
-            "-17.2408, -17.1158, -16.8658, -16.8572, -17.09, -18.0277, -20.0828", \
-            "-20.0383, -19.9133, -19.6633, -19.5297, -19.7625, -20.7002, -22.7553", \
-            "-24.6867, -24.5617, -24.3117, -24.3135, -24.5463, -25.484, -27.9024", \
-            "-32.1929, -31.8689, -31.4719, -31.1097, -31.3425, -32.2802, -34.6987", \
-            "-42.3576, -41.9086, -41.5116, -41.0244, -41.0479, -41.9856, -44.2791", \
-            "-57.0329, -57.2521, -56.6875, -55.5929, -55.1757, -56.1134, -58.2398" \
+            "-15.6801, -15.6801, -15.4479, -15.417, -15.5875, -16.6189, -18.5112", \
+            "-17.0427, -17.0427, -16.6855, -16.6546, -17.0649, -17.9218, -19.8141", \
+            "-19.8951, -19.7659, -19.4087, -19.3778, -19.7881, -20.6449, -22.7534", \
+            "-24.7548, -24.6256, -24.2684, -24.2375, -24.5228, -25.3796, -27.4881", \
+            "-31.9943, -31.7401, -31.3829, -31.0174, -31.3026, -32.1595, -34.4888", \
+            "-42.0646, -41.8104, -41.3282, -40.9627, -41.0001, -41.857, -44.1862", \
+            "-56.7875, -56.5333, -55.9261, -55.3516, -54.9755, -55.8324, -58.1616" \
           );
         }
       }
@@ -182,56 +188,56 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "25.2171, 26.2171, 28.7373, 33.8426, 43.9664, 58.6544, 79.5838", \
-            "26.7171, 27.7171, 30.0422, 35.2894, 45.4132, 60.1012, 80.3969", \
-            "29.1635, 30.1635, 32.4886, 37.8607, 47.9846, 62.6725, 83.2601", \
-            "32.9582, 33.9582, 36.2833, 41.6555, 51.7793, 66.1296, 86.8421", \
-            "38.1014, 38.9148, 41.2399, 46.6121, 56.7359, 71.0862, 91.6328", \
-            "44.4319, 45.4624, 47.7875, 52.9993, 62.8097, 77.285, 97.7066", \
-            "52.892, 53.2665, 55.4418, 60.8176, 70.4011, 84.8764, 105.298" \
+            "25.4294, 26.2005, 28.6679, 33.9901, 44.1993, 58.7874, 79.1961", \
+            "26.9294, 27.7005, 30.1679, 35.4901, 45.4514, 60.0395, 80.5732", \
+            "29.3595, 30.1306, 32.598, 37.9202, 48.0065, 62.5946, 83.1283", \
+            "33.158, 33.9292, 36.3966, 41.7188, 51.805, 66.1802, 86.7139", \
+            "38.155, 38.9262, 41.3936, 46.7158, 56.567, 71.0672, 91.4535", \
+            "44.7255, 45.4967, 47.9641, 53.1094, 62.9606, 77.2578, 97.6441", \
+            "52.5351, 53.3063, 55.7737, 60.9191, 70.36, 84.7821, 104.926" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.9753, 22.2253, 21.2878, 20.3503, 20.3503, 21.7565, 24.8034", \
-            "24.2253, 23.3077, 22.4952, 21.5577, 21.5577, 22.8018, 26.0987", \
-            "26.4128, 25.4952, 24.6827, 23.7452, 23.7452, 24.9893, 28.2862", \
-            "30.319, 29.2764, 28.4639, 27.4014, 27.4014, 28.6455, 31.9424", \
-            "36.1003, 35.1827, 34.3702, 33.1827, 33.0577, 34.3018, 37.5987", \
-            "45.0065, 44.0889, 43.1514, 41.9639, 41.4639, 42.583, 45.7549", \
-            "58.9128, 57.9952, 56.9327, 55.3702, 54.4952, 55.2393, 58.2862" \
+            "22.8995, 22.0245, 21.3683, 20.2745, 20.2745, 21.7511, 24.8956", \
+            "23.8995, 23.1495, 22.3683, 21.3995, 21.3995, 22.7511, 25.8956", \
+            "26.1495, 25.3995, 24.6183, 23.6495, 23.6495, 25.0011, 28.1456", \
+            "29.962, 29.212, 28.4308, 27.3126, 27.3126, 28.6642, 31.8087", \
+            "35.962, 35.0542, 34.273, 33.1548, 33.0003, 34.1988, 37.4683", \
+            "44.7745, 43.9917, 43.0539, 41.9358, 41.4152, 42.6137, 45.731", \
+            "58.2745, 57.3667, 56.4289, 55.1858, 54.2902, 55.2387, 58.231" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-21.8812, -22.8812, -25.4825, -30.8954, -40.177, -52.7268, -68.745", \
-            "-23.2167, -24.4263, -26.9026, -32.3155, -41.5971, -54.1469, -69.9151", \
-            "-25.7168, -26.8015, -29.2778, -34.9082, -44.0648, -56.4896, -72.8363", \
-            "-29.587, -30.6717, -33.1479, -38.6533, -47.8099, -60.1097, -76.4564", \
-            "-34.6317, -35.7163, -38.1926, -43.698, -52.7296, -65.0294, -81.1261", \
-            "-41.0687, -42.1533, -44.6296, -50.01, -58.9166, -71.2164, -87.1881", \
-            "-48.898, -49.9827, -52.334, -57.5894, -66.3709, -78.6707, -94.2674" \
+            "-21.8091, -22.88, -25.478, -31.0495, -40.1431, -52.5682, -60.3097, -68.7063", \
+            "-23.3091, -24.255, -26.853, -32.4245, -41.5181, -53.9432, -61.5086, -70.0813", \
+            "-25.8403, -26.7863, -29.3843, -34.9557, -44.0494, -56.4744, -64.0398, -72.6125", \
+            "-29.564, -30.51, -33.108, -38.6794, -47.7731, -60.1981, -67.7244, -76.2113", \
+            "-34.4802, -35.6537, -38.0471, -43.6185, -52.5872, -65.0122, -72.5385, -81.0253", \
+            "-41.0639, -42.0679, -44.6247, -49.9461, -58.9148, -71.2148, -78.6767, -87.1029", \
+            "-48.9401, -49.9441, -52.3759, -57.5723, -66.291, -78.466, -85.8635, -94.2292" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-16.3858, -16.1785, -15.9711, -15.7638, -16.2026, -17.0927, -18.8675", \
-            "-17.6154, -17.2831, -17.0758, -17.0445, -17.3584, -18.2485, -20.2556", \
-            "-19.7515, -19.4192, -19.2118, -19.1806, -19.4944, -20.3845, -22.3917", \
-            "-23.3606, -23.252, -22.9196, -22.8884, -23.2023, -24.0923, -26.0995", \
-            "-29.2937, -29.0402, -28.7079, -28.4472, -28.761, -29.6511, -31.8844", \
-            "-38.0333, -37.6548, -37.3225, -36.8454, -36.9425, -37.8325, -40.0658", \
-            "-51.0879, -51.2845, -50.7504, -49.7351, -49.3448, -50.2349, -52.4682" \
+            "-16.1519, -16.1519, -15.7924, -15.7227, -16.1309, -17.0168, -18.8755", \
+            "-17.3791, -17.1961, -16.8367, -16.9031, -17.1862, -18.0721, -20.1461", \
+            "-19.524, -19.3411, -18.9816, -19.048, -19.3311, -20.2171, -22.291", \
+            "-23.3155, -23.1326, -22.7731, -22.7145, -22.9976, -23.8836, -25.9575", \
+            "-29.1322, -28.9493, -28.5899, -28.3215, -28.6047, -29.4906, -31.5645", \
+            "-37.7992, -37.6163, -37.1318, -36.7362, -36.8554, -37.7413, -40.0287", \
+            "-50.7123, -50.5294, -50.0449, -49.4529, -49.1625, -50.0484, -52.3358" \
           );
         }
       }

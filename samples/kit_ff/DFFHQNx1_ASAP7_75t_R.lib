@@ -41,12 +41,6 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
-  lu_table_template (constraint_template_7x8_58308a15) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -56,6 +50,10 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
   lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (mpw_constraint_template_8_51d618ee) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -83,16 +81,16 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "28.3591, 28.3591, 29.2528, 32.5818, 40.269, 53.1437, 69.5222" \
+            "28.2393, 28.3589, 29.3614, 32.5896, 40.5232, 53.3578, 61.4442, 70.195" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.9575, 18.363, 21.5393, 27.7988, 36.9854, 49.8802, 68.6709" \
+            "17.9692, 18.3822, 21.5158, 27.6823, 36.8819, 49.8958, 68.4427" \
           );
         }
       }
@@ -112,26 +110,26 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.86992, 5.63357, 4.12578, 2.34655, 0.139069, -2.49668, -5.40614", \
-            "7.65383, 6.61631, 5.10852, 3.3293, 1.12181, -1.51393, -4.20634", \
-            "9.43105, 8.24361, 6.73582, 4.70106, 2.49357, -0.142173, -2.83458", \
-            "11.9533, 10.7658, 8.78945, 6.52556, 4.31807, 1.68232, -1.01008", \
-            "15.4688, 13.9977, 11.7525, 9.12917, 6.41121, 3.54741, 0.85501", \
-            "19.9777, 18.5065, 15.9547, 12.7831, 9.49313, 6.05011, 2.90753", \
-            "25.7282, 24.2571, 21.8354, 18.1303, 14.3304, 10.3287, 6.44236" \
+            "6.88592, 5.64197, 4.18108, 2.35824, 0.173466, -2.37326, -5.16406", \
+            "7.68331, 6.63696, 5.17607, 3.35324, 1.16846, -1.51482, -4.30563", \
+            "9.41014, 8.36379, 6.58919, 4.76635, 2.58157, -0.101707, -2.89251", \
+            "12.0664, 10.6678, 8.73106, 6.58324, 4.24216, 1.55888, -1.23192", \
+            "15.4095, 14.0109, 11.7384, 9.12512, 6.40402, 3.53567, 0.744866", \
+            "19.9906, 18.5919, 15.9329, 12.7784, 9.48468, 6.04811, 2.93023", \
+            "26.0419, 24.4139, 21.7548, 18.1188, 14.2783, 10.3293, 6.44392" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.1458, 0.607189, -2.47546, -7.36002, -13.8263, -21.7869, -31.4143", \
-            "3.1458, 1.60719, -1.35046, -6.23502, -12.7013, -20.6619, -30.4664", \
-            "5.0238, 3.48519, 0.527541, -4.21209, -10.6784, -19.0363, -28.8408", \
-            "8.45511, 7.0415, 4.20885, -0.530782, -7.43153, -16.2121, -26.461", \
-            "13.9193, 12.3029, 9.47025, 4.73061, -2.17013, -11.3888, -22.8971", \
-            "21.9515, 20.335, 17.5024, 12.7627, 5.86199, -3.88323, -16.2976", \
-            "33.7084, 32.2829, 29.1343, 24.3947, 17.245, 7.62475, -6.03755" \
+            "2.05316, 0.576368, -2.42861, -7.29846, -13.6339, -21.6982, -31.1025", \
+            "3.05316, 1.57637, -1.42861, -6.17346, -12.5089, -20.5732, -30.2141", \
+            "4.81706, 3.46527, 0.603393, -4.14145, -10.7811, -19.0559, -28.6969", \
+            "8.37935, 7.02756, 4.16569, -0.57916, -7.43847, -16.1892, -26.5739", \
+            "13.74, 12.3882, 9.52637, 4.78152, -2.07779, -11.3612, -22.8112", \
+            "21.9352, 20.323, 17.4612, 12.7163, 5.85699, -3.90208, -16.221", \
+            "33.7801, 32.1679, 29.0934, 24.1044, 17.2451, 7.2659, -5.97849" \
           );
         }
       }
@@ -142,26 +140,26 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-2.75501, -2.15383, -0.951458, 0.537984, 2.47695, 4.86545, 7.1045", \
-            "-3.90913, -3.1497, -1.94733, -0.457891, 1.48108, 3.86958, 6.23363", \
-            "-5.1798, -4.42037, -3.218, -1.72856, 0.210409, 2.59891, 4.96296", \
-            "-6.85555, -6.09612, -4.73027, -3.11583, -1.17686, 0.967882, 3.1655", \
-            "-9.29628, -8.3407, -6.84106, -5.03189, -2.92539, -0.608854, 1.58876", \
-            "-12.502, -11.3775, -9.75282, -7.81865, -5.38355, -2.85541, -0.657795", \
-            "-16.3171, -15.1926, -13.9448, -11.806, -9.37093, -6.71779, -4.08557" \
+            "-2.85822, -2.11423, -0.998249, 0.489729, 2.3497, 4.76767, 6.97723", \
+            "-3.85822, -2.98923, -1.87325, -0.385271, 1.4747, 3.89267, 6.22723", \
+            "-5.10822, -4.23923, -3.12325, -1.63527, 0.224702, 2.64267, 4.97723", \
+            "-6.85822, -5.98923, -4.66391, -3.17593, -1.19096, 0.981503, 3.31607", \
+            "-9.35822, -8.29042, -6.77387, -5.08142, -2.90228, -0.60482, 1.72974", \
+            "-12.4702, -11.4024, -9.70938, -7.7684, -5.46268, -2.89027, -0.555702", \
+            "-16.3418, -15.149, -13.456, -11.515, -9.20932, -6.63691, -4.05234" \
           );
         }
-        fall_constraint (constraint_template_7x8_58308a15) {
+        fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.88403, 9.17306, 11.8618, 15.9503, 21.4384, 28.2153, 32.1826, 36.8606", \
-            "6.88403, 8.17306, 10.8618, 14.9503, 20.4384, 27.3628, 31.3543, 36.0081", \
-            "5.48299, 6.89702, 9.58576, 13.6742, 19.1624, 26.2797, 30.1993, 34.5937", \
-            "3.93089, 5.34492, 8.03366, 12.2676, 18.0018, 25.1192, 29.1934, 33.6308", \
-            "1.42739, 2.84142, 5.66745, 10.3293, 16.6139, 24.1831, 28.2632, 32.6947", \
-            "-2.7754, -1.64899, 1.39092, 6.49317, 13.7778, 22.0918, 26.6624, 31.4658", \
-            "-9.06144, -8.86059, -5.40297, -0.300719, 7.83262, 17.6856, 23.3174, 28.8308" \
+            "7.91391, 9.15218, 11.7377, 15.8368, 21.2811, 28.2184, 36.6489", \
+            "6.91391, 8.15218, 10.7377, 14.8368, 20.4061, 27.3434, 35.7739", \
+            "5.54571, 6.90898, 9.49454, 13.7186, 19.2879, 26.3502, 34.7807", \
+            "4.05932, 5.42258, 8.00814, 12.3572, 18.0604, 25.2478, 33.8033", \
+            "1.56128, 2.92455, 5.66468, 10.4267, 16.6655, 24.2015, 32.9649", \
+            "-2.45702, -1.48744, 1.4093, 6.65215, 13.891, 22.184, 31.8055", \
+            "-8.62119, -7.84795, -5.2954, 0.193518, 8.52169, 18.5314, 29.4966" \
           );
         }
       }

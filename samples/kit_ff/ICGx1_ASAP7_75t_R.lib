@@ -85,13 +85,13 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.2423, 10.7009, 12.8553, 16.181, 20.098, 23.581, 26.6298" \
+            "10.6417, 10.6417, 12.8786, 16.2028, 20.0551, 23.4934, 26.5177" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.7721, 21.009, 25.6969, 33.8959, 44.8686, 58.3615, 76.3528" \
+            "19.0173, 20.9806, 25.8906, 33.9866, 44.8236, 58.4015, 76.1012" \
           );
         }
       }
@@ -112,26 +112,26 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.1841, 27.1841, 29.2191, 34.1944, 44.0399, 58.2732, 78.3712", \
-            "27.6841, 28.41, 30.57, 35.5454, 45.3909, 59.6241, 79.4916", \
-            "29.907, 30.7941, 32.9541, 37.9294, 47.7749, 61.8132, 81.8057", \
-            "33.275, 34.1621, 36.3222, 41.2975, 51.143, 65.1812, 85.2987", \
-            "37.5684, 38.2925, 40.4525, 45.5528, 55.1572, 69.1954, 89.1614", \
-            "42.9754, 43.8244, 45.9844, 50.8716, 60.4759, 74.3091, 94.0364", \
-            "49.8708, 49.7198, 51.8798, 56.8501, 66.1577, 80.142, 99.6193" \
+            "26.2863, 27.0829, 29.2573, 34.2539, 44.2221, 58.2895, 78.0849", \
+            "27.7863, 28.3224, 30.6218, 35.6184, 45.5866, 59.654, 79.4494", \
+            "29.9401, 30.6764, 32.9758, 37.9724, 47.9406, 62.008, 81.6438", \
+            "33.3726, 34.1089, 36.4083, 41.4049, 51.0239, 65.0914, 84.8521", \
+            "37.6384, 38.3747, 40.6741, 45.6707, 55.2897, 69.3572, 88.9158", \
+            "43.1125, 43.8488, 46.1482, 50.9488, 60.5678, 74.3884, 93.947", \
+            "49.1527, 49.889, 52.1884, 56.989, 66.0818, 79.9024, 99.2476" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "23.7895, 22.9145, 22.2602, 21.2251, 21.1217, 22.4422, 25.5146", \
-            "25.0395, 24.1645, 23.5102, 22.4751, 22.3717, 23.6922, 26.8896", \
-            "27.6957, 26.8207, 26.0415, 25.0064, 25.028, 26.3484, 29.5459", \
-            "32.4613, 31.7113, 30.8071, 29.772, 29.6686, 30.8641, 34.3115", \
-            "39.5121, 38.6371, 37.7329, 36.5728, 36.2194, 37.4148, 40.7373", \
-            "49.3754, 48.6254, 47.7212, 46.4361, 45.8327, 46.9031, 49.9756", \
-            "64.8637, 63.8637, 62.8344, 61.2993, 60.3209, 61.0164, 63.8388" \
+            "23.7521, 22.8771, 22.2209, 21.1271, 21.1271, 22.4123, 25.5568", \
+            "24.8771, 24.2107, 23.3608, 22.4478, 22.2897, 23.5748, 26.8443", \
+            "27.549, 26.6883, 25.9634, 25.0504, 24.8922, 26.3024, 29.5719", \
+            "32.3478, 31.6776, 30.7583, 29.8453, 29.6871, 30.9052, 34.1748", \
+            "39.2736, 38.4082, 37.6138, 36.507, 36.3488, 37.3751, 40.6446", \
+            "49.2932, 48.4277, 47.6333, 46.4016, 45.7434, 46.7696, 49.9141", \
+            "64.34, 63.3496, 62.4302, 61.0734, 60.1653, 60.9415, 63.711" \
           );
         }
       }
@@ -142,26 +142,26 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.3887, -23.2984, -25.6293, -30.9806, -39.7519, -51.5435, -65.9556", \
-            "-23.6756, -24.5853, -27.122, -32.2834, -41.2406, -52.9072, -67.0694", \
-            "-26.0584, -26.968, -29.5047, -34.6662, -43.4984, -55.165, -69.5465", \
-            "-29.4141, -30.3237, -32.629, -37.9411, -46.7733, -58.3149, -72.6964", \
-            "-33.7427, -34.6523, -37.1215, -42.3086, -50.8908, -62.4324, -76.6889", \
-            "-39.0443, -39.9539, -42.4231, -47.4852, -56.0674, -67.484, -81.7405", \
-            "-44.9971, -46.0857, -48.3048, -53.149, -61.7312, -73.0228, -86.7794" \
+            "-22.2319, -23.3, -25.6864, -31.0184, -39.8811, -51.4605, -65.9603", \
+            "-23.7319, -24.5886, -26.975, -32.307, -41.1697, -52.7491, -67.2489", \
+            "-26.0313, -26.8879, -29.2743, -34.6064, -43.469, -55.0485, -69.4232", \
+            "-29.352, -30.2086, -32.595, -37.9271, -46.6647, -58.2442, -72.6189", \
+            "-33.6941, -34.5507, -36.9371, -42.2692, -50.8818, -62.4612, -76.586", \
+            "-39.0575, -39.9141, -42.3005, -47.5076, -55.9952, -67.4497, -81.5744", \
+            "-45.0673, -45.924, -48.3104, -53.2674, -61.6301, -72.9595, -86.7093" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-16.7206, -16.5956, -16.4706, -16.3456, -16.6051, -17.4587, -19.1538", \
-            "-18.0654, -17.9404, -17.6799, -17.5549, -17.8144, -18.668, -20.6013", \
-            "-20.8112, -20.5612, -20.3007, -20.1757, -20.4352, -21.2888, -23.222", \
-            "-25.3081, -25.0581, -24.9988, -24.8738, -25.1332, -25.9868, -28.1258", \
-            "-32.285, -32.035, -31.6524, -31.3896, -31.5241, -32.3777, -34.5166", \
-            "-42.0921, -41.7171, -41.3344, -40.8531, -40.7811, -41.6347, -43.6414", \
-            "-56.3714, -56.6608, -56.0741, -55.1765, -54.6881, -55.3565, -57.1971" \
+            "-16.6209, -16.6209, -16.395, -16.332, -16.4318, -17.4074, -19.2589", \
+            "-17.9125, -17.7875, -17.5616, -17.4986, -17.7945, -18.6271, -20.4785", \
+            "-20.5169, -20.3919, -20.166, -20.103, -20.3989, -21.2315, -23.0829", \
+            "-25.3145, -25.1895, -24.9637, -24.7452, -25.0412, -25.8737, -27.7252", \
+            "-32.1181, -31.9931, -31.5827, -31.3643, -31.4746, -32.3072, -34.3588", \
+            "-41.8938, -41.6438, -41.2333, -40.7685, -40.7112, -41.5437, -43.4703", \
+            "-56.1711, -55.9211, -55.5107, -54.8527, -54.417, -55.2495, -57.1761" \
           );
         }
       }
@@ -182,26 +182,26 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.6624, 27.4463, 29.602, 34.5981, 44.5425, 58.6702, 78.8321", \
-            "28.1624, 28.9463, 31.102, 36.0981, 46.0425, 60.1702, 79.9114", \
-            "30.4747, 31.3836, 33.5393, 38.5354, 48.4799, 62.6076, 82.3487", \
-            "34.3474, 35.0861, 37.2419, 42.238, 52.1824, 66.0808, 86.0644", \
-            "38.9493, 39.813, 42.0937, 47.0899, 56.7633, 70.7867, 90.7702", \
-            "45.2975, 46.1612, 48.4419, 53.2622, 62.9356, 76.7355, 96.719", \
-            "53.7669, 53.6306, 55.7702, 60.8406, 70.1311, 84.181, 103.748" \
+            "26.752, 27.5478, 29.7151, 34.6976, 44.6432, 58.6926, 78.6212", \
+            "28.252, 28.8072, 31.0996, 36.0821, 46.0276, 60.077, 79.8358", \
+            "30.5654, 31.3157, 33.608, 38.5905, 48.5361, 62.5855, 82.3443", \
+            "34.388, 35.1383, 37.2737, 42.2562, 51.9775, 66.0269, 85.7856", \
+            "39.116, 39.8664, 42.1664, 47.1489, 56.8701, 70.9195, 90.4788", \
+            "45.5427, 46.1261, 48.4262, 53.4087, 62.8298, 76.8792, 96.2573", \
+            "53.0455, 53.7625, 56.0625, 60.8382, 70.0337, 83.8827, 103.261" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "24.2426, 23.3676, 22.7114, 21.6176, 21.6176, 22.9028, 26.2387", \
-            "25.2426, 24.4926, 23.5864, 22.6176, 22.6176, 23.9028, 27.1137", \
-            "27.3676, 26.4926, 25.7114, 24.7426, 24.6176, 25.9028, 29.2387", \
-            "31.0395, 30.0395, 29.2582, 28.1645, 28.0395, 29.3246, 32.6606", \
-            "36.3989, 35.6489, 34.7358, 33.642, 33.3871, 34.5436, 37.8795", \
-            "44.852, 43.9696, 43.0566, 41.8319, 41.4469, 42.4746, 45.4644", \
-            "57.9809, 57.0985, 56.0605, 54.4608, 53.5758, 54.3535, 57.2183" \
+            "24.2046, 23.3296, 22.6733, 21.5796, 21.5796, 22.8647, 26.0093", \
+            "25.0796, 24.3296, 23.5483, 22.5796, 22.4546, 23.8647, 27.0093", \
+            "27.2671, 26.3921, 25.6108, 24.6421, 24.5171, 25.9272, 29.0718", \
+            "30.7671, 30.0171, 29.2358, 28.1421, 28.0171, 29.3022, 32.5718", \
+            "36.2358, 35.4858, 34.7046, 33.6108, 33.3608, 34.521, 37.6655", \
+            "44.6577, 43.7827, 43.0014, 41.7827, 41.2827, 42.3178, 45.4624", \
+            "57.3452, 56.5952, 55.5639, 54.2202, 53.4702, 54.2553, 57.1499" \
           );
         }
       }
@@ -212,26 +212,26 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.849, -23.6665, -26.1188, -31.5089, -40.2454, -51.9196, -66.3272", \
-            "-24.1862, -25.1997, -27.652, -32.9171, -41.6536, -53.3278, -67.4854", \
-            "-26.662, -27.6755, -30.0028, -35.2679, -44.0044, -55.6787, -70.1913", \
-            "-30.2765, -31.29, -33.7424, -39.0074, -47.7439, -59.2932, -73.6809", \
-            "-35.2416, -36.255, -38.5824, -43.8475, -52.459, -64.0082, -78.3959", \
-            "-41.4609, -42.4744, -44.8017, -49.9418, -58.4283, -69.8526, -83.9902", \
-            "-48.9346, -49.9481, -52.2754, -57.2905, -65.652, -77.0762, -90.8389" \
+            "-22.8279, -23.8279, -26.0623, -31.485, -40.0959, -51.8952, -66.15", \
+            "-24.1357, -25.1357, -27.5795, -32.8772, -41.4882, -53.2874, -67.5422", \
+            "-26.6959, -27.6959, -29.9405, -35.4162, -44.0271, -55.7014, -70.1482", \
+            "-30.3617, -31.3617, -33.6063, -38.957, -47.5679, -59.2422, -73.564", \
+            "-35.1331, -36.1331, -38.6064, -43.832, -52.443, -63.9922, -78.1891", \
+            "-41.4754, -42.4754, -44.8237, -49.9244, -58.4103, -69.8346, -83.9064", \
+            "-49.0618, -49.9368, -52.2851, -57.2607, -65.6217, -76.9209, -90.7427" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-17.2528, -17.0651, -16.8775, -16.8297, -16.9217, -17.8347, -19.7669", \
-            "-18.2528, -18.0651, -17.8775, -17.8297, -18.1685, -18.9325, -20.7397", \
-            "-20.4139, -20.2263, -20.0386, -19.9908, -20.1659, -20.9299, -22.9515", \
-            "-23.7362, -23.5486, -23.3609, -23.3131, -23.4882, -24.2522, -26.2738", \
-            "-29.2496, -29.0619, -28.7492, -28.4878, -28.6629, -29.4269, -31.67", \
-            "-37.4597, -37.1471, -36.8344, -36.3675, -36.3597, -37.1236, -39.186", \
-            "-49.5729, -50.0163, -49.454, -48.3837, -48.136, -48.711, -50.7733" \
+            "-17.1115, -17.1115, -16.7739, -16.7319, -16.9858, -17.8861, -19.6638", \
+            "-18.1115, -18.1115, -17.7739, -17.7319, -17.9858, -18.8861, -20.6638", \
+            "-20.2396, -20.1146, -19.7769, -19.735, -19.9889, -20.8892, -22.6669", \
+            "-23.7494, -23.6244, -23.2867, -23.2447, -23.4986, -24.3989, -26.1766", \
+            "-29.1066, -28.9816, -28.6439, -28.3858, -28.6396, -29.415, -31.4143", \
+            "-37.3209, -37.0709, -36.7332, -36.2698, -36.3075, -37.0828, -39.0822", \
+            "-49.5319, -49.2819, -48.8192, -48.2307, -47.8436, -48.619, -50.6183" \
           );
         }
       }

@@ -47,12 +47,6 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
   }
-  lu_table_template (constraint_template_7x9_0f7b05aa) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
-  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -62,10 +56,6 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
   lu_table_template (mpw_constraint_template_8_51d618ee) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-  }
-  lu_table_template (mpw_constraint_template_9_99b7b290) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -93,16 +83,10 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
+        fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "64.6019, 64.8363, 65.1957, 67.6269, 77.1621, 100.909, 119.677, 142.462" \
-          );
-        }
-        fall_constraint (mpw_constraint_template_9_99b7b290) {
-          index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
-          values ( \
-            "42.7419, 42.5153, 42.9116, 48.5825, 62.6529, 71.6043, 81.5585, 92.5261, 104.674" \
+            "42.6722, 42.4997, 42.9192, 48.6664, 62.6749, 81.5821, 92.5274, 104.627" \
           );
         }
       }
@@ -122,26 +106,26 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.7613, 15.9814, 13.6255, 9.62886, 2.9199, -5.17252, -16.7668", \
-            "18.8328, 17.0529, 14.3607, 11.0341, 4.49266, -3.59976, -15.194", \
-            "21.5212, 19.7413, 16.6128, 13.0278, 7.1674, -0.925019, -12.323", \
-            "26.5447, 24.7647, 21.6363, 17.0512, 11.2867, 3.19432, -8.12292", \
-            "34.8042, 33.0242, 29.6501, 24.4636, 17.8963, 9.53122, -1.78602", \
-            "46.2997, 44.5198, 41.1457, 35.3011, 27.6183, 18.4426, 6.4685", \
-            "63.1948, 61.5399, 58.1658, 51.6831, 42.9191, 32.1511, 18.6553" \
+            "17.7835, 16.0413, 13.656, 9.68557, 3.01557, -5.07162, -16.3224", \
+            "18.7835, 17.0413, 14.3447, 11.1445, 4.47447, -3.42016, -14.8697", \
+            "21.4528, 19.7106, 16.5989, 13.0678, 7.21467, -1.01752, -12.2629", \
+            "26.4932, 24.751, 21.6393, 17.1083, 11.2551, 3.20391, -8.17601", \
+            "34.7225, 32.9803, 29.6402, 24.4577, 17.8804, 9.58445, -1.79547", \
+            "46.2379, 44.4957, 41.1557, 35.2946, 27.5908, 18.4383, 6.44939", \
+            "63.296, 61.5538, 58.2138, 51.7148, 42.8945, 32.1363, 18.6417" \
           );
         }
-        fall_constraint (constraint_template_7x9_0f7b05aa) {
+        fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 14.1421, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "9.7995, 8.13863, 6.78145, 1.5862, -6.51883, -19.0138, -37.2895, -48.911, -62.729", \
-            "9.0104, 7.34953, 6.06322, 3.34647, -5.17007, -17.5459, -35.7219, -47.3122, -61.0722", \
-            "9.51376, 7.85289, 6.52675, 4.65131, -2.89821, -15.274, -33.4501, -44.9918, -58.5585", \
-            "12.8669, 11.206, 9.77775, 7.75787, 0.97823, -11.2051, -29.5774, -41.3162, -55.0972", \
-            "20.9375, 19.2766, 17.8483, 15.8284, 8.81547, -3.68384, -22.6371, -35.0113, -49.3188", \
-            "32.6009, 30.94, 29.3808, 27.1758, 20.1628, 7.39097, -12.1405, -25.1522, -40.6079", \
-            "47.9271, 46.2662, 44.707, 42.502, 35.1235, 22.3516, 2.41001, -10.9925, -27.3245" \
+            "9.82012, 8.15563, 1.92367, -6.46067, -18.7921, -37.1473, -48.7618, -62.2409", \
+            "9.00396, 7.33946, 3.38175, -5.00259, -17.5729, -35.7044, -47.2843, -60.798", \
+            "9.43856, 7.77406, 4.66831, -2.82173, -15.1684, -33.3, -45.0296, -58.5747", \
+            "12.982, 11.0807, 7.75325, 1.04216, -11.1098, -29.5951, -41.383, -55.0912", \
+            "20.7953, 19.0922, 15.7648, 8.81525, -3.68549, -22.719, -35.0271, -49.3116", \
+            "32.4521, 30.7491, 27.1641, 20.2146, 7.39447, -12.1409, -25.1395, -40.5476", \
+            "47.9526, 46.0162, 42.4313, 35.0665, 22.2464, 2.34624, -11.036, -27.3283" \
           );
         }
       }
@@ -152,26 +136,26 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.72317, -4.47183, -2.00311, 1.29478, 6.23193, 13.3452, 24.124", \
-            "-6.99611, -5.95784, -3.80881, -0.289327, 4.64782, 11.8861, 22.6648", \
-            "-9.57231, -8.40904, -6.26001, -2.74052, 2.19663, 9.43487, 19.973", \
-            "-13.8215, -12.5332, -10.3842, -6.8647, -1.76306, 5.47518, 16.0133", \
-            "-19.9201, -18.5068, -16.1529, -12.4214, -7.31979, -0.0815477, 10.3377", \
-            "-28.7215, -27.3082, -24.6077, -20.4002, -14.8055, -7.33127, 3.08794", \
-            "-41.7173, -40.179, -37.4785, -33.0559, -27.0097, -19.12, -7.91556" \
+            "-5.72825, -4.50123, -2.13096, 1.18452, 6.08893, 13.3281, 23.8719", \
+            "-7.13273, -5.90571, -3.77987, -0.310824, 4.59359, 11.8328, 22.3766", \
+            "-9.57769, -8.35068, -6.22484, -2.75579, 2.14862, 9.38781, 20.0566", \
+            "-13.7694, -12.5424, -10.2915, -6.82247, -1.73414, 5.50504, 16.1738", \
+            "-19.8615, -18.5095, -16.1021, -12.3992, -7.31084, -0.0716521, 10.4027", \
+            "-28.6307, -27.2787, -24.6278, -20.3662, -14.7744, -7.31208, 3.16226", \
+            "-41.359, -40.007, -37.2311, -32.8445, -26.908, -19.0585, -7.81723" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "18.0933, 19.5933, 22.5528, 28.8533, 39.7068, 55.5838, 65.7192, 77.9639", \
-            "16.3885, 17.8885, 20.973, 27.2735, 38.1271, 54.004, 64.299, 76.3842", \
-            "13.9679, 15.4679, 18.5524, 24.8529, 35.8833, 51.8853, 62.1245, 74.2654", \
-            "11.2575, 12.7575, 15.842, 22.1425, 33.298, 49.2999, 59.6587, 71.8718", \
-            "8.9997, 10.4997, 13.5842, 19.8847, 31.2739, 47.5976, 57.9309, 70.1695", \
-            "6.93194, 8.2086, 11.0306, 17.4561, 29.8453, 47.0663, 57.9335, 70.3633", \
-            "3.72521, 5.00187, 7.82386, 14.2494, 27.7554, 46.8517, 58.8123, 72.3003" \
+            "17.8651, 19.4395, 22.4672, 28.7789, 39.6194, 55.4642, 65.5788, 77.5976", \
+            "16.3696, 17.944, 20.9716, 27.2834, 38.1238, 53.9687, 64.1925, 76.3104", \
+            "13.9481, 15.5225, 18.5501, 24.8619, 35.8956, 51.8723, 62.1451, 74.3519", \
+            "11.294, 12.8685, 15.8961, 22.2079, 33.2415, 49.3839, 59.7038, 71.9885", \
+            "9.09909, 10.6735, 13.5126, 19.8244, 31.3765, 47.5189, 57.9415, 70.2531", \
+            "6.98933, 8.27844, 11.1176, 17.4293, 29.8565, 47.1445, 58.0055, 70.5405", \
+            "4.78509, 5.83851, 8.22083, 14.2557, 27.6828, 46.9709, 58.9919, 72.4686" \
           );
         }
       }

@@ -101,13 +101,13 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.6875, 22.6875, 23.8793, 30.6626, 41.8999, 57.9827, 80.3164" \
+            "22.7472, 22.6091, 23.971, 30.7229, 42.1141, 58.1445, 80.2821" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "44.756, 46.4298, 49.8171, 58.3453, 75.5555, 85.6066, 96.4479, 107.649, 118.701" \
+            "44.9141, 46.5272, 49.8479, 58.2918, 75.4971, 85.6524, 96.6693, 107.718, 118.777" \
           );
         }
       }
@@ -128,27 +128,27 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "58.501, 58.8225, 59.702, 63.0513, 72.427, 91.97, 104.866, 119.387", \
-            "60.001, 60.4475, 61.327, 64.6763, 74.052, 93.595, 106.446, 121.012", \
-            "63.349, 63.7955, 64.675, 67.8741, 77.2498, 96.7928, 109.669, 124.338", \
-            "69.1613, 69.6077, 70.6122, 73.9364, 83.3121, 102.855, 115.624, 130.174", \
-            "78.6638, 79.1102, 80.1147, 83.4389, 92.8146, 111.958, 124.832, 139.402", \
-            "92.3218, 92.638, 93.5174, 96.8415, 106.217, 125.122, 137.898, 152.339", \
-            "110.633, 111.53, 112.836, 116.16, 125.287, 143.706, 156.267, 170.577" \
+            "58.6327, 58.9464, 59.7782, 63.1732, 72.6651, 92.0314, 104.961, 119.599", \
+            "60.1327, 60.5714, 61.4032, 64.7982, 74.1188, 93.6102, 106.541, 121.178", \
+            "63.3222, 63.761, 64.5927, 67.9878, 77.3083, 96.7997, 109.69, 124.367", \
+            "69.5044, 69.7372, 70.569, 73.964, 83.4096, 102.901, 115.653, 130.226", \
+            "78.7964, 79.1593, 79.9911, 83.3862, 92.8317, 111.951, 124.824, 139.401", \
+            "92.4533, 92.8162, 93.648, 96.906, 106.217, 125.122, 137.905, 152.341", \
+            "111.571, 111.934, 112.765, 116.023, 125.334, 143.622, 156.351, 170.609" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.3277, 49.7717, 47.9339, 46.2033, 43.6269, 41.5662, 39.2919", \
-            "52.194, 50.763, 48.9252, 47.1946, 44.6182, 42.6825, 40.4082", \
-            "54.553, 53.122, 51.4092, 49.6786, 47.1022, 44.9313, 42.9069", \
-            "59.8227, 58.3918, 56.679, 54.9484, 52.372, 50.201, 48.3017", \
-            "70.0896, 68.6587, 66.9459, 64.967, 62.3907, 60.2197, 58.114", \
-            "84.688, 83.2571, 81.3414, 79.3626, 76.3782, 73.7438, 71.4753", \
-            "94.0008, 92.7772, 90.7596, 88.5633, 85.1659, 82.1417, 79.7289", \
-            "105.098, 103.667, 101.571, 98.9886, 95.5466, 91.7043, 89.1338" \
+            "51.2229, 49.8505, 48.135, 46.2323, 43.7991, 41.7086, 39.6178", \
+            "52.2229, 50.8505, 49.135, 47.2323, 44.7991, 42.7086, 40.6178", \
+            "54.5211, 53.1487, 51.4332, 49.5304, 46.9215, 45.0618, 42.971", \
+            "59.7683, 58.3959, 56.6804, 54.7777, 52.1687, 50.309, 48.2182", \
+            "70.0024, 68.63, 66.7411, 64.9633, 62.3544, 60.0742, 57.9834", \
+            "84.5911, 83.2187, 81.3298, 79.3455, 76.3013, 73.7092, 71.4612", \
+            "93.9776, 92.5654, 90.6764, 88.5312, 85.0998, 82.0813, 79.5931", \
+            "104.553, 103.045, 101.156, 98.793, 95.3709, 91.6953, 89.1764" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-46.5862, -47.0526, -48.8699, -53.3429, -63.6802, -81.3637, -92.2532, -103.893", \
-            "-48.0862, -48.7619, -50.4542, -54.9273, -65.2645, -83.1356, -93.8991, -105.54", \
-            "-51.4378, -51.9885, -53.6808, -58.1539, -68.4911, -86.2371, -97.1781, -108.891", \
-            "-57.3383, -57.889, -59.5813, -64.2413, -74.5785, -92.1996, -103.074, -114.728", \
-            "-66.8236, -67.3744, -69.0666, -73.6016, -83.8138, -101.435, -112.142, -123.838", \
-            "-80.3566, -80.9073, -82.5996, -87.1346, -97.2218, -114.468, -125.178, -136.746", \
-            "-99.4473, -99.998, -101.69, -106.1, -115.938, -132.684, -143.431, -154.712" \
+            "-46.6579, -47.1547, -48.9746, -53.3336, -63.7177, -81.5379, -92.3495, -104.138", \
+            "-48.1579, -48.6547, -50.4746, -55.0244, -65.2834, -83.1037, -93.9342, -105.704", \
+            "-51.3659, -51.8627, -53.6826, -58.1074, -68.5618, -86.2571, -97.0744, -108.857", \
+            "-57.4401, -57.9369, -59.7568, -64.1816, -74.511, -92.2063, -103.083, -114.682", \
+            "-66.8075, -67.3043, -69.1242, -73.549, -83.8784, -101.324, -112.139, -123.799", \
+            "-80.2687, -80.7655, -82.5854, -87.0102, -97.2146, -114.41, -125.092, -136.635", \
+            "-99.3373, -99.8341, -101.654, -106.079, -115.966, -132.661, -143.413, -154.761" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-34.8075, -34.2011, -33.5947, -32.5789, -31.0021, -28.8643, -25.2452", \
-            "-35.8075, -35.2011, -34.5947, -33.5789, -32.0021, -29.8643, -26.2452", \
-            "-38.2472, -37.6408, -37.0344, -36.0186, -34.4419, -32.3041, -28.6849", \
-            "-43.5122, -42.9058, -42.2994, -41.2836, -39.5819, -37.4441, -34.2144", \
-            "-53.6495, -52.9181, -52.1868, -51.171, -49.3442, -47.2064, -43.9767", \
-            "-67.5652, -66.8339, -65.9775, -64.7709, -62.7472, -60.6094, -57.2548", \
-            "-86.5143, -85.5915, -84.3367, -82.7047, -80.3111, -77.7046, -74.3499" \
+            "-34.7799, -34.1613, -33.5427, -32.6061, -31.1117, -28.9049, -25.3979", \
+            "-35.7799, -35.1613, -34.5427, -33.6061, -32.1117, -29.9049, -26.3979", \
+            "-38.1619, -37.5433, -36.9247, -35.9882, -34.3688, -32.1619, -28.6549", \
+            "-43.4141, -42.7955, -42.1769, -41.2403, -39.6209, -37.4141, -33.9071", \
+            "-53.4916, -52.8729, -52.2543, -51.1429, -49.3335, -47.3376, -43.8306", \
+            "-67.4031, -66.7845, -65.9557, -64.7109, -62.6961, -60.5127, -57.2417", \
+            "-85.7429, -84.9992, -84.0455, -82.5925, -80.2207, -77.5316, -74.2607" \
           );
         }
       }
@@ -199,26 +199,27 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "59.0898, 59.459, 60.3383, 63.6842, 73.0719, 92.5428, 105.412, 119.869", \
-            "60.709, 61.0782, 62.0825, 65.4284, 74.8161, 94.287, 107.081, 121.738", \
-            "64.1345, 64.5036, 65.2994, 68.6453, 78.033, 97.5039, 110.381, 124.955", \
-            "70.3083, 70.6774, 71.5982, 74.9441, 84.3318, 103.803, 116.526, 131.254", \
-            "80.3767, 80.7458, 81.6666, 85.0125, 94.4002, 113.499, 126.377, 140.95", \
-            "94.7912, 95.1604, 96.0812, 99.4271, 108.815, 127.651, 140.422, 154.888", \
-            "114.747, 115.597, 116.907, 120.253, 129.364, 147.795, 160.546, 174.682" \
+            "59.21, 59.5875, 60.5194, 63.8094, 73.2901, 92.6198, 105.536, 120.161", \
+            "60.8289, 61.2064, 62.1383, 65.4283, 74.9089, 94.2386, 107.156, 121.78", \
+            "64.214, 64.5914, 65.2978, 68.7128, 78.0292, 97.4839, 110.381, 125.025", \
+            "70.4298, 70.8073, 71.5137, 74.9287, 84.2451, 103.7, 116.571, 131.241", \
+            "80.4526, 80.8301, 81.5365, 84.9515, 94.2679, 113.493, 126.375, 141.034", \
+            "94.8865, 95.264, 96.0954, 99.5104, 108.827, 127.654, 140.612, 154.858", \
+            "115.639, 116.017, 116.848, 120.11, 129.427, 147.714, 160.44, 174.691" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_constraint (constraint_template_8x7_b060c235) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.7851, 50.4362, 48.6048, 46.9232, 44.2027, 42.2495, 40.0195", \
-            "53.1453, 51.5649, 49.8585, 48.1769, 45.4564, 43.5033, 41.2733", \
-            "55.2521, 53.7967, 52.0903, 50.1638, 47.6093, 45.6562, 43.5511", \
-            "59.5394, 58.084, 56.3776, 54.4511, 51.8966, 49.9435, 47.9635", \
-            "67.6278, 66.1724, 64.466, 62.5395, 59.9851, 57.6059, 55.6259", \
-            "79.3086, 77.8532, 76.1468, 74.2203, 71.1613, 68.5908, 66.4206", \
-            "96.7516, 95.2962, 93.1978, 90.6823, 87.3247, 83.6413, 80.9495" \
+            "51.8486, 50.4721, 48.7514, 47.0308, 44.3613, 42.3281, 40.1881", \
+            "53.0072, 51.6307, 49.91, 48.1894, 45.5199, 43.4867, 41.3468", \
+            "55.1879, 53.8114, 52.0908, 50.3701, 47.7006, 45.6674, 43.5275", \
+            "59.641, 58.0132, 56.2926, 54.5719, 51.9024, 49.8692, 47.8543", \
+            "67.4311, 66.0797, 64.359, 62.6384, 59.9689, 57.6901, 55.5017", \
+            "79.2845, 77.933, 75.9573, 74.2367, 71.3236, 68.62, 66.2678", \
+            "87.3742, 85.7456, 83.9646, 81.8135, 78.7135, 75.6323, 73.1717", \
+            "96.1388, 94.7874, 92.8117, 90.4973, 87.1474, 83.5067, 80.9202" \
           );
         }
       }
@@ -229,26 +230,26 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-47.1109, -47.8359, -49.521, -53.8444, -64.1624, -81.9542, -92.8475, -104.407", \
-            "-48.8636, -49.4635, -51.1486, -55.472, -65.9529, -83.7447, -94.5053, -106.198", \
-            "-52.1529, -52.7528, -54.4379, -58.7614, -69.2423, -86.8402, -97.8712, -109.491", \
-            "-58.3882, -58.9881, -60.6732, -65.2247, -75.4556, -93.1982, -103.932, -115.599", \
-            "-68.3829, -68.9828, -70.6679, -75.2194, -85.4503, -102.943, -113.748, -125.343", \
-            "-82.8866, -83.4865, -85.1716, -89.5981, -99.6736, -116.916, -127.624, -139.192", \
-            "-103.4, -104, -105.685, -110.111, -120.062, -136.804, -147.55, -158.83" \
+            "-47.1395, -47.8776, -49.5363, -53.9563, -64.4167, -82.0895, -92.9798, -104.631", \
+            "-48.9136, -49.5267, -51.1854, -55.6054, -65.9408, -83.6136, -94.5039, -106.155", \
+            "-52.1174, -52.7306, -54.3893, -58.8092, -69.1447, -86.8175, -97.8373, -109.359", \
+            "-58.4292, -58.9174, -60.5761, -64.9961, -75.4948, -93.1676, -103.778, -115.584", \
+            "-68.4654, -68.9536, -70.7554, -75.1754, -85.4241, -102.972, -113.759, -125.263", \
+            "-82.8821, -83.3703, -85.1721, -89.5921, -99.6483, -116.946, -127.672, -139.237", \
+            "-103.509, -103.997, -105.799, -110.219, -120.025, -136.823, -147.355, -158.864" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-35.4403, -34.8163, -34.1923, -33.2156, -31.6781, -29.5798, -25.9436", \
-            "-36.7298, -36.1058, -35.4819, -34.5052, -32.8426, -30.7443, -27.1082", \
-            "-38.8858, -38.2618, -37.6378, -36.6611, -34.9986, -32.9003, -29.4975", \
-            "-43.0615, -42.4375, -41.8135, -40.8368, -39.1743, -37.2785, -33.8757", \
-            "-51.0279, -50.4039, -49.7799, -48.8032, -46.9509, -44.9301, -41.5272", \
-            "-62.3467, -61.7228, -60.8714, -59.6933, -57.6706, -55.5229, -52.1201", \
-            "-78.2822, -77.4232, -76.1991, -74.6337, -72.3621, -69.6984, -66.2955" \
+            "-35.4057, -34.7848, -34.1638, -33.2248, -31.725, -29.6645, -26.0304", \
+            "-36.6712, -36.0503, -35.4293, -34.4903, -32.8655, -30.805, -27.1709", \
+            "-38.7697, -38.1488, -37.5279, -36.5888, -34.964, -32.9035, -29.2694", \
+            "-43.0809, -42.46, -41.839, -40.9, -39.2752, -37.2147, -33.5806", \
+            "-51.0173, -50.3964, -49.7755, -48.7008, -46.9026, -44.8421, -41.4323", \
+            "-62.2259, -61.605, -60.79, -59.5903, -57.6115, -55.551, -52.1412", \
+            "-77.5353, -76.7894, -75.9744, -74.5459, -72.1924, -69.5956, -66.1858" \
           );
         }
       }

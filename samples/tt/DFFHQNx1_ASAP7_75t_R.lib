@@ -83,16 +83,10 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          values ( \
-            "40.8568, 41.0912, 41.56, 44.8042, 54.8072, 74.2026, 87.4076, 102.815" \
-          );
-        }
         fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "26.3074, 26.5362, 28.5742, 36.4923, 48.8491, 65.6446, 76.0839, 88.1288" \
+            "26.3253, 26.5443, 28.5704, 36.5605, 48.864, 65.6372, 76.051, 87.9739" \
           );
         }
       }
@@ -112,26 +106,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.6193, 9.02577, 6.80599, 3.76331, -0.102292, -5.23981, -12.2234", \
-            "11.8505, 10.2569, 8.20075, 5.15807, 1.29247, -3.84505, -10.8286", \
-            "14.1803, 12.5868, 10.2556, 7.21291, 3.34731, -1.7902, -8.57608", \
-            "18.1191, 16.5256, 13.9093, 10.5547, 6.5477, 1.41018, -5.3757", \
-            "23.7342, 22.1407, 19.241, 15.3532, 10.915, 5.5723, -1.21358", \
-            "31.7781, 30.1846, 26.9477, 22.399, 17.0515, 11.0497, 3.88086", \
-            "42.2508, 40.6573, 37.5647, 32.4279, 26.1131, 18.9455, 10.6004" \
+            "10.6617, 9.0988, 6.90487, 3.87219, 0.000754977, -5.13743, -11.9201", \
+            "11.8696, 10.3067, 8.11272, 5.20504, 1.33361, -3.80458, -10.5872", \
+            "14.2031, 12.6402, 10.232, 7.3243, 3.32358, -1.8146, -8.59726", \
+            "18.0517, 16.4887, 13.8986, 10.5761, 6.57541, 1.43722, -5.56429", \
+            "23.7171, 22.1542, 19.238, 15.3489, 10.9034, 5.55978, -1.25525", \
+            "31.7397, 30.1768, 26.9384, 22.391, 17.0421, 11.0405, 3.85843", \
+            "42.4803, 40.9173, 37.433, 32.3284, 26.0656, 18.964, 10.6468" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "2.87825, 1.20054, -1.99282, -8.25474, -17.8551, -30.5831, -38.3107, -47.4811", \
-            "3.94264, 2.38993, -0.803432, -6.94035, -16.3709, -29.0989, -36.8871, -45.9968", \
-            "6.09998, 4.54727, 1.35391, -4.65801, -14.0885, -26.8165, -34.7738, -43.7145", \
-            "10.4869, 8.93419, 5.74083, -0.271087, -9.96362, -23.2056, -31.3346, -40.4247", \
-            "17.8523, 16.103, 12.9096, 6.64441, -3.04812, -17.0537, -25.6876, -35.3369", \
-            "28.1963, 26.4469, 23.0268, 16.7615, 7.06902, -7.3322, -16.5952, -27.193", \
-            "42.7699, 41.0206, 37.7254, 31.049, 21.3565, 6.71151, -2.79027, -14.1493" \
+            "2.69467, 1.19517, -2.0189, -8.24235, -17.731, -30.4849, -38.2145, -47.0532", \
+            "3.83552, 2.33603, -0.753047, -6.9765, -16.3402, -29.094, -36.8586, -45.6623", \
+            "6.1178, 4.6183, 1.52923, -4.69422, -14.0579, -26.8117, -34.8057, -43.6907", \
+            "10.3684, 8.86886, 5.77979, -0.443661, -9.97031, -23.2166, -31.3345, -40.4816", \
+            "17.7617, 16.0581, 12.9691, 6.74561, -3.06992, -17.0727, -25.7149, -35.4243", \
+            "28.0672, 26.3637, 23.0275, 16.8041, 6.98853, -7.33162, -16.6159, -27.2513", \
+            "42.614, 40.9104, 37.5742, 31.0512, 21.2356, 6.66045, -2.86658, -14.2593" \
           );
         }
       }
@@ -142,26 +136,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.81675, -2.81675, -1.06929, 1.42562, 4.84719, 9.58187, 16.017", \
-            "-5.05299, -4.24876, -2.37631, 0.118601, 3.54017, 8.27485, 14.71", \
-            "-7.11593, -6.18671, -4.31425, -1.81934, 1.60223, 6.33691, 12.772", \
-            "-10.1817, -9.09433, -7.22187, -4.72696, -1.3054, 3.42929, 9.8644", \
-            "-14.4515, -13.213, -11.1608, -8.32882, -4.78225, -0.0475649, 5.95192", \
-            "-20.2346, -18.8711, -16.6934, -13.6177, -9.74837, -4.73844, 1.45154", \
-            "-28.1162, -26.7527, -24.45, -21.2492, -17.0131, -11.7597, -4.96279" \
+            "-3.8205, -2.8205, -1.12109, 1.27773, 4.77084, 9.48493, 15.67", \
+            "-5.0572, -4.0572, -2.35779, 0.0410347, 3.53414, 8.24823, 14.632", \
+            "-7.05864, -6.05864, -4.35923, -1.83541, 1.65769, 6.37179, 12.7556", \
+            "-10.134, -9.00901, -7.1846, -4.66078, -1.16768, 3.54642, 9.9302", \
+            "-14.4005, -13.1505, -11.1179, -8.36483, -4.74672, -0.0326261, 6.10937", \
+            "-20.1674, -18.9174, -16.6557, -13.4927, -9.64629, -4.69902, 1.56956", \
+            "-27.8831, -26.6331, -24.2464, -21.0834, -16.8517, -11.6495, -4.88094" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "11.6558, 13.1558, 16.0668, 21.5926, 29.7333, 40.9876, 47.8735, 55.9544", \
-            "10.0484, 11.5484, 14.4593, 19.9852, 28.2509, 39.5051, 46.5191, 54.7141", \
-            "7.90687, 9.40687, 12.4429, 18.0937, 26.3594, 37.7386, 44.6684, 52.7054", \
-            "5.63321, 7.13321, 10.1692, 15.82, 24.0857, 35.5928, 42.5937, 50.5596", \
-            "2.51648, 4.01648, 6.83164, 12.8885, 21.592, 33.5028, 40.5605, 48.5947", \
-            "-2.16214, -0.950685, 1.86448, 8.13072, 17.8342, 30.6987, 38.3081, 46.673", \
-            "-9.49938, -8.14279, -5.32763, 0.78993, 10.8778, 25.3477, 33.9582, 43.2111" \
+            "11.6698, 13.1698, 15.9426, 21.5709, 29.6141, 40.8132, 47.7178, 55.6105", \
+            "10.1247, 11.6247, 14.3975, 20.0257, 28.2322, 39.5562, 46.4957, 54.5084", \
+            "8.05266, 9.55266, 12.4505, 18.0787, 26.2852, 37.7342, 44.7354, 52.8114", \
+            "5.84004, 7.11643, 10.0143, 15.7736, 24.1503, 35.5993, 42.644, 50.6765", \
+            "2.62784, 3.90423, 6.80209, 12.809, 21.7285, 33.5119, 40.6128, 48.7282", \
+            "-1.97022, -0.693831, 1.88474, 8.12807, 17.8937, 30.7412, 38.3927, 46.8933", \
+            "-8.38105, -7.3895, -5.11949, 0.726881, 11.1021, 25.7782, 34.3009, 43.5506" \
           );
         }
       }

@@ -95,13 +95,13 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.2617, 14.2617, 17.1599, 22.3717, 29.472, 38.0741, 47.389" \
+            "15.2994, 14.2994, 17.1677, 22.3791, 29.479, 38.0743, 47.3797" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "27.502, 29.6667, 34.1256, 44.1886, 59.0972, 67.8047, 77.5123, 88.1461, 99.2704" \
+            "27.8221, 29.8902, 34.1498, 44.4364, 59.0261, 67.862, 77.6157, 88.2095, 99.58" \
           );
         }
       }
@@ -118,17 +118,30 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
+        rise_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "37.3866, 38.0185, 39.9142, 44.8357, 55.4504, 73.1391, 84.2666, 97.2769", \
+            "38.8866, 39.5185, 41.2547, 46.1763, 56.9714, 74.6601, 85.7359, 98.6072", \
+            "41.7972, 42.4291, 44.1653, 49.0869, 59.882, 77.5707, 88.614, 101.518", \
+            "46.6823, 47.3142, 49.0504, 53.972, 64.7671, 82.2156, 93.3136, 106.163", \
+            "53.542, 54.1738, 55.9101, 60.8316, 71.4425, 88.8909, 99.9378, 112.838", \
+            "62.9792, 63.6111, 65.3473, 70.2689, 80.6795, 98.1279, 108.96, 121.706", \
+            "75.4608, 76.0927, 77.8289, 82.7505, 92.8605, 109.874, 120.802, 133.452" \
+          );
+        }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.4604, 32.2104, 30.9604, 29.5541, 28.4604, 28.3041, 29.2416", \
-            "34.6799, 33.4299, 32.1799, 30.8986, 29.6233, 29.592, 30.5295", \
-            "37.2798, 36.1548, 34.9048, 33.6236, 32.3482, 32.317, 33.5045", \
-            "42.9642, 41.8392, 40.5892, 39.0981, 37.8227, 37.7915, 38.979", \
-            "51.9355, 50.8105, 49.5605, 48.0694, 46.6269, 46.4026, 47.5901", \
-            "64.6197, 63.4947, 62.0519, 60.5607, 58.5242, 58.1132, 59.1144", \
-            "82.7208, 81.4708, 79.778, 77.8948, 75.67, 74.6655, 75.1056" \
+            "33.3296, 32.205, 30.9862, 29.6734, 28.4069, 28.4521, 29.4927", \
+            "34.5231, 33.3985, 32.1798, 30.8669, 29.6005, 29.6457, 30.6863", \
+            "37.0968, 35.9722, 34.8785, 33.5656, 32.2992, 32.3444, 33.3849", \
+            "42.7757, 41.6511, 40.375, 39.0622, 37.7957, 37.8409, 38.8815", \
+            "51.7838, 50.6592, 49.5082, 48.0097, 46.5584, 46.42, 47.4605", \
+            "64.5525, 63.4279, 62.0762, 60.3779, 58.527, 58.1901, 59.033", \
+            "82.16, 80.8331, 79.4813, 77.7831, 75.531, 74.394, 75.2369" \
           );
         }
       }
@@ -139,26 +152,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-30.8904, -31.779, -33.9039, -39.3146, -49.8687, -65.31, -74.5104, -84.6135", \
-            "-32.3904, -33.279, -35.4039, -40.8146, -51.3687, -66.81, -76.0779, -86.4377", \
-            "-35.378, -36.2666, -38.3915, -43.8022, -54.2313, -69.6726, -78.9013, -89.1753", \
-            "-40.2282, -41.1168, -43.2417, -48.5274, -58.9565, -74.3977, -83.6265, -93.9004", \
-            "-46.9409, -47.8295, -49.9544, -55.2402, -65.6692, -80.9855, -90.189, -100.488", \
-            "-56.4252, -57.3138, -59.4387, -64.7244, -74.7785, -89.9697, -99.1088, -109.347", \
-            "-68.9234, -69.687, -71.8119, -76.9726, -86.9017, -101.843, -110.853, -120.971" \
+            "-30.8182, -31.8182, -34.0526, -39.3151, -49.8197, -65.2897, -74.5997, -85.0333", \
+            "-32.3182, -33.3182, -35.5526, -40.8151, -51.3197, -66.7897, -76.0606, -86.4083", \
+            "-35.3181, -36.1931, -38.4275, -43.6899, -54.1946, -69.6646, -78.9355, -89.2831", \
+            "-40.1929, -41.0679, -43.3022, -48.5647, -58.9443, -74.2893, -83.535, -93.9079", \
+            "-46.9425, -47.8175, -50.0519, -55.3143, -65.6939, -81.039, -90.2063, -100.408", \
+            "-56.442, -57.192, -59.4263, -64.6888, -74.8184, -90.0384, -99.1414, -109.282", \
+            "-68.9054, -69.6554, -71.8897, -77.0272, -86.7818, -101.752, -110.765, -120.87" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.7874, -22.4364, -22.0855, -21.5198, -21.1793, -20.7231, -20.1514", \
-            "-24.1142, -23.7632, -23.4123, -22.7216, -22.3811, -21.9249, -21.5899", \
-            "-26.881, -26.4051, -26.0541, -25.3634, -25.0229, -24.5668, -24.6195", \
-            "-32.4583, -31.9824, -31.6315, -30.9407, -30.6002, -30.1441, -30.0264", \
-            "-41.3292, -40.8533, -40.3458, -39.53, -38.9738, -38.5176, -38.7483", \
-            "-53.4936, -53.0177, -52.3852, -51.4364, -50.491, -50.2677, -50.281", \
-            "-70.5885, -70.1125, -69.0626, -67.8733, -66.6994, -66.1192, -66.1325" \
+            "-22.6693, -22.4515, -22.2337, -21.5515, -21.2101, -20.7574, -20.4214", \
+            "-24.0146, -23.6233, -23.4055, -22.7233, -22.3819, -21.9292, -21.5931", \
+            "-26.6898, -26.2984, -26.0806, -25.3984, -25.0571, -24.6044, -24.2683", \
+            "-32.1931, -31.8018, -31.584, -30.9018, -30.5604, -30.1077, -29.7716", \
+            "-41.0919, -40.7006, -40.2698, -39.4626, -38.9094, -38.693, -38.3569", \
+            "-53.3157, -52.7994, -52.3686, -51.36, -50.4449, -50.2284, -50.1271", \
+            "-70.1162, -69.5999, -68.9425, -67.749, -66.5841, -66.0064, -65.905" \
           );
         }
       }
@@ -179,26 +192,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "37.6979, 38.4869, 40.1965, 45.1301, 55.8697, 73.5381, 84.7073, 97.2054", \
-            "39.1979, 39.9869, 41.8215, 46.7551, 57.4947, 75.1631, 86.1713, 99.0093", \
-            "42.2948, 43.0838, 44.7775, 49.7111, 60.4508, 78.1191, 89.1906, 101.965", \
-            "47.4826, 48.2716, 49.9653, 54.8989, 65.6386, 83.3069, 94.2241, 107.153", \
-            "54.9162, 55.7052, 57.3988, 62.3325, 73.0721, 90.3816, 101.52, 114.353", \
-            "65.1562, 65.9452, 67.6389, 72.5725, 83.0524, 100.362, 111.386, 124.102", \
-            "78.8377, 79.6267, 81.5106, 86.599, 96.6907, 113.755, 124.593, 137.179" \
+            "37.8977, 38.5018, 40.3142, 45.2511, 55.8995, 73.589, 84.7017, 97.6945", \
+            "39.3977, 40.0018, 41.8142, 46.7511, 57.5245, 75.214, 86.235, 99.1135", \
+            "42.4231, 43.0272, 44.8397, 49.7766, 60.55, 78.2394, 89.2, 102.139", \
+            "47.6647, 48.2688, 50.0812, 54.8834, 65.6567, 83.1276, 94.2428, 107.152", \
+            "55.1223, 55.7265, 57.3953, 62.3224, 73.0958, 90.5666, 101.45, 114.273", \
+            "65.3179, 65.922, 67.5908, 72.518, 83.0634, 100.323, 111.368, 124.03", \
+            "79.2787, 79.8829, 81.5517, 86.3385, 96.597, 113.624, 124.582, 137.126" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "33.958, 32.8538, 31.4737, 30.2193, 28.9527, 28.916, 29.7987", \
-            "35.2035, 34.0994, 32.7192, 31.4649, 30.1982, 30.1616, 31.1692", \
-            "37.5357, 36.4316, 35.0514, 33.797, 32.5304, 32.4937, 33.7514", \
-            "42.0154, 40.9113, 39.5311, 38.2768, 37.0102, 36.9735, 37.8465", \
-            "49.135, 48.1559, 46.9007, 45.4602, 44.0241, 43.819, 44.942", \
-            "59.9843, 58.8248, 57.5697, 55.9667, 54.1593, 53.7937, 54.7569", \
-            "75.8088, 74.6493, 73.0209, 71.2544, 69.0754, 68.1295, 68.683" \
+            "33.797, 32.7154, 31.5445, 30.149, 29.0699, 28.983, 30.0235", \
+            "35.0393, 33.9577, 32.7868, 31.3914, 30.3122, 30.2253, 31.2659", \
+            "37.3572, 36.2756, 35.1047, 33.7092, 32.4613, 32.3744, 33.54", \
+            "41.8714, 40.7898, 39.6189, 38.2235, 36.9755, 36.8886, 37.8806", \
+            "49.0875, 48.0059, 46.835, 45.4396, 44.0208, 43.7665, 44.7584", \
+            "59.782, 58.7004, 57.5295, 55.9316, 54.1114, 53.6561, 54.648", \
+            "75.1971, 74.1155, 72.7412, 70.941, 68.9187, 67.8629, 68.6548" \
           );
         }
       }
@@ -209,26 +222,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-31.3914, -32.2314, -34.3839, -39.7562, -50.2852, -65.7288, -74.9227, -85.1185", \
-            "-32.9969, -33.8369, -35.9894, -41.3617, -51.8907, -67.2093, -76.4394, -86.7954", \
-            "-35.9696, -36.8096, -38.9621, -44.3344, -54.8634, -70.182, -79.4121, -89.7681", \
-            "-41.0621, -41.9021, -44.2863, -49.5336, -59.9376, -75.2562, -84.5478, -95.0387", \
-            "-48.567, -49.407, -51.6662, -56.9134, -67.1924, -82.5111, -91.7244, -102.044", \
-            "-58.7871, -59.6271, -61.8863, -67.0086, -77.1626, -92.4812, -101.616, -111.764", \
-            "-72.4751, -73.3151, -75.5743, -80.6965, -90.6005, -105.669, -114.675, -124.702" \
+            "-31.4196, -32.2579, -34.406, -39.6881, -50.3559, -65.7058, -74.9938, -85.4564", \
+            "-32.9196, -33.7579, -35.906, -41.1881, -51.8559, -67.2058, -76.4938, -86.9564", \
+            "-35.9466, -36.7849, -38.9329, -44.215, -54.8829, -70.2328, -79.4816, -89.8583", \
+            "-41.1357, -41.9739, -44.122, -49.4041, -59.9469, -75.2968, -84.5065, -94.7974", \
+            "-48.4868, -49.3251, -51.4732, -56.7553, -67.1731, -82.523, -91.6935, -101.899", \
+            "-58.5985, -59.6233, -61.7714, -67.0534, -77.2213, -92.4462, -101.552, -111.697", \
+            "-72.5205, -73.4202, -75.5683, -80.7254, -90.5182, -105.618, -114.621, -124.619" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.4754, -23.0065, -22.7679, -21.9856, -21.6377, -21.275, -20.653", \
-            "-24.7568, -24.2879, -24.0493, -23.267, -22.9191, -22.5564, -22.2733", \
-            "-27.0271, -26.5582, -26.3197, -25.5373, -25.1894, -24.8267, -24.8582", \
-            "-31.5316, -31.0627, -30.8241, -30.0417, -29.6939, -29.3312, -29.0051", \
-            "-38.746, -38.2771, -37.8147, -37.0324, -36.4823, -36.1196, -36.0384", \
-            "-48.9942, -48.4003, -47.9379, -47.007, -46.2149, -45.8522, -45.771", \
-            "-63.9409, -63.5947, -62.5954, -61.418, -60.1435, -59.7808, -59.6996" \
+            "-23.3371, -22.9609, -22.5848, -22.0612, -21.7132, -21.3402, -20.9422", \
+            "-24.5886, -24.2124, -23.8363, -23.3127, -22.8398, -22.4668, -22.0687", \
+            "-26.8302, -26.4541, -26.078, -25.5544, -25.0814, -24.7084, -24.3104", \
+            "-31.3472, -30.9711, -30.5949, -29.9464, -29.4734, -29.1004, -28.9345", \
+            "-38.516, -38.1398, -37.7637, -36.9312, -36.4582, -36.0852, -35.9193", \
+            "-48.8122, -48.311, -47.8099, -46.9774, -46.076, -45.703, -45.5371", \
+            "-63.502, -63.0009, -62.3747, -61.2265, -60.1124, -59.6144, -59.4484" \
           );
         }
       }

@@ -90,13 +90,13 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "44.0605, 44.2949, 44.9732, 47.816, 55.3088, 70.8812, 82.0774, 95.2748" \
+            "44.1516, 44.1945, 44.8712, 47.8907, 55.4336, 71.6162, 82.8948, 96.4251" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.7343, 28.7343, 29.8383, 35.9106, 45.4235, 58.0645, 75.0837" \
+            "28.7366, 28.7366, 29.8174, 35.9812, 45.484, 58.161, 75.0447" \
           );
         }
       }
@@ -116,26 +116,26 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.6539, 10.1145, 7.94724, 5.15217, 1.72927, -2.32146, -8.02736", \
-            "12.769, 11.2296, 9.06234, 6.26727, 2.96937, -1.21607, -6.92197", \
-            "14.707, 13.1676, 10.8344, 8.03938, 4.56316, 0.377721, -4.99173", \
-            "18.0175, 16.4781, 13.9282, 10.6606, 6.99363, 2.8082, -2.79101", \
-            "22.5912, 21.0518, 18.3205, 14.5059, 10.31, 5.71652, 0.117319", \
-            "29.6703, 28.1309, 25.1339, 20.8144, 15.8078, 10.3988, 4.14516", \
-            "40.1955, 38.8493, 35.996, 31.3024, 25.6724, 19.4151, 12.3529" \
+            "11.6902, 10.1622, 8.0393, 5.15879, 1.79246, -2.2646, -7.76414", \
+            "12.7592, 11.2311, 9.10827, 6.22776, 2.98642, -1.18616, -6.68571", \
+            "14.7108, 13.1827, 10.8129, 7.93236, 4.54984, 0.37725, -5.1223", \
+            "17.9592, 16.4312, 13.9098, 10.6466, 7.02709, 2.73086, -2.76868", \
+            "22.572, 21.044, 18.3127, 14.5031, 10.3559, 5.7109, 0.025965", \
+            "29.642, 28.114, 25.1297, 20.812, 15.8079, 10.3957, 4.12273", \
+            "40.4792, 38.9512, 35.9669, 31.3107, 25.6714, 19.4686, 12.433" \
           );
         }
-        fall_constraint (constraint_template_7x8_58308a15) {
+        fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "4.47191, 2.93584, -0.183567, -6.14064, -14.8513, -26.2276, -33.0412, -41.0273", \
-            "5.25185, 3.84078, 0.721373, -5.07599, -13.7866, -25.1629, -32.1098, -39.9626", \
-            "6.90647, 5.49541, 2.376, -3.29636, -12.007, -23.6712, -30.6813, -38.4709", \
-            "10.4067, 8.99562, 5.87621, 0.203847, -8.84033, -20.9541, -28.2359, -36.3989", \
-            "15.9952, 14.5841, 11.4647, 5.79236, -3.25181, -16.1492, -24.0598, -32.8003", \
-            "23.9147, 22.5037, 19.3843, 13.3931, 4.3489, -8.9089, -17.3741, -27.0895", \
-            "35.0142, 33.3568, 30.2374, 24.0526, 15.0085, 1.31712, -7.68867, -18.37" \
+            "4.37696, 2.90501, -0.0481441, -6.01517, -14.7929, -26.1735, -40.7548", \
+            "5.37696, 3.90501, 0.755962, -5.07486, -13.8526, -25.2331, -39.8145", \
+            "6.92229, 5.45033, 2.44276, -3.38807, -12.1658, -23.5464, -38.5369", \
+            "10.2337, 8.76176, 5.87918, 0.0483606, -8.72936, -20.9506, -36.4761", \
+            "15.9773, 14.5054, 11.3613, 5.65543, -3.4091, -16.1435, -33.0259", \
+            "23.8509, 22.3789, 19.2348, 13.529, 4.46445, -8.83363, -27.0854", \
+            "34.8603, 33.3883, 30.0224, 23.985, 14.9204, 1.16941, -18.3808" \
           );
         }
       }
@@ -146,26 +146,26 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.8738, -3.04359, -1.49953, 0.419059, 3.12101, 6.81388, 11.7697", \
-            "-5.09231, -4.26209, -2.59304, -0.674448, 2.0275, 5.72037, 10.6762", \
-            "-6.68349, -5.85328, -4.18422, -2.26563, 0.436322, 4.12919, 9.08499", \
-            "-9.09857, -8.14335, -6.4743, -4.31633, -1.61438, 2.07849, 6.80207", \
-            "-12.4676, -11.3097, -9.42972, -7.05132, -4.14422, -0.451349, 4.052", \
-            "-17.4807, -16.1978, -14.1654, -11.5682, -8.45163, -4.42182, 0.286134", \
-            "-24.9371, -23.6541, -21.6217, -19.0245, -15.908, -12.0822, -7.167" \
+            "-3.91064, -3.09136, -1.48109, 0.395515, 3.13817, 6.74687, 11.6313", \
+            "-5.12283, -4.16015, -2.54988, -0.673273, 2.06938, 5.67808, 10.5625", \
+            "-6.68748, -5.7248, -4.11453, -2.23792, 0.50473, 4.11343, 8.99781", \
+            "-9.02686, -8.06417, -6.45391, -4.20603, -1.58524, 2.02346, 6.90785", \
+            "-12.4594, -11.2844, -9.34898, -6.97611, -4.11015, -0.50145, 4.19692", \
+            "-17.4232, -16.2482, -14.1208, -11.5366, -8.43187, -4.54278, 0.386407", \
+            "-24.9183, -23.6183, -21.491, -18.7818, -15.8319, -11.9428, -7.01361" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "12.0613, 13.5613, 16.0678, 21.0974, 28.0563, 37.6186, 50.3186", \
-            "10.7811, 12.2811, 14.7876, 19.9422, 27.0262, 36.5884, 49.2884", \
-            "9.57768, 11.0777, 13.7092, 18.8638, 25.9477, 35.5099, 48.21", \
-            "9.00175, 10.5018, 13.1332, 18.2878, 25.4968, 35.184, 47.7383", \
-            "9.17246, 10.4549, 13.2114, 18.6122, 26.3401, 36.2443, 48.9283", \
-            "9.5318, 10.8143, 13.5707, 19.5016, 28.073, 38.7968, 51.9998", \
-            "9.75974, 11.1765, 14.058, 21.1687, 30.9027, 43.3403, 57.8609" \
+            "12.0344, 13.2926, 15.991, 20.949, 27.9833, 37.47, 43.2123, 49.8526", \
+            "11.0344, 12.2926, 14.991, 19.949, 26.9833, 36.595, 42.3629, 49.1124", \
+            "9.59976, 10.9829, 13.6813, 18.7747, 25.9567, 35.5684, 41.4491, 48.2615", \
+            "9.02841, 10.4116, 13.11, 18.2034, 25.5104, 35.2471, 41.0905, 47.9401", \
+            "9.32041, 10.4971, 13.1955, 18.681, 26.3258, 36.278, 42.2366, 48.971", \
+            "9.65115, 10.8279, 13.5263, 19.5248, 28.0675, 38.855, 45.2319, 52.4208", \
+            "11.0116, 11.8628, 14.5612, 21.0846, 31.2018, 43.6882, 50.7079, 58.2018" \
           );
         }
       }

@@ -95,13 +95,13 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "16.3834, 15.5744, 17.6237, 22.1242, 28.4507, 36.1862, 44.468" \
+            "16.4749, 15.659, 17.6485, 22.1693, 28.5325, 36.1912, 44.372" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "30.1177, 31.6177, 34.9592, 43.3648, 54.6842, 61.0687, 67.6696, 74.4327, 81.0414" \
+            "30.1912, 31.4133, 34.8847, 43.3769, 54.7315, 61.1246, 67.7115, 74.491, 81.0735" \
           );
         }
       }
@@ -122,26 +122,26 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.2825, 40.7003, 41.9108, 46.0087, 55.6918, 71.5851, 81.3582, 92.4791", \
-            "41.7825, 42.2003, 43.2319, 47.4548, 57.1379, 73.0312, 82.7395, 93.9252", \
-            "44.6382, 44.7909, 45.9475, 50.1704, 59.8535, 75.7468, 85.3878, 96.6408", \
-            "48.6844, 49.0325, 50.1891, 54.4121, 64.0952, 79.7484, 89.5215, 100.778", \
-            "54.3936, 54.7417, 55.8983, 60.1212, 69.5927, 85.2459, 95.0008, 106.078", \
-            "61.9323, 62.2804, 63.437, 67.66, 76.8544, 92.5076, 102.003, 113.097", \
-            "71.3006, 71.8905, 73.0471, 77.4208, 86.1003, 101.265, 110.702, 121.612" \
+            "40.4209, 40.6367, 41.8524, 46.0681, 55.6585, 71.6047, 81.3899, 92.5829", \
+            "41.9209, 42.1367, 43.3524, 47.5681, 57.1585, 73.1047, 82.753, 93.8903", \
+            "44.4384, 44.6541, 45.9949, 50.2106, 59.801, 75.7471, 85.4025, 96.5328", \
+            "48.7568, 48.9726, 50.3133, 54.5291, 63.9746, 79.7019, 89.4865, 100.613", \
+            "54.4758, 54.6915, 56.0323, 60.248, 69.6936, 85.4208, 94.9565, 106.086", \
+            "61.9812, 62.1969, 63.5377, 67.6088, 76.8861, 92.3864, 102.012, 113.051", \
+            "71.4363, 71.652, 72.9927, 77.0638, 85.8611, 101.141, 110.689, 121.559" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "35.5575, 34.765, 33.5256, 32.2355, 31.0928, 31.088, 32.2212", \
-            "36.5575, 35.5951, 34.4808, 33.3156, 32.1729, 31.9981, 33.2563", \
-            "38.902, 37.9397, 36.8253, 35.6602, 34.5174, 34.3426, 35.8508", \
-            "43.8084, 42.846, 41.7317, 40.3606, 39.2179, 39.0431, 40.3474", \
-            "51.2766, 50.3143, 49.1999, 47.8288, 46.3315, 46.2817, 47.4344", \
-            "61.979, 61.0167, 59.9023, 58.3494, 56.6701, 56.2352, 57.2092", \
-            "77.9323, 76.97, 75.4673, 73.7331, 71.689, 70.869, 71.4856" \
+            "35.5967, 34.5188, 33.4409, 32.363, 31.1504, 31.1504, 32.363", \
+            "36.5132, 35.5603, 34.4824, 33.2375, 32.0249, 32.0249, 33.2375", \
+            "38.8045, 37.8517, 36.7738, 35.5288, 34.3162, 34.3162, 35.6538", \
+            "43.6381, 42.6852, 41.6073, 40.3624, 39.1498, 39.1498, 40.3425", \
+            "51.2236, 50.2707, 49.1928, 47.7912, 46.4214, 46.2658, 47.3042", \
+            "61.9047, 60.9518, 59.696, 58.2943, 56.5416, 56.2108, 57.0755", \
+            "77.5718, 76.4939, 75.2381, 73.5864, 71.5837, 70.8792, 71.3717" \
           );
         }
       }
@@ -152,26 +152,26 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-32.7934, -33.4612, -35.1765, -39.8844, -48.9224, -61.3178, -67.9191, -74.3959", \
-            "-34.1676, -34.8355, -36.7205, -41.3334, -50.3713, -62.6418, -69.2911, -75.9542", \
-            "-36.8902, -37.5581, -39.4431, -43.931, -52.9689, -65.2394, -71.8888, -78.5518", \
-            "-41.1386, -41.8065, -43.6915, -48.1794, -57.2174, -69.3521, -76.0132, -82.7895", \
-            "-46.8353, -47.5032, -49.3882, -53.8761, -62.6641, -74.7988, -81.3816, -87.9862", \
-            "-54.2905, -54.9584, -56.8434, -61.2062, -69.8692, -81.879, -88.3973, -94.9414", \
-            "-63.5041, -64.172, -66.057, -70.4199, -78.5829, -90.4676, -96.8433, -103.155" \
+            "-32.8247, -33.4589, -35.3616, -39.8556, -48.9538, -61.2724, -67.959, -74.6727", \
+            "-34.1586, -34.7928, -36.6954, -41.1894, -50.2876, -62.6062, -69.2929, -76.0065", \
+            "-36.9003, -37.5345, -39.4372, -43.9312, -53.0294, -65.348, -71.9955, -78.6233", \
+            "-41.05, -41.6842, -43.5869, -48.0809, -57.1791, -69.3726, -75.9949, -82.648", \
+            "-46.8055, -47.4397, -49.3423, -53.8364, -62.6846, -74.8781, -81.4612, -88.0285", \
+            "-54.1668, -54.801, -56.8223, -61.3163, -69.7904, -81.8589, -88.3776, -94.8843", \
+            "-63.4859, -64.1201, -66.0164, -70.3855, -78.6095, -90.428, -96.8179, -103.203" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-24.629, -24.3815, -24.134, -23.4687, -22.9603, -22.3687, -21.5317", \
-            "-25.629, -25.3815, -25.134, -24.4687, -23.9603, -23.3687, -22.7423", \
-            "-27.918, -27.6706, -27.4231, -26.7577, -26.2494, -25.6578, -25.2417", \
-            "-32.7418, -32.4943, -32.2469, -31.5815, -30.9431, -30.3515, -29.7784", \
-            "-40.1002, -39.7278, -39.3553, -38.5649, -37.8015, -37.2099, -36.6369", \
-            "-50.2514, -49.879, -49.3815, -48.4403, -47.4445, -46.7279, -46.1549", \
-            "-64.9908, -64.8168, -64.0931, -62.7335, -61.529, -60.6874, -59.9852" \
+            "-24.6031, -24.3646, -24.1261, -23.3731, -22.9277, -22.3155, -21.5364", \
+            "-25.6031, -25.2396, -25.0011, -24.2481, -23.8027, -23.1905, -22.6325", \
+            "-27.8549, -27.4913, -27.2528, -26.6882, -26.2428, -25.6306, -24.9119", \
+            "-32.6701, -32.3066, -32.068, -31.5035, -30.8713, -30.259, -29.5403", \
+            "-40.0489, -39.6854, -39.3049, -38.5032, -37.746, -37.1338, -36.4151", \
+            "-50.1853, -49.8218, -49.3163, -48.3632, -47.3815, -46.7692, -46.0505", \
+            "-64.9721, -64.6086, -63.9781, -62.7884, -61.3576, -60.5517, -59.833" \
           );
         }
       }
@@ -192,26 +192,26 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.9294, 41.1771, 42.4248, 46.5455, 56.2166, 72.0629, 81.887, 92.9878", \
-            "42.4294, 42.6771, 43.9248, 48.0455, 57.7166, 73.5629, 83.2287, 94.4878", \
-            "45.1277, 45.5004, 46.5881, 50.8338, 60.5049, 76.3512, 86.006, 97.2761", \
-            "49.7628, 50.1355, 51.2232, 55.4689, 64.9545, 80.8009, 90.5015, 101.726", \
-            "56.0549, 56.4276, 57.5153, 61.761, 71.2466, 86.8567, 96.5816, 107.782", \
-            "64.5921, 64.9648, 66.0525, 70.2982, 79.446, 95.056, 104.623, 115.738", \
-            "75.8716, 76.4807, 77.6934, 82.0642, 90.7073, 105.834, 115.295, 126.158" \
+            "40.9883, 41.1867, 42.3851, 46.5834, 56.2481, 72.0986, 81.8746, 93.0324", \
+            "42.4883, 42.6867, 43.8851, 48.0834, 57.7481, 73.5986, 83.2787, 94.5324", \
+            "45.0993, 45.4226, 46.621, 50.8194, 60.4841, 76.3345, 86.0005, 97.2683", \
+            "49.8197, 49.963, 51.1614, 55.3598, 65.0245, 80.8749, 90.4568, 101.592", \
+            "56.0742, 56.3425, 57.5409, 61.7392, 71.203, 86.8314, 96.5422, 107.674", \
+            "64.6458, 64.9141, 66.1125, 70.3108, 79.507, 95.1355, 104.605, 115.614", \
+            "76.0401, 76.3084, 77.5067, 81.7051, 90.4622, 105.706, 115.251, 126.185" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "36.2099, 35.2099, 34.1188, 32.9365, 31.6631, 31.6736, 32.7961", \
-            "37.1285, 36.1285, 35.0374, 33.8551, 32.5817, 32.5922, 33.8397", \
-            "38.9656, 37.9656, 36.8745, 35.6923, 34.4189, 34.4294, 35.8018", \
-            "42.4162, 41.4162, 40.3251, 39.1428, 37.8694, 37.8799, 39.0801", \
-            "48.1646, 47.1646, 46.0735, 44.685, 43.2462, 43.0929, 44.2931", \
-            "56.6701, 55.6701, 54.3868, 52.9984, 51.3679, 51.0242, 52.0347", \
-            "69.3106, 68.4356, 66.9024, 65.2639, 63.1334, 62.428, 63.0819" \
+            "36.1609, 35.1609, 34.089, 32.9453, 31.7298, 31.6924, 32.9894", \
+            "37.0637, 36.0637, 34.9919, 33.8482, 32.6326, 32.5952, 33.8922", \
+            "38.8694, 37.8694, 36.7976, 35.6539, 34.4383, 34.4009, 35.6979", \
+            "42.2551, 41.3801, 40.3082, 38.9902, 37.7747, 37.7373, 39.0343", \
+            "48.1235, 47.0326, 45.9608, 44.6428, 43.2784, 43.0936, 44.2443", \
+            "56.4748, 55.5089, 54.4371, 52.904, 51.3243, 50.9257, 51.8638", \
+            "68.8889, 67.923, 66.7262, 65.0681, 62.9884, 62.2147, 62.9029" \
           );
         }
       }
@@ -222,26 +222,26 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-33.3216, -33.9702, -35.6802, -40.3879, -49.5571, -61.7353, -68.3468, -74.9862", \
-            "-34.7634, -35.4121, -37.29, -41.8727, -50.9169, -63.0951, -69.7066, -76.346", \
-            "-37.5316, -38.1803, -40.0582, -44.6409, -53.685, -65.8633, -72.4748, -79.1142", \
-            "-42.0819, -42.7306, -44.6085, -49.1912, -58.0061, -70.3683, -77.017, -83.6192", \
-            "-48.4144, -49.0631, -50.941, -55.5237, -64.3386, -76.4508, -83.0489, -89.7017", \
-            "-56.8896, -57.5383, -59.4162, -63.8246, -72.5145, -84.5017, -90.9962, -97.5026", \
-            "-68.1992, -68.8478, -70.7257, -75.0091, -83.199, -95.0612, -101.452, -107.812" \
+            "-33.3334, -34.0112, -35.8272, -40.3926, -49.52, -61.6235, -68.5123, -75.1168", \
+            "-34.7505, -35.4283, -37.2442, -41.8096, -50.8121, -63.1053, -69.7769, -76.4737", \
+            "-37.4762, -38.154, -39.97, -44.5353, -53.6669, -65.9602, -72.5926, -79.2035", \
+            "-42.0972, -42.775, -44.591, -49.1563, -58.1629, -70.3312, -76.9383, -83.5746", \
+            "-48.2592, -48.937, -50.997, -55.4374, -64.319, -76.4873, -83.0553, -89.6056", \
+            "-56.8711, -57.549, -59.4089, -63.8492, -72.4808, -84.5241, -90.9885, -97.3924", \
+            "-68.2156, -68.8934, -70.6283, -74.9437, -83.2003, -94.9936, -101.368, -107.737" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-25.2484, -24.932, -24.6156, -24.1168, -23.4357, -22.9225, -22.1804", \
-            "-26.0029, -25.8879, -25.5715, -25.0727, -24.3916, -23.8784, -23.1363", \
-            "-27.9195, -27.6593, -27.3429, -26.8441, -26.163, -25.6498, -25.2552", \
-            "-31.4168, -31.1566, -30.8402, -30.193, -29.5119, -28.9987, -28.4131", \
-            "-36.8934, -36.6332, -36.1918, -35.4195, -34.7384, -34.0876, -33.502", \
-            "-44.9006, -44.6404, -44.199, -43.2115, -42.1957, -41.5448, -40.9592", \
-            "-56.7151, -56.4549, -55.5656, -54.3677, -53.1416, -52.3058, -51.5763" \
+            "-25.2093, -24.9595, -24.7098, -23.9681, -23.533, -22.8959, -22.2725", \
+            "-26.0838, -25.8341, -25.5844, -24.8426, -24.4075, -23.7705, -23.1471", \
+            "-27.7952, -27.5455, -27.2958, -26.554, -26.1189, -25.4819, -24.8585", \
+            "-31.2445, -30.9948, -30.7451, -30.0033, -29.5682, -28.9312, -28.3078", \
+            "-36.7816, -36.5319, -36.15, -35.4082, -34.6107, -33.9737, -33.3503", \
+            "-44.8935, -44.5142, -44.1322, -43.1531, -42.164, -41.527, -40.9036", \
+            "-56.2787, -56.0645, -55.509, -54.337, -52.9707, -52.1575, -51.4091" \
           );
         }
       }

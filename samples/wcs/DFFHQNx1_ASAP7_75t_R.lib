@@ -87,16 +87,10 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          values ( \
-            "65.2759, 65.2918, 65.908, 68.2977, 77.2126, 99.8657, 116.93, 138.431" \
-          );
-        }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "43.1652, 42.9825, 43.3948, 48.293, 61.1146, 69.2578, 78.2953, 88.0312, 98.663" \
+            "43.1036, 43.1036, 43.28, 48.4107, 61.2223, 69.2525, 78.1504, 88.0661, 98.7801" \
           );
         }
       }
@@ -116,26 +110,26 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.1286, 16.292, 13.8366, 9.88078, 3.47521, -4.17884, -15.0802", \
-            "18.9556, 17.2866, 14.5212, 11.3268, 4.92125, -2.54246, -13.4438", \
-            "21.4364, 19.7675, 16.7031, 13.2177, 7.58806, -0.168096, -10.8722", \
-            "26.3386, 24.6697, 21.4185, 16.9332, 11.3758, 3.69197, -7.01213", \
-            "34.1164, 32.4475, 29.1963, 23.9328, 17.5295, 9.55043, -1.33928", \
-            "44.9521, 43.2832, 40.032, 34.1647, 26.7048, 17.7448, 6.2567", \
-            "61.2469, 59.578, 56.3268, 50.0869, 41.627, 31.106, 18.1508" \
+            "18.1456, 16.3417, 13.8695, 9.95834, 3.57203, -4.08592, -14.7228", \
+            "18.94, 17.2927, 14.5583, 11.3108, 5.09036, -2.56759, -13.2045", \
+            "21.4226, 19.7752, 16.7082, 13.1623, 7.45764, -0.20031, -10.8372", \
+            "26.2983, 24.651, 21.4155, 16.8696, 11.4149, 3.68437, -7.0525", \
+            "34.0572, 32.4099, 29.1744, 23.9503, 17.5138, 9.53603, -1.36865", \
+            "44.8945, 43.2471, 40.0116, 34.1572, 26.6284, 17.7264, 6.23886", \
+            "61.3391, 59.6917, 56.2297, 50.0603, 41.5315, 31.0859, 18.1459" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "10.4432, 8.80351, 2.71585, -5.74841, -17.9712, -35.5034, -46.6382, -59.7875", \
-            "9.6446, 8.00491, 4.20977, -4.44167, -16.5779, -34.1101, -45.1975, -58.2958", \
-            "9.91023, 8.27055, 4.97605, -2.48043, -14.4803, -32.0125, -43.1626, -56.1032", \
-            "13.1025, 11.221, 7.92647, 1.34499, -10.6549, -28.5673, -39.845, -53.0468", \
-            "20.2998, 18.6183, 15.3238, 8.47806, -3.77814, -22.2551, -34.1401, -47.8637", \
-            "30.8971, 29.2156, 25.6537, 18.808, 6.35716, -12.6075, -25.2044, -40.0948", \
-            "44.669, 42.9875, 39.4256, 32.2039, 19.7531, 0.403694, -12.63, -28.4294" \
+            "10.4596, 8.85431, 2.86869, -5.52656, -17.8687, -35.3574, -46.4986, -59.3218", \
+            "9.62359, 8.01828, 4.30884, -4.47593, -16.5838, -34.0725, -45.1661, -58.0369", \
+            "9.8449, 8.23959, 5.08655, -2.47766, -14.4778, -31.9665, -43.1659, -56.0842", \
+            "12.9739, 11.1784, 8.02532, 1.24485, -10.7553, -28.5601, -39.8521, -53.0677", \
+            "20.2256, 18.5771, 15.1957, 8.4152, -3.78031, -22.2608, -34.1626, -47.9509", \
+            "30.8089, 29.1605, 25.779, 18.6935, 6.49802, -12.6111, -25.2197, -40.1718", \
+            "44.724, 42.8518, 39.4703, 32.1402, 19.5746, 0.4655, -12.6355, -28.4335" \
           );
         }
       }
@@ -146,26 +140,26 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.55867, -4.44887, -2.29553, 1.01289, 5.57347, 12.2274, 22.4336", \
-            "-7.00914, -5.89933, -3.746, -0.437576, 4.123, 10.7769, 20.8044", \
-            "-9.48629, -8.37648, -6.22314, -2.91472, 1.77086, 8.42477, 18.2897", \
-            "-13.3527, -12.2429, -9.96459, -6.65617, -1.97059, 4.84127, 14.7062", \
-            "-19.0163, -17.7323, -15.329, -11.7831, -6.91104, -0.258823, 9.43424", \
-            "-27.2709, -25.8546, -23.2773, -19.1779, -13.9844, -7.01419, 2.81726", \
-            "-39.7856, -38.3693, -35.6237, -31.399, -25.7695, -18.4986, -8.04749" \
+            "-5.70571, -4.49331, -2.26563, 0.977324, 5.54853, 12.2188, 21.9663", \
+            "-7.08753, -5.87513, -3.64745, -0.404498, 4.16671, 10.837, 20.5845", \
+            "-9.44944, -8.23703, -6.00936, -2.7664, 1.80481, 8.47512, 18.3892", \
+            "-13.3304, -12.118, -9.89031, -6.52235, -1.82614, 4.84417, 14.7583", \
+            "-19.0758, -17.7038, -15.3366, -11.7501, -6.89561, -0.225293, 9.4964", \
+            "-27.1839, -25.8119, -23.2437, -19.1723, -13.9435, -7.02331, 2.8279", \
+            "-39.5832, -38.2112, -35.496, -31.2352, -25.7632, -18.2431, -8.0488" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "18.1286, 19.6286, 22.4917, 28.5855, 39.0572, 53.9945, 63.576, 75.2174", \
-            "16.4836, 17.9836, 20.9717, 27.0655, 37.5372, 52.6097, 62.2194, 73.8326", \
-            "14.2152, 15.7152, 18.7033, 24.7971, 35.4882, 50.6884, 60.3733, 71.9113", \
-            "12.1425, 13.6425, 16.6306, 22.7244, 33.4154, 48.7461, 58.4817, 69.969", \
-            "11.0054, 12.5054, 15.4936, 21.5873, 32.6267, 48.0824, 57.8267, 69.3053", \
-            "10.8041, 11.9283, 14.7229, 21.0323, 33.0717, 49.6364, 59.7349, 71.437", \
-            "9.95809, 11.2402, 14.0348, 20.4692, 34.0085, 52.2887, 63.6171, 76.2061" \
+            "17.9875, 19.4875, 22.3635, 28.5135, 38.9777, 53.8964, 63.4507, 74.8152", \
+            "16.4734, 17.9734, 20.9744, 27.1244, 37.5886, 52.6322, 62.2085, 73.5511", \
+            "14.3097, 15.8097, 18.8108, 24.9607, 35.55, 50.7186, 60.4186, 71.8862", \
+            "12.2285, 13.7285, 16.7295, 22.8795, 33.4687, 48.7623, 58.5088, 70.0587", \
+            "11.1449, 12.6449, 15.4246, 21.5745, 32.6748, 48.0962, 57.8558, 69.3926", \
+            "10.7661, 11.9932, 14.7728, 21.0661, 33.0414, 49.4798, 59.7644, 71.5826", \
+            "11.0918, 12.0119, 14.3832, 20.6765, 33.8651, 52.4173, 63.8163, 76.518" \
           );
         }
       }

@@ -59,9 +59,9 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (mpw_constraint_template_8_51d618ee) {
+  lu_table_template (mpw_constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
   }
   lu_table_template (mpw_constraint_template_9_99b7b290) {
     variable_1 : constrained_pin_transition;
@@ -98,16 +98,16 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.8337, 22.9752, 24.1166, 30.5286, 41.4868, 56.7486, 66.6909, 78.3069" \
+            "22.8886, 23.0136, 24.1386, 30.5428, 41.4747, 56.9344, 78.4018" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "45.2007, 46.7007, 49.7306, 57.7444, 73.7214, 82.8553, 92.5047, 102.04, 111.156" \
+            "45.3365, 46.8365, 49.8087, 57.8144, 73.7314, 82.9023, 92.5597, 102.129, 111.271" \
           );
         }
       }
@@ -128,27 +128,27 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "58.9364, 59.2748, 60.0671, 63.1015, 72.1779, 90.86, 103.176, 116.958", \
-            "60.5433, 60.8817, 61.674, 64.7084, 73.7847, 92.4669, 104.704, 118.565", \
-            "63.6373, 63.9757, 64.768, 67.8024, 76.8787, 95.5609, 107.862, 121.784", \
-            "69.6537, 69.8091, 70.6014, 73.6358, 82.7122, 101.394, 113.615, 127.385", \
-            "78.5926, 78.748, 79.5403, 82.5746, 91.651, 110.077, 122.364, 136.193", \
-            "91.3159, 91.5963, 92.2007, 95.3601, 104.246, 122.41, 134.609, 148.293", \
-            "108.406, 109.166, 110.275, 113.434, 122.061, 139.649, 151.598, 165.132" \
+            "59.2604, 59.3854, 60.0346, 63.2057, 72.2917, 90.9298, 103.248, 117.1", \
+            "60.7604, 60.8854, 61.6596, 64.8307, 73.7103, 92.4734, 104.793, 118.643", \
+            "63.8301, 63.9551, 64.7293, 67.9004, 76.78, 95.5431, 107.869, 121.713", \
+            "69.7351, 69.8601, 70.6343, 73.8054, 82.685, 101.448, 113.631, 127.393", \
+            "78.5741, 78.8402, 79.6144, 82.7855, 91.6651, 110.082, 122.341, 136.026", \
+            "91.4131, 91.6791, 92.2282, 95.3994, 104.279, 122.425, 134.622, 148.369", \
+            "109.193, 109.46, 110.009, 113.18, 122.059, 139.565, 151.68, 165.117" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.5694, 50.2044, 48.4982, 46.792, 44.2278, 42.1707, 39.9808", \
-            "52.5694, 51.2044, 49.4982, 47.792, 45.2278, 43.1707, 40.9808", \
-            "54.7937, 53.4287, 51.7225, 50.0162, 47.4521, 45.395, 43.3301", \
-            "59.8036, 58.4386, 56.7324, 55.0261, 52.462, 50.4049, 48.465", \
-            "69.5361, 68.1711, 66.4649, 64.7587, 61.9485, 59.698, 57.7581", \
-            "83.1595, 81.7945, 79.8873, 77.9718, 75.0023, 72.4059, 70.2992", \
-            "92.006, 90.6553, 88.5857, 86.5571, 83.251, 80.1061, 77.821", \
-            "102.126, 100.761, 98.6622, 96.3378, 92.7787, 89.2091, 86.6462" \
+            "51.651, 50.2991, 48.6092, 46.9193, 44.3363, 42.2123, 40.2093", \
+            "52.5081, 51.1562, 49.4662, 47.7763, 45.1934, 43.0694, 41.0664", \
+            "54.7266, 53.3747, 51.6848, 49.9948, 47.4119, 45.2879, 43.2849", \
+            "59.7545, 58.4025, 56.7126, 55.0227, 52.4398, 50.3158, 48.4377", \
+            "69.4355, 68.0836, 66.3937, 64.7038, 61.8754, 59.62, 57.612", \
+            "83.0944, 81.7425, 80.0526, 78.0501, 75.0017, 72.3389, 70.1898", \
+            "91.8443, 90.4436, 88.4982, 86.3756, 83.309, 80.1909, 77.7286", \
+            "101.653, 100.135, 98.2734, 96.101, 92.7137, 89.0508, 86.5695" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-46.8046, -47.2258, -48.8597, -53.2031, -63.1408, -79.8446, -89.8107, -100.033", \
-            "-48.3046, -48.9624, -50.5963, -54.6938, -64.6315, -81.3353, -91.3491, -101.687", \
-            "-51.5127, -52.0455, -53.6793, -57.9095, -67.8472, -84.551, -94.4328, -104.902", \
-            "-57.4378, -57.9706, -59.4795, -63.7097, -73.6474, -90.2194, -100.201, -110.571", \
-            "-66.4022, -66.935, -68.4439, -72.6741, -82.4487, -99.0207, -108.835, -119.247", \
-            "-79.0512, -79.584, -81.0928, -85.3231, -94.9203, -111.242, -121.054, -131.219", \
-            "-96.8031, -97.3359, -98.8448, -103.075, -112.348, -128.17, -137.787, -147.896" \
+            "-46.786, -47.446, -49.0655, -53.1408, -63.2247, -79.9424, -89.8368, -100.325", \
+            "-48.4839, -48.9839, -50.6035, -54.6787, -64.7627, -81.4804, -91.3747, -101.863", \
+            "-51.5799, -52.0799, -53.6995, -57.7747, -67.8587, -84.4513, -94.4474, -104.834", \
+            "-57.4177, -57.9177, -59.5372, -63.7942, -73.6282, -90.2209, -100.217, -110.604", \
+            "-66.3772, -66.8772, -68.4968, -72.7538, -82.4627, -98.8544, -108.765, -119.112", \
+            "-79.0528, -79.5527, -81.1723, -85.3043, -95.0133, -111.155, -120.932, -131.163", \
+            "-96.7702, -97.2701, -98.8897, -103.022, -112.37, -128.137, -137.749, -147.894" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-35.1107, -34.4684, -33.8262, -33.0234, -31.4613, -29.4124, -25.5922", \
-            "-36.1107, -35.4684, -34.8262, -34.0234, -32.4613, -30.4124, -26.5922", \
-            "-38.3462, -37.7039, -37.0617, -36.2589, -34.6969, -32.648, -29.0758", \
-            "-43.4209, -42.7787, -42.1364, -41.3336, -39.6466, -37.5977, -34.2515", \
-            "-52.984, -52.3417, -51.6995, -50.6689, -48.8561, -46.8072, -43.3234", \
-            "-65.7833, -65.1411, -64.3738, -63.2156, -61.1979, -58.9891, -55.5053", \
-            "-83.4271, -82.5889, -81.4413, -79.8333, -77.4785, -74.8009, -71.3171" \
+            "-35.0891, -34.5434, -33.9978, -33.0264, -31.6294, -29.4257, -25.8323", \
+            "-36.0891, -35.4184, -34.8728, -33.9014, -32.5044, -30.3007, -26.7073", \
+            "-38.2637, -37.5931, -37.0474, -36.0761, -34.679, -32.4753, -28.882", \
+            "-43.3014, -42.6307, -42.0851, -41.1137, -39.7167, -37.513, -33.9196", \
+            "-52.8851, -52.2145, -51.6688, -50.5725, -48.7765, -46.7888, -43.1955", \
+            "-65.7336, -65.063, -64.3612, -63.1399, -61.15, -58.959, -55.3656", \
+            "-82.7878, -82.1171, -81.2082, -79.7672, -77.4091, -74.714, -71.3917" \
           );
         }
       }
@@ -199,26 +199,26 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "59.6582, 59.8807, 60.6108, 63.7454, 72.7483, 91.4059, 103.743, 117.449", \
-            "61.2354, 61.5829, 62.3129, 65.4476, 74.4505, 93.1081, 105.346, 119.151", \
-            "64.587, 64.7225, 65.4525, 68.5872, 77.5901, 96.2477, 108.564, 122.417", \
-            "70.5603, 70.8207, 71.5508, 74.6854, 83.6883, 102.346, 114.547, 128.294", \
-            "80.1685, 80.429, 81.159, 84.2937, 93.2966, 111.643, 123.919, 137.716", \
-            "93.8554, 94.1158, 94.8459, 97.9805, 106.829, 124.97, 137.158, 150.815", \
-            "112.603, 113.373, 114.352, 117.487, 126.336, 143.842, 155.938, 169.323" \
+            "59.8, 60.0115, 60.6724, 63.8564, 72.7661, 91.5475, 103.835, 117.647", \
+            "61.3, 61.6365, 62.2974, 65.4814, 74.3911, 93.1725, 105.416, 119.272", \
+            "64.6688, 64.7726, 65.4335, 68.6174, 77.5271, 96.3086, 108.566, 122.408", \
+            "70.6283, 70.8571, 71.518, 74.702, 83.6117, 102.393, 114.564, 128.493", \
+            "80.2199, 80.4486, 81.1095, 84.2935, 93.2032, 111.644, 123.912, 137.744", \
+            "93.9105, 94.1393, 94.8002, 97.9842, 106.894, 124.985, 137.151, 150.769", \
+            "113.279, 113.633, 114.294, 117.478, 126.142, 143.773, 155.928, 169.325" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "52.2093, 50.8281, 49.1015, 47.3749, 44.8889, 42.817, 40.6627", \
-            "53.3702, 51.989, 50.2624, 48.5358, 46.0498, 43.9778, 41.8236", \
-            "55.4163, 54.0351, 52.3085, 50.5819, 48.0959, 46.0239, 43.9947", \
-            "59.4979, 58.1167, 56.3901, 54.6635, 51.931, 49.8591, 47.9548", \
-            "66.8857, 65.5045, 63.7779, 61.8057, 59.1982, 56.9425, 55.0382", \
-            "77.5797, 76.1985, 74.3013, 72.4541, 69.6091, 66.9587, 64.8622", \
-            "93.1683, 92.0337, 89.9404, 87.5075, 84.1169, 80.6882, 78.078" \
+            "52.2007, 50.7782, 49.1235, 47.4064, 44.9567, 42.8413, 40.8823", \
+            "53.295, 51.9975, 50.3428, 48.6257, 45.933, 44.0127, 41.8733", \
+            "55.3003, 54.0028, 52.3481, 50.631, 47.9384, 46.0181, 43.8786", \
+            "59.3736, 58.0761, 56.17, 54.4529, 51.8852, 49.9649, 47.8254", \
+            "66.6696, 65.3721, 63.591, 61.8739, 59.3062, 56.9668, 54.8273", \
+            "77.4776, 76.1801, 74.399, 72.4175, 69.6394, 66.8832, 64.7438", \
+            "92.8098, 91.333, 89.552, 87.3875, 84.0856, 80.6246, 78.0005" \
           );
         }
       }
@@ -229,26 +229,26 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-47.378, -48.0367, -49.6091, -53.8358, -63.6957, -80.3608, -90.3176, -100.55", \
-            "-49.1136, -49.6473, -51.2197, -55.4464, -65.3063, -81.9713, -91.9917, -102.377", \
-            "-52.2754, -52.8091, -54.3815, -58.6081, -68.4681, -85.1331, -95.1534, -105.539", \
-            "-58.3506, -58.8843, -60.4567, -64.6834, -74.5433, -91.2084, -101.06, -111.489", \
-            "-67.9686, -68.5023, -70.0747, -74.3013, -84.0363, -100.576, -110.362, -120.732", \
-            "-81.5727, -82.1064, -83.6788, -87.9054, -97.5153, -113.805, -123.625, -133.836", \
-            "-100.927, -101.461, -103.033, -107.26, -116.62, -132.243, -142.081, -152.106" \
+            "-47.5888, -48.0728, -49.5567, -53.9085, -63.8027, -80.4114, -90.4029, -100.766", \
+            "-49.1177, -49.6016, -51.299, -55.4674, -65.3616, -81.9703, -91.9618, -102.325", \
+            "-52.3244, -52.8084, -54.3807, -58.5491, -68.4434, -85.1971, -95.0908, -105.551", \
+            "-58.3689, -58.8529, -60.4252, -64.5936, -74.4878, -91.2415, -101.097, -111.471", \
+            "-67.9705, -68.4545, -70.0268, -74.1952, -84.0895, -100.501, -110.409, -120.731", \
+            "-81.5833, -82.0673, -83.6396, -87.808, -97.6126, -113.775, -123.548, -133.754", \
+            "-100.909, -101.393, -102.966, -107.134, -116.616, -132.278, -141.857, -152.008" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-35.7591, -35.2044, -34.6497, -33.6503, -32.2063, -30.0798, -26.3952", \
-            "-36.7591, -36.2044, -35.6497, -34.8569, -33.2879, -31.1614, -27.4768", \
-            "-38.9378, -38.3831, -37.8284, -36.848, -35.279, -33.1525, -29.7022", \
-            "-42.9662, -42.2865, -41.7318, -40.7514, -39.1824, -37.0559, -33.6055", \
-            "-49.8922, -49.4966, -48.9419, -47.9615, -46.1724, -44.0459, -40.5955", \
-            "-60.2967, -59.7116, -58.9505, -57.7996, -55.8077, -53.6812, -50.2308", \
-            "-74.7604, -73.9582, -72.8581, -71.333, -68.9991, -66.3923, -62.9419" \
+            "-35.7333, -35.1781, -34.6229, -33.6589, -32.1474, -30.0882, -26.3711", \
+            "-36.7333, -36.1781, -35.6229, -34.6589, -33.1474, -31.0882, -27.6127", \
+            "-38.8473, -38.2922, -37.737, -36.773, -35.2614, -33.2023, -29.566", \
+            "-42.8341, -42.1539, -41.5987, -40.6348, -39.1232, -37.064, -33.4278", \
+            "-50.0535, -49.3733, -48.8182, -47.8542, -46.1307, -44.0716, -40.4353", \
+            "-60.1656, -59.4854, -58.9302, -57.7511, -55.7926, -53.5962, -49.9599", \
+            "-74.0176, -73.3375, -72.6019, -71.2291, -68.9215, -66.3277, -62.9052" \
           );
         }
       }

@@ -93,16 +93,10 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_9_a3068fc7) {
-          index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
-          values ( \
-            "58.757, 58.654, 58.8209, 61.5454, 66.5927, 76.5208, 111.717, 138.159, 171.351" \
-          );
-        }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "38.0495, 38.1745, 39.7995, 49.1525, 70.6085, 85.5852, 103.968, 126.314, 153.292" \
+            "38.0707, 38.1957, 39.8207, 49.1565, 70.578, 85.5441, 103.929, 126.238, 153.116" \
           );
         }
       }
@@ -122,13 +116,27 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.2692, 13.2857, 11.0413, 6.22965, -2.36279, -14.3032, -32.5931", \
-            "16.7692, 14.7857, 12.1935, 8.13829, -0.594465, -12.5349, -30.8247", \
-            "19.9969, 18.0134, 15.0731, 11.0179, 2.81231, -9.33465, -27.4769", \
-            "26.0545, 24.071, 20.8341, 16.0874, 8.46289, -3.68407, -21.9632", \
-            "36.6425, 34.659, 31.061, 25.76, 17.9198, 5.99628, -12.6402", \
-            "53.2811, 51.2976, 47.4717, 41.405, 32.9143, 20.7308, 2.2857", \
-            "79.4255, 77.567, 73.7411, 66.9497, 57.1906, 43.9312, 24.875" \
+            "15.2808, 13.3631, 11.1601, 6.38677, -2.22708, -14.2415, -32.0543", \
+            "16.7808, 14.8631, 12.1965, 8.19528, -0.542199, -12.3636, -30.4225", \
+            "20.0828, 17.9745, 15.0317, 11.0305, 2.81241, -9.31062, -27.3695", \
+            "25.9838, 24.0004, 20.8414, 16.0781, 8.44786, -3.67517, -22.0777", \
+            "36.4456, 34.4622, 31.0514, 25.7635, 17.8961, 5.98725, -12.6709", \
+            "53.0457, 51.1874, 47.465, 41.3772, 32.8962, 20.7255, 2.26729", \
+            "79.441, 77.5827, 73.6742, 66.8741, 56.9682, 43.8867, 24.8498" \
+          );
+        }
+        fall_constraint (constraint_template_8x8_a5ed708d) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "5.62452, 3.91479, -1.73456, -9.3065, -23.1507, -46.044, -62.1311, -81.1917", \
+            "5.97767, 4.26793, 0.118581, -7.45336, -21.2975, -43.7003, -59.7745, -79.0412", \
+            "8.12162, 6.23384, 2.83535, -4.54531, -18.0056, -40.2, -55.8335, -75.1897", \
+            "13.6247, 11.737, 8.06313, 1.08796, -12.3724, -34.3198, -49.7131, -68.7091", \
+            "25.2813, 23.3935, 19.7197, 12.1575, -1.55103, -23.4985, -38.953, -58.0818", \
+            "45.273, 43.3853, 39.3827, 31.4973, 17.1969, -5.44034, -21.2054, -40.7306", \
+            "59.3256, 57.3271, 53.2962, 45.22, 30.5551, 7.4931, -8.40409, -28.2639", \
+            "76.372, 74.4842, 70.4816, 62.2473, 47.2723, 23.6953, 7.51934, -12.5234" \
           );
         }
       }
@@ -139,26 +147,26 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.31467, -3.81226, -1.01809, 3.45364, 10.5824, 21.8705, 39.9472", \
-            "-6.93515, -5.77839, -2.98422, 1.65264, 8.78137, 20.0695, 38.1462", \
-            "-9.95661, -8.67485, -6.1339, -1.49704, 5.78562, 17.2655, 35.0493", \
-            "-15.2451, -13.9634, -11.4224, -7.01146, 0.409806, 12.1345, 30.0854", \
-            "-24.0187, -22.4059, -19.8649, -15.329, -7.90769, 3.51091, 21.5868", \
-            "-37.9623, -36.3494, -33.3832, -28.6566, -21.2353, -9.57842, 8.33863", \
-            "-59.6858, -57.9014, -54.8102, -49.6761, -41.791, -29.9569, -11.7172" \
+            "-5.2781, -4.00601, -1.08986, 3.47037, 10.4967, 21.8387, 39.346", \
+            "-7.0513, -5.65421, -2.97793, 1.5823, 8.77514, 20.1172, 37.8448", \
+            "-9.93805, -8.54096, -6.10439, -1.54417, 5.8116, 17.2786, 35.0062", \
+            "-15.2398, -13.8427, -11.4061, -6.84591, 0.509855, 12.1728, 30.2776", \
+            "-23.8881, -22.3661, -19.7309, -15.1707, -8.03449, 3.62845, 21.7332", \
+            "-37.8635, -36.2164, -33.3641, -28.6212, -21.2527, -9.58975, 8.51503", \
+            "-59.1101, -57.463, -54.6107, -49.4121, -41.6094, -29.8214, -11.5639" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "16.9817, 18.6381, 22.2649, 29.2436, 42.2366, 62.8578, 76.9059, 94.6974", \
-            "15.0533, 16.7097, 20.17, 27.2738, 40.3918, 61.0129, 74.9592, 92.6726", \
-            "11.2346, 13.016, 16.4764, 23.5801, 36.9405, 57.6913, 71.8302, 89.351", \
-            "5.52573, 7.30715, 10.7675, 17.8712, 31.3567, 52.5084, 66.8277, 84.5643", \
-            "-2.07339, -0.590103, 2.5912, 9.3696, 22.855, 44.1627, 58.69, 76.6697", \
-            "-14.4975, -12.8892, -9.70792, -3.43953, 9.53475, 31.2419, 46.1156, 64.3958", \
-            "-33.471, -31.7119, -28.0571, -21.6637, -9.68944, 10.8558, 25.9535, 44.88" \
+            "16.7715, 18.5508, 22.0893, 29.188, 42.23, 62.6394, 76.772, 94.2084", \
+            "15.0263, 16.8057, 20.1341, 27.2328, 40.2748, 60.8092, 74.9038, 92.3782", \
+            "11.3219, 13.1013, 16.4298, 23.6534, 37.0315, 57.718, 71.895, 89.4846", \
+            "5.65838, 7.24166, 10.6951, 17.9188, 31.2969, 52.543, 66.8795, 84.5517", \
+            "-1.96438, -0.381099, 2.6533, 9.37651, 22.8797, 44.1258, 58.714, 76.6583", \
+            "-14.3521, -12.7688, -9.73442, -3.40578, 9.55901, 31.2743, 46.164, 64.5224", \
+            "-32.3501, -30.7669, -27.6075, -21.5997, -9.63495, 10.9729, 26.0923, 45.019" \
           );
         }
       }

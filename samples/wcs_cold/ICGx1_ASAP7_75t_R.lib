@@ -101,13 +101,13 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "20.8771, 19.2864, 22.6588, 32.155, 47.1499, 69.2017, 83.3362, 100.182" \
+            "20.9358, 19.2209, 22.8383, 32.1567, 47.1759, 69.0104, 83.3056, 100.122" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "39.6811, 42.2797, 47.3639, 59.0354, 83.5191, 100.337, 120.815, 145.414, 174.885" \
+            "39.7706, 42.3845, 47.4565, 59.088, 83.573, 100.389, 120.912, 145.652, 175.041" \
           );
         }
       }
@@ -124,63 +124,63 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_8x8_a5ed708d) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "52.2435, 53.0136, 54.9379, 59.9717, 72.5198, 98.0495, 116.271, 138.407", \
-            "54.0284, 54.7985, 56.8478, 61.8816, 74.4297, 99.9594, 118.116, 140.317", \
-            "57.5707, 58.4658, 60.3763, 65.4101, 77.9582, 103.488, 121.748, 143.97", \
-            "64.5327, 65.4277, 67.3383, 72.3721, 84.9202, 110.45, 128.642, 150.932", \
-            "76.2938, 77.1889, 79.0994, 84.1332, 96.6813, 121.953, 140.165, 162.435", \
-            "94.6228, 95.3265, 97.4295, 102.463, 115.011, 140.062, 158.186, 180.544", \
-            "107.483, 107.86, 110.118, 115.067, 127.599, 152.574, 170.507, 192.742", \
-            "122.076, 123.361, 125.912, 130.693, 143.241, 168.049, 185.839, 207.997" \
+            "52.2499, 53.1249, 55.0414, 60.0821, 72.6733, 98.2312, 116.437, 138.739", \
+            "54.0295, 54.9045, 56.8209, 61.8617, 74.4529, 100.011, 118.209, 140.518", \
+            "57.5277, 58.4027, 60.3192, 65.4849, 78.0761, 103.446, 121.712, 144.078", \
+            "64.5098, 65.3848, 67.3013, 72.467, 85.0582, 110.428, 128.628, 150.842", \
+            "76.2224, 77.0974, 79.0138, 84.1795, 96.7707, 121.94, 140.285, 162.354", \
+            "94.5864, 95.4614, 97.3779, 102.544, 114.956, 140.125, 158.178, 180.539", \
+            "122.964, 123.839, 125.756, 130.755, 143.168, 168.034, 185.863, 207.997" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "45.3612, 43.8143, 41.6028, 39.7127, 37.6147, 35.8968, 31.6729", \
-            "47.0146, 45.2294, 43.018, 41.2528, 38.9663, 37.3735, 33.1496", \
-            "49.9927, 48.3325, 46.2461, 44.4809, 42.1945, 40.4806, 36.5067", \
-            "56.7454, 55.0852, 52.9988, 50.9969, 48.7104, 47.2367, 43.2628", \
-            "70.0287, 68.3685, 66.282, 64.4052, 62.1187, 60.3273, 56.6034", \
-            "91.8755, 90.2153, 88.1288, 85.8855, 83.1457, 81.1225, 77.7735", \
-            "106.9, 105.302, 102.961, 100.396, 97.5179, 95.084, 91.9667", \
-            "126.244, 124.584, 121.773, 118.878, 115.515, 112.043, 108.694" \
+            "45.2944, 43.695, 41.6958, 39.7673, 37.6227, 36.0618, 31.8857", \
+            "46.8754, 45.0315, 43.1572, 41.2287, 39.0842, 37.5232, 33.3472", \
+            "49.824, 48.2163, 46.1697, 44.3662, 42.2216, 40.4989, 36.4478", \
+            "56.5577, 54.95, 52.9033, 51.0998, 48.7308, 47.133, 43.2069", \
+            "69.7958, 68.1881, 66.2665, 64.2719, 62.0278, 60.4301, 56.629", \
+            "91.651, 90.0433, 87.8936, 85.7027, 83.1173, 81.1364, 77.7103", \
+            "106.596, 104.951, 102.969, 100.325, 97.4474, 94.9615, 91.9334", \
+            "125.401, 123.598, 121.449, 118.648, 115.284, 111.876, 108.807" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_7x8_58308a15) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (constraint_template_8x8_a5ed708d) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-42.2784, -43.0826, -45.4952, -51.5606, -64.7901, -88.8164, -105.329, -125.29", \
-            "-44.0506, -44.8548, -47.2674, -53.3328, -66.7657, -90.667, -107.202, -127.321", \
-            "-47.6674, -48.4716, -50.8842, -56.9496, -70.2575, -94.1588, -110.919, -130.813", \
-            "-54.615, -55.4192, -57.8318, -63.8972, -77.2051, -101.106, -117.642, -137.76", \
-            "-66.3624, -67.1666, -69.5793, -75.6447, -88.9525, -112.729, -129.197, -149.258", \
-            "-84.6112, -85.4154, -87.828, -93.8934, -107.201, -130.655, -147.255, -167.184", \
-            "-113.05, -113.855, -116.267, -122.333, -135.227, -158.432, -174.724, -194.835" \
+            "-42.2498, -43.1182, -45.6009, -51.6907, -64.9913, -88.9989, -105.545, -125.603", \
+            "-44.0303, -44.8987, -47.3815, -53.4712, -66.7718, -90.7795, -107.326, -127.384", \
+            "-47.5826, -48.451, -50.9338, -57.0235, -70.3241, -94.2068, -110.776, -130.994", \
+            "-54.5659, -55.4343, -57.9171, -64.0068, -77.3074, -101.19, -117.723, -137.852", \
+            "-66.3184, -67.1869, -69.6696, -75.7593, -88.935, -112.693, -129.159, -149.229", \
+            "-84.5863, -85.4548, -87.9375, -94.0272, -107.203, -130.534, -147.15, -167.25", \
+            "-97.2763, -98.0624, -100.563, -106.725, -119.713, -143.006, -159.388, -179.52", \
+            "-112.931, -113.674, -116.157, -122.247, -135.254, -158.336, -174.617, -194.801" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-30.0816, -29.3242, -28.3367, -26.4879, -23.0786, -17.9194, -10.72", \
-            "-31.6571, -30.7747, -29.7871, -27.9384, -24.5291, -19.3699, -12.1705", \
-            "-34.9021, -34.0197, -32.9072, -31.0584, -27.6491, -22.4899, -15.5403", \
-            "-41.4974, -40.615, -39.5025, -37.8987, -34.2835, -29.3424, -22.226", \
-            "-54.8043, -53.9218, -52.8093, -51.2055, -47.5904, -42.6493, -35.7438", \
-            "-76.1415, -75.2591, -73.9291, -72.3253, -68.7102, -64.0168, -57.3698", \
-            "-90.591, -89.7275, -88.0247, -86.3318, -82.9688, -78.0778, -71.7146", \
-            "-108.986, -107.774, -105.655, -103.61, -100.178, -95.26, -89.0272" \
+            "-30.1964, -29.1964, -28.342, -26.4388, -23.076, -18.0551, -10.7846", \
+            "-31.6247, -30.6247, -29.7703, -27.8671, -24.5044, -19.4835, -12.213", \
+            "-34.6871, -33.6871, -32.8327, -30.9295, -27.5667, -22.5458, -15.2753", \
+            "-41.3209, -40.3209, -39.4664, -37.8079, -34.2313, -29.2104, -21.9399", \
+            "-54.6896, -53.6896, -52.8352, -51.0517, -47.4751, -42.7502, -35.7226", \
+            "-76.0909, -75.0909, -73.7574, -72.1763, -68.5997, -63.8748, -57.2152", \
+            "-90.3747, -89.2851, -88.0007, -86.2615, -82.8619, -78.0303, -71.5945", \
+            "-107.828, -106.828, -105.307, -103.412, -100.041, -95.1136, -88.904" \
           );
         }
       }
@@ -197,32 +197,31 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_8x8_a5ed708d) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        rise_constraint (constraint_template_7x8_58308a15) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "52.7148, 53.5064, 55.4371, 60.4589, 73.0138, 98.5488, 116.65, 138.907", \
-            "54.5461, 55.3377, 57.2684, 62.4152, 74.9701, 100.505, 118.661, 140.863", \
-            "58.1773, 58.9689, 61.0246, 66.0072, 78.5622, 104.097, 122.321, 144.455", \
-            "65.2511, 66.1677, 68.0803, 73.1879, 85.7428, 111.073, 129.297, 151.583", \
-            "77.4446, 78.3612, 80.2737, 85.3814, 97.9363, 123.266, 141.385, 163.557", \
-            "96.608, 97.5246, 99.4371, 104.545, 116.92, 142.063, 160.188, 182.479", \
-            "109.895, 110.403, 112.659, 117.625, 130.15, 155.142, 173.179, 195.364", \
-            "125.356, 126.614, 129.089, 133.949, 146.522, 171.358, 189.169, 211.335" \
+            "52.7438, 53.6188, 55.5258, 60.6577, 73.0956, 98.5737, 116.853, 139.16", \
+            "54.5542, 55.4292, 57.3362, 62.4681, 74.906, 100.384, 118.667, 140.97", \
+            "58.1161, 58.9911, 60.8981, 66.03, 78.5929, 104.071, 122.284, 144.657", \
+            "65.2421, 66.1171, 68.0241, 73.156, 85.7188, 111.197, 129.351, 151.553", \
+            "77.4088, 78.2838, 80.1908, 85.3228, 97.8856, 123.14, 141.341, 163.621", \
+            "96.5522, 97.4272, 99.3342, 104.466, 117.029, 142.063, 160.178, 182.544", \
+            "126.147, 127.022, 128.929, 134.061, 146.47, 171.327, 189.181, 211.332" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "45.9861, 44.4097, 42.1976, 40.3371, 38.2256, 36.6514, 32.2647", \
-            "47.6487, 46.0723, 43.8602, 41.9997, 39.8883, 38.3141, 34.1773", \
-            "50.758, 49.1816, 46.9695, 45.109, 42.9976, 41.2779, 37.2661", \
-            "56.7624, 55.186, 52.9739, 51.1134, 49.002, 47.2823, 43.5205", \
-            "68.6168, 67.0404, 64.8283, 62.9678, 60.6066, 58.8869, 55.1251", \
-            "88.5841, 86.8155, 84.7283, 82.6709, 80.0729, 78.1163, 74.7479", \
-            "103.118, 101.379, 99.0898, 96.5341, 93.6799, 91.4436, 88.3138", \
-            "121.664, 119.896, 117.276, 114.507, 111.256, 108.017, 104.809" \
+            "45.977, 44.2004, 42.2507, 40.3015, 38.3528, 36.6151, 32.7009", \
+            "47.4539, 45.8023, 43.8526, 42.0284, 39.8719, 38.2592, 34.345", \
+            "50.5924, 48.9408, 46.9911, 45.1669, 43.0104, 41.2467, 37.3325", \
+            "56.5765, 54.9249, 52.9752, 51.151, 48.9945, 47.2308, 43.4416", \
+            "68.4269, 66.7753, 64.8256, 62.7807, 60.6242, 58.8605, 55.2437", \
+            "88.3796, 86.728, 84.7783, 82.5056, 79.9995, 78.0213, 74.6545", \
+            "102.72, 101.016, 99.0154, 96.5077, 93.8074, 91.4472, 88.2236", \
+            "120.81, 118.979, 116.857, 114.192, 111.092, 107.987, 104.902" \
           );
         }
       }
@@ -233,28 +232,28 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-42.7303, -43.4134, -45.9548, -52.1222, -65.2765, -89.3238, -105.806, -125.675", \
-            "-44.5545, -45.4364, -47.8528, -54.0202, -67.1745, -91.2219, -107.766, -127.787", \
-            "-48.1814, -49.0634, -51.4798, -57.6472, -70.8015, -94.8488, -111.393, -131.414", \
-            "-55.3244, -56.2063, -58.6227, -64.7901, -77.9444, -101.758, -118.297, -138.497", \
-            "-67.4911, -68.3731, -70.7895, -76.9569, -90.1111, -113.925, -130.427, -150.539", \
-            "-86.6625, -87.4194, -89.8358, -96.0032, -109.158, -132.566, -149.176, -169.179", \
-            "-99.8119, -100.643, -103.135, -109.266, -122.29, -145.608, -162.024, -182.185", \
-            "-116.289, -117.046, -119.463, -125.505, -138.496, -161.654, -177.96, -198.142" \
+            "-42.7328, -43.5332, -46.1445, -52.251, -65.4743, -89.4473, -105.988, -126.06", \
+            "-44.5569, -45.3574, -47.9687, -54.0751, -67.2984, -91.2715, -107.812, -127.884", \
+            "-48.151, -48.9514, -51.5627, -57.6691, -70.8924, -94.8655, -111.406, -131.478", \
+            "-55.2735, -56.0739, -58.6852, -64.7916, -78.015, -101.863, -118.373, -138.475", \
+            "-67.4326, -68.2331, -70.8443, -76.9508, -90.1741, -113.897, -130.377, -150.51", \
+            "-86.6064, -87.4068, -89.8931, -95.9996, -109.223, -132.588, -149.186, -169.201", \
+            "-99.7734, -100.602, -103.159, -109.223, -122.256, -145.632, -161.894, -182.037", \
+            "-116.118, -116.918, -119.405, -125.511, -138.523, -161.639, -177.934, -198.126" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-30.8658, -29.8658, -28.9332, -27.1287, -23.6479, -18.6558, -11.2552", \
-            "-32.4796, -31.4796, -30.5471, -28.7425, -25.2617, -20.2696, -13.1878", \
-            "-35.6401, -34.6401, -33.7075, -31.903, -28.4222, -23.4301, -16.3483", \
-            "-41.6698, -40.6698, -39.7372, -37.9327, -34.3269, -29.3348, -22.253", \
-            "-53.3683, -52.3683, -51.4357, -49.6312, -46.0254, -41.2627, -34.1809", \
-            "-73.0788, -72.0788, -70.7892, -69.1988, -65.593, -60.8303, -54.0242", \
-            "-86.6703, -85.9524, -84.4383, -82.7829, -79.2099, -74.364, -67.8451", \
-            "-104.832, -103.436, -101.603, -99.6466, -96.0409, -91.1424, -84.7731" \
+            "-30.7397, -29.7397, -28.9165, -27.0329, -23.6911, -18.6928, -11.4557", \
+            "-32.3235, -31.4849, -30.5367, -28.6531, -25.3113, -20.313, -13.0759", \
+            "-35.4859, -34.5224, -33.5741, -31.6905, -28.3487, -23.3504, -16.1133", \
+            "-41.4996, -40.5361, -39.5878, -37.9458, -34.3725, -29.3743, -22.1371", \
+            "-53.2154, -52.2519, -51.3036, -49.6616, -46.0883, -41.0901, -34.1348", \
+            "-72.7713, -71.8078, -70.7345, -69.0925, -65.5192, -60.7534, -53.7982", \
+            "-86.5608, -85.5577, -84.3263, -82.6664, -79.1088, -74.2966, -67.7142", \
+            "-103.651, -102.552, -101.16, -99.393, -95.8198, -91.054, -84.5572" \
           );
         }
       }
