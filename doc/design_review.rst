@@ -50,7 +50,7 @@ One row for each finding of the design review of the architecture, for the cases
      - release time
      - medium
      - make targets per cell and corner, each ngspice run cached by its content, so an interrupted ``make release`` resumes where it stopped; ``python -m apcorner.budget`` writes the probes, simulated runs, seconds, workers and cores of the release run per corner
-     - ``reports/release-budget.md``, from ``make release JOBS=6`` on a clean clone of 3899231 bound to 6 cores on 2026-12-23: 29278 probes, 28153 simulated, 1554.9 s of ``apcorner sim`` wall time for the three release cells at seven corners, with the probes of ``apcorner check`` per corner.. ``tests/test_budget.py`` tests the per-corner lines
+     - ``reports/release-budget.md``, from ``make release JOBS=5`` on a clean clone of aedbef5 resumed at 19ad7bb (2026-12-24), which read all 29514 probes of ``apcorner sim`` from the cache of the same clone's first run: ``make release JOBS=6`` bound to 6 cores, 28298 probes simulated in 2542 s of ``apcorner sim`` wall time for the three release cells at seven corners, stopped after 88 minutes when the second simulation missed, and resumed in 37 minutes with the trials, ``apcorner check``, the second simulation, the bank, the path and signoff. Before, ``make release JOBS=6`` on a clean clone of 3899231 (2026-12-23) took 29278 probes, 28153 simulated, in 1554.9 s. ``tests/test_budget.py`` tests the per-corner lines
    * - R8
      - preset and clear on DFFASRHQNx1
      - high
@@ -149,8 +149,8 @@ One row for each finding of the design review of the architecture, for the cases
    * - R23
      - the planned CI column added 18% for the finer probe step with no run behind it, while a 1 ps floor alone had cost DFFHQNx1's wcs_cold constraint tables 1.52 times and pulse-width tables take 13 to 23 probes a point
      - high
-     - the CI budget is measured on a clean clone at the converged step; @@R23_FIX@@
-     - @@R23_RUN@@
+     - the CI budget is measured on a clean clone at the converged step; the search's cost came first, never a smaller sample: only the flop's high pulse finishes at a fine step (0.125 ps after a 1 ps search to a 1 ps bracket), the low pulses run at 1 ps and the clock gate's high pulse at 0.5 ps, each where the step study shows it within 0.1 ps of the reference; the second simulation runs its pulse points first and a study point at its own reference step; ``apcorner check`` starts its constraint searches 1.25 ps either side of the written value. A ``make ci JOBS=2`` on a clean clone of aedbef5 (2 of 8 cores, beside a release on the other six) took 53.5 minutes, with 29.7 minutes of ``apcorner sim``, 17.0 minutes of ``apcorner check`` and 4.9 minutes of the second simulation; its ``signoff run signoff/ci.toml`` took 6.7 minutes, 6.3 of them the three fault builds
+     - ``reports/ci-budget.md`` of ``bash .ci/run`` on a clean clone of 11a9f25 held to 2 cores (2026-12-24), whose CI step table gives the minutes of each row of the architecture's CI budget table; that run took 59.0 minutes and ended in SIGNOFF PASS: install and unit tests 5.0, DFFHQNx1 at 2 corners 11.0, ICGx1 14.3, DHLx2 and the inversion sweep 2.2, ``apcorner check`` 14.2, the second simulation 4.6, the bank and the path 0.7, signoff 7.0 minutes. It ran beside the end of a release on 5 other cores for its first 20 minutes. That leaves no time for the latch's constraints within 60 minutes, so the search's cost is the next work before the latch joins
    * - R24
      - six cells at seven corners take more than five hours on 2 cores, and a release on a clean clone starts with an empty cache, so it cannot resume
      - high
@@ -160,7 +160,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the second simulation read ``samples/`` in pytest, before ``make ci`` builds anything, and signoff's ``rebuilt`` lets a build differ from the samples by 0.5 ps, so a build 0.9 ps under the second simulation at ICGx1 ENA setup would pass both
      - high
      - ``python -m apcorner.second`` runs in ``make ci`` at tt and wcs_cold and in ``make release`` at all seven corners against ``build/CORNER/*.lib``; a missing library, results record or table that ``left_out.toml`` does not name is an error (exit 2)
-     - ``make ci`` in @@R25_RUN@@; ``tests/test_second_simulation.py::test_missing_library_fails``, ``test_library_of_another_corner_fails``, ``test_missing_table_not_listed_fails``, ``test_listed_table_that_is_written_fails``, ``test_left_out_table_is_reported_as_left_out`` and ``test_a_missing_library_exits_2``
+     - ``make ci`` in ``bash .ci/run`` on a clean clone of 11a9f25 (``build/second/tt`` and ``build/second/wcs_cold``) and ``make release`` on a clean clone of aedbef5, resumed at 19ad7bb, at all seven corners (``build/release/second/CORNER``); ``tests/test_second_simulation.py::test_missing_library_fails``, ``test_library_of_another_corner_fails``, ``test_missing_table_not_listed_fails``, ``test_listed_table_that_is_written_fails``, ``test_left_out_table_is_reported_as_left_out`` and ``test_a_missing_library_exits_2``
    * - R26
      - the scan flop's SE tables write the larger of two data cases, so a second simulation of the smaller case lies 4 ps under a correct written value and would leave the table out
      - medium
@@ -170,7 +170,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the step allowance was shown only for setup and hold at two corners; pulse width, whose step errors were the largest (0.63 ps), had no second-simulation point, and the ICGx1 CLK high pulse was simulated by neither signoff nor a second deck
      - high
      - the step study takes a converged reference at every point (both CI cells at tt, wcs_cold and bcf, 5 and 320 ps on each pin, setup, hold and pulse width, the flop's pulses with D=0 and D=1, and the two points that had been left out), and the product's step rule lies within 0.1 ps of it at each; the second simulation gains the DFFHQNx1 CLK high pulse with D=0 at 5 ps and the ICGx1 CLK high pulse, runs each probe class at the study's reference step and stops at 0.03 ps
-     - @@R27_RUN@@
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy`` of 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the staged high-pulse search misses its 0.05 ps at one point, -0.055 ps, where the verdict is not monotone in the width, and stands in ``signoff/pending`` as ``own:study:probe_step_rule``); the second simulation's pulse points in ``make ci`` and ``make release``, where the stored D=0 case of the DFFHQNx1 high pulse lies 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss, so that table is left out there and listed (doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
 
 R10 at the sampled points
 -------------------------
