@@ -152,6 +152,9 @@ class Point:
         return (self.cell, corner_name, self.pin, self.timing_type, self.table)
 
 
+# the flop's high pulse with D=0, also a point of the step study
+FLOP_PULSE = Point(FLOP, "CLK", "min_pulse_width", "rise", 5, case="D=0")
+
 POINTS = (
     Point(FLOP, "D", "setup_rising", "rise", 40, 160),
     Point(FLOP, "D", "setup_rising", "rise", 160, 80),
@@ -160,14 +163,14 @@ POINTS = (
     Point(GATE, "ENA", "setup_rising", "rise", 20, 320),
     Point(GATE, "ENA", "setup_rising", "rise", 160, 20),
     Point(FLOP, "D", "hold_rising", "fall", 5, 320),
-    Point(FLOP, "CLK", "min_pulse_width", "rise", 5, case="D=0"),
+    FLOP_PULSE,
     Point(GATE, "CLK", "min_pulse_width", "rise", 5),
 )
 
 # Of these points, the flop's hold and both pulses are points of the step study too. Where the study
 # took such a point's reference at another step than its class's finest, at its own corners, the
 # point runs at its own reference step (reports/time-step.md).
-POINT_STEPS_PS = {(POINTS[7], "tt"): 0.03125, (POINTS[7], "wcs_cold"): 0.0625, (POINTS[7], "bcf"): 0.125}
+POINT_STEPS_PS = {(FLOP_PULSE, "tt"): 0.03125, (FLOP_PULSE, "wcs_cold"): 0.0625, (FLOP_PULSE, "bcf"): 0.125}
 
 
 # the written library and the results record
