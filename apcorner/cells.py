@@ -44,11 +44,12 @@ def state_name(ties):
 
 @dataclass(frozen=True)
 class ConstraintArc:
-    """A constraint of pin against the related pin's rising edge, judged by the pass test of its class.
+    """A constraint of pin against an edge of the related pin, judged by the pass test of its class.
 
-    The classes are flop_setup, flop_hold and flop_pulse, and for the clock gate
-    gate_setup, gate_hold and gate_pulse. output and data name the output that the test
-    watches and the pin that sets the captured value.
+    The classes are flop_setup, flop_hold and flop_pulse, for the clock gate gate_setup,
+    gate_hold and gate_pulse, all against the rising edge, and for a latch latch_setup and
+    latch_hold against the falling (closing) edge and latch_pulse. output and data name the
+    output that the test watches and the pin that sets the captured value.
     """
 
     pin: str
@@ -128,6 +129,14 @@ RISING_FLOP_QN = CellKind(
         ConstraintArc("D", "CLK", "hold_rising", "flop_hold", "QN", "D", True),
         ConstraintArc("CLK", "CLK", "min_pulse_width", "flop_pulse", "QN", "D", True),
     ),
+)
+
+# the latch's constraints on its closing edge and its clock's high pulse; the engine measures
+# them, but HIGH_LATCH does not list them until the CI run has room for their probes (signoff/pending)
+HIGH_LATCH_CONSTRAINTS = (
+    ConstraintArc("D", "CLK", "setup_falling", "latch_setup", "Q", "D", False),
+    ConstraintArc("D", "CLK", "hold_falling", "latch_hold", "Q", "D", False),
+    ConstraintArc("CLK", "CLK", "min_pulse_width", "latch_pulse", "Q", "D", False),
 )
 
 HIGH_LATCH = CellKind(

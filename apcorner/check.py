@@ -277,8 +277,8 @@ class Checker:
             if arc is None:
                 raise ApcornerError(f"{cell}: {item.label} is not an arc of its cell description")
             edge = "rise" if item.name == "rise_constraint" else "fall"
-            pulse = arc.test in ("flop_pulse", "gate_pulse")
-            cases = constraint.PULSE_CASES if arc.test == "flop_pulse" else (None,)
+            pulse = arc.test in constraint.PULSE_TESTS
+            cases = constraint.PULSE_CASES if arc.test in constraint.CASE_TESTS else (None,)
             holder = constraint.ConstraintTable(arc, edge, [], item.index_1, item.index_2, cases,
                                                 engine.pulse_probe if pulse else engine.constraint_probe, None,
                                                 engine.fine_factory(arc, edge) if pulse else None)

@@ -210,6 +210,8 @@ PULSE_STEPS_PS = {
     ("flop_pulse", "fall"): (1.0, None),
     ("gate_pulse", "rise"): (0.5, None),
     ("gate_pulse", "fall"): (1.0, None),
+    # not in the step study yet (signoff/pending); the flop's low-pulse step stands in
+    ("latch_pulse", "rise"): (1.0, None),
 }
 STEPS_PER_RAMP = 100
 PUSHOUT = 0.10
@@ -675,3 +677,165 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
                 start=steady.request_for(cell, ports, corner, netlist, model, text))
+
+
+# latch probes: the first edge comes LATCH_START_PS after the steady state, which the inputs'
+# first levels fix, because an open latch follows D and a closed one holds the bit it was set to
+LATCH_START_PS = 50
+LATCH_TESTS = ("latch_setup", "latch_hold", "latch_pulse")
+
+
+def latch_render(cell, ports, arc, probe, title, clock_note, clock, data, t, facts, measures, may_fail, name,
+                 corner, header, netlist, model, load, env, maxstep, trigger=None, trigger_edge=None):
+    vth = thresholds(header, corner.voltage)
+    out_edge = output_edge(facts["out_end"])
+    t["end"] = t["stop"] - 1
+    t = {key: fs(value) for key, value in t.items()}
+    clock.append((t["stop"], clock[-1][1]))
+    data.append((t["stop"], data[-1][1]))
+    text = env.get_template("decks/latch.sp.j2").render(
+        cell=cell, ports=ports, arc=arc, probe=probe, title=title, clock_note=clock_note, corner=corner,
+        clock=pwl(clock, FS_DECIMALS), data=pwl(data, FS_DECIMALS), load=number(load), t=t, vth=vth,
+        trigger=trigger, trigger_edge=trigger_edge, out_edge=out_edge,
+        reach_level=vth["upper_rise"] if out_edge == "rise" else vth["lower_fall"],
+        model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS, tstep=TSTEP_PS, maxstep=maxstep)
+    return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts,
+                smaller_steps=smaller_steps(maxstep), start=steady.request_for(cell, ports, corner, netlist, model, text))
+
+
+def latch_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
+               env=None, maxstep=PROBE_STEP_PS):
+    """One setup or hold probe of a latch's data against its closing (falling) clock edge, or with relaxed None
+    the transparent probe that gives the relaxed data-to-output delay and reach of the data edge.
+
+    Every probe starts with the clock high, so the latch is open and the output shows the old
+    data. Setup: the data moves to the new value separation ps before the clock's half swing,
+    and goes back to the old value after the clock has fallen; the output must take the new
+    value within the relaxed delay plus 10% and keep it. Hold: the data moves separation ps
+    after the clock's half swing, and the output must keep the old value.
+    """
+    if arc.test not in ("latch_setup", "latch_hold"):
+        raise ApcornerError(f"{arc.test} is not a latch constraint test")
+    env = env or environment()
+    voltage = corner.voltage
+    maxstep = probe_step(maxstep)
+    data_ramp = ramp_ps(slew, header, edge)
+    clock_ramp = ramp_ps(related_slew, header, "fall")
+    sharp = ramp_ps(PULSE_DATA_SLEW_PS, header, "fall" if edge == "rise" else "rise")
+    new = 1 if edge == "rise" else 0
+    old = 1 - new
+    out_old = old ^ 1 if arc.inverted else old
+    out_new = 1 - out_old
+    start = LATCH_START_PS
+    data = [(0, old * voltage)]
+    clock = [(0, voltage)]
+    facts = {"test": arc.test, "edge": edge, "voltage": voltage, "out_start": out_old,
+             "threshold": {"rise": thresholds(header, voltage)["out_rise"],
+                           "fall": thresholds(header, voltage)["out_fall"]}}
+
+    if relaxed is None:
+        data += ramp_points(start, data_ramp, new == 1, voltage)
+        t = {"initial": number(start - 1), "before": number(start - 1), "trigger_start": number(start),
+             "stop": fs(start + data_ramp + RELAXED_WINDOW_PS)}
+        facts.update({"out_end": out_new, "relaxed": True})
+        title = (f"transparent probe: {cell} {arc.data} {edge} to {arc.output} with {arc.related} high, "
+                 f"slew {number(slew)} ps")
+        name = f"{cell}/{corner.name}/latch_transparent/{arc.data}-{arc.output}/{edge}/s{slew:g}"
+        return latch_render(cell, ports, arc, "transparent", title, "high from the start, so the latch is open",
+                            clock, data, t, facts, ["initial", "before", "final", "delay", "reach"], [], name,
+                            corner, header, netlist, model, load, env, maxstep, arc.data, edge)
+
+    if arc.test == "latch_setup":
+        clock_mid = max(start + data_ramp / 2 + separation, start + clock_ramp / 2)
+        moved = clock_mid - separation - data_ramp / 2
+    else:
+        clock_mid = start - min(-clock_ramp / 2, separation - data_ramp / 2)
+        moved = clock_mid + separation - data_ramp / 2
+    clock_start = clock_mid - clock_ramp / 2
+    data_mid = moved + data_ramp / 2
+    data_end = moved + data_ramp
+    clock += ramp_points(clock_start, clock_ramp, False, voltage)
+    data += ramp_points(moved, data_ramp, new == 1, voltage)
+    t = {"initial": number(min(moved, clock_start) - 1), "trigger_start": number(moved)}
+    facts.update({"relaxed": False, "clock_mid": number(clock_mid), "separation": number(separation)})
+
+    if arc.test == "latch_setup":
+        strobe = strobe_ps(data_mid, relaxed["delay"])
+        held_from = strobe_ps(data_mid, relaxed["reach"])
+        back = max(clock_start + clock_ramp, data_end, held_from) + RELAXED_PS
+        data += ramp_points(back, sharp, old == 1, voltage)
+        t.update({"strobe": strobe, "held_from": held_from, "back": number(back),
+                  "stop": number(back + sharp + RELAXED_PS)})
+        facts["out_end"] = out_new
+        measures, may_fail = ["initial", "strobe", "held_min", "held_max", "delay"], ["delay"]
+    else:
+        latest = max(clock_mid, data_end)
+        t["stop"] = number(max(strobe_ps(latest, relaxed["reach"]), clock_start + clock_ramp, data_end) + WINDOW_PS)
+        facts["out_end"] = out_old
+        measures, may_fail = ["initial", "window_min", "window_max"], []
+
+    title = (f"{arc.timing_type} probe: {cell} {arc.pin} {edge} against {arc.related} fall, separation "
+             f"{number(separation)} ps, slews {number(slew)} and {number(related_slew)} ps")
+    name = (f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/"
+            f"{number(separation):g}")
+    return latch_render(cell, ports, arc, arc.test[len("latch_"):], title,
+                        "high from the start, so the latch is open, then the closing edge", clock, data, t, facts,
+                        measures, may_fail, name, corner, header, netlist, model, load, env, maxstep, arc.data, edge)
+
+
+def latch_pulse_deck(cell, ports, arc, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
+                     maxstep=PROBE_STEP_PS):
+    """One high pulse-width probe of a latch's clock, or with relaxed None the probe that gives the relaxed
+    clock-to-output delay and reach.
+
+    The clock starts low, so the latch holds the old data, and the data moves to case while
+    the latch is closed. The pulse must open the latch long enough for the output to take
+    case within the relaxed delay plus 10%, and the output must keep it after the pulse,
+    when the data goes back to the old value.
+    """
+    if arc.test != "latch_pulse":
+        raise ApcornerError(f"{arc.test} is not a latch pulse-width test")
+    env = env or environment()
+    voltage = corner.voltage
+    maxstep = probe_step(maxstep)
+    clock_ramp = ramp_ps(slew, header)
+    new, old = case, 1 - case
+    sharp_new = ramp_ps(PULSE_DATA_SLEW_PS, header, "rise" if new == 1 else "fall")
+    sharp_old = ramp_ps(PULSE_DATA_SLEW_PS, header, "rise" if old == 1 else "fall")
+    out_new = new ^ 1 if arc.inverted else new
+    start = LATCH_START_PS
+    data = [(0, old * voltage)] + ramp_points(start, sharp_new, new == 1, voltage)
+    clock = [(0, 0.0)]
+    lead_start = start + sharp_new + RELAXED_PS
+    lead_mid = lead_start + clock_ramp / 2
+    facts = {"test": arc.test, "pulse": "rise", "case": case, "voltage": voltage, "out_start": 1 - out_new,
+             "out_end": out_new, "threshold": {"rise": thresholds(header, voltage)["out_rise"],
+                                               "fall": thresholds(header, voltage)["out_fall"]}}
+    t = {"initial": number(start - 1), "before": number(lead_start - 1), "trigger_start": number(lead_start)}
+
+    if relaxed is None:
+        clock += ramp_points(lead_start, clock_ramp, True, voltage)
+        t["stop"] = fs(lead_start + clock_ramp + RELAXED_WINDOW_PS)
+        facts["relaxed"] = True
+        title = f"relaxed clock probe: {cell} {arc.related} rise to {arc.output} with {arc.data}={case}, slew {number(slew)} ps"
+        name = f"{cell}/{corner.name}/latch_clock/{arc.related}-{arc.output}/{arc.data}={case}/s{slew:g}"
+        return latch_render(cell, ports, arc, "clock", title, "low from the start, so the latch is closed, then it opens",
+                            clock, data, t, facts, ["initial", "before", "final", "delay", "reach"], [], name,
+                            corner, header, netlist, model, load, env, maxstep, arc.related, "rise")
+
+    shape = pulse_points(lead_start, clock_ramp, width, voltage, high=True)
+    clock += shape
+    strobe = strobe_ps(lead_mid, relaxed["delay"])
+    held_from = strobe_ps(lead_mid, relaxed["reach"])
+    back = max(shape[-1][0], held_from) + RELAXED_PS
+    data += ramp_points(back, sharp_old, old == 1, voltage)
+    t.update({"strobe": strobe, "held_from": held_from, "back": number(back),
+              "stop": number(back + sharp_old + RELAXED_PS)})
+    facts.update({"relaxed": False, "width": number(width)})
+    title = (f"min_pulse_width probe: {cell} {arc.related} high pulse of {number(width)} ps with {arc.data}={case}, "
+             f"slew {number(slew)} ps")
+    name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/rise/{arc.data}={case}/s{slew:g}/w{number(width):g}"
+    return latch_render(cell, ports, arc, "pulse", title, "low from the start, so the latch is closed; a pulse "
+                        "narrower than its ramps is a triangle", clock, data, t, facts,
+                        ["initial", "before", "strobe", "held_min", "held_max", "delay"], ["delay"], name,
+                        corner, header, netlist, model, load, env, maxstep, arc.related, "rise")

@@ -380,6 +380,33 @@ For each data edge, setup plus hold must be positive at every point of the union
 
 signoff does not simulate the window, so ``tests/test_constraint_decks.py::test_window_against_a_sweep_of_the_data_edge`` compares it once with a second simulation. At tt and 5 ps slews it bisects the setup and hold of a rising D, then moves the D edge across the clock in 0.25 ps steps and runs both probes at every position. The positions at which neither probe passes must form one stretch whose length matches setup plus hold within 0.5 ps, and no position may pass both.
 
+Latch
+-----
+
+DHLx2 is transparent while CLK is high, so its setup and hold are taken against the falling (closing) edge of CLK (``setup_falling`` and ``hold_falling``), and its one pulse-width check is the CLK high pulse. The probes are drawn by ``apcorner.decks.latch_deck`` and ``latch_pulse_deck`` from ``templates/decks/latch.sp.j2``. A latch needs no state pulse: with CLK high the latch is open and Q shows D's first level, and with CLK low the steady state holds the bit of D's first level. Every probe's first edge comes 50 ps after the start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - stimulus
+     - the probe passes when
+   * - ``latch_setup``
+     - CLK high, D moves to the new value ``separation`` before CLK's half swing, and returns with a 5 ps edge 150 ps after the later of the CLK ramp's end, the D ramp's end and the start of the held window
+     - Q is past half swing toward the new value at D's half swing plus 1.1 times the transparent D to Q delay, and stays within 10% of that rail from 1.1 times the transparent reach to the end, through D's return
+   * - ``latch_hold``
+     - CLK high with D at the old value, D moves ``separation`` after CLK's half swing
+     - Q stays within 10% of the old rail from before the first edge to the end, which is 50 ps past 1.1 times the transparent reach after the later of CLK's half swing and D's ramp end
+   * - ``latch_pulse``, high
+     - CLK low, D moves to the case's value with a 5 ps edge, then a CLK high pulse 150 ps later, and D returns 150 ps after the pulse
+     - Q is past half swing toward the new value at the leading edge's half swing plus 1.1 times the relaxed CLK to Q delay, and stays within 10% of that rail from 1.1 times the relaxed reach to the end
+
+The transparent delay and reach come from a deck with CLK high throughout and one D edge at the constrained slew, for each data edge. The relaxed CLK to Q delay and reach come from a deck with D already at the case's value and CLK rising at the pulse's slew and staying high. The search brackets a setup or hold point first at plus and minus the transparent delay and a pulse width from 1 ps to twice the larger relaxed CLK to Q delay, and the pulse width is measured with D=0 and with D=1, the larger being written. The window check takes setup_falling and hold_falling as it takes the flop's pair.
+
+A search of each class at tt with the engine's probes (a script of 2026-12-24 that is not kept in the repository; 156 ngspice runs in 23.9 s on 3 cores) gave, at 5/5 ps, setup 4.877 ps with D rising and 19.810 ps with D falling, hold 1.084 and -10.866 ps, and a high pulse of 29.482 ps with D=0 and 21.131 ps with D=1; at 320/320 ps setup -4.831 and 40.760 ps and hold 15.694 and -23.998 ps. ``tests/test_latch.py`` runs each pass test in ngspice at tt and 5 ps on either side of these limits, and compares the search with a 0.25 ps sweep at setup and hold with D falling and at the D=0 pulse.
+
+The latch's cell description does not list these arcs yet (``apcorner.cells.HIGH_LATCH_CONSTRAINTS`` holds them), so no build measures them and no library holds the tables. The reason is CI time, and ``signoff/pending`` names what is not run. The probes run at 1 ps, which the step study has not tested for the latch's classes.
+
 Clock gate
 ----------
 

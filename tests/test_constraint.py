@@ -134,7 +134,7 @@ def test_judge_refuses_a_relaxed_probe_and_an_unknown_class():
     with pytest.raises(ApcornerError, match="relaxed"):
         judged(deck, passing_values(deck))
     deck = fake_deck("flop_setup", 1)
-    deck.facts["test"] = "latch_setup"
+    deck.facts["test"] = "unknown_setup"
     with pytest.raises(ApcornerError, match="no pass test"):
         judged(deck, passing_values(deck))
 
@@ -239,7 +239,7 @@ def test_margin_is_the_least_condition(out_end, strobe_share, final_share, decid
 
 def test_margin_of_an_unknown_class_fails():
     deck = fake_deck("flop_setup", 1)
-    deck.facts["test"] = "latch_setup"
+    deck.facts["test"] = "unknown_setup"
     with pytest.raises(ApcornerError, match="no margin"):
         passtest.margin(deck, spice.Outcome(values=passing_values(deck), failed=[], cached=False))
 

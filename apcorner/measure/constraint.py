@@ -23,14 +23,17 @@ from ..errors import ApcornerError
 from .passtest import EDGES, gate_relaxed_figures, relaxed_figures, verdict
 from .search import search, staged
 
-SETUP_TESTS = ("flop_setup", "gate_setup")
-HOLD_TESTS = ("flop_hold", "gate_hold")
+SETUP_TESTS = ("flop_setup", "gate_setup", "latch_setup")
+HOLD_TESTS = ("flop_hold", "gate_hold", "latch_hold")
+PULSE_TESTS = ("flop_pulse", "gate_pulse", "latch_pulse")
 START_HALF_PS = 5.0
 MIN_HALF_PS = 1.0
 REFINE_PREDICT_PS = 0.5
 REFINE_PS = 1.0
 REFINE_PASSES = 2
 PULSE_CASES = (0, 1)
+# classes whose pulse-width tables are measured in both data cases
+CASE_TESTS = ("flop_pulse", "latch_pulse")
 # a clock gate's setup and hold lie near three relaxed GCLK delays from the clock, so the
 # first point of a row is bracketed that wide (at tt, 5 ps: setup 36 ps against a 13 ps delay)
 GATE_BRACKET = 3.0
@@ -469,6 +472,7 @@ class Engine:
         self.relaxed_lock = threading.Lock()
         self.setup_arc = next((arc for arc in kind.constraints if arc.test in SETUP_TESTS), None)
         self.gate = any(arc.test.startswith("gate_") for arc in kind.constraints)
+        self.latch = any(arc.test in decks.LATCH_TESTS for arc in kind.constraints)
         self.relaxed_slew = None
         self.relaxed_probes = 0
         self.relaxed_simulated = 0
@@ -524,9 +528,48 @@ class Engine:
                 self.measure_relaxed(self.setup_arc, [float(related_slew)], self.relaxed_slew, step)
             return self.relaxed[key]
 
+    def latch_relaxed_decks(self, kind, slew, out_edge, step):
+        arc = next(arc for arc in self.kind.constraints
+                   if arc.test == ("latch_setup" if kind == "transparent" else "latch_pulse"))
+        if kind == "transparent":
+            edge = out_edge if not arc.inverted else ("fall" if out_edge == "rise" else "rise")
+            return decks.latch_deck(self.cell, self.ports, arc, edge, slew, slew, 0.0, None, self.corner, self.header,
+                                    self.netlist, self.model, self.load, self.env, step)
+        case = int((out_edge == "rise") ^ arc.inverted)
+        return decks.latch_pulse_deck(self.cell, self.ports, arc, case, slew, None, None, self.corner, self.header,
+                                      self.netlist, self.model, self.load, self.env, step)
+
+    def measure_latch_relaxed(self, wanted):
+        """Relaxed figures of a latch: (kind, slew, output edge, step) for each wanted key.
+
+        kind transparent is the data-to-output edge with the clock high, at the data slew;
+        kind clock is the clock-to-output edge that opens the latch, at the clock slew.
+        """
+        batch = [self.latch_relaxed_decks(kind, slew, out_edge, step) for kind, slew, out_edge, step in wanted]
+        outcomes = run_jobs([lambda deck=deck: self.run(deck) for deck in batch], len(batch))
+        for (kind, slew, out_edge, step), deck, outcome in zip(wanted, batch, outcomes):
+            self.relaxed[(float(slew), out_edge, step, kind)] = relaxed_figures(deck, outcome)
+            self.relaxed_probes += 1
+            self.relaxed_simulated += 0 if outcome.cached else 1
+
+    def latch_relaxed(self, kind, slew, out_edge, step=None):
+        """A latch's relaxed figures of one kind, slew, output edge and step, measured on first use."""
+        step = self.maxstep if step is None else step
+        key = (float(slew), out_edge, step, kind)
+        with self.relaxed_lock:
+            if key not in self.relaxed:
+                self.measure_latch_relaxed([(kind, float(slew), out_edge, step)])
+            return self.relaxed[key]
+
     def constraint_decks(self, item, case, x, y):
         """The deck at any separation of one setup or hold point."""
         arc, edge = item.arc, item.edge
+        if self.latch:
+            out_edge = edge if not arc.inverted else ("fall" if edge == "rise" else "rise")
+            relaxed = self.latch_relaxed("transparent", x, out_edge)
+            return lambda separation: decks.latch_deck(
+                self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
+                self.model, self.load, self.env, self.maxstep)
         if self.gate:
             relaxed = {out_edge: self.relaxed_of(y, out_edge) for out_edge in EDGES}
             return lambda separation: decks.gate_deck(
@@ -541,6 +584,12 @@ class Engine:
         """The deck at any width of one pulse-width point, at the first step of its class and edge or at step."""
         arc, edge = item.arc, item.edge
         step = self.pulse_steps(arc.test, edge)[0] if step is None else step
+        if self.latch:
+            out_edge = "rise" if bool(case) ^ arc.inverted else "fall"
+            relaxed = self.latch_relaxed("clock", x, out_edge, step)
+            return lambda width: decks.latch_pulse_deck(
+                self.cell, self.ports, arc, case, x, width, relaxed, self.corner, self.header, self.netlist,
+                self.model, self.load, self.env, step)
         relaxed = {out_edge: self.relaxed_of(x, out_edge, step) for out_edge in EDGES}
         if self.gate:
             return lambda width: decks.gate_pulse_deck(
@@ -575,6 +624,10 @@ class Engine:
         return self.fine_pulse_probe if self.pulse_steps(arc.test, edge)[1] is not None else None
 
     def constraint_bracket(self, item, case, x, y):
+        if self.latch:
+            out_edge = item.edge if not item.arc.inverted else ("fall" if item.edge == "rise" else "rise")
+            delay = self.latch_relaxed("transparent", x, out_edge)["delay"]
+            return -delay, delay
         if self.gate:
             delay = self.relaxed_of(y, "rise")["delay"]
             return -GATE_BRACKET * delay, GATE_BRACKET * delay
@@ -583,6 +636,9 @@ class Engine:
         return -delay, delay
 
     def pulse_bracket(self, item, case, x, y):
+        if self.latch:
+            delay = max(self.latch_relaxed("clock", x, out_edge)["delay"] for out_edge in EDGES)
+            return decks.WIDTH_FLOOR_PS, 2 * delay
         delay = max(self.relaxed_of(x, out_edge)["delay"] for out_edge in EDGES)
         return decks.WIDTH_FLOOR_PS, 2 * delay
 
@@ -593,11 +649,14 @@ class Engine:
         found = []
         for arc in self.kind.constraints:
             for edge in EDGES:
+                if arc.test == "latch_pulse" and edge == "fall":
+                    # a latch transparent while its clock is high has no low pulse-width check
+                    continue
                 if arc.test in SETUP_TESTS + HOLD_TESTS:
                     found.append(ConstraintTable(arc, edge, variables, index_1, index_2, (None,), self.constraint_probe,
                                                  self.constraint_bracket))
-                elif arc.test in ("flop_pulse", "gate_pulse"):
-                    cases = PULSE_CASES if arc.test == "flop_pulse" else (None,)
+                elif arc.test in PULSE_TESTS:
+                    cases = PULSE_CASES if arc.test in CASE_TESTS else (None,)
                     found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, cases,
                                                  self.pulse_probe, self.pulse_bracket, self.fine_factory(arc, edge)))
                 else:
@@ -609,7 +668,14 @@ class Engine:
             raise ApcornerError(f"{self.cell}: the relaxed figures need a setup arc")
         related = sorted(set(constraint_template.indices[1]) | set(pulse_template.indices[0]))
         self.relaxed_slew = constraint_template.indices[0][0]
-        self.measure_relaxed(self.setup_arc, related, self.relaxed_slew)
+        if self.latch:
+            wanted = [("transparent", float(slew), edge, self.maxstep) for slew in constraint_template.indices[0]
+                      for edge in EDGES]
+            wanted += [("clock", float(slew), edge, self.pulse_steps("latch_pulse", "rise")[0])
+                       for slew in pulse_template.indices[0] for edge in EDGES]
+            self.measure_latch_relaxed(wanted)
+        else:
+            self.measure_relaxed(self.setup_arc, related, self.relaxed_slew)
         found = self.tables(constraint_template, pulse_template)
         jobs = [lambda item=item, case=case, x=x: item.row_chain(case, x) for item in found for case, x in item.rows()]
         run_jobs(jobs, threads)
@@ -624,7 +690,8 @@ def measure(runner, cell, ports, kind, corner, header, netlist, model, load, env
     engine = Engine(runner, cell, ports, kind, corner, header, netlist, model, load, env, progress)
     found = engine.measure(header.templates["constraint_template_7x7"], header.templates["mpw_constraint_template_7x7"],
                            refine_tables)
-    relaxed = [{"related_slew": key[0], "output_edge": key[1], "step_ps": key[2], **figures}
+    relaxed = [{"related_slew": key[0], "output_edge": key[1], "step_ps": key[2],
+                **({"kind": key[3]} if len(key) > 3 else {}), **figures}
                for key, figures in sorted(engine.relaxed.items())]
     return {
         "tables": [item.record() for item in found],

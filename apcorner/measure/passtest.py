@@ -243,6 +243,56 @@ def gate_pulse_margins(deck, values):
             "next_level": held_margin(values["next_min"], values["next_max"], 1, voltage)}
 
 
+# latch setup on the closing edge
+
+def latch_setup_passes(deck, values):
+    """Q must pass half swing toward the new value in time and stay at it after CLK falls and D goes back."""
+    facts = deck.facts
+    check_state(deck, values, ("initial",))
+    level = facts["out_end"]
+    return (past_half(values["strobe"], level, facts["threshold"])
+            and held(values["held_min"], values["held_max"], level, facts["voltage"]))
+
+
+def latch_setup_margins(deck, values):
+    facts = deck.facts
+    voltage, level = facts["voltage"], facts["out_end"]
+    return {"strobe": level_margin(values["strobe"], level, voltage, facts["threshold"]),
+            "held": held_margin(values["held_min"], values["held_max"], level, voltage)}
+
+
+# latch hold on the closing edge
+
+def latch_hold_passes(deck, values):
+    """Q must keep the old value through the data edge after CLK falls."""
+    facts = deck.facts
+    check_state(deck, values, ("initial",))
+    return held(values["window_min"], values["window_max"], facts["out_start"], facts["voltage"])
+
+
+def latch_hold_margins(deck, values):
+    facts = deck.facts
+    return {"window": held_margin(values["window_min"], values["window_max"], facts["out_start"], facts["voltage"])}
+
+
+# latch pulse width
+
+def latch_pulse_passes(deck, values):
+    """The CLK high pulse must pass D's new value to Q in time, and Q must keep it after the pulse."""
+    facts = deck.facts
+    check_state(deck, values, ("initial", "before"))
+    level = facts["out_end"]
+    return (past_half(values["strobe"], level, facts["threshold"])
+            and held(values["held_min"], values["held_max"], level, facts["voltage"]))
+
+
+def latch_pulse_margins(deck, values):
+    facts = deck.facts
+    voltage, level = facts["voltage"], facts["out_end"]
+    return {"lead": level_margin(values["strobe"], level, voltage, facts["threshold"]),
+            "held": held_margin(values["held_min"], values["held_max"], level, voltage)}
+
+
 # any class
 
 CLASSES = {
@@ -252,6 +302,9 @@ CLASSES = {
     "gate_setup": (gate_setup_passes, gate_setup_margins),
     "gate_hold": (gate_hold_passes, gate_hold_margins),
     "gate_pulse": (gate_pulse_passes, gate_pulse_margins),
+    "latch_setup": (latch_setup_passes, latch_setup_margins),
+    "latch_hold": (latch_hold_passes, latch_hold_margins),
+    "latch_pulse": (latch_pulse_passes, latch_pulse_margins),
 }
 
 
