@@ -51,7 +51,7 @@ $(BUILD)/asap7_%.lib: $(foreach cell,$(CI_CELLS),$(BUILD)/%/$(cell).lib)
 	$(APCORNER) merge --corner $* -o $@ $^
 
 # the sample's libraries against direct runs at unseen points and against the second simulation, Yosys
-# clockgate and the register bank on each library, the timed path at wcs_cold, the inversion study, then
+# clockgate, the register bank and the latch bank on each library, the timed path at wcs_cold, the inversion study, then
 # the budget
 ci: all $(foreach corner,$(CI_CORNERS),$(foreach cell,$(SECOND_CELLS),$(BUILD)/$(corner)/$(cell).lib))
 	status=0; for corner in $(CI_CORNERS); do \
@@ -64,6 +64,7 @@ ci: all $(foreach corner,$(CI_CORNERS),$(foreach cell,$(SECOND_CELLS),$(BUILD)/$
 	status=0; for corner in $(CI_CORNERS); do \
 	  $(PYTHON) -m apcorner.clockgate $(BUILD)/asap7_$$corner.lib || status=1; \
 	  $(PYTHON) -m apcorner.bank $(BUILD)/asap7_$$corner.lib --corner $$corner || status=1; \
+	  $(PYTHON) -m apcorner.latchmap $(BUILD)/asap7_$$corner.lib || status=1; \
 	done; exit $$status
 	$(PYTHON) -m apcorner.path $(BUILD)/asap7_$(PATH_CORNER).lib --corner $(PATH_CORNER) -o $(BUILD)/path \
 	  --build $(BUILD) -j $(JOBS) --run "$(BUDGET_RUN)"
@@ -90,7 +91,7 @@ $(RELEASE)/asap7_%.lib: $(foreach cell,$(RELEASE_CELLS),$(BUILD)/%/$(cell).lib)
 release-libs: $(foreach corner,$(RELEASE_CORNERS),$(RELEASE)/asap7_$(corner).lib)
 
 # every corner's trial first, then the cells, the check at unseen points, the second simulation and the
-# register bank on each merged library, the timed path at wcs_cold, signoff on the release, the budget and
+# register and latch banks on each merged library, the timed path at wcs_cold, signoff on the release, the budget and
 # the check report
 release:
 	$(MAKE) trials
@@ -101,6 +102,7 @@ release:
 	  $(PYTHON) -m apcorner.second --corner $$corner --build $(BUILD) -o $(RELEASE)/second/$$corner -j $(JOBS) \
 	    --run "$(RELEASE_RUN)" || status=1; \
 	  $(PYTHON) -m apcorner.bank $(RELEASE)/asap7_$$corner.lib --corner $$corner || status=1; \
+	  $(PYTHON) -m apcorner.latchmap $(RELEASE)/asap7_$$corner.lib || status=1; \
 	done; exit $$status
 	$(PYTHON) -m apcorner.path $(RELEASE)/asap7_$(PATH_CORNER).lib --corner $(PATH_CORNER) -o $(RELEASE)/path \
 	  --build $(BUILD) -j $(JOBS) --run "$(RELEASE_RUN)"

@@ -6,6 +6,7 @@ import zlib
 from pathlib import Path
 
 from . import __version__, cells, corners, decks, header, kit, store
+from .measure import constraint
 from .errors import ApcornerError
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -13,7 +14,7 @@ CONSTRAINT_ORDER = ("rise_constraint", "fall_constraint")
 KIT_DELAY_TEMPLATE = "delay_template_7x7"
 KIT_CONSTRAINT_TEMPLATE = "constraint_template_7x7"
 KIT_PULSE_TEMPLATE = "mpw_constraint_template_7x7"
-TIMING_ORDER = ("setup_rising", "hold_rising", "min_pulse_width")
+TIMING_ORDER = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width")
 INPUT_TOKENS = ("L", "H", "-")
 STATE_TOKENS = ("L", "H", "-")
 NEXT_TOKENS = ("L", "H", "N", "-", "X")
@@ -107,6 +108,8 @@ def constraint_groups(record, kind, lib_header, templates, corner_name=None, lef
         raise ApcornerError(f"{record['cell']}: the results hold no setup and hold window check")
     window_failures(record)
     wanted = {(arc.pin, arc.related, arc.timing_type) for arc in kind.constraints}
+    needed = {(arc.pin, arc.related, arc.timing_type): [constraint.LIBERTY_TABLE[edge] for edge in constraint.edges_of(arc)]
+              for arc in kind.constraints}
     groups = {}
     for item in constraints["tables"]:
         key = (item["pin"], item["related_pin"], item["timing_type"])
@@ -133,10 +136,13 @@ def constraint_groups(record, kind, lib_header, templates, corner_name=None, lef
     by_pin = {}
     for key in sorted(groups, key=lambda key: (key[0], TIMING_ORDER.index(key[2]) if key[2] in TIMING_ORDER else 99)):
         tables = groups[key]
-        absent = [name for name in CONSTRAINT_ORDER if name not in tables]
+        absent = [name for name in needed[key] if name not in tables]
+        extra = [name for name in tables if name not in needed[key]]
+        if extra:
+            raise ApcornerError(f"{record['cell']}: {key[2]} of {key[0]} has a {', '.join(extra)} that its arc does not measure")
         if absent:
             raise ApcornerError(f"{record['cell']}: {key[2]} of {key[0]} lacks {', '.join(absent)}")
-        kept = [tables[name] for name in CONSTRAINT_ORDER if (key[0], key[2], name) not in dropped]
+        kept = [tables[name] for name in CONSTRAINT_ORDER if name in tables and (key[0], key[2], name) not in dropped]
         if kept:
             by_pin.setdefault(key[0], []).append({
                 "related_pin": key[1], "timing_type": key[2], "timing_sense": None, "tables": kept})

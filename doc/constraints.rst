@@ -405,6 +405,8 @@ The transparent delay and reach come from a deck with CLK high throughout and on
 
 A search of each class at tt with the engine's probes (a script of 2026-12-24 that is not kept in the repository; 156 ngspice runs in 23.9 s on 3 cores) gave, at 5/5 ps, setup 4.877 ps with D rising and 19.810 ps with D falling, hold 1.084 and -10.866 ps, and a high pulse of 29.482 ps with D=0 and 21.131 ps with D=1; at 320/320 ps setup -4.831 and 40.760 ps and hold 15.694 and -23.998 ps. ``tests/test_latch.py`` runs each pass test in ngspice at tt and 5 ps on either side of these limits, and compares the search with a 0.25 ps sweep at setup and hold with D falling and at the D=0 pulse.
 
+``python -m apcorner.latchmap`` maps the four transparent-high latches of ``tests/cases/latch_bank.v`` with Yosys ``dfflibmap -liberty`` onto each CI library (``synth/latch.sh``), wants four DHLx2 instances with CLK on the enable and each bit of d and q on its own latch and no generic latch or other cell, and links the netlist in OpenSTA (``sta/link_latch.tcl``) with no Warning or Error line. Yosys warns that it inferred the design's latch, which the design asks for, and that one warning is let through. ``make ci`` runs it on both CI libraries and ``make release`` on every corner's library; ``tests/test_latchmap.py`` runs it on the merged samples of both CI corners.
+
 The latch's cell description does not list these arcs yet (``apcorner.cells.HIGH_LATCH_CONSTRAINTS`` holds them), so no build measures them and no library holds the tables. The reason is CI time, and ``signoff/pending`` names what is not run. The probes run at 1 ps, which the step study has not tested for the latch's classes.
 
 Clock gate

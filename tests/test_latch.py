@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from apcorner import cells, corners, decks, kit, spice
+from apcorner import cells, corners, decks, kit, liberty, spice
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, passtest, search
 from apcorner.measure.search import Search
@@ -319,3 +319,41 @@ def test_window_of_the_closing_edge(hold_value, fails):
     assert report["checked"] == 8
     assert [(miss["edge"], miss["constrained_slew"], miss["related_slew"]) for miss in report["failed"]] == (
         [("fall", 10, 5)] if fails else [])
+
+
+# Liberty groups of the latch's tables
+
+def stored_tables(drop=None, add=None):
+    items = [filled_table(arc, edge, [[1.0, 2.0], [3.0, 4.0]]) for arc in (SETUP, HOLD) for edge in ("rise", "fall")]
+    pulse = constraint.ConstraintTable(PULSE, "rise", ["related_pin_transition"], [10, 20], None, (0, 1), None, None)
+    for case, values in ((0, [20.0, 30.0]), (1, [25.0, 28.0])):
+        for x, value in zip(pulse.index_1, values):
+            pulse.results[(case, x, None)] = Search(value, value - 0.1, 5, 0)
+    items.append(pulse)
+    records = [item.record() for item in items]
+    if add:
+        records.append({**records[-1], "table": add})
+    return {"cell": LATCH, "constraints": {"tables": [item for item in records if item["table"] != drop or
+                                                      item["timing_type"] != "min_pulse_width"],
+                                           "windows": constraint.windows(items[:4])}}
+
+
+def latch_kind():
+    return cells.CellKind(**{**cells.kind(LATCH).__dict__, "constraints": cells.HIGH_LATCH_CONSTRAINTS})
+
+
+def test_liberty_groups_of_the_latch(lib_header):
+    groups = liberty.constraint_groups(stored_tables(), latch_kind(), lib_header, {})
+    assert [(group["timing_type"], [table["name"] for table in group["tables"]]) for group in groups["D"]] == [
+        ("setup_falling", ["rise_constraint", "fall_constraint"]), ("hold_falling", ["rise_constraint", "fall_constraint"])]
+    pulse, = groups["CLK"]
+    assert pulse["timing_type"] == "min_pulse_width" and [table["name"] for table in pulse["tables"]] == ["rise_constraint"]
+    # the larger data case at each point
+    assert pulse["tables"][0]["rows"] == liberty.rows_of([25.0, 30.0], True)
+
+
+def test_liberty_groups_refuse_a_missing_or_extra_pulse_table(lib_header):
+    with pytest.raises(ApcornerError, match="no stored tables for CLK CLK min_pulse_width"):
+        liberty.constraint_groups(stored_tables(drop="rise_constraint"), latch_kind(), lib_header, {})
+    with pytest.raises(ApcornerError, match="fall_constraint that its arc does not measure"):
+        liberty.constraint_groups(stored_tables(add="fall_constraint"), latch_kind(), lib_header, {})

@@ -40,6 +40,11 @@ GATE_BRACKET = 3.0
 LIBERTY_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 
+def edges_of(arc):
+    """The edges measured for an arc: both, but only the high pulse of a latch transparent while its clock is high."""
+    return ("rise",) if arc.test == "latch_pulse" else EDGES
+
+
 # row guesses
 
 def extrapolate(index, values, x):
@@ -648,10 +653,7 @@ class Engine:
         variables, pulse_variables = constraint_template.variables, pulse_template.variables
         found = []
         for arc in self.kind.constraints:
-            for edge in EDGES:
-                if arc.test == "latch_pulse" and edge == "fall":
-                    # a latch transparent while its clock is high has no low pulse-width check
-                    continue
+            for edge in edges_of(arc):
                 if arc.test in SETUP_TESTS + HOLD_TESTS:
                     found.append(ConstraintTable(arc, edge, variables, index_1, index_2, (None,), self.constraint_probe,
                                                  self.constraint_bracket))

@@ -1,0 +1,174 @@
+"""Whether a bank of transparent-high latches maps onto the latch of our library in Yosys and links in OpenSTA.
+
+synth/latch.sh maps the four latches of tests/cases/latch_bank.v with dfflibmap on our library
+alone, and the judge wants four latches of our library, each with CLK on the enable, D on its own
+bit of d and Q on the same bit of q, and no other cell. Yosys warns that it inferred a latch,
+which is what the design asks for, so that one warning is let through; any other Warning line of
+Yosys, or a Warning or Error line of the OpenSTA link, fails the check like a wrong mapping.
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from collections import Counter
+from pathlib import Path
+
+from .bank import read_ours, summary
+from .clockgate import port_bits
+from .errors import ApcornerError
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "synth" / "latch.sh"
+LINK = ROOT / "sta" / "link_latch.tcl"
+MODULE = "latch_bank"
+WIDTH = 4
+TIMEOUT = 120
+YOSYS_WARNING = re.compile(r"^warning", re.IGNORECASE)
+YOSYS_ERROR = re.compile(r"^error", re.IGNORECASE | re.MULTILINE)
+INFERRED = re.compile(r"^Warning: Latch inferred for signal `\\latch_bank\.\\q' ")
+TALLY = re.compile(r"^Warnings: \d+ unique messages, \d+ total$")
+STA_MISS = re.compile(r"^(Warning|Error)\b")
+MARKER = re.compile(r"^latches: linked (\d+) instances$")
+
+
+class LatchMiss(ApcornerError):
+    """The tools ran cleanly but the latches did not map onto our latch or did not link."""
+
+
+def yosys_warnings(log):
+    """Every Warning line of Yosys's log but the inferred latch of the design and the closing tally of warnings."""
+    return [line.strip() for line in log.splitlines()
+            if YOSYS_WARNING.match(line) and not INFERRED.match(line) and not TALLY.match(line.strip())]
+
+
+def run_yosys(library, folder):
+    if shutil.which("yosys") is None:
+        raise ApcornerError("yosys is not on PATH, so the latches cannot be mapped")
+    netlist, design = folder / "mapped.v", folder / "mapped.json"
+    try:
+        result = subprocess.run([str(SCRIPT), str(library), str(netlist), str(design)], capture_output=True,
+                                text=True, timeout=TIMEOUT, check=False, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as error:
+        raise ApcornerError(f"yosys on {library} did not finish in {TIMEOUT} s") from error
+    except OSError as error:
+        raise ApcornerError(f"{SCRIPT.name} could not be started: {error}") from error
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or YOSYS_ERROR.search(log):
+        tail = "\n".join(log.strip().splitlines()[-5:])
+        raise ApcornerError(f"yosys on {library} failed with exit status {result.returncode}:\n{tail}")
+    warnings = yosys_warnings(log)
+    if warnings:
+        raise LatchMiss(f"yosys on {library} printed warnings:\n" + "\n".join(warnings))
+    try:
+        return json.loads(design.read_text())
+    except (OSError, ValueError) as error:
+        raise ApcornerError(f"yosys on {library} left no readable design: {error}") from error
+
+
+def judge(design, ours, library):
+    """The count of each latch cell type, or a LatchMiss that says what was found."""
+    module = design.get("modules", {}).get(MODULE)
+    if module is None:
+        raise ApcornerError(f"yosys wrote no module {MODULE}")
+    enable, data, outputs = (port_bits(module, name) for name in ("en", "d", "q"))
+    if len(data) != WIDTH or len(outputs) != WIDTH:
+        raise ApcornerError(f"the mapped {MODULE} has {len(data)} d and {len(outputs)} q bits, not {WIDTH}")
+    instances = module.get("cells", {})
+    found = Counter(cell["type"] for cell in instances.values())
+    generic = sorted(name for name in found if name.startswith("$"))
+    if generic:
+        raise LatchMiss(f"{library}: generic cells are left after mapping ({', '.join(generic)})")
+    foreign = Counter(cell["type"] for cell in instances.values() if ours.get(cell["type"]) != "latch")
+    if foreign:
+        raise LatchMiss(f"{library}: cells that are not a latch of our library: {summary(foreign)}")
+    if len(instances) != WIDTH:
+        raise LatchMiss(f"{library}: {len(instances)} latches of our library, not {WIDTH}")
+    wiring = sorted((cell["connections"].get("D"), cell["connections"].get("Q"))
+                    for cell in instances.values() if cell["connections"].get("CLK") == enable)
+    wanted = sorted(([d], [q]) for d, q in zip(data, outputs))
+    if wiring != wanted:
+        raise LatchMiss(f"{library}: the latches do not each take CLK from en, D from one bit of d and drive the "
+                        f"same bit of q")
+    return found
+
+
+def read_link(output, library):
+    """The instance count of the marker line; every other non-empty line is a warning, an error or unparsed."""
+    linked, misses, unparsed = [], [], []
+    for line in output.splitlines():
+        text = line.strip()
+        if not text:
+            continue
+        marker = MARKER.match(text)
+        if marker:
+            linked.append(int(marker.group(1)))
+        elif STA_MISS.match(text):
+            misses.append(text)
+        else:
+            unparsed.append(text)
+    if unparsed:
+        raise ApcornerError("OpenSTA printed lines the latch check cannot parse:\n" + "\n".join(unparsed))
+    if misses:
+        raise LatchMiss(f"OpenSTA link of the latches on {library} printed:\n" + "\n".join(misses))
+    if len(linked) != 1:
+        raise ApcornerError(f"OpenSTA printed {len(linked)} 'latches: linked' lines, not 1")
+    return linked[0]
+
+
+def run_sta(library, netlist):
+    if shutil.which("sta") is None:
+        raise ApcornerError("sta is not on PATH, so the latches cannot be linked")
+    variables = {"LATCH_LIBRARY": str(library), "LATCH_NETLIST": str(netlist)}
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(LINK)], capture_output=True,
+                                text=True, timeout=TIMEOUT, check=False, env={**os.environ, **variables},
+                                stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as error:
+        raise ApcornerError(f"sta did not link the latches in {TIMEOUT} s") from error
+    except OSError as error:
+        raise ApcornerError(f"sta could not be started: {error}") from error
+    linked = read_link(result.stdout + result.stderr, library)
+    if result.returncode != 0:
+        raise ApcornerError(f"sta ended with exit status {result.returncode} after linking the latches")
+    return linked
+
+
+def check(library):
+    library = Path(library)
+    _, ours = read_ours(library)
+    if "latch" not in ours.values():
+        raise LatchMiss(f"{library} holds no latch (no cell with a latch group), so the latches cannot map onto it")
+    with tempfile.TemporaryDirectory(prefix="latch") as folder:
+        folder = Path(folder)
+        design = run_yosys(library, folder)
+        found = judge(design, ours, library)
+        linked = run_sta(library, folder / "mapped.v")
+    if linked != WIDTH:
+        raise LatchMiss(f"OpenSTA linked {linked} instances of the latches, but the mapped netlist holds {WIDTH}")
+    return found, linked
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m apcorner.latchmap")
+    parser.add_argument("library", help="a library that apcorner wrote")
+    args = parser.parse_args(argv)
+    try:
+        found, linked = check(args.library)
+    except LatchMiss as error:
+        print(f"latches: miss: {error}", file=sys.stderr)
+        return 1
+    except ApcornerError as error:
+        print(f"latches: error: {error}", file=sys.stderr)
+        return 2
+    print(f"latches: {args.library}: {summary(found)}, no generic latch left, OpenSTA linked {linked} instances "
+          f"with no warning")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,7 +30,7 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 
 `python -m apcorner.second --corner CORNER` holds the constraint tables of the libraries just built (`build/CORNER/DFFHQNx1_ASAP7_75t_R.lib` and `build/CORNER/ICGx1_ASAP7_75t_R.lib`) against a simulation of its own, with decks under `templates/second/` that share no stimulus or start with the product's. It bisects setup, hold and high pulse-width points of both cells, each at the step study's reference step (its probe class's, or its own where it is a point of the study at that corner), to 0.03 ps, and the table must lie between 0.15 ps under and 0.35 ps over that value. It exits with 1 on a miss and 2 when it cannot run (a missing library or table, a failed run). `make ci` runs it at tt and wcs_cold and `make release` at every corner (`doc/constraints.rst`, section Second simulation).
 
-`python -m apcorner.clockgate LIB` maps the enabled eight-bit register of `tests/cases/clock_gated_bank.v` with Yosys `clockgate -liberty` and exits with 0 only when ICGx1_ASAP7_75t_R gates every flop (1 when it does not, 2 when the check cannot run). `python -m apcorner.bank LIB --corner CORNER` maps the same register onto the library's flops and clock gate and the kit's INVBUF inverters with Yosys (`clockgate`, `dfflibmap`, `abc`), links it in OpenSTA, and exits with 0, 1 or 2 in the same way (`doc/clock_gate.rst`). `make ci` runs both on both sample libraries, and `make release` runs the bank on every corner's library.
+`python -m apcorner.clockgate LIB` maps the enabled eight-bit register of `tests/cases/clock_gated_bank.v` with Yosys `clockgate -liberty` and exits with 0 only when ICGx1_ASAP7_75t_R gates every flop (1 when it does not, 2 when the check cannot run). `python -m apcorner.bank LIB --corner CORNER` maps the same register onto the library's flops and clock gate and the kit's INVBUF inverters with Yosys (`clockgate`, `dfflibmap`, `abc`), links it in OpenSTA, and exits with 0, 1 or 2 in the same way (`doc/clock_gate.rst`). `python -m apcorner.latchmap LIB` maps four transparent-high latches of `tests/cases/latch_bank.v` with Yosys `dfflibmap` onto the library's latch, links them in OpenSTA, and exits with 0, 1 or 2 in the same way (`doc/constraints.rst`, section Latch). `make ci` runs all three on both sample libraries, and `make release` runs the bank and the latches on every corner's library.
 
 `python -m apcorner.path LIB --corner wcs_cold` times a reg-to-reg path through ICGx1 (launch DFFHQNx1, capture DFFHQNx1 clocked through the gate) in OpenSTA and runs the same three cells in ngspice. Both arrivals at the capture flop and the least launch-to-capture interval must agree within 10%, and the setup inside the path within 2 ps of the library's. It writes `path.md` and `path.json` and exits with 1 on a miss and 2 when it cannot run (`doc/timed_path.rst`). `make ci` and `make release` run it at wcs_cold.
 
