@@ -407,7 +407,7 @@ A search of each class at tt with the engine's probes (a script of 2026-12-24 th
 
 ``python -m apcorner.latchmap`` maps the four transparent-high latches of ``tests/cases/latch_bank.v`` with Yosys ``dfflibmap -liberty`` onto each CI library (``synth/latch.sh``), wants four DHLx2 instances with CLK on the enable and each bit of d and q on its own latch and no generic latch or other cell, and links the netlist in OpenSTA (``sta/link_latch.tcl``) with no Warning or Error line. Yosys warns that it inferred the design's latch, which the design asks for, and that one warning is let through. ``make ci`` runs it on both CI libraries and ``make release`` on every corner's library; ``tests/test_latchmap.py`` runs it on the merged samples of both CI corners.
 
-The latch's cell description does not list these arcs yet (``apcorner.cells.HIGH_LATCH_CONSTRAINTS`` holds them), so no build measures them and no library holds the tables. The reason is CI time, and ``signoff/pending`` names what is not run. The probes run at 1 ps, which the step study has not tested for the latch's classes.
+The latch's cell description does not list these arcs yet (``apcorner.cells.HIGH_LATCH_CONSTRAINTS`` holds them), so no build measures them and no library holds the tables. The reason is CI time, and ``signoff/pending`` names what is not run. The probes run at 1 ps, and the step study does not hold the latch's classes yet. A one-off run of 2026-12-24 (a script that is not kept) bisected six points a corner at tt, wcs_cold and bcf to 0.01 ps at largest steps of 1, 0.5, 0.25, 0.125 and 0.0625 ps. At 1 ps every point lay within 0.1 ps of its converged value but D setup_falling rise_constraint at 320/320 ps, 0.113 ps under at tt (-4.859 against -4.746 ps) and 0.132 ps under at wcs_cold (-5.424 against -5.292 ps). At 0.5 ps that point lay 0.023 and 0.089 ps under, and at 0.25 ps 0.033 and 0.016 ps under, so the latch's setup needs a finer step than 1 ps before its tables are built (``signoff/pending``).
 
 Clock gate
 ----------
