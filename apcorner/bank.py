@@ -235,14 +235,29 @@ def judge(design, ours, invbuf, library):
 
 # opensta
 
-def read_link(output, library):
+@dataclass(frozen=True)
+class Link:
+    """An OpenSTA link script, the design it links, the check's name, its marker line and its miss."""
+
+    script: Path
+    design: str
+    check: str
+    marker: re.Pattern
+    label: str
+    miss: type
+
+
+BANK_LINK = Link(LINK, "the bank", "bank", MARKER, "bank: linked", BankMiss)
+
+
+def read_link(output, library, link=BANK_LINK):
     """The instance count of the marker line; every other non-empty line is a warning, an error or unparsed."""
     linked, misses, unparsed = [], [], []
     for line in output.splitlines():
         text = line.strip()
         if not text:
             continue
-        marker = MARKER.match(text)
+        marker = link.marker.match(text)
         if marker:
             linked.append(int(marker.group(1)))
         elif STA_MISS.match(text):
@@ -250,30 +265,35 @@ def read_link(output, library):
         else:
             unparsed.append(text)
     if unparsed:
-        raise ApcornerError("OpenSTA printed lines the bank check cannot parse:\n" + "\n".join(unparsed))
+        raise ApcornerError(f"OpenSTA printed lines the {link.check} check cannot parse:\n" + "\n".join(unparsed))
     if misses:
-        raise BankMiss(f"OpenSTA link of the bank on {library} printed:\n" + "\n".join(misses))
+        raise link.miss(f"OpenSTA link of {link.design} on {library} printed:\n" + "\n".join(misses))
     if len(linked) != 1:
-        raise ApcornerError(f"OpenSTA printed {len(linked)} 'bank: linked' lines, not 1")
+        raise ApcornerError(f"OpenSTA printed {len(linked)} '{link.label}' lines, not 1")
     return linked[0]
 
 
-def run_sta(library, invbuf, netlist):
+def run_link(link, variables, library):
+    """The instance count that OpenSTA links with the link's script, its inputs given by environment variables."""
     if shutil.which("sta") is None:
-        raise ApcornerError("sta is not on PATH, so the bank cannot be linked")
-    variables = {"BANK_LIBRARY": str(library), "BANK_INVBUF": str(invbuf), "BANK_NETLIST": str(netlist)}
+        raise ApcornerError(f"sta is not on PATH, so {link.design} cannot be linked")
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(LINK)], capture_output=True,
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(link.script)], capture_output=True,
                                 text=True, timeout=TIMEOUT, check=False, env={**os.environ, **variables},
                                 stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as error:
-        raise ApcornerError(f"sta did not link the bank in {TIMEOUT} s") from error
+        raise ApcornerError(f"sta did not link {link.design} in {TIMEOUT} s") from error
     except OSError as error:
         raise ApcornerError(f"sta could not be started: {error}") from error
-    linked = read_link(result.stdout + result.stderr, library)
+    linked = read_link(result.stdout + result.stderr, library, link)
     if result.returncode != 0:
-        raise ApcornerError(f"sta ended with exit status {result.returncode} after linking the bank")
+        raise ApcornerError(f"sta ended with exit status {result.returncode} after linking {link.design}")
     return linked
+
+
+def run_sta(library, invbuf, netlist):
+    variables = {"BANK_LIBRARY": str(library), "BANK_INVBUF": str(invbuf), "BANK_NETLIST": str(netlist)}
+    return run_link(BANK_LINK, variables, library)
 
 
 # check

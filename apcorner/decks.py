@@ -505,6 +505,18 @@ def fs(value):
 FULL_SWING_SHARE = 0.90
 
 
+def placed(setup, start, data_ramp, clock_ramp, separation):
+    """The clock's half swing and the data ramp's start, with neither ramp starting before start.
+
+    For setup the data's half swing leads the clock's by separation, for hold it trails it.
+    """
+    if setup:
+        clock_mid = max(start + data_ramp / 2 + separation, start + clock_ramp / 2)
+        return clock_mid, clock_mid - separation - data_ramp / 2
+    clock_mid = start - min(-clock_ramp / 2, separation - data_ramp / 2)
+    return clock_mid, clock_mid + separation - data_ramp / 2
+
+
 def gate_levels(arc, edge):
     """First and last level of the constrained enable, and whether GCLK pulses on the measured edge and the next."""
     first = 0 if edge == "rise" else 1
@@ -562,12 +574,7 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
     start = GATE_START_PS
     rise, fall = relaxed["rise"], relaxed["fall"]
 
-    if arc.test == "gate_setup":
-        clock_mid = max(start + data_ramp / 2 + separation, start + clock_ramp / 2)
-        moved = clock_mid - separation - data_ramp / 2
-    else:
-        clock_mid = start - min(-clock_ramp / 2, separation - data_ramp / 2)
-        moved = clock_mid + separation - data_ramp / 2
+    clock_mid, moved = placed(arc.test == "gate_setup", start, data_ramp, clock_ramp, separation)
     clock_start = clock_mid - clock_ramp / 2
     data_end = moved + data_ramp
     data = [(0, level["first"] * voltage)] + ramp_points(moved, data_ramp, edge == "rise", voltage)
@@ -685,6 +692,11 @@ LATCH_START_PS = 50
 LATCH_TESTS = ("latch_setup", "latch_hold", "latch_pulse")
 
 
+def output_thresholds(header, voltage):
+    vth = thresholds(header, voltage)
+    return {"rise": vth["out_rise"], "fall": vth["out_fall"]}
+
+
 def latch_render(cell, ports, arc, probe, title, clock_note, clock, data, t, facts, measures, may_fail, name,
                  corner, header, netlist, model, load, env, maxstep, trigger=None, trigger_edge=None):
     vth = thresholds(header, corner.voltage)
@@ -730,8 +742,7 @@ def latch_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, 
     data = [(0, old * voltage)]
     clock = [(0, voltage)]
     facts = {"test": arc.test, "edge": edge, "voltage": voltage, "out_start": out_old,
-             "threshold": {"rise": thresholds(header, voltage)["out_rise"],
-                           "fall": thresholds(header, voltage)["out_fall"]}}
+             "threshold": output_thresholds(header, voltage)}
 
     if relaxed is None:
         data += ramp_points(start, data_ramp, new == 1, voltage)
@@ -745,12 +756,7 @@ def latch_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, 
                             clock, data, t, facts, ["initial", "before", "final", "delay", "reach"], [], name,
                             corner, header, netlist, model, load, env, maxstep, arc.data, edge)
 
-    if arc.test == "latch_setup":
-        clock_mid = max(start + data_ramp / 2 + separation, start + clock_ramp / 2)
-        moved = clock_mid - separation - data_ramp / 2
-    else:
-        clock_mid = start - min(-clock_ramp / 2, separation - data_ramp / 2)
-        moved = clock_mid + separation - data_ramp / 2
+    clock_mid, moved = placed(arc.test == "latch_setup", start, data_ramp, clock_ramp, separation)
     clock_start = clock_mid - clock_ramp / 2
     data_mid = moved + data_ramp / 2
     data_end = moved + data_ramp
@@ -809,8 +815,7 @@ def latch_pulse_deck(cell, ports, arc, case, slew, width, relaxed, corner, heade
     lead_start = start + sharp_new + RELAXED_PS
     lead_mid = lead_start + clock_ramp / 2
     facts = {"test": arc.test, "pulse": "rise", "case": case, "voltage": voltage, "out_start": 1 - out_new,
-             "out_end": out_new, "threshold": {"rise": thresholds(header, voltage)["out_rise"],
-                                               "fall": thresholds(header, voltage)["out_fall"]}}
+             "out_end": out_new, "threshold": output_thresholds(header, voltage)}
     t = {"initial": number(start - 1), "before": number(lead_start - 1), "trigger_start": number(lead_start)}
 
     if relaxed is None:

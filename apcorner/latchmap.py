@@ -9,7 +9,6 @@ Yosys, or a Warning or Error line of the OpenSTA link, fails the check like a wr
 
 import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -18,7 +17,8 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
-from .bank import read_ours, summary
+from . import bank
+from .bank import Link, read_ours, summary
 from .clockgate import port_bits
 from .errors import ApcornerError
 
@@ -32,7 +32,6 @@ YOSYS_WARNING = re.compile(r"^warning", re.IGNORECASE)
 YOSYS_ERROR = re.compile(r"^error", re.IGNORECASE | re.MULTILINE)
 INFERRED = re.compile(r"^Warning: Latch inferred for signal `\\latch_bank\.\\q' ")
 TALLY = re.compile(r"^Warnings: \d+ unique messages, \d+ total$")
-STA_MISS = re.compile(r"^(Warning|Error)\b")
 MARKER = re.compile(r"^latches: linked (\d+) instances$")
 
 
@@ -97,45 +96,15 @@ def judge(design, ours, library):
     return found
 
 
+LINK_LATCHES = Link(LINK, "the latches", "latch", MARKER, "latches: linked", LatchMiss)
+
+
 def read_link(output, library):
-    """The instance count of the marker line; every other non-empty line is a warning, an error or unparsed."""
-    linked, misses, unparsed = [], [], []
-    for line in output.splitlines():
-        text = line.strip()
-        if not text:
-            continue
-        marker = MARKER.match(text)
-        if marker:
-            linked.append(int(marker.group(1)))
-        elif STA_MISS.match(text):
-            misses.append(text)
-        else:
-            unparsed.append(text)
-    if unparsed:
-        raise ApcornerError("OpenSTA printed lines the latch check cannot parse:\n" + "\n".join(unparsed))
-    if misses:
-        raise LatchMiss(f"OpenSTA link of the latches on {library} printed:\n" + "\n".join(misses))
-    if len(linked) != 1:
-        raise ApcornerError(f"OpenSTA printed {len(linked)} 'latches: linked' lines, not 1")
-    return linked[0]
+    return bank.read_link(output, library, LINK_LATCHES)
 
 
 def run_sta(library, netlist):
-    if shutil.which("sta") is None:
-        raise ApcornerError("sta is not on PATH, so the latches cannot be linked")
-    variables = {"LATCH_LIBRARY": str(library), "LATCH_NETLIST": str(netlist)}
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(LINK)], capture_output=True,
-                                text=True, timeout=TIMEOUT, check=False, env={**os.environ, **variables},
-                                stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise ApcornerError(f"sta did not link the latches in {TIMEOUT} s") from error
-    except OSError as error:
-        raise ApcornerError(f"sta could not be started: {error}") from error
-    linked = read_link(result.stdout + result.stderr, library)
-    if result.returncode != 0:
-        raise ApcornerError(f"sta ended with exit status {result.returncode} after linking the latches")
-    return linked
+    return bank.run_link(LINK_LATCHES, {"LATCH_LIBRARY": str(library), "LATCH_NETLIST": str(netlist)}, library)
 
 
 def check(library):

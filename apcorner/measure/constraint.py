@@ -40,6 +40,10 @@ GATE_BRACKET = 3.0
 LIBERTY_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
 def edges_of(arc):
     """The edges measured for an arc: both, but only the high pulse of a latch transparent while its clock is high."""
     return ("rise",) if arc.test == "latch_pulse" else EDGES
@@ -537,7 +541,7 @@ class Engine:
         arc = next(arc for arc in self.kind.constraints
                    if arc.test == ("latch_setup" if kind == "transparent" else "latch_pulse"))
         if kind == "transparent":
-            edge = out_edge if not arc.inverted else ("fall" if out_edge == "rise" else "rise")
+            edge = other_edge(out_edge) if arc.inverted else out_edge
             return decks.latch_deck(self.cell, self.ports, arc, edge, slew, slew, 0.0, None, self.corner, self.header,
                                     self.netlist, self.model, self.load, self.env, step)
         case = int((out_edge == "rise") ^ arc.inverted)
@@ -570,8 +574,7 @@ class Engine:
         """The deck at any separation of one setup or hold point."""
         arc, edge = item.arc, item.edge
         if self.latch:
-            out_edge = edge if not arc.inverted else ("fall" if edge == "rise" else "rise")
-            relaxed = self.latch_relaxed("transparent", x, out_edge)
+            relaxed = self.latch_relaxed("transparent", x, other_edge(edge) if arc.inverted else edge)
             return lambda separation: decks.latch_deck(
                 self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
                 self.model, self.load, self.env, self.maxstep)
@@ -630,7 +633,7 @@ class Engine:
 
     def constraint_bracket(self, item, case, x, y):
         if self.latch:
-            out_edge = item.edge if not item.arc.inverted else ("fall" if item.edge == "rise" else "rise")
+            out_edge = other_edge(item.edge) if item.arc.inverted else item.edge
             delay = self.latch_relaxed("transparent", x, out_edge)["delay"]
             return -delay, delay
         if self.gate:

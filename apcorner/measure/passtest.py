@@ -245,20 +245,29 @@ def gate_pulse_margins(deck, values):
 
 # latch setup on the closing edge
 
-def latch_setup_passes(deck, values):
-    """Q must pass half swing toward the new value in time and stay at it after CLK falls and D goes back."""
+def latch_captures(deck, values, states):
+    """Q past half swing toward the new value at the strobe, and within 10% of that rail to the end."""
     facts = deck.facts
-    check_state(deck, values, ("initial",))
+    check_state(deck, values, states)
     level = facts["out_end"]
     return (past_half(values["strobe"], level, facts["threshold"])
             and held(values["held_min"], values["held_max"], level, facts["voltage"]))
 
 
-def latch_setup_margins(deck, values):
+def latch_capture_margins(deck, values, strobe):
     facts = deck.facts
     voltage, level = facts["voltage"], facts["out_end"]
-    return {"strobe": level_margin(values["strobe"], level, voltage, facts["threshold"]),
+    return {strobe: level_margin(values["strobe"], level, voltage, facts["threshold"]),
             "held": held_margin(values["held_min"], values["held_max"], level, voltage)}
+
+
+def latch_setup_passes(deck, values):
+    """Q must pass half swing toward the new value in time and stay at it after CLK falls and D goes back."""
+    return latch_captures(deck, values, ("initial",))
+
+
+def latch_setup_margins(deck, values):
+    return latch_capture_margins(deck, values, "strobe")
 
 
 # latch hold on the closing edge
@@ -279,18 +288,11 @@ def latch_hold_margins(deck, values):
 
 def latch_pulse_passes(deck, values):
     """The CLK high pulse must pass D's new value to Q in time, and Q must keep it after the pulse."""
-    facts = deck.facts
-    check_state(deck, values, ("initial", "before"))
-    level = facts["out_end"]
-    return (past_half(values["strobe"], level, facts["threshold"])
-            and held(values["held_min"], values["held_max"], level, facts["voltage"]))
+    return latch_captures(deck, values, ("initial", "before"))
 
 
 def latch_pulse_margins(deck, values):
-    facts = deck.facts
-    voltage, level = facts["voltage"], facts["out_end"]
-    return {"lead": level_margin(values["strobe"], level, voltage, facts["threshold"]),
-            "held": held_margin(values["held_min"], values["held_max"], level, voltage)}
+    return latch_capture_margins(deck, values, "lead")
 
 
 # any class
