@@ -71,6 +71,7 @@ ci: all $(foreach corner,$(CI_CORNERS),$(foreach cell,$(SECOND_CELLS),$(BUILD)/$
 	$(APCORNER) invert --cell $(INVERT_CELL) --vdd-steps 7 --loads light,heavy -o $(BUILD)/invert -j $(JOBS) \
 	  --run "$(BUDGET_RUN)"
 	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check \
+	  --profile $(BUILD)/profile \
 	  --invert $(BUILD)/invert --path $(BUILD)/path --second $(BUILD)/second --run "$(BUDGET_RUN)"
 
 # signoff's own items on one cell at each corner before the corner's other cells are built (finding R17).
@@ -114,7 +115,7 @@ release:
 	  --reference tt kit_ss kit_ff --run "$(RELEASE_RUN)" -o $(RELEASE)/report
 
 test: $(VENV)/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 # the supply fault's build: DFFHQNx1 again at wcs_cold, from its own cells file, merged into the CI
 # library or, for the release's run of the fault, into FAULT_SUPPLY_LIB

@@ -2,6 +2,8 @@
 
 import argparse
 import datetime
+import json
+import math
 import re
 import sys
 import time
@@ -155,6 +157,109 @@ def second_rows(folder, corners):
     return found
 
 
+# the commands that label their ngspice runs in build/profile, and the names the profile gives them
+PROFILE_LABELS = {"sim": "apcorner sim", "check": "apcorner check", "second": "second simulation",
+                  "invert": "apcorner invert", "path": "timed path", "stepstudy": "step study"}
+PROFILE_KEYS = ("kind", "deck", "wall", "span_ps", "elapsed", "analysis", "transient", "points")
+
+
+def profile_line(text, where):
+    """One run of the profile, refused when it is not a record of the runner's or holds an impossible figure."""
+    try:
+        line = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ApcornerError(f"{where}: not a profile record ({error})") from None
+    if not isinstance(line, dict) or sorted(line) != sorted(PROFILE_KEYS):
+        raise ApcornerError(f"{where}: a profile record holds {', '.join(PROFILE_KEYS)}, not {text.strip()!r}")
+    if not isinstance(line["kind"], str) or not line["kind"]:
+        raise ApcornerError(f"{where}: no deck kind")
+    for key in ("wall", "span_ps", "elapsed", "analysis", "transient", "points"):
+        value = line[key]
+        if value is None and key != "wall":
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ApcornerError(f"{where}: {key} is {value!r}")
+    accounted = [line[key] for key in ("elapsed", "analysis", "transient")]
+    if None not in accounted and not accounted[0] >= accounted[1] >= accounted[2]:
+        raise ApcornerError(f"{where}: elapsed, analysis and transient seconds {accounted} do not nest")
+    return line
+
+
+def read_profile(folder):
+    """Every run of every labelled command under folder, as (command, run) pairs."""
+    folder = Path(folder)
+    paths = sorted(folder.glob("*.jsonl"))
+    if not paths:
+        raise ApcornerError(f"{folder}: no profile records")
+    found = []
+    for path in paths:
+        label = re.fullmatch(r"([a-z]+)-[0-9]+\.jsonl", path.name)
+        if not label or label[1] not in PROFILE_LABELS:
+            raise ApcornerError(f"{path}: not the profile of a labelled command")
+        for number, text in enumerate(path.read_text().splitlines(), 1):
+            found.append((PROFILE_LABELS[label[1]], profile_line(text, f"{path}:{number}")))
+    if not found:
+        raise ApcornerError(f"{folder}: the profile records hold no run")
+    return found
+
+
+def profile_rows(runs):
+    """One row a command and deck kind: runs, ngspice's seconds split three ways, span and accepted points.
+
+    A run that printed no accounting (a crash, a stop on a too small step) is counted in its own column and its
+    wall seconds kept apart, never taken as zero seconds of ngspice."""
+    groups = {}
+    for command, line in runs:
+        group = groups.setdefault((command, line["kind"]), {"runs": 0, "unaccounted": 0, "unaccounted_wall": 0.0,
+                                                           "elapsed": 0.0, "startup": 0.0, "operating": 0.0,
+                                                           "transient": 0.0, "span": 0.0, "points": 0.0,
+                                                           "spans": 0})
+        group["runs"] += 1
+        if None in (line["elapsed"], line["analysis"], line["transient"], line["points"]):
+            group["unaccounted"] += 1
+            group["unaccounted_wall"] += line["wall"]
+            continue
+        group["elapsed"] += line["elapsed"]
+        group["startup"] += line["elapsed"] - line["analysis"]
+        group["operating"] += line["analysis"] - line["transient"]
+        group["transient"] += line["transient"]
+        group["points"] += line["points"]
+        if line["span_ps"] is not None:
+            group["span"] += line["span_ps"]
+            group["spans"] += 1
+    total = sum(group["elapsed"] for group in groups.values())
+    if not total > 0:
+        raise ApcornerError("the profile holds no ngspice seconds")
+    rows = []
+    for (command, kind), group in sorted(groups.items(), key=lambda item: -item[1]["elapsed"]):
+        accounted = group["runs"] - group["unaccounted"]
+        rows.append({"command": command, "kind": kind, **group, "share": group["elapsed"] / total,
+                     "mean_span": group["span"] / group["spans"] if group["spans"] else None,
+                     "mean_points": group["points"] / accounted if accounted else None,
+                     "per_run": group["elapsed"] / accounted if accounted else None})
+    return rows
+
+
+def profile_lines(rows):
+    lines = ["## ngspice profile", "",
+             "ngspice's own figures of every run (`.option acct`): its elapsed seconds, split into start-up (elapsed "
+             "less analysis), operating point (analysis less transient) and transient, with the transient's "
+             "simulated span and accepted time points.", "",
+             "| command | deck kind | runs | ngspice s | share | start-up s | operating point s | transient s | "
+             "s a run | span a run (ps) | accepted points a run | runs without figures |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        def mean(value, form):
+            return "" if value is None else format(value, form)
+        missing = str(row["unaccounted"]) if not row["unaccounted"] else \
+            f"{row['unaccounted']} ({row['unaccounted_wall']:.1f} s wall)"
+        lines.append(f"| {row['command']} | {row['kind']} | {row['runs']} | {row['elapsed']:.1f} | "
+                     f"{100 * row['share']:.1f}% | {row['startup']:.1f} | {row['operating']:.1f} | "
+                     f"{row['transient']:.1f} | {mean(row['per_run'], '.3f')} | {mean(row['mean_span'], '.0f')} | "
+                     f"{mean(row['mean_points'], '.0f')} | {missing} |")
+    return lines
+
+
 def read_times(path):
     """The phase marks of .ci/run, one `name seconds-since-epoch` line each, every mark once and in order."""
     path = Path(path)
@@ -283,7 +388,7 @@ def corner_lines(table):
     return lines
 
 
-def report(table, build, run, today, elapsed=None, title="CI budget", cores=None, steps=None):
+def report(table, build, run, today, elapsed=None, title="CI budget", cores=None, steps=None, profile=None):
     totals = [row for row in table if row["table"] == "total"]
     workers = sorted({row["workers"] for row in totals})
     if len(workers) != 1:
@@ -358,6 +463,8 @@ def report(table, build, run, today, elapsed=None, title="CI budget", cores=None
         lines += ["", "The steps of the run were not timed, so this report has no CI step table."]
     else:
         lines += [""] + step_lines(steps, table)
+    if profile is not None:
+        lines += [""] + profile_lines(profile)
     return "\n".join(lines) + "\n"
 
 
@@ -375,6 +482,7 @@ def main(argv=None):
     parser.add_argument("--title", default="CI budget", help="the report's heading")
     parser.add_argument("--cores", type=int, default=None, help="the cores of the machine that made the run")
     parser.add_argument("--times", default=None, help="the phase marks of .ci/run, for the CI step table")
+    parser.add_argument("--profile", default=None, help="the folder of the runner's profile records")
     args = parser.parse_args(argv)
     try:
         elapsed = None
@@ -394,7 +502,9 @@ def main(argv=None):
         steps = None
         if args.times is not None:
             steps = ci_steps(table, read_times(args.times))
-        text = report(table, args.build, args.run, datetime.date.today(), elapsed, args.title, args.cores, steps)
+        profile = None if args.profile is None else profile_rows(read_profile(args.profile))
+        text = report(table, args.build, args.run, datetime.date.today(), elapsed, args.title, args.cores, steps,
+                      profile)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

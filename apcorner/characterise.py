@@ -131,7 +131,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
 def run(corner_name, cells_file, build, workers=None):
     names = kit.read_cells_file(cells_file)
     confirm(names)
-    runner = spice.Runner(build, kit.osdi_path(), workers)
+    runner = spice.Runner(build, kit.osdi_path(), workers, label="sim")
     written = []
     for cell in names:
         target, record = simulate(cell, corner_name, build, runner)

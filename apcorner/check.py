@@ -213,7 +213,7 @@ class Checker:
     def __init__(self, corner_name, build, workers=None):
         self.corner_name = corner_name
         self.build = Path(build)
-        self.runner = spice.Runner(self.build, kit.osdi_path(), workers)
+        self.runner = spice.Runner(self.build, kit.osdi_path(), workers, label="check")
 
     def cell_setup(self, cell):
         code = kit.flavour(cell)
@@ -281,7 +281,7 @@ class Checker:
             cases = constraint.PULSE_CASES if arc.test in constraint.CASE_TESTS else (None,)
             holder = constraint.ConstraintTable(arc, edge, [], item.index_1, item.index_2, cases,
                                                 engine.pulse_probe if pulse else engine.constraint_probe, None,
-                                                engine.fine_factory(arc, edge) if pulse else None)
+                                                engine.fine_factory(arc, edge))
             for point in unseen_points(item.index_1, item.index_2, f"{cell}/{item.label}"):
                 written = item.lookup(*point)
                 keys.append((item, point, written))

@@ -195,16 +195,24 @@ PROBE_INIT_HIGH_PS = 200
 QUIET_PS = 30
 RELAXED_PS = 150
 WINDOW_PS = 50
-RELAXED_WINDOW_PS = 800
+RELAXED_WINDOW_PS = 400
 PULSE_DATA_SLEW_PS = 5.0
 # Largest steps of the constraint probes, each within 0.1 ps of a converged reference at every
-# point of reports/time-step.md (python -m apcorner.stepstudy). Setup and hold probes, and the
-# relaxed probes they read, run at PROBE_STEP_PS. A pulse-width search runs at the first step of
-# its class and pulse edge in PULSE_STEPS_PS; where a fine step is given, it runs at the first
-# step until its bracket is COARSE_UNTIL_PS wide and finishes at the fine step, its relaxed
-# probes at the step of the probes they serve.
+# point of reports/time-step.md (python -m apcorner.stepstudy). A search runs at the first step of
+# its class and edge; where a fine step is given, it runs at the first step until its bracket is at
+# most COARSE_UNTIL_PS wide, judges both ends again at the fine step and finishes there. Relaxed
+# probes run at the step of the probes they serve.
 PROBE_STEP_PS = 1.0
 COARSE_UNTIL_PS = 1.0
+SETUP_HOLD_STEPS_PS = {
+    "flop_setup": (1.0, None),
+    "flop_hold": (1.0, None),
+    "gate_setup": (1.0, None),
+    "gate_hold": (1.0, None),
+    # not in the step study yet (signoff/pending)
+    "latch_setup": (1.0, None),
+    "latch_hold": (1.0, None),
+}
 PULSE_STEPS_PS = {
     ("flop_pulse", "rise"): (1.0, 0.125),
     ("flop_pulse", "fall"): (1.0, None),
@@ -241,6 +249,15 @@ def pulse_steps(test, edge):
         return PULSE_STEPS_PS[(test, edge)]
     except KeyError:
         raise ApcornerError(f"no pulse-width step for arc class {test!r} and edge {edge!r}") from None
+
+
+def probe_steps(test, edge):
+    """(largest step, fine step or None) of the search of any constraint class and edge."""
+    if test in SETUP_HOLD_STEPS_PS:
+        if edge not in ("rise", "fall"):
+            raise ApcornerError(f"no probe step for arc class {test!r} and edge {edge!r}")
+        return SETUP_HOLD_STEPS_PS[test]
+    return pulse_steps(test, edge)
 
 
 def smaller_steps(step):

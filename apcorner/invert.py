@@ -150,7 +150,7 @@ class Study:
         self.model = kit.model_path("ss")
         self.ports = kit.ports(cell)
         self.env = decks.environment()
-        self.runner = spice.Runner(self.build, kit.osdi_path(), workers)
+        self.runner = spice.Runner(self.build, kit.osdi_path(), workers, label="invert")
 
     def deck(self, arc, supply, temperature, load):
         corner = corners.Corner(f"ss_{supply:.4g}V_{temperature:g}C", "ss", supply, temperature)

@@ -631,7 +631,7 @@ def run(library, corner_name, out, build, workers, run_name):
     sdf_agrees(sta, sdf)
 
     begun = time.monotonic()
-    runner = spice.Runner(build, kit.osdi_path(), workers=max(1, workers))
+    runner = spice.Runner(build, kit.osdi_path(), workers=max(1, workers), label="path")
     plan = Plan(corner, lib_header, float(period), CLOCK_SLEW_PS,
                 {cell: prepare(cell, build) for cell in (FLOP, GATE)}, kit.model_path(corner.process))
     env = decks.environment()

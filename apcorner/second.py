@@ -923,7 +923,7 @@ def run(corner_name, build, out, workers, simulate_point=None, left_out_path=lib
     folder.mkdir(exist_ok=True)
     for cell in CELLS:
         (folder / f"{cell}.sp").write_text(kit.extract(cell))
-    runner = spice.Runner(build, kit.osdi_path(), workers=workers)
+    runner = spice.Runner(build, kit.osdi_path(), workers=workers, label="second")
     context = {"runner": runner, "corner": corner, "folder": folder, "starts": Starts(folder)}
     simulate_point = simulate_point or simulate
 

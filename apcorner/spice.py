@@ -15,6 +15,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -38,6 +39,16 @@ RUN_ERRORS = (
 )
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.IGNORECASE)
 STIMULUS_WARNING = re.compile(r"warning.*(pwl|time point|breakpoint|stimulus)", re.IGNORECASE)
+
+# ngspice's own accounting of a run, which `.option acct` makes it print at the end
+ACCOUNTING = ".option acct"
+ACCOUNTS = {
+    "elapsed": re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE),
+    "analysis": re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE),
+    "transient": re.compile(r"^Transient analysis time = ([0-9.eE+-]+)", re.MULTILINE),
+    "points": re.compile(r"^Accepted timepoints = ([0-9]+)", re.MULTILINE),
+}
+TRAN_STOP = re.compile(r"^\.tran\s+\S+\s+([0-9.eE+-]+)([pn]?)\b", re.MULTILINE | re.IGNORECASE)
 
 _version_lock = threading.Lock()
 _version = None
@@ -101,9 +112,50 @@ def digest_file(path):
     return sha.hexdigest()
 
 
+def accounted(text):
+    """The deck as it is run: ngspice's accounting option after the title line."""
+    title, _, rest = text.partition("\n")
+    return f"{title}\n{ACCOUNTING}\n{rest}"
+
+
+def accounts(output):
+    """ngspice's own figures of one run: seconds in all, in analysis and in the transient, and accepted time
+    points; None for a figure it did not print (a run with no transient prints no transient time)."""
+    found = {}
+    for name, pattern in ACCOUNTS.items():
+        values = pattern.findall(output)
+        found[name] = float(values[-1]) if values else None
+    return found
+
+
+def span_ps(text):
+    """The stop time of the deck's transient in ps, or None for a deck with none."""
+    found = TRAN_STOP.search(text)
+    if not found:
+        return None
+    scale = {"p": 1.0, "n": 1e3, "": 1e12}[found.group(2).lower()]
+    return float(found.group(1)) * scale
+
+
+def deck_kind(deck):
+    """The class of a deck for the profile: its pass test where it has one, else the kind its name gives."""
+    parts = deck.name.split("/")
+    if parts[0] in ("second", "path"):
+        return "second simulation" if parts[0] == "second" else "timed path"
+    if "steady" in parts:
+        return "steady state"
+    test = deck.facts.get("test")
+    if test:
+        return f"{test} relaxed" if deck.facts.get("relaxed") else test
+    for name in ("gate_relaxed", "latch_transparent", "latch_clock", "delay", "capacitance"):
+        if name in parts:
+            return "gate_setup relaxed" if name == "gate_relaxed" else name
+    return "other"
+
+
 def cache_key(deck, osdi):
     sha = hashlib.sha256()
-    sha.update(deck.text.encode())
+    sha.update(accounted(deck.text).encode())
     for path in sorted(deck.includes, key=lambda item: Path(item).name):
         sha.update(Path(path).name.encode())
         sha.update(digest_file(path).encode())
@@ -160,7 +212,10 @@ def check_measures(values, failed, deck):
 
 
 class Runner:
-    def __init__(self, build, osdi, workers=None):
+    """Runs decks in the workers' folders. With a label, every simulated run adds one line of ngspice's own
+    accounting to build/profile/LABEL-PID.jsonl, for the profile of python -m apcorner.budget."""
+
+    def __init__(self, build, osdi, workers=None, label=None):
         self.build = Path(build)
         self.osdi = Path(osdi)
         self.workers = max(1, int(workers or os.cpu_count() or 1))
@@ -180,6 +235,11 @@ class Runner:
         self.smaller_step_runs = []
         self.count_lock = threading.Lock()
         self.steady = Resolver(self)
+        self.profile = None
+        if label is not None:
+            self.profile = self.build / "profile" / f"{label}-{os.getpid()}.jsonl"
+            self.profile.parent.mkdir(parents=True, exist_ok=True)
+            self.profile.write_text("")
 
     def entry(self, key):
         return self.cache / key[:2] / f"{key}.json"
@@ -228,7 +288,8 @@ class Runner:
                 if link.is_symlink() or link.exists():
                     link.unlink()
                 link.symlink_to(Path(path).resolve())
-            (folder / "deck.sp").write_text(deck.text)
+            (folder / "deck.sp").write_text(accounted(deck.text))
+            started = time.monotonic()
             result = subprocess.run(
                 [NGSPICE, "-b", "deck.sp"],
                 cwd=folder,
@@ -237,9 +298,11 @@ class Runner:
                 check=False,
                 env=dict(os.environ, OMP_NUM_THREADS="1"),
             )
+            wall = time.monotonic() - started
         finally:
             self.folders.put(folder)
         output = result.stdout + "\n" + result.stderr
+        self.account(deck, output, wall)
         if deck.op_may_fail and NO_OPERATING_POINT.search(output):
             with self.count_lock:
                 self.runs += 1
@@ -253,6 +316,15 @@ class Runner:
             self.runs += 1
         self.store(entry, deck, values, failed)
         return Outcome(values, failed, False)
+
+    def account(self, deck, output, wall):
+        if self.profile is None:
+            return
+        line = {"kind": deck_kind(deck), "deck": deck.name, "wall": round(wall, 4), "span_ps": span_ps(deck.text),
+                **accounts(output)}
+        with self.count_lock:
+            with open(self.profile, "a") as handle:
+                handle.write(json.dumps(line) + "\n")
 
     def store(self, entry, deck, values, failed):
         entry.parent.mkdir(parents=True, exist_ok=True)

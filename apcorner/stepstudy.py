@@ -48,7 +48,7 @@ CONVERGED_PS = 0.02
 STUDY_STOP_PS = 0.005
 RESTART_HALF_PS = 0.25
 RUN_DOWN_TO_PS = 0.25
-STAGED_LIMIT_PS = 0.05
+STAGED_LIMIT_PS = 0.02
 
 
 @dataclasses.dataclass(frozen=True)
@@ -149,7 +149,7 @@ class Bench:
             if (step, fine_step) not in self.engines:
                 engine = constraint.Engine(self.runner, self.cell, kit.ports(self.cell), self.kind, self.corner,
                                            self.header, self.netlist, self.model, self.load, self.env,
-                                           maxstep=step, pulse_steps=lambda test, edge: (step, fine_step))
+                                           maxstep=step, steps=lambda test, edge: (step, fine_step))
                 engine.relaxed_slew = self.header.templates["constraint_template_7x7"].indices[0][0]
                 self.engines[(step, fine_step)] = engine
             return self.engines[(step, fine_step)]
@@ -164,7 +164,7 @@ class Bench:
             self.arc(point), point.edge, self.variables, [point.slew], None if pulse else [point.related], cases,
             engine.pulse_probe if pulse else engine.constraint_probe,
             engine.pulse_bracket if pulse else engine.constraint_bracket,
-            engine.fine_factory(self.arc(point), point.edge) if pulse else None)
+            engine.fine_factory(self.arc(point), point.edge))
 
     def passes(self, point, engine, fine=False):
         item = self.table(point, engine)
@@ -189,9 +189,7 @@ def around(point, value, half=RESTART_HALF_PS):
 
 def product_steps(point):
     """(largest step, fine step or None) at which `apcorner sim` runs the point's probes."""
-    if point.test in PULSE_TESTS:
-        return decks.pulse_steps(point.test, point.edge)
-    return decks.PROBE_STEP_PS, None
+    return decks.probe_steps(point.test, point.edge)
 
 
 def last_needed(point):
@@ -225,21 +223,20 @@ def converge(bench, point):
 
 
 def product_value(bench, point, near):
-    """The point bisected to STUDY_STOP_PS as `apcorner sim` runs its probes (product_steps()): setup and hold
-    at decks.PROBE_STEP_PS, a pulse width at its class's step, and where the class has a fine step, at the first
-    step until the bracket is decks.COARSE_UNTIL_PS wide and at the fine step after; each relaxed probe at the
-    step of the probes it serves. near centres the first bracket."""
+    """The point bisected to STUDY_STOP_PS as `apcorner sim` runs its probes (product_steps()): at its class's
+    step, and where the class has a fine step, at the first step until the bracket is at most
+    decks.COARSE_UNTIL_PS wide, then with both ends judged again at the fine step and on to the stop there; each
+    relaxed probe at the step of the probes it serves. near centres the first bracket, which for a staged search is
+    wider than the coarse stage's stop, so that it always takes coarse probes first."""
     step, fine = product_steps(point)
     engine = bench.engine(step, fine)
     floor = floor_of(point)
-    low, high = around(point, near, 2 * RESTART_HALF_PS)
     if fine is None:
+        low, high = around(point, near, 2 * RESTART_HALF_PS)
         return search.bisect(bench.passes(point, engine), low, high, floor=floor, stop=STUDY_STOP_PS).value
-    first = search.bisect(bench.passes(point, engine), low, high, floor=floor, stop=decks.COARSE_UNTIL_PS)
-    low = first.failing if math.isfinite(first.failing) else floor
-    high = max(first.value, low + decks.COARSE_UNTIL_PS)
-    return search.bisect(bench.passes(point, engine, fine=True), low, high, floor=floor,
-                         stop=STUDY_STOP_PS).value
+    low, high = around(point, near, 2 * RESTART_HALF_PS + decks.COARSE_UNTIL_PS)
+    return search.staged_bisect(bench.passes(point, engine), bench.passes(point, engine, fine=True), low, high,
+                                decks.COARSE_UNTIL_PS, floor=floor, stop=STUDY_STOP_PS).value
 
 
 def simulate_constraints(runner, build, points=None, threads=256):
@@ -486,7 +483,7 @@ def main(argv=None):
 
     started = time.time()
     try:
-        runner = spice.Runner(args.build, kit.osdi_path(), args.jobs)
+        runner = spice.Runner(args.build, kit.osdi_path(), args.jobs, label="stepstudy")
         result = compare(simulate(runner, args.build))
         points = [point for point in study_points() if point.corner in args.corners]
         constraints = compare_constraints(simulate_constraints(runner, args.build, points))

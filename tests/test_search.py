@@ -341,3 +341,76 @@ def test_staged_search_with_a_fine_probe_that_never_passes_fails():
     never = lambda x: Verdict(False, -0.5)
     with pytest.raises(ApcornerError, match="widened"):
         search.staged(probe_of(SHAPES["linear"], 30.0), never, 10.0, 60.0, 1.0)
+
+
+def recording(probe, asked):
+    def run(x):
+        asked.append(x)
+        return probe(x)
+    return run
+
+
+@pytest.mark.parametrize("width, switched", [(1.0, True), (1.001, False)])
+def test_staged_search_switches_at_a_bracket_one_ps_wide(width, switched):
+    # a bracket 1 ps wide goes to the fine probe at once; one just over takes another coarse probe first
+    coarse_asked, fine_asked = [], []
+    coarse = recording(probe_of(SHAPES["linear"], 30.4), coarse_asked)
+    fine = recording(probe_of(SHAPES["linear"], 30.4), fine_asked)
+    result = search.staged(coarse, fine, 30.0, 30.0 + width, 1.0)
+    assert_found(result, 30.4)
+    inside = [x for x in coarse_asked if 30.0 < x < 30.0 + width]
+    assert bool(inside) != switched
+    assert fine_asked[:2] == ([30.0 + width, 30.0] if switched else fine_asked[:2])
+
+
+@pytest.mark.parametrize("method", ["search", "bisect"])
+def test_staged_bisection_switches_at_a_bracket_one_ps_wide(method):
+    for width, switched in ((1.0, True), (1.001, False)):
+        coarse_asked = []
+        coarse = recording(probe_of(SHAPES["linear"], 30.4), coarse_asked)
+        fine = probe_of(SHAPES["linear"], 30.4)
+        if method == "search":
+            search.staged(coarse, fine, 30.0, 30.0 + width, 1.0)
+        else:
+            search.staged_bisect(verdicts(coarse), verdicts(fine), 30.0, 30.0 + width, 1.0)
+        assert bool([x for x in coarse_asked if 30.0 < x < 30.0 + width]) != switched
+
+
+@pytest.mark.parametrize("shape", ["linear", "step"])
+def test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step(shape):
+    # the coarse limit lies 0.6 ps under the fine one, so the coarse passing end sits in the band where the
+    # coarse step passes and the fine step fails; the fine stage must judge it first, widen and end on fine verdicts
+    fine_asked = []
+    coarse = probe_of(SHAPES[shape], 30.0)
+    fine = recording(probe_of(SHAPES[shape], 30.6), fine_asked)
+    coarse_only = search.search(coarse, 10.0, 60.0, stop=1.0, inclusive=True)
+    assert coarse_only.value < 30.6
+    result = search.staged(coarse, fine, 10.0, 60.0, 1.0)
+    assert fine_asked[0] == coarse_only.value
+    assert result.widenings >= 1
+    assert_found(result, 30.6)
+    verdict_of = dict((x, passed) for x, passed, _ in result.trail[-len(fine_asked):])
+    assert verdict_of[result.value] and not verdict_of[result.failing]
+
+
+def test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step():
+    fine_asked = []
+    coarse = verdicts(probe_of(SHAPES["linear"], 30.0))
+    fine = recording(verdicts(probe_of(SHAPES["linear"], 30.6)), fine_asked)
+    coarse_only = search.bisect(coarse, 10.0, 60.0, stop=1.0, inclusive=True)
+    assert coarse_only.value < 30.6
+    result = search.staged_bisect(coarse, fine, 10.0, 60.0, 1.0, stop=0.005)
+    assert fine_asked[0] == coarse_only.value
+    assert result.widenings >= 1
+    assert 30.6 <= result.value < 30.605 and result.failing < 30.6
+
+
+def test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step():
+    coarse = probe_of(SHAPES["linear"], 30.0)
+    fine_asked = []
+    fine = recording(probe_of(SHAPES["linear"], 29.3), fine_asked)
+    coarse_only = search.search(coarse, 10.0, 60.0, stop=1.0, inclusive=True)
+    result = search.staged(coarse, fine, 10.0, 60.0, 1.0)
+    assert fine_asked[:2] == [coarse_only.value, coarse_only.failing]
+    assert result.widenings >= 1
+    assert_found(result, 29.3)

@@ -75,7 +75,7 @@ def figures(points=(FLOP_SETUP, FLOP_PULSE), product=None, fine=None):
     fine = fine or {}
     found = {}
     for point in points:
-        steps = {1.0: 20.3, 0.5: 20.1, 0.25: 20.05, 0.125: 20.03, 0.0625: 20.01, 0.03125: 20.0}
+        steps = {1.0: 20.3, 0.5: 20.1, 0.25: 20.05, 0.125: 20.01, 0.0625: 20.005, 0.03125: 20.0}
         steps[FINE] = fine.get(point, steps[FINE])
         found[point] = {"steps": steps, "reference": 20.0, "converged": True, "product": product.get(point, 20.0),
                         "timing_type": "setup_rising" if point.test == "flop_setup" else "min_pulse_width"}
@@ -105,9 +105,9 @@ def test_product_steps_turn_just_past_a_tenth_of_a_picosecond(difference, passed
     assert result["worst"]["difference"] == pytest.approx(difference)
 
 
-@pytest.mark.parametrize("staged, passed", [(0.0501, False), (-0.0501, False), (0.0499, True)])
-def test_staged_search_turns_just_past_five_hundredths(staged, passed):
-    # the product's value sits on the reference, the whole search at 0.25 ps is moved away from it
+@pytest.mark.parametrize("staged, passed", [(0.0201, False), (-0.0201, False), (0.0199, True), (-0.0199, True)])
+def test_staged_search_turns_just_past_two_hundredths(staged, passed):
+    # the product's value sits on the reference, the whole search at the fine step is moved away from it
     result = stepstudy.compare_constraints(figures(fine={FLOP_PULSE: 20.0 - staged}))
     assert result["passed"] is passed
     assert result["worst_staged"]["point"] == FLOP_PULSE
@@ -285,4 +285,4 @@ def test_unstaged_pulse_has_no_staged_figure_and_needs_no_fine_step():
     found[FLOP_LOW]["converged"] = False
     rows = {row["point"]: row for row in stepstudy.compare_constraints(found)["rows"]}
     assert rows[FLOP_LOW]["staged"] is None
-    assert rows[FLOP_PULSE]["staged"] == pytest.approx(20.0 - 20.03)
+    assert rows[FLOP_PULSE]["staged"] == pytest.approx(20.0 - 20.01)

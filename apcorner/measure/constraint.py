@@ -462,11 +462,11 @@ def windows(tables):
 
 class Engine:
     def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
-                 maxstep=decks.PROBE_STEP_PS, pulse_steps=decks.pulse_steps):
+                 maxstep=decks.PROBE_STEP_PS, steps=decks.probe_steps):
         self.runner = runner
-        # the step of setup and hold probes, and (step, fine step or None) of a pulse-width class and edge
+        # the step of relaxed probes where none is named, and (step, fine step or None) of each class and edge
         self.maxstep = maxstep
-        self.pulse_steps = pulse_steps
+        self.steps = steps
         self.cell = cell
         self.ports = ports
         self.kind = kind
@@ -570,28 +570,30 @@ class Engine:
                 self.measure_latch_relaxed([(kind, float(slew), out_edge, step)])
             return self.relaxed[key]
 
-    def constraint_decks(self, item, case, x, y):
-        """The deck at any separation of one setup or hold point."""
+    def constraint_decks(self, item, case, x, y, step=None):
+        """The deck at any separation of one setup or hold point, at the first step of its class and edge or at
+        step; a latch's probes run at the relaxed step."""
         arc, edge = item.arc, item.edge
+        step = self.steps(arc.test, edge)[0] if step is None else step
         if self.latch:
             relaxed = self.latch_relaxed("transparent", x, other_edge(edge) if arc.inverted else edge)
             return lambda separation: decks.latch_deck(
                 self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
                 self.model, self.load, self.env, self.maxstep)
         if self.gate:
-            relaxed = {out_edge: self.relaxed_of(y, out_edge) for out_edge in EDGES}
+            relaxed = {out_edge: self.relaxed_of(y, out_edge, step) for out_edge in EDGES}
             return lambda separation: decks.gate_deck(
                 self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
-                self.model, self.load, self.env, self.maxstep)
-        relaxed = self.relaxed_of(y, decks.output_edge(decks.levels(arc, edge)["out_end"]))
+                self.model, self.load, self.env, step)
+        relaxed = self.relaxed_of(y, decks.output_edge(decks.levels(arc, edge)["out_end"]), step)
         return lambda separation: decks.constraint_deck(
             self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
-            self.model, self.load, self.env, self.maxstep)
+            self.model, self.load, self.env, step)
 
     def pulse_decks(self, item, case, x, y, step=None):
         """The deck at any width of one pulse-width point, at the first step of its class and edge or at step."""
         arc, edge = item.arc, item.edge
-        step = self.pulse_steps(arc.test, edge)[0] if step is None else step
+        step = self.steps(arc.test, edge)[0] if step is None else step
         if self.latch:
             out_edge = "rise" if bool(case) ^ arc.inverted else "fall"
             relaxed = self.latch_relaxed("clock", x, out_edge, step)
@@ -621,15 +623,25 @@ class Engine:
     def pulse_probe(self, item, case, x, y):
         return self.probe(item, self.pulse_decks(item, case, x, y))
 
-    def fine_pulse_probe(self, item, case, x, y):
-        fine = self.pulse_steps(item.arc.test, item.edge)[1]
+    def fine_step(self, item):
+        fine = self.steps(item.arc.test, item.edge)[1]
         if fine is None:
-            raise ApcornerError(f"{self.cell}: {item.arc.test} {item.edge} pulses have no fine step")
-        return self.probe(item, self.pulse_decks(item, case, x, y, fine))
+            raise ApcornerError(f"{self.cell}: {item.arc.test} {item.edge} probes have no fine step")
+        return fine
+
+    def fine_constraint_probe(self, item, case, x, y):
+        return self.probe(item, self.constraint_decks(item, case, x, y, self.fine_step(item)))
+
+    def fine_pulse_probe(self, item, case, x, y):
+        return self.probe(item, self.pulse_decks(item, case, x, y, self.fine_step(item)))
 
     def fine_factory(self, arc, edge):
-        """The fine probe of a pulse-width class and edge that finishes at a fine step, else None."""
-        return self.fine_pulse_probe if self.pulse_steps(arc.test, edge)[1] is not None else None
+        """The fine probe of a class and edge that finishes at a fine step, else None."""
+        if self.steps(arc.test, edge)[1] is None:
+            return None
+        if self.latch and arc.test not in PULSE_TESTS:
+            raise ApcornerError(f"{self.cell}: a latch's {arc.test} probes have no staged search")
+        return self.fine_pulse_probe if arc.test in PULSE_TESTS else self.fine_constraint_probe
 
     def constraint_bracket(self, item, case, x, y):
         if self.latch:
@@ -659,7 +671,7 @@ class Engine:
             for edge in edges_of(arc):
                 if arc.test in SETUP_TESTS + HOLD_TESTS:
                     found.append(ConstraintTable(arc, edge, variables, index_1, index_2, (None,), self.constraint_probe,
-                                                 self.constraint_bracket))
+                                                 self.constraint_bracket, self.fine_factory(arc, edge)))
                 elif arc.test in PULSE_TESTS:
                     cases = PULSE_CASES if arc.test in CASE_TESTS else (None,)
                     found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, cases,
@@ -668,19 +680,32 @@ class Engine:
                     raise ApcornerError(f"{self.cell}: no probe for arc class {arc.test!r}")
         return found
 
+    def relaxed_steps(self, constraint_template, pulse_template):
+        """{step: related slews} of the relaxed figures that the searches read: every slew at the relaxed step
+        (the brackets read it), and the slews of each class at its own first and fine steps."""
+        related = sorted(set(constraint_template.indices[1]) | set(pulse_template.indices[0]))
+        wanted = {self.maxstep: set(related)}
+        for arc in self.kind.constraints:
+            slews = pulse_template.indices[0] if arc.test in PULSE_TESTS else constraint_template.indices[1]
+            for edge in edges_of(arc):
+                for step in self.steps(arc.test, edge):
+                    if step is not None:
+                        wanted.setdefault(step, set()).update(slews)
+        return {step: sorted(float(slew) for slew in slews) for step, slews in wanted.items()}
+
     def measure(self, constraint_template, pulse_template, refine_tables=True, threads=64):
         if self.setup_arc is None:
             raise ApcornerError(f"{self.cell}: the relaxed figures need a setup arc")
-        related = sorted(set(constraint_template.indices[1]) | set(pulse_template.indices[0]))
         self.relaxed_slew = constraint_template.indices[0][0]
         if self.latch:
             wanted = [("transparent", float(slew), edge, self.maxstep) for slew in constraint_template.indices[0]
                       for edge in EDGES]
-            wanted += [("clock", float(slew), edge, self.pulse_steps("latch_pulse", "rise")[0])
+            wanted += [("clock", float(slew), edge, self.steps("latch_pulse", "rise")[0])
                        for slew in pulse_template.indices[0] for edge in EDGES]
             self.measure_latch_relaxed(wanted)
         else:
-            self.measure_relaxed(self.setup_arc, related, self.relaxed_slew)
+            for step, slews in self.relaxed_steps(constraint_template, pulse_template).items():
+                self.measure_relaxed(self.setup_arc, slews, self.relaxed_slew, step)
         found = self.tables(constraint_template, pulse_template)
         jobs = [lambda item=item, case=case, x=x: item.row_chain(case, x) for item in found for case, x in item.rows()]
         run_jobs(jobs, threads)

@@ -43,18 +43,21 @@ class Bracket:
     max_widenings times. With a floor the low end never goes under it.
     """
 
-    def __init__(self, low, high, floor, stop, max_widenings):
+    def __init__(self, low, high, floor, stop, max_widenings, inclusive=False):
         if not high > low:
             raise ApcornerError(f"bracket {low:g} to {high:g} ps is empty")
         if floor is not None:
             low = max(low, floor)
             high = max(high, low + stop)
         self.low, self.high, self.floor, self.stop, self.max_widenings = low, high, floor, stop, max_widenings
+        self.inclusive = inclusive
         self.span = high - low
         self.widenings = 0
 
     def narrow(self):
-        return self.high - self.low < self.stop
+        """Under stop wide, or at most stop wide for an inclusive bracket (the coarse stage of a staged search)."""
+        width = self.high - self.low
+        return width <= self.stop if self.inclusive else width < self.stop
 
     def at_floor(self):
         return self.floor is not None and self.low <= self.floor
@@ -92,19 +95,26 @@ class Bracket:
         return False
 
 
-def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
+def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS, ends_first=False,
+           inclusive=False):
     """The least passing separation, for a probe that fails below it and passes above it.
 
     low is assumed to fail and high to pass, and neither is probed until the final
     bracket, narrower than stop, touches it. An end that does not behave as assumed
     doubles the bracket's span outward, at most max_widenings times. With a floor the
     low end never goes under it, and a probe that passes at the floor gives the floor.
+    With ends_first both ends are probed before anything else, high first, and an
+    inclusive search also stops at a bracket exactly stop wide.
     """
-    bracket = Bracket(low, high, floor, stop, max_widenings)
+    bracket = Bracket(low, high, floor, stop, max_widenings, inclusive)
     known = {}
     trail = []
+    pending = [bracket.high, bracket.low] if ends_first else []
     while True:
-        x = (bracket.low + bracket.high) / 2 if not bracket.narrow() else bracket.next_end(known)
+        if pending:
+            x = pending.pop(0)
+        else:
+            x = (bracket.low + bracket.high) / 2 if not bracket.narrow() else bracket.next_end(known)
         if x is None:
             return Search(bracket.high, bracket.low, len(known), bracket.widenings, trail)
         if x not in known:
@@ -112,7 +122,8 @@ def bisect(probe, low, high, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENIN
             trail.append((x, known[x]))
         if x == bracket.low and known[x] and bracket.at_floor():
             return Search(x, math.nan, len(known), bracket.widenings, trail)
-        bracket.record(x, known[x], lambda: ", ".join(f"{x:.4g}:{int(p)}" for x, p in trail))
+        if bracket.record(x, known[x], lambda: ", ".join(f"{x:.4g}:{int(p)}" for x, p in trail)):
+            pending = []
 
 
 # search on the margin
@@ -132,7 +143,7 @@ def checked(x, found):
 
 
 def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS,
-           max_probes=MAX_PROBES):
+           max_probes=MAX_PROBES, ends_first=False, inclusive=False):
     """The least passing separation, from the margins of a probe that fails below it and passes above it.
 
     low is assumed to fail and high to pass, and neither is probed unless the search
@@ -145,8 +156,10 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
     has no margin, and when two probes have not halved it. An unprobed end is probed as
     soon as the estimate lies beyond it, or two probes in a row have moved the other end
     without an estimate; an end that does not hold widens the bracket as bisect() does.
+    With ends_first both ends are probed before anything else, high first, and an
+    inclusive search also stops at a bracket exactly stop wide.
     """
-    bracket = Bracket(low, high, floor, stop, max_widenings)
+    bracket = Bracket(low, high, floor, stop, max_widenings, inclusive)
     known = {}
     trail = []
 
@@ -216,8 +229,13 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
 
     # probes moved the bracket's ends (widths after each, which end moved, how often each end was kept)
     widths, moved, kept = [bracket.high - bracket.low], [], {"low": 0, "high": 0}
+    pending = [bracket.high, bracket.low] if ends_first else []
     while True:
-        x = next_point(widths, moved, kept) if not bracket.narrow() else bracket.next_end(known)
+        end = bool(pending)
+        if end:
+            x = pending.pop(0)
+        else:
+            x = next_point(widths, moved, kept) if not bracket.narrow() else bracket.next_end(known)
         if x is None:
             break
         if x not in known:
@@ -232,6 +250,9 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
             return Search(x, math.nan, len(known), bracket.widenings, trail)
         if bracket.record(x, passed, probes):
             widths, moved, kept = [bracket.high - bracket.low], [], {"low": 0, "high": 0}
+            pending = []
+            continue
+        if end:
             continue
         moved.append("high" if passed else "low")
         kept["low" if passed else "high"] += 1
@@ -243,21 +264,39 @@ def search(probe, low, high, floor=None, slope=None, stop=STOP_PS, max_widenings
     return Search(high, low, len(known), bracket.widenings, trail, rise if known[low][1] > NO_MARGIN else math.nan)
 
 
-def staged(coarse, fine, low, high, until, floor=None, slope=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
-    """search() with the coarse probe until the bracket is narrower than until, then with the fine probe.
-
-    The fine search starts from the coarse search's final bracket and probes its ends
-    only where it needs them, so an end that the fine probe judges otherwise widens the
-    bracket as usual.
-    """
-    first = search(coarse, low, high, floor=floor, slope=slope, stop=until, max_widenings=max_widenings)
+def switch_bracket(first, floor, until):
+    """The bracket that the fine stage starts from: the coarse search's failing and passing ends, or where the
+    coarse probe passed at the floor, the floor and until above it."""
     if math.isfinite(first.failing):
-        low = first.failing
-    else:
-        low = first.value if floor is None else floor
-    high = max(first.value, low + until)
+        return first.failing, first.value
+    low = first.value if floor is None else floor
+    return low, low + until
+
+
+def staged(coarse, fine, low, high, until, floor=None, slope=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
+    """search() with the coarse probe until the bracket is at most until wide, then with the fine probe.
+
+    At the switch the fine probe judges both ends of the coarse bracket again, passing end
+    first, and an end that it judges otherwise widens the bracket, so the value and its
+    failing end always rest on fine verdicts. The fine stage starts from the coarse
+    search's slope where it has one.
+    """
+    first = search(coarse, low, high, floor=floor, slope=slope, stop=until, max_widenings=max_widenings,
+                   inclusive=True)
+    low, high = switch_bracket(first, floor, until)
     if math.isfinite(first.slope):
         slope = first.slope
-    second = search(fine, low, high, floor=floor, slope=slope, stop=stop, max_widenings=max_widenings)
+    second = search(fine, low, high, floor=floor, slope=slope, stop=stop, max_widenings=max_widenings,
+                    ends_first=True)
     return Search(second.value, second.failing, first.probes + second.probes, first.widenings + second.widenings,
                   first.trail + second.trail, second.slope)
+
+
+def staged_bisect(coarse, fine, low, high, until, floor=None, stop=STOP_PS, max_widenings=MAX_WIDENINGS):
+    """bisect() with the coarse probe until the bracket is at most until wide, then with the fine probe, which
+    judges both ends of the coarse bracket again first, as staged() does."""
+    first = bisect(coarse, low, high, floor=floor, stop=until, max_widenings=max_widenings, inclusive=True)
+    low, high = switch_bracket(first, floor, until)
+    second = bisect(fine, low, high, floor=floor, stop=stop, max_widenings=max_widenings, ends_first=True)
+    return Search(second.value, second.failing, first.probes + second.probes, first.widenings + second.widenings,
+                  first.trail + second.trail)
