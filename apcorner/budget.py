@@ -159,7 +159,8 @@ def second_rows(folder, corners):
 
 # the commands that label their ngspice runs in build/profile, and the names the profile gives them
 PROFILE_LABELS = {"sim": "apcorner sim", "check": "apcorner check", "second": "second simulation",
-                  "invert": "apcorner invert", "path": "timed path", "stepstudy": "step study"}
+                  "invert": "apcorner invert", "path": "timed path", "stepstudy": "step study",
+                  "stagecost": "stage cost"}
 PROFILE_KEYS = ("kind", "deck", "wall", "span_ps", "elapsed", "analysis", "transient", "points")
 
 

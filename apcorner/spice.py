@@ -146,7 +146,9 @@ def deck_kind(deck):
         return "steady state"
     test = deck.facts.get("test")
     if test:
-        return f"{test} relaxed" if deck.facts.get("relaxed") else test
+        if deck.facts.get("relaxed") and not test.endswith("relaxed"):
+            return f"{test} relaxed"
+        return test
     for name in ("gate_relaxed", "latch_transparent", "latch_clock", "delay", "capacitance"):
         if name in parts:
             return "gate_setup relaxed" if name == "gate_relaxed" else name

@@ -49,6 +49,21 @@ def differences(now, before):
     return rows, [row for row in rows if abs(row[0]) >= search.STOP_PS]
 
 
+def largest_by_class(rows):
+    """{(cell, timing type): row} of the largest difference of each cell's table class, the class read from the
+    label's second-to-last word (setup_rising, hold_rising, min_pulse_width and so on)."""
+    found = {}
+    for row in rows:
+        _, cell, label, _, _ = row[1]
+        words = label.split()
+        if len(words) < 2:
+            raise ValueError(f"no timing type in the table label {label!r}")
+        key = (cell, words[-2])
+        if key not in found or abs(row[0]) > abs(found[key][0]):
+            found[key] = row
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("commit")
@@ -70,6 +85,11 @@ def main(argv=None):
     for difference, (corner, cell, label, x, y), before, now in rows[:max(SHOWN, len(over))]:
         slews = f"{x:g}" if y is None else f"{x:g} / {y:g}"
         lines.append(f"| {corner} | {cell} | {label} | {slews} | {before:.4f} | {now:.4f} | {difference:+.4f} |")
+    lines += ["", "The largest difference of each cell's table class:", "",
+              "| cell | class | corner | table | slews (ps) | difference (ps) |", "|---|---|---|---|---|---|"]
+    for (cell, kind), (difference, (corner, _, label, x, y), _, _) in sorted(largest_by_class(rows).items()):
+        slews = f"{x:g}" if y is None else f"{x:g} / {y:g}"
+        lines.append(f"| {cell} | {kind} | {corner} | {label} | {slews} | {difference:+.4f} |")
     Path(args.output).write_text("\n".join(lines) + "\n")
     print(f"{len(rows)} points compared, {len(over)} at or over {search.STOP_PS:g} ps", file=sys.stderr)
     return 1 if over else 0

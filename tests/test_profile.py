@@ -45,6 +45,7 @@ def test_span_of_a_deck(line, span):
 @pytest.mark.parametrize("name, facts, kind", [
     ("DFF/tt/setup_rising/D-CLK/rise/s5/r5/12", {"test": "flop_setup"}, "flop_setup"),
     ("DFF/tt/setup_rising/D-CLK/rise/s5/r5/relaxed", {"test": "flop_setup", "relaxed": True}, "flop_setup relaxed"),
+    ("ICG/tt/gate_relaxed/s5", {"test": "gate_relaxed", "relaxed": True}, "gate_relaxed"),
     ("second/tt/DFF/setup", {"test": "flop_setup"}, "second simulation"),
     ("DFF/tt/delay/CLK-QN/s5/l0.72", {}, "delay"),
     ("DFF/tt/whatever", {}, "other"),
