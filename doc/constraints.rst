@@ -24,7 +24,7 @@ A probe is one transient at one separation. The deck starts from the cell's stea
    * - relaxed
      - a setup probe with the data edge ending 150 ps before the clock edge starts
 
-The relaxed probes give the clock-to-output delay (half swing to half swing) and the reach (half swing of the clock to 10% of the output's final rail) for both output edges at every related slew. A relaxed edge 150 ps away moves the relaxed delay by less than 0.02 ps against one 300 ps away, at tt and at wcs_cold (a run of the relaxed decks at 5 and 320 ps related slew with the relaxed gap set to 300, 150 and 100 ps, on 2026-12-22; its script is not kept in the repository). Each probe's stop time follows from its own ramps and the relaxed reach, so a probe at small slews is short.
+The relaxed probes give the clock-to-output delay (half swing to half swing) and the reach (half swing of the clock to 10% of the output's final rail) for both output edges at every related slew. A relaxed edge 150 ps away moves the relaxed delay by less than 0.02 ps against one 300 ps away, at tt and at wcs_cold (a run of the relaxed decks at 5 and 320 ps related slew with the relaxed gap set to 300, 150 and 100 ps, on 2026-12-22; its script is not kept in the repository). Each probe's stop time follows from its own ramps and the relaxed reach, so a probe at small slews is short. A relaxed probe stops 400 ps after the clock's ramp has ended (``apcorner.decks.RELAXED_WINDOW_PS``, 800 ps until 2026-12-24), and the clock gate's relaxed probe puts its falling CLK edge and its stop 400 ps after each ramp; the largest relaxed reach of the CI sample is 164.43 ps from the clock's half swing (DFFHQNx1 at wcs_cold, 320 ps related slew, in the results record of ``make ci JOBS=4`` at 2b331c0 on 2026-12-24). With the shorter window the libraries of that run at tt and wcs_cold are the committed samples byte for byte (1362 constraint grid points, ``python tests/compare_samples.py`` against the commit before), so the shorter window moved no written value.
 
 A pulse narrower than its ramps allows is drawn as a triangle at the table's edge rate, with its peak short of the rail, so its width at half swing is still the width asked for. The PWL points always rise strictly, and a width under 1 ps is refused.
 
@@ -101,7 +101,7 @@ Each point runs at the step study's reference step (section Time step): its prob
 
 At the probe steps of section Time step, ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24, on 2 of 8 cores while a release ran on the other six) ran the command at both CI corners against the libraries it had just built. Every compared point agreed: the setup points lay between +0.001 and +0.246 ps over the second simulation at tt and between +0.011 and +0.203 ps at wcs_cold, the DFFHQNx1 D hold fall point at (5, 320) ps +0.050 ps at tt and +0.092 ps at wcs_cold, and the ICGx1 CLK high pulse +0.027 ps at tt and +0.090 ps at wcs_cold. The two setup tables that had been left out (DFFHQNx1 D setup fall at wcs_cold and ICGx1 ENA setup rise at tt) are back in their libraries: at (5, 160) ps the first lies +0.024 ps over the second simulation (-46.044 against -46.068 ps) and at (20, 320) ps the second +0.048 ps (101.518 against 101.470 ps). The DFFHQNx1 CLK high pulse with D=0 at 5 ps missed in runs of the command on builds made in a work tree before that clone (2026-12-24), with the same steps for the flop's high pulse: the stored D=0 case lay 0.445 ps over the second simulation at tt (31.752 against 31.306 ps) and 1.058 ps over at wcs_cold (47.192 against 46.134 ps), where 0.35 ps is allowed. The written value there is the D=1 case (40.877 and 58.878 ps). At tt the product's probes fail near that width on QN's level at the start of the held window (0.6298 V at 31.65 ps against 0.63 V), which rises by about 0.002 V per 0.1 ps of width, so a small difference in QN's edge between the two decks moves the limit by tenths of a picosecond; a run of the product's deck with every time after the state pulse 800 ps later gave the same verdicts at 31.25 to 31.75 ps, so the time since the state pulse does not explain it, and the decks' relaxed delay and reach agree within 0.01 ps. Which difference between the two decks moves QN's edge was not found. The table is left out of both CI libraries (``left_out.toml``) and stands in ``signoff/pending`` by name with its error; ``bash .ci/run`` on a clean clone of 11a9f25 (2026-12-24) bisected the point again and found the same 31.306 and 46.134 ps, and its wcs_cold run, where ICGx1 with every input low now starts from its operating point, gave the ICGx1 ENA setup rise points the same 143.942 and 97.243 ps as the 50 us settle had. The command took 166.3 s at tt, most of it the flop's pulse point at 0.03125 ps, and 125.3 s at wcs_cold, where the architecture's CI table plans 3 minutes for both.
 
-The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the product's probe step rule moves by 0.342 ps at tt (``signoff/pending``, ``own:study:probe_step_rule``), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
+The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the probe step rule of that time moved by 0.342 ps at tt against a finer step (the rule that the step study of section Time step replaced, whose row ``own:study:probe_step_rule`` left ``signoff/pending`` once the study passed), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
 
 .. list-table::
    :header-rows: 1
@@ -466,11 +466,15 @@ A constraint probe needs a finer step than a delay deck. Its pass test reads the
    * - the clock gate's low pulse width
      - 1 ps
 
-Each relaxed probe runs at the step of the probes that read its delay, and the results record keeps the step of each relaxed figure. The search that finishes at a fine step (``apcorner.measure.search.staged``) starts its fine part from the coarse part's last bracket and probes its ends only where it needs them, so an end that the fine probe judges otherwise widens the bracket as usual.
+Each relaxed probe runs at the step of the probes that read its delay, and the results record keeps the step of each relaxed figure; ``apcorner sim`` measures the relaxed figures of every step that a class uses before its searches start (``apcorner.measure.constraint.Engine.relaxed_steps``). The steps of every class and edge are in ``apcorner.decks.SETUP_HOLD_STEPS_PS`` and ``PULSE_STEPS_PS``, read through ``apcorner.decks.probe_steps``.
 
-``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``, the run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day; 7829 ngspice runs in 1519 s for the first). Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
+The search that finishes at a fine step (``apcorner.measure.search.staged``) runs at the first step until its bracket is at most 1 ps wide. At that switch the fine probe judges both ends of the bracket again, the passing end first, and an end that it judges otherwise widens the bracket, so the value and its failing end always rest on fine-step verdicts (finding R28 of the design review's fifth round). Before, the fine part probed the ends only where it needed them, so a coarse passing end inside a band where the coarse step passes and the fine step fails could be reported as it was. ``apcorner check`` searches each point in the same way. The tests are in ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (1 ps switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``.
 
-The study also asks that the flop's staged high-pulse search land within 0.05 ps of a whole search at 0.125 ps. It misses at one point: DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where the staged search gives 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the staged search landed on a lone passing width. Both values lie within 0.1 ps of the reference (47.120 ps at 0.0625 ps). The sweep is ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, and the study's miss stands in ``signoff/pending`` as ``own:study:probe_step_rule``. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
+Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold search costs more than the whole one, because each point's search already needs only a few probes once its bracket is near, and the switch adds two probes at the fine step to every point (``reports/stage-cost.md``, made by ``python -m apcorner.stagecost``).
+
+``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``). The steps were first chosen from its run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day (7829 ngspice runs in 1519 s for the first); the report in the repository is the later run of the same day named below, whose references and unstaged values are those of the first. Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
+
+The study also asks that the flop's staged high-pulse search, bisected to the study's stop as ``apcorner sim`` runs it (``apcorner.measure.search.staged_bisect``), land within 0.02 ps of a whole search at its fine step of 0.125 ps, with no allowance of its own (finding R29 of the design review's fifth round). In the study's run of 2026-12-24 (``python -m apcorner.stepstudy -j 4`` at 2b331c0 from an empty cache, 7664 ngspice runs simulated and 238 taken from its own cache, in 2637 s on 4 of 8 cores beside ``make ci JOBS=4``) it does at all 24 points of the flop's high pulse, the largest difference being D=1 at bcf and 320 ps (+0.013 ps). Every product value lies within 0.1 ps of its reference, the largest difference again ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). Every reference and every setup, hold and unstaged pulse product value of that run is the value of the study before it (the run of 2026-12-24 with an 800 ps relaxed window and no re-probe at the switch) to the report's 0.001 ps; only the staged points moved, by 0.052 ps at most. Before the re-probe the staged search missed the old 0.05 ps limit at one point, DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where it gave 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the coarse stage had left a passing end on a lone passing width that the fine stage never judged again. With the re-probe the same point gives 47.106 ps (-0.003 ps from the whole search, -0.015 ps from the reference of 47.120 ps at 0.0625 ps). The sweep stays as ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, because the verdict there is still not monotone in the width. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
 
 The steps of the pulse classes other than the flop's high pulse were chosen from the same study: at 1 ps the flop's low pulse lies within 0.012 ps of its reference at every point, and the clock gate's low pulse within 0.066 ps; the clock gate's high pulse lies 0.105 ps from its reference at 1 ps (tt, 5 ps) and within 0.012 ps at 0.5 ps. Setup and hold lie within 0.074 ps at 1 ps. The largest step moves each class as follows, the largest difference from the reference at any point of the class (the same run):
 

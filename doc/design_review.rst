@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review of the architecture, for the cases of the second review of the plan, and for the findings of its third and fourth rounds. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+One row for each finding of the design review of the architecture, for the cases of the second review of the plan, and for the findings of its third, fourth and fifth rounds. A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,32 @@ One row for each finding of the design review of the architecture, for the cases
      - the step allowance was shown only for setup and hold at two corners; pulse width, whose step errors were the largest (0.63 ps), had no second-simulation point, and the ICGx1 CLK high pulse was simulated by neither signoff nor a second deck
      - high
      - the step study takes a converged reference at every point (both CI cells at tt, wcs_cold and bcf, 5 and 320 ps on each pin, setup, hold and pulse width, the flop's pulses with D=0 and D=1, and the two points that had been left out), and the product's step rule lies within 0.1 ps of it at each; the second simulation gains the DFFHQNx1 CLK high pulse with D=0 at 5 ps and the ICGx1 CLK high pulse, runs each probe class at the study's reference step and stops at 0.03 ps
-     - ``reports/time-step.md`` (``python -m apcorner.stepstudy`` of 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the staged high-pulse search misses its 0.05 ps at one point, -0.055 ps, where the verdict is not monotone in the width, and stands in ``signoff/pending`` as ``own:study:probe_step_rule``); the second simulation's pulse points in ``make ci`` and ``make release``, where the stored D=0 case of the DFFHQNx1 high pulse lies 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss, so that table is left out there and listed (doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the flop's staged high-pulse search within 0.02 ps of the whole search at 0.125 ps at every point, worst +0.013 ps, see R29); the second simulation's pulse points in ``make ci`` and ``make release``, where the stored D=0 case of the DFFHQNx1 high pulse lies 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss, so that table is left out there and listed (doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
+   * - R28
+     - a staged search whose coarse bracket ends with its passing end inside the band where the coarse step passes and the fine step fails reports the coarse end: every fine probe inside fails, and the value can be optimistic by the band's width (0.27 ps at DFFHQNx1 D setup fall, wcs_cold, 5/160 ps, at a 2 ps coarse step)
+     - high
+     - at the switch the fine probe judges both ends of the coarse bracket again, the passing end first, and the bracket widens where a verdict flips, so every reported value rests on fine-step verdicts (``apcorner.measure.search.staged`` and ``staged_bisect``; doc/constraints.rst, section Time step). It serves the flop's high pulse, the one staged class, in ``apcorner sim``, ``apcorner check`` and the step study's product column
+     - ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (a bracket 1 ps wide switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``
+   * - R29
+     - the staged search's own 0.05 ps allowance came on top of 0.25 ps of bracket and 0.1 ps of step, so a correct setup table could lie 0.39 ps over the second simulation and be left out
+     - high
+     - the staged search has no allowance of its own: the step study's product column runs each staged class as ``apcorner sim`` does, within the same 0.1 ps of the reference, and the staged and the whole fine search, both bisected to the study's 0.005 ps stop, must agree within 0.02 ps. Setup and hold are not staged, because a staged search of them costs more than the whole one (doc/constraints.rst, section Time step)
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24, from an empty cache: the staged high pulse within 0.02 ps of the whole search at 0.125 ps at all 24 of its points, worst +0.013 ps at D=1, bcf, 320 ps; every product value within 0.1 ps of its reference, worst -0.074 ps); ``reports/stage-cost.md`` (``python -m apcorner.stagecost -j 2``, the cost of a staged setup and hold search against the whole one at 1 ps); the point that missed before the re-probe, D=0 at wcs_cold and 5 ps, stays as the listed miss ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``
+   * - R30
+     - the DFFHQNx1 CLK low pulse captures on its rising trailing edge, and its final window opens 10% past the relaxed time to 90% of the swing after that edge, so near the limit its verdict hangs on QN's slow approach to the rail
+     - high
+     - not built: the windows that follow an output edge still open 10% past the relaxed reach after that edge
+     - pending ``own:review:R30_retention_windows``
+   * - R31
+     - the release estimate is at the coarse step; at the converged step it is about 17.6 core-hours, so a batch of four hours leaves no room
+     - medium
+     - not built: release batches of named corners, each resuming from a cache outside the clone, come with DFFHQNx1_ASAP7_75t_L's release (finding R24); the release budget gives core-hours for the whole run only
+     - pending ``own:release:resumable_batches``; the release budget's core-hours per batch are to be given by ``reports/release-budget.md`` once batches are built
+   * - R32
+     - the plan had ``make ci`` run the second simulation of every new constraint class at wcs_cold, but recovery, removal and SE belong to DFFASRHQNx1 and SDFHx2, which CI does not build
+     - medium
+     - not built: the latch's closing edge joins the second simulation in ``make ci`` with the latch's tables, and recovery, removal and SE join it in ``make release`` at wcs_cold with their cells; neither cell has a description yet
+     - pending ``own:review:R32_second_simulation_of_new_classes``, ``own:arc:DHLx2_ASAP7_75t_R/setup_hold``, ``own:cell:SDFHx2_ASAP7_75t_R`` and ``own:cell:DFFASRHQNx1_ASAP7_75t_SL``
 
 R10 at the sampled points
 -------------------------

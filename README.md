@@ -7,7 +7,7 @@ apcorner characterises ASAP7 sequential cells at PVT corners that the kit's NLDM
 Two commands work on a fresh clone (each makes the virtual environment `.venv` when it is missing):
 
     make          # characterise the CI sample, write build/asap7_tt.lib and build/asap7_wcs_cold.lib
-    make test     # run the tests
+    make test     # run the tests, on JOBS pytest-xdist workers (all cores unless JOBS is given)
 
 The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_ROOT` with asap7 and `$FLOW_HOME` with the asap7 platform. It also needs `signoff`, the sign-off command on the machine: `signoff run signoff/ci.toml` judges the CI sample, and only a last line of SIGNOFF PASS is signed off.
 
@@ -33,6 +33,8 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
 `python -m apcorner.clockgate LIB` maps the enabled eight-bit register of `tests/cases/clock_gated_bank.v` with Yosys `clockgate -liberty` and exits with 0 only when ICGx1_ASAP7_75t_R gates every flop (1 when it does not, 2 when the check cannot run). `python -m apcorner.bank LIB --corner CORNER` maps the same register onto the library's flops and clock gate and the kit's INVBUF inverters with Yosys (`clockgate`, `dfflibmap`, `abc`), links it in OpenSTA, and exits with 0, 1 or 2 in the same way (`doc/clock_gate.rst`). `python -m apcorner.latchmap LIB` maps four transparent-high latches of `tests/cases/latch_bank.v` with Yosys `dfflibmap` onto the library's latch, links them in OpenSTA, and exits with 0, 1 or 2 in the same way (`doc/constraints.rst`, section Latch). `make ci` runs all three on both sample libraries, and `make release` runs the bank and the latches on every corner's library.
 
 `python -m apcorner.path LIB --corner wcs_cold` times a reg-to-reg path through ICGx1 (launch DFFHQNx1, capture DFFHQNx1 clocked through the gate) in OpenSTA and runs the same three cells in ngspice. Both arrivals at the capture flop and the least launch-to-capture interval must agree within 10%, and the setup inside the path within 2 ps of the library's. It writes `path.md` and `path.json` and exits with 1 on a miss and 2 when it cannot run (`doc/timed_path.rst`). `make ci` and `make release` run it at wcs_cold.
+
+Every ngspice run of `apcorner sim`, `apcorner check`, `apcorner invert`, the second simulation and the timed path runs with `.option acct` and appends one line to `build/profile/`: its deck kind, ngspice's own elapsed, analysis and transient seconds, its simulated span and its accepted time points. `python -m apcorner.budget --profile build/profile` adds a table of each deck kind's share, with its seconds split into start-up, operating point and transient, to the budget report. `python -m apcorner.stepstudy` holds each probe class's step against a converged reference (`reports/time-step.md`), and `python -m apcorner.stagecost` runs the DFFHQNx1 setup and hold tables at wcs_cold whole at 1 ps and staged from 2 and 4 ps, each from an empty cache, and gives their probes and ngspice seconds (`reports/stage-cost.md`).
 
 `apcorner invert` shows where temperature inversion makes the cold corner the slow one. It sweeps every delay arc of the cell over the supply (the given number of equal steps from 0.45 to 0.77 V, plus the wcs supply of 0.63 V) at -40 C and 125 C on the SS models, with a 40 ps input slew, at the grid's smallest load (light) and largest (heavy). Each output edge is compared only with the same edge at the other temperature. Every sign change of the cold-minus-hot delay is interpolated and then bisected on the supply with direct runs until the bracket is under 5 mV and the two delays agree within 2%. At 0.63 V each arc, edge and load names its slower corner, and the cell is labelled with the corner that is slower on the most of them. The study, a markdown report and a PNG of delay against supply go to `build/invert/`.
 
