@@ -470,7 +470,7 @@ Each relaxed probe runs at the step of the probes that read its delay, and the r
 
 The search that finishes at a fine step (``apcorner.measure.search.staged``) runs at the first step until its bracket is at most 1 ps wide. At that switch the fine probe judges both ends of the bracket again, the passing end first, and an end that it judges otherwise widens the bracket, so the value and its failing end always rest on fine-step verdicts (finding R28 of the design review's fifth round). Before, the fine part probed the ends only where it needed them, so a coarse passing end inside a band where the coarse step passes and the fine step fails could be reported as it was. ``apcorner check`` searches each point in the same way. The tests are in ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (1 ps switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``.
 
-Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold search costs more than the whole one, because each point's search already needs only a few probes once its bracket is near, and the switch adds two probes at the fine step to every point (``reports/stage-cost.md``, made by ``python -m apcorner.stagecost``).
+Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold search costs more than the whole one, because each point's search already needs only a few probes once its bracket is near, and the switch adds two probes at the fine step to every point. ``python -m apcorner.stagecost`` measures it (``reports/stage-cost.md``): in its run with ``-j 2`` at 8e7308b on 2026-12-24, on 2 of 8 cores beside other runs, every setup and hold table of DFFHQNx1 at wcs_cold, each setting from an empty cache, took 645 ngspice runs and 168 ngspice seconds searched whole at 1 ps, 1195 runs and 271 s staged from 2 ps (61% more seconds) and 1219 runs and 281 s staged from 4 ps (67% more). The staged tables lay within 0.203 ps of the whole search's, inside the 0.25 ps stop; that comparison is of two searches each stopped at 0.25 ps, not of values bisected to the step study's stop. So the setup and hold classes keep 1 ps throughout: a staged search of them would cost more than the whole one.
 
 ``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``). The steps were first chosen from its run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day (7829 ngspice runs in 1519 s for the first); the report in the repository is the later run of the same day named below, whose references and unstaged values are those of the first. Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
 
