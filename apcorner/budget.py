@@ -69,7 +69,7 @@ def rows(build, corners):
 
 def steady_row(corner, cell, steady, path):
     """The steady-state decks of a cell and corner; their seconds are also inside the tables that waited for them."""
-    return {"corner": corner, "cell": cell, "table": "steady states (operating points and settles)",
+    return {"corner": corner, "cell": cell, "table": "steady states and snapshots (operating points, settles and state pulses)",
             "probes": need(steady, "decks", path), "simulated": need(steady, "simulated", path),
             "points": need(steady, "states", path), "seconds": need(steady, "seconds", path), "kind": "steady",
             "settles": need(steady, "settles", path), "methods": need(steady, "methods", path)}
@@ -427,7 +427,7 @@ def report(table, build, run, today, elapsed=None, title="CI budget", cores=None
             for method, count in row["methods"].items():
                 methods[method] = methods.get(method, 0) + count
         found = ", ".join(f"{count} by {method}" for method, count in sorted(methods.items())) or "none"
-        lines += ["", f"The steady states took {sum(row['probes'] for row in steady)} decks "
+        lines += ["", f"The steady states and the snapshots after the state pulse took {sum(row['probes'] for row in steady)} decks "
                       f"({sum(row['simulated'] for row in steady)} simulated, "
                       f"{sum(row['settles'] for row in steady)} of them settles) for "
                       f"{sum(row['points'] for row in steady)} states: {found}. A probe deck waits for its state, "

@@ -120,7 +120,7 @@ def simulate(cell, corner_name, build, runner, refine=True, progress=None):
         "probes": probes,
         "simulated": runner.runs - runs_before,
         "smaller_step_runs": runner.smaller_step_runs[smaller_before:],
-        # steady-state decks (operating points and settles), counted apart from the probes; their
+        # steady-state and snapshot decks (operating points, settles and state pulses), counted apart from the probes; their
         # time is inside the tables' seconds, because a table's first deck in a state waits for it
         "steady": steady.difference(runner.steady.summary(), steady_before),
         "seconds": round(time.time() - started, 1),

@@ -308,6 +308,19 @@ def init_pulse(voltage, at=PROBE_INIT_PS):
     return points, end
 
 
+def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=QUIET_PS):
+    """The start of a probe whose time 0 is the end of its state pulse: the snapshot of the cell there.
+
+    The pulse runs once for every probe with the same steady state, load and largest step
+    (apcorner.steady.Snapshot), so that no probe simulates it again; quiet is the probe's
+    wait before its first edge, after which the snapshot's run checks the stored bit.
+    """
+    pulse, _ = init_pulse(corner.voltage, at)
+    return steady.Snapshot(steady.request_for(cell, ports, corner, netlist, model, text), arc.related,
+                           tuple((float(time), float(volts)) for time, volts in pulse),
+                           ((arc.output, float(load)),), float(TSTEP_PS), float(maxstep), float(quiet))
+
+
 def relaxed_separation(slew_ramp, related_ramp):
     """A separation that leaves RELAXED_PS between the ends of the two ramps."""
     return number(RELAXED_PS + slew_ramp / 2 + related_ramp / 2)
@@ -352,8 +365,9 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     clock_ramp = ramp_ps(related_slew, header)
     maxstep = probe_step(maxstep)
     level = levels(arc, edge)
-    clock_points, init_end = init_pulse(voltage)
-    start = init_end + QUIET_PS
+    # time 0 is the end of the state pulse, whose snapshot the deck starts from
+    clock_points = [(0, 0.0)]
+    start = QUIET_PS
 
     data = [(0, level["data_first"] * voltage)]
     if arc.test == "flop_setup":
@@ -412,7 +426,7 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     else:
         measures = ["initial", "before", "strobe", "final", "window_min", "window_max", "delay", "reach"]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep))
 
 
 def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
@@ -432,8 +446,9 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     old, new = 1 - case, case
     out_new = new ^ 1 if arc.inverted else new
     out_old = 1 - out_new
-    clock, init_end = init_pulse(voltage)
-    start = init_end + QUIET_PS
+    # time 0 is the end of the state pulse, whose snapshot the deck starts from
+    clock = [(0, 0.0)]
+    start = QUIET_PS
     data = [(0, old * voltage)]
     t = {"initial": number(start - 1)}
     facts = {"test": arc.test, "pulse": edge, "out_start": out_old, "out_end": out_new, "voltage": voltage,
@@ -496,19 +511,21 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     )
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/{arc.data}={case}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep))
 
 
-# clock-gate probes: CLK is low from the start, so the enable latch is transparent and takes
-# the inputs' first levels, and one clock pulse like the flop's state pulse clocks the gate
-# before the stimulus, as a clocked design always has (doc/constraints.rst, section Start)
+# clock-gate probes: CLK is low from the steady state, so the enable latch is transparent and
+# takes the inputs' first levels, and one clock pulse like the flop's state pulse, GATE_HISTORY_PS
+# after the steady state, clocks the gate before the stimulus, as a clocked design always has
+# (doc/constraints.rst, section Start). The pulse runs in the snapshot that the probe starts
+# from, so the probe's time 0 is the pulse's end and its stimulus starts GATE_START_PS later.
 GATE_HISTORY_PS = 10
-GATE_START_PS = 280
+GATE_START_PS = 60
 
 
 def gate_history(voltage):
-    """CLK from time 0: low, then one pulse with 5 ps edges that ends 60 ps before the stimulus at GATE_START_PS."""
-    return init_pulse(voltage, GATE_HISTORY_PS)[0]
+    """CLK from the probe's time 0, the end of the state pulse of its snapshot: low until the stimulus."""
+    return [(0, 0.0)]
 
 
 # probe stimulus times on a 1 fs grid: with nine significant digits, ngspice stopped with
@@ -570,7 +587,8 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
     name = f"{cell}/{corner.name}/gate_relaxed/{arc.pin}-{arc.related}/r{related_slew:g}"
     measures = ["initial", "high", "final", "delay_rise", "reach_rise", "delay_fall", "reach_fall"]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts, smaller_steps=smaller_steps(maxstep),
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
+                                  GATE_START_PS))
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
@@ -636,7 +654,8 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
     name = (f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/"
             f"{number(separation):g}")
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
+                                  GATE_START_PS))
 
 
 def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header, netlist, model, load, env=None,
@@ -700,7 +719,8 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
         tstep=TSTEP_PS, maxstep=maxstep)
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
-                start=steady.request_for(cell, ports, corner, netlist, model, text))
+                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
+                                  GATE_START_PS))
 
 
 # latch probes: the first edge comes LATCH_START_PS after the steady state, which the inputs'

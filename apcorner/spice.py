@@ -142,6 +142,8 @@ def deck_kind(deck):
     parts = deck.name.split("/")
     if parts[0] in ("second", "path"):
         return "second simulation" if parts[0] == "second" else "timed path"
+    if "snapshot" in parts:
+        return "state pulse snapshot"
     if "steady" in parts:
         return "steady state"
     test = deck.facts.get("test")

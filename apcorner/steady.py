@@ -34,6 +34,7 @@ RELEASE_PS = 300
 RELEASE_STEP_PS = 2
 
 OPERATING_POINT = "operating point"
+SNAPSHOT = "snapshot after the state pulse"
 SETTLED_POINT = "operating point after a settle"
 INITIAL_CONDITION = "initial condition after a settle"
 
@@ -103,6 +104,38 @@ class State:
         cards = [f".ic v({node})={volts:.7g}" for node, volts in self.hold]
         cards += [f".nodeset v({node})={volts:.7g}" for node, volts in self.levels if node not in held]
         return "\n".join(cards)
+
+
+@dataclass(frozen=True)
+class Snapshot:
+    """The state of a probe's cell at the end of its state pulse, which every probe with the same start shares.
+
+    A probe used to run its state pulse (a clock pulse with a 200 ps high phase after the
+    steady state) at the head of its own transient. The snapshot runs that pulse once, from
+    the same steady state, with the same sources, load, print step and largest step, and
+    reads every node of the cell and every output at the pulse's last corner, where ngspice
+    takes a time point because a source has a breakpoint there. The probe then starts
+    from those levels: its operating point holds every node with .ic and solves only the
+    devices' own internal nodes, and its transient starts where the pulse ended. The
+    run goes on for quiet ps, the probe's own wait before its first edge, and there the
+    storage nodes and the output must show the stored bit again, because at the pulse's
+    end the cell is still answering the clock's falling edge.
+    """
+
+    request: Request
+    clock: str
+    pulse: tuple
+    loads: tuple
+    tstep: float
+    maxstep: float
+    quiet: float
+
+    @property
+    def at(self):
+        return self.pulse[-1][0]
+
+    def describe(self):
+        return f"{self.request.describe()} after the state pulse on {self.clock} at {self.maxstep:g} ps"
 
 
 def initial_inputs(cell, text):
@@ -187,7 +220,7 @@ class Resolver:
             with self.lock:
                 if request in self.states:
                     return self.states[request]
-            found = self.solve(request)
+            found = self.snapshot(request) if isinstance(request, Snapshot) else self.solve(request)
             with self.lock:
                 self.states[request] = found
                 self.methods[found.method] += 1
@@ -257,6 +290,57 @@ class Resolver:
             return State(SETTLED_POINT, tuple(levels.items()), held)
         check(request, settled, INITIAL_CONDITION)
         return State(INITIAL_CONDITION, tuple(settled.items()), ())
+
+    def snapshot_deck(self, snap):
+        request = snap.request
+        inputs = dict(request.inputs)
+        if snap.clock not in inputs:
+            raise ApcornerError(f"{snap.describe()}: {snap.clock} is not an input of the cell")
+        first, last = snap.pulse[0], snap.pulse[-1]
+        if first[0] != 0 or any(b[0] <= a[0] for a, b in zip(snap.pulse, snap.pulse[1:])):
+            raise ApcornerError(f"{snap.describe()}: the pulse's times must start at 0 and rise, not {snap.pulse}")
+        if abs(first[1] - inputs[snap.clock]) > 1e-9 or abs(last[1] - inputs[snap.clock]) > 1e-9:
+            raise ApcornerError(f"{snap.describe()}: the pulse must start and end at the clock's first level")
+        if not snap.quiet > 0:
+            raise ApcornerError(f"{snap.describe()}: the wait after the pulse must be positive, not {snap.quiet!r}")
+        base = self.state(request)
+        nodes = self.nodes(request)
+        watched = [node for node, _ in expected(request)]
+        # one step past the check, so that the reads lie inside the run
+        stop = snap.at + snap.quiet + snap.maxstep
+        pulse = " ".join(f"{plain(time)}p {volts:.9g}" for time, volts in snap.pulse + ((stop, last[1]),))
+        sources = [(pin, f"PWL({pulse})" if pin == snap.clock else f"{volts:.9g}") for pin, volts in request.inputs]
+        text = self.environment().get_template("decks/snapshot.sp.j2").render(
+            cell=request.cell, ports=request.ports, bit=request.bit, temperature=f"{request.temperature:g}",
+            voltage=f"{request.voltage:.9g}", model=Path(request.model).name, netlist=Path(request.netlist).name,
+            sources=sources, clock=snap.clock, loads=[(node, plain(load)) for node, load in snap.loads],
+            start=base.lines(), uic=" uic" if base.uic else "", tstep=plain(snap.tstep), stop=plain(stop),
+            maxstep=plain(snap.maxstep), at=plain(snap.at), nodes=nodes, method=base.method,
+            watched=watched, end=plain(snap.at + snap.quiet))
+        state = ",".join(f"{pin}={volts:g}" for pin, volts in request.inputs)
+        loads = ",".join(f"{node}={load:g}f" for node, load in snap.loads)
+        name = (f"{request.cell}/{request.temperature:g}C/{request.voltage:g}V/snapshot/{state}/bit{request.bit}/"
+                f"{snap.clock}/{loads}/step{snap.maxstep:g}")
+        measures = [f"v{index}" for index in range(len(nodes))] + [f"end{index}" for index in range(len(watched))]
+        return Deck(name=name, text=text, includes=[request.netlist, request.model], measures=measures), nodes, watched
+
+    def snapshot(self, snap):
+        """Every node's level at the end of the state pulse; quiet ps later the storage nodes and the output must
+        show the bit."""
+        made, nodes, watched = self.snapshot_deck(snap)
+        started = time.monotonic()
+        outcome = self.runner.run(made)
+        with self.lock:
+            self.decks += 1
+            self.simulated += not outcome.cached
+            self.seconds += time.monotonic() - started
+        missing = [node for index, node in enumerate(nodes) if f"v{index}" not in outcome.values]
+        missing += [f"{node} after the wait" for index, node in enumerate(watched) if f"end{index}" not in outcome.values]
+        if missing:
+            raise ApcornerError(f"{snap.describe()}: the snapshot gives no level at {', '.join(missing)}")
+        levels = {node: outcome.values[f"v{index}"] for index, node in enumerate(nodes)}
+        check(snap.request, {node: outcome.values[f"end{index}"] for index, node in enumerate(watched)}, SNAPSHOT)
+        return State(SNAPSHOT, tuple(levels.items()), tuple(levels.items()))
 
     def apply(self, deck):
         """The deck with its start in place of the marks: .nodeset for an operating point, else .ic and uic."""

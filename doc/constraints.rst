@@ -63,6 +63,8 @@ Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (dela
 
 The state pulse stays. With the steady state, a clock pulse before the probe still moves the figures, because a node that charges while CLK is high keeps its level for nanoseconds afterwards. At tt and 80/20 ps, DFFHQNx1 D setup fall read 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps; ICGx1 ENA setup rise at 20/320 ps read 100.657 ps with no pulse, 101.102 ps after a 40 ps one and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). A pulse 0.1, 0.3, 1 or 3 ns before the probe gave the same figure in the second simulation. A clocked design has a previous clock edge with a high phase of some hundreds of picoseconds, so the flop's state pulse has a 200 ps high phase, and every clock-gate deck starts with one CLK pulse with a 200 ps high phase that ends 60 ps before its stimulus.
 
+The state pulse runs once, not in every probe (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load and largest step starts from one snapshot: a deck that starts from the steady state, runs the pulse (for the flop from 30 ps, for the clock gate from 10 ps after the steady state, 5 ps edges and a 200 ps high phase either way) with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at the pulse's last corner, where ngspice takes a time point because the clock's source has a breakpoint there. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low, its first edge 30 ps later for the flop and 60 ps later for the clock gate, as before. The snapshot's run goes on to that first edge's time and checks there that the storage nodes and the output show the stored bit; at the pulse's last corner itself GCLK is still falling. The latch's probes have no state pulse and keep their start. Before, every probe simulated its own 240 ps (flop) or 220 ps (clock gate) of pulse. Bisected to the step study's 0.005 ps stop as ``apcorner sim`` runs them, from the first brackets of the study's product column, the study's 182 points moved by at most 0.005 ps against the product values of ``reports/time-step.md`` at 4dd49ba (a run of 2026-12-24 on 4 of 8 cores, by a script that is not kept; the study's own rerun with the snapshot is in section Time step). The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps. ``python -m apcorner.stagecost -j 2`` searched every setup and hold table of DFFHQNx1 at wcs_cold whole at 1 ps with the same 643 probes in 118 ngspice seconds from the snapshot, against 168 s when each probe ran its own pulse (``reports/stage-cost.md``, both runs of 2026-12-24 on 2 of 8 cores beside other runs).
+
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
@@ -470,7 +472,7 @@ Each relaxed probe runs at the step of the probes that read its delay, and the r
 
 The search that finishes at a fine step (``apcorner.measure.search.staged``) runs at the first step until its bracket is at most 1 ps wide. At that switch the fine probe judges both ends of the bracket again, the passing end first, and an end that it judges otherwise widens the bracket, so the value and its failing end always rest on fine-step verdicts (finding R28 of the design review's fifth round). Before, the fine part probed the ends only where it needed them, so a coarse passing end inside a band where the coarse step passes and the fine step fails could be reported as it was. ``apcorner check`` searches each point in the same way. The tests are in ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (1 ps switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``.
 
-Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold search costs more than the whole one, because each point's search already needs only a few probes once its bracket is near, and the switch adds two probes at the fine step to every point. ``python -m apcorner.stagecost`` measures it (``reports/stage-cost.md``): in its run with ``-j 2`` at 8e7308b on 2026-12-24, on 2 of 8 cores beside other runs, every setup and hold table of DFFHQNx1 at wcs_cold, each setting from an empty cache, took 645 ngspice runs and 168 ngspice seconds searched whole at 1 ps, 1195 runs and 271 s staged from 2 ps (61% more seconds) and 1219 runs and 281 s staged from 4 ps (67% more). The staged tables lay within 0.203 ps of the whole search's, inside the 0.25 ps stop; that comparison is of two searches each stopped at 0.25 ps, not of values bisected to the step study's stop. So the setup and hold classes keep 1 ps throughout: a staged search of them would cost more than the whole one.
+Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold search costs more than the whole one, because each point's search already needs only a few probes once its bracket is near, and the switch adds two probes at the fine step to every point. ``python -m apcorner.stagecost`` measures it (``reports/stage-cost.md``): in its run with ``-j 2`` on 2026-12-24 with the probes that start from the snapshot after the state pulse (section Start), on 2 of 8 cores beside other runs, every setup and hold table of DFFHQNx1 at wcs_cold, each setting from an empty cache, took 647 ngspice runs and 118 ngspice seconds searched whole at 1 ps, 1199 runs and 197 s staged from 2 ps (67% more seconds) and 1220 runs and 164 s staged from 4 ps (39% more). The run before the snapshot, at 8e7308b the same day, gave 168, 271 and 281 s (61% and 67% more). The staged tables lay within 0.203 ps of the whole search's, inside the 0.25 ps stop; that comparison is of two searches each stopped at 0.25 ps, not of values bisected to the step study's stop. So the setup and hold classes keep 1 ps throughout: a staged search of them would cost more than the whole one.
 
 ``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``). The steps were first chosen from its run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day (7829 ngspice runs in 1519 s for the first); the report in the repository is the later run of the same day named below, whose references and unstaged values are those of the first. Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
 

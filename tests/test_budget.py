@@ -247,9 +247,9 @@ def test_steady_states_are_counted_apart_from_the_probes(tmp_path):
                       "methods": {"operating point": 1, "initial condition after a settle": 1}}
     store(tmp_path, "wcs_cold", item)
     text = budget.report(budget.rows(tmp_path, ["tt", "wcs_cold"]), "build", "run", TODAY)
-    assert "| tt | A_ASAP7_75t_R | steady states (operating points and settles) | 4 | 3 | 3 |  | 2.5 |" in text
-    assert "| wcs_cold | A_ASAP7_75t_R | steady states (operating points and settles) | 5 | 5 | 2 |  | 30.0 |" in text
-    assert ("The steady states took 9 decks (8 simulated, 3 of them settles) for 5 states: "
+    assert "| tt | A_ASAP7_75t_R | steady states and snapshots (operating points, settles and state pulses) | 4 | 3 | 3 |  | 2.5 |" in text
+    assert "| wcs_cold | A_ASAP7_75t_R | steady states and snapshots (operating points, settles and state pulses) | 5 | 5 | 2 |  | 30.0 |" in text
+    assert ("The steady states and the snapshots after the state pulse took 9 decks (8 simulated, 3 of them settles) for 5 states: "
             "1 by initial condition after a settle, 3 by operating point, 1 by operating point after a settle.") in text
     # the probes of the run are the records' own, without the steady-state decks
     assert "In all 100 probes" in text

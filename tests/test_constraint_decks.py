@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from apcorner import cells, corners, decks, kit, spice
+from apcorner import cells, corners, decks, kit, spice, steady
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, passtest, search
 from conftest import CASES, CELL
@@ -87,6 +87,22 @@ def check_deck(deck, corner, netlist):
     return stop
 
 
+def check_snapshot(deck, corner, load):
+    """The deck's start: the steady state, then a CLK pulse with 5 ps edges and a 200 ps high phase that ends at the
+    snapshot, with the deck's own load, print step and largest step."""
+    snap = deck.start
+    assert isinstance(snap, steady.Snapshot)
+    assert snap.request.voltage == corner.voltage and snap.request.temperature == corner.temperature
+    assert dict(snap.request.inputs)["CLK"] == 0.0
+    assert snap.clock == "CLK"
+    assert snap.pulse == ((0.0, 0.0), (30.0, 0.0), (35.0, corner.voltage), (235.0, corner.voltage), (240.0, 0.0))
+    assert snap.at == 240.0
+    assert snap.loads == (("QN", load),)
+    assert snap.maxstep == float(re.search(r"^\.tran \S+ \S+p 0 (\S+)p", deck.text, re.MULTILINE).group(1))
+    assert snap.tstep == decks.TSTEP_PS
+    assert snap.quiet == decks.QUIET_PS
+
+
 def measure_line(text, name):
     return re.search(rf"^\.measure tran {name} (.*)$", text, re.MULTILINE).group(1)
 
@@ -119,16 +135,19 @@ def test_constraint_deck(lib_header, netlist, corner_name, arc, edge, separation
     assert title.startswith(f"* apcorner {arc.timing_type} probe: {CELL} D {edge} against CLK rise, separation ")
     assert float(re.search(r"separation (\S+) ps", title).group(1)) == separation
 
-    # the preset pulse, then the measured clock edge of 40 ps / 0.8; data edges of 10 ps / 0.8
+    # the state pulse runs in the snapshot that the deck starts from, and time 0 is its end
+    check_snapshot(deck, corner, LOAD)
+    # the measured clock edge of 40 ps / 0.8, the first event QUIET_PS after time 0; data edges of 10 ps / 0.8
     clock = pwl_points(text, "vclk")
     data = pwl_points(text, "vdata")
-    assert edge_durations(clock) == [5.0, 5.0, 50.0]
+    assert edge_durations(clock) == [50.0]
     assert edge_durations(data) == ([12.5] if arc.test == "flop_setup" else [6.25, 12.5])
+    assert min(clock[1][0], data[1][0]) == pytest.approx(decks.QUIET_PS, abs=1e-6)
 
     # half-swing crossings read back from the PWL points
     half = corner.voltage / 2
     clock_crossings = crossings(clock, half)
-    assert directions_of(clock_crossings) == ["rise", "fall", "rise"]
+    assert directions_of(clock_crossings) == ["rise"]
     clock_mid = clock_crossings[-1][0]
     data_crossings = crossings(data, half)
     if arc.test == "flop_setup":
@@ -274,10 +293,11 @@ def test_pulse_deck_width_at_half_swing(lib_header, netlist, corner_name, slew, 
     assert deck.text.splitlines()[0].startswith(
         f"* apcorner min_pulse_width probe: {CELL} CLK {pulse} pulse of 30.0 ps with D=1, slew {slew} ps")
 
-    # preset pulse, then a high pulse and the next rising edge, or a rising edge and a low pulse
+    # the state pulse in the snapshot, then a high pulse and the next rising edge, or a rising edge and a low pulse
+    check_snapshot(deck, corner, LOAD)
     found = crossings(pwl_points(deck.text, "vclk"), corner.voltage / 2)
-    assert directions_of(found) == ["rise", "fall", "rise", "fall", "rise"]
-    first = 2 if edge == "rise" else 3
+    assert directions_of(found) == ["rise", "fall", "rise"]
+    first = 0 if edge == "rise" else 1
     assert found[first + 1][0] - found[first][0] == pytest.approx(width, abs=1e-6)
     assert sorted(re.findall(r"^\.measure tran (\w+) ", deck.text, re.MULTILINE)) == sorted(deck.measures)
 
@@ -328,8 +348,9 @@ def test_pulse_probe_on_the_femtosecond_grid_runs(tmp_path, lib_header, netlist)
     # the deck as rendered with nine significant digits, which stopped CI
     stopped = spice.Deck("pulse_timestep_stop", (CASES / "pulse_timestep_stop.sp").read_text(), deck.includes,
                          deck.measures, deck.may_fail, deck.facts)
-    # the product's deck has a longer state pulse since, so its times lie 140 ps later
-    assert "1010.61854p" in stopped.text and "1150.619p" in deck.text
+    # the product's deck had a longer state pulse since, and now starts at the pulse's end from a snapshot that ran
+    # it, so its times lie 100 ps earlier
+    assert "1010.61854p" in stopped.text and "910.619p" in deck.text
     with pytest.raises(ApcornerError, match="Timestep too small"):
         runner.run(stopped)
 
@@ -358,8 +379,8 @@ def test_drawn_narrow_pulse_simulates_to_its_width(tmp_path, lib_header, netlist
     peaks = [value for _, value in pwl_points(deck.text, "vclk") if 0 < value < 0.7]
     assert peaks == [pytest.approx(swing if edge == "rise" else 0.7 - swing)]
 
-    # past the preset pulse: rise 2 to fall 2 for a high pulse, fall 2 to rise 3 for a low one
-    trig, targ = (("RISE", 2), ("FALL", 2)) if edge == "rise" else (("FALL", 2), ("RISE", 3))
+    # the state pulse runs in the snapshot: rise 1 to fall 1 for a high pulse, fall 1 to rise 2 for a low one
+    trig, targ = (("RISE", 1), ("FALL", 1)) if edge == "rise" else (("FALL", 1), ("RISE", 2))
     text = decks.environment(CASES).get_template("pulse_width.sp.j2").render(
         name=deck.name, clock=clock, stop=tran_stop(deck.text), half=0.35, trig=trig, targ=targ,
         tstep=decks.TSTEP_PS, maxstep=decks.MAXSTEP_PS)
@@ -435,6 +456,66 @@ def test_pass_test(tmp_path, lib_header, netlist, relaxed_tt, arc, edge, case, o
     assert garbled.count("\n") == good.text.count("\n") and garbled != good.text
     with pytest.raises(ApcornerError, match="ngspice exited with 1"):
         runner.run(with_measures(good, good.measures, garbled))
+
+
+def with_own_state_pulse(deck):
+    """The probe as it ran before the snapshot: its state pulse at the head of its own transient from the steady
+    state, every later source point, measure time and the stop moved by the pulse's length."""
+    snap = deck.start
+    shift = snap.at
+
+    def moved(match):
+        return f"{match.group(1)}={float(match.group(2)) + shift:.3f}p"
+
+    lines = []
+    for line in deck.text.splitlines():
+        if line.startswith("vclk ") or line.startswith("vdata "):
+            source = line.split()[0]
+            points = pwl_points(deck.text, source)
+            head = list(snap.pulse) if source == "vclk" else [(0.0, points[0][1])]
+            line = re.sub(r"PWL\(.*\)", lambda _: f"PWL({decks.pwl(head + [(t + shift, v) for t, v in points[1:]], 3)})",
+                          line)
+        elif line.startswith(".measure "):
+            line = re.sub(r"\b(AT|FROM|TO|TD)=([0-9.]+)p", moved, line)
+        elif line.startswith(".tran "):
+            parts = line.split()
+            parts[2] = f"{float(parts[2][:-1]) + shift:.3f}p"
+            line = " ".join(parts)
+        lines.append(line)
+    return dataclasses.replace(deck, name=f"{deck.name}/own_pulse", text="\n".join(lines) + "\n", start=snap.request)
+
+
+# a setup probe of the flop 1 ps over its limit at tt, 5/5 ps, and a hold probe of the clock gate, whose three
+# CLK edges span the longest of the probes
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell", ["flop", "gate"])
+def test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse(tmp_path, lib_header, netlist, relaxed_tt,
+                                                                            cell):
+    if cell == "flop":
+        deck = probe_deck(lib_header, netlist, relaxed_tt, SETUP, "rise", None, "fall", 11.0)
+        times = ("delay", "reach")
+    else:
+        gate_netlist = tmp_path / "ICGx1_ASAP7_75t_R.sp"
+        gate_netlist.write_text(kit.extract("ICGx1_ASAP7_75t_R"))
+        hold = cells.kind("ICGx1_ASAP7_75t_R").constraints[1]
+        corner = corner_of(lib_header, "tt")
+        relaxed = {"rise": {"delay": 14.5, "reach": 21.0}, "fall": {"delay": 13.5, "reach": 19.0}}
+        deck = decks.gate_deck("ICGx1_ASAP7_75t_R", kit.ports("ICGx1_ASAP7_75t_R"), hold, "fall", SLEW, SLEW, 0.0,
+                               relaxed, corner, lib_header, gate_netlist, kit.model_path(corner.process), LOAD)
+        times = ("delay_rise", "delay_fall")
+    own = with_own_state_pulse(deck)
+    assert own.text.count("PWL(") == deck.text.count("PWL(") and own.text != deck.text
+    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
+    snapshot, inline = runner.run_all([deck, own])
+    assert sorted(snapshot.values) == sorted(inline.values) and snapshot.failed == inline.failed
+    # the same probe without the state pulse moves the flop's delay by 0.047 ps and its level before the clock edge
+    # by 0.43 mV (a run of 2026-12-24), so these bounds tell a snapshot from no pulse at all
+    for name, value in snapshot.values.items():
+        if name in times:
+            assert value * 1e12 == pytest.approx(inline.values[name] * 1e12, abs=0.001), name
+        else:
+            assert value == pytest.approx(inline.values[name], abs=2e-5), name
+    assert passtest.judge(deck, snapshot) == passtest.judge(own, inline)
 
 
 @pytest.mark.ngspice

@@ -412,12 +412,26 @@ def gate_clock(text, voltage):
     return [(0.0, 0.0)] + clock[len(history):]
 
 
-def test_every_gate_deck_clocks_the_gate_once_first():
-    history = decks.gate_history(0.7)
-    assert [level for _, level in history] == [0.0, 0.0, 0.7, 0.7, 0.0]
-    # 5 ps edges, a 200 ps high phase, then 60 ps low before the stimulus
-    assert [round(b - a, 6) for (a, _), (b, _) in zip(history, history[1:])] == [10, 5, 200, 5]
-    assert decks.GATE_START_PS - history[-1][0] == 60
+def test_every_gate_deck_clocks_the_gate_once_first(lib_header, netlist):
+    # the pulse runs in the snapshot that each deck starts from: 5 ps edges and a 200 ps high phase from 10 ps after
+    # the steady state; the deck's time 0 is its end, and CLK stays low for 60 ps before the stimulus
+    assert decks.gate_history(0.7) == [(0, 0.0)]
+    assert decks.GATE_START_PS == 60
+    made = [render_relaxed(lib_header, netlist, "tt", 40.0),
+            render_gate(lib_header, netlist, "tt", ENA_SETUP, "rise", 10.0, 40.0, 12.5),
+            render_gate(lib_header, netlist, "tt", ENA_HOLD, "fall", 10.0, 40.0, -4.0),
+            render_pulse(lib_header, netlist, "tt", "rise", 40.0, 30.0),
+            render_pulse(lib_header, netlist, "tt", "fall", 40.0, 30.0)]
+    voltage = corner_of(lib_header, "tt").voltage
+    for deck in made:
+        snap = deck.start
+        assert isinstance(snap, steady.Snapshot), deck.name
+        assert snap.clock == "CLK" and snap.loads == (("GCLK", LOAD),) and snap.quiet == decks.GATE_START_PS
+        assert snap.pulse == ((0.0, 0.0), (10.0, 0.0), (15.0, voltage), (215.0, voltage), (220.0, 0.0))
+        clock = pwl_points(deck.text, "vclk")
+        data = pwl_points(deck.text, "vdata")
+        assert clock[0] == (0.0, 0.0)
+        assert min(clock[1][0], data[1][0] if len(data) > 2 else math.inf) >= decks.GATE_START_PS - 1e-6, deck.name
 
 
 def on_femtosecond_grid(value):

@@ -1,5 +1,6 @@
 """The steady state that every deck starts from: requests, the storage-node check, the start cards and the runs."""
 
+import re
 import shutil
 
 import pytest
@@ -201,6 +202,113 @@ def test_plain_numbers_have_no_exponent():
     assert steady.plain(1e6) == "1000000"
     assert steady.plain(1000020.0) == "1000020"
     assert steady.plain(300.5) == "300.5"
+
+
+# the snapshot after the state pulse
+PULSE = ((0.0, 0.0), (30.0, 0.0), (35.0, VOLTAGE), (235.0, VOLTAGE), (240.0, 0.0))
+
+
+def snapshot(pulse=PULSE, clock="CLK", wanted=None, quiet=30.0):
+    return steady.Snapshot(wanted or request(), clock, pulse, (("QN", 0.72),), 0.5, 1.0, quiet)
+
+
+class Recorder:
+    """A runner stand-in that keeps the decks it is given and answers each FIND of a node with its level: at the
+    pulse's end from values, after the wait from after (values where after is None)."""
+
+    def __init__(self, values, after=None):
+        self.values = values
+        self.after = after
+        self.decks = []
+
+    def run(self, deck):
+        self.decks.append(deck)
+        found = {}
+        for name, node in re.findall(r"^\.measure tran (\w+) FIND v\((\S+)\) AT=", deck.text, re.MULTILINE):
+            levels = self.after if name.startswith("end") and self.after is not None else self.values
+            if node in levels:
+                found[name] = levels[node]
+        return spice.Outcome(found, [], False)
+
+
+def snapshot_resolver(values, after=None):
+    recorder = Recorder(values, after)
+    resolver = steady.Resolver(recorder)
+    base = steady.State(steady.OPERATING_POINT, (("x1.a", 0.63),), (("x1.a", 0.63),))
+    resolver.solve = lambda _: base
+    resolver.nodes = lambda _: list(values)
+    return resolver, recorder
+
+
+def test_snapshot_runs_the_pulse_once_from_the_steady_state_and_holds_every_node():
+    values = flop_values(1)
+    resolver, recorder = snapshot_resolver(values)
+    found = resolver.state(snapshot())
+    assert resolver.state(snapshot()) is found
+    assert len(recorder.decks) == 1
+    text = recorder.decks[0].text
+    # the steady state's own cards, the clock's pulse to one step past its end, and every node read at the end
+    assert ".ic v(x1.a)=0.63" in text.splitlines()
+    assert "vin_CLK CLK 0 PWL(0p 0 30p 0 35p 0.63 235p 0.63 240p 0 271p 0)" in text.splitlines()
+    assert "vin_D D 0 0.63" in text.splitlines()
+    assert "cload_0 QN 0 0.72f" in text.splitlines()
+    assert ".tran 0.5p 271p 0 1p" in text.splitlines()
+    assert all(f"FIND v({node}) AT=240p" in text for node in values)
+    # the bit is checked 30 ps after the pulse, where the probe's first edge may come
+    assert all(f"FIND v({node}) AT=270p" in text for node, _ in steady.expected(request()))
+    assert found.method == steady.SNAPSHOT and not found.uic
+    assert found.lines().splitlines() == [f".ic v({node})={volts:.7g}" for node, volts in values.items()]
+
+
+def test_snapshot_that_loses_the_bit_fails():
+    values = flop_values(1)
+    values["QN"] = 0.5 * VOLTAGE
+    resolver, _ = snapshot_resolver(values)
+    with pytest.raises(ApcornerError, match="snapshot after the state pulse does not hold the stored bit"):
+        resolver.state(snapshot())
+
+
+def test_snapshot_checks_the_bit_after_the_wait_not_at_the_pulse_end():
+    # QN still moving at the pulse's end passes when it shows the bit after the wait, and the other way round fails
+    moving = dict(flop_values(1), QN=0.5 * VOLTAGE)
+    resolver, _ = snapshot_resolver(moving, after=flop_values(1))
+    assert dict(resolver.state(snapshot()).levels)["QN"] == 0.5 * VOLTAGE
+    resolver, _ = snapshot_resolver(flop_values(1), after=moving)
+    with pytest.raises(ApcornerError, match="does not hold the stored bit: QN at"):
+        resolver.state(snapshot())
+
+
+@pytest.mark.parametrize("quiet", [0.0, -1.0])
+def test_snapshot_without_a_wait_fails(quiet):
+    resolver, _ = snapshot_resolver(flop_values(1))
+    with pytest.raises(ApcornerError, match="wait after the pulse must be positive"):
+        resolver.state(snapshot(quiet=quiet))
+
+
+def test_snapshot_with_a_missing_node_fails():
+    values = flop_values(1)
+    resolver, recorder = snapshot_resolver(values)
+    recorder.values = {node: volts for node, volts in values.items() if node != "QN"}
+    with pytest.raises(ApcornerError, match="the snapshot gives no level at QN, QN after the wait"):
+        resolver.state(snapshot())
+
+
+@pytest.mark.parametrize("pulse, message", [
+    (((0.0, 0.63), (5.0, 0.0)), "start and end at the clock's first level"),
+    (((0.0, 0.0), (5.0, 0.63)), "start and end at the clock's first level"),
+    (((0.0, 0.0), (5.0, 0.63), (5.0, 0.0)), "times must start at 0 and rise"),
+    (((1.0, 0.0), (5.0, 0.63), (9.0, 0.0)), "times must start at 0 and rise"),
+])
+def test_snapshot_with_a_garbled_pulse_fails(pulse, message):
+    resolver, _ = snapshot_resolver(flop_values(1))
+    with pytest.raises(ApcornerError, match=message):
+        resolver.state(snapshot(pulse))
+
+
+def test_snapshot_of_a_clock_that_is_not_an_input_fails():
+    resolver, _ = snapshot_resolver(flop_values(1))
+    with pytest.raises(ApcornerError, match="CLKX is not an input"):
+        resolver.state(snapshot(clock="CLKX"))
 
 
 # ngspice

@@ -10,7 +10,8 @@
 vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: a pulse with 5 ps edges and a 200 ps high phase writes the initial state, then the measured rising edge
+* clock: low from time 0, the end of the state pulse (5 ps edges, a 200 ps high phase) that the start's
+* snapshot ran, then the measured rising edge
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * data
@@ -22,7 +23,8 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-* the cell's steady state in the inputs' first levels
+* the cell's state at the end of its state pulse: every node held at its snapshot level while the
+* operating point solves the devices' internal nodes, then freed
 {{ start }}
 .tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 

@@ -2,10 +2,10 @@
 
 # Cost of a staged setup and hold search (DFFHQNx1_ASAP7_75t_R at wcs_cold)
 
-Made by `python -m apcorner.stagecost -j 2 -o /tmp/runs/stage-cost.md` on 2026-12-24 with 2 workers. Every setup and hold table of the cell was searched by the engine of `apcorner sim` to its 0.25 ps stop, without refinement, once for each setting below and each from an empty cache. ngspice seconds are ngspice's own elapsed seconds (`.option acct`) summed over the runs.
+Made by `python -m apcorner.stagecost -j 2 --build /tmp/snapx/stagecost -o /tmp/snapx/stage-cost.md` on 2026-12-24 with 2 workers. Every setup and hold table of the cell was searched by the engine of `apcorner sim` to its 0.25 ps stop, without refinement, once for each setting below and each from an empty cache. ngspice seconds are ngspice's own elapsed seconds (`.option acct`) summed over the runs.
 
 | search | probes | ngspice runs | ngspice s | against the whole search | largest difference (ps) |
 |---|---|---|---|---|---|
-| whole at 1 ps | 643 | 645 | 168 | | |
-| staged, 2 ps then 1 ps | 1193 | 1195 | 271 | +61% seconds | -0.203 (hold_rising D rise_constraint, row 4, column 7) |
-| staged, 4 ps then 1 ps | 1217 | 1219 | 281 | +67% seconds | -0.187 (hold_rising D fall_constraint, row 4, column 4) |
+| whole at 1 ps | 643 | 647 | 118 | | |
+| staged, 2 ps then 1 ps | 1193 | 1199 | 197 | +67% seconds | -0.203 (hold_rising D rise_constraint, row 4, column 7) |
+| staged, 4 ps then 1 ps | 1214 | 1220 | 164 | +39% seconds | -0.187 (hold_rising D fall_constraint, row 4, column 4) |
