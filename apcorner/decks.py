@@ -20,6 +20,9 @@ CAP_SLEW_PS = 20.0
 CAP_TAIL_PS = 1000
 CAP_SETTLE_CHECK_PS = 100
 
+# a delay deck starts this long before its edge a, from the snapshot of the history before it
+DELAY_LEAD_PS = 30
+
 DELAY_MEASURES = ("delay_fall", "slew_fall", "delay_rise", "slew_rise", "before_a", "after_a", "before_b", "after_b")
 
 
@@ -102,7 +105,27 @@ def combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, mo
                 smaller_steps=smaller_steps(maxstep), start=steady.request_for(cell, ports, corner, netlist, model, text))
 
 
+def delay_history(voltage, t, values, lead):
+    """The state pulse and the data change before edge a of a delay deck, to lead ps before edge a.
+
+    Every delay deck with the same steady state, load and largest step has this history,
+    whatever its slew, so it runs once in a snapshot (apcorner.steady.Snapshot) and the
+    deck's time 0 is its end.
+    """
+    at = number(t["a"] - lead)
+    clock = ((0.0, 0.0), (float(t["init"]), 0.0), (float(t["init"] + 5), voltage), (float(t["init_end"]), voltage),
+             (float(t["init_end"] + 5), 0.0), (float(at), 0.0))
+    data = ((0.0, values["data_init"]), (float(t["data_a"]), values["data_init"]),
+            (float(t["data_a"] + 5), values["data_a"]))
+    return at, clock, data
+
+
 def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env=None, maxstep=MAXSTEP_PS):
+    """Both output edges of a clocked arc: edge a pulls the output low and edge b pulls it high.
+
+    The deck starts from the snapshot of its history (delay_history), DELAY_LEAD_PS before
+    edge a, so its times are those of delay_times less the snapshot's time.
+    """
     if arc.timing_type == "combinational":
         return combinational_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env, maxstep)
     env = env or environment()
@@ -114,6 +137,12 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
         "data_init": number((1.0 - data_a) * voltage),
         "data_a": number(data_a * voltage),
     }
+    full = delay_times(ramp, load)
+    at, history, data_history = delay_history(voltage, full, values, DELAY_LEAD_PS)
+    t = {key: number(full[key] - at) for key in ("a", "a_fall", "data_b", "b", "stop")}
+    clock = [(0, 0.0), (t["a"], 0.0), (t["a"] + ramp, voltage), (t["a_fall"], voltage), (t["a_fall"] + ramp, 0.0),
+             (t["b"], 0.0), (t["b"] + ramp, voltage), (t["stop"], voltage)]
+    data = [(0, values["data_a"]), (t["data_b"], values["data_a"]), (t["data_b"] + 5, values["data_init"])]
     text = env.get_template("decks/delay.sp.j2").render(
         cell=cell,
         ports=ports,
@@ -125,8 +154,10 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
         slew=number(slew),
         load=number(load),
         ramp=ramp,
-        t=delay_times(ramp, load),
-        v=values,
+        t=t,
+        at=at,
+        clock=pwl(clock),
+        data_source=pwl(data),
         vth=thresholds(header, voltage),
         model=Path(model).name,
         netlist=Path(netlist).name,
@@ -136,8 +167,11 @@ def delay_deck(cell, ports, arc, corner, header, slew, load, netlist, model, env
     )
     measures = list(DELAY_MEASURES)
     name = f"{cell}/{corner.name}/delay/{arc.related}-{arc.output}/s{slew:g}/c{load:g}"
+    request = steady.request_for(cell, ports, corner, netlist, model, text, first={arc.data: values["data_init"]})
+    start = steady.Snapshot(request, arc.related, history, ((arc.output, float(load)),), float(TSTEP_PS),
+                            float(maxstep), float(DELAY_LEAD_PS), ((arc.data, data_history),))
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures,
-                smaller_steps=smaller_steps(maxstep), start=steady.request_for(cell, ports, corner, netlist, model, text))
+                smaller_steps=smaller_steps(maxstep), start=start)
 
 
 def settle_nodes(outputs, nets):

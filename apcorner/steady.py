@@ -120,6 +120,13 @@ class Snapshot:
     run goes on for quiet ps, the probe's own wait before its first edge, and there the
     storage nodes and the output must show the stored bit again, because at the pulse's
     end the cell is still answering the clock's falling edge.
+
+    changes gives other inputs a PWL of their own, as (pin, ((ps, volts), ...)) from their
+    first level at time 0, each ending by the snapshot's time: a delay deck's data input
+    moves to the value that its first measured edge captures before that edge. The open
+    latch behind such an input then holds the new value, not the stored bit, so with
+    changes only the output, which the stored bit alone sets while the clock is at its
+    first level, is checked after the wait.
     """
 
     request: Request
@@ -129,6 +136,7 @@ class Snapshot:
     tstep: float
     maxstep: float
     quiet: float
+    changes: tuple = ()
 
     @property
     def at(self):
@@ -157,9 +165,18 @@ def initial_inputs(cell, text):
     return tuple((pin, found[pin]) for pin in pins)
 
 
-def request_for(cell, ports, corner, netlist, model, text):
-    """The steady state that a rendered deck starts from: its inputs at time 0 and the bit they hold."""
+def request_for(cell, ports, corner, netlist, model, text, first=None):
+    """The steady state that a rendered deck starts from: its inputs at time 0 and the bit they hold.
+
+    first maps an input to the level it had before the deck's time 0, where the deck starts
+    from a snapshot in whose run that input changed.
+    """
     inputs = initial_inputs(cell, text)
+    if first:
+        unknown = sorted(set(first) - {pin for pin, _ in inputs})
+        if unknown:
+            raise ApcornerError(f"{cell}: {', '.join(unknown)} is not an input that the deck drives")
+        inputs = tuple((pin, float(first.get(pin, volts))) for pin, volts in inputs)
     partial = Request(cell, tuple(ports), corner.temperature, corner.voltage, str(model), str(netlist), inputs, 0)
     return Request(cell, tuple(ports), corner.temperature, corner.voltage, str(model), str(netlist), inputs,
                    cells.stored_bit(cell, partial.levels()))
@@ -173,10 +190,13 @@ def expected(request):
     return wanted + [(pin, level)]
 
 
-def check(request, values, method):
-    """Every storage node within STORAGE_SHARE of the rail of its level, and the output showing the bit."""
+def check(request, values, method, wanted=None):
+    """Every storage node within STORAGE_SHARE of the rail of its level, and the output showing the bit.
+
+    wanted narrows the nodes to some of expected(request).
+    """
     wrong = []
-    for node, level in expected(request):
+    for node, level in expected(request) if wanted is None else wanted:
         if node not in values:
             raise ApcornerError(f"{request.describe()}: {method} gives no level at {node}")
         if abs(values[node] - level * request.voltage) >= STORAGE_SHARE * request.voltage:
@@ -303,24 +323,42 @@ class Resolver:
             raise ApcornerError(f"{snap.describe()}: the pulse must start and end at the clock's first level")
         if not snap.quiet > 0:
             raise ApcornerError(f"{snap.describe()}: the wait after the pulse must be positive, not {snap.quiet!r}")
+        changed = dict(snap.changes)
+        if len(changed) != len(snap.changes):
+            raise ApcornerError(f"{snap.describe()}: an input changes twice in {snap.changes}")
+        for pin, points in snap.changes:
+            if pin not in inputs or pin == snap.clock:
+                raise ApcornerError(f"{snap.describe()}: {pin} is not an input of the cell other than the clock")
+            if not points or points[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+                raise ApcornerError(f"{snap.describe()}: the times of {pin} must start at 0 and rise, not {points}")
+            if abs(points[0][1] - inputs[pin]) > 1e-9:
+                raise ApcornerError(f"{snap.describe()}: {pin} must start at its first level {inputs[pin]:g} V")
+            if points[-1][0] > snap.at:
+                raise ApcornerError(f"{snap.describe()}: {pin} must have changed by the snapshot at {snap.at:g} ps")
         base = self.state(request)
         nodes = self.nodes(request)
         watched = [node for node, _ in expected(request)]
+        if snap.changes:
+            watched = watched[-1:]
         # one step past the check, so that the reads lie inside the run
         stop = snap.at + snap.quiet + snap.maxstep
-        pulse = " ".join(f"{plain(time)}p {volts:.9g}" for time, volts in snap.pulse + ((stop, last[1]),))
-        sources = [(pin, f"PWL({pulse})" if pin == snap.clock else f"{volts:.9g}") for pin, volts in request.inputs]
+
+        def source(points):
+            return "PWL(" + " ".join(f"{plain(time)}p {volts:.9g}" for time, volts in points + ((stop, points[-1][1]),)) + ")"
+        sources = [(pin, source(snap.pulse) if pin == snap.clock else source(changed[pin]) if pin in changed
+                    else f"{volts:.9g}") for pin, volts in request.inputs]
         text = self.environment().get_template("decks/snapshot.sp.j2").render(
             cell=request.cell, ports=request.ports, bit=request.bit, temperature=f"{request.temperature:g}",
             voltage=f"{request.voltage:.9g}", model=Path(request.model).name, netlist=Path(request.netlist).name,
             sources=sources, clock=snap.clock, loads=[(node, plain(load)) for node, load in snap.loads],
             start=base.lines(), uic=" uic" if base.uic else "", tstep=plain(snap.tstep), stop=plain(stop),
             maxstep=plain(snap.maxstep), at=plain(snap.at), nodes=nodes, method=base.method,
-            watched=watched, end=plain(snap.at + snap.quiet))
+            watched=watched, end=plain(snap.at + snap.quiet), changes=[pin for pin, _ in snap.changes])
         state = ",".join(f"{pin}={volts:g}" for pin, volts in request.inputs)
         loads = ",".join(f"{node}={load:g}f" for node, load in snap.loads)
+        moved = "".join(f"/{pin}={points[-1][1]:g}@{points[-1][0]:g}p" for pin, points in snap.changes)
         name = (f"{request.cell}/{request.temperature:g}C/{request.voltage:g}V/snapshot/{state}/bit{request.bit}/"
-                f"{snap.clock}/{loads}/step{snap.maxstep:g}")
+                f"{snap.clock}/{loads}/step{snap.maxstep:g}{moved}")
         measures = [f"v{index}" for index in range(len(nodes))] + [f"end{index}" for index in range(len(watched))]
         return Deck(name=name, text=text, includes=[request.netlist, request.model], measures=measures), nodes, watched
 
@@ -339,7 +377,9 @@ class Resolver:
         if missing:
             raise ApcornerError(f"{snap.describe()}: the snapshot gives no level at {', '.join(missing)}")
         levels = {node: outcome.values[f"v{index}"] for index, node in enumerate(nodes)}
-        check(snap.request, {node: outcome.values[f"end{index}"] for index, node in enumerate(watched)}, SNAPSHOT)
+        wanted = [(node, level) for node, level in expected(snap.request) if node in watched]
+        check(snap.request, {node: outcome.values[f"end{index}"] for index, node in enumerate(watched)}, SNAPSHOT,
+              wanted)
         return State(SNAPSHOT, tuple(levels.items()), tuple(levels.items()))
 
     def apply(self, deck):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from apcorner import cells, corners, decks, kit, spice, table
+from apcorner import cells, corners, decks, kit, spice, steady, table
 from apcorner.errors import ApcornerError
 from conftest import CASES, CELL
 
@@ -61,11 +61,29 @@ def test_delay_deck(lib_header, netlist):
     text = deck.text
     check_common(text, deck, netlist)
 
-    # the 5 ps preset pulse, then edges of 40 ps / (0.9 - 0.1) rail to rail
+    # the start's snapshot runs the 5 ps preset pulse and D's change for edge a, and ends 30 ps before edge a
+    start = deck.start
+    assert isinstance(start, steady.Snapshot) and start.clock == "CLK"
+    assert edge_durations(list(start.pulse)) == [5.0, 5.0]
+    assert start.request.inputs == (("CLK", 0.0), ("D", 0.0)) and start.request.bit == 0
+    ((pin, data_history),) = start.changes
+    assert pin == "D" and [value for _, value in data_history] == [0.0, 0.0, 0.63]
+    assert start.loads == (("QN", 5.76),) and start.quiet == decks.DELAY_LEAD_PS == 30
+    full = decks.delay_times(50.0, 5.76)
+    assert start.at == full["a"] - 30
+
+    # the deck from there: edges of 40 ps / (0.9 - 0.1) rail to rail, at the times of the whole history less the
+    # snapshot's time, with D at edge a's value from time 0
     clock = pwl_points(text, "vclk")
-    assert edge_durations(clock) == [5.0, 5.0, 50.0, 50.0, 50.0]
+    assert edge_durations(clock) == [50.0, 50.0, 50.0]
     assert {value for _, value in clock} == {0.0, 0.63}
-    assert "vdata" in text
+    rising = [time for (time, value), (_, after) in zip(clock, clock[1:]) if after > value]
+    assert rising == pytest.approx([full["a"] - start.at, full["b"] - start.at])
+    data = pwl_points(text, "vdata")
+    wanted = [(0.0, 0.63), (full["data_b"] - start.at, 0.63), (full["data_b"] + 5 - start.at, 0.0)]
+    assert [value for _, value in data] == [value for _, value in wanted]
+    assert [time for time, _ in data] == pytest.approx([time for time, _ in wanted])
+    assert re.search(rf"^\.tran 0\.5p {full['stop'] - start.at:g}p 0 1(\.0)?p STEADY_UIC$", text, re.MULTILINE)
 
     levels = {float(value) for value in re.findall(r"VAL=(\S+)", text)}
     assert levels == {0.315, 0.063, 0.567}

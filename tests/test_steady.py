@@ -83,10 +83,12 @@ def test_deck_asks_for_the_state_that_its_first_levels_hold(lib_header, netlist)
     corner = corners.get("wcs_cold", lib_header.nom_voltage)
     arc = cells.kind(CELL).delay_arcs[0]
     deck = decks.delay_deck(CELL, kit.ports(CELL), arc, corner, lib_header, 40.0, 5.76, netlist, kit.model_path("ss"))
-    assert deck.start.cell == CELL
-    assert (deck.start.temperature, deck.start.voltage) == (-40.0, 0.63)
-    assert dict(deck.start.inputs)["CLK"] == 0.0
-    assert deck.start.bit == cells.stored_bit(CELL, deck.start.levels())
+    # the delay deck starts from a snapshot whose run began in the steady state of the history's first levels
+    start = deck.start.request
+    assert start.cell == CELL
+    assert (start.temperature, start.voltage) == (-40.0, 0.63)
+    assert dict(start.inputs) == {"CLK": 0.0, "D": 0.0}
+    assert start.bit == cells.stored_bit(CELL, start.levels()) == 0
     assert deck.text.count(steady.START_MARK) == 1 and deck.text.count(steady.UIC_MARK) == 1
 
 
@@ -309,6 +311,63 @@ def test_snapshot_of_a_clock_that_is_not_an_input_fails():
     resolver, _ = snapshot_resolver(flop_values(1))
     with pytest.raises(ApcornerError, match="CLKX is not an input"):
         resolver.state(snapshot(clock="CLKX"))
+
+
+# a snapshot in whose run another input changes: a delay deck's history before its edge a
+DATA_CHANGE = (("D", ((0.0, 0.63), (100.0, 0.63), (105.0, 0.0))),)
+
+
+def changed_snapshot(changes=DATA_CHANGE):
+    pulse = PULSE + ((400.0, 0.0),)
+    return steady.Snapshot(request(), "CLK", pulse, (("QN", 0.72),), 0.5, 1.0, 30.0, changes)
+
+
+def test_snapshot_with_a_data_change_drives_it_and_checks_only_the_output():
+    # the master latch follows D to 0 while CLK is low, so its nodes show the other bit; QN still shows bit 1
+    values = flop_values(1)
+    values["x1.N_M6_g"], values["x1.N_M5_g"] = VOLTAGE, 0.0
+    resolver, recorder = snapshot_resolver(values)
+    found = resolver.state(changed_snapshot())
+    text = recorder.decks[0].text
+    assert "vin_D D 0 PWL(0p 0.63 100p 0.63 105p 0 431p 0)" in text.splitlines()
+    assert "vin_CLK CLK 0 PWL(0p 0 30p 0 35p 0.63 235p 0.63 240p 0 400p 0 431p 0)" in text.splitlines()
+    assert re.findall(r"^\.measure tran end\d+ FIND v\((\S+)\) AT=430p$", text, re.MULTILINE) == ["QN"]
+    assert all(f"FIND v({node}) AT=400p" in text for node in values)
+    assert recorder.decks[0].name.endswith("/step1/D=0@105p")
+    assert dict(found.levels)["x1.N_M5_g"] == 0.0
+
+
+def test_snapshot_with_a_data_change_whose_output_loses_the_bit_fails():
+    resolver, _ = snapshot_resolver(flop_values(1, output=VOLTAGE))
+    with pytest.raises(ApcornerError, match="does not hold the stored bit: QN at"):
+        resolver.state(changed_snapshot())
+
+
+@pytest.mark.parametrize("changes, message", [
+    ((("SE", ((0.0, 0.63), (5.0, 0.0))),), "SE is not an input of the cell other than the clock"),
+    ((("CLK", ((0.0, 0.0), (5.0, 0.63))),), "CLK is not an input of the cell other than the clock"),
+    ((("D", ((1.0, 0.63), (5.0, 0.0))),), "times of D must start at 0 and rise"),
+    ((("D", ((0.0, 0.63), (5.0, 0.0), (5.0, 0.63))),), "times of D must start at 0 and rise"),
+    ((("D", ()),), "times of D must start at 0 and rise"),
+    ((("D", ((0.0, 0.0), (5.0, 0.63))),), "D must start at its first level 0.63 V"),
+    ((("D", ((0.0, 0.63), (400.5, 0.0))),), "D must have changed by the snapshot at 400 ps"),
+    (DATA_CHANGE + DATA_CHANGE, "an input changes twice"),
+])
+def test_snapshot_with_a_garbled_change_fails(changes, message):
+    resolver, _ = snapshot_resolver(flop_values(1))
+    with pytest.raises(ApcornerError, match=message):
+        resolver.state(changed_snapshot(changes))
+
+
+def test_request_for_a_deck_that_starts_after_a_change_takes_the_first_level(lib_header, netlist):
+    corner = corners.get("wcs_cold", lib_header.nom_voltage)
+    text = "vclk CLK 0 PWL(0 0 30p 0 80p 0.63)\nvdata D 0 PWL(0 0.63 600p 0.63 605p 0)\n"
+    plain = steady.request_for(CELL, kit.ports(CELL), corner, netlist, "7nm_SS.pm", text)
+    assert dict(plain.inputs) == {"CLK": 0.0, "D": 0.63} and plain.bit == 1
+    before = steady.request_for(CELL, kit.ports(CELL), corner, netlist, "7nm_SS.pm", text, first={"D": 0.0})
+    assert dict(before.inputs) == {"CLK": 0.0, "D": 0.0} and before.bit == 0
+    with pytest.raises(ApcornerError, match="SE is not an input that the deck drives"):
+        steady.request_for(CELL, kit.ports(CELL), corner, netlist, "7nm_SS.pm", text, first={"SE": 0.0})
 
 
 # ngspice

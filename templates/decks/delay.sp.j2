@@ -10,11 +10,12 @@
 vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: a 5 ps pulse sets the state, then two measured rising edges
-vclk {{ related }} 0 PWL(0 0 {{ t.init }}p 0 {{ t.init + 5 }}p {{ corner.voltage }} {{ t.init_end }}p {{ corner.voltage }} {{ t.init_end + 5 }}p 0 {{ t.a }}p 0 {{ t.a + ramp }}p {{ corner.voltage }} {{ t.a_fall }}p {{ corner.voltage }} {{ t.a_fall + ramp }}p 0 {{ t.b }}p 0 {{ t.b + ramp }}p {{ corner.voltage }} {{ t.stop }}p {{ corner.voltage }})
+* clock: time 0 is {{ at }} ps after the steady state, the end of the start's snapshot, which ran the 5 ps
+* pulse that sets the state and the data's change for edge a; then the two measured rising edges
+vclk {{ related }} 0 PWL({{ clock }})
 
-* data: the value for edge a after the pulse, the other one for edge b
-vdata {{ data }} 0 PWL(0 {{ v.data_init }} {{ t.data_a }}p {{ v.data_init }} {{ t.data_a + 5 }}p {{ v.data_a }} {{ t.data_b }}p {{ v.data_a }} {{ t.data_b + 5 }}p {{ v.data_init }})
+* data: the value for edge a from the snapshot on, the other one for edge b
+vdata {{ data }} 0 PWL({{ data_source }})
 {% for pin, level in ties %}
 vtie_{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor %}
@@ -22,7 +23,8 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ output }} 0 {{ load }}f
 
-* the cell's steady state in the inputs' first levels
+* the cell's state at the end of its history: every node held at its snapshot level while the
+* operating point solves the devices' internal nodes, then freed
 {{ start }}
 .tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}
 

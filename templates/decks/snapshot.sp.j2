@@ -12,6 +12,9 @@ vvss VSS 0 0
 
 * the probes' inputs at their first levels; {{ clock }} gives the state pulse, which ends at {{ at }} ps,
 * the probes' time 0
+{% if changes %}
+* {{ changes | join(' and ') }} {{ 'moves' if changes | length == 1 else 'move' }} before that to the level that the probes start from
+{% endif %}
 {% for pin, source in sources %}
 vin_{{ pin }} {{ pin }} 0 {{ source }}
 {% endfor %}
