@@ -227,6 +227,9 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
 PROBE_INIT_PS = 30
 PROBE_INIT_HIGH_PS = 200
 QUIET_PS = 30
+# a probe simulates only the last PROBE_LEAD_PS of its wait after the state pulse; the start's
+# snapshot runs the rest of the wait with the pulse, once for every probe of its steady state
+PROBE_LEAD_PS = 5
 RELAXED_PS = 150
 WINDOW_PS = 50
 RELAXED_WINDOW_PS = 400
@@ -342,17 +345,23 @@ def init_pulse(voltage, at=PROBE_INIT_PS):
     return points, end
 
 
-def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=QUIET_PS):
-    """The start of a probe whose time 0 is the end of its state pulse: the snapshot of the cell there.
+def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=QUIET_PS,
+                lead=PROBE_LEAD_PS):
+    """The start of a probe whose time 0 is lead ps before its first edge: the snapshot of the cell there.
 
-    The pulse runs once for every probe with the same steady state, load and largest step
-    (apcorner.steady.Snapshot), so that no probe simulates it again; quiet is the probe's
-    wait before its first edge, after which the snapshot's run checks the stored bit.
+    The state pulse and the wait of quiet ps after it, less the lead, run once for every
+    probe with the same steady state, load, largest step and wait (apcorner.steady.Snapshot),
+    so that no probe simulates them again; the snapshot's run checks the stored bit after
+    the lead, where the probe's first edge comes.
     """
-    pulse, _ = init_pulse(corner.voltage, at)
+    if not 0 < lead <= quiet:
+        raise ApcornerError(f"a probe's lead of {lead!r} ps must be positive and within its wait of {quiet!r} ps")
+    pulse, end = init_pulse(corner.voltage, at)
+    if lead < quiet:
+        pulse = pulse + [(end + quiet - lead, pulse[-1][1])]
     return steady.Snapshot(steady.request_for(cell, ports, corner, netlist, model, text), arc.related,
                            tuple((float(time), float(volts)) for time, volts in pulse),
-                           ((arc.output, float(load)),), float(TSTEP_PS), float(maxstep), float(quiet))
+                           ((arc.output, float(load)),), float(TSTEP_PS), float(maxstep), float(lead))
 
 
 def relaxed_separation(slew_ramp, related_ramp):
@@ -399,9 +408,10 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     clock_ramp = ramp_ps(related_slew, header)
     maxstep = probe_step(maxstep)
     level = levels(arc, edge)
-    # time 0 is the end of the state pulse, whose snapshot the deck starts from
+    # time 0 is PROBE_LEAD_PS before the first edge, QUIET_PS after the state pulse, where the snapshot that the
+    # deck starts from ends
     clock_points = [(0, 0.0)]
-    start = QUIET_PS
+    start = PROBE_LEAD_PS
 
     data = [(0, level["data_first"] * voltage)]
     if arc.test == "flop_setup":
@@ -480,9 +490,10 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     old, new = 1 - case, case
     out_new = new ^ 1 if arc.inverted else new
     out_old = 1 - out_new
-    # time 0 is the end of the state pulse, whose snapshot the deck starts from
+    # time 0 is PROBE_LEAD_PS before the first edge, QUIET_PS after the state pulse, where the snapshot that the
+    # deck starts from ends
     clock = [(0, 0.0)]
-    start = QUIET_PS
+    start = PROBE_LEAD_PS
     data = [(0, old * voltage)]
     t = {"initial": number(start - 1)}
     facts = {"test": arc.test, "pulse": edge, "out_start": out_old, "out_end": out_new, "voltage": voltage,
@@ -551,14 +562,16 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
 # clock-gate probes: CLK is low from the steady state, so the enable latch is transparent and
 # takes the inputs' first levels, and one clock pulse like the flop's state pulse, GATE_HISTORY_PS
 # after the steady state, clocks the gate before the stimulus, as a clocked design always has
-# (doc/constraints.rst, section Start). The pulse runs in the snapshot that the probe starts
-# from, so the probe's time 0 is the pulse's end and its stimulus starts GATE_START_PS later.
+# (doc/constraints.rst, section Start). The pulse and all but the last PROBE_LEAD_PS of the wait
+# after it run in the snapshot that the probe starts from: the stimulus of a setup or hold probe
+# starts GATE_START_PS after the pulse's end, that of the relaxed and pulse-width probes
+# RELAXED_PS later still, and the probe's time 0 is PROBE_LEAD_PS before it.
 GATE_HISTORY_PS = 10
 GATE_START_PS = 60
 
 
 def gate_history(voltage):
-    """CLK from the probe's time 0, the end of the state pulse of its snapshot: low until the stimulus."""
+    """CLK from the probe's time 0, the end of its snapshot: low until the stimulus."""
     return [(0, 0.0)]
 
 
@@ -603,7 +616,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
     vth = thresholds(header, voltage)
     clock_ramp = ramp_ps(related_slew, header)
     maxstep = probe_step(maxstep)
-    clock_start = GATE_START_PS + RELAXED_PS
+    clock_start = PROBE_LEAD_PS
     fall_start = clock_start + clock_ramp + RELAXED_WINDOW_PS
     stop = number(fall_start + clock_ramp + RELAXED_WINDOW_PS)
     clock = gate_history(voltage) + ramp_points(clock_start, clock_ramp, True, voltage) + \
@@ -622,7 +635,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
     measures = ["initial", "high", "final", "delay_rise", "reach_rise", "delay_fall", "reach_fall"]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts, smaller_steps=smaller_steps(maxstep),
                 start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
-                                  GATE_START_PS))
+                                  GATE_START_PS + RELAXED_PS))
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
@@ -640,7 +653,7 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
     clock_ramp = ramp_ps(related_slew, header)
     maxstep = probe_step(maxstep)
     level = gate_levels(arc, edge)
-    start = GATE_START_PS
+    start = PROBE_LEAD_PS
     rise, fall = relaxed["rise"], relaxed["fall"]
 
     clock_mid, moved = placed(arc.test == "gate_setup", start, data_ramp, clock_ramp, separation)
@@ -708,7 +721,7 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     data_ramp = ramp_ps(PULSE_DATA_SLEW_PS, header)
     maxstep = probe_step(maxstep)
     rise, fall = relaxed["rise"], relaxed["fall"]
-    start = GATE_START_PS + RELAXED_PS
+    start = PROBE_LEAD_PS
     clock = gate_history(voltage)
     t = {"initial": number(start - 1)}
     facts = {"test": arc.test, "pulse": edge, "voltage": voltage, "out_start": 0, "width": number(width),
@@ -754,7 +767,7 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
                 start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
-                                  GATE_START_PS))
+                                  GATE_START_PS + RELAXED_PS))
 
 
 # latch probes: the first edge comes LATCH_START_PS after the steady state, which the inputs'

@@ -108,18 +108,21 @@ class State:
 
 @dataclass(frozen=True)
 class Snapshot:
-    """The state of a probe's cell at the end of its state pulse, which every probe with the same start shares.
+    """The state of a probe's cell at the last corner of its clock's history, which every probe with the same start
+    shares.
 
     A probe used to run its state pulse (a clock pulse with a 200 ps high phase after the
-    steady state) at the head of its own transient. The snapshot runs that pulse once, from
-    the same steady state, with the same sources, load, print step and largest step, and
-    reads every node of the cell and every output at the pulse's last corner, where ngspice
-    takes a time point because a source has a breakpoint there. The probe then starts
-    from those levels: its operating point holds every node with .ic and solves only the
-    devices' own internal nodes, and its transient starts where the pulse ended. The
-    run goes on for quiet ps, the probe's own wait before its first edge, and there the
-    storage nodes and the output must show the stored bit again, because at the pulse's
-    end the cell is still answering the clock's falling edge.
+    steady state) and its wait after it at the head of its own transient. The snapshot runs
+    the clock's history (pulse ends with the pulse, or later where a last corner at the same
+    level adds most of the wait) once, from the same steady state, with the same sources,
+    load, print step and largest step, and reads every node of the cell and every output at
+    the history's last corner, where ngspice takes a time point because a source has a
+    breakpoint there. The probe then starts from those levels: its operating point holds
+    every node with .ic and solves only the devices' own internal nodes, and its transient
+    starts where the history ended. The run goes on for quiet ps, the rest of the probe's
+    wait before its first edge, and there the storage nodes and the output must show the
+    stored bit again, because at the pulse's end the cell is still answering the clock's
+    falling edge.
 
     changes gives other inputs a PWL of their own, as (pin, ((ps, volts), ...)) from their
     first level at time 0, each ending by the snapshot's time: a delay deck's data input
@@ -363,7 +366,7 @@ class Resolver:
         return Deck(name=name, text=text, includes=[request.netlist, request.model], measures=measures), nodes, watched
 
     def snapshot(self, snap):
-        """Every node's level at the end of the state pulse; quiet ps later the storage nodes and the output must
+        """Every node's level at the end of the clock's history; quiet ps later the storage nodes and the output must
         show the bit."""
         made, nodes, watched = self.snapshot_deck(snap)
         started = time.monotonic()

@@ -88,19 +88,43 @@ def check_deck(deck, corner, netlist):
 
 
 def check_snapshot(deck, corner, load):
-    """The deck's start: the steady state, then a CLK pulse with 5 ps edges and a 200 ps high phase that ends at the
-    snapshot, with the deck's own load, print step and largest step."""
+    """The deck's start: the steady state, then a CLK pulse with 5 ps edges and a 200 ps high phase and the wait of
+    QUIET_PS after it but the last PROBE_LEAD_PS, which end at the snapshot, with the deck's own load, print step and
+    largest step."""
     snap = deck.start
     assert isinstance(snap, steady.Snapshot)
     assert snap.request.voltage == corner.voltage and snap.request.temperature == corner.temperature
     assert dict(snap.request.inputs)["CLK"] == 0.0
     assert snap.clock == "CLK"
-    assert snap.pulse == ((0.0, 0.0), (30.0, 0.0), (35.0, corner.voltage), (235.0, corner.voltage), (240.0, 0.0))
-    assert snap.at == 240.0
+    assert (decks.QUIET_PS, decks.PROBE_LEAD_PS) == (30, 5)
+    assert snap.pulse == ((0.0, 0.0), (30.0, 0.0), (35.0, corner.voltage), (235.0, corner.voltage), (240.0, 0.0),
+                          (265.0, 0.0))
+    assert snap.at == 265.0
     assert snap.loads == (("QN", load),)
     assert snap.maxstep == float(re.search(r"^\.tran \S+ \S+p 0 (\S+)p", deck.text, re.MULTILINE).group(1))
     assert snap.tstep == decks.TSTEP_PS
-    assert snap.quiet == decks.QUIET_PS
+    assert snap.quiet == decks.PROBE_LEAD_PS
+
+
+@pytest.mark.parametrize("lead, quiet, extra", [(30, 30, None), (29.5, 30, 240.5), (5, 30, 265.0)])
+def test_snapshot_runs_the_wait_but_the_lead(lib_header, netlist, lead, quiet, extra):
+    # a lead as long as the wait adds no corner; a shorter one adds the corner where the probe starts
+    corner = corner_of(lib_header, "tt")
+    deck = render_constraint(lib_header, netlist, "tt", SETUP, "rise", 10.0, 40.0, 12.5, RELAXED)
+    snap = decks.pulse_start(CELL, kit.ports(CELL), SETUP, corner, netlist, kit.model_path("tt"), deck.text, LOAD, 1.0,
+                             quiet=quiet, lead=lead)
+    assert snap.pulse[:5] == ((0.0, 0.0), (30.0, 0.0), (35.0, corner.voltage), (235.0, corner.voltage), (240.0, 0.0))
+    assert snap.pulse[5:] == (() if extra is None else ((extra, 0.0),))
+    assert snap.quiet == lead and snap.at + snap.quiet == 240.0 + quiet
+
+
+@pytest.mark.parametrize("lead, quiet", [(0, 30), (-1, 30), (30.5, 30)])
+def test_snapshot_lead_outside_the_wait_fails(lib_header, netlist, lead, quiet):
+    corner = corner_of(lib_header, "tt")
+    deck = render_constraint(lib_header, netlist, "tt", SETUP, "rise", 10.0, 40.0, 12.5, RELAXED)
+    with pytest.raises(ApcornerError, match="must be positive and within its wait"):
+        decks.pulse_start(CELL, kit.ports(CELL), SETUP, corner, netlist, kit.model_path("tt"), deck.text, LOAD, 1.0,
+                          quiet=quiet, lead=lead)
 
 
 def measure_line(text, name):
@@ -135,14 +159,14 @@ def test_constraint_deck(lib_header, netlist, corner_name, arc, edge, separation
     assert title.startswith(f"* apcorner {arc.timing_type} probe: {CELL} D {edge} against CLK rise, separation ")
     assert float(re.search(r"separation (\S+) ps", title).group(1)) == separation
 
-    # the state pulse runs in the snapshot that the deck starts from, and time 0 is its end
+    # the state pulse and the wait after it run in the snapshot that the deck starts from, and time 0 is its end
     check_snapshot(deck, corner, LOAD)
-    # the measured clock edge of 40 ps / 0.8, the first event QUIET_PS after time 0; data edges of 10 ps / 0.8
+    # the measured clock edge of 40 ps / 0.8, the first event PROBE_LEAD_PS after time 0; data edges of 10 ps / 0.8
     clock = pwl_points(text, "vclk")
     data = pwl_points(text, "vdata")
     assert edge_durations(clock) == [50.0]
     assert edge_durations(data) == ([12.5] if arc.test == "flop_setup" else [6.25, 12.5])
-    assert min(clock[1][0], data[1][0]) == pytest.approx(decks.QUIET_PS, abs=1e-6)
+    assert min(clock[1][0], data[1][0]) == pytest.approx(decks.PROBE_LEAD_PS, abs=1e-6)
 
     # half-swing crossings read back from the PWL points
     half = corner.voltage / 2
@@ -348,9 +372,9 @@ def test_pulse_probe_on_the_femtosecond_grid_runs(tmp_path, lib_header, netlist)
     # the deck as rendered with nine significant digits, which stopped CI
     stopped = spice.Deck("pulse_timestep_stop", (CASES / "pulse_timestep_stop.sp").read_text(), deck.includes,
                          deck.measures, deck.may_fail, deck.facts)
-    # the product's deck had a longer state pulse since, and now starts at the pulse's end from a snapshot that ran
-    # it, so its times lie 100 ps earlier
-    assert "1010.61854p" in stopped.text and "910.619p" in deck.text
+    # the product's deck had a longer state pulse since, and now starts 5 ps before its first edge from a snapshot
+    # that ran the pulse and the rest of the wait, so its times lie 125 ps earlier
+    assert "1010.61854p" in stopped.text and "885.619p" in deck.text
     with pytest.raises(ApcornerError, match="Timestep too small"):
         runner.run(stopped)
 

@@ -408,30 +408,37 @@ def gate_clock(text, voltage):
     clock = pwl_points(text, "vclk")
     history = decks.gate_history(voltage)
     assert clock[:len(history)] == [(float(time), float(level)) for time, level in history]
-    assert clock[len(history)][0] >= decks.GATE_START_PS
+    assert clock[len(history)][0] >= decks.PROBE_LEAD_PS
     return [(0.0, 0.0)] + clock[len(history):]
 
 
 def test_every_gate_deck_clocks_the_gate_once_first(lib_header, netlist):
     # the pulse runs in the snapshot that each deck starts from: 5 ps edges and a 200 ps high phase from 10 ps after
-    # the steady state; the deck's time 0 is its end, and CLK stays low for 60 ps before the stimulus
+    # the steady state; CLK stays low for 60 ps after it before the stimulus of a setup or hold probe, 210 ps before
+    # that of a relaxed or pulse-width probe, and the snapshot runs that wait but its last 5 ps, so that the deck's
+    # time 0, the snapshot's end, lies 5 ps before the stimulus
     assert decks.gate_history(0.7) == [(0, 0.0)]
-    assert decks.GATE_START_PS == 60
+    assert (decks.GATE_START_PS, decks.RELAXED_PS, decks.PROBE_LEAD_PS) == (60, 150, 5)
+    waits = [210.0, 60.0, 60.0, 210.0, 210.0]
     made = [render_relaxed(lib_header, netlist, "tt", 40.0),
             render_gate(lib_header, netlist, "tt", ENA_SETUP, "rise", 10.0, 40.0, 12.5),
             render_gate(lib_header, netlist, "tt", ENA_HOLD, "fall", 10.0, 40.0, -4.0),
             render_pulse(lib_header, netlist, "tt", "rise", 40.0, 30.0),
             render_pulse(lib_header, netlist, "tt", "fall", 40.0, 30.0)]
     voltage = corner_of(lib_header, "tt").voltage
-    for deck in made:
+    for deck, wait in zip(made, waits):
         snap = deck.start
         assert isinstance(snap, steady.Snapshot), deck.name
-        assert snap.clock == "CLK" and snap.loads == (("GCLK", LOAD),) and snap.quiet == decks.GATE_START_PS
-        assert snap.pulse == ((0.0, 0.0), (10.0, 0.0), (15.0, voltage), (215.0, voltage), (220.0, 0.0))
+        assert snap.clock == "CLK" and snap.loads == (("GCLK", LOAD),) and snap.quiet == decks.PROBE_LEAD_PS
+        assert snap.pulse == ((0.0, 0.0), (10.0, 0.0), (15.0, voltage), (215.0, voltage), (220.0, 0.0),
+                              (220.0 + wait - 5.0, 0.0)), deck.name
         clock = pwl_points(deck.text, "vclk")
         data = pwl_points(deck.text, "vdata")
         assert clock[0] == (0.0, 0.0)
-        assert min(clock[1][0], data[1][0] if len(data) > 2 else math.inf) >= decks.GATE_START_PS - 1e-6, deck.name
+        first = min(clock[1][0], data[1][0] if len(data) > 2 else math.inf)
+        assert first >= decks.PROBE_LEAD_PS - 1e-6, deck.name
+        if wait > 60.0:
+            assert first == pytest.approx(decks.PROBE_LEAD_PS, abs=1e-6), deck.name
 
 
 def on_femtosecond_grid(value):
@@ -559,7 +566,7 @@ def test_hold_deck_at_320_ps_slew(lib_header, gate_netlist, arc, separation):
     half = corner.voltage / 2
     assert directions_of(crossings(clock, half)) == ["rise", "fall", "rise"]
     assert crossings(data, half)[0][0] - crossings(clock, half)[0][0] == pytest.approx(separation, abs=1e-3)
-    assert min(clock[1][0], data[1][0]) == decks.GATE_START_PS
+    assert min(clock[1][0], data[1][0]) == decks.PROBE_LEAD_PS
     assert clock[-3][0] - data[-2][0] >= decks.RELAXED_PS - 1e-3
     assert max_step(deck.text) == decks.PROBE_STEP_PS
 

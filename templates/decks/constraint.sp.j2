@@ -10,8 +10,8 @@
 vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: low from time 0, the end of the state pulse (5 ps edges, a 200 ps high phase) that the start's
-* snapshot ran, then the measured rising edge
+* clock: low from time 0, a short lead before the first edge, where the start's snapshot of the state
+* pulse (5 ps edges, a 200 ps high phase) and of the wait after it ends, then the measured rising edge
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * data
@@ -23,7 +23,7 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-* the cell's state at the end of its state pulse: every node held at its snapshot level while the
+* the cell's state where its snapshot ends: every node held at its snapshot level while the
 * operating point solves the devices' internal nodes, then freed
 {{ start }}
 .tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}

@@ -11,7 +11,8 @@ vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
 * clock: low from the steady state, so the enable latch takes the first levels; one pulse, run in the
-* start's snapshot, clocks the gate before the stimulus, as in a clocked design, and time 0 is its end
+* start's snapshot, clocks the gate before the stimulus, as in a clocked design; the snapshot also runs
+* the wait after the pulse but for a short lead before the stimulus, and time 0 is its end
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * the constrained enable
@@ -23,7 +24,7 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-* the cell's state at the end of its state pulse: every node held at its snapshot level while the
+* the cell's state where its snapshot ends: every node held at its snapshot level while the
 * operating point solves the devices' internal nodes, then freed
 {{ start }}
 .tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}

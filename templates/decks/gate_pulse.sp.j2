@@ -10,8 +10,9 @@
 vvdd VDD 0 {{ corner.voltage }}
 vvss VSS 0 0
 
-* clock: low from the steady state, with one pulse, run in the start's snapshot, that clocks the gate
-* before the stimulus and ends at time 0; a pulse narrower than its ramps is a triangle
+* clock: low from the steady state, with one pulse that clocks the gate before the stimulus; the start's
+* snapshot runs it and the wait after it but for a short lead before the stimulus, and ends at time 0;
+* a pulse narrower than its ramps is a triangle
 vclk {{ arc.related }} 0 PWL({{ clock }})
 
 * the enable
@@ -23,7 +24,7 @@ vtie_{{ pin }} {{ pin }} 0 {{ level }}
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ arc.output }} 0 {{ load }}f
 
-* the cell's state at the end of its state pulse: every node held at its snapshot level while the
+* the cell's state where its snapshot ends: every node held at its snapshot level while the
 * operating point solves the devices' internal nodes, then freed
 {{ start }}
 .tran {{ tstep }}p {{ t.stop }}p 0 {{ maxstep }}p{{ uic }}

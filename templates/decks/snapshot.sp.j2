@@ -10,8 +10,8 @@
 vvdd VDD 0 {{ voltage }}
 vvss VSS 0 0
 
-* the probes' inputs at their first levels; {{ clock }} gives the state pulse, which ends at {{ at }} ps,
-* the probes' time 0
+* the probes' inputs at their first levels; {{ clock }} gives the state pulse, and its source's last corner,
+* at {{ at }} ps, is the probes' time 0
 {% if changes %}
 * {{ changes | join(' and ') }} {{ 'moves' if changes | length == 1 else 'move' }} before that to the level that the probes start from
 {% endif %}
@@ -28,7 +28,7 @@ cload_{{ loop.index0 }} {{ node }} 0 {{ load }}f
 {{ start }}
 .tran {{ tstep }}p {{ stop }}p 0 {{ maxstep }}p{{ uic }}
 
-* every node of the cell and the outputs at the pulse's last corner, a breakpoint of the clock's source
+* every node of the cell and the outputs at the last corner of the clock's source, a breakpoint
 {% for node in nodes %}
 .measure tran v{{ loop.index0 }} FIND v({{ node }}) AT={{ at }}p
 {% endfor %}
