@@ -106,26 +106,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.6617, 9.0988, 6.90487, 3.87219, 0.000754977, -5.13743, -11.9201", \
-            "11.8696, 10.3067, 8.11272, 5.20504, 1.33361, -3.80458, -10.5872", \
-            "14.2031, 12.6402, 10.232, 7.3243, 3.32358, -1.8146, -8.59726", \
-            "18.0517, 16.4887, 13.8986, 10.5761, 6.57541, 1.43722, -5.56429", \
-            "23.7171, 22.1542, 19.238, 15.3489, 10.9034, 5.55978, -1.25525", \
-            "31.7397, 30.1768, 26.9384, 22.391, 17.0421, 11.0405, 3.85843", \
-            "42.4803, 40.9173, 37.433, 32.3284, 26.0656, 18.964, 10.6468" \
+            "10.6617, 9.09885, 6.90501, 3.87249, 0.00130396, -5.13864, -11.9198", \
+            "11.8696, 10.3067, 8.11285, 5.20534, 1.33415, -3.80579, -10.587", \
+            "14.2031, 12.6402, 10.232, 7.32451, 3.3246, -1.81534, -8.59655", \
+            "18.0516, 16.4887, 13.8986, 10.5762, 6.5763, 1.43636, -5.56405", \
+            "23.7171, 22.1542, 19.2381, 15.3489, 10.9036, 5.56019, -1.25703", \
+            "31.7397, 30.1768, 26.9386, 22.3909, 17.042, 11.0408, 3.85853", \
+            "42.4803, 40.9174, 37.433, 32.3285, 26.066, 18.9644, 10.6486" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "2.69467, 1.19517, -2.0189, -8.24235, -17.731, -30.4849, -38.2145, -47.0532", \
-            "3.83552, 2.33603, -0.753047, -6.9765, -16.3402, -29.094, -36.8586, -45.6623", \
-            "6.1178, 4.6183, 1.52923, -4.69422, -14.0579, -26.8117, -34.8057, -43.6907", \
-            "10.3684, 8.86886, 5.77979, -0.443661, -9.97031, -23.2166, -31.3345, -40.4816", \
-            "17.7617, 16.0581, 12.9691, 6.74561, -3.06992, -17.0727, -25.7149, -35.4243", \
-            "28.0672, 26.3637, 23.0275, 16.8041, 6.98853, -7.33162, -16.6159, -27.2513", \
-            "42.614, 40.9104, 37.5742, 31.0512, 21.2356, 6.66045, -2.86658, -14.2593" \
+            "2.69478, 1.19539, -2.01923, -8.2397, -17.7312, -30.4938, -38.2075, -47.0526", \
+            "3.83553, 2.33613, -0.753491, -6.97396, -16.3405, -29.103, -36.8536, -45.6618", \
+            "6.11799, 4.61859, 1.52897, -4.6915, -14.058, -26.8206, -34.8048, -43.6903", \
+            "10.368, 8.86864, 5.77901, -0.441459, -9.96962, -23.2172, -31.3351, -40.4833", \
+            "17.7623, 16.0582, 12.9685, 6.74808, -3.07008, -17.0735, -25.7128, -35.4228", \
+            "28.0673, 26.3632, 23.0275, 16.807, 6.98888, -7.3311, -16.6138, -27.2516", \
+            "42.6145, 40.9104, 37.5747, 31.0512, 21.2331, 6.66041, -2.86654, -14.26" \
           );
         }
       }
@@ -136,13 +136,13 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.8205, -2.8205, -1.12109, 1.27773, 4.77084, 9.48493, 15.67", \
-            "-5.0572, -4.0572, -2.35779, 0.0410347, 3.53414, 8.24823, 14.632", \
-            "-7.05864, -6.05864, -4.35923, -1.83541, 1.65769, 6.37179, 12.7556", \
-            "-10.134, -9.00901, -7.1846, -4.66078, -1.16768, 3.54642, 9.9302", \
-            "-14.4005, -13.1505, -11.1179, -8.36483, -4.74672, -0.0326261, 6.10937", \
-            "-20.1674, -18.9174, -16.6557, -13.4927, -9.64629, -4.69902, 1.56956", \
-            "-27.8831, -26.6331, -24.2464, -21.0834, -16.8517, -11.6495, -4.88094" \
+            "-3.8205, -2.8205, -1.12043, 1.27972, 4.77002, 9.48703, 15.6807", \
+            "-5.05798, -4.05798, -2.3579, 0.0422402, 3.53254, 8.24955, 14.632", \
+            "-7.05928, -6.05928, -4.3592, -1.83406, 1.65624, 6.37325, 12.7557", \
+            "-10.1338, -9.00877, -7.1837, -4.65855, -1.16825, 3.54876, 9.9312", \
+            "-14.3995, -13.1495, -11.1175, -8.36408, -4.74878, -0.0317731, 6.1109", \
+            "-20.1659, -18.9159, -16.6554, -13.4943, -9.64796, -4.70007, 1.56912", \
+            "-27.8829, -26.6329, -24.2474, -21.0863, -16.8491, -11.6515, -4.88235" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
@@ -154,8 +154,8 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
             "8.05266, 9.55266, 12.4505, 18.0787, 26.2852, 37.7342, 44.7354, 52.8114", \
             "5.84004, 7.11643, 10.0143, 15.7736, 24.1503, 35.5993, 42.644, 50.6765", \
             "2.62784, 3.90423, 6.80209, 12.809, 21.7285, 33.5119, 40.6128, 48.7282", \
-            "-1.97022, -0.693831, 1.88474, 8.12807, 17.8937, 30.7412, 38.3927, 46.8933", \
-            "-8.38105, -7.3895, -5.11949, 0.726881, 11.1021, 25.7782, 34.3009, 43.5506" \
+            "-1.97022, -0.693831, 1.88474, 8.12807, 17.8937, 30.7412, 38.3927, 46.8932", \
+            "-8.38105, -7.3895, -5.11949, 0.726881, 11.1021, 25.7782, 34.3009, 43.5507" \
           );
         }
       }
@@ -177,7 +177,7 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
             "48.8985, 53.9672, 62.1976, 75.8595, 100.139, 147.019, 240.272", \
             "50.3799, 55.4487, 63.6788, 77.3417, 101.621, 148.537, 241.812", \
             "53.3797, 58.4486, 66.679, 80.341, 104.623, 151.578, 244.948", \
-            "59.0269, 64.0968, 72.3276, 85.99, 110.27, 157.228, 250.616", \
+            "59.0269, 64.0968, 72.3276, 85.99, 110.27, 157.228, 250.617", \
             "67.7766, 72.8499, 81.0828, 94.7458, 119.026, 165.996, 259.441", \
             "80.1425, 85.221, 93.4547, 107.117, 131.395, 178.361, 271.785", \
             "97.2815, 102.366, 110.6, 124.271, 148.555, 195.52, 288.938" \
@@ -190,7 +190,7 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
             "18.4767, 25.5479, 38.1315, 62.2068, 110.984, 210.617, 412.98", \
             "18.4733, 25.5518, 38.1299, 62.2089, 110.981, 210.614, 413.017", \
             "18.4719, 25.5432, 38.1325, 62.2051, 110.98, 210.614, 413.013", \
-            "18.4673, 25.5487, 38.1324, 62.2073, 110.986, 210.616, 413.012", \
+            "18.4673, 25.5487, 38.1324, 62.2073, 110.986, 210.616, 413.013", \
             "18.487, 25.5568, 38.141, 62.216, 110.991, 210.62, 413.017", \
             "18.4951, 25.5729, 38.1469, 62.2235, 110.991, 210.621, 413.016", \
             "18.5162, 25.5922, 38.1676, 62.2522, 111.011, 210.637, 413.016" \
@@ -214,7 +214,7 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "19.6451, 26.0649, 36.4, 55.1952, 92.3431, 168.853, 326.314", \
-            "19.6594, 26.0406, 36.4016, 55.2015, 92.3415, 168.862, 326.318", \
+            "19.6594, 26.0406, 36.4016, 55.2015, 92.3415, 168.863, 326.318", \
             "19.6486, 26.0666, 36.4098, 55.2034, 92.3399, 168.869, 326.332", \
             "19.6962, 26.0766, 36.4288, 55.2196, 92.3539, 168.867, 326.314", \
             "19.7081, 26.0928, 36.4447, 55.2283, 92.3499, 168.874, 326.33", \

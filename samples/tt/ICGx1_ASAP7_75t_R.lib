@@ -125,7 +125,7 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
             "37.3866, 38.0185, 39.9142, 44.8357, 55.4504, 73.1391, 84.2666, 97.2769", \
             "38.8866, 39.5185, 41.2547, 46.1763, 56.9714, 74.6601, 85.7359, 98.6072", \
             "41.7972, 42.4291, 44.1653, 49.0869, 59.882, 77.5707, 88.614, 101.518", \
-            "46.6823, 47.3142, 49.0504, 53.972, 64.7671, 82.2156, 93.3136, 106.163", \
+            "46.6823, 47.3142, 49.0504, 53.972, 64.7671, 82.2156, 93.3135, 106.163", \
             "53.542, 54.1738, 55.9101, 60.8316, 71.4425, 88.8909, 99.9378, 112.838", \
             "62.9792, 63.6111, 65.3473, 70.2689, 80.6795, 98.1279, 108.96, 121.706", \
             "75.4608, 76.0927, 77.8289, 82.7505, 92.8605, 109.874, 120.802, 133.452" \
@@ -165,13 +165,13 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.6693, -22.4515, -22.2337, -21.5515, -21.2101, -20.7574, -20.4214", \
+            "-22.6693, -22.4515, -22.2337, -21.5515, -21.2101, -20.7574, -20.4213", \
             "-24.0146, -23.6233, -23.4055, -22.7233, -22.3819, -21.9292, -21.5931", \
-            "-26.6898, -26.2984, -26.0806, -25.3984, -25.0571, -24.6044, -24.2683", \
-            "-32.1931, -31.8018, -31.584, -30.9018, -30.5604, -30.1077, -29.7716", \
-            "-41.0919, -40.7006, -40.2698, -39.4626, -38.9094, -38.693, -38.3569", \
-            "-53.3157, -52.7994, -52.3686, -51.36, -50.4449, -50.2284, -50.1271", \
-            "-70.1162, -69.5999, -68.9425, -67.749, -66.5841, -66.0064, -65.905" \
+            "-26.6898, -26.2985, -26.0807, -25.3985, -25.0571, -24.6044, -24.2683", \
+            "-32.1916, -31.8002, -31.5824, -30.9002, -30.5589, -30.1062, -29.7701", \
+            "-41.0925, -40.7012, -40.2711, -39.4639, -38.9098, -38.6941, -38.358", \
+            "-53.3127, -52.7964, -52.3662, -51.3581, -50.4494, -50.2338, -50.1298", \
+            "-70.1224, -69.6061, -68.9443, -67.7525, -66.519, -66.0622, -65.9581" \
           );
         }
       }
@@ -198,7 +198,7 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
             "47.6647, 48.2688, 50.0812, 54.8834, 65.6567, 83.1276, 94.2428, 107.152", \
             "55.1223, 55.7265, 57.3953, 62.3224, 73.0958, 90.5666, 101.45, 114.273", \
             "65.3179, 65.922, 67.5908, 72.518, 83.0634, 100.323, 111.368, 124.03", \
-            "79.2787, 79.8829, 81.5517, 86.3385, 96.597, 113.624, 124.582, 137.126" \
+            "79.2787, 79.8829, 81.5517, 86.3385, 96.5969, 113.624, 124.582, 137.126" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -208,10 +208,10 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
             "33.797, 32.7154, 31.5445, 30.149, 29.0699, 28.983, 30.0235", \
             "35.0393, 33.9577, 32.7868, 31.3914, 30.3122, 30.2253, 31.2659", \
             "37.3572, 36.2756, 35.1047, 33.7092, 32.4613, 32.3744, 33.54", \
-            "41.8714, 40.7898, 39.6189, 38.2235, 36.9755, 36.8886, 37.8806", \
-            "49.0875, 48.0059, 46.835, 45.4396, 44.0208, 43.7665, 44.7584", \
-            "59.782, 58.7004, 57.5295, 55.9316, 54.1114, 53.6561, 54.648", \
-            "75.1971, 74.1155, 72.7412, 70.941, 68.9187, 67.8629, 68.6548" \
+            "41.8714, 40.7898, 39.6189, 38.2235, 36.9755, 36.8887, 37.8806", \
+            "49.0875, 48.0059, 46.835, 45.4396, 44.0208, 43.766, 44.7579", \
+            "59.782, 58.7004, 57.5295, 55.9317, 54.1114, 53.6556, 54.6476", \
+            "75.1971, 74.1155, 72.7412, 70.941, 68.9187, 67.8624, 68.6543" \
           );
         }
       }
@@ -235,13 +235,13 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.3371, -22.9609, -22.5848, -22.0612, -21.7132, -21.3402, -20.9422", \
-            "-24.5886, -24.2124, -23.8363, -23.3127, -22.8398, -22.4668, -22.0687", \
-            "-26.8302, -26.4541, -26.078, -25.5544, -25.0814, -24.7084, -24.3104", \
-            "-31.3472, -30.9711, -30.5949, -29.9464, -29.4734, -29.1004, -28.9345", \
-            "-38.516, -38.1398, -37.7637, -36.9312, -36.4582, -36.0852, -35.9193", \
-            "-48.8122, -48.311, -47.8099, -46.9774, -46.076, -45.703, -45.5371", \
-            "-63.502, -63.0009, -62.3747, -61.2265, -60.1124, -59.6144, -59.4484" \
+            "-23.3371, -22.9609, -22.5848, -22.0612, -21.7133, -21.3403, -20.9422", \
+            "-24.5886, -24.2124, -23.8363, -23.3128, -22.8398, -22.4668, -22.0687", \
+            "-26.8303, -26.4541, -26.078, -25.5544, -25.0814, -24.7084, -24.3104", \
+            "-31.3472, -30.9711, -30.595, -29.9464, -29.4734, -29.1004, -28.9523", \
+            "-38.516, -38.1399, -37.7637, -36.9313, -36.4583, -36.0853, -35.8122", \
+            "-48.8099, -48.3088, -47.8077, -46.9752, -46.0761, -45.7031, -45.6885", \
+            "-63.4991, -62.9979, -62.3718, -61.2896, -60.0759, -59.7029, -59.5525" \
           );
         }
       }

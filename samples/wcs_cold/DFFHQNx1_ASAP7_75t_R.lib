@@ -96,7 +96,7 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "38.0707, 38.1957, 39.8207, 49.1565, 70.578, 85.5441, 103.929, 126.238, 153.116" \
+            "38.0707, 38.1957, 39.8207, 49.1565, 70.578, 85.544, 103.929, 126.238, 153.116" \
           );
         }
       }
@@ -116,27 +116,27 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "15.2808, 13.3631, 11.1601, 6.38677, -2.22708, -14.2415, -32.0543", \
-            "16.7808, 14.8631, 12.1965, 8.19528, -0.542199, -12.3636, -30.4225", \
-            "20.0828, 17.9745, 15.0317, 11.0305, 2.81241, -9.31062, -27.3695", \
-            "25.9838, 24.0004, 20.8414, 16.0781, 8.44786, -3.67517, -22.0777", \
-            "36.4456, 34.4622, 31.0514, 25.7635, 17.8961, 5.98725, -12.6709", \
-            "53.0457, 51.1874, 47.465, 41.3772, 32.8962, 20.7255, 2.26729", \
-            "79.441, 77.5827, 73.6742, 66.8741, 56.9682, 43.8867, 24.8498" \
+            "15.281, 13.3633, 11.16, 6.38654, -2.22716, -14.2416, -32.0734", \
+            "16.781, 14.8633, 12.1959, 8.19492, -0.542304, -12.3637, -30.4213", \
+            "20.0829, 17.9746, 15.0325, 11.0315, 2.8146, -9.3083, -27.3659", \
+            "25.9838, 24.0005, 20.8416, 16.0776, 8.44845, -3.67445, -22.0781", \
+            "36.4456, 34.4622, 31.0515, 25.7633, 17.8959, 5.98698, -12.6705", \
+            "53.0458, 51.1874, 47.465, 41.3771, 32.896, 20.7254, 2.26786", \
+            "79.4412, 77.5828, 73.6742, 66.8739, 56.968, 43.8841, 24.8492" \
           );
         }
         fall_constraint (constraint_template_8x8_a5ed708d) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "5.62452, 3.91479, -1.73456, -9.3065, -23.1507, -46.044, -62.1311, -81.1917", \
-            "5.97767, 4.26793, 0.118581, -7.45336, -21.2975, -43.7003, -59.7745, -79.0412", \
-            "8.12162, 6.23384, 2.83535, -4.54531, -18.0056, -40.2, -55.8335, -75.1897", \
-            "13.6247, 11.737, 8.06313, 1.08796, -12.3724, -34.3198, -49.7131, -68.7091", \
-            "25.2813, 23.3935, 19.7197, 12.1575, -1.55103, -23.4985, -38.953, -58.0818", \
-            "45.273, 43.3853, 39.3827, 31.4973, 17.1969, -5.44034, -21.2054, -40.7306", \
-            "59.3256, 57.3271, 53.2962, 45.22, 30.5551, 7.4931, -8.40409, -28.2639", \
-            "76.372, 74.4842, 70.4816, 62.2473, 47.2723, 23.6953, 7.51934, -12.5234" \
+            "5.62429, 3.91478, -1.73423, -9.30634, -23.1502, -46.0432, -62.1304, -81.19", \
+            "5.97804, 4.26853, 0.119521, -7.4526, -21.2965, -43.7041, -59.7735, -79.0409", \
+            "8.12176, 6.23381, 2.83539, -4.54543, -18.0054, -40.2011, -55.8353, -75.1922", \
+            "13.6252, 11.7373, 8.06309, 1.08799, -12.372, -34.3201, -49.7124, -68.7086", \
+            "25.2812, 23.3932, 19.7191, 12.1575, -1.55086, -23.4989, -38.954, -58.0835", \
+            "45.2731, 43.3852, 39.3826, 31.4975, 17.1971, -5.44091, -21.2074, -40.7327", \
+            "59.3256, 57.3271, 53.2961, 45.22, 30.5549, 7.4929, -8.40456, -28.2641", \
+            "76.3718, 74.4839, 70.4813, 62.2473, 47.2719, 23.6959, 7.51935, -12.5229" \
           );
         }
       }
@@ -148,25 +148,25 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "-5.2781, -4.00601, -1.08986, 3.47037, 10.4967, 21.8387, 39.346", \
-            "-7.0513, -5.65421, -2.97793, 1.5823, 8.77514, 20.1172, 37.8448", \
-            "-9.93805, -8.54096, -6.10439, -1.54417, 5.8116, 17.2786, 35.0062", \
-            "-15.2398, -13.8427, -11.4061, -6.84591, 0.509855, 12.1728, 30.2776", \
-            "-23.8881, -22.3661, -19.7309, -15.1707, -8.03449, 3.62845, 21.7332", \
-            "-37.8635, -36.2164, -33.3641, -28.6212, -21.2527, -9.58975, 8.51503", \
-            "-59.1101, -57.463, -54.6107, -49.4121, -41.6094, -29.8214, -11.5639" \
+            "-7.05133, -5.65425, -2.97796, 1.58226, 8.77511, 20.1171, 37.8447", \
+            "-9.93808, -8.541, -6.10443, -1.5442, 5.81156, 17.2786, 35.0062", \
+            "-15.2398, -13.8427, -11.4061, -6.84588, 0.509884, 12.1728, 30.2776", \
+            "-23.8886, -22.3665, -19.7307, -15.1705, -8.03426, 3.62867, 21.7335", \
+            "-37.8658, -36.2187, -33.3646, -28.622, -21.2522, -9.58922, 8.51556", \
+            "-59.1143, -57.4672, -54.6131, -49.4126, -41.6096, -29.8217, -11.5643" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "16.7715, 18.5508, 22.0893, 29.188, 42.23, 62.6394, 76.772, 94.2084", \
-            "15.0263, 16.8057, 20.1341, 27.2328, 40.2748, 60.8092, 74.9038, 92.3782", \
-            "11.3219, 13.1013, 16.4298, 23.6534, 37.0315, 57.718, 71.895, 89.4846", \
-            "5.65838, 7.24166, 10.6951, 17.9188, 31.2969, 52.543, 66.8795, 84.5517", \
-            "-1.96438, -0.381099, 2.6533, 9.37651, 22.8797, 44.1258, 58.714, 76.6583", \
-            "-14.3521, -12.7688, -9.73442, -3.40578, 9.55901, 31.2743, 46.164, 64.5224", \
-            "-32.3501, -30.7669, -27.6075, -21.5997, -9.63495, 10.9729, 26.0923, 45.019" \
+            "16.7715, 18.5508, 22.0893, 29.1879, 42.2299, 62.6393, 76.7719, 94.2082", \
+            "15.0263, 16.8057, 20.1341, 27.2328, 40.2747, 60.8091, 74.9044, 92.378", \
+            "11.3219, 13.1013, 16.4298, 23.6534, 37.0315, 57.7186, 71.8918, 89.4843", \
+            "5.65838, 7.24166, 10.6951, 17.9188, 31.2968, 52.5423, 66.8795, 84.5513", \
+            "-1.96438, -0.381099, 2.6533, 9.37648, 22.8797, 44.1252, 58.7148, 76.6591", \
+            "-14.3521, -12.7688, -9.73441, -3.40587, 9.55902, 31.2735, 46.1662, 64.5184", \
+            "-32.3501, -30.7668, -27.6074, -21.6, -9.63515, 10.9867, 26.0924, 45.0096" \
           );
         }
       }
@@ -200,11 +200,11 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           values ( \
             "24.2465, 33.857, 50.7633, 83.2135, 148.967, 283.519, 556.764", \
             "24.2325, 33.8546, 50.7548, 83.2138, 148.968, 283.523, 556.765", \
-            "24.2439, 33.8578, 50.7622, 83.2142, 148.968, 283.518, 556.764", \
-            "24.231, 33.8522, 50.7548, 83.2125, 148.969, 283.524, 556.756", \
+            "24.2439, 33.8578, 50.7622, 83.2142, 148.968, 283.519, 556.764", \
+            "24.231, 33.8522, 50.7548, 83.2125, 148.969, 283.523, 556.756", \
             "24.2486, 33.8578, 50.7629, 83.2148, 148.971, 283.529, 556.777", \
             "24.2482, 33.8665, 50.7654, 83.224, 148.978, 283.536, 556.779", \
-            "24.2772, 33.8784, 50.784, 83.2312, 148.982, 283.535, 556.761" \
+            "24.2772, 33.8784, 50.784, 83.2315, 148.982, 283.535, 556.762" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -228,7 +228,7 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
             "26.4152, 35.0485, 48.6344, 73.4233, 122.713, 225.016, 435.618", \
             "26.4168, 35.0373, 48.6309, 73.4259, 122.712, 225.018, 435.627", \
             "26.4375, 35.0696, 48.6499, 73.4337, 122.715, 225.022, 435.667", \
-            "26.4919, 35.1073, 48.6852, 73.4496, 122.721, 225.029, 435.643", \
+            "26.4919, 35.1073, 48.6852, 73.4496, 122.721, 225.029, 435.642", \
             "26.5416, 35.1476, 48.7138, 73.4621, 122.723, 225.03, 435.642", \
             "26.5877, 35.2186, 48.7711, 73.511, 122.753, 225.054, 435.623" \
           );
