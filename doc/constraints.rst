@@ -63,7 +63,7 @@ Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (dela
 
 The state pulse stays. With the steady state, a clock pulse before the probe still moves the figures, because a node that charges while CLK is high keeps its level for nanoseconds afterwards. At tt and 80/20 ps, DFFHQNx1 D setup fall read 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps; ICGx1 ENA setup rise at 20/320 ps read 100.657 ps with no pulse, 101.102 ps after a 40 ps one and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). A pulse 0.1, 0.3, 1 or 3 ns before the probe gave the same figure in the second simulation. A clocked design has a previous clock edge with a high phase of some hundreds of picoseconds, so the flop's state pulse has a 200 ps high phase, and every clock-gate deck starts with one CLK pulse with a 200 ps high phase that ends 60 ps before its stimulus.
 
-The state pulse runs once, not in every probe (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load and largest step starts from one snapshot: a deck that starts from the steady state, runs the pulse (for the flop from 30 ps, for the clock gate from 10 ps after the steady state, 5 ps edges and a 200 ps high phase either way) with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at the pulse's last corner, where ngspice takes a time point because the clock's source has a breakpoint there. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low, its first edge 30 ps later for the flop and 60 ps later for the clock gate, as before. The snapshot's run goes on to that first edge's time and checks there that the storage nodes and the output show the stored bit; at the pulse's last corner itself GCLK is still falling. The latch's probes have no state pulse and keep their start. Before, every probe simulated its own 240 ps (flop) or 220 ps (clock gate) of pulse. The step study, run again with the probes from the snapshot, wrote ``reports/time-step.md`` byte for byte as before, every reference and every product value of its 182 points included (section Time step). The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps. ``python -m apcorner.stagecost -j 2`` searched every setup and hold table of DFFHQNx1 at wcs_cold whole at 1 ps with the same 643 probes in 118 ngspice seconds from the snapshot, against 168 s when each probe ran its own pulse (``reports/stage-cost.md``, both runs of 2026-12-24 on 2 of 8 cores beside other runs).
+The state pulse runs once, not in every probe (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load, largest step and wait starts from one snapshot: a deck that starts from the steady state, runs the pulse (for the flop from 30 ps, for the clock gate from 10 ps after the steady state, 5 ps edges and a 200 ps high phase either way) and the wait after it with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at a last corner of the clock's source, where ngspice takes a time point because the source has a breakpoint there. That corner lies 5 ps (``apcorner.decks.PROBE_LEAD_PS``) before the probe's first event, so the snapshot holds all of the wait after the pulse but its last 5 ps: the wait is 30 ps for the flop (``QUIET_PS``), 60 ps for the clock gate's setup and hold probes (``GATE_START_PS``) and 210 ps for its relaxed and pulse-width probes, as before. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low and its first event 5 ps later. The snapshot's run goes on to that first event's time and checks there that the storage nodes and the output show the stored bit. A delay deck of a clocked arc starts in the same way from a snapshot 30 ps before its edge a (``apcorner.decks.DELAY_LEAD_PS``), whose run holds the state pulse and the data's first change, so the decks of every slew at one load share it. The latch's probes have no state pulse and keep their start. Before the snapshot, every probe simulated its own 240 ps (flop) or 220 ps (clock gate) of pulse, and until the 5 ps lead (e5b7bd5) every probe simulated the whole wait. With the lead, the product values of all 182 points of the step study moved by 0.0000 ps, bisected to 0.005 ps as ``apcorner.stepstudy.product_value`` runs them (a comparison run of 2026-12-25 on 4 of 8 cores, 558 s before the lead and 517 s with it; its script is not kept). With the delay decks from their snapshot (c67f7fa), the step study's delay figures moved by at most 0.0003 ps at steps of 0.25 to 1 ps and 0.0025 ps at 5 ps. The step study, run again with the probes from the snapshot, wrote ``reports/time-step.md`` byte for byte as before, every reference and every product value of its 182 points included (section Time step). The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps. ``python -m apcorner.stagecost -j 2`` searched every setup and hold table of DFFHQNx1 at wcs_cold whole at 1 ps with the same 643 probes in 118 ngspice seconds from the snapshot, against 168 s when each probe ran its own pulse (``reports/stage-cost.md``, both runs of 2026-12-24 on 2 of 8 cores beside other runs).
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
@@ -476,7 +476,7 @@ Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold s
 
 ``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``). The steps were first chosen from its run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day (7829 ngspice runs in 1519 s for the first); the report in the repository is the later run of the same day named below, whose references and unstaged values are those of the first. Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
 
-The study also asks that the flop's staged high-pulse search, bisected to the study's stop as ``apcorner sim`` runs it (``apcorner.measure.search.staged_bisect``), land within 0.02 ps of a whole search at its fine step of 0.125 ps, with no allowance of its own (finding R29 of the design review's fifth round). In the study's run of 2026-12-24 (``python -m apcorner.stepstudy -j 4`` at 2b331c0 from an empty cache, 7664 ngspice runs simulated and 238 taken from its own cache, in 2637 s on 4 of 8 cores beside ``make ci JOBS=4``) it does at all 24 points of the flop's high pulse, the largest difference being D=1 at bcf and 320 ps (+0.013 ps). Every product value lies within 0.1 ps of its reference, the largest difference again ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). A rerun of the study with every probe of the flop and the clock gate started from the snapshot after the state pulse (section Start; ``python -m apcorner.stepstudy -j 4`` at e402712 on 2026-12-24 from an empty cache, 7727 ngspice runs simulated and 238 taken from its own cache, in 1450 s on 4 of 8 cores beside other runs) wrote the same report byte for byte. Every reference and every setup, hold and unstaged pulse product value of the run at 2b331c0 is the value of the study before it (the run of 2026-12-24 with an 800 ps relaxed window and no re-probe at the switch) to the report's 0.001 ps; only the staged points moved, by 0.052 ps at most. Before the re-probe the staged search missed the old 0.05 ps limit at one point, DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where it gave 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the coarse stage had left a passing end on a lone passing width that the fine stage never judged again. With the re-probe the same point gives 47.106 ps (-0.003 ps from the whole search, -0.015 ps from the reference of 47.120 ps at 0.0625 ps). The sweep stays as ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, because the verdict there is still not monotone in the width. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
+The study also asks that the flop's staged high-pulse search, bisected to the study's stop as ``apcorner sim`` runs it (``apcorner.measure.search.staged_bisect``), land within 0.02 ps of a whole search at its fine step of 0.125 ps, with no allowance of its own (finding R29 of the design review's fifth round). In the study's run of 2026-12-24 (``python -m apcorner.stepstudy -j 4`` at 2b331c0 from an empty cache, 7664 ngspice runs simulated and 238 taken from its own cache, in 2637 s on 4 of 8 cores beside ``make ci JOBS=4``) it does at all 24 points of the flop's high pulse, the largest difference being D=1 at bcf and 320 ps (+0.013 ps). Every product value lies within 0.1 ps of its reference, the largest difference again ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). A rerun of the study with every probe of the flop and the clock gate started from the snapshot after the state pulse (section Start; ``python -m apcorner.stepstudy -j 4`` at e402712 on 2026-12-24 from an empty cache, 7727 ngspice runs simulated and 238 taken from its own cache, in 1450 s on 4 of 8 cores beside other runs) wrote the same report byte for byte. A third run, with every delay deck of a clocked arc from its snapshot 30 ps before edge a and every probe of the flop and the clock gate from its snapshot 5 ps before its first event (section Start; ``python -m apcorner.stepstudy -j 4`` at e5b7bd5 on 2026-12-25 from an empty cache, 7775 ngspice runs simulated and 238 taken from its own cache, in 1749 s on 4 of 8 cores, beside ``make all JOBS=4`` on the other 4 for its first 20 minutes), wrote the same report but for the date of its delay section: every delay change, reference, product value and staged-against-whole difference is the same to the report's digits. Every reference and every setup, hold and unstaged pulse product value of the run at 2b331c0 is the value of the study before it (the run of 2026-12-24 with an 800 ps relaxed window and no re-probe at the switch) to the report's 0.001 ps; only the staged points moved, by 0.052 ps at most. Before the re-probe the staged search missed the old 0.05 ps limit at one point, DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where it gave 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the coarse stage had left a passing end on a lone passing width that the fine stage never judged again. With the re-probe the same point gives 47.106 ps (-0.003 ps from the whole search, -0.015 ps from the reference of 47.120 ps at 0.0625 ps). The sweep stays as ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, because the verdict there is still not monotone in the width. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
 
 The steps of the pulse classes other than the flop's high pulse were chosen from the same study: at 1 ps the flop's low pulse lies within 0.012 ps of its reference at every point, and the clock gate's low pulse within 0.066 ps; the clock gate's high pulse lies 0.105 ps from its reference at 1 ps (tt, 5 ps) and within 0.012 ps at 0.5 ps. Setup and hold lie within 0.074 ps at 1 ps. The largest step moves each class as follows, the largest difference from the reference at any point of the class (the same run):
 

@@ -180,7 +180,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the staged search's own 0.05 ps allowance came on top of 0.25 ps of bracket and 0.1 ps of step, so a correct setup table could lie 0.39 ps over the second simulation and be left out
      - high
      - the staged search has no allowance of its own: the step study's product column runs each staged class as ``apcorner sim`` does, within the same 0.1 ps of the reference, and the staged and the whole fine search, both bisected to the study's 0.005 ps stop, must agree within 0.02 ps. Setup and hold are not staged, because a staged search of them costs more than the whole one (doc/constraints.rst, section Time step)
-     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24, from an empty cache, and again at e402712 with the probes from the snapshot after the state pulse, which wrote the same report byte for byte: the staged high pulse within 0.02 ps of the whole search at 0.125 ps at all 24 of its points, worst +0.013 ps at D=1, bcf, 320 ps; every product value within 0.1 ps of its reference, worst -0.074 ps); ``reports/stage-cost.md`` (``python -m apcorner.stagecost -j 2``, the cost of a staged setup and hold search against the whole one at 1 ps); the point that missed before the re-probe, D=0 at wcs_cold and 5 ps, stays as the listed miss ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24, from an empty cache, again at e402712 with the probes from the snapshot after the state pulse, which wrote the same report byte for byte, and at e5b7bd5 on 2026-12-25 with the delay decks from their snapshot and the probes' 5 ps lead, which wrote it again but for the date of its delay section: the staged high pulse within 0.02 ps of the whole search at 0.125 ps at all 24 of its points, worst +0.013 ps at D=1, bcf, 320 ps; every product value within 0.1 ps of its reference, worst -0.074 ps); ``reports/stage-cost.md`` (``python -m apcorner.stagecost -j 2``, the cost of a staged setup and hold search against the whole one at 1 ps); the point that missed before the re-probe, D=0 at wcs_cold and 5 ps, stays as the listed miss ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``
    * - R30
      - the DFFHQNx1 CLK low pulse captures on its rising trailing edge, and its final window opens 10% past the relaxed time to 90% of the swing after that edge, so near the limit its verdict hangs on QN's slow approach to the rail
      - high
