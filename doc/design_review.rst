@@ -110,7 +110,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the clock gate leaves the tt library when CI runs long
      - high
      - the clock gate stays in both CI libraries, ``make ci`` runs ``python -m apcorner.clockgate`` on each of them, and the hold probes, with their three CLK edges, are budgeted in the run's own figures. The cut that "apcorner architecture", section CI, listed first (a probe's largest step following its slowest ramp, with a 2 ps floor) was taken back when the step study set each probe class's step against a converged reference (finding R27 below; doc/constraints.rst, section Time step)
-     - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores, and with the margin search the clean-clone run of 31493ef took 40.1 minutes (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value was +-2.5 ps, and is +-1.25 ps since 1138 of the 1145 constraint points of ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24) lay within 1.25 ps of the table; a point farther out widens its bracket, and the 2 ps bound is unchanged. In the clean-clone run of 9eb6812 (2026-12-25, on a slower day of the machine, see R23) ICGx1 took 413.3 s at tt and 509.2 s at wcs_cold of ``apcorner sim`` with 2 workers (15.4 minutes with its delay arcs). ``tests/test_clockgate.py`` runs the mapping check on the committed samples
+     - the budget report of the clean-clone run of bdc63dc (45.8 minutes on 2 cores for the whole of ``bash .ci/run``, over the architecture's 45 minutes and under its 60). With every deck from the steady state, the longer state pulses and the second simulation, the clean-clone run of 77cf144 took 56.0 minutes on 2 cores, and with the margin search the clean-clone run of 31493ef took 40.1 minutes (``reports/ci-budget.md``). ICGx1 took 472.4 s at tt and 444.4 s at wcs_cold of ``apcorner sim`` with 2 workers, hold probes included (15.3 minutes, against 23 in the architecture's CI table). The cuts and what each saved, from the constraint-table seconds of the ``apcorner sim`` records with 2 workers: the probe step that follows the slowest ramp took ICGx1 at tt from 835.6 s (a run at 1 ps everywhere on 2 cores, 2026-12-22) to 391.4 s and DFFHQNx1 from 340.1 s and 460.7 s (the clean-clone run of 2026-12-22) to 220.4 s and 304.9 s at tt and wcs_cold; the 2 ps probe floor then took ICGx1 to 370.0 s and 341.1 s (from 391.4 s and 419.9 s) and DFFHQNx1 to 192.4 s and 232.5 s; the delay decks' load step took the delay arcs at tt of ICGx1 from 164.4 s to 115.5 s, of DHLx2 from 104.4 s to 58.6 s and of DFFHQNx1 from 74.6 s to 50.4 s, and ``apcorner check`` at tt from 395.6 s to 339.1 s. Probe windows were not cut, because they already end 50 ps after their last strobe. Tighter brackets around the straight-line extrapolation were not made for the tables, because at +-2.5 ps it would have widened 89 of 364 ICGx1 points and 64 of 182 DFFHQNx1 points of the tt tables against 11 and 14 at +-5 ps; the margin search now guesses each point from the row above and brackets it by twice the guess errors of its row (doc/constraints.rst, section Search); the bracket of ``apcorner check`` around the written value was +-2.5 ps, and is +-1.25 ps since 1138 of the 1145 constraint points of ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24) lay within 1.25 ps of the table; a point farther out widens its bracket, and the 2 ps bound is unchanged. In the clean-clone run of 7be07d1 (2026-12-25, on a slower day of the machine, see R23) ICGx1 took 380.6 s at tt and 446.8 s at wcs_cold of ``apcorner sim`` with 2 workers (13.8 minutes with its delay arcs). ``tests/test_clockgate.py`` runs the mapping check on the committed samples
    * - R17
      - signoff simulates with its own start and only the ``[spice]`` options, so a corner at which our steady-state decks solve can still leave signoff's runs without an operating point, and that would show only after the whole corner is built
      - medium
@@ -150,7 +150,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the planned CI column added 18% for the finer probe step with no run behind it, while a 1 ps floor alone had cost DFFHQNx1's wcs_cold constraint tables 1.52 times and pulse-width tables take 13 to 23 probes a point
      - high
      - the CI budget is measured on a clean clone at the converged step; the search's cost came first, never a smaller sample: only the flop's high pulse finishes at a fine step (0.125 ps after a 1 ps search to a 1 ps bracket), the low pulses run at 1 ps and the clock gate's high pulse at 0.5 ps, each where the step study shows it within 0.1 ps of the reference; the second simulation runs its pulse points first and a study point at its own reference step; ``apcorner check`` starts its constraint searches 1.25 ps either side of the written value. A ``make ci JOBS=2`` on a clean clone of aedbef5 (2 of 8 cores, beside a release on the other six) took 53.5 minutes, with 29.7 minutes of ``apcorner sim``, 17.0 minutes of ``apcorner check`` and 4.9 minutes of the second simulation; its ``signoff run signoff/ci.toml`` took 6.7 minutes, 6.3 of them the three fault builds
-     - ``reports/ci-budget.md`` of ``bash .ci/run`` on a clean clone of 9eb6812 held to 2 cores (2026-12-25), with nothing else running on the machine's other 6 cores, whose CI step table gives the minutes of each row of the architecture's CI budget table and whose ngspice profile gives each deck kind's runs and seconds, split into start-up, operating point and transient; that run took 67.1 minutes and ended in SIGNOFF PASS: install and unit tests 4.4, DFFHQNx1 at 2 corners 11.4, ICGx1 15.4, DHLx2 and the inversion sweep 3.4, ``apcorner check`` 15.1, the second simulation 7.5, the bank and the path 1.1, signoff 8.9 minutes, over the 60 minutes that CI may take (pending ``own:ci:budget_45_minutes``). The machine was slower that day: ``apcorner sim`` of DFFHQNx1 at tt on 2 cores took 427.0 s at 11a9f25 and 310.4 s at 9eb6812, run side by side, against 296.1 s in 11a9f25's own CI run. Before it, ``reports/ci-budget.md`` was that of ``bash .ci/run`` on a clean clone of 11a9f25 held to 2 cores (2026-12-24), whose CI step table gives the minutes of each row of the architecture's CI budget table; that run took 59.0 minutes and ended in SIGNOFF PASS: install and unit tests 5.0, DFFHQNx1 at 2 corners 11.0, ICGx1 14.3, DHLx2 and the inversion sweep 2.2, ``apcorner check`` 14.2, the second simulation 4.6, the bank and the path 0.7, signoff 7.0 minutes. It ran beside the end of a release on 5 other cores for its first 20 minutes. That leaves no time for the latch's constraints within 60 minutes, so the search's cost is the next work before the latch joins
+     - ``reports/ci-budget.md`` of ``bash .ci/run`` on a clean clone of 7be07d1 held to 2 cores (2026-12-25), with nothing else running on the machine's other 6 cores, whose CI step table gives the minutes of each row of the architecture's CI budget table and whose ngspice profile gives each deck kind's runs and seconds, split into start-up, operating point and transient; that run took 60.8 minutes and ended in SIGNOFF PASS: install and unit tests 5.1, DFFHQNx1 at 2 corners 11.1, ICGx1 13.8, DHLx2 and the inversion sweep 2.8, ``apcorner check`` 14.0, the second simulation 6.2, the bank and the path 0.8, signoff 7.0 minutes, over the 60 minutes that CI may take (pending ``own:ci:budget_45_minutes``). The run of the same code on a clean clone of 9eb6812 an hour before took 67.1 minutes (4.4, 11.4, 15.4, 3.4, 15.1, 7.5, 1.1 and 8.9 minutes), with the same check results. The machine was slower that day: ``apcorner sim`` of DFFHQNx1 at tt on 2 cores took 427.0 s at 11a9f25 and 310.4 s at 9eb6812, run side by side, against 296.1 s in 11a9f25's own CI run. Before it, ``reports/ci-budget.md`` was that of ``bash .ci/run`` on a clean clone of 11a9f25 held to 2 cores (2026-12-24), whose CI step table gives the minutes of each row of the architecture's CI budget table; that run took 59.0 minutes and ended in SIGNOFF PASS: install and unit tests 5.0, DFFHQNx1 at 2 corners 11.0, ICGx1 14.3, DHLx2 and the inversion sweep 2.2, ``apcorner check`` 14.2, the second simulation 4.6, the bank and the path 0.7, signoff 7.0 minutes. It ran beside the end of a release on 5 other cores for its first 20 minutes. That leaves no time for the latch's constraints within 60 minutes, so the search's cost is the next work before the latch joins
    * - R24
      - six cells at seven corners take more than five hours on 2 cores, and a release on a clean clone starts with an empty cache, so it cannot resume
      - high
@@ -160,7 +160,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the second simulation read ``samples/`` in pytest, before ``make ci`` builds anything, and signoff's ``rebuilt`` lets a build differ from the samples by 0.5 ps, so a build 0.9 ps under the second simulation at ICGx1 ENA setup would pass both
      - high
      - ``python -m apcorner.second`` runs in ``make ci`` at tt and wcs_cold and in ``make release`` at all seven corners against ``build/CORNER/*.lib``; a missing library, results record or table that ``left_out.toml`` does not name is an error (exit 2)
-     - ``make ci`` in ``bash .ci/run`` on a clean clone of 9eb6812 held to 2 cores (2026-12-25) (``build/second/tt`` and ``build/second/wcs_cold``) and ``make release`` on a clean clone of aedbef5, resumed at 19ad7bb, at all seven corners (``build/release/second/CORNER``); ``tests/test_second_simulation.py::test_missing_library_fails``, ``test_library_of_another_corner_fails``, ``test_missing_table_not_listed_fails``, ``test_listed_table_that_is_written_fails``, ``test_left_out_table_is_reported_as_left_out`` and ``test_a_missing_library_exits_2``
+     - ``make ci`` in ``bash .ci/run`` on a clean clone of 7be07d1 held to 2 cores (2026-12-25) (``build/second/tt`` and ``build/second/wcs_cold``) and ``make release`` on a clean clone of aedbef5, resumed at 19ad7bb, at all seven corners (``build/release/second/CORNER``); ``tests/test_second_simulation.py::test_missing_library_fails``, ``test_library_of_another_corner_fails``, ``test_missing_table_not_listed_fails``, ``test_listed_table_that_is_written_fails``, ``test_left_out_table_is_reported_as_left_out`` and ``test_a_missing_library_exits_2``
    * - R26
      - the scan flop's SE tables write the larger of two data cases, so a second simulation of the smaller case lies 4 ps under a correct written value and would leave the table out
      - medium

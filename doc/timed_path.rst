@@ -66,7 +66,7 @@ A data edge that OpenSTA does not time is compared only by its data arrival, and
 Results
 -------
 
-``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of 9eb6812 held to 2 cores (2026-12-25); every figure below is also that of the run of 11a9f25 on 2026-12-24, which took 22 s for the same 24 runs. It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%), a data arrival of 77.15 ps against 75.55 ps (+2.11%) for rising data and 75.64 ps against 73.50 ps (+2.91%) for falling data, least intervals of 70.99 ps against 70.31 ps (+0.96%) for rising and 58.39 ps against 57.13 ps (+2.21%) for falling data, and a setup inside the path of 18.26 ps against 18.29 ps for rising and 7.18 ps against 7.15 ps for falling data, in 24 ngspice runs and 38 s. OpenSTA now times both data edges, because DFFHQNx1 D ``setup_rising fall_constraint`` is back in the wcs_cold library. The period is 600 ps: the flop's largest pulse width, 171.5 ps, is the high pulse with D=1 at 320 ps, read from the results record because the high pulse-width table is left out of the wcs_cold library. Both data edges started from the cells' levels with ``uic``.
+``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of 7be07d1 held to 2 cores (2026-12-25); every figure below is also that of the run of 11a9f25 on 2026-12-24, which took 22 s for the same 24 runs. It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%), a data arrival of 77.15 ps against 75.55 ps (+2.11%) for rising data and 75.64 ps against 73.50 ps (+2.91%) for falling data, least intervals of 70.99 ps against 70.31 ps (+0.96%) for rising and 58.39 ps against 57.13 ps (+2.21%) for falling data, and a setup inside the path of 18.26 ps against 18.29 ps for rising and 7.18 ps against 7.15 ps for falling data, in 24 ngspice runs and 26 s. OpenSTA now times both data edges, because DFFHQNx1 D ``setup_rising fall_constraint`` is back in the wcs_cold library. The period is 600 ps: the flop's largest pulse width, 171.5 ps, is the high pulse with D=1 at 320 ps, read from the results record because the high pulse-width table is left out of the wcs_cold library. Both data edges started from the cells' levels with ``uic``.
 
 Tests
 -----
