@@ -349,10 +349,11 @@ def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, a
                 lead=PROBE_LEAD_PS):
     """The start of a probe whose time 0 is lead ps before its first edge: the snapshot of the cell there.
 
-    The state pulse and the wait of quiet ps after it, less the lead, run once for every
-    probe with the same steady state, load, largest step and wait (apcorner.steady.Snapshot),
-    so that no probe simulates them again; the snapshot's run checks the stored bit after
-    the lead, where the probe's first edge comes.
+    quiet is the probe's whole wait between the state pulse's end and its first edge. The
+    pulse and all of that wait but the last lead ps run once for every probe with the same
+    steady state, load, largest step and wait (apcorner.steady.Snapshot), so that no probe
+    simulates them again; the snapshot's run checks the stored bit lead ps after its end,
+    where the probe's first edge comes.
     """
     if not 0 < lead <= quiet:
         raise ApcornerError(f"a probe's lead of {lead!r} ps must be positive and within its wait of {quiet!r} ps")
@@ -408,8 +409,8 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     clock_ramp = ramp_ps(related_slew, header)
     maxstep = probe_step(maxstep)
     level = levels(arc, edge)
-    # time 0 is PROBE_LEAD_PS before the first edge, QUIET_PS after the state pulse, where the snapshot that the
-    # deck starts from ends
+    # time 0 is where the snapshot that the deck starts from ends: PROBE_LEAD_PS before the first edge, which
+    # comes QUIET_PS after the state pulse's end
     clock_points = [(0, 0.0)]
     start = PROBE_LEAD_PS
 
@@ -490,8 +491,8 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
     old, new = 1 - case, case
     out_new = new ^ 1 if arc.inverted else new
     out_old = 1 - out_new
-    # time 0 is PROBE_LEAD_PS before the first edge, QUIET_PS after the state pulse, where the snapshot that the
-    # deck starts from ends
+    # time 0 is where the snapshot that the deck starts from ends: PROBE_LEAD_PS before the first edge, which
+    # comes QUIET_PS after the state pulse's end
     clock = [(0, 0.0)]
     start = PROBE_LEAD_PS
     data = [(0, old * voltage)]
@@ -565,9 +566,10 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
 # (doc/constraints.rst, section Start). The pulse and all but the last PROBE_LEAD_PS of the wait
 # after it run in the snapshot that the probe starts from: the stimulus of a setup or hold probe
 # starts GATE_START_PS after the pulse's end, that of the relaxed and pulse-width probes
-# RELAXED_PS later still, and the probe's time 0 is PROBE_LEAD_PS before it.
+# GATE_RELAXED_START_PS after it, and the probe's time 0 is PROBE_LEAD_PS before it.
 GATE_HISTORY_PS = 10
 GATE_START_PS = 60
+GATE_RELAXED_START_PS = GATE_START_PS + RELAXED_PS
 
 
 def gate_history(voltage):
@@ -635,7 +637,7 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
     measures = ["initial", "high", "final", "delay_rise", "reach_rise", "delay_fall", "reach_fall"]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, facts=facts, smaller_steps=smaller_steps(maxstep),
                 start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
-                                  GATE_START_PS + RELAXED_PS))
+                                  GATE_RELAXED_START_PS))
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
@@ -767,7 +769,7 @@ def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header
     name = f"{cell}/{corner.name}/min_pulse_width/{arc.related}/{edge}/s{slew:g}/w{number(width):g}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
                 start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
-                                  GATE_START_PS + RELAXED_PS))
+                                  GATE_RELAXED_START_PS))
 
 
 # latch probes: the first edge comes LATCH_START_PS after the steady state, which the inputs'

@@ -113,16 +113,16 @@ class Snapshot:
 
     A probe used to run its state pulse (a clock pulse with a 200 ps high phase after the
     steady state) and its wait after it at the head of its own transient. The snapshot runs
-    the clock's history (pulse ends with the pulse, or later where a last corner at the same
-    level adds most of the wait) once, from the same steady state, with the same sources,
-    load, print step and largest step, and reads every node of the cell and every output at
-    the history's last corner, where ngspice takes a time point because a source has a
-    breakpoint there. The probe then starts from those levels: its operating point holds
-    every node with .ic and solves only the devices' own internal nodes, and its transient
-    starts where the history ended. The run goes on for quiet ps, the rest of the probe's
-    wait before its first edge, and there the storage nodes and the output must show the
-    stored bit again, because at the pulse's end the cell is still answering the clock's
-    falling edge.
+    the clock's history (the state pulse and, where the probe's wait is longer than its
+    lead, a last corner at the same level that takes in the rest of the wait) once, from the
+    same steady state, with the same sources, load, print step and largest step, and reads
+    every node of the cell and every output at the history's last corner, where ngspice
+    takes a time point because a source has a breakpoint there. The probe then starts from
+    those levels: its operating point holds every node with .ic and solves only the
+    devices' own internal nodes, and its transient starts where the history ended. The run
+    goes on for quiet ps, the probe's lead before its first edge, and there the storage
+    nodes and the output must show the stored bit again, because at the pulse's end the
+    cell is still answering the clock's falling edge.
 
     changes gives other inputs a PWL of their own, as (pin, ((ps, volts), ...)) from their
     first level at time 0, each ending by the snapshot's time: a delay deck's data input
