@@ -101,7 +101,7 @@ Every deck sets ``itl1=1000 itl6=1000`` for its operating point, and with them t
 
 Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``: 0.25 ps for setup, hold and the clock gate's pulse, 0.015625 ps for the flop's pulse), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``: the flop's D=0 high pulse at 5 ps runs at 0.03125 ps at tt, 0.0625 ps at wcs_cold and 0.125 ps at bcf). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
 
-At the probe steps of section Time step, ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24, on 2 of 8 cores while a release ran on the other six) ran the command at both CI corners against the libraries it had just built. Every compared point agreed: the setup points lay between +0.001 and +0.246 ps over the second simulation at tt and between +0.011 and +0.203 ps at wcs_cold, the DFFHQNx1 D hold fall point at (5, 320) ps +0.050 ps at tt and +0.092 ps at wcs_cold, and the ICGx1 CLK high pulse +0.027 ps at tt and +0.090 ps at wcs_cold. The two setup tables that had been left out (DFFHQNx1 D setup fall at wcs_cold and ICGx1 ENA setup rise at tt) are back in their libraries: at (5, 160) ps the first lies +0.024 ps over the second simulation (-46.044 against -46.068 ps) and at (20, 320) ps the second +0.048 ps (101.518 against 101.470 ps). The DFFHQNx1 CLK high pulse with D=0 at 5 ps missed in runs of the command on builds made in a work tree before that clone (2026-12-24), with the same steps for the flop's high pulse: the stored D=0 case lay 0.445 ps over the second simulation at tt (31.752 against 31.306 ps) and 1.058 ps over at wcs_cold (47.192 against 46.134 ps), where 0.35 ps is allowed. The written value there is the D=1 case (40.877 and 58.878 ps). At tt the product's probes fail near that width on QN's level at the start of the held window (0.6298 V at 31.65 ps against 0.63 V), which rises by about 0.002 V per 0.1 ps of width, so a small difference in QN's edge between the two decks moves the limit by tenths of a picosecond; a run of the product's deck with every time after the state pulse 800 ps later gave the same verdicts at 31.25 to 31.75 ps, so the time since the state pulse does not explain it, and the decks' relaxed delay and reach agree within 0.01 ps. Which difference between the two decks moves QN's edge was not found. The table is left out of both CI libraries (``left_out.toml``) and stands in ``signoff/pending`` by name with its error; ``bash .ci/run`` on a clean clone of 11a9f25 (2026-12-24) bisected the point again and found the same 31.306 and 46.134 ps, and its wcs_cold run, where ICGx1 with every input low now starts from its operating point, gave the ICGx1 ENA setup rise points the same 143.942 and 97.243 ps as the 50 us settle had. The command took 166.3 s at tt, most of it the flop's pulse point at 0.03125 ps, and 125.3 s at wcs_cold, where the architecture's CI table plans 3 minutes for both.
+At the probe steps of section Time step, ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24, on 2 of 8 cores while a release ran on the other six) ran the command at both CI corners against the libraries it had just built. Every compared point agreed: the setup points lay between +0.001 and +0.246 ps over the second simulation at tt and between +0.011 and +0.203 ps at wcs_cold, the DFFHQNx1 D hold fall point at (5, 320) ps +0.050 ps at tt and +0.092 ps at wcs_cold, and the ICGx1 CLK high pulse +0.027 ps at tt and +0.090 ps at wcs_cold. The two setup tables that had been left out (DFFHQNx1 D setup fall at wcs_cold and ICGx1 ENA setup rise at tt) are back in their libraries: at (5, 160) ps the first lies +0.024 ps over the second simulation (-46.044 against -46.068 ps) and at (20, 320) ps the second +0.048 ps (101.518 against 101.470 ps). The DFFHQNx1 CLK high pulse with D=0 at 5 ps missed in runs of the command on builds made in a work tree before that clone (2026-12-24), with the same steps for the flop's high pulse: the stored D=0 case lay 0.445 ps over the second simulation at tt (31.752 against 31.306 ps) and 1.058 ps over at wcs_cold (47.192 against 46.134 ps), where 0.35 ps is allowed. The written value there is the D=1 case (40.877 and 58.878 ps). In the second simulation of ``bash .ci/run`` on a clean clone of 7be07d1 (2026-12-25), with the probes from their snapshots, it lay 0.468 ps over at tt (31.762 against 31.294 ps) and 0.969 ps over at wcs_cold (47.110 against 46.141 ps), with the D=1 case written (40.885 and 58.949 ps). At tt the product's probes fail near that width on QN's level at the start of the held window (0.6298 V at 31.65 ps against 0.63 V), which rises by about 0.002 V per 0.1 ps of width, so a small difference in QN's edge between the two decks moves the limit by tenths of a picosecond; a run of the product's deck with every time after the state pulse 800 ps later gave the same verdicts at 31.25 to 31.75 ps, so the time since the state pulse does not explain it, and the decks' relaxed delay and reach agree within 0.01 ps. Which difference between the two decks moves QN's edge was not found. The table is left out of both CI libraries (``left_out.toml``) and stands in ``signoff/pending`` by name with its error; ``bash .ci/run`` on a clean clone of 11a9f25 (2026-12-24) bisected the point again and found the same 31.306 and 46.134 ps, and its wcs_cold run, where ICGx1 with every input low now starts from its operating point, gave the ICGx1 ENA setup rise points the same 143.942 and 97.243 ps as the 50 us settle had. The command took 166.3 s at tt, most of it the flop's pulse point at 0.03125 ps, and 125.3 s at wcs_cold, where the architecture's CI table plans 3 minutes for both.
 
 The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the probe step rule of that time moved by 0.342 ps at tt against a finer step (the rule that the step study of section Time step replaced, whose row ``own:study:probe_step_rule`` left ``signoff/pending`` once the study passed), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
 

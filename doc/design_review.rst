@@ -170,7 +170,7 @@ One row for each finding of the design review of the architecture, for the cases
      - the step allowance was shown only for setup and hold at two corners; pulse width, whose step errors were the largest (0.63 ps), had no second-simulation point, and the ICGx1 CLK high pulse was simulated by neither signoff nor a second deck
      - high
      - the step study takes a converged reference at every point (both CI cells at tt, wcs_cold and bcf, 5 and 320 ps on each pin, setup, hold and pulse width, the flop's pulses with D=0 and D=1, and the two points that had been left out), and the product's step rule lies within 0.1 ps of it at each; the second simulation gains the DFFHQNx1 CLK high pulse with D=0 at 5 ps and the ICGx1 CLK high pulse, runs each probe class at the study's reference step and stops at 0.03 ps
-     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the flop's staged high-pulse search within 0.02 ps of the whole search at 0.125 ps at every point, worst +0.013 ps, see R29); the second simulation's pulse points in ``make ci`` and ``make release``, where the stored D=0 case of the DFFHQNx1 high pulse lies 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss, so that table is left out there and listed (doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the flop's staged high-pulse search within 0.02 ps of the whole search at 0.125 ps at every point, worst +0.013 ps, see R29); the second simulation's pulse points in ``make ci`` and ``make release``, where the stored D=0 case of the DFFHQNx1 high pulse lies 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss (runs of 2026-12-24; 0.468 ps at tt and 0.969 ps at wcs_cold in ``bash .ci/run`` on a clean clone of 7be07d1, 2026-12-25), so that table is left out there and listed (doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
    * - R28
      - a staged search whose coarse bracket ends with its passing end inside the band where the coarse step passes and the fine step fails reports the coarse end: every fine probe inside fails, and the value can be optimistic by the band's width (0.27 ps at DFFHQNx1 D setup fall, wcs_cold, 5/160 ps, at a 2 ps coarse step)
      - high
