@@ -63,7 +63,7 @@ Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (dela
 
 The state pulse stays. With the steady state, a clock pulse before the probe still moves the figures, because a node that charges while CLK is high keeps its level for nanoseconds afterwards. At tt and 80/20 ps, DFFHQNx1 D setup fall read 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps; ICGx1 ENA setup rise at 20/320 ps read 100.657 ps with no pulse, 101.102 ps after a 40 ps one and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). A pulse 0.1, 0.3, 1 or 3 ns before the probe gave the same figure in the second simulation. A clocked design has a previous clock edge with a high phase of some hundreds of picoseconds, so the flop's state pulse has a 200 ps high phase, and every clock-gate deck starts with one CLK pulse with a 200 ps high phase that ends 60 ps before its stimulus.
 
-The state pulse runs once, not in every probe (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load, largest step and wait starts from one snapshot: a deck that starts from the steady state, runs the pulse (for the flop from 30 ps, for the clock gate from 10 ps after the steady state, 5 ps edges and a 200 ps high phase either way) and the wait after it with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at a last corner of the clock's source, where ngspice takes a time point because the source has a breakpoint there. That corner lies 5 ps (``apcorner.decks.PROBE_LEAD_PS``) before the probe's first event, so the snapshot holds all of the wait after the pulse but its last 5 ps: the wait is 30 ps for the flop (``QUIET_PS``), 60 ps for the clock gate's setup and hold probes (``GATE_START_PS``) and 210 ps for its relaxed and pulse-width probes, as before. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low and its first event 5 ps later. The snapshot's run goes on to that first event's time and checks there that the storage nodes and the output show the stored bit. A delay deck of a clocked arc starts in the same way from a snapshot 30 ps before its edge a (``apcorner.decks.DELAY_LEAD_PS``), whose run holds the state pulse and the data's first change, so the decks of every slew at one load share it. The latch's probes have no state pulse and keep their start. Before the snapshot, every probe simulated its own 240 ps (flop) or 220 ps (clock gate) of pulse, and until the 5 ps lead (e5b7bd5) every probe simulated the whole wait. With the lead, the product values of all 182 points of the step study moved by 0.0000 ps, bisected to 0.005 ps as ``apcorner.stepstudy.product_value`` runs them (a comparison run of 2026-12-25 on 4 of 8 cores, 558 s before the lead and 517 s with it; its script is not kept). With the delay decks from their snapshot (c67f7fa), the step study's delay figures moved by at most 0.0003 ps at steps of 0.25 to 1 ps and 0.0025 ps at 5 ps. The step study, run again with the probes from the snapshot, wrote ``reports/time-step.md`` byte for byte as before, every reference and every product value of its 182 points included (section Time step). The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps. ``python -m apcorner.stagecost -j 2`` searched every setup and hold table of DFFHQNx1 at wcs_cold whole at 1 ps with the same 643 probes in 118 ngspice seconds from the snapshot, against 168 s when each probe ran its own pulse (``reports/stage-cost.md``, both runs of 2026-12-24 on 2 of 8 cores beside other runs).
+The state pulse runs once, not in every probe (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load, largest step and wait starts from one snapshot: a deck that starts from the steady state, runs the pulse (for the flop from 30 ps, for the clock gate from 10 ps after the steady state, 5 ps edges and a 200 ps high phase either way) and the wait after it with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at a last corner of the clock's source, where ngspice takes a time point because the source has a breakpoint there. That corner lies 5 ps (``apcorner.decks.PROBE_LEAD_PS``) before the probe's first event, so the snapshot holds all of the wait after the pulse but its last 5 ps: the wait is 30 ps for the flop (``QUIET_PS``), 60 ps for the clock gate's setup and hold probes (``GATE_START_PS``) and 210 ps for its relaxed and pulse-width probes, as before. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low and its first event 5 ps later. The snapshot's run goes on to that first event's time and checks there that the storage nodes and the output show the stored bit. A delay deck of a clocked arc starts in the same way from a snapshot 30 ps before its edge a (``apcorner.decks.DELAY_LEAD_PS``), whose run holds the state pulse and the data's first change, so the decks of every slew at one load share it. The latch's probes have no state pulse and keep their start. Before the snapshot, every probe simulated its own 240 ps (flop) or 220 ps (clock gate) of pulse, and until the 5 ps lead (e5b7bd5) every probe simulated the whole wait. With the lead, the product values of all 182 points of the step study moved by 0.0000 ps, bisected to 0.005 ps as ``apcorner.stepstudy.product_value`` runs them (a comparison run of 2026-12-25 on 4 of 8 cores, 558 s before the lead and 517 s with it; its script is not kept). With the delay decks from their snapshot (c67f7fa), the step study's delay figures moved by at most 0.0003 ps at steps of 0.25 to 1 ps and 0.0025 ps at 5 ps (the study's delay decks run at c67f7fa and at the commit before it on 2026-12-25; the comparison's script is not kept). The step study, run again with the probes from the snapshot, wrote ``reports/time-step.md`` byte for byte as before, every reference and every product value of its 182 points included (section Time step). The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps. ``python -m apcorner.stagecost -j 2`` searched every setup and hold table of DFFHQNx1 at wcs_cold whole at 1 ps with the same 643 probes in 118 ngspice seconds from the snapshot, against 168 s when each probe ran its own pulse (``reports/stage-cost.md``, both runs of 2026-12-24 on 2 of 8 cores beside other runs).
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
