@@ -251,7 +251,7 @@ SETUP_HOLD_STEPS_PS = {
     "latch_hold": (1.0, None),
 }
 PULSE_STEPS_PS = {
-    ("flop_pulse", "rise"): (1.0, 0.125),
+    ("flop_pulse", "rise"): (1.0, None),
     ("flop_pulse", "fall"): (1.0, None),
     ("gate_pulse", "rise"): (0.5, None),
     ("gate_pulse", "fall"): (1.0, None),
@@ -474,14 +474,27 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
                 start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep))
 
 
+def retention_from(strobe, reach, edge_end):
+    """Where a window that follows an output edge opens: one relaxed reach after the edge's half-swing strobe,
+    and not before the clock edge has ended."""
+    return number(max(strobe + reach, edge_end))
+
+
 def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, header, netlist, model, load, env=None,
-               maxstep=PROBE_STEP_PS):
+               maxstep=PROBE_STEP_PS, shifts=None):
     """One pulse-width probe of a rising-edge flop's clock.
 
     edge rise is a high pulse, whose leading edge captures the data; edge fall is a low
     pulse, whose trailing edge does. case is the data value that the active edge of the
     pulse must capture. relaxed maps each output edge to its relaxed delay and reach.
+    Each active edge is timed at half swing; the windows after it test retention only.
+    shifts moves the start of the named windows ("held", "final") by so many ps, for the
+    conditioning study.
     """
+    shifts = dict(shifts or {})
+    unknown = sorted(set(shifts) - {"held", "final"})
+    if unknown:
+        raise ApcornerError(f"no pulse-probe window named {', '.join(unknown)}")
     env = env or environment()
     voltage = corner.voltage
     vth = thresholds(header, voltage)
@@ -512,10 +525,14 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         next_mid = next_start + clock_ramp / 2
         clock += ramp_points(next_start, clock_ramp, True, voltage)
         new_edge, old_edge = output_edge(out_new), output_edge(out_old)
-        t.update({"lead": strobe_ps(lead_mid, relaxed[new_edge]["delay"]),
-                  "held_from": strobe_ps(lead_mid, relaxed[new_edge]["reach"]), "held_to": number(next_start - 1),
-                  "next": strobe_ps(next_mid, relaxed[old_edge]["delay"]),
-                  "final_from": strobe_ps(next_mid, relaxed[old_edge]["reach"]),
+        lead = strobe_ps(lead_mid, relaxed[new_edge]["delay"])
+        after = strobe_ps(next_mid, relaxed[old_edge]["delay"])
+        t.update({"lead": lead,
+                  "held_from": number(retention_from(lead, relaxed[new_edge]["reach"], shape[-1][0])
+                                      + shifts.get("held", 0)),
+                  "held_to": number(next_start - 1), "next": after,
+                  "final_from": number(retention_from(after, relaxed[old_edge]["reach"], next_start + clock_ramp)
+                                       + shifts.get("final", 0)),
                   "lead_start": number(lead_start), "next_start": number(next_start)})
         if t["held_from"] >= t["held_to"]:
             raise ApcornerError("the pulse probe's hold window is empty")
@@ -534,9 +551,13 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
         clock += shape
         next_mid = fall_start + clock_ramp / 2 + width
         new_edge = output_edge(out_new)
-        t.update({"before": number(fall_start - 1), "next": strobe_ps(next_mid, relaxed[new_edge]["delay"]),
-                  "final_from": strobe_ps(next_mid, relaxed[new_edge]["reach"]), "lead_start": number(fall_start),
-                  "next_start": number(next_mid - clock_ramp / 2)})
+        if "held" in shifts:
+            raise ApcornerError("a low pulse has no held window")
+        after = strobe_ps(next_mid, relaxed[new_edge]["delay"])
+        t.update({"before": number(fall_start - 1), "next": after,
+                  "final_from": number(retention_from(after, relaxed[new_edge]["reach"], shape[-1][0])
+                                       + shifts.get("final", 0)),
+                  "lead_start": number(fall_start), "next_start": number(next_mid - clock_ramp / 2)})
         stop = number(max(t["final_from"], shape[-1][0]) + WINDOW_PS)
         facts.update({"out_final": out_new})
         measures = ["initial", "before", "next", "final_min", "final_max", "next_delay"]

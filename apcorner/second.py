@@ -40,7 +40,7 @@ OVER_PS = 0.35
 
 # the largest transient step of each probe class: the finest step at which a point of the class took
 # its converged reference in the step study (reports/time-step.md, python -m apcorner.stepstudy)
-REFERENCE_STEPS_PS = {"flop_setup": 0.25, "flop_hold": 0.25, "flop_pulse": 0.015625, "gate_setup": 0.25,
+REFERENCE_STEPS_PS = {"flop_setup": 0.25, "flop_hold": 0.25, "flop_pulse": 0.25, "gate_setup": 0.25,
                       "gate_hold": 0.25, "gate_pulse": 0.25}
 STOP_PS = 0.03
 
@@ -64,6 +64,9 @@ HOLD_TAIL_PS = 300
 RELAXED_TAIL_PS = 400
 RELAXED_WIDTH_PS = 400
 GATE_LOW_PS = 300
+
+# the slave latch of DFFHQNx1 inside its kit subcircuit, each node with its level when the flop stores 1
+SLAVE_NODES = (("N_M10_g", 1), ("N_M9_g", 0))
 
 # pass tests
 PUSHOUT = 0.10
@@ -169,8 +172,9 @@ POINTS = (
 
 # Of these points, the flop's hold and both pulses are points of the step study too. Where the study
 # took such a point's reference at another step than its class's finest, at its own corners, the
-# point runs at its own reference step (reports/time-step.md).
-POINT_STEPS_PS = {(FLOP_PULSE, "tt"): 0.03125, (FLOP_PULSE, "wcs_cold"): 0.0625, (FLOP_PULSE, "bcf"): 0.125}
+# point runs at its own reference step (reports/time-step.md); today every such point took it at
+# its class's step.
+POINT_STEPS_PS = {}
 
 
 # the written library and the results record
@@ -532,8 +536,13 @@ class Bench:
             **self.fields(), kind=self.point.kind, stage=stage, pin=self.point.pin, edge=self.point.edge,
             slew=f"{self.point.slew:g}", clock_slew=f"{self.point.clock_slew or 0:g}", case=self.point.case,
             gate=self.point.cell == GATE, clock=pwl(clock), data=pwl(data), start=self.start or [],
+            guess=self.guess(),
             step=f"{self.point.step(self.corner.name):g}", half=f"{self.supply / 2:.6g}",
             t={key: f"{value:.4f}" for key, value in t.items()}, **extra)
+
+    def guess(self):
+        """(node, level) pairs that steer the operating point to the written state, or none."""
+        return []
 
     def begin(self):
         if self.settle_ns and self.start is None:
@@ -737,6 +746,13 @@ class PulseBench(Bench):
                 (back + EDGE_PS, first)]
         return clock, data, next_start, next_start + self.clock_ramp / 2
 
+    def guess(self):
+        # From its own operating point the flop with D high stores a 0, which the write pulse of the D=0 case
+        # flips; the stack node between M8 and M9 then remembers the flip for nanoseconds and narrows the limit,
+        # so the slave's two nodes are steered to the bit that the flop has held all along.
+        bit = self.data_first
+        return [(f"x1.{node}", f"{(level if bit else 1 - level) * self.supply:g}") for node, level in SLAVE_NODES]
+
     @staticmethod
     def closed(points, stop):
         return points + [(max(stop, points[-1][0] + 1), points[-1][1])]
@@ -767,15 +783,20 @@ class PulseBench(Bench):
         return figures
 
     def probe(self, width):
-        """The flop's pulse test: the pulse's own edge at most PUSHOUT late, the value held until the next
-        edge, and the next edge at most PUSHOUT late and held."""
+        """The flop's pulse test: the pulse's own edge at half swing at most PUSHOUT late, the value kept until
+        the next edge, and the next edge at half swing at most PUSHOUT late and kept.
+
+        Each window opens one relaxed reach after its edge's strobe, and not before the clock edge has ended,
+        so it judges retention and not the output's approach to its rail.
+        """
         lead, after = self.relaxed["lead"], self.relaxed["next"]
         clock, data, next_start, next_mid = self.layout(width)
-        t = {"written": WRITE_PS + WRITE_HIGH_PS, "before": self.lead_start - 1,
-             "lead": self.lead_mid + (1 + PUSHOUT) * lead["delay"],
-             "held_from": self.lead_mid + (1 + PUSHOUT) * lead["reach"], "held_to": next_start - 1,
-             "next": next_mid + (1 + PUSHOUT) * after["delay"],
-             "final_from": next_mid + (1 + PUSHOUT) * after["reach"]}
+        lead_strobe = self.lead_mid + (1 + PUSHOUT) * lead["delay"]
+        next_strobe = next_mid + (1 + PUSHOUT) * after["delay"]
+        pulse_end = pulse_shape(self.lead_start, self.clock_ramp, width, self.supply)[-1][0]
+        t = {"written": WRITE_PS + WRITE_HIGH_PS, "before": self.lead_start - 1, "lead": lead_strobe,
+             "held_from": max(lead_strobe + lead["reach"], pulse_end), "held_to": next_start - 1,
+             "next": next_strobe, "final_from": max(next_strobe + after["reach"], next_start + self.clock_ramp)}
         if t["held_from"] >= t["held_to"]:
             raise ApcornerError(f"{self.point.name}: the held window after a {width} ps pulse is empty")
         t["end"] = max(t["final_from"], next_start + self.clock_ramp) + TAIL_PS
@@ -889,10 +910,19 @@ class Result:
         return "agrees" if all(row.agrees for row in self.rows) else "misses"
 
 
-def plan(build, corner_name, left_out):
+def points_of(cells=CELLS):
+    """The points of the named cells, in the order of POINTS."""
+    unknown = sorted(set(cells) - set(CELLS))
+    if unknown or not cells:
+        raise ApcornerError(f"the second simulation has points of {', '.join(CELLS)} only, not of "
+                            f"{', '.join(unknown) or 'no cell'}")
+    return [point for point in POINTS if point.cell in cells]
+
+
+def plan(build, corner_name, left_out, cells=CELLS):
     """Every point's table values and bracket centre, read before any run, so a missing input fails first."""
     planned = []
-    for point in POINTS:
+    for point in points_of(cells):
         written = written_value(build, corner_name, point, left_out)
         if written is None:
             planned.append((point, None, None, left_out_centre(build, corner_name, point)))
@@ -910,12 +940,12 @@ def rows_of(point, written, cases, value):
     return pulse_rows(written, cases, point.case, value)
 
 
-def run(corner_name, build, out, workers, simulate_point=None, left_out_path=liberty.LEFT_OUT):
-    """Every point of one corner; the results and the run's figures."""
+def run(corner_name, build, out, workers, simulate_point=None, left_out_path=liberty.LEFT_OUT, cells=CELLS):
+    """Every point of one corner and the named cells; the results and the run's figures."""
     lib_header = header.read(kit.header_path(kit.flavour(FLOP)))
     corner = corners.get(corner_name, lib_header.nom_voltage)
     left_out = liberty.read_left_out(Path(left_out_path))
-    planned = plan(build, corner.name, left_out)
+    planned = plan(build, corner.name, left_out, cells)
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -941,7 +971,8 @@ def run(corner_name, build, out, workers, simulate_point=None, left_out_path=lib
     results = [found[index] for index in range(len(planned))]
     seconds = time.monotonic() - started
     totals = {"probes": sum(result.figures["probes"] for result in results), "simulated": runner.runs,
-              "settles": context["starts"].runs, "seconds": round(seconds, 1), "workers": workers}
+              "settles": context["starts"].runs, "seconds": round(seconds, 1), "workers": workers,
+              "cells": [cell for cell in CELLS if cell in cells]}
     return corner, results, totals
 
 
@@ -970,9 +1001,13 @@ def report(corner, results, totals, build, run_name, today):
         "<!-- generated by python -m apcorner.second from its own ngspice runs; do not edit -->",
         f"# Second simulation at {corner.name}",
         "",
-        f"Run: {run_name}, {today.isoformat()}. The command read `{library_path(build, corner.name, FLOP)}`, "
-        f"`{library_path(build, corner.name, GATE)}` and, for the stored pulse-width cases, "
-        f"`{record_path(build, corner.name, FLOP)}`. Each point was bisected with the decks of `templates/second` "
+        f"Run: {run_name}, {today.isoformat()}. The command read "
+        + ", ".join(f"`{library_path(build, corner.name, cell)}`" for cell in totals.get("cells", CELLS))
+        + (f" and, for the stored pulse-width cases, `{record_path(build, corner.name, FLOP)}`"
+           if FLOP in totals.get("cells", CELLS) else "")
+        + (f". Only the points of {', '.join(totals['cells'])} were run"
+           if list(totals.get("cells", CELLS)) != list(CELLS) else "")
+        + f". Each point was bisected with the decks of `templates/second` "
         f"at its probe class's largest step ({steps_sentence()}), or at its own reference step where the step study "
         f"holds the same point at this corner (see the step column), until its bracket was narrower than "
         f"{STOP_PS:g} ps, in "
@@ -1023,7 +1058,7 @@ def record(corner, results, totals, build, run_name):
     return {
         "corner": corner.name, "run": run_name, "steps_ps": dict(REFERENCE_STEPS_PS), "stop_ps": STOP_PS,
         "under_ps": UNDER_PS, "over_ps": OVER_PS,
-        "libraries": [str(library_path(build, corner.name, cell)) for cell in CELLS], **totals,
+        **totals, "libraries": [str(library_path(build, corner.name, cell)) for cell in totals.get("cells", CELLS)],
         "points": [{
             "cell": result.point.cell, "pin": result.point.pin, "timing_type": result.point.timing_type,
             "table": result.point.table, "slew": result.point.slew, "clock_slew": result.point.clock_slew,
@@ -1047,10 +1082,12 @@ def main(argv=None, simulate_point=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--run", default="python -m apcorner.second", help="the run's name for the report")
     parser.add_argument("--left-out", default=str(liberty.LEFT_OUT), help="the list of tables left out of the libraries")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), help="run the points of these cells only")
     args = parser.parse_args(argv)
     out = Path(args.out or Path(args.build) / "second" / args.corner)
     try:
-        corner, results, totals = run(args.corner, args.build, out, args.jobs, simulate_point, args.left_out)
+        corner, results, totals = run(args.corner, args.build, out, args.jobs, simulate_point, args.left_out,
+                                      args.cells)
         text = report(corner, results, totals, args.build, args.run, datetime.date.today())
     except ApcornerError as error:
         print(f"second: error: {error}", file=sys.stderr)

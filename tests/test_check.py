@@ -183,7 +183,7 @@ def test_read_sample_library(tmp_path):
         ("rising_edge", "cell_fall"): (7, 7),
         ("rising_edge", "rise_transition"): (7, 7),
         ("rising_edge", "fall_transition"): (7, 7),
-        # the high pulse-width table is left out of the tt library (left_out.toml)
+        ("min_pulse_width", "rise_constraint"): (8, None),
         ("min_pulse_width", "fall_constraint"): (8, None),
         ("setup_rising", "rise_constraint"): (7, 7),
         ("setup_rising", "fall_constraint"): (7, 8),
@@ -191,7 +191,7 @@ def test_read_sample_library(tmp_path):
         ("hold_rising", "fall_constraint"): (7, 8),
     }
     kinds = sorted(item.kind for item in tables[CELL])
-    assert kinds == ["delay"] * 2 + ["hold"] * 2 + ["pulse width"] + ["setup"] * 2 + ["slew"] * 2
+    assert kinds == ["delay"] * 2 + ["hold"] * 2 + ["pulse width"] * 2 + ["setup"] * 2 + ["slew"] * 2
     cell_rise = next(item for item in tables[CELL] if item.name == "cell_rise")
     assert (cell_rise.related, cell_rise.pin) == ("CLK", "QN")
     assert cell_rise.values[0][0] == 48.8985 and cell_rise.values[6][6] == 288.938

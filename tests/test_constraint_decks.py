@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from apcorner import cells, corners, decks, kit, spice, steady
+from apcorner import cells, corners, decks, kit, pulsestudy, spice, steady
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, passtest, search
 from conftest import CASES, CELL
@@ -326,6 +326,116 @@ def test_pulse_deck_width_at_half_swing(lib_header, netlist, corner_name, slew, 
     assert sorted(re.findall(r"^\.measure tran (\w+) ", deck.text, re.MULTILINE)) == sorted(deck.measures)
 
 
+# retention windows of the pulse probe, on synthetic measures
+def clock_edges(text, voltage):
+    """Start and end time of every ramp of the clock source, in ps."""
+    points = pwl_points(text, "vclk")
+    return [(t0, t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def synthetic(deck, spike_at=None, spike_share=0.0):
+    """Measures of a probe whose output sits at the rail the pass test asks for at every strobe and window,
+    except at the one instant spike_at, where it stands spike_share of the supply off that rail. A MIN/MAX
+    window sees the spike only within its own span, both ends included."""
+    facts, voltage = deck.facts, deck.facts["voltage"]
+    levels = {"initial": facts["out_start"], "before": facts["out_start"], "lead": facts["out_end"],
+              "held": facts["out_end"], "next": facts["out_final"], "final": facts["out_final"]}
+    values = {}
+    for name in deck.measures:
+        if name.endswith("_delay"):
+            values[name] = 20e-12
+            continue
+        level = levels[name.rsplit("_", 1)[0]]
+        rail = level * voltage
+        if name.endswith(("_min", "_max")):
+            kind, start, end = window(deck.text, name)
+            values[name] = rail
+            if spike_at is not None and start <= spike_at <= end:
+                off = rail - spike_share * voltage if level else rail + spike_share * voltage
+                values[name] = min(rail, off) if kind == "MIN" else max(rail, off)
+        else:
+            values[name] = rail
+    return spice.Outcome(values, [], False)
+
+
+PULSE_WINDOWS = [("rise", 0, "held"), ("rise", 1, "held"), ("rise", 0, "final"), ("rise", 1, "final"),
+                 ("fall", 0, "final"), ("fall", 1, "final")]
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+@pytest.mark.parametrize("slew", [5.0, 320.0])
+@pytest.mark.parametrize("edge, case, name", PULSE_WINDOWS)
+def test_retention_window_opens_one_reach_after_the_strobe_and_after_the_clock_edge(lib_header, netlist, corner_name,
+                                                                                    slew, edge, case, name):
+    corner = corner_of(lib_header, corner_name)
+    deck = render_pulse(lib_header, netlist, corner_name, edge, case, slew, 30.0, RELAXED_BY_EDGE)
+    facts = deck.facts
+    strobe = at_time(deck.text, "lead" if name == "held" else "next")
+    level = facts["out_end"] if name == "held" else facts["out_final"]
+    reach = RELAXED_BY_EDGE[decks.output_edge(level)]["reach"]
+    edges = clock_edges(deck.text, corner.voltage)
+    # the edge before the window: the high pulse's falling edge, or the rising edge after either pulse
+    edge_end = edges[1][1] if name == "held" else edges[-1][1]
+    _, start, _ = window(deck.text, f"{name}_min")
+    assert start == pytest.approx(max(strobe + reach, edge_end), abs=2e-3)
+    assert window(deck.text, f"{name}_max")[1] == start
+
+
+@pytest.mark.parametrize("edge, case, name", PULSE_WINDOWS)
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("share, passed", [(0.0999, True), (0.1001, False)], ids=["inside", "outside"])
+def test_retention_window_at_its_first_and_last_instants(lib_header, netlist, edge, case, name, where, share, passed):
+    deck = render_pulse(lib_header, netlist, "tt", edge, case, SLEW, 30.0, RELAXED_BY_EDGE)
+    _, start, end = window(deck.text, f"{name}_min")
+    at = start if where == "first" else end
+    assert passtest.judge(deck, synthetic(deck, at, share)) is passed
+    assert (passtest.margin(deck, synthetic(deck, at, share)) >= 0) is passed
+    # the same excursion just outside the window is not judged by it
+    outside = at - 0.001 if where == "first" else at + 0.001
+    if name == "held" and where == "last" or name == "final" and where == "first":
+        other = "final" if name == "held" else "held"
+        if f"{other}_min" in deck.measures:
+            assert not window(deck.text, f"{other}_min")[1] <= outside <= window(deck.text, f"{other}_min")[2]
+    assert passtest.judge(deck, synthetic(deck, outside, 0.1001)) is True
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"], ids=["high", "low"])
+def test_retention_window_measure_missing_or_garbled_fails(lib_header, netlist, edge):
+    deck = render_pulse(lib_header, netlist, "tt", edge, 0, SLEW, 30.0, RELAXED_BY_EDGE)
+    values = synthetic(deck).values
+    assert passtest.judge(deck, synthetic(deck)) is True
+    lacking = {key: value for key, value in values.items() if key != "final_max"}
+    with pytest.raises(ApcornerError, match="final_max"):
+        passtest.judge(deck, spice.Outcome(lacking, [], False))
+    for garbled in (None, "0.7", float("nan")):
+        with pytest.raises(ApcornerError, match="not numbers: final_min"):
+            passtest.judge(deck, spice.Outcome({**values, "final_min": garbled}, [], False))
+
+
+@pytest.mark.parametrize("edge, shifts, message", [
+    ("rise", {"start": 1.0}, "no pulse-probe window named start"),
+    ("fall", {"held": 1.0}, "a low pulse has no held window"),
+])
+def test_window_shift_of_an_unknown_window_fails(lib_header, netlist, edge, shifts, message):
+    corner = corner_of(lib_header, "tt")
+    with pytest.raises(ApcornerError, match=message):
+        decks.pulse_deck(CELL, kit.ports(CELL), PULSE, edge, 0, SLEW, 30.0, RELAXED_BY_EDGE, corner, lib_header,
+                         netlist, kit.model_path(corner.process), LOAD, shifts=shifts)
+
+
+@pytest.mark.parametrize("edge, name", [("rise", "held"), ("rise", "final"), ("fall", "final")])
+@pytest.mark.parametrize("shift", [-1.0, 1.0])
+def test_window_shift_moves_only_its_window(lib_header, netlist, edge, name, shift):
+    corner = corner_of(lib_header, "tt")
+    made = [decks.pulse_deck(CELL, kit.ports(CELL), PULSE, edge, 0, SLEW, 30.0, RELAXED_BY_EDGE, corner, lib_header,
+                             netlist, kit.model_path(corner.process), LOAD, shifts=shifts)
+            for shifts in ({}, {name: shift})]
+    for measure in made[0].measures:
+        if measure.endswith(("_min", "_max")):
+            moved = window(made[1].text, measure)[1] - window(made[0].text, measure)[1]
+            assert moved == pytest.approx(shift if measure.startswith(name) else 0.0, abs=1e-6)
+
+
 # PWL text
 def test_pwl_text():
     assert decks.pwl([(0, 0.0), (10, 0.7), (20.5, 0.7)]) == "0 0 10p 0.7 20.5p 0.7"
@@ -450,8 +560,9 @@ def with_measures(deck, measures, text=None):
     (SETUP, "fall", None, "rise", 20.0, -15.0, ["delay", "reach"]),
     (HOLD, "rise", None, "rise", 10.0, -20.0, ["delay", "reach"]),
     (PULSE, "rise", 1, None, 80.0, 5.0, ["lead_delay", "next_delay"]),
+    (PULSE, "rise", 0, None, 60.0, 5.0, ["lead_delay", "next_delay"]),
     (PULSE, "fall", 0, None, 60.0, 5.0, ["next_delay"]),
-], ids=["setup_fall", "hold_rise", "pulse_high", "pulse_low"])
+], ids=["setup_fall", "hold_rise", "pulse_high", "pulse_high_d0", "pulse_low"])
 def test_pass_test(tmp_path, lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, passing, failing, lost):
     runner = spice.Runner(tmp_path, kit.osdi_path(), 2)
     good = probe_deck(lib_header, netlist, relaxed_tt, arc, edge, case, out_edge, passing)
@@ -603,20 +714,10 @@ def test_search_against_bisection(tmp_path, lib_header, netlist, relaxed_tt, arc
 
 
 # ngspice: widths above a passing width of the high pulse that fail
-@pytest.mark.ngspice
-@pytest.mark.parametrize("corner_name, case, slew, widths", [
-    pytest.param("tt", 0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps"),
-    pytest.param("tt", 1, 226.27416997969522, [87.7724 + 0.01 * step for step in range(11)], id="d1_226ps",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: at the fine step no width of the sweep passes")),
-    # the same point across its limit at the fine step
-    pytest.param("tt", 1, 226.27416997969522, [87.8 + 0.1 * step for step in range(12)], id="d1_226ps_limit"),
-    # the step study's staged search landed on the lone passing width 47.06 ps here (2026-12-24)
-    pytest.param("wcs_cold", 0, 5.0, [47.0 + 0.01 * step for step in range(16)], id="wcs_cold_d0_5ps",
-                 marks=pytest.mark.xfail(strict=True, reason="listed miss: 47.06 ps passes between failing widths")),
-])
-def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, corner_name, case, slew, widths):
-    # DFFHQNx1: at the old 2 ps probe step 31.85 to 31.95 ps failed between passing widths at tt,
-    # D=0 and 20 ps, and 87.8224 ps failed at D=1 and 226.27 ps; the sweeps run at the fine step
+FINE_STEP_PS = 0.125
+
+
+def high_pulse_verdicts(tmp_path, lib_header, corner_name, case, slew, widths, step):
     runner = spice.Runner(tmp_path, kit.osdi_path(), 4)
     corner = corners.get(corner_name, lib_header.nom_voltage)
     netlist = tmp_path / f"{CELL}.sp"
@@ -625,13 +726,40 @@ def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, corner_na
                                kit.model_path(corner.process), 0.72)
     engine.relaxed_slew = 5.0
     item = constraint.ConstraintTable(PULSE, "rise", [], [slew], None, (case,), None, None)
-    # near its limit a pulse-width search probes at the fine step
-    make = engine.pulse_decks(item, case, slew, None, decks.pulse_steps(PULSE.test, "rise")[1])
+    make = engine.pulse_decks(item, case, slew, None, step)
     made = [make(width) for width in widths]
-    passed = [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+    return [passtest.judge(deck, outcome) for deck, outcome in zip(made, runner.run_all(made))]
+
+
+# the sweeps that were listed misses while the held window opened 10% past the relaxed reach, run again at
+# the step they were found at; both limits have moved below them since the windows judge retention only
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner_name, case, slew, widths", [
+    pytest.param("tt", 0, 20.0, [31.5 + 0.05 * step for step in range(16)], id="d0_20ps"),
+    pytest.param("tt", 1, 226.27416997969522, [87.7724 + 0.01 * step for step in range(11)], id="d1_226ps"),
+    pytest.param("tt", 1, 226.27416997969522, [87.8 + 0.1 * step for step in range(12)], id="d1_226ps_limit"),
+    pytest.param("wcs_cold", 0, 5.0, [47.0 + 0.01 * step for step in range(16)], id="wcs_cold_d0_5ps"),
+])
+def test_high_pulse_verdict_is_monotone_in_width(tmp_path, lib_header, corner_name, case, slew, widths):
+    # DFFHQNx1: at the old 2 ps probe step 31.85 to 31.95 ps failed between passing widths at tt,
+    # D=0 and 20 ps, and 87.8224 ps failed at D=1 and 226.27 ps
+    passed = high_pulse_verdicts(tmp_path, lib_header, corner_name, case, slew, widths, FINE_STEP_PS)
     assert True in passed
     first = passed.index(True)
     assert all(passed[first:]), list(zip(widths, passed))
+
+
+# sweeps across the limit of the D=0 high pulse at 5 ps at both CI corners (27.621 ps at tt and 38.529 ps at
+# wcs_cold in reports/pulse-conditioning.md), at the step that the search runs at
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner_name, limit", [("tt", 27.621), ("wcs_cold", 38.529)])
+def test_high_pulse_verdict_crosses_its_limit_once(tmp_path, lib_header, corner_name, limit):
+    widths = pulsestudy.sweep_widths(limit)
+    step = decks.pulse_steps(PULSE.test, "rise")[0]
+    passed = high_pulse_verdicts(tmp_path, lib_header, corner_name, 0, 5.0, widths, step)
+    found = pulsestudy.monotone(widths, passed)
+    assert found["breaks"] == [], list(zip(widths, passed))
+    assert abs(found["first_pass"] - limit) <= pulsestudy.SWEEP_STEP_PS
 
 
 # ngspice: the stimulus warning rule

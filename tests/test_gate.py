@@ -629,7 +629,7 @@ def test_probe_step(lib_header, gate_netlist):
     assert decks.PROBE_STEP_PS == 1.0
     assert decks.pulse_steps("gate_pulse", "rise") == (0.5, None)
     assert decks.pulse_steps("gate_pulse", "fall") == (1.0, None)
-    assert decks.pulse_steps("flop_pulse", "rise") == (1.0, 0.125)
+    assert decks.pulse_steps("flop_pulse", "rise") == (1.0, None)
     assert decks.pulse_steps("flop_pulse", "fall") == (1.0, None)
     with pytest.raises(ApcornerError, match="no pulse-width step for arc class 'nokit_pulse'"):
         decks.pulse_steps("nokit_pulse", "rise")

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -398,10 +399,10 @@ def test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point(folder, 
 
 
 # each pair lies 1 ps either side of the committed tt sample (DFFHQNx1 D hold fall at 5/5 ps reads
-# 11.6558 ps; the D=0 high pulse at 5 ps is stored at 31.22 ps; the ICGx1 high pulse reads 15.26 ps)
+# 11.6558 ps; the D=0 high pulse at 5 ps is stored at 27.659 ps; the ICGx1 high pulse reads 15.26 ps)
 @pytest.mark.ngspice
 @pytest.mark.parametrize("point, limit", [(Point(FLOP, "D", "hold_rising", "fall", 5, 5), 11.66),
-                                          (FLOP_PULSE, 31.22), (GATE_PULSE, 15.26)],
+                                          (FLOP_PULSE, 27.66), (GATE_PULSE, 15.26)],
                          ids=["flop_hold", "flop_pulse", "gate_pulse"])
 def test_probe_pair(folder, runner, point, limit):
     bench = real_bench(runner, folder, point)
@@ -471,3 +472,50 @@ def test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corner
 def test_report_without_the_constraint_table_fails():
     with pytest.raises(ApcornerError, match="no constraint table"):
         point_steps_of("# Time step study\n")
+
+
+# the flop pulse deck's start and windows
+def flop_pulse_deck(tmp_path, width=31.0):
+    bench = stub_bench(tmp_path, FLOP_PULSE, {**OLD_QN_LOW, "lead": 0.7, "held_min": 0.7, "held_max": 0.7,
+                                              "next": 0.0, "final_min": 0.0, "final_max": 0.0})
+    bench.relaxed = {"lead": {"delay": 49.0, "reach": 58.0}, "next": {"delay": 48.0, "reach": 57.0}}
+    assert bench.probe(width) is True
+    return bench, bench.runner.decks[-1].text
+
+
+def window_start(text, name):
+    return float(re.search(rf"^\.measure tran {name} \w+ v\(QN\) FROM=(\S+)p", text, re.MULTILINE).group(1))
+
+
+def test_flop_pulse_deck_holds_the_slave_at_the_written_bit(tmp_path):
+    # D=0 case: D starts high, so the write pulse stores 1 and QN starts low
+    _, text = flop_pulse_deck(tmp_path)
+    assert re.findall(r"^\.ic v\((\S+)\)=(\S+)$", text, re.MULTILINE) == [("x1.N_M10_g", "0.7"), ("x1.N_M9_g", "0")]
+
+
+def test_setup_deck_solves_its_own_operating_point(tmp_path):
+    bench = stub_bench(tmp_path, SETUP_RISE, {"written": 0.7, "old_min": 0.69, "old_max": 0.7, "strobe": 0.0,
+                                              "held_min": 0.0, "held_max": 0.0})
+    bench.relaxed = {"delay": 50.0, "reach": 60.0}
+    bench.probe(1.4)
+    assert ".ic " not in bench.runner.decks[-1].text
+
+
+@pytest.mark.parametrize("width", [3.0, 31.0], ids=["triangle", "trapezoid"])
+def test_flop_pulse_windows_open_one_reach_after_the_strobe_and_after_the_edge(tmp_path, width):
+    bench, text = flop_pulse_deck(tmp_path, width)
+    lead_strobe = bench.lead_mid + 1.1 * 49.0
+    pulse_end = second.pulse_shape(bench.lead_start, bench.clock_ramp, width, bench.supply)[-1][0]
+    assert window_start(text, "held_min") == pytest.approx(max(lead_strobe + 58.0, pulse_end), abs=1e-4)
+    _, _, next_start, next_mid = bench.layout(width)
+    assert window_start(text, "final_min") == pytest.approx(max(next_mid + 1.1 * 48.0 + 57.0,
+                                                                next_start + bench.clock_ramp), abs=1e-4)
+
+
+def test_points_of_the_named_cells():
+    assert [point.cell for point in second.points_of((FLOP,))] == [FLOP] * 6
+    assert second.points_of() == list(second.POINTS)
+    with pytest.raises(ApcornerError, match="not of nokit_cell"):
+        second.points_of((FLOP, "nokit_cell"))
+    with pytest.raises(ApcornerError, match="not of no cell"):
+        second.points_of(())

@@ -64,8 +64,14 @@ def test_chosen_step_gives_the_sim_deck(lib_header):
 # constraint study
 FLOP_SETUP = stepstudy.StudyPoint(CELL, "tt", "flop_setup", "D", "rise", 5.0, 5.0)
 FLOP_PULSE = stepstudy.StudyPoint(CELL, "wcs_cold", "flop_pulse", "CLK", "rise", 5.0, None, 0)
-# the fine step of the flop's high pulse, the one staged class
-FINE = decks.pulse_steps("flop_pulse", "rise")[1]
+# No class runs a staged search now; the comparison of a staged search is tested on the flop's high
+# pulse staged from 1 ps to this fine step
+FINE = 0.125
+
+
+@pytest.fixture(autouse=True)
+def staged_high_pulse(monkeypatch):
+    monkeypatch.setitem(decks.PULSE_STEPS_PS, ("flop_pulse", "rise"), (decks.PROBE_STEP_PS, FINE))
 
 
 def figures(points=(FLOP_SETUP, FLOP_PULSE), product=None, fine=None):

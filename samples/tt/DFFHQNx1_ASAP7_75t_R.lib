@@ -83,6 +83,12 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "36.4091, 36.6591, 37.5058, 41.8672, 53.4453, 74.0587, 87.4085, 102.912" \
+          );
+        }
         fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \

@@ -93,6 +93,12 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_9_a3068fc7) {
+          index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
+          values ( \
+            "52.9113, 52.7891, 53.0965, 57.1173, 63.239, 74.6371, 111.694, 138.24, 171.422" \
+          );
+        }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \

@@ -26,6 +26,14 @@ vtie_{{ name }} {{ name }} 0 {{ level }}
 
 x1 {{ ports | join(' ') }} {{ cell }}
 cload {{ output }} 0 {{ load }}f
+{% if guess %}
+
+* the slave held at the bit that the write pulse stores while the operating point is solved, so that the
+* pulse does not flip it; ngspice drops a .nodeset guess in its gmin steps and keeps an .ic
+{% for node, value in guess %}
+.ic v({{ node }})={{ value }}
+{% endfor %}
+{% endif %}
 {% if start %}
 
 * start: every node of the cell is held at the settle's last value while the operating point is solved

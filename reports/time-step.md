@@ -16,7 +16,7 @@ The chosen largest step of 1 ps passes, because halving it moves no figure by mo
 
 Each setup, hold and pulse-width point below was bisected to 0.005 ps with the probes of `apcorner sim`, first with every probe (the relaxed ones too) at a largest step of 1 ps, then at half of it, and so on, until one halving moved the value by no more than 0.02 ps and 0.25 ps had run (for a staged pulse-width class, its fine step). The value at the last step is the point's reference. The points are every constraint arc and edge of DFFHQNx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the pulse widths of DFFHQNx1_ASAP7_75t_R with D=0 and with D=1, and the two points whose tables were left out of their libraries.
 
-The same points were then bisected as `apcorner sim` runs its probes: setup and hold at 1 ps, each pulse width at the step of its class (the flop's high pulse at 1 ps until the bracket is 1 ps wide and at 0.125 ps after, the flop's low pulse at 1 ps, the clock gate's high pulse at 0.5 ps, the clock gate's low pulse at 1 ps and latch_pulse high pulse at 1 ps), and each relaxed probe at the step of the probes it serves. That value must lie within 0.1 ps of the reference, and a staged pulse-width search within 0.02 ps of the whole search at its fine step.
+The same points were then bisected as `apcorner sim` runs its probes: setup and hold at 1 ps, each pulse width at the step of its class (the flop's high pulse at 1 ps, the flop's low pulse at 1 ps, the clock gate's high pulse at 0.5 ps, the clock gate's low pulse at 1 ps and latch_pulse high pulse at 1 ps), and each relaxed probe at the step of the probes it serves. That value must lie within 0.1 ps of the reference, and a staged pulse-width search within 0.02 ps of the whole search at its fine step.
 
 | cell | corner | table | slews (ps) | steps run (ps) | reference (ps) | as `apcorner sim` (ps) | difference (ps) | staged against the fine step (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -36,10 +36,10 @@ The same points were then bisected as `apcorner sim` runs its probes: setup and 
 | DFFHQNx1_ASAP7_75t_R | tt | D hold_rising fall_constraint | 5/320 ps | 1, 0.5, 0.25 | 55.583 | 55.610 | +0.027 | |
 | DFFHQNx1_ASAP7_75t_R | tt | D hold_rising fall_constraint | 320/5 ps | 1, 0.5, 0.25 | -8.426 | -8.473 | -0.047 | |
 | DFFHQNx1_ASAP7_75t_R | tt | D hold_rising fall_constraint | 320/320 ps | 1, 0.5, 0.25 | 43.575 | 43.543 | -0.031 | |
-| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=0 | 5 ps | 1, 0.5, 0.25, 0.125, 0.0625, 0.03125 | 31.670 | 31.641 | -0.029 | -0.002 |
-| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=1 | 5 ps | 1, 0.5, 0.25, 0.125 | 40.810 | 40.810 | +0.000 | +0.000 |
-| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=0 | 320 ps | 1, 0.5, 0.25, 0.125 | 91.293 | 91.293 | +0.000 | +0.000 |
-| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=1 | 320 ps | 1, 0.5, 0.25, 0.125, 0.0625 | 103.561 | 103.546 | -0.015 | +0.001 |
+| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=0 | 5 ps | 1, 0.5, 0.25 | 27.609 | 27.621 | +0.012 | |
+| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=1 | 5 ps | 1, 0.5, 0.25 | 36.403 | 36.407 | +0.004 | |
+| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=0 | 320 ps | 1, 0.5, 0.25 | 91.297 | 91.285 | -0.012 | |
+| DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width rise_constraint D=1 | 320 ps | 1, 0.5, 0.25 | 102.840 | 102.832 | -0.008 | |
 | DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width fall_constraint D=0 | 5 ps | 1, 0.5, 0.25 | 26.211 | 26.215 | +0.004 | |
 | DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width fall_constraint D=1 | 5 ps | 1, 0.5, 0.25 | 19.243 | 19.228 | -0.016 | |
 | DFFHQNx1_ASAP7_75t_R | tt | CLK min_pulse_width fall_constraint D=0 | 320 ps | 1, 0.5, 0.25 | 87.909 | 87.913 | +0.004 | |
@@ -60,10 +60,10 @@ The same points were then bisected as `apcorner sim` runs its probes: setup and 
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | D hold_rising fall_constraint | 5/320 ps | 1, 0.5, 0.25 | 94.140 | 94.183 | +0.043 | |
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | D hold_rising fall_constraint | 320/5 ps | 1, 0.5, 0.25 | -32.404 | -32.450 | -0.047 | |
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | D hold_rising fall_constraint | 320/320 ps | 1, 0.5, 0.25 | 44.874 | 44.862 | -0.012 | |
-| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=0 | 5 ps | 1, 0.5, 0.25, 0.125, 0.0625 | 47.120 | 47.106 | -0.015 | -0.003 |
-| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=1 | 5 ps | 1, 0.5, 0.25, 0.125 | 58.828 | 58.828 | +0.000 | +0.000 |
-| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=0 | 320 ps | 1, 0.5, 0.25, 0.125 | 160.505 | 160.505 | +0.000 | +0.000 |
-| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=1 | 320 ps | 1, 0.5, 0.25, 0.125, 0.0625 | 171.467 | 171.452 | -0.015 | +0.001 |
+| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=0 | 5 ps | 1, 0.5, 0.25 | 38.524 | 38.528 | +0.004 | |
+| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=1 | 5 ps | 1, 0.5, 0.25 | 52.816 | 52.816 | +0.000 | |
+| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=0 | 320 ps | 1, 0.5, 0.25 | 160.509 | 160.497 | -0.012 | |
+| DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width rise_constraint D=1 | 320 ps | 1, 0.5, 0.25 | 171.369 | 171.365 | -0.004 | |
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width fall_constraint D=0 | 5 ps | 1, 0.5, 0.25 | 37.908 | 37.908 | +0.000 | |
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width fall_constraint D=1 | 5 ps | 1, 0.5, 0.25 | 29.212 | 29.208 | -0.004 | |
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | CLK min_pulse_width fall_constraint D=0 | 320 ps | 1, 0.5, 0.25 | 153.104 | 153.104 | +0.000 | |
@@ -84,10 +84,10 @@ The same points were then bisected as `apcorner sim` runs its probes: setup and 
 | DFFHQNx1_ASAP7_75t_R | bcf | D hold_rising fall_constraint | 5/320 ps | 1, 0.5, 0.25 | 37.151 | 37.151 | +0.000 | |
 | DFFHQNx1_ASAP7_75t_R | bcf | D hold_rising fall_constraint | 320/5 ps | 1, 0.5, 0.25 | -13.576 | -13.638 | -0.062 | |
 | DFFHQNx1_ASAP7_75t_R | bcf | D hold_rising fall_constraint | 320/320 ps | 1, 0.5, 0.25 | 24.051 | 24.008 | -0.043 | |
-| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=0 | 5 ps | 1, 0.5, 0.25, 0.125 | 21.774 | 21.774 | +0.000 | +0.000 |
-| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=1 | 5 ps | 1, 0.5, 0.25, 0.125 | 26.849 | 26.849 | +0.000 | +0.000 |
-| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=0 | 320 ps | 1, 0.5, 0.25, 0.125 | 58.729 | 58.726 | -0.003 | -0.003 |
-| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=1 | 320 ps | 1, 0.5, 0.25, 0.125, 0.0625, 0.03125, 0.015625 | 70.450 | 70.388 | -0.062 | +0.013 |
+| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=0 | 5 ps | 1, 0.5, 0.25 | 19.500 | 19.516 | +0.016 | |
+| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=1 | 5 ps | 1, 0.5, 0.25 | 24.505 | 24.513 | +0.008 | |
+| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=0 | 320 ps | 1, 0.5, 0.25 | 58.729 | 58.721 | -0.008 | |
+| DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width rise_constraint D=1 | 320 ps | 1, 0.5, 0.25 | 69.873 | 69.870 | -0.004 | |
 | DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width fall_constraint D=0 | 5 ps | 1, 0.5, 0.25 | 17.078 | 17.086 | +0.008 | |
 | DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width fall_constraint D=1 | 5 ps | 1, 0.5, 0.25 | 12.464 | 12.452 | -0.012 | |
 | DFFHQNx1_ASAP7_75t_R | bcf | CLK min_pulse_width fall_constraint D=0 | 320 ps | 1, 0.5, 0.25 | 71.342 | 71.349 | +0.008 | |
@@ -203,7 +203,7 @@ The same points were then bisected as `apcorner sim` runs its probes: setup and 
 | DFFHQNx1_ASAP7_75t_R | wcs_cold | D setup_rising fall_constraint | 5/160 ps | 1, 0.5, 0.25 | -46.086 | -46.137 | -0.051 | |
 | ICGx1_ASAP7_75t_R | tt | ENA setup_rising rise_constraint | 20/320 ps | 1, 0.5, 0.25 | 101.463 | 101.451 | -0.012 | |
 
-The probe steps pass. The largest difference from the reference is ENA hold_rising fall_constraint of ICGx1_ASAP7_75t_R at bcf, 320/5 ps, -0.074 ps (limit 0.1 ps), and the largest of a staged search against the whole search at its fine step is CLK min_pulse_width rise_constraint D=1 of DFFHQNx1_ASAP7_75t_R at bcf, 320 ps, +0.013 ps (limit 0.02 ps).
+The probe steps pass. The largest difference from the reference is ENA hold_rising fall_constraint of ICGx1_ASAP7_75t_R at bcf, 320/5 ps, -0.074 ps (limit 0.1 ps).
 
 ## Reference step of each probe class
 
@@ -213,7 +213,7 @@ The second simulation (`python -m apcorner.second`) runs each class at the fines
 |---|---|---|
 | flop_setup | 25 | 0.25 |
 | flop_hold | 24 | 0.25 |
-| flop_pulse | 24 | 0.015625 |
+| flop_pulse | 24 | 0.25 |
 | gate_setup | 49 | 0.25 |
 | gate_hold | 48 | 0.25 |
 | gate_pulse | 12 | 0.25 |
