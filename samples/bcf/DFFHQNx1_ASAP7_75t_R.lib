@@ -51,6 +51,10 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (mpw_constraint_template_8_51d618ee) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
     pg_pin (VDD) {
@@ -77,10 +81,10 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "26.8882, 26.979, 27.9571, 31.4883, 40.0757, 53.4557, 70.5442" \
+            "24.5681, 24.6931, 25.9431, 30.2158, 39.5343, 52.9839, 61.1308, 69.9262" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
@@ -106,26 +110,26 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.26165, 5.26165, 3.72841, 1.84538, -0.507278, -3.32955, -6.19267", \
-            "7.26165, 6.26165, 4.72841, 2.84538, 0.492722, -2.32955, -5.3728", \
-            "9.0041, 7.8253, 6.29207, 4.40903, 2.05638, -0.976187, -3.89444", \
-            "11.6627, 10.4839, 8.472, 6.30883, 3.95617, 1.05368, -2.02553", \
-            "15.3382, 13.8812, 11.6417, 9.05837, 6.27598, 3.37349, 0.294273", \
-            "20.0308, 18.5738, 15.9034, 12.7703, 9.44396, 5.92615, 2.61066", \
-            "25.7403, 24.0568, 21.3865, 17.7011, 13.8436, 9.70997, 5.70116" \
+            "6.26164, 5.26164, 3.72841, 1.84538, -0.507268, -3.32953, -6.19263", \
+            "7.26164, 6.26164, 4.72841, 2.84538, 0.492732, -2.32953, -5.37376", \
+            "9.00409, 7.8253, 6.29207, 4.40904, 2.05639, -0.976161, -3.89539", \
+            "11.6627, 10.4839, 8.472, 6.30883, 3.95619, 1.05371, -2.02599", \
+            "15.3382, 13.8812, 11.6417, 9.05838, 6.27599, 3.37351, 0.293816", \
+            "20.0308, 18.5738, 15.9034, 12.7703, 9.44397, 5.92618, 2.61071", \
+            "25.7403, 24.0568, 21.3865, 17.7011, 13.8436, 9.70999, 5.70091" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.0316, 0.526406, -2.51831, -7.41795, -13.9757, -22.1917, -31.863", \
-            "3.0316, 1.52641, -1.37201, -6.27165, -12.8294, -21.0454, -30.7167", \
-            "4.98173, 3.60153, 0.703113, -4.07152, -10.8026, -19.273, -29.2081", \
-            "8.95262, 7.34526, 4.44684, -0.327788, -7.05885, -16.1157, -26.6669", \
-            "14.643, 13.1607, 10.2623, 5.48764, -1.47241, -11.0043, -22.3619", \
-            "23.2825, 21.8001, 18.9017, 14.127, 7.16699, -2.60559, -14.9633", \
-            "36.1358, 34.6535, 31.509, 26.7344, 19.7743, 9.77402, -3.37896" \
+            "2.03159, 0.526385, -2.5184, -7.41816, -13.9758, -22.1912, -31.8623", \
+            "3.03159, 1.52638, -1.37211, -6.27187, -12.8295, -21.0449, -30.716", \
+            "4.98173, 3.60152, 0.703031, -4.07173, -10.8026, -19.2731, -29.2079", \
+            "8.95261, 7.34527, 4.44677, -0.327984, -7.05886, -16.1158, -26.6668", \
+            "14.643, 13.1607, 10.2622, 5.48745, -1.47195, -11.0037, -22.3612", \
+            "23.2825, 21.8001, 18.9016, 14.1269, 7.16746, -2.60539, -14.9629", \
+            "36.1358, 34.6535, 31.509, 26.7342, 19.7748, 9.77417, -3.37876" \
           );
         }
       }
@@ -136,13 +140,13 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-2.73607, -1.98202, -0.850961, 0.845633, 2.90307, 5.32135, 7.74465", \
-            "-3.73607, -2.98202, -1.72596, -0.0293667, 2.02807, 4.44635, 6.86965", \
-            "-5.06854, -4.3145, -3.05844, -1.36185, 0.695591, 3.11387, 5.6761", \
-            "-6.9835, -6.09583, -4.83977, -3.14317, -1.08574, 1.33254, 3.89477", \
-            "-9.73094, -8.63037, -7.00483, -5.30824, -3.08225, -0.538975, 1.79792", \
-            "-12.7385, -11.6379, -10.0124, -8.07366, -5.62108, -2.93618, -0.349281", \
-            "-16.4073, -15.3067, -13.6812, -11.5742, -9.1216, -6.1993, -3.3624" \
+            "-2.73606, -1.98202, -0.85096, 0.845634, 2.90307, 5.32135, 7.74466", \
+            "-3.73606, -2.98202, -1.72596, -0.0293663, 2.02807, 4.44635, 6.86966", \
+            "-5.06854, -4.3145, -3.05844, -1.36184, 0.695593, 3.11387, 5.67611", \
+            "-6.9835, -6.09613, -4.84007, -3.14347, -1.08604, 1.33224, 3.89448", \
+            "-9.73093, -8.62999, -7.00534, -5.30875, -3.08332, -0.540043, 1.79766", \
+            "-12.7385, -11.6375, -10.0129, -8.07311, -5.62067, -2.93722, -0.349523", \
+            "-16.4073, -15.3063, -13.6817, -11.5727, -9.12023, -6.19798, -3.36028" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -150,12 +154,12 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "7.59081, 9.09081, 11.6588, 15.8228, 21.3833, 28.7153, 37.2258", \
-            "6.59081, 7.78238, 10.487, 14.651, 20.3729, 27.7048, 36.3403", \
+            "6.59081, 7.78238, 10.487, 14.651, 20.3729, 27.7048, 36.3404", \
             "5.0781, 6.39468, 9.09926, 13.2633, 18.9852, 26.3171, 35.1032", \
-            "2.92719, 4.24376, 6.94834, 11.4632, 17.3525, 24.8095, 33.5955", \
-            "-0.288669, 0.82958, 3.72612, 8.48338, 14.9277, 22.8871, 31.8851", \
-            "-5.80598, -4.68773, -1.79119, 3.2832, 10.6025, 19.2292, 29.2042", \
-            "-13.6247, -12.5065, -10.2769, -5.53282, 2.48772, 12.7018, 24.0141" \
+            "2.92719, 4.24376, 6.94834, 11.4632, 17.3525, 24.8095, 33.5956", \
+            "-0.288669, 0.82958, 3.72612, 8.48339, 14.9277, 22.8871, 31.8851", \
+            "-5.80598, -4.68773, -1.79119, 3.28321, 10.6025, 19.4549, 29.2059", \
+            "-13.6247, -12.5065, -10.2773, -5.53453, 2.49181, 12.7583, 24.0495" \
           );
         }
       }
@@ -174,7 +178,7 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "33.5086, 36.7493, 42.0045, 50.7031, 65.922, 94.9384, 152.603", \
+            "33.5086, 36.7493, 42.0045, 50.7031, 65.922, 94.9383, 152.603", \
             "34.8708, 38.1107, 43.3661, 52.0656, 67.2829, 96.3468, 153.963", \
             "37.5303, 40.771, 46.0263, 54.7261, 69.9442, 99.0138, 156.623", \
             "41.8336, 45.0753, 50.3319, 59.032, 74.2504, 103.345, 161.062", \
@@ -201,7 +205,7 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "32.251, 35.7774, 41.4203, 50.082, 64.6026, 91.5117, 144.611", \
-            "33.6243, 37.148, 42.7934, 51.4548, 65.9753, 92.9358, 145.887", \
+            "33.6243, 37.148, 42.7934, 51.4548, 65.9753, 92.9357, 145.887", \
             "36.3258, 39.8516, 45.4947, 54.1602, 68.6823, 95.6368, 148.544", \
             "40.8216, 44.3449, 49.9873, 58.655, 73.1795, 100.17, 153.252", \
             "47.1278, 50.651, 56.2999, 64.9723, 79.5013, 106.496, 159.508", \

@@ -84,7 +84,7 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "28.2393, 28.3589, 29.3614, 32.5896, 40.5232, 53.3578, 61.4442, 70.195" \
+            "25.6173, 25.7423, 26.9923, 30.9729, 39.633, 52.762, 60.7669, 69.492" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
@@ -110,26 +110,26 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.88592, 5.64197, 4.18108, 2.35824, 0.173466, -2.37326, -5.16406", \
-            "7.68331, 6.63696, 5.17607, 3.35324, 1.16846, -1.51482, -4.30563", \
-            "9.41014, 8.36379, 6.58919, 4.76635, 2.58157, -0.101707, -2.89251", \
-            "12.0664, 10.6678, 8.73106, 6.58324, 4.24216, 1.55888, -1.23192", \
-            "15.4095, 14.0109, 11.7384, 9.12512, 6.40402, 3.53567, 0.744866", \
-            "19.9906, 18.5919, 15.9329, 12.7784, 9.48468, 6.04811, 2.93023", \
-            "26.0419, 24.4139, 21.7548, 18.1188, 14.2783, 10.3293, 6.44392" \
+            "6.88591, 5.64196, 4.18107, 2.35825, 0.173491, -2.37321, -5.16399", \
+            "7.6833, 6.63695, 5.17607, 3.35325, 1.16848, -1.51477, -4.30555", \
+            "9.41012, 8.36377, 6.58919, 4.76636, 2.5816, -0.101656, -2.89243", \
+            "12.0664, 10.6677, 8.73107, 6.58325, 4.24219, 1.55893, -1.23184", \
+            "15.4095, 14.0109, 11.7383, 9.1255, 6.40338, 3.53546, 0.744679", \
+            "19.9911, 18.5925, 15.9329, 12.7787, 9.48473, 6.04812, 2.9306", \
+            "26.0437, 24.4139, 21.7542, 18.1185, 14.2777, 10.3292, 6.44379" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.05316, 0.576368, -2.42861, -7.29846, -13.6339, -21.6982, -31.1025", \
-            "3.05316, 1.57637, -1.42861, -6.17346, -12.5089, -20.5732, -30.2141", \
-            "4.81706, 3.46527, 0.603393, -4.14145, -10.7811, -19.0559, -28.6969", \
-            "8.37935, 7.02756, 4.16569, -0.57916, -7.43847, -16.1892, -26.5739", \
-            "13.74, 12.3882, 9.52637, 4.78152, -2.07779, -11.3612, -22.8112", \
-            "21.9352, 20.323, 17.4612, 12.7163, 5.85699, -3.90208, -16.221", \
-            "33.7801, 32.1679, 29.0934, 24.1044, 17.2451, 7.2659, -5.97849" \
+            "2.05316, 0.576346, -2.4287, -7.29772, -13.6347, -21.6946, -31.0955", \
+            "3.05316, 1.57635, -1.4287, -6.17272, -12.5097, -20.5696, -30.2135", \
+            "4.81706, 3.46525, 0.60341, -4.14061, -10.7806, -19.055, -28.6989", \
+            "8.37936, 7.02755, 4.16571, -0.578307, -7.43915, -16.1931, -26.5746", \
+            "13.7401, 12.3882, 9.5264, 4.78239, -2.07846, -11.3623, -22.8036", \
+            "21.9352, 20.323, 17.4612, 12.7172, 5.85633, -3.9016, -16.2216", \
+            "33.7801, 32.1679, 29.0934, 24.1049, 17.2441, 7.26597, -5.97922" \
           );
         }
       }
@@ -145,7 +145,7 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
             "-5.10822, -4.23923, -3.12325, -1.63527, 0.224702, 2.64267, 4.97723", \
             "-6.85822, -5.98923, -4.66391, -3.17593, -1.19096, 0.981503, 3.31607", \
             "-9.35822, -8.29042, -6.77387, -5.08142, -2.90228, -0.60482, 1.72974", \
-            "-12.4702, -11.4024, -9.70938, -7.7684, -5.46268, -2.89027, -0.555702", \
+            "-12.4702, -11.4024, -9.70938, -7.7684, -5.46268, -2.89027, -0.555701", \
             "-16.3418, -15.149, -13.456, -11.515, -9.20932, -6.63691, -4.05234" \
           );
         }
@@ -153,13 +153,13 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.91391, 9.15218, 11.7377, 15.8368, 21.2811, 28.2184, 36.6489", \
-            "6.91391, 8.15218, 10.7377, 14.8368, 20.4061, 27.3434, 35.7739", \
-            "5.54571, 6.90898, 9.49454, 13.7186, 19.2879, 26.3502, 34.7807", \
-            "4.05932, 5.42258, 8.00814, 12.3572, 18.0604, 25.2478, 33.8033", \
+            "7.91391, 9.15218, 11.7377, 15.8368, 21.2811, 28.2185, 36.6489", \
+            "6.91391, 8.15218, 10.7377, 14.8368, 20.4061, 27.3435, 35.7739", \
+            "5.54571, 6.90898, 9.49454, 13.7186, 19.2879, 26.3503, 34.7807", \
+            "4.05932, 5.42258, 8.00815, 12.3572, 18.0604, 25.2478, 33.8033", \
             "1.56128, 2.92455, 5.66468, 10.4267, 16.6655, 24.2015, 32.9649", \
-            "-2.45702, -1.48744, 1.4093, 6.65215, 13.891, 22.184, 31.8055", \
-            "-8.62119, -7.84795, -5.2954, 0.193518, 8.52169, 18.5314, 29.4966" \
+            "-2.45702, -1.48744, 1.4093, 6.65216, 13.891, 22.184, 31.8061", \
+            "-8.62119, -7.84795, -5.29546, 0.193295, 8.52091, 18.5315, 29.4965" \
           );
         }
       }

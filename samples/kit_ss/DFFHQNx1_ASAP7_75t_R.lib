@@ -83,6 +83,12 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "56.1093, 56.2676, 57.0211, 60.153, 72.2347, 99.2448, 118.515, 141.898" \
+          );
+        }
         fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
@@ -106,26 +112,26 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.7835, 16.0413, 13.656, 9.68557, 3.01557, -5.07162, -16.3224", \
-            "18.7835, 17.0413, 14.3447, 11.1445, 4.47447, -3.42016, -14.8697", \
-            "21.4528, 19.7106, 16.5989, 13.0678, 7.21467, -1.01752, -12.2629", \
-            "26.4932, 24.751, 21.6393, 17.1083, 11.2551, 3.20391, -8.17601", \
-            "34.7225, 32.9803, 29.6402, 24.4577, 17.8804, 9.58445, -1.79547", \
-            "46.2379, 44.4957, 41.1557, 35.2946, 27.5908, 18.4383, 6.44939", \
-            "63.296, 61.5538, 58.2138, 51.7148, 42.8945, 32.1363, 18.6417" \
+            "17.7835, 16.0412, 13.656, 9.68612, 3.0154, -5.07185, -16.3224", \
+            "18.7835, 17.0412, 14.3447, 11.1443, 4.47362, -3.42127, -14.8693", \
+            "21.4526, 19.7103, 16.5988, 13.0681, 7.21587, -0.958391, -12.2018", \
+            "26.4932, 24.7508, 21.6393, 17.1086, 11.2564, 3.20293, -8.17808", \
+            "34.7225, 32.9801, 29.6402, 24.4576, 17.8805, 9.58396, -1.79705", \
+            "46.238, 44.4956, 41.1557, 35.2946, 27.5907, 18.4387, 6.44875", \
+            "63.2959, 61.5535, 58.2136, 51.715, 42.8954, 32.1358, 18.6394" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "9.82012, 8.15563, 1.92367, -6.46067, -18.7921, -37.1473, -48.7618, -62.2409", \
-            "9.00396, 7.33946, 3.38175, -5.00259, -17.5729, -35.7044, -47.2843, -60.798", \
-            "9.43856, 7.77406, 4.66831, -2.82173, -15.1684, -33.3, -45.0296, -58.5747", \
-            "12.982, 11.0807, 7.75325, 1.04216, -11.1098, -29.5951, -41.383, -55.0912", \
-            "20.7953, 19.0922, 15.7648, 8.81525, -3.68549, -22.719, -35.0271, -49.3116", \
-            "32.4521, 30.7491, 27.1641, 20.2146, 7.39447, -12.1409, -25.1395, -40.5476", \
-            "47.9526, 46.0162, 42.4313, 35.0665, 22.2464, 2.34624, -11.036, -27.3283" \
+            "9.81985, 8.15532, 1.92359, -6.4605, -18.7921, -37.147, -48.7637, -62.2403", \
+            "9.00372, 7.33919, 3.38217, -5.00193, -17.5726, -35.7043, -47.2835, -60.7976", \
+            "9.43852, 7.77399, 4.6677, -2.82303, -15.1704, -33.3021, -45.0297, -58.5747", \
+            "12.9822, 11.0807, 7.75325, 1.04213, -11.1103, -29.5949, -41.3214, -55.0911", \
+            "20.7951, 19.092, 15.7646, 8.81524, -3.68598, -22.653, -34.9842, -49.441", \
+            "32.4521, 30.7491, 27.1641, 20.2147, 7.39448, -12.1397, -25.1525, -40.6115", \
+            "47.9533, 46.0162, 42.4312, 35.0665, 22.2463, 2.34615, -11.0183, -27.1256" \
           );
         }
       }
@@ -136,26 +142,26 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.72825, -4.50123, -2.13096, 1.18452, 6.08893, 13.3281, 23.8719", \
-            "-7.13273, -5.90571, -3.77987, -0.310824, 4.59359, 11.8328, 22.3766", \
-            "-9.57769, -8.35068, -6.22484, -2.75579, 2.14862, 9.38781, 20.0566", \
-            "-13.7694, -12.5424, -10.2915, -6.82247, -1.73414, 5.50504, 16.1738", \
-            "-19.8615, -18.5095, -16.1021, -12.3992, -7.31084, -0.0716521, 10.4027", \
-            "-28.6307, -27.2787, -24.6278, -20.3662, -14.7744, -7.31208, 3.16226", \
-            "-41.359, -40.007, -37.2311, -32.8445, -26.908, -19.0585, -7.81723" \
+            "-5.72825, -4.50123, -2.13096, 1.18451, 6.08893, 13.3281, 23.8719", \
+            "-7.13273, -5.90571, -3.77987, -0.310826, 4.59359, 11.8328, 22.3766", \
+            "-9.5777, -8.35069, -6.22485, -2.7558, 2.14861, 9.3878, 20.0566", \
+            "-13.7694, -12.5424, -10.2916, -6.82251, -1.73432, 5.50486, 16.1737", \
+            "-19.8616, -18.5096, -16.1022, -12.3993, -7.31112, -0.0719383, 10.4035", \
+            "-28.631, -27.279, -24.6275, -20.3692, -14.774, -7.31164, 3.16379", \
+            "-41.3591, -40.0071, -37.2305, -32.8472, -26.9093, -19.0596, -7.81721" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "17.8651, 19.4395, 22.4672, 28.7789, 39.6194, 55.4642, 65.5788, 77.5976", \
-            "16.3696, 17.944, 20.9716, 27.2834, 38.1238, 53.9687, 64.1925, 76.3104", \
-            "13.9481, 15.5225, 18.5501, 24.8619, 35.8956, 51.8723, 62.1451, 74.3519", \
-            "11.294, 12.8685, 15.8961, 22.2079, 33.2415, 49.3839, 59.7038, 71.9885", \
-            "9.09909, 10.6735, 13.5126, 19.8244, 31.3765, 47.5189, 57.9415, 70.2531", \
-            "6.98933, 8.27844, 11.1176, 17.4293, 29.8565, 47.1445, 58.0055, 70.5405", \
-            "4.78509, 5.83851, 8.22083, 14.2557, 27.6828, 46.9709, 58.9919, 72.4686" \
+            "17.8651, 19.4395, 22.4672, 28.7789, 39.6194, 55.4644, 65.5758, 77.5973", \
+            "16.3696, 17.944, 20.9716, 27.2834, 38.1239, 53.9688, 64.1925, 76.3101", \
+            "13.9481, 15.5225, 18.5501, 24.8619, 35.8956, 51.8712, 62.1424, 74.3521", \
+            "11.294, 12.8685, 15.8961, 22.2079, 33.2416, 49.384, 59.7032, 71.9899", \
+            "9.09909, 10.6735, 13.5126, 19.8244, 31.3766, 47.519, 57.9382, 70.2545", \
+            "6.98933, 8.27844, 11.1176, 17.4293, 29.8565, 47.144, 58.0111, 70.541", \
+            "4.78509, 5.83851, 8.22083, 14.2559, 27.6831, 46.9705, 58.9878, 72.467" \
           );
         }
       }
@@ -179,7 +185,7 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
             "78.0511, 86.1538, 99.3424, 121.369, 160.987, 238.11, 391.6", \
             "84.4462, 92.5496, 105.738, 127.764, 167.383, 244.519, 398.057", \
             "95.9094, 104.015, 117.204, 139.23, 178.849, 255.993, 409.59", \
-            "113.335, 121.447, 134.638, 156.667, 196.285, 273.432, 427.045", \
+            "113.335, 121.447, 134.638, 156.667, 196.286, 273.432, 427.045", \
             "138.669, 146.792, 159.985, 182.019, 221.635, 298.78, 452.398" \
           );
         }
@@ -193,7 +199,7 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
             "29.4879, 40.9129, 61.362, 100.969, 181.524, 346.084, 679.991", \
             "29.4928, 40.9207, 61.3676, 100.971, 181.526, 346.085, 679.991", \
             "29.503, 40.9329, 61.3854, 100.992, 181.539, 346.086, 679.989", \
-            "29.558, 40.9713, 61.4287, 101.012, 181.552, 346.088, 679.985" \
+            "29.558, 40.9713, 61.4287, 101.012, 181.553, 346.088, 679.985" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -204,7 +210,7 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
             "76.294, 85.2608, 99.2905, 119.643, 153.079, 214.717, 335.633", \
             "79.4887, 88.4549, 102.484, 122.838, 156.277, 217.943, 338.962", \
             "85.9243, 94.8916, 108.923, 129.281, 162.724, 224.394, 345.39", \
-            "97.4339, 106.4, 120.436, 140.802, 174.257, 235.955, 357.055", \
+            "97.4339, 106.4, 120.436, 140.802, 174.256, 235.955, 357.055", \
             "115, 123.952, 137.981, 158.358, 191.831, 253.548, 374.655", \
             "140.607, 149.536, 163.562, 183.957, 217.465, 279.215, 400.348" \
           );
@@ -218,8 +224,8 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
             "32.6518, 42.7188, 58.4846, 86.8344, 142.693, 258.342, 497.108", \
             "32.6839, 42.747, 58.5063, 86.8495, 142.701, 258.349, 497.093", \
             "32.7434, 42.8055, 58.5489, 86.8775, 142.715, 258.356, 497.111", \
-            "32.788, 42.8542, 58.5944, 86.8987, 142.722, 258.361, 497.109", \
-            "32.8435, 42.9214, 58.6579, 86.967, 142.772, 258.398, 497.123" \
+            "32.788, 42.8542, 58.5944, 86.8987, 142.722, 258.361, 497.108", \
+            "32.8435, 42.9214, 58.6579, 86.967, 142.772, 258.397, 497.123" \
           );
         }
       }

@@ -41,12 +41,6 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
-  lu_table_template (constraint_template_7x8_58308a15) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -90,13 +84,13 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "44.1516, 44.1945, 44.8712, 47.8907, 55.4336, 71.6162, 82.8948, 96.4251" \
+            "38.4984, 38.6653, 39.5778, 43.2449, 52.276, 69.8583, 81.3088, 94.7275" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.7366, 28.7366, 29.8174, 35.9812, 45.484, 58.161, 75.0447" \
+            "28.7366, 28.7366, 29.8174, 35.9812, 45.484, 58.1695, 74.9754" \
           );
         }
       }
@@ -116,26 +110,26 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.6902, 10.1622, 8.0393, 5.15879, 1.79246, -2.2646, -7.76414", \
-            "12.7592, 11.2311, 9.10827, 6.22776, 2.98642, -1.18616, -6.68571", \
-            "14.7108, 13.1827, 10.8129, 7.93236, 4.54984, 0.37725, -5.1223", \
-            "17.9592, 16.4312, 13.9098, 10.6466, 7.02709, 2.73086, -2.76868", \
-            "22.572, 21.044, 18.3127, 14.5031, 10.3559, 5.7109, 0.025965", \
-            "29.642, 28.114, 25.1297, 20.812, 15.8079, 10.3957, 4.12273", \
-            "40.4792, 38.9512, 35.9669, 31.3107, 25.6714, 19.4686, 12.433" \
+            "11.6903, 10.1623, 8.04018, 5.16002, 1.79224, -2.26479, -7.76273", \
+            "12.7593, 11.2313, 9.10911, 6.22895, 2.98617, -1.18607, -6.68401", \
+            "14.7107, 13.1827, 10.8129, 7.93274, 4.54991, 0.37766, -5.12028", \
+            "17.9592, 16.4312, 13.9098, 10.6463, 7.02678, 2.73032, -2.76762", \
+            "22.572, 21.044, 18.3127, 14.5032, 10.356, 5.71081, 0.0252723", \
+            "29.6421, 28.114, 25.1297, 20.812, 15.8079, 10.3955, 4.12245", \
+            "40.4792, 38.9512, 35.9668, 31.3107, 25.6714, 19.4685, 12.4337" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "4.37696, 2.90501, -0.0481441, -6.01517, -14.7929, -26.1735, -40.7548", \
-            "5.37696, 3.90501, 0.755962, -5.07486, -13.8526, -25.2331, -39.8145", \
-            "6.92229, 5.45033, 2.44276, -3.38807, -12.1658, -23.5464, -38.5369", \
-            "10.2337, 8.76176, 5.87918, 0.0483606, -8.72936, -20.9506, -36.4761", \
-            "15.9773, 14.5054, 11.3613, 5.65543, -3.4091, -16.1435, -33.0259", \
-            "23.8509, 22.3789, 19.2348, 13.529, 4.46445, -8.83363, -27.0854", \
-            "34.8603, 33.3883, 30.0224, 23.985, 14.9204, 1.16941, -18.3808" \
+            "4.37691, 2.90497, -0.0480543, -6.01477, -14.7925, -26.1734, -40.7546", \
+            "5.37691, 3.90497, 0.756061, -5.07445, -13.8522, -25.2331, -39.8143", \
+            "6.92238, 5.45044, 2.44284, -3.38767, -12.1654, -23.5463, -38.5367", \
+            "10.2335, 8.76156, 5.87895, 0.0484455, -8.72929, -20.9509, -36.4762", \
+            "15.976, 14.504, 11.3612, 5.65573, -3.40884, -16.1437, -33.0259", \
+            "23.8508, 22.3789, 19.2361, 13.5306, 4.46601, -8.8335, -27.0851", \
+            "34.8597, 33.3877, 30.0224, 23.985, 14.9204, 1.16942, -18.3807" \
           );
         }
       }
@@ -146,26 +140,26 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.91064, -3.09136, -1.48109, 0.395515, 3.13817, 6.74687, 11.6313", \
-            "-5.12283, -4.16015, -2.54988, -0.673273, 2.06938, 5.67808, 10.5625", \
-            "-6.68748, -5.7248, -4.11453, -2.23792, 0.50473, 4.11343, 8.99781", \
-            "-9.02686, -8.06417, -6.45391, -4.20603, -1.58524, 2.02346, 6.90785", \
-            "-12.4594, -11.2844, -9.34898, -6.97611, -4.11015, -0.50145, 4.19692", \
-            "-17.4232, -16.2482, -14.1208, -11.5366, -8.43187, -4.54278, 0.386407", \
-            "-24.9183, -23.6183, -21.491, -18.7818, -15.8319, -11.9428, -7.01361" \
+            "-3.91064, -3.09136, -1.48109, 0.395521, 3.13818, 6.74688, 11.6313", \
+            "-5.12283, -4.16014, -2.54988, -0.673267, 2.06939, 5.67809, 10.5625", \
+            "-6.68748, -5.7248, -4.11453, -2.23792, 0.50474, 4.11344, 8.99784", \
+            "-9.02686, -8.06417, -6.4539, -4.20603, -1.58523, 2.02348, 6.90787", \
+            "-12.4594, -11.2844, -9.34898, -6.9761, -4.11014, -0.501436, 4.19694", \
+            "-17.4232, -16.2482, -14.1208, -11.5366, -8.43189, -4.54279, 0.386403", \
+            "-24.9184, -23.6184, -21.491, -18.7818, -15.8316, -11.9425, -7.01331" \
           );
         }
-        fall_constraint (constraint_template_7x8_58308a15) {
+        fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.0344, 13.2926, 15.991, 20.949, 27.9833, 37.47, 43.2123, 49.8526", \
-            "11.0344, 12.2926, 14.991, 19.949, 26.9833, 36.595, 42.3629, 49.1124", \
-            "9.59976, 10.9829, 13.6813, 18.7747, 25.9567, 35.5684, 41.4491, 48.2615", \
-            "9.02841, 10.4116, 13.11, 18.2034, 25.5104, 35.2471, 41.0905, 47.9401", \
-            "9.32041, 10.4971, 13.1955, 18.681, 26.3258, 36.278, 42.2366, 48.971", \
-            "9.65115, 10.8279, 13.5263, 19.5248, 28.0675, 38.855, 45.2319, 52.4208", \
-            "11.0116, 11.8628, 14.5612, 21.0846, 31.2018, 43.6882, 50.7079, 58.2018" \
+            "12.0344, 13.2926, 15.991, 20.949, 27.9833, 37.4699, 49.8526", \
+            "11.0344, 12.2926, 14.991, 19.949, 26.9833, 36.5949, 49.1123", \
+            "9.59976, 10.9829, 13.6813, 18.7747, 25.9567, 35.5684, 48.2615", \
+            "9.02843, 10.4116, 13.11, 18.2034, 25.5104, 35.2471, 47.9401", \
+            "9.32045, 10.4975, 13.1959, 18.6817, 26.325, 36.2773, 48.9704", \
+            "9.65276, 10.8298, 13.5282, 19.5196, 28.1741, 38.9193, 52.2868", \
+            "11.0084, 11.8608, 14.5592, 21.0807, 31.3253, 43.6883, 58.2012" \
           );
         }
       }
@@ -203,7 +197,7 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
             "20.9534, 29.0021, 43.2646, 70.5187, 125.723, 238.422, 467.357", \
             "20.9497, 29.0033, 43.2789, 70.5321, 125.729, 238.432, 467.353", \
             "20.9774, 29.0128, 43.2922, 70.5401, 125.735, 238.431, 467.355", \
-            "20.9984, 29.0496, 43.323, 70.5707, 125.755, 238.445, 467.355" \
+            "20.9984, 29.0496, 43.323, 70.5707, 125.755, 238.445, 467.356" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -227,9 +221,9 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
             "22.6898, 29.7295, 41.1564, 61.7866, 102.274, 185.447, 356.915", \
             "22.7125, 29.7231, 41.1595, 61.7978, 102.274, 185.445, 356.925", \
             "22.7285, 29.7482, 41.1724, 61.8107, 102.282, 185.454, 356.898", \
-            "22.7346, 29.7605, 41.1853, 61.8167, 102.288, 185.457, 356.91", \
+            "22.7346, 29.7605, 41.1853, 61.8167, 102.288, 185.457, 356.909", \
             "22.8019, 29.8209, 41.2538, 61.8767, 102.327, 185.472, 356.912", \
-            "22.9444, 29.9742, 41.3668, 61.9441, 102.373, 185.513, 356.948" \
+            "22.9444, 29.9742, 41.3668, 61.9441, 102.373, 185.513, 356.946" \
           );
         }
       }

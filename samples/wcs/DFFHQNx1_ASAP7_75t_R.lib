@@ -87,6 +87,12 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_8_51d618ee) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "56.1778, 56.5083, 57.1488, 60.3906, 71.7832, 97.2493, 115.467, 137.699" \
+          );
+        }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
@@ -110,26 +116,26 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.1456, 16.3417, 13.8695, 9.95834, 3.57203, -4.08592, -14.7228", \
-            "18.94, 17.2927, 14.5583, 11.3108, 5.09036, -2.56759, -13.2045", \
-            "21.4226, 19.7752, 16.7082, 13.1623, 7.45764, -0.20031, -10.8372", \
-            "26.2983, 24.651, 21.4155, 16.8696, 11.4149, 3.68437, -7.0525", \
-            "34.0572, 32.4099, 29.1744, 23.9503, 17.5138, 9.53603, -1.36865", \
-            "44.8945, 43.2471, 40.0116, 34.1572, 26.6284, 17.7264, 6.23886", \
-            "61.3391, 59.6917, 56.2297, 50.0603, 41.5315, 31.0859, 18.1459" \
+            "18.1456, 16.3417, 13.8695, 9.95838, 3.57216, -4.08653, -14.7317", \
+            "18.94, 17.2927, 14.5585, 11.3095, 5.08887, -2.56981, -13.2149", \
+            "21.4226, 19.7752, 16.7083, 13.163, 7.45746, -0.201226, -10.8463", \
+            "26.2983, 24.651, 21.4156, 16.8703, 11.4148, 3.68447, -7.05143", \
+            "34.0572, 32.4099, 29.1745, 23.9501, 17.5137, 9.53612, -1.36855", \
+            "44.8945, 43.2471, 40.0117, 34.1572, 26.6286, 17.7255, 6.23796", \
+            "61.3391, 59.6917, 56.2297, 50.0603, 41.5317, 31.0861, 18.1463" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "10.4596, 8.85431, 2.86869, -5.52656, -17.8687, -35.3574, -46.4986, -59.3218", \
-            "9.62359, 8.01828, 4.30884, -4.47593, -16.5838, -34.0725, -45.1661, -58.0369", \
-            "9.8449, 8.23959, 5.08655, -2.47766, -14.4778, -31.9665, -43.1659, -56.0842", \
-            "12.9739, 11.1784, 8.02532, 1.24485, -10.7553, -28.5601, -39.8521, -53.0677", \
-            "20.2256, 18.5771, 15.1957, 8.4152, -3.78031, -22.2608, -34.1626, -47.9509", \
-            "30.8089, 29.1605, 25.779, 18.6935, 6.49802, -12.6111, -25.2197, -40.1718", \
-            "44.724, 42.8518, 39.4703, 32.1402, 19.5746, 0.4655, -12.6355, -28.4335" \
+            "10.4594, 8.85402, 2.86886, -5.64234, -17.892, -35.3944, -46.5254, -59.3893", \
+            "9.62365, 8.01829, 4.30923, -4.4456, -16.5418, -34.0442, -45.1663, -58.0392", \
+            "9.84487, 8.2395, 5.08647, -2.47939, -14.4782, -31.9806, -43.1644, -56.0784", \
+            "12.9727, 11.1784, 8.02536, 1.24485, -10.754, -28.5599, -39.8521, -53.0686", \
+            "20.2268, 18.5771, 15.1957, 8.41518, -3.78004, -22.2608, -34.1593, -47.9506", \
+            "30.809, 29.1593, 25.7779, 18.6935, 6.49831, -12.6112, -25.2194, -40.1725", \
+            "44.7194, 42.8518, 39.4704, 32.1402, 19.5746, 0.465118, -12.6358, -28.4334" \
           );
         }
       }
@@ -140,26 +146,26 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.70571, -4.49331, -2.26563, 0.977324, 5.54853, 12.2188, 21.9663", \
-            "-7.08753, -5.87513, -3.64745, -0.404498, 4.16671, 10.837, 20.5845", \
-            "-9.44944, -8.23703, -6.00936, -2.7664, 1.80481, 8.47512, 18.3892", \
-            "-13.3304, -12.118, -9.89031, -6.52235, -1.82614, 4.84417, 14.7583", \
-            "-19.0758, -17.7038, -15.3366, -11.7501, -6.89561, -0.225293, 9.4964", \
-            "-27.1839, -25.8119, -23.2437, -19.1723, -13.9435, -7.02331, 2.8279", \
-            "-39.5832, -38.2112, -35.496, -31.2352, -25.7632, -18.2431, -8.0488" \
+            "-5.70571, -4.49331, -2.26564, 0.977301, 5.54849, 12.2202, 21.9683", \
+            "-7.08753, -5.87513, -3.64746, -0.404519, 4.16667, 10.8384, 20.5865", \
+            "-9.44944, -8.23704, -6.00937, -2.76643, 1.80476, 8.47646, 18.3879", \
+            "-13.3304, -12.118, -9.89035, -6.52241, -1.82622, 4.84548, 14.7569", \
+            "-19.0759, -17.7026, -15.3369, -11.7508, -6.89464, -0.222934, 9.49566", \
+            "-27.1839, -25.8106, -23.2432, -19.1727, -13.9428, -7.02284, 2.82867", \
+            "-39.5824, -38.2091, -35.4956, -31.2356, -25.7617, -18.244, -8.04864" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "17.9875, 19.4875, 22.3635, 28.5135, 38.9777, 53.8964, 63.4507, 74.8152", \
+            "17.9875, 19.4875, 22.3635, 28.5135, 38.9777, 53.8963, 63.4507, 74.8152", \
             "16.4734, 17.9734, 20.9744, 27.1244, 37.5886, 52.6322, 62.2085, 73.5511", \
             "14.3097, 15.8097, 18.8108, 24.9607, 35.55, 50.7186, 60.4186, 71.8862", \
             "12.2285, 13.7285, 16.7295, 22.8795, 33.4687, 48.7623, 58.5088, 70.0587", \
-            "11.1449, 12.6449, 15.4246, 21.5745, 32.6748, 48.0962, 57.8558, 69.3926", \
-            "10.7661, 11.9932, 14.7728, 21.0661, 33.0414, 49.4798, 59.7644, 71.5826", \
-            "11.0918, 12.0119, 14.3832, 20.6765, 33.8651, 52.4173, 63.8163, 76.518" \
+            "11.1449, 12.6449, 15.4246, 21.5745, 32.6748, 48.0962, 57.8557, 69.3925", \
+            "10.7661, 11.9932, 14.7728, 21.0661, 33.0414, 49.4798, 59.7643, 71.5825", \
+            "11.0918, 12.0119, 14.3832, 20.6765, 33.8651, 52.4173, 63.8175, 76.5176" \
           );
         }
       }
@@ -219,7 +225,7 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           values ( \
             "33.5602, 43.7935, 59.8536, 88.7143, 145.438, 262.76, 505.119", \
             "33.5698, 43.7953, 59.8632, 88.715, 145.441, 262.761, 505.118", \
-            "33.5737, 43.8004, 59.8644, 88.7179, 145.443, 262.772, 505.116", \
+            "33.5737, 43.8004, 59.8644, 88.7177, 145.443, 262.773, 505.116", \
             "33.5971, 43.8257, 59.8784, 88.7309, 145.45, 262.78, 505.111", \
             "33.6454, 43.8747, 59.9237, 88.7593, 145.462, 262.784, 505.11", \
             "33.6929, 43.9247, 59.967, 88.7817, 145.472, 262.789, 505.111", \
