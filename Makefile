@@ -9,6 +9,8 @@ CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 JOBS ?= $(CORES)
 BUILD := build
 BUDGET_RUN ?= make ci JOBS=$(JOBS)
+# the committed report of an earlier run, against which the budget sets the pulse-width tables
+BUDGET_BEFORE ?= reports/ci-budget.md
 
 CI_CELLS := $(shell sed -e 's/\#.*//' ci/cells.txt)
 CI_CORNERS := tt wcs_cold
@@ -72,7 +74,8 @@ ci: all $(foreach corner,$(CI_CORNERS),$(foreach cell,$(SECOND_CELLS),$(BUILD)/$
 	  --run "$(BUDGET_RUN)"
 	$(PYTHON) -m apcorner.budget $(BUILD) $(CI_CORNERS) -o $(BUILD)/ci-budget.md --check $(BUILD)/check \
 	  --profile $(BUILD)/profile \
-	  --invert $(BUILD)/invert --path $(BUILD)/path --second $(BUILD)/second --run "$(BUDGET_RUN)"
+	  --invert $(BUILD)/invert --path $(BUILD)/path --second $(BUILD)/second --run "$(BUDGET_RUN)" \
+	  --before $(BUDGET_BEFORE)
 
 # signoff's own items on one cell at each corner before the corner's other cells are built (finding R17).
 # A trial that fails does not stop the release; its log stays under build/trial and its verdict is printed.

@@ -389,7 +389,84 @@ def corner_lines(table):
     return lines
 
 
-def report(table, build, run, today, elapsed=None, title="CI budget", cores=None, steps=None, profile=None):
+# the previous report, for the pulse-width tables' probes and ngspice seconds against this run
+
+def cells_of(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def whole(text, where):
+    if not re.fullmatch(r"[0-9]+", text):
+        raise ApcornerError(f"{where}: not a count: {text!r}")
+    return int(text)
+
+
+def decimal(text, where):
+    if not re.fullmatch(r"[0-9]+(\.[0-9]+)?", text):
+        raise ApcornerError(f"{where}: not a number of seconds: {text!r}")
+    return float(text)
+
+
+def read_before(path):
+    """The run line, the table rows {(corner, cell, table): probes} and the profile rows
+    {(command, kind): (runs, ngspice s)} of an earlier budget report."""
+    path = Path(path)
+    if not path.is_file():
+        raise ApcornerError(f"{path}: no earlier budget report")
+    lines = path.read_text().splitlines()
+    run = next((line[len("Run: "):] for line in lines if line.startswith("Run: ")), None)
+    table_head = "| corner | cell | table | probes | simulated | grid points or pins | probes a point | seconds |"
+    profile_head = "| command | deck kind | runs | ngspice s | share |"
+    if run is None or table_head not in lines or not any(line.startswith(profile_head) for line in lines):
+        raise ApcornerError(f"{path}: not a budget report with its run line, table rows and ngspice profile")
+    tables, profile = {}, {}
+    start = lines.index(table_head) + 2
+    for number, line in enumerate(lines[start:], start + 1):
+        if not line.startswith("|"):
+            break
+        cells = cells_of(line)
+        if len(cells) != 8:
+            raise ApcornerError(f"{path}:{number}: a table row of {len(cells)} cells")
+        tables[tuple(cells[:3])] = whole(cells[3], f"{path}:{number}")
+    start = next(index for index, line in enumerate(lines) if line.startswith(profile_head)) + 2
+    for number, line in enumerate(lines[start:], start + 1):
+        if not line.startswith("|"):
+            break
+        cells = cells_of(line)
+        if len(cells) != 12:
+            raise ApcornerError(f"{path}:{number}: a profile row of {len(cells)} cells")
+        profile[tuple(cells[:2])] = (whole(cells[2], f"{path}:{number}"), decimal(cells[3], f"{path}:{number}"))
+    return {"run": run, "tables": tables, "profile": profile}
+
+
+def before_lines(before, table, profile):
+    """The pulse-width tables' probes, and the pulse decks' and the second simulation's ngspice runs and seconds,
+    of this run against the earlier report."""
+    lines = ["## Pulse-width tables against the previous report", "",
+             f"The previous report's run: {before['run']}", "",
+             "| corner | cell | table | probes before | probes now | change |", "|---|---|---|---|---|---|"]
+    for row in table:
+        if "min_pulse_width" not in row["table"]:
+            continue
+        key = (row["corner"], row["cell"], row["table"])
+        earlier = before["tables"].get(key)
+        change = "" if earlier is None else f"{row['probes'] - earlier:+d}"
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {'' if earlier is None else earlier} | {row['probes']} | "
+                     f"{change} |")
+    if profile is not None:
+        lines += ["", "| command | deck kind | runs before | runs now | ngspice s before | ngspice s now |",
+                  "|---|---|---|---|---|---|"]
+        for row in profile:
+            if not (row["kind"].endswith("_pulse") or row["kind"] == "second simulation"):
+                continue
+            runs, seconds = before["profile"].get((row["command"], row["kind"]), (None, None))
+            lines.append(f"| {row['command']} | {row['kind']} | {'' if runs is None else runs} | {row['runs']} | "
+                         f"{'' if seconds is None else f'{seconds:.1f}'} | {row['elapsed']:.1f} |")
+    return lines
+
+
+def report(table, build, run, today, elapsed=None, title="CI budget", cores=None, steps=None, profile=None,
+           before=None):
     totals = [row for row in table if row["table"] == "total"]
     workers = sorted({row["workers"] for row in totals})
     if len(workers) != 1:
@@ -466,6 +543,8 @@ def report(table, build, run, today, elapsed=None, title="CI budget", cores=None
         lines += [""] + step_lines(steps, table)
     if profile is not None:
         lines += [""] + profile_lines(profile)
+    if before is not None:
+        lines += [""] + before_lines(before, table, profile)
     return "\n".join(lines) + "\n"
 
 
@@ -484,6 +563,7 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=None, help="the cores of the machine that made the run")
     parser.add_argument("--times", default=None, help="the phase marks of .ci/run, for the CI step table")
     parser.add_argument("--profile", default=None, help="the folder of the runner's profile records")
+    parser.add_argument("--before", default=None, help="an earlier budget report, for the pulse-width tables")
     args = parser.parse_args(argv)
     try:
         elapsed = None
@@ -504,8 +584,9 @@ def main(argv=None):
         if args.times is not None:
             steps = ci_steps(table, read_times(args.times))
         profile = None if args.profile is None else profile_rows(read_profile(args.profile))
+        before = None if args.before is None else read_before(args.before)
         text = report(table, args.build, args.run, datetime.date.today(), elapsed, args.title, args.cores, steps,
-                      profile)
+                      profile, before)
     except ApcornerError as error:
         print(f"budget: error: {error}", file=sys.stderr)
         return 2

@@ -43,9 +43,15 @@ The decision comes only from ``FIND ... AT=`` strobes and ``MIN``/``MAX`` window
    * - ``flop_hold``
      - the output is past half swing toward the old value at the strobe, and stays within 10% of that rail from 1.1 times the relaxed reach to the end (the glitch bound)
    * - ``flop_pulse``, high
-     - the leading edge's strobe finds the new value, the output stays within 10% of it until the next edge, and the next edge's strobe and window find the old value
+     - the leading edge's strobe finds the output past half swing toward the new value, and the output keeps that value (within 10% of its rail) until the next edge; the next edge's strobe finds it past half swing toward the old value, which it keeps to the end
    * - ``flop_pulse``, low
-     - the trailing (active) edge's strobe finds the new value, and the output stays within 10% of it to the end
+     - the trailing (active) edge's strobe finds the output past half swing toward the new value, which it keeps to the end
+
+In a pulse-width probe every window that follows an output edge judges retention only (finding R30 of the design review's fifth round). It opens one relaxed reach after that edge's half-swing strobe, and not before the clock edge that precedes it has ended (the high pulse's falling edge for the held window, the rising edge for the final window), so an output that met its half-swing strobe has settled with room to spare (``apcorner.decks.retention_from``). Until 136e7a9 these windows opened 10% past the relaxed reach, the time to 90% of the swing. Near the limit the output then approached its rail so slowly that the verdict hung on its level at the window's first instant: at tt the D=0 high pulse at 5 ps failed on QN at 0.6298 V against 0.63 V, and that level rose by about 0.002 V per 0.1 ps of width. In effect the test timed the output at 90% of its swing. With the retention windows the high pulse's references at 5 ps fell by 2.3 to 8.6 ps (31.670 to 27.609 ps for D=0 at tt, 47.120 to 38.524 ps at wcs_cold, 21.774 to 19.500 ps at bcf), those at 320 ps by at most 0.721 ps (D=1 at tt), and the low pulse's references did not move (``reports/time-step.md`` at 386f630 and at 136e7a9). Near the new limit the flop is metastable after a narrow pulse: QN passes half swing in time and then either settles at the new value or falls back, and the retention window sees which.
+
+``python -m apcorner.pulsestudy`` shows how well the test is conditioned (``reports/pulse-conditioning.md``). At each of the step study's 24 pulse-width points of DFFHQNx1 it moves the start of each window that follows an output edge 1 ps earlier and later and searches the point again as ``apcorner sim`` does, bisected to 0.005 ps, and no limit may move by more than 0.05 ps. In its run at 136e7a9 (2026-12-25, 2089 ngspice runs in 409 s with 4 workers on 4 of 8 cores, then written again from its cache with the commit's name) the largest move is +0.027 ps (the held window of the D=1 high pulse at wcs_cold, 5 ps, started 1 ps earlier), and the final windows move no limit. The same command sweeps the D=0 high pulse at 5 ps at all seven corners from 0.5 ps under to 0.5 ps over its searched limit in 0.05 ps steps, at 1 ps and at 0.125 ps, and the verdict is monotone in the width at every corner and both steps. The flop's other windows (the hold window and the setup probe's final strobe), and the windows of the clock gate and the latch, still open 10% past the relaxed reach; the conditioning study does not cover them.
+
+The tests of the windows are in ``tests/test_constraint_decks.py``: ``test_retention_window_opens_one_reach_after_the_strobe_and_after_the_clock_edge`` (both pulses, both data cases, 5 and 320 ps, tt and wcs_cold), ``test_retention_window_at_its_first_and_last_instants`` (an excursion of 9.99% and 10.01% of the supply at each window's first and last instant passes and fails, and one just outside the window passes), ``test_retention_window_measure_missing_or_garbled_fails``, ``test_window_shift_moves_only_its_window`` and ``test_pass_test`` with ngspice at tt for the high pulse in both data cases and the low pulse.
 
 A probe whose output is not at its first level before the probe's edges is an error, and so is a missing measure, a crossing lost where none is allowed, a non-zero exit, a failed transient or a stimulus warning. A failing probe is a result like a passing one, and both are cached.
 
@@ -95,13 +101,41 @@ Second simulation
      - CLK ``min_pulse_width`` ``rise_constraint`` (high pulse, ENA high)
      - 5
 
-Its decks are in ``templates/second/`` and share no template, stimulus or start with ``templates/decks``. Each deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, and puts every probed edge at least 1 ns after that pulse's rising edge. A setup probe moves the data edge toward the clock. A hold probe sets the data up 300 ps before CLK and moves it back later or earlier after CLK's half swing, so that a later move is a larger separation, as in the tables. The flop's pulse probe moves D to the case's value, sends a high pulse whose width is taken at half swing (a triangle at the table's edge rate where the pulse is narrower than its ramp), returns D and clocks the old value in with a later edge. The pass tests are those of the architecture's table ("apcorner architecture", section Measurement), judged from strobes at 10% past the deck's own relaxed delays and from MIN/MAX windows. For the clock gate's pulse, GCLK must pass 90% of the supply and be at least 90% as wide as the CLK pulse at half swing.
+Its decks are in ``templates/second/`` and share no template or stimulus with ``templates/decks``. Each deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, and puts every probed edge at least 1 ns after that pulse's rising edge. The flop's pulse deck holds the slave latch's two nodes at the bit that its write pulse stores while the operating point is solved (an ``.ic`` on ``apcorner.second.SLAVE_NODES``), because from its free operating point the slave holds the other bit and the write pulse flips it (below). That is the product's way of steering a start, on a list of its own; every other deck of the command starts from its free operating point. A setup probe moves the data edge toward the clock. A hold probe sets the data up 300 ps before CLK and moves it back later or earlier after CLK's half swing, so that a later move is a larger separation, as in the tables. The flop's pulse probe moves D to the case's value, sends a high pulse whose width is taken at half swing (a triangle at the table's edge rate where the pulse is narrower than its ramp), returns D and clocks the old value in with a later edge. The pass tests are those of the architecture's table ("apcorner architecture", section Measurement), judged from strobes at 10% past the deck's own relaxed delays and from MIN/MAX windows. For the clock gate's pulse, GCLK must pass 90% of the supply and be at least 90% as wide as the CLK pulse at half swing.
 
 Every deck sets ``itl1=1000 itl6=1000`` for its operating point, and with them the first state of every point finds one at all seven corners (a run of the first states of 2026-12-24). Before, three first states found none: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf. Their probes started from the last point of a 50 us settle with the inputs held, and the command probed both ends of each such bracket again after a 100 us settle, a bracket that moved being a miss. In ``make release JOBS=6`` on a clean clone of aedbef5 (2026-12-24) the DFFHQNx1 D setup rise points at bcf missed that way, although the tables agreed (+0.054 ps): with settles of 50, 200 and 500 us each doubled, the point at 40/160 ps never kept its 0.022 ps bracket, its passing end moving between 0.978 and 1.022 ps. The settle remains in the command for a state that ``apcorner.second.SETTLE_NS`` names, and none is named. ``tests/test_second_simulation.py::test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point`` shows the first of the three states.
 
-Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``: 0.25 ps for setup, hold and the clock gate's pulse, 0.015625 ps for the flop's pulse), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``: the flop's D=0 high pulse at 5 ps runs at 0.03125 ps at tt, 0.0625 ps at wcs_cold and 0.125 ps at bcf). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
+Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``: 0.25 ps for every class since the flop's pulse windows judge retention only; before, 0.015625 ps for the flop's pulse), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``, empty now; before, the flop's D=0 high pulse at 5 ps ran at 0.03125 ps at tt, 0.0625 ps at wcs_cold and 0.125 ps at bcf). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
 
-At the probe steps of section Time step, ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24, on 2 of 8 cores while a release ran on the other six) ran the command at both CI corners against the libraries it had just built. Every compared point agreed: the setup points lay between +0.001 and +0.246 ps over the second simulation at tt and between +0.011 and +0.203 ps at wcs_cold, the DFFHQNx1 D hold fall point at (5, 320) ps +0.050 ps at tt and +0.092 ps at wcs_cold, and the ICGx1 CLK high pulse +0.027 ps at tt and +0.090 ps at wcs_cold. The two setup tables that had been left out (DFFHQNx1 D setup fall at wcs_cold and ICGx1 ENA setup rise at tt) are back in their libraries: at (5, 160) ps the first lies +0.024 ps over the second simulation (-46.044 against -46.068 ps) and at (20, 320) ps the second +0.048 ps (101.518 against 101.470 ps). The DFFHQNx1 CLK high pulse with D=0 at 5 ps missed in runs of the command on builds made in a work tree before that clone (2026-12-24), with the same steps for the flop's high pulse: the stored D=0 case lay 0.445 ps over the second simulation at tt (31.752 against 31.306 ps) and 1.058 ps over at wcs_cold (47.192 against 46.134 ps), where 0.35 ps is allowed. The written value there is the D=1 case (40.877 and 58.878 ps). In the second simulation of ``bash .ci/run`` on a clean clone of 7be07d1 (2026-12-25), with the probes from their snapshots, it lay 0.468 ps over at tt (31.762 against 31.294 ps) and 0.969 ps over at wcs_cold (47.110 against 46.141 ps), with the D=1 case written (40.885 and 58.949 ps). At tt the product's probes fail near that width on QN's level at the start of the held window (0.6298 V at 31.65 ps against 0.63 V), which rises by about 0.002 V per 0.1 ps of width, so a small difference in QN's edge between the two decks moves the limit by tenths of a picosecond; a run of the product's deck with every time after the state pulse 800 ps later gave the same verdicts at 31.25 to 31.75 ps, so the time since the state pulse does not explain it, and the decks' relaxed delay and reach agree within 0.01 ps. Which difference between the two decks moves QN's edge was not found. The table is left out of both CI libraries (``left_out.toml``) and stands in ``signoff/pending`` by name with its error; ``bash .ci/run`` on a clean clone of 11a9f25 (2026-12-24) bisected the point again and found the same 31.306 and 46.134 ps, and its wcs_cold run, where ICGx1 with every input low now starts from its operating point, gave the ICGx1 ENA setup rise points the same 143.942 and 97.243 ps as the 50 us settle had. The command took 166.3 s at tt, most of it the flop's pulse point at 0.03125 ps, and 125.3 s at wcs_cold, where the architecture's CI table plans 3 minutes for both.
+At the probe steps of section Time step, ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24, on 2 of 8 cores while a release ran on the other six) ran the command at both CI corners against the libraries it had just built. Every compared point agreed: the setup points lay between +0.001 and +0.246 ps over the second simulation at tt and between +0.011 and +0.203 ps at wcs_cold, the DFFHQNx1 D hold fall point at (5, 320) ps +0.050 ps at tt and +0.092 ps at wcs_cold, and the ICGx1 CLK high pulse +0.027 ps at tt and +0.090 ps at wcs_cold. The two setup tables that had been left out (DFFHQNx1 D setup fall at wcs_cold and ICGx1 ENA setup rise at tt) are back in their libraries: at (5, 160) ps the first lies +0.024 ps over the second simulation (-46.044 against -46.068 ps) and at (20, 320) ps the second +0.048 ps (101.518 against 101.470 ps). The DFFHQNx1 CLK high pulse with D=0 at 5 ps missed in runs of the command on builds made in a work tree before that clone (2026-12-24), with the same steps for the flop's high pulse: the stored D=0 case lay 0.445 ps over the second simulation at tt (31.752 against 31.306 ps) and 1.058 ps over at wcs_cold (47.192 against 46.134 ps), where 0.35 ps is allowed. The written value there is the D=1 case (40.877 and 58.878 ps). In the second simulation of ``bash .ci/run`` on a clean clone of 7be07d1 (2026-12-25), with the probes from their snapshots, it lay 0.468 ps over at tt (31.762 against 31.294 ps) and 0.969 ps over at wcs_cold (47.110 against 46.141 ps), with the D=1 case written (40.885 and 58.949 ps). At tt the product's probes fail near that width on QN's level at the start of the held window (0.6298 V at 31.65 ps against 0.63 V), which rises by about 0.002 V per 0.1 ps of width, so a small difference in QN's edge between the two decks moves the limit by tenths of a picosecond; a run of the product's deck with every time after the state pulse 800 ps later gave the same verdicts at 31.25 to 31.75 ps, so the time since the state pulse does not explain it, and the decks' relaxed delay and reach agree within 0.01 ps. The table was left out of both CI libraries (``left_out.toml``) and stood in ``signoff/pending`` by name with its error until 136e7a9, for the cause found below; ``bash .ci/run`` on a clean clone of 11a9f25 (2026-12-24) bisected the point again and found the same 31.306 and 46.134 ps, and its wcs_cold run, where ICGx1 with every input low now starts from its operating point, gave the ICGx1 ENA setup rise points the same 143.942 and 97.243 ps as the 50 us settle had. The command took 166.3 s at tt, most of it the flop's pulse point at 0.03125 ps, and 125.3 s at wcs_cold, where the architecture's CI table plans 3 minutes for both.
+
+The difference between the two decks at the flop's high pulse is their start. Both deck families were run side by side for DFFHQNx1 CLK high pulse, D=0, 5 ps, at tt and wcs_cold at one largest step of 0.0625 ps, each limit bisected to 0.01 ps, with the windows of that time, and one thing was changed at a time in a copy of one family (runs of 2026-12-25 between 07:53 and 08:37 UTC in a work tree at 386f630, by scripts that are not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tt, product against second (ps)
+     - wcs_cold, product against second (ps)
+   * - none
+     - 31.655 against 31.275 (+0.380)
+     - 47.120 against 46.125 (+0.995)
+   * - in the second deck, each alone: the product's relaxed delay and reach, a 0.5 ps print step, no ``itl6``, a 6.25 ps D ramp, a write pulse with 5 ps edges, PWL times on 1 fs; all six together
+     - +0.380 (no change)
+     - +0.995 (no change)
+   * - in the second deck, ``.ic`` on the four storage nodes at the stored bit
+     - 31.655 against 31.655 (0.000)
+     - 47.120 against 47.120 (0.000)
+   * - in the second deck, the D edge 30 ps or 3790 ps after the write pulse instead of 790 ps
+     - 31.130 or 31.430
+     - 45.765 or 46.400
+   * - in the product's deck, the steady state with the slave at the other bit, so that the state pulse flips it
+     - 31.130 against 31.275
+     - 45.760 against 46.125
+
+From its free operating point (CLK low, D high) the second deck's slave holds a 0, and its write pulse flips it about 1 ns before the probed edge. The node between the series NMOS M8 and M9 of the slave, whose gates are an internal clock phase and the slave's storage node N_M9_g, then sits near 0 V and recharges only slowly; just before the leading CLK edge it was 0.119 V lower than in the product's deck at tt and 0.115 V lower at wcs_cold, while the other 396 nets agreed within 0.05 mV, and QN ran ahead from 40 ps (tt) or 62 ps (wcs_cold) after the CLK half swing. The limit grows with the time since the flip, and the product's start, where the flop has held its bit since long before, gives the largest. With the retention windows the same start difference remained: the second deck gave 27.275 ps at tt and 37.872 ps at wcs_cold from its free operating point at 0.25 ps, against the product's references of 27.609 and 38.524 ps, and 27.625 and 38.525 ps with the slave held at the written bit (runs of 2026-12-25 by scripts that are not kept). So the second deck now holds the slave at the written bit, and the flop whose bit flipped within nanoseconds before the pulse passes a narrower pulse than the table: the table is conservative for it. Whether a recent flip makes the D=1 case wider was not run.
+
+With the retention windows and that start, the second simulation of the flop's D=0 high pulse at 5 ps agrees at all seven corners (``reports/pulse-second.md``, from ``python -m apcorner.secondtable`` on the records of ``python -m apcorner.second`` at 136e7a9): the stored D=0 case lies +0.005 ps (typ_hot) to +0.073 ps (kit_ss) over the second simulation. At tt and wcs_cold the command ran on ``make all`` of the three CI cells, at the other five corners with ``--cells DFFHQNx1_ASAP7_75t_R`` on ``apcorner sim`` of the flop at each corner; its probes were simulated by runs of the same decks earlier the same day and taken from the cache by the named runs. Every other point of those runs agrees too.
 
 The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the probe step rule of that time moved by 0.342 ps at tt against a finer step (the rule that the step study of section Time step replaced, whose row ``own:study:probe_step_rule`` left ``signoff/pending`` once the study passed), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
 
@@ -460,7 +494,7 @@ A constraint probe needs a finer step than a delay deck. Its pass test reads the
    * - setup and hold of the flop and of the clock gate
      - 1 ps (``apcorner.decks.PROBE_STEP_PS``)
    * - the flop's high pulse width
-     - 1 ps until the search's bracket is 1 ps wide, then 0.125 ps (``apcorner.decks.PULSE_STEPS_PS``, ``COARSE_UNTIL_PS``)
+     - 1 ps (``apcorner.decks.PULSE_STEPS_PS``)
    * - the flop's low pulse width
      - 1 ps
    * - the clock gate's high pulse width
@@ -470,13 +504,15 @@ A constraint probe needs a finer step than a delay deck. Its pass test reads the
 
 Each relaxed probe runs at the step of the probes that read its delay, and the results record keeps the step of each relaxed figure; ``apcorner sim`` measures the relaxed figures of every step that a class uses before its searches start (``apcorner.measure.constraint.Engine.relaxed_steps``). The steps of every class and edge are in ``apcorner.decks.SETUP_HOLD_STEPS_PS`` and ``PULSE_STEPS_PS``, read through ``apcorner.decks.probe_steps``.
 
-The search that finishes at a fine step (``apcorner.measure.search.staged``) runs at the first step until its bracket is at most 1 ps wide. At that switch the fine probe judges both ends of the bracket again, the passing end first, and an end that it judges otherwise widens the bracket, so the value and its failing end always rest on fine-step verdicts (finding R28 of the design review's fifth round). Before, the fine part probed the ends only where it needed them, so a coarse passing end inside a band where the coarse step passes and the fine step fails could be reported as it was. ``apcorner check`` searches each point in the same way. The tests are in ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (1 ps switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``.
+No class finishes at a fine step now. The flop's high pulse did, from 1 ps to 0.125 ps, until its windows judged retention only (section Pass tests); with them all 24 of its points converged at 0.25 ps and lie within 0.016 ps of their references at 1 ps (below), so it is searched whole at 1 ps like the other pulse classes. The staged search stays in the code for a class that needs it, with its tests. The search that finishes at a fine step (``apcorner.measure.search.staged``) runs at the first step until its bracket is at most 1 ps wide. At that switch the fine probe judges both ends of the bracket again, the passing end first, and an end that it judges otherwise widens the bracket, so the value and its failing end always rest on fine-step verdicts (finding R28 of the design review's fifth round). Before, the fine part probed the ends only where it needed them, so a coarse passing end inside a band where the coarse step passes and the fine step fails could be reported as it was. ``apcorner check`` searches each point in the same way. The tests are in ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (1 ps switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``.
 
 Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold search costs more than the whole one, because each point's search already needs only a few probes once its bracket is near, and the switch adds two probes at the fine step to every point. ``python -m apcorner.stagecost`` measures it (``reports/stage-cost.md``): in its run with ``-j 2`` on 2026-12-24 with the probes that start from the snapshot after the state pulse (section Start), on 2 of 8 cores beside other runs, every setup and hold table of DFFHQNx1 at wcs_cold, each setting from an empty cache, took 647 ngspice runs and 118 ngspice seconds searched whole at 1 ps, 1199 runs and 197 s staged from 2 ps (67% more seconds) and 1220 runs and 164 s staged from 4 ps (39% more). The run before the snapshot, at 8e7308b the same day, gave 168, 271 and 281 s (61% and 67% more). The staged tables lay within 0.203 ps of the whole search's, inside the 0.25 ps stop; that comparison is of two searches each stopped at 0.25 ps, not of values bisected to the step study's stop. So the setup and hold classes keep 1 ps throughout: a staged search of them would cost more than the whole one.
 
 ``python -m apcorner.stepstudy`` sets these steps against a reference (``reports/time-step.md``). The steps were first chosen from its run of 2026-12-24 with ``-j 6`` and its cache from a run with ``-j 5`` the same day (7829 ngspice runs in 1519 s for the first); the report in the repository is the later run of the same day named below, whose references and unstaged values are those of the first. Its points are every constraint arc and edge of DFFHQNx1 and ICGx1 at tt, wcs_cold and bcf, with each pin at 5 and 320 ps (constrained and related slew), the flop's pulse widths with D=0 and D=1, and the two points whose tables had been left out of their libraries (DFFHQNx1 D ``setup_rising fall_constraint`` at wcs_cold, 5/160 ps, and ICGx1 ENA ``setup_rising rise_constraint`` at tt, 20/320 ps), 182 points in all. Each point is bisected to 0.005 ps with every probe, the relaxed ones too, at 1 ps, then at 0.5 ps and so on down to 0.015625 ps, until one halving moves the value by no more than 0.02 ps and 0.25 ps has run (a class that finishes at a fine step runs down to that step). The value at the last step is the point's reference. All 182 points converged. Five needed 0.0625 ps or less, all of them high pulses of DFFHQNx1: with D=0 at 5 ps at tt (0.03125 ps) and at wcs_cold (0.0625 ps), with D=1 at 320 ps at tt and wcs_cold (0.0625 ps), and with D=1 at 320 ps at bcf, which converged only at 0.015625 ps (70.450 ps). The points were then bisected as ``apcorner sim`` runs them. Every one lies within 0.1 ps of its reference, the largest difference being ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps).
 
-The study also asks that the flop's staged high-pulse search, bisected to the study's stop as ``apcorner sim`` runs it (``apcorner.measure.search.staged_bisect``), land within 0.02 ps of a whole search at its fine step of 0.125 ps, with no allowance of its own (finding R29 of the design review's fifth round). In the study's run of 2026-12-24 (``python -m apcorner.stepstudy -j 4`` at 2b331c0 from an empty cache, 7664 ngspice runs simulated and 238 taken from its own cache, in 2637 s on 4 of 8 cores beside ``make ci JOBS=4``) it does at all 24 points of the flop's high pulse, the largest difference being D=1 at bcf and 320 ps (+0.013 ps). Every product value lies within 0.1 ps of its reference, the largest difference again ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). A rerun of the study with every probe of the flop and the clock gate started from the snapshot after the state pulse (section Start; ``python -m apcorner.stepstudy -j 4`` at e402712 on 2026-12-24 from an empty cache, 7727 ngspice runs simulated and 238 taken from its own cache, in 1450 s on 4 of 8 cores beside other runs) wrote the same report byte for byte. A third run, with every delay deck of a clocked arc from its snapshot 30 ps before edge a and every probe of the flop and the clock gate from its snapshot 5 ps before its first event (section Start; ``python -m apcorner.stepstudy -j 4`` at e5b7bd5 on 2026-12-25 from an empty cache, 7775 ngspice runs simulated and 238 taken from its own cache, in 1749 s on 4 of 8 cores, beside ``make all JOBS=4`` on the other 4 for its first 20 minutes), wrote the same report but for the date of its delay section: every delay change, reference, product value and staged-against-whole difference is the same to the report's digits. Every reference and every setup, hold and unstaged pulse product value of the run at 2b331c0 is the value of the study before it (the run of 2026-12-24 with an 800 ps relaxed window and no re-probe at the switch) to the report's 0.001 ps; only the staged points moved, by 0.052 ps at most. Before the re-probe the staged search missed the old 0.05 ps limit at one point, DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where it gave 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the coarse stage had left a passing end on a lone passing width that the fine stage never judged again. With the re-probe the same point gives 47.106 ps (-0.003 ps from the whole search, -0.015 ps from the reference of 47.120 ps at 0.0625 ps). The sweep stays as ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, because the verdict there is still not monotone in the width. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
+The study also asks that the flop's staged high-pulse search, bisected to the study's stop as ``apcorner sim`` runs it (``apcorner.measure.search.staged_bisect``), land within 0.02 ps of a whole search at its fine step of 0.125 ps, with no allowance of its own (finding R29 of the design review's fifth round). In the study's run of 2026-12-24 (``python -m apcorner.stepstudy -j 4`` at 2b331c0 from an empty cache, 7664 ngspice runs simulated and 238 taken from its own cache, in 2637 s on 4 of 8 cores beside ``make ci JOBS=4``) it does at all 24 points of the flop's high pulse, the largest difference being D=1 at bcf and 320 ps (+0.013 ps). Every product value lies within 0.1 ps of its reference, the largest difference again ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). A rerun of the study with every probe of the flop and the clock gate started from the snapshot after the state pulse (section Start; ``python -m apcorner.stepstudy -j 4`` at e402712 on 2026-12-24 from an empty cache, 7727 ngspice runs simulated and 238 taken from its own cache, in 1450 s on 4 of 8 cores beside other runs) wrote the same report byte for byte. A third run, with every delay deck of a clocked arc from its snapshot 30 ps before edge a and every probe of the flop and the clock gate from its snapshot 5 ps before its first event (section Start; ``python -m apcorner.stepstudy -j 4`` at e5b7bd5 on 2026-12-25 from an empty cache, 7775 ngspice runs simulated and 238 taken from its own cache, in 1749 s on 4 of 8 cores, beside ``make all JOBS=4`` on the other 4 for its first 20 minutes), wrote the same report but for the date of its delay section: every delay change, reference, product value and staged-against-whole difference is the same to the report's digits. Every reference and every setup, hold and unstaged pulse product value of the run at 2b331c0 is the value of the study before it (the run of 2026-12-24 with an 800 ps relaxed window and no re-probe at the switch) to the report's 0.001 ps; only the staged points moved, by 0.052 ps at most. Before the re-probe the staged search missed the old 0.05 ps limit at one point, DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where it gave 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the coarse stage had left a passing end on a lone passing width that the fine stage never judged again. With the re-probe the same point gives 47.106 ps (-0.003 ps from the whole search, -0.015 ps from the reference of 47.120 ps at 0.0625 ps). The sweep stayed as ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, because the verdict there was not monotone in the width, until the windows judged retention only (section Pass tests): since 136e7a9 the limit there lies at 38.53 ps, every width of the sweep passes, and ``test_high_pulse_verdict_crosses_its_limit_once`` sweeps across the new limit at tt and wcs_cold. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
+
+With the retention windows (section Pass tests) the study was run again from its cache: ``python -m apcorner.stepstudy -j 4`` on the work tree of 136e7a9 on 2026-12-25 (997 ngspice runs simulated and 6908 taken from its cache, 297 s on 4 of 8 cores) with the flop's high pulse still staged from 1 ps to 0.125 ps, and again with it whole at 1 ps (80 simulated, 22 s), which wrote ``reports/time-step.md``. The setup, hold and clock-gate rows and the flop's low-pulse rows did not change. Every high-pulse point converged at 0.25 ps; the staged search lay within 0.003 ps of the whole search at 0.125 ps at every point (worst -0.003 ps, D=1 at wcs_cold and 320 ps, and D=1 and D=0 at bcf), and the whole search at 1 ps lies within 0.016 ps of the reference at every point (D=0 at bcf and 5 ps, +0.016 ps). The largest difference of any point from its reference stays ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). The high-pulse row of the table below gives the largest difference from the reference at 0.125 ps at each step, from the staged run's values, read by a script on the study's cache that is not kept.
 
 The steps of the pulse classes other than the flop's high pulse were chosen from the same study: at 1 ps the flop's low pulse lies within 0.012 ps of its reference at every point, and the clock gate's low pulse within 0.066 ps; the clock gate's high pulse lies 0.105 ps from its reference at 1 ps (tt, 5 ps) and within 0.012 ps at 0.5 ps. Setup and hold lie within 0.074 ps at 1 ps. The largest step moves each class as follows, the largest difference from the reference at any point of the class (the same run):
 
@@ -498,11 +534,16 @@ The steps of the pulse classes other than the flop's high pulse were chosen from
      - -0.016
      - 0.000
      -
-   * - flop high pulse
+   * - flop high pulse (windows of 10% past the relaxed reach, run at 2b331c0)
      - -0.699
      - -0.359
      - -0.105
      - -0.074
+   * - flop high pulse (retention windows, run at 136e7a9)
+     - +0.016
+     - -0.008
+     - -0.008
+     - 0.000
    * - flop low pulse
      - -0.012
      - +0.008

@@ -149,7 +149,7 @@ One row for each finding of the design review of the architecture, for the cases
    * - R23
      - the planned CI column added 18% for the finer probe step with no run behind it, while a 1 ps floor alone had cost DFFHQNx1's wcs_cold constraint tables 1.52 times and pulse-width tables take 13 to 23 probes a point
      - high
-     - the CI budget is measured on a clean clone at the converged step; the search's cost came first, never a smaller sample: only the flop's high pulse finishes at a fine step (0.125 ps after a 1 ps search to a 1 ps bracket), the low pulses run at 1 ps and the clock gate's high pulse at 0.5 ps, each where the step study shows it within 0.1 ps of the reference; the second simulation runs its pulse points first and a study point at its own reference step; ``apcorner check`` starts its constraint searches 1.25 ps either side of the written value. A ``make ci JOBS=2`` on a clean clone of aedbef5 (2 of 8 cores, beside a release on the other six) took 53.5 minutes, with 29.7 minutes of ``apcorner sim``, 17.0 minutes of ``apcorner check`` and 4.9 minutes of the second simulation; its ``signoff run signoff/ci.toml`` took 6.7 minutes, 6.3 of them the three fault builds
+     - the CI budget is measured on a clean clone at the converged step; the search's cost came first, never a smaller sample: only the flop's high pulse finished at a fine step (0.125 ps after a 1 ps search to a 1 ps bracket) until 136e7a9, when its retention windows (R30) let it run whole at 1 ps; the low pulses run at 1 ps and the clock gate's high pulse at 0.5 ps, each where the step study shows it within 0.1 ps of the reference; the second simulation runs its pulse points first and a study point at its own reference step; ``apcorner check`` starts its constraint searches 1.25 ps either side of the written value. A ``make ci JOBS=2`` on a clean clone of aedbef5 (2 of 8 cores, beside a release on the other six) took 53.5 minutes, with 29.7 minutes of ``apcorner sim``, 17.0 minutes of ``apcorner check`` and 4.9 minutes of the second simulation; its ``signoff run signoff/ci.toml`` took 6.7 minutes, 6.3 of them the three fault builds
      - ``reports/ci-budget.md`` of ``bash .ci/run`` on a clean clone of 7be07d1 held to 2 cores (2026-12-25), with nothing else running on the machine's other 6 cores, whose CI step table gives the minutes of each row of the architecture's CI budget table and whose ngspice profile gives each deck kind's runs and seconds, split into start-up, operating point and transient; that run took 60.8 minutes and ended in SIGNOFF PASS: install and unit tests 5.1, DFFHQNx1 at 2 corners 11.1, ICGx1 13.8, DHLx2 and the inversion sweep 2.8, ``apcorner check`` 14.0, the second simulation 6.2, the bank and the path 0.8, signoff 7.0 minutes, over the 60 minutes that CI may take (pending ``own:ci:budget_45_minutes``). The run of the same code on a clean clone of 9eb6812 an hour before took 67.1 minutes (4.4, 11.4, 15.4, 3.4, 15.1, 7.5, 1.1 and 8.9 minutes), with the same check results. The machine was slower that day: ``apcorner sim`` of DFFHQNx1 at tt on 2 cores took 427.0 s at 11a9f25 and 310.4 s at 9eb6812, run side by side, against 296.1 s in 11a9f25's own CI run. Before it, ``reports/ci-budget.md`` was that of ``bash .ci/run`` on a clean clone of 11a9f25 held to 2 cores (2026-12-24), whose CI step table gives the minutes of each row of the architecture's CI budget table; that run took 59.0 minutes and ended in SIGNOFF PASS: install and unit tests 5.0, DFFHQNx1 at 2 corners 11.0, ICGx1 14.3, DHLx2 and the inversion sweep 2.2, ``apcorner check`` 14.2, the second simulation 4.6, the bank and the path 0.7, signoff 7.0 minutes. It ran beside the end of a release on 5 other cores for its first 20 minutes. That leaves no time for the latch's constraints within 60 minutes, so the search's cost is the next work before the latch joins
    * - R24
      - six cells at seven corners take more than five hours on 2 cores, and a release on a clean clone starts with an empty cache, so it cannot resume
@@ -170,22 +170,22 @@ One row for each finding of the design review of the architecture, for the cases
      - the step allowance was shown only for setup and hold at two corners; pulse width, whose step errors were the largest (0.63 ps), had no second-simulation point, and the ICGx1 CLK high pulse was simulated by neither signoff nor a second deck
      - high
      - the step study takes a converged reference at every point (both CI cells at tt, wcs_cold and bcf, 5 and 320 ps on each pin, setup, hold and pulse width, the flop's pulses with D=0 and D=1, and the two points that had been left out), and the product's step rule lies within 0.1 ps of it at each; the second simulation gains the DFFHQNx1 CLK high pulse with D=0 at 5 ps and the ICGx1 CLK high pulse, runs each probe class at the study's reference step and stops at 0.03 ps
-     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the flop's staged high-pulse search within 0.02 ps of the whole search at 0.125 ps at every point, worst +0.013 ps, see R29); the second simulation's pulse points in ``make ci`` and ``make release``, where the stored D=0 case of the DFFHQNx1 high pulse lies 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss (runs of 2026-12-24; 0.468 ps at tt and 0.969 ps at wcs_cold in ``bash .ci/run`` on a clean clone of 7be07d1, 2026-12-25), so that table is left out there and listed (doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24: 182 points, all converged, every product value within 0.1 ps of its reference, worst -0.074 ps; the flop's staged high-pulse search within 0.02 ps of the whole search at 0.125 ps at every point, worst +0.013 ps, see R29); the second simulation's pulse points in ``make ci`` and ``make release``; the stored D=0 case of the DFFHQNx1 high pulse lay 0.354 to 1.058 ps over it at tt, wcs, wcs_cold and kit_ss until 136e7a9, because the second deck's write pulse flipped its slave, and with the retention windows of R30 and the slave held at the written bit it lies +0.005 to +0.073 ps over it at all seven corners (``reports/pulse-second.md``, runs of ``python -m apcorner.second`` at 136e7a9; doc/constraints.rst, section Second simulation); ``tests/test_second_simulation.py::test_each_class_runs_at_the_step_study_reference_step`` and ``test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corners``
    * - R28
      - a staged search whose coarse bracket ends with its passing end inside the band where the coarse step passes and the fine step fails reports the coarse end: every fine probe inside fails, and the value can be optimistic by the band's width (0.27 ps at DFFHQNx1 D setup fall, wcs_cold, 5/160 ps, at a 2 ps coarse step)
      - high
-     - at the switch the fine probe judges both ends of the coarse bracket again, the passing end first, and the bracket widens where a verdict flips, so every reported value rests on fine-step verdicts (``apcorner.measure.search.staged`` and ``staged_bisect``; doc/constraints.rst, section Time step). It serves the flop's high pulse, the one staged class, in ``apcorner sim``, ``apcorner check`` and the step study's product column
+     - at the switch the fine probe judges both ends of the coarse bracket again, the passing end first, and the bracket widens where a verdict flips, so every reported value rests on fine-step verdicts (``apcorner.measure.search.staged`` and ``staged_bisect``; doc/constraints.rst, section Time step). It served the flop's high pulse in ``apcorner sim``, ``apcorner check`` and the step study's product column until 136e7a9; since the high pulse's windows judge retention only (R30), that class is searched whole at 1 ps and no class is staged, and the staged search stays in the code with its tests
      - ``tests/test_search.py``: ``test_staged_search_switches_at_a_bracket_one_ps_wide`` (a bracket 1 ps wide switches, 1.001 ps does not), ``test_staged_bisection_switches_at_a_bracket_one_ps_wide``, ``test_staged_search_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` (a linear and a step margin), ``test_staged_bisection_widens_where_the_coarse_passing_end_fails_at_the_fine_step`` and ``test_staged_search_widens_down_where_the_coarse_failing_end_passes_at_the_fine_step``
    * - R29
      - the staged search's own 0.05 ps allowance came on top of 0.25 ps of bracket and 0.1 ps of step, so a correct setup table could lie 0.39 ps over the second simulation and be left out
      - high
      - the staged search has no allowance of its own: the step study's product column runs each staged class as ``apcorner sim`` does, within the same 0.1 ps of the reference, and the staged and the whole fine search, both bisected to the study's 0.005 ps stop, must agree within 0.02 ps. Setup and hold are not staged, because a staged search of them costs more than the whole one (doc/constraints.rst, section Time step)
-     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24, from an empty cache, again at e402712 with the probes from the snapshot after the state pulse, which wrote the same report byte for byte, and at e5b7bd5 on 2026-12-25 with the delay decks from their snapshot and the probes' 5 ps lead, which wrote it again but for the date of its delay section: the staged high pulse within 0.02 ps of the whole search at 0.125 ps at all 24 of its points, worst +0.013 ps at D=1, bcf, 320 ps; every product value within 0.1 ps of its reference, worst -0.074 ps); ``reports/stage-cost.md`` (``python -m apcorner.stagecost -j 2``, the cost of a staged setup and hold search against the whole one at 1 ps); the point that missed before the re-probe, D=0 at wcs_cold and 5 ps, stays as the listed miss ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``
+     - ``reports/time-step.md`` (``python -m apcorner.stepstudy -j 4`` at 2b331c0 on 2026-12-24, from an empty cache, again at e402712 with the probes from the snapshot after the state pulse, which wrote the same report byte for byte, and at e5b7bd5 on 2026-12-25 with the delay decks from their snapshot and the probes' 5 ps lead, which wrote it again but for the date of its delay section: the staged high pulse within 0.02 ps of the whole search at 0.125 ps at all 24 of its points, worst +0.013 ps at D=1, bcf, 320 ps; every product value within 0.1 ps of its reference, worst -0.074 ps); ``reports/stage-cost.md`` (``python -m apcorner.stagecost -j 2``, the cost of a staged setup and hold search against the whole one at 1 ps); the point that missed before the re-probe, D=0 at wcs_cold and 5 ps, was a listed miss until the retention windows of R30, and its sweep ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]`` passes since; the study at 136e7a9 ran the staged search once more before the class went whole (within 0.003 ps of the whole search at 0.125 ps at all 24 points)
    * - R30
      - the DFFHQNx1 CLK low pulse captures on its rising trailing edge, and its final window opens 10% past the relaxed time to 90% of the swing after that edge, so near the limit its verdict hangs on QN's slow approach to the rail
      - high
-     - not built: the windows that follow an output edge still open 10% past the relaxed reach after that edge
-     - pending ``own:review:R30_retention_windows``
+     - built for the flop's pulse widths at 136e7a9: each active edge is timed at half swing, and the held window after the high pulse and the final window after the next active edge of either pulse judge retention only, opening one relaxed reach after the edge's half-swing strobe and not before the clock edge has ended (``apcorner.decks.retention_from``); the second simulation reads the same windows. The flop's hold window and the windows of the clock gate and the latch still open 10% past the relaxed reach
+     - ``reports/pulse-conditioning.md`` (``python -m apcorner.pulsestudy -j 4`` at 136e7a9, 2026-12-25: a 1 ps shift of each window's start either way moves no limit of the 24 pulse points of the step study by more than 0.027 ps, and the D=0 high pulse at 5 ps is monotone in the width across its limit at all seven corners at 1 and 0.125 ps); ``reports/time-step.md`` (the rerun at 136e7a9, every pulse point within 0.016 ps of its reference at 1 ps); ``tests/test_constraint_decks.py``: ``test_retention_window_opens_one_reach_after_the_strobe_and_after_the_clock_edge``, ``test_retention_window_at_its_first_and_last_instants``, ``test_retention_window_measure_missing_or_garbled_fails``, ``test_high_pulse_verdict_crosses_its_limit_once`` and ``test_pass_test``; ``tests/test_second_simulation.py::test_flop_pulse_windows_open_one_reach_after_the_strobe_and_after_the_edge``; ``tests/test_pulsestudy.py``
    * - R31
      - the release estimate is at the coarse step; at the converged step it is about 17.6 core-hours, so a batch of four hours leaves no room
      - medium

@@ -1,5 +1,6 @@
 import datetime
 import json
+from pathlib import Path
 
 import pytest
 
@@ -487,3 +488,63 @@ def test_step_rows_are_the_architecture_rows():
     steps = [(step, 60.0, None) for step in budget.CI_STEPS]
     rendered = [line.split("|")[1].strip() for line in budget.step_lines(steps, [])[4:14]]
     assert rendered == ARCHITECTURE_STEPS
+
+
+# the previous report
+BEFORE = Path(__file__).resolve().parent / "cases" / "ci-budget-before.md"
+
+
+def test_earlier_report_is_read():
+    before = budget.read_before(BEFORE)
+    assert before["run"].startswith("bash .ci/run (make test, make ci JOBS=2")
+    assert before["tables"][("tt", "DFFHQNx1_ASAP7_75t_R", "CLK min_pulse_width rise_constraint")] == 148
+    assert before["profile"][("apcorner sim", "flop_pulse")] == (609, 569.2)
+    assert before["profile"][("second simulation", "second simulation")] == (146, 687.0)
+
+
+def test_pulse_tables_against_the_earlier_report():
+    before = budget.read_before(BEFORE)
+    table = [{"corner": "tt", "cell": "DFFHQNx1_ASAP7_75t_R", "table": "CLK min_pulse_width rise_constraint",
+              "probes": 100},
+             {"corner": "wcs_cold", "cell": "DFFHQNx1_ASAP7_75t_R", "table": "CLK min_pulse_width rise_constraint",
+              "probes": 90},
+             {"corner": "tt", "cell": "DFFHQNx1_ASAP7_75t_R", "table": "D setup_rising rise_constraint",
+              "probes": 198}]
+    profile = [{"command": "apcorner sim", "kind": "flop_pulse", "runs": 400, "elapsed": 200.25},
+               {"command": "apcorner sim", "kind": "delay", "runs": 1596, "elapsed": 872.9}]
+    lines = budget.before_lines(before, table, profile)
+    assert "| tt | DFFHQNx1_ASAP7_75t_R | CLK min_pulse_width rise_constraint | 148 | 100 | -48 |" in lines
+    # a table that the earlier run did not have
+    assert "| wcs_cold | DFFHQNx1_ASAP7_75t_R | CLK min_pulse_width rise_constraint |  | 90 |  |" in lines
+    assert "| apcorner sim | flop_pulse | 609 | 400 | 569.2 | 200.2 |" in lines
+    assert not any("setup_rising" in line or "| delay |" in line for line in lines)
+
+
+def test_missing_earlier_report_fails(tmp_path):
+    with pytest.raises(ApcornerError, match="no earlier budget report"):
+        budget.read_before(tmp_path / "ci-budget.md")
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("## ngspice profile", "not a budget report"),
+    ("Run: ", "not a budget report"),
+])
+def test_earlier_report_without_a_section_fails(tmp_path, cut, message):
+    text = "\n".join(line for line in BEFORE.read_text().splitlines() if not line.startswith(cut)
+                     and not (cut.startswith("##") and line.startswith("| command |")))
+    (tmp_path / "ci-budget.md").write_text(text + "\n")
+    with pytest.raises(ApcornerError, match=message):
+        budget.read_before(tmp_path / "ci-budget.md")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| 148 | 136 |", "| 14.8 | 136 |", "not a count"),
+    ("| 609 | 569.2 |", "| 609 | n/a |", "not a number of seconds"),
+    ("| 148 | 136 | 8 | 18.50 |  |", "| 148 | 136 | 8 |", "a table row of 6 cells"),
+])
+def test_garbled_earlier_report_fails(tmp_path, old, new, message):
+    text = BEFORE.read_text()
+    assert old in text
+    (tmp_path / "ci-budget.md").write_text(text.replace(old, new, 1))
+    with pytest.raises(ApcornerError, match=message):
+        budget.read_before(tmp_path / "ci-budget.md")
