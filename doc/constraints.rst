@@ -133,7 +133,7 @@ The difference between the two decks at the flop's high pulse is their start. Bo
      - 31.130 against 31.275
      - 45.760 against 46.125
 
-From its free operating point (CLK low, D high) the second deck's slave holds a 0, and its write pulse flips it about 1 ns before the probed edge. The node between the series NMOS M8 and M9 of the slave, whose gates are an internal clock phase and the slave's storage node N_M9_g, then sits near 0 V and recharges only slowly; just before the leading CLK edge it was 0.119 V lower than in the product's deck at tt and 0.115 V lower at wcs_cold, while the other 396 nets agreed within 0.05 mV, and QN ran ahead from 40 ps (tt) or 62 ps (wcs_cold) after the CLK half swing. The limit grows with the time since the flip, and the product's start, where the flop has held its bit since long before, gives the largest. With the retention windows the same start difference remained: the second deck gave 27.275 ps at tt and 37.872 ps at wcs_cold from its free operating point at 0.25 ps, against the product's references of 27.609 and 38.524 ps, and 27.625 and 38.525 ps with the slave held at the written bit (runs of 2026-12-25 by scripts that are not kept). So the second deck now holds the slave at the written bit, and the flop whose bit flipped within nanoseconds before the pulse passes a narrower pulse than the table: the table is conservative for it. Whether a recent flip makes the D=1 case wider was not run.
+From its free operating point (CLK low, D high) the second deck's slave holds a 0, and its write pulse flips it about 1 ns before the probed edge. The node between the series NMOS M8 and M9 of the slave, whose gates are an internal clock phase and the slave's storage node N_M9_g, then sits near 0 V and recharges only slowly; just before the leading CLK edge it was 0.119 V lower than in the product's deck at tt and 0.115 V lower at wcs_cold, while the other 396 nets agreed within 0.05 mV, and QN ran ahead from 40 ps (tt) or 62 ps (wcs_cold) after the CLK half swing. The limit grows with the time since the flip, and the product's start, where the flop has held its bit since long before, gives the largest. With the retention windows the same start difference remained: the second deck gave 27.275 ps at tt and 37.872 ps at wcs_cold from its free operating point at 0.25 ps, against the product's references of 27.609 and 38.524 ps, and 27.625 and 38.525 ps with the slave held at the written bit (runs of 2026-12-25 by scripts that are not kept). So the second deck now holds the slave at the written bit, and the flop whose bit flipped within nanoseconds before the pulse passes a narrower pulse than the table: the table is conservative for it. The D=1 case behaves the same way: with the slave steered to the other bit, so that the write pulse flips it, the second deck gives 36.313 ps at tt and 52.472 ps at wcs_cold, against 36.416 and 52.816 ps with no flip (runs of 2026-12-25 by a script that is not kept). At one wait of about 1 ns, then, a recent flip narrows both cases, and no wait between a flip and the pulse other than 30, 790 and 3790 ps (D=0) was run.
 
 With the retention windows and that start, the second simulation of the flop's D=0 high pulse at 5 ps agrees at all seven corners (``reports/pulse-second.md``, from ``python -m apcorner.secondtable`` on the records of ``python -m apcorner.second`` at 136e7a9): the stored D=0 case lies +0.005 ps (typ_hot) to +0.073 ps (kit_ss) over the second simulation. At tt and wcs_cold the command ran on ``make all`` of the three CI cells, at the other five corners with ``--cells DFFHQNx1_ASAP7_75t_R`` on ``apcorner sim`` of the flop at each corner; its probes were simulated by runs of the same decks earlier the same day and taken from the cache by the named runs. Every other point of those runs agrees too.
 
