@@ -5,7 +5,7 @@ Run: bash .ci/run (make test, make ci JOBS=2 and signoff run signoff/ci.toml) on
 
 ## tt
 
-1189 unseen points, 0 missing their bound.
+1200 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
@@ -13,7 +13,7 @@ Run: bash .ci/run (make test, make ci JOBS=2 and signoff run signoff/ci.toml) on
 | slew | 320 | 0 | -0.227 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 113.1 ps, load 2.036 fF |
 | setup | 258 | 0 | -1.328 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
 | hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
-| pulse width | 33 | 0 | -0.938 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width fall_constraint at slew 113.1 ps |
+| pulse width | 44 | 0 | -0.938 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width fall_constraint at slew 113.1 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
@@ -23,13 +23,13 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 | slew | 0 | 0 | 0 | 0 | 125 | 195 | 0 | 0 | 0 | 0 |
 | setup | 0 | 0 | 4 | 46 | 85 | 120 | 3 | 0 | 0 | 0 |
 | hold | 0 | 0 | 0 | 3 | 48 | 150 | 51 | 6 | 0 | 0 |
-| pulse width | 0 | 0 | 0 | 8 | 16 | 9 | 0 | 0 | 0 | 0 |
+| pulse width | 0 | 0 | 0 | 9 | 21 | 14 | 0 | 0 | 0 | 0 |
 
 ![errors at tt](check-tt.png)
 
 ## wcs_cold
 
-1236 unseen points, 0 missing their bound.
+1248 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 | slew | 320 | 0 | -0.304 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 226.3 ps, load 1.018 fF |
 | setup | 277 | 0 | -1.355 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 269.1 ps (related) |
 | hold | 284 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
-| pulse width | 35 | 0 | +0.908 | 2.000 | ICGx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 14.14 ps |
+| pulse width | 47 | 0 | +0.908 | 2.000 | ICGx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 14.14 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
@@ -47,7 +47,7 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 | slew | 0 | 0 | 0 | 0 | 127 | 193 | 0 | 0 | 0 | 0 |
 | setup | 0 | 0 | 6 | 48 | 78 | 135 | 10 | 0 | 0 | 0 |
 | hold | 0 | 0 | 0 | 5 | 71 | 165 | 41 | 2 | 0 | 0 |
-| pulse width | 0 | 0 | 0 | 9 | 17 | 7 | 2 | 0 | 0 | 0 |
+| pulse width | 0 | 0 | 0 | 12 | 20 | 12 | 3 | 0 | 0 | 0 |
 
 ![errors at wcs_cold](check-wcs_cold.png)
 
@@ -71,7 +71,7 @@ Its entries (`models/reference.tt.csv`), as the difference of our value and the 
 |---|---|---|---|---|
 | delay | 364 | +4.1% | +2.2% | +8.2% |
 | slew | 364 | +2.6% | +1.2% | +4.0% |
-| constraint | 653 | -9.5% | -80.1% | +11.0% |
+| constraint | 661 | -9.5% | -80.0% | +10.9% |
 
 ## signoff's own runs
 
