@@ -419,23 +419,21 @@ def read_before(path):
     profile_head = "| command | deck kind | runs | ngspice s | share |"
     if run is None or table_head not in lines or not any(line.startswith(profile_head) for line in lines):
         raise ApcornerError(f"{path}: not a budget report with its run line, table rows and ngspice profile")
-    tables, profile = {}, {}
-    start = lines.index(table_head) + 2
-    for number, line in enumerate(lines[start:], start + 1):
-        if not line.startswith("|"):
-            break
-        cells = cells_of(line)
-        if len(cells) != 8:
-            raise ApcornerError(f"{path}:{number}: a table row of {len(cells)} cells")
-        tables[tuple(cells[:3])] = whole(cells[3], f"{path}:{number}")
-    start = next(index for index, line in enumerate(lines) if line.startswith(profile_head)) + 2
-    for number, line in enumerate(lines[start:], start + 1):
-        if not line.startswith("|"):
-            break
-        cells = cells_of(line)
-        if len(cells) != 12:
-            raise ApcornerError(f"{path}:{number}: a profile row of {len(cells)} cells")
-        profile[tuple(cells[:2])] = (whole(cells[2], f"{path}:{number}"), decimal(cells[3], f"{path}:{number}"))
+
+    def body(head, width, kind):
+        """(where, cells) of each row of the markdown table under the first line that starts with head."""
+        start = next(index for index, line in enumerate(lines) if line.startswith(head)) + 2
+        for number, line in enumerate(lines[start:], start + 1):
+            if not line.startswith("|"):
+                break
+            cells = cells_of(line)
+            if len(cells) != width:
+                raise ApcornerError(f"{path}:{number}: a {kind} row of {len(cells)} cells")
+            yield f"{path}:{number}", cells
+
+    tables = {tuple(cells[:3]): whole(cells[3], where) for where, cells in body(table_head, 8, "table")}
+    profile = {tuple(cells[:2]): (whole(cells[2], where), decimal(cells[3], where))
+               for where, cells in body(profile_head, 12, "profile")}
     return {"run": run, "tables": tables, "profile": profile}
 
 

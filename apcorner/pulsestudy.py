@@ -52,36 +52,28 @@ class ShiftedEngine(constraint.Engine):
 
 
 class Bench(stepstudy.Bench):
-    """The step study's bench of one corner, with an engine for each set of window shifts."""
+    """The step study's bench of one corner, its engines with one set of window shifts."""
 
-    def shifted(self, shifts):
-        key = ("shifted", tuple(sorted(shifts.items())))
-        with self.lock:
-            if key not in self.engines:
-                engine = ShiftedEngine(self.runner, self.cell, kit.ports(self.cell), self.kind, self.corner, self.header,
-                                       self.netlist, self.model, self.load, self.env)
-                engine.shifts = dict(shifts)
-                engine.relaxed_slew = self.header.templates["constraint_template_7x7"].indices[0][0]
-                self.engines[key] = engine
-            return self.engines[key]
+    engine_class = ShiftedEngine
+
+    def __init__(self, runner, build, cell, corner_name, shifts=None):
+        super().__init__(runner, build, cell, corner_name)
+        self.shifts = dict(shifts or {})
+
+    def engine(self, step, fine_step):
+        engine = super().engine(step, fine_step)
+        engine.shifts = self.shifts
+        return engine
 
 
-def product_search(bench, point, engine):
-    """The point searched as `apcorner sim` runs it, bisected to the step study's stop: a first bisection at the
-    class's step to COARSE_UNTIL_PS from the search's own first bracket gives the centre of
-    stepstudy.product_value()."""
-    step, fine = decks.pulse_steps(point.test, point.edge)
+def product_search(bench, point):
+    """The point searched as `apcorner sim` runs it, bisected to the step study's stop: stepstudy.product_value()
+    centred on a first bisection at the class's step to COARSE_UNTIL_PS from the search's own first bracket."""
+    engine = bench.engine(*stepstudy.product_steps(point))
     low, high = bench.first_bracket(point, engine)
     near = search.bisect(bench.passes(point, engine), low, high, floor=decks.WIDTH_FLOOR_PS,
                          stop=decks.COARSE_UNTIL_PS, inclusive=True).value
-    half = 2 * stepstudy.RESTART_HALF_PS + (0 if fine is None else decks.COARSE_UNTIL_PS)
-    low, high = max(near - half, decks.WIDTH_FLOOR_PS), near + half
-    if fine is None:
-        return search.bisect(bench.passes(point, engine), low, high, floor=decks.WIDTH_FLOOR_PS,
-                             stop=stepstudy.STUDY_STOP_PS).value
-    return search.staged_bisect(bench.passes(point, engine), bench.passes(point, engine, fine=True), low, high,
-                                decks.COARSE_UNTIL_PS, floor=decks.WIDTH_FLOOR_PS,
-                                stop=stepstudy.STUDY_STOP_PS).value
+    return stepstudy.product_value(bench, point, near)
 
 
 def shift_points():
@@ -101,17 +93,13 @@ def simulate_shifts(runner, build, points=None, threads=256):
     """{point: {shift label: value}} of every pulse point, the unshifted value under ''."""
     points = shift_points() if points is None else points
     benches = {}
-    for point in points:
-        if point.corner not in benches:
-            benches[point.corner] = Bench(runner, build, point.cell, point.corner)
-
     jobs, keys = [], []
     for point in points:
         for shifts in shift_sets(point.edge):
             label = label_of(shifts)
-            bench = benches[point.corner]
-            jobs.append(lambda bench=bench, point=point, shifts=shifts:
-                        product_search(bench, point, bench.shifted(shifts)))
+            if (point.corner, label) not in benches:
+                benches[(point.corner, label)] = Bench(runner, build, point.cell, point.corner, shifts)
+            jobs.append(lambda bench=benches[(point.corner, label)], point=point: product_search(bench, point))
             keys.append((point, label))
     found = {}
     for (point, label), value in zip(keys, constraint.run_jobs(jobs, threads)):
@@ -183,8 +171,8 @@ def simulate_sweeps(runner, build, corner_names=SWEEP_CORNERS, threads=256):
     def job(name):
         bench = Bench(runner, build, CELL, name)
         point = stepstudy.StudyPoint(CELL, name, "flop_pulse", "CLK", "rise", 5.0, None, 0)
-        engine = bench.shifted({})
-        limit = product_search(bench, point, engine)
+        engine = bench.engine(*stepstudy.product_steps(point))
+        limit = product_search(bench, point)
         widths = sweep_widths(limit)
         item = bench.table(point, engine)
         found = {}

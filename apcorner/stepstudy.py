@@ -144,10 +144,12 @@ class Bench:
         self.engines = {}
         self.lock = threading.Lock()
 
+    engine_class = constraint.Engine
+
     def engine(self, step, fine_step):
         with self.lock:
             if (step, fine_step) not in self.engines:
-                engine = constraint.Engine(self.runner, self.cell, kit.ports(self.cell), self.kind, self.corner,
+                engine = self.engine_class(self.runner, self.cell, kit.ports(self.cell), self.kind, self.corner,
                                            self.header, self.netlist, self.model, self.load, self.env,
                                            maxstep=step, steps=lambda test, edge: (step, fine_step))
                 engine.relaxed_slew = self.header.templates["constraint_template_7x7"].indices[0][0]
