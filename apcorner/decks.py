@@ -262,6 +262,21 @@ STEPS_PER_RAMP = 100
 PUSHOUT = 0.10
 WIDTH_FLOOR_PS = 1.0
 
+# Histories of the constrained input before a setup or hold probe's state pulse. Still: the input
+# has held its first level since the steady state. Toggled: it takes its other level and its
+# first level in turn over HISTORY_CYCLES clock cycles, and the state pulse is the next cycle's
+# edge. At -40 C the floating nets of the series stacks keep the level that the last input change
+# left for far longer than a cycle, so the two give different limits (doc/constraints.rst, section
+# Start), and every setup and hold value is written for the worse of the two.
+STILL = "still"
+TOGGLED = "toggled"
+HISTORIES = (STILL, TOGGLED)
+HISTORY_CYCLES = 4
+HISTORY_PERIOD_PS = 1000
+HISTORY_HIGH_PS = 500
+# the input moves this long before each rising edge of the history, in the middle of the low phase
+HISTORY_LEAD_PS = 250
+
 
 # a delay deck's largest step follows the slowest output edge that its load allows, about
 # 9 ps/fF at wcs_cold: 4 ps at 46 fF, where halving 4 ps moved no figure by 0.6 ps
@@ -345,24 +360,57 @@ def init_pulse(voltage, at=PROBE_INIT_PS):
     return points, end
 
 
+def toggled_history(voltage, first, at):
+    """The clock and the constrained input of the toggled history, and the time its state pulse has ended.
+
+    From at, the input takes its other level and its first level in turn, one level a cycle,
+    HISTORY_LEAD_PS before each of HISTORY_CYCLES rising clock edges HISTORY_PERIOD_PS apart,
+    and the state pulse is the rising edge of the cycle after the last. Every edge is 5 ps.
+    """
+    if abs(first) > 1e-9 and abs(first - voltage) > 1e-9:
+        raise ApcornerError(f"the toggled input starts at {first:g} V, not at a rail")
+    other = voltage - first
+    clock, data = [(0, 0.0)], [(0, first)]
+    for cycle in range(HISTORY_CYCLES):
+        move = at + cycle * HISTORY_PERIOD_PS
+        before, after = (first, other) if cycle % 2 == 0 else (other, first)
+        data += [(move, before), (move + 5, after)]
+        rise = move + HISTORY_LEAD_PS
+        clock += [(rise, 0.0), (rise + 5, voltage), (rise + 5 + HISTORY_HIGH_PS, voltage),
+                  (rise + 10 + HISTORY_HIGH_PS, 0.0)]
+    if HISTORY_CYCLES % 2:
+        raise ApcornerError("the toggled history must end at the input's first level")
+    pulse, end = init_pulse(voltage, at + (HISTORY_CYCLES - 1) * HISTORY_PERIOD_PS + HISTORY_LEAD_PS
+                            + HISTORY_PERIOD_PS)
+    return clock + pulse[1:], data, end
+
+
 def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=QUIET_PS,
-                lead=PROBE_LEAD_PS):
+                lead=PROBE_LEAD_PS, history=STILL):
     """The start of a probe whose time 0 is lead ps before its first edge: the snapshot of the cell there.
 
     quiet is the probe's whole wait between the state pulse's end and its first edge. The
     pulse and all of that wait but the last lead ps run once for every probe with the same
-    steady state, load, largest step and wait (apcorner.steady.Snapshot), so that no probe
-    simulates them again; the snapshot's run checks the stored bit lead ps after its end,
-    where the probe's first edge comes.
+    steady state, load, largest step, wait and history (apcorner.steady.Snapshot), so that no
+    probe simulates them again; the snapshot's run checks the stored bit lead ps after its
+    end, where the probe's first edge comes. With the toggled history the constrained input
+    (arc.pin) toggles over the cycles before the state pulse (toggled_history).
     """
     if not 0 < lead <= quiet:
         raise ApcornerError(f"a probe's lead of {lead!r} ps must be positive and within its wait of {quiet!r} ps")
-    pulse, end = init_pulse(corner.voltage, at)
+    if history not in HISTORIES:
+        raise ApcornerError(f"no input history named {history!r}")
+    request = steady.request_for(cell, ports, corner, netlist, model, text)
+    changes = ()
+    if history == STILL:
+        pulse, end = init_pulse(corner.voltage, at)
+    else:
+        pulse, data, end = toggled_history(corner.voltage, dict(request.inputs)[arc.pin], at)
+        changes = ((arc.pin, tuple((float(time), float(volts)) for time, volts in data)),)
     if lead < quiet:
         pulse = pulse + [(end + quiet - lead, pulse[-1][1])]
-    return steady.Snapshot(steady.request_for(cell, ports, corner, netlist, model, text), arc.related,
-                           tuple((float(time), float(volts)) for time, volts in pulse),
-                           ((arc.output, float(load)),), float(TSTEP_PS), float(maxstep), float(lead))
+    return steady.Snapshot(request, arc.related, tuple((float(time), float(volts)) for time, volts in pulse),
+                           ((arc.output, float(load)),), float(TSTEP_PS), float(maxstep), float(lead), changes)
 
 
 def relaxed_separation(slew_ramp, related_ramp):
@@ -394,13 +442,14 @@ def output_edge(level):
 
 
 def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model,
-                    load, env=None, maxstep=PROBE_STEP_PS):
+                    load, env=None, maxstep=PROBE_STEP_PS, history=STILL):
     """One setup or hold probe, or with relaxed None the probe that gives the relaxed clock-to-output figures.
 
     Setup: the data moves to the new value separation ps before the clock's half swing
     and stays there. Hold: the data is set up long before the clock and moves away
     separation ps after it. relaxed holds the relaxed delay and reach (clock to 10% of
-    the final rail) of the output edge that the probe expects.
+    the final rail) of the output edge that the probe expects. history names the data's
+    history before the state pulse (HISTORIES).
     """
     env = env or environment()
     voltage = corner.voltage
@@ -466,12 +515,14 @@ def constraint_deck(cell, ports, arc, edge, slew, related_slew, separation, rela
     )
     kind = "relaxed" if relaxed is None else f"{number(separation):g}"
     name = f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/{kind}"
+    if history != STILL:
+        name += f"/{history}"
     if relaxed is None:
         measures = ["initial", "before", "final", "delay", "reach"]
     else:
         measures = ["initial", "before", "strobe", "final", "window_min", "window_max", "delay", "reach"]
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
-                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep))
+                start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, history=history))
 
 
 def retention_from(strobe, reach, edge_end):
@@ -662,12 +713,13 @@ def gate_relaxed_deck(cell, ports, arc, related_slew, corner, header, netlist, m
 
 
 def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, corner, header, netlist, model, load,
-              env=None, maxstep=PROBE_STEP_PS):
+              env=None, maxstep=PROBE_STEP_PS, history=STILL):
     """One setup or hold probe of a clock-gate enable against CLK rising.
 
     relaxed maps each GCLK edge to its relaxed delay and reach. A setup probe has one
     CLK edge. A hold probe has three (the rise, the fall and the next rise), because it
-    judges the current cycle's GCLK and the next one.
+    judges the current cycle's GCLK and the next one. history names the enable's history
+    before the clock pulse that precedes the stimulus (HISTORIES).
     """
     env = env or environment()
     voltage = corner.voltage
@@ -723,9 +775,11 @@ def gate_deck(cell, ports, arc, edge, slew, related_slew, separation, relaxed, c
         model=Path(model).name, netlist=Path(netlist).name, **steady.MARKS, tstep=TSTEP_PS, maxstep=maxstep)
     name = (f"{cell}/{corner.name}/{arc.timing_type}/{arc.pin}-{arc.related}/{edge}/s{slew:g}/r{related_slew:g}/"
             f"{number(separation):g}")
+    if history != STILL:
+        name += f"/{history}"
     return Deck(name=name, text=text, includes=[netlist, model], measures=measures, may_fail=may_fail, facts=facts, smaller_steps=smaller_steps(maxstep),
                 start=pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, GATE_HISTORY_PS,
-                                  GATE_START_PS))
+                                  GATE_START_PS, history=history))
 
 
 def gate_pulse_deck(cell, ports, arc, edge, slew, width, relaxed, corner, header, netlist, model, load, env=None,

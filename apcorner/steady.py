@@ -126,10 +126,11 @@ class Snapshot:
 
     changes gives other inputs a PWL of their own, as (pin, ((ps, volts), ...)) from their
     first level at time 0, each ending by the snapshot's time: a delay deck's data input
-    moves to the value that its first measured edge captures before that edge. The open
-    latch behind such an input then holds the new value, not the stored bit, so with
-    changes only the output, which the stored bit alone sets while the clock is at its
-    first level, is checked after the wait.
+    moves to the value that its first measured edge captures before that edge, and a setup
+    or hold probe's constrained input toggles over the cycles before the state pulse and
+    returns to its first level. An open latch behind an input that ends at another level
+    holds the new value, not the stored bit, so there only the output, which the stored
+    bit alone sets while the clock is at its first level, is checked after the wait.
     """
 
     request: Request
@@ -341,7 +342,7 @@ class Resolver:
         base = self.state(request)
         nodes = self.nodes(request)
         watched = [node for node, _ in expected(request)]
-        if snap.changes:
+        if any(abs(points[-1][1] - inputs[pin]) > 1e-9 for pin, points in snap.changes):
             watched = watched[-1:]
         # one step past the check, so that the reads lie inside the run
         stop = snap.at + snap.quiet + snap.maxstep

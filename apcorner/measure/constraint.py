@@ -570,12 +570,15 @@ class Engine:
                 self.measure_latch_relaxed([(kind, float(slew), out_edge, step)])
             return self.relaxed[key]
 
-    def constraint_decks(self, item, case, x, y, step=None):
+    def constraint_decks(self, item, case, x, y, step=None, history=decks.STILL):
         """The deck at any separation of one setup or hold point, at the first step of its class and edge or at
-        step; a latch's probes run at the relaxed step."""
+        step, after the named history of the constrained input; a latch's probes run at the relaxed step and
+        have the still history only."""
         arc, edge = item.arc, item.edge
         step = self.steps(arc.test, edge)[0] if step is None else step
         if self.latch:
+            if history != decks.STILL:
+                raise ApcornerError(f"{self.cell}: a latch's probes have no {history} history")
             relaxed = self.latch_relaxed("transparent", x, other_edge(edge) if arc.inverted else edge)
             return lambda separation: decks.latch_deck(
                 self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
@@ -584,11 +587,11 @@ class Engine:
             relaxed = {out_edge: self.relaxed_of(y, out_edge, step) for out_edge in EDGES}
             return lambda separation: decks.gate_deck(
                 self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
-                self.model, self.load, self.env, step)
+                self.model, self.load, self.env, step, history)
         relaxed = self.relaxed_of(y, decks.output_edge(decks.levels(arc, edge)["out_end"]), step)
         return lambda separation: decks.constraint_deck(
             self.cell, self.ports, arc, edge, x, y, separation, relaxed, self.corner, self.header, self.netlist,
-            self.model, self.load, self.env, step)
+            self.model, self.load, self.env, step, history)
 
     def pulse_decks(self, item, case, x, y, step=None):
         """The deck at any width of one pulse-width point, at the first step of its class and edge or at step."""
@@ -617,8 +620,8 @@ class Engine:
             return verdict(deck, outcome)
         return run
 
-    def constraint_probe(self, item, case, x, y):
-        return self.probe(item, self.constraint_decks(item, case, x, y))
+    def constraint_probe(self, item, case, x, y, history=decks.STILL):
+        return self.probe(item, self.constraint_decks(item, case, x, y, history=history))
 
     def pulse_probe(self, item, case, x, y):
         return self.probe(item, self.pulse_decks(item, case, x, y))
