@@ -17,7 +17,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import cells, characterise, corners, decks, header, kit, liberty, spice, table
+from . import cells, characterise, corners, decks, header, kit, liberty, spice, store, table
 from .errors import ApcornerError
 from .measure import constraint, delay
 
@@ -281,7 +281,10 @@ class Checker:
             cases = constraint.PULSE_CASES if arc.test in constraint.CASE_TESTS else (None,)
             holder = constraint.ConstraintTable(arc, edge, [], item.index_1, item.index_2, cases,
                                                 engine.pulse_probe if pulse else engine.constraint_probe, None,
-                                                engine.fine_factory(arc, edge))
+                                                engine.fine_factory(arc, edge),
+                                                (decks.STILL,) if pulse else engine.arc_histories(arc), spread=False)
+            if len(holder.histories) > 1:
+                self.seed(holder, cell, item)
             for point in unseen_points(item.index_1, item.index_2, f"{cell}/{item.label}"):
                 written = item.lookup(*point)
                 keys.append((item, point, written))
@@ -290,6 +293,25 @@ class Checker:
                                          written + BRACKET_HALF_PS) for case in holder.cases))
         directs = constraint.run_jobs(jobs, threads)
         return [self.entry(item, point, written, direct) for (item, point, written), direct in zip(keys, directs)]
+
+    def seed(self, holder, cell, item):
+        """Search first, at each unseen point, the history that led at the nearest grid point of the results record,
+        where the record holds the same grid; the direct value is the same in either order, only the probes differ."""
+        path = store.path(self.build, self.corner_name, cell)
+        if not path.is_file():
+            return
+        stored = [entry for entry in (store.read_json(path).get("constraints") or {}).get("tables") or []
+                  if (entry.get("pin"), entry.get("timing_type"), entry.get("table")) ==
+                  (item.pin, item.timing_type, item.name)]
+        if len(stored) != 1 or not isinstance(stored[0].get("histories"), dict):
+            return
+        stored = stored[0]
+        same = (len(stored.get("index_1") or []) == len(item.index_1)
+                and len(stored.get("index_2") or []) == len(item.index_2)
+                and all(math.isclose(a, b) for a, b in zip(stored["index_1"], item.index_1))
+                and all(math.isclose(a, b) for a, b in zip(stored["index_2"], item.index_2)))
+        if same and "leading" in stored["histories"]:
+            holder.seed_leaders(item.index_1, item.index_2, stored["histories"]["leading"])
 
     def entry(self, item, point, written, direct):
         return {"corner": self.corner_name, "cell": item.cell, "class": item.kind, "table": item.label,

@@ -634,11 +634,12 @@ def pulse_deck(cell, ports, arc, edge, case, slew, width, relaxed, corner, heade
 
 # clock-gate probes: CLK is low from the steady state, so the enable latch is transparent and
 # takes the inputs' first levels, and one clock pulse like the flop's state pulse, GATE_HISTORY_PS
-# after the steady state, clocks the gate before the stimulus, as a clocked design always has
-# (doc/constraints.rst, section Start). The pulse and all but the last PROBE_LEAD_PS of the wait
-# after it run in the snapshot that the probe starts from: the stimulus of a setup or hold probe
-# starts GATE_START_PS after the pulse's end, that of the relaxed and pulse-width probes
-# GATE_RELAXED_START_PS after it, and the probe's time 0 is PROBE_LEAD_PS before it.
+# after the steady state (or one cycle after the toggled history that starts there), clocks the
+# gate before the stimulus, as a clocked design always has (doc/constraints.rst, section Start).
+# The history, the pulse and all but the last PROBE_LEAD_PS of the wait after it run in the
+# snapshot that the probe starts from: the stimulus of a setup or hold probe starts GATE_START_PS
+# after the pulse's end, that of the relaxed and pulse-width probes GATE_RELAXED_START_PS after
+# it, and the probe's time 0 is PROBE_LEAD_PS before it.
 GATE_HISTORY_PS = 10
 GATE_START_PS = 60
 GATE_RELAXED_START_PS = GATE_START_PS + RELAXED_PS

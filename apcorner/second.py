@@ -3,8 +3,10 @@
 At fixed grid points of DFFHQNx1 and ICGx1 setup, DFFHQNx1 hold and both cells' high pulse
 width, each point is bisected with decks from templates/second, which share no template,
 stimulus or start with templates/decks, at one largest step until the bracket is narrower
-than STOP_PS. The written table, and for the flop's pulse width the stored data case, must
-lie between UNDER_PS under and OVER_PS over the second simulation's passing end.
+than STOP_PS. A setup or hold point is bisected after two histories of its data pin, still
+and toggled, and its value is the least separation that passes after both. The written table,
+and for the flop's pulse width the stored data case, must lie between UNDER_PS under and
+OVER_PS over the second simulation's value.
 """
 
 import argparse
@@ -64,6 +66,18 @@ HOLD_TAIL_PS = 300
 RELAXED_TAIL_PS = 400
 RELAXED_WIDTH_PS = 400
 GATE_LOW_PS = 300
+
+# histories of the data pin before the write pulse of a setup or hold deck
+STILL = "still"
+TOGGLED = "toggled"
+HISTORIES = (STILL, TOGGLED)
+# Toggled: from WRITE_PS the data pin takes its other level and its first level in turn, one level a
+# cycle, TOGGLE_LEAD_PS before each rising CLK edge (mid low phase), and the write pulse is the rising
+# edge of the cycle after the last. Everything after the write pulse keeps its still timing.
+TOGGLE_CYCLES = 4
+TOGGLE_PERIOD_PS = 1000
+TOGGLE_HIGH_PS = 500
+TOGGLE_LEAD_PS = 250
 
 # the slave latch of DFFHQNx1 inside its kit subcircuit, each node with its level when the flop stores 1
 SLAVE_NODES = (("N_M10_g", 1), ("N_M9_g", 0))
@@ -286,6 +300,34 @@ def left_out_centre(build, corner_name, point):
     return LEFT_OUT_CENTRES[key]
 
 
+def leading_history(build, corner_name, point):
+    """The history that the results record names as leading at the point, else still.
+
+    A record without histories, or without the leading grid, gives still; a leading grid
+    of the wrong shape or with another name is an error.
+    """
+    item, path = stored_table(build, corner_name, point)
+    if item is None or item.get("histories") is None:
+        return STILL
+    where = f"{path}: {point.pin} {point.timing_type} {point.table} histories"
+    histories = item["histories"]
+    if not isinstance(histories, dict):
+        raise ApcornerError(f"{where}: not a mapping")
+    leading = histories.get("leading")
+    if leading is None:
+        return STILL
+    index_1, index_2 = item.get("index_1") or [], item.get("index_2") or []
+    row = grid_position(index_1, point.slew, where, "index_1")
+    column = grid_position(index_2, point.clock_slew, where, "index_2")
+    if (not isinstance(leading, list) or len(leading) != len(index_1)
+            or not all(isinstance(names, list) and len(names) == len(index_2) for names in leading)):
+        raise ApcornerError(f"{where}: leading is not one name a grid point")
+    name = leading[row][column]
+    if name not in HISTORIES:
+        raise ApcornerError(f"{where}: leading names {name!r} at {point.at} ps, not one of {', '.join(HISTORIES)}")
+    return name
+
+
 @dataclass
 class Row:
     """One comparison of the second simulation's value with a table value."""
@@ -330,14 +372,15 @@ class Found:
     widenings: int
 
 
-def bisect(passes, low, high, stop=STOP_PS, floor=None):
+def bisect(passes, low, high, stop=STOP_PS, floor=None, known=None):
     """The passing and failing end of a bracket narrower than stop, where the larger value passes.
 
     An end that does not behave widens the bracket by doubling its span outward, at most
     MAX_WIDENINGS times. With a floor the low end never goes under it, and a probe that
-    passes at the floor gives the floor with no failing end.
+    passes at the floor gives the floor with no failing end. known holds verdicts already
+    seen, {value: passed}, which are not probed again.
     """
-    outcomes = {}
+    outcomes = {round(x, 4): bool(passed) for x, passed in (known or {}).items()}
     widenings = 0
 
     def probe(x):
@@ -382,6 +425,28 @@ def bracket(centre):
     return round(centre - BELOW_PS, 2), round(centre + ABOVE_PS, 2)
 
 
+def both_histories(passes, first, low, high):
+    """The least separation that passes after both histories, and what each history showed.
+
+    passes holds a pass test for each history. The first history is bisected, and the other
+    is probed at its passing end P. Where the other fails at P, it is bisected up from a
+    bracket as wide as the first one with P as its failing end, and its passing end is the value.
+    """
+    if first not in HISTORIES:
+        raise ApcornerError(f"no history named {first!r}")
+    other = next(name for name in HISTORIES if name != first)
+    led = bisect(passes[first], low, high)
+    figures = {"first": first, "set_by": first, first: {"passing": led.value, "failing": led.failing},
+               other: {"probed_at": led.value, "passes": bool(passes[other](led.value))}}
+    if figures[other]["passes"]:
+        return Found(led.value, led.failing, led.probes + 1, led.widenings), figures
+
+    found = bisect(passes[other], led.value, led.value + BELOW_PS + ABOVE_PS, known={led.value: False})
+    figures[other].update(passing=found.value, failing=found.failing)
+    figures["set_by"] = other
+    return Found(found.value, found.failing, led.probes + found.probes, led.widenings + found.widenings), figures
+
+
 # decks
 
 def ramp_ps(slew):
@@ -408,6 +473,22 @@ def pulse_shape(start, ramp, width, supply):
         return [(start, 0.0), (start + ramp, supply), (start + width, supply), (start + width + ramp, 0.0)]
     peak = supply * (ramp + width) / (2 * ramp)
     return [(start, 0.0), (start + (ramp + width) / 2, peak), (start + ramp + width, 0.0)]
+
+
+def toggled_history(first, supply):
+    """CLK and data points of the toggled history from time 0, and where the write pulse's rising edge starts."""
+    if TOGGLE_CYCLES % 2:
+        raise ApcornerError("the toggled history must end at the data's first level")
+    first_level, other_level = first * supply, (1 - first) * supply
+    clock, data = [(0, 0.0)], [(0, first_level)]
+    for cycle in range(TOGGLE_CYCLES):
+        move = WRITE_PS + cycle * TOGGLE_PERIOD_PS
+        before, after = (first_level, other_level) if cycle % 2 == 0 else (other_level, first_level)
+        data += [(move, before), (move + EDGE_PS, after)]
+        rise = move + TOGGLE_LEAD_PS
+        clock += [(rise, 0.0), (rise + EDGE_PS, supply), (rise + EDGE_PS + TOGGLE_HIGH_PS, supply),
+                  (rise + 2 * EDGE_PS + TOGGLE_HIGH_PS, 0.0)]
+    return clock, data, rise + TOGGLE_PERIOD_PS
 
 
 @functools.lru_cache(maxsize=None)
@@ -452,7 +533,11 @@ class Starts:
             return self.found[key]
 
     def settle(self, bench, settle_ns):
-        """Every node of the cell at the end of a settle from a supply ramp with the inputs held."""
+        """Every node of the cell at the end of a settle from a supply ramp with the inputs held.
+
+        Both histories of a state share its settle, because the toggled one starts at the data's
+        first level too.
+        """
         folder = self.folder / f"settle_{bench.point.cell}_{bench.corner.name}_{bench.state}_{settle_ns:g}ns"
         folder.mkdir(parents=True, exist_ok=True)
         for path in (bench.netlist, bench.model, kit.osdi_path()):
@@ -488,16 +573,21 @@ class Starts:
 
 
 class Bench:
-    """Decks and runs of one point at one corner, with the start that its cell, corner and state need.
+    """Decks and runs of one point at one corner and one history, with the start that its cell, corner and
+    state need.
 
-    The first rising CLK edge writes the state, and the probe's edges come at least
-    HISTORY_PS after it. A subclass draws the stimulus and judges its measures.
+    After the history the write pulse's rising CLK edge writes the state, and the probe's edges
+    come at least HISTORY_PS after it. A subclass draws the stimulus and judges its measures.
     """
 
     data_pin = None
     ties = ()
+    histories = (STILL,)
 
-    def __init__(self, runner, point, corner, folder, starts, settle_ns=None):
+    def __init__(self, runner, point, corner, folder, starts, settle_ns=None, history=STILL):
+        if history not in self.histories:
+            raise ApcornerError(f"{point.name}: the {point.kind} deck has no {history!r} history")
+        self.history = history
         self.runner = runner
         self.point = point
         self.corner = corner
@@ -512,7 +602,8 @@ class Bench:
         self.start = None
         self.relaxed = None
         self.probes = 0
-        self.earliest = WRITE_PS + EDGE_PS + HISTORY_PS
+        self.write = WRITE_PS if history == STILL else toggled_history(self.data_first, self.supply)[2]
+        self.earliest = self.write + EDGE_PS + HISTORY_PS
         self.clock_ramp = ramp_ps(point.clock_slew if point.kind != "pulse" else point.slew)
 
     @property
@@ -525,11 +616,18 @@ class Bench:
                     netlist=self.netlist.name, output=self.output, data_pin=self.data_pin, load=f"{LOAD_FF:g}",
                     ties=[(name, f"{level * self.supply:g}") for name, level in self.ties])
 
-    def history(self):
-        """CLK low from the start, then the pulse whose rising edge writes the state."""
-        supply = self.supply
-        return [(0, 0.0), (WRITE_PS, 0.0), (WRITE_PS + EDGE_PS, supply), (WRITE_PS + EDGE_PS + WRITE_HIGH_PS, supply),
-                (WRITE_PS + 2 * EDGE_PS + WRITE_HIGH_PS, 0.0)]
+    def clock_history(self):
+        """CLK low from the start, or through the toggled history's cycles, then the pulse that writes the state."""
+        supply, write = self.supply, self.write
+        start = [(0, 0.0)] if self.history == STILL else toggled_history(self.data_first, supply)[0]
+        return start + [(write, 0.0), (write + EDGE_PS, supply), (write + EDGE_PS + WRITE_HIGH_PS, supply),
+                        (write + 2 * EDGE_PS + WRITE_HIGH_PS, 0.0)]
+
+    def data_history(self):
+        """The data pin at its first level from the start, or the toggled history's levels."""
+        if self.history == STILL:
+            return [(0, self.data_first * self.supply)]
+        return toggled_history(self.data_first, self.supply)[1]
 
     def render(self, stage, clock, data, t, **extra):
         return ENVIRONMENT.get_template("probe.sp.j2").render(
@@ -537,7 +635,8 @@ class Bench:
             slew=f"{self.point.slew:g}", clock_slew=f"{self.point.clock_slew or 0:g}", case=self.point.case,
             gate=self.point.cell == GATE, clock=pwl(clock), data=pwl(data), start=self.start or [],
             guess=self.guess(),
-            step=f"{self.point.step(self.corner.name):g}", half=f"{self.supply / 2:.6g}",
+            step=f"{self.point.step(self.corner.name):g}", half=f"{self.supply / 2:.6g}", history=self.history,
+            cycles=TOGGLE_CYCLES,
             t={key: f"{value:.4f}" for key, value in t.items()}, **extra)
 
     def guess(self):
@@ -550,8 +649,9 @@ class Bench:
 
     def run(self, name, text, measures, may_fail=()):
         """The measures of one deck; the output must hold its old level from the write to the probe."""
-        deck = spice.Deck(f"second/{self.point.name}/{self.corner.name}/{name}", text, [self.netlist, self.model],
-                          list(measures), may_fail=list(may_fail))
+        history = "" if self.history == STILL else f"{self.history}/"
+        deck = spice.Deck(f"second/{self.point.name}/{self.corner.name}/{history}{name}", text,
+                          [self.netlist, self.model], list(measures), may_fail=list(may_fail))
         outcome = self.runner.run(deck)
         self.probes += 1
         values = dict(outcome.values)
@@ -582,10 +682,12 @@ class Bench:
 class EdgeBench(Bench):
     """Setup and hold: one CLK edge after the write, which takes the output from its old level to its new one."""
 
-    def __init__(self, runner, point, corner, folder, starts, settle_ns=None):
+    histories = HISTORIES
+
+    def __init__(self, runner, point, corner, folder, starts, settle_ns=None, history=STILL):
         self.data_pin = point.pin
         self.data_ramp = ramp_ps(point.slew)
-        super().__init__(runner, point, corner, folder, starts, settle_ns)
+        super().__init__(runner, point, corner, folder, starts, settle_ns, history)
 
     def measure_relaxed(self):
         """Delay from CLK's half swing to the output's half swing and to 90% of its swing, in ps."""
@@ -629,7 +731,7 @@ class EdgeBench(Bench):
 class SetupBench(EdgeBench):
     """Setup: the data moves to its new level separation ps before CLK's half swing and stays there."""
 
-    def __init__(self, runner, point, corner, folder, starts, settle_ns=None):
+    def __init__(self, runner, point, corner, folder, starts, settle_ns=None, history=STILL):
         # QN is the inverse of D, and GCLK pulses once the enable is captured
         new = 1 if point.edge == "rise" else 0
         self.data_first = 1 - new
@@ -638,7 +740,7 @@ class SetupBench(EdgeBench):
         else:
             self.output, self.old_output, self.new_output = "GCLK", 0, 1
             self.ties = (("SE", 0),)
-        super().__init__(runner, point, corner, folder, starts, settle_ns)
+        super().__init__(runner, point, corner, folder, starts, settle_ns, history)
         self.clock_mid = self.earliest + self.data_ramp + GAP_PS + self.clock_ramp / 2
         self.relaxed_separation = self.data_ramp / 2 + GAP_PS + self.clock_ramp / 2
 
@@ -655,8 +757,9 @@ class SetupBench(EdgeBench):
         old, new = self.data_first * supply, (1 - self.data_first) * supply
         moved = self.moved(separation)
         clock_start = self.clock_mid - self.clock_ramp / 2
-        clock = self.history() + [(clock_start, 0.0), (clock_start + self.clock_ramp, supply), (stop, supply)]
-        data = [(0, old), (moved, old), (moved + self.data_ramp, new), (max(stop, moved + self.data_ramp + 1), new)]
+        clock = self.clock_history() + [(clock_start, 0.0), (clock_start + self.clock_ramp, supply), (stop, supply)]
+        data = self.data_history() + [(moved, old), (moved + self.data_ramp, new),
+                                      (max(stop, moved + self.data_ramp + 1), new)]
         return clock, data
 
     def times(self, separation, strobe=None, held_from=None):
@@ -668,7 +771,7 @@ class SetupBench(EdgeBench):
         else:
             end = max(strobe, held_from, self.clock_mid + self.clock_ramp / 2, moved + self.data_ramp) + TAIL_PS
         # the flop's output must take the old state; the gate's must stay low through the first pulse
-        written = WRITE_PS + WRITE_HIGH_PS if self.point.cell == FLOP else WRITE_PS
+        written = self.write + WRITE_HIGH_PS if self.point.cell == FLOP else self.write
         return {"written": written, "before": min(moved, clock_start) - 1, "probe_start": clock_start,
                 "end": end, "stop": end + 1}
 
@@ -679,13 +782,13 @@ class HoldBench(EdgeBench):
     The separation is the data's half swing less CLK's, so a later move is a larger value.
     """
 
-    def __init__(self, runner, point, corner, folder, starts, settle_ns=None):
+    def __init__(self, runner, point, corner, folder, starts, settle_ns=None, history=STILL):
         if point.cell != FLOP:
             raise ApcornerError(f"{point.name}: the hold deck is written for {FLOP}")
         self.captured = 1 if point.edge == "fall" else 0
         self.data_first = 1 - self.captured
         self.output, self.old_output, self.new_output = "QN", self.captured, 1 - self.captured
-        super().__init__(runner, point, corner, folder, starts, settle_ns)
+        super().__init__(runner, point, corner, folder, starts, settle_ns, history)
         self.set_end = self.earliest + self.data_ramp
         self.clock_mid = self.set_end + SET_UP_PS + self.clock_ramp / 2
 
@@ -700,8 +803,8 @@ class HoldBench(EdgeBench):
         supply = self.supply
         first, captured = self.data_first * supply, self.captured * supply
         clock_start = self.clock_mid - self.clock_ramp / 2
-        clock = self.history() + [(clock_start, 0.0), (clock_start + self.clock_ramp, supply), (stop, supply)]
-        data = [(0, first), (self.earliest, first), (self.set_end, captured)]
+        clock = self.clock_history() + [(clock_start, 0.0), (clock_start + self.clock_ramp, supply), (stop, supply)]
+        data = self.data_history() + [(self.earliest, first), (self.set_end, captured)]
         if separation is not None:
             moved = self.moved(separation)
             data += [(moved, captured), (moved + self.data_ramp, first)]
@@ -715,7 +818,7 @@ class HoldBench(EdgeBench):
         else:
             moved_end = self.moved(separation) + self.data_ramp
             end = max(strobe, held_from, self.clock_mid + self.clock_ramp / 2, moved_end) + HOLD_TAIL_PS
-        return {"written": WRITE_PS + WRITE_HIGH_PS, "before": clock_start - 1, "probe_start": clock_start,
+        return {"written": self.write + WRITE_HIGH_PS, "before": clock_start - 1, "probe_start": clock_start,
                 "end": end, "stop": end + 1}
 
 
@@ -724,13 +827,13 @@ class PulseBench(Bench):
 
     data_pin = "D"
 
-    def __init__(self, runner, point, corner, folder, starts, settle_ns=None):
+    def __init__(self, runner, point, corner, folder, starts, settle_ns=None, history=STILL):
         if point.cell != FLOP or point.edge != "rise" or point.case not in ("D=0", "D=1"):
             raise ApcornerError(f"{point.name}: the pulse deck is written for the high pulse of {FLOP} in a D case")
         self.captured = int(point.case[-1])
         self.data_first = 1 - self.captured
         self.output, self.old_output, self.lead_output = "QN", self.captured, 1 - self.captured
-        super().__init__(runner, point, corner, folder, starts, settle_ns)
+        super().__init__(runner, point, corner, folder, starts, settle_ns, history)
         self.lead_start = self.earliest + EDGE_PS + GAP_PS
         self.lead_mid = self.lead_start + self.clock_ramp / 2
 
@@ -741,7 +844,7 @@ class PulseBench(Bench):
         back = shape[-1][0] + GAP_PS
         next_start = back + EDGE_PS + GAP_PS
         first, captured = self.data_first * supply, self.captured * supply
-        clock = self.history() + shape + [(next_start, 0.0), (next_start + self.clock_ramp, supply)]
+        clock = self.clock_history() + shape + [(next_start, 0.0), (next_start + self.clock_ramp, supply)]
         data = [(0, first), (self.earliest, first), (self.earliest + EDGE_PS, captured), (back, captured),
                 (back + EDGE_PS, first)]
         return clock, data, next_start, next_start + self.clock_ramp / 2
@@ -761,7 +864,7 @@ class PulseBench(Bench):
         """Delays of the pulse's own edge and of the next edge at a wide pulse, to half swing and to 90%, in ps."""
         clock, data, next_start, _ = self.layout(RELAXED_WIDTH_PS)
         end = next_start + self.clock_ramp + RELAXED_TAIL_PS
-        t = {"written": WRITE_PS + WRITE_HIGH_PS, "before": self.lead_start - 1, "lead_start": self.lead_start,
+        t = {"written": self.write + WRITE_HIGH_PS, "before": self.lead_start - 1, "lead_start": self.lead_start,
              "next_start": next_start, "end": end, "stop": end + 1}
         lead_edge = "rise" if self.lead_output else "fall"
         next_edge = "rise" if self.old_output else "fall"
@@ -794,7 +897,7 @@ class PulseBench(Bench):
         lead_strobe = self.lead_mid + (1 + PUSHOUT) * lead["delay"]
         next_strobe = next_mid + (1 + PUSHOUT) * after["delay"]
         pulse_end = pulse_shape(self.lead_start, self.clock_ramp, width, self.supply)[-1][0]
-        t = {"written": WRITE_PS + WRITE_HIGH_PS, "before": self.lead_start - 1, "lead": lead_strobe,
+        t = {"written": self.write + WRITE_HIGH_PS, "before": self.lead_start - 1, "lead": lead_strobe,
              "held_from": max(lead_strobe + lead["reach"], pulse_end), "held_to": next_start - 1,
              "next": next_strobe, "final_from": max(next_strobe + after["reach"], next_start + self.clock_ramp)}
         if t["held_from"] >= t["held_to"]:
@@ -821,10 +924,10 @@ class GatePulseBench(Bench):
     output = "GCLK"
     old_output = 0
 
-    def __init__(self, runner, point, corner, folder, starts, settle_ns=None):
+    def __init__(self, runner, point, corner, folder, starts, settle_ns=None, history=STILL):
         if point.cell != GATE or point.edge != "rise":
             raise ApcornerError(f"{point.name}: the gate pulse deck is written for the high pulse of {GATE}")
-        super().__init__(runner, point, corner, folder, starts, settle_ns)
+        super().__init__(runner, point, corner, folder, starts, settle_ns, history)
         self.lead_start = self.earliest
 
     def measure_relaxed(self):
@@ -834,9 +937,9 @@ class GatePulseBench(Bench):
         supply = self.supply
         shape = pulse_shape(self.lead_start, self.clock_ramp, width, supply)
         end = shape[-1][0] + GATE_LOW_PS
-        t = {"written": WRITE_PS + 2 * EDGE_PS + WRITE_HIGH_PS + GATE_LOW_PS, "before": self.lead_start - 1,
+        t = {"written": self.write + 2 * EDGE_PS + WRITE_HIGH_PS + GATE_LOW_PS, "before": self.lead_start - 1,
              "lead_start": self.lead_start, "end": end, "stop": end + 1}
-        clock = self.history() + shape + [(t["stop"], 0.0)]
+        clock = self.clock_history() + shape + [(t["stop"], 0.0)]
         data = [(0, supply), (t["stop"], supply)]
         text = self.render("probe", clock, data, t, width=f"{width:.4f}")
         values = self.run(f"{width:.4f}", text, ["written", "old_min", "old_max", "peak", "width"],
@@ -853,7 +956,7 @@ def past_half(value, level, half):
     return value >= half if level else value <= half
 
 
-def bench(runner, point, corner, folder, starts, settle_ns=None):
+def bench(runner, point, corner, folder, starts, settle_ns=None, history=STILL):
     if point.kind == "setup":
         kind = SetupBench
     elif point.kind == "hold":
@@ -862,28 +965,39 @@ def bench(runner, point, corner, folder, starts, settle_ns=None):
         kind = GatePulseBench
     else:
         kind = PulseBench
-    return kind(runner, point, corner, folder, starts, settle_ns)
+    return kind(runner, point, corner, folder, starts, settle_ns, history)
 
 
 # one point
 
-def simulate(point, centre, context):
-    """The second simulation's bisection of one point from a bracket around centre."""
+def simulate(point, centre, context, leading=STILL):
+    """The second simulation's bisection of one point from a bracket around centre.
+
+    A setup or hold point is bisected after both histories, leading first (both_histories),
+    and a pulse-width point after the still history only.
+    """
     started = time.monotonic()
-    made = bench(context["runner"], point, context["corner"], context["folder"], context["starts"])
-    floor = WIDTH_FLOOR_PS if point.kind == "pulse" else None
+    names = (STILL,) if point.kind == "pulse" else HISTORIES
+    made = {name: bench(context["runner"], point, context["corner"], context["folder"], context["starts"],
+                        history=name) for name in names}
     low, high = bracket(centre)
-    found = bisect(made.passes, low, high, floor=floor)
-    figures = {"value": found.value, "failing": found.failing, "probes": made.probes, "widenings": found.widenings,
-               "start": made.started_from, "doubled_settle": None}
-    if made.settle_ns:
+    if point.kind == "pulse":
+        found, histories = bisect(made[STILL].passes, low, high, floor=WIDTH_FLOOR_PS), None
+    else:
+        found, histories = both_histories({name: item.passes for name, item in made.items()}, leading, low, high)
+    figures = {"value": found.value, "failing": found.failing, "probes": sum(item.probes for item in made.values()),
+               "widenings": found.widenings, "start": made[STILL].started_from, "doubled_settle": None,
+               "histories": histories}
+    if made[STILL].settle_ns:
         # the settle's drift is close to logarithmic in time, so the bracket must hold with it doubled
-        doubled = bench(context["runner"], point, context["corner"], context["folder"], context["starts"],
-                        settle_ns=2 * made.settle_ns)
-        kept = doubled.passes(found.value) and (math.isnan(found.failing) or not doubled.passes(found.failing))
-        figures["doubled_settle"] = {"settle_ns": doubled.settle_ns, "keeps_the_bracket": kept,
-                                     "probes": doubled.probes}
-        figures["probes"] += doubled.probes
+        doubled = {name: bench(context["runner"], point, context["corner"], context["folder"], context["starts"],
+                               settle_ns=2 * item.settle_ns, history=name) for name, item in made.items()}
+        setter = histories["set_by"] if histories else STILL
+        kept = (all(item.passes(found.value) for item in doubled.values())
+                and (math.isnan(found.failing) or not doubled[setter].passes(found.failing)))
+        figures["doubled_settle"] = {"settle_ns": doubled[STILL].settle_ns, "keeps_the_bracket": kept,
+                                     "probes": sum(item.probes for item in doubled.values())}
+        figures["probes"] += figures["doubled_settle"]["probes"]
     figures["seconds"] = round(time.monotonic() - started, 1)
     return figures
 
@@ -920,15 +1034,17 @@ def points_of(cells=CELLS):
 
 
 def plan(build, corner_name, left_out, cells=CELLS):
-    """Every point's table values and bracket centre, read before any run, so a missing input fails first."""
+    """Every point's table values, bracket centre and leading history, read before any run, so a missing input
+    fails first."""
     planned = []
     for point in points_of(cells):
         written = written_value(build, corner_name, point, left_out)
+        leading = STILL if point.kind == "pulse" else leading_history(build, corner_name, point)
         if written is None:
-            planned.append((point, None, None, left_out_centre(build, corner_name, point)))
+            planned.append((point, None, None, left_out_centre(build, corner_name, point), leading))
             continue
         cases = stored_cases(build, corner_name, point) if point.case else None
-        planned.append((point, written, cases, cases[point.case] if cases else written))
+        planned.append((point, written, cases, cases[point.case] if cases else written, leading))
     return planned
 
 
@@ -960,8 +1076,8 @@ def run(corner_name, build, out, workers, simulate_point=None, left_out_path=lib
     started = time.monotonic()
 
     def one(item):
-        point, written, cases, centre = item
-        figures = simulate_point(point, centre, context)
+        point, written, cases, centre, leading = item
+        figures = simulate_point(point, centre, context, leading)
         return Result(point, written, rows_of(point, written, cases, figures["value"]), figures, centre)
 
     # the pulse points take the longest, so they start first; the results keep the order of POINTS
@@ -982,10 +1098,21 @@ def figure(value, digits=2):
     return "" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
 
 
+def history_note(histories):
+    """Which history set the value and what the other one showed, in a few words."""
+    if histories is None:
+        return "still only"
+    first = histories["first"]
+    other = next(name for name in HISTORIES if name != first)
+    if histories["set_by"] == first:
+        return f"{first} sets it, {other} passes there"
+    return f"{other} sets it, failing at {first}'s passing end {histories[first]['passing']:.3f} ps"
+
+
 def line(result):
     """One printed line a point."""
     figures = result.figures
-    head = f"{result.point.name}: second {figures['value']:.3f} ps"
+    head = f"{result.point.name}: second {figures['value']:.3f} ps ({history_note(figures['histories'])})"
     if result.left_out:
         return f"{head}, table left out; {figures['probes']} probes, {figures['seconds']:.1f} s"
     compared = ", ".join(f"{row.against} {row.table:.3f} ps ({row.difference:+.3f})" for row in result.rows)
@@ -1003,8 +1130,9 @@ def report(corner, results, totals, build, run_name, today):
         "",
         f"Run: {run_name}, {today.isoformat()}. The command read "
         + ", ".join(f"`{library_path(build, corner.name, cell)}`" for cell in totals.get("cells", CELLS))
-        + (f" and, for the stored pulse-width cases, `{record_path(build, corner.name, FLOP)}`"
-           if FLOP in totals.get("cells", CELLS) else "")
+        + " and, for the leading histories"
+        + (" and the stored pulse-width cases" if FLOP in totals.get("cells", CELLS) else "")
+        + f", the results records in `{record_path(build, corner.name, FLOP).parent}`"
         + (f". Only the points of {', '.join(totals['cells'])} were run"
            if list(totals.get("cells", CELLS)) != list(CELLS) else "")
         + f". Each point was bisected with the decks of `templates/second` "
@@ -1012,19 +1140,25 @@ def report(corner, results, totals, build, run_name, today):
         f"holds the same point at this corner (see the step column), until its bracket was narrower than "
         f"{STOP_PS:g} ps, in "
         f"{corner.process.upper()} at {corner.voltage:g} V and {corner.temperature:g} C with a {LOAD_FF:g} fF load. "
-        f"The table must lie between {UNDER_PS:g} ps under and {OVER_PS:g} ps over the passing end.",
+        f"A setup or hold point was judged after two histories of its data pin before the write pulse: still, held "
+        f"at its first level from the operating point, and toggled, at its other and its first level in turn over "
+        f"{TOGGLE_CYCLES} clock cycles of {TOGGLE_PERIOD_PS:g} ps. The history that the results record names as "
+        f"leading at the point was bisected first and the other probed at its passing end, then bisected upward "
+        f"where it failed there, so the value is the least separation that passes after both (history column). "
+        f"The table must lie between {UNDER_PS:g} ps under and {OVER_PS:g} ps over that value.",
         "",
         f"The {len(results)} points took {totals['probes']} probes ({totals['simulated']} simulated, "
         f"{totals['probes'] - totals['simulated']} from the cache) and {totals['settles']} settle runs in "
         f"{totals['seconds']:.1f} s with {totals['workers']} workers.",
         "",
-        "| point | step (ps) | start | compared with | table (ps) | second simulation (ps) | failing end (ps) | "
-        "difference (ps) | probes | seconds | verdict |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| point | step (ps) | start | history | compared with | table (ps) | second simulation (ps) | "
+        "failing end (ps) | difference (ps) | probes | seconds | verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         figures = result.figures
-        common = (f"{result.point.step(corner.name):g} | {figures['start']}", f"{figures['value']:.3f}",
+        common = (f"{result.point.step(corner.name):g} | {figures['start']} | {history_note(figures['histories'])}",
+                  f"{figures['value']:.3f}",
                   figure(figures["failing"], 3))
         tail = f"{figures['probes']} | {figures['seconds']:.1f}"
         if result.left_out:
@@ -1070,7 +1204,8 @@ def record(corner, results, totals, build, run_name):
                              "agrees": row.agrees} for row in result.rows],
             "verdict": result.verdict, "probes": result.figures["probes"], "widenings": result.figures["widenings"],
             "seconds": result.figures["seconds"], "start": result.figures["start"],
-            "doubled_settle": result.figures["doubled_settle"]} for result in results],
+            "doubled_settle": result.figures["doubled_settle"], "histories": result.figures["histories"]}
+            for result in results],
     }
 
 

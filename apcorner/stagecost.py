@@ -47,7 +47,7 @@ def run_setting(build, cell, corner_name, setting, workers):
     engine = constraint.Engine(
         runner, cell, kit.ports(cell), cells.kind(cell), corner, lib_header, characterise.prepare(cell, folder),
         kit.model_path(corner.process), characterise.constraint_load(lib_header.templates["delay_template_7x7"].indices[1]),
-        decks.environment(), maxstep=setting[0], steps=lambda test, edge: setting)
+        decks.environment(), maxstep=setting[0], steps=lambda test, edge: setting, histories=(decks.STILL,))
     if engine.gate or engine.latch:
         raise ApcornerError(f"{cell}: the stage cost runs a flop's setup and hold only")
     constraint_template = lib_header.templates["constraint_template_7x7"]

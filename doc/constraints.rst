@@ -58,7 +58,7 @@ A probe whose output is not at its first level before the probe's edges is an er
 Start
 -----
 
-Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (delay, capacitance, constraint, pulse width and clock gate) starts from the cell's steady state in the deck's first input levels and stored bit ("apcorner architecture", section Running ngspice). A deck used to power up from zero with ``uic`` and probe 130 ps later, while nodes charged only by leakage were still moving, and the constraint tables read up to 3.5 ps optimistic at wcs_cold (finding T1 of the design review's third round). The code is ``apcorner/steady.py`` with ``templates/decks/steady.sp.j2``. The steady state sits below the runner (``apcorner/spice.py``) and the deck writers (``apcorner/decks.py``) and imports neither, so the deck record and the Jinja environment that all three use are kept in ``apcorner/render.py``.
+Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (delay, capacitance, constraint, pulse width and clock gate) starts from the cell's steady state in the deck's first input levels and stored bit ("apcorner architecture", section Running ngspice). No deck starts from a ramped power-up, because nodes that only leakage charges are still moving tens of nanoseconds later at -40 C (finding T1 of the design review's third round). The code is ``apcorner/steady.py`` with ``templates/decks/steady.sp.j2``. The steady state sits below the runner (``apcorner/spice.py``) and the deck writers (``apcorner/decks.py``) and imports neither, so the deck record and the Jinja environment that all three use are kept in ``apcorner/render.py``.
 
 * A deck template writes the supplies at their level from time 0, a start mark and a ``uic`` mark. ``apcorner.steady.request_for`` reads each input's level at time 0 from the rendered sources and takes the stored bit from the cell description (a flop or latch holds D, the clock gate's latch the OR of ENA and SE). The runner puts the state in place of the marks before the deck's cache key is taken.
 * The state is found once per cell, temperature, supply, input levels and bit, by a deck of its own, cached like any deck. Its first attempt solves the DC operating point with every storage node of the cell (``apcorner.cells.STORAGE_NODES``: master and slave of a flop, the loop of a latch) held at the bit's rail by ``.ic`` without ``uic``, then frees them for a 300 ps transient at a 2 ps step. After those 300 ps every storage node must lie within 10% of its rail and the output must show the bit, or the run is an error (finding R18).
@@ -67,9 +67,32 @@ Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (dela
 * Where the first attempt finds no operating point, a settle transient from a ramped supply with the inputs held and the storage nodes set (at most 1 us, its own largest step of 20 ps, 10 and 5 ps where that stops) gives every node a level for a second attempt with ``.ic`` holds and ``.nodeset`` guesses. Only where that fails too do the probes start from the settle's levels with ``.ic`` and ``uic``. "No operating point" is a cached result, so a state is never solved twice (finding R22). In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first attempt, including ICGx1 with every input low at wcs_cold, which a plain ``.op`` with ``klu rshunt=1e12`` cannot solve (``tests/test_second_simulation.py::test_clock_gate_has_no_operating_point_at_wcs_cold`` shows it in the second simulation's own deck); ``reports/ci-budget.md`` counts the states, their decks and settles. No test shows that doubling the 1 us settle moves a probe's figure by less than 0.05 ps, because no state of the sample takes that path.
 * Every deck has ``abstol=1e-11``: from the operating point, the ICGx1 CLK capacitance deck at wcs_cold with every input low took over 200 s at the default 1 pA and 1.3 s at 10 pA, and the written capacitance moved from 1.94541 to 1.94546 fF (runs of that deck on 2026-12-23).
 
-The state pulse stays. With the steady state, a clock pulse before the probe still moves the figures, because a node that charges while CLK is high keeps its level for nanoseconds afterwards. At tt and 80/20 ps, DFFHQNx1 D setup fall read 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps; ICGx1 ENA setup rise at 20/320 ps read 100.657 ps with no pulse, 101.102 ps after a 40 ps one and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). A pulse 0.1, 0.3, 1 or 3 ns before the probe gave the same figure in the second simulation. A clocked design has a previous clock edge with a high phase of some hundreds of picoseconds, so the flop's state pulse has a 200 ps high phase, and every clock-gate deck starts with one CLK pulse with a 200 ps high phase that ends 60 ps before its stimulus.
+A clocked design has had a clock edge before any edge that a table describes, and a node that charges while CLK is high keeps its level for nanoseconds afterwards, so every probe of the flop and the clock gate follows a clock pulse with 5 ps edges and a 200 ps high phase. At tt and 80/20 ps, DFFHQNx1 D setup fall reads 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps, and ICGx1 ENA setup rise at 20/320 ps reads 100.657 ps with no pulse and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). The flop's state pulse starts 30 ps after the steady state and ends 30 ps (``apcorner.decks.QUIET_PS``) before the probe's first edge. The clock gate's pulse starts 10 ps after the steady state and ends 60 ps (``GATE_START_PS``) before a setup or hold stimulus and 210 ps before a relaxed or pulse-width one.
 
-The state pulse runs once, not in every probe (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load, largest step and wait starts from one snapshot: a deck that starts from the steady state, runs the pulse (for the flop from 30 ps, for the clock gate from 10 ps after the steady state, 5 ps edges and a 200 ps high phase either way) and the wait after it with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at a last corner of the clock's source, where ngspice takes a time point because the source has a breakpoint there. That corner lies 5 ps (``apcorner.decks.PROBE_LEAD_PS``) before the probe's first event, so the snapshot holds all of the wait after the pulse but its last 5 ps: the wait is 30 ps for the flop (``QUIET_PS``), 60 ps for the clock gate's setup and hold probes (``GATE_START_PS``) and 210 ps for its relaxed and pulse-width probes, as before. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low and its first event 5 ps later. The snapshot's run goes on to that first event's time and checks there that the storage nodes and the output show the stored bit. A delay deck of a clocked arc starts in the same way from a snapshot 30 ps before its edge a (``apcorner.decks.DELAY_LEAD_PS``), whose run holds the state pulse and the data's first change, so the decks of every slew at one load share it. The latch's probes have no state pulse and keep their start. Before the snapshot, every probe simulated its own 240 ps (flop) or 220 ps (clock gate) of pulse, and until the 5 ps lead (e5b7bd5) every probe simulated the whole wait. With the lead, the product values of all 182 points of the step study moved by 0.0000 ps, bisected to 0.005 ps as ``apcorner.stepstudy.product_value`` runs them (a comparison run of 2026-12-25 on 4 of 8 cores, 558 s before the lead and 517 s with it; its script is not kept). With the delay decks from their snapshot (c67f7fa), the step study's delay figures moved by at most 0.0003 ps at steps of 0.25 to 1 ps and 0.0025 ps at 5 ps (the study's delay decks run at c67f7fa and at the commit before it on 2026-12-25; the comparison's script is not kept). The step study, run again with the probes from the snapshot, wrote ``reports/time-step.md`` byte for byte as before, every reference and every product value of its 182 points included (section Time step). The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps. ``python -m apcorner.stagecost -j 2`` searched every setup and hold table of DFFHQNx1 at wcs_cold whole at 1 ps with the same 643 probes in 118 ngspice seconds from the snapshot, against 168 s when each probe ran its own pulse (``reports/stage-cost.md``, both runs of 2026-12-24 on 2 of 8 cores beside other runs).
+The pulse runs once for all probes that share it (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load, largest step, wait and input history (below) starts from one snapshot: a deck that starts from the steady state, runs the history and the pulse and the wait after it with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at a last corner of the clock's source, where ngspice takes a time point because the source has a breakpoint there. That corner lies 5 ps (``apcorner.decks.PROBE_LEAD_PS``) before the probe's first event. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low and its first event 5 ps later. The snapshot's run goes on to that first event's time and checks there that the storage nodes and the output show the stored bit. A delay deck of a clocked arc starts in the same way from a snapshot 30 ps before its edge a (``apcorner.decks.DELAY_LEAD_PS``), whose run holds the state pulse and the data's first change, so the decks of every slew at one load share it; there only the output is checked, because the open master then holds the new data. The latch's probes have no state pulse and start from the steady state itself. The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps.
+
+Input history
+~~~~~~~~~~~~~
+
+At -40 C the floating nets inside the cells' series stacks keep the level that the last change of an input left for far longer than a clock cycle. A setup or hold limit therefore depends on whether the constrained input switched in recent cycles, and every setup and hold probe of the flop and the clock gate runs after each of two histories of its constrained input (``apcorner.decks.HISTORIES``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - history
+     - the constrained input before the state pulse
+   * - still
+     - holds its first level from the steady state on
+   * - toggled
+     - takes its other level and its first level in turn, one level a cycle, over four clock cycles of 1 ns with a 500 ps high phase and 5 ps edges, each move 250 ps before a rising edge, and ends at its first level; the state pulse is the rising edge of the next cycle (``apcorner.decks.toggled_history``)
+
+Both histories run in the probe's snapshot, so a probe costs the same transient after either. After the toggled history the snapshot checks every storage node and the output at the probe's first edge, because the input is back at its first level. The relaxed delay and reach that the pass tests read come from relaxed probes after the still history.
+
+The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. Each history's own limit must also lie within 2 ps of the value, the specification's bound on a constraint, so the history with the smaller limit is probed 2 ps under the value and must fail there. Where it passes, no one value meets the bound for both histories: that history's own limit is searched too, the point is listed under ``histories.over`` in the results record, and ``apcorner lib`` refuses the table unless ``left_out.toml`` leaves it out. Such a table stands in ``signoff/pending`` by name with its figures. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
+
+``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. The second simulation carries both histories in decks of its own (section Second simulation).
+
+The latch's setup and hold probes and every pulse-width probe have the still history only, and the step study (section Time step) runs the still history only. No history other than these two was run, so a single toggle, or toggles further back than four cycles, is not covered.
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
@@ -102,6 +125,8 @@ Second simulation
      - 5
 
 Its decks are in ``templates/second/`` and share no template or stimulus with ``templates/decks``. Each deck solves its own operating point, writes the state with a CLK pulse of 10 ps edges and a 200 ps high phase, and puts every probed edge at least 1 ns after that pulse's rising edge. The flop's pulse deck holds the slave latch's two nodes at the bit that its write pulse stores while the operating point is solved (an ``.ic`` on ``apcorner.second.SLAVE_NODES``), because from its free operating point the slave holds the other bit and the write pulse flips it (below). That is the product's way of steering a start, on a list of its own; every other deck of the command starts from its free operating point. A setup probe moves the data edge toward the clock. A hold probe sets the data up 300 ps before CLK and moves it back later or earlier after CLK's half swing, so that a later move is a larger separation, as in the tables. The flop's pulse probe moves D to the case's value, sends a high pulse whose width is taken at half swing (a triangle at the table's edge rate where the pulse is narrower than its ramp), returns D and clocks the old value in with a later edge. The pass tests are those of the architecture's table ("apcorner architecture", section Measurement), judged from strobes at 10% past the deck's own relaxed delays and from MIN/MAX windows. For the clock gate's pulse, GCLK must pass 90% of the supply and be at least 90% as wide as the CLK pulse at half swing.
+
+Every setup and hold point is judged after two histories of its data pin, in the command's own stimulus (``apcorner.second.toggled_history``). With the still history the pin holds its first level from the operating point. With the toggled history it takes its other level and its first level in turn over four 1 ns clock cycles with a 500 ps high phase, each move 250 ps before a rising edge, and the write pulse comes one cycle after the last history edge, with everything after it as in the still deck. The history that the results record names as leading at the point is bisected first, and the other is probed at that passing end and bisected upward only where it fails there, so the value compared with the table is the least separation that passes after both. The pulse-width points keep the still history. Each history measures its own relaxed delay.
 
 Every deck sets ``itl1=1000 itl6=1000`` for its operating point, and with them the first state of every point finds one at all seven corners (a run of the first states of 2026-12-24). Before, three first states found none: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf. Their probes started from the last point of a 50 us settle with the inputs held, and the command probed both ends of each such bracket again after a 100 us settle, a bracket that moved being a miss. In ``make release JOBS=6`` on a clean clone of aedbef5 (2026-12-24) the DFFHQNx1 D setup rise points at bcf missed that way, although the tables agreed (+0.054 ps): with settles of 50, 200 and 500 us each doubled, the point at 40/160 ps never kept its 0.022 ps bracket, its passing end moving between 0.978 and 1.022 ps. The settle remains in the command for a state that ``apcorner.second.SETTLE_NS`` names, and none is named. ``tests/test_second_simulation.py::test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point`` shows the first of the three states.
 

@@ -64,6 +64,10 @@ def write_fake_record(build, cell, corner_name, slews=None):
     return record
 
 
+# the part of a setup or hold table's histories that apcorner lib reads: no point over the spread
+FAKE_HISTORIES = {"names": ["still", "toggled"], "spread_ps": 2.0, "over": []}
+
+
 def fake_constraints(lib_header):
     """Setup, hold and pulse-width tables of distinct values whose setup and hold pairs all sum positive."""
     constraint = lib_header.templates["constraint_template_7x7"]
@@ -76,7 +80,7 @@ def fake_constraints(lib_header):
                            "table": table, "edge": edge, "variables": list(constraint.variables),
                            "index_1": index_1, "index_2": index_2,
                            "values": [[base + 0.5 * i + 0.01 * j for j in range(len(index_2))]
-                                      for i in range(len(index_1))]})
+                                      for i in range(len(index_1))], "histories": FAKE_HISTORIES})
     for table, edge, base in (("rise_constraint", "rise", 40), ("fall_constraint", "fall", 25)):
         tables.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "test": "flop_pulse",
                        "table": table, "edge": edge, "variables": list(pulse.variables),
@@ -136,7 +140,7 @@ def fake_gate_constraints(lib_header):
                                "table": table, "edge": edge, "variables": list(constraint.variables),
                                "index_1": index_1, "index_2": index_2,
                                "values": [[base + offset + 0.7 * i + 0.03 * j for j in range(len(index_2))]
-                                          for i in range(len(index_1))]})
+                                          for i in range(len(index_1))], "histories": FAKE_HISTORIES})
     for table, edge, base in (("rise_constraint", "rise", 36), ("fall_constraint", "fall", 23)):
         tables.append({"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "test": "gate_pulse",
                        "table": table, "edge": edge, "variables": list(pulse.variables),

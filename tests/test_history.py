@@ -4,9 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from apcorner import cells, characterise, check, decks, header, kit, spice
+from apcorner import cells, characterise, check, decks, header, kit, liberty, spice, store
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, search
+from apcorner.measure.passtest import Verdict
+from conftest import write_fake_record
+from test_left_out import entry as left_out_entry, tables_of
+from test_liberty import render
 
 ROOT = Path(__file__).resolve().parent.parent
 GATE = "ICGx1_ASAP7_75t_R"
@@ -42,6 +46,115 @@ def test_toggled_history_alternates_and_ends_at_the_first_level(first):
 def test_toggled_history_refuses_an_input_between_the_rails():
     with pytest.raises(ApcornerError, match="not at a rail"):
         decks.toggled_history(VOLTAGE, VOLTAGE / 2, 30)
+
+
+# the search after every history, on probes that pass from a limit of their own
+
+SETUP = cells.kind(FLOP).constraints[0]
+VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
+
+
+def history_table(limits, spread=True, counts=None, index_1=(5.0,), index_2=(5.0,)):
+    """A setup table whose probes after each history pass from limits[history](x, y), with a margin of 0.1 a ps."""
+    def factory(item, case, x, y, history):
+        def probe(at):
+            if counts is not None:
+                counts.append((history, at))
+            limit = limits[history](x, y)
+            return Verdict(at >= limit, min(max(0.1 * (at - limit), -1.0), 1.0))
+        return probe
+    return constraint.ConstraintTable(SETUP, "rise", VARIABLES, list(index_1), list(index_2), (None,), factory,
+                                      lambda item, case, x, y: (-40.0, 40.0), histories=decks.HISTORIES,
+                                      spread=spread)
+
+
+def flat(value):
+    return lambda x, y: value
+
+
+@pytest.mark.parametrize("still, toggled", [(10.0, 8.6), (8.6, 10.0)], ids=["still_worse", "toggled_worse"])
+def test_value_is_the_larger_limit_in_either_order(still, toggled):
+    item = history_table({decks.STILL: flat(still), decks.TOGGLED: flat(toggled)})
+    value = item.measure_point(None, 5.0, 5.0, 0.0, 20.0)
+    worse = max(still, toggled)
+    assert worse <= value < worse + search.STOP_PS
+    figures = item.history_results[(None, 5.0, 5.0)]
+    assert figures["history"] == (decks.STILL if still > toggled else decks.TOGGLED)
+    assert figures["over"] is False
+    # the other history passes at the value and fails 2 ps under it
+    other = decks.TOGGLED if still > toggled else decks.STILL
+    failing, passing = figures["bounds"][other]
+    assert passing <= value and failing >= value - constraint.SPREAD_PS
+
+
+@pytest.mark.parametrize("gap, over", [(1.99, False), (2.01, True)])
+def test_spread_just_inside_and_just_past_two_ps(gap, over):
+    # the toggled limit sits gap ps under the value that the still history sets
+    counts = []
+    item = history_table({decks.STILL: flat(10.0), decks.TOGGLED: flat(0.0)}, counts=counts)
+    value = item.measure_point(None, 5.0, 5.0, 0.0, 20.0)
+    item = history_table({decks.STILL: flat(10.0), decks.TOGGLED: flat(value - gap)})
+    assert item.measure_point(None, 5.0, 5.0, 0.0, 20.0) == value
+    figures = item.history_results[(None, 5.0, 5.0)]
+    assert figures["over"] is over
+    if over:
+        # the toggled history's own limit is searched for the record
+        failing, passing = figures["bounds"][decks.TOGGLED]
+        assert failing < value - gap <= passing < failing + search.STOP_PS + 1e-9
+
+
+@pytest.mark.parametrize("still, toggled", [(10.0, 7.0), (7.0, 10.0)], ids=["still_worse", "toggled_worse"])
+def test_spread_over_in_either_order(still, toggled):
+    item = history_table({decks.STILL: flat(still), decks.TOGGLED: flat(toggled)})
+    item.measure_point(None, 5.0, 5.0, 0.0, 20.0)
+    figures = item.history_results[(None, 5.0, 5.0)]
+    assert figures["over"] is True
+    for name, limit in ((decks.STILL, still), (decks.TOGGLED, toggled)):
+        failing, passing = figures["bounds"][name]
+        assert failing < limit <= passing < failing + search.STOP_PS + 1e-9
+
+
+def test_without_spread_the_other_history_is_probed_once():
+    counts = []
+    item = history_table({decks.STILL: flat(10.0), decks.TOGGLED: flat(3.0)}, spread=False, counts=counts)
+    item.measure_point(None, 5.0, 5.0, 0.0, 20.0)
+    assert [at for history, at in counts if history == decks.TOGGLED] == [item.results[(None, 5.0, 5.0)].value]
+    assert item.history_results[(None, 5.0, 5.0)]["over"] is False
+
+
+def test_nearest_leader_is_searched_first():
+    counts = []
+    item = history_table({decks.STILL: flat(8.0), decks.TOGGLED: lambda x, y: 9.0 + x / 100}, counts=counts,
+                         index_1=(5.0, 10.0))
+    item.measure_point(None, 5.0, 5.0, 0.0, 20.0)
+    assert counts[0][0] == decks.STILL
+    assert item.history_results[(None, 5.0, 5.0)]["history"] == decks.TOGGLED
+    counts.clear()
+    item.measure_point(None, 10.0, 5.0, 8.0, 12.0)
+    assert counts[0][0] == decks.TOGGLED
+    # the still history is then probed at the value and 2 ps under it, nothing more
+    assert [history for history, _ in counts].count(decks.STILL) == 2
+
+
+def test_record_names_the_leader_bounds_and_points_over():
+    item = history_table({decks.STILL: lambda x, y: 10.0 if x < 8 else 6.0, decks.TOGGLED: flat(7.5)},
+                         index_1=(5.0, 10.0))
+    for case, x in item.rows():
+        item.row_chain(case, x)
+    found = item.record()["histories"]
+    assert found["names"] == list(decks.HISTORIES) and found["spread_ps"] == 2.0
+    assert found["leading"] == [[decks.STILL], [decks.TOGGLED]]
+    assert [entry["point"] for entry in found["over"]] == [[5.0, 5.0]]
+    assert set(found["bounds"]) == set(decks.HISTORIES)
+
+
+def test_unknown_history_or_a_staged_search_with_histories_fails():
+    with pytest.raises(ApcornerError, match="histories must be some of"):
+        constraint.ConstraintTable(SETUP, "rise", VARIABLES, [5.0], [5.0], (None,), None, None,
+                                   histories=(decks.STILL, "nokit"))
+    with pytest.raises(ApcornerError, match="a staged search has one history"):
+        constraint.ConstraintTable(SETUP, "rise", VARIABLES, [5.0], [5.0], (None,), None, None, fine_factory=object(),
+                                   histories=decks.HISTORIES)
 
 
 @pytest.fixture
@@ -122,3 +235,108 @@ def test_toggled_enable_hold_against_the_written_table(tmp_path):
                           decks.TOGGLED)
     judged = check.judge("hold", written, direct)
     assert not judged["miss"], f"table {written:.3f} ps against {direct:.3f} ps after the toggled enable"
+
+
+# apcorner lib and the histories of a stored table
+
+def over_at(record, point):
+    """The stored D setup fall table with one point where the toggled history passes 2.6 ps under the value."""
+    item = next(item for item in record["constraints"]["tables"]
+                if (item["timing_type"], item["table"]) == ("setup_rising", "fall_constraint"))
+    item["histories"] = {**item["histories"], "over": [
+        {"point": point, "value": 30.0, "history": "still", "over": True,
+         "bounds": {"still": [29.8, 30.0], "toggled": [27.2, 27.4]}}]}
+
+
+def test_table_with_a_point_over_the_spread_is_refused_unless_left_out(tmp_path):
+    with pytest.raises(ApcornerError, match=r"D setup_rising fall_constraint: at 1 points a history of D passes 2 ps "
+                                            r"under the value.*does not list the table at wcs_cold \(5/10 ps\)"):
+        render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]))
+    _, target = render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]),
+                       left_out=left_out_entry())
+    assert tables_of(target, "D", "setup_rising") == ["rise_constraint"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda item: item.pop("histories"),
+    lambda item: item.update(histories={"names": ["still", "toggled"]}),
+    lambda item: item.update(histories=[]),
+], ids=["absent", "no_over_list", "not_a_table"])
+def test_setup_table_without_its_histories_is_refused(tmp_path, garble):
+    def change(record):
+        garble(record["constraints"]["tables"][0])
+    with pytest.raises(ApcornerError, match="measured without the histories of its input"):
+        render(tmp_path, "tt", change=change)
+
+
+# apcorner check searches first the history that led at the nearest grid point
+
+def test_seeded_leaders_order_the_search():
+    counts = []
+    item = history_table({decks.STILL: flat(8.0), decks.TOGGLED: flat(9.0)}, spread=False, counts=counts,
+                         index_1=(5.0, 10.0), index_2=(5.0, 10.0))
+    item.seed_leaders([5.0, 10.0], [5.0, 10.0], [[decks.STILL, decks.STILL], [decks.TOGGLED, decks.TOGGLED]])
+    item.measure_point(None, 9.0, 6.0, 8.0, 10.0)
+    assert counts[0][0] == decks.TOGGLED
+    # the toggled history passes at its own value; the still one is probed there once
+    assert [history for history, _ in counts].count(decks.STILL) == 1
+    counts.clear()
+    item.measure_point(None, 5.5, 6.0, 8.0, 10.0)
+    assert counts[0][0] == decks.STILL
+
+
+@pytest.mark.parametrize("leading, message", [
+    ([[decks.STILL]], "do not fill the 2 by 1 grid"),
+    ([[decks.STILL], "toggled"], "do not fill the 2 by 1 grid"),
+    ([[decks.STILL], ["nokit"]], "'nokit' at 10/5 ps is not a history of the table"),
+])
+def test_seeded_leaders_refuse_a_garbled_grid(leading, message):
+    item = history_table({decks.STILL: flat(8.0), decks.TOGGLED: flat(9.0)}, index_1=(5.0, 10.0))
+    with pytest.raises(ApcornerError, match=message):
+        item.seed_leaders([5.0, 10.0], [5.0], leading)
+
+
+def test_check_seeds_leaders_from_a_record_of_the_same_grid(tmp_path):
+    build = tmp_path / "build"
+    record = write_fake_record(build, FLOP, "wcs_cold")
+    stored = record["constraints"]["tables"][0]
+    rows, columns = len(stored["index_1"]), len(stored["index_2"])
+    stored["histories"] = {**stored["histories"], "leading": [[decks.TOGGLED] * columns for _ in range(rows)]}
+    store.write(build, "wcs_cold", FLOP, record)
+    checker = check.Checker("wcs_cold", build, 1)
+
+    def holder():
+        return history_table({decks.STILL: flat(8.0), decks.TOGGLED: flat(9.0)})
+
+    item = check.Table(FLOP, "D", "CLK", stored["timing_type"], stored["table"], stored["index_1"], stored["index_2"],
+                       stored["values"])
+    seeded = holder()
+    checker.seed(seeded, FLOP, item)
+    assert seeded.leading_first(None, 7.0, 7.0)[0] == decks.TOGGLED
+
+    # another grid, or no record, leaves the still history first
+    other = check.Table(FLOP, "D", "CLK", stored["timing_type"], stored["table"], stored["index_1"][:-1],
+                        stored["index_2"], stored["values"][:-1])
+    for table, source in ((other, checker), (item, check.Checker("wcs_cold", tmp_path / "empty", 1))):
+        plain = holder()
+        source.seed(plain, FLOP, table)
+        assert plain.leading_first(None, 7.0, 7.0)[0] == decks.STILL
+
+
+def test_left_out_entry_for_the_histories_of_a_table_without_a_point_over_fails(tmp_path):
+    listed = left_out_entry().replace('check = "the second simulation of setup"',
+                                      f'check = "{liberty.HISTORY_CHECK}"')
+    with pytest.raises(ApcornerError, match="leaves the table out at wcs_cold for its input histories more than 2 ps "
+                                            "apart, but no point is"):
+        render(tmp_path, "wcs_cold", left_out=listed)
+    # the same entry stands where the table has a point over the spread
+    _, target = render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]), left_out=listed)
+    assert tables_of(target, "D", "setup_rising") == ["rise_constraint"]
+
+
+def test_widest_spread_reads_the_least_passing_end():
+    entry = {"point": [5.0, 10.0], "value": 30.0, "bounds": {"still": [29.8, 30.0], "toggled": [27.2, 27.4]}}
+    assert liberty.widest_spread(entry) == pytest.approx(2.6)
+    entry["bounds"] = {"still": [29.8, None], "toggled": [27.2, None]}
+    with pytest.raises(ApcornerError, match="has no passing separation"):
+        liberty.widest_spread(entry)

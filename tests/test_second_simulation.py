@@ -21,6 +21,7 @@ SETUP_FALL = Point(FLOP, "D", "setup_rising", "fall", 5, 160)
 GATE_SETUP = Point(GATE, "ENA", "setup_rising", "rise", 20, 320)
 FLOP_PULSE = Point(FLOP, "CLK", "min_pulse_width", "rise", 5, case="D=0")
 GATE_PULSE = Point(GATE, "CLK", "min_pulse_width", "rise", 5)
+FLOP_HOLD = Point(FLOP, "D", "hold_rising", "fall", 5, 320)
 
 
 # comparison
@@ -113,14 +114,29 @@ def test_listed_table_that_is_written_fails(tmp_path):
 
 
 # the results record
-def write_record(build, corner_name, cases, index=(5.0, 10.0, 20.0)):
+def write_record(build, corner_name, cases, index=(5.0, 10.0, 20.0), tables=()):
     path = second.record_path(build, corner_name, FLOP)
     path.parent.mkdir(parents=True, exist_ok=True)
     values = [max(pair) for pair in zip(*cases.values())]
     path.write_text(json.dumps({"cell": FLOP, "constraints": {"tables": [
         {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": "rise_constraint",
-         "index_1": list(index), "cases": cases, "values": values}]}}))
+         "index_1": list(index), "cases": cases, "values": values}, *tables]}}))
     return path
+
+
+GRID = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+
+
+def constraint_table(point, leading=None, histories=True):
+    """A stored setup or hold table of the point's kind, with toggled leading at the listed (slew, clock slew)
+    pairs and still elsewhere; without histories where asked."""
+    item = {"pin": point.pin, "related_pin": "CLK", "timing_type": point.timing_type, "table": point.table,
+            "index_1": GRID, "index_2": GRID, "values": [[0.0] * len(GRID) for _ in GRID]}
+    if histories:
+        item["histories"] = {"names": ["still", "toggled"], "spread_ps": 2.0, "over": [],
+                             "leading": [["toggled" if (x, y) in (leading or ()) else "still" for y in GRID]
+                                         for x in GRID]}
+    return item
 
 
 def test_stored_cases_are_read_at_the_grid_point(tmp_path):
@@ -151,6 +167,54 @@ def test_left_out_bracket_is_centred_on_the_record_else_on_our_own_figure(tmp_pa
     assert second.left_out_centre(tmp_path, "tt", GATE_SETUP) == 101.5
     with pytest.raises(ApcornerError, match="neither a results record nor a figure of our own"):
         second.left_out_centre(tmp_path, "bcf", GATE_SETUP)
+
+
+# the leading history
+PULSE_CASES = {"D=0": [31.2, 32.0, 33.0], "D=1": [40.8, 41.0, 41.5]}
+
+
+def test_leading_history_is_read_at_the_grid_point(tmp_path):
+    write_record(tmp_path, "tt", PULSE_CASES, tables=[constraint_table(SETUP_RISE, leading=[(40.0, 160.0)])])
+    assert second.leading_history(tmp_path, "tt", SETUP_RISE) == "toggled"
+    assert second.leading_history(tmp_path, "tt", Point(FLOP, "D", "setup_rising", "rise", 160, 40)) == "still"
+
+
+def test_still_leads_without_histories_or_without_a_record(tmp_path):
+    write_record(tmp_path, "tt", PULSE_CASES, tables=[constraint_table(SETUP_RISE, histories=False)])
+    assert second.leading_history(tmp_path, "tt", SETUP_RISE) == "still"
+    assert second.leading_history(tmp_path, "tt", GATE_SETUP) == "still"
+
+
+def named_at_the_point(name):
+    def garble(item):
+        item["histories"]["leading"][GRID.index(SETUP_RISE.slew)][GRID.index(SETUP_RISE.clock_slew)] = name
+    return garble
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda item: item.update(histories="still"), "not a mapping"),
+    (lambda item: item["histories"].update(leading="still"), "not one name a grid point"),
+    (lambda item: item["histories"]["leading"].pop(), "not one name a grid point"),
+    (named_at_the_point("shaken"), "leading names 'shaken' at 40/160 ps"),
+    (named_at_the_point(None), "names None at 40/160 ps"),
+], ids=["histories", "leading", "row", "name", "none"])
+def test_garbled_leading_history_fails(tmp_path, garble, message):
+    item = constraint_table(SETUP_RISE)
+    garble(item)
+    write_record(tmp_path, "tt", PULSE_CASES, tables=[item])
+    with pytest.raises(ApcornerError, match=message):
+        second.leading_history(tmp_path, "tt", SETUP_RISE)
+
+
+def test_left_out_table_takes_its_leading_history_from_its_record(tmp_path):
+    build = build_from_copies(tmp_path, "wcs_cold", cells=(FLOP,))
+    write_record(build, "wcs_cold", PULSE_CASES, tables=[
+        constraint_table(SETUP_RISE), constraint_table(SETUP_FALL, leading=[(5.0, 160.0)]),
+        constraint_table(FLOP_HOLD)])
+    planned = second.plan(build, "wcs_cold", liberty.read_left_out(LEFT_OUT_LIST), cells=(FLOP,))
+    leaders = {point: (written, leading) for point, written, _, _, leading in planned}
+    assert leaders[SETUP_FALL] == (None, "toggled")
+    assert {leading for point, (_, leading) in leaders.items() if point != SETUP_FALL} == {"still"}
 
 
 # the pulse width's data cases
@@ -225,6 +289,106 @@ def test_pulse_width_never_goes_under_the_floor():
     found = second.bisect(passes, 1.5, 2.2, floor=second.WIDTH_FLOOR_PS)
     assert found.value == second.WIDTH_FLOOR_PS and math.isnan(found.failing)
     assert min(asked) == second.WIDTH_FLOOR_PS
+
+
+# both histories
+def other_than(name):
+    return next(item for item in second.HISTORIES if item != name)
+
+
+def judged(edges, first):
+    """both_histories over pass tests with the given edges, and every probe as (history, value) in order."""
+    calls = []
+
+    def test_of(name):
+        def passes(x):
+            calls.append((name, x))
+            return x >= edges[name]
+        return passes
+
+    found, figures = second.both_histories({name: test_of(name) for name in second.HISTORIES}, first,
+                                           *second.bracket(7.12))
+    return found, figures, calls
+
+
+@pytest.mark.parametrize("first", ["still", "toggled"])
+def test_other_history_passing_at_the_passing_end_takes_one_probe(first):
+    other = other_than(first)
+    found, figures, calls = judged({first: 7.123, other: 6.9}, first)
+    assert calls[0][0] == first
+    assert [x for name, x in calls if name == other] == [found.value]
+    assert found.failing < 7.123 <= found.value
+    assert figures == {"first": first, "set_by": first, first: {"passing": found.value, "failing": found.failing},
+                       other: {"probed_at": found.value, "passes": True}}
+
+
+@pytest.mark.parametrize("first", ["still", "toggled"])
+def test_other_history_failing_there_is_bisected_upward_and_sets_the_value(first):
+    other = other_than(first)
+    found, figures, calls = judged({first: 7.123, other: 8.5}, first)
+    passing = figures[first]["passing"]
+    assert figures[first]["failing"] < 7.123 <= passing
+    # the leader's probes all come first, and the other is probed at the leader's passing end once
+    names = [name for name, _ in calls]
+    assert names == [first] * names.count(first) + [other] * names.count(other)
+    others = [x for name, x in calls if name == other]
+    assert others[0] == passing and others.count(passing) == 1 and min(others) == passing
+    assert found.failing < 8.5 <= found.value and found.value - found.failing < second.STOP_PS
+    assert found.value > passing
+    assert figures["set_by"] == other
+    assert figures[other] == {"probed_at": passing, "passes": False, "passing": found.value, "failing": found.failing}
+
+
+def test_unknown_first_history_fails():
+    with pytest.raises(ApcornerError, match="no history named 'shaken'"):
+        second.both_histories({}, "shaken", 0.0, 1.0)
+
+
+class FakeBench:
+    """A bench whose pass test is a fixed edge, logging each probe as (history, settle, value)."""
+
+    def __init__(self, edge, history, settle_ns, log):
+        self.edge, self.history, self.settle_ns, self.log = edge, history, settle_ns, log
+        self.probes = 0
+        self.started_from = f"{settle_ns:g} ns settle"
+
+    def passes(self, x):
+        self.log.append((self.history, self.settle_ns, x))
+        self.probes += 1
+        return x >= self.edge
+
+
+def fake_benches(monkeypatch, edges, log):
+    def bench(runner, point, corner, folder, starts, settle_ns=None, history="still"):
+        return FakeBench(edges[history], history, 50 if settle_ns is None else settle_ns, log)
+    monkeypatch.setattr(second, "bench", bench)
+
+
+CONTEXT = {"runner": None, "corner": None, "folder": None, "starts": None}
+
+
+def test_simulate_bisects_the_leader_first_and_doubles_the_settle_of_both(monkeypatch):
+    log = []
+    fake_benches(monkeypatch, {"still": 7.123, "toggled": 7.5}, log)
+    figures = second.simulate(SETUP_RISE, 7.12, CONTEXT, "toggled")
+    assert log[0][0] == "toggled"
+    assert figures["histories"]["first"] == figures["histories"]["set_by"] == "toggled"
+    assert figures["histories"]["still"] == {"probed_at": figures["value"], "passes": True}
+    assert figures["failing"] < 7.5 <= figures["value"]
+    # both pass at the value with the settle doubled, and the history that set it fails at the failing end
+    doubled = [(name, x) for name, settle, x in log if settle == 100]
+    assert sorted(doubled) == sorted([("still", figures["value"]), ("toggled", figures["value"]),
+                                      ("toggled", figures["failing"])])
+    assert figures["doubled_settle"] == {"settle_ns": 100, "keeps_the_bracket": True, "probes": 3}
+    assert figures["probes"] == len(log)
+
+
+def test_simulate_runs_a_pulse_point_after_the_still_history_only(monkeypatch):
+    log = []
+    fake_benches(monkeypatch, {"still": 27.66}, log)
+    figures = second.simulate(FLOP_PULSE, 27.66, CONTEXT)
+    assert figures["histories"] is None
+    assert {name for name, _, _ in log} == {"still"}
 
 
 # pass tests and measures, with ngspice replaced by a stub
@@ -317,27 +481,43 @@ def test_decks_are_written_apart_from_the_product_templates(tmp_path):
 # exit codes, with the simulation replaced by a stub
 def stub_build(tmp_path):
     build = build_from_copies(tmp_path, "tt")
-    write_record(build, "tt", {"D=0": [31.22148125, 31.46, 31.69], "D=1": [40.856845490716395, 41.09, 41.56]})
+    tables = [constraint_table(point, leading=[(40.0, 160.0)]) for point in (SETUP_RISE, SETUP_FALL, FLOP_HOLD)]
+    write_record(build, "tt", {"D=0": [31.22148125, 31.46, 31.69], "D=1": [40.856845490716395, 41.09, 41.56]},
+                 tables=tables)
     return build
 
 
-def stub_simulation(offsets=None):
-    def simulate(point, centre, context):
+def stub_simulation(offsets=None, leaders=None):
+    def simulate(point, centre, context, leading):
+        if leaders is not None:
+            leaders[point] = leading
         value = round(centre, 3) + (offsets or {}).get(point, 0.0)
+        histories = None if point.kind == "pulse" else {
+            "first": leading, "set_by": leading, leading: {"passing": value, "failing": value - 0.02},
+            next(name for name in second.HISTORIES if name != leading): {"probed_at": value, "passes": True}}
         return {"value": value, "failing": value - 0.02, "probes": 8, "widenings": 0, "start": "operating point",
-                "doubled_settle": None, "seconds": 1.0}
+                "doubled_settle": None, "histories": histories, "seconds": 1.0}
     return simulate
 
 
 def test_every_point_agrees_exits_0(tmp_path, capsys):
     build = stub_build(tmp_path)
-    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)], simulate_point=stub_simulation())
+    leaders = {}
+    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)],
+                       simulate_point=stub_simulation(leaders=leaders))
     assert code == 0
     printed = capsys.readouterr().out
     assert printed.count("agrees") == 7 and printed.count("table left out") == 2
+    # the record leads with toggled at the flop's 40/160 ps setup point only, and the gate has no record
+    assert [point for point, leading in leaders.items() if leading == "toggled"] == [SETUP_RISE]
+    assert "(toggled sets it, still passes there)" in printed and "(still only)" in printed
     stored = json.loads((build / "second" / "tt" / "second.json").read_text())
     assert [point["verdict"] for point in stored["points"]].count("left out") == 2
-    assert "generated by python -m apcorner.second" in (build / "second" / "tt" / "second.md").read_text()
+    assert stored["points"][0]["histories"]["first"] == "toggled"
+    assert stored["points"][-1]["histories"] is None
+    text = (build / "second" / "tt" / "second.md").read_text()
+    assert "generated by python -m apcorner.second" in text
+    assert "| 0.25 | operating point | toggled sets it, still passes there | written table |" in text
 
 
 def test_a_point_that_misses_exits_1(tmp_path, capsys):
@@ -351,13 +531,14 @@ def test_a_point_that_misses_exits_1(tmp_path, capsys):
 def test_a_missing_library_exits_2(tmp_path, capsys):
     build = stub_build(tmp_path)
     (build / "tt" / f"{GATE}.lib").unlink()
-    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)], simulate_point=stub_simulation())
+    code = second.main(["--corner", "tt", "--build", str(build), "-j", "1", "--left-out", str(LEFT_OUT_LIST)],
+                       simulate_point=stub_simulation())
     assert code == 2
     assert "no such library" in capsys.readouterr().err
 
 
 def test_a_simulation_that_cannot_run_exits_2(tmp_path, capsys):
-    def broken(point, centre, context):
+    def broken(point, centre, context, leading):
         raise ApcornerError("ngspice exited with 1")
 
     code = second.main(["--corner", "tt", "--build", str(stub_build(tmp_path)), "-j", "1",
@@ -408,6 +589,16 @@ def test_probe_pair(folder, runner, point, limit):
     bench = real_bench(runner, folder, point)
     assert bench.passes(limit + 1.0)
     assert not bench.passes(limit - 1.0)
+
+
+# the failing half of the flop's hold pair above, after the toggled history: the write pulse still stores the
+# old state, and the relaxed probe takes the new one
+@pytest.mark.ngspice
+def test_toggled_hold_fails_under_the_sample(folder, runner):
+    point = Point(FLOP, "D", "hold_rising", "fall", 5, 5)
+    bench = second.bench(runner, point, corner("tt"), folder, second.Starts(folder), history="toggled")
+    assert not bench.passes(11.66 - 1.0)
+    assert 0 < bench.relaxed["delay"] < bench.relaxed["reach"]
 
 
 # the step of each probe class
@@ -519,3 +710,145 @@ def test_points_of_the_named_cells():
         second.points_of((FLOP, "nokit_cell"))
     with pytest.raises(ApcornerError, match="not of no cell"):
         second.points_of(())
+
+
+# the toggled history
+def toggled_bench(tmp_path, point, values=None, starts=None, settle_ns=0):
+    return second.bench(StubRunner(values or {}), point, corners.get("tt", 0.7), tmp_path,
+                        starts or second.Starts(tmp_path), settle_ns=settle_ns, history="toggled")
+
+
+def rising_edges(clock):
+    """Half-swing times of a clock's rising edges."""
+    return [(start + end) / 2 for (start, low), (end, high) in zip(clock, clock[1:]) if low == 0 and high > low]
+
+
+def data_moves(data):
+    """(half-swing time, new level) of every move of a data PWL."""
+    return [((start + end) / 2, new) for (start, old), (end, new) in zip(data, data[1:]) if new != old]
+
+
+def shifted(points, shift):
+    return [(time + shift, level) for time, level in points]
+
+
+GATE_SETUP_LATE = Point(GATE, "ENA", "setup_rising", "rise", 160, 20)
+
+
+@pytest.mark.parametrize("point, separation", [(SETUP_RISE, 1.4), (SETUP_FALL, -30.0), (GATE_SETUP, 100.0),
+                                               (GATE_SETUP_LATE, 65.0), (FLOP_HOLD, 55.0), (FLOP_HOLD, None)],
+                         ids=["flop_setup_rise", "flop_setup_fall", "gate_setup", "gate_setup_late", "flop_hold",
+                              "flop_hold_relaxed"])
+def test_toggled_history_comes_before_the_still_stimulus(tmp_path, point, separation):
+    still, toggled = stub_bench(tmp_path, point, {}), toggled_bench(tmp_path, point)
+    supply = toggled.supply
+    first, other = toggled.data_first * supply, (1 - toggled.data_first) * supply
+    shift = toggled.write - second.WRITE_PS
+    stop = still.clock_mid + 500
+    still_clock, still_data = still.stimulus(separation, stop)
+    clock, data = toggled.stimulus(separation, stop + shift)
+    for points in (clock, data):
+        assert all(later > earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+        second.pwl(points)
+
+    # four cycles of 1 ns, each data move 250 ps before a rising edge, ending at the first level
+    rises, moves = rising_edges(clock), data_moves(data)
+    assert data[0] == (0, first) and clock[0] == (0, 0.0)
+    assert [level for _, level in moves[:4]] == [other, first, other, first]
+    assert [rise - time for (time, _), rise in zip(moves, rises[:4])] == [250] * 4
+    assert [later - earlier for earlier, later in zip(rises, rises[1:4])] == [1000] * 3
+
+    # the write pulse a cycle after the last history edge, then the still stimulus shifted by the history
+    assert rises[4] == toggled.write + second.EDGE_PS / 2 == rises[3] + 1000
+    assert shift == 4250
+    assert clock[-(len(still_clock) - 1):] == shifted(still_clock[1:], shift)
+    assert data[-(len(still_data) - 1):] == shifted(still_data[1:], shift)
+    assert moves[4:] == shifted(data_moves(still_data), shift)
+    assert toggled.clock_mid == still.clock_mid + shift
+    if separation is None:
+        before, after = still.times(None), toggled.times(None)
+    else:
+        before = still.times(separation, still.clock_mid + 55, still.clock_mid + 66)
+        after = toggled.times(separation, toggled.clock_mid + 55, toggled.clock_mid + 66)
+    assert after == {key: value + shift for key, value in before.items()}
+
+
+def test_pulse_benches_have_the_still_history_only(tmp_path):
+    for point in (FLOP_PULSE, GATE_PULSE):
+        with pytest.raises(ApcornerError, match="the pulse deck has no 'toggled' history"):
+            toggled_bench(tmp_path, point)
+
+
+SETUP_RISE_PASSES = {"written": 0.7, "old_min": 0.69, "old_max": 0.7, "strobe": 0.0, "held_min": 0.0,
+                     "held_max": 0.0}
+
+# the still probe deck of SETUP_RISE at 1.4 ps at tt with a 50 ps relaxed delay and a 60 ps reach, which must
+# stay byte for byte, so that the cache entries and figures of still decks stay valid
+STILL_SETUP_DECK = """\
+* second simulation of setup: DFFHQNx1_ASAP7_75t_R D rise against CLK rise, separation 1.4000 ps, slews 40 and 160 ps, corner tt
+* more Newton iterations for the operating point and its source steps: without them ICGx1 with every
+* input low at wcs_cold and bcf and DFFHQNx1 with D low at bcf find none
+.option klu rshunt=1e12 itl1=1000 itl6=1000
+* node currents converge to 10 pA, because at the default 1 pA the clock gate's idle
+* state takes a dozen Newton iterations a step; no setup or delay moves by 0.01 ps
+.option abstol=1e-11
+.temp 25
+.include 7nm_TT.pm
+.include DFFHQNx1_ASAP7_75t_R.sp
+
+* supplies
+vvdd VDD 0 0.7
+vvss VSS 0 0
+
+* clock: the first rising edge writes the state, the later ones are probed
+vclk CLK 0 PWL(0.0000p 0 50.0000p 0 60.0000p 0.7 260.0000p 0.7 270.0000p 0 1260.0000p 0 1460.0000p 0.7 1561.0000p 0.7)
+vdata D 0 PWL(0.0000p 0 1333.6000p 0 1383.6000p 0.7 1561.0000p 0.7)
+
+x1 VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
+cload QN 0 0.72f
+
+.tran 0.25p 1561.0000p 0 0.25p
+
+* old state
+.measure tran written FIND v(QN) AT=250.0000p
+.measure tran old_min MIN v(QN) FROM=250.0000p TO=1259.0000p
+.measure tran old_max MAX v(QN) FROM=250.0000p TO=1259.0000p
+
+* pass test: the new level by the strobe, then held
+.measure tran strobe FIND v(QN) AT=1415.0000p
+.measure tran held_min MIN v(QN) FROM=1426.0000p TO=1560.0000p
+.measure tran held_max MAX v(QN) FROM=1426.0000p TO=1560.0000p
+.end
+"""
+
+
+def test_still_deck_is_unchanged(tmp_path):
+    bench = stub_bench(tmp_path, SETUP_RISE, SETUP_RISE_PASSES)
+    bench.relaxed = {"delay": 50.0, "reach": 60.0}
+    bench.probe(1.4)
+    deck = bench.runner.decks[-1]
+    assert deck.name == f"second/{SETUP_RISE.name}/tt/1.4000"
+    assert deck.text == STILL_SETUP_DECK
+
+
+class FixedStarts:
+    """Starts that give every bench the same settled nodes."""
+
+    runs = 0
+
+    def nodes(self, bench, settle_ns):
+        return [("x1.N_M10_g", "0.7"), ("QN", "0.7")]
+
+
+def test_toggled_deck_is_named_apart_and_can_start_from_a_settle(tmp_path):
+    bench = toggled_bench(tmp_path, SETUP_RISE, SETUP_RISE_PASSES, FixedStarts(), settle_ns=50)
+    bench.relaxed = {"delay": 50.0, "reach": 60.0}
+    bench.passes(1.4)
+    deck = bench.runner.decks[-1]
+    assert deck.name == f"second/{SETUP_RISE.name}/tt/toggled/1.4000"
+    assert deck.text.splitlines()[0].endswith("corner tt, after D toggled over 4 cycles, started from the settle")
+    assert ".ic v(x1.N_M10_g)=0.7" in deck.text
+    stop = float(re.search(r"^\.tran \S+ (\S+)p", deck.text, re.MULTILINE).group(1))
+    clock, data = bench.stimulus(1.4, stop)
+    assert f"vclk CLK 0 PWL({second.pwl(clock)})" in deck.text
+    assert f"vdata D 0 PWL({second.pwl(data)})" in deck.text

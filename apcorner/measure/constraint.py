@@ -21,7 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from .. import decks, table
 from ..errors import ApcornerError
 from .passtest import EDGES, gate_relaxed_figures, relaxed_figures, verdict
-from .search import search, staged
+from .search import Search, search, staged
 
 SETUP_TESTS = ("flop_setup", "gate_setup", "latch_setup")
 HOLD_TESTS = ("flop_hold", "gate_hold", "latch_hold")
@@ -34,6 +34,11 @@ REFINE_PASSES = 2
 PULSE_CASES = (0, 1)
 # classes whose pulse-width tables are measured in both data cases
 CASE_TESTS = ("flop_pulse", "latch_pulse")
+# A setup or hold value is the least separation at which the probe passes after every history of
+# the constrained input (apcorner.decks.HISTORIES), and each history's own limit must lie within
+# SPREAD_PS of it, the specification's bound on a constraint; a point where one history passes
+# SPREAD_PS under the value is a point where no one value meets the bound for both
+SPREAD_PS = 2.0
 # a clock gate's setup and hold lie near three relaxed GCLK delays from the clock, so the
 # first point of a row is bracketed that wide (at tt, 5 ps: setup 36 ps against a 13 ps delay)
 GATE_BRACKET = 3.0
@@ -116,11 +121,13 @@ class ConstraintTable:
     """One Liberty constraint table: its index, its cases and the search result at every point.
 
     A pulse-width table has index_2 None and its two data cases; the written value at
-    each point is the larger of its cases, so the library is optimistic for neither.
+    each point is the larger of its cases, so the library is optimistic for neither. A
+    setup or hold table has the histories of its constrained input, and each point is the
+    least separation that passes after all of them (measure_histories).
     """
 
     def __init__(self, arc, edge, variables, index_1, index_2, cases, probe_factory, first_bracket,
-                 fine_factory=None):
+                 fine_factory=None, histories=(decks.STILL,), spread=True):
         self.arc = arc
         self.variables = list(variables)
         self.edge = edge
@@ -130,6 +137,14 @@ class ConstraintTable:
         self.probe_factory = probe_factory
         self.fine_factory = fine_factory
         self.first_bracket = first_bracket
+        self.histories = tuple(histories)
+        if not self.histories or any(name not in decks.HISTORIES for name in self.histories):
+            raise ApcornerError(f"{self.name}: histories must be some of {', '.join(decks.HISTORIES)}, "
+                                f"not {self.histories}")
+        if len(self.histories) > 1 and fine_factory is not None:
+            raise ApcornerError(f"{self.name}: a staged search has one history")
+        self.spread = spread
+        self.history_results = {}
         self.results = {}
         self.done = {}
         self.failed = False
@@ -152,17 +167,108 @@ class ConstraintTable:
             self.simulated += 0 if cached else 1
 
     def measure_point(self, case, x, y, low, high, slope=None):
-        probe = self.probe_factory(self, case, x, y)
-        floor = decks.WIDTH_FLOOR_PS if self.index_2 is None else None
-        if self.fine_factory is None:
-            result = search(probe, low, high, floor=floor, slope=slope)
+        figures = None
+        if len(self.histories) > 1:
+            result, figures = self.measure_histories(case, x, y, low, high, slope)
         else:
-            result = staged(probe, self.fine_factory(self, case, x, y), low, high, decks.COARSE_UNTIL_PS,
-                            floor=floor, slope=slope)
+            probe = self.probe_factory(self, case, x, y)
+            floor = decks.WIDTH_FLOOR_PS if self.index_2 is None else None
+            if self.fine_factory is None:
+                result = search(probe, low, high, floor=floor, slope=slope)
+            else:
+                result = staged(probe, self.fine_factory(self, case, x, y), low, high, decks.COARSE_UNTIL_PS,
+                                floor=floor, slope=slope)
         with self.lock:
             self.results[(case, x, y)] = result
+            if figures is not None:
+                self.history_results[(case, x, y)] = figures
             self.event((case, x, y)).set()
         return result.value
+
+    def seed_leaders(self, index_1, index_2, leading):
+        """Take the leading history of each grid point of a measured table as the order of the nearest point's
+        search; a grid that does not match its names is an error."""
+        if (len(leading) != len(index_1) or any(not isinstance(row, list) or len(row) != len(index_2)
+                                                for row in leading)):
+            raise ApcornerError(f"{self.name}: the leading histories do not fill the "
+                                f"{len(index_1)} by {len(index_2)} grid")
+        with self.lock:
+            for x, row in zip(index_1, leading):
+                for y, name in zip(index_2, row):
+                    if name not in self.histories:
+                        raise ApcornerError(f"{self.name}: {name!r} at {x:g}/{y:g} ps is not a history of the table")
+                    self.history_results.setdefault((self.cases[0], float(x), float(y)), {"history": name})
+
+    def leading_first(self, case, x, y):
+        """The histories, the one that set the value of the nearest measured point of the case first."""
+        def distance(key):
+            far = abs(math.log(key[1] / x))
+            return far + (abs(math.log(key[2] / y)) if y is not None else 0.0)
+
+        with self.lock:
+            found = [(distance(key), figures["history"]) for key, figures in self.history_results.items()
+                     if key[0] == case]
+        if not found:
+            return self.histories
+        leader = min(found)[1]
+        return (leader,) + tuple(name for name in self.histories if name != leader)
+
+    def measure_histories(self, case, x, y, low, high, slope=None):
+        """The least separation that passes after every history, and what each history's probes showed.
+
+        The history that led at the nearest measured point is searched first. Every other
+        one is probed at that value, and one that fails there is searched up from it and
+        gives the value. With spread, each history must then fail SPREAD_PS under the value;
+        one that passes there is searched for its own limit, and the point is over.
+        Verdicts are taken as monotone in the separation, so a probe is skipped where a
+        known verdict decides it.
+        """
+        order = self.leading_first(case, x, y)
+        known = {name: {} for name in order}
+
+        def probe_of(name):
+            probe = self.probe_factory(self, case, x, y, name)
+
+            def run(at):
+                found = probe(at)
+                known[name][at] = found.passed
+                return found
+            return run
+
+        probes = {name: probe_of(name) for name in order}
+
+        def passes(name, at):
+            if any(passed and seen <= at for seen, passed in known[name].items()):
+                return True
+            if any(not passed and seen >= at for seen, passed in known[name].items()):
+                return False
+            probes[name](at)
+            return known[name][at]
+
+        leader = order[0]
+        searches = {leader: search(probes[leader], low, high, slope=slope)}
+        value = searches[leader].value
+        for name in order[1:]:
+            if not passes(name, value):
+                start = searches[leader].slope if math.isfinite(searches[leader].slope) else slope
+                searches[name] = search(probes[name], value, value + START_HALF_PS, slope=start)
+                leader, value = name, searches[name].value
+        over = False
+        if self.spread:
+            lower = value - SPREAD_PS
+            for name in order:
+                if passes(name, lower):
+                    over = True
+                    if name not in searches:
+                        searches[name] = search(probes[name], lower - START_HALF_PS, lower, slope=slope)
+        bounds = {}
+        for name in order:
+            failing = [seen for seen, passed in known[name].items() if not passed]
+            passing = [seen for seen, passed in known[name].items() if passed]
+            bounds[name] = [max(failing) if failing else None, min(passing) if passing else None]
+        result = Search(value, searches[leader].failing, sum(len(found) for found in known.values()),
+                        sum(found.widenings for found in searches.values()), [], searches[leader].slope)
+        return result, {"history": leader, "bounds": {name: bounds[name] for name in self.histories}, "over": over}
 
     def event(self, key):
         """The event set when the point's result is in; call with the lock held."""
@@ -324,7 +430,25 @@ class ConstraintTable:
             result["index_2"] = self.index_2
         if len(self.cases) > 1:
             result["cases"] = {f"{self.arc.data}={case}": self.case_grid(case) for case in self.cases}
+        if len(self.histories) > 1:
+            result["histories"] = self.history_record()
         return result
+
+    def history_record(self):
+        """Which history set each grid value, the failing and passing separation that each history's probes
+        showed there, and every point where a history passes SPREAD_PS under the value."""
+        def grid(read):
+            return [[read(self.history_results[(case, x, y)]) for y in self.index_2] for x in self.index_1]
+
+        case = self.cases[0]
+        if len(self.cases) > 1 or self.index_2 is None:
+            raise ApcornerError(f"{self.name}: histories are kept for a two-axis table of one case")
+        over = [{"point": [x, y], "value": self.results[(case, x, y)].value, **self.history_results[(case, x, y)]}
+                for x in self.index_1 for y in self.index_2 if self.history_results[(case, x, y)]["over"]]
+        return {"names": list(self.histories), "spread_ps": SPREAD_PS,
+                "leading": grid(lambda figures: figures["history"]),
+                "bounds": {name: grid(lambda figures, name=name: figures["bounds"][name]) for name in self.histories},
+                "over": over}
 
 
 def run_jobs(jobs, workers):
@@ -462,8 +586,10 @@ def windows(tables):
 
 class Engine:
     def __init__(self, runner, cell, ports, kind, corner, header, netlist, model, load, env=None, progress=None,
-                 maxstep=decks.PROBE_STEP_PS, steps=decks.probe_steps):
+                 maxstep=decks.PROBE_STEP_PS, steps=decks.probe_steps, histories=decks.HISTORIES):
         self.runner = runner
+        # the histories of a setup or hold arc's constrained input
+        self.history_names = tuple(histories)
         # the step of relaxed probes where none is named, and (step, fine step or None) of each class and edge
         self.maxstep = maxstep
         self.steps = steps
@@ -623,7 +749,9 @@ class Engine:
     def constraint_probe(self, item, case, x, y, history=decks.STILL):
         return self.probe(item, self.constraint_decks(item, case, x, y, history=history))
 
-    def pulse_probe(self, item, case, x, y):
+    def pulse_probe(self, item, case, x, y, history=decks.STILL):
+        if history != decks.STILL:
+            raise ApcornerError(f"{self.cell}: pulse-width probes have no {history} history")
         return self.probe(item, self.pulse_decks(item, case, x, y))
 
     def fine_step(self, item):
@@ -645,6 +773,12 @@ class Engine:
         if self.latch and arc.test not in PULSE_TESTS:
             raise ApcornerError(f"{self.cell}: a latch's {arc.test} probes have no staged search")
         return self.fine_pulse_probe if arc.test in PULSE_TESTS else self.fine_constraint_probe
+
+    def arc_histories(self, arc):
+        """The histories of a setup or hold arc's constrained input; a latch's probes have the still one only."""
+        if arc.test not in SETUP_TESTS + HOLD_TESTS:
+            raise ApcornerError(f"{self.cell}: {arc.test} is not a setup or hold class")
+        return (decks.STILL,) if self.latch else self.history_names
 
     def constraint_bracket(self, item, case, x, y):
         if self.latch:
@@ -674,7 +808,8 @@ class Engine:
             for edge in edges_of(arc):
                 if arc.test in SETUP_TESTS + HOLD_TESTS:
                     found.append(ConstraintTable(arc, edge, variables, index_1, index_2, (None,), self.constraint_probe,
-                                                 self.constraint_bracket, self.fine_factory(arc, edge)))
+                                                 self.constraint_bracket, self.fine_factory(arc, edge),
+                                                 self.arc_histories(arc)))
                 elif arc.test in PULSE_TESTS:
                     cases = PULSE_CASES if arc.test in CASE_TESTS else (None,)
                     found.append(ConstraintTable(arc, edge, pulse_variables, pulse_index, None, cases,

@@ -1,7 +1,7 @@
 {% if kind == "pulse" %}
 * second simulation of pulse width: {{ cell }} CLK high pulse of {{ width }} ps{{ " with " ~ case if case }}{{ ", ENA high" if gate }}, slew {{ slew }} ps, {{ stage }}, corner {{ corner }}{{ ", started from the settle" if start }}
 {% else %}
-* second simulation of {{ kind }}: {{ cell }} {{ pin }} {{ edge }} against CLK rise, {{ "relaxed" if stage == "relaxed" else "separation " ~ separation ~ " ps" }}, slews {{ slew }} and {{ clock_slew }} ps, corner {{ corner }}{{ ", started from the settle" if start }}
+* second simulation of {{ kind }}: {{ cell }} {{ pin }} {{ edge }} against CLK rise, {{ "relaxed" if stage == "relaxed" else "separation " ~ separation ~ " ps" }}, slews {{ slew }} and {{ clock_slew }} ps, corner {{ corner }}{{ ", after " ~ pin ~ " toggled over " ~ cycles ~ " cycles" if history == "toggled" }}{{ ", started from the settle" if start }}
 {% endif %}
 * more Newton iterations for the operating point and its source steps: without them ICGx1 with every
 * input low at wcs_cold and bcf and DFFHQNx1 with D low at bcf find none
@@ -17,7 +17,12 @@
 vvdd VDD 0 {{ supply }}
 vvss VSS 0 0
 
+{% if history == "toggled" %}
+* clock: {{ cycles }} cycles with {{ data_pin }} moving mid low phase, then the rising edge that writes the
+* state one cycle later, then the probed ones
+{% else %}
 * clock: the first rising edge writes the state, the later ones are probed
+{% endif %}
 vclk CLK 0 PWL({{ clock }})
 vdata {{ data_pin }} 0 PWL({{ data }})
 {% for name, level in ties %}

@@ -24,9 +24,9 @@ The project needs `ngspice` (45), `yosys`, `sta` (OpenSTA), Python 3.11, `$PDK_R
     apcorner check-report build/check --corners tt wcs_cold --signoff build/signoff/ci --run NAME -o build/check/report
     apcorner invert --cell DHLx2_ASAP7_75t_R --vdd-steps 7 --loads light,heavy
 
-`apcorner sim` measures the delay and slew tables, the pin capacitance, and the setup, hold and pulse-width tables of each cell (the method is in `doc/constraints.rst`). It keeps one status line a cell and arc with the probes done out of the probes planned. On a terminal the line is rewritten after every probe, and in a log it is printed once when the arc ends. The plan grows when refinement adds grid points and while searches run. It also prints the setup and hold window check, and `apcorner lib` refuses a cell in which a setup and hold pair does not sum to a positive window.
+`apcorner sim` measures the delay and slew tables, the pin capacitance, and the setup, hold and pulse-width tables of each cell (the method is in `doc/constraints.rst`). It keeps one status line a cell and arc with the probes done out of the probes planned. On a terminal the line is rewritten after every probe, and in a log it is printed once when the arc ends. The plan grows when refinement adds grid points and while searches run. It also prints the setup and hold window check, and `apcorner lib` refuses a cell in which a setup and hold pair does not sum to a positive window. Every setup and hold value is the least separation that passes after two histories of the constrained input, one that has held still since the operating point and one that toggled over the four clock cycles before the probe, and each history's own limit must lie within 2 ps of it. `apcorner lib` refuses a table where a history passes 2 ps under the value at a grid point, unless `left_out.toml` names it (`doc/constraints.rst`, section Start).
 
-`apcorner check` simulates every table of a written library directly at points that the tables never used: the centres of the cells of each index grid and four points per table drawn with a fixed seed, two of them in the last interval of each axis. It compares each point with the value that STA reads there. Delay and slew may miss by 5% or 2 ps, whichever is larger, and setup, hold and pulse width by 2 ps. It prints the worst point and a histogram of each arc class, writes `check.json` and `check.png` under `build/check/CORNER/`, and exits with 1 when a point misses and with 2 when a table cannot be read or a run fails. `make ci` runs it on both sample libraries. `apcorner check-report` then makes the markdown report with signoff's own comparison against the kit's tables.
+`apcorner check` simulates every table of a written library directly at points that the tables never used: the centres of the cells of each index grid and four points per table drawn with a fixed seed, two of them in the last interval of each axis. It compares each point with the value that STA reads there, a setup or hold point with the least separation that passes after both histories of its input. Delay and slew may miss by 5% or 2 ps, whichever is larger, and setup, hold and pulse width by 2 ps. It prints the worst point and a histogram of each arc class, writes `check.json` and `check.png` under `build/check/CORNER/`, and exits with 1 when a point misses and with 2 when a table cannot be read or a run fails. `make ci` runs it on both sample libraries. `apcorner check-report` then makes the markdown report with signoff's own comparison against the kit's tables.
 
 `python -m apcorner.second --corner CORNER` holds the constraint tables of the libraries just built (`build/CORNER/DFFHQNx1_ASAP7_75t_R.lib` and `build/CORNER/ICGx1_ASAP7_75t_R.lib`) against a simulation of its own, with decks under `templates/second/` that share no template or stimulus with the product's and solve their own operating point (the flop's pulse deck holds its slave at the written bit while solving it). `--cells` runs the points of the named cells only. `python -m apcorner.secondtable` puts one point's rows of several corners' runs into one table (`reports/pulse-second.md`). It bisects setup, hold and high pulse-width points of both cells, each at the step study's reference step (its probe class's, or its own where it is a point of the study at that corner), to 0.03 ps, and the table must lie between 0.15 ps under and 0.35 ps over that value. It exits with 1 on a miss and 2 when it cannot run (a missing library or table, a failed run). `make ci` runs it at tt and wcs_cold and `make release` at every corner (`doc/constraints.rst`, section Second simulation).
 
