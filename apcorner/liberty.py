@@ -113,9 +113,9 @@ def widest_spread(entry):
 
 
 def history_spread(cell, corner_name, item, left_out):
-    """Refuse a setup or hold table measured without its histories, one with a point where a history passes the
-    specification's 2 ps under the value unless the left-out list names it, and a left-out entry for the histories of a
-    table that has no such point."""
+    """Refuse a setup or hold table measured without its histories, one with a point where a history passes more than
+    the specification's 2 ps under the value unless the left-out list names it, and a left-out entry for the histories
+    of a table that has no such point."""
     if item.get("test") not in HISTORY_TESTS:
         return
     found = item.get("histories")
@@ -126,7 +126,7 @@ def history_spread(cell, corner_name, item, left_out):
     if found["over"] and entry is None:
         points = "; ".join(f"{fmt(point['point'][0])}/{fmt(point['point'][1])} ps" for point in found["over"])
         widest = max(widest_spread(point) for point in found["over"])
-        raise ApcornerError(f"{where}: at {len(found['over'])} points a history of {item['pin']} passes "
+        raise ApcornerError(f"{where}: at {len(found['over'])} points a history of {item['pin']} passes more than "
                             f"{fmt(found['spread_ps'])} ps under the value (up to {widest:.3f} ps under), so no one "
                             f"value meets the bound for both, and left_out.toml does not list the table at "
                             f"{corner_name} ({points})")

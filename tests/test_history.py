@@ -87,20 +87,22 @@ def test_value_is_the_larger_limit_in_either_order(still, toggled):
     assert passing <= value and failing >= value - constraint.SPREAD_PS
 
 
-@pytest.mark.parametrize("gap, over", [(1.99, False), (2.01, True)])
-def test_spread_just_inside_and_just_past_two_ps(gap, over):
-    # the toggled limit sits gap ps under the value that the still history sets
-    counts = []
-    item = history_table({decks.STILL: flat(10.0), decks.TOGGLED: flat(0.0)}, counts=counts)
+@pytest.mark.parametrize("gap, over", [(1.99, False), (2.0, False), (2.3, True)])
+def test_spread_just_inside_at_and_past_two_ps(gap, over):
+    # the toggled limit sits gap ps under the value that the still history sets; a history that passes 2 ps under
+    # the value is searched, and the point is over only where its passing end lies more than 2 ps under
+    item = history_table({decks.STILL: flat(10.0), decks.TOGGLED: flat(0.0)})
     value = item.measure_point(None, 5.0, 5.0, 0.0, 20.0)
     item = history_table({decks.STILL: flat(10.0), decks.TOGGLED: flat(value - gap)})
     assert item.measure_point(None, 5.0, 5.0, 0.0, 20.0) == value
     figures = item.history_results[(None, 5.0, 5.0)]
     assert figures["over"] is over
-    if over:
-        # the toggled history's own limit is searched for the record
-        failing, passing = figures["bounds"][decks.TOGGLED]
+    failing, passing = figures["bounds"][decks.TOGGLED]
+    if gap < 2.0:
+        assert passing == value and failing == value - constraint.SPREAD_PS
+    else:
         assert failing < value - gap <= passing < failing + search.STOP_PS + 1e-9
+        assert (passing < value - constraint.SPREAD_PS) is over
 
 
 @pytest.mark.parametrize("still, toggled", [(10.0, 7.0), (7.0, 10.0)], ids=["still_worse", "toggled_worse"])
@@ -249,8 +251,8 @@ def over_at(record, point):
 
 
 def test_table_with_a_point_over_the_spread_is_refused_unless_left_out(tmp_path):
-    with pytest.raises(ApcornerError, match=r"D setup_rising fall_constraint: at 1 points a history of D passes 2 ps "
-                                            r"under the value.*does not list the table at wcs_cold \(5/10 ps\)"):
+    with pytest.raises(ApcornerError, match=r"D setup_rising fall_constraint: at 1 points a history of D passes more than 2 "
+                                            r"ps under the value.*does not list the table at wcs_cold \(5/10 ps\)"):
         render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]))
     _, target = render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]),
                        left_out=left_out_entry())

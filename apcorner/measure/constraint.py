@@ -36,8 +36,8 @@ PULSE_CASES = (0, 1)
 CASE_TESTS = ("flop_pulse", "latch_pulse")
 # A setup or hold value is the least separation at which the probe passes after every history of
 # the constrained input (apcorner.decks.HISTORIES), and each history's own limit must lie within
-# SPREAD_PS of it, the specification's bound on a constraint; a point where one history passes
-# SPREAD_PS under the value is a point where no one value meets the bound for both
+# SPREAD_PS of it, the specification's bound on a constraint; a point where one history's passing
+# end lies more than SPREAD_PS under the value is a point where no one value meets the bound for both
 SPREAD_PS = 2.0
 # a clock gate's setup and hold lie near three relaxed GCLK delays from the clock, so the
 # first point of a row is bracketed that wide (at tt, 5 ps: setup 36 ps against a 13 ps delay)
@@ -219,7 +219,8 @@ class ConstraintTable:
         The history that led at the nearest measured point is searched first. Every other
         one is probed at that value, and one that fails there is searched up from it and
         gives the value. With spread, each history must then fail SPREAD_PS under the value;
-        one that passes there is searched for its own limit, and the point is over.
+        one that passes there is searched for its own limit, and where that passing end lies
+        more than SPREAD_PS under the value, as check.judge counts a miss, the point is over.
         Verdicts are taken as monotone in the separation, so a probe is skipped where a
         known verdict decides it.
         """
@@ -258,9 +259,9 @@ class ConstraintTable:
             lower = value - SPREAD_PS
             for name in order:
                 if passes(name, lower):
-                    over = True
                     if name not in searches:
                         searches[name] = search(probes[name], lower - START_HALF_PS, lower, slope=slope)
+                    over = over or searches[name].value < lower
         bounds = {}
         for name in order:
             failing = [seen for seen, passed in known[name].items() if not passed]
@@ -436,7 +437,7 @@ class ConstraintTable:
 
     def history_record(self):
         """Which history set each grid value, the failing and passing separation that each history's probes
-        showed there, and every point where a history passes SPREAD_PS under the value."""
+        showed there, and every point where a history's passing end lies more than SPREAD_PS under the value."""
         def grid(read):
             return [[read(self.history_results[(case, x, y)]) for y in self.index_2] for x in self.index_1]
 
