@@ -88,4 +88,5 @@ def test_committed_samples_lack_the_left_out_tables():
         assert len(found) == 1
         groups = [group for item in found[0].get_groups("pin") if text(item.args[0]) == pin
                   for group in item.get_groups("timing") if text(group["timing_type"]) == timing_type]
-        assert groups and all(not group.get_groups(table) for group in groups), (cell, corner, pin, table)
+        # a timing group whose every table is left out is not written at all
+        assert all(not group.get_groups(table) for group in groups), (cell, corner, pin, table)

@@ -398,12 +398,16 @@ def test_data_arrival_is_the_launch_flop_table_at_the_capture_pin(tmp_path, edge
     assert abs(sta.data_arrival[edge] - by_hand) <= 0.5
 
 
-def test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back(tmp_path):
-    library = merged(tmp_path)
+@pytest.mark.parametrize("corner_name", ["tt", "wcs_cold"])
+def test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back(tmp_path, corner_name):
+    # a data edge is timed exactly where the sample holds the capture flop's setup table of that edge
+    library = merged(tmp_path, corner_name)
     library_path, sdf = path.sta_paths(path.run_sta(library, 600, tmp_path / "sta"))
     path.sdf_agrees(library_path, sdf)
-    assert library_path.timed("rise")
-    assert library_path.timed("fall")
+    left_out = liberty.read_left_out()
+    for edge in path.EDGES:
+        listed = (FLOP, corner_name, "D", "setup_rising", f"{edge}_constraint") in left_out
+        assert library_path.timed(edge) is not listed, edge
 
 
 def test_missing_library_fails(tmp_path):

@@ -97,7 +97,7 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.9456, 20.2015, 25.315, 34.0005, 45.6331, 60.9139, 81.1316" \
+            "17.9456, 20.2015, 25.315, 34.0005, 45.6331, 60.9139, 81.1317" \
           );
         }
       }
@@ -148,26 +148,26 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-21.3729, -22.4475, -25.0542, -30.6444, -39.7688, -52.2357, -68.4282", \
-            "-22.6672, -23.7418, -26.3485, -31.9387, -41.0631, -53.53, -69.7225", \
-            "-25.1328, -26.2074, -28.8141, -34.2793, -43.4036, -55.8705, -72.0631", \
-            "-28.591, -29.6656, -32.1474, -37.6126, -46.7369, -59.2038, -75.2714", \
-            "-33.0421, -34.1167, -36.5984, -42.0636, -51.1879, -63.5299, -79.4724", \
-            "-38.8094, -39.884, -42.3657, -47.7059, -56.5803, -68.7972, -84.7397", \
-            "-45.2458, -46.3204, -48.8022, -54.0174, -62.6417, -74.8586, -90.5512" \
+            "-21.2395, -22.2395, -24.773, -30.2926, -39.517, -52.063, -68.3139", \
+            "-22.5234, -23.5234, -26.0569, -31.7479, -40.8473, -53.3933, -69.6442", \
+            "-24.9708, -25.9708, -28.5043, -34.0703, -43.1697, -55.7157, -71.8416", \
+            "-28.2608, -29.2608, -31.7943, -37.3602, -46.4597, -58.8807, -75.0066", \
+            "-32.7143, -33.7143, -36.2477, -41.6887, -50.7882, -63.0842, -79.085", \
+            "-38.3313, -39.3313, -41.8647, -47.1807, -56.0302, -68.3262, -84.2021", \
+            "-44.6279, -45.6279, -48.1613, -53.2273, -61.9518, -74.1228, -89.7486" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-15.6801, -15.6801, -15.4479, -15.417, -15.5875, -16.6189, -18.5112", \
-            "-17.0427, -17.0427, -16.6855, -16.6546, -17.0649, -17.9218, -19.8141", \
-            "-19.8951, -19.7659, -19.4087, -19.3778, -19.7881, -20.6449, -22.7534", \
-            "-24.7548, -24.6256, -24.2684, -24.2375, -24.5228, -25.3796, -27.4881", \
-            "-31.9943, -31.7401, -31.3829, -31.0174, -31.3026, -32.1595, -34.4888", \
-            "-42.0646, -41.8104, -41.3282, -40.9627, -41.0001, -41.857, -44.1862", \
-            "-56.7875, -56.5333, -55.9261, -55.3516, -54.9755, -55.8324, -58.1616" \
+            "-15.483, -15.358, -15.0528, -14.9937, -15.1805, -15.986, -17.659", \
+            "-16.7903, -16.6653, -16.3602, -16.301, -16.4878, -17.2933, -18.9663", \
+            "-19.5433, -19.4183, -19.1131, -19.054, -19.2408, -20.0463, -21.7193", \
+            "-24.3721, -24.2471, -23.942, -23.7578, -23.9446, -24.7501, -26.6679", \
+            "-31.5252, -31.4002, -30.9054, -30.5897, -30.7765, -31.582, -33.4997", \
+            "-41.5185, -41.3935, -40.8987, -40.3699, -40.3502, -41.1557, -43.0735", \
+            "-56.1025, -55.8525, -55.2326, -54.7038, -54.2206, -55.0261, -57.1653" \
           );
         }
       }
@@ -188,13 +188,13 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "25.4294, 26.2005, 28.6679, 33.9901, 44.1993, 58.7874, 79.1961", \
-            "26.9294, 27.7005, 30.1679, 35.4901, 45.4514, 60.0395, 80.5732", \
-            "29.3595, 30.1306, 32.598, 37.9202, 48.0065, 62.5946, 83.1283", \
+            "25.4293, 26.2005, 28.6679, 33.9901, 44.1993, 58.7874, 79.196", \
+            "26.9293, 27.7005, 30.1679, 35.4901, 45.4514, 60.0394, 80.5731", \
+            "29.3595, 30.1306, 32.598, 37.9202, 48.0065, 62.5946, 83.1282", \
             "33.158, 33.9292, 36.3966, 41.7188, 51.805, 66.1802, 86.7139", \
             "38.155, 38.9262, 41.3936, 46.7158, 56.567, 71.0672, 91.4535", \
-            "44.7255, 45.4967, 47.9641, 53.1094, 62.9606, 77.2578, 97.6441", \
-            "52.5351, 53.3063, 55.7737, 60.9191, 70.36, 84.7821, 104.926" \
+            "44.7255, 45.4967, 47.9641, 53.1094, 62.9606, 77.2577, 97.6441", \
+            "52.5351, 53.3063, 55.7737, 60.919, 70.36, 84.7821, 104.926" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -218,26 +218,26 @@ library (apcorner_bcf_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-21.8091, -22.88, -25.478, -31.0495, -40.1431, -52.5682, -60.3097, -68.7063", \
-            "-23.3091, -24.255, -26.853, -32.4245, -41.5181, -53.9432, -61.5086, -70.0813", \
-            "-25.8403, -26.7863, -29.3843, -34.9557, -44.0494, -56.4744, -64.0398, -72.6125", \
-            "-29.564, -30.51, -33.108, -38.6794, -47.7731, -60.1981, -67.7244, -76.2113", \
-            "-34.4802, -35.6537, -38.0471, -43.6185, -52.5872, -65.0122, -72.5385, -81.0253", \
-            "-41.0639, -42.0679, -44.6247, -49.9461, -58.9148, -71.2148, -78.6767, -87.1029", \
-            "-48.9401, -49.9441, -52.3759, -57.5723, -66.291, -78.466, -85.8635, -94.2292" \
+            "-21.5919, -22.7169, -25.1075, -30.7591, -39.921, -52.3438, -60.0979, -68.5264", \
+            "-23.0919, -24.0919, -26.4825, -32.1341, -41.296, -53.7188, -61.4729, -69.9014", \
+            "-25.5441, -26.5441, -29.1344, -34.6609, -43.8228, -56.2457, -63.8246, -72.4283", \
+            "-29.3235, -30.3235, -32.7433, -38.2698, -47.4317, -59.8546, -67.3943, -75.9122", \
+            "-34.2133, -35.2133, -37.8258, -43.2273, -52.2642, -64.5621, -72.0766, -80.6197", \
+            "-40.5885, -41.5885, -44.076, -49.4775, -58.3894, -70.6873, -78.1235, -86.4949", \
+            "-48.2892, -49.2892, -51.7767, -56.9283, -65.5902, -77.763, -85.1348, -93.4456" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-16.1519, -16.1519, -15.7924, -15.7227, -16.1309, -17.0168, -18.8755", \
-            "-17.3791, -17.1961, -16.8367, -16.9031, -17.1862, -18.0721, -20.1461", \
-            "-19.524, -19.3411, -18.9816, -19.048, -19.3311, -20.2171, -22.291", \
-            "-23.3155, -23.1326, -22.7731, -22.7145, -22.9976, -23.8836, -25.9575", \
-            "-29.1322, -28.9493, -28.5899, -28.3215, -28.6047, -29.4906, -31.5645", \
-            "-37.7992, -37.6163, -37.1318, -36.7362, -36.8554, -37.7413, -40.0287", \
-            "-50.7123, -50.5294, -50.0449, -49.4529, -49.1625, -50.0484, -52.3358" \
+            "-15.7449, -15.6199, -15.3519, -15.2837, -15.4154, -16.2404, -17.9895", \
+            "-16.7449, -16.6199, -16.3519, -16.2837, -16.4154, -17.2404, -18.9895", \
+            "-18.9918, -18.8668, -18.5988, -18.5306, -18.6622, -19.4873, -21.2363", \
+            "-22.8789, -22.6289, -22.3609, -22.1465, -22.2782, -23.1032, -25.0576", \
+            "-28.5906, -28.3406, -28.0726, -27.7332, -27.8649, -28.6899, -30.6443", \
+            "-37.2367, -36.9867, -36.5937, -36.1293, -36.2609, -37.0859, -39.0404", \
+            "-50.181, -49.931, -49.413, -48.8236, -48.4531, -49.2781, -51.2326" \
           );
         }
       }

@@ -128,8 +128,8 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
             "4.81706, 3.46525, 0.60341, -4.14061, -10.7806, -19.055, -28.6989", \
             "8.37936, 7.02755, 4.16571, -0.578307, -7.43915, -16.1931, -26.5746", \
             "13.7401, 12.3882, 9.5264, 4.78239, -2.07846, -11.3623, -22.8036", \
-            "21.9352, 20.323, 17.4612, 12.7172, 5.85633, -3.9016, -16.2216", \
-            "33.7801, 32.1679, 29.0934, 24.1049, 17.2441, 7.26597, -5.97922" \
+            "21.9352, 20.323, 17.4612, 12.7172, 5.85633, -3.79238, -16.1065", \
+            "33.7801, 32.1679, 29.1825, 24.25, 17.2793, 7.39314, -5.82874" \
           );
         }
       }

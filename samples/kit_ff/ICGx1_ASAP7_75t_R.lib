@@ -112,10 +112,10 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "26.2863, 27.0829, 29.2573, 34.2539, 44.2221, 58.2895, 78.0849", \
+            "26.2863, 27.0829, 29.2573, 34.2539, 44.2221, 58.2895, 78.0848", \
             "27.7863, 28.3224, 30.6218, 35.6184, 45.5866, 59.654, 79.4494", \
             "29.9401, 30.6764, 32.9758, 37.9724, 47.9406, 62.008, 81.6438", \
-            "33.3726, 34.1089, 36.4083, 41.4049, 51.0239, 65.0914, 84.8521", \
+            "33.3726, 34.1089, 36.4083, 41.4049, 51.0239, 65.0913, 84.8521", \
             "37.6384, 38.3747, 40.6741, 45.6707, 55.2897, 69.3572, 88.9158", \
             "43.1125, 43.8488, 46.1482, 50.9488, 60.5678, 74.3884, 93.947", \
             "49.1527, 49.889, 52.1884, 56.989, 66.0818, 79.9024, 99.2476" \
@@ -126,10 +126,10 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
             "23.7521, 22.8771, 22.2209, 21.1271, 21.1271, 22.4123, 25.5568", \
-            "24.8771, 24.2107, 23.3608, 22.4478, 22.2897, 23.5748, 26.8443", \
-            "27.549, 26.6883, 25.9634, 25.0504, 24.8922, 26.3024, 29.5719", \
+            "24.8771, 24.2108, 23.3608, 22.4478, 22.2897, 23.5748, 26.8443", \
+            "27.549, 26.6884, 25.9634, 25.0504, 24.8923, 26.3024, 29.5719", \
             "32.3478, 31.6776, 30.7583, 29.8453, 29.6871, 30.9052, 34.1748", \
-            "39.2736, 38.4082, 37.6138, 36.507, 36.3488, 37.3751, 40.6446", \
+            "39.2736, 38.4082, 37.6138, 36.507, 36.3489, 37.3751, 40.6446", \
             "49.2932, 48.4277, 47.6333, 46.4016, 45.7434, 46.7696, 49.9141", \
             "64.34, 63.3496, 62.4302, 61.0734, 60.1653, 60.9415, 63.711" \
           );
@@ -142,26 +142,26 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.2319, -23.3, -25.6864, -31.0184, -39.8811, -51.4605, -65.9603", \
-            "-23.7319, -24.5886, -26.975, -32.307, -41.1697, -52.7491, -67.2489", \
-            "-26.0313, -26.8879, -29.2743, -34.6064, -43.469, -55.0485, -69.4232", \
-            "-29.352, -30.2086, -32.595, -37.9271, -46.6647, -58.2442, -72.6189", \
-            "-33.6941, -34.5507, -36.9371, -42.2692, -50.8818, -62.4612, -76.586", \
-            "-39.0575, -39.9141, -42.3005, -47.5076, -55.9952, -67.4497, -81.5744", \
-            "-45.0673, -45.924, -48.3104, -53.2674, -61.6301, -72.9595, -86.7093" \
+            "-22.2319, -23.1421, -25.5243, -30.9138, -39.6942, -51.4819, -65.893", \
+            "-23.5402, -24.4504, -26.8326, -32.222, -41.0025, -52.7901, -67.2012", \
+            "-25.8663, -26.7765, -29.1587, -34.5481, -43.3286, -54.9912, -69.4023", \
+            "-29.2103, -30.1205, -32.5027, -37.7671, -46.5476, -58.2102, -72.4963", \
+            "-33.4327, -34.343, -36.7252, -41.9896, -50.645, -62.1827, -76.4688", \
+            "-38.7302, -39.6404, -42.0226, -47.162, -55.6925, -67.1051, -81.2662", \
+            "-44.6268, -45.537, -47.9192, -52.8086, -61.0891, -72.3768, -86.2878" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-16.6209, -16.6209, -16.395, -16.332, -16.4318, -17.4074, -19.2589", \
-            "-17.9125, -17.7875, -17.5616, -17.4986, -17.7945, -18.6271, -20.4785", \
-            "-20.5169, -20.3919, -20.166, -20.103, -20.3989, -21.2315, -23.0829", \
-            "-25.3145, -25.1895, -24.9637, -24.7452, -25.0412, -25.8737, -27.7252", \
-            "-32.1181, -31.9931, -31.5827, -31.3643, -31.4746, -32.3072, -34.3588", \
-            "-41.8938, -41.6438, -41.2333, -40.7685, -40.7112, -41.5437, -43.4703", \
-            "-56.1711, -55.9211, -55.5107, -54.8527, -54.417, -55.2495, -57.1761" \
+            "-16.3714, -16.2464, -15.9678, -15.875, -15.968, -16.7139, -18.3361", \
+            "-17.6061, -17.4811, -17.2024, -17.1096, -17.2027, -17.9485, -19.5707", \
+            "-20.1505, -20.0255, -19.7469, -19.6541, -19.7471, -20.493, -22.1152", \
+            "-24.9304, -24.8054, -24.5268, -24.2596, -24.3526, -25.0985, -26.9237", \
+            "-31.6183, -31.4933, -31.0877, -30.8205, -30.9136, -31.5344, -33.3596", \
+            "-41.2737, -41.1487, -40.5945, -40.1205, -40.021, -40.6418, -42.4671", \
+            "-55.462, -55.337, -54.7828, -54.0985, -53.6149, -54.2357, -56.061" \
           );
         }
       }
@@ -184,11 +184,11 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           values ( \
             "26.752, 27.5478, 29.7151, 34.6976, 44.6432, 58.6926, 78.6212", \
             "28.252, 28.8072, 31.0996, 36.0821, 46.0276, 60.077, 79.8358", \
-            "30.5654, 31.3157, 33.608, 38.5905, 48.5361, 62.5855, 82.3443", \
-            "34.388, 35.1383, 37.2737, 42.2562, 51.9775, 66.0269, 85.7856", \
-            "39.116, 39.8664, 42.1664, 47.1489, 56.8701, 70.9195, 90.4788", \
-            "45.5427, 46.1261, 48.4262, 53.4087, 62.8298, 76.8792, 96.2573", \
-            "53.0455, 53.7625, 56.0625, 60.8382, 70.0337, 83.8827, 103.261" \
+            "30.5654, 31.3157, 33.608, 38.5905, 48.5361, 62.5854, 82.3442", \
+            "34.388, 35.1383, 37.2737, 42.2562, 51.9775, 66.0268, 85.7856", \
+            "39.116, 39.8664, 42.1674, 47.1499, 56.8711, 70.9205, 90.4796", \
+            "45.5427, 46.1261, 48.4272, 53.4097, 62.8287, 76.878, 96.2566", \
+            "53.0455, 53.7625, 56.0635, 60.8387, 70.0339, 83.882, 103.261" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -212,26 +212,26 @@ library (apcorner_kit_ff_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.8279, -23.8279, -26.0623, -31.485, -40.0959, -51.8952, -66.15", \
-            "-24.1357, -25.1357, -27.5795, -32.8772, -41.4882, -53.2874, -67.5422", \
-            "-26.6959, -27.6959, -29.9405, -35.4162, -44.0271, -55.7014, -70.1482", \
-            "-30.3617, -31.3617, -33.6063, -38.957, -47.5679, -59.2422, -73.564", \
-            "-35.1331, -36.1331, -38.6064, -43.832, -52.443, -63.9922, -78.1891", \
-            "-41.4754, -42.4754, -44.8237, -49.9244, -58.4103, -69.8346, -83.9064", \
-            "-49.0618, -49.9368, -52.2851, -57.2607, -65.6217, -76.9209, -90.7427" \
+            "-22.6512, -23.6512, -26.0769, -31.4155, -40.2014, -51.8768, -66.256", \
+            "-24.0457, -25.0457, -27.4714, -32.6851, -41.4709, -53.1463, -67.5255", \
+            "-26.4657, -27.4657, -29.8915, -35.1051, -43.8909, -55.5664, -69.9455", \
+            "-30.1694, -31.1694, -33.5952, -38.8088, -47.5947, -59.1451, -73.5242", \
+            "-34.9786, -35.9786, -38.4044, -43.618, -52.1538, -63.7043, -77.9584", \
+            "-41.1289, -42.1289, -44.4101, -49.6237, -58.0261, -69.5765, -83.7057", \
+            "-48.6203, -49.4953, -51.7765, -56.7401, -65.1425, -76.4429, -90.3221" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-17.1115, -17.1115, -16.7739, -16.7319, -16.9858, -17.8861, -19.6638", \
-            "-18.1115, -18.1115, -17.7739, -17.7319, -17.9858, -18.8861, -20.6638", \
-            "-20.2396, -20.1146, -19.7769, -19.735, -19.9889, -20.8892, -22.6669", \
-            "-23.7494, -23.6244, -23.2867, -23.2447, -23.4986, -24.3989, -26.1766", \
-            "-29.1066, -28.9816, -28.6439, -28.3858, -28.6396, -29.415, -31.4143", \
-            "-37.3209, -37.0709, -36.7332, -36.2698, -36.3075, -37.0828, -39.0822", \
-            "-49.5319, -49.2819, -48.8192, -48.2307, -47.8436, -48.619, -50.6183" \
+            "-16.6993, -16.5743, -16.3233, -16.2261, -16.2826, -17.0325, -18.6965", \
+            "-17.6993, -17.5743, -17.3233, -17.2261, -17.2826, -18.0325, -19.6965", \
+            "-19.7779, -19.6529, -19.4019, -19.3047, -19.3612, -20.1111, -21.7751", \
+            "-23.3165, -23.1915, -22.8155, -22.7182, -22.7747, -23.5246, -25.1886", \
+            "-28.7087, -28.4587, -28.0827, -27.8057, -27.8622, -28.6121, -30.2761", \
+            "-36.8012, -36.5512, -36.1751, -35.6918, -35.6233, -36.3732, -38.0372", \
+            "-48.9087, -48.6587, -48.1577, -47.5493, -47.1603, -47.7852, -49.4492" \
           );
         }
       }

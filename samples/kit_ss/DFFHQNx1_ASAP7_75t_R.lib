@@ -125,13 +125,13 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "9.81985, 8.15532, 1.92359, -6.4605, -18.7921, -37.147, -48.7637, -62.2403", \
-            "9.00372, 7.33919, 3.38217, -5.00193, -17.5726, -35.7043, -47.2835, -60.7976", \
-            "9.43852, 7.77399, 4.6677, -2.82303, -15.1704, -33.3021, -45.0297, -58.5747", \
-            "12.9822, 11.0807, 7.75325, 1.04213, -11.1103, -29.5949, -41.3214, -55.0911", \
-            "20.7951, 19.092, 15.7646, 8.81524, -3.68598, -22.653, -34.9842, -49.441", \
-            "32.4521, 30.7491, 27.1641, 20.2147, 7.39448, -12.1397, -25.1525, -40.6115", \
-            "47.9533, 46.0162, 42.4312, 35.0665, 22.2463, 2.34615, -11.0183, -27.1256" \
+            "9.99888, 8.36343, 2.19378, -6.18282, -18.6413, -36.922, -48.6674, -62.1522", \
+            "9.20368, 7.56823, 3.66498, -4.89346, -17.3519, -35.5619, -47.2138, -60.792", \
+            "9.63447, 7.99902, 4.85025, -2.7108, -14.9199, -33.2971, -44.9596, -58.5272", \
+            "13.164, 11.2574, 7.92552, 1.36447, -11.0672, -29.4443, -41.234, -55.059", \
+            "21.0261, 19.2879, 15.956, 8.94849, -3.48314, -22.4804, -34.8919, -49.3352", \
+            "32.699, 30.9608, 27.4062, 20.3987, 7.64323, -11.8765, -24.8934, -40.3741", \
+            "48.1827, 46.4445, 42.8899, 35.3957, 22.6403, 2.7121, -10.6492, -26.7855" \
           );
         }
       }

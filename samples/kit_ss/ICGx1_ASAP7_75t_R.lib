@@ -101,7 +101,7 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "22.7472, 22.6091, 23.971, 30.7229, 42.1141, 58.1445, 80.2821" \
+            "22.7472, 22.6091, 23.971, 30.7229, 42.1141, 58.1445, 80.2842" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
@@ -128,13 +128,13 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "58.6327, 58.9464, 59.7782, 63.1732, 72.6651, 92.0314, 104.961, 119.599", \
-            "60.1327, 60.5714, 61.4032, 64.7982, 74.1188, 93.6102, 106.541, 121.178", \
-            "63.3222, 63.761, 64.5927, 67.9878, 77.3083, 96.7997, 109.69, 124.367", \
-            "69.5044, 69.7372, 70.569, 73.964, 83.4096, 102.901, 115.653, 130.226", \
-            "78.7964, 79.1593, 79.9911, 83.3862, 92.8317, 111.951, 124.824, 139.401", \
-            "92.4533, 92.8162, 93.648, 96.906, 106.217, 125.122, 137.905, 152.341", \
-            "111.571, 111.934, 112.765, 116.023, 125.334, 143.622, 156.351, 170.609" \
+            "58.6327, 58.9464, 59.7782, 63.1714, 72.6623, 92.0312, 105.008, 119.691", \
+            "60.1327, 60.5714, 61.4032, 64.7964, 74.1208, 93.6147, 106.542, 121.275", \
+            "63.3222, 63.761, 64.5928, 67.9859, 77.3104, 96.8042, 109.737, 124.343", \
+            "69.5044, 69.7372, 70.569, 73.9622, 83.2866, 102.781, 115.652, 130.319", \
+            "78.7964, 79.1593, 79.9912, 83.3843, 92.7088, 111.949, 124.828, 139.384", \
+            "92.4533, 92.8162, 93.6481, 96.9076, 106.232, 125.122, 137.901, 152.332", \
+            "111.571, 111.934, 112.765, 116.025, 125.35, 143.625, 156.348, 170.603" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
@@ -144,11 +144,11 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
             "51.2229, 49.8505, 48.135, 46.2323, 43.7991, 41.7086, 39.6178", \
             "52.2229, 50.8505, 49.135, 47.2323, 44.7991, 42.7086, 40.6178", \
             "54.5211, 53.1487, 51.4332, 49.5304, 46.9215, 45.0618, 42.971", \
-            "59.7683, 58.3959, 56.6804, 54.7777, 52.1687, 50.309, 48.2182", \
-            "70.0024, 68.63, 66.7411, 64.9633, 62.3544, 60.0742, 57.9834", \
-            "84.5911, 83.2187, 81.3298, 79.3455, 76.3013, 73.7092, 71.4612", \
-            "93.9776, 92.5654, 90.6764, 88.5312, 85.0998, 82.0813, 79.5931", \
-            "104.553, 103.045, 101.156, 98.793, 95.3709, 91.6953, 89.1764" \
+            "59.7538, 58.3814, 56.666, 54.8882, 52.2793, 50.1857, 48.2199", \
+            "69.9491, 68.5767, 66.8612, 65.0835, 62.2296, 60.136, 57.9838", \
+            "84.577, 83.2046, 81.264, 79.2979, 76.4441, 73.7415, 71.4118", \
+            "93.9325, 92.5569, 90.5324, 88.4692, 85.2177, 81.9789, 79.6985", \
+            "104.525, 103.017, 101.077, 98.835, 95.4116, 91.7112, 89.1321" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-46.6579, -47.1547, -48.9746, -53.3336, -63.7177, -81.5379, -92.3495, -104.138", \
-            "-48.1579, -48.6547, -50.4746, -55.0244, -65.2834, -83.1037, -93.9342, -105.704", \
-            "-51.3659, -51.8627, -53.6826, -58.1074, -68.5618, -86.2571, -97.0744, -108.857", \
-            "-57.4401, -57.9369, -59.7568, -64.1816, -74.511, -92.2063, -103.083, -114.682", \
-            "-66.8075, -67.3043, -69.1242, -73.549, -83.8784, -101.324, -112.139, -123.799", \
-            "-80.2687, -80.7655, -82.5854, -87.0102, -97.2146, -114.41, -125.092, -136.635", \
-            "-99.3373, -99.8341, -101.654, -106.079, -115.966, -132.661, -143.413, -154.761" \
+            "-46.6579, -47.1547, -48.9421, -53.4722, -63.6486, -81.4104, -92.3662, -104.101", \
+            "-48.1579, -48.6547, -50.4421, -54.9722, -65.2917, -83.0535, -94.0093, -105.744", \
+            "-51.3659, -51.8627, -53.6502, -58.1802, -68.4997, -86.2615, -97.0872, -108.827", \
+            "-57.4401, -57.9369, -59.7243, -64.2544, -74.5739, -92.2107, -103.063, -114.652", \
+            "-66.8075, -67.3043, -69.0917, -73.6217, -83.8163, -101.28, -112.09, -123.721", \
+            "-80.2687, -80.7655, -82.5529, -86.8392, -96.9634, -114.427, -125.164, -136.618", \
+            "-99.3373, -99.8341, -101.622, -105.87, -115.744, -132.559, -143.369, -154.749" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-34.7799, -34.1613, -33.5427, -32.6061, -31.1117, -28.9049, -25.3979", \
-            "-35.7799, -35.1613, -34.5427, -33.6061, -32.1117, -29.9049, -26.3979", \
-            "-38.1619, -37.5433, -36.9247, -35.9882, -34.3688, -32.1619, -28.6549", \
-            "-43.4141, -42.7955, -42.1769, -41.2403, -39.6209, -37.4141, -33.9071", \
-            "-53.4916, -52.8729, -52.2543, -51.1429, -49.3335, -47.3376, -43.8306", \
-            "-67.4031, -66.7845, -65.9557, -64.7109, -62.6961, -60.5127, -57.2417", \
-            "-85.7429, -84.9992, -84.0455, -82.5925, -80.2207, -77.5316, -74.2607" \
+            "-34.0166, -33.3507, -32.6849, -31.63, -29.9881, -27.5928, -23.7472", \
+            "-35.0166, -34.3507, -33.6849, -32.63, -30.9881, -28.5928, -24.7472", \
+            "-37.367, -36.7011, -36.0353, -34.9804, -33.3385, -30.9432, -27.0976", \
+            "-42.6321, -41.9662, -41.3004, -40.2455, -38.4786, -36.2646, -32.4191", \
+            "-52.6722, -52.0064, -51.3406, -50.1607, -48.2111, -45.9972, -42.1516", \
+            "-66.4371, -65.7713, -64.9178, -63.6031, -61.4595, -59.1081, -55.4981", \
+            "-84.5245, -83.8587, -82.8367, -81.3078, -78.8337, -76.0109, -72.4009" \
           );
         }
       }
@@ -199,27 +199,27 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "59.21, 59.5875, 60.5194, 63.8094, 73.2901, 92.6198, 105.536, 120.161", \
-            "60.8289, 61.2064, 62.1383, 65.4283, 74.9089, 94.2386, 107.156, 121.78", \
-            "64.214, 64.5914, 65.2978, 68.7128, 78.0292, 97.4839, 110.381, 125.025", \
-            "70.4298, 70.8073, 71.5137, 74.9287, 84.2451, 103.7, 116.571, 131.241", \
-            "80.4526, 80.8301, 81.5365, 84.9515, 94.2679, 113.493, 126.375, 141.034", \
-            "94.8865, 95.264, 96.0954, 99.5104, 108.827, 127.654, 140.612, 154.858", \
-            "115.639, 116.017, 116.848, 120.11, 129.427, 147.714, 160.44, 174.691" \
+            "59.21, 59.5875, 60.5194, 63.8094, 73.2901, 92.6198, 105.579, 120.249", \
+            "60.8289, 61.2064, 62.1383, 65.4283, 74.9089, 94.2386, 107.156, 121.867", \
+            "64.214, 64.5914, 65.2978, 68.7128, 78.0292, 97.4839, 110.381, 125.113", \
+            "70.4298, 70.8073, 71.5137, 74.9287, 84.2451, 103.7, 116.604, 131.229", \
+            "80.4526, 80.8301, 81.5365, 84.9515, 94.2679, 113.493, 126.375, 141.022", \
+            "94.8865, 95.264, 96.0954, 99.5104, 108.827, 127.654, 140.612, 154.854", \
+            "115.639, 116.017, 116.848, 120.11, 129.427, 147.714, 160.44, 174.689" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.8486, 50.4721, 48.7514, 47.0308, 44.3613, 42.3281, 40.1881", \
-            "53.0072, 51.6307, 49.91, 48.1894, 45.5199, 43.4867, 41.3468", \
-            "55.1879, 53.8114, 52.0908, 50.3701, 47.7006, 45.6674, 43.5275", \
-            "59.641, 58.0132, 56.2926, 54.5719, 51.9024, 49.8692, 47.8543", \
-            "67.4311, 66.0797, 64.359, 62.6384, 59.9689, 57.6901, 55.5017", \
-            "79.2845, 77.933, 75.9573, 74.2367, 71.3236, 68.62, 66.2678", \
-            "87.3742, 85.7456, 83.9646, 81.8135, 78.7135, 75.6323, 73.1717", \
-            "96.1388, 94.7874, 92.8117, 90.4973, 87.1474, 83.5067, 80.9202" \
+            "51.8486, 50.4721, 48.7514, 47.0308, 44.3613, 42.3281, 40.1882", \
+            "53.0072, 51.6307, 49.9101, 48.1894, 45.5199, 43.4867, 41.3468", \
+            "55.188, 53.8114, 52.0908, 50.3701, 47.7006, 45.6674, 43.5275", \
+            "59.6411, 58.0132, 56.2926, 54.5719, 51.9024, 49.8692, 47.8543", \
+            "67.4311, 66.0797, 64.359, 62.6384, 59.9689, 57.6901, 55.5012", \
+            "79.2845, 77.9331, 75.9582, 74.2376, 71.1225, 68.6339, 66.2785", \
+            "87.3743, 85.7457, 83.9658, 81.8145, 78.5364, 75.6488, 73.2095", \
+            "96.1389, 94.7874, 92.8126, 90.4978, 87.1951, 83.5183, 81.0143" \
           );
         }
       }
@@ -230,26 +230,26 @@ library (apcorner_kit_ss_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-47.1395, -47.8776, -49.5363, -53.9563, -64.4167, -82.0895, -92.9798, -104.631", \
-            "-48.9136, -49.5267, -51.1854, -55.6054, -65.9408, -83.6136, -94.5039, -106.155", \
-            "-52.1174, -52.7306, -54.3893, -58.8092, -69.1447, -86.8175, -97.8373, -109.359", \
+            "-47.1395, -47.8776, -49.5363, -53.9563, -64.4167, -82.0895, -92.9799, -104.631", \
+            "-48.9136, -49.5267, -51.1854, -55.6054, -65.9408, -83.6136, -94.504, -106.155", \
+            "-52.1174, -52.7306, -54.3893, -58.8093, -69.1447, -86.8175, -97.8373, -109.359", \
             "-58.4292, -58.9174, -60.5761, -64.9961, -75.4948, -93.1676, -103.778, -115.584", \
-            "-68.4654, -68.9536, -70.7554, -75.1754, -85.4241, -102.972, -113.759, -125.263", \
-            "-82.8821, -83.3703, -85.1721, -89.5921, -99.6483, -116.946, -127.672, -139.237", \
-            "-103.509, -103.997, -105.799, -110.219, -120.025, -136.823, -147.355, -158.864" \
+            "-68.4007, -68.8888, -70.5475, -75.1417, -85.3904, -102.938, -113.69, -125.355", \
+            "-82.8633, -83.3515, -85.0101, -89.6043, -99.6398, -116.938, -127.664, -139.229", \
+            "-103.36, -103.927, -105.606, -110.042, -119.952, -136.749, -147.293, -158.791" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-35.4057, -34.7848, -34.1638, -33.2248, -31.725, -29.6645, -26.0304", \
-            "-36.6712, -36.0503, -35.4293, -34.4903, -32.8655, -30.805, -27.1709", \
-            "-38.7697, -38.1488, -37.5279, -36.5888, -34.964, -32.9035, -29.2694", \
-            "-43.0809, -42.46, -41.839, -40.9, -39.2752, -37.2147, -33.5806", \
-            "-51.0173, -50.3964, -49.7755, -48.7008, -46.9026, -44.8421, -41.4323", \
-            "-62.2259, -61.605, -60.79, -59.5903, -57.6115, -55.551, -52.1412", \
-            "-77.5353, -76.7894, -75.9744, -74.5459, -72.1924, -69.5956, -66.1858" \
+            "-34.6044, -33.9558, -33.3072, -32.2065, -30.4916, -28.1624, -24.3625", \
+            "-35.855, -35.2064, -34.5578, -33.4572, -31.7422, -29.4131, -25.4881", \
+            "-37.9368, -37.2883, -36.6397, -35.539, -33.8241, -31.4949, -27.57", \
+            "-42.244, -41.5954, -40.9468, -39.8461, -38.1312, -35.802, -31.8771", \
+            "-50.1104, -49.4618, -48.8132, -47.7125, -45.769, -43.4398, -39.7291", \
+            "-61.1874, -60.5389, -59.7653, -58.5245, -56.3908, -54.0617, -50.351", \
+            "-76.3294, -75.6808, -74.7822, -73.3369, -70.9537, -68.1612, -64.4505" \
           );
         }
       }

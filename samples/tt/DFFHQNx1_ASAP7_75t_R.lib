@@ -130,8 +130,8 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
             "6.11799, 4.61859, 1.52897, -4.6915, -14.058, -26.8206, -34.8048, -43.6903", \
             "10.368, 8.86864, 5.77901, -0.441459, -9.96962, -23.2172, -31.3351, -40.4833", \
             "17.7623, 16.0582, 12.9685, 6.74808, -3.07008, -17.0735, -25.7128, -35.4228", \
-            "28.0673, 26.3632, 23.0275, 16.807, 6.98888, -7.3311, -16.6138, -27.2516", \
-            "42.6145, 40.9104, 37.5747, 31.0512, 21.2331, 6.66041, -2.86654, -14.26" \
+            "28.0673, 26.4532, 23.0279, 16.8074, 6.98926, -7.33172, -16.5062, -27.2517", \
+            "42.8109, 41.1968, 37.6727, 31.2135, 21.2952, 6.83346, -2.71668, -14.0865" \
           );
         }
       }

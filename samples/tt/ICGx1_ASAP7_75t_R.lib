@@ -152,26 +152,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-30.8182, -31.8182, -34.0526, -39.3151, -49.8197, -65.2897, -74.5997, -85.0333", \
-            "-32.3182, -33.3182, -35.5526, -40.8151, -51.3197, -66.7897, -76.0606, -86.4083", \
-            "-35.3181, -36.1931, -38.4275, -43.6899, -54.1946, -69.6646, -78.9355, -89.2831", \
-            "-40.1929, -41.0679, -43.3022, -48.5647, -58.9443, -74.2893, -83.535, -93.9079", \
-            "-46.9425, -47.8175, -50.0519, -55.3143, -65.6939, -81.039, -90.2063, -100.408", \
-            "-56.442, -57.192, -59.4263, -64.6888, -74.8184, -90.0384, -99.1414, -109.282", \
-            "-68.9054, -69.6554, -71.8897, -77.0272, -86.7818, -101.752, -110.765, -120.87" \
+            "-30.8182, -31.5293, -33.8402, -39.1134, -49.6736, -65.2304, -74.5384, -84.9118", \
+            "-32.1815, -33.0909, -35.2768, -40.55, -51.1103, -66.667, -75.9751, -86.3484", \
+            "-35.2276, -36.012, -38.1979, -43.4711, -54.0314, -69.5881, -78.8962, -89.2695", \
+            "-39.9565, -40.7409, -42.9268, -48.2, -58.7602, -74.192, -83.4748, -93.8733", \
+            "-46.7889, -47.5733, -49.7592, -55.0324, -65.4676, -80.7743, -89.9927, -100.331", \
+            "-56.0358, -56.8202, -59.0061, -64.2793, -74.4646, -89.6463, -98.7611, -108.953", \
+            "-68.306, -69.0904, -71.2763, -76.4245, -86.2347, -101.291, -110.303, -120.348" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-22.6693, -22.4515, -22.2337, -21.5515, -21.2101, -20.7574, -20.4213", \
-            "-24.0146, -23.6233, -23.4055, -22.7233, -22.3819, -21.9292, -21.5931", \
-            "-26.6898, -26.2985, -26.0807, -25.3985, -25.0571, -24.6044, -24.2683", \
-            "-32.1916, -31.8002, -31.5824, -30.9002, -30.5589, -30.1062, -29.7701", \
-            "-41.0925, -40.7012, -40.2711, -39.4639, -38.9098, -38.6941, -38.358", \
-            "-53.3127, -52.7964, -52.3662, -51.3581, -50.4494, -50.2338, -50.1298", \
-            "-70.1224, -69.6061, -68.9443, -67.7525, -66.519, -66.0622, -65.9581" \
+            "-22.0904, -21.844, -21.4725, -20.7473, -20.1581, -19.566, -18.8283", \
+            "-23.3769, -23.0022, -22.6308, -21.9055, -21.3163, -20.7242, -19.9865", \
+            "-26.0175, -25.6428, -25.2714, -24.5462, -23.957, -23.3648, -22.6271", \
+            "-31.5785, -31.2038, -30.8324, -30.1071, -29.518, -28.9258, -28.1881", \
+            "-40.3557, -39.981, -39.4711, -38.5891, -37.8749, -37.2828, -36.8269", \
+            "-52.3491, -51.9744, -51.3395, -50.3325, -49.3841, -48.792, -48.3361", \
+            "-68.9937, -68.4286, -67.7938, -66.5499, -65.1844, -64.5923, -64.1364" \
           );
         }
       }
@@ -222,26 +222,26 @@ library (apcorner_tt_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-31.4196, -32.2579, -34.406, -39.6881, -50.3559, -65.7058, -74.9938, -85.4564", \
-            "-32.9196, -33.7579, -35.906, -41.1881, -51.8559, -67.2058, -76.4938, -86.9564", \
-            "-35.9466, -36.7849, -38.9329, -44.215, -54.8829, -70.2328, -79.4816, -89.8583", \
-            "-41.1357, -41.9739, -44.122, -49.4041, -59.9469, -75.2968, -84.5065, -94.7974", \
-            "-48.4868, -49.3251, -51.4732, -56.7553, -67.1731, -82.523, -91.6935, -101.899", \
-            "-58.5985, -59.6233, -61.7714, -67.0534, -77.2213, -92.4462, -101.552, -111.697", \
-            "-72.5205, -73.4202, -75.5683, -80.7254, -90.5182, -105.618, -114.621, -124.619" \
+            "-31.2624, -32.1066, -34.3797, -39.5722, -50.1757, -65.5672, -74.9003, -85.4353", \
+            "-32.7624, -33.6066, -35.8797, -41.0722, -51.6757, -67.0672, -76.4003, -86.9353", \
+            "-35.7858, -36.63, -38.9031, -44.0956, -54.699, -70.0905, -79.3846, -89.8337", \
+            "-40.9485, -41.7927, -44.0659, -49.2583, -59.7368, -75.1283, -84.3832, -94.7464", \
+            "-48.2507, -49.0949, -51.368, -56.5605, -66.9139, -82.3054, -91.5212, -101.799", \
+            "-58.2678, -59.112, -61.3851, -66.5776, -76.806, -92.0725, -101.224, -111.441", \
+            "-72.0472, -72.8914, -75.0395, -80.232, -90.0854, -105.102, -114.124, -124.22" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-23.3371, -22.9609, -22.5848, -22.0612, -21.7133, -21.3403, -20.9422", \
-            "-24.5886, -24.2124, -23.8363, -23.3128, -22.8398, -22.4668, -22.0687", \
-            "-26.8303, -26.4541, -26.078, -25.5544, -25.0814, -24.7084, -24.3104", \
-            "-31.3472, -30.9711, -30.595, -29.9464, -29.4734, -29.1004, -28.9523", \
-            "-38.516, -38.1399, -37.7637, -36.9313, -36.4583, -36.0853, -35.8122", \
-            "-48.8099, -48.3088, -47.8077, -46.9752, -46.0761, -45.7031, -45.6885", \
-            "-63.4991, -62.9979, -62.3718, -61.2896, -60.0759, -59.7029, -59.5525" \
+            "-22.5879, -22.2219, -21.8559, -21.1283, -20.6322, -20.0087, -19.2576", \
+            "-23.8451, -23.4791, -23.1131, -22.3854, -21.7643, -21.1408, -20.3898", \
+            "-26.0764, -25.7104, -25.3444, -24.6167, -23.9957, -23.3721, -22.6211", \
+            "-30.5754, -30.2094, -29.8434, -28.9908, -28.3697, -27.7462, -27.2241", \
+            "-37.6204, -37.2543, -36.7633, -35.9107, -35.2896, -34.6661, -34.144", \
+            "-47.8258, -47.4598, -46.8438, -45.8662, -44.9973, -44.3737, -43.8517", \
+            "-62.4878, -61.9609, -61.3449, -60.1519, -58.8152, -58.1917, -57.6696" \
           );
         }
       }

@@ -41,6 +41,12 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
+  lu_table_template (constraint_template_7x8_58308a15) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -119,17 +125,17 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
             "40.4792, 38.9512, 35.9668, 31.3107, 25.6714, 19.4685, 12.4337" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "4.37691, 2.90497, -0.0480543, -6.01477, -14.7925, -26.1734, -40.7546", \
-            "5.37691, 3.90497, 0.756061, -5.07445, -13.8522, -25.2331, -39.8143", \
-            "6.92238, 5.45044, 2.44284, -3.38767, -12.1654, -23.5463, -38.5367", \
-            "10.2335, 8.76156, 5.87895, 0.0484455, -8.72929, -20.9509, -36.4762", \
-            "15.976, 14.504, 11.3612, 5.65573, -3.40884, -16.1437, -33.0259", \
-            "23.8508, 22.3789, 19.2361, 13.5306, 4.46601, -8.8335, -27.0851", \
-            "34.8597, 33.3877, 30.0224, 23.985, 14.9204, 1.16942, -18.3807" \
+            "4.54371, 3.01985, 0.00278474, -5.91661, -14.7383, -25.9437, -32.9862, -40.7677", \
+            "5.31805, 3.91919, 0.902124, -5.01727, -13.6765, -25.1195, -32.0142, -39.7728", \
+            "6.96291, 5.56406, 2.54699, -3.23941, -11.8987, -23.5944, -30.6064, -38.4745", \
+            "10.4306, 9.03178, 6.01471, 0.22831, -8.7295, -20.8132, -28.1729, -36.3826", \
+            "16.0589, 14.66, 11.6429, 5.85654, -3.10127, -15.9869, -23.9548, -32.7525", \
+            "24.0857, 22.482, 19.465, 13.6785, 4.48133, -8.74426, -17.2109, -26.9562", \
+            "34.9678, 33.3641, 30.3471, 24.1602, 14.9629, 1.36947, -7.57772, -18.1617" \
           );
         }
       }

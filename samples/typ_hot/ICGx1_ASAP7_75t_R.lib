@@ -122,13 +122,13 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.4209, 40.6367, 41.8524, 46.0681, 55.6585, 71.6047, 81.3899, 92.5829", \
-            "41.9209, 42.1367, 43.3524, 47.5681, 57.1585, 73.1047, 82.753, 93.8903", \
-            "44.4384, 44.6541, 45.9949, 50.2106, 59.801, 75.7471, 85.4025, 96.5328", \
-            "48.7568, 48.9726, 50.3133, 54.5291, 63.9746, 79.7019, 89.4865, 100.613", \
-            "54.4758, 54.6915, 56.0323, 60.248, 69.6936, 85.4208, 94.9565, 106.086", \
-            "61.9812, 62.1969, 63.5377, 67.6088, 76.8861, 92.3864, 102.012, 113.051", \
-            "71.4363, 71.652, 72.9927, 77.0638, 85.8611, 101.141, 110.689, 121.559" \
+            "40.4209, 40.6367, 41.8524, 46.0681, 55.7709, 71.6234, 81.4918, 92.7139", \
+            "41.9209, 42.1367, 43.3524, 47.5681, 57.104, 73.0565, 82.8567, 94.147", \
+            "44.5397, 44.7555, 45.9712, 50.1869, 59.8343, 75.7867, 85.5034, 96.6686", \
+            "48.8085, 49.0242, 50.24, 54.4557, 64.1031, 79.8287, 89.5751, 100.711", \
+            "54.5131, 54.7288, 55.9446, 60.1603, 69.6008, 85.3265, 95.0367, 106.142", \
+            "62.0285, 62.2442, 63.46, 67.6757, 76.888, 92.4772, 102.076, 113.073", \
+            "71.4532, 71.669, 72.8847, 77.1004, 85.8627, 101.197, 110.759, 121.551" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -140,8 +140,8 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
             "38.8045, 37.8517, 36.7738, 35.5288, 34.3162, 34.3162, 35.6538", \
             "43.6381, 42.6852, 41.6073, 40.3624, 39.1498, 39.1498, 40.3425", \
             "51.2236, 50.2707, 49.1928, 47.7912, 46.4214, 46.2658, 47.3042", \
-            "61.9047, 60.9518, 59.696, 58.2943, 56.5416, 56.2108, 57.0755", \
-            "77.5718, 76.4939, 75.2381, 73.5864, 71.5837, 70.8792, 71.3717" \
+            "61.9047, 60.9518, 59.696, 58.2943, 56.5416, 56.2108, 57.0756", \
+            "77.5718, 76.494, 75.2381, 73.5864, 71.5837, 70.8793, 71.3718" \
           );
         }
       }
@@ -152,26 +152,26 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-32.8247, -33.4589, -35.3616, -39.8556, -48.9538, -61.2724, -67.959, -74.6727", \
-            "-34.1586, -34.7928, -36.6954, -41.1894, -50.2876, -62.6062, -69.2929, -76.0065", \
-            "-36.9003, -37.5345, -39.4372, -43.9312, -53.0294, -65.348, -71.9955, -78.6233", \
-            "-41.05, -41.6842, -43.5869, -48.0809, -57.1791, -69.3726, -75.9949, -82.648", \
-            "-46.8055, -47.4397, -49.3423, -53.8364, -62.6846, -74.8781, -81.4612, -88.0285", \
-            "-54.1668, -54.801, -56.8223, -61.3163, -69.7904, -81.8589, -88.3776, -94.8843", \
-            "-63.4859, -64.1201, -66.0164, -70.3855, -78.6095, -90.428, -96.8179, -103.203" \
+            "-32.8247, -33.4589, -35.3616, -39.8556, -48.9538, -61.2724, -67.9591, -74.6728", \
+            "-34.1586, -34.7928, -36.6955, -41.1895, -50.2877, -62.6063, -69.293, -76.0067", \
+            "-36.9005, -37.5347, -39.4373, -43.9314, -53.0296, -65.3482, -71.9957, -78.6235", \
+            "-41.0503, -41.6845, -43.5872, -48.0812, -57.1794, -69.373, -75.9953, -82.6484", \
+            "-46.8055, -47.4397, -49.3424, -53.8364, -62.6846, -74.8782, -81.4613, -88.0286", \
+            "-54.1662, -54.8004, -56.8222, -61.3162, -69.7954, -81.864, -88.3827, -94.8894", \
+            "-63.4842, -64.1184, -66.0152, -70.3843, -78.6134, -90.432, -96.8219, -103.207" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-24.6031, -24.3646, -24.1261, -23.3731, -22.9277, -22.3155, -21.5364", \
-            "-25.6031, -25.2396, -25.0011, -24.2481, -23.8027, -23.1905, -22.6325", \
-            "-27.8549, -27.4913, -27.2528, -26.6882, -26.2428, -25.6306, -24.9119", \
-            "-32.6701, -32.3066, -32.068, -31.5035, -30.8713, -30.259, -29.5403", \
-            "-40.0489, -39.6854, -39.3049, -38.5032, -37.746, -37.1338, -36.4151", \
-            "-50.1853, -49.8218, -49.3163, -48.3632, -47.3815, -46.7692, -46.0505", \
-            "-64.9721, -64.6086, -63.9781, -62.7884, -61.3576, -60.5517, -59.833" \
+            "-24.2523, -24.0419, -23.8315, -23.1262, -22.5474, -21.8805, -20.9702", \
+            "-25.2523, -25.0419, -24.7065, -24.0012, -23.4224, -22.7555, -21.8452", \
+            "-27.535, -27.3246, -26.9892, -26.2839, -25.7051, -25.0382, -24.3527", \
+            "-32.3613, -32.1509, -31.8155, -31.1102, -30.5314, -29.8645, -29.054", \
+            "-39.6426, -39.3072, -38.9718, -38.0821, -37.3162, -36.6492, -35.8388", \
+            "-49.8396, -49.5042, -48.9591, -47.9394, -46.9271, -46.1352, -45.3247", \
+            "-64.5207, -64.0603, -63.5152, -62.2834, -60.8415, -59.9246, -59.1141" \
           );
         }
       }
@@ -192,13 +192,13 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "40.9883, 41.1867, 42.3851, 46.5834, 56.2481, 72.0986, 81.8746, 93.0324", \
-            "42.4883, 42.6867, 43.8851, 48.0834, 57.7481, 73.5986, 83.2787, 94.5324", \
-            "45.0993, 45.4226, 46.621, 50.8194, 60.4841, 76.3345, 86.0005, 97.2683", \
-            "49.8197, 49.963, 51.1614, 55.3598, 65.0245, 80.8749, 90.4568, 101.592", \
-            "56.0742, 56.3425, 57.5409, 61.7392, 71.203, 86.8314, 96.5422, 107.674", \
-            "64.6458, 64.9141, 66.1125, 70.3108, 79.507, 95.1355, 104.605, 115.614", \
-            "76.0401, 76.3084, 77.5067, 81.7051, 90.4622, 105.706, 115.251, 126.185" \
+            "40.9883, 41.1867, 42.3851, 46.6847, 56.309, 72.1732, 81.9792, 93.1829", \
+            "42.4883, 42.6867, 43.8851, 48.1847, 57.6612, 73.5255, 83.4039, 94.5351", \
+            "45.1959, 45.3943, 46.5926, 50.8922, 60.4724, 76.3367, 86.1111, 97.2453", \
+            "49.8542, 50.0525, 51.2509, 55.398, 64.9782, 80.8425, 90.5553, 101.661", \
+            "56.1164, 56.3148, 57.5131, 61.7853, 71.2022, 86.9367, 96.6137, 107.755", \
+            "64.6503, 64.8487, 66.047, 70.3192, 79.5068, 95.0748, 104.68, 115.677", \
+            "76.0463, 76.2446, 77.443, 81.5629, 90.5165, 105.802, 115.311, 126.175" \
           );
         }
         fall_constraint (constraint_template_7x7) {
@@ -211,7 +211,7 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
             "42.2551, 41.3801, 40.3082, 38.9902, 37.7747, 37.7373, 39.0343", \
             "48.1235, 47.0326, 45.9608, 44.6428, 43.2784, 43.0936, 44.2443", \
             "56.4748, 55.5089, 54.4371, 52.904, 51.3243, 50.9257, 51.8638", \
-            "68.8889, 67.923, 66.7262, 65.0681, 62.9884, 62.2147, 62.9029" \
+            "68.8889, 67.923, 66.7262, 65.0681, 62.9884, 62.2148, 62.9029" \
           );
         }
       }
@@ -222,12 +222,12 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-33.3334, -34.0112, -35.8272, -40.3926, -49.52, -61.6235, -68.5123, -75.1168", \
-            "-34.7505, -35.4283, -37.2442, -41.8096, -50.8121, -63.1053, -69.7769, -76.4737", \
-            "-37.4762, -38.154, -39.97, -44.5353, -53.6669, -65.9602, -72.5926, -79.2035", \
+            "-33.3334, -34.0112, -35.8272, -40.3926, -49.52, -61.6235, -68.5124, -75.1168", \
+            "-34.7505, -35.4283, -37.2442, -41.8096, -50.8121, -63.1054, -69.7769, -76.4737", \
+            "-37.4762, -38.154, -39.97, -44.5353, -53.6669, -65.9602, -72.5926, -79.2036", \
             "-42.0972, -42.775, -44.591, -49.1563, -58.1629, -70.3312, -76.9383, -83.5746", \
-            "-48.2592, -48.937, -50.997, -55.4374, -64.319, -76.4873, -83.0553, -89.6056", \
-            "-56.8711, -57.549, -59.4089, -63.8492, -72.4808, -84.5241, -90.9885, -97.3924", \
+            "-48.2592, -48.937, -50.997, -55.4374, -64.319, -76.4873, -83.0553, -89.6057", \
+            "-56.8711, -57.549, -59.4089, -63.8492, -72.4808, -84.5241, -90.9885, -97.3925", \
             "-68.2156, -68.8934, -70.6283, -74.9437, -83.2003, -94.9936, -101.368, -107.737" \
           );
         }
@@ -235,13 +235,13 @@ library (apcorner_typ_hot_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-25.2093, -24.9595, -24.7098, -23.9681, -23.533, -22.8959, -22.2725", \
-            "-26.0838, -25.8341, -25.5844, -24.8426, -24.4075, -23.7705, -23.1471", \
-            "-27.7952, -27.5455, -27.2958, -26.554, -26.1189, -25.4819, -24.8585", \
-            "-31.2445, -30.9948, -30.7451, -30.0033, -29.5682, -28.9312, -28.3078", \
-            "-36.7816, -36.5319, -36.15, -35.4082, -34.6107, -33.9737, -33.3503", \
-            "-44.8935, -44.5142, -44.1322, -43.1531, -42.164, -41.527, -40.9036", \
-            "-56.2787, -56.0645, -55.509, -54.337, -52.9707, -52.1575, -51.4091" \
+            "-24.8336, -24.6221, -24.4107, -23.711, -23.1208, -22.4459, -21.6863", \
+            "-25.8336, -25.4971, -25.2857, -24.586, -23.9958, -23.3209, -22.5613", \
+            "-27.5619, -27.2254, -27.014, -26.3143, -25.7242, -25.0493, -24.2896", \
+            "-30.9159, -30.769, -30.5576, -29.7329, -29.1428, -28.4679, -27.7082", \
+            "-36.4856, -36.1445, -35.8015, -34.9769, -34.2278, -33.5529, -32.7932", \
+            "-44.5211, -44.18, -43.6981, -42.7159, -41.74, -40.9401, -40.1804", \
+            "-55.9956, -55.6545, -55.0476, -53.8833, -52.4699, -51.67, -50.7641" \
           );
         }
       }

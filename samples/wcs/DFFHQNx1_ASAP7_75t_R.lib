@@ -129,13 +129,13 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "10.4594, 8.85402, 2.86886, -5.64234, -17.892, -35.3944, -46.5254, -59.3893", \
-            "9.62365, 8.01829, 4.30923, -4.4456, -16.5418, -34.0442, -45.1663, -58.0392", \
-            "9.84487, 8.2395, 5.08647, -2.47939, -14.4782, -31.9806, -43.1644, -56.0784", \
-            "12.9727, 11.1784, 8.02536, 1.24485, -10.754, -28.5599, -39.8521, -53.0686", \
-            "20.2268, 18.5771, 15.1957, 8.41518, -3.78004, -22.2608, -34.1593, -47.9506", \
-            "30.809, 29.1593, 25.7779, 18.6935, 6.49831, -12.6112, -25.2194, -40.1725", \
-            "44.7194, 42.8518, 39.4704, 32.1402, 19.5746, 0.465118, -12.6358, -28.4334" \
+            "10.7251, 9.09952, 3.18735, -5.34227, -17.5572, -35.1699, -46.3432, -59.1944", \
+            "9.86592, 8.24033, 4.62739, -4.25692, -16.3342, -33.947, -45.0203, -57.9715", \
+            "10.08, 8.45442, 5.26865, -2.11565, -14.193, -31.8057, -42.9906, -55.8302", \
+            "13.2456, 11.3963, 8.21054, 1.58381, -10.4935, -28.378, -39.6927, -52.9416", \
+            "20.4433, 18.7921, 15.4163, 8.78962, -3.55405, -22.0335, -33.9551, -47.7869", \
+            "31.0811, 29.4299, 26.0542, 18.942, 6.59828, -12.3013, -24.9109, -39.8344", \
+            "44.8831, 43.2319, 39.6243, 32.5121, 19.9146, 0.680261, -12.312, -28.1175" \
           );
         }
       }

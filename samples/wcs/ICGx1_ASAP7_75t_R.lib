@@ -128,27 +128,27 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "59.2604, 59.3854, 60.0346, 63.2057, 72.2917, 90.9298, 103.248, 117.1", \
-            "60.7604, 60.8854, 61.6596, 64.8307, 73.7103, 92.4734, 104.793, 118.643", \
-            "63.8301, 63.9551, 64.7293, 67.9004, 76.78, 95.5431, 107.869, 121.713", \
-            "69.7351, 69.8601, 70.6343, 73.8054, 82.685, 101.448, 113.631, 127.393", \
-            "78.5741, 78.8402, 79.6144, 82.7855, 91.6651, 110.082, 122.341, 136.026", \
-            "91.4131, 91.6791, 92.2282, 95.3994, 104.279, 122.425, 134.622, 148.369", \
-            "109.193, 109.46, 110.009, 113.18, 122.059, 139.565, 151.68, 165.117" \
+            "59.2604, 59.3854, 60.113, 63.251, 72.1912, 91.0237, 103.371, 117.248", \
+            "60.7604, 60.9918, 61.7194, 64.8575, 73.7976, 92.6301, 104.916, 118.855", \
+            "63.8301, 64.0615, 64.7892, 67.9272, 76.8673, 95.6998, 107.992, 121.817", \
+            "69.7351, 69.9665, 70.6941, 73.7038, 82.7237, 101.406, 113.744, 127.648", \
+            "78.6427, 78.8741, 79.6018, 82.7063, 91.7262, 110.145, 122.432, 136.167", \
+            "91.3794, 91.6109, 92.3385, 95.443, 104.254, 122.425, 134.838, 148.307", \
+            "109.228, 109.46, 110.187, 113.292, 121.94, 139.571, 151.751, 165.224" \
           );
         }
         fall_constraint (constraint_template_8x7_b060c235) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "51.651, 50.2991, 48.6092, 46.9193, 44.3363, 42.2123, 40.2093", \
+            "51.651, 50.2991, 48.6092, 46.9193, 44.3363, 42.2124, 40.2093", \
             "52.5081, 51.1562, 49.4662, 47.7763, 45.1934, 43.0694, 41.0664", \
-            "54.7266, 53.3747, 51.6848, 49.9948, 47.4119, 45.2879, 43.2849", \
-            "59.7545, 58.4025, 56.7126, 55.0227, 52.4398, 50.3158, 48.4377", \
-            "69.4355, 68.0836, 66.3937, 64.7038, 61.8754, 59.62, 57.612", \
-            "83.0944, 81.7425, 80.0526, 78.0501, 75.0017, 72.3389, 70.1898", \
-            "91.8443, 90.4436, 88.4982, 86.3756, 83.309, 80.1909, 77.7286", \
-            "101.653, 100.135, 98.2734, 96.101, 92.7137, 89.0508, 86.5695" \
+            "54.7266, 53.3747, 51.6848, 49.9949, 47.4119, 45.2879, 43.2849", \
+            "59.7545, 58.4026, 56.7127, 55.0227, 52.4398, 50.3158, 48.4378", \
+            "69.4339, 68.082, 66.3921, 64.7021, 61.8734, 59.7494, 57.6934", \
+            "83.1018, 81.7499, 79.8781, 77.9623, 75.1336, 72.3885, 70.0327", \
+            "91.8594, 90.2576, 88.5404, 86.4839, 83.2743, 80.1621, 77.6981", \
+            "101.679, 100.153, 98.281, 96.0717, 92.6798, 89.0548, 86.4791" \
           );
         }
       }
@@ -159,26 +159,26 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-46.786, -47.446, -49.0655, -53.1408, -63.2247, -79.9424, -89.8368, -100.325", \
-            "-48.4839, -48.9839, -50.6035, -54.6787, -64.7627, -81.4804, -91.3747, -101.863", \
-            "-51.5799, -52.0799, -53.6995, -57.7747, -67.8587, -84.4513, -94.4474, -104.834", \
-            "-57.4177, -57.9177, -59.5372, -63.7942, -73.6282, -90.2209, -100.217, -110.604", \
-            "-66.3772, -66.8772, -68.4968, -72.7538, -82.4627, -98.8544, -108.765, -119.112", \
-            "-79.0528, -79.5527, -81.1723, -85.3043, -95.0133, -111.155, -120.932, -131.163", \
-            "-96.7702, -97.2701, -98.8897, -103.022, -112.37, -128.137, -137.749, -147.894" \
+            "-46.786, -47.4459, -49.0657, -53.1297, -63.1635, -79.9289, -89.8306, -100.301", \
+            "-48.4839, -48.9839, -50.6036, -54.6677, -64.7015, -81.4669, -91.3686, -101.839", \
+            "-51.5799, -52.0798, -53.6996, -57.7636, -67.7974, -84.5628, -94.4266, -104.81", \
+            "-57.4172, -57.9172, -59.5369, -63.7932, -73.7021, -90.2174, -100.155, -110.464", \
+            "-66.3704, -66.8704, -68.4902, -72.7464, -82.5303, -98.9206, -108.828, -119.168", \
+            "-78.8639, -79.3639, -80.9837, -85.2399, -95.0238, -111.164, -120.937, -131.161", \
+            "-96.8079, -97.3078, -98.8026, -103.059, -112.343, -128.108, -137.717, -147.855" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-35.0891, -34.5434, -33.9978, -33.0264, -31.6294, -29.4257, -25.8323", \
-            "-36.0891, -35.4184, -34.8728, -33.9014, -32.5044, -30.3007, -26.7073", \
-            "-38.2637, -37.5931, -37.0474, -36.0761, -34.679, -32.4753, -28.882", \
-            "-43.3014, -42.6307, -42.0851, -41.1137, -39.7167, -37.513, -33.9196", \
-            "-52.8851, -52.2145, -51.6688, -50.5725, -48.7765, -46.7888, -43.1955", \
-            "-65.7336, -65.063, -64.3612, -63.1399, -61.15, -58.959, -55.3656", \
-            "-82.7878, -82.1171, -81.2082, -79.7672, -77.4091, -74.714, -71.3917" \
+            "-34.4813, -33.9089, -33.3366, -32.2594, -30.6773, -28.447, -24.657", \
+            "-35.2753, -34.7029, -34.1306, -33.2354, -31.6533, -29.423, -25.508", \
+            "-37.6572, -37.0849, -36.5126, -35.4598, -33.8777, -31.6474, -27.7324", \
+            "-42.6489, -42.0766, -41.5043, -40.4515, -38.8694, -36.6391, -32.7241", \
+            "-52.1868, -51.6145, -50.9163, -49.8635, -47.9228, -45.6925, -42.0407", \
+            "-64.93, -64.3577, -63.5345, -62.2826, -60.2038, -57.8485, -54.1967", \
+            "-81.7277, -81.1554, -80.2072, -78.759, -76.3543, -73.5763, -69.9245" \
           );
         }
       }
@@ -199,26 +199,26 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "59.8, 60.0115, 60.6724, 63.8564, 72.7661, 91.5475, 103.835, 117.647", \
-            "61.3, 61.6365, 62.2974, 65.4814, 74.3911, 93.1725, 105.416, 119.272", \
-            "64.6688, 64.7726, 65.4335, 68.6174, 77.5271, 96.3086, 108.566, 122.408", \
-            "70.6283, 70.8571, 71.518, 74.702, 83.6117, 102.393, 114.564, 128.493", \
-            "80.2199, 80.4486, 81.1095, 84.2935, 93.2032, 111.644, 123.912, 137.744", \
-            "93.9105, 94.1393, 94.8002, 97.9842, 106.894, 124.985, 137.151, 150.769", \
-            "113.279, 113.633, 114.294, 117.478, 126.142, 143.773, 155.928, 169.325" \
+            "59.8, 60.1002, 60.8085, 63.9121, 72.8883, 91.5519, 103.954, 117.831", \
+            "61.4322, 61.7324, 62.4408, 65.5444, 74.5205, 93.1841, 105.535, 119.463", \
+            "64.6947, 64.9949, 65.5148, 68.6184, 77.5945, 96.3831, 108.686, 122.662", \
+            "70.7761, 71.0763, 71.5961, 74.6997, 83.6759, 102.464, 114.678, 128.503", \
+            "80.2548, 80.555, 81.1998, 84.3034, 93.2796, 111.709, 124.002, 137.747", \
+            "93.9662, 94.2664, 94.9113, 98.0149, 106.848, 125.023, 137.252, 151.061", \
+            "113.302, 113.602, 114.247, 117.351, 126.184, 143.785, 155.945, 169.399" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "52.2007, 50.7782, 49.1235, 47.4064, 44.9567, 42.8413, 40.8823", \
-            "53.295, 51.9975, 50.3428, 48.6257, 45.933, 44.0127, 41.8733", \
-            "55.3003, 54.0028, 52.3481, 50.631, 47.9384, 46.0181, 43.8786", \
-            "59.3736, 58.0761, 56.17, 54.4529, 51.8852, 49.9649, 47.8254", \
-            "66.6696, 65.3721, 63.591, 61.8739, 59.3062, 56.9668, 54.8273", \
-            "77.4776, 76.1801, 74.399, 72.4175, 69.6394, 66.8832, 64.7438", \
-            "92.8098, 91.333, 89.552, 87.3875, 84.0856, 80.6246, 78.0005" \
+            "52.2007, 50.7782, 49.1235, 47.4064, 44.9567, 42.8413, 40.8824", \
+            "53.295, 51.9975, 50.3428, 48.6257, 45.9331, 44.0128, 41.8733", \
+            "55.3003, 54.0028, 52.3482, 50.6311, 47.9384, 46.0181, 43.8787", \
+            "59.3736, 58.0761, 56.17, 54.453, 51.8853, 49.965, 47.8255", \
+            "66.6691, 65.3716, 63.5905, 61.8734, 59.3058, 56.9662, 54.8268", \
+            "77.4759, 76.1784, 74.3973, 72.4155, 69.6338, 66.878, 64.7386", \
+            "92.8064, 91.3285, 89.5475, 87.3815, 84.0744, 80.6109, 77.985" \
           );
         }
       }
@@ -232,23 +232,23 @@ library (apcorner_wcs_ICGx1_ASAP7_75t_R) {
             "-47.5888, -48.0728, -49.5567, -53.9085, -63.8027, -80.4114, -90.4029, -100.766", \
             "-49.1177, -49.6016, -51.299, -55.4674, -65.3616, -81.9703, -91.9618, -102.325", \
             "-52.3244, -52.8084, -54.3807, -58.5491, -68.4434, -85.1971, -95.0908, -105.551", \
-            "-58.3689, -58.8529, -60.4252, -64.5936, -74.4878, -91.2415, -101.097, -111.471", \
+            "-58.3689, -58.8528, -60.4252, -64.5936, -74.4878, -91.2415, -101.097, -111.471", \
             "-67.9705, -68.4545, -70.0268, -74.1952, -84.0895, -100.501, -110.409, -120.731", \
-            "-81.5833, -82.0673, -83.6396, -87.808, -97.6126, -113.775, -123.548, -133.754", \
-            "-100.909, -101.393, -102.966, -107.134, -116.616, -132.278, -141.857, -152.008" \
+            "-81.5833, -82.0673, -83.6396, -87.808, -97.6125, -113.774, -123.548, -133.754", \
+            "-101, -101.484, -103.057, -107.225, -116.53, -132.316, -141.926, -152.046" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-35.7333, -35.1781, -34.6229, -33.6589, -32.1474, -30.0882, -26.3711", \
-            "-36.7333, -36.1781, -35.6229, -34.6589, -33.1474, -31.0882, -27.6127", \
-            "-38.8473, -38.2922, -37.737, -36.773, -35.2614, -33.2023, -29.566", \
-            "-42.8341, -42.1539, -41.5987, -40.6348, -39.1232, -37.064, -33.4278", \
-            "-50.0535, -49.3733, -48.8182, -47.8542, -46.1307, -44.0716, -40.4353", \
-            "-60.1656, -59.4854, -58.9302, -57.7511, -55.7926, -53.5962, -49.9599", \
-            "-74.0176, -73.3375, -72.6019, -71.2291, -68.9215, -66.3277, -62.9052" \
+            "-35.102, -34.5212, -33.9404, -32.8882, -31.3646, -29.0507, -25.2281", \
+            "-36.102, -35.5212, -34.9404, -33.8882, -32.3646, -30.0507, -26.2281", \
+            "-38.2007, -37.6199, -37.0391, -35.9869, -34.3384, -32.0245, -28.2018", \
+            "-42.1929, -41.6121, -41.0313, -39.9791, -38.3306, -36.0166, -32.194", \
+            "-49.383, -48.8022, -48.2214, -47.0442, -45.2506, -42.9367, -39.3548", \
+            "-59.4449, -58.8641, -58.1174, -56.9402, -54.8156, -52.5017, -48.7948", \
+            "-73.1752, -72.5944, -71.7227, -70.3275, -67.9828, -65.2301, -61.5232" \
           );
         }
       }

@@ -117,37 +117,6 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       max_transition : 320;
       timing () {
         related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ( \
-            "15.281, 13.3633, 11.16, 6.38654, -2.22716, -14.2416, -32.0734", \
-            "16.781, 14.8633, 12.1959, 8.19492, -0.542304, -12.3637, -30.4213", \
-            "20.0829, 17.9746, 15.0325, 11.0315, 2.8146, -9.3083, -27.3659", \
-            "25.9838, 24.0005, 20.8416, 16.0776, 8.44845, -3.67445, -22.0781", \
-            "36.4456, 34.4622, 31.0515, 25.7633, 17.8959, 5.98698, -12.6705", \
-            "53.0458, 51.1874, 47.465, 41.3771, 32.896, 20.7254, 2.26786", \
-            "79.4412, 77.5828, 73.6742, 66.8739, 56.968, 43.8841, 24.8492" \
-          );
-        }
-        fall_constraint (constraint_template_8x8_a5ed708d) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          values ( \
-            "5.62429, 3.91478, -1.73423, -9.30634, -23.1502, -46.0432, -62.1304, -81.19", \
-            "5.97804, 4.26853, 0.119521, -7.4526, -21.2965, -43.7041, -59.7735, -79.0409", \
-            "8.12176, 6.23381, 2.83539, -4.54543, -18.0054, -40.2011, -55.8353, -75.1922", \
-            "13.6252, 11.7373, 8.06309, 1.08799, -12.372, -34.3201, -49.7124, -68.7086", \
-            "25.2812, 23.3932, 19.7191, 12.1575, -1.55086, -23.4989, -38.954, -58.0835", \
-            "45.2731, 43.3852, 39.3826, 31.4975, 17.1971, -5.44091, -21.2074, -40.7327", \
-            "59.3256, 57.3271, 53.2961, 45.22, 30.5549, 7.4929, -8.40456, -28.2641", \
-            "76.3718, 74.4839, 70.4813, 62.2473, 47.2719, 23.6959, 7.51935, -12.5229" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");

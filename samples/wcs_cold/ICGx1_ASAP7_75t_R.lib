@@ -137,20 +137,6 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
             "122.964, 123.839, 125.756, 130.755, 143.168, 168.034, 185.863, 207.997" \
           );
         }
-        fall_constraint (constraint_template_8x7_b060c235) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ( \
-            "45.2944, 43.695, 41.6958, 39.7673, 37.6227, 36.0617, 31.8855", \
-            "46.8754, 45.0315, 43.1572, 41.2287, 39.0841, 37.5231, 33.3469", \
-            "49.824, 48.2163, 46.1697, 44.3662, 42.2216, 40.4989, 36.4477", \
-            "56.5577, 54.95, 52.9033, 51.0998, 48.7307, 47.133, 43.2068", \
-            "69.7958, 68.1881, 66.2664, 64.2719, 62.0278, 60.4301, 56.6289", \
-            "91.6509, 90.0432, 87.8936, 85.7027, 83.118, 81.1361, 77.7099", \
-            "106.596, 104.951, 102.969, 100.326, 97.448, 95.0567, 91.9082", \
-            "125.401, 123.598, 121.449, 118.648, 115.284, 111.983, 108.722" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
@@ -159,28 +145,14 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-42.2498, -43.1182, -45.6009, -51.6907, -64.9913, -88.9989, -105.545, -125.603", \
-            "-44.0303, -44.8987, -47.3815, -53.4712, -66.7718, -90.7794, -107.326, -127.384", \
-            "-47.5826, -48.451, -50.9338, -57.0235, -70.3241, -94.2067, -110.776, -130.994", \
-            "-54.5659, -55.4343, -57.9171, -64.0068, -77.3074, -101.19, -117.723, -137.852", \
-            "-66.3184, -67.1869, -69.6696, -75.7593, -88.935, -112.693, -129.158, -149.229", \
-            "-84.5863, -85.4548, -87.9375, -94.0272, -107.203, -130.534, -147.15, -167.25", \
-            "-97.2763, -98.0624, -100.563, -106.725, -119.713, -143.006, -159.388, -179.52", \
-            "-112.931, -113.674, -116.157, -122.247, -135.254, -158.336, -174.617, -194.801" \
-          );
-        }
-        fall_constraint (constraint_template_8x7_b060c235) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ( \
-            "-30.1964, -29.1964, -28.342, -26.4388, -23.076, -18.0551, -10.7846", \
-            "-31.6247, -30.6247, -29.7703, -27.8671, -24.5044, -19.4835, -12.213", \
-            "-34.6871, -33.6871, -32.8327, -30.9295, -27.5668, -22.5459, -15.2754", \
-            "-41.3208, -40.3208, -39.4664, -37.8079, -34.2313, -29.2104, -21.9399", \
-            "-54.6896, -53.6896, -52.8352, -51.0517, -47.4751, -42.7501, -35.7226", \
-            "-76.0912, -75.0912, -73.7577, -72.1765, -68.5999, -63.875, -57.2163", \
-            "-90.3734, -89.2827, -87.9997, -86.2749, -82.8562, -78.0199, -71.5921", \
-            "-107.828, -106.828, -105.307, -103.476, -99.8994, -95.0495, -88.8538" \
+            "-41.6422, -42.5304, -45.0127, -51.0879, -64.2299, -88.345, -104.724, -125.083", \
+            "-43.3934, -44.2816, -46.7639, -52.8392, -65.9812, -90.0962, -106.708, -126.835", \
+            "-46.9673, -47.8555, -50.3378, -56.4131, -69.5551, -93.5195, -110.095, -130.258", \
+            "-53.848, -54.7363, -57.2185, -63.2938, -76.4358, -100.4, -116.975, -137.139", \
+            "-65.4868, -66.375, -68.8573, -74.9326, -88.0746, -111.789, -128.267, -148.402", \
+            "-83.5521, -84.4403, -86.9226, -92.9979, -106.14, -129.604, -145.985, -166.093", \
+            "-96.1187, -96.8588, -99.4091, -105.459, -118.443, -141.739, -158.251, -178.33", \
+            "-111.491, -112.38, -114.862, -120.812, -133.767, -156.856, -173.109, -193.219" \
           );
         }
       }
@@ -210,20 +182,6 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
             "126.147, 127.022, 128.929, 134.061, 146.471, 171.327, 189.182, 211.334" \
           );
         }
-        fall_constraint (constraint_template_8x7_b060c235) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ( \
-            "45.977, 44.2004, 42.2507, 40.3015, 38.3528, 36.6151, 32.7009", \
-            "47.4539, 45.8023, 43.8526, 42.0284, 39.8719, 38.2592, 34.345", \
-            "50.5924, 48.9408, 46.9911, 45.1669, 43.0104, 41.2467, 37.3325", \
-            "56.5765, 54.9249, 52.9752, 51.151, 48.9945, 47.2308, 43.4416", \
-            "68.4269, 66.7753, 64.8256, 62.7807, 60.6242, 58.8605, 55.2437", \
-            "88.3797, 86.7281, 84.7783, 82.5056, 79.9995, 78.0218, 74.655", \
-            "102.72, 101.016, 99.0154, 96.5077, 93.8074, 91.4294, 88.2104", \
-            "120.81, 118.979, 116.857, 114.192, 111.092, 107.925, 104.855" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
@@ -232,28 +190,14 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "-42.7328, -43.5332, -46.1445, -52.251, -65.4743, -89.4473, -105.988, -126.06", \
-            "-44.5569, -45.3574, -47.9687, -54.0751, -67.2984, -91.2715, -107.812, -127.884", \
-            "-48.151, -48.9514, -51.5627, -57.6691, -70.8924, -94.8655, -111.406, -131.478", \
-            "-55.2735, -56.0739, -58.6852, -64.7916, -78.015, -101.863, -118.373, -138.475", \
-            "-67.4326, -68.2331, -70.8444, -76.9508, -90.1741, -113.897, -130.377, -150.51", \
-            "-86.6064, -87.4069, -89.8931, -95.9996, -109.223, -132.588, -149.186, -169.201", \
-            "-99.7734, -100.602, -103.159, -109.223, -122.256, -145.632, -161.894, -182.037", \
-            "-116.118, -116.918, -119.404, -125.511, -138.523, -161.639, -177.934, -198.126" \
-          );
-        }
-        fall_constraint (constraint_template_8x7_b060c235) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
-          values ( \
-            "-30.7397, -29.7397, -28.9165, -27.0329, -23.6911, -18.6928, -11.4556", \
-            "-32.3235, -31.4844, -30.5362, -28.6526, -25.3108, -20.3125, -13.0753", \
-            "-35.4831, -34.519, -33.5707, -31.6871, -28.3453, -23.3471, -16.1099", \
-            "-41.5004, -40.5363, -39.5881, -37.9462, -34.373, -29.3747, -22.1375", \
-            "-53.2149, -52.2508, -51.3026, -49.6607, -46.0874, -41.0892, -34.1352", \
-            "-72.7712, -71.8072, -70.7339, -69.092, -65.5188, -60.7521, -53.7981", \
-            "-86.5633, -85.5575, -84.3262, -82.6664, -79.1077, -74.2962, -67.714", \
-            "-103.659, -102.553, -101.157, -99.39, -95.8168, -91.05, -84.5575" \
+            "-42.1672, -42.8615, -45.4588, -51.4939, -64.7727, -88.6549, -105.244, -125.508", \
+            "-43.9113, -44.8027, -47.275, -53.3101, -66.589, -90.4711, -107.06, -127.325", \
+            "-47.4077, -48.299, -50.7714, -56.8064, -70.0853, -94.1799, -110.747, -130.783", \
+            "-54.6349, -55.5262, -57.9986, -64.0336, -77.3125, -101.157, -117.664, -137.761", \
+            "-66.7094, -67.6007, -70.073, -76.1081, -89.262, -112.982, -129.458, -149.585", \
+            "-85.5234, -86.4148, -88.8871, -94.9222, -108.076, -131.546, -148.17, -168.149", \
+            "-98.6646, -99.4407, -102.028, -108.063, -121.147, -144.37, -160.825, -180.839", \
+            "-114.804, -115.695, -118.168, -124.203, -137.115, -160.21, -176.498, -196.688" \
           );
         }
       }
