@@ -90,6 +90,44 @@ Both histories run in the probe's snapshot, so a probe costs the same transient 
 
 The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. Each history's own limit must also lie within 2 ps of the value, the specification's bound on a constraint, so the history with the smaller limit is probed 2 ps under the value and must fail there. Where it passes, no one value meets the bound for both histories: that history's own limit is searched too, the point is listed under ``histories.over`` in the results record, and ``apcorner lib`` refuses the table unless ``left_out.toml`` leaves it out. Such a table stands in ``signoff/pending`` by name with its figures. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
 
+The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 and ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day). Every value moved up or stayed, as the larger of two limits must. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner, and raises them by up to 1.883 ps at tt (SE ``hold_rising fall_constraint``, 320/320 ps, -59.553 to -57.670 ps), 1.860 ps at kit_ss and 1.467 ps at wcs. The flop's values moved by at most 0.459 ps (D ``setup_rising fall_constraint`` at kit_ss). Only at wcs_cold do the two histories lie more than 2 ps apart, and these tables are left out of that library:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table at wcs_cold
+     - grid points over
+     - history that sets the value
+     - widest (ps), at slews (ps)
+   * - DFFHQNx1 D ``setup_rising rise_constraint``
+     - 6 of 49
+     - still
+     - 3.310, 320/320
+   * - DFFHQNx1 D ``setup_rising fall_constraint``
+     - 18 of 64
+     - still
+     - 2.373, 5/160
+   * - ICGx1 ENA ``setup_rising fall_constraint``
+     - 16 of 56
+     - still
+     - 3.719, 10/320
+   * - ICGx1 ENA ``hold_rising fall_constraint``
+     - 18 of 56
+     - toggled
+     - 3.842, 320/320
+   * - ICGx1 SE ``setup_rising fall_constraint``
+     - 23 of 56
+     - still
+     - 4.656, 320/320
+   * - ICGx1 SE ``hold_rising fall_constraint``
+     - 33 of 56
+     - toggled
+     - 4.710, 320/320
+
+The widest figure is the value less the other history's passing end. With these tables out, the timed path at wcs_cold compares its arrivals but neither data edge's least interval or setup (``doc/timed_path.rst``). The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1489 probes at tt and 1961 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, and those of ICGx1 3546 and 4127 against 2281 and 2121.
+
+A toggled limit depends on how long before the probe the input last toggled, because the stack nets recover as time goes on. In the flop's setup probe the data edge comes 30 ps after the state pulse, so the last toggle lies about 1.5 ns before the probe's clock edge. At DFFHQNx1 D ``setup_rising rise_constraint``, wcs_cold, 320/320 ps, the toggled limit is 21.539 ps with that wait and 22.164 ps with the data edge 1 ns after the state pulse, while the still limit is 24.849 ps either way. The second simulation, whose probes come at least 1 ns after its write pulse, gives 22.072 ps and 24.844 ps there, so ``tests/test_history.py::test_spread_against_the_second_simulation`` is a listed miss (runs of both deck families on 2026-12-25 by scripts that are not kept).
+
 ``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. The second simulation carries both histories in decks of its own (section Second simulation).
 
 The latch's setup and hold probes and every pulse-width probe have the still history only, and the step study (section Time step) runs the still history only. No history other than these two was run, so a single toggle, or toggles further back than four cycles, is not covered.

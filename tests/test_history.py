@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from apcorner import cells, characterise, check, decks, header, kit, liberty, spice, store
+from apcorner import cells, characterise, check, decks, header, kit, liberty, second, spice, store
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, search
 from apcorner.measure.passtest import Verdict
@@ -342,3 +342,41 @@ def test_widest_spread_reads_the_least_passing_end():
     entry["bounds"] = {"still": [29.8, None], "toggled": [27.2, None]}
     with pytest.raises(ApcornerError, match="has no passing separation"):
         liberty.widest_spread(entry)
+
+
+# ngspice: the spread between the histories at one point, against the second simulation's own decks
+
+SPREAD_POINT = (320.0, 320.0)
+# the still and toggled passing ends of DFFHQNx1 D setup_rising rise_constraint at wcs_cold, 320/320 ps, where the
+# results record of apcorner sim at 8eac940 puts the widest spread of that left-out table (signoff/pending)
+RECORDED = {decks.STILL: 24.849, decks.TOGGLED: 21.539}
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss: the product's data edge comes 30 ps after its state pulse and the "
+                   "second simulation's at least 1 ns after its write pulse, so the product's input toggled about 1 ns "
+                   "nearer its probe and its toggled limit lies about 0.5 ps lower")
+def test_spread_against_the_second_simulation(tmp_path):
+    folder = tmp_path / "second"
+    folder.mkdir()
+    (folder / f"{FLOP}.sp").write_text(kit.extract(FLOP))
+    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
+    point = second.Point(FLOP, "D", "setup_rising", "rise", *SPREAD_POINT)
+    corner = corner_of(header.read(kit.header_path("R")), "wcs_cold")
+
+    product, other = {}, {}
+    for history, recorded in RECORDED.items():
+        product[history] = direct_value(tmp_path / "product", FLOP, "wcs_cold", "D", "setup_rising", "rise",
+                                        *SPREAD_POINT, recorded, history)
+        bench = second.bench(runner, point, corner, folder, second.Starts(folder), history=history)
+        low, high = second.bracket(product[history])
+        other[history] = second.bisect(bench.passes, low, high).value
+
+    # each history's limit as the table's bound allows against the second simulation, and the spread's size and sense
+    for history in RECORDED:
+        assert second.agrees(product[history], other[history]), (history, product[history], other[history])
+    spread = product[decks.STILL] - product[decks.TOGGLED]
+    assert spread > constraint.SPREAD_PS
+    assert spread == pytest.approx(other[decks.STILL] - other[decks.TOGGLED], abs=0.5)
+    assert product[decks.STILL] == pytest.approx(RECORDED[decks.STILL], abs=0.25)
+    assert product[decks.TOGGLED] == pytest.approx(RECORDED[decks.TOGGLED], abs=0.25)
