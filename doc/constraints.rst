@@ -128,7 +128,7 @@ The widest figure is the value less the other history's passing end. With these 
 
 A toggled limit depends on how long before the probe the input last toggled, because the stack nets recover as time goes on. In the flop's setup probe the data edge comes 30 ps after the state pulse, so the last toggle lies about 1.5 ns before the probe's clock edge. At DFFHQNx1 D ``setup_rising rise_constraint``, wcs_cold, 320/320 ps, the toggled limit is 21.539 ps with that wait and 22.164 ps with the data edge 1 ns after the state pulse, while the still limit is 24.849 ps either way. The second simulation, whose probes come at least 1 ns after its write pulse, gives 22.072 ps and 24.844 ps there, so ``tests/test_history.py::test_spread_against_the_second_simulation`` is a listed miss (runs of both deck families on 2026-12-25 by scripts that are not kept).
 
-``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. The second simulation carries both histories in decks of its own (section Second simulation).
+``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. On the libraries of the samples, ``apcorner check --against spice -j 2`` at d871865 (2026-12-25, every release corner's merged library) found no miss among 971 (wcs_cold) to 1212 (kit_ss) unseen points a corner. The second simulation carries both histories in decks of its own (section Second simulation).
 
 The latch's setup and hold probes and every pulse-width probe have the still history only, and the step study (section Time step) runs the still history only. No history other than these two was run, so a single toggle, or toggles further back than four cycles, is not covered.
 
@@ -166,268 +166,97 @@ Its decks are in ``templates/second/`` and share no template or stimulus with ``
 
 Every setup and hold point is judged after two histories of its data pin, in the command's own stimulus (``apcorner.second.toggled_history``). With the still history the pin holds its first level from the operating point. With the toggled history it takes its other level and its first level in turn over four 1 ns clock cycles with a 500 ps high phase, each move 250 ps before a rising edge, and the write pulse comes one cycle after the last history edge, with everything after it as in the still deck. The history that the results record names as leading at the point is bisected first, and the other is probed at that passing end and bisected upward only where it fails there, so the value compared with the table is the least separation that passes after both. The pulse-width points keep the still history. Each history measures its own relaxed delay.
 
-Every deck sets ``itl1=1000 itl6=1000`` for its operating point, and with them the first state of every point finds one at all seven corners (a run of the first states of 2026-12-24). Before, three first states found none: ICGx1 with every input low at wcs_cold and at bcf, and DFFHQNx1 with D low at bcf. Their probes started from the last point of a 50 us settle with the inputs held, and the command probed both ends of each such bracket again after a 100 us settle, a bracket that moved being a miss. In ``make release JOBS=6`` on a clean clone of aedbef5 (2026-12-24) the DFFHQNx1 D setup rise points at bcf missed that way, although the tables agreed (+0.054 ps): with settles of 50, 200 and 500 us each doubled, the point at 40/160 ps never kept its 0.022 ps bracket, its passing end moving between 0.978 and 1.022 ps. The settle remains in the command for a state that ``apcorner.second.SETTLE_NS`` names, and none is named. ``tests/test_second_simulation.py::test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point`` shows the first of the three states.
+Every deck sets ``itl1=1000 itl6=1000`` for its operating point, and with them the first state of every point finds one at all seven corners (a run of the first states of 2026-12-24). A state that ``apcorner.second.SETTLE_NS`` names would start its probes from the last point of a settle with the inputs held, and both ends of its bracket would be probed again after a settle twice as long, a bracket that moves being a miss. No state is named. ``tests/test_second_simulation.py::test_clock_gate_all_low_at_wcs_cold_starts_from_its_operating_point`` runs the state that a plain operating point cannot solve.
 
-Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``: 0.25 ps for every class since the flop's pulse windows judge retention only; before, 0.015625 ps for the flop's pulse), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``, empty now; before, the flop's D=0 high pulse at 5 ps ran at 0.03125 ps at tt, 0.0625 ps at wcs_cold and 0.125 ps at bcf). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
+Each point runs at the step study's reference step (section Time step): its probe class's finest reference step (``apcorner.second.REFERENCE_STEPS_PS``, 0.25 ps for every class), or, where the point is a point of the study at the same corner and took its reference at another step, that step (``POINT_STEPS_PS``, empty). ``tests/test_second_simulation.py`` reads both from ``reports/time-step.md``. The pulse points start first, because they take the longest. The bisection stops when its bracket is narrower than 0.03 ps. A bracket starts 0.4 ps under and 0.3 ps over the table value on a 0.01 ps lattice, and an end that does not behave doubles the bracket outward, at most six times. The written value must lie between 0.15 ps under and 0.35 ps over the passing end (``apcorner.second.agrees``; finding R20). The flop's pulse width is compared case by case (finding R26): the D=0 value against the stored D=0 case, and the written value as well where it is the D=0 case. A table that ``left_out.toml`` leaves out of the library is reported and not compared, and its bracket is centred on the results record. The command exits with 0 when every point agrees, 1 when one misses and 2 when it cannot run (a missing library, record or table, a failed run or a garbled measure). It prints one line a point and writes ``second.md`` and ``second.json`` into ``build/second/CORNER`` (``build/release/second/CORNER`` in the release). ``python -m apcorner.budget`` gives its probes and seconds a row.
 
-At the probe steps of section Time step, ``make ci JOBS=2`` on a clean clone of aedbef5 (2026-12-24, on 2 of 8 cores while a release ran on the other six) ran the command at both CI corners against the libraries it had just built. Every compared point agreed: the setup points lay between +0.001 and +0.246 ps over the second simulation at tt and between +0.011 and +0.203 ps at wcs_cold, the DFFHQNx1 D hold fall point at (5, 320) ps +0.050 ps at tt and +0.092 ps at wcs_cold, and the ICGx1 CLK high pulse +0.027 ps at tt and +0.090 ps at wcs_cold. The two setup tables that had been left out (DFFHQNx1 D setup fall at wcs_cold and ICGx1 ENA setup rise at tt) are back in their libraries: at (5, 160) ps the first lies +0.024 ps over the second simulation (-46.044 against -46.068 ps) and at (20, 320) ps the second +0.048 ps (101.518 against 101.470 ps). The DFFHQNx1 CLK high pulse with D=0 at 5 ps missed in runs of the command on builds made in a work tree before that clone (2026-12-24), with the same steps for the flop's high pulse: the stored D=0 case lay 0.445 ps over the second simulation at tt (31.752 against 31.306 ps) and 1.058 ps over at wcs_cold (47.192 against 46.134 ps), where 0.35 ps is allowed. The written value there is the D=1 case (40.877 and 58.878 ps). In the second simulation of ``bash .ci/run`` on a clean clone of 7be07d1 (2026-12-25), with the probes from their snapshots, it lay 0.468 ps over at tt (31.762 against 31.294 ps) and 0.969 ps over at wcs_cold (47.110 against 46.141 ps), with the D=1 case written (40.885 and 58.949 ps). At tt the product's probes fail near that width on QN's level at the start of the held window (0.6298 V at 31.65 ps against 0.63 V), which rises by about 0.002 V per 0.1 ps of width, so a small difference in QN's edge between the two decks moves the limit by tenths of a picosecond; a run of the product's deck with every time after the state pulse 800 ps later gave the same verdicts at 31.25 to 31.75 ps, so the time since the state pulse does not explain it, and the decks' relaxed delay and reach agree within 0.01 ps. The table was left out of both CI libraries (``left_out.toml``) and stood in ``signoff/pending`` by name with its error until 136e7a9, for the cause found below; ``bash .ci/run`` on a clean clone of 11a9f25 (2026-12-24) bisected the point again and found the same 31.306 and 46.134 ps, and its wcs_cold run, where ICGx1 with every input low now starts from its operating point, gave the ICGx1 ENA setup rise points the same 143.942 and 97.243 ps as the 50 us settle had. The command took 166.3 s at tt, most of it the flop's pulse point at 0.03125 ps, and 125.3 s at wcs_cold, where the architecture's CI table plans 3 minutes for both.
+The flop's pulse deck holds its slave at the written bit because a recent flip of the slave narrows the high pulse. From the free operating point (CLK low, D high) the slave holds a 0, and the write pulse flips it about 1 ns before the probed edge. The node between the slave's series NMOS M8 and M9 then sits near 0 V and recharges only slowly. At DFFHQNx1 CLK high pulse, D=0, 5 ps, with the pulse windows of that time and a 0.0625 ps step, the second deck gave 31.275 ps at tt against the product's 31.655 ps, and 31.655 ps with ``.ic`` on the storage nodes at the stored bit (runs of 2026-12-25 in a work tree at 386f630 by scripts that are not kept). The product starts from a flop that has held its bit, so its pulse-width table is conservative for a flop whose bit flipped within nanoseconds before the pulse. A recent flip narrows the D=1 case too (36.313 against 36.416 ps at tt, runs of 2026-12-25 by a script that is not kept).
 
-The difference between the two decks at the flop's high pulse is their start. Both deck families were run side by side for DFFHQNx1 CLK high pulse, D=0, 5 ps, at tt and wcs_cold at one largest step of 0.0625 ps, each limit bisected to 0.01 ps, with the windows of that time, and one thing was changed at a time in a copy of one family (runs of 2026-12-25 between 07:53 and 08:37 UTC in a work tree at 386f630, by scripts that are not kept):
-
-.. list-table::
-   :header-rows: 1
-
-   * - change
-     - tt, product against second (ps)
-     - wcs_cold, product against second (ps)
-   * - none
-     - 31.655 against 31.275 (+0.380)
-     - 47.120 against 46.125 (+0.995)
-   * - in the second deck, each alone: the product's relaxed delay and reach, a 0.5 ps print step, no ``itl6``, a 6.25 ps D ramp, a write pulse with 5 ps edges, PWL times on 1 fs; all six together
-     - +0.380 (no change)
-     - +0.995 (no change)
-   * - in the second deck, ``.ic`` on the four storage nodes at the stored bit
-     - 31.655 against 31.655 (0.000)
-     - 47.120 against 47.120 (0.000)
-   * - in the second deck, the D edge 30 ps or 3790 ps after the write pulse instead of 790 ps
-     - 31.130 or 31.430
-     - 45.765 or 46.400
-   * - in the product's deck, the steady state with the slave at the other bit, so that the state pulse flips it
-     - 31.130 against 31.275
-     - 45.760 against 46.125
-
-From its free operating point (CLK low, D high) the second deck's slave holds a 0, and its write pulse flips it about 1 ns before the probed edge. The node between the series NMOS M8 and M9 of the slave, whose gates are an internal clock phase and the slave's storage node N_M9_g, then sits near 0 V and recharges only slowly; just before the leading CLK edge it was 0.119 V lower than in the product's deck at tt and 0.115 V lower at wcs_cold, while the other 396 nets agreed within 0.05 mV, and QN ran ahead from 40 ps (tt) or 62 ps (wcs_cold) after the CLK half swing. The limit grows with the time since the flip, and the product's start, where the flop has held its bit since long before, gives the largest. With the retention windows the same start difference remained: the second deck gave 27.275 ps at tt and 37.872 ps at wcs_cold from its free operating point at 0.25 ps, against the product's references of 27.609 and 38.524 ps, and 27.625 and 38.525 ps with the slave held at the written bit (runs of 2026-12-25 by scripts that are not kept). So the second deck now holds the slave at the written bit, and the flop whose bit flipped within nanoseconds before the pulse passes a narrower pulse than the table: the table is conservative for it. The D=1 case behaves the same way: with the slave steered to the other bit, so that the write pulse flips it, the second deck gives 36.313 ps at tt and 52.472 ps at wcs_cold, against 36.416 and 52.816 ps with no flip (runs of 2026-12-25 by a script that is not kept). At one wait of about 1 ns, then, a recent flip narrows both cases, and no wait between a flip and the pulse other than 30, 790 and 3790 ps (D=0) was run.
-
-With the retention windows and that start, the second simulation of the flop's D=0 high pulse at 5 ps agrees at all seven corners (``reports/pulse-second.md``, from ``python -m apcorner.secondtable`` on the records of ``python -m apcorner.second`` at 136e7a9): the stored D=0 case lies +0.005 ps (typ_hot) to +0.073 ps (kit_ss) over the second simulation. At tt and wcs_cold the command ran on ``make all`` of the three CI cells, at the other five corners with ``--cells DFFHQNx1_ASAP7_75t_R`` on ``apcorner sim`` of the flop at each corner; its probes were simulated by runs of the same decks earlier the same day and taken from the cache by the named runs. Every other point of those runs agrees too.
-
-The first runs of the command were ``python -m apcorner.second --corner tt -j 2`` and ``--corner wcs_cold -j 2`` at 491679b on 2026-12-24, on 2 of 8 shared cores, with copies of the committed samples (``samples/tt`` and ``samples/wcs_cold``) as the libraries and the results records of the same run as those samples. They took 71 probes in 239.3 s at tt and 79 probes with two settles in 305.2 s at wcs_cold, 9.1 minutes in all, where the architecture's CI table plans 3 minutes. Two points missed, both DFFHQNx1 D hold fall at (5, 320) ps, where the table lies 0.383 ps (tt) and 0.572 ps (wcs_cold) over the second simulation and 0.35 ps is allowed. A table over the second simulation is pessimistic. This point is one that the probe step rule of that time moved by 0.342 ps at tt against a finer step (the rule that the step study of section Time step replaced, whose row ``own:study:probe_step_rule`` left ``signoff/pending`` once the study passed), and the second simulation's own deck gave 55.564 ps there with its step halved to 0.0625 ps (a run of 2026-12-24 whose script is not kept), so the miss lies with the product's probe step, not with the second simulation's. The two settles of ICGx1 at wcs_cold kept their brackets when doubled.
+The table below gives each compared point's table value less the second simulation's, in ps, from ``python -m apcorner.second --corner CORNER -j 2`` at d871865 on 2026-12-25 against the libraries that ``apcorner lib`` wrote from ``apcorner sim`` at 8eac940 (the samples), on 6 of 8 cores beside other runs. Every compared point agrees. "(toggled)" marks a point whose value the toggled history sets in the second simulation, and the still history sets the others. At wcs_cold the flop's setup points are left out with their tables (section Input history). The seven runs took 85 to 91 probes and 170 to 293 s a corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - table
-     - point (ps)
-     - table (ps)
-     - second simulation (ps)
-     - difference (ps)
-     - verdict
-   * - tt
-     - DFFHQNx1 D setup rise
-     - 40, 160
-     - 1.410
-     - 1.316
-     - +0.094
-     - agrees
-   * - tt
-     - DFFHQNx1 D setup rise
-     - 160, 80
-     - 17.052
-     - 17.000
-     - +0.052
-     - agrees
-   * - tt
-     - DFFHQNx1 D setup fall
-     - 80, 20
-     - 12.910
-     - 12.707
-     - +0.203
-     - agrees
-   * - tt
-     - DFFHQNx1 D setup fall
-     - 5, 160
-     - -30.583
-     - -30.477
-     - -0.106
-     - agrees
-   * - tt
-     - ICGx1 ENA setup rise
-     - 20, 320
-     - left out (101.304 in the record)
-     - 101.469
-     - not compared
-     - left out
-   * - tt
-     - ICGx1 ENA setup rise
-     - 160, 20
-     - left out (65.329 in the record)
-     - 65.214
-     - not compared
-     - left out
-   * - tt
-     - DFFHQNx1 D hold fall
-     - 5, 320
-     - 55.954
-     - 55.572
-     - +0.383
-     - misses
-   * - tt
-     - DFFHQNx1 CLK high pulse, stored D=0 case (the written 40.857 ps is the D=1 case)
-     - 5
-     - 31.221
-     - 31.279
-     - -0.058
-     - agrees
-   * - tt
-     - ICGx1 CLK high pulse
-     - 5
-     - 15.262
-     - 15.276
-     - -0.014
-     - agrees
-   * - wcs_cold
-     - DFFHQNx1 D setup rise
-     - 40, 160
-     - -3.684
-     - -3.686
-     - +0.002
-     - agrees
-   * - wcs_cold
-     - DFFHQNx1 D setup rise
-     - 160, 80
-     - 32.914
-     - 32.860
+   * - point (ps)
+     - tt
+     - wcs
+     - wcs_cold
+     - bcf
+     - typ_hot
+     - kit_ss
+     - kit_ff
+   * - DFFHQNx1 D setup rise, 40/160
+     - +0.112
      - +0.054
-     - agrees
-   * - wcs_cold
-     - DFFHQNx1 D setup fall
-     - 80, 20
-     - left out (19.596 in the record)
-     - 19.506
-     - not compared
      - left out
-   * - wcs_cold
-     - DFFHQNx1 D setup fall
-     - 5, 160
-     - left out (-46.271 in the record)
-     - -46.079
-     - not compared
+     - +0.076
+     - +0.050
+     - +0.053
+     - +0.005
+   * - DFFHQNx1 D setup rise, 160/80
+     - +0.052
+     - +0.049
      - left out
-   * - wcs_cold
-     - ICGx1 ENA setup rise
-     - 20, 320
-     - 143.970
-     - 143.942
-     - +0.028
-     - agrees
-   * - wcs_cold
-     - ICGx1 ENA setup rise
-     - 160, 20
-     - 97.430
-     - 97.227
-     - +0.203
-     - agrees
-   * - wcs_cold
-     - DFFHQNx1 D hold fall
-     - 5, 320
-     - 94.697
-     - 94.125
-     - +0.572
-     - misses
-   * - wcs_cold
-     - DFFHQNx1 CLK high pulse, stored D=0 case (the written 58.757 ps is the D=1 case)
-     - 5
-     - 46.447
-     - 46.116
-     - +0.331
-     - agrees
-   * - wcs_cold
-     - ICGx1 CLK high pulse
-     - 5
-     - 20.877
-     - 20.830
+     - +0.076
+     - +0.070
+     - +0.029
+     - +0.077
+   * - DFFHQNx1 D setup fall, 80/20
+     - +0.245
+     - +0.046 (toggled)
+     - left out
+     - +0.118
+     - +0.250 (toggled)
+     - +0.112 (toggled)
+     - +0.134
+   * - DFFHQNx1 D setup fall, 5/160
+     - -0.019
+     - +0.072 (toggled)
+     - left out
+     - +0.027
+     - +0.177 (toggled)
+     - +0.070 (toggled)
+     - +0.067
+   * - ICGx1 ENA setup rise, 20/320
+     - +0.048
+     - +0.003 (toggled)
+     - +0.136
+     - +0.033
+     - +0.070 (toggled)
+     - -0.056 (toggled)
+     - -0.012
+   * - ICGx1 ENA setup rise, 160/20
+     - +0.135
+     - +0.158 (toggled)
+     - +0.135
+     - +0.071
+     - +0.028 (toggled)
+     - +0.245 (toggled)
+     - +0.179
+   * - DFFHQNx1 D hold fall, 5/320
+     - +0.051
+     - +0.133
+     - +0.092
+     - +0.089
+     - +0.031
+     - +0.113
+     - +0.136
+   * - DFFHQNx1 CLK high pulse D=0, 5
+     - +0.049
+     - +0.009
+     - +0.053
+     - +0.048
+     - +0.005
+     - +0.073
      - +0.047
-     - agrees
-
-Until 2026-12-24 the second simulation ran in ``pytest -m ngspice`` against ``samples/``, at setup only, with a 0.25 ps step and a 0.05 ps stop. The figures below are from its run on 2026-12-23 against the samples of ``make ci JOBS=6`` of the same day in the work tree; "before" is the sample of bdc63dc.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - table
-     - D or ENA slew, CLK slew (ps)
-     - before (ps)
-     - written now (ps)
-     - second simulation (ps)
-   * - tt
-     - DFFHQNx1 D setup rise
-     - 40, 160
-     - -0.24
-     - 1.49
-     - 1.35
-   * - tt
-     - DFFHQNx1 D setup rise
-     - 160, 80
-     - 15.83
-     - 17.08
-     - 17.00
-   * - tt
-     - DFFHQNx1 D setup fall
-     - 80, 20
-     - 12.18
-     - 12.75
-     - 12.75
-   * - tt
-     - DFFHQNx1 D setup fall
-     - 5, 160
-     - -31.06
-     - -30.57
-     - -30.45
-   * - wcs_cold
-     - DFFHQNx1 D setup rise
-     - 40, 160
-     - -6.13
-     - -3.68
-     - -3.70
-   * - wcs_cold
-     - DFFHQNx1 D setup rise
-     - 160, 80
-     - 30.10
-     - 32.95
-     - 32.90
-   * - wcs_cold
-     - DFFHQNx1 D setup fall
-     - 80, 20
-     - 17.20
-     - left out (19.67 in the build)
-     - 19.55
-   * - wcs_cold
-     - DFFHQNx1 D setup fall
-     - 5, 160
-     - -49.51
-     - left out (-46.22 in the build)
-     - -46.05
-   * - tt
-     - ICGx1 ENA setup rise
-     - 20, 320
-     - 99.66
-     - 101.36
-     - 101.50
-   * - tt
-     - ICGx1 ENA setup rise
-     - 160, 20
-     - 63.86
-     - 65.24
-     - 65.25
-   * - wcs_cold
-     - ICGx1 ENA setup rise
-     - 20, 320
-     - 142.76
-     - 144.01
-     - 143.95
-   * - wcs_cold
-     - ICGx1 ENA setup rise
-     - 160, 20
-     - 96.12
-     - 97.42
-     - 97.25
-
-Two more points at tt, D setup rise at (5, 40) and (320, 320) ps, read 2.77 and 9.54 ps before and 3.81 and 10.58 ps now, against 3.86 and 10.51 ps from the second simulation of the issue.
-
-The margin search (section Search) reports a passing end that lies closer to its decks' limit than the bisection's did, so a difference between the two decks now shows where the bisection's bracket hid it. In ``pytest -m ngspice`` of 2026-12-23 against the samples of the margin search, ICGx1 ENA setup rise at tt misses at (20, 320) ps: the table reads 101.304 ps against 101.50 ps, 0.196 ps under, where the bisection had written a value that agreed. The product's probes bisected to 0.02 ps give 101.284 ps at the probe step rule's 4 ps, 101.409 ps at 2 ps, 101.456 ps at 1 ps and 101.472 ps at 0.5 ps (runs of the same day), so this miss is the probe step too. The table was left out of the tt library in the same way, with a row in ``signoff/pending``, until the probe steps were set against a converged reference (section Time step); at those steps it agrees (below).
-
-DFFHQNx1 D setup fall at wcs_cold misses at (5, 160) ps: the build's table lies 0.17 ps under the second simulation, where 0.15 ps is allowed. The same probes bisected to 0.02 ps give -46.346 ps at the probe step rule's 2 ps, -46.137 ps at 1 ps and -46.093 ps at 0.25 ps (runs of 2026-12-23), so the miss is the probe step, not the start. A probe step of a two-hundredth of the slowest ramp with a 1 ps floor took the constraint tables of DFFHQNx1 at wcs_cold from 109.6 s to 166.8 s with 8 workers (two ``apcorner sim`` runs of that cell on 2026-12-23 with the rule set by a script that is not kept), which CI could not take then. The table was left out of the wcs_cold library (``left_out.toml``, read by ``apcorner lib`` and ``apcorner check``), with a row in ``signoff/pending``, until the probe steps were set against a converged reference (section Time step); at those steps it agrees (below).
+   * - ICGx1 CLK high pulse, 5
+     - +0.028
+     - +0.005
+     - +0.089
+     - +0.010
+     - +0.055
+     - +0.025
+     - +0.052
 
 Search
 ------
