@@ -113,9 +113,8 @@ def widest_spread(entry):
 
 
 def history_spread(cell, corner_name, item, left_out):
-    """Refuse a setup or hold table measured without its histories, one with a point where a history passes more than
-    the specification's 2 ps under the value unless the left-out list names it, and a left-out entry for the histories
-    of a table that has no such point."""
+    """Refuse a setup or hold table measured without its histories, and one with a point where a history passes more
+    than the specification's 2 ps under the value unless the left-out list names it."""
     if item.get("test") not in HISTORY_TESTS:
         return
     found = item.get("histories")
@@ -130,9 +129,25 @@ def history_spread(cell, corner_name, item, left_out):
                             f"{fmt(found['spread_ps'])} ps under the value (up to {widest:.3f} ps under), so no one "
                             f"value meets the bound for both, and left_out.toml does not list the table at "
                             f"{corner_name} ({points})")
-    if not found["over"] and entry is not None and entry["check"] == HISTORY_CHECK:
-        raise ApcornerError(f"{where}: left_out.toml leaves the table out at {corner_name} for its {HISTORY_CHECK}, "
-                            f"but no point is; remove the entry and its pending row")
+
+
+def stale_history_entries(record, corner_name, left_out):
+    """The tables that the left-out list leaves out of the cell's library at the corner for their input histories,
+    but whose record has no point over the spread; a listed table that the record lacks is an error."""
+    stale = []
+    tables = {(item.get("pin"), item.get("timing_type"), item.get("table")): item
+              for item in (record.get("constraints") or {}).get("tables") or []}
+    for key, entry in sorted(left_out.items()):
+        if key[:2] != (record["cell"], corner_name) or entry["check"] != HISTORY_CHECK:
+            continue
+        item = tables.get(key[2:])
+        found = (item or {}).get("histories")
+        if not isinstance(found, dict) or not isinstance(found.get("over"), list):
+            raise ApcornerError(f"{record['cell']}: the results record at {corner_name} holds no histories of "
+                                f"{' '.join(key[2:])}, which left_out.toml leaves out for them")
+        if not found["over"]:
+            stale.append(key)
+    return stale
 
 
 def constraint_groups(record, kind, lib_header, templates, corner_name=None, left_out=None):

@@ -549,11 +549,13 @@ def compare(sta, spice_paths):
                         "10%", within_ratio(sta.least_interval(edge), found.least_interval)))
         rows.append(Row("setup inside the path", edge, sta.setup(edge), found.setup, "2 ps",
                         within_ps(sta.setup(edge), found.setup)))
+    # with neither edge timed the path has no least interval in OpenSTA, and each untimed edge needs its reason
     timed = [edge for edge in EDGES if sta.timed(edge)]
-    sta_edge, sta_least = worst({edge: sta.least_interval(edge) for edge in timed})
-    spice_edge, spice_least = worst({edge: spice_paths[edge].least_interval for edge in timed})
-    rows.append(Row("least interval of the path", f"{sta_edge} / {spice_edge}", sta_least, spice_least, "10%",
-                    within_ratio(sta_least, spice_least)))
+    if timed:
+        sta_edge, sta_least = worst({edge: sta.least_interval(edge) for edge in timed})
+        spice_edge, spice_least = worst({edge: spice_paths[edge].least_interval for edge in timed})
+        rows.append(Row("least interval of the path", f"{sta_edge} / {spice_edge}", sta_least, spice_least, "10%",
+                        within_ratio(sta_least, spice_least)))
     untimed = [edge for edge in EDGES if not sta.timed(edge)]
     return rows, untimed
 
@@ -607,6 +609,8 @@ def report(rows, reasons, sta, spice_paths, plan, library, run, probes, seconds)
         lines += ["", f"OpenSTA has no setup check of data {edge} at the capture flop, because {reason}, so its "
                       f"least interval and setup are not compared. ngspice gives a least interval of "
                       f"{found.least_interval:.2f} ps and a setup inside the path of {found.setup:.2f} ps there."]
+    if sorted(reasons) == sorted(EDGES):
+        lines += ["", "OpenSTA times neither data edge, so the least interval of the path is not compared."]
     return "\n".join(lines) + "\n"
 
 

@@ -26,7 +26,7 @@ The interval is then bisected between 0 and 250 ps to a bracket under 0.25 ps. E
 Clock
 -----
 
-The period is set from the library so that pulse width never limits the path. Each phase is 1.5 times the flop's largest ``min_pulse_width`` value, high or low, rounded up to 50 ps, and the period is twice that. Where ``left_out.toml`` leaves one of the flop's pulse-width tables out of the library, as it does for the high pulse at wcs_cold, that table's values are read from the flop's results record (``build/sim/CORNER/DFFHQNx1_ASAP7_75t_R.json``, ``apcorner.path.recorded_pulse_widths``), so the period does not shrink below what the data edges need; a missing record, a missing table or a value that is not a number stops the check. At wcs_cold the sample's largest value is 171.4 ps, so each phase is 300 ps and the period 600 ps. A 50% duty clock at the least period would be set by the pulse width, which OpenSTA's least period does not look at.
+The period is set from the library so that pulse width never limits the path. Each phase is 1.5 times the flop's largest ``min_pulse_width`` value, high or low, rounded up to 50 ps, and the period is twice that. Where ``left_out.toml`` leaves one of the flop's pulse-width tables out of the library, that table's values are read from the flop's results record (``build/sim/CORNER/DFFHQNx1_ASAP7_75t_R.json``, ``apcorner.path.recorded_pulse_widths``), so the period does not shrink below what the data edges need; a missing record, a missing table or a value that is not a number stops the check. At wcs_cold the sample's largest value is 171.4 ps (the high pulse at 320 ps), so each phase is 300 ps and the period 600 ps. A 50% duty clock at the least period would be set by the pulse width, which OpenSTA's least period does not look at.
 
 Comparison
 ----------
@@ -61,7 +61,7 @@ Comparison
 
 Required time and slack are not compared as ratios, because a slack is zero at the least interval. Every bound includes its end. A figure that is not a number, or an ngspice figure that is not positive, stops the check. The check exits with 0 when every row passes, 1 when a row misses or a tool warned, and 2 when it cannot run (a missing tool, library or input, a library of another corner, an unknown corner, an unread OpenSTA line, a missing or garbled ngspice measure, or a failed run). It writes ``path.md`` and ``path.json`` to its output folder.
 
-A data edge that OpenSTA does not time is compared only by its data arrival, and only where the library's setup table for that edge is named in ``left_out.toml``. The report then gives ngspice's least interval and setup for that edge alone. ``left_out.toml`` names both D ``setup_rising`` tables of DFFHQNx1_ASAP7_75t_R at wcs_cold, whose input histories lie more than 2 ps apart (doc/constraints.rst, section Input history), so OpenSTA times neither data edge at wcs_cold and the path's least interval and setup are not compared there. ``tests/test_path.py::test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back`` asserts on the tt and wcs_cold samples that an edge is timed exactly where its setup table is in the library. An untimed edge whose table is present, or absent without a listed reason, stops the check.
+A data edge that OpenSTA does not time is compared only by its data arrival, and only where the library's setup table for that edge is named in ``left_out.toml``. The report then gives ngspice's least interval and setup for that edge alone, and where OpenSTA times neither edge the least interval of the path is not compared either. ``left_out.toml`` names both D ``setup_rising`` tables of DFFHQNx1_ASAP7_75t_R at wcs_cold, whose input histories lie more than 2 ps apart (doc/constraints.rst, section Input history), so OpenSTA times neither data edge at wcs_cold and the path's least interval and setup are not compared there. ``tests/test_path.py::test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back`` asserts on the tt and wcs_cold samples that an edge is timed exactly where its setup table is in the library. An untimed edge whose table is present, or absent without a listed reason, stops the check.
 
 Results
 -------

@@ -9,6 +9,7 @@ from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, search
 from apcorner.measure.passtest import Verdict
 from conftest import write_fake_record
+from test_gate import corner_of, gate_netlist
 from test_left_out import entry as left_out_entry, tables_of
 from test_liberty import render
 
@@ -157,17 +158,6 @@ def test_unknown_history_or_a_staged_search_with_histories_fails():
     with pytest.raises(ApcornerError, match="a staged search has one history"):
         constraint.ConstraintTable(SETUP, "rise", VARIABLES, [5.0], [5.0], (None,), None, None, fine_factory=object(),
                                    histories=decks.HISTORIES)
-
-
-@pytest.fixture
-def gate_netlist(tmp_path):
-    path = tmp_path / f"{GATE}.sp"
-    path.write_text(kit.extract(GATE))
-    return path
-
-
-def corner_of(lib_header, name):
-    return characterise.corner_for(name, lib_header)
 
 
 RELAXED = {"rise": {"delay": 24.5, "reach": 31.0}, "fall": {"delay": 23.5, "reach": 29.0}}
@@ -325,15 +315,33 @@ def test_check_seeds_leaders_from_a_record_of_the_same_grid(tmp_path):
         assert plain.leading_first(None, 7.0, 7.0)[0] == decks.STILL
 
 
-def test_left_out_entry_for_the_histories_of_a_table_without_a_point_over_fails(tmp_path):
-    listed = left_out_entry().replace('check = "the second simulation of setup"',
-                                      f'check = "{liberty.HISTORY_CHECK}"')
-    with pytest.raises(ApcornerError, match="leaves the table out at wcs_cold for its input histories more than 2 ps "
-                                            "apart, but no point is"):
-        render(tmp_path, "wcs_cold", left_out=listed)
-    # the same entry stands where the table has a point over the spread
-    _, target = render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]), left_out=listed)
-    assert tables_of(target, "D", "setup_rising") == ["rise_constraint"]
+def test_stale_entry_for_the_histories_fails_in_check(tmp_path):
+    listed = tmp_path / "left_out.toml"
+    listed.write_text(left_out_entry().replace('check = "the second simulation of setup"',
+                                               f'check = "{liberty.HISTORY_CHECK}"'))
+    build = tmp_path / "build"
+
+    # no record to read
+    with pytest.raises(ApcornerError, match="no results record"):
+        check.listed_histories("wcs_cold", [FLOP], build, listed)
+
+    # a record whose listed table has no point over the spread, then one whose table has one
+    record = write_fake_record(build, FLOP, "wcs_cold")
+    with pytest.raises(ApcornerError, match="D setup_rising fall_constraint out for their input histories more than "
+                                            "2 ps apart, but the results record has no such point"):
+        check.listed_histories("wcs_cold", [FLOP], build, listed)
+    over_at(record, [5.0, 10.0])
+    store.write(build, "wcs_cold", FLOP, record)
+    check.listed_histories("wcs_cold", [FLOP], build, listed)
+
+    # another corner or another cell has nothing listed, and a record without the table's histories fails
+    check.listed_histories("tt", [FLOP], build, listed)
+    check.listed_histories("wcs_cold", [GATE], build, listed)
+    del next(item for item in record["constraints"]["tables"]
+             if (item["timing_type"], item["table"]) == ("setup_rising", "fall_constraint"))["histories"]
+    store.write(build, "wcs_cold", FLOP, record)
+    with pytest.raises(ApcornerError, match="holds no histories of D setup_rising fall_constraint"):
+        check.listed_histories("wcs_cold", [FLOP], build, listed)
 
 
 def test_widest_spread_reads_the_least_passing_end():

@@ -3,6 +3,7 @@
 import json
 import math
 import shutil
+import types
 from pathlib import Path
 
 import pytest
@@ -120,6 +121,27 @@ def test_compare_leaves_an_untimed_edge_to_its_arrival():
     assert untimed == ["fall"]
     assert [(row.figure, row.edge) for row in rows if row.edge == "fall"] == [("data arrival at capture D", "fall")]
     assert rows[-1].edge == "rise / rise"
+
+
+def test_compare_with_neither_edge_timed_leaves_both_to_their_arrivals():
+    sta = path.StaPath(600.0, 24.4, 10.2, {"rise": 77.2, "fall": 75.6}, {"rise": 21.1, "fall": 23.6},
+                       {"rise": None, "fall": None})
+    spice_paths = {"rise": spice_path("rise", 70.3, 75.5), "fall": spice_path("fall", 57.1, 73.5)}
+    rows, untimed = path.compare(sta, spice_paths)
+    assert untimed == ["rise", "fall"]
+    assert [(row.figure, row.edge) for row in rows] == [
+        ("clock arrival at capture CLK", "rise"), ("data arrival at capture D", "rise"),
+        ("data arrival at capture D", "fall")]
+
+    # each edge needs its listed table, and the report says that the path's least interval is not compared
+    keys = {(FLOP, "wcs_cold", "D", "setup_rising", f"{edge}_constraint"): {} for edge in path.EDGES}
+    reasons = path.untimed_reasons(untimed, {FLOP: []}, "wcs_cold", keys)
+    with pytest.raises(ApcornerError, match="not in the list of left-out tables"):
+        path.untimed_reasons(untimed, {FLOP: []}, "wcs_cold", dict(list(keys.items())[:1]))
+    plan = types.SimpleNamespace(corner=corners.get("wcs_cold", 0.7), period=600.0, clock_slew=path.CLOCK_SLEW_PS)
+    text = path.report(rows, reasons, sta, spice_paths, plan, "asap7_wcs_cold.lib", "a test", 24, 30.0)
+    assert "OpenSTA times neither data edge, so the least interval of the path is not compared." in text
+    assert text.count("least interval and setup are not compared") == 2
 
 
 def test_compare_needs_both_edges_of_ngspice():
