@@ -66,7 +66,7 @@ A data edge that OpenSTA does not time is compared only by its data arrival, and
 Results
 -------
 
-``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of 7be07d1 held to 2 cores (2026-12-25); every figure below is also that of the run of 11a9f25 on 2026-12-24, which took 22 s for the same 24 runs. It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%), a data arrival of 77.15 ps against 75.55 ps (+2.11%) for rising data and 75.64 ps against 73.50 ps (+2.91%) for falling data, least intervals of 70.99 ps against 70.31 ps (+0.96%) for rising and 58.39 ps against 57.13 ps (+2.21%) for falling data, and a setup inside the path of 18.26 ps against 18.29 ps for rising and 7.18 ps against 7.15 ps for falling data, in 24 ngspice runs and 26 s. OpenSTA now times both data edges, because DFFHQNx1 D ``setup_rising fall_constraint`` is back in the wcs_cold library. The period is 600 ps: the flop's largest pulse width, 171.5 ps, is the high pulse with D=1 at 320 ps, read from the results record because the high pulse-width table is left out of the wcs_cold library. Both data edges started from the cells' levels with ``uic``.
+``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of ca73cda held to 2 cores (2026-12-25). It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%) and a data arrival of 77.15 ps against 75.55 ps (+2.11%) for rising data and 75.64 ps against 73.50 ps (+2.91%) for falling data, in 24 ngspice runs and 27 s. OpenSTA times neither data edge, because both D ``setup_rising`` tables of the flop are left out of the wcs_cold library, so no least interval or setup is compared. ngspice gives least intervals of 70.31 ps (rising data) and 57.13 ps (falling data) and a setup inside the path of 18.29 ps and 7.15 ps. The period is 600 ps: the flop's largest pulse width in the library, 171.4 ps, is the high pulse at 320 ps. Both data edges started from the cells' levels with ``uic``.
 
 Tests
 -----
@@ -80,8 +80,8 @@ Tests
      - both bounds at their ends and 0.002 ps past them, over and under, and figures that are not numbers
    * - ``test_worst_interval_is_the_greatest_in_either_order``, ``test_worst_of_no_edge_fails``, ``test_compare_finds_the_worst_edge_of_each_tool_in_either_order``
      - the path's least interval with unequal edges in both orders
-   * - ``test_compare_takes_each_figure_and_edge``, ``test_compare_leaves_an_untimed_edge_to_its_arrival``, ``test_compare_needs_both_edges_of_ngspice``, ``test_untimed_edge_needs_its_table_in_the_left_out_list``
-     - the rows of the comparison, a setup miss beside an interval that passes, and the untimed edge
+   * - ``test_compare_takes_each_figure_and_edge``, ``test_compare_leaves_an_untimed_edge_to_its_arrival``, ``test_compare_with_neither_edge_timed_leaves_both_to_their_arrivals``, ``test_compare_needs_both_edges_of_ngspice``, ``test_untimed_edge_needs_its_table_in_the_left_out_list``
+     - the rows of the comparison, a setup miss beside an interval that passes, one untimed edge and two
    * - ``test_report_is_read``, ``test_untimed_edge_is_read_as_none``, ``test_warning_is_a_miss``, ``test_garbled_or_missing_report_fails``, ``test_sdf_read_back_must_time_the_path_alike``
      - OpenSTA's output: a warning is a miss, and an empty, cut, garbled or unknown report fails
    * - ``test_capture_clock_arrival_is_the_clock_gate_table_at_the_capture_pin``, ``test_data_arrival_is_the_launch_flop_table_at_the_capture_pin``, ``test_hand_interpolation``
@@ -89,7 +89,7 @@ Tests
    * - ``test_relaxed_period_gives_each_phase_one_and_a_half_widths``, ``test_relaxed_period_without_pulse_widths_fails``, ``test_a_left_out_pulse_width_table_sets_the_period_from_the_results_record``, ``test_no_left_out_pulse_width_table_reads_no_record``, ``test_a_left_out_pulse_width_table_without_its_record_fails``
      - the relaxed period from the library's pulse widths, and from the results record where a pulse-width table is left out (a missing record or table, two tables, a garbled value and NaN fail)
    * - ``test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back``, ``test_missing_library_fails``, ``test_sta_not_on_path_fails``, ``test_library_of_another_corner_fails``, ``test_unknown_corner_fails``
-     - OpenSTA on the merged wcs_cold samples, and inputs the check cannot use
+     - OpenSTA on the merged tt and wcs_cold samples, each edge timed exactly where its setup table is in the sample, and inputs the check cannot use
    * - ``test_launch_clock_is_the_capture_clock_shifted_by_the_interval``, ``test_levels_follow_the_capture_edge``, ``test_interval_outside_the_relaxed_span_fails``, ``test_steady_nodes_take_the_instance_and_net_names``, ``test_start_holds_storage_nodes_and_starts_each_net_once``, ``test_missing_or_garbled_measure_fails``
      - the stimulus against a hand calculation of its PWL times, the start cards and the measures
    * - ``test_probe_passes_at_a_relaxed_interval_and_fails_short_of_the_launch_delay``

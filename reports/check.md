@@ -12,7 +12,7 @@ Run: bash .ci/run (make test, make ci JOBS=2 and signoff run signoff/ci.toml) on
 | delay | 320 | 0 | -0.848 | 2.879 | DHLx2_ASAP7_75t_R D to Q combinational cell_rise at slew 226.3 ps, load 1.018 fF |
 | slew | 320 | 0 | -0.227 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 113.1 ps, load 2.036 fF |
 | setup | 258 | 0 | -1.328 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
-| hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
+| hold | 258 | 0 | +1.406 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE hold_rising rise_constraint at slews 226.3 ps (constrained) and 113.1 ps (related) |
 | pulse width | 44 | 0 | -0.938 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to CLK min_pulse_width fall_constraint at slew 113.1 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
@@ -21,22 +21,22 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 |---|---|---|---|---|---|---|---|---|---|---|
 | delay | 0 | 0 | 0 | 10 | 305 | 5 | 0 | 0 | 0 | 0 |
 | slew | 0 | 0 | 0 | 0 | 125 | 195 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 4 | 46 | 85 | 120 | 3 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 3 | 48 | 150 | 51 | 6 | 0 | 0 |
+| setup | 0 | 0 | 4 | 46 | 86 | 119 | 3 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 3 | 47 | 151 | 51 | 6 | 0 | 0 |
 | pulse width | 0 | 0 | 0 | 9 | 21 | 14 | 0 | 0 | 0 | 0 |
 
 ![errors at tt](check-tt.png)
 
 ## wcs_cold
 
-1248 unseen points, 0 missing their bound.
+971 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
 | delay | 320 | 0 | -1.047 | 3.513 | ICGx1_ASAP7_75t_R CLK to GCLK combinational cell_fall at slew 226.3 ps, load 1.018 fF |
 | slew | 320 | 0 | -0.304 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 226.3 ps, load 1.018 fF |
-| setup | 277 | 0 | -1.355 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 269.1 ps (related) |
-| hold | 284 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to ENA hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
+| setup | 92 | 0 | -1.355 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 269.1 ps (related) |
+| hold | 192 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
 | pulse width | 47 | 0 | +0.908 | 2.000 | ICGx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 14.14 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
@@ -45,8 +45,8 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 |---|---|---|---|---|---|---|---|---|---|---|
 | delay | 0 | 0 | 0 | 4 | 300 | 16 | 0 | 0 | 0 | 0 |
 | slew | 0 | 0 | 0 | 0 | 127 | 193 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 6 | 48 | 78 | 135 | 10 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 5 | 71 | 165 | 41 | 2 | 0 | 0 |
+| setup | 0 | 0 | 6 | 34 | 28 | 24 | 0 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 7 | 45 | 100 | 36 | 4 | 0 | 0 |
 | pulse width | 0 | 0 | 0 | 12 | 20 | 12 | 3 | 0 | 0 | 0 |
 
 ![errors at wcs_cold](check-wcs_cold.png)
@@ -57,13 +57,13 @@ signoff's `reference` check compares the library with the kit's own tables at th
 
 | corner | delay and slew median error | constraints median error (not judged) |
 |---|---|---|
-| tt | 3.30% | 15.11% |
+| tt | 3.30% | 13.76% |
 
 ## The kit's tables at tt
 
 signoff's `reference` check compared the library with the kit's own tables at tt.
 Its median error of delay and slew is 3.30%.
-Its median error of constraints is 15.11%.
+Its median error of constraints is 13.76%.
 
 Its entries (`models/reference.tt.csv`), as the difference of our value and the kit's over the kit's:
 
@@ -71,7 +71,7 @@ Its entries (`models/reference.tt.csv`), as the difference of our value and the 
 |---|---|---|---|---|
 | delay | 364 | +4.1% | +2.2% | +8.2% |
 | slew | 364 | +2.6% | +1.2% | +4.0% |
-| constraint | 661 | -9.5% | -80.0% | +10.9% |
+| constraint | 661 | -9.1% | -79.0% | +11.1% |
 
 ## signoff's own runs
 
