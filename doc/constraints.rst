@@ -6,7 +6,7 @@ Setup, hold and pulse width
 Probes
 ------
 
-A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
+A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. Every setup and hold probe of the flop and the clock gate runs after each of two histories of its constrained input, still and toggled over the clock cycles before that pulse (section Start, Input history). The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
 
 .. list-table::
    :header-rows: 1
