@@ -214,6 +214,7 @@ class Checker:
         self.corner_name = corner_name
         self.build = Path(build)
         self.runner = spice.Runner(self.build, kit.osdi_path(), workers, label="check")
+        self.records = {}
 
     def cell_setup(self, cell):
         code = kit.flavour(cell)
@@ -294,13 +295,20 @@ class Checker:
         directs = constraint.run_jobs(jobs, threads)
         return [self.entry(item, point, written, direct) for (item, point, written), direct in zip(keys, directs)]
 
+    def record(self, cell):
+        """The cell's results record at the corner, read once, or None where there is none."""
+        if cell not in self.records:
+            path = store.path(self.build, self.corner_name, cell)
+            self.records[cell] = store.read_json(path) if path.is_file() else None
+        return self.records[cell]
+
     def seed(self, holder, cell, item):
         """Search first, at each unseen point, the history that led at the nearest grid point of the results record,
         where the record holds the same grid; the direct value is the same in either order, only the probes differ."""
-        path = store.path(self.build, self.corner_name, cell)
-        if not path.is_file():
+        record = self.record(cell)
+        if record is None:
             return
-        stored = [entry for entry in (store.read_json(path).get("constraints") or {}).get("tables") or []
+        stored = [entry for entry in (record.get("constraints") or {}).get("tables") or []
                   if (entry.get("pin"), entry.get("timing_type"), entry.get("table")) ==
                   (item.pin, item.timing_type, item.name)]
         if len(stored) != 1 or not isinstance(stored[0].get("histories"), dict):
@@ -331,7 +339,17 @@ def listed_histories(corner_name, names, build, left_out_path=liberty.LEFT_OUT):
         if not path.is_file():
             raise ApcornerError(f"{path}: no results record, and left_out.toml leaves tables of {cell} out for their "
                                 f"input histories")
-        stale = liberty.stale_history_entries(store.read_json(path), corner_name, left_out)
+        record = store.read_json(path)
+        stale = []
+        tables = {(item.get("pin"), item.get("timing_type"), item.get("table")): item
+                  for item in (record.get("constraints") or {}).get("tables") or []}
+        for key in sorted(wanted):
+            found = (tables.get(key[2:]) or {}).get("histories")
+            if not isinstance(found, dict) or not isinstance(found.get("over"), list):
+                raise ApcornerError(f"{cell}: the results record at {corner_name} holds no histories of "
+                                    f"{' '.join(key[2:])}, which left_out.toml leaves out for them")
+            if not found["over"]:
+                stale.append(key)
         if stale:
             raise ApcornerError(f"left_out.toml leaves {'; '.join(' '.join(key) for key in stale)} out for their "
                                 f"{liberty.HISTORY_CHECK}, but the results record has no such point; remove the "

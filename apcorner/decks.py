@@ -369,6 +369,8 @@ def toggled_history(voltage, first, at):
     """
     if abs(first) > 1e-9 and abs(first - voltage) > 1e-9:
         raise ApcornerError(f"the toggled input starts at {first:g} V, not at a rail")
+    if HISTORY_CYCLES % 2:
+        raise ApcornerError("the toggled history must end at the input's first level")
     other = voltage - first
     clock, data = [(0, 0.0)], [(0, first)]
     for cycle in range(HISTORY_CYCLES):
@@ -378,10 +380,7 @@ def toggled_history(voltage, first, at):
         rise = move + HISTORY_LEAD_PS
         clock += [(rise, 0.0), (rise + 5, voltage), (rise + 5 + HISTORY_HIGH_PS, voltage),
                   (rise + 10 + HISTORY_HIGH_PS, 0.0)]
-    if HISTORY_CYCLES % 2:
-        raise ApcornerError("the toggled history must end at the input's first level")
-    pulse, end = init_pulse(voltage, at + (HISTORY_CYCLES - 1) * HISTORY_PERIOD_PS + HISTORY_LEAD_PS
-                            + HISTORY_PERIOD_PS)
+    pulse, end = init_pulse(voltage, rise + HISTORY_PERIOD_PS)
     return clock + pulse[1:], data, end
 
 

@@ -97,7 +97,7 @@ def read_left_out(path=LEFT_OUT):
 
 
 # setup and hold classes whose values are measured after every history of the constrained input
-HISTORY_TESTS = ("flop_setup", "flop_hold", "gate_setup", "gate_hold")
+HISTORY_TESTS = tuple(test for test in constraint.SETUP_TESTS + constraint.HOLD_TESTS if not test.startswith("latch_"))
 
 
 # the check named by a left-out entry whose table's input histories lie too far apart
@@ -129,25 +129,6 @@ def history_spread(cell, corner_name, item, left_out):
                             f"{fmt(found['spread_ps'])} ps under the value (up to {widest:.3f} ps under), so no one "
                             f"value meets the bound for both, and left_out.toml does not list the table at "
                             f"{corner_name} ({points})")
-
-
-def stale_history_entries(record, corner_name, left_out):
-    """The tables that the left-out list leaves out of the cell's library at the corner for their input histories,
-    but whose record has no point over the spread; a listed table that the record lacks is an error."""
-    stale = []
-    tables = {(item.get("pin"), item.get("timing_type"), item.get("table")): item
-              for item in (record.get("constraints") or {}).get("tables") or []}
-    for key, entry in sorted(left_out.items()):
-        if key[:2] != (record["cell"], corner_name) or entry["check"] != HISTORY_CHECK:
-            continue
-        item = tables.get(key[2:])
-        found = (item or {}).get("histories")
-        if not isinstance(found, dict) or not isinstance(found.get("over"), list):
-            raise ApcornerError(f"{record['cell']}: the results record at {corner_name} holds no histories of "
-                                f"{' '.join(key[2:])}, which left_out.toml leaves out for them")
-        if not found["over"]:
-            stale.append(key)
-    return stale
 
 
 def constraint_groups(record, kind, lib_header, templates, corner_name=None, left_out=None):
