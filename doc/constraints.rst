@@ -90,7 +90,7 @@ Both histories run in the probe's snapshot, so a probe costs the same transient 
 
 The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. Each history's own limit must also lie within 2 ps of the value, the specification's bound on a constraint, so the history with the smaller limit is probed 2 ps under the value and must fail there. Where it passes, no one value meets the bound for both histories: that history's own limit is searched too, the point is listed under ``histories.over`` in the results record, and ``apcorner lib`` refuses the table unless ``left_out.toml`` leaves it out. Such a table stands in ``signoff/pending`` by name with its figures, and ``apcorner check`` refuses a left-out entry for the histories whose table has no point over the spread in the results record, so the entry and its row go once the table passes. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
 
-The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 and ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day). Every value moved up or stayed, as the larger of two limits must. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner, and raises them by up to 1.883 ps at tt (SE ``hold_rising fall_constraint``, 320/320 ps, -59.553 to -57.670 ps), 1.860 ps at kit_ss and 1.467 ps at wcs. The flop's values moved by at most 0.459 ps (D ``setup_rising fall_constraint`` at kit_ss). Only at wcs_cold do the two histories lie more than 2 ps apart, and these tables are left out of that library:
+The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 and ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day). Against the samples of 835d449 (``python tests/compare_samples.py``), every value moved up or stayed, as the larger of two limits must. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner, and raises them by up to 1.883 ps at tt (SE ``hold_rising fall_constraint``, 320/320 ps, -59.553 to -57.670 ps), 1.860 ps at kit_ss and 1.467 ps at wcs. The flop's values moved by at most 0.459 ps (D ``setup_rising fall_constraint`` at kit_ss). Only at wcs_cold do the two histories lie more than 2 ps apart, and these tables are left out of that library:
 
 .. list-table::
    :header-rows: 1

@@ -197,7 +197,7 @@ One row for each finding of the design review of the architecture, for the cases
      - not built: the latch's closing edge joins the second simulation in ``make ci`` with the latch's tables, and recovery, removal and SE join it in ``make release`` at wcs_cold with their cells; neither cell has a description yet
      - pending ``own:review:R32_second_simulation_of_new_classes``, ``own:arc:DHLx2_ASAP7_75t_R/setup_hold``, ``own:cell:SDFHx2_ASAP7_75t_R`` and ``own:cell:DFFASRHQNx1_ASAP7_75t_SL``
    * - H1
-     - at -40 C a probe whose input held still is up to 4.7 ps off one whose input toggled
+     - at -40 C a still input's limit lies up to 4.7 ps from a toggled one's (``apcorner sim`` at 8eac940)
      - high
      - values pass after both histories; tables over 2 ps apart stay out
      - ``tests/test_history.py``, the second simulation
