@@ -283,7 +283,8 @@ class Checker:
             holder = constraint.ConstraintTable(arc, edge, [], item.index_1, item.index_2, cases,
                                                 engine.pulse_probe if pulse else engine.constraint_probe, None,
                                                 engine.fine_factory(arc, edge),
-                                                (decks.STILL,) if pulse else engine.arc_histories(arc), spread=False)
+                                                (decks.STILL,) if pulse else engine.arc_histories(arc), spread=False,
+                                                follow_measured=False)
             if len(holder.histories) > 1:
                 self.seed(holder, cell, item)
             for point in unseen_points(item.index_1, item.index_2, f"{cell}/{item.label}"):

@@ -55,7 +55,7 @@ SETUP = cells.kind(FLOP).constraints[0]
 VARIABLES = ["constrained_pin_transition", "related_pin_transition"]
 
 
-def history_table(limits, spread=True, counts=None, index_1=(5.0,), index_2=(5.0,)):
+def history_table(limits, spread=True, counts=None, index_1=(5.0,), index_2=(5.0,), follow_measured=True):
     """A setup table whose probes after each history pass from limits[history](x, y), with a margin of 0.1 a ps."""
     def factory(item, case, x, y, history):
         def probe(at):
@@ -66,7 +66,7 @@ def history_table(limits, spread=True, counts=None, index_1=(5.0,), index_2=(5.0
         return probe
     return constraint.ConstraintTable(SETUP, "rise", VARIABLES, list(index_1), list(index_2), (None,), factory,
                                       lambda item, case, x, y: (-40.0, 40.0), histories=decks.HISTORIES,
-                                      spread=spread)
+                                      spread=spread, follow_measured=follow_measured)
 
 
 def flat(value):
@@ -388,3 +388,22 @@ def test_spread_against_the_second_simulation(tmp_path):
     assert spread == pytest.approx(other[decks.STILL] - other[decks.TOGGLED], abs=0.5)
     assert product[decks.STILL] == pytest.approx(RECORDED[decks.STILL], abs=0.25)
     assert product[decks.TOGGLED] == pytest.approx(RECORDED[decks.TOGGLED], abs=0.25)
+
+
+def test_check_order_follows_the_seeded_leaders_only():
+    # apcorner check measures its unseen points at once, so a point measured in the run must not set the order
+    counts = []
+    item = history_table({decks.STILL: flat(8.0), decks.TOGGLED: flat(9.0)}, spread=False, counts=counts,
+                         index_1=(5.0, 10.0), index_2=(5.0, 10.0))
+    item.follow_measured = False
+    item.seed_leaders([5.0, 10.0], [5.0, 10.0], [[decks.STILL, decks.STILL], [decks.STILL, decks.STILL]])
+    item.measure_point(None, 9.0, 9.0, 8.0, 10.0)
+    assert item.history_results[(None, 9.0, 9.0)]["history"] == decks.TOGGLED
+    assert item.leading_first(None, 9.1, 9.1)[0] == decks.STILL
+    item.follow_measured = True
+    assert item.leading_first(None, 9.1, 9.1)[0] == decks.TOGGLED
+
+    # with no seed every point starts with the still history
+    plain = history_table({decks.STILL: flat(8.0), decks.TOGGLED: flat(9.0)}, spread=False, follow_measured=False)
+    plain.measure_point(None, 5.0, 5.0, 8.0, 10.0)
+    assert plain.leading_first(None, 5.0, 5.0)[0] == decks.STILL

@@ -127,7 +127,7 @@ class ConstraintTable:
     """
 
     def __init__(self, arc, edge, variables, index_1, index_2, cases, probe_factory, first_bracket,
-                 fine_factory=None, histories=(decks.STILL,), spread=True):
+                 fine_factory=None, histories=(decks.STILL,), spread=True, follow_measured=True):
         self.arc = arc
         self.variables = list(variables)
         self.edge = edge
@@ -144,6 +144,10 @@ class ConstraintTable:
         if len(self.histories) > 1 and fine_factory is not None:
             raise ApcornerError(f"{self.name}: a staged search has one history")
         self.spread = spread
+        # whether the search order follows points measured in this run, or only the seeded leaders; the unseen
+        # points of apcorner check run at once, so following them would make the order hang on thread timing
+        self.follow_measured = follow_measured
+        self.seeded = {}
         self.history_results = {}
         self.results = {}
         self.done = {}
@@ -197,17 +201,19 @@ class ConstraintTable:
                 for y, name in zip(index_2, row):
                     if name not in self.histories:
                         raise ApcornerError(f"{self.name}: {name!r} at {x:g}/{y:g} ps is not a history of the table")
-                    self.history_results.setdefault((self.cases[0], float(x), float(y)), {"history": name})
+                    self.seeded[(self.cases[0], float(x), float(y))] = name
 
     def leading_first(self, case, x, y):
-        """The histories, the one that set the value of the nearest measured point of the case first."""
+        """The histories, the one that set the value of the nearest seeded or measured point of the case first."""
         def distance(key):
             far = abs(math.log(key[1] / x))
             return far + (abs(math.log(key[2] / y)) if y is not None else 0.0)
 
         with self.lock:
-            found = [(distance(key), figures["history"]) for key, figures in self.history_results.items()
-                     if key[0] == case]
+            known = dict(self.seeded)
+            if self.follow_measured:
+                known.update({key: figures["history"] for key, figures in self.history_results.items()})
+            found = [(distance(key), name) for key, name in known.items() if key[0] == case]
         if not found:
             return self.histories
         leader = min(found)[1]
