@@ -1,0 +1,30 @@
+"""The wait between a probe's state pulse and its first edge: a setup table at sharp edges at a slow hot corner
+against a flop whose capturing edge follows an ordinary low phase."""
+
+import pytest
+
+from apcorner import check, header, kit, second, spice
+from test_gate import corner_of
+from test_history import FLOP, written_value
+
+# D setup_rising fall_constraint at wcs, both edges 5 ps: the grid point where the wait before the probe's
+# first edge is shortest, at the corner where the flop recovers slowest from the state pulse
+SHARP = second.Point(FLOP, "D", "setup_rising", "fall", 5.0, 5.0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss: the setup probe's data edge comes 30 ps after its state pulse, "
+                   "so near the limit the capturing edge follows a low phase of about 40 ps")
+def test_sharp_setup_after_an_ordinary_low_phase_against_the_written_table(tmp_path):
+    # the second simulation's own deck, whose data edge comes at least 1 ns after the pulse that writes the state
+    written = written_value(FLOP, "wcs", "D", "setup_rising", "fall_constraint", SHARP.slew, SHARP.clock_slew)
+    folder = tmp_path / "second"
+    folder.mkdir()
+    (folder / f"{FLOP}.sp").write_text(kit.extract(FLOP))
+    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
+    corner = corner_of(header.read(kit.header_path("R")), "wcs")
+    bench = second.bench(runner, SHARP, corner, folder, second.Starts(folder))
+    low, high = second.bracket(written)
+    direct = second.bisect(bench.passes, low, high).value
+    judged = check.judge("setup", written, direct)
+    assert not judged["miss"], f"table {written:.3f} ps against {direct:.3f} ps after an ordinary low phase"
