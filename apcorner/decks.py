@@ -226,7 +226,11 @@ def capacitance_deck(cell, ports, probe, outputs, nets, corner, header, netlist,
 # by under 0.02 ps against one 300 ps away at tt and wcs_cold (doc/constraints.rst names the run)
 PROBE_INIT_PS = 30
 PROBE_INIT_HIGH_PS = 200
-QUIET_PS = 30
+# The wait from the end of the flop's state pulse to its probe's first edge, so that a setup probe's capturing
+# CLK edge follows a low phase of at least QUIET_PS, as long as the toggled history's. At 5/5 ps the flop's setup,
+# hold and pulse-width limits with this wait lie within 0.11 ps of those with a 2 ns wait at wcs, wcs_cold, tt and
+# bcf; with a 30 ps wait D setup fall lay 4.30 ps over at wcs (doc/constraints.rst, section Start, names the run).
+QUIET_PS = 500
 # a probe simulates only the last PROBE_LEAD_PS of its wait after the state pulse; the start's
 # snapshot runs the rest of the wait with the pulse, once for every probe of its steady state
 PROBE_LEAD_PS = 5
@@ -384,7 +388,7 @@ def toggled_history(voltage, first, at):
     return clock + pulse[1:], data, end
 
 
-def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=QUIET_PS,
+def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=None,
                 lead=PROBE_LEAD_PS, history=STILL):
     """The start of a probe whose time 0 is lead ps before its first edge: the snapshot of the cell there.
 
@@ -395,6 +399,7 @@ def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, a
     end, where the probe's first edge comes. With the toggled history the constrained input
     (arc.pin) toggles over the cycles before the state pulse (toggled_history).
     """
+    quiet = QUIET_PS if quiet is None else quiet
     if not 0 < lead <= quiet:
         raise ApcornerError(f"a probe's lead of {lead!r} ps must be positive and within its wait of {quiet!r} ps")
     if history not in HISTORIES:

@@ -96,10 +96,10 @@ def check_snapshot(deck, corner, load):
     assert snap.request.voltage == corner.voltage and snap.request.temperature == corner.temperature
     assert dict(snap.request.inputs)["CLK"] == 0.0
     assert snap.clock == "CLK"
-    assert (decks.QUIET_PS, decks.PROBE_LEAD_PS) == (30, 5)
+    assert (decks.QUIET_PS, decks.PROBE_LEAD_PS) == (500, 5)
     assert snap.pulse == ((0.0, 0.0), (30.0, 0.0), (35.0, corner.voltage), (235.0, corner.voltage), (240.0, 0.0),
-                          (265.0, 0.0))
-    assert snap.at == 265.0
+                          (735.0, 0.0))
+    assert snap.at == 735.0
     assert snap.loads == (("QN", load),)
     assert snap.maxstep == float(re.search(r"^\.tran \S+ \S+p 0 (\S+)p", deck.text, re.MULTILINE).group(1))
     assert snap.tstep == decks.TSTEP_PS
