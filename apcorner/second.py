@@ -177,6 +177,8 @@ POINTS = (
     Point(FLOP, "D", "setup_rising", "rise", 160, 80),
     Point(FLOP, "D", "setup_rising", "fall", 80, 20),
     Point(FLOP, "D", "setup_rising", "fall", 5, 160),
+    # both edges sharp, where the setup probe's wait before its first edge is shortest
+    Point(FLOP, "D", "setup_rising", "fall", 5, 5),
     Point(GATE, "ENA", "setup_rising", "rise", 20, 320),
     Point(GATE, "ENA", "setup_rising", "rise", 160, 20),
     Point(FLOP, "D", "hold_rising", "fall", 5, 320),
@@ -184,7 +186,7 @@ POINTS = (
     Point(GATE, "CLK", "min_pulse_width", "rise", 5),
 )
 
-# Of these points, the flop's hold and both pulses are points of the step study too. Where the study
+# Of these points, the flop's setup at 5/5 ps, its hold and both pulses are points of the step study too. Where the study
 # took such a point's reference at another step than its class's finest, at its own corners, the
 # point runs at its own reference step (reports/time-step.md); today every such point took it at
 # its class's step.

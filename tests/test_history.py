@@ -356,14 +356,11 @@ def test_widest_spread_reads_the_least_passing_end():
 
 SPREAD_POINT = (320.0, 320.0)
 # the still and toggled passing ends of DFFHQNx1 D setup_rising rise_constraint at wcs_cold, 320/320 ps, where the
-# results record of apcorner sim at 8eac940 puts the widest spread of that left-out table (signoff/pending)
-RECORDED = {decks.STILL: 24.849, decks.TOGGLED: 21.539}
+# results record of apcorner sim at df9d1a6 puts the widest spread of that left-out table (signoff/pending)
+RECORDED = {decks.STILL: 24.844, decks.TOGGLED: 21.959}
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the product's data edge comes 30 ps after its state pulse and the "
-                   "second simulation's at least 1 ns after its write pulse, so the product's input toggled about 1 ns "
-                   "nearer its probe and its toggled limit lies about 0.5 ps lower")
 def test_spread_against_the_second_simulation(tmp_path):
     folder = tmp_path / "second"
     folder.mkdir()

@@ -13,8 +13,6 @@ SHARP = second.Point(FLOP, "D", "setup_rising", "fall", 5.0, 5.0)
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the setup probe's data edge comes 30 ps after its state pulse, "
-                   "so near the limit the capturing edge follows a low phase of about 40 ps")
 def test_sharp_setup_after_an_ordinary_low_phase_against_the_written_table(tmp_path):
     # the second simulation's own deck, whose data edge comes at least 1 ns after the pulse that writes the state
     written = written_value(FLOP, "wcs", "D", "setup_rising", "fall_constraint", SHARP.slew, SHARP.clock_slew)

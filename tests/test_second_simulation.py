@@ -507,7 +507,7 @@ def test_every_point_agrees_exits_0(tmp_path, capsys):
                        simulate_point=stub_simulation(leaders=leaders))
     assert code == 0
     printed = capsys.readouterr().out
-    assert printed.count("agrees") == 7 and printed.count("table left out") == 2
+    assert printed.count("agrees") == 8 and printed.count("table left out") == 2
     # the record leads with toggled at the flop's 40/160 ps setup point only, and the gate has no record
     assert [point for point, leading in leaders.items() if leading == "toggled"] == [SETUP_RISE]
     assert "(toggled sets it, still passes there)" in printed and "(still only)" in printed
@@ -656,7 +656,7 @@ def test_a_point_of_the_study_runs_at_its_own_reference_step_at_the_study_corner
         # a corner outside the study takes its class's step
         assert point.step("kit_ss") == second.REFERENCE_STEPS_PS[point.probe_class]
     # the flop's pulse and hold points are study points at all three corners
-    assert all(study_key(second.POINTS[index], corner_name) in steps for index in (6, 7, 8)
+    assert all(study_key(second.POINTS[index], corner_name) in steps for index in (7, 8, 9)
                for corner_name in ("tt", "wcs_cold", "bcf"))
 
 
@@ -704,7 +704,7 @@ def test_flop_pulse_windows_open_one_reach_after_the_strobe_and_after_the_edge(t
 
 
 def test_points_of_the_named_cells():
-    assert [point.cell for point in second.points_of((FLOP,))] == [FLOP] * 6
+    assert [point.cell for point in second.points_of((FLOP,))] == [FLOP] * 7
     assert second.points_of() == list(second.POINTS)
     with pytest.raises(ApcornerError, match="not of nokit_cell"):
         second.points_of((FLOP, "nokit_cell"))

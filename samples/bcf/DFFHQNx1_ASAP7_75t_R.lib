@@ -110,26 +110,26 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.26164, 5.26164, 3.72841, 1.84538, -0.507268, -3.32953, -6.19263", \
-            "7.26164, 6.26164, 4.72841, 2.84538, 0.492732, -2.32953, -5.37376", \
-            "9.00409, 7.8253, 6.29207, 4.40904, 2.05639, -0.976161, -3.89539", \
-            "11.6627, 10.4839, 8.472, 6.30883, 3.95619, 1.05371, -2.02599", \
-            "15.3382, 13.8812, 11.6417, 9.05838, 6.27599, 3.37351, 0.293816", \
-            "20.0308, 18.5738, 15.9034, 12.7703, 9.44397, 5.92618, 2.61071", \
-            "25.7403, 24.0568, 21.3865, 17.7011, 13.8436, 9.70999, 5.70091" \
+            "6.25735, 5.25735, 3.72817, 1.8459, -0.5061, -3.32785, -6.19327", \
+            "7.25735, 6.25735, 4.72817, 2.8459, 0.4939, -2.32785, -5.37429", \
+            "9.00219, 7.82402, 6.29484, 4.41258, 2.06057, -0.972788, -3.89423", \
+            "11.6622, 10.484, 8.4719, 6.31002, 3.95802, 1.05294, -1.8685", \
+            "15.3382, 13.8812, 11.6418, 9.05832, 6.27581, 3.37073, 0.209034", \
+            "20.0303, 18.5733, 15.9038, 12.7712, 9.44374, 5.92677, 2.76507", \
+            "25.7385, 24.0568, 21.3873, 17.7015, 13.8446, 9.71013, 5.68332" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.03159, 0.526385, -2.5184, -7.41816, -13.9758, -22.1912, -31.8623", \
-            "3.03159, 1.52638, -1.37211, -6.27187, -12.8295, -21.0449, -30.716", \
-            "4.98173, 3.60152, 0.703031, -4.07173, -10.8026, -19.2731, -29.2079", \
-            "8.95261, 7.34527, 4.44677, -0.327984, -7.05886, -16.1158, -26.6668", \
-            "14.643, 13.1607, 10.2622, 5.48745, -1.47195, -11.0037, -22.3612", \
-            "23.2825, 21.8001, 18.9016, 14.1269, 7.16746, -2.60539, -14.9629", \
-            "36.1358, 34.6535, 31.509, 26.7342, 19.7748, 9.77417, -3.37876" \
+            "2.04819, 0.537605, -2.51571, -7.41716, -13.9728, -22.1826, -31.8496", \
+            "3.04819, 1.5376, -1.36453, -6.26598, -12.8216, -21.0314, -30.6984", \
+            "4.98402, 3.59843, 0.696295, -4.08015, -10.8029, -19.2734, -29.2073", \
+            "8.75754, 7.37195, 4.46981, -0.306636, -7.02937, -16.1145, -26.6672", \
+            "14.6187, 13.2332, 10.331, 5.55458, -1.47192, -11.0102, -22.3634", \
+            "23.2967, 21.9111, 18.7696, 13.9932, 7.0931, -2.65479, -15.008", \
+            "36.1428, 34.7572, 31.6157, 26.5907, 19.6907, 9.94278, -3.31798" \
           );
         }
       }
@@ -140,26 +140,26 @@ library (apcorner_bcf_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-2.73606, -1.98202, -0.85096, 0.845634, 2.90307, 5.32135, 7.74466", \
-            "-3.73606, -2.98202, -1.72596, -0.0293663, 2.02807, 4.44635, 6.86966", \
-            "-5.06854, -4.3145, -3.05844, -1.36184, 0.695593, 3.11387, 5.67611", \
-            "-6.9835, -6.09613, -4.84007, -3.14347, -1.08604, 1.33224, 3.89448", \
-            "-9.73093, -8.62999, -7.00534, -5.30875, -3.08332, -0.540043, 1.79766", \
-            "-12.7385, -11.6375, -10.0129, -8.07311, -5.62067, -2.93722, -0.349523", \
-            "-16.4073, -15.3063, -13.6817, -11.5727, -9.12023, -6.19798, -3.36028" \
+            "-2.73607, -1.98203, -0.850967, 0.845624, 2.90305, 5.32131, 7.74458", \
+            "-3.73607, -2.98203, -1.72597, -0.0293757, 2.02805, 4.44631, 6.86958", \
+            "-5.06855, -4.31451, -3.05845, -1.36186, 0.695563, 3.11382, 5.67601", \
+            "-6.98353, -6.09586, -4.8398, -3.14321, -1.08578, 1.33247, 3.89467", \
+            "-9.73098, -8.63043, -7.00491, -5.30832, -3.08236, -0.539101, 1.79776", \
+            "-12.7386, -11.638, -10.0125, -8.07361, -5.62082, -2.93575, -0.348892", \
+            "-16.4069, -15.3063, -13.6808, -11.5727, -9.11991, -6.20128, -3.36442" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.59081, 9.09081, 11.6588, 15.8228, 21.3833, 28.7153, 37.2258", \
-            "6.59081, 7.78238, 10.487, 14.651, 20.3729, 27.7048, 36.3404", \
-            "5.0781, 6.39468, 9.09926, 13.2633, 18.9852, 26.3171, 35.1032", \
-            "2.92719, 4.24376, 6.94834, 11.4632, 17.3525, 24.8095, 33.5956", \
-            "-0.288669, 0.82958, 3.72612, 8.48339, 14.9277, 22.8871, 31.8851", \
-            "-5.80598, -4.68773, -1.79119, 3.28321, 10.6025, 19.4549, 29.2059", \
-            "-13.6247, -12.5065, -10.2773, -5.53453, 2.49181, 12.7583, 24.0495" \
+            "7.59081, 9.09081, 11.6588, 15.8228, 21.3832, 28.7151, 37.2263", \
+            "6.59081, 7.78242, 10.487, 14.651, 20.374, 27.7059, 36.3421", \
+            "5.07814, 6.39475, 9.09935, 13.2634, 18.9864, 26.3183, 35.1037", \
+            "2.92739, 4.244, 6.9486, 11.4622, 17.3522, 24.8091, 33.5946", \
+            "-0.289612, 0.830021, 3.72597, 8.48301, 14.9278, 22.89, 31.8861", \
+            "-5.80444, -4.68481, -1.78886, 3.28323, 10.603, 19.2268, 29.2052", \
+            "-13.6171, -12.4975, -10.2728, -5.53297, 2.48435, 12.6966, 24.0129" \
           );
         }
       }

@@ -84,13 +84,13 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "25.6173, 25.7423, 26.9923, 30.9729, 39.633, 52.762, 60.7669, 69.492" \
+            "25.6173, 25.7423, 26.9923, 30.9729, 39.6331, 52.762, 60.7668, 69.492" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.9692, 18.3822, 21.5158, 27.6823, 36.8819, 49.8958, 68.4427" \
+            "17.9692, 18.3822, 21.5158, 27.6823, 36.882, 49.8959, 68.4428" \
           );
         }
       }
@@ -110,26 +110,26 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.88591, 5.64196, 4.18107, 2.35825, 0.173491, -2.37321, -5.16399", \
-            "7.6833, 6.63695, 5.17607, 3.35325, 1.16848, -1.51477, -4.30555", \
-            "9.41012, 8.36377, 6.58919, 4.76636, 2.5816, -0.101656, -2.89243", \
-            "12.0664, 10.6677, 8.73107, 6.58325, 4.24219, 1.55893, -1.23184", \
-            "15.4095, 14.0109, 11.7383, 9.1255, 6.40338, 3.53546, 0.744679", \
-            "19.9911, 18.5925, 15.9329, 12.7787, 9.48473, 6.04812, 2.9306", \
-            "26.0437, 24.4139, 21.7542, 18.1185, 14.2777, 10.3292, 6.44379" \
+            "6.87547, 5.63423, 4.17795, 2.35969, 0.179434, -2.36281, -5.17819", \
+            "7.67474, 6.63281, 5.17653, 3.35827, 1.17802, -1.5138, -4.32917", \
+            "9.40569, 8.36375, 6.58912, 4.77086, 2.5906, -0.101207, -2.91659", \
+            "12.0683, 10.6672, 8.73051, 6.58361, 4.24243, 1.55061, -1.13977", \
+            "15.4161, 14.015, 11.7384, 9.12544, 6.40349, 3.53441, 0.651264", \
+            "19.9923, 18.5913, 15.9329, 12.7786, 9.48473, 6.04926, 2.93875", \
+            "26.0299, 24.4137, 21.7554, 18.1187, 14.2779, 10.3295, 6.44598" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.05316, 0.576346, -2.4287, -7.29772, -13.6347, -21.6946, -31.0955", \
-            "3.05316, 1.57635, -1.4287, -6.17272, -12.5097, -20.5696, -30.2135", \
-            "4.81706, 3.46525, 0.60341, -4.14061, -10.7806, -19.055, -28.6989", \
-            "8.37936, 7.02755, 4.16571, -0.578307, -7.43915, -16.1931, -26.5746", \
-            "13.7401, 12.3882, 9.5264, 4.78239, -2.07846, -11.3623, -22.8036", \
-            "21.9352, 20.323, 17.4612, 12.7172, 5.85633, -3.79238, -16.1065", \
-            "33.7801, 32.1679, 29.1825, 24.25, 17.2793, 7.39314, -5.82874" \
+            "2.07788, 0.594468, -2.33221, -7.29522, -13.779, -21.7078, -31.0817", \
+            "3.07788, 1.59447, -1.33221, -6.17022, -12.654, -20.5828, -30.2142", \
+            "4.82638, 3.46796, 0.54128, -4.17172, -10.6555, -19.0839, -28.7152", \
+            "8.38746, 7.02905, 4.10237, -0.610636, -7.4384, -16.2247, -26.4294", \
+            "13.7611, 12.4027, 9.47605, 4.76305, -2.06471, -11.3711, -22.8467", \
+            "21.8128, 20.4544, 17.5277, 12.6876, 5.8598, -3.79696, -16.1438", \
+            "33.7947, 32.2194, 29.1826, 24.3424, 17.2759, 7.38557, -5.83021" \
           );
         }
       }
@@ -140,26 +140,26 @@ library (apcorner_kit_ff_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-2.85822, -2.11423, -0.998249, 0.489729, 2.3497, 4.76767, 6.97723", \
-            "-3.85822, -2.98923, -1.87325, -0.385271, 1.4747, 3.89267, 6.22723", \
-            "-5.10822, -4.23923, -3.12325, -1.63527, 0.224702, 2.64267, 4.97723", \
-            "-6.85822, -5.98923, -4.66391, -3.17593, -1.19096, 0.981503, 3.31607", \
-            "-9.35822, -8.29042, -6.77387, -5.08142, -2.90228, -0.60482, 1.72974", \
-            "-12.4702, -11.4024, -9.70938, -7.7684, -5.46268, -2.89027, -0.555701", \
-            "-16.3418, -15.149, -13.456, -11.515, -9.20932, -6.63691, -4.05234" \
+            "-2.85823, -2.11424, -0.998258, 0.489716, 2.34968, 4.76764, 6.9772", \
+            "-3.85823, -2.98924, -1.87326, -0.385284, 1.47468, 3.89264, 6.2272", \
+            "-5.10823, -4.23924, -3.12326, -1.63528, 0.224685, 2.64264, 4.9772", \
+            "-6.85823, -5.98924, -4.66392, -3.17594, -1.19097, 0.981476, 3.31603", \
+            "-9.35823, -8.29043, -6.77389, -5.08146, -2.90233, -0.604881, 1.72967", \
+            "-12.4702, -11.4024, -9.7094, -7.76846, -5.46277, -2.89043, -0.555877", \
+            "-16.3419, -15.1491, -13.4561, -11.5151, -9.20942, -6.63709, -4.05253" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.91391, 9.15218, 11.7377, 15.8368, 21.2811, 28.2185, 36.6489", \
-            "6.91391, 8.15218, 10.7377, 14.8368, 20.4061, 27.3435, 35.7739", \
-            "5.54571, 6.90898, 9.49454, 13.7186, 19.2879, 26.3503, 34.7807", \
-            "4.05932, 5.42258, 8.00815, 12.3572, 18.0604, 25.2478, 33.8033", \
-            "1.56128, 2.92455, 5.66468, 10.4267, 16.6655, 24.2015, 32.9649", \
-            "-2.45702, -1.48744, 1.4093, 6.65216, 13.891, 22.184, 31.8061", \
-            "-8.62119, -7.84795, -5.29546, 0.193295, 8.52091, 18.5315, 29.4965" \
+            "7.91392, 9.15219, 11.7375, 15.8368, 21.2813, 28.2188, 36.6494", \
+            "6.91392, 8.15219, 10.7375, 14.8368, 20.4063, 27.3438, 35.7744", \
+            "5.54575, 6.90902, 9.49438, 13.7186, 19.2881, 26.3507, 34.7812", \
+            "4.05941, 5.42268, 8.00804, 12.3573, 18.0595, 25.247, 33.8025", \
+            "1.56045, 2.92372, 5.66477, 10.4278, 16.6677, 24.2019, 32.9653", \
+            "-2.46088, -1.48887, 1.41346, 6.64531, 13.8851, 22.2264, 31.8056", \
+            "-8.62161, -7.84567, -5.29538, 0.25232, 8.49214, 18.5673, 29.4972" \
           );
         }
       }

@@ -57,6 +57,10 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
     variable_1 : constrained_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
   }
+  lu_table_template (mpw_constraint_template_9_99b7b290) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
+  }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
     pg_pin (VDD) {
@@ -86,13 +90,13 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "56.1093, 56.2676, 57.0211, 60.153, 72.2347, 99.2448, 118.515, 141.898" \
+            "56.1099, 56.2691, 57.0232, 60.1524, 72.2346, 99.2448, 118.515, 141.899" \
           );
         }
-        fall_constraint (mpw_constraint_template_8_51d618ee) {
-          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+        fall_constraint (mpw_constraint_template_9_99b7b290) {
+          index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "42.6722, 42.4997, 42.9192, 48.6664, 62.6749, 81.5821, 92.5274, 104.627" \
+            "42.6642, 42.4947, 42.9158, 48.6539, 62.6889, 71.5913, 81.4564, 92.5477, 104.644" \
           );
         }
       }
@@ -112,26 +116,26 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "17.7835, 16.0412, 13.656, 9.68612, 3.0154, -5.07185, -16.3224", \
-            "18.7835, 17.0412, 14.3447, 11.1443, 4.47362, -3.42127, -14.8693", \
-            "21.4526, 19.7103, 16.5988, 13.0681, 7.21587, -0.958391, -12.2018", \
-            "26.4932, 24.7508, 21.6393, 17.1086, 11.2564, 3.20293, -8.17808", \
-            "34.7225, 32.9801, 29.6402, 24.4576, 17.8805, 9.58396, -1.79705", \
-            "46.238, 44.4956, 41.1557, 35.2946, 27.5907, 18.4387, 6.44875", \
-            "63.2959, 61.5535, 58.2136, 51.715, 42.8954, 32.1358, 18.6394" \
+            "18.1116, 16.1923, 13.1092, 8.61143, 2.77185, -5.02373, -16.2408", \
+            "19.6116, 17.6923, 14.6092, 10.2364, 4.39685, -3.5661, -14.7832", \
+            "22.136, 20.2167, 17.1336, 12.7608, 6.92125, -0.916696, -12.319", \
+            "26.7256, 24.9313, 21.8482, 17.134, 11.1072, 3.26929, -8.13297", \
+            "34.8011, 33.0068, 29.6482, 24.4631, 17.8092, 9.56596, -1.8363", \
+            "46.3624, 44.5681, 41.2095, 35.2948, 27.6587, 18.4586, 6.4495", \
+            "63.3241, 61.5298, 58.1713, 51.7207, 43.0129, 32.1012, 18.634" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "9.99888, 8.36343, 2.19378, -6.18282, -18.6413, -36.922, -48.6674, -62.1522", \
-            "9.20368, 7.56823, 3.66498, -4.89346, -17.3519, -35.5619, -47.2138, -60.792", \
-            "9.63447, 7.99902, 4.85025, -2.7108, -14.9199, -33.2971, -44.9596, -58.5272", \
-            "13.164, 11.2574, 7.92552, 1.36447, -11.0672, -29.4443, -41.234, -55.059", \
-            "21.0261, 19.2879, 15.956, 8.94849, -3.48314, -22.4804, -34.8919, -49.3352", \
-            "32.699, 30.9608, 27.4062, 20.3987, 7.64323, -11.8765, -24.8934, -40.3741", \
-            "48.1827, 46.4445, 42.8899, 35.3957, 22.6403, 2.7121, -10.6492, -26.7855" \
+            "5.85757, 4.12266, 0.855344, -6.11606, -18.7234, -36.9666, -48.6243, -62.1156", \
+            "7.05367, 5.31876, 2.05144, -4.79496, -17.2773, -35.5205, -47.1586, -60.6695", \
+            "9.17058, 7.43568, 4.16836, -2.67805, -15.0354, -33.2786, -44.8916, -58.4276", \
+            "13.215, 11.4801, 7.99866, 1.31346, -11.0439, -29.4194, -41.241, -54.9728", \
+            "21.0184, 19.2835, 15.9271, 9.03762, -3.3197, -22.4539, -34.8034, -49.2875", \
+            "32.7106, 30.9757, 27.4193, 20.3047, 7.65427, -11.8399, -24.8741, -40.312", \
+            "48.0622, 46.3273, 42.7708, 35.3909, 22.4861, 2.6974, -10.665, -26.7747" \
           );
         }
       }
@@ -142,26 +146,26 @@ library (apcorner_kit_ss_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.72825, -4.50123, -2.13096, 1.18451, 6.08893, 13.3281, 23.8719", \
-            "-7.13273, -5.90571, -3.77987, -0.310826, 4.59359, 11.8328, 22.3766", \
-            "-9.5777, -8.35069, -6.22485, -2.7558, 2.14861, 9.3878, 20.0566", \
-            "-13.7694, -12.5424, -10.2916, -6.82251, -1.73432, 5.50486, 16.1737", \
-            "-19.8616, -18.5096, -16.1022, -12.3993, -7.31112, -0.0719383, 10.4035", \
-            "-28.631, -27.279, -24.6275, -20.3692, -14.774, -7.31164, 3.16379", \
-            "-41.3591, -40.0071, -37.2305, -32.8472, -26.9093, -19.0596, -7.81721" \
+            "-5.72822, -4.50642, -2.1344, 1.17512, 6.08683, 13.2991, 23.7931", \
+            "-7.13785, -5.91605, -3.78801, -0.322066, 4.58964, 11.8019, 22.4209", \
+            "-9.58765, -8.36585, -6.23781, -2.77186, 2.13984, 9.35213, 19.9711", \
+            "-13.7807, -12.5589, -10.3058, -6.83987, -1.75078, 5.46151, 16.2055", \
+            "-19.8729, -18.5261, -16.116, -12.4147, -7.32561, -0.113319, 10.3958", \
+            "-28.6424, -27.2956, -24.6403, -20.382, -14.7876, -7.33106, 3.1781", \
+            "-41.3646, -40.0178, -37.2375, -32.8542, -26.9135, -19.0632, -7.80145" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "17.8651, 19.4395, 22.4672, 28.7789, 39.6194, 55.4644, 65.5758, 77.5973", \
-            "16.3696, 17.944, 20.9716, 27.2834, 38.1239, 53.9688, 64.1925, 76.3101", \
-            "13.9481, 15.5225, 18.5501, 24.8619, 35.8956, 51.8712, 62.1424, 74.3521", \
-            "11.294, 12.8685, 15.8961, 22.2079, 33.2416, 49.384, 59.7032, 71.9899", \
-            "9.09909, 10.6735, 13.5126, 19.8244, 31.3766, 47.519, 57.9382, 70.2545", \
-            "6.98933, 8.27844, 11.1176, 17.4293, 29.8565, 47.144, 58.0111, 70.541", \
-            "4.78509, 5.83851, 8.22083, 14.2559, 27.6831, 46.9705, 58.9878, 72.467" \
+            "17.8652, 19.4397, 22.4684, 28.7785, 39.6209, 55.4627, 65.5761, 77.5998", \
+            "16.3699, 17.9445, 20.9732, 27.2833, 38.1257, 53.9674, 64.1907, 76.3112", \
+            "13.9485, 15.5231, 18.5517, 24.8619, 35.8964, 51.8728, 62.1425, 74.3509", \
+            "11.2949, 12.8695, 15.8981, 22.2083, 33.2428, 49.3839, 59.7041, 71.987", \
+            "9.09813, 10.6727, 13.5124, 19.8225, 31.377, 47.5182, 57.9399, 70.2513", \
+            "6.98432, 8.27846, 11.1181, 17.4283, 29.8578, 47.144, 58.0101, 70.5405", \
+            "4.77907, 5.83616, 8.20205, 14.255, 27.5595, 46.9723, 58.9737, 72.4709" \
           );
         }
       }

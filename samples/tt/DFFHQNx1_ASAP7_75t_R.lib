@@ -86,13 +86,13 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "36.4091, 36.6591, 37.5058, 41.8672, 53.4453, 74.0587, 87.4085, 102.912" \
+            "36.4091, 36.6591, 37.5351, 41.8857, 53.4427, 74.0588, 87.4087, 102.912" \
           );
         }
         fall_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "26.3253, 26.5443, 28.5704, 36.5605, 48.864, 65.6372, 76.051, 87.9739" \
+            "26.3251, 26.5441, 28.5702, 36.5607, 48.865, 65.6395, 76.0541, 87.9779" \
           );
         }
       }
@@ -112,26 +112,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.6617, 9.09885, 6.90501, 3.87249, 0.00130396, -5.13864, -11.9198", \
-            "11.8696, 10.3067, 8.11285, 5.20534, 1.33415, -3.80579, -10.587", \
-            "14.2031, 12.6402, 10.232, 7.32451, 3.3246, -1.81534, -8.59655", \
-            "18.0516, 16.4887, 13.8986, 10.5762, 6.5763, 1.43636, -5.56405", \
-            "23.7171, 22.1542, 19.2381, 15.3489, 10.9036, 5.56019, -1.25703", \
-            "31.7397, 30.1768, 26.9386, 22.3909, 17.042, 11.0408, 3.85853", \
-            "42.4803, 40.9174, 37.433, 32.3285, 26.066, 18.9644, 10.6486" \
+            "10.6937, 9.12028, 6.84913, 3.88025, -0.0472316, -5.13443, -11.9068", \
+            "11.8975, 10.3241, 8.17792, 5.20903, 1.28155, -3.80564, -10.578", \
+            "14.2002, 12.6268, 10.2396, 7.27076, 3.34328, -1.74391, -8.69166", \
+            "18.0548, 16.4814, 13.8986, 10.5798, 6.65236, 1.37866, -5.56909", \
+            "23.7624, 22.1889, 19.2319, 15.346, 10.9021, 5.6284, -1.31934", \
+            "31.7361, 30.1627, 26.9376, 22.3909, 17.104, 11.0265, 3.82554", \
+            "42.4739, 40.9005, 37.4329, 32.3284, 26.0683, 18.9678, 10.6492" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "2.69478, 1.19539, -2.01923, -8.2397, -17.7312, -30.4938, -38.2075, -47.0526", \
-            "3.83553, 2.33613, -0.753491, -6.97396, -16.3405, -29.103, -36.8536, -45.6618", \
-            "6.11799, 4.61859, 1.52897, -4.6915, -14.058, -26.8206, -34.8048, -43.6903", \
-            "10.368, 8.86864, 5.77901, -0.441459, -9.96962, -23.2172, -31.3351, -40.4833", \
-            "17.7623, 16.0582, 12.9685, 6.74808, -3.07008, -17.0735, -25.7128, -35.4228", \
-            "28.0673, 26.4532, 23.0279, 16.8074, 6.98926, -7.33172, -16.5062, -27.2517", \
-            "42.8109, 41.1968, 37.6727, 31.2135, 21.2952, 6.83346, -2.71668, -14.0865" \
+            "2.84483, 1.25806, -1.97226, -8.22931, -17.7312, -30.4778, -38.2104, -47.0508", \
+            "3.84483, 2.38306, -0.722261, -6.97931, -16.3562, -29.1028, -36.8591, -45.6758", \
+            "6.03212, 4.57035, 1.46503, -4.66703, -14.0439, -26.9277, -34.7741, -43.6795", \
+            "10.5346, 8.81196, 5.70663, -0.425422, -9.96993, -23.2142, -31.3298, -40.4865", \
+            "17.7174, 15.9948, 12.8895, 6.7574, -3.06965, -17.0719, -25.7194, -35.4261", \
+            "28.142, 26.4194, 23.0276, 16.8955, 7.06848, -7.23149, -16.5608, -27.2372", \
+            "42.8059, 41.0832, 37.6914, 31.2137, 21.296, 6.99604, -2.6434, -14.0686" \
           );
         }
       }
@@ -142,26 +142,26 @@ library (apcorner_tt_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.8205, -2.8205, -1.12043, 1.27972, 4.77002, 9.48703, 15.6807", \
-            "-5.05798, -4.05798, -2.3579, 0.0422402, 3.53254, 8.24955, 14.632", \
-            "-7.05928, -6.05928, -4.3592, -1.83406, 1.65624, 6.37325, 12.7557", \
-            "-10.1338, -9.00877, -7.1837, -4.65855, -1.16825, 3.54876, 9.9312", \
-            "-14.3995, -13.1495, -11.1175, -8.36408, -4.74878, -0.0317731, 6.1109", \
-            "-20.1659, -18.9159, -16.6554, -13.4943, -9.64796, -4.70007, 1.56912", \
-            "-27.8829, -26.6329, -24.2474, -21.0863, -16.8491, -11.6515, -4.88235" \
+            "-3.8205, -2.8205, -1.12119, 1.27743, 4.77802, 9.47777, 15.7297", \
+            "-5.05723, -4.05723, -2.35792, 0.040704, 3.54129, 8.24104, 14.618", \
+            "-7.05835, -6.05835, -4.35904, -1.83542, 1.66517, 6.36491, 12.7418", \
+            "-10.1331, -9.00805, -7.18374, -4.66012, -1.15953, 3.54021, 9.91714", \
+            "-14.3993, -13.1493, -11.1174, -8.36473, -4.73914, -0.0393996, 6.10955", \
+            "-20.1663, -18.9163, -16.656, -13.4931, -9.64763, -4.6787, 1.59524", \
+            "-27.883, -26.633, -24.2477, -21.0847, -16.85, -11.6455, -4.87152" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "11.6698, 13.1698, 15.9426, 21.5709, 29.6141, 40.8132, 47.7178, 55.6105", \
-            "10.1247, 11.6247, 14.3975, 20.0257, 28.2322, 39.5562, 46.4957, 54.5084", \
-            "8.05266, 9.55266, 12.4505, 18.0787, 26.2852, 37.7342, 44.7354, 52.8114", \
-            "5.84004, 7.11643, 10.0143, 15.7736, 24.1503, 35.5993, 42.644, 50.6765", \
-            "2.62784, 3.90423, 6.80209, 12.809, 21.7285, 33.5119, 40.6128, 48.7282", \
-            "-1.97022, -0.693831, 1.88474, 8.12807, 17.8937, 30.7412, 38.3927, 46.8932", \
-            "-8.38105, -7.3895, -5.11949, 0.726881, 11.1021, 25.7782, 34.3009, 43.5507" \
+            "11.6698, 13.1698, 15.9426, 21.5669, 29.614, 40.7973, 47.7506, 55.6713", \
+            "10.1248, 11.6248, 14.3976, 20.0219, 28.232, 39.5403, 46.4852, 54.5393", \
+            "8.05311, 9.55311, 12.4509, 18.0753, 26.2853, 37.7269, 44.7443, 52.7259", \
+            "5.84108, 7.11672, 10.0145, 15.775, 24.1491, 35.5907, 42.638, 50.7166", \
+            "2.62914, 3.90478, 6.80258, 12.8093, 21.7329, 33.5125, 40.6111, 48.7759", \
+            "-1.96896, -0.693323, 1.88619, 8.12882, 17.89, 30.7413, 38.3928, 46.8935", \
+            "-8.38377, -7.39079, -5.11743, 0.728382, 11.1019, 25.7902, 34.2993, 43.5494" \
           );
         }
       }

@@ -90,13 +90,13 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "38.4984, 38.6653, 39.5778, 43.2449, 52.276, 69.8583, 81.3088, 94.7275" \
+            "38.4986, 38.6663, 39.5872, 43.3192, 52.2849, 69.7621, 81.3158, 94.7272" \
           );
         }
         fall_constraint (mpw_constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "28.7366, 28.7366, 29.8174, 35.9812, 45.484, 58.1695, 74.9754" \
+            "28.7302, 28.7302, 29.8147, 35.9728, 45.4311, 58.1895, 75.0292" \
           );
         }
       }
@@ -116,26 +116,26 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.6903, 10.1623, 8.04018, 5.16002, 1.79224, -2.26479, -7.76273", \
-            "12.7593, 11.2313, 9.10911, 6.22895, 2.98617, -1.18607, -6.68401", \
-            "14.7107, 13.1827, 10.8129, 7.93274, 4.54991, 0.37766, -5.12028", \
-            "17.9592, 16.4312, 13.9098, 10.6463, 7.02678, 2.73032, -2.76762", \
-            "22.572, 21.044, 18.3127, 14.5032, 10.356, 5.71081, 0.0252723", \
-            "29.6421, 28.114, 25.1297, 20.812, 15.8079, 10.3955, 4.12245", \
-            "40.4792, 38.9512, 35.9668, 31.3107, 25.6714, 19.4685, 12.4337" \
+            "11.7586, 10.2212, 7.90641, 5.26655, 1.89826, -2.19846, -7.75235", \
+            "12.7586, 11.3462, 9.03141, 6.21007, 2.96678, -1.12995, -6.68384", \
+            "14.7227, 13.1441, 10.8292, 8.00789, 4.53308, 0.436355, -5.11754", \
+            "17.901, 16.4539, 13.9102, 10.6493, 6.97666, 2.73849, -2.8154", \
+            "22.5433, 21.0963, 18.3116, 14.5032, 10.303, 5.70672, 0.152832", \
+            "29.6114, 28.1643, 25.1275, 20.8106, 15.7989, 10.3335, 4.14204", \
+            "40.4751, 39.0281, 35.9912, 31.307, 25.6644, 19.4676, 12.4467" \
           );
         }
-        fall_constraint (constraint_template_7x8_58308a15) {
+        fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "4.54371, 3.01985, 0.00278474, -5.91661, -14.7383, -25.9437, -32.9862, -40.7677", \
-            "5.31805, 3.91919, 0.902124, -5.01727, -13.6765, -25.1195, -32.0142, -39.7728", \
-            "6.96291, 5.56406, 2.54699, -3.23941, -11.8987, -23.5944, -30.6064, -38.4745", \
-            "10.4306, 9.03178, 6.01471, 0.22831, -8.7295, -20.8132, -28.1729, -36.3826", \
-            "16.0589, 14.66, 11.6429, 5.85654, -3.10127, -15.9869, -23.9548, -32.7525", \
-            "24.0857, 22.482, 19.465, 13.6785, 4.48133, -8.74426, -17.2109, -26.9562", \
-            "34.9678, 33.3641, 30.3471, 24.1602, 14.9629, 1.36947, -7.57772, -18.1617" \
+            "4.63161, 3.12181, 0.0447091, -5.97175, -14.7076, -26.0787, -40.6915", \
+            "5.48001, 3.97021, 1.01811, -4.99834, -13.7342, -25.1053, -39.7181", \
+            "7.15731, 5.64751, 2.69541, -3.19605, -11.9319, -23.5912, -38.468", \
+            "10.5463, 9.03648, 6.08438, 0.192928, -8.73569, -20.8663, -36.4089", \
+            "16.0594, 14.5496, 11.5975, 5.706, -3.22261, -16.0082, -32.8606", \
+            "23.9375, 22.4277, 19.4756, 13.5842, 4.40669, -8.77592, -26.9749", \
+            "34.9591, 33.4493, 30.1569, 24.2654, 15.0879, 1.40424, -18.2056" \
           );
         }
       }
@@ -146,26 +146,26 @@ library (apcorner_typ_hot_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.91064, -3.09136, -1.48109, 0.395521, 3.13818, 6.74688, 11.6313", \
-            "-5.12283, -4.16014, -2.54988, -0.673267, 2.06939, 5.67809, 10.5625", \
-            "-6.68748, -5.7248, -4.11453, -2.23792, 0.50474, 4.11344, 8.99784", \
-            "-9.02686, -8.06417, -6.4539, -4.20603, -1.58523, 2.02348, 6.90787", \
-            "-12.4594, -11.2844, -9.34898, -6.9761, -4.11014, -0.501436, 4.19694", \
-            "-17.4232, -16.2482, -14.1208, -11.5366, -8.43189, -4.54279, 0.386403", \
-            "-24.9184, -23.6184, -21.491, -18.7818, -15.8316, -11.9425, -7.01331" \
+            "-3.91078, -3.09164, -1.49421, 0.384375, 3.12436, 6.72574, 11.5981", \
+            "-5.12313, -4.16064, -2.56322, -0.684632, 2.05535, 5.65673, 10.5291", \
+            "-6.68951, -5.72702, -4.1296, -2.12601, 0.613972, 4.21535, 9.0877", \
+            "-9.03139, -8.0689, -6.47147, -4.27441, -1.53443, 2.06695, 6.9393", \
+            "-12.4519, -11.2812, -9.34203, -7.01829, -4.12181, -0.520433, 4.19298", \
+            "-17.4232, -16.2525, -14.1219, -11.5498, -8.43329, -4.5291, 0.380016", \
+            "-24.914, -23.6184, -21.4877, -18.7906, -15.8313, -11.9271, -7.01795" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "12.0344, 13.2926, 15.991, 20.949, 27.9833, 37.4699, 49.8526", \
-            "11.0344, 12.2926, 14.991, 19.949, 26.9833, 36.5949, 49.1123", \
-            "9.59976, 10.9829, 13.6813, 18.7747, 25.9567, 35.5684, 48.2615", \
-            "9.02843, 10.4116, 13.11, 18.2034, 25.5104, 35.2471, 47.9401", \
-            "9.32045, 10.4975, 13.1959, 18.6817, 26.325, 36.2773, 48.9704", \
-            "9.65276, 10.8298, 13.5282, 19.5196, 28.1741, 38.9193, 52.2868", \
-            "11.0084, 11.8608, 14.5592, 21.0807, 31.3253, 43.6883, 58.2012" \
+            "12.0347, 13.2924, 15.996, 21.1547, 27.9863, 37.3684, 43.1808, 49.8826", \
+            "11.0347, 12.2924, 14.996, 19.9148, 26.9782, 36.5477, 42.3576, 49.0618", \
+            "9.60019, 10.9829, 13.6865, 18.7787, 25.9671, 35.5366, 41.4438, 48.2533", \
+            "9.03178, 10.4145, 13.1181, 18.2103, 25.5237, 35.2182, 41.0819, 47.9349", \
+            "9.32943, 10.498, 13.2016, 18.6801, 26.3235, 36.2633, 42.2321, 48.98", \
+            "9.65145, 10.82, 13.5237, 19.5173, 28.1908, 38.9201, 45.2365, 52.2869", \
+            "11.0124, 11.8608, 14.5645, 21.0889, 31.1071, 43.6891, 50.7153, 58.2018" \
           );
         }
       }

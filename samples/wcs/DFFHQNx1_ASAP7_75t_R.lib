@@ -90,13 +90,13 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_8_51d618ee) {
           index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "56.1778, 56.5083, 57.1488, 60.3906, 71.7832, 97.2493, 115.467, 137.699" \
+            "56.1786, 56.5067, 57.1482, 60.3935, 71.7931, 97.2588, 115.471, 137.701" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "43.1036, 43.1036, 43.28, 48.4107, 61.2223, 69.2525, 78.1504, 88.0661, 98.7801" \
+            "43.0975, 43.0975, 43.2711, 48.4005, 61.2257, 69.2689, 78.1822, 88.0521, 98.6451" \
           );
         }
       }
@@ -116,26 +116,26 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "18.1456, 16.3417, 13.8695, 9.95838, 3.57216, -4.08653, -14.7317", \
-            "18.94, 17.2927, 14.5585, 11.3095, 5.08887, -2.56981, -13.2149", \
-            "21.4226, 19.7752, 16.7083, 13.163, 7.45746, -0.201226, -10.8463", \
-            "26.2983, 24.651, 21.4156, 16.8703, 11.4148, 3.68447, -7.05143", \
-            "34.0572, 32.4099, 29.1745, 23.9501, 17.5137, 9.53612, -1.36855", \
-            "44.8945, 43.2471, 40.0117, 34.1572, 26.6286, 17.7255, 6.23796", \
-            "61.3391, 59.6917, 56.2297, 50.0603, 41.5317, 31.0861, 18.1463" \
+            "18.1457, 16.3743, 13.3087, 8.94876, 3.29462, -4.05968, -14.5929", \
+            "19.6457, 17.8743, 14.8087, 10.4488, 4.79462, -2.55968, -13.297", \
+            "22.1491, 20.3777, 17.312, 12.9521, 7.29798, -0.215483, -10.8278", \
+            "26.5023, 24.7309, 21.6653, 17.0188, 11.1948, 3.68131, -7.0532", \
+            "34.1551, 32.3836, 29.0974, 23.9566, 17.5009, 9.49488, -1.23963", \
+            "44.8993, 43.2529, 39.9667, 34.1546, 26.5937, 17.7157, 6.22645", \
+            "61.3601, 59.7136, 56.2271, 50.0587, 41.4978, 31.0868, 18.1453" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "10.7251, 9.09952, 3.18735, -5.34227, -17.5572, -35.1699, -46.3432, -59.1944", \
-            "9.86592, 8.24033, 4.62739, -4.25692, -16.3342, -33.947, -45.0203, -57.9715", \
-            "10.08, 8.45442, 5.26865, -2.11565, -14.193, -31.8057, -42.9906, -55.8302", \
-            "13.2456, 11.3963, 8.21054, 1.58381, -10.4935, -28.378, -39.6927, -52.9416", \
-            "20.4433, 18.7921, 15.4163, 8.78962, -3.55405, -22.0335, -33.9551, -47.7869", \
-            "31.0811, 29.4299, 26.0542, 18.942, 6.59828, -12.3013, -24.9109, -39.8344", \
-            "44.8831, 43.2319, 39.6243, 32.5121, 19.9146, 0.680261, -12.312, -28.1175" \
+            "6.54182, 4.78447, 1.5746, -5.28569, -17.6199, -35.2221, -46.3283, -59.1851", \
+            "7.65543, 5.89808, 2.6882, -4.17209, -16.3155, -33.9177, -45.0004, -57.8807", \
+            "9.58413, 7.82679, 4.61691, -2.11838, -14.2618, -31.864, -42.974, -55.827", \
+            "13.2866, 11.5293, 8.3194, 1.58411, -10.5593, -28.3613, -39.7362, -52.8885", \
+            "20.4681, 18.8358, 15.4415, 8.70626, -3.43717, -21.9572, -33.9639, -47.9205", \
+            "31.1286, 29.4962, 25.8965, 18.9441, 6.62011, -12.323, -24.9484, -39.9149", \
+            "44.853, 43.2207, 39.6209, 32.4263, 19.8744, 0.637667, -12.342, -27.9542" \
           );
         }
       }
@@ -146,26 +146,26 @@ library (apcorner_wcs_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.70571, -4.49331, -2.26564, 0.977301, 5.54849, 12.2202, 21.9683", \
-            "-7.08753, -5.87513, -3.64746, -0.404519, 4.16667, 10.8384, 20.5865", \
-            "-9.44944, -8.23704, -6.00937, -2.76643, 1.80476, 8.47646, 18.3879", \
-            "-13.3304, -12.118, -9.89035, -6.52241, -1.82622, 4.84548, 14.7569", \
-            "-19.0759, -17.7026, -15.3369, -11.7508, -6.89464, -0.222934, 9.49566", \
-            "-27.1839, -25.8106, -23.2432, -19.1727, -13.9428, -7.02284, 2.82867", \
-            "-39.5824, -38.2091, -35.4956, -31.2356, -25.7617, -18.244, -8.04864" \
+            "-5.70568, -4.49911, -2.26964, 0.982731, 5.55964, 12.1964, 21.9035", \
+            "-7.09537, -5.8888, -3.65933, -0.406963, 4.16994, 10.8067, 20.6388", \
+            "-9.45908, -8.25251, -6.24345, -2.86608, 1.71083, 8.4726, 18.3047", \
+            "-13.3418, -12.1352, -9.98212, -6.60475, -1.88712, 4.87465, 14.7067", \
+            "-19.0909, -17.7161, -15.3583, -11.7684, -6.92, -0.158222, 9.4738", \
+            "-27.1972, -25.8225, -23.2581, -19.1864, -13.9532, -6.94822, 2.82143", \
+            "-39.5857, -38.211, -35.4988, -31.2389, -25.7645, -18.4429, -8.00315" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "17.9875, 19.4875, 22.3635, 28.5135, 38.9777, 53.8963, 63.4507, 74.8152", \
-            "16.4734, 17.9734, 20.9744, 27.1244, 37.5886, 52.6322, 62.2085, 73.5511", \
-            "14.3097, 15.8097, 18.8108, 24.9607, 35.55, 50.7186, 60.4186, 71.8862", \
-            "12.2285, 13.7285, 16.7295, 22.8795, 33.4687, 48.7623, 58.5088, 70.0587", \
-            "11.1449, 12.6449, 15.4246, 21.5745, 32.6748, 48.0962, 57.8557, 69.3925", \
-            "10.7661, 11.9932, 14.7728, 21.0661, 33.0414, 49.4798, 59.7643, 71.5825", \
-            "11.0918, 12.0119, 14.3832, 20.6765, 33.8651, 52.4173, 63.8175, 76.5176" \
+            "17.9879, 19.4879, 22.4235, 28.5001, 38.9169, 53.8801, 63.4528, 74.7761", \
+            "16.4736, 17.9736, 20.9092, 26.9858, 37.5526, 52.5158, 62.1842, 73.6156", \
+            "14.3139, 15.8139, 18.7494, 24.8261, 35.5203, 50.6947, 60.3984, 71.9195", \
+            "12.2297, 13.7297, 16.6652, 22.7419, 33.4361, 48.7612, 58.5153, 69.9859", \
+            "11.1336, 12.6336, 15.5692, 21.6458, 32.5811, 48.0486, 57.8514, 69.4091", \
+            "10.7678, 11.9934, 14.929, 21.0056, 33.0365, 49.4797, 59.7616, 71.5826", \
+            "11.1324, 12.0119, 14.3788, 20.5976, 33.8903, 52.4184, 63.8142, 76.5145" \
           );
         }
       }

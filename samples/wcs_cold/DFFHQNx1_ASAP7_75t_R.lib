@@ -96,13 +96,13 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
         rise_constraint (mpw_constraint_template_9_a3068fc7) {
           index_1 ("5, 10, 20, 40, 56.5685, 80, 160, 226.274, 320");
           values ( \
-            "52.9113, 52.7891, 53.0965, 57.1173, 63.239, 74.6371, 111.694, 138.24, 171.422" \
+            "52.9114, 52.8144, 53.1003, 57.1226, 63.2406, 74.6463, 111.694, 138.241, 171.371" \
           );
         }
         fall_constraint (mpw_constraint_template_9_99b7b290) {
           index_1 ("5, 10, 20, 40, 80, 113.137, 160, 226.274, 320");
           values ( \
-            "38.0707, 38.1957, 39.8207, 49.1565, 70.578, 85.544, 103.929, 126.238, 153.116" \
+            "38.0702, 38.1952, 39.8834, 49.2138, 70.5612, 85.5132, 103.926, 126.264, 153.214" \
           );
         }
       }
@@ -122,26 +122,26 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-5.2781, -4.00601, -1.08986, 3.47037, 10.4967, 21.8387, 39.346", \
-            "-7.05133, -5.65425, -2.97796, 1.58226, 8.77511, 20.1171, 37.8447", \
-            "-9.93808, -8.541, -6.10443, -1.5442, 5.81156, 17.2786, 35.0062", \
-            "-15.2398, -13.8427, -11.4061, -6.84588, 0.509884, 12.1728, 30.2776", \
-            "-23.8886, -22.3665, -19.7307, -15.1705, -8.03426, 3.62867, 21.7335", \
-            "-37.8658, -36.2187, -33.3646, -28.622, -21.2522, -9.58922, 8.51556", \
-            "-59.1143, -57.4672, -54.6131, -49.4126, -41.6096, -29.8217, -11.5643" \
+            "-5.28191, -4.00933, -1.09382, 3.46464, 10.4875, 21.8231, 39.5507", \
+            "-7.06102, -5.66345, -2.98239, 1.57607, 8.77391, 20.1095, 37.8371", \
+            "-9.93553, -8.53795, -6.10167, -1.54321, 5.80557, 17.2661, 34.9938", \
+            "-15.2146, -13.8171, -11.3808, -6.82233, 0.526455, 12.1702, 30.2767", \
+            "-23.8636, -22.341, -19.7263, -15.1678, -8.03976, 3.60397, 21.7105", \
+            "-37.8771, -36.2295, -33.3796, -28.6309, -21.2625, -9.61877, 8.48775", \
+            "-59.1425, -57.4949, -54.5201, -49.4404, -41.6075, -29.8388, -11.5722" \
           );
         }
         fall_constraint (constraint_template_7x8_58308a15) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
           values ( \
-            "16.7715, 18.5508, 22.0893, 29.1879, 42.2299, 62.6393, 76.7719, 94.2082", \
-            "15.0263, 16.8057, 20.1341, 27.2328, 40.2747, 60.8091, 74.9044, 92.378", \
-            "11.3219, 13.1013, 16.4298, 23.6534, 37.0315, 57.7186, 71.8918, 89.4843", \
-            "5.65838, 7.24166, 10.6951, 17.9188, 31.2968, 52.5423, 66.8795, 84.5513", \
-            "-1.96438, -0.381099, 2.6533, 9.37648, 22.8797, 44.1252, 58.7148, 76.6591", \
-            "-14.3521, -12.7688, -9.73441, -3.40587, 9.55902, 31.2735, 46.1662, 64.5184", \
-            "-32.3501, -30.7668, -27.6074, -21.6, -9.63515, 10.9867, 26.0924, 45.0096" \
+            "16.7714, 18.5508, 22.0894, 29.1878, 42.2304, 62.6387, 76.7719, 94.2088", \
+            "15.0263, 16.8057, 20.1343, 27.2328, 40.2754, 60.8087, 74.9038, 92.3787", \
+            "11.3223, 13.1017, 16.4303, 23.6537, 37.0312, 57.7186, 71.893, 89.4849", \
+            "5.65934, 7.24205, 10.6957, 17.9191, 31.2966, 52.5423, 66.8786, 84.5512", \
+            "-1.96255, -0.37984, 2.65303, 9.37809, 22.8806, 44.1263, 58.7145, 76.6584", \
+            "-14.3526, -12.7698, -9.73698, -3.406, 9.55755, 31.2702, 46.1653, 64.5248", \
+            "-32.3503, -30.7676, -27.6098, -21.5993, -9.63573, 10.9745, 26.0922, 45.0129" \
           );
         }
       }
