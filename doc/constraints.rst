@@ -6,7 +6,7 @@ Setup, hold and pulse width
 Probes
 ------
 
-A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. Every setup and hold probe of the flop and the clock gate runs after each of two histories of its constrained input, still and toggled over the clock cycles before that pulse (section Start, Input history). The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
+A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. The flop's probe starts its first edge 500 ps after that pulse has ended, so the CLK edge that a setup probe times follows a low phase of at least 500 ps, and the clock gate's starts its stimulus 60 ps after its pulse (section Start). Every setup and hold probe of the flop and the clock gate runs after each of two histories of its constrained input, still and toggled over the clock cycles before that pulse (section Start, Input history). The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,40 @@ Every deck of ``apcorner sim``, ``apcorner check`` and ``apcorner invert`` (dela
 * Where the first attempt finds no operating point, a settle transient from a ramped supply with the inputs held and the storage nodes set (at most 1 us, its own largest step of 20 ps, 10 and 5 ps where that stops) gives every node a level for a second attempt with ``.ic`` holds and ``.nodeset`` guesses. Only where that fails too do the probes start from the settle's levels with ``.ic`` and ``uic``. "No operating point" is a cached result, so a state is never solved twice (finding R22). In the ``apcorner sim`` runs of the CI sample (``make ci JOBS=6`` on 2026-12-23) every state was solved by the first attempt, including ICGx1 with every input low at wcs_cold, which a plain ``.op`` with ``klu rshunt=1e12`` cannot solve (``tests/test_second_simulation.py::test_clock_gate_has_no_operating_point_at_wcs_cold`` shows it in the second simulation's own deck); ``reports/ci-budget.md`` counts the states, their decks and settles. No test shows that doubling the 1 us settle moves a probe's figure by less than 0.05 ps, because no state of the sample takes that path.
 * Every deck has ``abstol=1e-11``: from the operating point, the ICGx1 CLK capacitance deck at wcs_cold with every input low took over 200 s at the default 1 pA and 1.3 s at 10 pA, and the written capacitance moved from 1.94541 to 1.94546 fF (runs of that deck on 2026-12-23).
 
-A clocked design has had a clock edge before any edge that a table describes, and a node that charges while CLK is high keeps its level for nanoseconds afterwards, so every probe of the flop and the clock gate follows a clock pulse with 5 ps edges and a 200 ps high phase. At tt and 80/20 ps, DFFHQNx1 D setup fall reads 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps, and ICGx1 ENA setup rise at 20/320 ps reads 100.657 ps with no pulse and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). The flop's state pulse starts 30 ps after the steady state and ends 30 ps (``apcorner.decks.QUIET_PS``) before the probe's first edge. The clock gate's pulse starts 10 ps after the steady state and ends 60 ps (``GATE_START_PS``) before a setup or hold stimulus and 210 ps before a relaxed or pulse-width one.
+A clocked design has had a clock edge before any edge that a table describes, and a node that charges while CLK is high keeps its level for nanoseconds afterwards, so every probe of the flop and the clock gate follows a clock pulse with 5 ps edges and a 200 ps high phase. At tt and 80/20 ps, DFFHQNx1 D setup fall reads 12.557 ps after a 60 ps high phase and 12.727 ps after 200 ps, and ICGx1 ENA setup rise at 20/320 ps reads 100.657 ps with no pulse and 101.288 ps after a 200 ps one (each bisected to 0.02 ps with the product's decks, runs of 2026-12-23 whose script is not kept). The flop's state pulse starts 30 ps after the steady state and ends 500 ps (``apcorner.decks.QUIET_PS``) before the probe's first edge. The clock gate's pulse starts 10 ps after the steady state and ends 60 ps (``GATE_START_PS``) before a setup or hold stimulus and 210 ps before a relaxed or pulse-width one.
+
+The wait after the pulse must leave the cell settled, so that the CLK edge that a setup probe times follows an ordinary low phase. At sharp slews near the limit a setup probe's capturing edge comes only a few picoseconds after its first edge, so its low phase is about the wait. A run of the product's decks on 2026-12-26 (a script that is not kept) bisected every setup, hold and pulse-width arc and edge of DFFHQNx1 and ICGx1 at 5/5 ps to 0.01 ps at the product's steps, at wcs, wcs_cold, tt and bcf, with the flop's wait and the clock gate's ``GATE_START_PS`` set to 30, 100, 250, 500, 1000 and 2000 ps. Against the 2 ns wait:
+
+.. list-table::
+   :header-rows: 1
+
+   * - wait (ps)
+     - DFFHQNx1 D ``setup_rising fall_constraint`` at wcs (ps)
+     - the same at wcs_cold (ps)
+     - largest move of any other figure of the flop (ps)
+     - largest move of any figure of the clock gate (ps)
+   * - 30
+     - +4.297
+     - +2.239
+     - 0.405 (D setup rise, wcs_cold)
+     - 0.166 (ENA setup fall, wcs)
+   * - 100
+     - +0.125
+     - 0.000
+     - 0.036 (CLK low pulse, D=0, wcs)
+     - 0.065 (ENA hold rise, wcs)
+   * - 500
+     - +0.107
+     - 0.000
+     - 0.027 (CLK low pulse, D=0, wcs)
+     - 0.058 (ENA hold rise, wcs)
+   * - 1000
+     - +0.071
+     - 0.000
+     - 0.018 (CLK low pulse, D=0, wcs)
+     - 0.036 (ENA hold rise, wcs)
+
+With the 2 ns wait D setup fall at wcs reads 6.116 ps. With a wait of 100 ps or more every figure of both cells lies within 0.125 ps of its figure with the 2 ns wait; what moves after that is a slow drift at 125 C that goes on past 1 ns. The flop waits 500 ps, as long as the low phase of the toggled history's cycles (section Input history). Against the run's figures with a wait of 100 to 2000 ps, every figure of the flop with the 500 ps wait is at most 0.018 ps under (optimistic) and at most 0.107 ps over, both at D setup fall at wcs. With a 30 ps wait the setup probe at sharp slews timed a CLK edge after a low phase of about 40 ps, from which the flop has not recovered at the slow hot corners. ``tests/test_probe_wait.py`` holds D setup fall at wcs, 5/5 ps, in ``samples/wcs`` to the 2 ps bound against the second simulation's own deck after the still history, whose data edge comes at least 1 ns after its write pulse, and the second simulation compares the same point after both histories at every corner (section Second simulation). The clock gate keeps its 60 ps wait; the run did not try 60 ps, and at 30 and 100 ps, either side of it, every figure of the gate lay within 0.166 ps of the 2 ns wait's.
 
 The pulse runs once for all probes that share it (``apcorner.steady.Snapshot``, ``templates/decks/snapshot.sp.j2``). Every probe of the flop and the clock gate with the same steady state, load, largest step, wait and input history (below) starts from one snapshot: a deck that starts from the steady state, runs the history and the pulse and the wait after it with the probe's own sources, load, print step and largest step, and reads every node of the cell and every output at a last corner of the clock's source, where ngspice takes a time point because the source has a breakpoint there. That corner lies 5 ps (``apcorner.decks.PROBE_LEAD_PS``) before the probe's first event. The probe's time 0 is that corner: its operating point holds every node at its snapshot level with ``.ic``, so that only the devices' internal nodes are solved, and its transient starts from there with the clock low and its first event 5 ps later. The snapshot's run goes on to that first event's time and checks there that the storage nodes and the output show the stored bit. A delay deck of a clocked arc starts in the same way from a snapshot 30 ps before its edge a (``apcorner.decks.DELAY_LEAD_PS``), whose run holds the state pulse and the data's first change, so the decks of every slew at one load share it; there only the output is checked, because the open master then holds the new data. The latch's probes have no state pulse and start from the steady state itself. The probe from the snapshot and the same probe with its own pulse give the same figures: ``tests/test_constraint_decks.py::test_probe_from_the_snapshot_runs_as_the_probe_with_its_own_state_pulse`` runs a flop setup probe and a clock-gate hold probe both ways and asks for every delay within 0.001 ps and every level within 20 uV, where the flop's probe with no pulse at all moves its delay by 0.047 ps.
 
@@ -90,7 +123,7 @@ Both histories run in the probe's snapshot, so a probe costs the same transient 
 
 The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. Each history's own limit must also lie within 2 ps of the value, the specification's bound on a constraint, so the history with the smaller limit is probed 2 ps under the value and must fail there. Where it passes, no one value meets the bound for both histories: that history's own limit is searched too, the point is listed under ``histories.over`` in the results record, and ``apcorner lib`` refuses the table unless ``left_out.toml`` leaves it out. Such a table stands in ``signoff/pending`` by name with its figures, and ``apcorner check`` refuses a left-out entry for the histories whose table has no point over the spread in the results record, so the entry and its row go once the table passes. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
 
-The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 and ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day). Against the samples of 835d449 (``python tests/compare_samples.py``), every value moved up or stayed, as the larger of two limits must. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner, and raises them by up to 1.883 ps at tt (SE ``hold_rising fall_constraint``, 320/320 ps, -59.553 to -57.670 ps), 1.860 ps at kit_ss and 1.467 ps at wcs. The flop's values moved by at most 0.459 ps (D ``setup_rising fall_constraint`` at kit_ss). Only at wcs_cold do the two histories lie more than 2 ps apart, and these tables are left out of that library:
+The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all seven corners at df9d1a6 (2026-12-26) and of ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day); ``apcorner sim`` of ICGx1 at tt at df9d1a6 simulated none of its 4067 probes and took each from that cache, so the clock gate's decks are the same. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner. Only at wcs_cold do the two histories lie more than 2 ps apart, and these tables are left out of that library:
 
 .. list-table::
    :header-rows: 1
@@ -100,13 +133,13 @@ The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 and ICGx1 
      - history that sets the value
      - widest (ps), at slews (ps)
    * - DFFHQNx1 D ``setup_rising rise_constraint``
-     - 6 of 49
+     - 4 of 49
      - still
-     - 3.310, 320/320
+     - 2.885, 320/320
    * - DFFHQNx1 D ``setup_rising fall_constraint``
-     - 18 of 64
+     - 13 of 64
      - still
-     - 2.373, 5/160
+     - 2.402, 320/20
    * - ICGx1 ENA ``setup_rising fall_constraint``
      - 16 of 56
      - still
@@ -124,11 +157,11 @@ The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 and ICGx1 
      - toggled
      - 4.710, 320/320
 
-The widest figure is the value less the other history's passing end. With these tables out, the timed path at wcs_cold compares its arrivals but neither data edge's least interval or setup (``doc/timed_path.rst``). The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1489 probes at tt and 1961 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, and those of ICGx1 3546 and 4127 against 2281 and 2121.
+The widest figure is the value less the other history's passing end. With these tables out, the timed path at wcs_cold compares its arrivals but neither data edge's least interval or setup (``doc/timed_path.rst``). The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1481 probes at tt and 1881 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, whose probes ran after the still history only, and those of ICGx1 3546 and 4127 against 2281 and 2121.
 
-A toggled limit depends on how long before the probe the input last toggled, because the stack nets recover as time goes on. In the flop's setup probe the data edge comes 30 ps after the state pulse, so the last toggle lies about 1.5 ns before the probe's clock edge. At DFFHQNx1 D ``setup_rising rise_constraint``, wcs_cold, 320/320 ps, the toggled limit is 21.539 ps with that wait and 22.164 ps with the data edge 1 ns after the state pulse, while the still limit is 24.849 ps either way. The second simulation, whose probes come at least 1 ns after its write pulse, gives 22.072 ps and 24.844 ps there, so ``tests/test_history.py::test_spread_against_the_second_simulation`` is a listed miss (runs of both deck families on 2026-12-25 by scripts that are not kept).
+A toggled limit depends on how long before the probe the input last toggled, because the stack nets recover as time goes on. In the flop's setup probe the last toggle comes 1.25 ns before the state pulse starts, and the data edge 500 ps after the pulse has ended (section Start). At DFFHQNx1 D ``setup_rising rise_constraint``, wcs_cold, 320/320 ps, the results record at df9d1a6 holds 24.844 ps still and 21.959 ps toggled, and the second simulation, whose probes come at least 1 ns after its write pulse, gave 24.844 ps and 22.072 ps in runs of its decks on 2026-12-25 (a script that is not kept; ``templates/second`` has not changed since). ``tests/test_history.py::test_spread_against_the_second_simulation`` runs both deck families at that point and asks that each history's limits agree within the second simulation's bounds, and that the product's spread lie over 2 ps and within 0.5 ps of the second simulation's; it passed on 2026-12-26.
 
-``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. On the libraries of the samples, ``apcorner check --against spice -j 2`` at d871865 (2026-12-25, every release corner's merged library) found no miss among 971 (wcs_cold) to 1212 (kit_ss) unseen points a corner. The second simulation carries both histories in decks of its own (section Second simulation).
+``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. On the libraries of the samples, ``apcorner check --against spice -j 2`` at df9d1a6 (2026-12-26, every release corner's merged library, on 2 of 8 cores beside other runs) found no miss among 971 (wcs_cold) to 1213 (kit_ss) unseen points a corner. The second simulation carries both histories in decks of its own (section Second simulation).
 
 The latch's setup and hold probes and every pulse-width probe have the still history only, and the step study (section Time step) runs the still history only. No history other than these two was run, so a single toggle, or toggles further back than four cycles, is not covered.
 
@@ -148,7 +181,7 @@ Second simulation
      - (D 40, CLK 160) and (160, 80)
    * - DFFHQNx1
      - D ``setup_rising`` ``fall_constraint``
-     - (80, 20) and (5, 160)
+     - (80, 20), (5, 160) and (5, 5)
    * - ICGx1
      - ENA ``setup_rising`` ``rise_constraint``
      - (ENA 20, CLK 320) and (160, 20)
@@ -172,7 +205,7 @@ Each point runs at the step study's reference step (section Time step): its prob
 
 The flop's pulse deck holds its slave at the written bit because a recent flip of the slave narrows the high pulse. From the free operating point (CLK low, D high) the slave holds a 0, and the write pulse flips it about 1 ns before the probed edge. The node between the slave's series NMOS M8 and M9 then sits near 0 V and recharges only slowly. At DFFHQNx1 CLK high pulse, D=0, 5 ps, with the pulse windows of that time and a 0.0625 ps step, the second deck gave 31.275 ps at tt against the product's 31.655 ps, and 31.655 ps with ``.ic`` on the storage nodes at the stored bit (runs of 2026-12-25 in a work tree at 386f630 by scripts that are not kept). The product starts from a flop that has held its bit, so its pulse-width table is conservative for a flop whose bit flipped within nanoseconds before the pulse. A recent flip narrows the D=1 case too (36.313 against 36.416 ps at tt, runs of 2026-12-25 by a script that is not kept).
 
-The table below gives each compared point's table value less the second simulation's, in ps, from ``python -m apcorner.second --corner CORNER -j 2`` at d871865 on 2026-12-25 against the libraries that ``apcorner lib`` wrote from ``apcorner sim`` at 8eac940 (the samples), on 6 of 8 cores beside other runs. Every compared point agrees. "(toggled)" marks a point whose value the toggled history sets in the second simulation, and the still history sets the others. At wcs_cold the flop's setup points are left out with their tables (section Input history). The seven runs took 85 to 91 probes and 170 to 293 s a corner.
+The table below gives each compared point's table value less the second simulation's, in ps, from ``python -m apcorner.second --corner CORNER -j 2`` at 3fc5188 on 2026-12-26 against the libraries that ``apcorner lib`` wrote from ``apcorner sim`` (the samples; section Input history), on 2 of 8 cores beside other runs. Every compared point agrees. "(toggled)" marks a point whose value the toggled history sets in the second simulation, and the still history sets the others. At wcs_cold the flop's setup points are left out with their tables (section Input history). The seven runs took 95 to 107 probes and 61 to 208 s a corner; a probe whose deck the runs of 2026-12-25 had simulated was taken from the cache.
 
 .. list-table::
    :header-rows: 1
@@ -186,37 +219,45 @@ The table below gives each compared point's table value less the second simulati
      - kit_ss
      - kit_ff
    * - DFFHQNx1 D setup rise, 40/160
-     - +0.112
-     - +0.054
-     - left out
-     - +0.076
-     - +0.050
-     - +0.053
-     - +0.005
-   * - DFFHQNx1 D setup rise, 160/80
-     - +0.052
      - +0.049
+     - +0.051
+     - left out
+     - +0.075
+     - +0.049
+     - +0.115
+     - -0.015
+   * - DFFHQNx1 D setup rise, 160/80
+     - +0.098
+     - +0.010
      - left out
      - +0.076
-     - +0.070
-     - +0.029
+     - +0.049
+     - +0.092
      - +0.077
    * - DFFHQNx1 D setup fall, 80/20
-     - +0.245
-     - +0.046 (toggled)
+     - +0.159
+     - +0.073 (toggled)
      - left out
-     - +0.118
-     - +0.250 (toggled)
-     - +0.112 (toggled)
-     - +0.134
+     - +0.182
+     - +0.201 (toggled)
+     - +0.091 (toggled)
+     - +0.090
    * - DFFHQNx1 D setup fall, 5/160
-     - -0.019
-     - +0.072 (toggled)
+     - +0.009
+     - +0.026 (toggled)
      - left out
-     - +0.027
-     - +0.177 (toggled)
-     - +0.070 (toggled)
-     - +0.067
+     - +0.047
+     - +0.051 (toggled)
+     - +0.032 (toggled)
+     - +0.052
+   * - DFFHQNx1 D setup fall, 5/5
+     - +0.142 (toggled)
+     - +0.074 (toggled)
+     - left out
+     - +0.179
+     - +0.095 (toggled)
+     - +0.048 (toggled)
+     - +0.179
    * - ICGx1 ENA setup rise, 20/320
      - +0.048
      - +0.003 (toggled)
@@ -234,13 +275,13 @@ The table below gives each compared point's table value less the second simulati
      - +0.245 (toggled)
      - +0.179
    * - DFFHQNx1 D hold fall, 5/320
-     - +0.051
-     - +0.133
-     - +0.092
-     - +0.089
-     - +0.031
-     - +0.113
-     - +0.136
+     - +0.095
+     - +0.090
+     - +0.093
+     - +0.090
+     - +0.053
+     - +0.115
+     - +0.137
    * - DFFHQNx1 CLK high pulse D=0, 5
      - +0.049
      - +0.009
@@ -405,6 +446,8 @@ Setup and hold are searched whole at 1 ps, not staged. A staged setup and hold s
 The study also asks that the flop's staged high-pulse search, bisected to the study's stop as ``apcorner sim`` runs it (``apcorner.measure.search.staged_bisect``), land within 0.02 ps of a whole search at its fine step of 0.125 ps, with no allowance of its own (finding R29 of the design review's fifth round). In the study's run of 2026-12-24 (``python -m apcorner.stepstudy -j 4`` at 2b331c0 from an empty cache, 7664 ngspice runs simulated and 238 taken from its own cache, in 2637 s on 4 of 8 cores beside ``make ci JOBS=4``) it does at all 24 points of the flop's high pulse, the largest difference being D=1 at bcf and 320 ps (+0.013 ps). Every product value lies within 0.1 ps of its reference, the largest difference again ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). A rerun of the study with every probe of the flop and the clock gate started from the snapshot after the state pulse (section Start; ``python -m apcorner.stepstudy -j 4`` at e402712 on 2026-12-24 from an empty cache, 7727 ngspice runs simulated and 238 taken from its own cache, in 1450 s on 4 of 8 cores beside other runs) wrote the same report byte for byte. A third run, with every delay deck of a clocked arc from its snapshot 30 ps before edge a and every probe of the flop and the clock gate from its snapshot 5 ps before its first event (section Start; ``python -m apcorner.stepstudy -j 4`` at e5b7bd5 on 2026-12-25 from an empty cache, 7775 ngspice runs simulated and 238 taken from its own cache, in 1749 s on 4 of 8 cores, beside ``make all JOBS=4`` on the other 4 for its first 20 minutes), wrote the same report but for the date of its delay section: every delay change, reference, product value and staged-against-whole difference is the same to the report's digits. Every reference and every setup, hold and unstaged pulse product value of the run at 2b331c0 is the value of the study before it (the run of 2026-12-24 with an 800 ps relaxed window and no re-probe at the switch) to the report's 0.001 ps; only the staged points moved, by 0.052 ps at most. Before the re-probe the staged search missed the old 0.05 ps limit at one point, DFFHQNx1 CLK ``min_pulse_width rise_constraint`` with D=0 at wcs_cold and 5 ps, where it gave 47.054 ps and the whole search 47.109 ps (-0.055 ps). A sweep of that point at 0.125 ps in 0.01 ps steps passes at 47.06 ps, fails at 47.05 ps and from 47.07 to 47.10 ps, and passes from 47.11 ps on, so the coarse stage had left a passing end on a lone passing width that the fine stage never judged again. With the re-probe the same point gives 47.106 ps (-0.003 ps from the whole search, -0.015 ps from the reference of 47.120 ps at 0.0625 ps). The sweep stayed as ``tests/test_constraint_decks.py::test_high_pulse_verdict_is_monotone_in_width[wcs_cold_d0_5ps]``, a listed miss, because the verdict there was not monotone in the width, until the windows judged retention only (section Pass tests): since 136e7a9 the limit there lies at 38.53 ps, every width of the sweep passes, and ``test_high_pulse_verdict_crosses_its_limit_once`` sweeps across the new limit at tt and wcs_cold. A whole search at 0.125 ps for every probe of the flop's high pulse was not taken, because a probe of that table at 0.125 ps takes about 6.6 times as long as one at 1 ps (1.79 s against 0.27 s for the D=0 high pulse at tt, 5 ps and 31.71 ps, one run each on one core on 2026-12-24, by a script that is not kept), and CI must end within 60 minutes on 2 cores (``reports/ci-budget.md``).
 
 With the retention windows (section Pass tests) the study was run again from its cache: ``python -m apcorner.stepstudy -j 4`` on the work tree of 136e7a9 on 2026-12-25 (997 ngspice runs simulated and 6908 taken from its cache, 297 s on 4 of 8 cores) with the flop's high pulse still staged from 1 ps to 0.125 ps, and again with it whole at 1 ps (80 simulated, 22 s), which wrote ``reports/time-step.md``. The setup, hold and clock-gate rows and the flop's low-pulse rows did not change. Every high-pulse point converged at 0.25 ps; the staged search lay within 0.003 ps of the whole search at 0.125 ps at every point (worst -0.003 ps, D=1 at wcs_cold and 320 ps, and D=1 and D=0 at bcf), and the whole search at 1 ps lies within 0.016 ps of the reference at every point (D=0 at bcf and 5 ps, +0.016 ps). The largest difference of any point from its reference stays ICGx1 ENA ``hold_rising fall_constraint`` at bcf, 320/5 ps (-0.074 ps). The high-pulse row of the table below gives the largest difference from the reference at 0.125 ps at each step, from the staged run's values, read by a script on the study's cache that is not kept.
+
+With the flop's probes waiting 500 ps after the state pulse (section Start), ``python -m apcorner.stepstudy -j 4`` at df9d1a6 on 2026-12-26 (7519 ngspice runs simulated and 209 taken from its own cache, in 1141 s on 4 of 8 cores beside other runs) wrote ``reports/time-step.md`` again. 13 of its 182 constraint rows changed, all of them DFFHQNx1's; the largest moves of a reference are D ``setup_rising fall_constraint`` at wcs_cold, 5/5 ps (5.484 to 3.203 ps), and D ``setup_rising rise_constraint`` there (15.126 to 15.523 ps), and the delay section changed only in its date. All 182 points converged at 0.25 ps, every product value lies within 0.1 ps of its reference, and the largest difference from the reference of each class in that report is the same as before, so the steps stand. The table below is from the runs named above; its 0.5 and 0.25 ps columns were not read again from the run of df9d1a6.
 
 The steps of the pulse classes other than the flop's high pulse were chosen from the same study: at 1 ps the flop's low pulse lies within 0.012 ps of its reference at every point, and the clock gate's low pulse within 0.066 ps; the clock gate's high pulse lies 0.105 ps from its reference at 1 ps (tt, 5 ps) and within 0.012 ps at 0.5 ps. Setup and hold lie within 0.074 ps at 1 ps. The largest step moves each class as follows, the largest difference from the reference at any point of the class (the same run):
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review of the architecture, for the cases of the second review of the plan, for the findings of its third, fourth and fifth rounds, and for the input histories of the constraint probes (H1). A finding whose part is not built yet says so and has a row in ``signoff/pending``.
+One row for each finding of the design review of the architecture, for the cases of the second review of the plan, for the findings of its third, fourth and fifth rounds, for the input histories of the constraint probes (H1) and for the wait after the flop's state pulse (W1). A finding whose part is not built yet says so and has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,11 @@ One row for each finding of the design review of the architecture, for the cases
      - high
      - values pass after both histories; tables over 2 ps apart stay out
      - ``tests/test_history.py``, the second simulation
+   * - W1
+     - DFFHQNx1 D setup fall at wcs, 5/5 ps, read 4.6 ps over the second simulation: its capturing CLK edge followed a 40 ps low phase
+     - high
+     - the flop's probes wait 500 ps after the state pulse
+     - ``tests/test_probe_wait.py``, the second simulation's 5/5 ps point
 
 R10 at the sampled points
 -------------------------
