@@ -66,7 +66,7 @@ A data edge that OpenSTA does not time is compared only by its data arrival, and
 Results
 -------
 
-``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of ca73cda held to 2 cores (2026-12-25). It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%) and a data arrival of 77.15 ps against 75.55 ps (+2.11%) for rising data and 75.64 ps against 73.50 ps (+2.91%) for falling data, in 24 ngspice runs and 27 s. OpenSTA times neither data edge, because both D ``setup_rising`` tables of the flop are left out of the wcs_cold library, so no least interval or setup is compared. ngspice gives least intervals of 70.31 ps (rising data) and 57.13 ps (falling data) and a setup inside the path of 18.29 ps and 7.15 ps. The period is 600 ps: the flop's largest pulse width in the library, 171.4 ps, is the high pulse at 320 ps. Both data edges started from the cells' levels with ``uic``.
+``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of ad950d9 held to 2 cores (2026-12-26). It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%) and a data arrival of 77.15 ps against 75.55 ps (+2.11%) for rising data and 75.64 ps against 73.50 ps (+2.91%) for falling data, in 24 ngspice runs and 36 s. OpenSTA times neither data edge, because both D ``setup_rising`` tables of the flop are left out of the wcs_cold library, so no least interval or setup is compared. ngspice gives least intervals of 70.31 ps (rising data) and 57.13 ps (falling data) and a setup inside the path of 18.29 ps and 7.15 ps. The period is 600 ps: the flop's largest pulse width in the library, 171.4 ps, is the high pulse at 320 ps. Both data edges started from the cells' levels with ``uic``.
 
 Tests
 -----
