@@ -388,7 +388,7 @@ def toggled_history(voltage, first, at):
     return clock + pulse[1:], data, end
 
 
-def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=None,
+def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, at=PROBE_INIT_PS, quiet=QUIET_PS,
                 lead=PROBE_LEAD_PS, history=STILL):
     """The start of a probe whose time 0 is lead ps before its first edge: the snapshot of the cell there.
 
@@ -399,7 +399,6 @@ def pulse_start(cell, ports, arc, corner, netlist, model, text, load, maxstep, a
     end, where the probe's first edge comes. With the toggled history the constrained input
     (arc.pin) toggles over the cycles before the state pulse (toggled_history).
     """
-    quiet = QUIET_PS if quiet is None else quiet
     if not 0 < lead <= quiet:
         raise ApcornerError(f"a probe's lead of {lead!r} ps must be positive and within its wait of {quiet!r} ps")
     if history not in HISTORIES:

@@ -186,10 +186,10 @@ POINTS = (
     Point(GATE, "CLK", "min_pulse_width", "rise", 5),
 )
 
-# Of these points, the flop's setup at 5/5 ps, its hold and both pulses are points of the step study too. Where the study
-# took such a point's reference at another step than its class's finest, at its own corners, the
-# point runs at its own reference step (reports/time-step.md); today every such point took it at
-# its class's step.
+# Of these points, the flop's setup at 5/5 ps, its hold and both pulses are points of the step
+# study too. Where the study took such a point's reference at another step than its class's finest,
+# at its own corners, the point runs at its own reference step (reports/time-step.md); today every
+# such point took it at its class's step.
 POINT_STEPS_PS = {}
 
 

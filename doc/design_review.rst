@@ -202,7 +202,7 @@ One row for each finding of the design review of the architecture, for the cases
      - values pass after both histories; tables over 2 ps apart stay out
      - ``tests/test_history.py``, the second simulation
    * - W1
-     - DFFHQNx1 D setup fall at wcs, 5/5 ps, read 4.6 ps over the second simulation: its capturing CLK edge followed a 40 ps low phase
+     - DFFHQNx1 D setup fall at wcs, 5/5 ps, read 4.6 ps over the second simulation (``tests/test_probe_wait.py``, 2026-12-26): its capturing CLK edge followed a 40 ps low phase
      - high
      - the flop's probes wait 500 ps after the state pulse
      - ``tests/test_probe_wait.py``, the second simulation's 5/5 ps point

@@ -354,6 +354,18 @@ def test_widest_spread_reads_the_least_passing_end():
 
 # ngspice: the spread between the histories at one point, against the second simulation's own decks
 
+def second_bench(tmp_path, point, corner_name, history=decks.STILL):
+    """The second simulation's bench of one point at one corner after the history, with its netlist under tmp_path."""
+    folder = tmp_path / "second"
+    folder.mkdir(exist_ok=True)
+    netlist = folder / f"{point.cell}.sp"
+    if not netlist.is_file():
+        netlist.write_text(kit.extract(point.cell))
+    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
+    corner = corner_of(header.read(kit.header_path(kit.flavour(point.cell))), corner_name)
+    return second.bench(runner, point, corner, folder, second.Starts(folder), history=history)
+
+
 SPREAD_POINT = (320.0, 320.0)
 # the still and toggled passing ends of DFFHQNx1 D setup_rising rise_constraint at wcs_cold, 320/320 ps, where the
 # results record of apcorner sim at df9d1a6 puts the widest spread of that left-out table (signoff/pending)
@@ -362,18 +374,12 @@ RECORDED = {decks.STILL: 24.844, decks.TOGGLED: 21.959}
 
 @pytest.mark.ngspice
 def test_spread_against_the_second_simulation(tmp_path):
-    folder = tmp_path / "second"
-    folder.mkdir()
-    (folder / f"{FLOP}.sp").write_text(kit.extract(FLOP))
-    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
     point = second.Point(FLOP, "D", "setup_rising", "rise", *SPREAD_POINT)
-    corner = corner_of(header.read(kit.header_path("R")), "wcs_cold")
-
     product, other = {}, {}
     for history, recorded in RECORDED.items():
         product[history] = direct_value(tmp_path / "product", FLOP, "wcs_cold", "D", "setup_rising", "rise",
                                         *SPREAD_POINT, recorded, history)
-        bench = second.bench(runner, point, corner, folder, second.Starts(folder), history=history)
+        bench = second_bench(tmp_path, point, "wcs_cold", history)
         low, high = second.bracket(product[history])
         other[history] = second.bisect(bench.passes, low, high).value
 

@@ -3,9 +3,8 @@ against a flop whose capturing edge follows an ordinary low phase."""
 
 import pytest
 
-from apcorner import check, header, kit, second, spice
-from test_gate import corner_of
-from test_history import FLOP, written_value
+from apcorner import check, second
+from test_history import FLOP, second_bench, written_value
 
 # D setup_rising fall_constraint at wcs, both edges 5 ps: the grid point where the wait before the probe's
 # first edge is shortest, at the corner where the flop recovers slowest from the state pulse
@@ -16,12 +15,7 @@ SHARP = second.Point(FLOP, "D", "setup_rising", "fall", 5.0, 5.0)
 def test_sharp_setup_after_an_ordinary_low_phase_against_the_written_table(tmp_path):
     # the second simulation's own deck, whose data edge comes at least 1 ns after the pulse that writes the state
     written = written_value(FLOP, "wcs", "D", "setup_rising", "fall_constraint", SHARP.slew, SHARP.clock_slew)
-    folder = tmp_path / "second"
-    folder.mkdir()
-    (folder / f"{FLOP}.sp").write_text(kit.extract(FLOP))
-    runner = spice.Runner(tmp_path / "build", kit.osdi_path(), 2)
-    corner = corner_of(header.read(kit.header_path("R")), "wcs")
-    bench = second.bench(runner, SHARP, corner, folder, second.Starts(folder))
+    bench = second_bench(tmp_path, SHARP, "wcs")
     low, high = second.bracket(written)
     direct = second.bisect(bench.passes, low, high).value
     judged = check.judge("setup", written, direct)
