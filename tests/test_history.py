@@ -229,6 +229,24 @@ def test_toggled_enable_hold_against_the_written_table(tmp_path):
     assert not judged["miss"], f"table {written:.3f} ps against {direct:.3f} ps after the toggled enable"
 
 
+# the committed wcs_cold samples and the setup and hold tables measured after both histories
+
+WCS_COLD_TABLES = [(FLOP, "D", "setup_rising", "rise_constraint"), (FLOP, "D", "setup_rising", "fall_constraint"),
+                   (GATE, "ENA", "setup_rising", "fall_constraint"), (GATE, "ENA", "hold_rising", "fall_constraint"),
+                   (GATE, "SE", "setup_rising", "fall_constraint"), (GATE, "SE", "hold_rising", "fall_constraint")]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: apcorner lib refuses a setup or hold table where one input "
+                   "history passes more than 2 ps under the value, so samples/wcs_cold lacks these six tables")
+def test_wcs_cold_samples_hold_the_setup_and_hold_tables():
+    missing = []
+    for cell in (FLOP, GATE):
+        _, tables = check.read_library(ROOT / "samples" / "wcs_cold" / f"{cell}.lib")
+        held = {(item.pin, item.timing_type, item.name) for item in tables[cell]}
+        missing += [" ".join(key) for key in WCS_COLD_TABLES if key[0] == cell and key[1:] not in held]
+    assert not missing, f"samples/wcs_cold lacks {'; '.join(missing)}"
+
+
 # apcorner lib and the histories of a stored table
 
 def over_at(record, point):
