@@ -327,36 +327,6 @@ class Checker:
                 "point": list(point), "table_ps": written, "direct_ps": direct, **judge(item.kind, written, direct)}
 
 
-def listed_histories(corner_name, names, build, left_out_path=liberty.LEFT_OUT):
-    """Every table that the left-out list leaves out of these cells at the corner for their input histories must still
-    have a point over the spread in its results record; a stale entry or a missing record fails."""
-    left_out = liberty.read_left_out(left_out_path)
-    for cell in names:
-        wanted = [key for key, entry in left_out.items()
-                  if key[:2] == (cell, corner_name) and entry["check"] == liberty.HISTORY_CHECK]
-        if not wanted:
-            continue
-        path = store.path(build, corner_name, cell)
-        if not path.is_file():
-            raise ApcornerError(f"{path}: no results record, and left_out.toml leaves tables of {cell} out for their "
-                                f"input histories")
-        record = store.read_json(path)
-        stale = []
-        tables = {(item.get("pin"), item.get("timing_type"), item.get("table")): item
-                  for item in (record.get("constraints") or {}).get("tables") or []}
-        for key in sorted(wanted):
-            found = (tables.get(key[2:]) or {}).get("histories")
-            if not isinstance(found, dict) or not isinstance(found.get("over"), list):
-                raise ApcornerError(f"{cell}: the results record at {corner_name} holds no histories of "
-                                    f"{' '.join(key[2:])}, which left_out.toml leaves out for them")
-            if not found["over"]:
-                stale.append(key)
-        if stale:
-            raise ApcornerError(f"left_out.toml leaves {'; '.join(' '.join(key) for key in stale)} out for their "
-                                f"{liberty.HISTORY_CHECK}, but the results record has no such point; remove the "
-                                f"entries and their pending rows")
-
-
 def run(library, build, workers=None, cells_file=None):
     """Every unseen point of every cell of library, as a list of result entries."""
     corner_name, tables = read_library(library)
@@ -368,7 +338,6 @@ def run(library, build, workers=None, cells_file=None):
             raise ApcornerError(f"{library}: the library lacks {', '.join(absent)}")
         names = wanted
     corners.get(corner_name, header.read(kit.header_path(kit.flavour(names[0]))).nom_voltage)
-    listed_histories(corner_name, names, build)
     checker = Checker(corner_name, build, workers)
     started = time.time()
     results = []

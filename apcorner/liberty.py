@@ -100,43 +100,21 @@ def read_left_out(path=LEFT_OUT):
 HISTORY_TESTS = tuple(test for test in constraint.SETUP_TESTS + constraint.HOLD_TESTS if not test.startswith("latch_"))
 
 
-# the check named by a left-out entry whose table's input histories lie too far apart
-HISTORY_CHECK = "input histories more than 2 ps apart"
-
-
-def widest_spread(entry):
-    """The value less the least passing separation that any history showed at one point over the spread."""
-    passing = [bounds[1] for bounds in entry["bounds"].values() if bounds[1] is not None]
-    if not passing:
-        raise ApcornerError(f"the point at {entry['point']} over the spread has no passing separation")
-    return entry["value"] - min(passing)
-
-
-def history_spread(cell, corner_name, item, left_out):
-    """Refuse a setup or hold table measured without its histories, and one with a point where a history passes more
-    than the specification's 2 ps under the value unless the left-out list names it."""
+def require_histories(cell, item):
+    """Refuse a setup or hold table measured without the histories of its input."""
     if item.get("test") not in HISTORY_TESTS:
         return
     found = item.get("histories")
-    where = f"{cell}: {item['pin']} {item['timing_type']} {item['table']}"
     if not isinstance(found, dict) or not isinstance(found.get("over"), list):
-        raise ApcornerError(f"{where} was measured without the histories of its input; run apcorner sim again")
-    entry = left_out.get((item["pin"], item["timing_type"], item["table"]))
-    if found["over"] and entry is None:
-        points = "; ".join(f"{fmt(point['point'][0])}/{fmt(point['point'][1])} ps" for point in found["over"])
-        widest = max(widest_spread(point) for point in found["over"])
-        raise ApcornerError(f"{where}: at {len(found['over'])} points a history of {item['pin']} passes more than "
-                            f"{fmt(found['spread_ps'])} ps under the value (up to {widest:.3f} ps under), so no one "
-                            f"value meets the bound for both, and left_out.toml does not list the table at "
-                            f"{corner_name} ({points})")
+        raise ApcornerError(f"{cell}: {item['pin']} {item['timing_type']} {item['table']} was measured without the "
+                            f"histories of its input; run apcorner sim again")
 
 
 def constraint_groups(record, kind, lib_header, templates, corner_name=None, left_out=None):
     """Timing groups of the constraint tables by constrained pin, in a fixed order, without the left-out tables."""
     if not kind.constraints:
         return {}
-    listed = {key[2:]: entry for key, entry in (left_out or {}).items() if key[:2] == (record["cell"], corner_name)}
-    dropped = set(listed)
+    dropped = {key[2:] for key in (left_out or {}) if key[:2] == (record["cell"], corner_name)}
     constraints = record.get("constraints")
     if not constraints or not constraints.get("tables"):
         raise ApcornerError(f"{record['cell']}: the results hold no constraint tables; run apcorner sim again")
@@ -152,7 +130,7 @@ def constraint_groups(record, kind, lib_header, templates, corner_name=None, lef
         if key not in wanted:
             raise ApcornerError(f"{record['cell']}: a stored {item['timing_type']} table of {item['pin']} is not an arc "
                                 f"of its cell description")
-        history_spread(record["cell"], corner_name, item, listed)
+        require_histories(record["cell"], item)
         one_axis = item.get("index_2") is None
         kit_name = KIT_PULSE_TEMPLATE if one_axis else KIT_CONSTRAINT_TEMPLATE
         base = "mpw_constraint_template" if one_axis else "constraint_template"

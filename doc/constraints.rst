@@ -6,7 +6,7 @@ Setup, hold and pulse width
 Probes
 ------
 
-A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. The flop's probe starts its first edge 500 ps after that pulse has ended, so the CLK edge that a setup probe times follows a low phase of at least 500 ps, and the clock gate's starts its stimulus 60 ps after its pulse (section Start). Every setup and hold probe of the flop and the clock gate runs after each of two histories of its constrained input, still and toggled over the clock cycles before that pulse (section Start, Input history). The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
+A probe is one transient at one separation. The deck starts from the cell's steady state in its inputs' first levels and stored bit (section Start), and a clock pulse with 5 ps edges and a 200 ps high phase then writes the flop's first state, as the clock of a running design has done before any edge that a table describes. The flop's probe starts its first edge 500 ps after that pulse has ended, so the CLK edge that a setup probe times follows a low phase of at least 500 ps, and the clock gate's starts its stimulus 60 ps after its pulse (section Start). Every setup and hold probe of the flop and the clock gate runs after each of two histories of its constrained input, still and toggled over the clock cycles before that pulse, and the written value is the least separation that passes after both (section Start, Input history). The output is loaded with the delay grid's smallest load (0.72 fF). Every stimulus is a ramp whose 10% to 90% time is the table slew, so it runs from rail to rail in slew / 0.8. Separations are taken between the half-swing points of the two edges.
 
 .. list-table::
    :header-rows: 1
@@ -121,17 +121,17 @@ At -40 C the floating nets inside the cells' series stacks keep the level that t
 
 Both histories run in the probe's snapshot, so a probe costs the same transient after either. After the toggled history the snapshot checks every storage node and the output at the probe's first edge, because the input is back at its first level. The relaxed delay and reach that the pass tests read come from relaxed probes after the still history.
 
-The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. Each history's own limit must also lie within 2 ps of the value, the specification's bound on a constraint, so the history with the smaller limit is probed 2 ps under the value and must fail there. Where it passes, no one value meets the bound for both histories: that history's own limit is searched too, the point is listed under ``histories.over`` in the results record, and ``apcorner lib`` refuses the table unless ``left_out.toml`` leaves it out. Such a table stands in ``signoff/pending`` by name with its figures, and ``apcorner check`` refuses a left-out entry for the histories whose table has no point over the spread in the results record, so the entry and its row go once the table passes. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
+The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. The other history is then probed 2 ps under the value. Where it passes there, its own limit is searched too, and the point is listed under ``histories.over`` in the results record. The value less that limit is the spread, which is how pessimistic the table is for the history that needs less. ``apcorner check`` and the second simulation hold a table to the specification's 2 ps against the least separation that passes after both histories, which is what the table writes, so a spread of any size keeps no table out of the library. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
 
-The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all seven corners at df9d1a6 (2026-12-26) and of ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day); ``apcorner sim`` of ICGx1 at tt at df9d1a6 simulated none of its 4067 probes and took each from that cache, so the clock gate's decks are the same. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner. Only at wcs_cold do the two histories lie more than 2 ps apart, and these tables are left out of that library:
+The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all seven corners at df9d1a6 (2026-12-26) and of ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day); ``apcorner sim`` of ICGx1 at tt at df9d1a6 simulated none of its 4067 probes and took each from that cache, so the clock gate's decks are the same. The wcs_cold libraries of both cells were written again by ``apcorner lib`` from ``apcorner sim`` of each cell at 2887d04 (2026-12-26, ``-j 3`` each, with no cache). Against the libraries before, they differ only by the six tables below, which are now written. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner. Only at wcs_cold do the two histories lie more than 2 ps apart, in these tables:
 
 .. list-table::
    :header-rows: 1
 
    * - table at wcs_cold
-     - grid points over
-     - history that sets the value
-     - widest (ps), at slews (ps)
+     - grid points with a spread over 2 ps
+     - history that sets the value there
+     - widest spread (ps), at slews (ps)
    * - DFFHQNx1 D ``setup_rising rise_constraint``
      - 4 of 49
      - still
@@ -157,11 +157,11 @@ The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all sev
      - toggled
      - 4.710, 320/320
 
-The widest figure is the value less the other history's passing end. With these tables out, the timed path at wcs_cold compares its arrivals but neither data edge's least interval or setup (``doc/timed_path.rst``). The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1481 probes at tt and 1881 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, whose probes ran after the still history only, and those of ICGx1 3546 and 4127 against 2281 and 2121.
+At 320/320 ps, for example, the flop's D setup rise reads 24.844 ps, the still history's limit, and a design whose D toggled in the cycles before needs only 21.959 ps there. The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1481 probes at tt and 1881 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, whose probes ran after the still history only, and those of ICGx1 3546 and 4127 against 2281 and 2121.
 
 A toggled limit depends on how long before the probe the input last toggled, because the stack nets recover as time goes on. In the flop's setup probe the last toggle comes 1.25 ns before the state pulse starts, and the data edge 500 ps after the pulse has ended (section Start). At DFFHQNx1 D ``setup_rising rise_constraint``, wcs_cold, 320/320 ps, the results record at df9d1a6 holds 24.844 ps still and 21.959 ps toggled, and the second simulation, whose probes come at least 1 ns after its write pulse, gave 24.844 ps and 22.072 ps in runs of its decks on 2026-12-25 (a script that is not kept; ``templates/second`` has not changed since). ``tests/test_history.py::test_spread_against_the_second_simulation`` runs both deck families at that point and asks that each history's limits agree within the second simulation's bounds, and that the product's spread lie over 2 ps and within 0.5 ps of the second simulation's; it passed on 2026-12-26.
 
-``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the 2 ps between the histories is held at the grid points and refinement midpoints of ``apcorner sim`` only. On the libraries of the samples, ``apcorner check --against spice -j 2`` at df9d1a6 (2026-12-26, every release corner's merged library, on 2 of 8 cores beside other runs) found no miss among 971 (wcs_cold) to 1213 (kit_ss) unseen points a corner. The second simulation carries both histories in decks of its own (section Second simulation).
+``apcorner check`` compares each unseen point with the least separation that passes after both histories. It searches first the history that led at the nearest grid point of the results record and probes the other at the passing end, and it does not probe 2 ps under the value, so the spread is known at the grid points and refinement midpoints of ``apcorner sim`` only. On the libraries of the samples, ``apcorner check --against spice -j 2`` at df9d1a6 (2026-12-26, every release corner's merged library, on 2 of 8 cores beside other runs) found no miss among 971 (wcs_cold) to 1213 (kit_ss) unseen points a corner. On the wcs_cold libraries written again at 2887d04, ``apcorner check --against spice -j 4`` of each cell's library on 2026-12-26, in the work tree of the commit that wrote them, found no miss among 363 points of DFFHQNx1 and 565 of ICGx1. The six tables that are now written took 277 of them, and the widest error among those was 0.821 ps under the direct value (DFFHQNx1 D setup rise at 226.3/7.07 ps). The second simulation carries both histories in decks of its own (section Second simulation).
 
 The latch's setup and hold probes and every pulse-width probe have the still history only, and the step study (section Time step) runs the still history only. No history other than these two was run, so a single toggle, or toggles further back than four cycles, is not covered.
 
@@ -205,7 +205,7 @@ Each point runs at the step study's reference step (section Time step): its prob
 
 The flop's pulse deck holds its slave at the written bit because a recent flip of the slave narrows the high pulse. From the free operating point (CLK low, D high) the slave holds a 0, and the write pulse flips it about 1 ns before the probed edge. The node between the slave's series NMOS M8 and M9 then sits near 0 V and recharges only slowly. At DFFHQNx1 CLK high pulse, D=0, 5 ps, with the pulse windows of that time and a 0.0625 ps step, the second deck gave 31.275 ps at tt against the product's 31.655 ps, and 31.655 ps with ``.ic`` on the storage nodes at the stored bit (runs of 2026-12-25 in a work tree at 386f630 by scripts that are not kept). The product starts from a flop that has held its bit, so its pulse-width table is conservative for a flop whose bit flipped within nanoseconds before the pulse. A recent flip narrows the D=1 case too (36.313 against 36.416 ps at tt, runs of 2026-12-25 by a script that is not kept).
 
-The table below gives each compared point's table value less the second simulation's, in ps, from ``python -m apcorner.second --corner CORNER -j 2`` at 3fc5188 on 2026-12-26 against the libraries that ``apcorner lib`` wrote from ``apcorner sim`` (the samples; section Input history), on 2 of 8 cores beside other runs. Every compared point agrees. "(toggled)" marks a point whose value the toggled history sets in the second simulation, and the still history sets the others. At wcs_cold the flop's setup points are left out with their tables (section Input history). The seven runs took 95 to 107 probes and 61 to 208 s a corner; a probe whose deck the runs of 2026-12-25 had simulated was taken from the cache.
+The table below gives each compared point's table value less the second simulation's, in ps, from ``python -m apcorner.second --corner CORNER -j 2`` at 3fc5188 on 2026-12-26 against the libraries that ``apcorner lib`` wrote from ``apcorner sim`` (the samples; section Input history), on 2 of 8 cores beside other runs. Every compared point agrees. "(toggled)" marks a point whose value the toggled history sets in the second simulation, and the still history sets the others. The wcs_cold column of the flop's setup points comes from a run of the same command on the same day against the wcs_cold libraries written again from ``apcorner sim`` at 2887d04 (section Input history), in the work tree of the commit that wrote them (10 points, 95 probes, 198 s, every point agreeing). The seven runs took 95 to 107 probes and 61 to 208 s a corner; a probe whose deck the runs of 2026-12-25 had simulated was taken from the cache.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The table below gives each compared point's table value less the second simulati
    * - DFFHQNx1 D setup rise, 40/160
      - +0.049
      - +0.051
-     - left out
+     - -0.011
      - +0.075
      - +0.049
      - +0.115
@@ -229,7 +229,7 @@ The table below gives each compared point's table value less the second simulati
    * - DFFHQNx1 D setup rise, 160/80
      - +0.098
      - +0.010
-     - left out
+     - +0.026
      - +0.076
      - +0.049
      - +0.092
@@ -237,7 +237,7 @@ The table below gives each compared point's table value less the second simulati
    * - DFFHQNx1 D setup fall, 80/20
      - +0.159
      - +0.073 (toggled)
-     - left out
+     - +0.076
      - +0.182
      - +0.201 (toggled)
      - +0.091 (toggled)
@@ -245,7 +245,7 @@ The table below gives each compared point's table value less the second simulati
    * - DFFHQNx1 D setup fall, 5/160
      - +0.009
      - +0.026 (toggled)
-     - left out
+     - -0.035
      - +0.047
      - +0.051 (toggled)
      - +0.032 (toggled)
@@ -253,7 +253,7 @@ The table below gives each compared point's table value less the second simulati
    * - DFFHQNx1 D setup fall, 5/5
      - +0.142 (toggled)
      - +0.074 (toggled)
-     - left out
+     - +0.095
      - +0.179
      - +0.095 (toggled)
      - +0.048 (toggled)

@@ -80,7 +80,7 @@ One row for each finding of the design review of the architecture, for the cases
      - required time and slack hide a wrong setup, and the setup inside the path was never measured in ngspice
      - high
      - the 10% bound holds for both arrivals and the least interval, and the setup inside the path (interval less the launch delay plus the clock arrival) is held to 2 ps of the library's; required time and slack are not compared as ratios
-     - the path run in ``make ci``, ``tests/test_path.py::test_compare_takes_each_figure_and_edge`` (a setup 2.7 ps off beside an interval within 10% fails), ``test_ratio_bound_is_inclusive_and_just_past_fails_on_either_side`` and ``test_setup_bound_is_inclusive_and_just_past_fails_on_either_side``. At wcs_cold the falling data edge is compared by its arrival only, because its setup table is left out of the library (pending ``own:table:DFFHQNx1_ASAP7_75t_R/wcs_cold/D/setup_rising/fall_constraint``)
+     - the path run in ``make ci``, ``tests/test_path.py::test_compare_takes_each_figure_and_edge`` (a setup 2.7 ps off beside an interval within 10% fails), ``test_ratio_bound_is_inclusive_and_just_past_fails_on_either_side`` and ``test_setup_bound_is_inclusive_and_just_past_fails_on_either_side``
    * - R14
      - inversion crossing pairing
      - high
@@ -199,8 +199,8 @@ One row for each finding of the design review of the architecture, for the cases
    * - H1
      - at -40 C a still input's limit lies up to 4.7 ps from a toggled one's (``apcorner sim`` at 8eac940)
      - high
-     - values pass after both histories; tables over 2 ps apart stay out
-     - ``tests/test_history.py``, the second simulation
+     - values pass after both histories; the record keeps the spread, the table's pessimism for the history that needs less, which leaves no table out
+     - ``tests/test_history.py``, the second simulation, ``apcorner check`` at wcs_cold
    * - W1
      - DFFHQNx1 D setup fall at wcs, 5/5 ps, read 4.6 ps over the second simulation (``tests/test_probe_wait.py``, 2026-12-26): its capturing CLK edge followed a 40 ps low phase
      - high

@@ -61,7 +61,7 @@ Comparison
 
 Required time and slack are not compared as ratios, because a slack is zero at the least interval. Every bound includes its end. A figure that is not a number, or an ngspice figure that is not positive, stops the check. The check exits with 0 when every row passes, 1 when a row misses or a tool warned, and 2 when it cannot run (a missing tool, library or input, a library of another corner, an unknown corner, an unread OpenSTA line, a missing or garbled ngspice measure, or a failed run). It writes ``path.md`` and ``path.json`` to its output folder.
 
-A data edge that OpenSTA does not time is compared only by its data arrival, and only where the library's setup table for that edge is named in ``left_out.toml``. The report then gives ngspice's least interval and setup for that edge alone, and where OpenSTA times neither edge the least interval of the path is not compared either. ``left_out.toml`` names both D ``setup_rising`` tables of DFFHQNx1_ASAP7_75t_R at wcs_cold, whose input histories lie more than 2 ps apart (doc/constraints.rst, section Input history), so OpenSTA times neither data edge at wcs_cold and the path's least interval and setup are not compared there. ``tests/test_path.py::test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back`` asserts on the tt and wcs_cold samples that an edge is timed exactly where its setup table is in the library. An untimed edge whose table is present, or absent without a listed reason, stops the check.
+A data edge that OpenSTA does not time is compared only by its data arrival, and only where the library's setup table for that edge is named in ``left_out.toml``. The report then gives ngspice's least interval and setup for that edge alone, and where OpenSTA times neither edge the least interval of the path is not compared either. ``left_out.toml`` names no table at present, so at wcs_cold OpenSTA times both data edges. ``tests/test_path.py::test_sample_path_is_timed_with_no_warning_and_its_sdf_reads_back`` asserts on the tt and wcs_cold samples that an edge is timed exactly where its setup table is in the library. An untimed edge whose table is present, or absent without a listed reason, stops the check.
 
 Results
 -------

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from apcorner import corners, header, kit, liberty, store
+from apcorner import corners, header, kit, store
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -64,20 +64,7 @@ def write_fake_record(build, cell, corner_name, slews=None):
     return record
 
 
-def spread_where_listed(record, corner_name):
-    """One point over the spread in each table that the project's left_out.toml leaves out for its input histories at
-    the corner, as apcorner sim finds it there; for a fake record that the project's own list judges."""
-    listed = {key[2:] for key, entry in liberty.read_left_out().items()
-              if key[:2] == (record["cell"], corner_name) and entry["check"] == liberty.HISTORY_CHECK}
-    for item in record["constraints"]["tables"]:
-        if (item["pin"], item["timing_type"], item["table"]) in listed:
-            value = item["values"][0][0]
-            item["histories"] = {**item["histories"], "over": [
-                {"point": [item["index_1"][0], item["index_2"][0]], "value": value, "history": "still", "over": True,
-                 "bounds": {"still": [value - 0.1, value], "toggled": [value - 2.6, value - 2.5]}}]}
-
-
-# the part of a setup or hold table's histories that apcorner lib reads: no point over the spread
+# the part of a setup or hold table's histories that apcorner lib reads
 FAKE_HISTORIES = {"names": ["still", "toggled"], "spread_ps": 2.0, "over": []}
 
 

@@ -4,13 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from apcorner import cells, characterise, check, decks, header, kit, liberty, second, spice, store
+from apcorner import cells, characterise, check, decks, header, kit, second, spice, store
 from apcorner.errors import ApcornerError
 from apcorner.measure import constraint, search
 from apcorner.measure.passtest import Verdict
 from conftest import write_fake_record
 from test_gate import corner_of, gate_netlist
-from test_left_out import entry as left_out_entry, tables_of
+from test_left_out import tables_of
 from test_liberty import render
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,8 +219,6 @@ def direct_value(build, cell, corner_name, pin, timing_type, edge, x, y, guess, 
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: at wcs_cold the stack nets of ICGx1 keep the enable's last "
-                   "changes for far longer than a cycle, and the two histories lie more than 2 ps apart")
 def test_toggled_enable_hold_against_the_written_table(tmp_path):
     written = written_value(GATE, "wcs_cold", "SE", "hold_rising", "fall_constraint", 269.1, 226.3)
     direct = direct_value(tmp_path, GATE, "wcs_cold", "SE", "hold_rising", "fall", 269.1, 226.3, written,
@@ -236,8 +234,6 @@ WCS_COLD_TABLES = [(FLOP, "D", "setup_rising", "rise_constraint"), (FLOP, "D", "
                    (GATE, "SE", "setup_rising", "fall_constraint"), (GATE, "SE", "hold_rising", "fall_constraint")]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: apcorner lib refuses a setup or hold table where one input "
-                   "history passes more than 2 ps under the value, so samples/wcs_cold lacks these six tables")
 def test_wcs_cold_samples_hold_the_setup_and_hold_tables():
     missing = []
     for cell in (FLOP, GATE):
@@ -258,13 +254,10 @@ def over_at(record, point):
          "bounds": {"still": [29.8, 30.0], "toggled": [27.2, 27.4]}}]}
 
 
-def test_table_with_a_point_over_the_spread_is_refused_unless_left_out(tmp_path):
-    with pytest.raises(ApcornerError, match=r"D setup_rising fall_constraint: at 1 points a history of D passes more than 2 "
-                                            r"ps under the value.*does not list the table at wcs_cold \(5/10 ps\)"):
-        render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]))
-    _, target = render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]),
-                       left_out=left_out_entry())
-    assert tables_of(target, "D", "setup_rising") == ["rise_constraint"]
+def test_table_with_a_point_over_the_spread_is_written(tmp_path):
+    # the spread is the table's pessimism for the history that needs less, which no bound of ours limits
+    _, target = render(tmp_path, "wcs_cold", change=lambda record: over_at(record, [5.0, 10.0]))
+    assert tables_of(target, "D", "setup_rising") == ["rise_constraint", "fall_constraint"]
 
 
 @pytest.mark.parametrize("garble", [
@@ -333,43 +326,6 @@ def test_check_seeds_leaders_from_a_record_of_the_same_grid(tmp_path):
         assert plain.leading_first(None, 7.0, 7.0)[0] == decks.STILL
 
 
-def test_stale_entry_for_the_histories_fails_in_check(tmp_path):
-    listed = tmp_path / "left_out.toml"
-    listed.write_text(left_out_entry().replace('check = "the second simulation of setup"',
-                                               f'check = "{liberty.HISTORY_CHECK}"'))
-    build = tmp_path / "build"
-
-    # no record to read
-    with pytest.raises(ApcornerError, match="no results record"):
-        check.listed_histories("wcs_cold", [FLOP], build, listed)
-
-    # a record whose listed table has no point over the spread, then one whose table has one
-    record = write_fake_record(build, FLOP, "wcs_cold")
-    with pytest.raises(ApcornerError, match="D setup_rising fall_constraint out for their input histories more than "
-                                            "2 ps apart, but the results record has no such point"):
-        check.listed_histories("wcs_cold", [FLOP], build, listed)
-    over_at(record, [5.0, 10.0])
-    store.write(build, "wcs_cold", FLOP, record)
-    check.listed_histories("wcs_cold", [FLOP], build, listed)
-
-    # another corner or another cell has nothing listed, and a record without the table's histories fails
-    check.listed_histories("tt", [FLOP], build, listed)
-    check.listed_histories("wcs_cold", [GATE], build, listed)
-    del next(item for item in record["constraints"]["tables"]
-             if (item["timing_type"], item["table"]) == ("setup_rising", "fall_constraint"))["histories"]
-    store.write(build, "wcs_cold", FLOP, record)
-    with pytest.raises(ApcornerError, match="holds no histories of D setup_rising fall_constraint"):
-        check.listed_histories("wcs_cold", [FLOP], build, listed)
-
-
-def test_widest_spread_reads_the_least_passing_end():
-    entry = {"point": [5.0, 10.0], "value": 30.0, "bounds": {"still": [29.8, 30.0], "toggled": [27.2, 27.4]}}
-    assert liberty.widest_spread(entry) == pytest.approx(2.6)
-    entry["bounds"] = {"still": [29.8, None], "toggled": [27.2, None]}
-    with pytest.raises(ApcornerError, match="has no passing separation"):
-        liberty.widest_spread(entry)
-
-
 # ngspice: the spread between the histories at one point, against the second simulation's own decks
 
 def second_bench(tmp_path, point, corner_name, history=decks.STILL):
@@ -386,7 +342,7 @@ def second_bench(tmp_path, point, corner_name, history=decks.STILL):
 
 SPREAD_POINT = (320.0, 320.0)
 # the still and toggled passing ends of DFFHQNx1 D setup_rising rise_constraint at wcs_cold, 320/320 ps, where the
-# results record of apcorner sim at df9d1a6 puts the widest spread of that left-out table (signoff/pending)
+# results record of apcorner sim at df9d1a6 puts the widest spread of that table
 RECORDED = {decks.STILL: 24.844, decks.TOGGLED: 21.959}
 
 

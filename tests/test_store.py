@@ -7,7 +7,7 @@ import pytest
 
 from apcorner import cli, corners, header, kit, liberty, spice, store
 from apcorner.errors import ApcornerError
-from conftest import CELL, spread_where_listed, write_fake_record
+from conftest import CELL, write_fake_record
 
 CORNER = "wcs_cold"
 
@@ -125,7 +125,6 @@ def test_record_without_conditions_is_refused(build, tmp_path, change):
 # The lib command
 
 def test_lib_writes_fresh_record(build, tmp_path, monkeypatch, capsys):
-    edit_record(build, CORNER, lambda record: spread_where_listed(record, CORNER))
     monkeypatch.setenv("APCORNER_BUILD", str(build))
     out = tmp_path / "lib"
 

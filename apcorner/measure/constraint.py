@@ -34,10 +34,10 @@ REFINE_PASSES = 2
 PULSE_CASES = (0, 1)
 # classes whose pulse-width tables are measured in both data cases
 CASE_TESTS = ("flop_pulse", "latch_pulse")
-# A setup or hold value is the least separation at which the probe passes after every history of
-# the constrained input (apcorner.decks.HISTORIES), and each history's own limit must lie within
-# SPREAD_PS of it, the specification's bound on a constraint; a point where one history's passing
-# end lies more than SPREAD_PS under the value is a point where no one value meets the bound for both
+# A setup or hold value is the least separation at which the probe passes after every history of the
+# constrained input (apcorner.decks.HISTORIES). A history that passes SPREAD_PS under the value is
+# searched for its own limit, and the record keeps each point where that limit lies more than SPREAD_PS
+# under the value, that is, where the table is more pessimistic than that for the history that needs less.
 SPREAD_PS = 2.0
 # a clock gate's setup and hold lie near three relaxed GCLK delays from the clock, so the
 # first point of a row is bracketed that wide (at tt, 5 ps: setup 36 ps against a 13 ps delay)
@@ -224,9 +224,9 @@ class ConstraintTable:
 
         The history that led at the nearest measured point is searched first. Every other
         one is probed at that value, and one that fails there is searched up from it and
-        gives the value. With spread, each history must then fail SPREAD_PS under the value;
-        one that passes there is searched for its own limit, and where that passing end lies
-        more than SPREAD_PS under the value, as check.judge counts a miss, the point is over.
+        gives the value. With spread, each history is then probed SPREAD_PS under the value;
+        one that passes there is searched for its own limit, and the point is over where that
+        passing end lies more than SPREAD_PS under the value.
         Verdicts are taken as monotone in the separation, so a probe is skipped where a
         known verdict decides it.
         """

@@ -117,6 +117,37 @@ library (apcorner_wcs_cold_DFFHQNx1_ASAP7_75t_R) {
       max_transition : 320;
       timing () {
         related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "15.6874, 13.6823, 10.7398, 5.74559, -2.28584, -14.0841, -32.1325", \
+            "17.3096, 15.3044, 12.4869, 7.49275, -0.538684, -12.337, -30.3853", \
+            "20.3406, 18.4604, 15.4317, 10.7507, 2.71922, -9.34978, -27.3981", \
+            "26.1449, 24.0812, 21.0524, 16.1707, 8.52719, -3.70524, -22.0723", \
+            "36.5575, 34.4938, 31.0518, 25.7666, 17.9092, 6.07947, -12.6491", \
+            "53.007, 51.1418, 47.4643, 41.3783, 32.8974, 20.7818, 2.25346", \
+            "79.5015, 77.6362, 73.6752, 66.8755, 56.9672, 43.8911, 24.8443" \
+          );
+        }
+        fall_constraint (constraint_template_8x8_a5ed708d) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          values ( \
+            "3.30107, 1.58415, -1.90389, -9.34824, -23.2916, -46.1171, -62.1451, -81.1774", \
+            "4.93266, 3.21574, -0.272297, -7.59165, -21.3261, -43.7145, -59.7741, -78.9912", \
+            "7.903, 5.99498, 2.50694, -4.59548, -18.0856, -40.228, -55.8472, -75.212", \
+            "13.6371, 11.7291, 8.24108, 0.980737, -12.3844, -34.306, -49.7014, -68.7085", \
+            "25.3982, 23.4902, 19.5839, 12.162, -1.5537, -23.4753, -38.9312, -58.0846", \
+            "45.2723, 43.3643, 39.458, 31.4473, 17.1905, -5.43932, -21.2077, -40.7301", \
+            "59.3261, 57.3275, 53.296, 45.2203, 30.5547, 7.49323, -8.40443, -28.2642", \
+            "76.3814, 74.4734, 70.5671, 62.2474, 47.2267, 23.7168, 7.5205, -12.5239" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");

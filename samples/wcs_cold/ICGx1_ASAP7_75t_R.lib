@@ -137,6 +137,20 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
             "122.964, 123.839, 125.756, 130.755, 143.168, 168.034, 185.863, 207.997" \
           );
         }
+        fall_constraint (constraint_template_8x7_b060c235) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "45.2944, 43.695, 41.6958, 39.7673, 37.6227, 36.0617, 31.8855", \
+            "46.8754, 45.0315, 43.1572, 41.2287, 39.0841, 37.5231, 33.3469", \
+            "49.824, 48.2163, 46.1697, 44.3662, 42.2216, 40.4989, 36.4477", \
+            "56.5577, 54.95, 52.9033, 51.0998, 48.7307, 47.133, 43.2068", \
+            "69.7958, 68.1881, 66.2664, 64.2719, 62.0278, 60.4301, 56.6289", \
+            "91.6509, 90.0432, 87.8936, 85.7027, 83.118, 81.1361, 77.7099", \
+            "106.596, 104.951, 102.969, 100.326, 97.448, 95.0567, 91.9082", \
+            "125.401, 123.598, 121.449, 118.648, 115.284, 111.983, 108.722" \
+          );
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -153,6 +167,20 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
             "-83.5521, -84.4403, -86.9226, -92.9979, -106.14, -129.604, -145.985, -166.093", \
             "-96.1187, -96.8588, -99.4091, -105.459, -118.443, -141.739, -158.251, -178.33", \
             "-111.491, -112.38, -114.862, -120.812, -133.767, -156.856, -173.109, -193.219" \
+          );
+        }
+        fall_constraint (constraint_template_8x7_b060c235) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-29.2343, -28.2343, -27.2343, -24.8526, -21.0892, -15.4237, -7.40773", \
+            "-30.6601, -29.6601, -28.6601, -26.2784, -22.515, -16.8495, -8.83353", \
+            "-33.723, -32.723, -31.723, -29.5796, -25.6015, -19.936, -11.92", \
+            "-40.36, -39.36, -38.36, -36.2166, -32.2384, -26.5729, -18.557", \
+            "-53.7077, -52.7077, -51.5827, -49.4393, -45.4611, -40.1523, -32.1364", \
+            "-74.9455, -73.8205, -72.5129, -70.5662, -66.588, -61.2792, -53.6206", \
+            "-89.0245, -87.9458, -86.5428, -84.5584, -80.6597, -75.2429, -67.89", \
+            "-106.301, -105.176, -103.682, -101.61, -97.6323, -92.1985, -85.0672" \
           );
         }
       }
@@ -182,6 +210,20 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
             "126.147, 127.022, 128.929, 134.061, 146.471, 171.327, 189.182, 211.334" \
           );
         }
+        fall_constraint (constraint_template_8x7_b060c235) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "45.977, 44.2004, 42.2507, 40.3015, 38.3528, 36.6151, 32.7009", \
+            "47.4539, 45.8023, 43.8526, 42.0284, 39.8719, 38.2592, 34.345", \
+            "50.5924, 48.9408, 46.9911, 45.1669, 43.0104, 41.2467, 37.3325", \
+            "56.5765, 54.9249, 52.9752, 51.151, 48.9945, 47.2308, 43.4416", \
+            "68.4269, 66.7753, 64.8256, 62.7807, 60.6242, 58.8605, 55.2437", \
+            "88.3797, 86.7281, 84.7783, 82.5056, 79.9995, 78.0218, 74.655", \
+            "102.72, 101.016, 99.0154, 96.5077, 93.8074, 91.4294, 88.2104", \
+            "120.81, 118.979, 116.857, 114.192, 111.092, 107.925, 104.855" \
+          );
+        }
       }
       timing () {
         related_pin : "CLK";
@@ -198,6 +240,20 @@ library (apcorner_wcs_cold_ICGx1_ASAP7_75t_R) {
             "-85.5234, -86.4148, -88.8871, -94.9222, -108.076, -131.546, -148.17, -168.149", \
             "-98.6646, -99.4407, -102.028, -108.063, -121.147, -144.37, -160.825, -180.839", \
             "-114.804, -115.695, -118.168, -124.203, -137.115, -160.21, -176.498, -196.688" \
+          );
+        }
+        fall_constraint (constraint_template_8x7_b060c235) {
+          index_1 ("5, 10, 20, 40, 80, 160, 226.274, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-29.4646, -28.4646, -27.4646, -25.3082, -21.2802, -15.7408, -7.63088", \
+            "-31.0025, -30.0025, -29.0025, -26.8461, -22.8182, -17.2787, -9.16883", \
+            "-34.0778, -33.0778, -32.0778, -29.7965, -25.7685, -20.2291, -12.1192", \
+            "-40.0692, -39.0692, -38.0692, -35.7878, -31.7599, -26.2204, -18.3179", \
+            "-51.7036, -50.7036, -49.7036, -47.4222, -43.3942, -38.0615, -30.1591", \
+            "-70.9924, -69.9924, -68.8009, -66.812, -62.7841, -57.3264, -49.6652", \
+            "-84.5716, -83.5135, -82.1929, -80.2117, -76.1706, -70.7351, -63.1739", \
+            "-101.375, -100.224, -98.8058, -96.8168, -92.7889, -87.2062, -79.9154" \
           );
         }
       }
