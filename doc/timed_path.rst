@@ -66,7 +66,7 @@ A data edge that OpenSTA does not time is compared only by its data arrival, and
 Results
 -------
 
-``reports/path.md`` is the report of ``python -m apcorner.path build/asap7_wcs_cold.lib --corner wcs_cold -j 2`` at 0f7558a (2026-12-26) on a library merged from the DFFHQNx1 and ICGx1 libraries of ``samples/wcs_cold``. Its ngspice runs came from the cache of a run of the same decks an hour before, which took 56 s. Both data edges are timed. It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%). For rising data the data arrival is 77.15 ps against 75.55 ps (+2.11%), the least interval 71.45 ps against 70.31 ps (+1.61%) and the setup inside the path 18.72 ps against 18.29 ps (+0.43 ps). For falling data they are 75.64 ps against 73.50 ps (+2.91%), 58.19 ps against 57.13 ps (+1.86%) and 6.98 ps against 7.15 ps (-0.17 ps). The least interval of the path is that of rising data. The period is 600 ps: the flop's largest pulse width in the library, 171.4 ps, is the high pulse at 320 ps. Both data edges started from the cells' levels with ``uic``.
+``reports/path.md`` is the report of ``bash .ci/run`` on a clean clone of 50214d4 held to 2 cores (2026-12-26), in 24 ngspice runs and 27 s. Both data edges are timed. It gives a clock arrival of 24.43 ps against 23.53 ps in ngspice (+3.79%). For rising data the data arrival is 77.15 ps against 75.55 ps (+2.11%), the least interval 71.45 ps against 70.31 ps (+1.61%) and the setup inside the path 18.72 ps against 18.29 ps (+0.43 ps). For falling data they are 75.64 ps against 73.50 ps (+2.91%), 58.19 ps against 57.13 ps (+1.86%) and 6.98 ps against 7.15 ps (-0.17 ps). The least interval of the path is that of rising data. The period is 600 ps: the flop's largest pulse width in the library, 171.4 ps, is the high pulse at 320 ps. Both data edges started from the cells' levels with ``uic``.
 
 Tests
 -----

@@ -46,4 +46,4 @@ builds the release cells at all seven corners of the corner table (tt, wcs, wcs_
 
 ## Reports
 
-`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` (made by `apcorner invert`) comes from `bash .ci/run` on a clean clone of 7be07d1 (2026-12-25); the run of ca73cda wrote it again byte for byte, and the run of ad950d9 below wrote the same but for its date. `reports/path.md` (both tools' figures of the timed path and their errors, made by `python -m apcorner.path`) comes from a run at 0f7558a on the DFFHQNx1 and ICGx1 libraries of `samples/wcs_cold` (2026-12-26), in which OpenSTA times both data edges (`doc/timed_path.rst`). `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` (the errors at unseen points, made by `apcorner check-report`) and `reports/ci-budget.md` come from `bash .ci/run` on a clean clone of ad950d9 with an empty HOME, held to 2 of the machine's 8 cores with nothing else running (2026-12-26), which ended in SIGNOFF PASS after 85.1 minutes. That is over the 60 minutes that CI may take and the architecture's target of 45, so it stands in `signoff/pending` as `own:ci:budget_45_minutes`, with the run before it and the machine's speed that day. `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci` and again at the end of `bash .ci/run`). That last call also reads the phase marks that `.ci/run` writes into `build/ci-times.txt` and adds the minutes of each row of the CI budget table in "apcorner architecture", section CI. `reports/time-step.md` gives the time step study behind the delay decks' 1 ps step at light loads and the probes' steps (made by `python -m apcorner.stepstudy -j 4` at df9d1a6 on 2026-12-26). `reports/release/check.md` with its histograms per corner and arc class and `reports/release-budget.md` are the check report and the budget of the release run that rebuilt the samples: `make release JOBS=6` on a clean clone of aedbef5 (2026-12-24), which simulated 28298 of 29514 probes in 2542 s of `apcorner sim` wall time and stopped after the second simulation missed at wcs, bcf and kit_ss, resumed at 19ad7bb as `make release JOBS=5` from its cache after the fixes (the samples were copied from the libraries that `make release-libs` wrote from that cache at 6a9fb4a, and signoff's `rebuilt` check of the resumed run holds all 21 to its build). The budget report is that of the resumed run, so it shows every probe of `apcorner sim` from the cache. The resumed run found 0 misses among 1161 to 1236 unseen points a corner, kit medians of delay and slew 3.30%, 5.09% and 2.13% at tt, kit_ss and kit_ff, the second simulation with no miss at any corner (the DFFHQNx1 high pulse-width table, left out at tt, wcs, wcs_cold and kit_ss, reported and not compared), and SIGNOFF OPEN with only the `present` rows of the three cells not yet built. The DFFHQNx1 and ICGx1 libraries under `samples/` at all seven corners are newer than that release: each was written by `apcorner lib` from `apcorner sim` of the cell, DFFHQNx1 at df9d1a6 (2026-12-26), whose probes wait 500 ps after the state pulse, and ICGx1 at 8eac940 (2026-12-25), with every setup and hold value after both input histories. `apcorner check` at df9d1a6 and `python -m apcorner.second` at 3fc5188 ran on them at every corner with no miss. The wcs_cold libraries of both cells were written again from `apcorner sim` at 2887d04 (2026-12-26) and now hold the six setup and hold tables whose input histories lie more than 2 ps apart, and `apcorner check` and the second simulation ran on them at wcs_cold with no miss (`doc/constraints.rst`, sections Start, Input history and Second simulation). The release's reports and its signoff run were not made again for them. `reports/pulse-conditioning.md` (made by `python -m apcorner.pulsestudy` at 136e7a9) and `reports/pulse-second.md` (made by `python -m apcorner.secondtable` from the runs of `python -m apcorner.second` on the flop's builds at 136e7a9) show the flop's pulse-width test. `doc/design_review.rst` names the test or run for each design review finding.
+`reports/invert.md` with `reports/DHLx2_ASAP7_75t_R.png` (made by `apcorner invert`) comes from `bash .ci/run` on a clean clone of 7be07d1 (2026-12-25); the run of ca73cda wrote it again byte for byte, and the runs of ad950d9 and 50214d4 wrote the same but for their date. `reports/check.md` with `reports/check-tt.png` and `reports/check-wcs_cold.png` (the errors at unseen points, made by `apcorner check-report`), `reports/path.md` (both tools' figures of the timed path and their errors, made by `python -m apcorner.path`) and `reports/ci-budget.md` come from `bash .ci/run` on a clean clone of 50214d4 with an empty HOME, held to 2 of the machine's 8 cores with nothing else running (2026-12-26), which ended in SIGNOFF PASS after 68.0 minutes. In that run OpenSTA times both data edges of the path at wcs_cold (`doc/timed_path.rst`). That is over the 60 minutes that CI may take and the architecture's target of 45, so it stands in `signoff/pending` as `own:ci:budget_45_minutes`, with the run before it and the machine's speed that day. `reports/ci-budget.md` gives the probes, workers and seconds of one CI run (made by `python -m apcorner.budget` inside `make ci` and again at the end of `bash .ci/run`). That last call also reads the phase marks that `.ci/run` writes into `build/ci-times.txt` and adds the minutes of each row of the CI budget table in "apcorner architecture", section CI. `reports/time-step.md` gives the time step study behind the delay decks' 1 ps step at light loads and the probes' steps (made by `python -m apcorner.stepstudy -j 4` at df9d1a6 on 2026-12-26). `reports/release/check.md` with its histograms per corner and arc class and `reports/release-budget.md` are the check report and the budget of the release run that rebuilt the samples: `make release JOBS=6` on a clean clone of aedbef5 (2026-12-24), which simulated 28298 of 29514 probes in 2542 s of `apcorner sim` wall time and stopped after the second simulation missed at wcs, bcf and kit_ss, resumed at 19ad7bb as `make release JOBS=5` from its cache after the fixes (the samples were copied from the libraries that `make release-libs` wrote from that cache at 6a9fb4a, and signoff's `rebuilt` check of the resumed run holds all 21 to its build). The budget report is that of the resumed run, so it shows every probe of `apcorner sim` from the cache. The resumed run found 0 misses among 1161 to 1236 unseen points a corner, kit medians of delay and slew 3.30%, 5.09% and 2.13% at tt, kit_ss and kit_ff, the second simulation with no miss at any corner (the DFFHQNx1 high pulse-width table, left out at tt, wcs, wcs_cold and kit_ss, reported and not compared), and SIGNOFF OPEN with only the `present` rows of the three cells not yet built. The DFFHQNx1 and ICGx1 libraries under `samples/` at all seven corners are newer than that release: each was written by `apcorner lib` from `apcorner sim` of the cell, DFFHQNx1 at df9d1a6 (2026-12-26), whose probes wait 500 ps after the state pulse, and ICGx1 at 8eac940 (2026-12-25), with every setup and hold value after both input histories. `apcorner check` at df9d1a6 and `python -m apcorner.second` at 3fc5188 ran on them at every corner with no miss. The wcs_cold libraries of both cells were written again from `apcorner sim` at 2887d04 (2026-12-26) and now hold the six setup and hold tables whose input histories lie more than 2 ps apart, and `apcorner check` and the second simulation ran on them at wcs_cold with no miss (`doc/constraints.rst`, sections Start, Input history and Second simulation). The release's reports and its signoff run were not made again for them. `reports/pulse-conditioning.md` (made by `python -m apcorner.pulsestudy` at 136e7a9) and `reports/pulse-second.md` (made by `python -m apcorner.secondtable` from the runs of `python -m apcorner.second` on the flop's builds at 136e7a9) show the flop's pulse-width test. `doc/design_review.rst` names the test or run for each design review finding.

@@ -29,14 +29,14 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 
 ## wcs_cold
 
-971 unseen points, 0 missing their bound.
+1248 unseen points, 0 missing their bound.
 
 | arc class | points | misses | worst error (ps) | bound there (ps) | table and point |
 |---|---|---|---|---|---|
 | delay | 320 | 0 | -1.047 | 3.513 | ICGx1_ASAP7_75t_R CLK to GCLK combinational cell_fall at slew 226.3 ps, load 1.018 fF |
 | slew | 320 | 0 | -0.304 | 2.000 | DFFHQNx1_ASAP7_75t_R CLK to QN rising_edge fall_transition at slew 226.3 ps, load 1.018 fF |
-| setup | 92 | 0 | -1.355 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 269.1 ps (related) |
-| hold | 192 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
+| setup | 277 | 0 | -1.355 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE setup_rising rise_constraint at slews 226.3 ps (constrained) and 269.1 ps (related) |
+| hold | 284 | 0 | +1.250 | 2.000 | ICGx1_ASAP7_75t_R CLK to SE hold_rising rise_constraint at slews 113.1 ps (constrained) and 113.1 ps (related) |
 | pulse width | 47 | 0 | +0.908 | 2.000 | ICGx1_ASAP7_75t_R CLK to CLK min_pulse_width rise_constraint at slew 14.14 ps |
 
 Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
@@ -45,8 +45,8 @@ Error over bound (a point passes inside -1 to 1), counted in bins of 0.25:
 |---|---|---|---|---|---|---|---|---|---|---|
 | delay | 0 | 0 | 0 | 4 | 300 | 16 | 0 | 0 | 0 | 0 |
 | slew | 0 | 0 | 0 | 0 | 127 | 193 | 0 | 0 | 0 | 0 |
-| setup | 0 | 0 | 6 | 34 | 28 | 24 | 0 | 0 | 0 | 0 |
-| hold | 0 | 0 | 0 | 5 | 45 | 102 | 36 | 4 | 0 | 0 |
+| setup | 0 | 0 | 6 | 48 | 76 | 136 | 11 | 0 | 0 | 0 |
+| hold | 0 | 0 | 0 | 5 | 92 | 141 | 42 | 4 | 0 | 0 |
 | pulse width | 0 | 0 | 0 | 10 | 22 | 12 | 3 | 0 | 0 | 0 |
 
 ![errors at wcs_cold](check-wcs_cold.png)
