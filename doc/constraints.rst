@@ -123,7 +123,7 @@ Both histories run in the probe's snapshot, so a probe costs the same transient 
 
 The written value at each grid point is the least separation at which the probe passes after both histories, so the table is optimistic for neither (``apcorner.measure.constraint.ConstraintTable.measure_histories``). The history that set the value of the nearest point measured so far is searched first, and the other is probed at its passing end; where it fails there, it is searched upward from that end and gives the value. The other history is then probed 2 ps under the value. Where it passes there, its own limit is searched too, and the point is listed under ``histories.over`` in the results record. The value less that limit is the spread, which is how pessimistic the table is for the history that needs less. ``apcorner check`` and the second simulation hold a table to the specification's 2 ps against the least separation that passes after both histories, which is what the table writes, so a spread of any size keeps no table out of the library. The results record keeps, for every setup and hold table, the history that set each grid value and the failing and passing separations that each history's probes showed there. Verdicts are taken as monotone in the separation, so a probe whose verdict a known one decides is not run.
 
-The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all seven corners at df9d1a6 (2026-12-26) and of ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day); ``apcorner sim`` of ICGx1 at tt at df9d1a6 simulated none of its 4067 probes and took each from that cache, so the clock gate's decks are the same. The wcs_cold libraries of both cells were written again by ``apcorner lib`` from ``apcorner sim`` of each cell at 2887d04 (2026-12-26, ``-j 3`` each, with no cache). Against the libraries before, they differ only by the six tables below, which are now written. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner. Only at wcs_cold do the two histories lie more than 2 ps apart, in these tables:
+The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all seven corners at df9d1a6 (2026-12-26) and of ICGx1 at all seven corners at 8eac940 (2026-12-25, its probes taken from the cache of runs of the same decks earlier that day); ``apcorner sim`` of ICGx1 at tt at df9d1a6 simulated none of its 4067 probes and took each from that cache, so the clock gate's decks are the same. The wcs_cold libraries of both cells were written again by ``apcorner lib`` from ``apcorner sim`` of each cell at 2887d04 (2026-12-26, ``-j 3`` each, with no cache). Against the libraries before, they differ only by the six tables below, which are now written. The toggled history sets every value of the clock gate's hold tables with the enable falling, at every corner. Only at wcs_cold do the two histories lie more than 2 ps apart, in these tables (the results records of ``apcorner sim`` at 2887d04, which hold the same figures as those at df9d1a6 and 8eac940):
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The samples under ``samples/`` come from ``apcorner sim`` of DFFHQNx1 at all sev
      - toggled
      - 4.710, 320/320
 
-At 320/320 ps, for example, the flop's D setup rise reads 24.844 ps, the still history's limit, and a design whose D toggled in the cycles before needs only 21.959 ps there. The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1481 probes at tt and 1881 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, whose probes ran after the still history only, and those of ICGx1 3546 and 4127 against 2281 and 2121.
+At 320/320 ps, for example, the flop's D setup rise reads 24.844 ps in the same record, the still history's limit, and a design whose D toggled in the cycles before needs only 21.959 ps there. The search after both histories costs more probes than one after the still history alone: the setup and hold tables of DFFHQNx1 took 1481 probes at tt and 1881 at wcs_cold in the runs above, against 858 and 1031 in ``bash .ci/run`` of 90bfcdc, whose probes ran after the still history only, and those of ICGx1 3546 and 4127 against 2281 and 2121.
 
 A toggled limit depends on how long before the probe the input last toggled, because the stack nets recover as time goes on. In the flop's setup probe the last toggle comes 1.25 ns before the state pulse starts, and the data edge 500 ps after the pulse has ended (section Start). At DFFHQNx1 D ``setup_rising rise_constraint``, wcs_cold, 320/320 ps, the results record at df9d1a6 holds 24.844 ps still and 21.959 ps toggled, and the second simulation, whose probes come at least 1 ns after its write pulse, gave 24.844 ps and 22.072 ps in runs of its decks on 2026-12-25 (a script that is not kept; ``templates/second`` has not changed since). ``tests/test_history.py::test_spread_against_the_second_simulation`` runs both deck families at that point and asks that each history's limits agree within the second simulation's bounds, and that the product's spread lie over 2 ps and within 0.5 ps of the second simulation's; it passed on 2026-12-26.
 

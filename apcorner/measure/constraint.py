@@ -34,10 +34,7 @@ REFINE_PASSES = 2
 PULSE_CASES = (0, 1)
 # classes whose pulse-width tables are measured in both data cases
 CASE_TESTS = ("flop_pulse", "latch_pulse")
-# A setup or hold value is the least separation at which the probe passes after every history of the
-# constrained input (apcorner.decks.HISTORIES). A history that passes SPREAD_PS under the value is
-# searched for its own limit, and the record keeps each point where that limit lies more than SPREAD_PS
-# under the value, that is, where the table is more pessimistic than that for the history that needs less.
+# how far under the value a history's own limit is searched and recorded (measure_histories)
 SPREAD_PS = 2.0
 # a clock gate's setup and hold lie near three relaxed GCLK delays from the clock, so the
 # first point of a row is bracketed that wide (at tt, 5 ps: setup 36 ps against a 13 ps delay)
